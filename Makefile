@@ -1,0 +1,55 @@
+# Unaroll: 16 Gb/s NRZ receiver slice on ASAP7.
+#   make lane    the typical lane: PRBS7 through the 16 dB channel, its eye, latency and energy
+#   make test    the tests: meas/ unit tests (ctest) and the project's own checks
+# Both do their own set-up on a fresh machine (Python packages, the meas/ build).
+
+PYTHON  ?= python3
+CORNER  ?= tt
+STAMP   := build/.setup
+MEAS    := meas/build/unaroll_meas
+
+.PHONY: all lane blocks test setup meas ctest checks plots clean signoff
+
+all: test
+
+$(STAMP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@touch $@
+
+setup: $(STAMP) meas
+
+meas: $(MEAS)
+$(MEAS): $(wildcard meas/src/*) $(wildcard meas/tests/*) meas/CMakeLists.txt
+	cmake -S meas -B meas/build -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build meas/build -j2
+	@touch $@
+
+# the typical lane (one bench, one corner), in build/lane-$(CORNER)
+lane: setup
+	$(PYTHON) benches/unaroll.py lane --corner $(CORNER) --dir build/lane-$(CORNER)
+
+# every block at one corner, in build/blocks-$(CORNER)
+blocks: setup
+	$(PYTHON) benches/unaroll.py blocks --corner $(CORNER) --dir build/blocks-$(CORNER)
+
+ctest: meas
+	ctest --test-dir meas/build --output-on-failure
+
+# the project's own checks (design review R7: decision-net wire loads)
+checks: setup
+	$(PYTHON) benches/wirecheck.py
+
+test: ctest checks
+
+# plots for the docs (needs matplotlib)
+plots: setup
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/plot_channel.py
+
+# the whole sign-off, as CI runs it
+signoff: setup
+	signoff run signoff/unaroll.toml
+
+clean:
+	rm -rf build meas/build

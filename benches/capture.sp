@@ -1,0 +1,119 @@
+capture bench (design review R2): four mux-latches in their ring into the demux, capture slack
+* The four mux-latches of rx, sel of each from the previous slice's d, clk from its phase, each d and db
+* loaded as in rx (1 fF*cscale*pair_wire of wire, the tap gates of two summers: four 4-fin nmos_slvt
+* gates, here one 16-fin device at the same bias), drive the demux; the error bit e comes straight from
+* a source, as the error slicer's SR output would. Phases: ideal 4 GHz, 18 ps edges (0-100 %), ck0
+* rising at T0 = 250 ps + m*250 ps, ck180 and ck270 starting high.
+* StrongARM-like inputs: bit n (PRBS7, seed 0110101, 32 bits, b0 first) is sampled at T0 + n*62.5 ps
+* by slice k = n mod 4, whose P and N SR outputs change then, t_sa later, with 10 ps edges, and hold
+* until the slice's next decision. One of them carries b[n] (P when b[n-1] = 1, N when b[n-1] = 0: the
+* speculation the ring must resolve), the other !b[n]: the pair always disagrees (a sample inside
+* +-h1), so every sel matters, and a sel that changed while the latch was closed moves d as soon as the
+* latch opens (clk -> d after the slice's edge): the earliest change after a capture. The seed gives each
+* slice at least three such early moves in the checked bits (8 to 29). t_sa alternates per slice
+* between 40 ps (late: the plan's slicer budget, the worst for setup) and 15 ps (early: a large input
+* at the fast corner, the worst for the hold of the bit before it). e (error bits, a second PRBS7, seed
+* 0011011) changes t_sa after each ck0 edge.
+* The deck writes the decisions, e, the clocks and the demux outputs to capture.txt;
+* benches/meas_digital.py's capture() reads the demux netlist for the clock edge each input is captured
+* on, and gives capture_slack_ps (least of setup and hold slack, each less the flop's own setup or hold
+* time at this corner), the byte check demux_ok and the demux's supply current demux_ma; vdd feeds only
+* the four mux-latches: mux4_ma is their current at 16 Gb/s of PRBS7.
+.include header.spice
+.include cells.spice
+
+Vdd vdd 0 {vdd}
+Vdmx vdmx 0 {vdd}
+Vck0 ck0 0 pulse(0 {vdd} 241p 18p 18p 107p 250p)
+Vck90 ck90 0 pulse(0 {vdd} 303.5p 18p 18p 107p 250p)
+Vck180 ck180 0 pulse({vdd} 0 241p 18p 18p 107p 250p)
+Vck270 ck270 0 pulse({vdd} 0 303.5p 18p 18p 107p 250p)
+* bits: 01101011011110110001101001011101
+* ebits: 00110110
+Vp0 p0 0 pwl(0.00p 0 285.00p 0 295.00p {vdd} 510.00p {vdd} 520.00p 0 1010.00p 0 1020.00p {vdd}
++ 1285.00p {vdd} 1295.00p 0 1510.00p 0 1520.00p {vdd})
+Vn0 n0 0 pwl(0.00p 0 510.00p 0 520.00p {vdd} 1010.00p {vdd} 1020.00p 0 1285.00p 0 1295.00p {vdd}
++ 1510.00p {vdd} 1520.00p 0)
+Vp1 p1 0 pwl(0.00p 0 1347.50p 0 1357.50p {vdd} 1572.50p {vdd} 1582.50p 0 2072.50p 0 2082.50p {vdd})
+Vn1 n1 0 pwl(0.00p 0 347.50p 0 357.50p {vdd} 1347.50p {vdd} 1357.50p 0 1572.50p 0 1582.50p {vdd}
++ 2072.50p {vdd} 2082.50p 0)
+Vp2 p2 0 pwl(0.00p 0 410.00p 0 420.00p {vdd} 635.00p {vdd} 645.00p 0 910.00p 0 920.00p {vdd}
++ 1135.00p {vdd} 1145.00p 0 1410.00p 0 1420.00p {vdd} 1635.00p {vdd} 1645.00p 0)
+Vn2 n2 0 pwl(0.00p 0 635.00p 0 645.00p {vdd} 910.00p {vdd} 920.00p 0 1135.00p 0 1145.00p {vdd}
++ 1410.00p {vdd} 1420.00p 0 1635.00p 0 1645.00p {vdd})
+Vp3 p3 0 pwl(0.00p 0 697.50p 0 707.50p {vdd} 1472.50p {vdd} 1482.50p 0)
+Vn3 n3 0 pwl(0.00p 0 472.50p 0 482.50p {vdd} 697.50p {vdd} 707.50p 0 1472.50p 0 1482.50p {vdd})
+Ve e 0 pwl(0.00p 0 785.00p 0 795.00p {vdd} 1285.00p {vdd} 1295.00p 0 1510.00p 0 1520.00p {vdd}
++ 2010.00p {vdd} 2020.00p 0)
+
+* the ring of mux-latches: (dp dn sel frc fsel clk d db)
+xm0 p0 n0 d3 0 0 ck0 d0 d0b vdd 0 mux wire={pair_wire}
+xm1 p1 n1 d0 0 0 ck90 d1 d1b vdd 0 mux wire={pair_wire}
+xm2 p2 n2 d1 0 0 ck180 d2 d2b vdd 0 mux wire={pair_wire}
+xm3 p3 n3 d2 0 0 ck270 d3 d3b vdd 0 mux wire={pair_wire}
+* the SR outputs' wires (slice.sp)
+Cw_p0 p0 0 {0.15f*cscale*pair_wire}
+Cw_n0 n0 0 {0.15f*cscale*pair_wire}
+Cw_p1 p1 0 {0.15f*cscale*pair_wire}
+Cw_n1 n1 0 {0.15f*cscale*pair_wire}
+Cw_p2 p2 0 {0.15f*cscale*pair_wire}
+Cw_n2 n2 0 {0.15f*cscale*pair_wire}
+Cw_p3 p3 0 {0.15f*cscale*pair_wire}
+Cw_n3 n3 0 {0.15f*cscale*pair_wire}
+* decision wires (slice.sp) and the summers' tap gates (drain at the summer output, source on the tail)
+Vtapd tapd 0 0.5
+Vtaps taps 0 0.15
+Cw_d0 d0 0 {1f*cscale*pair_wire}
+Cw_d0b d0b 0 {1f*cscale*pair_wire}
+Cw_d1 d1 0 {1f*cscale*pair_wire}
+Cw_d1b d1b 0 {1f*cscale*pair_wire}
+Cw_d2 d2 0 {1f*cscale*pair_wire}
+Cw_d2b d2b 0 {1f*cscale*pair_wire}
+Cw_d3 d3 0 {1f*cscale*pair_wire}
+Cw_d3b d3b 0 {1f*cscale*pair_wire}
+Nt0a tapd d0 taps 0 nmos_slvt l=21n nfin=16
+Nt0b tapd d0b taps 0 nmos_slvt l=21n nfin=16
+Nt1a tapd d1 taps 0 nmos_slvt l=21n nfin=16
+Nt1b tapd d1b taps 0 nmos_slvt l=21n nfin=16
+Nt2a tapd d2 taps 0 nmos_slvt l=21n nfin=16
+Nt2b tapd d2b taps 0 nmos_slvt l=21n nfin=16
+Nt3a tapd d3 taps 0 nmos_slvt l=21n nfin=16
+Nt3b tapd d3b taps 0 nmos_slvt l=21n nfin=16
+* e's wire (errslice.sp)
+Cw_e e 0 {1f*cscale}
+
+* the demux, on its own supply
+xdmx d0 d1 d2 d3 e ck0 ck90 ck180 ck270 q7 q6 q5 q4 q3 q2 q1 q0 eq1 eq0 clkb clkw vdmx 0 demux
+Cl_q7 q7 0 {1f*cscale}
+Cl_q6 q6 0 {1f*cscale}
+Cl_q5 q5 0 {1f*cscale}
+Cl_q4 q4 0 {1f*cscale}
+Cl_q3 q3 0 {1f*cscale}
+Cl_q2 q2 0 {1f*cscale}
+Cl_q1 q1 0 {1f*cscale}
+Cl_q0 q0 0 {1f*cscale}
+Cl_eq1 eq1 0 {1f*cscale}
+Cl_eq0 eq0 0 {1f*cscale}
+Cl_clkb clkb 0 {1f*cscale}
+Cl_clkw clkw 0 {1f*cscale}
+
+* the operating point goes straight to gmin stepping: a static latch's loop has three solutions at DC,
+* and a plain Newton start from 0 V can pass its metastable one (a singular matrix) before gmin stepping
+* lands on a stable state
+.option noopiter
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.5p 2750p 0 1p
+wrdata capture.txt v(d0) v(d1) v(d2) v(d3) v(e) v(ck0) v(ck90) v(ck180) v(ck270) v(clkb) v(clkw) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(eq0) v(eq1) v(xdmx.en180)
+meas tran idmx avg i(vdmx) from=750p to=2250p
+meas tran imux avg i(vdd) from=750p to=2250p
+let demux_ma = -1e3*idmx
+let mux4_ma = -1e3*imux
+echo "demux_ma = $&demux_ma"
+echo "mux4_ma = $&mux4_ma"
+echo "capture_run_done = 1"
+.endc
+.end

@@ -1,0 +1,320 @@
+"""Bench 'lane': the whole transistor lane at one corner.
+
+1. Pulse: one bit through driver, channel and the whole rx (clocks stopped, taps at 0), for every CTLE
+   code; the pulse at each summer's output (the slicer inputs) and at the pad.
+2. Codes and phase from the pulse (written down in the run's figures): the CTLE code and sampling instant
+   that give the largest ISI-only inner eye estimate once h1 (speculation), h2 and h3 (taps) are taken
+   out; h1, h2, h3 and the error threshold converted to codes with this corner's measured DAC tables.
+3. Lane: 560 bits of PRBS7 (fixed seed SEED_PRBS7_LANE) at 16 Gb/s through the channel into rx with
+   those codes; the bench phases placed so that each slicer's effective sampling instant (buffered clock
+   edge plus the StrongARM's measured aperture) falls on the chosen instant.
+4. Measurement with meas/ (C++): inner eye at the selected slicer, bit errors and bits checked, capture
+   slack, latency, energy; and, from the same waveforms, the handover window of q/eq around clkb's
+   falling edge and the tap-2 loop time.
+
+Figures: eye_inner_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, and the codes,
+phase and intermediate figures under their own names. model_err_pct is not printed: the model is not
+built yet (signoff/pending).
+"""
+import os
+import subprocess
+
+import numpy as np
+
+import prbs
+import rxdeck
+import spicerun as sr
+import meas_slicer
+import meas_summer
+import meas_digital
+
+UI = prbs.UI_PS
+NBITS = 560          # PRBS7 bits sent
+WARMUP = 40          # bits before the checked window
+CHECKED_END = 548    # bits [WARMUP, CHECKED_END) are checked: 508 bits, four PRBS7 periods
+T_FIRST = 200.0      # ps: bit 0's leading boundary at the source
+MEAS = os.path.join(sr.ROOT, "meas/build/unaroll_meas")
+
+
+def header(title):
+    return f"{title}\n.include header.spice\n.include cells.spice\n.include levels.spice\n"
+
+
+def read_wrdata(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: a header of names, then rows."""
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise sr.RunError(f"{path}: {data.shape} does not match its {len(names)} columns")
+    return names, data
+
+
+# ---------------------------------------------------------------- 1. pulse
+AC_DF = 50e6         # Hz: frequency step of the pulse's AC run (a 20 ns period for the inverse FFT)
+AC_N = 2000          # points: 50 MHz to 100 GHz (the 20 ps edges leave nothing above)
+
+
+def pulse_ac(corner, run_dir, codes=range(8)):
+    """Pulse responses at the pad and at each summer output, for each CTLE code, from one AC run.
+
+    The whole rx (clocks stopped in the state ck0, ck90 low and ck180, ck270 high; taps at 0) behind the
+    driver and the channel, driven by a 1 V differential AC source at the driver's source nodes. The
+    response to one bit is the inverse FFT of H(f) P(f), P being the spectrum of the driver's own bit
+    (prbs.pulse_lines: 0.8 V differential open circuit, 20 ps edges, leading boundary at T_FIRST).
+    A linear (small-signal) pulse at this corner's operating point, from the transistor netlist.
+    Returns t (ps), pad (V), sums (V, one column per slice) per code.
+    """
+    c = rxdeck.Codes(ctle=7)
+    deck = header("Unaroll lane pulse: AC of driver, channel and rx, for every CTLE code")
+    deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
+    deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
+    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(c)
+    vecs = "vpad " + " ".join(f"s{k}" for k in range(4))
+    ctl = ["set num_threads=1", "set wr_singlescale",
+           "* operating point: straight to source stepping (gmin stepping fails on the whole rx)",
+           "optran 1 0 1 100n 10u 0"]
+    for code in codes:
+        for name, b in zip(["c2", "c1", "c0"], rxdeck.bits(code, 3)):
+            ctl.append(f"alter vcd_{name} dc={corner.vdd * b:g}")
+        ctl.append(f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}")
+        ctl.append("let vpad = v(padp)-v(padn)")
+        ctl += [f"let s{k} = v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
+        ctl.append(f"wrdata pulse_ac{code}.txt {vecs}")
+    ctl.append('echo "pulse_done = 1"')
+    deck += "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+    for code in codes:
+        path = os.path.join(run_dir, f"pulse_ac{code}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+    sr.run(deck, run_dir, name="pulse_ac", expect=["pulse_done"])
+    # the driver's bit: differential open-circuit trapezoid, on a grid of one AC period
+    dt = 0.25e-12
+    n = int(round(1 / AC_DF / dt))
+    tt = np.arange(n) * dt
+    pts = prbs.pwl_points([2 * prbs.AMP_OC_SIDE, 0.0], T_FIRST)
+    v = np.interp(tt * 1e12, [p_[0] for p_ in pts], [p_[1] for p_ in pts])
+    P = np.fft.rfft(v)
+    f = np.fft.rfftfreq(n, dt)
+    out = {}
+    for code in codes:
+        d = np.loadtxt(os.path.join(run_dir, f"pulse_ac{code}.txt"), ndmin=2)
+        fa = d[:, 0]
+        if d.shape[0] != AC_N or abs(fa[0] - AC_DF) > 1 or abs(fa[-1] - AC_DF * AC_N) > 1e3:
+            raise sr.RunError(f"pulse_ac{code}.txt: unexpected frequency grid")
+        resp = []
+        for j in range(5):
+            h = d[:, 1 + 2 * j] + 1j * d[:, 2 + 2 * j]
+            H = np.zeros(len(f), complex)
+            m = min(len(f) - 1, AC_N)
+            H[1:m + 1] = h[:m]
+            H[0] = h[0].real            # the coupling capacitors' 16 kHz corner: flat over the 20 ns
+            resp.append(np.fft.irfft(H * P, n))
+        out[code] = (tt * 1e12, resp[0], np.column_stack(resp[1:]))
+    return out
+
+
+def eye_estimate(t, p, t_s, h1_lsb, tap_lsb):
+    """ISI-only inner eye (mV) at sampling instant t_s from a pulse p (V): 2*(cursor - residual ISI),
+    where h1 is taken out by speculation (to within half a DAC step), h2 and h3 by the taps (likewise),
+    and every other cursor from 3 UI before to the end counts in full."""
+    def at(x):
+        return float(np.interp(x, t, p)) * 1e3
+    c = at(t_s)
+    res = 0.0
+    k = -3
+    while t_s + k * UI <= t[-1]:
+        if k != 0:
+            h = at(t_s + k * UI)
+            if k == 1:
+                res += min(abs(h), h1_lsb / 2)
+            elif k in (2, 3):
+                res += min(abs(h), tap_lsb / 2) if abs(h) <= 31 * tap_lsb else abs(h) - 31 * tap_lsb
+            else:
+                res += abs(h)
+        k += 1
+    return 2 * (c - res), c
+
+
+def choose(corner, run_dir, h1_lsb, tap_lsb):
+    """The CTLE code and sampling instant with the largest ISI-only eye estimate (eye_estimate)."""
+    best = None
+    table = {}
+    pulses = pulse_ac(corner, run_dir)
+    for code, (t, pad, sums) in pulses.items():
+        p = sums.mean(axis=1)
+        i_pk = int(np.argmax(p))
+        for ts in np.arange(t[i_pk] - 20, t[i_pk] + 20.01, 1.0):
+            eye, c = eye_estimate(t, p, ts, h1_lsb, tap_lsb)
+            if best is None or eye > best[0]:
+                best = (eye, code, ts, t, p, pad, c)
+        table[code] = eye_estimate(t, p, t[i_pk], h1_lsb, tap_lsb)[0]
+    eye, code, ts, t, p, pad, c = best
+    pad_pk = t[int(np.argmax(pad))]
+    return {"code": code, "t_s": ts, "t": t, "p": p, "pad_peak": pad_pk, "eye_est": eye, "cursor": c,
+            "per_code": table}
+
+
+# ---------------------------------------------------------------- 3. lane
+def t_stop_ps(nbits=NBITS):
+    """The lane's transient: every bit sent, plus the channel and the pipeline behind the last one."""
+    return T_FIRST + (nbits + 2) * UI + 700
+
+
+def lane_deck(codes, bits, t_edge0, nbits=NBITS):
+    deck = header("Unaroll lane: PRBS7 through the 16 dB channel into the transistor rx")
+    deck += prbs.source_lines(bits, T_FIRST)
+    deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
+    deck += "* the lane's supply: its current is the lane's energy (bias references included)\n"
+    deck += "Vdd vdd 0 {vdd}\n"
+    deck += rxdeck.clock_sources(t_edge0, t_stop_ps(nbits)) + rxdeck.rx_instance(codes)
+    t_stop = t_stop_ps(nbits)
+    sums = " ".join(f"v(xrx.sum{k}p) v(xrx.sum{k}n)" for k in range(4))
+    digs = " ".join(f"v(q{j})" for j in range(8)) + " v(eq0) v(eq1) v(clkb) v(clkw)"
+    ints = " ".join(f"v(xrx.d{k})" for k in range(4)) + " v(xrx.e)"
+    cks = " ".join(f"v(xrx.{c})" for c in ("ck0", "ck90", "ck180", "ck270"))
+    deck += f"""
+.control
+set num_threads=1
+* operating point: straight to source stepping (gmin stepping fails on the whole rx and costs a minute)
+optran 1 0 1 100n 10u 0
+set wr_singlescale
+set wr_vecnames
+save {sums} {digs} {ints} {cks} i(vdd)
+tran 1p {t_stop:.1f}p 0 2p
+let ivdd = -i(vdd)
+wrdata lane.txt {sums} {digs} {ints} {cks} ivdd
+echo "lane_done = 1"
+.endc
+.end
+"""
+    return deck
+
+
+def meas(cmd, wave, spec_path, expect):
+    if not os.path.exists(MEAS):
+        raise sr.RunError(f"{MEAS} is not built (make meas)")
+    p = subprocess.run([MEAS, cmd, wave, spec_path], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if p.returncode != 0:
+        raise sr.RunError(f"unaroll_meas {cmd}: exit {p.returncode}: {p.stderr.strip()}")
+    figs = sr.figures(p.stdout)
+    missing = [e for e in expect if e not in figs]
+    if missing:
+        raise sr.RunError(f"unaroll_meas {cmd}: no {missing}")
+    return figs
+
+
+def main(corner, run_dir, nbits=NBITS):
+    """The lane at this corner. nbits other than NBITS only while designing (short runs)."""
+    checked_end = CHECKED_END if nbits == NBITS else nbits - 12
+    out = {}
+    # block figures this corner's lane needs
+    ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
+    h1tab = meas_slicer.h1_table(corner, sr.prepare(os.path.join(run_dir, "h1"), corner))
+    taps = meas_summer.tap_mv(corner, sr.prepare(os.path.join(run_dir, "taps"), corner))
+    flop = meas_digital.flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
+    dbuf = meas_digital.clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
+    h1_lsb = (h1tab[63] - h1tab[0]) / 63
+    tap_lsb = (taps["h2"][31] - taps["h2"][0]) / 31
+    out["aperture_ps"] = ap
+    out["clkbuf_delay_ps"] = dbuf
+
+    # pulse, codes and phase (written down as figures of this run)
+    ch = choose(corner, sr.prepare(os.path.join(run_dir, "pulse"), corner), h1_lsb, tap_lsb)
+    t, p, ts = ch["t"], ch["p"], ch["t_s"]
+    h = {k: float(np.interp(ts + k * UI, t, p)) * 1e3 for k in (1, 2, 3)}
+    h1_code = int(np.argmin([abs(v - h[1]) for v in h1tab]))
+    tap_code = {k: min(taps[f"h{k}"], key=lambda c_: abs(taps[f"h{k}"][c_] - h[k])) for k in (2, 3)}
+    t_code = int(min(255, round(ch["cursor"] / h1_lsb)))
+    codes = rxdeck.Codes(ctle=ch["code"], h1=h1_code, h2=tap_code[2], h3=tap_code[3], t=t_code)
+    t_s0 = ts                      # bit 0's sampling instant at the slicers (both decks put bit 0 at T_FIRST)
+    out.update({"ctle_code": ch["code"], "h1_code": h1_code, "h2_code": tap_code[2], "h3_code": tap_code[3],
+                "err_thr_code": t_code, "sample_at_ps": t_s0 - prbs.bit_centre_ps(0, T_FIRST),
+                "cursor_mv": ch["cursor"], "h1_pulse_mv": h[1], "h2_pulse_mv": h[2], "h3_pulse_mv": h[3],
+                "h1_thr_mv": h1tab[h1_code], "eye_est_mv": ch["eye_est"],
+                "pad_delay_ps": ch["pad_peak"] - prbs.bit_centre_ps(0, T_FIRST)})
+    for k, v in out.items():
+        sr.eprint(f"lane: {k} = {v}")
+
+    # clock placement: the buffered edge plus the aperture lands on t_s0
+    t_edge0 = t_s0 - ap - dbuf
+    lane_dir = sr.prepare(os.path.join(run_dir, "lane"), corner)
+    bits = prbs.prbs7(nbits)
+    sr.run(lane_deck(codes, bits, t_edge0, nbits), lane_dir, name="lane", expect=["lane_done"],
+           timeout=4 * 3600)
+    wave = os.path.join(lane_dir, "lane.txt")
+    names, data = read_wrdata(wave)
+    col = {n: i for i, n in enumerate(names)}
+    tt = data[:, 0] * 1e12
+    vdd = corner.vdd
+    # the buffered ck0 edge that samples bit 0
+    ck0 = data[:, col["v(xrx.ck0)"]]
+    rises = tt[1:][(ck0[:-1] < vdd / 2) & (ck0[1:] >= vdd / 2)]
+    k0 = int(np.argmin(abs(rises - (t_s0 - ap))))
+    t_first = float(rises[k0]) + ap
+    out["sample_offset_ps"] = t_first - t_s0
+    with open(os.path.join(lane_dir, "cells.spice")) as f:
+        caps = meas_digital.lane_captures(f.read(), lambda p_: "v(clkb)" if p_ == "clkb" else f"v(xrx.{p_})")
+    spec = os.path.join(lane_dir, "meas.spec")
+    with open(spec, "w") as f:
+        f.write(f"ui_ps = {UI}\nt_first_ps = {t_first - ap:.3f}\naperture_ps = {ap:.3f}\n")
+        f.write(f"warmup = {WARMUP}\nnbits = {checked_end}\n")
+        f.write("bits = " + "".join(map(str, bits)) + "\n")
+        for k in range(4):
+            f.write(f"h1p_{k} = {h1tab[h1_code]:.4f}\nh1n_{k} = {h1tab[h1_code]:.4f}\n")
+            f.write(f"sum{k}p = v(xrx.sum{k}p)\nsum{k}n = v(xrx.sum{k}n)\n")
+        f.write(f"vdd = {vdd}\n")
+        for j in range(8):
+            f.write(f"q{j} = v(q{j})\n")
+        f.write("clkb = v(clkb)\nmax_offset = 64\n")
+        f.write(f"t_launch_first_ps = {prbs.bit_centre_ps(0, T_FIRST):.3f}\n")
+        f.write(f"pad_delay_ps = {out['pad_delay_ps']:.3f}\n")
+        f.write(f"t_stop_ps = {t_stop_ps(nbits):.1f}\n")
+        f.write(f"ivdd = ivdd\nt_a_ps = {t_first + WARMUP * UI:.3f}\nt_b_ps = {t_first + checked_end * UI:.3f}\n")
+        f.write(f"t_setup_ps = {flop['setup']:.3f}\nt_hold_ps = {flop['hold']:.3f}\n")
+        f.write(f"t_from_ps = {t_first + WARMUP * UI:.3f}\nt_to_ps = {t_first + checked_end * UI:.3f}\n")
+        for i, (dd, cc, e) in enumerate(caps):
+            f.write(f"capture_{i} = {dd} {cc} {e}\n")
+    figs = {}
+    figs.update(meas("eye", wave, spec, ["eye_inner_mv"]))
+    figs.update(meas("errors", wave, spec, ["bit_errors", "bits_checked"]))
+    figs.update(meas("latency", wave, spec, ["latency_ui"]))
+    figs.update(meas("slack", wave, spec, ["capture_slack_ps"]))
+    figs.update(meas("energy", wave, spec, ["energy_pj"]))
+    out.update(figs)
+
+    # issue 5, case 2: the handover to the logic. q and eq change just after clkb's rising edge; the
+    # logic samples them on clkb's falling edge. The window: least time from a q/eq change to that edge,
+    # and from it to the next change (no flop setup or hold subtracted: the logic's own need is the row).
+    spec2 = os.path.join(lane_dir, "handover.spec")
+    with open(spec) as f, open(spec2, "w") as g:
+        for line in f:
+            if not line.startswith(("capture_", "t_setup_ps", "t_hold_ps")):
+                g.write(line)
+        g.write("t_setup_ps = 0\nt_hold_ps = 0\n")
+        for i, q in enumerate([f"v(q{j})" for j in range(8)] + ["v(eq0)", "v(eq1)"]):
+            g.write(f"capture_{i} = {q} v(clkb) fall\n")
+    hv = meas("slack", wave, spec2, ["capture_slack_ps"])
+    out["handover_slack_ps"] = hv["capture_slack_ps"]
+
+    # design review R7: the tap-2 loop, from a slice's buffered clock edge to its decision d (the worst
+    # over the run) plus the summer's tap settling (summer_tap.sp at this corner), against 2 UI
+    loop = 0.0
+    for k, ckn in enumerate(["ck0", "ck90", "ck180", "ck270"]):
+        ck = data[:, col[f"v(xrx.{ckn})"]]
+        dk = data[:, col[f"v(xrx.d{k})"]]
+        edges = tt[1:][(ck[:-1] < vdd / 2) & (ck[1:] >= vdd / 2)]
+        edges = edges[(edges > t_first + WARMUP * UI) & (edges < t_first + checked_end * UI)]
+        sw = np.nonzero((dk[1:] > vdd / 2) != (dk[:-1] > vdd / 2))[0]
+        xs = tt[sw]
+        for e in edges:
+            after = xs[(xs > e) & (xs < e + 2 * UI)]
+            if after.size:
+                loop = max(loop, float(after[0] - e))
+    out["ck_to_d_ps"] = loop
+    settle = meas_summer.run_checked(sr.read_deck("benches/summer_tap.sp"),
+                                     sr.prepare(os.path.join(run_dir, "settle"), corner), "summer_tap",
+                                     ["summer_tap_settle_ps"])["summer_tap_settle_ps"]
+    out["tap2_loop_ps"] = loop + settle
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}", flush=True)

@@ -1,0 +1,75 @@
+"""CTLE and termination measurements for the Unaroll benches.
+
+    measure(corner, run_dir)      benches/ctle_ac.sp: gain against frequency at every code, loaded by the
+                                  four summers and their wires. Returns ctle_peak_db (code 7, gain at
+                                  8 GHz over DC) and, as extra figures, ctle_peak_cK_db, ctle_dc_cK_db and
+                                  ctle_g4_cK_db for K = 0..7, ctle_cm_v, ctle_vcm_v, ctle_ma, ctle_mw.
+    measure_cal(corner, run_dir)  benches/ctle_cal.sp: design review R3. cal on, PRBS31 at 0.8 Vppd on
+                                  the pads; returns cal_residual_mv (worst residual differential at the
+                                  CTLE outputs), cal_residual_mean_mv, cal_open_mv (same bits, cal off)
+                                  and cal_pad_vppd_mv (what the pads saw).
+
+Both run through spicerun: any ngspice error, failed measure or missing figure raises spicerun.RunError.
+The run folder must have been prepared (spicerun.prepare) for the corner.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun as sr  # noqa: E402
+import prbs  # noqa: E402
+
+
+CODES = range(8)
+
+AC_FIGS = (["ctle_peak_db", "ctle_cm_v", "ctle_vcm_v", "ctle_ma", "ctle_mw"]
+           + [f"ctle_{kind}_c{k}_db" for kind in ("peak", "dc", "g4") for k in CODES])
+CAL_FIGS = ["cal_residual_mv", "cal_residual_mean_mv", "cal_open_mv", "cal_pad_vppd_mv"]
+
+# The calibration bench's bits: 0.5 ns idle, then CAL_BITS of PRBS31 (the deck's cal-on run ends at
+# 4.5 ns; its cal-off run takes the first 1 ns of bits). Sized by cost: a transient of this CTLE with its
+# four summers costs about 12 CPU-s per simulated ns at a 1 ps step (the whole measure_cal about 75 s).
+CAL_BITS = 64
+CAL_IDLE = 0.5e-9
+
+
+def _pick(figs, names):
+    return {k: figs[k] for k in names}
+
+
+def measure(corner, run_dir):
+    figs = sr.run(sr.read_deck("benches/ctle_ac.sp"), run_dir, name="ctle_ac", expect=AC_FIGS)
+    return _pick(figs, AC_FIGS)
+
+
+def measure_cal(corner, run_dir):
+    bits = prbs.prbs31(CAL_BITS, prbs.SEED_PRBS31_CAL)
+    with open(os.path.join(run_dir, "cal_src.spice"), "w") as f:
+        f.write("* PRBS31 sources for ctle_cal.sp, written by meas_ctle.measure_cal\n")
+        f.write(prbs.source_lines(bits, t_first_ps=CAL_IDLE * 1e12, name="vsrc"))
+    figs = sr.run(sr.read_deck("benches/ctle_cal.sp"), run_dir, name="ctle_cal", expect=CAL_FIGS)
+    return _pick(figs, CAL_FIGS)
+
+
+if __name__ == "__main__":
+    import argparse
+
+    ap = argparse.ArgumentParser(description="CTLE figures at one corner")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--at", default="")
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--cal", action="store_true", help="also run the calibration isolation bench")
+    a = ap.parse_args()
+    at = dict(kv.split("=") for kv in a.at.split(",") if kv.strip())
+    c = sr.Corner(a.corner, at)
+    d = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/ctle", c.name))
+    sr.prepare(d, c)
+    try:
+        out = measure(c, d)
+        if a.cal:
+            out.update(measure_cal(c, d))
+    except sr.RunError as e:
+        sr.eprint("FAILED:", e)
+        sys.exit(1)
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")

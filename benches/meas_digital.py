@@ -1,0 +1,361 @@
+"""Measurements of the digital blocks of Unaroll: mux-latch, clock buffer, demux and its capture timing.
+
+    measure(corner, run_dir) -> dict        the blocks bench's figures at this corner
+    mux(corner, run_dir)                    benches/mux.sp: sel -> d, clk -> d, data -> d, hold, force
+    clkbuf(corner, run_dir)                 benches/clkbuf.sp: edge and delay of phase 0 at its loads
+    clkbuf_delay(corner, run_dir) -> ps     the buffer's rising-edge delay (the lane places its phases)
+    flop_times(corner, run_dir) -> dict     benches/flop.sp: setup and hold of the demux's four capture
+                                            ways, by bisection; 'setup' and 'hold' are the worst
+    captures(netlist_text) -> list          the clock edge each demux input is captured on, read from the
+                                            demux netlist (so a wrong edge in the netlist shows)
+    capture(corner, run_dir, flop=None)     benches/capture.sp (design review R2): capture slack of every
+                                            d_k and e, the byte check and the demux's supply current
+    demux_check(corner, run_dir)            benches/demux.sp: the demux alone from ideal sources
+
+Every figure comes from a simulation run here; a run that fails, a waveform that is missing or short, a
+bisection whose bracket does not straddle, or a byte check that cannot align raises spicerun.RunError:
+nothing is ever reported as a pass or a zero that was not measured.
+
+Definitions
+  Capture slack of one capture (data net D captured on edges of clock C): for every edge of C in the
+  checked window, setup = edge - (last crossing of D before the edge) - t_setup, hold = (first crossing
+  of D after the edge) - edge - t_hold; crossings at vdd/2. The slack is the least over the edges and
+  both; capture_slack_ps the least over every capture. t_setup and t_hold are the flop's own, for the
+  way that capture is made (flop_times, at this corner).
+  Setup (hold) time of a way: the least time from the data's move to the clock edge (from the edge to
+  the data's move back) for which q reaches the right side of vdd/2 within 1.1 times its clock-to-q at
+  60 ps setup / 50 ps hold, and holds it 100 ps after the edge; both data senses, the worse is reported.
+"""
+import os
+import re
+
+import numpy as np
+
+import spicerun as sr
+
+UI = 62.5          # ps
+T0_CAPTURE = 250.0  # ps: the first ck0 edge of benches/capture.sp
+NB_CAPTURE = 32     # bits in benches/capture.sp
+
+
+# ------------------------------------------------------------------------------------------ helpers
+def read_wrdata(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: names, then rows. Returns (t_ps, {name: v})."""
+    if not os.path.exists(path):
+        raise sr.RunError(f"{path}: missing (the run wrote no waveform)")
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise sr.RunError(f"{path}: {data.shape} does not match its {len(names)} columns")
+    if not np.all(np.isfinite(data)):
+        raise sr.RunError(f"{path}: not a number in the waveform")
+    cols = {}
+    for i, n in enumerate(names[1:], start=1):
+        m = re.fullmatch(r"v\((.*)\)", n)
+        cols[m.group(1) if m else n] = data[:, i]
+    return data[:, 0] * 1e12, cols
+
+
+def crossings(t, v, level, sense=None):
+    """Times (ps) where v crosses level, linearly interpolated; sense 'rise', 'fall' or None (both)."""
+    a, b = v[:-1] - level, v[1:] - level
+    up = (a < 0) & (b >= 0)
+    dn = (a >= 0) & (b < 0)
+    sel = up if sense == "rise" else dn if sense == "fall" else (up | dn)
+    i = np.nonzero(sel)[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def run_deck(deck, corner, run_dir, expect, params=None):
+    """Run benches/<deck> in run_dir; params replaces values on its .param lines (name -> text)."""
+    text = sr.read_deck(os.path.join("benches", deck))
+    for k, v in (params or {}).items():
+        text, n = re.subn(rf"(?m)^(\.param .*\b{k}=)\S+", rf"\g<1>{v}", text)
+        if n != 1:
+            raise sr.RunError(f"benches/{deck}: parameter {k} not found once on a .param line")
+    return sr.run(text, run_dir, name=deck.replace(".sp", ""), expect=expect)
+
+
+def deck_bits(deck, key):
+    """A bit string written in a bench's comment line '* key: 0101...'."""
+    m = re.search(rf"(?m)^\* {key}[^:]*: ([01]+)\s*$", sr.read_deck(os.path.join("benches", deck)))
+    if not m:
+        raise sr.RunError(f"benches/{deck}: no '* {key}: ...' line")
+    return [int(c) for c in m.group(1)]
+
+
+# ------------------------------------------------------------------------------------------ mux
+MUX_FIGS = ["mux_sel_d_ps", "mux_sel_db_ps", "mux_clk_d_ps", "mux_clk_db_ps", "mux_data_d_ps",
+            "mux_hold_dev_v", "mux_func_ok"]
+
+
+def mux(corner, run_dir):
+    figs = run_deck("mux.sp", corner, run_dir, MUX_FIGS)
+    return {k: figs[k] for k in MUX_FIGS}
+
+
+# ------------------------------------------------------------------------------------------ clock buffer
+CLKBUF_FIGS = ["clkbuf_edge_ps", "clkbuf_rise_ps", "clkbuf_fall_ps", "clkbuf_delay_ps",
+               "clkbuf_fall_delay_ps", "clkbuf_ma"]
+
+
+def clkbuf(corner, run_dir):
+    figs = run_deck("clkbuf.sp", corner, run_dir, CLKBUF_FIGS)
+    return {k: figs[k] for k in CLKBUF_FIGS}
+
+
+def clkbuf_delay(corner, run_dir):
+    """Rising-edge delay of the clock buffer at phase 0's loads (ps)."""
+    return clkbuf(corner, run_dir)["clkbuf_delay_ps"]
+
+
+# ------------------------------------------------------------------------------------------ flops
+FLOP_TESTS = ["sar", "saf", "sbr", "sbf", "scr", "scf", "sdr", "sdf",
+              "har", "haf", "hbr", "hbf", "hcr", "hcf", "hdr", "hdf"]
+FLOP_BRACKET = {"s": (60.0, -30.0), "h": (50.0, -40.0)}   # (wide end: must pass, narrow end: must fail)
+FLOP_HALVINGS = 7
+
+
+def _flop_run(corner, run_dir, times):
+    params = {"t" + name: f"{times[name]:.4f}p" for name in FLOP_TESTS}
+    run_deck("flop.sp", corner, run_dir, ["flop_run_done"], params)
+    return read_wrdata(os.path.join(run_dir, "flop.txt"))
+
+
+def _flop_edges(t, c, vdd):
+    """Reference edge of each test at te (the deck's second edge): ck, clkb rising; clkf falling."""
+    ref = {}
+    for name in FLOP_TESTS:
+        way = name[1]
+        if way in "ab":
+            e = crossings(t, c["ck"], vdd / 2, "rise")
+        elif way == "c":
+            e = crossings(t, c["clkb"], vdd / 2, "rise")
+        else:
+            e = crossings(t, c["clkf"], vdd / 2, "fall")
+        if len(e) < 2:
+            raise sr.RunError("benches/flop.sp: fewer than two clock edges in flop.txt")
+        ref[name] = e[1]
+    return ref
+
+
+def flop_times(corner, run_dir):
+    """Setup and hold (ps) of each capture way by bisection; 'setup'/'hold' are the worst of the ways."""
+    vdd = corner.vdd
+    hi = {n: FLOP_BRACKET[n[0]][0] for n in FLOP_TESTS}
+    lo = {n: FLOP_BRACKET[n[0]][1] for n in FLOP_TESTS}
+    want = {n: (1 if n[2] == "r" else 0) for n in FLOP_TESTS}
+
+    # nominal run at the wide ends: each flop's clock-to-q
+    t, c = _flop_run(corner, run_dir, hi)
+    ref = _flop_edges(t, c, vdd)
+    cq = {}
+    for n in FLOP_TESTS:
+        x = crossings(t, c["q" + n], vdd / 2, "rise" if want[n] else "fall")
+        x = x[(x > ref[n]) & (x < ref[n] + 100.0)]
+        if len(x) != 1:
+            raise sr.RunError(f"benches/flop.sp: flop {n} did not switch once after its edge at the "
+                              f"bracket's wide end")
+        cq[n] = x[0] - ref[n]
+
+    def passes(t, c, ref):
+        out = {}
+        for n in FLOP_TESTS:
+            q = c["q" + n]
+            va = np.interp(ref[n] + 1.1 * cq[n], t, q)
+            vb = np.interp(ref[n] + 100.0, t, q)
+            out[n] = (va > vdd / 2 and vb > vdd / 2) if want[n] else (va < vdd / 2 and vb < vdd / 2)
+        return out
+
+    t, c = _flop_run(corner, run_dir, lo)
+    bad = [n for n, p in passes(t, c, _flop_edges(t, c, vdd)).items() if p]
+    if bad:
+        raise sr.RunError(f"benches/flop.sp: {', '.join(bad)} pass at the bracket's narrow end")
+    for _ in range(FLOP_HALVINGS):
+        mid = {n: 0.5 * (lo[n] + hi[n]) for n in FLOP_TESTS}
+        t, c = _flop_run(corner, run_dir, mid)
+        p = passes(t, c, _flop_edges(t, c, vdd))
+        for n in FLOP_TESTS:
+            if p[n]:
+                hi[n] = mid[n]
+            else:
+                lo[n] = mid[n]
+    out = {"setup": max(hi[n] for n in FLOP_TESTS if n[0] == "s"),
+           "hold": max(hi[n] for n in FLOP_TESTS if n[0] == "h")}
+    for way in "abcd":
+        out[f"setup_{way}"] = max(hi["s" + way + "r"], hi["s" + way + "f"])
+        out[f"hold_{way}"] = max(hi["h" + way + "r"], hi["h" + way + "f"])
+        out[f"cq_{way}"] = max(cq["s" + way + "r"], cq["s" + way + "f"])
+    return out
+
+
+# ------------------------------------------------------------------------------------------ captures
+def _subckt(text, name):
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
+    if not m:
+        raise sr.RunError(f"no subcircuit {name} in the netlist")
+    lines = []
+    for raw in m.group(1).splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports = lines[0].split()
+    return ports, lines[1:]
+
+
+def captures(netlist_text):
+    """The demux's captures of its inputs, from its netlist: a list of dicts
+    {inst, data, clock, edge, way}: data is a demux input (d0..d3, e), clock a demux port (ck0..ck270,
+    clkb) and edge 'rise' or 'fall' of it; way the flop_times way (a: enable flop, b: flop on a phase,
+    c: flop on clkb's rising edge, d: flop on clkbb, i.e. clkb's falling edge)."""
+    ports, body = _subckt(netlist_text, "demux")
+    inputs = {"d0", "d1", "d2", "d3", "e"}
+    phases = {"ck0", "ck90", "ck180", "ck270"}
+    inv = {}            # output net -> input net of the demux's clock inverters
+    flops = []
+    for line in body:
+        tok = [w for w in line.split() if "=" not in w]      # instance parameters dropped
+        if not tok[0].lower().startswith("x"):
+            continue
+        cell = tok[-1].lower()
+        pins = tok[1:-1]
+        if cell == "dmx_ckinv":
+            inv[pins[1]] = pins[0]
+        elif cell == "dmx_ff":
+            flops.append((tok[0], pins[0], pins[1], False))
+        elif cell == "dmx_ffe":
+            flops.append((tok[0], pins[0], pins[3], True))
+    out = []
+    for inst, data, ck, enable in flops:
+        if data not in inputs:
+            continue
+        if ck in phases:
+            clock, edge, way = ck, "rise", "a" if enable else "b"
+        elif ck == "clkb":
+            clock, edge, way = "clkb", "rise", "a" if enable else "c"
+        elif inv.get(ck) == "clkb":
+            clock, edge, way = "clkb", "fall", "a" if enable else "d"
+        else:
+            raise sr.RunError(f"demux: {inst} captures {data} on {ck}, which is neither a phase nor clkb")
+        out.append({"inst": inst, "data": data, "clock": clock, "edge": edge, "way": way})
+    seen = {c["data"] for c in out}
+    if seen != inputs:
+        raise sr.RunError(f"demux: no capture found for {', '.join(sorted(inputs - seen))}")
+    return out
+
+
+def capture_slack(t, cols, caps, flop, vdd, t_from, t_to):
+    """Least setup and hold slack (ps) of each capture over its clock edges in [t_from, t_to]."""
+    res = {}
+    for c in caps:
+        edges = crossings(t, cols[c["clock"]], vdd / 2, c["edge"])
+        edges = edges[(edges >= t_from) & (edges <= t_to)]
+        if len(edges) == 0:
+            raise sr.RunError(f"capture {c['inst']}: no {c['clock']} edge in the window")
+        x = crossings(t, cols[c["data"]], vdd / 2)
+        su = ho = np.inf
+        for e in edges:
+            before = x[x < e]
+            after = x[x > e]
+            if len(before):
+                su = min(su, e - before[-1] - flop["setup_" + c["way"]])
+            if len(after):
+                ho = min(ho, after[0] - e - flop["hold_" + c["way"]])
+        res[c["inst"]] = (su, ho)
+    return res
+
+
+# ------------------------------------------------------------------------------------------ byte check
+def byte_check(t, cols, bits, ebits, vdd, first_byte=1):
+    """Read q0..q7, eq0, eq1 at clkb's falling edges; find the alignment (a whole number of nibbles)
+    under which every byte from first_byte on (whose bits were all sent) matches, and the error bits
+    (eq0 of b0's sample, eq1 of b4's). Returns (ok, bytes_checked, offset); raises when undecided."""
+    falls = crossings(t, cols["clkb"], vdd / 2, "fall")
+    got = []
+    for tf in falls:
+        i = np.searchsorted(t, tf)
+        q = [int(cols[f"q{j}"][i] > vdd / 2) for j in range(8)]
+        eq = [int(cols[f"eq{j}"][i] > vdd / 2) for j in range(2)]
+        got.append((q, eq))
+    best = None
+    for off in range(-16, 17, 4):           # bit index of b0 of the first byte read
+        good = n = 0
+        for b, (q, eq) in enumerate(got[first_byte:], start=first_byte):
+            s = off + 8 * b
+            if s < 0 or s + 8 > len(bits):
+                continue
+            n += 1
+            good += (q == bits[s:s + 8]) and (eq == [ebits[s // 4], ebits[s // 4 + 1]])
+        if n >= 2 and (best is None or good > best[0]):
+            best = (good, n, off)
+    if best is None:
+        raise sr.RunError("demux byte check: fewer than two complete bytes to judge")
+    good, n, off = best
+    return int(good == n), n, off
+
+
+# ------------------------------------------------------------------------------------------ benches
+def capture(corner, run_dir, flop=None):
+    """benches/capture.sp: capture slack (ps) of every d_k and e, the byte check and demux_ma."""
+    if flop is None:
+        flop = flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
+    figs = run_deck("capture.sp", corner, run_dir, ["demux_ma", "mux4_ma", "capture_run_done"])
+    t, cols = read_wrdata(os.path.join(run_dir, "capture.txt"))
+    vdd = corner.vdd
+    with open(os.path.join(run_dir, "cells.spice")) as f:
+        caps = captures(f.read())
+    # checked window: from the second byte (the first has bits from before b0) to the last full edge
+    t_from = T0_CAPTURE + 500.0
+    t_to = T0_CAPTURE + NB_CAPTURE * UI + 100.0
+    if t[-1] < t_to + 150.0:
+        raise sr.RunError("benches/capture.sp: the waveform ends before the checked window does")
+    sl = capture_slack(t, cols, caps, flop, vdd, t_from, t_to)
+    out = {"capture_slack_ps": min(min(s, h) for s, h in sl.values()),
+           "capture_setup_slack_ps": min(s for s, h in sl.values()),
+           "capture_hold_slack_ps": min(h for s, h in sl.values())}
+    for inst, (s, h) in sl.items():
+        out[f"capture_{inst}_ps"] = min(s, h)
+    bits = deck_bits("capture.sp", "bits")
+    ebits = deck_bits("capture.sp", "ebits")
+    ok, n, off = byte_check(t, cols, bits, ebits, vdd)
+    out.update({"demux_ok": ok, "demux_bytes": n, "demux_ma": figs["demux_ma"], "mux4_ma": figs["mux4_ma"]})
+    # enable of the ck180 enable flops (clkbb retimed on ck0): its distance to the ck180 edges
+    en = crossings(t, cols["xdmx.en180"], vdd / 2)
+    e180 = crossings(t, cols["ck180"], vdd / 2, "rise")
+    e180 = e180[(e180 >= t_from) & (e180 <= t_to)]
+    out["demux_en_margin_ps"] = float(min(abs(en[:, None] - e180[None, :]).min(), 1e3)) if len(en) else 0.0
+    return out
+
+
+def lane_captures(netlist_text, column):
+    """(data column, clock column, edge) for each capture, for unaroll_meas slack in the lane; column maps
+    a demux port to its waveform column, e.g. lambda p: "v(clkb)" if p == "clkb" else f"v(xrx.{p})"."""
+    return [(column(c["data"]), column(c["clock"]), c["edge"]) for c in captures(netlist_text)]
+
+
+def demux_check(corner, run_dir):
+    """benches/demux.sp: the demux alone from ideal sources: demux_ok, demux_ma."""
+    figs = run_deck("demux.sp", corner, run_dir, ["demux_ma", "demux_run_done"])
+    t, cols = read_wrdata(os.path.join(run_dir, "demux.txt"))
+    ok, n, off = byte_check(t, cols, deck_bits("demux.sp", "bits"), deck_bits("demux.sp", "ebits"),
+                            corner.vdd)
+    return {"demux_ok": ok, "demux_bytes": n, "demux_ma": figs["demux_ma"]}
+
+
+def measure(corner, run_dir):
+    out = {}
+    out.update(mux(corner, sr.prepare(os.path.join(run_dir, "mux"), corner)))
+    out.update(clkbuf(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner)))
+    flop = flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
+    out["flop_setup_ps"] = flop["setup"]
+    out["flop_hold_ps"] = flop["hold"]
+    cap = capture(corner, sr.prepare(os.path.join(run_dir, "capture"), corner), flop)
+    out["demux_ok"] = cap["demux_ok"]
+    out["demux_ma"] = cap["demux_ma"]
+    out["demux_capture_slack_ps"] = cap["capture_slack_ps"]
+    return out

@@ -1,0 +1,151 @@
+"""Design review R1: the four-slice ring bench.
+
+The four speculative muxes form a ring through their sel inputs. With h1 > c/2, a held decision that fell
+inside +-h1 makes its mux an inverter of sel, and without the mux-latch a new decision of slice k-2 would
+ripple round and flip d[n-3] shortly before bit n is sampled, so tap 3 would take the wrong sign.
+
+This bench builds the four slices' decision paths exactly as slice.sp has them (P and N StrongARMs with
+their thrdac and trimdac, the mux-latch, the 1 fF*pair_wire decision nets), clocks them with the four
+phases through clkbuf, and feeds each slice's StrongARM pair an ideal summer output: for bit n,
+y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1), with h1 = 0.6 c (c = 100 mV) and the thresholds at the h1 code
+nearest 60 mV, for the repeating pattern 0 1 0 1 1 (five bits against four slices, so every slice meets
+every case). It checks that d[n-3] (slice k+1's decision, which tap 3 of slice k reads) stays steady from
+t_n - 50 ps to t_n + 20 ps, where t_n is slice k's buffered clock edge plus the StrongARM's aperture.
+
+Figures: ring_margin_ps (the least distance of any d[n-3] transition outside that window; negative when
+one falls inside), ring_errors (wrong decisions; the pattern is known), ring_checks (bits checked).
+"""
+import os
+
+import numpy as np
+
+import rxdeck
+import spicerun as sr
+
+UI = 62.5
+C_MV = 100.0
+H1_MV = 60.0
+PATTERN = [0, 1, 0, 1, 1]
+NBITS = 60          # bits; the first 12 are warm-up
+WARMUP = 12
+CM = 0.5            # the summer's output common mode (5/7 vdd at 0.7 V): used as (5/7)*vdd
+T0 = 300.0          # ps: a rising 50 % crossing of ck0 at the bench source
+
+
+def _sm(v, n):
+    return (1 if v < 0 else 0), [(abs(v) >> i) & 1 for i in range(n - 1, -1, -1)]
+
+
+def deck(h1_code, bits, ap):
+    lv = lambda b: "{vdd}" if b else "0"
+    s, mag = _sm(h1_code, 6)
+    h1 = " ".join(lv(b) for b in mag)
+    lines = ["Unaroll ring bench (design review R1): four slices' StrongARM pairs and mux-latches",
+             ".include header.spice", ".include cells.spice", "Vdd vdd 0 {vdd}",
+             "* code rails", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+    h1n = " ".join("hi" if b else "lo" for b in mag)
+    for k in range(4):
+        # bench phase k: 4 GHz, 10 ps edges; slice k samples bit n = 4m + k
+        lines.append(f"xcb{k} cin{k} ck{k} vdd 0 clkbuf")
+        lines.append(f"Cw_ck{k} ck{k} 0 {{1f*cscale}}")
+        # the ideal summer output for slice k: y for its bits, held 4 UI around each sample
+        pts = []
+        for n in range(k, len(bits), 4):
+            prev = bits[n - 1] if n > 0 else 0
+            y = (C_MV * (2 * bits[n] - 1) + H1_MV * (2 * prev - 1)) / 1000
+            t_n = T0 + n * UI + 5 + ap        # about the sampling instant (bench edge + buffer + aperture)
+            t_a = t_n - 2 * UI
+            if not pts:
+                pts.append((0.0, y))
+            else:
+                pts.append((t_a - 5, pts[-1][1]))
+            pts.append((t_a + 5, y))
+        pw = " ".join(f"{t:.2f}p {v:.5f}" for t, v in pts)
+        lines.append(f"Vy{k}d y{k}d 0 PWL({pw})")
+        lines.append(f"By{k}p y{k}p 0 V = {{vdd*5/7}} + 0.5*v(y{k}d)")
+        lines.append(f"By{k}n y{k}n 0 V = {{vdd*5/7}} - 0.5*v(y{k}d)")
+        # the slice's decision path, as in slice.sp
+        prev = (k - 1) % 4
+        lines.append(f"xsap{k} y{k}p y{k}n ck{k} pp{k} pn{k} thpp{k} thpn{k} vdd 0 strongarm wire={{pair_wire}}")
+        lines.append(f"xsan{k} y{k}p y{k}n ck{k} np{k} nn{k} thnp{k} thnn{k} vdd 0 strongarm wire={{pair_wire}}")
+        lines.append(f"xthp{k} lo lo lo {h1n} ithp{k} thpp{k} thpn{k} vdd 0 thrdac")
+        lines.append(f"xthn{k} hi lo lo {h1n} ithn{k} thnp{k} thnn{k} vdd 0 thrdac")
+        lines.append(f"xtrp{k} lo lo lo lo lo lo lo itrp{k} thpp{k} thpn{k} vdd 0 trimdac")
+        lines.append(f"xtrn{k} lo lo lo lo lo lo lo itrn{k} thnp{k} thnn{k} vdd 0 trimdac")
+        for i in ("ithp", "ithn", "itrp", "itrn"):
+            lines.append(f"I{i}{k} vdd {i}{k} 20u")
+        lines.append(f"xmux{k} pp{k} np{k} d{prev} lo lo ck{k} d{k} db{k} vdd 0 mux wire={{pair_wire}}")
+        for n_ in ("pp", "pn", "np", "nn"):
+            lines.append(f"Cw_{n_}{k} {n_}{k} 0 {{0.15f*cscale*pair_wire}}")
+        lines.append(f"Cw_d{k} d{k} 0 {{1f*cscale*pair_wire}}")
+        lines.append(f"Cw_db{k} db{k} 0 {{1f*cscale*pair_wire}}")
+        # the two summer taps that d and db drive in the lane: 0.2 fF of gate each (summer.sp's tap pairs)
+        lines.append(f"Ctl{k} d{k} 0 0.4f")
+        lines.append(f"Ctlb{k} db{k} 0 0.4f")
+    t_stop = T0 + len(bits) * UI + 200
+    lines.insert(7, rxdeck.clock_sources(T0, t_stop, nodes=("cin0", "cin1", "cin2", "cin3")))
+    vecs = " ".join(f"v(d{k}) v(ck{k})" for k in range(4))
+    lines.append(f"""
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1p {t_stop:.0f}p 0 1p
+wrdata ring.txt {vecs}
+echo "ring_done = 1"
+.endc
+.end
+""")
+    return "\n".join(lines) + "\n"
+
+
+def measure(corner, run_dir, h1_code=None, ap=None):
+    import meas_slicer
+    if ap is None:
+        ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
+    if h1_code is None:
+        tab = meas_slicer.h1_table(corner, sr.prepare(os.path.join(run_dir, "h1"), corner))
+        h1_code = int(np.argmin([abs(v - H1_MV) for v in tab]))
+    bits = [PATTERN[i % len(PATTERN)] for i in range(NBITS)]
+    sr.run(deck(h1_code, bits, ap), run_dir, name="ring", expect=["ring_done"])
+    with open(os.path.join(run_dir, "ring.txt")) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    col = {n: i for i, n in enumerate(names)}
+    t = data[:, 0] * 1e12
+    vdd = corner.vdd
+
+    def crossings(v):
+        s = v > vdd / 2
+        idx = np.nonzero(s[1:] != s[:-1])[0]
+        # linear interpolation of the vdd/2 crossing
+        return np.array([t[i] + (vdd / 2 - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]) for i in idx])
+
+    d = {k: data[:, col[f"v(d{k})"]] for k in range(4)}
+    dx = {k: crossings(d[k]) for k in range(4)}
+    margin, errors, checks = None, 0, 0
+    for k in range(4):
+        ck = data[:, col[f"v(ck{k})"]]
+        rises = t[1:][(ck[:-1] < vdd / 2) & (ck[1:] >= vdd / 2)]
+        for m, edge in enumerate(rises):
+            n = int(round((edge - T0 - k * UI) / (4 * UI))) * 4 + k
+            if n < WARMUP or n + 1 >= len(bits):
+                continue
+            t_n = edge + ap
+            # the decision of bit n, read 2 UI after its edge (inside the latch's hold)
+            dn = np.interp(edge + 2 * UI, t, d[k]) > vdd / 2
+            errors += int(dn != bool(bits[n]))
+            checks += 1
+            x = dx[(k + 1) % 4]
+            lo, hi = t_n - 50, t_n + 20
+            inside = x[(x >= lo) & (x <= hi)]
+            if inside.size:
+                m_ = -float(min(np.min(inside - lo), np.min(hi - inside)))
+            else:
+                before = x[x < lo]
+                after = x[x > hi]
+                m_ = min(lo - before.max() if before.size else 1e3, after.min() - hi if after.size else 1e3)
+            margin = m_ if margin is None else min(margin, m_)
+    if not checks:
+        raise sr.RunError("ring: no bit was checked")
+    return {"ring_margin_ps": margin, "ring_errors": errors, "ring_checks": checks, "ring_h1_code": h1_code}

@@ -1,0 +1,141 @@
+"""The rx instance and its static code sources, for the benches that simulate the whole receiver.
+
+Codes are static CMOS levels from the logic; in transistor benches they are sources at 0 or vdd. A code
+set is a plain dict (see Codes); this module writes the rx instance line and one source per code net.
+"""
+from dataclasses import dataclass, field
+
+
+def bits(value, n):
+    """MSB-first list of n bits of a non-negative integer."""
+    if value < 0 or value >= (1 << n):
+        raise ValueError(f"code {value} does not fit {n} bits")
+    return [(value >> i) & 1 for i in range(n - 1, -1, -1)]
+
+
+@dataclass
+class Codes:
+    ctle: int = 7            # CTLE zero code c2..c0
+    cal: int = 0             # 1: pads switched off, CTLE gates tied to vcm
+    h1: int = 0              # h1 magnitude, 6 bits
+    h2: int = 0              # signed tap 2 code, -31..31 (sign-magnitude on the pins)
+    h3: int = 0              # signed tap 3 code
+    frc: int = 0             # mux force
+    fsel: int = 0
+    t: int = 0               # signed error threshold, -255..255
+    trim: dict = field(default_factory=dict)   # 'tr' (error slicer), 's0p', 's0n', ... : signed -63..63
+
+
+def _sm(v, n):
+    """sign-magnitude: (sign, MSB-first magnitude bits); sign 1 for negative."""
+    if abs(v) >= (1 << n):
+        raise ValueError(f"code {v} does not fit sign + {n} bits")
+    return (1 if v < 0 else 0), bits(abs(v), n)
+
+
+def code_levels(c: Codes):
+    """Every code net of rx with its level (0 or 1), in rx's port order."""
+    lv = {}
+    for name, b in zip(["c2", "c1", "c0"], bits(c.ctle, 3)):
+        lv[name] = b
+    lv["cal"] = c.cal
+    for i, b in zip(range(5, -1, -1), bits(c.h1, 6)):
+        lv[f"h1_{i}"] = b
+    for tap, v in (("h2", c.h2), ("h3", c.h3)):
+        s, m = _sm(v, 5)
+        lv[f"{tap}s"] = s
+        for i, b in zip(range(4, -1, -1), m):
+            lv[f"{tap}_{i}"] = b
+    lv["frc"] = c.frc
+    lv["fsel"] = c.fsel
+    s, m = _sm(c.t, 8)
+    lv["ts"] = s
+    for i, b in zip(range(7, -1, -1), m):
+        lv[f"t{i}"] = b
+    s, m = _sm(c.trim.get("tr", 0), 6)
+    lv["trs"] = s
+    for i, b in zip(range(5, -1, -1), m):
+        lv[f"tr{i}"] = b
+    for k in range(4):
+        for pn in "pn":
+            s, m = _sm(c.trim.get(f"s{k}{pn}", 0), 6)
+            lv[f"s{k}{pn}s"] = s
+            for i, b in zip(range(5, -1, -1), m):
+                lv[f"s{k}{pn}{i}"] = b
+    return lv
+
+
+OUTPUTS = ["q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "eq1", "eq0", "clkb", "clkw"]
+
+
+def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck180in", "ck270in"),
+                name="xrx", vdd="vdd"):
+    """The rx instance line and a source on each of its global code nets cd_<code>."""
+    lv = code_levels(c)
+    lines = ["* rx, and its static codes: sources at 0 or vdd on the global code nets"]
+    ports = list(pads) + list(clocks) + OUTPUTS + [vdd, "0"]
+    lines.append(f"{name} " + " ".join(ports) + " rx")
+    for k, v in lv.items():
+        lines.append(f"Vcd_{k} cd_{k} 0 {'{vdd}' if v else '0'}")
+    return "\n".join(lines) + "\n"
+
+PHASES = ("ck0in", "ck90in", "ck180in", "ck270in")
+UI_PS = 62.5
+CLK_EDGE_PS = 10.0      # bench phase edges, 0-100 %
+
+
+def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
+    """The four bench phases as PWL sources: 4 GHz, 50 % duty, 10 ps edges.
+
+    ck0's rising edges cross 50 % at t_rise0_ps + m * 250 ps, and phase k lags by k UI.
+    Every run starts from the stopped state: ck0 and ck90 low, ck180 and ck270 high. The operating point
+    is found there (the demux's flops take their complement clock from the opposite phase, so with all
+    four phases low its toggle loops have no DC solution; in this state source stepping finds one).
+    Each phase holds its stopped level until its periodic waveform first reaches that level, and
+    follows the waveform from then on, so ck180 stays the complement of ck0, and ck270 of ck90.
+    With t_rise0_ps None the phases stand still in that state (AC and pulse runs).
+    The bench phases are clock generation, which the lane's energy excludes: they are sources of their
+    own, not the lane's vdd.
+    """
+    out = ["* bench phases (clock generation: not counted in the lane's energy)"]
+    period = 4 * UI_PS
+    h = CLK_EDGE_PS / 2
+    for k, node in enumerate(nodes):
+        stopped = 0.0 if k < 2 else 1.0
+        if t_rise0_ps is None:
+            out.append(f"{name}{k} {node} 0 {'0' if stopped == 0 else '{vdd}'}")
+            continue
+        r = (t_rise0_ps + k * UI_PS) % period          # a rising 50 % crossing in [0, period)
+
+        def v(t):
+            """the periodic waveform (0..1) at time t"""
+            x = (t - r) % period                         # time since a rising 50 % crossing
+            if x < h:
+                return 0.5 + x / CLK_EDGE_PS
+            if x < period / 2 - h:
+                return 1.0
+            if x < period / 2 + h:
+                return 0.5 - (x - period / 2) / CLK_EDGE_PS
+            if x < period - h:
+                return 0.0
+            return 0.5 + (x - period) / CLK_EDGE_PS
+        corners = []
+        m = -1
+        while True:
+            base = r + m * period
+            for c in (base - h, base + h, base + period / 2 - h, base + period / 2 + h):
+                if 0 < c <= t_stop_ps:
+                    corners.append(c)
+            if base > t_stop_ps:
+                break
+            m += 1
+        corners = sorted(set(corners))
+        # join the periodic waveform at the first corner where it sits at the stopped level
+        j = next(i for i, c in enumerate(corners) if v(c) == stopped and v(c + 1.0) == stopped)
+        corners = [0.0] + corners[j:]
+        lv = lambda x: "0" if x <= 0 else ("{vdd}" if x >= 1 else f"{{{x:.4f}*vdd}}")
+        pts = " ".join(f"{c:.3f}p {lv(stopped if i == 0 else v(c))}" for i, c in enumerate(corners))
+        words = pts.split(" ")
+        rows = [" ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
+        out.append(f"{name}{k} {node} 0 PWL(" + "\n+ ".join(rows) + ")")
+    return "\n".join(out) + "\n"

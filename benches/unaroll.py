@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""The Unaroll bench script: one script serves the benches of signoff/unaroll.toml.
+
+    python3 benches/unaroll.py blocks        # under signoff: every block at this corner
+    python3 benches/unaroll.py lane          # under signoff: the whole transistor lane at this corner
+    python3 benches/unaroll.py deck DECK [--corner tt] [--at name=value,...] [--dir DIR]
+                                             # while designing: one deck at one corner, figures printed
+
+Under signoff the corner comes from SIGNOFF_* and the run folder is $SIGNOFF_DIR. Figures are printed
+as 'name = number' on stdout; everything else goes to stderr. Any failed simulation exits non-zero.
+"""
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicerun as sr  # noqa: E402
+
+
+def parse_at(s):
+    out = {}
+    for item in (s or "").split(","):
+        if item.strip():
+            k, v = item.split("=")
+            out[k.strip()] = v.strip()
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("mode", choices=["blocks", "lane", "deck"])
+    ap.add_argument("deck", nargs="?")
+    ap.add_argument("--corner", default=None)
+    ap.add_argument("--at", default="")
+    ap.add_argument("--dir", default=None)
+    ap.add_argument("--bits", type=int, default=None, help="lane only, while designing: a shorter run")
+    a = ap.parse_args()
+    corner = sr.Corner(a.corner, parse_at(a.at))
+    run_dir = a.dir or os.environ.get("SIGNOFF_DIR") or os.path.join(
+        sr.ROOT, "build/dev", (os.path.basename(a.deck or a.mode).replace(".sp", "")) + "-" + corner.name)
+    run_dir = os.path.abspath(run_dir)
+    sr.prepare(run_dir, corner)
+    try:
+        if a.mode == "deck":
+            figs = sr.run(sr.read_deck(a.deck), run_dir, name=os.path.basename(a.deck).replace(".sp", ""))
+            for k, v in figs.items():
+                print(f"{k} = {v:.6g}")
+        elif a.mode == "blocks":
+            import blocks
+            blocks.main(corner, run_dir)
+        elif a.mode == "lane":
+            import lane
+            if a.bits and corner.under_signoff:
+                raise SystemExit("--bits is for designing only; the signed-off lane runs its full count")
+            lane.main(corner, run_dir, **({"nbits": a.bits} if a.bits else {}))
+    except sr.RunError as e:
+        sr.eprint("FAILED:", e)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,35 @@
+* strongarm (behavioural twin of spice/strongarm.sp, same ports): a comparator sampled on clk's rising
+* edge, held until the next one.
+*
+*   outp = 1 when (inp - inn) - k*(thp - thn) > 0 at the edge, k = 1.52 (the transistor slicer's gain
+*   from thp - thn at tt, h1 codes 0..63); outn = !outp.
+*
+* The decision is the input's side when clk crosses vdd/2 (a master-slave pair of 1 ps trackers; the
+* transistor slicer's aperture is -0.4 to +1.3 ps after clk's 50 %), and reaches the outputs through a
+* 25 ps RC: clk 50 % to output 50 % about 19 ps, the transistor slicer's 15 to 26 ps over the corners. No offset, noise or
+* metastability: a tie decides 0. The input loads are capacitances of the transistor slicer's gates
+* (estimates: 0.5 fF on each input, 0.7 fF on each threshold node, 2 fF on clk).
+.subckt strongarm inp inn clk outp outn thp thn vdd vss wire=1
+.param kthr=1.52
+Cinp inp vss 0.5f
+Cinn inn vss 0.5f
+Cthp thp vss 0.7f
+Cthn thn vss 0.7f
+Cclk clk vss 2f
+* master: follows the decision's sign while clk is below vdd/2 (1 ps), holds from clk's 50 % on
+Cm m vss 1f
+Rm m vss 1G
+Bm vss m i = 1m*(v(clk,vss) < v(vdd,vss)/2 ? 1 : 0)*((v(inp,inn) - kthr*v(thp,thn) > 0 ? v(vdd,vss) : 0) - v(m,vss))
+* slave: takes the master's side while clk is above vdd/2 (1 ps), holds through the reset
+Cq q vss 1f
+Rqh q vss 1G
+Bq vss q i = 1m*(v(clk,vss) > v(vdd,vss)/2 ? 1 : 0)*((v(m,vss) > v(vdd,vss)/2 ? v(vdd,vss) : 0) - v(q,vss))
+* (1 Gohm on each holding node gives the operating point a DC path: a 1 ms hold)
+* outputs through the 25 ps RC
+Rq q qd 25k
+Cqd qd vss 1f
+Eoutp outp vss qd vss 1
+Boutn outn vss v = v(vdd,vss) - v(qd,vss)
+Cw_outp outp vss {0.15f*cscale*wire}
+Cw_outn outn vss {0.15f*cscale*wire}
+.ends strongarm

@@ -1,0 +1,88 @@
+* rx: the Unaroll receiver slice, pad to 4:8 demux output.
+*
+*  pad -- term -- ctle ==+== slice0 (ck0)   --d0--+
+*                        +== slice1 (ck90)  --d1--+
+*                        +== slice2 (ck180) --d2--+-- demux 4:8 --> q7..q0, eq1 eq0, clkb, clkw
+*                        +== slice3 (ck270) --d3--+
+*                        +== (summer 0) errslice (ck0) --e--+
+*  ck0in..ck270in -- clkbuf x4 --> slices, errslice, demux
+*
+* Slice k samples bit n on its phase; its mux selects with d[n-1] from slice k-1; its summer takes tap 2
+* from slice k-2 and tap 3 from slice k-3 (= k+1).
+*
+* Ports
+*   padp padn                 the pads (the channel's far end with its 150 fF)
+*   ck0in ck90in ck180in ck270in   the four 4 GHz phases from the bench
+*   q7..q0 eq1 eq0 clkb clkw  demux outputs
+*   vdd vss
+*
+* Codes. The static codes from the logic's register block are the global nets cd_<code>, not ports:
+*   cd_c2..cd_c0 cd_cal         CTLE code and calibration switch
+*   cd_h1_5..cd_h1_0            h1 magnitude (all four slices)
+*   cd_h2s cd_h2_4..cd_h2_0, cd_h3s cd_h3_4..cd_h3_0   taps 2 and 3
+*   cd_frc cd_fsel              mux force (calibration)
+*   cd_ts cd_t7..cd_t0, cd_trs cd_tr5..cd_tr0   error threshold and the error slicer's trim
+*   cd_sKps cd_sKp5..cd_sKp0    trim of slice K's P slicer (sign + 6 bits); cd_sKns... its N slicer
+* They are global because ngspice 45 connects a subcircuit's ports wrongly past its 100th, without a
+* word (docs/design-notes.md); rx with every code as a port had 116. A bench drives each with a source
+* at 0 or vdd (benches/rxdeck.py).
+*
+* Bias: the CTLE's 20 uA reference stands in for the bias distribution (drawn from vdd), as in slice.sp.
+* Wire loads: nets that cross between slices (the CTLE output, the buffered phases, summer 0's branch to
+* the error slicer) carry 1 fF*cscale; the decision nets carry theirs in slice.sp; nets local to this
+* level (pads, vcm, bias) 0.15 fF*cscale. Code nets are static levels and carry no wire model.
+.global cd_c2 cd_c1 cd_c0 cd_cal cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0 cd_h2s cd_h2_4 cd_h2_3 cd_h2_2
++ cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel cd_ts cd_t7 cd_t6 cd_t5
++ cd_t4 cd_t3 cd_t2 cd_t1 cd_t0 cd_trs cd_tr5 cd_tr4 cd_tr3 cd_tr2 cd_tr1 cd_tr0 cd_s0ps cd_s0p5
++ cd_s0p4 cd_s0p3 cd_s0p2 cd_s0p1 cd_s0p0 cd_s0ns cd_s0n5 cd_s0n4 cd_s0n3 cd_s0n2 cd_s0n1 cd_s0n0 cd_s1ps cd_s1p5
++ cd_s1p4 cd_s1p3 cd_s1p2 cd_s1p1 cd_s1p0 cd_s1ns cd_s1n5 cd_s1n4 cd_s1n3 cd_s1n2 cd_s1n1 cd_s1n0 cd_s2ps cd_s2p5
++ cd_s2p4 cd_s2p3 cd_s2p2 cd_s2p1 cd_s2p0 cd_s2ns cd_s2n5 cd_s2n4 cd_s2n3 cd_s2n2 cd_s2n1 cd_s2n0 cd_s3ps cd_s3p5
++ cd_s3p4 cd_s3p3 cd_s3p2 cd_s3p1 cd_s3p0 cd_s3ns cd_s3n5 cd_s3n4 cd_s3n3 cd_s3n2 cd_s3n1 cd_s3n0
+.subckt rx padp padn ck0in ck90in ck180in ck270in q7 q6 q5 q4 q3 q2 q1 q0 eq1 eq0 clkb clkw vdd vss
+
+* front end
+xterm padp padn vcm vdd vss term
+xctle padp padn xp xn cd_c2 cd_c1 cd_c0 cd_cal vcm ictle vdd vss ctle
+Iictle vdd ictle 20u
+
+* clock buffers, one per phase
+xcb0 ck0in ck0 vdd vss clkbuf
+xcb1 ck90in ck90 vdd vss clkbuf
+xcb2 ck180in ck180 vdd vss clkbuf
+xcb3 ck270in ck270 vdd vss clkbuf
+
+* four slices: (inp inn ck sel d db d2 d2b d3 d3b h1 trimP trimN h2 h3 frc fsel sump sumn)
+xs0 xp xn ck0 d3 d0 d0b d2 d2b d1 d1b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
++ cd_s0ps cd_s0p5 cd_s0p4 cd_s0p3 cd_s0p2 cd_s0p1 cd_s0p0 cd_s0ns cd_s0n5 cd_s0n4 cd_s0n3 cd_s0n2 cd_s0n1 cd_s0n0
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum0p sum0n vdd vss slice
+xs1 xp xn ck90 d0 d1 d1b d3 d3b d2 d2b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
++ cd_s1ps cd_s1p5 cd_s1p4 cd_s1p3 cd_s1p2 cd_s1p1 cd_s1p0 cd_s1ns cd_s1n5 cd_s1n4 cd_s1n3 cd_s1n2 cd_s1n1 cd_s1n0
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum1p sum1n vdd vss slice
+xs2 xp xn ck180 d1 d2 d2b d0 d0b d3 d3b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
++ cd_s2ps cd_s2p5 cd_s2p4 cd_s2p3 cd_s2p2 cd_s2p1 cd_s2p0 cd_s2ns cd_s2n5 cd_s2n4 cd_s2n3 cd_s2n2 cd_s2n1 cd_s2n0
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum2p sum2n vdd vss slice
+xs3 xp xn ck270 d2 d3 d3b d1 d1b d0 d0b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
++ cd_s3ps cd_s3p5 cd_s3p4 cd_s3p3 cd_s3p2 cd_s3p1 cd_s3p0 cd_s3ns cd_s3n5 cd_s3n4 cd_s3n3 cd_s3n2 cd_s3n1 cd_s3n0
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum3p sum3n vdd vss slice
+
+* error slicer on summer 0's branch, phase 0
+xes sum0p sum0n ck0 e eb cd_ts cd_t7 cd_t6 cd_t5 cd_t4 cd_t3 cd_t2 cd_t1 cd_t0 cd_trs cd_tr5 cd_tr4 cd_tr3 cd_tr2 cd_tr1 cd_tr0 vdd vss errslice
+
+* 4:8 demux
+xdmx d0 d1 d2 d3 e ck0 ck90 ck180 ck270 q7 q6 q5 q4 q3 q2 q1 q0 eq1 eq0 clkb clkw vdd vss demux
+
+* wires that cross between slices
+Cw_xp xp vss {1f*cscale}
+Cw_xn xn vss {1f*cscale}
+Cw_ck0 ck0 vss {1f*cscale}
+Cw_ck90 ck90 vss {1f*cscale}
+Cw_ck180 ck180 vss {1f*cscale}
+Cw_ck270 ck270 vss {1f*cscale}
+Cw_sum0p sum0p vss {1f*cscale}
+Cw_sum0n sum0n vss {1f*cscale}
+* wires local to this level
+Cw_vcm vcm vss {0.15f*cscale}
+Cw_ictle ictle vss {0.15f*cscale}
+Cw_padp padp vss {0.15f*cscale}
+Cw_padn padn vss {0.15f*cscale}
+.ends rx

@@ -1,0 +1,48 @@
+# Unaroll block interfaces
+
+The electrical contract between the leaf blocks: what each port carries, its level and its sense. The
+plan (`architecture.md` of the shared plan, section "Leaf blocks") gives the ports and budgets; this page
+pins down what the plan leaves to the designers. Figures here are targets at the typical corner, not
+results; results name their runs in the datasheet.
+
+## Supplies, bias and codes
+- `vdd` 0.7 V (0.665 to 0.735 over corners), `vss` 0 V. One supply for the whole lane.
+- `iref`: every block that needs bias has one `iref` port. The bench (or the level above) pushes 20 uA
+  from `vdd` into it; the block sinks it in a diode-connected NMOS and mirrors it. No other bias enters.
+- Code inputs (`c2..c0`, `cal`, `h2s`, `h2_4..h2_0`, `s`, `b7..b0`, `frc`, `fsel`, ...) are static CMOS
+  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`).
+- Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
+  of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
+
+## Passives and wire loads (the plan's rules, exactly)
+- Every on-die resistor is written `{R*rscale}`, every on-die capacitor `{C*cscale}`.
+- Every net inside a block carries `{0.15f*cscale}` to `vss`; inside `strongarm` and `mux`
+  `{0.15f*cscale*wire}`, where `wire` is a subcircuit parameter (default 1) that the speculative pairs
+  and their muxes receive as `wire={pair_wire}`; the error StrongARM keeps `wire=1`.
+- In `slice.sp` and `rx.sp`: nets that cross between slices carry `{1f*cscale}`; the decision nets that a
+  mux drives (to the next mux, the taps and the demux) carry `{1f*cscale*pair_wire}`.
+- The channel, the bench driver and its 100 nF coupling capacitors carry no spread.
+
+## Signal path and levels (tt targets)
+| net | from -> to | level |
+|---|---|---|
+| padp/padn | channel -> term, ctle | common mode = vcm; about 120 mV pulse cursor after 16 dB |
+| vcm | term (on-die divider, decoupled) -> ctle | about 0.50 V, the CTLE's input common mode |
+| ctle outp/outn | ctle -> four summers | common mode 0.45 to 0.55 V |
+| summer outp/outn | summer -> its two StrongARMs (summer 0: and the error StrongARM) | common mode 0.45 to 0.55 V; cursor 100 to 150 mV |
+| thp/thn | thrdac + trimdac -> one StrongARM | common mode near the summer output's; see below |
+| d/db, outp/outn of strongarm | CMOS | full swing |
+
+## Senses
+- StrongARM: `outp` goes high when `(inp - inn) > thr`, with `thr = k * (thp - thn) + offset`; `outn`
+  is its complement. Rising `clk` starts a decision; the SR latch holds it while `clk` is low.
+- thrdac: `thp - thn` is positive for `s = 0` and grows with the code `b7..b0` (linear to the top code).
+  It holds the load resistors of the threshold nodes; `trimdac` sinks its current from the same nodes.
+  Sign + 6 bits (trim) and the 6 low bits (h1) or all 8 bits (error threshold) of the same unit.
+- summer: `outp - outn = A * (inp - inn) - t2 * D2 - t3 * D3`, where `D = +1` when `d = vdd`, `db = 0`,
+  and `t = (+1 for sign 0, -1 for sign 1) * code * LSB`.
+- mux: `d = frc ? (fsel ? dp : dn) : (sel ? dp : dn)`, transparent while `clk` is high (the 2 UI after
+  its slice's phase edge), holding while `clk` is low. `db` is the complement.
+- Speculation: P StrongARM of slice k at `+h1`, N at `-h1`; `sel` of slice k's mux is `d` of slice k-1.
+- demux: `q7..q0` and `eq1 eq0`, with `clkb` (2 GHz) and `clkw` (1 GHz); see the demux's header for the
+  edge plan. `q0` carries the first bit of the byte (sampled on ck0), `eq0` the error bit of that sample.
