@@ -36,9 +36,12 @@ blocks: setup
 ctest: meas
 	ctest --test-dir meas/build --output-on-failure
 
-# the project's own checks (design review R7: decision-net wire loads)
+# the project's own checks: decision-net wire loads (design review R7), the channel's ladder against its
+# generator, the PRBS generators' properties
 checks: setup
 	$(PYTHON) benches/wirecheck.py
+	$(PYTHON) benches/fit_channel.py --check
+	$(PYTHON) benches/prbs.py check
 
 test: ctest checks
 

@@ -1,8 +1,8 @@
 clock buffer bench: phase 0 at its loads, edge and delay
 * Phase 0 carries the heaviest clock net: the two StrongARMs of slice 0 and the error StrongARM, the
-* slice's mux-latch and the demux's six flops on ck0 (spice/demux.sp: xh2 and xen take it as their clock,
-* xh0, xc0, xe0 and xe1 as their complement clock; each flop's clock pins are those of dmx_ff, so six
-* dmx_ff cells stand for them here, at a quarter of the demux's cost), plus 1 fF*cscale of wire (rx.sp).
+* slice's mux-latch and the demux's two flops that take ck0 as their complement clock (spice/demux.sp:
+* xc0 and xe1; the other phases carry one or two flop pins and no error StrongARM), plus 1 fF*cscale of
+* wire (rx.sp). Two dmx_ff cells stand for the demux's pins here.
 * ck180, the complement clock of those flops, comes from an ideal source with 18 ps edges.
 * The bench's phase: rail to rail, 4 GHz, 25 ps ramps (0-100 %: 15 ps from 20 to 80 %, the slowest edge
 * the plan allows). The StrongARMs see a 5 mV input at 0.5 V and equal thresholds, so they decide as in
@@ -34,12 +34,8 @@ Cw_d0b d0b 0 {1f*cscale*pair_wire}
 * the demux's flops on ck0; ck180 starts high (the complement of ck0), its edges 15 ps after the bench's
 Vck180 ck180 0 pulse({vdd} 0 {100p+15p-9p} 18p 18p 107p 250p)
 Vz z 0 0
-xf1 z ck0 ck180 f1 vdd 0 dmx_ff
-xf2 z ck0 ck180 f2 vdd 0 dmx_ff
-xf3 z ck180 ck0 f3 vdd 0 dmx_ff
-xf4 z ck180 ck0 f4 vdd 0 dmx_ff
-xf5 z ck180 ck0 f5 vdd 0 dmx_ff
-xf6 z ck180 ck0 f6 vdd 0 dmx_ff
+xf1 z ck180 ck0 f1 vdd 0 dmx_ff
+xf2 z ck180 ck0 f2 vdd 0 dmx_ff
 
 * the operating point goes straight to gmin stepping: a static latch's loop has three solutions at DC,
 * and a plain Newton start from 0 V can pass its metastable one (a singular matrix) before gmin stepping

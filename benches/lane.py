@@ -225,7 +225,10 @@ def main(corner, run_dir, nbits=NBITS):
     h = {k: float(np.interp(ts + k * UI, t, p)) * 1e3 for k in (1, 2, 3)}
     h1_code = int(np.argmin([abs(v - h[1]) for v in h1tab]))
     tap_code = {k: min(taps[f"h{k}"], key=lambda c_: abs(taps[f"h{k}"][c_] - h[k])) for k in (2, 3)}
-    t_code = int(min(255, round(ch["cursor"] / h1_lsb)))
+    # The error threshold: training (not built yet) sets it at the data level. The untrained lane puts it
+    # at half the cursor, so that e switches with the data and its capture into the demux is timed; at the
+    # cursor itself e stayed at 0 for all but 4 of 144 samples (the summer compresses the largest levels).
+    t_code = int(min(255, round(0.5 * ch["cursor"] / h1_lsb)))
     codes = rxdeck.Codes(ctle=ch["code"], h1=h1_code, h2=tap_code[2], h3=tap_code[3], t=t_code)
     t_s0 = ts                      # bit 0's sampling instant at the slicers (both decks put bit 0 at T_FIRST)
     out.update({"ctle_code": ch["code"], "h1_code": h1_code, "h2_code": tap_code[2], "h3_code": tap_code[3],

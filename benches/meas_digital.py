@@ -111,8 +111,9 @@ def clkbuf_delay(corner, run_dir):
 
 
 # ------------------------------------------------------------------------------------------ flops
-FLOP_TESTS = ["sar", "saf", "sbr", "sbf", "scr", "scf", "sdr", "sdf",
-              "har", "haf", "hbr", "hbf", "hcr", "hcf", "hdr", "hdf"]
+FLOP_TESTS = ["sbr", "sbf", "scr", "scf", "sdr", "sdf",
+              "hbr", "hbf", "hcr", "hcf", "hdr", "hdf"]
+FLOP_WAYS = "bcd"
 FLOP_BRACKET = {"s": (60.0, -30.0), "h": (50.0, -40.0)}   # (wide end: must pass, narrow end: must fail)
 FLOP_HALVINGS = 7
 
@@ -128,7 +129,7 @@ def _flop_edges(t, c, vdd):
     ref = {}
     for name in FLOP_TESTS:
         way = name[1]
-        if way in "ab":
+        if way == "b":
             e = crossings(t, c["ck"], vdd / 2, "rise")
         elif way == "c":
             e = crossings(t, c["clkb"], vdd / 2, "rise")
@@ -183,7 +184,7 @@ def flop_times(corner, run_dir):
                 lo[n] = mid[n]
     out = {"setup": max(hi[n] for n in FLOP_TESTS if n[0] == "s"),
            "hold": max(hi[n] for n in FLOP_TESTS if n[0] == "h")}
-    for way in "abcd":
+    for way in FLOP_WAYS:
         out[f"setup_{way}"] = max(hi["s" + way + "r"], hi["s" + way + "f"])
         out[f"hold_{way}"] = max(hi["h" + way + "r"], hi["h" + way + "f"])
         out[f"cq_{way}"] = max(cq["s" + way + "r"], cq["s" + way + "f"])
@@ -211,35 +212,43 @@ def _subckt(text, name):
 def captures(netlist_text):
     """The demux's captures of its inputs, from its netlist: a list of dicts
     {inst, data, clock, edge, way}: data is a demux input (d0..d3, e), clock a demux port (ck0..ck270,
-    clkb) and edge 'rise' or 'fall' of it; way the flop_times way (a: enable flop, b: flop on a phase,
-    c: flop on clkb's rising edge, d: flop on clkbb, i.e. clkb's falling edge)."""
+    clkb) and edge 'rise' or 'fall' of it; way the flop_times way (b: flop on a phase, c: flop on clkb's
+    rising edge, d: flop on clkbb, i.e. on clkb's falling edge). Every capture is a dmx_ff (d ck ckb q);
+    clkbb is known as the output of an inverter (an nmos and a pmos with one gate and one drain) on clkb."""
     ports, body = _subckt(netlist_text, "demux")
     inputs = {"d0", "d1", "d2", "d3", "e"}
     phases = {"ck0", "ck90", "ck180", "ck270"}
-    inv = {}            # output net -> input net of the demux's clock inverters
     flops = []
+    dev = {}            # (drain, gate) -> set of device kinds, for the demux's own inverters
     for line in body:
         tok = [w for w in line.split() if "=" not in w]      # instance parameters dropped
-        if not tok[0].lower().startswith("x"):
+        name = tok[0].lower()
+        if name.startswith("n"):
+            kind = "n" if tok[5].lower().startswith("nmos") else "p"
+            dev.setdefault((tok[1], tok[2]), set()).add(kind)
+            continue
+        if not name.startswith("x"):
             continue
         cell = tok[-1].lower()
         pins = tok[1:-1]
-        if cell == "dmx_ckinv":
-            inv[pins[1]] = pins[0]
-        elif cell == "dmx_ff":
-            flops.append((tok[0], pins[0], pins[1], False))
-        elif cell == "dmx_ffe":
-            flops.append((tok[0], pins[0], pins[3], True))
+        if cell == "dmx_ff":
+            flops.append((tok[0], pins[0], pins[1]))
+        elif cell == "dmx_lat":
+            if pins[0] in inputs:
+                raise sr.RunError(f"demux: {tok[0]} latches input {pins[0]} directly: no capture way for it")
+        else:
+            raise sr.RunError(f"demux: instance {tok[0]} of an unknown cell {cell}")
+    comp = {drain: gate for (drain, gate), kinds in dev.items() if kinds == {"n", "p"}}
     out = []
-    for inst, data, ck, enable in flops:
+    for inst, data, ck in flops:
         if data not in inputs:
             continue
         if ck in phases:
-            clock, edge, way = ck, "rise", "a" if enable else "b"
+            clock, edge, way = ck, "rise", "b"
         elif ck == "clkb":
-            clock, edge, way = "clkb", "rise", "a" if enable else "c"
-        elif inv.get(ck) == "clkb":
-            clock, edge, way = "clkb", "fall", "a" if enable else "d"
+            clock, edge, way = "clkb", "rise", "c"
+        elif comp.get(ck) == "clkb":
+            clock, edge, way = "clkb", "fall", "d"
         else:
             raise sr.RunError(f"demux: {inst} captures {data} on {ck}, which is neither a phase nor clkb")
         out.append({"inst": inst, "data": data, "clock": clock, "edge": edge, "way": way})
@@ -324,11 +333,6 @@ def capture(corner, run_dir, flop=None):
     ebits = deck_bits("capture.sp", "ebits")
     ok, n, off = byte_check(t, cols, bits, ebits, vdd)
     out.update({"demux_ok": ok, "demux_bytes": n, "demux_ma": figs["demux_ma"], "mux4_ma": figs["mux4_ma"]})
-    # enable of the ck180 enable flops (clkbb retimed on ck0): its distance to the ck180 edges
-    en = crossings(t, cols["xdmx.en180"], vdd / 2)
-    e180 = crossings(t, cols["ck180"], vdd / 2, "rise")
-    e180 = e180[(e180 >= t_from) & (e180 <= t_to)]
-    out["demux_en_margin_ps"] = float(min(abs(en[:, None] - e180[None, :]).min(), 1e3)) if len(en) else 0.0
     return out
 
 

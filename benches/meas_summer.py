@@ -38,11 +38,12 @@ CODES = range(-31, 32)
 
 # ngspice with the ASAP7 BSIM-CMG OSDI model now and then warns "singular matrix" inside dynamic gmin
 # stepping (a node whose devices give no conductance yet at that step) and then completes the stepping
-# and the operating point. spicerun voids a run on any such line. Here a singular-matrix warning is let
-# through only when the same operating point then reports its gmin stepping completed; any other
-# (a stepping that failed, an analysis that ended) still voids the run.
+# and the operating point, or, when gmin stepping gives up, completes it by source stepping. spicerun
+# voids a run on any such line. Here a singular-matrix warning is let through only when the same
+# operating point then reports a gmin or source stepping completed; a singular matrix followed by the
+# end of the analysis, or by a source stepping that failed (the last method), still voids the run.
 RECOVERED = re.compile(r"(Dynamic|True) gmin stepping completed|source stepping completed", re.I)
-ENDS = re.compile(r"No\. of Data Rows|Doing analysis|stepping failed", re.I)
+ENDS = re.compile(r"No\. of Data Rows|Doing analysis|source stepping failed", re.I)
 
 
 def run_checked(deck, run_dir, name, expect):
@@ -85,8 +86,9 @@ def dac_deck(vdd, codes):
         "summer_dac: tap weight at signed codes of h2 and h3, DC operating points",
         ".include header.spice",
         ".include cells.spice",
-        "* operating points from gmin stepping (see benches/summer_ac.sp)",
-        ".options rshunt=1e9 noopiter",
+        "* operating points from gmin stepping (see benches/summer_ac.sp); reltol 1e-4: at the default 1e-3",
+        "* an operating point may stop up to 0.3 mV (a fifth of an LSB) off at the outputs",
+        ".options rshunt=1e9 noopiter reltol=1e-4",
         "Vdd vdd 0 dc {vdd}",
         "Iref vdd iref 20u",
         "Vip inp 0 dc 0.5",

@@ -1,42 +1,38 @@
 Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code and at the measured codes
-* thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with its own
-* 20 uA reference from vdd. The codes are static in the lane, so the DACs are solved at DC:
-*   - h1 codes 0..64 (s = 0, trim 0) by a DC sweep of a code voltage whose bits the B-sources take
-*     (bit k of round(code); code 64 sets b6, the first error-DAC code above the h1 range);
+* thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with the 20 uA
+* that the level above pushes into its iref. The codes are static in the lane, so the DACs are solved at
+* DC, one operating point per code (plain sources on the code inputs, altered between points):
+*   - h1 codes 0..64 (s = 0, trim 0); code 64 sets b6, the first error-DAC code above the h1 range;
 *   - error-DAC codes 128, 192, 255 (s = 0), h1 code 63 at s = 1 (the N slicer), and the trim at +63
-*     and -63 with h1 code 0, each an operating point.
-* Printed: thp_K, thn_K for K = 0..64, then thp_e128 ... and thp_n63, thp_tp63, thp_tn63 (and thn_).
+*     and -63 with h1 code 0.
+* Printed: thp_K, thn_K for K = 0..64, then thp_e128 ... and thp_n63, thp_tp63, thp_tn63 (and thn_), and
+* dac_idd_ua: the power that vdd and the code inputs deliver to both DACs at the last point (trim -63,
+* h1 code 0), over vdd, with the two references (the code inputs drive thrdac's and trimdac's resistors).
+*
+* Convergence: the ASAP7 devices have internal drain and source nodes behind 1 mohm, and with the default
+* tolerances an operating point can stop at a false solution that violates KCL by tens of uA (seen here:
+* a thrdac inverter output at 0.75 V with vdd at 0.7 V, code 51, as the first solve of a fresh operating
+* point; a .dc sweep over the codes met five such points). Going straight to gmin stepping (noopiter) and
+* a relative tolerance of 1e-5 gave the exact linear result at all 65 codes at every corner.
 .include header.spice
 .include cells.spice
+.options noopiter reltol=1e-5
 
 Vdd vdd 0 {vdd}
 Iref1 vdd iref1 20u
 Iref2 vdd iref2 20u
 
-* codes: thrdac s b7..b0 from the code voltage; trimdac sign ts and magnitude from tcode
-Vcode code 0 0
+* codes: thrdac s b7..b0; trimdac ts t5..t0
 Vs s 0 0
+V7 b7 0 0
+V6 b6 0 0
+V5 b5 0 0
+V4 b4 0 0
+V3 b3 0 0
+V2 b2 0 0
+V1 b1 0 0
+V0 b0 0 0
 Vts ts 0 0
-* bits: bit k of the code voltage for the sweep (read at code + 0.5, so floor() never sits on an integer,
-* where its derivative breaks the solve), in series with a plain source per bit for the other points,
-* each solved from scratch with the code voltage at 0 (a from-scratch solve through the B-sources' floor()
-* failed under mismatch)
-B7 b7i 0 v = {vdd}*(floor((v(code)+0.5)/128) - 2*floor((v(code)+0.5)/256))
-V7 b7 b7i 0
-B6 b6i 0 v = {vdd}*(floor((v(code)+0.5)/64) - 2*floor((v(code)+0.5)/128))
-V6 b6 b6i 0
-B5 b5i 0 v = {vdd}*(floor((v(code)+0.5)/32) - 2*floor((v(code)+0.5)/64))
-V5 b5 b5i 0
-B4 b4i 0 v = {vdd}*(floor((v(code)+0.5)/16) - 2*floor((v(code)+0.5)/32))
-V4 b4 b4i 0
-B3 b3i 0 v = {vdd}*(floor((v(code)+0.5)/8) - 2*floor((v(code)+0.5)/16))
-V3 b3 b3i 0
-B2 b2i 0 v = {vdd}*(floor((v(code)+0.5)/4) - 2*floor((v(code)+0.5)/8))
-V2 b2 b2i 0
-B1 b1i 0 v = {vdd}*(floor((v(code)+0.5)/2) - 2*floor((v(code)+0.5)/4))
-V1 b1 b1i 0
-B0 b0i 0 v = {vdd}*(floor((v(code)+0.5)/1) - 2*floor((v(code)+0.5)/2))
-V0 b0 b0i 0
 Vt5 t5 0 0
 Vt4 t4 0 0
 Vt3 t3 0 0
@@ -49,28 +45,29 @@ xtr ts t5 t4 t3 t2 t1 t0 iref2 thp thn vdd 0 trimdac
 * the slice's wires on the threshold nodes (slice.sp)
 Cw_thp thp 0 {0.15f*cscale}
 Cw_thn thn 0 {0.15f*cscale}
-* starting guesses for the operating points (a from-scratch solve of the servo met singular matrices
-* under mismatch without them)
-.nodeset v(thp)={5/7*vdd} v(thn)={5/7*vdd}
 
 .control
-* h1 codes 0..64 in one sweep of the code (each point starts from the last one's solution)
-dc vcode 0 64 1
-let vp = v(thp)
-let vn = v(thn)
-let vdv = v(vdd)
-let vh = vdv[0]
+op
+let vh = v(vdd)
 set vhs = "$&vh"
-let i = 0
-while i < 65
-  let xp = vp[i]
-  let xn = vn[i]
-  echo "thp_$&i = $&xp"
-  echo "thn_$&i = $&xn"
-  let i = i + 1
+* h1 codes 0..64: bits of the code onto v0..v6 (b7 stays 0)
+let c = 0
+while c < 65
+  let r = c
+  foreach src v0 v1 v2 v3 v4 v5 v6
+    let x = $vhs*(r - 2*floor(r/2))
+    let r = floor(r/2)
+    alter $src dc = $&x
+  end
+  op
+  echo "thp_$&c = $&v(thp)"
+  echo "thn_$&c = $&v(thn)"
+  let c = c + 1
 end
-alter vcode dc = 0
 * error code 128 = b7
+foreach src v6 v5 v4 v3 v2 v1 v0
+  alter $src dc = 0
+end
 alter v7 dc = $vhs
 op
 echo "thp_e128 = $&v(thp)"
@@ -81,12 +78,9 @@ op
 echo "thp_e192 = $&v(thp)"
 echo "thn_e192 = $&v(thn)"
 * 255
-alter v5 dc = $vhs
-alter v4 dc = $vhs
-alter v3 dc = $vhs
-alter v2 dc = $vhs
-alter v1 dc = $vhs
-alter v0 dc = $vhs
+foreach src v5 v4 v3 v2 v1 v0
+  alter $src dc = $vhs
+end
 op
 echo "thp_e255 = $&v(thp)"
 echo "thn_e255 = $&v(thn)"
@@ -99,18 +93,12 @@ echo "thp_n63 = $&v(thp)"
 echo "thn_n63 = $&v(thn)"
 * trim +63 and -63 at h1 code 0
 alter vs dc = 0
-alter v5 dc = 0
-alter v4 dc = 0
-alter v3 dc = 0
-alter v2 dc = 0
-alter v1 dc = 0
-alter v0 dc = 0
-alter vt5 dc = $vhs
-alter vt4 dc = $vhs
-alter vt3 dc = $vhs
-alter vt2 dc = $vhs
-alter vt1 dc = $vhs
-alter vt0 dc = $vhs
+foreach src v5 v4 v3 v2 v1 v0
+  alter $src dc = 0
+end
+foreach src vt5 vt4 vt3 vt2 vt1 vt0
+  alter $src dc = $vhs
+end
 op
 echo "thp_tp63 = $&v(thp)"
 echo "thn_tp63 = $&v(thn)"
@@ -118,8 +106,25 @@ alter vts dc = $vhs
 op
 echo "thp_tn63 = $&v(thp)"
 echo "thn_tn63 = $&v(thn)"
-* supply current at the last point (trim -63, h1 0): both DACs and their references
-let idd = -1e6*i(vdd)
+* power from vdd and from the code inputs at the last point (trim -63, h1 code 0), over vdd
+let p = -$vhs*i(vdd)
+let p = p - v(s)*i(vs)
+let p = p - v(b7)*i(v7)
+let p = p - v(b6)*i(v6)
+let p = p - v(b5)*i(v5)
+let p = p - v(b4)*i(v4)
+let p = p - v(b3)*i(v3)
+let p = p - v(b2)*i(v2)
+let p = p - v(b1)*i(v1)
+let p = p - v(b0)*i(v0)
+let p = p - v(ts)*i(vts)
+let p = p - v(t5)*i(vt5)
+let p = p - v(t4)*i(vt4)
+let p = p - v(t3)*i(vt3)
+let p = p - v(t2)*i(vt2)
+let p = p - v(t1)*i(vt1)
+let p = p - v(t0)*i(vt0)
+let idd = 1e6*p/$vhs
 echo "dac_idd_ua = $&idd"
 .endc
 .end

@@ -1,8 +1,11 @@
 Unaroll slicer: StrongARM trip points at the threshold DAC's levels, by bisection, one clock cycle a trial
 * The StrongARM (wire=1) with its SR load (a mux input and wires, as in the slice), clocked at 4 GHz with
-* the clock buffer's 18 ps edges. Its threshold nodes are driven as the DACs drive them: the DAC's DC
-* level (benches/slicer_dac.sp) behind the DAC's output impedance (9 kohm || 200 kohm, x rscale) and its
-* 40 fF (x cscale) plus the slice's wire, so the StrongARM's kickback moves them as it does in the lane.
+* the clock buffer's 18 ps edges. Its threshold nodes are driven as the DACs drive them: the DACs' DC
+* level (benches/slicer_dac.sp) behind their output impedance (thrdac's 9 kohm x rscale network and its
+* 0.45 kohm switch in parallel with trimdac's 76 kohm x rscale and 1.8 kohm: 8.4 kohm at x1; both DACs are
+* linear resistor networks, so this Thevenin form is exact up to the switches' small bias dependence)
+* and thrdac's 40 fF (x cscale) plus the slice's wire, so the StrongARM's kickback moves them as it does
+* in the lane.
 *
 * The input is a DC differential x = v(acc) around the summer's output common mode (5/7 vdd). Each
 * segment of the run is one measured point: the include trip_stim.spice (written by benches/
@@ -15,7 +18,7 @@ Unaroll slicer: StrongARM trip points at the threshold DAC's levels, by bisectio
 .include cells.spice
 .include trip_stim.spice
 
-.param vcm={5/7*vdd} rth={8.6k*rscale} cth={40.15f*cscale}
+.param vcm={5/7*vdd} rth={(9k*rscale+0.45k)*(76k*rscale+1.8k)/(85k*rscale+2.25k)} cth={40.15f*cscale}
 Vdd vdd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 100p 18p 18p 107p 250p)
 

@@ -13,8 +13,9 @@ summer_ac: the summer's DC gain, AC gain and output pole, common mode, supply an
 .include cells.spice
 * the operating point: gmin stepping from the start (noopiter) and 1 Gohm from every node to ground
 * (under 1 nA a node): a plain first Newton step from all-zero voltages meets nodes with no conductance
-* yet (the code inverters' outputs, the devices' internal nodes) and ngspice warns of a singular matrix
-.options rshunt=1e9 noopiter
+* yet (the devices' internal nodes) and ngspice warns of a singular matrix. reltol 1e-4: the DC gain is
+* read from +-10 mV, and at the default 1e-3 an operating point may stop 0.3 mV off at the outputs
+.options rshunt=1e9 noopiter reltol=1e-4
 
 * the StrongARMs (spice/strongarm.sp) on their own supply, clock held high with the threshold 20 mV off
 * zero, so each sits decided: its input pair in triode, its largest input capacitance (about 1 fF a side;

@@ -12,7 +12,7 @@ summer_tap: tap steps at full code, settling to 90 % from the decision's 50 % cr
 .include cells.spice
 * the operating point: gmin stepping from the start (noopiter) and 1 Gohm from every node to ground
 * (under 1 nA a node): a plain first Newton step from all-zero voltages meets nodes with no conductance
-* yet (the code inverters' outputs, the devices' internal nodes) and ngspice warns of a singular matrix
+* yet (the devices' internal nodes) and ngspice warns of a singular matrix
 .options rshunt=1e9 noopiter
 
 * the StrongARMs (spice/strongarm.sp) on their own supply, clock held high with the threshold 20 mV off
