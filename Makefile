@@ -8,7 +8,7 @@ CORNER  ?= tt
 STAMP   := build/.setup
 MEAS    := meas/build/unaroll_meas
 
-.PHONY: all lane blocks test setup meas ctest checks plots clean signoff
+.PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
 
 all: test
 
@@ -45,10 +45,18 @@ checks: setup
 
 test: ctest checks
 
-# plots for the docs (needs matplotlib)
+# plots for the docs (needs matplotlib); the eye plot reads the lane run of `make lane`
 plots: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/plot_channel.py
+
+eye: setup
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out docs/plots/eye_$(CORNER).png
+
+# the results tables of README.md and docs/datasheet.md, from the last `signoff run`
+datasheet:
+	$(PYTHON) benches/datasheet.py build/signoff/unaroll
 
 # the whole sign-off, as CI runs it
 signoff: setup

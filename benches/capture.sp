@@ -1,7 +1,7 @@
 capture bench (design review R2): four mux-latches in their ring into the demux, capture slack
 * The four mux-latches of rx, sel of each from the previous slice's d, clk from its phase, each d and db
-* loaded as in rx (1 fF*cscale*pair_wire of wire, the tap gates of two summers: four 4-fin nmos_slvt
-* gates, here one 16-fin device at the same bias), drive the demux; the error bit e comes straight from
+* loaded as in rx (1 fF*cscale*pair_wire of wire, the tap gates of two summers: four 5-fin nmos_slvt
+* gates, here one 20-fin device at the same bias), drive the demux; the error bit e comes straight from
 * a source, as the error slicer's SR output would. Phases: ideal 4 GHz, 18 ps edges (0-100 %), ck0
 * rising at T0 = 250 ps + m*250 ps, ck180 and ck270 starting high.
 * StrongARM-like inputs: bit n (PRBS7, seed 0110101, 32 bits, b0 first) is sampled at T0 + n*62.5 ps
@@ -71,14 +71,14 @@ Cw_d2 d2 0 {1f*cscale*pair_wire}
 Cw_d2b d2b 0 {1f*cscale*pair_wire}
 Cw_d3 d3 0 {1f*cscale*pair_wire}
 Cw_d3b d3b 0 {1f*cscale*pair_wire}
-Nt0a tapd d0 taps 0 nmos_slvt l=21n nfin=16
-Nt0b tapd d0b taps 0 nmos_slvt l=21n nfin=16
-Nt1a tapd d1 taps 0 nmos_slvt l=21n nfin=16
-Nt1b tapd d1b taps 0 nmos_slvt l=21n nfin=16
-Nt2a tapd d2 taps 0 nmos_slvt l=21n nfin=16
-Nt2b tapd d2b taps 0 nmos_slvt l=21n nfin=16
-Nt3a tapd d3 taps 0 nmos_slvt l=21n nfin=16
-Nt3b tapd d3b taps 0 nmos_slvt l=21n nfin=16
+Nt0a tapd d0 taps 0 nmos_slvt l=21n nfin=20
+Nt0b tapd d0b taps 0 nmos_slvt l=21n nfin=20
+Nt1a tapd d1 taps 0 nmos_slvt l=21n nfin=20
+Nt1b tapd d1b taps 0 nmos_slvt l=21n nfin=20
+Nt2a tapd d2 taps 0 nmos_slvt l=21n nfin=20
+Nt2b tapd d2b taps 0 nmos_slvt l=21n nfin=20
+Nt3a tapd d3 taps 0 nmos_slvt l=21n nfin=20
+Nt3b tapd d3b taps 0 nmos_slvt l=21n nfin=20
 * e's wire (errslice.sp)
 Cw_e e 0 {1f*cscale}
 

@@ -7,29 +7,21 @@ Runs benches/flop.sp (the capture flops' setup and hold at this corner, by bisec
 benches/capture.sp (the four mux-latches in their ring into the demux, StrongARM-like inputs at the
 lane's timing), and reads from the demux netlist the clock edge each input is captured on
 (meas_digital.captures), so a capture wired to the wrong edge is measured on that edge. Prints the
-figures; exits 1 with 'capture slack below 10 ps' when capture_slack_ps < 10, with 'demux bytes wrong'
-when the bytes do not match what was sent, and with 'capture check could not run' when a run fails.
+figures; exits 1 with 'capture slack below 10 ps' when capture_slack_ps < 10, with 'demux check failed'
+when the bytes do not match what was sent or clkw does not toggle on clkb's falling edges, and with 'capture check could not run' when a run fails.
 """
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 import meas_digital as md  # noqa: E402
-from unaroll import parse_at  # noqa: E402
 
 LIMIT_PS = 10.0
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--at", default="")
-    ap.add_argument("--dir", default=None)
-    a = ap.parse_args()
-    corner = sr.Corner(a.corner, parse_at(a.at))
-    run_dir = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/capture_check-" + corner.name))
+    a, corner, run_dir = sr.dev_cli("design review R2: capture slack of the short mux+demux bench", "capture_check")
     try:
         figs = md.capture(corner, sr.prepare(run_dir, corner))
     except sr.RunError as e:
@@ -43,7 +35,7 @@ def main():
         print("capture slack below 10 ps")
         bad = 1
     if figs["demux_ok"] != 1:
-        print("demux bytes wrong")
+        print("demux check failed: wrong bytes or clkw not toggling")
         bad = 1
     return bad
 

@@ -5,11 +5,11 @@ demux capture flops: setup and hold times by bisection
 *   c  on clkb's rising edge, its complement clkbb from the divider's feedback inverter (xq6 xq7: d2 and
 *      d3 straight from the mux-latches into the byte register)
 *   d  on clkbb's rising edge, i.e. on clkb's falling edge (xh2 xh3: d2, d3)
-* clkbb comes from a stand-in for the clkb divider's slave (a dmx_lat with the divider's sizes, wyn=4
-* wyp=5 wfn=3 wfp=4, its output y forced by the ideal clkb and its feedback inverter f giving clkbb), loaded
-* by the four way-c test flops and a capacitor for the demux's other clkbb gates and wire. The lag clkb ->
-* clkbb here is 8 to 9 ps at tt, against 7.5 to 8.5 ps in the demux (benches/demux.sp): on the safe side
-* for the hold of way c, which the lag widens. Way d's clock clkfb comes the same way from clkf.
+* clkbb comes from a plain inverter on the ideal clkb, 5/7 fins of lvt as the demux's clkbb inverter,
+* loaded by the four way-c test flops and 1.8 fF*cscale for the demux's other clkbb gates and wire. Its
+* lag clkb -> clkbb is at or above the demux's at tt (here 8.1 ps on clkb's rise, 7.7 ps on clkf's fall;
+* in the demux 7.0 to 7.6 ps; every corner in docs/notes/digital.md): on the safe side for the hold of
+* way c, which the lag widens. Way d's clock clkfb comes the same way from clkf.
 * Each way is tested with rising and falling data, for setup (data moves t before the edge) and for hold
 * (data moves back t after the edge): 12 flops in one deck. Times are from the data's 50 % point to the
 * reference clock's 50 % point (ck rising; clkb rising for way c; clkf, standing for clkb, falling for
@@ -59,19 +59,19 @@ Vhcf dhcf 0 pwl(0 {vdd} {te-60p} {vdd} {te-60p+ed} 0 {te+thcf-ed/2} 0 {te+thcf+e
 Vhdr dhdr 0 pwl(0 0 {te-60p} 0 {te-60p+ed} {vdd} {te+thdr-ed/2} {vdd} {te+thdr+ed/2} 0)
 Vhdf dhdf 0 pwl(0 {vdd} {te-60p} {vdd} {te-60p+ed} 0 {te+thdf-ed/2} 0 {te+thdf+ed/2} {vdd})
 
-* the flops, driven by ideal data sources (their data inputs see the source; in the demux, the mux-latch)
-xsbr dsbr ck ckb qsbr vdd 0 dmx_ff
-xsbf dsbf ck ckb qsbf vdd 0 dmx_ff
-xscr dscr clkb clkbb qscr vdd 0 dmx_ff
-xscf dscf clkb clkbb qscf vdd 0 dmx_ff
-xsdr dsdr clkfb clkf qsdr vdd 0 dmx_ff
-xsdf dsdf clkfb clkf qsdf vdd 0 dmx_ff
-xhbr dhbr ck ckb qhbr vdd 0 dmx_ff
-xhbf dhbf ck ckb qhbf vdd 0 dmx_ff
-xhcr dhcr clkb clkbb qhcr vdd 0 dmx_ff
-xhcf dhcf clkb clkbb qhcf vdd 0 dmx_ff
-xhdr dhdr clkfb clkf qhdr vdd 0 dmx_ff
-xhdf dhdf clkfb clkf qhdf vdd 0 dmx_ff
+* the flops as the demux has them on its inputs (1+1-fin master pass gate), driven by ideal data sources
+xsbr dsbr ck ckb qsbr vdd 0 dmx_ff wgm=1
+xsbf dsbf ck ckb qsbf vdd 0 dmx_ff wgm=1
+xscr dscr clkb clkbb qscr vdd 0 dmx_ff wgm=1
+xscf dscf clkb clkbb qscf vdd 0 dmx_ff wgm=1
+xsdr dsdr clkfb clkf qsdr vdd 0 dmx_ff wgm=1
+xsdf dsdf clkfb clkf qsdf vdd 0 dmx_ff wgm=1
+xhbr dhbr ck ckb qhbr vdd 0 dmx_ff wgm=1
+xhbf dhbf ck ckb qhbf vdd 0 dmx_ff wgm=1
+xhcr dhcr clkb clkbb qhcr vdd 0 dmx_ff wgm=1
+xhcf dhcf clkb clkbb qhcf vdd 0 dmx_ff wgm=1
+xhdr dhdr clkfb clkf qhdr vdd 0 dmx_ff wgm=1
+xhdf dhdf clkfb clkf qhdf vdd 0 dmx_ff wgm=1
 * each q drives a flop input's worth of load (a flop of the demux)
 Cq1 qsbr 0 0.3f
 Cq2 qsbf 0 0.3f

@@ -69,7 +69,7 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     deck = header("Unaroll lane pulse: AC of driver, channel and rx, for every CTLE code")
     deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
     deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
-    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(c)
+    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(c, switchable=("c2", "c1", "c0"))
     vecs = "vpad " + " ".join(f"s{k}" for k in range(4))
     ctl = ["set num_threads=1", "set wr_singlescale",
            "* operating point: straight to source stepping (gmin stepping fails on the whole rx)",
@@ -299,6 +299,12 @@ def main(corner, run_dir, nbits=NBITS):
             g.write(f"capture_{i} = {q} v(clkb) fall\n")
     hv = meas("slack", wave, spec2, ["capture_slack_ps"])
     out["handover_slack_ps"] = hv["capture_slack_ps"]
+    # the word clock: clkw = clkb / 2 toggles on every falling edge of clkb in the checked window
+    clkb = data[:, col["v(clkb)"]]
+    falls = meas_digital.crossings(tt, clkb, vdd / 2, "fall")
+    falls = falls[(falls > t_first + WARMUP * UI) & (falls < t_first + checked_end * UI)]
+    if not meas_digital.clkw_toggles(tt, {"clkw": data[:, col["v(clkw)"]]}, falls, vdd):
+        raise sr.RunError("lane: clkw does not toggle on every falling edge of clkb")
 
     # design review R7: the tap-2 loop, from a slice's buffered clock edge to its decision d (the worst
     # over the run) plus the summer's tap settling (summer_tap.sp at this corner), against 2 UI

@@ -52,17 +52,8 @@ def measure_cal(corner, run_dir):
 
 
 if __name__ == "__main__":
-    import argparse
-
-    ap = argparse.ArgumentParser(description="CTLE figures at one corner")
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--at", default="")
-    ap.add_argument("--dir", default=None)
-    ap.add_argument("--cal", action="store_true", help="also run the calibration isolation bench")
-    a = ap.parse_args()
-    at = dict(kv.split("=") for kv in a.at.split(",") if kv.strip())
-    c = sr.Corner(a.corner, at)
-    d = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/ctle", c.name))
+    a, c, d = sr.dev_cli("CTLE figures at one corner", "ctle", [
+        (["--cal"], {"action": "store_true", "help": "also run the calibration isolation bench"})])
     sr.prepare(d, c)
     try:
         out = measure(c, d)

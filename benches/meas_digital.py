@@ -87,7 +87,7 @@ def deck_bits(deck, key):
 
 # ------------------------------------------------------------------------------------------ mux
 MUX_FIGS = ["mux_sel_d_ps", "mux_sel_db_ps", "mux_clk_d_ps", "mux_clk_db_ps", "mux_data_d_ps",
-            "mux_hold_dev_v", "mux_func_ok"]
+            "mux_data_db_ps", "mux_hold_dev_v", "mux_func_ok"]
 
 
 def mux(corner, run_dir):
@@ -214,7 +214,8 @@ def captures(netlist_text):
     {inst, data, clock, edge, way}: data is a demux input (d0..d3, e), clock a demux port (ck0..ck270,
     clkb) and edge 'rise' or 'fall' of it; way the flop_times way (b: flop on a phase, c: flop on clkb's
     rising edge, d: flop on clkbb, i.e. on clkb's falling edge). Every capture is a dmx_ff (d ck ckb q);
-    clkbb is known as the output of an inverter (an nmos and a pmos with one gate and one drain) on clkb."""
+    a flop on clkb's falling edge is one whose ck is the output of an inverter (an nmos and a pmos with
+    one gate and one drain) on clkb, or whose complement pin ckb is clkb (as in the behavioural twin)."""
     ports, body = _subckt(netlist_text, "demux")
     inputs = {"d0", "d1", "d2", "d3", "e"}
     phases = {"ck0", "ck90", "ck180", "ck270"}
@@ -232,7 +233,7 @@ def captures(netlist_text):
         cell = tok[-1].lower()
         pins = tok[1:-1]
         if cell == "dmx_ff":
-            flops.append((tok[0], pins[0], pins[1]))
+            flops.append((tok[0], pins[0], pins[1], pins[2]))
         elif cell == "dmx_lat":
             if pins[0] in inputs:
                 raise sr.RunError(f"demux: {tok[0]} latches input {pins[0]} directly: no capture way for it")
@@ -240,14 +241,14 @@ def captures(netlist_text):
             raise sr.RunError(f"demux: instance {tok[0]} of an unknown cell {cell}")
     comp = {drain: gate for (drain, gate), kinds in dev.items() if kinds == {"n", "p"}}
     out = []
-    for inst, data, ck in flops:
+    for inst, data, ck, ckb in flops:
         if data not in inputs:
             continue
         if ck in phases:
             clock, edge, way = ck, "rise", "b"
         elif ck == "clkb":
             clock, edge, way = "clkb", "rise", "c"
-        elif comp.get(ck) == "clkb":
+        elif comp.get(ck) == "clkb" or ckb == "clkb":
             clock, edge, way = "clkb", "fall", "d"
         else:
             raise sr.RunError(f"demux: {inst} captures {data} on {ck}, which is neither a phase nor clkb")
@@ -283,7 +284,8 @@ def capture_slack(t, cols, caps, flop, vdd, t_from, t_to):
 def byte_check(t, cols, bits, ebits, vdd, first_byte=1):
     """Read q0..q7, eq0, eq1 at clkb's falling edges; find the alignment (a whole number of nibbles)
     under which every byte from first_byte on (whose bits were all sent) matches, and the error bits
-    (eq0 of b0's sample, eq1 of b4's). Returns (ok, bytes_checked, offset); raises when undecided."""
+    (eq0 of b0's sample, eq1 of b4's), and that clkw toggles on each of those edges. Returns (ok,
+    bytes_checked, offset): ok = 1 when every byte matches and clkw toggles; raises when undecided."""
     falls = crossings(t, cols["clkb"], vdd / 2, "fall")
     got = []
     for tf in falls:
@@ -305,7 +307,21 @@ def byte_check(t, cols, bits, ebits, vdd, first_byte=1):
     if best is None:
         raise sr.RunError("demux byte check: fewer than two complete bytes to judge")
     good, n, off = best
-    return int(good == n), n, off
+    return int(good == n and clkw_toggles(t, cols, falls[first_byte:], vdd)), n, off
+
+
+def clkw_toggles(t, cols, falls, vdd):
+    """The word clock clkw = clkb / 2 toggles on clkb's falling edges: its level 200 ps after each of
+    these edges (one flop delay after its toggle, before clkb rises again) alternates from edge to edge."""
+    if "clkw" not in cols:
+        raise sr.RunError("demux check: the waveform has no clkw")
+    lv = [int(np.interp(tf + 200.0, t, cols["clkw"]) > vdd / 2) for tf in falls if tf + 200.0 <= t[-1]]
+    if len(lv) < 3:
+        raise sr.RunError("demux check: fewer than three clkb falling edges to judge clkw by")
+    ok = all(a != b for a, b in zip(lv, lv[1:]))
+    if not ok:
+        sr.eprint(f"demux check: clkw does not toggle on every clkb falling edge (levels {lv})")
+    return ok
 
 
 # ------------------------------------------------------------------------------------------ benches

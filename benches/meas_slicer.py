@@ -12,7 +12,7 @@ How a trip point is measured (the input differential at which outp decides 1 hal
      prints thp/thn at every h1 code 0..64, at the error codes 128, 192, 255, at h1 code 63 with s = 1,
      and at trim +63 and -63 (h1 code 0).
   2. benches/slicer_trip.sp clocks the StrongARM at 4 GHz with its threshold nodes held at those levels
-     behind the DAC's output impedance, and bisects a DC differential input, one clock cycle a trial,
+     behind the DACs' output impedance, and bisects a DC differential input, one clock cycle a trial,
      to 0.1 mV: 8 trials over +-25.6 mV around 1.52 x (thp - thn) for the h1 and trim points, 10 over
      +-102.4 mV around 1.45 x (thp - thn) for the error codes. A bisection that ends at the edge of its
      range raises: the point lies outside it and is not a number.
@@ -20,7 +20,7 @@ How a trip point is measured (the input differential at which outp decides 1 hal
      trim +-63 (h1 code 0). The threshold at every other h1 code is the measured trip-point curve
      (monotone cubic through the measured s = 0 points, in thp - thn) at that code's DC thp - thn: the
      DAC's steps come exactly from the DC solve, the StrongARM's gain from its measured curve. (With
-     the real DACs and their servo in the transient instead, code 63 came out within 0.3 mV.)
+     the real DACs in the transient instead, code 63 came out within 0.15 mV at tt, ss_hot, ff_cold.)
 Figures:
   h1_zero_mv       |threshold| at code 0                         h1_max_mv       threshold at code 63
   h1_step_max_mv   largest step between adjacent codes 0..63     h1_step_min_mv  smallest such step
@@ -31,12 +31,12 @@ Figures:
                    load (pair_wire; benches/slicer_clkq.sp)
 and as extra figures h1_lsb_mv (h1 at 63 / 63), h1_sign_mismatch_mv (thp - thn at s = 1, code 63, plus
 that at s = 0), err_thr_c128_mv, err_thr_c192_mv, err_thr_inlK_pct (signed), trim_pos_mv, trim_neg_mv,
-trim_lsb_mv, thr_cm_v (thp/thn common mode at code 0), dac_uw (thrdac + trimdac with their two 20 uA
-references), sa_clk_q_1mv_ps, sa_uw (StrongARM supply, 4 GHz, alternating data), sa_kick_mv and
-sa_kick_cm_mv (peak kickback at the inputs behind the summer's 1.2 kohm, differential and common mode).
+trim_lsb_mv, thr_cm_v (thp/thn common mode at code 0), dac_uw (thrdac + trimdac, from vdd and from the
+code inputs that drive their resistors), sa_clk_q_1mv_ps,
+sa_uw (StrongARM supply, 4 GHz, alternating data), sa_kick_mv and sa_kick_cm_mv (peak kickback at the
+inputs behind the summer's 1.2 kohm, differential and common mode).
 Any failed run, failed measure, missing figure or bisection out of range raises spicerun.RunError.
 """
-import argparse
 import os
 import sys
 
@@ -230,7 +230,7 @@ def measure(corner, run_dir, table=None):
     f["trim_lsb_mv"] = max(f["trim_pos_mv"], f["trim_neg_mv"]) / 63
     f["thr_cm_v"] = (dac[0][0] + dac[0][1]) / 2
     vdd = corner.vdd
-    f["dac_uw"] = dac["idd_ua"] * vdd    # both DACs with their two 20 uA references, drawn from vdd
+    f["dac_uw"] = dac["idd_ua"] * vdd    # both DACs, from vdd and the code inputs
     f.update(clk_q(corner, run_dir))
     return f
 
@@ -296,20 +296,9 @@ def aperture(corner, run_dir):
 
 
 if __name__ == "__main__":
-    ap = argparse.ArgumentParser(description="slicer figures at one corner")
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--at", default="")
-    ap.add_argument("--dir", default=None)
-    ap.add_argument("--aperture", action="store_true", help="also the aperture")
-    ap.add_argument("--table", action="store_true", help="also print the h1 table")
-    a = ap.parse_args()
-    at = {}
-    for item in a.at.split(","):
-        if item.strip():
-            k, v = item.split("=")
-            at[k.strip()] = v.strip()
-    corner = sr.Corner(a.corner, at)
-    run_dir = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/slicer", "meas-" + corner.name))
+    a, corner, run_dir = sr.dev_cli("slicer figures at one corner", "slicer-meas", [
+        (["--aperture"], {"action": "store_true", "help": "also the aperture"}),
+        (["--table"], {"action": "store_true", "help": "also print the h1 table"})])
     sr.prepare(run_dir, corner)
     table = []
     try:

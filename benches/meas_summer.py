@@ -165,16 +165,8 @@ def measure(corner, run_dir):
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser(description="the summer's figures at one corner")
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--at", default="")
-    ap.add_argument("--dir", default=None)
-    ap.add_argument("--taps", action="store_true", help="print the tap weight of every signed code")
-    a = ap.parse_args()
-    at = dict(kv.split("=") for kv in a.at.split(",") if kv.strip())
-    c = sr.Corner(a.corner, at)
-    d = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/meas_summer-" + c.name))
+    a, c, d = sr.dev_cli("the summer's figures at one corner", "meas_summer", [
+        (["--taps"], {"action": "store_true", "help": "print the tap weight of every signed code"})])
     sr.prepare(d, c)
     if a.taps:
         for tap, row in tap_mv(c, d).items():

@@ -1,8 +1,8 @@
 mux-latch bench: sel to d, clk to d, data to d, hold and force, at its slice's loads
 * The device under test (xb) takes sel from an identical mux (xa, transparent, dp=1 dn=0, so d_a = sel_a)
 * so that sel has the edge a real decision has; its d drives the next mux's sel (xc) and, like db, the
-* wire of slice.sp (1 fF*cscale*pair_wire), the tap gates of two summers (four 4-fin nmos_slvt gates, as
-* in spice/summer.sp) and a demux capture input (the enable flop's pass gate and a flop input).
+* wire of slice.sp (1 fF*cscale*pair_wire), the tap gates of two summers (four 5-fin nmos_slvt gates, as
+* in spice/summer.sp) and the demux's capture inputs (two flop inputs, as d2 and d3 have).
 * Clock: 18 ps ramps (0-100 %: 11 ps from 20 to 80 %, within the clock buffer's 8 to 12 ps). dp, dn, sel
 * sources: 10 ps.
 *
@@ -42,23 +42,21 @@ Cw_sel sel 0 {1f*cscale*pair_wire}
 Cw_d d 0 {1f*cscale*pair_wire}
 Cw_db db 0 {1f*cscale*pair_wire}
 * summer tap devices (spice/summer.sp): each decision drives, in each of two summers, the gates of
-* tap pairs a and b (4-fin nmos_slvt), drains at the summer output, sources on the tap tail
+* tap pairs a and b (5-fin nmos_slvt, spice/summer.sp), drains at the summer output, sources on the tap tail
 Vtapd tapd 0 0.5
 Vtaps taps 0 0.15
-Nt1 tapd d taps 0 nmos_slvt l=21n nfin=4
-Nt2 tapd d taps 0 nmos_slvt l=21n nfin=4
-Nt3 tapd d taps 0 nmos_slvt l=21n nfin=4
-Nt4 tapd d taps 0 nmos_slvt l=21n nfin=4
-Nt5 tapd db taps 0 nmos_slvt l=21n nfin=4
-Nt6 tapd db taps 0 nmos_slvt l=21n nfin=4
-Nt7 tapd db taps 0 nmos_slvt l=21n nfin=4
-Nt8 tapd db taps 0 nmos_slvt l=21n nfin=4
-Ndg1 dmx1 vdd d 0 nmos_lvt l=21n nfin=1
-Ndg2 dmx1 0 d vdd pmos_lvt l=21n nfin=1
-Ndg3 dmx2 d 0 0 nmos_lvt l=21n nfin=1
-Ndg4 dmx2 d vdd vdd pmos_lvt l=21n nfin=1
-Cdmx1 dmx1 0 {0.15f*cscale}
-Cdmx2 dmx2 0 {0.15f*cscale}
+Nt1 tapd d taps 0 nmos_slvt l=21n nfin=5
+Nt2 tapd d taps 0 nmos_slvt l=21n nfin=5
+Nt3 tapd d taps 0 nmos_slvt l=21n nfin=5
+Nt4 tapd d taps 0 nmos_slvt l=21n nfin=5
+Nt5 tapd db taps 0 nmos_slvt l=21n nfin=5
+Nt6 tapd db taps 0 nmos_slvt l=21n nfin=5
+Nt7 tapd db taps 0 nmos_slvt l=21n nfin=5
+Nt8 tapd db taps 0 nmos_slvt l=21n nfin=5
+* the demux: d2 and d3 each feed two flops (spice/demux.sp, 1+1-fin pass gates), one master open (on
+* clkb) while the other is closed (on clkbb); their latches stand here
+xdm1 d vdd 0 dmx1 dmx1b vdd 0 dmx_lat wg=1
+xdm2 d 0 vdd dmx2 dmx2b vdd 0 dmx_lat wg=1
 
 * the operating point goes straight to gmin stepping: a static latch's loop has three solutions at DC,
 * and a plain Newton start from 0 V can pass its metastable one (a singular matrix) before gmin stepping
@@ -92,6 +90,10 @@ meas tran t1 trig v(dn) val=$&hv rise=1 td=2050p targ v(d) val=$&hv rise=1 td=20
 meas tran t2 trig v(dn) val=$&hv fall=1 td=2250p targ v(d) val=$&hv fall=1 td=2250p
 meas tran t3 trig v(dp) val=$&hv fall=1 td=2550p targ v(d) val=$&hv fall=1 td=2550p
 meas tran t4 trig v(dp) val=$&hv rise=1 td=2750p targ v(d) val=$&hv rise=1 td=2750p
+meas tran t5 trig v(dn) val=$&hv rise=1 td=2050p targ v(db) val=$&hv fall=1 td=2050p
+meas tran t6 trig v(dn) val=$&hv fall=1 td=2250p targ v(db) val=$&hv rise=1 td=2250p
+meas tran t7 trig v(dp) val=$&hv fall=1 td=2550p targ v(db) val=$&hv rise=1 td=2550p
+meas tran t8 trig v(dp) val=$&hv rise=1 td=2750p targ v(db) val=$&hv fall=1 td=2750p
 * force
 meas tran f1 find v(d) at=3150p
 meas tran f2 find v(d) at=3350p
@@ -111,6 +113,9 @@ let mux_clk_db_ps = 1e12*m2
 let m1 = (t1 gt t2)*t1 + (t1 le t2)*t2
 let m2 = (t3 gt t4)*t3 + (t3 le t4)*t4
 let mux_data_d_ps = 1e12*((m1 gt m2)*m1 + (m1 le m2)*m2)
+let m1 = (t5 gt t6)*t5 + (t5 le t6)*t6
+let m2 = (t7 gt t8)*t7 + (t7 le t8)*t8
+let mux_data_db_ps = 1e12*((m1 gt m2)*m1 + (m1 le m2)*m2)
 let h2 = vd - hold2
 let mux_hold_dev_v = (hold1 gt h2)*hold1 + (hold1 le h2)*h2
 let fok = (f1 lt 0.2*vd) & (f2 gt 0.8*vd) & (f3 gt 0.8*vd) & (f4 lt 0.2*vd)
@@ -121,6 +126,7 @@ echo "mux_sel_db_ps = $&mux_sel_db_ps"
 echo "mux_clk_d_ps = $&mux_clk_d_ps"
 echo "mux_clk_db_ps = $&mux_clk_db_ps"
 echo "mux_data_d_ps = $&mux_data_d_ps"
+echo "mux_data_db_ps = $&mux_data_db_ps"
 echo "mux_hold_dev_v = $&mux_hold_dev_v"
 echo "mux_func_ok = $&mux_func_ok"
 .endc

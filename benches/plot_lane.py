@@ -52,7 +52,7 @@ def main():
         thr = float(spec[f"h1p_{k}"]) if bits[n - 1] else -float(spec[f"h1n_{k}"])
         tn = t0 + n * ui
         seg = np.interp(tn + tau, t, y) - thr
-        ax.plot(tau, seg, color="tab:blue" if bits[n] else "tab:red", lw=0.3, alpha=0.35)
+        ax.plot(tau, seg, color="tab:blue" if bits[n] else "tab:red", lw=0.5, alpha=0.5, rasterized=False)
         ys.append((bits[n], float(np.interp(tn, t, y)) - thr))
     ones = [v for b, v in ys if b]
     zeros = [v for b, v in ys if not b]
@@ -66,7 +66,9 @@ def main():
     ax.set_title(a.title or f"Inner eye at the selected slicer: {eye:.1f} mV over {len(ys)} bits")
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(a.out)
+    fig.savefig(a.out, dpi=80)
+    from PIL import Image   # matplotlib's own dependency: a 64-colour palette keeps the PNG small
+    Image.open(a.out).convert("RGB").quantize(64).save(a.out, optimize=True)
     print(f"plot_lane: {a.out}, eye {eye:.1f} mV over {len(ys)} bits")
 
 

@@ -7,7 +7,6 @@ Exits 0 when d[n-3] stays steady from t_n - 50 ps to t_n + 20 ps and every decis
 with 'ring: d[n-3] moved inside its window' (or 'ring: wrong decisions') otherwise, and with
 'ring check could not run' when a simulation fails.
 """
-import argparse
 import os
 import sys
 
@@ -17,12 +16,7 @@ import ring  # noqa: E402
 
 
 def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--corner", default="tt")
-    ap.add_argument("--dir", default=None)
-    a = ap.parse_args()
-    corner = sr.Corner(a.corner)
-    run_dir = os.path.abspath(a.dir or os.path.join(sr.ROOT, "build/dev/ring_check-" + corner.name))
+    a, corner, run_dir = sr.dev_cli("design review R1: the four-slice ring bench", "ring_check")
     try:
         figs = ring.measure(corner, sr.prepare(run_dir, corner))
     except sr.RunError as e:

@@ -69,14 +69,20 @@ OUTPUTS = ["q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "eq1", "eq0", "clkb",
 
 
 def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck180in", "ck270in"),
-                name="xrx", vdd="vdd"):
-    """The rx instance line and a source on each of its global code nets cd_<code>."""
+                name="xrx", vdd="vdd", switchable=()):
+    """The rx instance line and a source on each of its global code nets cd_<code> (0 or vdd)."""
     lv = code_levels(c)
     lines = ["* rx, and its static codes: sources at 0 or vdd on the global code nets"]
     ports = list(pads) + list(clocks) + OUTPUTS + [vdd, "0"]
     lines.append(f"{name} " + " ".join(ports) + " rx")
+    # A code at 1 is tied to the lane's vdd through a 0 V source, so the current the DACs draw from their
+    # code inputs counts in vdd's current (the lane's energy); a code at 0 is tied to ground.
+    # Codes named in switchable are ground-referenced sources (0 or {vdd}) that a bench may alter.
     for k, v in lv.items():
-        lines.append(f"Vcd_{k} cd_{k} 0 {'{vdd}' if v else '0'}")
+        if k in switchable:
+            lines.append(f"Vcd_{k} cd_{k} 0 {'{vdd}' if v else '0'}")
+        else:
+            lines.append(f"Vcd_{k} cd_{k} {vdd} 0" if v else f"Vcd_{k} cd_{k} 0 0")
     return "\n".join(lines) + "\n"
 
 PHASES = ("ck0in", "ck90in", "ck180in", "ck270in")

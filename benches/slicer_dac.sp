@@ -1,13 +1,13 @@
 Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code and at the measured codes
-* thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with the 20 uA
-* that the level above pushes into its iref. The codes are static in the lane, so the DACs are solved at
+* thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with its unused
+* iref port tied to ground as the levels above tie it to vss. The codes are static in the lane, so the DACs are solved at
 * DC, one operating point per code (plain sources on the code inputs, altered between points):
 *   - h1 codes 0..64 (s = 0, trim 0); code 64 sets b6, the first error-DAC code above the h1 range;
 *   - error-DAC codes 128, 192, 255 (s = 0), h1 code 63 at s = 1 (the N slicer), and the trim at +63
 *     and -63 with h1 code 0.
 * Printed: thp_K, thn_K for K = 0..64, then thp_e128 ... and thp_n63, thp_tp63, thp_tn63 (and thn_), and
 * dac_idd_ua: the power that vdd and the code inputs deliver to both DACs at the last point (trim -63,
-* h1 code 0), over vdd, with the two references (the code inputs drive thrdac's and trimdac's resistors).
+* h1 code 0), over vdd (the code inputs drive thrdac's and trimdac's resistors).
 *
 * Convergence: the ASAP7 devices have internal drain and source nodes behind 1 mohm, and with the default
 * tolerances an operating point can stop at a false solution that violates KCL by tens of uA (seen here:
@@ -19,8 +19,6 @@ Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code and at t
 .options noopiter reltol=1e-5
 
 Vdd vdd 0 {vdd}
-Iref1 vdd iref1 20u
-Iref2 vdd iref2 20u
 
 * codes: thrdac s b7..b0; trimdac ts t5..t0
 Vs s 0 0
@@ -40,16 +38,20 @@ Vt2 t2 0 0
 Vt1 t1 0 0
 Vt0 t0 0 0
 
-xth s b7 b6 b5 b4 b3 b2 b1 b0 iref1 thp thn vdd 0 thrdac
-xtr ts t5 t4 t3 t2 t1 t0 iref2 thp thn vdd 0 trimdac
+xth s b7 b6 b5 b4 b3 b2 b1 b0 0 thp thn vdd 0 thrdac
+xtr ts t5 t4 t3 t2 t1 t0 0 thp thn vdd 0 trimdac
 * the slice's wires on the threshold nodes (slice.sp)
 Cw_thp thp 0 {0.15f*cscale}
 Cw_thn thn 0 {0.15f*cscale}
 
 .control
+* Every figure is echoed at the end, after the last operating point: ngspice writes its stepping notes to
+* stderr, and one of them, written while a stdout line was half flushed, once split a figure in two.
 op
 let vh = v(vdd)
 set vhs = "$&vh"
+set lp = ( )
+set ln = ( )
 * h1 codes 0..64: bits of the code onto v0..v6 (b7 stays 0)
 let c = 0
 while c < 65
@@ -60,8 +62,8 @@ while c < 65
     alter $src dc = $&x
   end
   op
-  echo "thp_$&c = $&v(thp)"
-  echo "thn_$&c = $&v(thn)"
+  set lp = ( $lp $&v(thp) )
+  set ln = ( $ln $&v(thn) )
   let c = c + 1
 end
 * error code 128 = b7
@@ -70,27 +72,27 @@ foreach src v6 v5 v4 v3 v2 v1 v0
 end
 alter v7 dc = $vhs
 op
-echo "thp_e128 = $&v(thp)"
-echo "thn_e128 = $&v(thn)"
+set p128 = "$&v(thp)"
+set n128 = "$&v(thn)"
 * 192 = b7 b6
 alter v6 dc = $vhs
 op
-echo "thp_e192 = $&v(thp)"
-echo "thn_e192 = $&v(thn)"
+set p192 = "$&v(thp)"
+set n192 = "$&v(thn)"
 * 255
 foreach src v5 v4 v3 v2 v1 v0
   alter $src dc = $vhs
 end
 op
-echo "thp_e255 = $&v(thp)"
-echo "thn_e255 = $&v(thn)"
+set p255 = "$&v(thp)"
+set n255 = "$&v(thn)"
 * the N slicer's sign at h1 code 63 = b5..b0
 alter v7 dc = 0
 alter v6 dc = 0
 alter vs dc = $vhs
 op
-echo "thp_n63 = $&v(thp)"
-echo "thn_n63 = $&v(thn)"
+set pn63 = "$&v(thp)"
+set nn63 = "$&v(thn)"
 * trim +63 and -63 at h1 code 0
 alter vs dc = 0
 foreach src v5 v4 v3 v2 v1 v0
@@ -100,12 +102,12 @@ foreach src vt5 vt4 vt3 vt2 vt1 vt0
   alter $src dc = $vhs
 end
 op
-echo "thp_tp63 = $&v(thp)"
-echo "thn_tp63 = $&v(thn)"
+set ptp = "$&v(thp)"
+set ntp = "$&v(thn)"
 alter vts dc = $vhs
 op
-echo "thp_tn63 = $&v(thp)"
-echo "thn_tn63 = $&v(thn)"
+set ptn = "$&v(thp)"
+set ntn = "$&v(thn)"
 * power from vdd and from the code inputs at the last point (trim -63, h1 code 0), over vdd
 let p = -$vhs*i(vdd)
 let p = p - v(s)*i(vs)
@@ -125,6 +127,29 @@ let p = p - v(t2)*i(vt2)
 let p = p - v(t1)*i(vt1)
 let p = p - v(t0)*i(vt0)
 let idd = 1e6*p/$vhs
+* the figures
+let k = 0
+foreach val $lp
+  echo "thp_$&k = $val"
+  let k = k + 1
+end
+let k = 0
+foreach val $ln
+  echo "thn_$&k = $val"
+  let k = k + 1
+end
+echo "thp_e128 = $p128"
+echo "thn_e128 = $n128"
+echo "thp_e192 = $p192"
+echo "thn_e192 = $n192"
+echo "thp_e255 = $p255"
+echo "thn_e255 = $n255"
+echo "thp_n63 = $pn63"
+echo "thn_n63 = $nn63"
+echo "thp_tp63 = $ptp"
+echo "thn_tp63 = $ntp"
+echo "thp_tn63 = $ptn"
+echo "thn_tn63 = $ntn"
 echo "dac_idd_ua = $&idd"
 .endc
 .end

@@ -1,9 +1,9 @@
 Unaroll slicer: StrongARM trip points at the threshold DAC's levels, by bisection, one clock cycle a trial
 * The StrongARM (wire=1) with its SR load (a mux input and wires, as in the slice), clocked at 4 GHz with
 * the clock buffer's 18 ps edges. Its threshold nodes are driven as the DACs drive them: the DACs' DC
-* level (benches/slicer_dac.sp) behind their output impedance (thrdac's 9 kohm x rscale network and its
-* 0.45 kohm switch in parallel with trimdac's 76 kohm x rscale and 1.8 kohm: 8.4 kohm at x1; both DACs are
-* linear resistor networks, so this Thevenin form is exact up to the switches' small bias dependence)
+* level (benches/slicer_dac.sp) behind their output impedance (thrdac's 9 kohm x rscale network and
+* its 0.45 kohm switch in parallel with trimdac's 76 kohm x rscale and 1.8 kohm: 8.4 kohm at x1; both
+* DACs are linear resistor networks, so this Thevenin form is exact up to the switches' bias dependence)
 * and thrdac's 40 fF (x cscale) plus the slice's wire, so the StrongARM's kickback moves them as it does
 * in the lane.
 *

@@ -200,13 +200,16 @@ def run(deck_text, run_dir, name="run", timeout=3600, may_fail=(), expect=()):
         f.write(deck_text)
     log = os.path.join(run_dir, name + ".log")
     try:
+        # stdout and stderr apart: a note on stderr can land inside a figure line of a merged stream
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir, stdout=subprocess.PIPE,
-                           stderr=subprocess.STDOUT, text=True, timeout=timeout)
+                           stderr=subprocess.PIPE, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise RunError(f"{path}: ngspice timed out after {timeout} s")
     with open(log, "w") as f:
         f.write(p.stdout)
-    bad = check_log(p.stdout, may_fail)
+        f.write("\n* ---- stderr ----\n")
+        f.write(p.stderr)
+    bad = check_log(p.stdout + "\n" + p.stderr, may_fail)
     if p.returncode != 0 or bad:
         raise RunError(f"{path}: ngspice exit {p.returncode}; " + "; ".join(bad[:5]) + f" (log {log})")
     figs = figures(p.stdout)
@@ -223,3 +226,31 @@ def read_deck(rel):
 
 def eprint(*a):
     print(*a, file=sys.stderr, flush=True)
+
+
+def parse_at(s):
+    """'name=value,name=value' (a row's 'at', or --at while designing) as a dict."""
+    out = {}
+    for item in (s or "").split(","):
+        if item.strip():
+            k, v = item.split("=")
+            out[k.strip()] = v.strip()
+    return out
+
+
+def dev_cli(description, dev_name, extra=()):
+    """The command line shared by the block scripts: --corner (default: signoff's corner, else tt),
+    --at name=value,..., --dir (default: $SIGNOFF_DIR, else build/dev/DEV_NAME-CORNER), plus the
+    script's own flags, given as (args, kwargs) pairs. Returns (parsed arguments, corner, run folder)."""
+    import argparse
+    ap = argparse.ArgumentParser(description=description)
+    ap.add_argument("--corner", default=None, help="a locked corner; default: signoff's corner, else tt")
+    ap.add_argument("--at", default="", help="parameters, e.g. pair_wire=2")
+    ap.add_argument("--dir", default=None, help="run folder")
+    for args, kw in extra:
+        ap.add_argument(*args, **kw)
+    a = ap.parse_args()
+    corner = Corner(a.corner, parse_at(a.at))
+    run_dir = os.path.abspath(a.dir or os.environ.get("SIGNOFF_DIR")
+                              or os.path.join(ROOT, "build/dev", f"{dev_name}-{corner.name}"))
+    return a, corner, run_dir

@@ -17,13 +17,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 
 
-def parse_at(s):
-    out = {}
-    for item in (s or "").split(","):
-        if item.strip():
-            k, v = item.split("=")
-            out[k.strip()] = v.strip()
-    return out
+parse_at = sr.parse_at
 
 
 def main():

@@ -4,9 +4,13 @@
 * the phase's clock net, which carries (rx.sp, slice.sp, errslice.sp, demux.sp):
 *   two StrongARM clocks (each a 20-fin nmos_slvt tail and four 2-fin pmos_slvt precharge gates),
 *   phase 0 also the error StrongARM's,
-*   one mux-latch clk (its 6-fin clkb inverter, two 8-fin clocked nmos and two keeper gates),
-*   the demux flops on that phase (up to six flops' clock or complement-clock pins, 4 gates each),
-*   and 1 fF*cscale of wire (in rx.sp): about 8 fF in all on phase 0.
+*   one mux-latch clk (its 10/4-fin clkb inverter and its 13-fin clocked nmos),
+*   two demux flops' clock or complement-clock pins on every phase (ck0 and ck180: xc0 and xe1; ck90
+*   and ck270: xc1 and xdivb), each pin one pass device of the flop's master (1 fin, 2 on xdivb) and
+*   one of its slave (2 fins), and 1 fF*cscale of wire (in rx.sp): somewhat under the 8 fF that the
+*   first design's loads came to.
+* Four devices, the fewest a non-inverting chain has (the second round cut the mux's and the demux's
+* clock pins, not this buffer).
 * Target: 20-80 % edge <= 15 ps at these loads at every corner (benches/clkbuf.sp, phase 0, the heaviest).
 * Both inverters are slvt (the slow corners run at 0.665 V); the pmos are 1.5x the nmos for equal edges.
 * The clock's duty cycle matters (the StrongARMs evaluate for the high half, the demux's flops take the

@@ -7,189 +7,125 @@
 * of b4's and b0's samples), clkb and clkw.
 *
 * Edge plan (t0 = the ck0 edge that samples b0; UI = 62.5 ps; clkb = ck90 / 2 rises at t0 + 62.5 and
-* t0 + 562.5 ps and falls at t0 + 312.5 ps, each a ck90 edge):
-*   every d_k is captured 2 UI after its sample: d0 on ck180, d1 on ck270, d2 on ck0, d3 on ck90;
-*   H0 = b0   d0 on ck180 at t0 + 125    } enable flops, enabled in the byte's first half (clkb high;
-*   H1 = b1   d1 on ck270 at t0 + 187.5  } for H0 its retimed copy en180, below): they load on that
-*   H2 = b2   d2 on ck0   at t0 + 250    } half's edge and hold through the second half
-*   H3 = b3   d3 on clkb's falling edge, t0 + 312.5 (a ck90 edge)
-*   C0 = b4   d0 on every ck180 edge: holds b4 from t0 + 375 to t0 + 625
-*   C1 = b5   d1 on every ck270 edge: holds b5 from t0 + 437.5 to t0 + 687.5
-*   E0 = e(b0) e on ck180 with enable en180, like H0;  E1 = e(b4) e on every ck180 edge, like C0
-*   byte register, on clkb's rising edge at t0 + 562.5 ps (= b7 + 2 UI, a ck90 edge):
-*     q0..q3 = H0..H3, q4 = C0, q5 = C1, q6 = d2 (b6) and q7 = d3 (b7) straight from the mux-latches,
-*     eq0 = E0, eq1 = E1.
+* t0 + 562.5 ps and falls at t0 + 312.5 ps, each a ck90 edge, plus clkb's own delay tb, 18 to 31 ps
+* over the corners, docs/notes/digital.md):
+*   C0  d0 on every ck180 edge: b0 from t0 + 125, b4 from t0 + 375 (2 UI after each sample)
+*   C1  d1 on every ck270 edge: b1 from t0 + 187.5, b5 from t0 + 437.5
+*   E1  e on every ck180 edge, like C0: e(b0), then e(b4)
+*   first nibble and e(b0), on clkb's falling edge (t0 + 312.5 + tb), held for the whole byte:
+*     H0 = C0 (b0), H1 = C1 (b1), E0 = E1 (e(b0)), H2 = d2 (b2: 3 UI + tb after its sample, 1 UI before
+*     d2 moves), H3 = d3 (b3: 2 UI + tb after its sample)
+*   byte register, on clkb's rising edge at t0 + 562.5 + tb (= b7 + 2 UI):
+*     q4 = C0 (b4), q5 = C1 (b5), eq1 = E1 (e(b4)), q6 = d2 (b6) and q7 = d3 (b7) straight from the
+*     mux-latches: flops;
+*     q0..q3 = H0..H3, eq0 = E0: output latches, open while clkb is high. The H flops hold from one
+*     falling edge of clkb to the next, so each latch passes one value through the whole of clkb's
+*     high half: q0..q3 and eq0 change just after clkb's rising edge, as a flop's q does. (An H flop's
+*     slave and a byte-register flop's master would both be open while clkb is low: one latch serves.)
 *   clkw = clkb / 2, toggling on clkb's FALLING edges (design review follow-up, issue 5, case 2).
-* q and eq change just after clkb's rising edge (a flop's clock-to-q); clkb's falling edges and clkw's
-* edges sit in the middle of their stable window. The logic samples q and eq on clkb's falling edge.
+* q and eq change just after clkb's rising edge; clkb's falling edges and clkw's edges sit in the middle
+* of their stable window. The logic samples q and eq on clkb's falling edge.
+* Capture edges of the inputs (benches/meas_digital.py reads them from this netlist): d0 and e on ck180,
+* d1 on ck270, d2 and d3 on clkb's falling and rising edges. The lead's first plan took H0, H1, H2 and
+* E0 from d0, d1, d2 and e with enables on their phases; taking them from C0, C1, E1 and d2 on clkb's
+* falling edge needs no enable gate and no retimed enable.
 *
-* Enables: H1 and H2 take clkb itself; H0 and E0 (on ck180, whose edges come only 62.5 ps after clkb's
-* edges less clkb's own delay from ck90, 27 to 33 ps) take en180, clkbb retimed on ck0, which changes
-* 125 ps away from every ck180 edge.
+* Latch (dmx_lat), the only storage cell: a pass gate writes x while g is high; y = !x; an inverter from
+* y holds x. The keeper is not clocked: it is the weakest device there is (1 fin, rvt) against a write
+* path of 2+2 fins of slvt, so a write overrides it in a few ps (flop clock to q 29 to 38 ps at the slow
+* corners, docs/notes/digital.md). 6 devices. Tried and dropped (see the notes):
+*   a 1-fin lvt keeper against 1+1 fins of lvt pass gate: the write stalled half way (the fight);
+*   1+1 fins of slvt pass gate against the rvt keeper: clock to q 51 to 63 ps at the slow corners;
+*   an nmos write pass with a pmos hold pass (no fight, one gate signal): a node written or held through
+*   a single device ends where that device stops conducting, so the operating point was singular
+*   (the lane's source stepping failed on the demux alone).
+* A flop (dmx_ff) is a master (open while ck is low) and a slave (open while ck is high): q = d at ck's
+* rising edge. Every node is driven at DC in either clock state: the operating point has a solution with
+* the clocks stopped.
+* Clocks: the 4 GHz flops take their complement from the opposite phase (ck180 = !ck0, ck270 = !ck90,
+* matched by the clock buffers). clkb is the slave output of its divider flop on ck90 (xdivb), clkbb its
+* inverter, which is also the divider's d, so it toggles on every ck90 edge. The clkb flops' masters
+* close when clkbb falls, one inverter after clkb rises: their hold time includes that lag
+* (benches/flop.sp measures it with the same inverter and a larger load).
+* Dividers: no reset. Their state at power-up fixes the byte boundary (which of two ck90 edges starts a
+* byte) and the word boundary; the logic aligns bytes and words later. No .ic: with the clocks stopped
+* (ck90 low, ck270 high) the divider's slave holds and its master follows clkbb, so the operating point
+* has a solution. The lane's source stepping may leave a divider at its balance point (clkb about vdd/2);
+* the transient leaves it within about 100 ps of the start, before the first clock edge, and benches align
+* to clkb's actual edges.
 *
-* Flops (dmx_ff): static master-slave, rising edge, non-inverting: a pass gate into each latch and a
-* clocked inverter that closes the latch's loop while its pass gate is off, so every node is driven at
-* all times (no floating node for the operating point, and a stopped clock keeps the byte; each closed
-* latch is a loop with three DC solutions, which the benches' operating point resolves by gmin stepping,
-* .option noopiter). The 4 GHz flops take their complement clock from the opposite phase (ck180 = !ck0,
-* ck270 = !ck90), which the clock buffers deliver with matched delay: no local clock inverter. The clkb
-* flops take clkbb from one shared inverter; its lag widens their hold time (benches/flop.sp measures it
-* with that inverter).
-* Dynamic C2MOS flops (10 devices instead of 16) were tried first and dropped: with their floating nodes
-* the operating point failed (not-a-number in the kit's model) unless every node got a shunt resistor.
-*
-* Dividers: clkb is a toggle flop on ck90 (dmx_div), clkw a toggle flop on clkb's falling edge. They have
-* no reset: their state at power-up fixes the byte boundary (which of two ck90 edges starts a byte) and
-* the word boundary, and the logic aligns bytes and words later. In simulation they need no .ic: the
-* operating point puts each in one of its two states, and benches align to clkb's actual edges.
-*
-* Flavour: lvt throughout, minimum sizes except the clock drivers and the outputs (the capture windows
-* are 60 ps wide or more at the slow corners, the speed is ample). Every net inside carries
-* 0.15 fF*cscale; so do the outputs, to which no level above gives a wire. The inputs' wires are in the
+* Flavours: slvt pass gates, lvt inverters, rvt keepers. Minimum sizes except the clock and output
+* drivers: the capture windows are 60 ps wide or more at the slow corners.
+* Every net inside carries 0.15 fF*cscale (x and y in each latch: every flop and latch output, the ports
+* among them, to which no level above gives a wire; clkbb and clkwb here). The inputs' wires are in the
 * levels above (d0..d3 in slice.sp, e in errslice.sp, the phases in rx.sp).
-* 21 flops, 360 devices. Power budget 0.4 mW (benches/capture.sp prints demux_ma).
+* 15 flops and 5 latches, 214 devices (the first design had 21 flops of 16 devices with clocked keepers,
+* 360 devices). Power budget 0.4 mW (benches/capture.sp prints demux_ma).
 
-* Flop (dmx_ff): q = d at ck's rising edge; ckb = !ck. Static master-slave: a pass gate into each latch
-* and a clocked inverter that closes its loop while the pass gate is off.
-.subckt dmx_ff d ck ckb q vdd vss wqn=1 wqp=2
-Nmgn m ckb d vss nmos_lvt l=21n nfin=1              $ master pass gate, on while ck is low: minimum, it
-Nmgp m ck d vdd pmos_lvt l=21n nfin=1               $   drives one inverter and the keeper's drains
-Nmin mb m vss vss nmos_lvt l=21n nfin=1             $ master inverter: drives the slave pass gate and the
-Nmip mb m vdd vdd pmos_lvt l=21n nfin=1             $   master keeper: minimum
-Nmk1 mkp mb vdd vdd pmos_lvt l=21n nfin=1           $ master keeper, m = !mb while ck is high: minimum,
-Nmk2 m ckb mkp vdd pmos_lvt l=21n nfin=1            $   it only holds m and is off while the pass gate
-Nmk3 m ck mkn vss nmos_lvt l=21n nfin=1             $   writes
-Nmk4 mkn mb vss vss nmos_lvt l=21n nfin=1
-Nsgn s ck mb vss nmos_lvt l=21n nfin=1              $ slave pass gate, on while ck is high
-Nsgp s ckb mb vdd pmos_lvt l=21n nfin=1
-Nqn q s vss vss nmos_lvt l=21n nfin={wqn}           $ slave inverter, the output: 1/2 fins for the next
-Nqp q s vdd vdd pmos_lvt l=21n nfin={wqp}           $   flop's input, 2/4 in the byte register (the port)
-Nsk1 skp q vdd vdd pmos_lvt l=21n nfin=1            $ slave keeper, s = !q while ck is low: minimum
-Nsk2 s ck skp vdd pmos_lvt l=21n nfin=1
-Nsk3 s ckb skn vss nmos_lvt l=21n nfin=1
-Nsk4 skn q vss vss nmos_lvt l=21n nfin=1
-Cw_m m vss {0.15f*cscale}
-Cw_mb mb vss {0.15f*cscale}
-Cw_mkp mkp vss {0.15f*cscale}
-Cw_mkn mkn vss {0.15f*cscale}
-Cw_s s vss {0.15f*cscale}
-Cw_skp skp vss {0.15f*cscale}
-Cw_skn skn vss {0.15f*cscale}
-.ends dmx_ff
-
-* Enable flop (dmx_ffe): q = (en ? d : q) at ck's rising edge; enb = !en.
-.subckt dmx_ffe d en enb ck ckb q vdd vss
-Ngdn x en d vss nmos_lvt l=21n nfin=1               $ pass gate for d while en is high: minimum, it
-Ngdp x enb d vdd pmos_lvt l=21n nfin=1              $   drives one master pass gate
-Ngqn x enb q vss nmos_lvt l=21n nfin=1              $ pass gate for the held bit while en is low
-Ngqp x en q vdd pmos_lvt l=21n nfin=1
-xff x ck ckb q vdd vss dmx_ff
+* Latch (dmx_lat): transparent while g is high (gb = !g); x = d, y = !d. Sizes by instance.
+.subckt dmx_lat d g gb x y vdd vss wyn=1 wyp=2 wg=2
+Ngn x g d vss nmos_slvt l=21n nfin={wg}             $ write pass gate, open while g is high: 2+2 fins of
+Ngp x gb d vdd pmos_slvt l=21n nfin={wg}            $   slvt override the keeper in a few ps
+Nyn y x vss vss nmos_lvt l=21n nfin={wyn}           $ forward inverter: y = !x, the latch's output; 1/2
+Nyp y x vdd vdd pmos_lvt l=21n nfin={wyp}           $   fins write the next latch through its pass gate
+Nkn x y vss vss nmos_rvt l=21n nfin=1               $ keeper: x = !y, not clocked; rvt and 1 fin, the
+Nkp x y vdd vdd pmos_rvt l=21n nfin=1               $   weakest device there is
 Cw_x x vss {0.15f*cscale}
-.ends dmx_ffe
+Cw_y y vss {0.15f*cscale}
+.ends dmx_lat
 
-* Divider flop (dmx_div): a dmx_ff with a buffer and an output stage that drives a clock net; it inverts
-* (q = !d at ck's rising edge), so with d = q it toggles at every rising edge of ck.
-.subckt dmx_div d ck ckb q vdd vss
-Nmgn m ckb d vss nmos_lvt l=21n nfin=1              $ master as in dmx_ff
-Nmgp m ck d vdd pmos_lvt l=21n nfin=1
-Nmin mb m vss vss nmos_lvt l=21n nfin=1
-Nmip mb m vdd vdd pmos_lvt l=21n nfin=1
-Nmk1 mkp mb vdd vdd pmos_lvt l=21n nfin=1
-Nmk2 m ckb mkp vdd pmos_lvt l=21n nfin=1
-Nmk3 m ck mkn vss nmos_lvt l=21n nfin=1
-Nmk4 mkn mb vss vss nmos_lvt l=21n nfin=1
-Nsgn s ck mb vss nmos_lvt l=21n nfin=1              $ slave pass gate: drives the output stage
-Nsgp s ckb mb vdd pmos_lvt l=21n nfin=1
-Nbn sq s vss vss nmos_lvt l=21n nfin=2              $ buffer: the output stage's 12 fins are a fan-out
-Nbp sq s vdd vdd pmos_lvt l=21n nfin=2              $   of 3; it also closes the slave loop (sq = !s)
-Nsk1 skp sq vdd vdd pmos_lvt l=21n nfin=1           $ slave keeper, s = !sq while ck is low
-Nsk2 s ck skp vdd pmos_lvt l=21n nfin=1
-Nsk3 s ckb skn vss nmos_lvt l=21n nfin=1
-Nsk4 skn sq vss vss nmos_lvt l=21n nfin=1
-Non q sq vss vss nmos_lvt l=21n nfin=5              $ output stage: drives the clock net (about 3 fF:
-Nop q sq vdd vdd pmos_lvt l=21n nfin=7              $   flop clocks, pass gates, its inverter, the port)
-Cw_m m vss {0.15f*cscale}
-Cw_mb mb vss {0.15f*cscale}
-Cw_mkp mkp vss {0.15f*cscale}
-Cw_mkn mkn vss {0.15f*cscale}
-Cw_s s vss {0.15f*cscale}
-Cw_sq sq vss {0.15f*cscale}
-Cw_skp skp vss {0.15f*cscale}
-Cw_skn skn vss {0.15f*cscale}
-.ends dmx_div
-
-* clkbb = !clkb: the byte register's and the enable gates' complement clock, and the clkb divider's d
-.subckt dmx_ckinv a y vdd vss
-Nn y a vss vss nmos_lvt l=21n nfin=3                $ drives 12 flops' complement clocks, 4 pass gates'
-Np y a vdd vdd pmos_lvt l=21n nfin=4                $   enb and the clkw divider: about 1.5 fF
-.ends dmx_ckinv
+* Flop (dmx_ff): q = d at ck's rising edge; ckb = !ck. Master open while ck is low, slave while ck is high.
+* Sizes by instance: the master's inverter (wmn/wmp) and the slave's, the output (wqn/wqp).
+.subckt dmx_ff d ck ckb q vdd vss wqn=1 wqp=2 wmn=1 wmp=2 wgm=2
+xm d ckb ck m mb vdd vss dmx_lat wyn={wmn} wyp={wmp} wg={wgm}   $ master: mb = !d
+xs mb ck ckb s q vdd vss dmx_lat wyn={wqn} wyp={wqp}     $ slave: q = !mb = d
+.ends dmx_ff
 
 .subckt demux d0 d1 d2 d3 e ck0 ck90 ck180 ck270 q7 q6 q5 q4 q3 q2 q1 q0 eq1 eq0
 + clkb clkw vdd vss
 
-* byte clock: clkb toggles on every ck90 rising edge; clkbb is its complement
-xdivb clkb ck90 ck270 clkb vdd vss dmx_div
-xbb clkb clkbb vdd vss dmx_ckinv
+* byte clock: clkb toggles on every ck90 rising edge (d = clkbb). clkb and clkbb each drive 27 latches'
+* pass gates (2 fins each) and clkb the port: the divider's slave inverter 6/9 fins (edge 8.5 to 16.5 ps
+* over the corners),
+* written through its pass gate by a 2/4-fin master inverter; clkbb's inverter 5/7 fins (lag 5.4 to
+* 10.2 ps over the corners, docs/notes/digital.md)
+xdivb clkbb ck90 ck270 clkb vdd vss dmx_ff wqn=6 wqp=9 wmn=2 wmp=4
+Nbbn clkbb clkb vss vss nmos_lvt l=21n nfin=5       $ clkbb = !clkb
+Nbbp clkbb clkb vdd vdd pmos_lvt l=21n nfin=7
+* word clock: clkw toggles on every falling edge of clkb (a rising edge of clkbb); 2/3 fins: the port
+xdivw clkwb clkbb clkb clkw vdd vss dmx_ff wqn=2 wqp=3
+Nwn clkwb clkw vss vss nmos_lvt l=21n nfin=1        $ clkwb = !clkw, the divider's d: 1 fin pulls low
+Nwp clkwb clkw vdd vdd pmos_lvt l=21n nfin=2        $   past the keeper; the pmos needs 2 fins (with 1 it
+*                                                     lost to the master's keeper and clkw stopped)
 
-* word clock: clkw toggles on every falling edge of clkb (a rising edge of clkbb)
-xdivw clkw clkbb clkb clkwq vdd vss dmx_ff
-Nwn clkw clkwq vss vss nmos_lvt l=21n nfin=2        $ clkw = !clkwq: the divider's d and the port to the
-Nwp clkw clkwq vdd vdd pmos_lvt l=21n nfin=3        $   logic (about 1 fF with its route)
+* b0, b4 and their error bits on every ck180 edge, b1 and b5 on every ck270 edge
+xc0 d0 ck180 ck0 c0 vdd vss dmx_ff wgm=1
+xc1 d1 ck270 ck90 c1 vdd vss dmx_ff wgm=1
+xe1 e ck180 ck0 e1 vdd vss dmx_ff wgm=1
 
-* enable of the ck180 flops: clkbb retimed on ck0, high from t0 to t0 + 250 ps (clkb itself changes
-* only 62.5 ps - t(ck90 -> clkb) before the ck180 edges, too close at the slow corners)
-xen clkbb ck0 ck180 en180 vdd vss dmx_ff
-Nenn en180b en180 vss vss nmos_lvt l=21n nfin=1     $ its complement: two pass gates' enb, minimum
-Nenp en180b en180 vdd vdd pmos_lvt l=21n nfin=1
+* first nibble and e(b0), on clkb's falling edge, held for the byte; outputs 2/3 fins: each writes an
+* output latch, whose x is the port
+xh0 c0 clkbb clkb h0 vdd vss dmx_ff wqn=2 wqp=3
+xh1 c1 clkbb clkb h1 vdd vss dmx_ff wqn=2 wqp=3
+xh2 d2 clkbb clkb h2 vdd vss dmx_ff wqn=2 wqp=3 wgm=1
+xh3 d3 clkbb clkb h3 vdd vss dmx_ff wqn=2 wqp=3 wgm=1
+xe0 e1 clkbb clkb e0 vdd vss dmx_ff wqn=2 wqp=3
 
-* first nibble, held through the byte
-xh0 d0 en180 en180b ck180 ck0 h0 vdd vss dmx_ffe
-xh1 d1 clkb clkbb ck270 ck90 h1 vdd vss dmx_ffe
-xh2 d2 clkb clkbb ck0 ck180 h2 vdd vss dmx_ffe
-xh3 d3 clkbb clkb h3 vdd vss dmx_ff
-* b4, b5: captured on every edge of their phase
-xc0 d0 ck180 ck0 c0 vdd vss dmx_ff
-xc1 d1 ck270 ck90 c1 vdd vss dmx_ff
-* error bits of b0 (held) and b4
-xe0 e en180 en180b ck180 ck0 e0 vdd vss dmx_ffe
-xe1 e ck180 ck0 e1 vdd vss dmx_ff
+* byte register: flops for b4..b7 and e(b4), outputs 2/3 fins for the logic's inputs; output latches,
+* open while clkb is high, for b0..b3 and e(b0): the port is the latch's x (the true sense), driven
+* through the open pass gate by the H flop and held by the keeper while clkb is low
+xq4 c0 clkb clkbb q4 vdd vss dmx_ff wqn=2 wqp=3
+xq5 c1 clkb clkbb q5 vdd vss dmx_ff wqn=2 wqp=3
+xq6 d2 clkb clkbb q6 vdd vss dmx_ff wqn=2 wqp=3 wgm=1
+xq7 d3 clkb clkbb q7 vdd vss dmx_ff wqn=2 wqp=3 wgm=1
+xeq1 e1 clkb clkbb eq1 vdd vss dmx_ff wqn=2 wqp=3
+xq0 h0 clkb clkbb q0 q0b vdd vss dmx_lat
+xq1 h1 clkb clkbb q1 q1b vdd vss dmx_lat
+xq2 h2 clkb clkbb q2 q2b vdd vss dmx_lat
+xq3 h3 clkb clkbb q3 q3b vdd vss dmx_lat
+xeq0 e0 clkb clkbb eq0 eq0b vdd vss dmx_lat
 
-* byte register, on clkb's rising edge; b6 and b7 straight from the mux-latches
-xq0 h0 clkb clkbb q0 vdd vss dmx_ff wqn=2 wqp=4
-xq1 h1 clkb clkbb q1 vdd vss dmx_ff wqn=2 wqp=4
-xq2 h2 clkb clkbb q2 vdd vss dmx_ff wqn=2 wqp=4
-xq3 h3 clkb clkbb q3 vdd vss dmx_ff wqn=2 wqp=4
-xq4 c0 clkb clkbb q4 vdd vss dmx_ff wqn=2 wqp=4
-xq5 c1 clkb clkbb q5 vdd vss dmx_ff wqn=2 wqp=4
-xq6 d2 clkb clkbb q6 vdd vss dmx_ff wqn=2 wqp=4
-xq7 d3 clkb clkbb q7 vdd vss dmx_ff wqn=2 wqp=4
-xeq0 e0 clkb clkbb eq0 vdd vss dmx_ff wqn=2 wqp=4
-xeq1 e1 clkb clkbb eq1 vdd vss dmx_ff wqn=2 wqp=4
-
-* wires on every net inside
+* wires on the nets that are no latch's x or y
 Cw_clkbb clkbb vss {0.15f*cscale}
-Cw_clkwq clkwq vss {0.15f*cscale}
-Cw_en180 en180 vss {0.15f*cscale}
-Cw_en180b en180b vss {0.15f*cscale}
-Cw_h0 h0 vss {0.15f*cscale}
-Cw_h1 h1 vss {0.15f*cscale}
-Cw_h2 h2 vss {0.15f*cscale}
-Cw_h3 h3 vss {0.15f*cscale}
-Cw_c0 c0 vss {0.15f*cscale}
-Cw_c1 c1 vss {0.15f*cscale}
-Cw_e0 e0 vss {0.15f*cscale}
-Cw_e1 e1 vss {0.15f*cscale}
-* the outputs: no level above gives them a wire (they run to the logic), so their local wire is here
-Cw_clkb clkb vss {0.15f*cscale}
-Cw_clkw clkw vss {0.15f*cscale}
-Cw_q7 q7 vss {0.15f*cscale}
-Cw_q6 q6 vss {0.15f*cscale}
-Cw_q5 q5 vss {0.15f*cscale}
-Cw_q4 q4 vss {0.15f*cscale}
-Cw_q3 q3 vss {0.15f*cscale}
-Cw_q2 q2 vss {0.15f*cscale}
-Cw_q1 q1 vss {0.15f*cscale}
-Cw_q0 q0 vss {0.15f*cscale}
-Cw_eq1 eq1 vss {0.15f*cscale}
-Cw_eq0 eq0 vss {0.15f*cscale}
+Cw_clkwb clkwb vss {0.15f*cscale}
 .ends demux

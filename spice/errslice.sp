@@ -13,15 +13,11 @@
 *   trs tr5..tr0   offset trim, sign + 6 bits
 .subckt errslice inp inn ck e eb ts t7 t6 t5 t4 t3 t2 t1 t0 trs tr5 tr4 tr3 tr2 tr1 tr0 vdd vss
 xsa inp inn ck e eb thp thn vdd vss strongarm wire=1
-xth ts t7 t6 t5 t4 t3 t2 t1 t0 ith thp thn vdd vss thrdac
-xtr trs tr5 tr4 tr3 tr2 tr1 tr0 itr thp thn vdd vss trimdac
-* reference currents (stand-in for the bias distribution; drawn from vdd)
-Iith vdd ith 20u
-Iitr vdd itr 20u
+xth ts t7 t6 t5 t4 t3 t2 t1 t0 vss thp thn vdd vss thrdac
+xtr trs tr5 tr4 tr3 tr2 tr1 tr0 vss thp thn vdd vss trimdac
+* the DACs are resistor networks that need no bias: their iref ports are tied to vss
 Cw_thp thp vss {0.15f*cscale}
 Cw_thn thn vss {0.15f*cscale}
-Cw_ith ith vss {0.15f*cscale}
-Cw_itr itr vss {0.15f*cscale}
 * e runs to the demux, across the slices
 Cw_e e vss {1f*cscale}
 Cw_eb eb vss {1f*cscale}

@@ -16,8 +16,9 @@
 *   sump sumn      the summer's output (slice 0 feeds the error slicer with it; wire in rx.sp)
 *
 * Bias: the plan gives each block its own 20 uA reference current from vdd. The bias distribution is not
-* a block of this design; the five current sources below stand for it and are drawn from vdd, so the
-* lane's energy counts them.
+* a block of this design; the current source below stands for it and is drawn from vdd, so the lane's
+* energy counts it. The DACs (thrdac, trimdac) are resistor networks that need no bias: their iref
+* ports are tied to vss.
 *
 * Wire loads (plan, "Leaf blocks"): nets between this slice's blocks carry 0.15 fF*cscale; the
 * speculative pair's outputs into the mux carry it times pair_wire; the decision nets d/db that the mux
@@ -37,20 +38,16 @@ xsap sump sumn ck pp pn thpp thpn vdd vss strongarm wire={pair_wire}
 xsan sump sumn ck np nn thnp thnn vdd vss strongarm wire={pair_wire}
 
 * thresholds: h1 DACs (6 of 8 bits, top two tied off) and offset trims, summed on each slicer's nodes
-xthp vss vss vss h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ithp thpp thpn vdd vss thrdac
-xthn vdd vss vss h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 ithn thnp thnn vdd vss thrdac
-xtrp tps tp5 tp4 tp3 tp2 tp1 tp0 itrp thpp thpn vdd vss trimdac
-xtrn tns tn5 tn4 tn3 tn2 tn1 tn0 itrn thnp thnn vdd vss trimdac
+xthp vss vss vss h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 vss thpp thpn vdd vss thrdac
+xthn vdd vss vss h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 vss thnp thnn vdd vss thrdac
+xtrp tps tp5 tp4 tp3 tp2 tp1 tp0 vss thpp thpn vdd vss trimdac
+xtrn tns tn5 tn4 tn3 tn2 tn1 tn0 vss thnp thnn vdd vss trimdac
 
 * mux-latch: d = frc ? (fsel ? P : N) : (sel ? P : N), transparent while ck is high
 xmux pp np sel frc fsel ck d db vdd vss mux wire={pair_wire}
 
-* reference currents (stand-in for the bias distribution, see header)
+* reference current (stand-in for the bias distribution, see header)
 Iisum vdd isum 20u
-Iithp vdd ithp 20u
-Iithn vdd ithn 20u
-Iitrp vdd itrp 20u
-Iitrn vdd itrn 20u
 
 * wires between this slice's blocks
 Cw_sump sump vss {0.15f*cscale}
@@ -64,10 +61,6 @@ Cw_thpn thpn vss {0.15f*cscale}
 Cw_thnp thnp vss {0.15f*cscale}
 Cw_thnn thnn vss {0.15f*cscale}
 Cw_isum isum vss {0.15f*cscale}
-Cw_ithp ithp vss {0.15f*cscale}
-Cw_ithn ithn vss {0.15f*cscale}
-Cw_itrp itrp vss {0.15f*cscale}
-Cw_itrn itrn vss {0.15f*cscale}
 * the decision nets this slice's mux drives
 Cw_d d vss {1f*cscale*pair_wire}
 Cw_db db vss {1f*cscale*pair_wire}

@@ -19,7 +19,8 @@
 *   at one common mode. The common modes must match: each decision starts with cs still high (it
 *   charged to about 0.38 V through the pairs during the reset), with the pairs in subthreshold, where
 *   their current ratio goes exponentially with the gate difference: a 25 mV lower thp/thn common mode
-*   gave k = 1.27 instead of 1.52. thrdac therefore holds thp/thn at the summer's 5/7 vdd by a servo.
+*   gave k = 1.27 instead of 1.52. thrdac therefore sets thp/thn at the summer's 5/7 vdd (a resistor
+*   ratio).
 *   Both pairs are nmos_slvt (Id nearly linear in Vgs above 0.33 V once cs is down). The ratio is 1.5:
 *   thp - thn can swing at most 2 x (vdd - 5/7 vdd) = 0.38 V at 0.665 V, and the error threshold's top
 *   code must reach >= 300 mV with h1's LSB >= 1.6 mV (255 x 1.4 mV x 1.5 = 0.54 V at the top); a
@@ -40,7 +41,7 @@ Nt cs clk vss vss nmos_slvt l=21n nfin=20
 * main pair: 8 fins slvt at the summer's 0.475 to 0.525 V; offset 12/sqrt(8) = 4.2 mV sigma; loads the
 * summer with about 1 fF per side. The StrongARM's whole offset is 13.7 mV rms at tt, 14.6 at ss_hot_rlo
 * (16 fixed seeds on its devices; per device and sigma: the main pair 4.1, the threshold pair 5.3, the
-* latch NMOS 4.9, the latch and precharge PMOS 1.5 to 1.9 mV); the trim reaches 51.6 mV at the least
+* latch NMOS 4.9, the latch and precharge PMOS 1.5 to 1.9 mV); the trim reaches 56.9 mV at the least
 Nina xa inp cs vss nmos_slvt l=21n nfin=8
 Ninb xb inn cs vss nmos_slvt l=21n nfin=8
 

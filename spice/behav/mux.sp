@@ -4,34 +4,45 @@
 *
 * Inside, logic levels are normalised to 0..1: a(v) = v/vdd through a steep smooth step u() at one half,
 *   u(z) = (1 + tanh(40 (z - 1/2))) / 2.
-*   s  = u(frc) u(fsel) + (1 - u(frc)) u(sel)
-*   x  = s u(dp) + (1 - s) u(dn), through a pole (tau_x)             the mux
-*   l' = u(clk) (x - l) / tau_l                                     the latch: it tracks x while clk is
-*                                                                   high and holds l while clk is low
-*   d  = vdd u(l), through a pole (tau_o); db = vdd (1 - u(l)), through a slower pole (tau_b)
-* Constants (tt, pair_wire = 1, benches/mux.sp): tau_x = 14 ps, tau_l = 2 ps, tau_o = 10 ps, tau_b = 17 ps
-* give sel -> d and data -> d 19 ps (the cell: 20 and 18), clk -> d 8.5 ps and db 5 ps behind d.
+*   s  = u(frc) u(fsel) + (1 - u(frc)) u(sel), through a pole (tau_s)    the sel pass gate
+*   x  = u(s) u(dp) + (1 - u(s)) u(dn), through a pole (tau_x)           the mux gate
+*   l' = u(clk) (u(x) - l) / tau_l                                     the latch: it tracks x while clk is
+*                                                                      high and holds l while clk is low
+*   d  = vdd u(l), through a pole (tau_o)                              the clocked driver
+*   db = vdd (1 - u(d)), through a pole (tau_b)                        db's inverter, one behind d
+* Each stage switches at one half, so the delays add: clk -> d = 0.69 (tau_l + tau_o), data -> d adds
+* 0.69 tau_x, sel -> d 0.69 (tau_s + tau_x), and db 0.69 tau_b after d.
+* Constants (tt, pair_wire = 1, benches/mux.sp; the cell's figures in docs/notes/digital.md):
+*   tau_l = 2 ps, tau_o = 7.9 ps   clk -> d 7.1 ps (the cell: 7.1)
+*   tau_x = 15.5 ps                data -> d 18.0 ps (the cell: 18.0)
+*   tau_s = 3.5 ps                 sel -> d 20.4 ps (the cell: 20.4)
+*   tau_b = 7.8 ps                 db 5.4 ps behind d: clk -> db 12.5, data -> db 23.3, sel -> db 25.8 ps
+*                                  (the cell: 12.7, 22.5 and 25.9)
+* (the bench's figures are 0.3 to 0.5 ps over 0.69 times the sums: u's finite slope, and the 100 ohm
+* outputs into their loads).
 * The poles' resistors and capacitors are model constants, not on-die parts (no rscale/cscale); the
 * outputs drive their loads through 100 ohm. No corners, no load dependence; wire is accepted, unused.
 .subckt mux dp dn sel frc fsel clk d db vdd vss wire=1
-.param taux=14p taul=2p tauo=10p taub=17p cm=1f
+.param taus=3.5p taux=15.5p taul=2p tauo=7.9p taub=7.8p cm=1f
 .func u(z) {0.5*(1 + tanh(40*(z - 0.5)))}
-Bx xs vss V = (u(v(frc,vss)/v(vdd,vss))*u(v(fsel,vss)/v(vdd,vss))
-+ + (1 - u(v(frc,vss)/v(vdd,vss)))*u(v(sel,vss)/v(vdd,vss)))*u(v(dp,vss)/v(vdd,vss))
-+ + (1 - u(v(frc,vss)/v(vdd,vss))*u(v(fsel,vss)/v(vdd,vss))
-+ - (1 - u(v(frc,vss)/v(vdd,vss)))*u(v(sel,vss)/v(vdd,vss)))*u(v(dn,vss)/v(vdd,vss))
-Rx xs x {taux/cm}                                   $ mux pole
-Cx x vss {cm}
-Bl vss l I = u(v(clk,vss)/v(vdd,vss))*(v(x,vss) - v(l,vss))*{cm/taul}   $ latch: tracks while clk is high
-Cl l vss {cm}
-Bo os vss V = u(v(l,vss))
+Bs ss vss V = u(v(frc,vss)/v(vdd,vss))*u(v(fsel,vss)/v(vdd,vss))
++ + (1 - u(v(frc,vss)/v(vdd,vss)))*u(v(sel,vss)/v(vdd,vss))    $ s = frc ? fsel : sel
+Rs ss s {taus/cm}                                   $ sel pass gate pole
+Cs s vss {cm}                                       $ s, normalised
+Bx xs vss V = u(v(s,vss))*u(v(dp,vss)/v(vdd,vss)) + (1 - u(v(s,vss)))*u(v(dn,vss)/v(vdd,vss))   $ s ? dp : dn
+Rx xs x {taux/cm}                                   $ mux gate pole
+Cx x vss {cm}                                       $ x, normalised
+Bl vss l I = u(v(clk,vss)/v(vdd,vss))*(u(v(x,vss)) - v(l,vss))*{cm/taul}   $ latch: tracks while clk is high
+Cl l vss {cm}                                       $ the latch's level
+Rleak l vss 1G                                      $ a closed latch's operating point: 0
+Bo os vss V = u(v(l,vss))                           $ d switches at l = 1/2
 Ro os o {tauo/cm}                                   $ output pole of d
-Co o vss {cm}
-Bob obs vss V = 1 - u(v(l,vss))
-Rob obs ob {taub/cm}                                $ output pole of db
-Cob ob vss {cm}
-Bd dd vss V = v(vdd,vss)*v(o,vss)
-Bdb ddb vss V = v(vdd,vss)*v(ob,vss)
+Co o vss {cm}                                       $ d, normalised
+Bob obs vss V = 1 - u(v(o,vss))                     $ db switches at d = 1/2
+Rob obs ob {taub/cm}                                $ db's inverter, on d
+Cob ob vss {cm}                                     $ db, normalised
+Bd dd vss V = v(vdd,vss)*v(o,vss)                   $ d at the supply
+Bdb ddb vss V = v(vdd,vss)*v(ob,vss)                $ db at the supply
 Rd dd d 100                                         $ output resistance of the twin
-Rdb ddb db 100
+Rdb ddb db 100                                      $ output resistance of the twin
 .ends mux

@@ -7,10 +7,14 @@ results; results name their runs in the datasheet.
 
 ## Supplies, bias and codes
 - `vdd` 0.7 V (0.665 to 0.735 over corners), `vss` 0 V. One supply for the whole lane.
-- `iref`: every block that needs bias has one `iref` port. The bench (or the level above) pushes 20 uA
-  from `vdd` into it; the block sinks it in a diode-connected NMOS and mirrors it. No other bias enters.
+- `iref`: every block that needs bias has one `iref` port. The level above pushes 20 uA from `vdd` into
+  it (a stand-in for the bias distribution); the block sinks it and mirrors it. No other bias enters.
+  thrdac and trimdac keep the port but need no bias (resistor networks): the levels above tie it to vss.
 - Code inputs (`c2..c0`, `cal`, `h2s`, `h2_4..h2_0`, `s`, `b7..b0`, `frc`, `fsel`, ...) are static CMOS
-  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`).
+  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). The DACs' code
+  inputs carry DC current (up to about 20 uA on h1_5, which feeds eight thrdacs): the register block
+  drives them through about 1 kohm or less. In benches a code at 1 is tied to the lane's vdd, so that
+  current counts in the lane's energy. At the rx level the codes are the global nets `cd_<code>`.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
   of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
 
@@ -36,9 +40,11 @@ results; results name their runs in the datasheet.
 ## Senses
 - StrongARM: `outp` goes high when `(inp - inn) > thr`, with `thr = k * (thp - thn) + offset`; `outn`
   is its complement. Rising `clk` starts a decision; the SR latch holds it while `clk` is low.
-- thrdac: `thp - thn` is positive for `s = 0` and grows with the code `b7..b0` (linear to the top code).
-  It holds the load resistors of the threshold nodes; `trimdac` sinks its current from the same nodes.
-  Sign + 6 bits (trim) and the 6 low bits (h1) or all 8 bits (error threshold) of the same unit.
+- thrdac: `thp - thn` is positive for `s = 0` and grows with the code `b7..b0` (linear to the top code):
+  5/7 vdd +- code * U/2 behind 9 kohm*rscale, U = 1.879e-3 * vdd, from resistor networks driven by the
+  code inputs. trimdac has the same form behind 76 kohm*rscale; both drive the same thp/thn nodes, whose
+  voltage is the sum. Sign + 6 bits (trim) and the 6 low bits (h1) or all 8 bits (error threshold) of the
+  same unit.
 - summer: `outp - outn = A * (inp - inn) - t2 * D2 - t3 * D3`, where `D = +1` when `d = vdd`, `db = 0`,
   and `t = (+1 for sign 0, -1 for sign 1) * code * LSB`.
 - mux: `d = frc ? (fsel ? dp : dn) : (sel ? dp : dn)`, transparent while `clk` is high (the 2 UI after

@@ -1,4 +1,4 @@
-# Channel and bench driver: design notes (helper "channel")
+# Channel and bench driver: design notes
 
 Block: the board channel (`spice/channel.sp`), the bench driver (`benches/driver.sp`), the patterns and
 their sources (`benches/prbs.py`), the channel's benches (`benches/channel_ac.sp`,
@@ -80,9 +80,9 @@ What these runs cover, and what they do not:
 - Independent model. An ABCD-matrix model of the netlist, in Python (scratch,
   build/dev/channel/design), agrees with the ngspice AC run within 0.02 dB from DC to 200 GHz.
 - Signoff's form. Signoff's own reader (`signoff.cells.read_spice`) re-emitted spice/channel.sp. The
-  re-emitted netlist gave the same `channel_loss_db`, which shows that the helper subckt `channel_line`
+  re-emitted netlist gave the same `channel_loss_db`, which shows that the inner subckt `channel_line`
   and the `T` line survive signoff's form.
-- Not done: there is no test for these files in tests/ (not in this brief's file list); the fit
+- Not done: there is no test for these files in tests/ (not in this block's file list); the fit
   script is not committed (scratch, build/dev/channel/design/fit3.py with gen.py/emit.py); the lane
   was not run; nothing here was run under `signoff run`.
 
@@ -110,7 +110,7 @@ What these runs cover, and what they do not:
    the pad. Fix: 0.15 pF and 0.3 nH (45 ohm). S11 at 8 GHz is now -13.8 dB, and the specified pad alone
    gives -15.8 dB.
 
-## For the others
+## Interfaces to other blocks
 
 - Lane sampling phase: a bit's centre at the pad = its launch (centre at the source) + 470 ps. For
   `unaroll_meas`, use `t_launch_first_ps = t_first + 31.25` and `pad_delay_ps = 470.1`.

@@ -1,4 +1,4 @@
-# Design notes: termination and CTLE (helper ctle)
+# Design notes: termination and CTLE
 
 Files: `spice/term.sp`, `spice/ctle.sp`, `spice/behav/term.sp`, `spice/behav/ctle.sp`,
 `benches/ctle_ac.sp`, `benches/ctle_cal.sp`, `benches/meas_ctle.py` (`measure`, `measure_cal`),
@@ -69,8 +69,8 @@ its idle value, over the 4 ns of data). Command: `python3 benches/meas_ctle.py -
 | ff_cold | 0.022 | 0.0000 | 873 | 447 |
 | ff, 0.735 V, 105 C, R x1.2 (not a locked corner) | 1.07 | 0.002 | 873 | 425 |
 
-Limit 8 mV at tt: met with a factor of 170. Referred to the slicer input I assumed the summer's gain of
-about 1 (its brief allows 0.8 to 1.3: 0.06 mV at tt, 2.6 mV at ss_hot at worst). The residual grows when
+Limit 8 mV at tt: met with a factor of 170. Referred to the slicer input with the summer's gain taken as
+about 1 (its target range is 0.8 to 1.3: 0.06 mV at tt, 2.6 mV at ss_hot at worst). The residual grows when
 hot because the open pmos_slvt pass gate leaks when the pad rises above its gate (vdd); it stays
 common mode in the main (gates shorted in cal), and what is left is data-dependent with a zero mean, which
 a majority-of-16 trim step averages out. The deck needs `cal_src.spice`, which `measure_cal` writes: it
@@ -134,15 +134,15 @@ Other checks (dev runs in build/dev/ctle, not committed benches):
 
 1. **Device figures of the brief do not match this kit.** The brief's nmos_rvt, 1 fin, Vds 0.35 V: 30 / 110 uA
    at Vgs 0.4 / 0.7 V. Measured here (tt, 25 C, `7nm_TT.pm` with `bsimcmg.osdi`): 4.4 / 31 uA; slvt 1 fin at
-   Vds 0.3 V: 15.6 uA at Vgs 0.4 V. Cause: unknown (the brief's source). Fix: every size here comes from my own
-   DC sweeps (gm/Id against density for slvt, lvt, rvt at tt, ss 105 C, ff 0 C). Other helpers may have sized
-   from the brief's numbers.
+   Vds 0.3 V: 15.6 uA at Vgs 0.4 V. Cause: unknown (the brief's source). Fix: every size here comes from DC
+   sweeps of this kit (gm/Id against density for slvt, lvt, rvt at tt, ss 105 C, ff 0 C). Other blocks may
+   have been sized from the brief's numbers.
 2. **`ctle_ac` failed once at ff_cold: no operating point** (gmin and source stepping failed, "Transient
    op failed, timestep too small"); ss_hot_rlo gave gmin-stepping warnings in the same minutes. The same
    deck and CTLE passed at both corners a few minutes later and on every run since. Cause: not found for
-   certain; `cells.spice` concatenates every leaf file, and other helpers were editing theirs then (a leaf
-   file with top-level lines would enter every deck). Fix: none in my files; the runner caught it as a
-   failure, as it should.
+   certain; `cells.spice` concatenates every leaf file, and other blocks' leaf files were being edited then
+   (a leaf file with top-level lines would enter every deck). Fix: none in the CTLE's files; the runner
+   caught it as a failure, as it should.
 3. **Twin showed no peaking at any code** at first: ngspice's S switch stayed open in the AC analysis after
    `alter` of its control. Fix: the twin's code switches are B-source conductances (on and off gds of the
    transistors) controlled by the code level.
@@ -155,10 +155,10 @@ Other checks (dev runs in build/dev/ctle, not committed benches):
    summers' operating point.
 6. **Calibration bench took 121 s** for 9 ns. Cause: about 12 CPU-s per simulated ns with four summers at a
    1 ps step. Fix: 64 bits (4 ns) with cal on and 1 ns of the same bits with cal off: 75 s.
-7. **My interim PRBS writer gave "non-increasing PWL time points"** warnings. Fix: replaced by
-   `benches/prbs.py` (`prbs31`, `source_lines`) once the channel helper had written it.
+7. **An interim PRBS writer gave "non-increasing PWL time points"** warnings. Fix: replaced by
+   `benches/prbs.py` (`prbs31`, `source_lines`), the channel block's writer, once it existed.
 
-## What was not done / open points for the lead
+## Not done, and open points
 
 - `ctle_peak_db` >= 6 dB at all five corners: met, least margin 1.90 dB at ss_hot_rlo. `cal_residual_mv`
   <= 8 mV at tt: met (0.046 mV).
@@ -168,11 +168,11 @@ Other checks (dev runs in build/dev/ctle, not committed benches):
   at every corner with a fixed bias. The summer's input sees this.
 - With 0.8 Vppd through the channel at code 7 the CTLE outputs peak at up to +-0.28 V differential (ss_hot),
   beyond the summer's +-0.25 V linear range; at lower codes less.
-- `spice/rx.sp` puts one 1 fF*cscale on each CTLE output net (xp/xn); my benches put 1 fF*cscale per summer
-  per side (4 fF), as my brief says. The lane therefore sees 3 fF less than the CTLE benches: the benches are
-  the pessimistic side.
+- `spice/rx.sp` puts one 1 fF*cscale on each CTLE output net (xp/xn); the CTLE benches put 1 fF*cscale per
+  summer per side (4 fF), as the CTLE brief says. The lane therefore sees 3 fF less than the CTLE benches: the
+  benches are the pessimistic side.
 - `blocks.py` calls `meas_ctle.measure` (the AC figures). `measure_cal` is not in `blocks.py`; it costs about
-  75 CPU-s a corner, if the lead wants it at signoff.
+  75 CPU-s a corner, if signoff is to include it.
 - The twin term draws no current from vdd (the divider's 50 uA is missing from a twin lane's energy).
 - The linearity, offset, pad-loading and pass-gate checks above are dev runs only; no committed bench
   repeats them.

@@ -1,207 +1,402 @@
 # Design notes: digital blocks (mux-latch, 4:8 demux, clock buffers)
 
-Helper "digital". Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/`;
-benches `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`; `benches/meas_digital.py`;
-`benches/capture_check.py`; the planted fault `tests/faults/r2_wrong_edge.patch`.
+Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/` (brought up to the rework:
+same instances and edges, twin against cell at tt within a few ps, `build/dev/twins`). Benches: `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`;
+`benches/meas_digital.py` (`measure(corner, run_dir)` for the blocks bench); `benches/capture_check.py`
+(design review R2). Planted faults: `tests/faults/r1_latch_transparent.patch` (mux),
+`tests/faults/r2_wrong_edge.patch` (demux).
+
+Each netlist gives the reason for every size in a comment beside the device; the points below are a
+summary, the netlists are the reference.
 
 ## What each block is
 
-- **mux** (36 devices): the force select on sel is a pass gate (frc static). sb is an inverter. Inverters on
-  dp and dn feed a pass-gate 2:1 mux. The output drivers are clocked (C2MOS) and are the latch: transparent
-  while clk is high. Clocked keepers hold d and db from each other while clk is low. The timed path is slvt;
-  the force logic and the keepers are lvt.
-- **clkbuf** (4 devices): two slvt inverters, 3/5 then 12/18 fins.
-- **demux** (21 static flops, 360 devices, lvt): the lead's edge plan, with two changes.
-  - H0 and E0 (the enable flops on ck180) take en180 as their enable: clkbb retimed on ck0. H1 and H2 keep
-    clkb (see failure 6).
-  - The byte register's output stages are 2/4 fins, because they drive the logic's inputs.
+### mux (26 devices; the first design had 36)
 
-  Other points:
-  - clkw toggles on clkb's falling edge. The logic samples q and eq on clkb's falling edge.
-  - The 4 GHz flops take their complement clock from the opposite phase.
-  - The clkb flops share one clkbb inverter.
-  - The dividers have no reset. Their state at power-up fixes the byte boundary. No .ic is needed: the
-    operating point puts each divider in one of its states.
+`d = frc ? (fsel ? dp : dn) : (sel ? dp : dn)`, transparent while `clk` is high, holding while it is low;
+`db = !d`. Static CMOS with transmission gates, and the output stage is the latch:
 
-## Results (every figure from the runs named; nothing left out)
+- `s = frc ? fsel : sel`: two pass gates set by the static `frc`. In mission mode `sel` meets one 4+4-fin
+  slvt pass gate and no logic stage. The fsel gate and `frcb` are 1-fin lvt (untimed).
+- `sb = !s`: a 4/4-fin slvt inverter; both edges are timed, since it drives the sb halves of the mux gates.
+- `dpb = !dp`, `dnb = !dn`: 5/5-fin slvt inverters. They isolate the StrongARMs' SR outputs, and 5 fins is
+  the load that an SR output can carry.
+- `xb = s ? dpb : dnb`: a pass-gate 2:1 mux of 6+6 fins. Half of each gate is switched by `s` itself, so
+  both senses of a sel change (d = sel, d = !sel) start without waiting for `sb`.
+- `d = !xb` while clk is high: a clocked (C2MOS) driver, 18-fin pmos stack and 13-fin nmos stack, with
+  the clocked devices on the output side. clk -> d is one stage. The local `clkb` inverter is 10/4 fins,
+  because its fall is in d's rising clk -> d.
+- `db = !d`: a static 7/10-fin inverter on d, so db lags d by one inverter.
+- Keeper: a 1-fin lvt inverter `d = !db`, not clocked. The netlist's comment gives its cost against no
+  keeper at ss_hot as 0.5 ps on sel -> d, 0.9 ps on clk -> d and 1.1 ps on sel -> db (not re-run here).
 
-pair_wire = 1. Command, per corner C:
-`python3 build/dev/digital/scratch/try.py measure C build/dev/digital/final/m_C`. That script is a
-4-line caller of `meas_digital.measure(corner, run_dir)` and is not committed. The same figures come from the
-blocks bench. Runs: `benches/mux.sp`, `benches/clkbuf.sp`, `benches/flop.sp` (9 bisection runs) and
-`benches/capture.sp`.
+Compared with the first design (36 devices), the rework removed db's own clocked driver (it was fed from a
+copy `x = !xb`) and the clocked keepers on both outputs. It also widened d's driver from 12/8 to 18/13
+fins, the mux gates from 5+5 to 6+6, sb from 3/3 to 4/4, and clkb's inverter from 6/6 to 10/4 fins.
+
+d is the timed output: it is the next mux's sel and what the demux captures. db now comes 7 to 8 ps after
+d at the slow corners, on clk -> d as well, where the first design's db was as early as d. On the tap-2
+loop's path (dp -> d, sel -> d) db is as late as before (sel -> db 34.0 ps at ss_hot, against 33.5 ps).
+Flavours: slvt on the timed path, because the slow corners run at 0.665 V; lvt for the force logic and
+the keeper. Every inner net carries `0.15f*cscale*wire`.
+
+### clkbuf (4 devices)
+
+Two slvt inverters, 3/5 fins into 12/18 fins. The pmos are 1.5 times the nmos, so that rise and fall stay
+within about 2 ps of each other (the StrongARMs evaluate for the high half, and the demux takes the
+opposite phase as its complement clock). It drives, per phase: two StrongARM clocks (phase 0 also the
+error StrongARM's); one mux clk, that is, the 10/4-fin clkb inverter and the 13-fin clocked nmos; two
+demux flops' clock or complement pins; and 1 fF*cscale of wire. The rework changed only its comments.
+
+### demux (214 devices: 15 flops and 5 latches from one latch cell; the first design had 21 flops, 360 devices)
+
+The edge plan is in the header of `spice/demux.sp`:
+
+- **Inputs.** C0 and E1 capture d0 and e on every ck180 edge; C1 captures d1 on every ck270 edge.
+- **First nibble and e(b0).** On clkb's falling edge, H0..H3 and E0 take C0, C1, d2, d3 and E1, and
+  hold them for the whole byte.
+- **Byte register.** On clkb's rising edge, flops take q4 = C0, q5 = C1, q6 = d2, q7 = d3 and
+  eq1 = E1. q0..q3 and eq0 are output latches on H0..H3 and E0, open while clkb is high: they change
+  just after clkb's rising edge, as a flop's q does.
+- **The logic** samples q and eq on clkb's falling edge.
+- **No enables.** The first design took H0, H1, H2 and E0 straight from the inputs, with enables on
+  their phases (en180); the rework needs no enable gate and no retimed enable.
+- **dmx_lat** is the only storage cell, 6 devices:
+  - a 2+2-fin slvt pass gate writes x while g is high (`wg`, 1+1 on the input flops' masters);
+  - an lvt inverter gives `y = !x` (1/2 fins, sized by instance);
+  - a 1-fin rvt inverter from y holds x, not clocked: the weakest device in the kit against the
+    write path.
+  - Every node is driven at DC in either clock state, so the operating point has a solution with the
+    clocks stopped.
+- **dmx_ff** is a master (open while ck is low) and a slave (open while ck is high), 12 devices.
+- **Clocks.** The 4 GHz flops take their complement clock from the opposite phase. clkb is the slave
+  output of the divider flop on ck90: its output inverter is 6/9 fins, written by a 2/4-fin master.
+  clkbb = !clkb comes from a 5/7-fin lvt inverter and is also the divider's d. clkbb and clkb each drive
+  the pass gates of 27 latches. The clkb flops' masters close when clkbb falls, one inverter after clkb
+  rises, so their hold time includes that lag.
+- **clkw** = clkb / 2, meant to toggle on clkb's falling edges: flop xdivw on clkbb, with d = clkwb
+  from a 1-fin nmos / 2-fin pmos lvt inverter (with a 1-fin pmos it did not toggle at four of the five
+  corners: failure 12 below).
+- **Dividers** have no reset and no `.ic`. The state at power-up fixes the byte and word boundaries, and
+  the logic aligns them later.
+- **Flavours and sizes:** slvt pass gates, lvt inverters, rvt keepers. Sizes are minimum except the
+  clock and output drivers. Output flops are 2/3 fins, because they drive the logic's inputs or an
+  output latch.
+
+## Results
+
+All runs use the netlists as they stand (`spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`), at the
+five locked corners. Each corner ran in its own process, at most three processes at once, each ngspice
+single-threaded. Run folders are under `build/dev/digital/r3/`. Commands, per corner C:
+
+- `python3 build/dev/digital/r3/measure_corner.py C build/dev/digital/r3/C` (folder `C/`, with
+  sub-folders `mux`, `clkbuf`, `flop`, `capture`). This is a scratch caller and is **not committed**.
+  - It does `corner = sr.Corner(C); md.measure(corner, sr.prepare(dir, corner))`, as `benches/blocks.py`
+    does.
+  - Pass-through wrappers on `md.flop_times` and `md.capture` record their full dicts (per-way flop
+    times, per-capture slack, mux4_ma). They change nothing that `measure()` computes.
+- `python3 benches/capture_check.py --corner C --dir build/dev/digital/r3/cap-C` (pair_wire = 1) gives
+  the same figures as the `capture` sub-folder, to the digit.
+- `python3 benches/capture_check.py --corner C --at pair_wire=2 --dir build/dev/digital/r3/cap2-C`.
+- `python3 benches/unaroll.py deck benches/mux.sp --corner C --at pair_wire=2 --dir build/dev/digital/r3/mux2-C`.
+
+Logs and their checks:
+
+- Every capture_check run exited 0. Every ngspice log was read (`build/dev/digital/r3/extract.py`,
+  scratch, not committed). Each reached its end marker, and each reported "gmin stepping completed"
+  and no error, failed measure, abort, singular matrix or time-step line.
+- The flop bisection overwrites `flop.log` on each of its 9 runs. Only the last is kept, and spicerun
+  checked the other 8 as they ran.
+- The "Reference value" lines in the logs are ngspice's progress output.
+
+### pair_wire = 1 (`measure_corner.py`, folders `build/dev/digital/r3/C/...`)
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold | target |
 |---|---|---|---|---|---|---|
-| mux_sel_d_ps (d) | 20.8 | 27.1 | 27.1 | 24.6 | 17.4 | <= 20 at slow: **unmet** |
-| mux_sel_db_ps | 25.9 | 33.5 | 33.5 | 30.5 | 21.8 | (db) |
-| mux_clk_d_ps (d) | 8.9 | 11.9 | 11.9 | 11.0 | 7.2 | <= 10 at slow: **unmet** |
-| mux_clk_db_ps | 7.4 | 9.7 | 9.7 | 9.1 | 5.9 | |
-| mux_data_d_ps (dp/dn -> d) | 18.1 | 23.1 | 23.1 | 21.0 | 15.5 | plan: t_mux + t_l <= 30 |
-| mux_func_ok (force, hold) | 1 | 1 | 1 | 1 | 1 | 1 |
-| clkbuf_edge_ps (phase 0) | 8.9 | 11.8 | 11.8 | 10.0 | 7.6 | <= 15 |
-| clkbuf_delay_ps | 15.6 | 19.0 | 19.0 | 17.5 | 13.7 | |
-| flop_setup_ps (worst way) | 17.1 | 24.8 | 24.8 | 22.0 | 13.6 | |
-| flop_hold_ps (worst way) | 4.3 | 7.1 | 7.1 | 6.4 | 3.6 | |
-| demux_ok | 1 | 1 | 1 | 1 | 1 | 1 |
-| demux_ma | 0.040 | 0.040 | 0.040 | 0.037 | 0.044 | 0.4 mW = 0.57 mA |
-| capture slack (capture.sp) | 38.5 | 28.9 | 28.9 | 31.3 | 43.3 | >= 10 |
+| mux_sel_d_ps (mux/) | 20.4 | 26.3 | 26.3 | 23.8 | 17.3 | <= 20 at the slow corners: **missed** |
+| mux_sel_db_ps | 25.9 | 34.0 | 34.0 | 30.7 | 21.4 | |
+| mux_clk_d_ps | 7.1 | 9.5 | 9.5 | 8.8 | 6.2 | <= 10 at the slow corners: met |
+| mux_clk_db_ps | 12.7 | 17.4 | 17.4 | 15.8 | 10.0 | |
+| mux_data_d_ps (dp/dn -> d) | 18.0 | 22.8 | 22.8 | 20.5 | 15.5 | |
+| mux_data_db_ps | 22.5 | 28.9 | 28.9 | 26.3 | 19.0 | |
+| mux_hold_dev_v (mV) | 2.2 | 1.7 | 1.7 | 2.0 | 2.4 | < 0.1 vdd |
+| mux_func_ok (force and hold) | 1 | 1 | 1 | 1 | 1 | 1 |
+| clkbuf_edge_ps (clkbuf/, phase 0; rise / fall) | 8.3 / 7.5 | 10.9 / 9.3 | 10.9 / 9.3 | 9.7 / 8.2 | 7.2 / 6.8 | <= 15 |
+| clkbuf_delay_ps (rise / fall) | 15.3 / 15.2 | 18.5 / 18.2 | 18.5 / 18.2 | 17.1 / 17.2 | 13.6 / 13.5 | |
+| clkbuf_ma (one buffer, phase 0's loads) | 0.031 | 0.027 | 0.027 | 0.026 | 0.038 | |
+| flop_setup_ps (flop/, worst of the ways) | 18.5 | 24.1 | 24.1 | 22.7 | 15.7 | |
+| flop_hold_ps (worst of the ways) | 3.6 | 5.0 | 5.0 | 5.0 | 2.2 | |
+| demux_capture_slack_ps (capture/) | 42.5 | 33.3 | 33.3 | 35.6 | 47.7 | >= 10 |
+| least capture (all on the hold side) | xh2 | xh2 | xh2 | xh2 | xq6 | |
+| demux_ok (3 bytes judged) | 1 | 1 | 1 | 1 | 1 | 1 |
+| demux_ma (capture.sp) | 0.073 | 0.062 | 0.062 | 0.061 | 0.074 | 0.4 mW |
+| demux power, mW (demux_ma x vdd) | 0.051 | 0.041 | 0.041 | 0.040 | 0.054 | 0.4 mW |
+| mux4_ma (four muxes, PRBS7 at 16 Gb/s) | 0.118 | 0.112 | 0.112 | 0.099 | 0.139 | |
 
-pair_wire = 2. Commands, per corner C:
-- `python3 benches/capture_check.py --corner C --at pair_wire=2 --dir build/dev/digital/final/cc2_C`, which
-  exits 0 at every corner;
-- `python3 benches/unaroll.py deck benches/mux.sp --corner C --at pair_wire=2 --dir build/dev/digital/final/mux2_C`.
+Flop times per capture way (setup / hold / clock-to-q, ps, benches/flop.sp). The bisection resolution is
+0.7 ps: 7 halvings of a 90 ps bracket.
+
+| way | tt | ss_hot (= ss_hot_rlo) | ss_cold | ff_cold |
+|---|---|---|---|---|
+| b: on a phase (xc0 xc1 xe1) | 18.5 / -5.5 / 22.9 | 24.1 / -4.8 / 31.3 | 22.7 / -6.3 / 28.9 | 15.7 / -6.3 / 18.3 |
+| c: clkb rising (xq6 xq7) | 17.1 / 3.6 / 27.4 | 23.4 / 5.0 / 37.9 | 22.0 / 5.0 / 35.6 | 13.6 / 2.2 / 21.2 |
+| d: clkb falling (xh2 xh3) | 15.0 / 2.2 / 25.8 | 19.2 / 4.3 / 36.3 | 17.1 / 4.3 / 32.9 | 12.9 / -0.6 / 20.2 |
+
+Demux timing, read from `capture/capture.txt` over the checked window (750 to 2350 ps), at vdd/2:
+
+| figure | tt | ss_hot (= ss_hot_rlo) | ss_cold | ff_cold |
+|---|---|---|---|---|
+| clkb after ck90 (ps) | 20.8 to 24.3 | 24.6 to 31.3 | 24.6 to 29.1 | 18.3 to 20.3 |
+| clkb 20-80 % edge (ps) | 10.4 to 12.2 | 14.3 to 16.5 | 12.2 to 14.2 | 8.5 to 10.0 |
+| q/eq after clkb's rise (ps) | 15.0 to 30.8 | 20.4 to 44.8 | 19.5 to 40.7 | 11.6 to 23.0 |
+| q/eq after the ck90 edge that raises clkb (ps) | 36.3 to 51.6 | 45.5 to 69.4 | 44.5 to 65.2 | 30.2 to 41.3 |
+| q/eq stable before / after clkb's fall (ps, least) | 221.4 / 262.6 | 210.5 / 264.9 | 212.6 / 266.0 | 227.7 / 260.5 |
+| clkw edges in the 2750 ps run (before the fix of failure 12) | 1 | 1 | 1 | 5 (22.0 to 25.6 ps after clkb's fall) |
+| clkb -> clkbb lag: benches/flop.sp (rise / fall) | 8.1 / 7.7 | 10.3 / 9.7 | 10.1 / 9.5 | 6.3 / 6.1 |
+| clkb -> clkbb lag in the demux (demux.sp deck, below) | 7.0 to 7.6 | 8.9 to 10.2 | 8.6 to 9.4 | 5.4 to 6.3 |
+
+The clkbb lag in the demux comes from `build/dev/digital/r3/dbg-clkw-C`. Those folders ran
+`benches/demux.sp` unchanged, with clkbb, clkwb and the two dividers' inner nodes written
+(`python3 build/dev/digital/r3/dbg_clkw.py C build/dev/digital/r3/dbg-clkw-C`; scratch, not committed).
+They were run at tt, ss_hot, ss_cold and ff_cold.
+
+### pair_wire = 2 (folders `cap2-C` and `mux2-C`)
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| capture_slack_ps | 40.5 | 31.6 | 31.6 | 33.8 | 44.8 |
-| worst capture | xq6 (d2 -> byte register, hold) at every corner | | | | |
-| demux_ok | 1 | 1 | 1 | 1 | 1 |
-| en180 to ck180 edge, least | 106 | 100 | 100 | 101 | 110 |
-| mux4_ma (four muxes, PRBS7 at 16 Gb/s) | 0.142 | 0.131 | 0.131 | 0.122 | 0.160 |
-| mux_sel_d_ps / db | 24.9 / 30.6 | 33.5 / 40.7 | 33.5 / 40.7 | 30.4 / 37.2 | 20.2 / 25.0 |
-| mux_clk_d_ps | 11.3 | 15.4 | 15.4 | 14.1 | 8.7 |
-| mux_data_d_ps | 21.3 | 28.0 | 28.0 | 25.4 | 17.6 |
+| capture_slack_ps (cap2-C) | 44.3 | 34.8 | 34.8 | 37.9 | 48.9 |
+| least capture | xh2 hold | xc0 setup | xc0 setup | xh2 hold | xq6 hold |
+| demux_ok; capture_check exit code | 1; 0 | 1; 0 | 1; 0 | 1; 0 | 1; 0 |
+| mux4_ma | 0.142 | 0.134 | 0.134 | 0.122 | 0.161 |
+| mux_sel_d_ps / db (mux2-C) | 23.3 / 30.7 | 30.9 / 41.7 | 30.9 / 41.7 | 27.9 / 37.7 | 19.3 / 24.7 |
+| mux_clk_d_ps / db | 8.6 / 16.3 | 12.2 / 23.1 | 12.2 / 23.1 | 11.1 / 20.9 | 7.3 / 12.4 |
+| mux_data_d_ps / db | 20.3 / 26.6 | 26.4 / 35.3 | 26.4 / 35.3 | 23.9 / 32.2 | 17.1 / 21.8 |
+| mux_func_ok | 1 | 1 | 1 | 1 | 1 |
 
-The capture slack is larger at pair_wire = 2: the slower decision edges move the first change after a
-capture later, and the hold side sets the least slack. ss_hot and ss_hot_rlo are equal because these blocks
-have no resistor.
+ss_hot and ss_hot_rlo differ only in rscale, and these blocks have no resistor, so their figures are
+equal. The capture slack is a little larger at pair_wire = 2: the slower decision edges move the first
+change after a capture later, and the hold side mostly sets the least slack.
 
-Power at tt:
-- the demux draws 0.040 mA, which is 28 uW;
-- the four muxes draw 0.142 mA, which is 0.10 mW;
-- one clock buffer at phase 0's loads draws 0.033 mA (benches/clkbuf.sp, clkbuf_ma), so four draw about
-  0.09 mW.
+### Power at tt
 
-Loop check, scratch only: `build/dev/digital/scratch/sa_mux.sp` (not committed) puts the slicer's
-StrongARM with a 10 mV input into the mux.
-- At pair_wire = 1: clk 50 % to d 50 % is 41 / 46 ps at ss_hot and 38 / 43 ps at ss_cold.
-- At pair_wire = 2: it is 50 / 57 ps at ss_hot and 46 / 53 ps at ss_cold.
-- With the summer's 23 ps, the tap-2 loop is 69 ps (80 ps at pair_wire = 2) of its 125 ps.
+- The demux draws 0.073 mA (51 uW) on capture.sp, against 0.040 mA for the 360-device design in the
+  previous notes. Part of that is the stalled word divider, which fights on every clkb high half: on
+  benches/demux.sp at tt the figure is 0.065 mA as the netlist stands and 0.054 mA with the trial fix of
+  failure 12. The rest was not separated.
+- The four muxes draw 0.118 mA (83 uW) at pair_wire = 1 and 0.142 mA at pair_wire = 2.
+- One clock buffer at phase 0's loads draws 0.031 mA (22 uW), about 0.09 mW for four.
 
-Planted fault (design review R2), run at tt:
-- Clean project: `python3 benches/capture_check.py --corner tt` gives capture_slack_ps = 38.5 and
-  demux_ok = 1, exit 0.
-- Copy (`rsync -a --exclude build --exclude .git /work/main/ /tmp/digital-copy/`, then
-  `patch -p1 < tests/faults/r2_wrong_edge.patch`, then the same command): capture_slack_ps = -12.7 (xh0,
-  setup), demux_ok = 0, 'capture slack below 10 ps' and 'demux bytes wrong', exit 1.
+### Planted fault R2, on the rework
 
-Run cost per corner: measure() takes 137 s at tt and up to 200 s at ss_cold. Of that, capture.sp takes
-50 to 90 s and the flop bisection 25 to 40 s.
+Commands:
+`rsync -a --exclude build --exclude .git /work/main/ build/dev/digital/r3/r2copy/`, then
+`patch -p1 < tests/faults/r2_wrong_edge.patch` in the copy, then the copy's
+`python3 benches/capture_check.py --corner C --dir build/dev/digital/r3/r2fault-C`. The copy was
+deleted afterwards; the run folders remain.
 
-Behavioural twins were compared with the cell benches at tt:
-- mux twin on `benches/mux.sp` (tt, ss_cold, ff_cold): sel -> d 19.0, data -> d 19.0, clk -> d 8.5 ps,
-  db + 4.8 ps.
-- clkbuf twin on `benches/clkbuf.sp`: edge 8.8 ps, delay 15.7 ps.
-- demux twin on `benches/demux.sp`: correct bytes; clkb 26.3 ps after ck90, clkw 28.5 ps after clkb's fall.
+- **tt:** capture_slack_ps = -13.6 (xc0, setup), demux_ok = 0, 'capture slack below 10 ps' and
+  'demux bytes wrong', exit 1.
+- **ss_hot:** -23.8 (xc0, setup), demux_ok = 0, exit 1.
+- The other corners were not run with the fault. `patch --dry-run` shows that both
+  `r1_latch_transparent.patch` and `r2_wrong_edge.patch` apply to the netlists as they stand.
 
-The tool was `build/dev/digital/scratch/tbm.sh`, which swaps the twin into the run's cells.spice; it is not
-committed. The twins have no corners and draw no supply current.
+### Run cost
 
-## Not done
+Wall time per corner with three processes at once:
 
-- I did not run the whole lane or the blocks bench (`benches/unaroll.py blocks`) as a whole.
-- Nothing here is 'verified' beyond the runs listed above.
+| run | time |
+|---|---|
+| `measure()` | 108 to 115 s (the previous notes: 137 to 200 s) |
+| `capture_check.py` | 58 to 63 s |
+| `benches/mux.sp` alone | 32 to 41 s |
+| `benches/demux.sp` | 25 to 27 s |
+
+### Against the previous notes' figures
+
+The previous notes' figures came from the bench as it then was; its demux load on d has since changed
+from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot, pair_wire = 1:
+
+| figure | previous (ps) | now (ps) |
+|---|---|---|
+| sel -> d | 27.1 | 26.3 |
+| clk -> d | 11.9 | 9.5 |
+| dp -> d | 23.1 | 22.8 |
+| sel -> db | 33.5 | 34.0 |
+| clk -> db | 9.7 | 17.4 |
+
+## Plan budgets (shared architecture.md): met and not met
+
+- **mux sel -> d <= 20 ps at the slow corners: not met.** The figures are 26.3 ps at ss_hot and at
+  ss_hot_rlo (6.3 ps over) and 23.8 ps at ss_cold (3.8 ps over). At tt it is 20.4 ps. At
+  pair_wire = 2 it is 30.9 and 27.9 ps.
+- **mux latch clk -> d <= 10 ps at the slow corners: met.** The figures are 9.5 ps at ss_hot and
+  ss_hot_rlo (0.5 ps under) and 8.8 ps at ss_cold (1.2 ps under).
+  - At pair_wire = 2 it is 12.2 ps at ss_hot and ss_hot_rlo and 11.1 ps at ss_cold, over 10 ps. The plan
+    states the budget at the corners, which have pair_wire = 1; it names pair_wire = 2 for the capture
+    slack.
+  - sel -> d plus clk -> d is 35.8 ps at ss_hot against the plan's 20 + 10 = 30 ps.
+- **Tap-2 loop share.** The mux's part of the tap-2 loop is dp -> d, with sel already settled: 22.8 ps at
+  ss_hot and 20.5 ps at ss_cold, within the plan's t_mux + t_l = 30 ps. The loop itself was not run here.
+- **clkbuf 20-80 % edge <= 15 ps: met** at every corner (7.2 to 10.9 ps), at phase 0's loads. The bench
+  stands two default dmx_ff (2+2-fin masters) for the demux's two flops on ck0, whose masters are 1+1
+  fins: 8 fins against 6, on the heavy side.
+- **Capture slack >= 10 ps at every corner and at pair_wire = 2: met.** The least is 33.3 ps (ss_hot,
+  pair_wire = 1).
+- **Demux 0.4 mW: met.** The most is 0.054 mW (ff_cold).
+- **Byte output valid <= 9.9 UI (the latency edge plan): not met by the demux share.** The plan puts
+  the byte register's load at 9.5 UI (the ck90 edge 2 UI after b7) and allows 0.4 UI = 25 ps to output.
+  - Measured from that ck90 edge to the last q/eq change: 51.6 ps at tt (0.8 UI) and 69.4 ps at ss_hot
+    (1.1 UI).
+  - This is clkb's own delay (up to 31 ps) plus the byte register's clock to q (up to 45 ps).
+  - The plan leaves 2.1 UI of margin under the 12 UI limit. latency_ui is a lane figure and was not run
+    here.
+
+### Why sel -> d is over (from the previous round's analysis, still the structure)
+
+- The load on d is about 2.5 to 3 fF: 1 fF*cscale of wire, the next mux's sel pass gate, four 5-fin tap
+  gates (two summers, pairs a and b) and two demux flop inputs.
+- With single-rail sel, the path is a pass gate, the mux gate and the driver, with sb in parallel. An
+  FO4 is 10 to 12 ps at ss_cold, so 20 ps is at the edge of what three such stages reach.
+- The last size steps of the previous sweep gained about 1 ps each, and they load the previous mux's d
+  more.
+- A selb port (db of the previous slice) would take sb off the path, about 5 ps at ss_cold. That is an
+  estimate, not simulated. It needs an interface change in slice.sp, rx.sp and the wire check.
+- The previous round's scratch loop check (the slicer's StrongARM into the mux) put sel about 30 ps ahead
+  of dp/dn in the lane. It was not re-run with this mux.
 
 ## Design failures (what failed, its cause, its fix)
 
 1. **Mux, first structure: too slow.**
-   - What failed: the first structure (AOI22 mux, pass-gate latch, inverter driver, db through two more
-     stages; lvt) gave sel -> d 43 ps, sel -> db 53 ps and clk -> d 33 ps at ss_cold. That was on the
-     bench's first version, with sel's buffer sense only and lighter tap loads.
-   - Cause: five stages on sel -> d, and db two stages behind d.
-   - Fix: the output stage itself is the clocked latch, so clk -> d is one stage. A pass-gate mux on
-     inverted data lets both senses of a sel change start at s. The timed path is slvt. Result: 24.6 /
-     11.0 ps at ss_cold.
-2. **Operating point: NaN with rvt at ss_cold.**
-   - What failed: the operating point failed at ss_cold (not-a-number from the model, all stepping
-     failed). At that time the mux's force inverter, clkb inverter and keepers were rvt.
-   - Cause: not found in the model. The same circuit with those devices in lvt converges.
-   - Fix: my blocks use no rvt. Note that `spice/ctle.sp` uses rvt.
-3. **Mux: a balanced d/db attempt fought itself.**
-   - What failed: a non-clocked cross-coupled keeper on two latch nodes gave sel -> d 41 ps.
-   - Cause: the keeper fights every write.
-   - Fix: clocked keepers, off while the drivers write.
-4. **Demux: dynamic C2MOS flops broke the operating point.**
-   - What failed: with dynamic C2MOS flops (10 devices each), the operating point failed at tt, the corner
-     tried (not-a-number). It also failed for a two-flop chain alone. It converged only with
+   - What failed: an AOI22 mux, a pass-gate latch, an inverter driver and db two stages further, all lvt.
+     It gave sel -> d 43 ps, sel -> db 53 ps and clk -> d 33 ps at ss_cold, on the bench's first version.
+   - Cause: five stages on sel -> d.
+   - Fix: the output stage is the clocked latch (clk -> d is one stage). A pass-gate mux on inverted
+     data lets both senses of a sel change start at s. The timed path is slvt.
+2. **Operating point: not-a-number with rvt at ss_cold (first round).**
+   - What failed: the operating point at ss_cold, when the mux's force inverter, clkb inverter and
+     keepers were rvt.
+   - Cause: not found in the model. The same circuit in lvt converged.
+   - Fix then: lvt.
+   - Now: the demux's dmx_lat keepers are rvt (1 fin). Every run at ss_cold here (mux, clkbuf, 9 flop
+     runs, capture at both pair_wire values, demux.sp) reached its operating point. The cause is still
+     unknown, so an rvt device added elsewhere should be tried at ss_cold first.
+3. **Keeper fights (mux and latch).**
+   - a. **Mux, first round.** An unclocked cross-coupled keeper on two latch nodes gave sel -> d 41 ps.
+     - Cause: the keeper was about as strong as the write.
+     - Fix then: clocked keepers (36 devices).
+     - The rework's keeper is unclocked again, but it is a single 1-fin lvt inverter against the
+       13/18-fin driver; the netlist's comment puts its cost at 0.5 to 1 ps.
+   - b. **dmx_lat, 1-fin lvt keeper against a 1+1-fin lvt pass gate.** The write stalled half way
+     (spice/demux.sp header).
+     - Cause: the write path was barely stronger than the keeper.
+     - Fix: an rvt keeper and slvt pass gates.
+   - c. **dmx_lat, 1+1-fin slvt pass gates against the rvt keeper.** Clock to q was 51 to 63 ps at the
+     slow corners (spice/demux.sp header).
+     - Cause: the write path was still weak against the keeper.
+     - Fix: 2+2 fins on every latch except the input flops' masters (1+1, `wgm=1`). Measured here
+       (benches/flop.sp, with 1+1 masters): clock to q 28.9 to 37.9 ps at the slow corners.
+4. **Latch with an nmos write pass and a pmos hold pass: singular operating point** (spice/demux.sp
+   header).
+   - What failed: the lane's source stepping, on the demux alone.
+   - Cause: a node that is written or held through a single device ends where that device stops
+     conducting.
+   - Fix: a CMOS pass gate writes and an inverter holds, so every node is driven at DC in either clock
+     state.
+5. **Demux, first round: dynamic C2MOS flops broke the operating point.**
+   - What failed: not-a-number at tt, also for a two-flop chain alone. It converged only with
      `.option rshunt=1e9`.
    - Cause: floating dynamic nodes.
-   - Fix: static master-slave flops (pass gate and clocked keeper, 16 devices). The cost is 360 devices
-     instead of about 250.
-5. **clkb never toggled.**
-   - Cause: the divider flop inverts, and I fed it with !q.
-   - Fix: d = q for dmx_div.
-6. **H0 and E0 missed their enable at ss_cold.**
-   - What failed: with clkb as their enable, q0 and eq0 were wrong at ss_cold (benches/demux.sp).
-   - Cause: clkb changes 62.5 ps - 33 ps (its own delay from ck90) = 30 ps before the ck180 edges, less
-     than the enable path needs.
-   - Fix: en180, which is clkbb retimed on ck0. It changes 100 to 110 ps away from every ck180 edge.
-7. **'singular matrix' failed the flop bench at ss_cold.**
-   - What failed: the warning appeared in the operating point of benches/flop.sp at ss_cold. gmin stepping
-     then succeeded, but spicerun counts the warning as a failure.
-   - Cause: each closed static latch is a loop with three DC solutions, and a plain Newton start from 0 V
-     can cross the metastable one.
-   - Fix: `.option noopiter` in my benches, so the operating point goes straight to gmin stepping.
-   - For the lead: the lane's operating point can meet the same warning (the demux, the mux keepers, the SR
-     latches). The summer benches already use noopiter.
-8. **The capture bench did not catch the planted bug.**
-   - What failed: with the first stimulus, a wrong-edge capture passed the bench (slack 38 ps, correct
-     bytes).
-   - Cause: the other hypothesis was a second PRBS, and the lane's seed never moved d0 early in the checked
+   - Fix: static latches (now dmx_lat).
+6. **First round: H0 and E0 missed their enable at ss_cold.**
+   - What failed: with clkb as the enable of flops on ck180, q0 and eq0 were wrong.
+   - Cause: clkb changed only about 30 ps before the ck180 edges.
+   - Fix then: en180, clkbb retimed on ck0.
+   - Now: no enables at all. H0, H1 and E0 take C0, C1 and E1 on clkb's falling edge.
+7. **'singular matrix' in the flop bench's operating point at ss_cold.**
+   - Cause: each closed static latch is a loop with three DC solutions, and a plain Newton start from
+     0 V can cross the metastable one.
+   - Fix: `.option noopiter` in every digital bench, so the operating point goes straight to gmin
+     stepping. Every log here shows gmin stepping completed.
+8. **The capture bench did not catch the planted wrong edge.**
+   - Cause: the second hypothesis was a second PRBS, and the seed never moved d0 early in the checked
      window.
-   - Fix: the speculative pair always disagrees. The seed is 0110101, which gives each slice at least three
-     early moves (d changing as its latch opens) in the checked bits.
-9. **The brief's example bug (d0 on ck0) is not a failing edge in this design.**
-   - What was found: capturing d0 on ck0 gave 12.8 ps of hold slack at tt and correct bytes.
-   - Cause: ck0 is the edge that opens d0's own mux-latch. d0 holds for clk -> d (7 ps), and the flop's hold
-     is -5.5 ps.
-   - Fix: the planted bug captures d0 on ck90 instead, one UI after its sample. It gives -12.7 ps of setup
-     slack and wrong bytes.
+   - Fix: the speculative pair always disagrees. Seed 0110101 gives each slice at least three early moves
+     (d changing as its latch opens).
+9. **The first example bug (d0 on ck0) is not a failing edge.**
+   - What was found (first round): capturing d0 on ck0 gave 12.8 ps of hold slack at tt and correct
+     bytes.
+   - Cause: ck0 opens d0's own mux-latch, so d0 holds for clk -> d.
+   - Fix: the planted fault captures d0 on ck90, one UI after its sample: -13.6 ps at tt and -23.8 ps
+     at ss_hot on the rework.
 10. **The capture parser missed the byte register.**
-    - What failed: meas_digital.captures skipped xq6 and xq7.
-    - Cause: their instance parameters (wqn=, wqp=) come after the cell name, so the last token was not the
-      cell.
-    - Fix: name=value tokens are dropped before parsing.
-11. **The flop bench's clkbb load was too large.**
-    - What failed: its first estimate (2.9 fF from 52 gate fins) gave a clkb -> clkbb lag of 14 ps. The
-      demux has 9 to 11 ps.
-    - Fix: 2.0 fF, which gives 11 to 12 ps and stays on the safe side for hold.
+    - Cause: instance parameters (`wqn=`, `wgm=`) after the cell name.
+    - Fix: `meas_digital.captures` drops name=value tokens. The rework has such parameters on most
+      instances, and all seven captures are found.
+11. **The flop bench's clkbb load.**
+    - What failed: the first estimate (2.9 fF) gave a lag larger than the demux's.
+    - Fix: 1.8 fF*cscale now, next to a plain 5/7-fin inverter.
+    - Measured here, on clkb's rise (way c) the bench's lag is at or above the demux's at every corner
+      run, but only just at ss_hot: 10.3 ps against 10.2 ps.
+    - On clkb's fall (way d) the bench's lag is up to 0.2 ps below the demux's: 9.7 against 9.9 ps at
+      ss_hot, and 6.1 against 6.3 ps at ff_cold. A longer lag lengthens the hold, so way d's hold time
+      is that much optimistic; the least slack of a way-d capture is 33 ps.
+12. **Rework: the word clock clkw did not toggle.**
+    - What failed: clkw made its first edge, from the operating point's state, and then stayed low, on
+      both capture.sp and demux.sp, at tt, ss_hot, ss_hot_rlo and ss_cold (one edge in 2750 ps); at
+      ff_cold it toggled, 22 to 26 ps after each fall of clkb. The node waveforms are in
+      `build/dev/digital/r3/dbg-clkw-tt/dbg.txt`.
+    - Why no bench caught it: `byte_check` read only q and eq at clkb's falls; nothing checked clkw.
+    - Cause: the same ratio fight as 3b. clkwb came from a 1-fin lvt inverter (`Nwn`/`Nwp`); its pmos
+      must raise the xdivw master's x through the pass gate against that latch's 1-fin rvt keeper nmos.
+      At tt, while clkb is high, clkwb sagged to 0.34 to 0.40 V and x rose only to about 0.3 V.
+    - Fix: `Nwp` has 2 fins (spice/demux.sp). A trial on a scratch copy (folders
+      `build/dev/digital/r3/dbg-clkw-wp2-C`) showed clkw toggling on every fall of clkb at tt, ss_hot,
+      ss_cold and ff_cold, 29 to 31, 38 to 43, 38 to 39 and 22 to 26 ps after it. `byte_check`
+      (benches/meas_digital.py) now also requires clkw to toggle on every falling edge of clkb it reads,
+      so demux_ok and the capture check fail without it (the capture check at tt on the 1-fin netlist:
+      "demux bytes wrong", build/dev/lead/cap_clkw_old); the lane fails with "clkw does not toggle".
+      With the fix, `capture_check.py` gave demux_ok = 1 at tt, ss_hot, ss_cold and ff_cold
+      (build/dev/lead/cap_clkw_{new,ssh,ssc,ff}); the currents in the tables above were measured
+      before the fix, with the stalled divider (demux_ma 0.061 mA at tt after it, build/dev/lead/cap_clkw_new and
+      build/dev/twins/cap-cell).
 
-## Unmet, and why
+## Interfaces with the other blocks
 
-- **mux sel -> d <= 20 ps and clk -> d <= 10 ps at the slow corners.**
-  - Measured: 24.6 to 27.1 ps and 11.0 to 11.9 ps (33.5 and 15.4 ps at pair_wire = 2), for d alone; db is
-    5 to 6 ps later on sel.
-  - The load on d is about 2.5 fF: 1.1 fF of wire, the next mux's sel, four 4-fin tap gates (the summer
-    has pairs a and b in two summers, not the two gates the brief assumed) and a demux input.
-  - With single-rail sel, at least two stages must drive that load. An FO4 is 10 to 12 ps at ss_cold
-    (slvt/lvt), so 20 ps is at the edge of what is possible. The last size steps of the sweep gained about
-    1 ps each, and they load the previous mux's d more.
-  - In the lane, sel arrives about 30 ps before dp/dn. The data path (dp -> d, 21 to 23 ps) and the loop
-    check above are within the plan's 30 ps and 125 ps budgets.
-  - A selb port (db of the previous slice) would take the sb inverter (about 5 ps at ss_cold) off the
-    path. That is an estimate, not simulated. It needs an interface change in slice.sp, rx.sp and
-    wirecheck. I did not make it.
+- **Slicer.** The mux's dp/dn input is a 5/5-fin slvt inverter.
+- **Clock loads per phase:**
+  - the mux's clk is 27 fins: the 10/4-fin clkb inverter and the 13-fin clocked nmos;
+  - the demux puts two flops on each phase: ck0 and ck180 carry xc0 and xe1, ck90 and ck270 carry xc1
+    and xdivb;
+  - each flop pin is one master pass device (1 fin; 2 for xdivb) and one slave pass device (2 fins).
+- **Demux capture edges.**
+  - d0 and e are captured on ck180 and d1 on ck270.
+  - d2 and d3 are captured on clkb's falling edge (xh2, xh3) and on its rising edge (xq6, xq7).
+  - `meas_digital.captures` reads these from the netlist, and the lane uses them through
+    `lane_captures`.
+- **Demux outputs.** They carry 0.15 fF*cscale inside the demux, since rx.sp gives them no wire. The
+  benches load each with 1 fF*cscale.
+- **Logic handover (docs/training.md).** q and eq are stable at least 210.5 ps before and 260.5 ps after
+  clkb's fall on capture.sp (no flop time subtracted). clkw toggles on clkb's falling edge, mid-window
+  (failure 12 and its fix).
+- **R1 planted fault.** `tests/faults/r1_latch_transparent.patch` ties the clocked pair of the d driver
+  (Nd2p, Nd2n) to vss and vdd.
 
-## For the lead and the other helpers
+## Not done
 
-- **Slicer:** the mux's dp/dn input is a 5+5-fin slvt inverter, about 0.5 fF. `spice/strongarm.sp`
-  assumes an AOI22 input of 2+2 lvt fins. A 3-fin inverter made the combined clk -> d 2 to 4 ps slower,
-  so I kept 5.
-- **Clock load:** the mux's clk input is a 6-fin clkb inverter, two 8-fin clocked nmos and two keeper
-  gates: about 30 fins.
-- **Demux capture edges (lane.py):** the lane's capture list has d3 on ck90. The demux captures d3 on
-  clkb's falling edge (xh3) and on clkb's rising edge (xq7), and d2 on clkb's rising edge (xq6).
-  `meas_digital.lane_captures(netlist_text, column)` reads the real edges from the netlist, so a
-  wrong-edge fault shows in the lane too. `flop_times()` returns the worst setup and hold over the four
-  capture ways ('setup', 'hold') and each way's own values.
-- **Demux outputs:** they carry 0.15 fF*cscale inside the demux, because rx.sp gives them no wire. The
-  benches load each output with 1 fF*cscale, standing for the logic's input and its route.
-- **Run cost:** the demux has 360 BSIM-CMG instances at about 10 us per evaluation. A 5 ns demux run took
-  80 s at tt. In the lane it is about a fifth of the devices.
-- **Figures printed by mux.sp:** its `meas ... find` results (f1..f4) and the intermediate meas lines are
-  printed as 'name = value' and reach the runner's figures. meas_digital keeps only the mux_* figures.
-- **R1 planted fault (the ring bench, benches/ring.py):** to hold this mux-latch transparent, tie its
-  clock to vdd inside spice/mux.sp. Concretely, connect the gates of Nd2n, Nb2n, Nk1q, Nk2q, Nckn and Nckp to vdd
-  instead of clk; the drivers then stay on and the keepers off.
+- The whole lane, the blocks bench as a whole (`benches/unaroll.py blocks`), the ring bench
+  (`benches/ring_check.py`, R1) and its planted fault were not run.
+- The tap-2 loop with the StrongARM into this mux was not re-run.
+- Runs not made:
+  - `benches/demux.sp` through `meas_digital.demux_check` (its byte check). It ran only as the dbg deck,
+    for the clkw waveforms and demux_ma.
+  - R2's planted fault at ss_hot_rlo, ss_cold and ff_cold.
+  - Mismatch on the ratio-sized latches (the 1-fin keeper fights of failures 3 and 12). This is where a
+    stalled write is most likely.
+- Failure 12 (clkw) is fixed in spice/demux.sp; the tables above were measured before the fix, and
+  only the capture check was re-run after it (tt, ss_hot, ss_cold, ff_cold).
+- latency_ui, handover_slack_ps and energy come from the lane and were not run.
+- Nothing here is verified beyond the runs named above.
+- The mux and capture benches loaded d and db with 4-fin tap gates while the summer's tap pairs have
+  5 fins; the benches now have 5 (capture.sp one 20-fin device). The tables above were measured with
+  4-fin loads; the sign-off run gives the figures with 5-fin loads (rows budget_mux_sel,
+  budget_mux_latch, capture_slack_short).

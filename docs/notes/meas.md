@@ -1,6 +1,6 @@
 # Design notes: meas (the lane's measurement code)
 
-Worker: meas. Scope: `meas/` (C++17, CMake, ctest). No simulation was run, because this part has none.
+Scope: `meas/` (C++17, CMake, ctest). No simulation was run, because this part has none.
 ngspice was not invoked. The wrdata format was taken from ngspice's own source (`ft_writesimple`
 in `src/frontend/postcoms.c`). That source prints the header ` time v(x) ...` in lower case and each row as
 `% .8e` fields, with the precision set by `numdgt`. No real lane waveform has been read yet.
@@ -55,7 +55,7 @@ Speed: a waveform of 150,000 rows by 40 columns (96 MB, `% .8e`) is read and mea
 - **A crossing exactly at a clock edge.** At first it counted only against setup. Fix: it counts against
   both setup and hold, which is conservative, and the slack test holds one such crossing.
 
-## Choices the brief left open (the lead should check them)
+## Choices the brief left open (open points)
 
 1. **Alignment sense.** Received bit m = 8*byte + j carries transmitted bit m - align_bits, with
    align_bits >= 0, because the record starts before bit 0 reaches the demux. align_bits is chosen over the
@@ -75,7 +75,7 @@ Speed: a waveform of 150,000 rows by 40 columns (96 MB, `% .8e`) is read and mea
 6. **Latency includes wrongly received bits.** A bit that was received wrong but whose q toggles is
    still counted. This is conservative, and bit_errors reports it separately.
 
-## For the lead's lane bench (interface)
+## Interface to the lane bench
 
 - wrdata with `set wr_singlescale` and `set wr_vecnames`. The default numdgt of 8 is enough.
 - Spec keys, per command: see `meas/README.md`. The lane's spec file can be one file holding every key,
@@ -84,9 +84,9 @@ Speed: a waveform of 150,000 rows by 40 columns (96 MB, `% .8e`) is read and mea
 - Exit 0 means figures were printed. Any non-zero exit is a failed run, and stdout is then empty.
 - `worst` for signoff corners: `unaroll_meas worst min 41.2 38.9 ...` prints `worst = 38.9`.
 
-## Interface changes needed in `benches/lane.py` (the lead's file; read, not edited)
+## Interface changes needed in `benches/lane.py` (read, not edited here)
 
-I read the version in the tree at the end of my work. Its `meas.spec` does not yet match the interface:
+As read in the tree when this part was finished, its `meas.spec` does not yet match the interface:
 
 1. **`t_stop_ps` is missing.** `errors` and `latency` need it, and without it they fail with
    `no key 't_stop_ps'`. Add `t_stop_ps = {t_stop}` with the same `t_stop` that `lane_deck` gives tran:
@@ -108,5 +108,5 @@ sample lands on `t_first`), `nbits = CHECKED_END` with the longer `bits` string,
 
 - No run on a real lane waveform: no lane run exists yet. The reader's format is taken from ngspice's
   source, not from a file written by ngspice 45 here (the brief says not to run ngspice).
-- There is no `make` target of my own. The project Makefile's `ctest` target builds `meas/` and runs
+- There is no `make` target for meas/ alone. The project Makefile's `ctest` target builds `meas/` and runs
   `ctest --test-dir meas/build --output-on-failure`, which is the same suite.

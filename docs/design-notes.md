@@ -1,0 +1,288 @@
+# Design notes
+
+Each design failure met while building the lane: what failed, its cause, its fix. The first part is the
+lane and its benches; then one part a block, condensed from the block notes in `docs/notes/<block>.md`,
+which keep the full figures, commands and sizing reasons. A figure here names the run that made it.
+
+## Lane and benches
+
+1. **The brief's device table was wrong.** The sizing brief gave nmos_rvt, 1 fin, Vds 0.35 V as 30, 58,
+   86, 110 uA at Vgs 0.4 to 0.7 V. Cause: the deck that produced it printed `-i(vd) -i(vd2) -i(vd3)`,
+   which ngspice reads as one expression, the sum of the rvt, lvt and slvt devices' currents. Measured alone (tt, 25 C): rvt 4.4 / 12.7 / 22.4 /
+   31.4 uA, lvt 10.0 / 19.7 / 29.3 / 37.3, slvt 16.0 / 25.8 / 34.6 / 41.5. Fix: every block was sized
+   from its own DC sweeps; no block kept a size from the table.
+2. **The whole rx found no operating point, and its "transient op" gave nonsense.** Every node of rx sat
+   at -0.2 to -0.6 V with vdd at 0.7 V, and the supply carried no current. Cause: ngspice 45 connects a
+   subcircuit's ports wrongly past the 100th, without a warning (a 101-port test subcircuit with a resistor
+   between its last two ports drew no current; 100 ports were right); rx had 116 ports, so vdd and vss
+   never reached its blocks. Fix: the static codes are global nets `cd_<code>` (spice/rx.sp), and rx has
+   20 ports.
+3. **No operating point with all four phases low.** The demux's flops take their complement clock from the
+   opposite phase; with every phase low both latches of each divider are open and the toggle loop has no
+   DC solution (gmin and source stepping failed, 90 s). Fix: every rx-level bench starts in the stopped
+   state ck0, ck90 low and ck180, ck270 high (benches/rxdeck.py), where source stepping finds the point,
+   and each phase joins its periodic waveform when that waveform first reaches its stopped level.
+4. **gmin stepping fails on the whole rx and costs a minute.** Cause: the many latches and the four
+   mux-latches in a ring give Newton no clean path from zero. Fix: rx-level decks skip it
+   (`optran 1 0 1 100n 10u 0`, straight to source stepping): the rx AC run fell from 80 s to 16 s.
+   The runner accepts a stepping failure only when a later stepping method reports it completed.
+5. **The transistor pulse run cost too much and failed at its stop time.** One bit through channel and rx
+   took 210 s for 3.5 ns at a 1 ps step and ended with "timestep too small" at 3.5 ns; with a 3 or 5 ps
+   step it failed at 40 ps on the channel's T line. Fix: the pulse at each summer output comes from one
+   AC run of driver, channel and rx per CTLE code (2,000 points to 100 GHz), times the spectrum of the
+   driver's bit, by inverse FFT (the same method the channel's pulse check uses): 25 s a code.
+6. **The lane costs 70 CPU-s a simulated ns.** A 560-bit run at tt took 46 minutes (build/dev run
+   `lane560a`). Cause: 83 % of the time is loading the matrix, about 20 us per BSIM-CMG device and Newton
+   iteration, and the lane had about 1,800 devices, 585 of them in static DACs; a static device costs as
+   much as a switching one. A 3 ps step cap instead of 2 ps saved 20 %; a looser reltol (2e-3) made the
+   run six times slower. Fix: the blocks were reworked for fewer devices (below); the step cap is 2 ps
+   (the slicer's trip points need 1 ps, and are measured in their own benches).
+7. **The error slicer hardly switched in the lane.** With its threshold at the pulse's cursor (230 mV at
+   tt), e was 1 for 4 of 144 samples and the capture slack of e could not be judged (unaroll_meas failed,
+   rightly). Cause: the first summer compressed the largest levels (gain 0.85 at +-250 mV; the
+   reworked summer has 0.95, `summer_lin250` at tt), so the data level sat below the linear cursor. Fix: the untrained lane puts the error threshold at half the cursor, so e
+   switches with the data; the trained threshold comes from training, not built yet.
+8. **The ring bench found a singular matrix.** Its tap loads were nmos gates with drain, source and bulk
+   grounded. Fix: 0.4 fF capacitors on d and db, the two tap gates' load.
+9. **StrongARM kickback on the summer output.** The lane's eye plot shows a 30 to 50 mV dip on each
+   summer output within 3 ps of the clock edge, settled 15 ps later. The inner eye is taken at the
+   StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
+   includes the dip. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
+   it; not done.
+
+## Channel and bench driver (docs/notes/channel.md)
+
+1. **The first ladder (RLGC sections, delay taken out) lost far too much above 12 GHz.** It also
+   reflected strongly. Cause: with the delay taken out, L and C are small beside R and G; the 8 to 12 ps
+   sections cut off at 1/(pi tau) = 25 GHz, and the large shunt G is a near short at high f. Fix: no line
+   L or C in the ladder (the 0.4 ns T line carries the delay), and every cell matched: its shunt
+   admittance is its series impedance over Z0^2 (spice/channel.sp).
+2. **Skin loss in series only and dielectric loss in shunt only: the loss rippled.** Cause: such a
+   ladder's port impedance, about sqrt(R/G), falls as f^-1/4; across the T line it formed a cavity with
+   the receiver's pad and via. Fix: matched cells, each branch with its Z0^2 dual; skin cells carry
+   R/(2 Z0) and dielectric cells G Z0/2.
+3. **Few matched cells, each holding all three branches, reflected and cut off.** Cause: below their
+   corners the Debye branches are about 1 pF of capacitance (their duals the matching inductance), so
+   each cell acted as a lumped LC section. Fix: one branch a cell, the large branches cut into equal
+   cells and interleaved, 16 cells a side. The transient pulse agrees with the FFT of the AC run within
+   0.0053 % of its peak (`meas_channel.measure` at tt, build/dev/channel/meas).
+4. **The first via (0.2 pF, 0.25 nH) reflected too much beside the 150 fF pad.** Cause: a 35 ohm
+   discontinuity right at the pad. Fix: 0.15 pF and 0.3 nH, 45 ohm, back-drilled so that it has no stub
+   (spice/channel.sp).
+5. **The brief's source amplitude would have put half the wanted swing on the load.** Cause: the brief
+   gave +-0.4 V open circuit differential, and into 50 ohm per side the load gets half the open-circuit
+   voltage. Fix: each side swings +-0.4 V open circuit (`AMP_OC_SIDE`, benches/prbs.py): 0.79999 Vppd
+   into 50 ohm per side (scratch deck build/dev/channel/drvcheck).
+
+## Termination and CTLE (docs/notes/ctle.md)
+
+1. **`ctle_ac` once found no operating point at ff_cold.** gmin and source stepping failed; the same
+   deck passed at that corner minutes later and on every run since. Cause: not found for certain;
+   `cells.spice` concatenates every leaf file, and other blocks' leaf files were being edited then (a
+   leaf file with top-level lines enters every deck). Fix: none in the CTLE; the runner reported the
+   run as failed, as it should.
+2. **The behavioural twin showed no peaking at any code.** Cause: ngspice's S switch stayed open in the
+   AC analysis after `alter` of its control. Fix: the twin's code switches are B-source conductances
+   (the switches' on and off gds) set by the code level (spice/behav/ctle.sp).
+3. **The twin's DC gain was low.** Cause: the tails' gds, which lies across Rs/2 in the half circuit,
+   was left out. Fix: the tails' gds in the twin's tail sources, then the pass gates' 180 ohm: peaking
+   within 0.1 dB of the transistor CTLE at every code at tt (dev script build/dev/ctle/behavrun.py, not
+   committed). The twin is fitted at tt only.
+4. **The AC bench spent most of its time re-solving the summers' operating point.** Cause: each `ac`
+   re-solves the operating point of the four transistor summers; a single-point `ac` also broke `meas`
+   ("out of interval"). Fix: one `ac lin 3 0 8e9` per code (0, 4 and 8 GHz), read by index
+   (benches/ctle_ac.sp): 12 s at tt with the 50-device summers (`python3 benches/unaroll.py deck
+   benches/ctle_ac.sp --corner tt --dir build/dev/summer/r2/ctle_tt`).
+5. **The calibration bench cost too much.** Cause: four transistor summers at a 1 ps step. Fix: 64 bits
+   (4 ns) of PRBS31 with cal on and 1 ns of the same bits with cal off (benches/ctle_cal.sp). The block
+   note's run times are from an earlier summer netlist.
+6. **An interim PRBS writer gave "non-increasing PWL time points" warnings.** Cause: not pursued; the
+   writer was dropped. Fix: the CTLE benches take their sources from benches/prbs.py (`prbs31`,
+   `source_lines`).
+
+## Summer (docs/notes/summer.md)
+
+1. **Without a dump path the output common mode moved with the tap code.** Cause: the taps draw up to
+   2 x 31 units from the outputs, and a servo through the bleed with a plain OTA (two stages in the loop)
+   had too little loop gain. Fix: a gain stage between the OTA and the bleed (NNg, NPg in
+   spice/summer.sp).
+2. **A replica loop with currents as vdd/R let the main tails drift against the DAC cells.** Cause: the
+   cells' source voltage went with vdd while the flavour offset that should match it is fixed, and a
+   density ratio between them added a term that grows with temperature. Fix: a Vt-difference reference
+   (lvt diode against slvt at half density); the main tails and the cells copy its two branches at equal
+   density and resistor, so every current goes as 1/R and the LSB in mV holds over R.
+3. **rvt and slvt at equal density left the DAC cells no headroom at ss_hot_rlo.** Cause: the reference
+   put too much voltage on the cells' resistors; at full code the cells' drain-source voltage collapsed
+   and the steps shrank across the codes. Fix: lvt/slvt at half density (97 mV on the resistors at tt,
+   spice/summer.sp), 5-fin tap pairs, 10-fin sign switches.
+4. **The common-mode servo was offset at ss_hot_rlo.** Cause: the OTA's mirror runs on iref (fixed) and
+   the gain stage on the reference (1/R), so at R x0.8 the gain stage's input sat above the mirror's
+   level, divided only by the OTA's small gain at 105 C. Fix: OTA and gain-stage devices larger and at
+   one density, 32 fins (see item 9).
+5. **The servo rang after a supply step, and latched with a larger Miller capacitor.** Cause: the
+   right-half-plane zero gm/C of the gain stage sat below the loop's crossing. Fix: 5 kohm in series with
+   the 50 fF Miller capacitor, above the gain stage's 1/gm: after a +20 mV supply step in 10 ps the common
+   mode is back within 2 mV in 0.4 to 1.2 ns over the five corners (build/dev/summer/r2 `loopF2.sp`).
+6. **The bias reference started slowly.** Cause: a 4 Mohm start-up resistor and 100 fF on vb. Fix:
+   1 Mohm and no capacitor on vb: after a 1 ns ramp of vdd and iref the output common mode is within
+   0.5 mV of its final value by 5 ns at all five corners (build/dev/summer/r2 `pu.sp`). The start-up
+   current lifts the main tails by about 5 % (spice/summer.sp), not the cells.
+7. **At input common mode 0.45 V the bleed ran out at ss_cold and ss_hot_rlo.** Cause: the main tails
+   sit near the edge of saturation there and lose current. Fix: 140 tail fins (from 118), so that the
+   tails exceed the loads' current at every corner and input common mode; an slvt main pair, tried
+   instead, cost gain at ss_hot_rlo.
+8. **The gain fell at ss_hot_rlo with 0.55 V of input common mode.** Cause: the 12-fin lvt bleed went
+   into triode at its largest current, and its output resistance fell. Fix: 20 fins: gain 0.833 there
+   (`cd benches && python3 meas_summer.py --corner ss_hot_rlo --dir
+   ../build/dev/summer/r2/meas/ss_hot_rlo`).
+9. **The servo's offset under mismatch was too large** (16-fin OTA pair and mirror, 0.6 divider).
+   Cause: the input devices' threshold mismatch, little divided. Fix: 32 fins and a 0.7 divider: the
+   output common mode is off 5/7 vdd by 5.3 mV rms at tt over 16 fixed seeds (build/dev/summer/r2
+   `mc/mc.py`).
+10. **One DAC step came out short at ff_cold.** Cause: the operating point at code 4 stopped off the
+    solution at the default reltol 1e-3 (the servo and the reference make it sensitive). Fix: reltol 1e-4
+    in the DAC deck (benches/meas_summer.py) and in benches/summer_ac.sp: steps 1.430 to 1.540 mV at
+    ff_cold (`meas_summer.py --corner ff_cold`, as in item 8).
+11. **meas_summer.run_checked voided a good run.** Cause: one operating point warned of a singular
+    matrix, its gmin stepping failed and source stepping completed it, and the filter stopped at the
+    first "stepping failed". Fix: a singular matrix passes when the same operating point then reports a
+    gmin or source stepping completed; a source stepping that failed still voids the run.
+12. **The output pole dropped with 6-fin tap pairs, 12-fin sign switches and 1.8 kohm loads.** Cause:
+    without the dump the output resistance rose, and at low codes the tap pairs sit in triode, so the
+    outputs see the tap tails. Fix: 1.4 kohm loads with more tail current, 5-fin tap pairs, 10-fin sign
+    switches: summer_pole_ghz 19.3 to 37.5 over the five corners, 26.3 at tt, target >= 16
+    (`meas_summer.py`, as in item 8).
+13. **PMOS instances named P... did not load.** Cause: OSDI instances must start with N. Fix: NP...
+    names.
+14. **Singular-matrix warnings voided runs.** Cause: a plain first Newton step from all-zero voltages
+    meets nodes whose devices give no conductance yet (their internal nodes). Fix: `.options rshunt=1e9
+    noopiter` in every summer deck, and operating-point loops instead of `.dc` sweeps.
+15. **A `.dc` sweep over the codes did not converge.** Cause: one swept voltage decoded into bits
+    changes the bits abruptly between points. Fix: one operating point per code.
+16. **The round-1 summer compressed over +-250 mV** (slvt pair, no bleed). Cause: at +125 mV on a gate
+    its source rises while its drain falls, so the device enters triode, and the tail current times R was
+    capped by the load drop. Fix: an lvt pair and the PMOS bleed, then lower loads with more current:
+    summer_lin250 0.920 to 0.947 over the five corners (`meas_summer.py`, as in item 8).
+17. **One-fin DAC cells were not monotonic under mismatch** (round 1). Cause: undegenerated cells in weak
+    inversion. Fix: one multi-fin device a bit, 2 fins a unit over 97 mV of source resistor: all 16 seeds
+    monotonic at tt, least step 0.31 mV (build/dev/summer/r2 `mc/mc.py`).
+18. **summer_ma counted iref twice** (round-1 bench). Cause: iref's source already hangs on vdd. Fix:
+    `-i(vdd)` alone.
+19. **An AC read gave d2 a load far above what a switching edge sees.** Cause: a small-signal read on a
+    switching pair. Fix: the decision nets' load is taken from the charge over a full-swing edge.
+
+## Slicer: StrongARM, threshold DAC, trim DAC (docs/notes/slicer.md)
+
+1. **A NAND SR latch on ra/rb gave the StrongARM memory of its last decision.** Cause: the latch's gates
+   on ra/rb loaded them by the state they held. Fix: two equal inverters between ra/rb and the latch
+   (spice/strongarm.sp).
+2. **A NOR2 SR latch after the inverters was too slow at ss_hot_rlo.** Cause: the latch's own delay.
+   Fix: cross-coupled inverters set and reset by 6-fin NMOS, then sizing: sa_clk_q_ps 26.1 at ss_hot_rlo
+   against 40 (`python3 benches/meas_slicer.py --corner ss_hot_rlo --aperture --table`).
+3. **The threshold gain k fell when thp/thn sat below the inputs' common mode.** Cause: each decision
+   starts with the pairs partly in subthreshold, where their current ratio goes exponentially with the
+   gate difference. Fix: round 1 a servo on thp/thn's common mode; now both DACs set it at the summer's
+   5/7 vdd by a resistor ratio: thr_cm_v 0.4744 to 0.5246 V over the corners (`meas_slicer.py`, item 2).
+4. **With fixed currents the error DAC's top code did not fit.** Cause: the step went as R, so h1's LSB
+   at R x0.8 asked for more swing at R x1.2 than the nodes have. Fix: round 1 a servo made the unit go as
+   1/R; now the step is a resistor ratio times vdd (U = 1.879e-3 vdd, spice/thrdac.sp): err_thr_max_mv
+   437.9 to 483.3 over the corners, target >= 300 (`meas_slicer.py`, item 2).
+5. **The first current-cell DACs gave a large offset under mismatch.** Cause: undegenerated
+   subthreshold cells. Fix: round 1 source degeneration; now no current cells: the code-0 offset moves by
+   under 0.003 mV and h1's gain error is 0.006 % rms at most, 16 seeds at tt and ss_hot_rlo
+   (build/dev/slicer/r2 `mm/mm2.py`).
+6. **Round-1 DAC troubles: servo offset and range, convergence under mismatch, `floor()` NaN.** Cause:
+   the servo of the current-steering DACs, and a bench that decoded one code voltage into bits with
+   `floor()` in B-sources (not-a-number at integer codes). Fix: the servo is gone with the resistive
+   DACs, and benches/slicer_dac.sp sets each code bit from its own source, altered between points.
+7. **2 ps time steps moved the StrongARM's trip points.** Cause: truncation error in the fast
+   regeneration. Fix: every slicer transient steps at 1 ps (`.tran 1p` in benches/slicer_trip.sp,
+   slicer_clkq.sp, slicer_aperture.sp).
+8. **The bisection's reset was too weak** (dev bench). Cause: 0.2 mS on the 1 pF state is a 5 ns time
+   constant, not 5 ps. Fix: 0.2 S (benches/slicer_trip.sp).
+9. **Analyses ran twice.** Cause: a netlist `.tran` plus `run` in `.control` runs the analysis twice in
+   batch mode. Fix: the decks carry their analysis in the netlist only.
+10. **The first StrongARM twin left half-way decisions at the end of a bisection.** Cause: it decided
+    within a 4 ps window. Fix: a master-slave twin that takes the input's side at clk's 50 % point
+    (spice/behav/strongarm.sp).
+11. **Current-steering DACs could not come down to 20 devices.** Cause: a cell that keeps the common mode
+    fixed needs a mirror and two steering devices a bit, and a 2-device switched cell moves the common
+    mode, and k with it, by half the code's step. Fix: voltage-mode resistor networks, one inverter a
+    bit (the code input is the other half): thrdac 20 devices, trimdac 13 (`grep -c '^N'`).
+12. **nmos sign switches would open at the error DAC's top codes.** Cause: there a node sits near vdd at
+    ss, where an nmos with its gate at vdd is off. Fix: four lvt PMOS switches (24 fins in thrdac, 6 in
+    trimdac) and one nmos with a 1 Mohm pull-up to invert s.
+13. **A DC sweep over the codes gave wrong points, and an operating point could stop off the solution.**
+    Cause: the ASAP7 devices' internal drain and source nodes sit behind 1 mohm (in bsimcmg.va), so
+    Newton's voltage test at the default reltol 1e-3 passes with tens of uA of KCL error. Fix:
+    benches/slicer_dac.sp solves one operating point per code with `.options noopiter reltol=1e-5`; all
+    65 codes exact at every corner (`python3 benches/unaroll.py deck benches/slicer_dac.sp --corner C`).
+14. **b0's step came out long when its pull-up was taken out of its resistor.** Cause: b0's path to the
+    rails was then R through the pull-up but 0.9 R through the nmos. Fix: the R/10 pull-up in series and
+    the resistor at full value; b0's step is 1.3 % of an LSB short by design (spice/thrdac.sp).
+15. **A figure line split in two** ("no figure thn_24", a twin run at ff_cold). Cause: an ngspice note on
+    stderr landed inside a figure line while the runner merged the two streams. Fix: slicer_dac.sp
+    echoes every figure after the last operating point, and benches/spicerun.py now reads stdout and
+    stderr apart.
+16. **The whole receiver's plain `op` failed at ss_hot and ff_cold** (not-a-number from the model) in a
+    check deck with the new thrdac. Cause: not the DAC's: a 0.01 % change of one resistor moved the
+    failure. Fix: none in the DAC (the 20-device thrdac is kept); the lane uses optran (Lane and benches,
+    items 3 and 4), with which every slicer's thp - thn is within 0.18 mV of the DC tables at all five
+    corners (build/dev/slicer/r2 `rxop/mk2.py`).
+
+## Digital blocks (mux-latch, demux, clock buffers)
+
+Condensed from docs/notes/digital.md (figures there name their runs, `build/dev/digital/r3`).
+
+1. **The first mux was too slow.** An AOI22 mux, pass-gate latch and inverter driver (five stages on
+   sel -> d) gave sel -> d 43 ps and clk -> d 33 ps at ss_cold. Fix: the clocked output driver is the
+   latch (clk -> d one stage) and a pass-gate mux on inverted data; the timed path is slvt. The rework
+   (26 devices) gives sel -> d 26.3 ps at ss_hot: still over the plan's 20 ps (signoff/pending).
+2. **Keeper fights stalled latch writes.** A 1-fin lvt keeper against a 1+1-fin lvt pass gate stalled
+   the write half way; 1+1 fins of slvt against an rvt keeper gave clock to q 51 to 63 ps at the slow
+   corners. Cause: the write path barely stronger than the keeper. Fix: a 1-fin rvt keeper against
+   2+2 fins of slvt (1+1 on the input flops' masters): clock to q 29 to 38 ps at the slow corners.
+3. **A latch with an nmos write pass and a pmos hold pass made the operating point singular.** A node
+   written or held through one device ends where that device stops conducting. Fix: a CMOS pass gate
+   writes and an inverter holds, so every node is driven at DC in either clock state.
+4. **Dynamic C2MOS flops gave not-a-number at tt** (converged only with rshunt). Cause: floating dynamic
+   nodes. Fix: static latches (dmx_lat).
+5. **The first demux's enable flops missed at ss_cold.** clkb as the enable of flops on ck180 changed
+   only 30 ps before their edges. Fix: no enables; the first nibble is taken from the phase flops on
+   clkb's falling edge.
+6. **"singular matrix" in the flop bench's operating point at ss_cold.** Each closed latch has three DC
+   solutions and Newton from 0 V can cross the metastable one. Fix: `.option noopiter` in the digital
+   benches (straight to gmin stepping).
+7. **The capture bench did not catch the planted wrong edge at first.** Its PRBS never moved d0 early
+   in the checked window. Fix: the speculative pair always disagrees (seed 0110101), so each slice's d
+   changes as its latch opens; the planted d0-on-ck90 patch gives -13.6 ps at tt.
+8. **The first planted bug (d0 captured on ck0) was not a failing edge**: ck0 opens d0's own mux-latch,
+   which holds d0 for clk -> d (12.8 ps of hold slack). Fix: the planted fault captures on ck90.
+9. **The word clock clkw did not toggle after the rework**, at four of the five corners (one edge in
+   2.75 ns), and no bench saw it: the byte check read only q and eq. Cause: clkwb's 1-fin pmos lost to
+   the divider master's keeper through the pass gate. Fix: `Nwp` has 2 fins, and the byte check (so
+   demux_ok, the capture check and the lane) now requires clkw to toggle on every falling edge of clkb
+   (capture check at tt, ss_hot, ss_cold, ff_cold: demux_ok = 1, build/dev/lead/cap_clkw_*).
+
+## Measurement code (docs/notes/meas.md)
+
+1. **Left-rectangle integration passed the energy test.** Cause: a symmetric triangle on a uniform grid
+   makes the rectangle rule's errors cancel. Fix: the test's current pulse rises in 5 ps and falls in
+   15 ps on an irregular 7.3 ps grid (`energy_known`, meas/tests/selftest.cpp).
+2. **Dropping the interpolation passed the eye test.** Cause: every sample lay on a flat top, then on a
+   ramp that ran the same way for every bit, so the error was a common shift that cancels in
+   min(1s) - max(0s). Fix: each bit's value is reached only mid-ramp, and the ramp's direction follows
+   the bit (`eye_known_height`).
+3. **Taking the first crossing for latency passed.** Cause: the test data had one crossing per edge.
+   Fix: one byte's q0 glitches 60 ps before its edge (`latency_known`). With items 1 to 3 each of 19
+   injected bugs fails at least one test (build/dev/meas/mutate.sh, log mutate_final.log).
+4. **The wave reader refused underflow as junk.** Cause: strtod sets ERANGE for a denormal such as
+   1e-320, which ngspice can print for a node near zero. Fix: only a non-finite value is refused
+   (meas/src/wave.cpp).
+5. **A data crossing exactly at a clock edge counted against setup only.** Cause: the crossing was given
+   to one side of the edge. Fix: it counts against both setup and hold, which is conservative
+   (`slack_known` holds one).
+6. **The lane's spec did not fit the meas interface.** benches/lane.py gave no `t_stop_ps` (errors and
+   latency fail without it) and wrote `i(vdd)`, negative while the source supplies the lane (energy
+   fails: "not a positive charge"). Fix, as benches/lane.py has it now: `t_stop_ps` from the deck's stop
+   time, and `let ivdd = -i(vdd)` before `wrdata`, with `ivdd = ivdd` in the spec.
