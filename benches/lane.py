@@ -56,7 +56,7 @@ AC_N = 2000          # points: 50 MHz to 100 GHz (the 20 ps edges leave nothing 
 
 
 def pulse_ac(corner, run_dir, codes=range(8)):
-    """Pulse responses at the pad and at each summer output, for each CTLE code, from one AC run.
+    """Pulse responses at the pad and at each summer output, for each CTLE code, from its AC run.
 
     The whole rx (clocks stopped in the state ck0, ck90 low and ck180, ck270 high; taps at 0) behind the
     driver and the channel, driven by a 1 V differential AC source at the driver's source nodes. The
@@ -65,29 +65,63 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     A linear (small-signal) pulse at this corner's operating point, from the transistor netlist.
     Returns t (ps), pad (V), sums (V, one column per slice) per code.
     """
-    c = rxdeck.Codes(ctle=7)
-    deck = header("Unaroll lane pulse: AC of driver, channel and rx, for every CTLE code")
-    deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
-    deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
-    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(c, switchable=("c2", "c1", "c0"))
+    # One ngspice session per code: with alter and ac repeated in one session, a later code's response
+    # came out wrong at every multiple of 1.25 GHz (1/(2 td) of the channel's T line), by up to
+    # 0.02 V/V, while the same code run alone was right (docs/design-notes.md).
+    # Each code's deck writes its operating point (pulse_op<code>.raw), and the next code starts from it
+    # (only the CTLE's switches differ), so that only the first code's operating point is found from the
+    # latch guesses alone. A code that fails from one set of guesses is run again from the other, and
+    # the lane starts from the operating point of its own code's deck.
     vecs = "vpad " + " ".join(f"s{k}" for k in range(4))
-    ctl = ["set num_threads=1", "set wr_singlescale",
-           "* operating point: straight to source stepping (gmin stepping fails on the whole rx)",
-           "optran 1 0 1 100n 10u 0"]
-    for code in codes:
-        for name, b in zip(["c2", "c1", "c0"], rxdeck.bits(code, 3)):
-            ctl.append(f"alter vcd_{name} dc={corner.vdd * b:g}")
-        ctl.append(f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}")
-        ctl.append("let vpad = v(padp)-v(padn)")
+
+    def code_deck(code, guesses):
+        deck = header(f"Unaroll lane pulse: AC of driver, channel and rx, CTLE code {code}")
+        deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
+        deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
+        deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code))
+        deck += guesses
+        ctl = ["set num_threads=1", "set wr_singlescale",
+               "* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)",
+               sr.OPTRAN[0], "op", "set filetype=ascii", f"write pulse_op{code}.raw all",
+               f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}",
+               "let vpad = v(padp)-v(padn)"]
         ctl += [f"let s{k} = v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
-        ctl.append(f"wrdata pulse_ac{code}.txt {vecs}")
-    ctl.append('echo "pulse_done = 1"')
-    deck += "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+        ctl += [f"wrdata pulse_ac{code}.txt {vecs}", 'echo "pulse_done = 1"']
+        return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+    latches = rxdeck.nodesets(corner.vdd, cells_text(run_dir))
+
+    def from_op(c_):
+        return (f"the operating point of code {c_}",
+                rxdeck.nodesets_from_op(os.path.join(run_dir, f"pulse_op{c_}.raw")))
+
+    def attempt(code, tries):
+        for k, (what, guesses) in enumerate(tries):
+            try:
+                sr.run(code_deck(code, guesses), run_dir, name=f"pulse_ac{code}", expect=["pulse_done"])
+                return None
+            except sr.RunError as e:
+                sr.eprint(f"pulse: code {code}: no operating point from {what}")
+                err = e
+        return err
+
+    passed, failed = [], {}
+    for code in codes:
+        for f_ in (f"pulse_ac{code}.txt", f"pulse_op{code}.raw"):
+            if os.path.exists(os.path.join(run_dir, f_)):
+                os.remove(os.path.join(run_dir, f_))
+        err = attempt(code, ([from_op(passed[-1])] if passed else []) + [("the latch guesses", latches)])
+        if err is None:
+            passed.append(code)
+        else:
+            failed[code] = err
+    for code, err in failed.items():
+        if not passed or attempt(code, [from_op(min(passed, key=lambda c_: abs(c_ - code)))]) is not None:
+            raise err
     for code in codes:
         path = os.path.join(run_dir, f"pulse_ac{code}.txt")
-        if os.path.exists(path):
-            os.remove(path)
-    sr.run(deck, run_dir, name="pulse_ac", expect=["pulse_done"])
+        if not os.path.exists(path):
+            raise sr.RunError(f"{path}: the AC run of code {code} wrote no response")
     # the driver's bit: differential open-circuit trapezoid, on a grid of one AC period
     dt = 0.25e-12
     n = int(round(1 / AC_DF / dt))
@@ -161,13 +195,18 @@ def t_stop_ps(nbits=NBITS):
     return T_FIRST + (nbits + 2) * UI + 700
 
 
-def lane_deck(codes, bits, t_edge0, nbits=NBITS):
+def cells_text(run_dir):
+    with open(os.path.join(run_dir, "cells.spice")) as f:
+        return f.read()
+
+
+def lane_deck(codes, bits, t_edge0, nbits=NBITS, nodesets=""):
     deck = header("Unaroll lane: PRBS7 through the 16 dB channel into the transistor rx")
     deck += prbs.source_lines(bits, T_FIRST)
     deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
     deck += "* the lane's supply: its current is the lane's energy (bias references included)\n"
     deck += "Vdd vdd 0 {vdd}\n"
-    deck += rxdeck.clock_sources(t_edge0, t_stop_ps(nbits)) + rxdeck.rx_instance(codes)
+    deck += rxdeck.clock_sources(t_edge0, t_stop_ps(nbits)) + rxdeck.rx_instance(codes) + nodesets
     t_stop = t_stop_ps(nbits)
     sums = " ".join(f"v(xrx.sum{k}p) v(xrx.sum{k}n)" for k in range(4))
     digs = " ".join(f"v(q{j})" for j in range(8)) + " v(eq0) v(eq1) v(clkb) v(clkw)"
@@ -176,8 +215,8 @@ def lane_deck(codes, bits, t_edge0, nbits=NBITS):
     deck += f"""
 .control
 set num_threads=1
-* operating point: straight to source stepping (gmin stepping fails on the whole rx and costs a minute)
-optran 1 0 1 100n 10u 0
+* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)
+{sr.OPTRAN[0]}
 set wr_singlescale
 set wr_vecnames
 save {sums} {digs} {ints} {cks} i(vdd)
@@ -243,7 +282,10 @@ def main(corner, run_dir, nbits=NBITS):
     t_edge0 = t_s0 - ap - dbuf
     lane_dir = sr.prepare(os.path.join(run_dir, "lane"), corner)
     bits = prbs.prbs7(nbits)
-    sr.run(lane_deck(codes, bits, t_edge0, nbits), lane_dir, name="lane", expect=["lane_done"],
+    # starting guesses: the whole operating point of the pulse deck at this CTLE code (same corner)
+    guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "pulse", f"pulse_op{codes.ctle}.raw"))
+    sr.run(lane_deck(codes, bits, t_edge0, nbits, guesses),
+           lane_dir, name="lane", expect=["lane_done"],
            timeout=4 * 3600)
     wave = os.path.join(lane_dir, "lane.txt")
     names, data = read_wrdata(wave)

@@ -23,6 +23,8 @@ def rx_ac(corner, run_dir):
     deck += "* clocks stopped: ck0, ck90 low and ck180, ck270 high (their StrongARMs load as in that state)\n"
     deck += rxdeck.clock_sources()
     deck += rxdeck.rx_instance(rxdeck.Codes(ctle=7))
+    with open(os.path.join(run_dir, "cells.spice")) as f:
+        deck += rxdeck.nodesets(corner.vdd, f.read())
     meas = []
     for k in range(4):
         meas.append(f"let g{k} = abs((v(xrx.sum{k}p)-v(xrx.sum{k}n))/(v(padp)-v(padn)))")
@@ -34,8 +36,8 @@ def rx_ac(corner, run_dir):
     deck += f"""
 .control
 set num_threads=1
-* operating point: straight to source stepping (gmin stepping fails on the whole rx and costs a minute)
-optran 1 0 1 100n 10u 0
+* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)
+{sr.OPTRAN[0]}
 * three points: 10 MHz (the low-frequency gain), 4 GHz and 8 GHz (Nyquist)
 ac lin 3 10meg 8g
 {body}

@@ -3,6 +3,7 @@
 Codes are static CMOS levels from the logic; in transistor benches they are sources at 0 or vdd. A code
 set is a plain dict (see Codes); this module writes the rx instance line and one source per code net.
 """
+import os
 from dataclasses import dataclass, field
 
 
@@ -144,4 +145,71 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
         words = pts.split(" ")
         rows = [" ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
         out.append(f"{name}{k} {node} 0 PWL(" + "\n+ ".join(rows) + ")")
+    return "\n".join(out) + "\n"
+
+
+def nodesets(vdd, cells_text, name="xrx"):
+    """.nodeset lines that put every latch of the rx in one definite state for the operating point, with
+    the clocks stopped (ck0, ck90 low; ck180, ck270 high). Slices 2 and 3 evaluate (their phase is high):
+    their StrongARMs' regenerative nodes ra/rb are set apart; every SR latch holds outp = 0, outn = vdd;
+    every mux output d = 0; in the demux (read from the cells in use) each flop's master m = 0 and its
+    slave s = vdd (q = 0), each output latch x = 0. A nodeset is only Newton's starting guess, released
+    once it converges: the operating point is still the circuit's own. Without them the balanced latches
+    met their bifurcations during the homotopy (docs/design-notes.md)."""
+    import meas_digital as md
+    v = f"{vdd:g}"
+    out = ["* starting guesses for the operating point (rxdeck.nodesets): one state for every latch"]
+    for k in range(4):
+        s_ = f"{name}.xs{k}"
+        out.append(f".nodeset v({s_}.pp)=0 v({s_}.pn)={v} v({s_}.np)=0 v({s_}.nn)={v}")
+        if k in (2, 3):
+            out.append(f".nodeset v({s_}.xsap.ra)={v} v({s_}.xsap.rb)=0 v({s_}.xsan.ra)={v} v({s_}.xsan.rb)=0")
+        out.append(f".nodeset v({name}.d{k})=0 v({name}.d{k}b)={v}")
+    out.append(f".nodeset v({name}.e)=0 v({name}.eb)={v}")
+    ports, body = md._subckt(cells_text, "demux")
+    # the demux's ports as nets of the deck: inputs and phases inside rx, outputs at the top (OUTPUTS)
+    top = {n: f"{name}.{n}" for n in ("d0", "d1", "d2", "d3", "e", "ck0", "ck90", "ck180", "ck270")}
+    top.update({n: n for n in OUTPUTS})
+    if not set(top) <= set(ports):
+        raise ValueError("rxdeck.nodesets: the demux's ports are not the ones rx.sp connects")
+
+    def net(n):
+        return top.get(n) or f"{name}.xdmx.{n}"
+    for line in body:
+        tok = [w for w in line.split() if "=" not in w]
+        if not tok[0].lower().startswith("x"):
+            continue
+        cell, pins, inst = tok[-1].lower(), tok[1:-1], f"{name}.xdmx.{tok[0]}"
+        if cell == "dmx_ff":
+            out.append(f".nodeset v({inst}.m)=0 v({inst}.mb)={v} v({inst}.s)={v} v({net(pins[3])})=0")
+        elif cell == "dmx_lat":
+            out.append(f".nodeset v({net(pins[3])})=0 v({net(pins[4])})={v}")
+    return "\n".join(out) + "\n"
+
+
+def nodesets_from_op(raw_path):
+    """.nodeset lines from an operating point that ngspice wrote (write FILE all, filetype=ascii): every
+    node voltage of it, internal device nodes ('#') left out. Starting guesses only (see nodesets)."""
+    if not os.path.exists(raw_path):
+        raise FileNotFoundError(f"{raw_path}: no operating point written")
+    with open(raw_path) as f:
+        lines = f.read().splitlines()
+    try:
+        nvar = int(next(l_ for l_ in lines if l_.startswith("No. Variables:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError):
+        raise ValueError(f"{raw_path}: not an ngspice ascii raw file")
+    names = [lines[iv + 1 + k].split()[1] for k in range(nvar)]
+    vals = []
+    for l_ in lines[ival + 1:]:
+        parts = l_.split()
+        if parts:
+            vals.append(float(parts[-1]))
+    if len(vals) != nvar:
+        raise ValueError(f"{raw_path}: {len(vals)} values for {nvar} variables")
+    out = [f"* starting guesses for the operating point: {os.path.basename(raw_path)}"]
+    for n, v in zip(names, vals):
+        if n.startswith("v(") and "#" not in n:
+            out.append(f".nodeset {n}={v:.6g}")
     return "\n".join(out) + "\n"

@@ -34,6 +34,7 @@ BAD = [
     re.compile(r"\berror\b", re.I),
     re.compile(r"\bfailed\b", re.I),
     re.compile(r"timestep too small", re.I),
+    re.compile(r"Transient op", re.I),       # not a DC solution here (see OPTRAN)
     re.compile(r"simulation interrupted", re.I),
     re.compile(r"\babort", re.I),
     re.compile(r"no such vector", re.I),
@@ -193,8 +194,48 @@ def figures(text):
     return out
 
 
+# Operating point of an rx-level deck (the whole receiver, clocks stopped). Its latches (SR latches,
+# mux-latches, the demux's flops and dividers) give it many DC solutions, and which homotopy reaches one
+# depends on the corner and the codes: in one sign-off run, source stepping from zero failed at ss_cold
+# (CTLE code 7), ss_hot_rlo and ff_cold, where a Newton attempt first, or gmin stepping, succeeded
+# (docs/design-notes.md). Such a deck carries .nodeset starting guesses for its latches
+# (rxdeck.nodesets) and writes OPTRAN[0]; when its operating point fails, run() tries the
+# next line in turn. None of them runs ngspice's transient op (tstep = tstop = 0): its result is the state
+# after a short transient from zero, which with the 100 nF coupling capacitors and the decoupled vcm is
+# not a DC solution (seen: rx_peak_db 14.9 dB where the DC solution gives 11.3 dB at ff_cold), so a log
+# that shows one is a failed operating point too. Every line that passes ends in a converged DC solution.
+OPTRAN = ["optran 0 0 1 0 0 0",      # Newton from the nodesets (rxdeck.nodesets), then source stepping
+          "optran 0 1 1 0 0 0",      # Newton, gmin stepping, then source stepping
+          "optran 1 0 1 0 0 0"]      # straight to source stepping
+OP_FAILED = re.compile(r"operating point could not be simulated|Transient op|"
+                       r"AC operating point failed|DC solution failed", re.I)
+
+
 def run(deck_text, run_dir, name="run", timeout=3600, may_fail=(), expect=()):
-    """Write deck_text to run_dir/name.sp, run ngspice on it there, check its log, return its figures."""
+    """Write deck_text to run_dir/name.sp, run ngspice on it there, check its log, return its figures.
+    A deck whose operating point comes from OPTRAN[0] is run again with the next OPTRAN line when its
+    operating point fails (each try's log kept as name.opK.log)."""
+    lines = deck_text.splitlines()
+    if OPTRAN[0] not in lines:
+        return _run_once(deck_text, run_dir, name, timeout, may_fail, expect)
+    for k, opt in enumerate(OPTRAN):
+        text = "\n".join(opt if line == OPTRAN[0] else line for line in lines) + "\n"
+        try:
+            figs = _run_once(text, run_dir, name, timeout, may_fail, expect)
+            if k:
+                eprint(f"{name}: operating point from '{opt}' (after {k} failed method(s))")
+            return figs
+        except RunError as e:
+            log = os.path.join(run_dir, name + ".log")
+            with open(log) as f:
+                failed_op = any(OP_FAILED.search(line) for line in f)
+            if not failed_op or k == len(OPTRAN) - 1:
+                raise
+            shutil.copy(log, os.path.join(run_dir, f"{name}.op{k}.log"))
+            eprint(f"{name}: operating point failed with '{opt}'; trying '{OPTRAN[k + 1]}' ({e})")
+
+
+def _run_once(deck_text, run_dir, name, timeout, may_fail, expect):
     path = os.path.join(run_dir, name + ".sp")
     with open(path, "w") as f:
         f.write(deck_text)
@@ -203,8 +244,11 @@ def run(deck_text, run_dir, name="run", timeout=3600, may_fail=(), expect=()):
         # stdout and stderr apart: a note on stderr can land inside a figure line of a merged stream
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run_dir, stdout=subprocess.PIPE,
                            stderr=subprocess.PIPE, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise RunError(f"{path}: ngspice timed out after {timeout} s")
+    except subprocess.TimeoutExpired as e:
+        with open(log, "w") as f:          # what it wrote before the time-out, to read
+            for part in (e.stdout, e.stderr):
+                f.write(part.decode(errors="replace") if isinstance(part, bytes) else (part or ""))
+        raise RunError(f"{path}: ngspice timed out after {timeout} s (log {log})")
     with open(log, "w") as f:
         f.write(p.stdout)
         f.write("\n* ---- stderr ----\n")

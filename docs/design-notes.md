@@ -50,6 +50,70 @@ which keep the full figures, commands and sizing reasons. A figure here names th
    includes the dip. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
    it; not done.
 
+10. **The rx-level operating point failed at three corners in the first whole sign-off run.** The pulse
+    deck (AC per CTLE code) at ss_cold (code 7 only), ss_hot_rlo and ff_cold, and the rx AC of the
+    blocks bench at ff_cold, ended with "source stepping failed", then "Transient op failed, timestep
+    too small"; three lanes gave no figure (run of `.ci/run` on commit 2698153, 45 min wall,
+    197 CPU-min). Cause: the receiver's latches give it many DC solutions, and source stepping from
+    zero meets their bifurcations (a balanced latch sits on its metastable branch until the supply is
+    high enough); which homotopy passes depends on the corner and the codes. The fallback, ngspice's
+    transient op, cannot pass the channel's T line, and where it did pass (a test with other settings at
+    ff_cold) it returned the state after a short transient from zero, not a DC solution: rx_peak_db
+    14.9 dB against 11.3 dB from the DC solution. Fix: (a) every rx-level deck carries `.nodeset`
+    starting guesses that put each latch in one state (`rxdeck.nodesets`: SR latches, the evaluating
+    StrongARMs' regenerative nodes, mux outputs, the demux's flops and output latches); (b) the runner
+    tries three homotopies in turn (`spicerun.OPTRAN`: Newton from the guesses then source stepping;
+    Newton, gmin stepping, then source stepping; source stepping alone), none with a transient op, and
+    a log that shows a transient op is a failed run; (c) each pulse deck writes its operating point, a
+    code that fails (a) and (b) is run again from the whole operating point of the nearest code that
+    passed (only the CTLE's switches differ), and the lane starts from the operating point of its own
+    code's pulse deck. Without (a), the ff_cold pulse of code 0 failed all three methods
+    (build/dev/lead/ld_pulse_ff_cold); with (a) and (b), code 2 at ss_cold still failed all three
+    (build/dev/lead/ns_pulse_ss_cold), which (c) is for.
+
+### Twins to transistors, one block at a time (tt, 120 bits)
+
+These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
+lane. They use the sources of commit 2698153, before item 10's fix: the rx-level decks (pulse AC, lane)
+take their operating point from `optran 1 0 1 100n 10u 0`, and no run that gave figures used a transient
+op. Each step takes the blocks named to transistors and keeps the rest as twins (spice/behav/). The
+channel has no twin. CPU time is user plus system for the whole bench (ngspice and meas/ included), from
+`/usr/bin/time -v`, on cores shared with a sign-off run.
+
+    UNAROLL_BEHAV=<twins> python3 benches/unaroll.py lane --corner tt --dir build/dev/swap/stepK --bits 120
+
+| Step | Blocks in transistors | eye_inner_mv | bit_errors / bits_checked | latency_ui | energy_pj | CPU time | Run folder |
+|---|---|---|---|---|---|---|---|
+| 0 | none (all nine twins) | 433.8 | 0 / 68 | 9.497 | 0.128 | 52 s | build/dev/swap/step0 |
+| 1 | term, ctle | 403.9 | 0 / 68 | 9.481 | 0.130 | 62 s | build/dev/swap/step1 |
+| 2 | + summer | 347.5 | 0 / 68 | 9.462 | 0.134 | 143 s | build/dev/swap/step2 |
+| 3 | + thrdac, trimdac | 335.9 (CTLE code 6) | 0 / 68 | 9.481 | 0.147 | 271 s | build/dev/swap/step3 |
+| 4 | + strongarm | 300.5 | 0 / 68 | 9.458 | 0.154 | 375 s | build/dev/swap/step4 |
+| 5 | + mux | failed (lane operating point) | - | - | - | 158 s | build/dev/swap/step5 |
+| 6 | + clkbuf | failed (pulse operating point) | - | - | - | 2898 s | build/dev/swap/step6 |
+| 7 | all (+ demux; UNAROLL_BEHAV unset) | 283.5 | 0 / 68 | 9.286 | 0.165 | 1054 s | build/dev/swap/step7 |
+
+The summer moved the eye most: -56 mV from step 1 to 2. The DACs and the StrongARM together took 47 mV
+(step 2 to 4, both at CTLE code 7), term and CTLE 30 mV, and mux, clkbuf and demux together 17 mV (step 4
+to 7). From step 4 to 7 the sampling instant also moves by -1.7 ps (sample_offset_ps) and the latency
+by -0.17 UI. Failures met:
+(a) Step 3 ran, but it chose CTLE code 6, not 7. The pulse AC of code 7 (the last of eight in one ngspice
+session) was wrong at every multiple of 1.25 GHz, by up to 0.02 V/V; 1.25 GHz is 1/(2 td) of the
+channel's 0.4 ns T line. That cut code 7's eye estimate from 358 to 309 mV. Run alone, code 7's AC
+matches step 2 to 2e-8 and has the same operating point. Step 5's code 7 and step 7's code 4 show the
+same pattern. Cause: not found in ngspice; the AC at those points depends on the analyses run before it
+in the same session (the T line's state, by its period). Fix: `lane.pulse_ac` runs each code in its own
+ngspice session (after commit 2698153). The lane at tt of build/dev/lead/lane_r2 had chosen h1 code 16
+and h2 code -10 from such a pulse (the later `signoff sim ... lane --corner tt` run, also before the fix,
+chose 17 and -9).
+(b) Step 5: the lane transient found no operating point. Source stepping failed, then the transient op
+("timestep too small", NaN at every node); this is item 10's failure. On a copy of the deck, `op` with
+gmin stepping found the point in 18 s.
+(c) Step 6: the pulse AC found no operating point at any code: source stepping failed, then the
+transient op. On a copy of the deck, a plain `op` failed with every method (dynamic and true gmin
+stepping, source stepping, transient op), so item 10's homotopies are not expected to pass it. This mix
+(every block in transistors but the demux) is not a product configuration; cause and fix: open.
+
 ## Channel and bench driver (docs/notes/channel.md)
 
 1. **The first ladder (RLGC sections, delay taken out) lost far too much above 12 GHz.** It also
