@@ -223,16 +223,17 @@ def run(deck_text, run_dir, name="run", timeout=3600, may_fail=(), expect=()):
         try:
             figs = _run_once(text, run_dir, name, timeout, may_fail, expect)
             if k:
-                eprint(f"{name}: operating point from '{opt}' (after {k} failed method(s))")
+                eprint(f"{name}: operating point by '{opt}', method {k + 1} of {len(OPTRAN)}")
             return figs
-        except RunError as e:
+        except RunError:
             log = os.path.join(run_dir, name + ".log")
             with open(log) as f:
                 failed_op = any(OP_FAILED.search(line) for line in f)
             if not failed_op or k == len(OPTRAN) - 1:
                 raise
             shutil.copy(log, os.path.join(run_dir, f"{name}.op{k}.log"))
-            eprint(f"{name}: operating point failed with '{opt}'; trying '{OPTRAN[k + 1]}' ({e})")
+            # said plainly, without the log's own words: the next method's run is judged in full
+            eprint(f"{name}: no operating point by '{opt}' (log {name}.op{k}.log); next '{OPTRAN[k + 1]}'")
 
 
 def _run_once(deck_text, run_dir, name, timeout, may_fail, expect):
