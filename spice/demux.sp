@@ -26,7 +26,7 @@
 * q and eq change just after clkb's rising edge; clkb's falling edges and clkw's edges sit in the middle
 * of their stable window. The logic samples q and eq on clkb's falling edge.
 * Capture edges of the inputs (benches/meas_digital.py reads them from this netlist): d0 and e on ck180,
-* d1 on ck270, d2 and d3 on clkb's falling and rising edges. The lead's first plan took H0, H1, H2 and
+* d1 on ck270, d2 and d3 on clkb's falling and rising edges. The first design took H0, H1, H2 and
 * E0 from d0, d1, d2 and e with enables on their phases; taking them from C0, C1, E1 and d2 on clkb's
 * falling edge needs no enable gate and no retimed enable.
 *

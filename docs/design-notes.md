@@ -71,6 +71,15 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     (build/dev/lead/ld_pulse_ff_cold); with (a) and (b), code 2 at ss_cold still failed all three
     (build/dev/lead/ns_pulse_ss_cold), which (c) is for.
 
+11. **CI time (design review R11).** The whole `.ci/run` (install, make test, `signoff run` with its
+    three planted faults, the pending list) on a clean clone of commit 9fe98fb, with an empty HOME, on
+    this machine's 8 cores: 30.8 min wall, 176 CPU-minutes (the shell's own count, printed at the end of
+    the run), against the plan's budget of 200 CPU-minutes. signoff ran the benches side by side; the
+    seven lane runs (five corners, two in the wire-load study) took most of it, about 20 to 30 CPU-min
+    each against the plan's 12. The two runs before it used 197 CPU-min (commit 2698153, three lanes
+    stopped early at the operating point) and 211 CPU-min (commit 83bdb3c, figures complete, rejected
+    for the runner's wording, item 10). On 2 cores the same work would take about 90 minutes.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
