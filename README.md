@@ -70,7 +70,8 @@ make test    # the tests: meas/ unit tests (ctest), the decision-net wire check,
 ```
 
 Both do their own set-up on a fresh machine (Python packages, the `meas/` build). `make lane` takes
-about 25 CPU-minutes (one ngspice thread) and writes `build/lane-tt/`.
+about 25 CPU-minutes (one ngspice thread; 25 min 23 s for the dev run build/dev/lead/lane_r2 of commit
+2698153's blocks) and writes `build/lane-tt/`.
 
 Sign-off: `signoff run signoff/unaroll.toml` (CI runs it in `.ci/run`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in

@@ -44,8 +44,9 @@ which keep the full figures, commands and sizing reasons. A figure here names th
    switches with the data; the trained threshold comes from training, not built yet.
 8. **The ring bench found a singular matrix.** Its tap loads were nmos gates with drain, source and bulk
    grounded. Fix: 0.4 fF capacitors on d and db, the two tap gates' load.
-9. **StrongARM kickback on the summer output.** The lane's eye plot shows a 30 to 50 mV dip on each
-   summer output within 3 ps of the clock edge, settled 15 ps later. The inner eye is taken at the
+9. **StrongARM kickback on the summer output.** The lane's eye plot (docs/plots/eye_tt.png, tt lane of
+   the sign-off run of commit 9fe98fb) shows a 30 to 50 mV dip on each summer output within 3 ps of the
+   clock edge, settled 15 ps later. The inner eye is taken at the
    StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
    includes the dip. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
    it; not done.
@@ -69,16 +70,25 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     passed (only the CTLE's switches differ), and the lane starts from the operating point of its own
     code's pulse deck. Without (a), the ff_cold pulse of code 0 failed all three methods
     (build/dev/lead/ld_pulse_ff_cold); with (a) and (b), code 2 at ss_cold still failed all three
-    (build/dev/lead/ns_pulse_ss_cold), which (c) is for.
+    (build/dev/lead/ns_pulse_ss_cold), which (c) is for. Cost, knowingly paid: each pulse deck solves
+    its operating point twice (`op`, to write it, then again inside `ac`, which keeps no solution from
+    before), some 10 to 40 CPU-s a code.
+11. **The sign-off run of commit 83bdb3c gave every lane "no value" although each lane had printed its
+    figures.** Cause: when the runner moved to the next operating-point method it printed the abandoned
+    run's ngspice error lines on stderr, and signoff takes a failure printed by a command as the run's
+    failure. Fix: the runner says only which method it leaves and which serves, and keeps the abandoned
+    run's log as NAME.opK.log; the run that serves is judged in full as before.
+12. **A timed-out ngspice run left no log.** Cause: the runner wrote the log only after ngspice ended.
+    Fix: on a time-out it writes what ngspice had printed.
 
-11. **CI time (design review R11).** The whole `.ci/run` (install, make test, `signoff run` with its
+13. **CI time (design review R11).** The whole `.ci/run` (install, make test, `signoff run` with its
     three planted faults, the pending list) on a clean clone of commit 9fe98fb, with an empty HOME, on
     this machine's 8 cores: 30.8 min wall, 176 CPU-minutes (the shell's own count, printed at the end of
     the run), against the plan's budget of 200 CPU-minutes. signoff ran the benches side by side; the
     seven lane runs (five corners, two in the wire-load study) took most of it, about 20 to 30 CPU-min
     each against the plan's 12. The two runs before it used 197 CPU-min (commit 2698153, three lanes
     stopped early at the operating point) and 211 CPU-min (commit 83bdb3c, figures complete, rejected
-    for the runner's wording, item 10). On 2 cores the same work would take about 90 minutes.
+    for the runner's wording, item 11). On 2 cores the same work would take about 90 minutes.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -303,6 +313,11 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
     items 3 and 4), with which every slicer's thp - thn is within 0.18 mV of the DC tables at all five
     corners (build/dev/slicer/r2 `rxop/mk2.py`).
 
+17. **The DAC bench counted power the lane does not draw.** `benches/slicer_dac.sp` still pushed 20 uA
+    into each DAC's iref port after the DACs became resistor networks that use no bias, so `dac_uw`
+    included about 28 uW of it. Fix: the bench ties iref to ground, as slice.sp and errslice.sp tie it
+    to vss (dac_idd_ua 36.0 uA at tt, build/dev/lead/dac_tt).
+
 ## Digital blocks (mux-latch, demux, clock buffers)
 
 Condensed from docs/notes/digital.md (figures there name their runs, `build/dev/digital/r3`).
@@ -336,6 +351,13 @@ Condensed from docs/notes/digital.md (figures there name their runs, `build/dev/
    the divider master's keeper through the pass gate. Fix: `Nwp` has 2 fins, and the byte check (so
    demux_ok, the capture check and the lane) now requires clkw to toggle on every falling edge of clkb
    (capture check at tt, ss_hot, ss_cold, ff_cold: demux_ok = 1, build/dev/lead/cap_clkw_*).
+10. **The mux and capture benches loaded d and db with 4-fin tap gates** after the summer's tap pairs
+    had become 5-fin in its rework, so sel -> d read light. Fix: 5-fin gates (capture.sp: one 20-fin
+    device); sel -> d at ss_hot went from 26.3 to 26.6 ps (docs/notes/digital.md, build/dev/lead/mux_ssh).
+11. **The capture parser could not place the demux twin's falling-edge captures.** It knew clkbb only as
+    a transistor inverter on clkb, and the twin makes clkbb with a B source. Fix:
+    `meas_digital.captures` also takes a flop whose complement clock pin is clkb as a capture on clkb's
+    falling edge (build/dev/lead/cap_twins: demux_ok = 1 with both twins).
 
 ## Measurement code (docs/notes/meas.md)
 

@@ -9,8 +9,8 @@ open row also stands in `signoff/pending`.
 
 | # | finding (short) | test or run that guards it | status |
 |---|---|---|---|
-| R1 | the four speculative muxes formed an unclocked ring | `ring` part of the blocks bench at every corner (four slices of StrongARM pair + mux-latch, 0 1 0 1 1 at h1 = 0.6 c; figure `ring_margin_ps`, row `ring_hold` of signoff/unaroll.toml); planted `tests/faults/r1_latch_transparent.patch` must fail it | built: row `ring_hold` (46.3 to 48.5 ps over the corners) and `ring_decisions` (0), the sign-off run of `.ci/run` on commit 9fe98fb; the planted patch gives -16.3 ps at tt and fails `benches/ring_check.py`; it is the [[fault]] r1_latch_transparent, caught in that run |
-| R2 | no capture edge for slices 1 and 3; latency ignored edge quantisation | `capture_slack_ps` in the lane at every corner and at pair_wire = 2 (row capture_slack); short mux+demux bench `benches/capture.sp`; planted `tests/faults/r2_wrong_edge.patch` must fail it | built: rows `capture_slack` (lane; 53.7 ps worst, ss_hot_rlo) and `capture_slack_short` (33.7 ps worst, ss_hot), the sign-off run of `.ci/run` on commit 9fe98fb; the planted patch gives -13.6 ps at tt; it is the [[fault]] r2_wrong_edge, caught in that run |
+| R1 | the four speculative muxes formed an unclocked ring | `ring` part of the blocks bench at every corner (four slices of StrongARM pair + mux-latch, 0 1 0 1 1 at h1 = 0.6 c; figure `ring_margin_ps`, row `ring_hold` of signoff/unaroll.toml); planted `tests/faults/r1_latch_transparent.patch` must fail it | built: row `ring_hold` (46.3 to 48.5 ps over the corners) and `ring_decisions` (0), the sign-off run of `.ci/run` on commit 9fe98fb; the planted patch gives -16.3 ps at tt and fails `benches/ring_check.py` (run on a patched copy of commit 2698153's sources, folder not kept); it is the [[fault]] r1_latch_transparent, caught in that run |
+| R2 | no capture edge for slices 1 and 3; latency ignored edge quantisation | `capture_slack_ps` in the lane at every corner and at pair_wire = 2 (row capture_slack); short mux+demux bench `benches/capture.sp`; planted `tests/faults/r2_wrong_edge.patch` must fail it | built: rows `capture_slack` (lane; 53.7 ps worst, ss_hot_rlo) and `capture_slack_short` (33.7 ps worst, ss_hot), the sign-off run of `.ci/run` on commit 9fe98fb; the planted patch gives -13.6 ps at tt (`benches/capture_check.py` on a patched copy, folder not kept); it is the [[fault]] r2_wrong_edge, caught in that run |
 | R3 | calibration could not isolate each StrongARM nor null a live input | CTLE with `cal` on and PRBS31 at 0.8 Vppd on the pads: `cal_residual_mv` <= 8 in the blocks bench; the logic-bench scenario with a +-20 mV pair | bench built; logic scenario open |
 | R4 | error threshold could not reach c + h1; trim window self-contradictory | rows `err_thr_reach` and `trim_range` (blocks bench, every corner); the model run at the smallest-LSB corner | rows built; model run open |
 | R5 | the corners cancelled the gain spread | recorded rscale 0.8/1.2 sweep at each process and temperature (`benches/ctle_rsweep.py`, table in docs/design-notes.md) | built: the sweep is recorded in docs/notes/ctle.md (section on design review R5) |

@@ -86,7 +86,9 @@ Speed: a waveform of 150,000 rows by 40 columns (96 MB, `% .8e`) is read and mea
 
 ## Interface changes needed in `benches/lane.py` (read, not edited here)
 
-As read in the tree when this part was finished, its `meas.spec` does not yet match the interface:
+As read in the tree when this part was finished (since mended: `benches/lane.py` now writes `t_stop_ps`
+and `ivdd`, and the lane runs of the sign-off measure through `unaroll_meas`), its `meas.spec` did not
+yet match the interface:
 
 1. **`t_stop_ps` is missing.** `errors` and `latency` need it, and without it they fail with
    `no key 't_stop_ps'`. Add `t_stop_ps = {t_stop}` with the same `t_stop` that `lane_deck` gives tran:
@@ -106,7 +108,8 @@ sample lands on `t_first`), `nbits = CHECKED_END` with the longer `bits` string,
 
 ## Not done
 
-- No run on a real lane waveform: no lane run exists yet. The reader's format is taken from ngspice's
+- When this part was finished no lane run existed; the lane runs since (docs/design-notes.md, the
+  sign-off run of commit 9fe98fb) read real ngspice 45 waveforms with it. The reader's format is taken from ngspice's
   source, not from a file written by ngspice 45 here (the brief says not to run ngspice).
 - There is no `make` target for meas/ alone. The project Makefile's `ctest` target builds `meas/` and runs
   `ctest --test-dir meas/build --output-on-failure`, which is the same suite.

@@ -221,9 +221,9 @@ Round 1 (still true of the kit and the benches):
 - Mux: each summer loads d and db with 0.24 fF.
 - StrongARM/thrdac: the summer's output common mode is 5/7 vdd within 2 mV at every corner, code and input
   common mode 0.45 to 0.55 V (5.3 mV rms under mismatch at tt).
-- Runner (benches/spicerun.py), as in round 1: a recovered "singular matrix" inside one operating point
-  voids a run; meas_summer.run_checked accepts it when the same analysis then completes gmin or source
-  stepping.
+- Runner (benches/spicerun.py): a stepping warning (a recovered "singular matrix" among them) passes
+  when a later gmin or source stepping of the same analysis reports it completed (check_log);
+  meas_summer.run_checked applies the same rule.
 - Brief: the device current table is 3.5x high for this kit (failure 1).
 
 ## Not done
