@@ -88,7 +88,10 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     seven lane runs (five corners, two in the wire-load study) took most of it, about 20 to 30 CPU-min
     each against the plan's 12. The two runs before it used 197 CPU-min (commit 2698153, three lanes
     stopped early at the operating point) and 211 CPU-min (commit 83bdb3c, figures complete, rejected
-    for the runner's wording, item 11). On 2 cores the same work would take about 90 minutes.
+    for the runner's wording, item 11). Two later runs of the same code: 173 CPU-min (commit 95d977f)
+    and 217 CPU-min (commit 1ff1b98, 30 to 40 min wall on cores shared with other work), so the budget
+    is not reliably met; the lane's cost is the lever. On 2 cores the same work would take about 90 to
+    110 minutes.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 

@@ -19,7 +19,7 @@ open row also stands in `signoff/pending`.
 | R8 | the inner-eye figure was undefined; codes and phase had no source | meas/ test with a known injected threshold (ctest); the lane writes down its codes and sampling phase from the pulse; the model comparison (model_agreement) | meas test built; model comparison open |
 | R9 | the summer's pole took back half of the CTLE's peaking | rx-level AC in the blocks bench at every corner: `rx_peak_db` at each slicer input (8 GHz over DC) | built: row `rx_peaking` at every corner (7.6 dB worst at ss_hot_rlo, 9.9 dB at tt; the sign-off run of `.ci/run` on commit 9fe98fb) |
 | R10 | the eye budget left nothing for the horizontal row | mismatch bench's threshold error at h1 near 100 mV; the model's eye_width with DAC gain error | open: mismatch bench and model not built |
-| R11 | the compute did not fit | one whole CI run with its faults, its CPU time recorded in docs/design-notes.md; bits_checked >= 508 at every corner | measured: the sign-off run of `.ci/run` on commit 9fe98fb took 30.8 min wall and 176 CPU-minutes, within the plan's 200 (docs/design-notes.md, lane item 11); bits_checked 508 at every corner |
+| R11 | the compute did not fit | one whole CI run with its faults, its CPU time recorded in docs/design-notes.md; bits_checked >= 508 at every corner | measured, not reliably within budget: `.ci/run` took 176 CPU-min on commit 9fe98fb, 173 on 95d977f and 217 on 1ff1b98 (the same code; the count moves with the load on the shared cores), against the plan's 200 (docs/design-notes.md, lane item 13; signoff/pending r11_ci_budget); bits_checked 508 at every corner |
 
 ## Second review (issue 5), S1 to S4
 
