@@ -36,9 +36,10 @@ blocks: setup
 ctest: meas
 	ctest --test-dir meas/build --output-on-failure
 
-# the project's own checks: decision-net wire loads (design review R7), the channel's ladder against its
-# generator, the PRBS generators' properties
+# the project's own checks: junction geometry on every transistor, decision-net wire loads (design review
+# R7), the channel's ladder against its generator, the PRBS generators' properties
 checks: setup
+	$(PYTHON) benches/junction.py
 	$(PYTHON) benches/wirecheck.py
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
@@ -52,9 +53,9 @@ plots: setup
 
 eye: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out docs/plots/eye_$(CORNER).png
+	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/eye_$(CORNER).png
 
-# the results tables of README.md and docs/datasheet.md, from the last `signoff run`
+# the results tables of README.md and doc/datasheet.md, from the last `signoff run`
 datasheet:
 	$(PYTHON) benches/datasheet.py build/signoff/unaroll
 

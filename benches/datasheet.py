@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the results tables of README.md and docs/datasheet.md from a sign-off run's figures.
+"""Writes the results tables of README.md and doc/datasheet.md from a sign-off run's figures.
 
     python3 benches/datasheet.py [RUN] [--label "signoff run of 2026-12-20"]
 
 RUN is a sign-off run folder (default build/signoff/unaroll, left by `signoff run signoff/unaroll.toml`);
 its spec/values.csv holds every row's value at every corner. The tables replace the text between the
 markers '<!-- results: begin -->' and '<!-- results: end -->' in README.md (the specification's rows,
-typical and worst corner) and in docs/datasheet.md (every row at every corner). Each table says that it
+typical and worst corner) and in doc/datasheet.md (every row at every corner). Each table says that it
 was generated, by this script, from which run. Judges nothing: the verdict is signoff's.
 """
 import argparse
@@ -137,7 +137,7 @@ def main():
     a = ap.parse_args()
     readme, sheet = tables(os.path.abspath(a.run), a.label)
     replace_between(os.path.join(ROOT, "README.md"), readme)
-    replace_between(os.path.join(ROOT, "docs/datasheet.md"), sheet)
+    replace_between(os.path.join(ROOT, "doc/datasheet.md"), sheet)
 
 
 if __name__ == "__main__":

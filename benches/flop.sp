@@ -8,7 +8,7 @@ demux capture flops: setup and hold times by bisection
 * clkbb comes from a plain inverter on the ideal clkb, 5/7 fins of lvt as the demux's clkbb inverter,
 * loaded by the four way-c test flops and 1.8 fF*cscale for the demux's other clkbb gates and wire. Its
 * lag clkb -> clkbb is at or above the demux's at tt (here 8.1 ps on clkb's rise, 7.7 ps on clkf's fall;
-* in the demux 7.0 to 7.6 ps; every corner in docs/notes/digital.md): on the safe side for the hold of
+* in the demux 7.0 to 7.6 ps; every corner in doc/notes/digital.md): on the safe side for the hold of
 * way c, which the lag widens. Way d's clock clkfb comes the same way from clkf.
 * Each way is tested with rising and falling data, for setup (data moves t before the edge) and for hold
 * (data moves back t after the edge): 12 flops in one deck. Times are from the data's 50 % point to the

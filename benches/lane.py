@@ -67,7 +67,7 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     """
     # One ngspice session per code: with alter and ac repeated in one session, a later code's response
     # came out wrong at every multiple of 1.25 GHz (1/(2 td) of the channel's T line), by up to
-    # 0.02 V/V, while the same code run alone was right (docs/design-notes.md).
+    # 0.02 V/V, while the same code run alone was right (doc/design-notes.md).
     # Each code's deck writes its operating point (pulse_op<code>.raw), and the next code starts from it
     # (only the CTLE's switches differ), so that only the first code's operating point is found from the
     # latch guesses alone. A code that fails from one set of guesses is run again from the other, and
@@ -328,7 +328,7 @@ def main(corner, run_dir, nbits=NBITS):
     figs.update(meas("energy", wave, spec, ["energy_pj"]))
     out.update(figs)
 
-    # issue 5, case 2: the handover to the logic. q and eq change just after clkb's rising edge; the
+    # the handover to the logic. q and eq change just after clkb's rising edge; the
     # logic samples them on clkb's falling edge. The window: least time from a q/eq change to that edge,
     # and from it to the next change (no flop setup or hold subtracted: the logic's own need is the row).
     spec2 = os.path.join(lane_dir, "handover.spec")

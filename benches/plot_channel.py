@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The channel's two plots for the datasheet, from a fresh run of its decks.
 
-    python3 benches/plot_channel.py [--dir build/dev/channel/plot] [--out docs/plots]
+    python3 benches/plot_channel.py [--dir build/dev/channel/plot] [--out doc/plots]
 
 Runs meas_channel.measure at tt (the channel carries no corner spread) and draws
     channel_loss.png   |S21| pad to pad between 50 ohm ports, 0 to 20 GHz, 8 GHz marked
@@ -77,7 +77,7 @@ def plot_pulse(t_tr, v_tr, t_ff, v_ff, figs, path):
 def main():
     ap = argparse.ArgumentParser(description="the channel's plots")
     ap.add_argument("--dir", default=os.path.join(sr.ROOT, "build/dev/channel/plot"))
-    ap.add_argument("--out", default=os.path.join(sr.ROOT, "docs/plots"))
+    ap.add_argument("--out", default=os.path.join(sr.ROOT, "doc/plots"))
     a = ap.parse_args()
     try:
         figs = mc.measure(sr.Corner("tt"), a.dir)

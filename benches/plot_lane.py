@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plot of a lane run: the eye at the selected speculative slicer (docs/plots/eye_<corner>.png).
+"""Plot of a lane run: the eye at the selected speculative slicer (doc/plots/eye_<corner>.png).
 
-    python3 benches/plot_lane.py RUN_DIR [--out docs/plots/eye_tt.png] [--title "..."]
+    python3 benches/plot_lane.py RUN_DIR [--out doc/plots/eye_tt.png] [--title "..."]
 
 RUN_DIR is a lane run's folder (the 'lane' folder holding lane.txt and meas.spec). For every checked bit
 the summer output of the slice that samples it, minus the selected threshold d[n-1]*h1 (the plan's inner
@@ -30,7 +30,7 @@ def read_spec(path):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("run_dir")
-    ap.add_argument("--out", default="docs/plots/eye_tt.png")
+    ap.add_argument("--out", default="doc/plots/eye_tt.png")
     ap.add_argument("--title", default="")
     a = ap.parse_args()
     spec = read_spec(os.path.join(a.run_dir, "meas.spec"))

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The slicer's plot for the datasheet: the h1 threshold and its steps against the code, five corners.
 
-    python3 benches/plot_slicer.py [--out docs/plots] [--dir build/dev/slicer/plot]
+    python3 benches/plot_slicer.py [--out doc/plots] [--dir build/dev/slicer/plot]
     python3 benches/plot_slicer.py --results RES_tt.txt RES_ss_hot.txt ...   (outputs of
         `python3 benches/meas_slicer.py --corner C --table`, file names ending in _<corner>.txt)
 
@@ -61,7 +61,7 @@ def main():
     ap = argparse.ArgumentParser(description="the slicer's plot")
     ap.add_argument("--results", nargs="*")
     ap.add_argument("--dir", default=os.path.join(sr.ROOT, "build/dev/slicer/plot"))
-    ap.add_argument("--out", default=os.path.join(sr.ROOT, "docs/plots"))
+    ap.add_argument("--out", default=os.path.join(sr.ROOT, "doc/plots"))
     a = ap.parse_args()
     paths = a.results or run_all(a.dir)
     fig, (ax1, ax2) = plt.subplots(1, 2, figsize=(10, 4.5), dpi=100)

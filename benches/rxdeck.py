@@ -155,7 +155,7 @@ def nodesets(vdd, cells_text, name="xrx"):
     every mux output d = 0; in the demux (read from the cells in use) each flop's master m = 0 and its
     slave s = vdd (q = 0), each output latch x = 0. A nodeset is only Newton's starting guess, released
     once it converges: the operating point is still the circuit's own. Without them the balanced latches
-    met their bifurcations during the homotopy (docs/design-notes.md)."""
+    met their bifurcations during the homotopy (doc/design-notes.md)."""
     import meas_digital as md
     v = f"{vdd:g}"
     out = ["* starting guesses for the operating point (rxdeck.nodesets): one state for every latch"]

@@ -46,6 +46,6 @@ Nln2 ln outn vdd vdd pmos_lvt l=21n nfin=2
 Cw_outp outp 0 {0.15f*cscale}
 Cw_outn outn 0 {0.15f*cscale}
 
-* 1 ps steps: within 0.3 mV of 0.5 ps steps at ff_cold (2 ps steps erred by up to 5 mV; docs/notes/slicer.md)
+* 1 ps steps: within 0.3 mV of 0.5 ps steps at ff_cold (2 ps steps erred by up to 5 mV; doc/notes/slicer.md)
 .tran 1p {tstop} 0 1p
 .end

@@ -198,7 +198,7 @@ def figures(text):
 # mux-latches, the demux's flops and dividers) give it many DC solutions, and which homotopy reaches one
 # depends on the corner and the codes: in one sign-off run, source stepping from zero failed at ss_cold
 # (CTLE code 7), ss_hot_rlo and ff_cold, where a Newton attempt first, or gmin stepping, succeeded
-# (docs/design-notes.md). Such a deck carries .nodeset starting guesses for its latches
+# (doc/design-notes.md). Such a deck carries .nodeset starting guesses for its latches
 # (rxdeck.nodesets) and writes OPTRAN[0]; when its operating point fails, run() tries the
 # next line in turn. None of them runs ngspice's transient op (tstep = tstop = 0): its result is the state
 # after a short transient from zero, which with the 100 nF coupling capacitors and the decoupled vcm is

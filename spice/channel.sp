@@ -26,7 +26,7 @@
 * 25 GHz Debye in 5, 6 GHz in 2), interleaved, so no cell's |z|/Z0 passes about 0.5 below 20 GHz: the
 * ladder alone reflects below -20 dB up to 16 GHz, and the loss rises smoothly with no cutoff.
 * A pulse of one 62.5 ps bit at 0.8 Vppd into 50 ohm (20 ps edges) gives at the pad a cursor of about
-* 145 mV with h1 about half of it (see docs/notes/channel.md for the measured figures and their command).
+* 145 mV with h1 about half of it (see doc/notes/channel.md for the measured figures and their command).
 
 .subckt channel txp txn rxp rxn
 Xp txp rxp channel_line    $ true side

@@ -18,8 +18,12 @@
 * The inside net carries 0.15 fF*cscale; the output's wire is in rx.sp.
 .subckt clkbuf ckin ckout vdd vss
 N1n ckm ckin vss vss nmos_slvt l=21n nfin=3         $ first stage: a fan-out of 4 into the output stage,
++ asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
 N1p ckm ckin vdd vdd pmos_slvt l=21n nfin=5         $   and a light load (8 fins) on the bench's phase
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 N2n ckout ckm vss vss nmos_slvt l=21n nfin=12       $ output stage: 8 fF with a 10 to 12 ps edge at
++ asej=1.069e-14 adej=1.069e-14 psej=7.92e-07 pdej=7.92e-07
 N2p ckout ckm vdd vdd pmos_slvt l=21n nfin=18       $   ss_hot (16/24 fins: 9 ps for 5 % more supply)
++ asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06
 Cw_ckm ckm vss {0.15f*cscale}
 .ends clkbuf

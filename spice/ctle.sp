@@ -30,39 +30,56 @@
 * --- calibration switches -------------------------------------------------------------------------
 * calb for the pass gates' PMOS; static, so a minimum inverter (pmos half strength: 4 fins over 2)
 Ninvn calb cal vss vss nmos_rvt l=21n nfin=2
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ninvp calb cal vdd vdd pmos_rvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 * series pass gates, pad to gate, on when cal = 0. At 0.5 V the PMOS carries them (|Vgs| 0.5 V against
 * 0.2 V for the NMOS): 48 fins give 180 ohm, a 44 GHz pole with the 20 fF the pad sees at 8 GHz; larger
 * only adds pad capacitance
 Nsep inp cal gp vdd pmos_slvt l=21n nfin=48
++ asej=4.277e-14 adej=4.277e-14 psej=3.168e-06 pdej=3.168e-06
 Nsen inp calb gp vss nmos_slvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Nsnp inn cal gn vdd pmos_slvt l=21n nfin=48
++ asej=4.277e-14 adej=4.277e-14 psej=3.168e-06 pdej=3.168e-06
 Nsnn inn calb gn vss nmos_slvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 * gate ties, on when cal = vdd: each gate to vcm, and the two gates to each other (1 kohm each: 8 fins
 * pmos_slvt, 4 nmos_slvt), so what leaks through the open pass gates' 0.4 fF is shunted and left common
 * mode; off, they add about 0.3 fF to each gate
 Ntpp gp calb vcm vdd pmos_slvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Ntpn gp cal vcm vss nmos_slvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Ntnp gn calb vcm vdd pmos_slvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Ntnn gn cal vcm vss nmos_slvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nshp gp calb gn vdd pmos_slvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Nshn gp cal gn vss nmos_slvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 
 * --- bias -------------------------------------------------------------------------------------------
 * diode at iref: 4 fins at 5 uA each (Vgs 0.41 V), the tails' density, so the ratio is the fin ratio
 Ndio iref iref vss vss nmos_rvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 * tails, one per side: 120 fins = 30 x iref, 0.572 mA (28.6 x iref: their drains sit at 0.28 V against
 * the diode's 0.41 V); rvt at 4.8 uA/fin keeps Vdsat near 0.1 V under the pair's sources. Their mismatch
 * sets the CTLE's offset: about 2 mV at the outputs for 1 sigma (1.1 mV) on one tail
 Ntlp sp iref vss vss nmos_rvt l=21n nfin=120
++ asej=1.069e-13 adej=1.069e-13 psej=7.92e-06 pdej=7.92e-06
 Ntln sn iref vss vss nmos_rvt l=21n nfin=120
++ asej=1.069e-13 adej=1.069e-13 psej=7.92e-06 pdej=7.92e-06
 
 * --- pair and loads --------------------------------------------------------------------------------
 * input pair: slvt at 1.9 uA/fin, near weak inversion: gm 12.5 mS at 0.572 mA (gm/Id 22/V), Vgs 0.22 V,
 * so gm*RL = 3.7 at the 0.17 V load drop. The fixed drop (output common mode) leaves gm/Id as the only
 * lever on gain; 300 fins is where more fins stop buying it (400 fins: +0.3 dB, +30 % pad capacitance)
 Npi outn gp sp vss nmos_slvt l=21n nfin=300
++ asej=2.673e-13 adej=2.673e-13 psej=1.98e-05 pdej=1.98e-05
 Nni outp gn sn vss nmos_slvt l=21n nfin=300
++ asej=2.673e-13 adej=2.673e-13 psej=1.98e-05 pdej=1.98e-05
 * loads: 0.572 mA x 295 ohm = 0.17 V drop, output common mode 0.53 V at tt. The drop moves with rscale
 * and vdd; 295 ohm keeps the common mode inside 0.45 to 0.55 V at every corner (0.465 to 0.532 V), which
 * is why it sits above 0.5 V at tt
@@ -79,16 +96,22 @@ Rs sp sn {650*rscale}
 * parallel leave gm*15 ohm = 0.2 of degeneration above the zero
 C2p sp x2p {220f*cscale}
 N2p x2p c2 vss vss nmos_lvt l=21n nfin=200
++ asej=1.782e-13 adej=1.782e-13 psej=1.32e-05 pdej=1.32e-05
 C2n sn x2n {220f*cscale}
 N2n x2n c2 vss vss nmos_lvt l=21n nfin=200
++ asej=1.782e-13 adej=1.782e-13 psej=1.32e-05 pdej=1.32e-05
 C1p sp x1p {110f*cscale}
 N1p x1p c1 vss vss nmos_lvt l=21n nfin=100
++ asej=8.91e-14 adej=8.91e-14 psej=6.6e-06 pdej=6.6e-06
 C1n sn x1n {110f*cscale}
 N1n x1n c1 vss vss nmos_lvt l=21n nfin=100
++ asej=8.91e-14 adej=8.91e-14 psej=6.6e-06 pdej=6.6e-06
 C0p sp x0p {55f*cscale}
 N0p x0p c0 vss vss nmos_lvt l=21n nfin=50
++ asej=4.455e-14 adej=4.455e-14 psej=3.3e-06 pdej=3.3e-06
 C0n sn x0n {55f*cscale}
 N0n x0n c0 vss vss nmos_lvt l=21n nfin=50
++ asej=4.455e-14 adej=4.455e-14 psej=3.3e-06 pdej=3.3e-06
 
 * --- wire load on every net inside ----------------------------------------------------------------
 Cw_inp inp vss {0.15f*cscale}

@@ -8,7 +8,7 @@
 *
 * Edge plan (t0 = the ck0 edge that samples b0; UI = 62.5 ps; clkb = ck90 / 2 rises at t0 + 62.5 and
 * t0 + 562.5 ps and falls at t0 + 312.5 ps, each a ck90 edge, plus clkb's own delay tb, 18 to 31 ps
-* over the corners, docs/notes/digital.md):
+* over the corners, doc/notes/digital.md):
 *   C0  d0 on every ck180 edge: b0 from t0 + 125, b4 from t0 + 375 (2 UI after each sample)
 *   C1  d1 on every ck270 edge: b1 from t0 + 187.5, b5 from t0 + 437.5
 *   E1  e on every ck180 edge, like C0: e(b0), then e(b4)
@@ -22,7 +22,7 @@
 *     falling edge of clkb to the next, so each latch passes one value through the whole of clkb's
 *     high half: q0..q3 and eq0 change just after clkb's rising edge, as a flop's q does. (An H flop's
 *     slave and a byte-register flop's master would both be open while clkb is low: one latch serves.)
-*   clkw = clkb / 2, toggling on clkb's FALLING edges (design review follow-up, issue 5, case 2).
+*   clkw = clkb / 2, toggling on clkb's FALLING edges (the logic samples q and eq there).
 * q and eq change just after clkb's rising edge; clkb's falling edges and clkw's edges sit in the middle
 * of their stable window. The logic samples q and eq on clkb's falling edge.
 * Capture edges of the inputs (benches/meas_digital.py reads them from this netlist): d0 and e on ck180,
@@ -33,7 +33,7 @@
 * Latch (dmx_lat), the only storage cell: a pass gate writes x while g is high; y = !x; an inverter from
 * y holds x. The keeper is not clocked: it is the weakest device there is (1 fin, rvt) against a write
 * path of 2+2 fins of slvt, so a write overrides it in a few ps (flop clock to q 29 to 38 ps at the slow
-* corners, docs/notes/digital.md). 6 devices. Tried and dropped (see the notes):
+* corners, doc/notes/digital.md). 6 devices. Tried and dropped (see the notes):
 *   a 1-fin lvt keeper against 1+1 fins of lvt pass gate: the write stalled half way (the fight);
 *   1+1 fins of slvt pass gate against the rvt keeper: clock to q 51 to 63 ps at the slow corners;
 *   an nmos write pass with a pmos hold pass (no fight, one gate signal): a node written or held through
@@ -65,11 +65,17 @@
 * Latch (dmx_lat): transparent while g is high (gb = !g); x = d, y = !d. Sizes by instance.
 .subckt dmx_lat d g gb x y vdd vss wyn=1 wyp=2 wg=2
 Ngn x g d vss nmos_slvt l=21n nfin={wg}             $ write pass gate, open while g is high: 2+2 fins of
++ asej={wg*8.91e-16} adej={wg*8.91e-16} psej={wg*6.6e-08} pdej={wg*6.6e-08}
 Ngp x gb d vdd pmos_slvt l=21n nfin={wg}            $   slvt override the keeper in a few ps
++ asej={wg*8.91e-16} adej={wg*8.91e-16} psej={wg*6.6e-08} pdej={wg*6.6e-08}
 Nyn y x vss vss nmos_lvt l=21n nfin={wyn}           $ forward inverter: y = !x, the latch's output; 1/2
++ asej={wyn*8.91e-16} adej={wyn*8.91e-16} psej={wyn*6.6e-08} pdej={wyn*6.6e-08}
 Nyp y x vdd vdd pmos_lvt l=21n nfin={wyp}           $   fins write the next latch through its pass gate
++ asej={wyp*8.91e-16} adej={wyp*8.91e-16} psej={wyp*6.6e-08} pdej={wyp*6.6e-08}
 Nkn x y vss vss nmos_rvt l=21n nfin=1               $ keeper: x = !y, not clocked; rvt and 1 fin, the
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nkp x y vdd vdd pmos_rvt l=21n nfin=1               $   weakest device there is
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Cw_x x vss {0.15f*cscale}
 Cw_y y vss {0.15f*cscale}
 .ends dmx_lat
@@ -88,14 +94,18 @@ xs mb ck ckb s q vdd vss dmx_lat wyn={wqn} wyp={wqp}     $ slave: q = !mb = d
 * pass gates (2 fins each) and clkb the port: the divider's slave inverter 6/9 fins (edge 8.5 to 16.5 ps
 * over the corners),
 * written through its pass gate by a 2/4-fin master inverter; clkbb's inverter 5/7 fins (lag 5.4 to
-* 10.2 ps over the corners, docs/notes/digital.md)
+* 10.2 ps over the corners, doc/notes/digital.md)
 xdivb clkbb ck90 ck270 clkb vdd vss dmx_ff wqn=6 wqp=9 wmn=2 wmp=4
 Nbbn clkbb clkb vss vss nmos_lvt l=21n nfin=5       $ clkbb = !clkb
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 Nbbp clkbb clkb vdd vdd pmos_lvt l=21n nfin=7
++ asej=6.237e-15 adej=6.237e-15 psej=4.62e-07 pdej=4.62e-07
 * word clock: clkw toggles on every falling edge of clkb (a rising edge of clkbb); 2/3 fins: the port
 xdivw clkwb clkbb clkb clkw vdd vss dmx_ff wqn=2 wqp=3
 Nwn clkwb clkw vss vss nmos_lvt l=21n nfin=1        $ clkwb = !clkw, the divider's d: 1 fin pulls low
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nwp clkwb clkw vdd vdd pmos_lvt l=21n nfin=2        $   past the keeper; the pmos needs 2 fins (with 1 it
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 *                                                     lost to the master's keeper and clkw stopped)
 
 * b0, b4 and their error bits on every ck180 edge, b1 and b5 on every ck270 edge

@@ -41,45 +41,71 @@
 
 * force select: s = frc ? fsel : sel
 Nfrcn frcb frc vss vss nmos_lvt l=21n nfin=1        $ frcb for the force gates: static, minimum
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nfrcp frcb frc vdd vdd pmos_lvt l=21n nfin=1        $   likewise
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nsgn s frcb sel vss nmos_slvt l=21n nfin=4          $ sel pass gate, on in mission mode: 4 fins keep its
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nsgp s frc sel vdd pmos_slvt l=21n nfin=4           $   resistance small against s's 1.2 fF
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nfgn s frc fsel vss nmos_lvt l=21n nfin=1           $ fsel pass gate, on in calibration only: untimed,
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nfgp s frcb fsel vdd pmos_lvt l=21n nfin=1          $   minimum (its drain still loads s)
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 
 * sb = !s
 Nsbn sb s vss vss nmos_slvt l=21n nfin=4            $ drives the mux gates' sb halves (6+6 fins) and wire
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nsbp sb s vdd vdd pmos_slvt l=21n nfin=4            $   as wide: both edges of sb are timed
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 
 * data inverters
 Nipn dpb dp vss vss nmos_slvt l=21n nfin=5          $ drive the mux gate and, through it, the d driver's
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 Nipp dpb dp vdd vdd pmos_slvt l=21n nfin=5          $   31 fins; 5 fins is the SR output's load budget
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 Ninn dnb dn vss vss nmos_slvt l=21n nfin=5          $ same for dn
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 Ninp dnb dn vdd vdd pmos_slvt l=21n nfin=5
++ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 
 * xb = s ? dpb : dnb
 Ntpn xb s dpb vss nmos_slvt l=21n nfin=6            $ mux gate P, nmos on s: a little wider than the
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Ntpp xb sb dpb vdd pmos_slvt l=21n nfin=6           $   inverter behind it, for the driver's 31 fins
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Ntnn xb sb dnb vss nmos_slvt l=21n nfin=6           $ mux gate N, pmos on s
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Ntnp xb s dnb vdd pmos_slvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 
 * local clkb for the driver's pmos
 Nckn clkb clk vss vss nmos_slvt l=21n nfin=10       $ clkb falls with clk's rise: in d's rising clk -> d,
++ asej=8.91e-15 adej=8.91e-15 psej=6.6e-07 pdej=6.6e-07
 Nckp clkb clk vdd vdd pmos_slvt l=21n nfin=4        $   so 10 fins (8: +0.7 ps); its rise is untimed
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 
 * d = !xb while clk is high
 Nd1p dq xb vdd vdd pmos_slvt l=21n nfin=18          $ pull-up stack, 18 fins each: d's rise into ~3 fF
++ asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06
 Nd2p d clkb dq vdd pmos_slvt l=21n nfin=18          $   (wire, taps, next sel, demux and db's inverter);
++ asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06
 Nd2n d clk dr vss nmos_slvt l=21n nfin=13           $   clocked device on the output side (no charge
++ asej=1.158e-14 adej=1.158e-14 psej=8.58e-07 pdej=8.58e-07
 Nd1n dr xb vss vss nmos_slvt l=21n nfin=13          $   sharing into d when clk opens); pull-down 13 fins
++ asej=1.158e-14 adej=1.158e-14 psej=8.58e-07 pdej=8.58e-07
 
 * db = !d
 Nbn db d vss vss nmos_slvt l=21n nfin=7             $ db drives its wire and the taps' other gates (about
++ asej=6.237e-15 adej=6.237e-15 psej=4.62e-07 pdej=4.62e-07
 Nbp db d vdd vdd pmos_slvt l=21n nfin=10            $   2 fF): 7/10 fins, 7 ps behind d, 17 fins on d
++ asej=8.91e-15 adej=8.91e-15 psej=6.6e-07 pdej=6.6e-07
 
 * keeper: d = !db while the driver is off
 Nkn d db vss vss nmos_lvt l=21n nfin=1              $ minimum: it only holds d against leakage and the
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Nkp d db vdd vdd pmos_lvt l=21n nfin=1              $   taps' coupling, and the driver overrides it
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 
 * wires on every net inside
 Cw_frcb frcb vss {0.15f*cscale*wire}

@@ -24,7 +24,7 @@
 *   cd_ts cd_t7..cd_t0, cd_trs cd_tr5..cd_tr0   error threshold and the error slicer's trim
 *   cd_sKps cd_sKp5..cd_sKp0    trim of slice K's P slicer (sign + 6 bits); cd_sKns... its N slicer
 * They are global because ngspice 45 connects a subcircuit's ports wrongly past its 100th, without a
-* word (docs/design-notes.md); rx with every code as a port had 116. A bench drives each with a source
+* word (doc/design-notes.md); rx with every code as a port had 116. A bench drives each with a source
 * at 0 or vdd (benches/rxdeck.py).
 *
 * Bias: the CTLE's 20 uA reference stands in for the bias distribution (drawn from vdd), as in slice.sp.

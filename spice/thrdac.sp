@@ -40,7 +40,7 @@
 *   estimated, not simulated).
 * Mismatch: none that counts (see above); the old current-steering DAC gave 2.2 mV rms of offset and
 *   1.8 % rms of h1 gain error with its trim (16 seeds); this one, with trimdac, under 0.003 mV and
-*   0.006 % (16 seeds at tt and ss 105 C R x0.8, docs/notes/slicer.md).
+*   0.006 % (16 seeds at tt and ss 105 C R x0.8, doc/notes/slicer.md).
 * Every resistor {R*rscale}, every capacitor {C*cscale}, every net inside {0.15f*cscale}.
 .subckt thrdac s b7 b6 b5 b4 b3 b2 b1 b0 iref thp thn vdd vss
 
@@ -65,20 +65,34 @@ Ras a vss {525.23k*rscale}
 * 0.46 kohm at ss 105 C); each resistor is R/2^j less the inverter's on-resistance at tt, so b's
 * levels at code 0 (all outputs high) match a's and no offset comes from the DAC
 Ni7n o7 b7 vss vss nmos_lvt l=21n nfin=16
++ asej=1.426e-14 adej=1.426e-14 psej=1.056e-06 pdej=1.056e-06
 Ni7p o7 b7 vdd vdd pmos_lvt l=21n nfin=24
++ asej=2.138e-14 adej=2.138e-14 psej=1.584e-06 pdej=1.584e-06
 Ni6n o6 b6 vss vss nmos_lvt l=21n nfin=8
++ asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Ni6p o6 b6 vdd vdd pmos_lvt l=21n nfin=12
++ asej=1.069e-14 adej=1.069e-14 psej=7.92e-07 pdej=7.92e-07
 Ni5n o5 b5 vss vss nmos_lvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Ni5p o5 b5 vdd vdd pmos_lvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Ni4n o4 b4 vss vss nmos_lvt l=21n nfin=2
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni4p o4 b4 vdd vdd pmos_lvt l=21n nfin=3
++ asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
 * b3..b1: one fin each is 0.15 to 0.45 % of the resistor; b3's pmos 2 fins for 0.4 %
 Ni3n o3 b3 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni3p o3 b3 vdd vdd pmos_lvt l=21n nfin=2
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni2n o2 b2 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni2p o2 b2 vdd vdd pmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni1n o1 b1 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni1p o1 b1 vdd vdd pmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Rb7 o7 b {66.44k*rscale}
 Rb6 o6 b {132.88k*rscale}
 Rb5 o5 b {265.76k*rscale}
@@ -91,6 +105,7 @@ Rb1 o1 b {4.2662Meg*rscale}
 * b0's step comes out 1.3 % of an LSB short (0.03 mV) and code 0 holds 0.02 mV of offset. (The pull-up
 * taken out of the resistor instead made the step 4 % long.) 0.8 uA while b0 = 1.
 Ni0n o0 b0 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Rpu0 vdd o0 {854.5k*rscale}
 Rb0 o0 b {8.5397Meg*rscale}
 * fixed: b = 5/7 vdd at code 0 (all inverter outputs high), 9 kohm in all; b falls to 0.446 vdd at 255
@@ -100,15 +115,20 @@ Rbs b vss {31.5k*rscale}
 * ---- sign ----
 * sb: s inverted by one nmos and a 1 Mohm pull-up (it drives two gates only: 0.7 uA while s = 1)
 Nsb sb s vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Rsb vdd sb {1Meg*rscale}
 * four PMOS switches, lvt 24 fins: every node they pass sits between 0.3 V and vdd, where a PMOS with
 * its gate at 0 conducts (an nmos would be off at the top codes, its node near vdd): 0.45 kohm at tt,
 * 0.65 kohm at ss 105 C at mid-level, 2 kohm at 0.3 V. lvt: an off switch (Vsd up to 0.35 V at the top
 * code) leaks 1.5 nA a fin at ss 105 C, 0.3 mV on 9 kohm; slvt would leak six times as much
 Nsap thp s a vdd pmos_lvt l=21n nfin=24
++ asej=2.138e-14 adej=2.138e-14 psej=1.584e-06 pdej=1.584e-06
 Nsbn thn s b vdd pmos_lvt l=21n nfin=24
++ asej=2.138e-14 adej=2.138e-14 psej=1.584e-06 pdej=1.584e-06
 Nsan thn sb a vdd pmos_lvt l=21n nfin=24
++ asej=2.138e-14 adej=2.138e-14 psej=1.584e-06 pdej=1.584e-06
 Nsbp thp sb b vdd pmos_lvt l=21n nfin=24
++ asej=2.138e-14 adej=2.138e-14 psej=1.584e-06 pdej=1.584e-06
 
 * ---- outputs ----
 * 40 fF: holds thp/thn against the StrongARM's kickback and keeps their kT/C noise at 0.32 mV per node

@@ -40,13 +40,21 @@ Ras a vss {3.9885Meg*rscale}
 * inverters, lvt, one fin (b5: two), 0.55 % of their resistor at most; each resistor is R/2^j less
 * the inverter's on-resistance at tt
 Ni5n o5 b5 vss vss nmos_lvt l=21n nfin=2
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni5p o5 b5 vdd vdd pmos_lvt l=21n nfin=2
++ asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni4n o4 b4 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni4p o4 b4 vdd vdd pmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni3n o3 b3 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni3p o3 b3 vdd vdd pmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni2n o2 b2 vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Ni2p o2 b2 vdd vdd pmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Rb5 o5 b {571.37k*rscale}
 Rb4 o4 b {1.1426Meg*rscale}
 Rb3 o3 b {2.2916Meg*rscale}
@@ -57,13 +65,18 @@ Rbs b vss {260.35k*rscale}
 
 * ---- sign: as in thrdac ----
 Nsb sb s vss vss nmos_lvt l=21n nfin=1
++ asej=8.91e-16 adej=8.91e-16 psej=6.6e-08 pdej=6.6e-08
 Rsb vdd sb {1Meg*rscale}
 * PMOS switches, lvt 6 fins: 1.8 kohm at tt, 2.6 kohm at ss 105 C in series with 76 kohm (part of the
 * 78 kohm above); an off one leaks under 10 nA, 0.1 mV on the nodes
 Nsap thp s a vdd pmos_lvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Nsbn thn s b vdd pmos_lvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Nsan thn sb a vdd pmos_lvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 Nsbp thp sb b vdd pmos_lvt l=21n nfin=6
++ asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
 
 * iref: not used; a resistor to vss keeps the port defined if a bench leaves it open
 Rir iref vss {10k*rscale}

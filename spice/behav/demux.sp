@@ -21,7 +21,7 @@
 * On the byte clock (ck and ckb are clkb and clkbb, either way round) a pass gate opens with the earlier
 * of its two clocks and closes with the later: clkbb's lag widens the hold, as in the cell.
 * Constants, with the twin's figures at tt on benches/flop.sp and benches/capture.sp against the cell's
-* (docs/notes/digital.md); ways: on a phase, on clkb's rising edge, on its falling edge:
+* (doc/notes/digital.md); ways: on a phase, on clkb's rising edge, on its falling edge:
 *   tau_l = 8 ps     hold -4.8, 2.2 and 2.2 ps (the cell: -5.5, 3.6, 2.2): -0.69 tau_l, and on clkb
 *                    clkbb's lag on top
 *   tau_x = 12 ps    an output latch's q 14.0 ps after clkb rises

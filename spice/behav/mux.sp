@@ -12,7 +12,7 @@
 *   db = vdd (1 - u(d)), through a pole (tau_b)                        db's inverter, one behind d
 * Each stage switches at one half, so the delays add: clk -> d = 0.69 (tau_l + tau_o), data -> d adds
 * 0.69 tau_x, sel -> d 0.69 (tau_s + tau_x), and db 0.69 tau_b after d.
-* Constants (tt, pair_wire = 1, benches/mux.sp; the cell's figures in docs/notes/digital.md):
+* Constants (tt, pair_wire = 1, benches/mux.sp; the cell's figures in doc/notes/digital.md):
 *   tau_l = 2 ps, tau_o = 7.9 ps   clk -> d 7.1 ps (the cell: 7.1)
 *   tau_x = 15.5 ps                data -> d 18.0 ps (the cell: 18.0)
 *   tau_s = 3.5 ps                 sel -> d 20.4 ps (the cell: 20.4)

@@ -6,7 +6,7 @@
 * A differential Norton stage: the current (A*vid - t2*D2 - t3*D3)/Rout, split +-1/2 into the two
 * outputs, each with Rout to the output common mode (5/7 vdd, as the block's servo holds it) and the
 * block's own capacitance; the loads outside add to it, so the pole moves with the load as the block's
-* does. Figures from the block's benches at tt (meas_summer.py, docs/notes/summer.md):
+* does. Figures from the block's benches at tt (meas_summer.py, doc/notes/summer.md):
 *   A       1.071      summer_gain
 *   LSB     1.499 mV   summer_h2_fs_mv / 31 (46.46 mV at code 31)
 *   Rout    1.260 kohm differential output resistance / 2 (AC, 100 MHz, unloaded, taps at code 0;

@@ -85,9 +85,9 @@ plots), cmake and a C++17 compiler.
 
 - `spice/` blocks; `benches/` ngspice decks and the bench script (`benches/unaroll.py`: blocks, lane);
   `meas/` the C++ eye, error, latency, slack and energy measurement with its ctest tests;
-  `signoff/` the configuration (`unaroll.toml`), the locked limits and `pending`; `tests/faults/`
+  `signoff/` the configuration (`unaroll.toml`), the locked limits and `pending`; `tests/cases/`
   planted bugs (patches applied to a copy by the sign-off).
-- `docs/datasheet.md` the datasheet; `docs/interfaces.md` ports and codes; `docs/training.md` the
-  training rules for the logic; `docs/review.md` the design review table; `docs/design-notes.md` each
-  design failure, its cause and fix; `docs/notes/` the blocks' full notes; `docs/attempts/` attempts at
-  missed limits; `docs/plots/` channel loss and pulse, h1 threshold, the lane's eye.
+- `doc/datasheet.md` the datasheet; `doc/interfaces.md` ports and codes; `doc/training.md` the
+  training rules for the logic; `doc/review.md` the design review table; `doc/design-notes.md` each
+  design failure, its cause and fix; `doc/notes/` the blocks' full notes; `doc/attempts/` attempts at
+  missed limits; `doc/plots/` channel loss and pulse, h1 threshold, the lane's eye.

@@ -2,8 +2,8 @@
 
 16 Gb/s NRZ receiver slice, ASAP7 predictive FinFET kit, 0.7 V. Pre-layout: every figure below is from
 the transistor schematic (hand-written SPICE, ngspice 45, BSIM-CMG), marked "schematic"; no figure is
-from the model yet (the model is not built). Ports and codes: `docs/interfaces.md`; the training rules
-for the logic: `docs/training.md`.
+from the model yet (the model is not built). Ports and codes: `doc/interfaces.md`; the training rules
+for the logic: `doc/training.md`.
 
 ## Operating conditions and corners
 

@@ -3,7 +3,7 @@
 Block: the board channel (`spice/channel.sp`), the bench driver (`benches/driver.sp`), the patterns and
 their sources (`benches/prbs.py`), the channel's benches (`benches/channel_ac.sp`,
 `benches/channel_pulse.sp`), its measurement (`benches/meas_channel.py`) and plots
-(`benches/plot_channel.py`, `docs/plots/channel_loss.png`, `docs/plots/channel_pulse.png`).
+(`benches/plot_channel.py`, `doc/plots/channel_loss.png`, `doc/plots/channel_pulse.png`).
 
 ## Design
 
@@ -67,7 +67,7 @@ Commands (run from /work/main):
   call at ss_hot, ss_hot_rlo, ss_cold and ff_cold (folders build/dev/channel/meas_CORNER) gave the same
   figures to all printed digits.
 - `python3 benches/plot_channel.py` (it reruns both decks at tt in build/dev/channel/plot) made
-  docs/plots/channel_loss.png and docs/plots/channel_pulse.png (800 x 500 px).
+  doc/plots/channel_loss.png and doc/plots/channel_pulse.png (800 x 500 px).
 - `python3 benches/prbs.py check`: 8 passed, 0 failed.
 
 What these runs cover, and what they do not:

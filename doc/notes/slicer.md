@@ -3,7 +3,7 @@
 Blocks: `spice/strongarm.sp`, `spice/thrdac.sp`, `spice/trimdac.sp`; twins in `spice/behav/`; benches
 `benches/slicer_dac.sp`, `slicer_trip.sp`, `slicer_clkq.sp`, `slicer_aperture.sp`, the script
 `benches/meas_slicer.py` (`measure`, `h1_table`, `aperture`) and `benches/plot_slicer.py`
-(`docs/plots/slicer_h1.png`).
+(`doc/plots/slicer_h1.png`).
 
 ## Round 2: simulation cost (device counts)
 
@@ -88,7 +88,7 @@ StrongARM rows are the same run for run (its netlist did not change). thr_cm_v s
 by design: the trim's common mode is centred over its b1 b0 codes. dac_uw now also counts the power
 that the code inputs deliver (they drive the node-a resistors); 28 uW of it is the two irefs' 20 uA,
 which the DACs no longer need. ss_hot and ss_hot_rlo share the StrongARM figures (no resistor in it).
-Plot (`docs/plots/slicer_h1.png`): `python3 benches/plot_slicer.py --results
+Plot (`doc/plots/slicer_h1.png`): `python3 benches/plot_slicer.py --results
 build/dev/slicer/res_tt.txt build/dev/slicer/res_ss_hot.txt build/dev/slicer/res_ss_hot_rlo.txt
 build/dev/slicer/res_ss_cold.txt build/dev/slicer/res_ff_cold.txt`.
 
@@ -212,7 +212,7 @@ Round 2 (the resistive DACs):
 
 ## Interfaces to other blocks
 
-- **Interface change** (for docs/interfaces.md): thrdac and trimdac are now both resistive
+- **Interface change** (for doc/interfaces.md): thrdac and trimdac are now both resistive
   voltage DACs on thp/thn. "thrdac holds the load resistors; trimdac sinks its current from the same
   nodes" becomes: thrdac presents 5/7 vdd +- code U/2 (open circuit 2.1065e-3 vdd a code) behind
   9 kohm x rscale, trimdac 5/7 vdd +- code Ut/2 (open circuit 8.27e-3 vdd a code) behind 76 kohm x

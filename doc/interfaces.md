@@ -18,6 +18,22 @@ results; results name their runs in the datasheet.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
   of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
 
+## Junction geometry
+The ASAP7 cards give a transistor's drain and source junction capacitance only through its instance
+geometry, which defaults to zero. Every transistor in `spice/` carries one per-fin rule, on a
+continuation line under the instance. A fin's source or drain is taken as the fin pitch (27 nm) by the
+source/drain length between gates (the 54 nm contacted poly pitch less the 21 nm gate, 33 nm), with
+its two long sides as perimeter:
+
+| parameter | per fin |
+|---|---|
+| `asej`, `adej` | 27 nm x 33 nm = 8.91e-16 m^2 |
+| `psej`, `pdej` | 2 x 33 nm = 6.6e-8 m |
+
+At 0.35 V of reverse bias this gives about 0.03 fF a fin on each of drain and source (a 300-fin device
+about 9 fF), almost all of it sidewall. `benches/junction.py` checks every instance against the rule
+(`make test`) and writes it under a new one (`--write`).
+
 ## Passives and wire loads (the plan's rules, exactly)
 - Every on-die resistor is written `{R*rscale}`, every on-die capacitor `{C*cscale}`.
 - Every net inside a block carries `{0.15f*cscale}` to `vss`; inside `strongarm` and `mux`

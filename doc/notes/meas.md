@@ -108,7 +108,7 @@ sample lands on `t_first`), `nbits = CHECKED_END` with the longer `bits` string,
 
 ## Not done
 
-- When this part was finished no lane run existed; the lane runs since (docs/design-notes.md, the
+- When this part was finished no lane run existed; the lane runs since (doc/design-notes.md, the
   sign-off run of commit 9fe98fb) read real ngspice 45 waveforms with it. The reader's format is taken from ngspice's
   source, not from a file written by ngspice 45 here (the brief says not to run ngspice).
 - There is no `make` target for meas/ alone. The project Makefile's `ctest` target builds `meas/` and runs

@@ -8,4 +8,4 @@ corners (ss_hot, ss_hot_rlo, ss_cold).
 - Figure: sel -> d 43 ps, sel -> db 53 ps, clk -> d 33 ps at ss_cold (the mux bench's first version, with
   lighter tap loads than now). No run folder of it was kept.
 - Why it missed: five stages between sel and d.
-- Source: docs/notes/digital.md of commit 6125df9, failure 1.
+- Source: doc/notes/digital.md of commit 6125df9, failure 1.

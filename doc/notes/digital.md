@@ -3,8 +3,8 @@
 Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/` (brought up to the rework:
 same instances and edges, twin against cell at tt within a few ps, `build/dev/twins`). Benches: `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`;
 `benches/meas_digital.py` (`measure(corner, run_dir)` for the blocks bench); `benches/capture_check.py`
-(design review R2). Planted faults: `tests/faults/r1_latch_transparent.patch` (mux),
-`tests/faults/r2_wrong_edge.patch` (demux).
+(design review R2). Planted faults: `tests/cases/r1_latch_transparent.patch` (mux),
+`tests/cases/r2_wrong_edge.patch` (demux).
 
 Each netlist gives the reason for every size in a comment beside the device; the points below are a
 summary, the netlists are the reference.
@@ -190,7 +190,7 @@ change after a capture later, and the hold side mostly sets the least slack.
 
 Commands:
 `rsync -a --exclude build --exclude .git /work/main/ build/dev/digital/r3/r2copy/`, then
-`patch -p1 < tests/faults/r2_wrong_edge.patch` in the copy, then the copy's
+`patch -p1 < tests/cases/r2_wrong_edge.patch` in the copy, then the copy's
 `python3 benches/capture_check.py --corner C --dir build/dev/digital/r3/r2fault-C`. The copy was
 deleted afterwards; the run folders remain.
 
@@ -375,10 +375,10 @@ from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot
     `lane_captures`.
 - **Demux outputs.** They carry 0.15 fF*cscale inside the demux, since rx.sp gives them no wire. The
   benches load each with 1 fF*cscale.
-- **Logic handover (docs/training.md).** q and eq are stable at least 210.5 ps before and 260.5 ps after
+- **Logic handover (doc/training.md).** q and eq are stable at least 210.5 ps before and 260.5 ps after
   clkb's fall on capture.sp (no flop time subtracted). clkw toggles on clkb's falling edge, mid-window
   (failure 12 and its fix).
-- **R1 planted fault.** `tests/faults/r1_latch_transparent.patch` ties the clocked pair of the d driver
+- **R1 planted fault.** `tests/cases/r1_latch_transparent.patch` ties the clocked pair of the d driver
   (Nd2p, Nd2n) to vss and vdd.
 
 ## Not done

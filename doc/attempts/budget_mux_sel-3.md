@@ -4,7 +4,7 @@
   unclocked 1-fin lvt keeper, force select as a static pass gate; the timed path kept in slvt.
 - Figure: sel -> d 26.3 ps at ss_hot and ss_hot_rlo, 23.8 ps at ss_cold (20.4 at tt, 17.3 at ff_cold);
   clk -> d 9.5 ps at ss_hot (row budget_mux_latch met).
-- Run: docs/notes/digital.md, table "pair_wire = 1", folders build/dev/digital/r3/C; the blocks bench at tt
+- Run: doc/notes/digital.md, table "pair_wire = 1", folders build/dev/digital/r3/C; the blocks bench at tt
   gave the same 20.37 ps (build/dev/lead/blocks_tt).
 - With the mux bench's tap loads corrected to the summer's 5-fin gates (they were 4-fin), the same
   netlist gives 26.58 ps at ss_hot and ss_hot_rlo and 24.01 ps at ss_cold (sign-off run of `.ci/run` on

@@ -1,7 +1,7 @@
 # Design notes
 
 Each design failure met while building the lane: what failed, its cause, its fix. The first part is the
-lane and its benches; then one part a block, condensed from the block notes in `docs/notes/<block>.md`,
+lane and its benches; then one part a block, condensed from the block notes in `doc/notes/<block>.md`,
 which keep the full figures, commands and sizing reasons. A figure here names the run that made it.
 
 ## Lane and benches
@@ -44,7 +44,7 @@ which keep the full figures, commands and sizing reasons. A figure here names th
    switches with the data; the trained threshold comes from training, not built yet.
 8. **The ring bench found a singular matrix.** Its tap loads were nmos gates with drain, source and bulk
    grounded. Fix: 0.4 fF capacitors on d and db, the two tap gates' load.
-9. **StrongARM kickback on the summer output.** The lane's eye plot (docs/plots/eye_tt.png, tt lane of
+9. **StrongARM kickback on the summer output.** The lane's eye plot (doc/plots/eye_tt.png, tt lane of
    the sign-off run of commit 9fe98fb) shows a 30 to 50 mV dip on each summer output within 3 ps of the
    clock edge, settled 15 ps later. The inner eye is taken at the
    StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
@@ -136,7 +136,7 @@ transient op. On a copy of the deck, a plain `op` failed with every method (dyna
 stepping, source stepping, transient op), so item 10's homotopies are not expected to pass it. This mix
 (every block in transistors but the demux) is not a product configuration; cause and fix: open.
 
-## Channel and bench driver (docs/notes/channel.md)
+## Channel and bench driver (doc/notes/channel.md)
 
 1. **The first ladder (RLGC sections, delay taken out) lost far too much above 12 GHz.** It also
    reflected strongly. Cause: with the delay taken out, L and C are small beside R and G; the 8 to 12 ps
@@ -160,7 +160,7 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
    voltage. Fix: each side swings +-0.4 V open circuit (`AMP_OC_SIDE`, benches/prbs.py): 0.79999 Vppd
    into 50 ohm per side (scratch deck build/dev/channel/drvcheck).
 
-## Termination and CTLE (docs/notes/ctle.md)
+## Termination and CTLE (doc/notes/ctle.md)
 
 1. **`ctle_ac` once found no operating point at ff_cold.** gmin and source stepping failed; the same
    deck passed at that corner minutes later and on every run since. Cause: not found for certain;
@@ -186,7 +186,7 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
    writer was dropped. Fix: the CTLE benches take their sources from benches/prbs.py (`prbs31`,
    `source_lines`).
 
-## Summer (docs/notes/summer.md)
+## Summer (doc/notes/summer.md)
 
 1. **Without a dump path the output common mode moved with the tap code.** Cause: the taps draw up to
    2 x 31 units from the outputs, and a servo through the bleed with a plain OTA (two stages in the loop)
@@ -257,7 +257,7 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
 19. **An AC read gave d2 a load far above what a switching edge sees.** Cause: a small-signal read on a
     switching pair. Fix: the decision nets' load is taken from the charge over a full-swing edge.
 
-## Slicer: StrongARM, threshold DAC, trim DAC (docs/notes/slicer.md)
+## Slicer: StrongARM, threshold DAC, trim DAC (doc/notes/slicer.md)
 
 1. **A NAND SR latch on ra/rb gave the StrongARM memory of its last decision.** Cause: the latch's gates
    on ra/rb loaded them by the state they held. Fix: two equal inverters between ra/rb and the latch
@@ -323,7 +323,7 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
 
 ## Digital blocks (mux-latch, demux, clock buffers)
 
-Condensed from docs/notes/digital.md (figures there name their runs, `build/dev/digital/r3`).
+Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/digital/r3`).
 
 1. **The first mux was too slow.** An AOI22 mux, pass-gate latch and inverter driver (five stages on
    sel -> d) gave sel -> d 43 ps and clk -> d 33 ps at ss_cold. Fix: the clocked output driver is the
@@ -356,13 +356,13 @@ Condensed from docs/notes/digital.md (figures there name their runs, `build/dev/
    (capture check at tt, ss_hot, ss_cold, ff_cold: demux_ok = 1, build/dev/lead/cap_clkw_*).
 10. **The mux and capture benches loaded d and db with 4-fin tap gates** after the summer's tap pairs
     had become 5-fin in its rework, so sel -> d read light. Fix: 5-fin gates (capture.sp: one 20-fin
-    device); sel -> d at ss_hot went from 26.3 to 26.6 ps (docs/notes/digital.md, build/dev/lead/mux_ssh).
+    device); sel -> d at ss_hot went from 26.3 to 26.6 ps (doc/notes/digital.md, build/dev/lead/mux_ssh).
 11. **The capture parser could not place the demux twin's falling-edge captures.** It knew clkbb only as
     a transistor inverter on clkb, and the twin makes clkbb with a B source. Fix:
     `meas_digital.captures` also takes a flop whose complement clock pin is clkb as a capture on clkb's
     falling edge (build/dev/lead/cap_twins: demux_ok = 1 with both twins).
 
-## Measurement code (docs/notes/meas.md)
+## Measurement code (doc/notes/meas.md)
 
 1. **Left-rectangle integration passed the energy test.** Cause: a symmetric triangle on a uniform grid
    makes the rectangle rule's errors cancel. Fix: the test's current pulse rises in 5 ps and falls in
