@@ -1,6 +1,7 @@
 // unaroll_meas: the lane bench's measurements (see meas/README.md).
 //
 //   unaroll_meas eye|errors|latency|slack|energy WAVE SPEC
+//   unaroll_meas pattern PULSE SPEC
 //   unaroll_meas worst min|max V1 V2 ...
 //
 // Figures go to stdout as 'name = number', all of them or none; a failure goes to stderr with exit 1,
@@ -20,6 +21,7 @@ int usage()
 {
     std::fprintf(stderr,
                  "usage: unaroll_meas eye|errors|latency|slack|energy WAVE SPEC\n"
+                 "       unaroll_meas pattern PULSE SPEC\n"
                  "       unaroll_meas worst min|max V1 V2 ...\n");
     return 2;
 }
@@ -43,6 +45,7 @@ int main(int argc, char** argv)
             else if (cmd == "latency") measure = latency;
             else if (cmd == "slack") measure = slack;
             else if (cmd == "energy") measure = energy;
+            else if (cmd == "pattern") measure = pattern;
             if (!measure || argc != 4) return usage();
             const Spec spec = Spec::read(argv[3]);
             const Wave wave = Wave::read(argv[2]);

@@ -152,44 +152,79 @@ void write_lines(const fs::path& p, const std::vector<std::string>& lines)
 
 // ---------------------------------------------------------------- scenarios
 
-// Eye: slice k's summer output at bit n (mV) is  c_k s[n] + h1 s[n-1] + h2 s[n-2] + h3 s[n-3],  s = +-1,
-// reached at the sampling instant t_first + n*ui + aperture on a ramp from y - 10 s[n] to y + 10 s[n] mV
-// over +-2 ps (so only linear interpolation between the grid points finds it; the nearest grid point would
-// close the eye by 20 mV) and inverted (with another common mode) outside
-// that ramp, so a sample taken at the wrong instant sees a wrong value. With the thresholds at
-// +-h1 the eye of slice k is exactly 2 (c_k - |h2| - |h3|): PRBS7's period 127 is prime to 4, so over four
-// periods each slice sees every 4-bit pattern.
+// Eye: slice k samples bit n on its own clock ck_k, whose rising edge crosses vdd/2 at
+// t_first + n*ui + skew_k (a 4 ps ramp, so only the crossing interpolated between time points finds it).
+// Its summer output at bit n (mV) is  y = c_k s[n] + h1 s[n-1] + h2 s[n-2] + h3 s[n-3],  s = +-1, reached at
+// ts - 2 and ts + 2 ps (ts = edge + aperture) on a V that is 10 mV better at ts and worse outside ts +- 2,
+// and inverted (with another common mode) from ts +- 8 ps on. So the window of +-2 ps reads y exactly, and
+// only when both its ends are interpolated; a window read at another slice's edge, or at ck0's edge plus
+// n UI, sees a worse value. With the thresholds at +-h1 the eye of slice k is exactly 2 (c_k - |h2| - |h3|):
+// PRBS7's period 127 is prime to 4, so over four periods each slice sees every 4-bit pattern. At ts alone
+// each eye is 20 mV wider. dip_bit, if set, dips to y - dip_mv (against its bit) 1.5 ps after its ts.
 struct EyeScenario {
-    double ui = 62.5, t_first = 1000, aperture = 7;
+    double ui = 62.5, t_first = 1000, aperture = 7, vdd = 0.7, window = 4;
+    double skew[4] = {1.3, -2.1, 3.7, -0.9};
     long warmup = 40, nbits = 560;
     double c[4] = {120, 110, 130, 125};
     double h1 = 60, h2 = 12, h3 = -5;
+    long dip_bit = -1;
+    double dip_mv = 7;
+    bool clocks_at_ck0 = false;  // every clock with ck0's skew, the summer outputs as before
+    long glitch_bit = -1;        // its clock pulses high for 3 ps, 6 ps before its edge
     std::vector<int> d = prbs7(560);
     double expected(int k) const { return 2 * (c[k] - std::abs(h2) - std::abs(h3)); }
     std::string pname(int k) const { return k == 3 ? "v(sum3p)" : "v(xrx.xs" + std::to_string(k) + ".sump)"; }
     std::string nname(int k) const { return k == 3 ? "v(sum3n)" : "v(xrx.xs" + std::to_string(k) + ".sumn)"; }
+    std::string ckname(int k) const { return k == 3 ? "v(ck270)" : "v(xrx.ck" + std::to_string(90 * k) + ")"; }
+    double s(long n) const { return n < 0 ? -1.0 : (d[static_cast<std::size_t>(n)] ? 1.0 : -1.0); }
+    double edge(long n) const { return t_first + static_cast<double>(n) * ui + skew[n % 4]; }
+    // the first checked bit of slice k that is a 1 with the worst ISI (s[n-2] against h2, s[n-3] against h3)
+    long worst_one(int k) const
+    {
+        for (long n = warmup + (k - warmup % 4 + 4) % 4; n < nbits; n += 4)
+            if (s(n) > 0 && s(n - 2) * h2 < 0 && s(n - 3) * h3 < 0) return n;
+        throw std::logic_error("no worst-case 1 in slice " + std::to_string(k));
+    }
 
     void write(const fs::path& wave, double t_end) const
     {
-        auto s = [&](long n) { return n < 0 ? -1.0 : (d[static_cast<std::size_t>(n)] ? 1.0 : -1.0); };
         std::vector<Column> cols;
         for (int k = 0; k < 4; ++k) {
             Column p{pname(k), {}}, m{nname(k), {}};
+            auto put = [&](double t, double diff_mv, double cm) {
+                p.pwl.add(t, cm + diff_mv / 2e3);
+                m.pwl.add(t, cm - diff_mv / 2e3);
+            };
             for (long n = k; n < nbits; n += 4) {
-                const double y = (c[k] * s(n) + h1 * s(n - 1) + h2 * s(n - 2) + h3 * s(n - 3)) / 1e3;  // V
-                const double ts = t_first + static_cast<double>(n) * ui + aperture;
-                p.pwl.add(ts - 5, 0.45 - y / 2);
-                m.pwl.add(ts - 5, 0.45 + y / 2);
-                const double r = 0.010 * s(n);  // the ramp's half height, V, its sign the bit's
-                p.pwl.add(ts - 2, 0.50 + (y - r) / 2);
-                m.pwl.add(ts - 2, 0.50 - (y - r) / 2);
-                p.pwl.add(ts + 2, 0.50 + (y + r) / 2);
-                m.pwl.add(ts + 2, 0.50 - (y + r) / 2);
-                p.pwl.add(ts + 5, 0.45 - y / 2);
-                m.pwl.add(ts + 5, 0.45 + y / 2);
+                const double y = c[k] * s(n) + h1 * s(n - 1) + h2 * s(n - 2) + h3 * s(n - 3);
+                const double sn = s(n), ts = edge(n) + aperture;
+                put(ts - 8, -y, 0.45);
+                put(ts - 5, y - 15 * sn, 0.50);
+                put(ts, y + 10 * sn, 0.50);
+                if (n == dip_bit) {
+                    put(ts + 1.0, y + 5 * sn, 0.50);
+                    put(ts + 1.5, y - dip_mv * sn, 0.50);
+                    put(ts + 1.8, y + 1 * sn, 0.50);
+                }
+                put(ts + 5, y - 15 * sn, 0.50);
+                put(ts + 8, -y, 0.45);
             }
             cols.push_back(p);
             cols.push_back(m);
+        }
+        for (int k = 0; k < 4; ++k) {
+            Column ck{ckname(k), {}};
+            ck.pwl.add(0, 0);
+            for (long n = k; n < nbits + 4; n += 4) {
+                const double e = clocks_at_ck0 ? edge(n) - skew[k] + skew[0] : edge(n);
+                if (n == glitch_bit) {
+                    ck.pwl.edge(e - 8, 0, vdd, 1);
+                    ck.pwl.edge(e - 5, vdd, 0, 1);
+                }
+                ck.pwl.edge(e, 0, vdd, 2);
+                ck.pwl.edge(e + 2 * ui, vdd, 0, 2);
+            }
+            cols.push_back(ck);
         }
         Column other{"v(xrx.ctle.outp)", {}};
         other.pwl.add(0, 0.5);
@@ -204,6 +239,8 @@ struct EyeScenario {
         f.set("ui_ps", ui);
         f.set("t_first_ps", t_first);
         f.set("aperture_ps", aperture);
+        f.set("eye_window_ps", window);
+        f.set("vdd", vdd);
         f.set("warmup", static_cast<double>(warmup));
         f.set("nbits", static_cast<double>(nbits));
         f.set("bits", bitstring(d, static_cast<std::size_t>(nbits)));
@@ -211,9 +248,56 @@ struct EyeScenario {
             f.set("h1p_" + std::to_string(k), h1);
             f.set("h1n_" + std::to_string(k), h1);
         }
-        for (int k = 0; k < 3; ++k) {  // slice 3 is left to the default column names sum3p, sum3n
+        for (int k = 0; k < 3; ++k) {  // slice 3 is left to the default column names sum3p, sum3n, ck270
             f.set("sum" + std::to_string(k) + "p", pname(k));
             f.set("sum" + std::to_string(k) + "n", nname(k));
+            f.set("ck" + std::to_string(90 * k), ckname(k));
+        }
+        return f;
+    }
+};
+
+// Pattern: slice k's pulse has the cursors h_j (mV) at t_sample + j*ui, each reached only mid-ramp (a
+// 20 ps ramp from h_j - 5 to h_j + 5 mV), every other cursor of the record 0 the same way.
+struct PatternScenario {
+    double ui = 62.5, t_sample = 701.3, t_end = 2000, tap2 = 0, tap3 = 0;
+    double h1p[4] = {40, 40, 40, 40}, h1n[4] = {40, 40, 40, 40};
+    std::map<long, double> cursors[4];
+    long warmup = 40, nbits = 548;
+    std::vector<int> d = prbs7(560);
+    long j_first() const { return static_cast<long>(std::ceil(-t_sample / ui)); }
+    long j_last() const { return static_cast<long>(std::floor((t_end - t_sample) / ui)); }
+    void write(const fs::path& wave) const
+    {
+        std::vector<Column> cols;
+        for (int k = 0; k < 4; ++k) {
+            Column p{"v(xrx.pulse" + std::to_string(k) + ")", {}};
+            p.pwl.add(0, 0);
+            for (long j = j_first(); j <= j_last(); ++j) {
+                const auto it = cursors[k].find(j);
+                const double h = it == cursors[k].end() ? 0 : it->second;
+                const double t = t_sample + static_cast<double>(j) * ui;
+                p.pwl.add(std::max(0.0, t - 10), (h - 5) / 1e3);
+                p.pwl.add(std::min(t_end, t + 10), (h + 5) / 1e3);
+            }
+            cols.push_back(p);
+        }
+        write_wave(wave, cols, t_end, 5);
+    }
+    SpecFile spec() const
+    {
+        SpecFile f;
+        f.set("ui_ps", ui);
+        f.set("t_sample_ps", t_sample);
+        f.set("tap2_mv", tap2);
+        f.set("tap3_mv", tap3);
+        f.set("warmup", static_cast<double>(warmup));
+        f.set("nbits", static_cast<double>(nbits));
+        f.set("bits", bitstring(d, d.size()));
+        for (int k = 0; k < 4; ++k) {
+            f.set("h1p_" + std::to_string(k), h1p[k]);
+            f.set("h1n_" + std::to_string(k), h1n[k]);
+            f.set("pulse" + std::to_string(k), "v(xrx.pulse" + std::to_string(k) + ")");
         }
         return f;
     }
@@ -528,14 +612,57 @@ std::map<std::string, Case> cases()
                 {"eye_slice1_mv", s.expected(1)},
                 {"eye_slice2_mv", s.expected(2)},
                 {"eye_slice3_mv", s.expected(3)},
+                {"eye_window_ps", 4},
+                {"eye_point_mv", s.expected(1) + 20},
+                {"eye_edge0_ps", s.skew[0]},
+                {"eye_edge1_ps", s.skew[1]},
+                {"eye_edge2_ps", s.skew[2]},
+                {"eye_edge3_ps", s.skew[3]},
                 {"eye_bits", 520}});
-        // the same data sampled without the aperture falls outside the flat tops and must look different
+        // the same data sampled without the aperture falls on the inverted levels and must look different
         SpecFile f = s.spec();
         f.set("aperture_ps", 0.0);
         f.write(cx.dir / "noap.spec");
         const Run r0 = run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "noap.spec")}, "noap");
         cx.check(r0.status == 0 && r0.fig.count("eye_inner_mv") && r0.fig.at("eye_inner_mv") < 0,
                  "sampled 7 ps early the eye is closed (the test data depend on the aperture)");
+        // a window of +-3 ps reaches 5 mV further down each side of the V; none reads the instant alone
+        f = s.spec();
+        f.set("eye_window_ps", 6.0);
+        f.write(cx.dir / "w6.spec");
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w6.spec")}, "w6"),
+               {{"eye_inner_mv", s.expected(1) - 10}, {"eye_slice2_mv", s.expected(2) - 10}, {"eye_window_ps", 6}});
+        f.set("eye_window_ps", 0.0);
+        f.write(cx.dir / "w0.spec");
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w0.spec")}, "w0"),
+               {{"eye_inner_mv", s.expected(1) + 20}, {"eye_slice3_mv", s.expected(3) + 20}});
+    };
+    c["eye_own_edge_per_slice"] = [](Ctx& cx) {
+        EyeScenario s;
+        s.write(cx.dir / "eye.wave", s.t_end());
+        // t_first 5 ps late only guides the search: each slice is still read at its own clock's edge
+        SpecFile f = s.spec();
+        f.set("t_first_ps", s.t_first + 5);
+        f.write(cx.dir / "late.spec");
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "late.spec")}, "late"),
+               {{"eye_inner_mv", s.expected(1)},
+                {"eye_slice0_mv", s.expected(0)},
+                {"eye_slice2_mv", s.expected(2)},
+                {"eye_slice3_mv", s.expected(3)},
+                {"eye_edge0_ps", s.skew[0] - 5},
+                {"eye_edge2_ps", s.skew[2] - 5}});
+        // the same summer outputs under four clocks that all carry ck0's skew, as if every slice were read at
+        // ck0's edge plus n UI: slice 0 reads right, and every other slice falls off its window
+        EyeScenario at_ck0 = s;
+        at_ck0.clocks_at_ck0 = true;
+        at_ck0.write(cx.dir / "ck0.wave", s.t_end());
+        const Run r = run(cx, {"eye", str(cx.dir / "ck0.wave"), str(cx.dir / "late.spec")}, "ck0");
+        expect(cx, r, {{"eye_slice0_mv", s.expected(0)}, {"eye_edge1_ps", s.skew[0] - 5}});
+        for (int k = 1; k < 4; ++k) {
+            const std::string name = "eye_slice" + std::to_string(k) + "_mv";
+            cx.check(r.fig.count(name) && r.fig.at(name) < s.expected(k) - 10,
+                     "slice " + std::to_string(k) + " read at ck0's skew loses more than 10 mV");
+        }
     };
     c["eye_injected_threshold"] = [](Ctx& cx) {
         EyeScenario s;
@@ -553,6 +680,117 @@ std::map<std::string, Case> cases()
                 {"eye_slice1_mv", s.expected(1) - 3},
                 {"eye_slice2_mv", s.expected(2) - 5},
                 {"eye_slice3_mv", s.expected(3)}});
+    };
+
+    c["eye_window_dip"] = [](Ctx& cx) {
+        EyeScenario s;
+        s.dip_bit = s.worst_one(2);  // slice 2's worst 1 dips 7 mV below its window's ends, 1.5 ps after ts
+        s.write(cx.dir / "eye.wave", s.t_end());
+        s.spec().write(cx.dir / "eye.spec");
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "eye.spec")}, "dip"),
+               {{"eye_inner_mv", s.expected(1)},
+                {"eye_slice0_mv", s.expected(0)},
+                {"eye_slice2_mv", s.expected(2) - s.dip_mv},
+                {"eye_point_mv", s.expected(1) + 20}});
+    };
+    c["eye_swapped_clock_fails"] = [](Ctx& cx) {
+        EyeScenario s;
+        s.write(cx.dir / "eye.wave", s.t_end());
+        SpecFile f = s.spec();
+        f.set("ck90", "v(ck270)");  // slices 1 and 3 on each other's clock: their edges lie 2 UI off
+        f.set("ck270", s.ckname(1));
+        f.write(cx.dir / "eye.spec");
+        expect_failure(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "eye.spec")}, "swap"),
+                       "0 rising edges of v(ck270)");
+        f = s.spec();
+        f.set("ck180", s.ckname(1));  // slice 2 on ck90: its edges lie 1 UI off
+        f.write(cx.dir / "ck90.spec");
+        expect_failure(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "ck90.spec")}, "ck90"),
+                       "rising edges of " + s.ckname(1));
+    };
+    c["eye_glitching_clock_fails"] = [](Ctx& cx) {
+        EyeScenario s;
+        s.glitch_bit = 301;  // slice 1: two rising crossings of ck90 within ui/4 of bit 301
+        s.write(cx.dir / "eye.wave", s.t_end());
+        s.spec().write(cx.dir / "eye.spec");
+        expect_failure(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "eye.spec")}, "g"),
+                       "bit 301: 2 rising edges");
+    };
+    c["eye_missing_clock_fails"] = [](Ctx& cx) {
+        EyeScenario s;
+        s.write(cx.dir / "eye.wave", s.t_end());
+        SpecFile f = s.spec();
+        f.set("ck180", "v(xrx.ck180x)");
+        f.write(cx.dir / "eye.spec");
+        expect_failure(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "eye.spec")}, "c"),
+                       "no column 'v(xrx.ck180x)'");
+        f = s.spec();
+        f.kv.erase(std::remove_if(f.kv.begin(), f.kv.end(), [](const auto& kv) { return kv.first == "vdd"; }),
+                   f.kv.end());
+        f.write(cx.dir / "novdd.spec");
+        expect_failure(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "novdd.spec")}, "v"),
+                       "no key 'vdd'");
+    };
+
+    // --- worst-case pattern from a pulse
+    c["pattern_known_pulse"] = [](Ctx& cx) {
+        // cursors -1..5 only: PRBS7 holds every 7-bit word but 0000000, and neither worst word is that one,
+        // so the PRBS7 eye by superposition equals the worst-case eye
+        PatternScenario s;
+        const double main[4] = {90, 80, 100, 95};
+        for (int k = 0; k < 4; ++k)
+            s.cursors[k] = {{-1, 6}, {0, main[k]}, {1, 40}, {2, -15}, {3, 7}, {4, 3}, {5, -2}};
+        s.tap2 = -12;  // residual -3
+        s.tap3 = 5;    // residual 2
+        for (int k = 0; k < 4; ++k) {
+            s.h1p[k] = 38;
+            s.h1n[k] = 43;
+        }
+        s.h1n[1] = 47;  // slice 1: |(40 - 38) - (47 - 40)| = 5, the others 1
+        s.write(cx.dir / "pulse.wave");
+        s.spec().write(cx.dir / "pattern.spec");
+        // isi = 6 + 3 + 2 + 3 + 2 = 16: eye = 2 (c - 16) - |(h1 - h1p) - (h1n - h1)|
+        expect(cx, run(cx, {"pattern", str(cx.dir / "pulse.wave"), str(cx.dir / "pattern.spec")}, "pd"),
+               {{"eye_worst_mv", 123},
+                {"eye_worst_slice0_mv", 147},
+                {"eye_worst_slice1_mv", 123},
+                {"eye_worst_slice2_mv", 167},
+                {"eye_worst_slice3_mv", 157},
+                {"eye_linear_mv", 123},
+                {"pattern_cursors", 32}});
+    };
+    c["pattern_linear_known_bits"] = [](Ctx& cx) {
+        // bits 11110000 repeated; cursors h-1 = 6, h0 = c_k, h1 = 40 (thresholds 40), h4 = 3: a 1 before a 0
+        // reads c - 9 (position 3 of 8), a 0 before a 1 reads -c + 9 (position 7), every other bit c + 3 or
+        // -c - 3. Slice 3 holds positions 3 and 7 (eye 2c - 18), the others 2c + 6. The worst-case eye is
+        // 2 (c - 9) on every slice.
+        PatternScenario s;
+        const double main[4] = {90, 80, 100, 95};
+        for (int k = 0; k < 4; ++k) s.cursors[k] = {{-1, 6}, {0, main[k]}, {1, 40}, {4, 3}};
+        s.d.clear();
+        for (int i = 0; i < 560; ++i) s.d.push_back(i % 8 < 4 ? 1 : 0);
+        s.write(cx.dir / "pulse.wave");
+        s.spec().write(cx.dir / "pattern.spec");
+        const Run r = run(cx, {"pattern", str(cx.dir / "pulse.wave"), str(cx.dir / "pattern.spec")}, "lin");
+        expect(cx, r, {{"eye_worst_mv", 142}, {"eye_worst_slice3_mv", 172}, {"eye_linear_mv", 166}});
+        // slice 3 at 2 x 95 - 18 = 172 is above slice 1's 2 x 80 + 6 = 166; read with the pre- and post-cursors
+        // swapped, slice 0 would give 2 x 90 - 18 = 162
+    };
+    c["pattern_short_record_fails"] = [](Ctx& cx) {
+        PatternScenario s;
+        for (int k = 0; k < 4; ++k) s.cursors[k] = {{0, 90}, {1, 40}};
+        s.t_sample = 31.3;  // no pre-cursor inside the record
+        s.write(cx.dir / "pulse.wave");
+        s.spec().write(cx.dir / "pattern.spec");
+        expect_failure(cx, run(cx, {"pattern", str(cx.dir / "pulse.wave"), str(cx.dir / "pattern.spec")}, "s"),
+                       "pre-cursor");
+        s.t_sample = 701.3;
+        s.write(cx.dir / "pulse.wave");
+        SpecFile f = s.spec();
+        f.set("pulse2", "v(xrx.pulse9)");
+        f.write(cx.dir / "col.spec");
+        expect_failure(cx, run(cx, {"pattern", str(cx.dir / "pulse.wave"), str(cx.dir / "col.spec")}, "c"),
+                       "no column");
     };
 
     // --- worst of corners
