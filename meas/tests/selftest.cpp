@@ -630,12 +630,14 @@ std::map<std::string, Case> cases()
         f = s.spec();
         f.set("eye_window_ps", 6.0);
         f.write(cx.dir / "w6.spec");
-        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w6.spec")}, "w6"),
-               {{"eye_inner_mv", s.expected(1) - 10}, {"eye_slice2_mv", s.expected(2) - 10}, {"eye_window_ps", 6}});
+        std::map<std::string, double> want{{"eye_inner_mv", s.expected(1) - 10}, {"eye_window_ps", 6}};
+        for (int k = 0; k < 4; ++k) want["eye_slice" + std::to_string(k) + "_mv"] = s.expected(k) - 10;
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w6.spec")}, "w6"), want);
         f.set("eye_window_ps", 0.0);
         f.write(cx.dir / "w0.spec");
-        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w0.spec")}, "w0"),
-               {{"eye_inner_mv", s.expected(1) + 20}, {"eye_slice3_mv", s.expected(3) + 20}});
+        want = {{"eye_inner_mv", s.expected(1) + 20}, {"eye_window_ps", 0}};
+        for (int k = 0; k < 4; ++k) want["eye_slice" + std::to_string(k) + "_mv"] = s.expected(k) + 20;
+        expect(cx, run(cx, {"eye", str(cx.dir / "eye.wave"), str(cx.dir / "w0.spec")}, "w0"), want);
     };
     c["eye_own_edge_per_slice"] = [](Ctx& cx) {
         EyeScenario s;
