@@ -8,12 +8,14 @@
 3. Lane: 560 bits of PRBS7 (fixed seed SEED_PRBS7_LANE) at 16 Gb/s through the channel into rx with
    those codes; the bench phases placed so that each slicer's effective sampling instant (buffered clock
    edge plus the StrongARM's measured aperture) falls on the chosen instant.
-4. Measurement with meas/ (C++): inner eye at the selected slicer, bit errors and bits checked, capture
+4. Measurement with meas/ (C++): inner eye at the selected slicer (each slice at its own buffered clock
+   edge plus the aperture, the worst over EYE_WINDOW_PS around it), bit errors and bits checked, capture
    slack, latency, energy; and, from the same waveforms, the handover window of q/eq around clkb's
-   falling edge and the tap-2 loop time.
+   falling edge and the tap-2 loop time. From the chosen code's pulse, on the same codes and instant:
+   the worst-case-pattern eye (eye_worst_mv) and the eye of the run's own bits by superposition.
 
-Figures: eye_inner_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, and the codes,
-phase and intermediate figures under their own names. model_err_pct is not printed: the model is not
+Figures: eye_inner_mv, eye_worst_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, and
+the codes, phase and intermediate figures under their own names. model_err_pct is not printed: the model is not
 built yet (signoff/pending).
 """
 import os
@@ -33,6 +35,7 @@ NBITS = 560          # PRBS7 bits sent
 WARMUP = 40          # bits before the checked window
 CHECKED_END = 548    # bits [WARMUP, CHECKED_END) are checked: 508 bits, four PRBS7 periods
 T_FIRST = 200.0      # ps: bit 0's leading boundary at the source
+EYE_WINDOW_PS = 4.0  # the eye is the worst over +-2 ps around each sampling instant
 MEAS = os.path.join(sr.ROOT, "meas/build/unaroll_meas")
 
 
@@ -185,8 +188,8 @@ def choose(corner, run_dir, h1_lsb, tap_lsb):
         table[code] = eye_estimate(t, p, t[i_pk], h1_lsb, tap_lsb)[0]
     eye, code, ts, t, p, pad, c = best
     pad_pk = t[int(np.argmax(pad))]
-    return {"code": code, "t_s": ts, "t": t, "p": p, "pad_peak": pad_pk, "eye_est": eye, "cursor": c,
-            "per_code": table}
+    return {"code": code, "t_s": ts, "t": t, "p": p, "sums": pulses[code][2], "pad_peak": pad_pk,
+            "eye_est": eye, "cursor": c, "per_code": table}
 
 
 # ---------------------------------------------------------------- 3. lane
@@ -243,6 +246,21 @@ def meas(cmd, wave, spec_path, expect):
     return figs
 
 
+def pattern_eye(ch, h1_thr, tap2, tap3, bits, checked_end, pulse_dir):
+    """The worst-case-pattern eye from the chosen code's pulse at each summer output (unaroll_meas pattern),
+    with the h1 threshold (P and N) and the tap weights (mV) of the chosen codes, at the chosen instant."""
+    wave = os.path.join(pulse_dir, "pulse.txt")
+    np.savetxt(wave, np.column_stack([ch["t"] * 1e-12, ch["sums"]]), fmt="% .8e",
+               header=" time pulse0 pulse1 pulse2 pulse3", comments="")
+    spec = os.path.join(pulse_dir, "pattern.spec")
+    with open(spec, "w") as f:
+        f.write(f"ui_ps = {UI}\nt_sample_ps = {ch['t_s']:.3f}\ntap2_mv = {tap2:.4f}\ntap3_mv = {tap3:.4f}\n")
+        f.write(f"warmup = {WARMUP}\nnbits = {checked_end}\nbits = {''.join(map(str, bits))}\n")
+        for k in range(4):
+            f.write(f"h1p_{k} = {h1_thr:.4f}\nh1n_{k} = {h1_thr:.4f}\n")
+    return meas("pattern", wave, spec, ["eye_worst_mv", "eye_linear_mv"])
+
+
 def main(corner, run_dir, nbits=NBITS):
     """The lane at this corner. nbits other than NBITS only while designing (short runs)."""
     checked_end = CHECKED_END if nbits == NBITS else nbits - 12
@@ -293,8 +311,7 @@ def main(corner, run_dir, nbits=NBITS):
     tt = data[:, 0] * 1e12
     vdd = corner.vdd
     # the buffered ck0 edge that samples bit 0
-    ck0 = data[:, col["v(xrx.ck0)"]]
-    rises = tt[1:][(ck0[:-1] < vdd / 2) & (ck0[1:] >= vdd / 2)]
+    rises = meas_digital.crossings(tt, data[:, col["v(xrx.ck0)"]], vdd / 2, "rise")
     k0 = int(np.argmin(abs(rises - (t_s0 - ap))))
     t_first = float(rises[k0]) + ap
     out["sample_offset_ps"] = t_first - t_s0
@@ -303,6 +320,9 @@ def main(corner, run_dir, nbits=NBITS):
     spec = os.path.join(lane_dir, "meas.spec")
     with open(spec, "w") as f:
         f.write(f"ui_ps = {UI}\nt_first_ps = {t_first - ap:.3f}\naperture_ps = {ap:.3f}\n")
+        f.write(f"eye_window_ps = {EYE_WINDOW_PS:g}\n")
+        for c_ in ("ck0", "ck90", "ck180", "ck270"):
+            f.write(f"{c_} = v(xrx.{c_})\n")
         f.write(f"warmup = {WARMUP}\nnbits = {checked_end}\n")
         f.write("bits = " + "".join(map(str, bits)) + "\n")
         for k in range(4):
@@ -321,7 +341,9 @@ def main(corner, run_dir, nbits=NBITS):
         for i, (dd, cc, e) in enumerate(caps):
             f.write(f"capture_{i} = {dd} {cc} {e}\n")
     figs = {}
-    figs.update(meas("eye", wave, spec, ["eye_inner_mv"]))
+    figs.update(meas("eye", wave, spec, ["eye_inner_mv", "eye_window_ps"]))
+    figs.update(pattern_eye(ch, h1tab[h1_code], taps["h2"][tap_code[2]], taps["h3"][tap_code[3]], bits,
+                            checked_end, os.path.join(run_dir, "pulse")))
     figs.update(meas("errors", wave, spec, ["bit_errors", "bits_checked"]))
     figs.update(meas("latency", wave, spec, ["latency_ui"]))
     figs.update(meas("slack", wave, spec, ["capture_slack_ps"]))
@@ -352,16 +374,18 @@ def main(corner, run_dir, nbits=NBITS):
     # over the run) plus the summer's tap settling (summer_tap.sp at this corner), against 2 UI
     loop = 0.0
     for k, ckn in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        ck = data[:, col[f"v(xrx.{ckn})"]]
-        dk = data[:, col[f"v(xrx.d{k})"]]
-        edges = tt[1:][(ck[:-1] < vdd / 2) & (ck[1:] >= vdd / 2)]
+        edges = meas_digital.crossings(tt, data[:, col[f"v(xrx.{ckn})"]], vdd / 2, "rise")
         edges = edges[(edges > t_first + WARMUP * UI) & (edges < t_first + checked_end * UI)]
-        sw = np.nonzero((dk[1:] > vdd / 2) != (dk[:-1] > vdd / 2))[0]
-        xs = tt[sw]
+        xs = meas_digital.crossings(tt, data[:, col[f"v(xrx.d{k})"]], vdd / 2)
+        delays = []
         for e in edges:
             after = xs[(xs > e) & (xs < e + 2 * UI)]
             if after.size:
-                loop = max(loop, float(after[0] - e))
+                delays.append(float(after[0] - e))
+        if not delays:
+            raise sr.RunError(f"lane: tap-2 loop: d{k} never changes within 2 UI of a {ckn} edge "
+                              f"({len(edges)} edges in the checked bits)")
+        loop = max(loop, max(delays))
     out["ck_to_d_ps"] = loop
     settle = meas_summer.run_checked(sr.read_deck("benches/summer_tap.sp"),
                                      sr.prepare(os.path.join(run_dir, "settle"), corner), "summer_tap",
