@@ -48,7 +48,7 @@ which keep the full figures, commands and sizing reasons. A figure here names th
    the sign-off run of commit 9fe98fb) shows a 30 to 50 mV dip on each summer output within 3 ps of the
    clock edge, settled 15 ps later. The inner eye is taken at the
    StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
-   includes the dip. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
+   includes the dip, and since item 14 it is the worst over +-2 ps around that instant. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
    it; not done.
 
 10. **The rx-level operating point failed at three corners in the first whole sign-off run.** The pulse
@@ -92,6 +92,23 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     and 217 CPU-min (commit 1ff1b98, 30 to 40 min wall on cores shared with other work), so the budget
     is not reliably met; the lane's cost is the lever. On 2 cores the same work would take about 90 to
     110 minutes.
+
+14. **The eye was read at the wrong instant.** Every slice was read at ck0's buffered edge plus n UI, and
+    lane.py took that edge as the first time point after the crossing. At tt (the lane of `signoff sim
+    signoff/unaroll.toml lane --corner tt` on the sources of commit 11dcf84, whose eye is the 267.5 mV of
+    the sign-off run of commit 9fe98fb) the grid edge was 1.2 ps late, and the other slices' own edges
+    sit 0.7 ps before ck0's edge plus n UI: 267.5 mV was reported where each slice's own edge gives
+    291.8 mV. Neither figure is safe. The aperture comes from a bench with ideal inputs, so the
+    StrongARM's kickback (13 to 21 mV on the eye within a picosecond) never entered it, and the instant
+    sits on the eye's steep early side (about 10 mV/ps). Cause: the eye command took one t_first for all
+    four slices, found on the time grid, and trusted the aperture to the picosecond. Fix: `unaroll_meas
+    eye` reads each slice at its own clock's interpolated rising crossing plus the aperture and takes each
+    bit's worst over +-2 ps around it (`eye_window_ps = 4` in its output); lane.py finds bit 0's edge by
+    interpolation. The same waveform now reads 265.4 mV (slice 1, the kickback dip), 291.8 at the instant
+    alone (`eye_point_mv`); the other readings are in doc/notes/meas.md. The tap-2 loop is read by
+    interpolation too (45.3 to 46.9 ps at tt), and fails when it finds no d edge instead of printing 0.
+    Open: the sampling phase is still the pulse's chosen instant, not the widest eye's, and the lane lands
+    2.5 ps before it at tt (`sample_offset_ps` -2.54).
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -384,3 +401,7 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
    latency fail without it) and wrote `i(vdd)`, negative while the source supplies the lane (energy
    fails: "not a positive charge"). Fix, as benches/lane.py has it now: `t_stop_ps` from the deck's stop
    time, and `let ivdd = -i(vdd)` before `wrdata`, with `ivdd = ivdd` in the spec.
+7. **A glitching clock passed the eye tests.** Taking the first of several rising crossings near one bit
+   left every test passing, because no test clock crossed twice. Fix: `eye_glitching_clock_fails`
+   (meas/tests/selftest.cpp); with it each of 13 injected bugs in the eye and pattern code fails at least
+   one test (build/dev/meas/mutate2.py, log mutate2.log).

@@ -1,8 +1,8 @@
 # meas: the lane's measurements
 
 `unaroll_meas` turns the transistor lane's waveforms into the lane's figures: inner eye, bit errors,
-latency, capture slack and energy, and the worst of a figure over corners. It is C++17 with the standard
-library only.
+latency, capture slack and energy, and the worst of a figure over corners. From the lane's pulse it gives
+the worst-case-pattern eye. It is C++17 with the standard library only.
 
     cmake -S meas -B meas/build && cmake --build meas/build -j2 && ctest --test-dir meas/build
 
@@ -35,16 +35,78 @@ the command has been computed; otherwise nothing is printed. Notes and failures 
 
 ### `unaroll_meas eye WAVE SPEC`: the inner eye at the selected speculative slicer
 
-    bit n is sampled by slice k = n mod 4 at   t(n) = t_first + n*ui + aperture
-    y(n)   = v(sum_k_p) - v(sum_k_n) at t(n), mV, linearly interpolated
-    thr(n) = +h1p_k if d[n-1] = 1,  -h1n_k if d[n-1] = 0        d = the transmitted bits
-    eye_k  = min{y - thr : d[n] = 1} - max{y - thr : d[n] = 0},  warmup <= n < nbits
+Each slice is read at its own buffered clock, and each bit at the worst point of a short window around its
+sampling instant:
 
-Keys: `ui_ps t_first_ps aperture_ps warmup nbits bits h1p_0..h1p_3 h1n_0..h1n_3` (h1 in mV, both given as
-magnitudes); columns `sum0p sum0n ... sum3p sum3n`. `bits` holds the transmitted 0s and 1s, at least
-`nbits` of them, with bit 0 sampled at `t_first`. `warmup` is at least 1, because bit 0 has no previous bit.
-Figures: `eye_inner_mv` (the worst slice), `eye_slice0_mv` .. `eye_slice3_mv`, `eye_bits`.
-The command fails if the record does not reach every sample, or if any slice has no 1s or no 0s to judge.
+    bit n is sampled by slice k = n mod 4 on its clock ck_k (ck0, ck90, ck180, ck270)
+    e(n)   = the rising vdd/2 crossing of ck_k nearest t_first + n*ui, linearly interpolated between time
+             points; it must be the only rising crossing within ui/4 of that time
+    t(n)   = e(n) + aperture
+    y(t)   = v(sum_k_p) - v(sum_k_n), mV, linearly interpolated
+    thr(n) = +h1p_k if d[n-1] = 1,  -h1n_k if d[n-1] = 0        d = the transmitted bits
+    z(n)   = the lowest y - thr over [t(n) - w/2, t(n) + w/2] if d[n] = 1, the highest if d[n] = 0
+    eye_k  = min{z : d[n] = 1} - max{z : d[n] = 0},  warmup <= n < nbits
+
+The window w is `eye_window_ps`; the lane uses 4 ps, so each bit counts at its worst within +-2 ps of the
+instant. We take the worst over a window because the aperture comes from a bench with ideal inputs and
+leaves out the StrongARM's kickback, while the instant sits where the eye changes by about 10 mV/ps. The
+window's ends are interpolated, and every time point inside it is read.
+
+`t_first` only tells which edge samples which bit. The lane gives ck0's interpolated crossing for bit 0,
+but a t_first a few picoseconds off gives the same eye. A slice whose clock has no rising crossing within
+ui/4 of a bit's time, or more than one, fails the command, so a stopped, swapped or glitching clock cannot
+pass.
+
+Keys: `ui_ps t_first_ps aperture_ps eye_window_ps vdd warmup nbits bits h1p_0..h1p_3 h1n_0..h1n_3` (h1 in
+mV, both given as magnitudes); columns `sum0p sum0n ... sum3p sum3n` and `ck0 ck90 ck180 ck270`. `bits`
+holds the transmitted 0s and 1s, at least `nbits` of them. `warmup` is at least 1, because bit 0 has no
+previous bit.
+
+| figure | meaning |
+|---|---|
+| `eye_inner_mv` | the worst slice's eye_k |
+| `eye_slice0_mv` .. `eye_slice3_mv` | eye_k of each slice |
+| `eye_window_ps` | w, the window the figures above were read over |
+| `eye_point_mv` | the worst slice's eye at t(n) alone (w = 0), for comparison |
+| `eye_edge0_ps` .. `eye_edge3_ps` | each slice's e(n) - (t_first + n*ui), the mean over its bits |
+| `eye_bits` | nbits - warmup |
+
+The command fails if the record does not reach every window, or if any slice has no 1s or no 0s to judge.
+
+### `unaroll_meas pattern PULSE SPEC`: the worst-case-pattern eye from the pulse
+
+PRBS7 does not hold every long pattern, so a long post-cursor tail can close the eye further than the run
+shows. This command reads the pulse response at each summer output and gives the worst-case (peak
+distortion) inner eye on the lane's codes and sampling instant:
+
+    h_j    = pulse_k at t_sample + j*ui, mV, linearly interpolated, for every j whose time lies in the record
+    r_j    = h_j - tap2 for j = 2, h_j - tap3 for j = 3, h_j for every other j
+    isi_k  = sum of |r_j| over j != 0, 1
+    eye_worst_k = 2 (h_0 - isi_k) - |(h_1 - h1p_k) - (h1n_k - h_1)|
+
+The last term is what speculation leaves of h1: the P slicer sees h_1 - h1p and the N slicer h1n - h_1.
+With h1p = h1n = h_1 it is 0. The same pulse also gives the eye of the bits sent, by superposition:
+
+    y(n)   = sum_j h_j b[n-j] - tap2 b[n-2] - tap3 b[n-3]     b = +1 or -1 for the bits sent, 0 before bit 0
+    eye_linear_k = min{y - thr : d[n] = 1} - max{y - thr : d[n] = 0},  warmup <= n < nbits
+
+PULSE is a table in the wrdata form (`time` in s first, then the pulse of each slice in V). The record must
+hold one period of the pulse (the lane's pulse comes from an inverse FFT with a 20 ns period), and no more,
+or a cursor would count twice. Keys: `ui_ps t_sample_ps tap2_mv tap3_mv warmup nbits bits h1p_0..h1p_3
+h1n_0..h1n_3`; columns `pulse0 .. pulse3`. `tap2_mv` and `tap3_mv` are the tap weights that the summer
+subtracts at the chosen codes (outp - outn = A vin - t D), and `bits` must reach the last pre-cursor of
+bit nbits - 1.
+
+| figure | meaning |
+|---|---|
+| `eye_worst_mv` | the worst slice's eye_worst_k |
+| `eye_worst_slice0_mv` .. `eye_worst_slice3_mv` | eye_worst_k of each slice |
+| `eye_linear_mv` | the worst slice's eye_linear_k: the bits sent, through the same pulse |
+| `pattern_cursors` | the number of cursors read from the record |
+
+Both figures are linear: the pulse is the small-signal response at the lane's operating point. The gap
+between `eye_linear_mv` and `eye_worst_mv` is what the run's pattern hides; the gap between `eye_linear_mv`
+and the lane's `eye_inner_mv` is what the transistors add (compression, kickback, the window).
 
 ### `unaroll_meas errors WAVE SPEC`: bit errors against the known PRBS
 
@@ -108,8 +170,14 @@ a non-zero exit, an empty stdout, and a stderr message that names the reason.
 
 | test | what it proves |
 |---|---|
-| eye_known_height | cursor c_k (120, 110, 130, 125 mV), h1 60, h2 12, h3 -5 mV, PRBS7: each eye is exactly 2(c_k - 17) mV and the worst slice is reported; each value is reached only by interpolation at t_first + n*ui + aperture, and the same data sampled without the aperture give a closed eye |
+| eye_known_height | four clocks with edges 1.3, -2.1, 3.7 and -0.9 ps off t_first + n*ui, cursor c_k (120, 110, 130, 125 mV), h1 60, h2 12, h3 -5 mV, PRBS7: each eye is exactly 2(c_k - 17) mV and the worst slice is reported, with each slice's edge offset; the window's ends are reached only by interpolation, and each value only at its own slice's edge; +-3 ps closes each eye by exactly 10 mV more, the instant alone opens it by 20; the same data read without the aperture give a closed eye |
+| eye_own_edge_per_slice | t_first 5 ps late leaves every eye unchanged; the same summer outputs under clocks that all carry ck0's offset read slice 0 right and close every other slice by more than 10 mV |
 | eye_injected_threshold | h1p_1 + 3 mV closes slice 1 by exactly 3 mV, h1n_2 - 5 mV closes slice 2 by exactly 5, and a common +4 mV shift of both of slice 3's thresholds leaves it unchanged |
+| eye_window_dip | slice 2's worst 1 dips 7 mV 1.5 ps after its instant, between two time points of the window: slice 2 closes by exactly 7 mV and the instant's eye does not move |
+| eye_swapped_clock_fails, eye_glitching_clock_fails, eye_missing_clock_fails | slices 1 and 3 on each other's clock, slice 2 on ck90, two rising crossings near one bit, a clock column or vdd missing |
+| pattern_known_pulse | cursors -1..5 with taps, h1p 38 and h1n 43 (47 on slice 1): the worst-case eye of each slice exact; PRBS7 holds both worst 7-bit words, so its eye by superposition is the same |
+| pattern_linear_known_bits | 11110000 repeated through a pulse with a pre-cursor and h4: each slice's eye by superposition exact, and different from the one with pre- and post-cursors swapped |
+| pattern_short_record_fails | a pulse record with no pre-cursor, a missing pulse column |
 | worst_min_both_orders, worst_max_both_orders | unequal corners in both orders |
 | errors_one_flipped_bit | 28 junk bits ahead, one bit flipped in the checked range and one in the warm-up: bit_errors 1, align_bits 28, bits_checked 508 (the last bytes not received), the flipped bit named |
 | latency_known | per-position latency 10.25 - j UI, one byte half a UI late with a glitch ahead of its edge: latency_ui 10.75 and every position exact |
