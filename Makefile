@@ -1,6 +1,8 @@
 # Unaroll: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make lane    the typical lane: PRBS7 through the 16 dB channel, its eye, latency and energy
-#   make test    the tests: meas/ unit tests (ctest) and the project's own checks
+#   make test    the tests: meas/ unit tests (ctest), the project's own checks, and the logic's lint,
+#                reset test and unit tests
+#   make regs    the register block and its map, from rtl/regs.rdl
 # Both do their own set-up on a fresh machine (Python packages, the meas/ build).
 
 PYTHON  ?= python3
@@ -9,6 +11,7 @@ STAMP   := build/.setup
 MEAS    := meas/build/unaroll_meas
 
 .PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
+.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit
 
 all: test
 
@@ -44,7 +47,74 @@ checks: setup
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
 
-test: ctest checks
+test: ctest checks regs-check lint rtl-reset rtl-unit
+
+# --- logic (rtl/) ---
+RDL_TOOLS := build/.rdl-tools
+REGBLOCK  := --cpuif apb4-flat --default-reset arst_n --err-if-bad-addr --err-if-bad-rw
+REGS_NOTE := Generated from rtl/regs.rdl by make regs
+
+$(RDL_TOOLS): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# the register block (peakrdl-regblock) and the register map (peakrdl-markdown), in build/regs
+regs-build: $(RDL_TOOLS)
+	rm -rf build/regs && mkdir -p build/regs/raw
+	$(PYTHON) -m peakrdl regblock rtl/regs.rdl -o build/regs/raw $(REGBLOCK)
+	$(PYTHON) -m peakrdl markdown rtl/regs.rdl -o build/regs/raw/registers.md
+	for f in unaroll_regs.sv unaroll_regs_pkg.sv; do \
+	  { echo '// $(REGS_NOTE) (peakrdl regblock $(REGBLOCK)); do not edit.'; cat build/regs/raw/$$f; } > build/regs/$$f; \
+	done
+	{ echo '<!-- $(REGS_NOTE) (peakrdl markdown); do not edit. -->'; echo; echo '# Unaroll logic registers'; \
+	  echo; cat build/regs/raw/registers.md; } > build/regs/registers.md
+
+regs: regs-build
+	cp build/regs/unaroll_regs.sv build/regs/unaroll_regs_pkg.sv rtl/
+	cp build/regs/registers.md doc/registers.md
+
+# the logic's sources; the register block's package first
+RTL_REGS  := rtl/unaroll_regs_pkg.sv rtl/unaroll_regs.sv rtl/registers.sv
+RTL_OWN   := rtl/reset_sync.sv rtl/word_capture.sv rtl/trim_search.sv rtl/lms_adapt.sv rtl/sequencer.sv \
+             rtl/prbs_checker.sv rtl/unaroll_logic.sv
+VERILATOR ?= verilator
+IVERILOG  ?= iverilog
+YOSYS     ?= yosys
+
+# Verilator lint, every warning on; the waivers (rtl/lint.vlt) cover the generated register block only
+lint:
+	$(VERILATOR) --lint-only -Wall rtl/lint.vlt $(RTL_REGS) $(RTL_OWN) --top-module unaroll_logic
+
+# Icarus 13 cannot read the generated register block's unpacked structs, so Yosys (read_slang) writes the
+# block and its wrapper as plain Verilog for Icarus; the hand-written modules are simulated as written.
+# Icarus notes that an always_comb reading constant bit selects is sensitive to the whole vector (a
+# "sorry" that changes no result); any other message fails the build.
+ICARUS_NOTE := sorry: constant selects in always_\* processes are not fully supported
+define icarus
+	@mkdir -p $(dir $(1))
+	$(IVERILOG) -g2012 -o $(1) -s $(2) $(3) 2> $(1).log || { cat $(1).log; exit 1; }
+	@! grep -v "$(ICARUS_NOTE)" $(1).log
+	vvp -n $(1)
+endef
+
+build/rtl/registers.v: $(RTL_REGS)
+	@mkdir -p build/rtl
+	$(YOSYS) -q -p "read_slang $(RTL_REGS) --top registers; proc; opt_clean; write_verilog -noattr $@"
+
+# reset test: no unknown output after reset, clock running and stopped
+rtl-reset: build/rtl/registers.v
+	$(call icarus,build/rtl-reset/reset.vvp,reset_tb,build/rtl/registers.v $(RTL_OWN) tb/reset/reset_tb.sv)
+
+# unit tests (tb/unit)
+rtl-unit:
+	$(call icarus,build/rtl-unit/prbs.vvp,prbs_tb,rtl/prbs_checker.sv tb/unit/prbs_tb.sv)
+
+# the committed register block and map are what rtl/regs.rdl gives
+regs-check: regs-build
+	diff -u rtl/unaroll_regs.sv build/regs/unaroll_regs.sv
+	diff -u rtl/unaroll_regs_pkg.sv build/regs/unaroll_regs_pkg.sv
+	diff -u doc/registers.md build/regs/registers.md
 
 # plots for the docs (needs matplotlib); the eye plot reads the lane run of `make lane`
 plots: setup

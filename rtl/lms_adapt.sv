@@ -1,0 +1,283 @@
+// Sign-sign LMS of the error threshold's two levels T+ and T-, and of the taps h1, h2 and h3.
+//
+// A window is a T+ block, with the error slicer at T+, then a T- block at T-. In each block the first
+// `blank` words are discarded; then every phase-0 sample that qualifies (d[n] = 1, and d[n-1] = 1 for T+
+// or 0 for T-) adds sign(e) to its level's accumulator, and sign(e) D[n-2] and sign(e) D[n-3] to the tap
+// accumulators. At the end of the window each code steps by one where its accumulator lies outside its
+// dead zone, and h1 = (T+ - T-)/2; codes move only in windows with n_min qualifying samples at each level.
+
+module lms_adapt (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              clear,            // start of adaptation: codes to zero
+    input  logic              run,
+    input  logic              trained,          // slower updates, and the loss-of-signal hold
+    input  logic [15:0]       word,
+    input  logic [3:0]        eword,
+    input  logic [4:0]        blank,
+    input  logic [11:0]       window,
+    input  logic [9:0]        n_min,
+    input  logic [7:0]        min_level,
+    input  logic [9:0]        dead_zone_threshold,
+    input  logic [9:0]        dead_zone_tap,
+    input  logic [7:0]        trained_interval,
+    input  logic [3:0]        acquire_step,
+    output logic signed [9:0] threshold_plus,
+    output logic signed [9:0] threshold_minus,
+    output logic              block_plus,       // the error slicer is at T+, else at T-
+    output logic [5:0]        h1,
+    output logic signed [5:0] h2,
+    output logic signed [5:0] h3,
+    output logic              done,             // quiet for DONE_WINDOWS counted windows
+    output logic              at_rail,
+    output logic              los
+);
+
+    localparam logic [3:0]        DONE_WINDOWS = 4'd8;
+    localparam logic signed [9:0] LEVEL_TOP    = 10'sd255;
+    localparam logic signed [5:0] TAP_TOP      = 6'sd31;
+    localparam logic [5:0]        H1_TOP       = 6'd63;
+
+    logic [11:0]        position;               // word clock within the window
+    logic [11:0]        half;
+    logic [11:0]        offset;                 // word clock within the block
+    logic               window_end;
+    logic               block_end;
+    logic               sampling;
+
+    logic [2:0]         previous_tail;          // bits 13..15 of the previous word
+    logic [18:0]        bits;
+    logic [3:0]         qualify;
+    logic [2:0]         word_count;
+    logic signed [3:0]  word_level;
+    logic signed [3:0]  word_h2;
+    logic signed [3:0]  word_h3;
+
+    logic [15:0]        count_plus;
+    logic [15:0]        count_minus;
+    logic signed [15:0] sum_plus;
+    logic signed [15:0] sum_minus;
+    logic signed [15:0] sum_h2;
+    logic signed [15:0] sum_h3;
+
+    logic signed [15:0] zone_level;
+    logic signed [15:0] zone_tap;
+    logic               up_plus, down_plus, up_minus, down_minus;
+    logic               up_h2, down_h2, up_h3, down_h3;
+    logic [3:0]         size_plus, size_minus;
+    logic signed [9:0]  next_plus, next_minus;
+    logic signed [5:0]  next_h2, next_h3;
+    logic signed [10:0] level_sum;
+    logic signed [11:0] h1_raw;
+    logic [5:0]         next_h1;
+    logic               valid;
+    logic               level_ok;
+    logic               quiet;
+    logic               update_due;
+    logic               apply;
+
+    logic               coarse_plus, coarse_minus;
+    logic               moved_plus, moved_minus;
+    logic               last_up_plus, last_up_minus;
+    logic [7:0]         windows_since_update;
+    logic [3:0]         quiet_windows;
+
+    function automatic logic signed [9:0] step_level(input logic signed [9:0] code, input logic up,
+                                                     input logic down, input logic [3:0] size);
+        logic signed [10:0] moved;
+        moved = {code[9], code};
+        if (up)
+            moved = moved + $signed({7'd0, size});
+        else if (down)
+            moved = moved - $signed({7'd0, size});
+        if (moved > 11'sd255)
+            return LEVEL_TOP;
+        else if (moved < -11'sd255)
+            return -LEVEL_TOP;
+        return moved[9:0];
+    endfunction
+
+    function automatic logic signed [5:0] step_tap(input logic signed [5:0] code, input logic up,
+                                                   input logic down);
+        if (up && code != TAP_TOP)
+            return code + 6'sd1;
+        else if (down && code != -TAP_TOP)
+            return code - 6'sd1;
+        return code;
+    endfunction
+
+    // window timing
+    assign half       = {1'b0, window[11:1]};
+    assign block_plus = position < half;
+    assign offset     = block_plus ? position : position - half;
+    assign window_end = {1'b0, position} + 13'd1 >= {1'b0, window};
+    assign block_end  = window_end || position + 12'd1 == half;
+    assign sampling   = run && !block_end && offset >= {7'd0, blank};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            position      <= '0;
+            previous_tail <= '0;
+        end else begin
+            position      <= (clear || !run || window_end) ? 12'd0 : position + 12'd1;
+            previous_tail <= word[15:13];
+        end
+    end
+
+    // this word's qualifying samples: the sample of word bit 4i is bits[4i + 3]
+    assign bits = {word, previous_tail};
+
+    always_comb begin
+        word_count = '0;
+        word_level = '0;
+        word_h2    = '0;
+        word_h3    = '0;
+        for (int i = 0; i < 4; i++) begin
+            qualify[i] = bits[4*i + 3] && (bits[4*i + 2] == block_plus);
+            if (qualify[i]) begin
+                word_count = word_count + 3'd1;
+                word_level = word_level + (eword[i] ? 4'sd1 : -4'sd1);
+                word_h2    = word_h2 + ((eword[i] == bits[4*i + 1]) ? 4'sd1 : -4'sd1);
+                word_h3    = word_h3 + ((eword[i] == bits[4*i]) ? 4'sd1 : -4'sd1);
+            end
+        end
+    end
+
+    // accumulators
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count_plus  <= '0;
+            count_minus <= '0;
+            sum_plus    <= '0;
+            sum_minus   <= '0;
+            sum_h2      <= '0;
+            sum_h3      <= '0;
+        end else if (clear || !run || window_end) begin
+            count_plus  <= '0;
+            count_minus <= '0;
+            sum_plus    <= '0;
+            sum_minus   <= '0;
+            sum_h2      <= '0;
+            sum_h3      <= '0;
+        end else if (sampling) begin
+            if (block_plus) begin
+                count_plus <= count_plus + {13'd0, word_count};
+                sum_plus   <= sum_plus + {{12{word_level[3]}}, word_level};
+            end else begin
+                count_minus <= count_minus + {13'd0, word_count};
+                sum_minus   <= sum_minus + {{12{word_level[3]}}, word_level};
+            end
+            sum_h2 <= sum_h2 + {{12{word_h2[3]}}, word_h2};
+            sum_h3 <= sum_h3 + {{12{word_h3[3]}}, word_h3};
+        end
+    end
+
+    // steps at the end of the window
+    assign zone_level = $signed({6'd0, dead_zone_threshold});
+    assign zone_tap   = $signed({6'd0, dead_zone_tap});
+
+    always_comb begin
+        up_plus    = sum_plus > zone_level;
+        down_plus  = sum_plus < -zone_level;
+        up_minus   = sum_minus > zone_level;
+        down_minus = sum_minus < -zone_level;
+        up_h2      = sum_h2 > zone_tap;
+        down_h2    = sum_h2 < -zone_tap;
+        up_h3      = sum_h3 > zone_tap;
+        down_h3    = sum_h3 < -zone_tap;
+
+        size_plus  = (coarse_plus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
+        size_minus = (coarse_minus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
+        next_plus  = step_level(threshold_plus, up_plus, down_plus, size_plus);
+        next_minus = step_level(threshold_minus, up_minus, down_minus, size_minus);
+        next_h2    = step_tap(h2, up_h2, down_h2);
+        next_h3    = step_tap(h3, up_h3, down_h3);
+
+        // h1 = (T+ - T-)/2, rounded, within 0..63
+        h1_raw = ({{2{next_plus[9]}}, next_plus} - {{2{next_minus[9]}}, next_minus} + 12'sd1) >>> 1;
+        if (h1_raw < 12'sd0)
+            next_h1 = '0;
+        else if (h1_raw > 12'sd63)
+            next_h1 = H1_TOP;
+        else
+            next_h1 = h1_raw[5:0];
+
+        level_sum  = {next_plus[9], next_plus} + {next_minus[9], next_minus};
+        level_ok   = level_sum >= $signed({2'b00, min_level, 1'b0});
+        valid      = count_plus >= {6'd0, n_min} && count_minus >= {6'd0, n_min};
+        quiet      = !(up_plus || down_plus || up_minus || down_minus || up_h2 || down_h2 || up_h3 || down_h3);
+        update_due = windows_since_update + 8'd1 >= trained_interval;
+        apply      = valid && (!trained || (level_ok && update_due));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            threshold_plus       <= '0;
+            threshold_minus      <= '0;
+            h1                   <= '0;
+            h2                   <= '0;
+            h3                   <= '0;
+            coarse_plus          <= 1'b1;
+            coarse_minus         <= 1'b1;
+            moved_plus           <= 1'b0;
+            moved_minus          <= 1'b0;
+            last_up_plus         <= 1'b0;
+            last_up_minus        <= 1'b0;
+            windows_since_update <= '0;
+            quiet_windows        <= '0;
+            los                  <= 1'b0;
+        end else if (clear) begin
+            threshold_plus       <= '0;
+            threshold_minus      <= '0;
+            h1                   <= '0;
+            h2                   <= '0;
+            h3                   <= '0;
+            coarse_plus          <= 1'b1;
+            coarse_minus         <= 1'b1;
+            moved_plus           <= 1'b0;
+            moved_minus          <= 1'b0;
+            last_up_plus         <= 1'b0;
+            last_up_minus        <= 1'b0;
+            windows_since_update <= '0;
+            quiet_windows        <= '0;
+            los                  <= 1'b0;
+        end else if (run && window_end) begin
+            if (apply) begin
+                threshold_plus  <= next_plus;
+                threshold_minus <= next_minus;
+                h1              <= next_h1;
+                h2              <= next_h2;
+                h3              <= next_h3;
+                // acquisition steps end at each level's first reversal
+                if (up_plus || down_plus) begin
+                    moved_plus   <= 1'b1;
+                    last_up_plus <= up_plus;
+                    if (moved_plus && last_up_plus != up_plus)
+                        coarse_plus <= 1'b0;
+                end
+                if (up_minus || down_minus) begin
+                    moved_minus   <= 1'b1;
+                    last_up_minus <= up_minus;
+                    if (moved_minus && last_up_minus != up_minus)
+                        coarse_minus <= 1'b0;
+                end
+            end
+            if (trained) begin
+                los                  <= !(valid && level_ok);
+                windows_since_update <= update_due ? 8'd0 : windows_since_update + 8'd1;
+                quiet_windows        <= '0;
+            end else if (valid && level_ok && quiet) begin
+                if (quiet_windows != DONE_WINDOWS)
+                    quiet_windows <= quiet_windows + 4'd1;
+            end else begin
+                quiet_windows <= '0;
+            end
+        end
+    end
+
+    assign done    = quiet_windows == DONE_WINDOWS;
+    assign at_rail = threshold_plus == LEVEL_TOP || threshold_plus == -LEVEL_TOP
+                  || threshold_minus == LEVEL_TOP || threshold_minus == -LEVEL_TOP
+                  || h1 == H1_TOP || h2 == TAP_TOP || h2 == -TAP_TOP || h3 == TAP_TOP || h3 == -TAP_TOP;
+
+endmodule
