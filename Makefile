@@ -107,8 +107,9 @@ rtl-reset: build/rtl/registers.v
 	$(call icarus,build/rtl-reset/reset.vvp,reset_tb,build/rtl/registers.v $(RTL_OWN) tb/reset/reset_tb.sv)
 
 # unit tests (tb/unit)
-rtl-unit:
+rtl-unit: build/rtl/registers.v
 	$(call icarus,build/rtl-unit/prbs.vvp,prbs_tb,rtl/prbs_checker.sv tb/unit/prbs_tb.sv)
+	$(call icarus,build/rtl-unit/training.vvp,training_tb,build/rtl/registers.v $(RTL_OWN) tb/unit/training_tb.sv)
 
 # the committed register block and map are what rtl/regs.rdl gives
 regs-check: regs-build

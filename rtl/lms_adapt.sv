@@ -1,10 +1,13 @@
 // Sign-sign LMS of the error threshold's two levels T+ and T-, and of the taps h1, h2 and h3.
 //
 // A window is a T+ block, with the error slicer at T+, then a T- block at T-. In each block the first
-// `blank` words are discarded; then every phase-0 sample that qualifies (d[n] = 1, and d[n-1] = 1 for T+
-// or 0 for T-) adds sign(e) to its level's accumulator, and sign(e) D[n-2] and sign(e) D[n-3] to the tap
-// accumulators. At the end of the window each code steps by one where its accumulator lies outside its
-// dead zone, and h1 = (T+ - T-)/2; codes move only in windows with n_min qualifying samples at each level.
+// `blank` words and the last TAIL words are not used; in between, every phase-0 sample that qualifies
+// (d[n] = 1, and d[n-1] = 1 for T+ or 0 for T-) adds sign(e) to its level's accumulator, and sign(e) D[n-2]
+// and sign(e) D[n-3] to the tap accumulators. In the tail of the T- block a short pipeline works out the
+// steps: each code moves by one where its accumulator lies outside its dead zone, h1 = (T+ - T-)/2, and
+// the codes change at the end of the window, in windows with n_min qualifying samples at each level.
+// Adaptation is done after DONE_WINDOWS windows in a row in which every loop is steady: inside its dead
+// zone, or stepping back over its last step (a level between two codes when the noise is small).
 
 module lms_adapt (
     input  logic              clk,
@@ -15,7 +18,7 @@ module lms_adapt (
     input  logic [15:0]       word,
     input  logic [3:0]        eword,
     input  logic [4:0]        blank,
-    input  logic [11:0]       window,
+    input  logic [10:0]       block,            // word clocks in a block; a window is two
     input  logic [9:0]        n_min,
     input  logic [7:0]        min_level,
     input  logic [9:0]        dead_zone_threshold,
@@ -28,23 +31,26 @@ module lms_adapt (
     output logic [5:0]        h1,
     output logic signed [5:0] h2,
     output logic signed [5:0] h3,
-    output logic              done,             // quiet for DONE_WINDOWS counted windows
+    output logic              done,             // steady for DONE_WINDOWS counted windows
     output logic              at_rail,
     output logic              los
 );
 
     localparam logic [3:0]        DONE_WINDOWS = 4'd8;
+    localparam logic [10:0]       TAIL         = 11'd5;
     localparam logic signed [9:0] LEVEL_TOP    = 10'sd255;
     localparam logic signed [5:0] TAP_TOP      = 6'sd31;
     localparam logic [5:0]        H1_TOP       = 6'd63;
 
-    logic [11:0]        position;               // word clock within the window
-    logic [11:0]        half;
-    logic [11:0]        offset;                 // word clock within the block
-    logic               window_end;
+    // block timing
+    logic [10:0]        remaining;              // words left in the block after this one
+    logic [4:0]         elapsed;                // words since the block began, saturating
+    logic [10:0]        block_last;
     logic               block_end;
+    logic               window_end;
     logic               sampling;
 
+    // this word's qualifying samples
     logic [2:0]         previous_tail;          // bits 13..15 of the previous word
     logic [18:0]        bits;
     logic [3:0]         qualify;
@@ -52,7 +58,14 @@ module lms_adapt (
     logic signed [3:0]  word_level;
     logic signed [3:0]  word_h2;
     logic signed [3:0]  word_h3;
+    logic               sample_taken;
+    logic               sample_plus;
+    logic [2:0]         sample_count;
+    logic signed [3:0]  sample_level;
+    logic signed [3:0]  sample_h2;
+    logic signed [3:0]  sample_h3;
 
+    // accumulators
     logic [15:0]        count_plus;
     logic [15:0]        count_minus;
     logic signed [15:0] sum_plus;
@@ -60,27 +73,28 @@ module lms_adapt (
     logic signed [15:0] sum_h2;
     logic signed [15:0] sum_h3;
 
+    // steps, worked out in the tail of the T- block
     logic signed [15:0] zone_level;
     logic signed [15:0] zone_tap;
     logic               up_plus, down_plus, up_minus, down_minus;
     logic               up_h2, down_h2, up_h3, down_h3;
+    logic               valid;
     logic [3:0]         size_plus, size_minus;
     logic signed [9:0]  next_plus, next_minus;
     logic signed [5:0]  next_h2, next_h3;
-    logic signed [10:0] level_sum;
+    logic               steady;
     logic signed [11:0] h1_raw;
+    logic signed [10:0] level_sum;
     logic [5:0]         next_h1;
-    logic               valid;
     logic               level_ok;
-    logic               quiet;
     logic               update_due;
     logic               apply;
 
     logic               coarse_plus, coarse_minus;
-    logic               moved_plus, moved_minus;
-    logic               last_up_plus, last_up_minus;
+    logic               moved_plus, moved_minus, moved_h2, moved_h3;
+    logic               last_up_plus, last_up_minus, last_up_h2, last_up_h3;
     logic [7:0]         windows_since_update;
-    logic [3:0]         quiet_windows;
+    logic [3:0]         steady_windows;
 
     function automatic logic signed [9:0] step_level(input logic signed [9:0] code, input logic up,
                                                      input logic down, input logic [3:0] size);
@@ -106,21 +120,39 @@ module lms_adapt (
         return code;
     endfunction
 
-    // window timing
-    assign half       = {1'b0, window[11:1]};
-    assign block_plus = position < half;
-    assign offset     = block_plus ? position : position - half;
-    assign window_end = {1'b0, position} + 13'd1 >= {1'b0, window};
-    assign block_end  = window_end || position + 12'd1 == half;
-    assign sampling   = run && !block_end && offset >= {7'd0, blank};
+    // a loop is steady when it holds, or steps back over its last step
+    function automatic logic steady_loop(input logic up, input logic down, input logic moved,
+                                         input logic last_up);
+        return !(up || down) || (moved && last_up != up);
+    endfunction
+
+    // block timing
+    assign block_last = block - 11'd1;
+    assign block_end  = remaining == '0;
+    assign window_end = run && !block_plus && block_end;
+    assign sampling   = run && elapsed >= blank && remaining >= TAIL;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            position      <= '0;
+            block_plus    <= 1'b1;
+            remaining     <= '0;
+            elapsed       <= '0;
             previous_tail <= '0;
         end else begin
-            position      <= (clear || !run || window_end) ? 12'd0 : position + 12'd1;
             previous_tail <= word[15:13];
+            if (clear || !run) begin
+                block_plus <= 1'b1;
+                remaining  <= block_last;
+                elapsed    <= '0;
+            end else if (block_end) begin
+                block_plus <= !block_plus;
+                remaining  <= block_last;
+                elapsed    <= '0;
+            end else begin
+                remaining <= remaining - 11'd1;
+                if (elapsed != '1)
+                    elapsed <= elapsed + 5'd1;
+            end
         end
     end
 
@@ -143,6 +175,24 @@ module lms_adapt (
         end
     end
 
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sample_taken <= 1'b0;
+            sample_plus  <= 1'b0;
+            sample_count <= '0;
+            sample_level <= '0;
+            sample_h2    <= '0;
+            sample_h3    <= '0;
+        end else begin
+            sample_taken <= sampling && !clear;
+            sample_plus  <= block_plus;
+            sample_count <= word_count;
+            sample_level <= word_level;
+            sample_h2    <= word_h2;
+            sample_h3    <= word_h3;
+        end
+    end
+
     // accumulators
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -159,56 +209,80 @@ module lms_adapt (
             sum_minus   <= '0;
             sum_h2      <= '0;
             sum_h3      <= '0;
-        end else if (sampling) begin
-            if (block_plus) begin
-                count_plus <= count_plus + {13'd0, word_count};
-                sum_plus   <= sum_plus + {{12{word_level[3]}}, word_level};
+        end else if (sample_taken) begin
+            if (sample_plus) begin
+                count_plus <= count_plus + {13'd0, sample_count};
+                sum_plus   <= sum_plus + {{12{sample_level[3]}}, sample_level};
             end else begin
-                count_minus <= count_minus + {13'd0, word_count};
-                sum_minus   <= sum_minus + {{12{word_level[3]}}, word_level};
+                count_minus <= count_minus + {13'd0, sample_count};
+                sum_minus   <= sum_minus + {{12{sample_level[3]}}, sample_level};
             end
-            sum_h2 <= sum_h2 + {{12{word_h2[3]}}, word_h2};
-            sum_h3 <= sum_h3 + {{12{word_h3[3]}}, word_h3};
+            sum_h2 <= sum_h2 + {{12{sample_h2[3]}}, sample_h2};
+            sum_h3 <= sum_h3 + {{12{sample_h3[3]}}, sample_h3};
         end
     end
 
-    // steps at the end of the window
+    // steps: decisions, then proposed codes, then h1 and the level test, each a register stage; the
+    // accumulators hold through the tail, so every stage is settled at the end of the window
     assign zone_level = $signed({6'd0, dead_zone_threshold});
     assign zone_tap   = $signed({6'd0, dead_zone_tap});
+    assign size_plus  = (coarse_plus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
+    assign size_minus = (coarse_minus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
+    assign h1_raw     = ({{2{next_plus[9]}}, next_plus} - {{2{next_minus[9]}}, next_minus} + 12'sd1) >>> 1;
+    assign level_sum  = {next_plus[9], next_plus} + {next_minus[9], next_minus};
 
-    always_comb begin
-        up_plus    = sum_plus > zone_level;
-        down_plus  = sum_plus < -zone_level;
-        up_minus   = sum_minus > zone_level;
-        down_minus = sum_minus < -zone_level;
-        up_h2      = sum_h2 > zone_tap;
-        down_h2    = sum_h2 < -zone_tap;
-        up_h3      = sum_h3 > zone_tap;
-        down_h3    = sum_h3 < -zone_tap;
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            up_plus    <= 1'b0;
+            down_plus  <= 1'b0;
+            up_minus   <= 1'b0;
+            down_minus <= 1'b0;
+            up_h2      <= 1'b0;
+            down_h2    <= 1'b0;
+            up_h3      <= 1'b0;
+            down_h3    <= 1'b0;
+            valid      <= 1'b0;
+            next_plus  <= '0;
+            next_minus <= '0;
+            next_h2    <= '0;
+            next_h3    <= '0;
+            steady     <= 1'b0;
+            next_h1    <= '0;
+            level_ok   <= 1'b0;
+        end else begin
+            up_plus    <= sum_plus > zone_level;
+            down_plus  <= sum_plus < -zone_level;
+            up_minus   <= sum_minus > zone_level;
+            down_minus <= sum_minus < -zone_level;
+            up_h2      <= sum_h2 > zone_tap;
+            down_h2    <= sum_h2 < -zone_tap;
+            up_h3      <= sum_h3 > zone_tap;
+            down_h3    <= sum_h3 < -zone_tap;
+            valid      <= count_plus >= {6'd0, n_min} && count_minus >= {6'd0, n_min};
 
-        size_plus  = (coarse_plus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
-        size_minus = (coarse_minus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
-        next_plus  = step_level(threshold_plus, up_plus, down_plus, size_plus);
-        next_minus = step_level(threshold_minus, up_minus, down_minus, size_minus);
-        next_h2    = step_tap(h2, up_h2, down_h2);
-        next_h3    = step_tap(h3, up_h3, down_h3);
+            next_plus  <= step_level(threshold_plus, up_plus, down_plus, size_plus);
+            next_minus <= step_level(threshold_minus, up_minus, down_minus, size_minus);
+            next_h2    <= step_tap(h2, up_h2, down_h2);
+            next_h3    <= step_tap(h3, up_h3, down_h3);
+            steady     <= steady_loop(up_plus, down_plus, moved_plus, last_up_plus)
+                       && steady_loop(up_minus, down_minus, moved_minus, last_up_minus)
+                       && steady_loop(up_h2, down_h2, moved_h2, last_up_h2)
+                       && steady_loop(up_h3, down_h3, moved_h3, last_up_h3);
 
-        // h1 = (T+ - T-)/2, rounded, within 0..63
-        h1_raw = ({{2{next_plus[9]}}, next_plus} - {{2{next_minus[9]}}, next_minus} + 12'sd1) >>> 1;
-        if (h1_raw < 12'sd0)
-            next_h1 = '0;
-        else if (h1_raw > 12'sd63)
-            next_h1 = H1_TOP;
-        else
-            next_h1 = h1_raw[5:0];
-
-        level_sum  = {next_plus[9], next_plus} + {next_minus[9], next_minus};
-        level_ok   = level_sum >= $signed({2'b00, min_level, 1'b0});
-        valid      = count_plus >= {6'd0, n_min} && count_minus >= {6'd0, n_min};
-        quiet      = !(up_plus || down_plus || up_minus || down_minus || up_h2 || down_h2 || up_h3 || down_h3);
-        update_due = windows_since_update + 8'd1 >= trained_interval;
-        apply      = valid && (!trained || (level_ok && update_due));
+            // h1 = (T+ - T-)/2, rounded, within 0..63
+            if (h1_raw < 12'sd0)
+                next_h1 <= '0;
+            else if (h1_raw > 12'sd63)
+                next_h1 <= H1_TOP;
+            else
+                next_h1 <= h1_raw[5:0];
+            level_ok <= level_sum >= $signed({2'b00, min_level, 1'b0});
+        end
     end
+
+    // codes, at the end of the window
+    assign update_due = windows_since_update + 8'd1 >= trained_interval;
+    assign apply      = valid && (!trained || (level_ok && update_due));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -221,10 +295,14 @@ module lms_adapt (
             coarse_minus         <= 1'b1;
             moved_plus           <= 1'b0;
             moved_minus          <= 1'b0;
+            moved_h2             <= 1'b0;
+            moved_h3             <= 1'b0;
             last_up_plus         <= 1'b0;
             last_up_minus        <= 1'b0;
+            last_up_h2           <= 1'b0;
+            last_up_h3           <= 1'b0;
             windows_since_update <= '0;
-            quiet_windows        <= '0;
+            steady_windows       <= '0;
             los                  <= 1'b0;
         end else if (clear) begin
             threshold_plus       <= '0;
@@ -236,12 +314,16 @@ module lms_adapt (
             coarse_minus         <= 1'b1;
             moved_plus           <= 1'b0;
             moved_minus          <= 1'b0;
+            moved_h2             <= 1'b0;
+            moved_h3             <= 1'b0;
             last_up_plus         <= 1'b0;
             last_up_minus        <= 1'b0;
+            last_up_h2           <= 1'b0;
+            last_up_h3           <= 1'b0;
             windows_since_update <= '0;
-            quiet_windows        <= '0;
+            steady_windows       <= '0;
             los                  <= 1'b0;
-        end else if (run && window_end) begin
+        end else if (window_end) begin
             if (apply) begin
                 threshold_plus  <= next_plus;
                 threshold_minus <= next_minus;
@@ -261,21 +343,29 @@ module lms_adapt (
                     if (moved_minus && last_up_minus != up_minus)
                         coarse_minus <= 1'b0;
                 end
+                if (up_h2 || down_h2) begin
+                    moved_h2   <= 1'b1;
+                    last_up_h2 <= up_h2;
+                end
+                if (up_h3 || down_h3) begin
+                    moved_h3   <= 1'b1;
+                    last_up_h3 <= up_h3;
+                end
             end
             if (trained) begin
                 los                  <= !(valid && level_ok);
                 windows_since_update <= update_due ? 8'd0 : windows_since_update + 8'd1;
-                quiet_windows        <= '0;
-            end else if (valid && level_ok && quiet) begin
-                if (quiet_windows != DONE_WINDOWS)
-                    quiet_windows <= quiet_windows + 4'd1;
+                steady_windows       <= '0;
+            end else if (valid && level_ok && steady) begin
+                if (steady_windows != DONE_WINDOWS)
+                    steady_windows <= steady_windows + 4'd1;
             end else begin
-                quiet_windows <= '0;
+                steady_windows <= '0;
             end
         end
     end
 
-    assign done    = quiet_windows == DONE_WINDOWS;
+    assign done    = steady_windows == DONE_WINDOWS;
     assign at_rail = threshold_plus == LEVEL_TOP || threshold_plus == -LEVEL_TOP
                   || threshold_minus == LEVEL_TOP || threshold_minus == -LEVEL_TOP
                   || h1 == H1_TOP || h2 == TAP_TOP || h2 == -TAP_TOP || h3 == TAP_TOP || h3 == -TAP_TOP;

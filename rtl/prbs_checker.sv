@@ -34,9 +34,8 @@ module prbs_checker #(
     logic [4:0]        trailing_zeros;
     logic              zeros_hit;
     logic [6:0]        run_through;
-    logic [15:0]       counted;
+    logic [4:0]        word_errors;
     logic [4:0]        counted_bits;
-    logic [32:0]       errors_sum;
 
     // prediction: from the received bits, or from the predictions once locked
     always_comb begin
@@ -88,24 +87,23 @@ module prbs_checker #(
         end
     end
 
-    // error count, one stage after the comparison
+    // error count: bits counted in one stage, added in the next; it stops at the top (within 32)
     always_comb begin
-        counted_bits = '0;
+        word_errors = '0;
         for (int j = 0; j < 16; j++)
-            counted_bits = counted_bits + {4'd0, counted[j]};
-        errors_sum = {1'b0, errors} + {28'd0, counted_bits};
+            word_errors = word_errors + {4'd0, mismatch[j]};
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            counted <= '0;
-            errors  <= '0;
+            counted_bits <= '0;
+            errors       <= '0;
         end else if (clear) begin
-            counted <= '0;
-            errors  <= '0;
+            counted_bits <= '0;
+            errors       <= '0;
         end else begin
-            counted <= lock ? mismatch : '0;
-            errors  <= errors_sum[32] ? '1 : errors_sum[31:0];
+            counted_bits <= lock ? word_errors : 5'd0;
+            errors       <= (errors[31:5] == '1) ? '1 : errors + {27'd0, counted_bits};
         end
     end
 

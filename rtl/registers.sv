@@ -21,7 +21,7 @@ module registers (
     output logic              manual,
     output logic [2:0]        ctle,
     output logic [4:0]        blank,
-    output logic [11:0]       window,
+    output logic [10:0]       block,
     output logic [15:0]       calibrate_timeout,
     output logic [15:0]       adapt_timeout,
     output logic [9:0]        n_min,
@@ -63,7 +63,7 @@ module registers (
     unaroll_regs_pkg::unaroll_regs__in_t  hwif_in;
     unaroll_regs_pkg::unaroll_regs__out_t hwif_out;
 
-    unaroll_regs block (
+    unaroll_regs generated (
         .clk           (clk),
         .arst_n        (rst_n),
         .s_apb_psel    (s_apb_psel),
@@ -85,7 +85,7 @@ module registers (
     assign manual              = hwif_out.control.manual.value;
     assign ctle                = hwif_out.control.ctle.value;
     assign blank               = hwif_out.timing.blank.value;
-    assign window              = hwif_out.timing.window.value;
+    assign block               = hwif_out.timing.block.value;
     assign calibrate_timeout   = hwif_out.timeouts.calibrate.value;
     assign adapt_timeout       = hwif_out.timeouts.adapt.value;
     assign n_min               = hwif_out.window_tests.n_min.value;

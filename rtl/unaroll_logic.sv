@@ -45,7 +45,7 @@ module unaroll_logic (
     logic              start;
     logic              manual;
     logic [4:0]        blank;
-    logic [11:0]       window;
+    logic [10:0]       block;
     logic [15:0]       calibrate_timeout;
     logic [15:0]       adapt_timeout;
     logic [9:0]        n_min;
@@ -137,7 +137,7 @@ module unaroll_logic (
         .word                (word),
         .eword               (eword),
         .blank               (blank),
-        .window              (window),
+        .block               (block),
         .n_min               (n_min),
         .min_level           (min_level),
         .dead_zone_threshold (dead_zone_threshold),
@@ -243,7 +243,7 @@ module unaroll_logic (
         .manual              (manual),
         .ctle                (ctle),
         .blank               (blank),
-        .window              (window),
+        .block               (block),
         .calibrate_timeout   (calibrate_timeout),
         .adapt_timeout       (adapt_timeout),
         .n_min               (n_min),

@@ -212,9 +212,9 @@ module unaroll_regs (
                 logic load_next;
             } blank;
             struct {
-                logic [11:0] next;
+                logic [10:0] next;
                 logic load_next;
-            } window;
+            } block;
         } timing;
         struct {
             struct {
@@ -324,8 +324,8 @@ module unaroll_regs (
                 logic [4:0] value;
             } blank;
             struct {
-                logic [11:0] value;
-            } window;
+                logic [10:0] value;
+            } block;
         } timing;
         struct {
             struct {
@@ -495,29 +495,29 @@ module unaroll_regs (
         end
     end
     assign hwif_out.timing.blank.value = field_storage.timing.blank.value;
-    // Field: unaroll_regs.timing.window
+    // Field: unaroll_regs.timing.block
     always_comb begin
-        automatic logic [11:0] next_c;
+        automatic logic [10:0] next_c;
         automatic logic load_next_c;
-        next_c = field_storage.timing.window.value;
+        next_c = field_storage.timing.block.value;
         load_next_c = '0;
         if(decoded_reg_strb.timing && decoded_req_is_wr) begin // SW write
-            next_c = (field_storage.timing.window.value & ~decoded_wr_biten[27:16]) | (decoded_wr_data[27:16] & decoded_wr_biten[27:16]);
+            next_c = (field_storage.timing.block.value & ~decoded_wr_biten[26:16]) | (decoded_wr_data[26:16] & decoded_wr_biten[26:16]);
             load_next_c = '1;
         end
-        field_combo.timing.window.next = next_c;
-        field_combo.timing.window.load_next = load_next_c;
+        field_combo.timing.block.next = next_c;
+        field_combo.timing.block.load_next = load_next_c;
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.timing.window.value <= 12'h80;
+            field_storage.timing.block.value <= 11'h40;
         end else begin
-            if(field_combo.timing.window.load_next) begin
-                field_storage.timing.window.value <= field_combo.timing.window.next;
+            if(field_combo.timing.block.load_next) begin
+                field_storage.timing.block.value <= field_combo.timing.block.next;
             end
         end
     end
-    assign hwif_out.timing.window.value = field_storage.timing.window.value;
+    assign hwif_out.timing.block.value = field_storage.timing.block.value;
     // Field: unaroll_regs.timeouts.calibrate
     always_comb begin
         automatic logic [15:0] next_c;
@@ -648,7 +648,7 @@ module unaroll_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.dead_zones.tap.value <= 10'h18;
+            field_storage.dead_zones.tap.value <= 10'h20;
         end else begin
             if(field_combo.dead_zones.tap.load_next) begin
                 field_storage.dead_zones.tap.value <= field_combo.dead_zones.tap.next;
@@ -965,7 +965,7 @@ module unaroll_regs (
         end
         if(rd_mux_addr == 8'h4) begin
             readback_data_var[4:0] = field_storage.timing.blank.value;
-            readback_data_var[27:16] = field_storage.timing.window.value;
+            readback_data_var[26:16] = field_storage.timing.block.value;
         end
         if(rd_mux_addr == 8'h8) begin
             readback_data_var[15:0] = field_storage.timeouts.calibrate.value;

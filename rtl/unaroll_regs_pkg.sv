@@ -146,12 +146,12 @@ package unaroll_regs_pkg;
     } unaroll_regs__timing__blank__out_t;
 
     typedef struct {
-        logic [11:0] value;
-    } unaroll_regs__timing__window__out_t;
+        logic [10:0] value;
+    } unaroll_regs__timing__block__out_t;
 
     typedef struct {
         unaroll_regs__timing__blank__out_t blank;
-        unaroll_regs__timing__window__out_t window;
+        unaroll_regs__timing__block__out_t block;
     } unaroll_regs__timing__out_t;
 
     typedef struct {

@@ -87,15 +87,15 @@ Don't override. Generated from: unaroll_regs
 | Bits|Identifier|Access|Reset|Name|
 |-----|----------|------|-----|----|
 | 4:0 |   blank  |  rw  | 0x8 |  — |
-|27:16|  window  |  rw  | 0x80|  — |
+|26:16|   block  |  rw  | 0x40|  — |
 
 #### blank field
 
 <p>Word clocks discarded after each code change or force change, in calibration and adaptation. Must exceed the lane's code-to-word latency by at least one.</p>
 
-#### window field
+#### block field
 
-<p>Word clocks in an adaptation window: a T+ block of window/2, then a T- block.</p>
+<p>Word clocks in each block of an adaptation window; a window is a T+ block, then a T- block.</p>
 
 ### timeouts register
 
@@ -144,7 +144,7 @@ Don't override. Generated from: unaroll_regs
 | Bits|Identifier|Access|Reset|Name|
 |-----|----------|------|-----|----|
 | 9:0 | threshold|  rw  | 0x18|  — |
-|25:16|    tap   |  rw  | 0x18|  — |
+|25:16|    tap   |  rw  | 0x20|  — |
 
 #### threshold field
 
