@@ -149,6 +149,11 @@ module training_tb;
         eq = errors[3:2];
     end
 
+    // calibration time, from reset or a restart to the end of cal
+    integer cal_start = 0;
+    always @(posedge cal) cal_start = cycle;
+    always @(negedge cal) if (rst_n) $display("calibration: %0d word clocks", cycle - cal_start);
+
     // registers
     task automatic apb(input logic write, input logic [7:0] address, input logic [31:0] data,
                        output logic [31:0] read);

@@ -1,49 +1,314 @@
-# Training sequence and logic interface (specification for the logic, not built yet)
+# Training logic
 
-The SystemVerilog logic (8:16, training sequencer with SS-LMS, PRBS7/PRBS31 checkers, register block),
-the model and the mismatch bench are not built yet; they stand in `signoff/pending`. This page holds the
-rules they must follow, beyond the plan's section "Training" (shared `architecture.md`), including the
-cases of the second design review (issue 5) that apply to parts not built yet. The rules are written
-here so that the parts are built with them; nothing below has been simulated.
+The logic behind the demux runs on the 1 GHz word clock. It widens the demux's bytes to a 16-bit word,
+calibrates the offset of every slicer, adapts the error threshold and the taps h1, h2 and h3 by sign-sign
+LMS, keeps adapting once trained, checks PRBS7 and PRBS31, and holds the registers through which a host
+or a bench sets and reads all of this. It is synthesisable SystemVerilog in `rtl/`, one module a file,
+with one clock domain. This page is its design document: the ports, the training sequence and its timing,
+the states and flags, the registers and the reasons for the choices. The register map itself is
+`doc/registers.md`.
 
-## Handover from the demux (built; issue 5, case 2)
+| file | module | what it does |
+|---|---|---|
+| `rtl/unaroll_logic.sv` | `unaroll_logic` | top: the blocks below, wired |
+| `rtl/reset_sync.sv` | `reset_sync` | asserts reset at once, releases it on the second rising edge of clk |
+| `rtl/word_capture.sv` | `word_capture` | 8:16, the earlier byte on clk's falling edge, the later one on its rising edge |
+| `rtl/sequencer.sv` | `sequencer` | states, time-outs, flags, and the registers that drive every code to the lane |
+| `rtl/trim_search.sv` | `trim_search` | the offset-trim search of the nine slicers |
+| `rtl/lms_adapt.sv` | `lms_adapt` | sign-sign LMS of T+, T-, h1, h2 and h3 |
+| `rtl/prbs_checker.sv` | `prbs_checker` | PRBS checker on the word (two instances: PRBS7 and PRBS31) |
+| `rtl/registers.sv` | `registers` | the generated register block with its interface as plain ports |
+| `rtl/regs.rdl` | | the registers, in SystemRDL |
+| `rtl/unaroll_regs.sv`, `rtl/unaroll_regs_pkg.sv` | `unaroll_regs` | generated from `rtl/regs.rdl` by `make regs` (peakrdl-regblock, APB4) |
 
-- The demux loads its byte register (q7..q0, eq1 eq0) on clkb's rising edge, 2 UI after the byte's last
-  sample; q and eq change one flop delay after that edge.
-- clkb's falling edge sits in the middle of q's 500 ps stable window. **The logic samples q and eq on
-  clkb's falling edge.** clkw (1 GHz) toggles on clkb's falling edge, so its edges also sit mid-window.
-- The lane measures that window at every corner: `handover_slack_ps` (the least of setup and hold side
-  around clkb's falling edge, with no flop time subtracted), row `handover` of `signoff/unaroll.toml`
-  (at least 100 ps). When the flow is built, its input delays for q and eq take this window (the least
-  and largest q change relative to clkb's falling edge) as their minimum and maximum.
+## Ports
 
-## Sequencer rules (issue 5, cases 1 and 3)
+This is the contract between `rtl/` and the model; the names are fixed.
 
-1. CALIBRATE as the plan says (cal on, h1 and taps at 0, muxes forced to P then N, majority of 16, a code
-   at its rail with a one-sided output raises that slicer's `cal_fail`; time-out 4,096 word clocks).
-2. ADAPT as the plan says (T+ on d[n]=1, d[n-1]=1; T- on d[n]=1, d[n-1]=0; blanking after each switch;
-   h1 = (T+ - T-)/2; h2, h3 by sign-sign products; dead zones), with these additions:
-   - **A window counts towards "done" only when it held at least N_MIN qualifying samples for T+ and
-     at least N_MIN for T-** (N_MIN a register, default 16). With an idle far end (all zeros) or an idle
-     1010 pattern, one of the two never qualifies, no window counts, and the time-out raises
-     `adapt_fail`: the sequencer stops in FAILED, never TRAINED.
-   - **TRAINED needs a minimum data level**: (T+ + T-)/2 at or above a register threshold (default
-     the code of 40 mV). A dead input that somehow dithers near zero fails here.
-   - **The loops keep running in TRAINED** (T, h1, h2, h3, at a slower update rate from a register), so
-     a lane trained cold follows its gain as it warms. A code reaching its rail in TRAINED raises
-     `adapt_fail` as a flag without leaving TRAINED.
-3. The PRBS7 and PRBS31 checkers **refuse to lock on an all-zero stream** (a self-synchronising checker
-   seeded with zeros predicts zeros forever): lock needs at least one 1 in the seed window, and a
-   stream of 64 consecutive zeros after lock drops the lock and counts as errors.
+| port | dir | width | meaning |
+|---|---|---|---|
+| `clk` | in | 1 | clkw, the 1 GHz word clock from the demux. clkw toggles on clkb's falling edge, where the demux's byte `q`/`eq` is stable, so the logic samples `q` and `eq` on both edges of `clk`: the byte taken on the falling edge is the earlier byte of the word, the byte on the rising edge the later one. |
+| `rst_n` | in | 1 | asynchronous reset, active low, released synchronously inside the logic |
+| `q` | in | 8 | demux byte; `q[0]` is the earliest bit (sampled by slice 0 on ck0), `q[k]` by slice k mod 4 |
+| `eq` | in | 2 | error bits of the byte: `eq[0]` for the sample of `q[0]`, `eq[1]` for `q[4]` (the error slicer runs on phase 0 only); 1 = the sample lay above the error threshold T |
+| APB4 slave | in/out | | `s_apb_psel`, `s_apb_penable`, `s_apb_pwrite`, `s_apb_paddr` (8), `s_apb_pwdata` (32), `s_apb_pstrb` (4), `s_apb_pprot` (3), `s_apb_pready`, `s_apb_prdata` (32), `s_apb_pslverr`, clocked by `clk` |
+| `word` | out | 16 | the last 16 bits received, `word[0]` earliest |
+| `eword` | out | 4 | their error bits (bits 0, 4, 8, 12 of the word) |
+| `ctle` | out | 3 | CTLE code c2..c0 (a register, not adapted) |
+| `cal` | out | 1 | 1: CTLE inputs off the pads, gates tied to vcm (calibration) |
+| `frc`, `fsel` | out | 1, 1 | mux force: `frc` = 1 makes every slice's d show its P slicer (`fsel` = 1) or its N slicer (`fsel` = 0) |
+| `h1` | out | 6 | h1 magnitude code (P slicers at +h1, N at -h1) |
+| `h2`, `h3` | out | 6, 6 | taps, sign-magnitude: bit 5 = sign (1 = negative), bits 4..0 = magnitude |
+| `thr` | out | 9 | error threshold T, sign-magnitude: bit 8 = sign, bits 7..0 = magnitude, in the same unit as h1 |
+| `trim` | out | 9 x 7 | packed `logic [8:0][6:0]`; `trim[i][6]` = sign (1 = negative), `trim[i][5:0]` = magnitude; i = 0 s0P, 1 s0N, 2 s1P, 3 s1N, 4 s2P, 5 s2N, 6 s3P, 7 s3N, 8 error slicer |
+| `trained`, `failed`, `los` | out | 1 each | sequencer state flags (also in the registers) |
+| `cal_fail` | out | 9 | per slicer, same index as `trim` |
+| `adapt_fail` | out | 1 | |
 
-Logic-bench scenarios owed with these rules (not built; pending): idle far end (all zeros), idle 1010,
-both raising `adapt_fail` and never TRAINED; PRBS lock refused on zeros. Model run owed: train with 0 C
-fits, move to 105 C fits with the loops running, and check the eye.
+The codes to the lane (`ctle`, `cal`, `frc`, `fsel`, `h1`, `h2`, `h3`, `thr`, `trim`), `word`, `eword`,
+`cal_fail` and `adapt_fail` come straight from flops clocked on the rising edge of `clk`. `trained`,
+`failed` and `los` are decoded from the sequencer's state register, and the APB outputs from the register
+block's flops.
 
-## Mismatch bench rules (issue 5, case 4)
+The senses are those of the transistors:
 
-- `delvtrand` at 12 mV / sqrt(nfin) sigma on every transistor of the CTLE, summers and slicers **and of
-  thrdac and trimdac**, with fixed seeds.
-- After trimming at h1 = 0, each slicer's threshold error is also measured at its trained h1 code
-  (the lane's h1 code at that corner) and held to the same 8 mV as the offset row; the mismatch bench
-  prints it as `thr_err_trained_mv`.
+- A slicer decides 1 when `v_in - thr_code*LSB - offset > 0`. A positive (sign 0) trim or threshold code
+  raises that slicer's threshold, so it gives fewer ones. In calibration a majority of ones steps the
+  trim code up.
+- Slice k's P slicer decides against +h1 and its N slicer against -h1; its mux gives
+  `d[n] = d[n-1] ? P : N` unless forced.
+- The error slicer gives e = 1 when the summer-0 sample lies above T (T signed).
+- The summer gives `A*x - t2*D2 - t3*D3`, with D = +1 when the decision was 1 and -1 when it was 0, and
+  `t = (+1 for sign 0, -1 for sign 1) * magnitude * tap_LSB`. A positive h2 code cancels a positive
+  post-cursor h2.
+- h1 and T share one unit: the h1 code is (T+ - T-)/2 in codes, and the data level is (T+ + T-)/2.
+
+## From bytes to words
+
+The demux loads its byte register on clkb's rising edge, and q and eq change one flop delay later.
+clkb's falling edge sits in the middle of the byte's 500 ps stable window, and clkw toggles there, so both
+edges of `clk` fall mid-window. The lane measures that window at every corner (`handover_slack_ps`, row
+`handover` of `signoff/unaroll.toml`); the logic's flow, when it is built, takes it as the input delay of
+q and eq.
+
+`word_capture` takes the earlier byte on the falling edge of `clk` and loads `word` and `eword` with both
+bytes on the next rising edge. The falling-edge register feeds the word register with no logic between
+them, because that path has half a word clock. A word leaves its register on the rising edge of `clk`
+three quarters of a word clock after the demux loaded its earlier byte. Nothing in the logic depends on
+which pair of bytes makes a word: bit j of the word always comes from slice j mod 4, and the checkers and
+loops work on the stream.
+
+## Training sequence
+
+After reset the sequencer calibrates at once; with the reset values of the registers, training runs to
+TRAINED without a register write. A write of 1 to `control.start` restarts it from calibration, clearing
+the flags and the codes. The sequencer's states:
+
+| state | code | cal | frc | fsel | h1, h2, h3, T | what happens | next |
+|---|---|---|---|---|---|---|---|
+| IDLE | 0 | manual | manual | manual | manual registers | codes from the manual registers | CAL_P on start, once `manual` is 0 |
+| CAL_P | 1 | 1 | 1 | 1 | 0 | trim search of the four P slicers and the error slicer | CAL_N when they have settled; FAILED at the calibration time-out |
+| CAL_N | 2 | 1 | 1 | 0 | 0 | trim search of the four N slicers, and of the error slicer if it has not settled | ADAPT when they have settled with no cal_fail, otherwise FAILED; FAILED at the time-out |
+| ADAPT | 3 | 0 | 0 | 0 | adapted | LMS of T+, T-, h2 and h3, h1 from T+ and T- | TRAINED when done; FAILED with a code at its rail or at the adaptation time-out |
+| TRAINED | 4 | 0 | 0 | 0 | adapted | LMS at a slower rate; los when the signal is gone | stays |
+| FAILED | 5 | 0 | 0 | 0 | held | nothing | stays |
+
+Setting `control.manual` sends the sequencer to IDLE from any state, and the lane's codes, cal, frc and
+fsel then come from the manual registers. The flags:
+
+| flag | raised when | cleared |
+|---|---|---|
+| `trained` | in TRAINED | on leaving it (start, manual) |
+| `failed` | in FAILED | on leaving it |
+| `cal_fail[i]` | slicer i's trim code sits at its rail (+-63) with the majority of its decisions still asking to go further, or slicer i has not settled at the calibration time-out | at start |
+| `adapt_fail` | in ADAPT: a code at its rail, or the adaptation time-out (then FAILED); in TRAINED: a code at its rail (the state stays TRAINED) | at start |
+| `los` | in TRAINED: the last window failed the N_MIN test or the least data level, so every code holds | when a window passes both |
+
+The rails are T+ and T- at +-255, h1 at 63, h2 and h3 at +-31, and the trims at +-63. A failed
+calibration always ends in FAILED, never TRAINED.
+
+### Calibration
+
+With cal on the CTLE's inputs are off the pads and each slicer sees only its offset and its threshold.
+The muxes are forced, so that word bits k, k+4, k+8 and k+12 are slice k's P decisions in CAL_P and its
+N decisions in CAL_N; the error bits carry the error slicer's decisions, with T = 0, in both states.
+`trim_search` works in steps. A step discards `blank` words, counts each slicer's ones over the next four
+words (16 decisions), and on the word after that moves every searched slicer's trim code by one: up for a
+majority of ones, down for a majority of zeros, no move for a tie. A slicer has settled when its code has
+turned back or tied twice; a slicer at its rail with the majority still asking to go further has settled
+and failed. A step takes `blank` + 5 word clocks, so a slicer needs at most 66 steps and the calibration
+at most 2 x 66 x 13 = 1,716 word clocks at the reset values, well within its time-out. With offsets
+of up to 20 mV and a 1.2 mV trim step the unit test calibrates in 483 to 500 word clocks. The settled
+code lies within one step of balance, plus the noise's share.
+
+### Adaptation
+
+`lms_adapt` works in windows of two blocks of `block` word clocks. In the first block the error slicer
+sits at T+, in the second at T-. In each block the first `blank` words and the last five words are not
+used. From the others the engine takes each phase-0 sample (word bits 0, 4, 8 and 12) with d[n] = 1 and
+d[n-1] = 1 in the T+ block, or d[n] = 1 and d[n-1] = 0 in the T- block. Each such qualifying sample adds
+
+- sign(e) to the accumulator of its level (e = 1 counts +1, e = 0 counts -1),
+- sign(e) D[n-2] to the h2 accumulator and sign(e) D[n-3] to the h3 accumulator,
+
+and one to its level's count. The decisions d[n-1], d[n-2] and d[n-3] of word bit 0 come from the
+previous word.
+
+In the last five words of the T- block a three-stage pipeline works out the steps, and the codes change
+on the last edge of the window, together with the switch back to T+. A level steps by one code where its
+accumulator lies outside `dead_zones.threshold`, a tap where its accumulator lies outside
+`dead_zones.tap`. A positive accumulator moves its code up: for a level because the samples lay above
+it, for a tap because the samples rose with D[n-2] or D[n-3], which a larger positive tap code cancels.
+Then h1 = (T+ - T- + 1)/2, rounded down and held within 0 to 63. Codes move only in windows with at least
+`n_min` qualifying samples for T+ and for T-.
+
+While T+ or T- first approaches its level, it steps by `rates.acquire_step` codes (4) instead of one,
+until its first reversal. Both start from zero, so they climb together and h1 grows only once T- has
+turned; a level that has turned moves by one code from then on.
+
+Adaptation is done after eight windows in a row that each pass the N_MIN test and the least data level
+(T+ + T- at least twice `min_level`) and in which every loop is steady. A loop is steady when its
+accumulator lies inside its dead zone, or when it steps back over its last step. The second case is a
+level or tap between two codes with little noise: it steps to and fro and never stays inside the dead
+zone (note 1 of the logic in `doc/design-notes.md`). The sequencer then enters TRAINED.
+
+An idle far end sends zeros, so no sample qualifies; a far end sending 1010 gives phase 0 the same bit at
+every sample, so at most one level qualifies. In both cases no window counts towards done, the codes hold,
+and the adaptation time-out raises `adapt_fail` and ends in FAILED. A dead input whose decisions dither
+at random gives T+ and T- near zero and fails the least data level in the same way.
+
+### TRAINED
+
+In TRAINED the loops run as in adaptation, with single-code steps, but a code moves only in every
+`rates.trained_interval`-th window, and only when that window passes the N_MIN test and the least data
+level on the codes it would set. A window that fails either test holds every code and raises `los`; the
+next window that passes clears it. A far end that goes idle after training makes the unrolled pairs emit
+1010 by themselves (with |x| much smaller than h1, d[n] = NOT d[n-1]); phase 0 then sees a constant bit,
+T+ gets no sample, and `los` holds the codes, where T- alone would walk h1 to its rail. When data returns,
+updates resume. A code that reaches its rail in TRAINED raises `adapt_fail` and the state stays TRAINED.
+
+### Time to TRAINED
+
+The sequencer can reach TRAINED only within the calibration time-out plus the adaptation time-out and a
+few word clocks (about 44,100 word clocks at the reset values), so a trained lane meets the 50,000-word
+row by construction. The working time is much shorter. With a 2 mV step and T+ up to 300 mV (150 codes),
+T+ needs about 150/4 + 3 windows to find its level, and the done test eight more, about 49 windows or
+6,300 word clocks; with the worst calibration that is about 8,000 word clocks. On the unit test's toy lane
+(below) training took 5,361 word clocks with T+ at 85 codes and 9,060 with T+ at 194 codes.
+
+## Loop latency and blanking
+
+We call the lane's latency L the number of word clocks from the rising edge of `clk` at which a code
+output changes to the first rising edge at which `word` holds only samples sliced with the new code. Both
+engines discard the first `blank` words after each code or force change, counted from the change, and
+need `blank` >= L + 1. The reset value, 8 words, covers L up to 7; the logic bench runs with L = 3 (3 word
+clocks of error-bit latency).
+
+## Design choices
+
+- **Block length, 64 word clocks.** A block uses 64 - 8 - 5 = 51 words, and with PRBS data about a quarter
+  of the four phase-0 samples of a word qualify for each level: about 51 samples per level per window, and
+  about 100 for each tap. Longer blocks would average more noise per step but lengthen acquisition and the
+  done test, which at this length take the time estimated above.
+- **Dead zones, 24 samples for the levels and 32 for the taps.** At balance an accumulator of 51 samples
+  has an rms of about 7, one of 100 samples about 10, so a dead zone of 24 or 32 makes a false step about
+  a three-sigma event and the done test is met in its eight windows. In return a level does not move until
+  about three quarters of its samples lie on one side, which leaves it within about 0.6 sigma of the
+  sample spread.
+- **Blanking, 8 word clocks.** It covers L up to 7, twice the lane's latency, for 8 of 64 words.
+- **N_MIN, 16 samples.** It is a third of what PRBS data gives a level in a window, and many times what an
+  idle or 1010 far end gives T+, which is none.
+- **Least data level, 20 codes** (the code of about 40 mV at a 2 mV step).
+- **Acquisition steps of 4 codes.** Single steps would take T+ 150 windows to 300 mV. Four-code steps end
+  at the first reversal, so they cannot oscillate.
+- **TRAINED update interval, 16 windows** (2,048 word clocks). The loops then follow temperature, which
+  moves over milliseconds, while a burst of bad data moves a code at most one step.
+- **Evaluation in the block tails.** The steps pass through three register stages (decisions, proposed
+  codes, h1 and the level test) while the accumulators hold. No path goes from an accumulator to a code
+  in one word clock, and the codes still change on the block boundary, where the blanking starts.
+
+## Registers
+
+The registers are 32 bits wide on the APB4 slave; `doc/registers.md` gives every field with its address
+and reset value. A transfer is taken on `psel` and answered with `pready` in its access phase, with no wait
+state. `pslverr` flags an address with no register and a write to a read-only one.
+
+| register | fields | use |
+|---|---|---|
+| `control` | `start`, `manual`, `ctle` (5) | restart training; manual mode; the CTLE code |
+| `timing` | `blank` (8), `block` (64) | blanking, and the block length of an adaptation window |
+| `timeouts` | `calibrate` (4,096), `adapt` (40,000) | the two time-outs |
+| `window_tests` | `n_min` (16), `min_level` (20) | N_MIN, and the least data level in threshold codes |
+| `dead_zones` | `threshold` (24), `tap` (32) | dead zones in samples |
+| `rates` | `trained_interval` (16), `acquire_step` (4) | windows between updates in TRAINED; the acquisition step |
+| `status` | `state`, `trained`, `failed`, `los`, `adapt_fail`, `cal_fail` | the state code (table above) and the flags |
+| `train_cycles` | `cycles` | word clocks from the start of training to TRAINED; it stops in TRAINED or FAILED |
+| `taps`, `threshold` | `h1`, `h2`, `h3`; `thr` | the codes on the lane's ports |
+| `levels` | `plus`, `minus` | T+ and T- |
+| `trim[0..8]` | `code` | the trim codes on the ports |
+| `prbs_control` | `select`, `clear` | which checker `prbs_status` and `prbs_errors` show (0 PRBS7); clear both counts |
+| `prbs_status`, `prbs_errors` | `lock`; `count` | the selected checker's lock and error count |
+| `manual_taps`, `manual_threshold`, `manual_trim[0..8]` | codes, `cal`, `frc`, `fsel` | the lane's inputs in manual mode |
+
+Codes read back in the sign-magnitude form of the ports. The reset values are chosen so that training
+runs with defaults; changing a register during training takes effect at once, so a host sets them before
+a start.
+
+## PRBS checkers
+
+The checkers follow s[n] = s[n-7] xor s[n-6] (PRBS7) and s[n] = s[n-31] xor s[n-28] (PRBS31), as
+`benches/prbs.py` generates them, not inverted. Both run all the time on the word stream. Unlocked, a
+checker predicts each bit from the bits received before it, so it synchronises itself from any point of
+the pattern. It locks after four words in a row that follow the recurrence from a history holding at least
+one 1: an all-zero stream also follows the recurrence, and a checker seeded with zeros would predict zeros
+forever. Locked, it predicts from its own predictions, so a wrong bit counts one error, not three as in a
+self-synchronising count. The error count is the number of bits that differ from the prediction while
+locked, in 32 bits, and stops at the top. The lock drops after 64 zeros in a row, which neither pattern
+holds, or after eight words in a row that each hold an error (a slip or another pattern); the zeros that
+drop it count as errors where the pattern had ones. A dropped lock is sought again from the received bits,
+and zeros never lock.
+
+## Verification
+
+`make test` runs the logic's checks with the project's others:
+
+| target | what it checks | result on this commit |
+|---|---|---|
+| `make lint` | Verilator 5.046 `--lint-only -Wall` on all of `rtl/` | clean; the waivers in `rtl/lint.vlt` cover only the generated register block, each with its reason |
+| `make rtl-reset` | Icarus 13 reset test `tb/reset/reset_tb.sv`: no X or Z on any output with reset asserted and released with the clock stopped (at power-up, then stopped low and stopped high), and on both edges with the clock running, in reset and for about 5,000 word clocks after it with random bytes and register reads and writes | 10,079 checks passed, 0 failed |
+| `make rtl-unit` | `tb/unit/prbs_tb.sv`: both checkers against a serial generator (lock, no errors in 2,000 words, six injected errors counted as six, clear, 64 zeros drop the lock and count, no lock on zeros, relock, slip) | 24 passed, 0 failed |
+| | `tb/unit/training_tb.sv`: the whole logic on a toy lane (below) | 21 passed, 0 failed |
+| `make regs-check` | the committed register block and map are what `rtl/regs.rdl` gives | no difference |
+
+Icarus 13 cannot read the unpacked structs of the generated register block, so `make rtl-reset` and
+`make rtl-unit` have Yosys (`read_slang`) write `rtl/registers.sv` with the generated block as plain
+Verilog, and simulate the hand-written modules as they are. Icarus prints a "sorry" for each always_comb
+that reads constant bit selects (it makes the block sensitive to the whole vector, which changes no
+result); the targets fail on any other message.
+
+The toy lane of `tb/unit/training_tb.sv` is a test of the logic, not a model of the receiver. It sends
+PRBS7 through a pulse of 120 mV cursor and 50, 15 and -6 mV post-cursors, with slicer offsets of up to
+20 mV, 2 mV rms noise on each decision, a 2 mV threshold step, a 1.5 mV tap step, a 1.2 mV trim step and
+L = 3. It checks that every residual offset is within two trim steps, that T+, T- and h1 land within two,
+two and one codes of the pulse's values and the taps within one, that the PRBS7 checker locks with no
+error, that an idle far end after TRAINED raises `los` and holds every code, that data again clears it,
+that an idle far end and a 1010 far end end in FAILED with `adapt_fail` (with the adaptation time-out set
+to 6,000 through the registers), and that a slicer 90 mV off ends in FAILED with its `cal_fail` bit. Its
+pulse, steps and noise are parameters; runs with noise of 0.5, 1 and 5 mV, a 4 mV step, a 250 mV cursor at
+a 1.6 mV step, and h1 above half the cursor each trained and passed (build/dev/sweep on commit 4fce2e2;
+the runs are not part of `make test`).
+
+Yosys reads and synthesises `rtl/` with `read_slang` (`synth -top unaroll_logic`) with no error, and the
+slang front end reports no warning: 6,490 generic cells, 947 of them flops. After `synth -flatten` and `abc` on two-input gates, the
+longest register-to-register path is 28 gates, from the adaptation timer through the next-state logic.
+These commands are not committed; the logic's flow will time it at 1 GHz.
+
+## Hooks for the logic bench
+
+The logic bench (Verilator, around the C++ model of the lane) is not built. The logic gives it:
+
+- the ports above, with every code and flag registered on the rising edge of `clk`, so the model reads
+  them once a word clock and drives the next word's bytes on the two edges;
+- the `status`, `train_cycles`, `levels`, `taps`, `threshold` and `trim` registers for the state, the
+  time to TRAINED (row `train_time`) and the flags (row `train_flags`);
+- the timing, time-out, dead-zone and rate registers, which a scenario may shorten, as the unit test
+  shortens the adaptation time-out;
+- manual mode, which holds any set of codes, cal and forces on the lane;
+- the PRBS select, clear, lock and count.
+
+The bench owes these scenarios: a pair at +20 and -20 mV of offset, both trimmed to within 8 mV; a slicer
+beyond the trim's reach, ending in FAILED with its `cal_fail`; adaptation with L = 3 and noise converging;
+an idle far end (zeros) and a 1010 far end, both raising `adapt_fail` and never TRAINED; a far end idle
+after TRAINED and then sending again, with the codes held, `los` raised and the eye kept; PRBS7 and PRBS31
+lock and error counts, and no lock on zeros; and the registers. The model owes a run trained with the 0 C
+fits, moved to the 105 C fits with the loops running, with its eye checked.
+
+## Trim search in the mismatch bench
+
+The mismatch bench (not built) trims every slicer by the rule of `trim_search` above. Its other rules:
+
+- `delvtrand` at 12 mV / sqrt(nfin) sigma on every transistor of the CTLE, summers and slicers and of
+  thrdac and trimdac, with fixed seeds.
+- After trimming at h1 = 0, each slicer's threshold error is also measured at its trained h1 code (the
+  lane's h1 code at that corner) and held to the same 8 mV as the offset row; the bench prints it as
+  `thr_err_trained_mv`.
