@@ -384,3 +384,43 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
    latency fail without it) and wrote `i(vdd)`, negative while the source supplies the lane (energy
    fails: "not a positive charge"). Fix, as benches/lane.py has it now: `t_stop_ps` from the deck's stop
    time, and `let ivdd = -i(vdd)` before `wrdata`, with `ivdd = ivdd` in the spec.
+
+## Logic (rtl/, doc/training.md)
+
+Found with the unit tests of `tb/unit/` and with Yosys on generic gates. The sweep runs named here are
+`tb/unit/training_tb.sv` with its parameters overridden (`iverilog -P training_tb.NAME=VALUE`, the
+settings in `build/dev/sweep/commands.txt`), not part of `make test`.
+
+1. **Adaptation never finished at low noise.** On the toy lane with 1 mV and 0.5 mV rms noise at a 2 mV
+   threshold step, the logic of commit a26977e ended in FAILED with `adapt_fail` at the adaptation
+   time-out (40,484 word clocks); with 2 and 5 mV it trained. A 250 mV cursor at a 1.6 mV step trained
+   only after 37,860 word clocks. Cause: a level lay between two codes (T- at 118.75 codes in the 1.6 mV
+   run) with noise small against the step. At either code three quarters or more of the samples fell on
+   one side, so the
+   accumulator left its dead zone at both and the loop stepped to and fro; the done test, every
+   accumulator inside its dead zone for eight windows, was not met. Fix: a loop that steps back over its
+   last step counts as steady. On commit d3af8e5 the same runs trained in 4,836 (0.5 mV), 4,708 (1 mV) and
+   9,060 word clocks (250 mV at 1.6 mV), and all 21 checks of each passed (build/dev/sweep).
+2. **A path of 61 gates from the window counter to an accumulator.** Cause: the block's position was
+   compared, subtracted and compared again (12 bits) to decide whether a word counts, in the same word
+   clock as the accumulator's add, and the end of the window ran compare, add, subtract and compare into
+   the codes. Fix: down-counters give the block's end and blanking from registers; the word's samples pass
+   a register stage before the add; the steps pass three register stages in the last five words of each
+   block, which are not sampled.
+3. **A path of 48 gates through the PRBS error count.** Cause: the count saturated on the carry out of its
+   33-bit add, so every bit waited for the whole carry, after a 16-bit population count in the same word
+   clock. Fix: the population count has its own stage, and the count stops when its top 27 bits are all
+   ones. The longest path is now 28 gates (the adaptation timer into the next state), from `synth
+   -flatten` and `abc` on two-input gates.
+4. **Icarus 13 could not read the generated register block.** peakrdl-regblock writes its hardware
+   interface as unpacked structs, which Icarus does not support ("sorry: Unpacked structs not supported").
+   Fix: the reset and unit tests have Yosys (`read_slang`, `proc`) write the block and its wrapper
+   `rtl/registers.sv` as plain Verilog; the hand-written modules are simulated as written.
+5. **The first reset test failed every check on known outputs.** Cause: Icarus 13's `$isunknown` of a
+   concatenation that holds a packed array returns 1 when every bit is known. Fix: the test assigns the
+   outputs to one flat vector and checks that; a flop changed to synchronous reset makes it fail at
+   power-up with the clock stopped.
+6. **The first PRBS unit test counted errors from a correct checker.** Cause: the test held its word for
+   a few clocks between checks, which repeats bits of the stream. Fix: the pattern runs on while the test
+   waits; with a self-synchronising count substituted for the locked one, the test fails (14 errors
+   counted for 6 injected).
