@@ -1,13 +1,12 @@
 // Sign-sign LMS of the error threshold's two levels T+ and T-, and of the taps h1, h2 and h3.
 //
-// A window is a T+ block, with the error slicer at T+, then a T- block at T-. In each block the first
-// `blank` words and the last TAIL words are not used; in between, every phase-0 sample that qualifies
-// (d[n] = 1, and d[n-1] = 1 for T+ or 0 for T-) adds sign(e) to its level's accumulator, and sign(e) D[n-2]
-// and sign(e) D[n-3] to the tap accumulators. In the tail of the T- block a short pipeline works out the
-// steps: each code moves by one where its accumulator lies outside its dead zone, h1 = (T+ - T-)/2, and
-// the codes change at the end of the window, in windows with n_min qualifying samples at each level.
-// Adaptation is done after DONE_WINDOWS windows in a row in which every loop is steady: inside its dead
-// zone, or stepping back over its last step (a level between two codes when the noise is small).
+// A window is a T+ block then a T- block, with the error slicer at that level. After `blank` words, each
+// phase-0 sample with d[n] = 1 and d[n-1] = 1 (T+) or 0 (T-) adds sign(e) to its level's accumulator, and
+// sign(e) D[n-2] and sign(e) D[n-3] to the taps'. In the last TAIL words of the T- block a register
+// pipeline turns each accumulator outside its dead zone into a step of one code, with h1 = (T+ - T-)/2,
+// and the codes change at the end of a window that held n_min samples at each level. Adaptation is done
+// after DONE_WINDOWS such windows in a row in which every loop is steady: inside its dead zone, or
+// stepping back over its last step.
 
 module lms_adapt (
     input  logic              clk,

@@ -1,9 +1,4 @@
 // 8:16 from the demux's bytes, on both edges of the word clock.
-//
-// The demux changes q and eq just after clkb rises, and clkw toggles on clkb's falling edges, in the
-// middle of each byte's stable window. The byte taken on the falling edge of clk is the earlier byte of
-// the word and goes to the word register on the next rising edge without logic between: that half-cycle
-// path is the only one in the design.
 
 module word_capture (
     input  logic        clk,
@@ -28,7 +23,7 @@ module word_capture (
         end
     end
 
-    // word, rising edge
+    // word, rising edge; the earlier byte reaches it in half a word clock, so no logic sits between
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             word  <= '0;
