@@ -281,7 +281,8 @@ the runs are not part of `make test`).
 Yosys reads and synthesises `rtl/` with `read_slang` (`synth -top unaroll_logic`) with no error, and the
 slang front end reports no warning: 6,490 generic cells, 947 of them flops. After `synth -flatten` and `abc` on two-input gates, the
 longest register-to-register path is 28 gates, from the adaptation timer through the next-state logic.
-These commands are not committed; the logic's flow will time it at 1 GHz.
+These commands are not committed; the logic's flow will time it at 1 GHz. Verilator also builds the top
+as C++ (`verilator --cc --build -Wall rtl/lint.vlt`, the sources of `make lint`), as the logic bench will.
 
 ## Hooks for the logic bench
 
