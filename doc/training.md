@@ -116,8 +116,9 @@ N decisions in CAL_N; the error bits carry the error slicer's decisions, with T 
 words (16 decisions), and on the word after that moves every searched slicer's trim code by one: up for a
 majority of ones, down for a majority of zeros, no move for a tie. A slicer has settled when its code has
 turned back or tied twice; a slicer at its rail with the majority still asking to go further has settled
-and failed. A step takes `blank` + 5 word clocks, so a slicer needs at most 66 steps and the calibration
-at most 2 x 66 x 13 = 1,716 word clocks at the reset values, well within its time-out. With offsets
+and failed. A step takes `blank` + 5 word clocks. A slicer needs at most 66 steps (63 to a rail and three to
+settle), so the calibration takes at most 2 x 66 x 13 = 1,716 word clocks at the reset values, well
+within its time-out. With offsets
 of up to 20 mV and a 1.2 mV trim step the unit test calibrates in 483 to 500 word clocks. The settled
 code lies within one step of balance, plus the noise's share.
 
