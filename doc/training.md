@@ -116,8 +116,9 @@ N decisions in CAL_N; the error bits carry the error slicer's decisions, with T 
 words (16 decisions), and on the word after that moves every searched slicer's trim code by one: up for a
 majority of ones, down for a majority of zeros, no move for a tie. A slicer has settled when its code has
 turned back or tied twice; a slicer at its rail with the majority still asking to go further has settled
-and failed. A step takes `blank` + 5 word clocks, so a slicer needs at most 66 steps and the calibration
-at most 2 x 66 x 13 = 1,716 word clocks at the reset values, well within its time-out. With offsets
+and failed. A step takes `blank` + 5 word clocks. A slicer needs at most 66 steps (63 to a rail and three to
+settle), so the calibration takes at most 2 x 66 x 13 = 1,716 word clocks at the reset values, well
+within its time-out. With offsets
 of up to 20 mV and a 1.2 mV trim step the unit test calibrates in 483 to 500 word clocks. The settled
 code lies within one step of balance, plus the noise's share.
 
@@ -281,7 +282,8 @@ the runs are not part of `make test`).
 Yosys reads and synthesises `rtl/` with `read_slang` (`synth -top unaroll_logic`) with no error, and the
 slang front end reports no warning: 6,490 generic cells, 947 of them flops. After `synth -flatten` and `abc` on two-input gates, the
 longest register-to-register path is 28 gates, from the adaptation timer through the next-state logic.
-These commands are not committed; the logic's flow will time it at 1 GHz.
+These commands are not committed; the logic's flow will time it at 1 GHz. Verilator also builds the top
+as C++ (`verilator --cc --build -Wall rtl/lint.vlt`, the sources of `make lint`), as the logic bench will.
 
 ## Hooks for the logic bench
 
