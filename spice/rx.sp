@@ -27,10 +27,10 @@
 * word (doc/design-notes.md); rx with every code as a port had 116. A bench drives each with a source
 * at 0 or vdd (benches/rxdeck.py).
 *
-* Bias: the CTLE's 20 uA reference stands in for the bias distribution (drawn from vdd), as in slice.sp.
+* Bias: the bias block pushes 20 uA into the CTLE and into each slice's summer; no ideal source sits in rx.
 * Wire loads: nets that cross between slices (the CTLE output, the buffered phases, summer 0's branch to
-* the error slicer) carry 1 fF*cscale; the decision nets carry theirs in slice.sp; nets local to this
-* level (pads, vcm, bias) 0.15 fF*cscale. Code nets are static levels and carry no wire model.
+* the error slicer, the bias lines) carry 1 fF*cscale; the decision nets carry theirs in slice.sp; nets
+* local to this level (pads, vcm) 0.15 fF*cscale. Code nets are static levels and carry no wire model.
 .global cd_c2 cd_c1 cd_c0 cd_cal cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0 cd_h2s cd_h2_4 cd_h2_3 cd_h2_2
 + cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel cd_ts cd_t7 cd_t6 cd_t5
 + cd_t4 cd_t3 cd_t2 cd_t1 cd_t0 cd_trs cd_tr5 cd_tr4 cd_tr3 cd_tr2 cd_tr1 cd_tr0 cd_s0ps cd_s0p5
@@ -43,7 +43,9 @@
 * front end
 xterm padp padn vcm vdd vss term
 xctle padp padn xp xn cd_c2 cd_c1 cd_c0 cd_cal vcm ictle vdd vss ctle
-Iictle vdd ictle 20u
+
+* bias: 20 uA into the CTLE and each summer
+xbias ictle isum0 isum1 isum2 isum3 vdd vss bias
 
 * clock buffers, one per phase
 xcb0 ck0in ck0 vdd vss clkbuf
@@ -51,19 +53,19 @@ xcb1 ck90in ck90 vdd vss clkbuf
 xcb2 ck180in ck180 vdd vss clkbuf
 xcb3 ck270in ck270 vdd vss clkbuf
 
-* four slices: (inp inn ck sel d db d2 d2b d3 d3b h1 trimP trimN h2 h3 frc fsel sump sumn)
+* four slices: (inp inn ck sel d db d2 d2b d3 d3b h1 trimP trimN h2 h3 frc fsel sump sumn iref)
 xs0 xp xn ck0 d3 d0 d0b d2 d2b d1 d1b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
 + cd_s0ps cd_s0p5 cd_s0p4 cd_s0p3 cd_s0p2 cd_s0p1 cd_s0p0 cd_s0ns cd_s0n5 cd_s0n4 cd_s0n3 cd_s0n2 cd_s0n1 cd_s0n0
-+ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum0p sum0n vdd vss slice
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum0p sum0n isum0 vdd vss slice
 xs1 xp xn ck90 d0 d1 d1b d3 d3b d2 d2b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
 + cd_s1ps cd_s1p5 cd_s1p4 cd_s1p3 cd_s1p2 cd_s1p1 cd_s1p0 cd_s1ns cd_s1n5 cd_s1n4 cd_s1n3 cd_s1n2 cd_s1n1 cd_s1n0
-+ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum1p sum1n vdd vss slice
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum1p sum1n isum1 vdd vss slice
 xs2 xp xn ck180 d1 d2 d2b d0 d0b d3 d3b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
 + cd_s2ps cd_s2p5 cd_s2p4 cd_s2p3 cd_s2p2 cd_s2p1 cd_s2p0 cd_s2ns cd_s2n5 cd_s2n4 cd_s2n3 cd_s2n2 cd_s2n1 cd_s2n0
-+ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum2p sum2n vdd vss slice
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum2p sum2n isum2 vdd vss slice
 xs3 xp xn ck270 d2 d3 d3b d1 d1b d0 d0b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
 + cd_s3ps cd_s3p5 cd_s3p4 cd_s3p3 cd_s3p2 cd_s3p1 cd_s3p0 cd_s3ns cd_s3n5 cd_s3n4 cd_s3n3 cd_s3n2 cd_s3n1 cd_s3n0
-+ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum3p sum3n vdd vss slice
++ cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum3p sum3n isum3 vdd vss slice
 
 * error slicer on summer 0's branch, phase 0
 xes sum0p sum0n ck0 e eb cd_ts cd_t7 cd_t6 cd_t5 cd_t4 cd_t3 cd_t2 cd_t1 cd_t0 cd_trs cd_tr5 cd_tr4 cd_tr3 cd_tr2 cd_tr1 cd_tr0 vdd vss errslice
@@ -80,9 +82,13 @@ Cw_ck180 ck180 vss {1f*cscale}
 Cw_ck270 ck270 vss {1f*cscale}
 Cw_sum0p sum0p vss {1f*cscale}
 Cw_sum0n sum0n vss {1f*cscale}
+Cw_ictle ictle vss {1f*cscale}
+Cw_isum0 isum0 vss {1f*cscale}
+Cw_isum1 isum1 vss {1f*cscale}
+Cw_isum2 isum2 vss {1f*cscale}
+Cw_isum3 isum3 vss {1f*cscale}
 * wires local to this level
 Cw_vcm vcm vss {0.15f*cscale}
-Cw_ictle ictle vss {0.15f*cscale}
 Cw_padp padp vss {0.15f*cscale}
 Cw_padn padn vss {0.15f*cscale}
 .ends rx

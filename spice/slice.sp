@@ -14,11 +14,9 @@
 *   h2s h2_4..h2_0, h3s h3_4..h3_0   tap codes (shared by the four slices)
 *   frc fsel       calibration force of the mux: frc=1 gives d = fsel ? P : N
 *   sump sumn      the summer's output (slice 0 feeds the error slicer with it; wire in rx.sp)
+*   iref           20 uA from the bias block in rx.sp, into the summer (wire in rx.sp)
 *
-* Bias: the plan gives each block its own 20 uA reference current from vdd. The bias distribution is not
-* a block of this design; the current source below stands for it and is drawn from vdd, so the lane's
-* energy counts it. The DACs (thrdac, trimdac) are resistor networks that need no bias: their iref
-* ports are tied to vss.
+* The DACs (thrdac, trimdac) are resistor networks that need no bias: their iref ports are tied to vss.
 *
 * Wire loads (plan, "Leaf blocks"): nets between this slice's blocks carry 0.15 fF*cscale; the
 * speculative pair's outputs into the mux carry it times pair_wire; the decision nets d/db that the mux
@@ -27,11 +25,11 @@
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0
 + tps tp5 tp4 tp3 tp2 tp1 tp0 tns tn5 tn4 tn3 tn2 tn1 tn0
 + h2s h2_4 h2_3 h2_2 h2_1 h2_0 h3s h3_4 h3_3 h3_2 h3_1 h3_0
-+ frc fsel sump sumn vdd vss
++ frc fsel sump sumn iref vdd vss
 
 * summer: CTLE output minus taps 2 and 3
 xsum inp inn sump sumn d2 d2b d3 d3b h2s h2_4 h2_3 h2_2 h2_1 h2_0 h3s h3_4 h3_3 h3_2 h3_1 h3_0
-+ isum vdd vss summer
++ iref vdd vss summer
 
 * speculative pair: P decides against +h1, N against -h1
 xsap sump sumn ck pp pn thpp thpn vdd vss strongarm wire={pair_wire}
@@ -46,9 +44,6 @@ xtrn tns tn5 tn4 tn3 tn2 tn1 tn0 vss thnp thnn vdd vss trimdac
 * mux-latch: d = frc ? (fsel ? P : N) : (sel ? P : N), transparent while ck is high
 xmux pp np sel frc fsel ck d db vdd vss mux wire={pair_wire}
 
-* reference current (stand-in for the bias distribution, see header)
-Iisum vdd isum 20u
-
 * wires between this slice's blocks
 Cw_sump sump vss {0.15f*cscale}
 Cw_sumn sumn vss {0.15f*cscale}
@@ -60,7 +55,6 @@ Cw_thpp thpp vss {0.15f*cscale}
 Cw_thpn thpn vss {0.15f*cscale}
 Cw_thnp thnp vss {0.15f*cscale}
 Cw_thnn thnn vss {0.15f*cscale}
-Cw_isum isum vss {0.15f*cscale}
 * the decision nets this slice's mux drives
 Cw_d d vss {1f*cscale*pair_wire}
 Cw_db db vss {1f*cscale*pair_wire}
