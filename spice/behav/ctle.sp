@@ -3,14 +3,15 @@
 * Each side of the source-degenerated pair is a voltage-controlled current source with the pair's
 * operating-point gm and gds (tt, 25 C), with the device capacitances that shape the response as plain
 * capacitors; the degeneration, the switched zero capacitors and the loads are the transistor block's own
-* {R*rscale} and {C*cscale} values. Half circuit, as in spice/ctle.sp:
+* {R*rscale} and {C*cscale} values. Half circuit, as in doc/notes/ctle.md:
 *
 *   H(s) = gm*ZL / (1 + (gm + s*Cgs)*Zs),   Zs = (Rs/2) || 1/(s*Cs),   ZL = RL || 1/(s*CL)
 *
 * Device values (transistor block at tt, from its operating point; they do not follow the corner):
-*   pair, 300 fins slvt at 0.572 mA:  gm 12.46 mS, gds 0.30 mS, Cgs 7.1 fF, Cgd 3.4 fF, Cdd 3.4 fF
-*   tail, 120 fins rvt:               0.572 mA = 28.6 x iref, gds 0.26 mS, Cdd 1.4 fF on the source node
-*   code switches, lvt, 0.7 V gate:   on 26.6 / 53 / 106 ohm (200 / 100 / 50 fins); off 2.3 / 1.1 / 0.6 fF
+*   pair, 300 fins slvt at 0.678 mA:  gm 13.78 mS, gds 0.38 mS, Cgs 7.1 fF, Cgd 3.4 fF, Cdd 3.4 fF
+*   tail, 120 fins rvt:               set by the common-mode servo to put 2/7 vdd on the loads (the output
+*                                     common mode at vcm), gds 0.32 mS, Cdd 1.4 fF on the source node
+*   code switches, lvt, 0.7 V gate:   on 26.6 / 53 / 106 ohm (200 / 100 / 50 fins); off 8.3 / 4.1 / 2.1 fF
 *                                     and 0.54 / 0.27 / 0.13 uS
 *   pass gate + gate ties:            about 20 fF of input per side at the pad
 * The code switches are B-source conductances (the FETs' on and off gds, static) and the calibration
@@ -29,17 +30,20 @@ Bsn sgn vss v = v(cal, vss) > 0.5*v(vdd, vss) ? v(vcm, vss) : v(inn, vss)
 Bpgp sgp gp i = 5.56m*v(sgp, gp)
 Bpgn sgn gn i = 5.56m*v(sgn, gn)
 
-* bias: the diode at iref (0.41 V at 20 uA) and the tails at 28.6 x iref, with their gds (0.26 mS at the
-* sources' 0.276 V), which sits across Rs/2 in the half circuit
-Rdio iref vss {20.4k*rscale}
-Btlp sp vss i = 28.6*v(iref, vss)/(20.4k*rscale) + 0.258m*(v(sp, vss) - 0.276)
-Btln sn vss i = 28.6*v(iref, vss)/(20.4k*rscale) + 0.258m*(v(sn, vss) - 0.276)
+* bias and common-mode servo: iref sinks into its diode (0.40 V at 20 uA); the tails carry what puts
+* vdd - vcm on the loads, with their gds (0.32 mS at the sources' 0.268 V), which sits across Rs/2 in the
+* half circuit
+Rdio iref vss 20.2k
+* the servo tail's drain, 0.29 V under vcm, for the benches' headroom figure
+Bot ot vss v = v(vcm, vss) - 0.288
+Btlp sp vss i = (v(vdd, vss) - v(vcm, vss))/(295*rscale) + 0.324m*(v(sp, vss) - 0.268)
+Btln sn vss i = (v(vdd, vss) - v(vcm, vss))/(295*rscale) + 0.324m*(v(sn, vss) - 0.268)
 Cslp sp vss 1.4f
 Csln sn vss 1.4f
 
-* pair: drain current gm*vgs + gds*vds about the operating point (0.572 mA at vgs 0.224 V, vds 0.255 V)
-Bpi outn sp i = 0.572m + 12.46m*(v(gp, sp) - 0.224) + 0.2975m*(v(outn, sp) - 0.255)
-Bni outp sn i = 0.572m + 12.46m*(v(gn, sn) - 0.224) + 0.2975m*(v(outp, sn) - 0.255)
+* pair: drain current gm*vgs + gds*vds about the operating point (0.678 mA at vgs 0.232 V, vds 0.232 V)
+Bpi outn sp i = 0.678m + 13.78m*(v(gp, sp) - 0.232) + 0.377m*(v(outn, sp) - 0.232)
+Bni outp sn i = 0.678m + 13.78m*(v(gn, sn) - 0.232) + 0.377m*(v(outp, sn) - 0.232)
 Cgsp gp sp 7.1f
 Cgsn gn sn 7.1f
 Cgdp gp outn 3.4f
@@ -55,22 +59,22 @@ Rs sp sn {650*rscale}
 * switched zero capacitors: Cs in series with the switch: its on conductance, or its off capacitance
 C2p sp x2p {220f*cscale}
 B2p x2p vss i = (v(c2, vss) > 0.5*v(vdd, vss) ? 37.6m : 0.54u)*v(x2p, vss)
-Co2p x2p vss 2.3f
+Co2p x2p vss 8.3f
 C2n sn x2n {220f*cscale}
 B2n x2n vss i = (v(c2, vss) > 0.5*v(vdd, vss) ? 37.6m : 0.54u)*v(x2n, vss)
-Co2n x2n vss 2.3f
+Co2n x2n vss 8.3f
 C1p sp x1p {110f*cscale}
 B1p x1p vss i = (v(c1, vss) > 0.5*v(vdd, vss) ? 18.8m : 0.27u)*v(x1p, vss)
-Co1p x1p vss 1.1f
+Co1p x1p vss 4.1f
 C1n sn x1n {110f*cscale}
 B1n x1n vss i = (v(c1, vss) > 0.5*v(vdd, vss) ? 18.8m : 0.27u)*v(x1n, vss)
-Co1n x1n vss 1.1f
+Co1n x1n vss 4.1f
 C0p sp x0p {55f*cscale}
 B0p x0p vss i = (v(c0, vss) > 0.5*v(vdd, vss) ? 9.4m : 0.13u)*v(x0p, vss)
-Co0p x0p vss 0.6f
+Co0p x0p vss 2.1f
 C0n sn x0n {55f*cscale}
 B0n x0n vss i = (v(c0, vss) > 0.5*v(vdd, vss) ? 9.4m : 0.13u)*v(x0n, vss)
-Co0n x0n vss 0.6f
+Co0n x0n vss 2.1f
 
 * wire load on every net inside, as in the transistor block
 Cw_inp inp vss {0.15f*cscale}
