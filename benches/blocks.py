@@ -30,9 +30,15 @@ PARTS = [
 ]
 
 
-def main(corner, run_dir):
+def main(corner, run_dir, parts=None):
+    """parts: sub-folder names to run (while designing); None runs them all."""
+    unknown = set(parts or ()) - {sub for sub, _ in PARTS}
+    if unknown:
+        raise sr.RunError("blocks: no part named " + ", ".join(sorted(unknown)))
     failed = []
     for sub, fn in PARTS:
+        if parts and sub not in parts:
+            continue
         d = sr.prepare(os.path.join(run_dir, sub), corner)
         try:
             figs = fn(corner, d)

@@ -1,7 +1,8 @@
 ctle_cal: CTLE calibration isolation (design review R3), PRBS31 at 0.8 Vppd on the pads with cal on
 * The bench driver (50 ohm per side, 100 nF coupling) drives the pads directly, with no channel between:
 * the full 0.8 Vppd with 20 ps edges is the worst case a partner still sending can put on the pads.
-* The CTLE runs at code 7 (most gain at high frequency) into its four summers, as in ctle_ac.sp.
+* The CTLE runs at code 7 (most gain at high frequency) into its four summers, as in ctle_ac.sp, with
+* the bias block as built.
 * cal_src.spice, written by meas_ctle.measure_cal from benches/prbs.py, holds the PWL sources Vsrcp and
 * Vsrcn: idle for the first 0.5 ns, then 64 PRBS31 bits (4 ns); the cal-on run ends at 4.5 ns, the
 * cal-off run (a check of the bench, not a figure of merit) at 1.5 ns.
@@ -18,7 +19,10 @@ ctle_cal: CTLE calibration isolation (design review R3), PRBS31 at 0.8 Vppd on t
 Vddc vddc 0 dc {vdd}
 Vddt vddt 0 dc {vdd}
 Vdds vdds 0 dc {vdd}
-Iref vddc iref 20u
+
+* bias: the block as built
+xbias iref is0 is1 is2 is3 vdds 0 bias
+Cw_iref iref 0 {1f*cscale}
 
 xdrv srcp srcn padp padn driver
 xterm padp padn vcm vddt 0 term
@@ -31,19 +35,19 @@ Vc0 c0 0 dc {vdd}
 
 xctle padp padn outp outn c2 c1 c0 cal vcm iref vddc 0 ctle
 
-.subckt sumload a b vdd vss
+.subckt sumload a b is vdd vss
 Cwa a vss {1f*cscale}
 Cwb b vss {1f*cscale}
-Iis vdd is 20u
+Cwi is vss {1f*cscale}
 *  summer inp inn outp outn d2  d2b d3  d3b h2s h2_4..h2_0          h3s h3_4..h3_0          iref vdd vss
 xs       a   b   op   on   vdd vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vss is   vdd vss summer
 Cop op vss {2f*cscale}
 Con on vss {2f*cscale}
 .ends sumload
-xl0 outp outn vdds 0 sumload
-xl1 outp outn vdds 0 sumload
-xl2 outp outn vdds 0 sumload
-xl3 outp outn vdds 0 sumload
+xl0 outp outn is0 vdds 0 sumload
+xl1 outp outn is1 vdds 0 sumload
+xl2 outp outn is2 vdds 0 sumload
+xl3 outp outn is3 vdds 0 sumload
 
 .control
 set num_threads=1

@@ -1,9 +1,14 @@
 """CTLE and termination measurements for the Unaroll benches.
 
     measure(corner, run_dir)      benches/ctle_ac.sp: gain against frequency at every code, loaded by the
-                                  four summers and their wires. Returns ctle_peak_db (code 7, gain at
-                                  8 GHz over DC) and, as extra figures, ctle_peak_cK_db, ctle_dc_cK_db and
-                                  ctle_g4_cK_db for K = 0..7, ctle_cm_v, ctle_vcm_v, ctle_ma, ctle_mw.
+                                  four summers and their wires, with the bias block as built. Returns
+                                  ctle_peak_db (code 7, gain at 8 GHz over 10 MHz) and, as extra figures,
+                                  ctle_peak_cK_db, ctle_dc_cK_db and ctle_g4_cK_db for K = 0..7,
+                                  ctle_cm_v, ctle_vcm_v, ctle_ma, ctle_mw; the bias outputs' currents
+                                  (bias_ictle_ua, bias_isumK_ua), the summers' output common modes
+                                  (summer_cmK_v, and summer_cm_err_mv, the largest distance from 5/7 vdd),
+                                  and the servo tails' drain-source voltages (ctle_servo_vds_v,
+                                  summer_servo_vds_v, the least of the four summers).
     measure_cal(corner, run_dir)  benches/ctle_cal.sp: design review R3. cal on, PRBS31 at 0.8 Vppd on
                                   the pads; returns cal_residual_mv (worst residual differential at the
                                   CTLE outputs), cal_residual_mean_mv, cal_open_mv (same bits, cal off)
@@ -23,7 +28,9 @@ import prbs  # noqa: E402
 CODES = range(8)
 
 AC_FIGS = (["ctle_peak_db", "ctle_cm_v", "ctle_vcm_v", "ctle_ma", "ctle_mw"]
-           + [f"ctle_{kind}_c{k}_db" for kind in ("peak", "dc", "g4") for k in CODES])
+           + [f"ctle_{kind}_c{k}_db" for kind in ("peak", "dc", "g4") for k in CODES]
+           + ["bias_ictle_ua"] + [f"bias_isum{k}_ua" for k in range(4)]
+           + [f"summer_cm{k}_v" for k in range(4)] + ["ctle_servo_vds_v", "summer_servo_vds_v"])
 CAL_FIGS = ["cal_residual_mv", "cal_residual_mean_mv", "cal_open_mv", "cal_pad_vppd_mv"]
 
 # The calibration bench's bits: 0.5 ns idle, then CAL_BITS of PRBS31 (the deck's cal-on run ends at
@@ -38,8 +45,10 @@ def _pick(figs, names):
 
 
 def measure(corner, run_dir):
-    figs = sr.run(sr.read_deck("benches/ctle_ac.sp"), run_dir, name="ctle_ac", expect=AC_FIGS)
-    return _pick(figs, AC_FIGS)
+    figs = _pick(sr.run(sr.read_deck("benches/ctle_ac.sp"), run_dir, name="ctle_ac", expect=AC_FIGS), AC_FIGS)
+    # the summers' outputs against the StrongARMs' threshold common mode, 5/7 vdd (thrdac)
+    figs["summer_cm_err_mv"] = max(abs(figs[f"summer_cm{k}_v"] - corner.vdd * 5 / 7) for k in range(4)) * 1e3
+    return figs
 
 
 def measure_cal(corner, run_dir):

@@ -3,8 +3,8 @@
 R9. The CTLE's peaking measured on the bare leaf can pass while the summers' poles take half of it back.
     This AC run drives the whole rx at its pads (code 7, taps at 0, clocks stopped) and prints, at each
     slicer input (each summer's output), the gain at 8 GHz over the gain at 10 MHz, and the worst of the
-    four: rx_peak_db. The pads are driven by AC current sources, so the termination sets their DC level
-    and the ratio is taken against the pad voltage itself.
+    four: rx_peak_db. The bench driver (50 ohm a side, AC coupled) drives the pads, so the termination
+    sets their DC level, and the ratio is taken against the pad voltage itself.
 R1. See ring.py.
 """
 import os
@@ -18,8 +18,8 @@ def rx_ac(corner, run_dir):
     deck = "Unaroll rx AC: gain at each slicer input over the pad voltage (design review R9)\n"
     deck += ".include header.spice\n.include cells.spice\n.include levels.spice\n"
     deck += "Vdd vdd 0 {vdd}\n"
-    deck += "* the pads driven differentially by AC currents; term sets their DC level\n"
-    deck += "Iinp 0 padp DC 0 AC 0.5m\nIinn 0 padn DC 0 AC -0.5m\n"
+    deck += "* the bench driver (50 ohm a side, AC coupled) drives the pads; term sets their DC level\n"
+    deck += "Vsp srcp 0 DC 0 AC 0.5\nVsn srcn 0 DC 0 AC -0.5\nxdrv srcp srcn padp padn driver\n"
     deck += "* clocks stopped: ck0, ck90 low and ck180, ck270 high (their StrongARMs load as in that state)\n"
     deck += rxdeck.clock_sources()
     deck += rxdeck.rx_instance(rxdeck.Codes(ctle=7))

@@ -78,7 +78,7 @@ def _code_nets(tap, code):
 
 
 def dac_deck(vdd, codes):
-    """One summer, inputs at 0.50 V; one operating point per (tap, signed code), that tap's decision at
+    """One summer, inputs at 5/7 vdd; one operating point per (tap, signed code), that tap's decision at
     D = +1, the other tap at code 0. Code and decision levels are 0 or vdd (the corner's supply, written
     as a number: alter takes no parameters)."""
     nets = ["h2s", "h2_4", "h2_3", "h2_2", "h2_1", "h2_0", "h3s", "h3_4", "h3_3", "h3_2", "h3_1", "h3_0"]
@@ -90,9 +90,17 @@ def dac_deck(vdd, codes):
         "* an operating point may stop up to 0.3 mV (a fifth of an LSB) off at the outputs",
         ".options rshunt=1e9 noopiter reltol=1e-4",
         "Vdd vdd 0 dc {vdd}",
-        "Iref vdd iref 20u",
-        "Vip inp 0 dc 0.5",
-        "Vin inn 0 dc 0.5",
+        "Vddb vddb 0 dc {vdd}",
+        "* iref from the bias block; its spare outputs run to ground",
+        "xbias bx0 iref bx1 bx2 bx3 vddb 0 bias",
+        "Vbx0 bx0 0 0",
+        "Vbx1 bx1 0 0",
+        "Vbx2 bx2 0 0",
+        "Vbx3 bx3 0 0",
+        "* inputs at the common mode the CTLE holds, behind its output resistance",
+        "Vcm cm 0 dc {vdd*5/7}",
+        "Rip cm inp {295*rscale}",
+        "Rin cm inn {295*rscale}",
         "Vd2 d2 0 dc 0",
         "Vd2b d2b 0 dc {vdd}",
         "Vd3 d3 0 dc 0",

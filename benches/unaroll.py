@@ -2,6 +2,7 @@
 """The Unaroll bench script: one script serves the benches of signoff/unaroll.toml.
 
     python3 benches/unaroll.py blocks        # under signoff: every block at this corner
+                                             # (--parts ctle,summer,... while designing: some of them)
     python3 benches/unaroll.py lane          # under signoff: the whole transistor lane at this corner
     python3 benches/unaroll.py deck DECK [--corner tt] [--at name=value,...] [--dir DIR]
                                              # while designing: one deck at one corner, figures printed
@@ -28,6 +29,7 @@ def main():
     ap.add_argument("--at", default="")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--bits", type=int, default=None, help="lane only, while designing: a shorter run")
+    ap.add_argument("--parts", default="", help="blocks only, while designing: some parts, e.g. ctle,summer,rx")
     a = ap.parse_args()
     corner = sr.Corner(a.corner, parse_at(a.at))
     run_dir = a.dir or os.environ.get("SIGNOFF_DIR") or os.path.join(
@@ -41,7 +43,9 @@ def main():
                 print(f"{k} = {v:.6g}")
         elif a.mode == "blocks":
             import blocks
-            blocks.main(corner, run_dir)
+            if a.parts and corner.under_signoff:
+                raise SystemExit("--parts is for designing only; the signed-off bench runs every part")
+            blocks.main(corner, run_dir, [p for p in a.parts.split(",") if p] or None)
         elif a.mode == "lane":
             import lane
             if a.bits and corner.under_signoff:
