@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Design review R5: does the corner set bracket the CTLE's gain spread?
 
-Bias is fixed (mirrored from iref), so the CTLE's gain goes as gm*R. This sweep runs benches/ctle_ac.sp
+The CTLE's common-mode servo sets its tails to put 2/7 vdd on the loads, so gm*RL follows the pair's gm/Id
+and vdd rather than R, while its zero (Rs/2 with Cs) still moves with R and C. This sweep runs benches/ctle_ac.sp
 at code 7 only (AC, four summers loading the outputs) at rscale 0.8 and 1.2 for every process (tt, ss,
 ff) and temperature (0, 25, 105 C), each process at its own supply and capacitor spread as in the locked
 corners (tt 0.70 V, C x1.0; ss 0.665 V, C x1.1; ff 0.735 V, C x0.9), and then at the five locked corners.
