@@ -44,7 +44,7 @@ Ri2 vdd h2sb {1Meg*rscale}
 * Binary cells, one slvt device a bit at 2 fins a unit, their drains on t2. Each bit's switch sits under its
 * cell's resistor, where its gate sees the whole supply (13 mV at full current), and keeps its own capacitance
 * off t2: the tap pair's common source moves when a decision switches, and every fin on t2 slows the step.
-* The 97 mV on each resistor (gm*R = 2.6) cuts a unit's mismatch from 23 % to 6.4 %.
+* The 90 mV on each resistor (gm*R about 2.3) cuts a unit's mismatch from 23 % to about 7 %.
 Nc2_4 t2 vb e2_4 vss nmos_slvt l=21n nfin=32      $ 0.8 uA/fin, the reference's slvt density: u = 1.6 uA
 + asej=2.851e-14 adej=2.851e-14 psej=2.112e-06 pdej=2.112e-06
 Nc2_3 t2 vb e2_3 vss nmos_slvt l=21n nfin=16
@@ -122,7 +122,7 @@ Nrd vb vb vss vss nmos_lvt l=21n nfin=8           $ lvt diode: the main tails' c
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Nref pm vb er vss nmos_slvt l=21n nfin=16         $ slvt, half the diode's density, 8 units
 + asej=1.426e-14 adej=1.426e-14 psej=1.056e-06 pdej=1.056e-06
-Rer er fr {61k/8*rscale}                          $ carries Vgs(lvt) - Vgs(slvt): 97 mV at tt
+Rer er fr {61k/8*rscale}                          $ carries Vgs(lvt) - Vgs(slvt): 90 mV at tt
 Nwr fr vdd vss vss nmos_lvt l=21n nfin=8          $ the bit switches' copy, on
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Rsu pm vss {1Meg*rscale}                          $ start-up: 0.45 uA; the tails gain 4 %, the cells nothing
