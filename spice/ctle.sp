@@ -50,7 +50,7 @@ NPo2 tg na vdd vdd pmos_rvt l=21n nfin=32
 Rcp outp cms {50k*rscale}                          $ 100 kohm across the outputs: 0.05 dB of gain
 Rcn outn cms {50k*rscale}
 Ctg tg vss {200f*cscale}                           $ the loop's dominant pole, far below cms's
-* The tails carry what puts 2/7 vdd on the loads: 0.70 mA at tt, 0.54 to 0.83 mA over the corners. So
+* The tails carry what puts 2/7 vdd on the loads: 0.68 mA at tt, 0.54 to 0.83 mA over the corners. So
 * gm*RL and gm*Rs/2 go with the pair's gm/Id alone, not with rscale.
 Ntlp sp tg vss vss nmos_rvt l=21n nfin=120         $ 5.8 uA/fin: 0.23 V of drain-source at ss_hot_rlo
 + asej=1.069e-13 adej=1.069e-13 psej=7.92e-06 pdej=7.92e-06
@@ -67,7 +67,7 @@ Nni outp gn sn vss nmos_slvt l=21n nfin=300
 + asej=2.673e-13 adej=2.673e-13 psej=1.98e-05 pdej=1.98e-05
 RLp vdd outp {295*rscale}                          $ output pole well above 8 GHz with four summers
 RLn vdd outn {295*rscale}
-Rs sp sn {650*rscale}                              $ 1 + gm*Rs/2 = 5.6 at tt: the peaking ceiling
+Rs sp sn {650*rscale}                              $ 1 + gm*Rs/2 = 5.5 at tt: the peaking ceiling
 
 * switched zero capacitors (c2 c1 c0, binary)
 * Cu = 55 fF a side: with Rs/2 the zero is at 1.3 GHz at code 7 and 9 GHz at code 1; code 0 keeps only the

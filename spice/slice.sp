@@ -18,7 +18,7 @@
 *
 * The DACs (thrdac, trimdac) are resistor networks that need no bias: their iref ports are tied to vss.
 *
-* Wire loads (plan, "Leaf blocks"): nets between this slice's blocks carry 0.15 fF*cscale; the
+* Wire loads: nets between this slice's blocks carry 0.15 fF*cscale; the
 * speculative pair's outputs into the mux carry it times pair_wire; the decision nets d/db that the mux
 * drives carry 1 fF*cscale*pair_wire (they run to the next mux, the taps of two slices and the demux).
 .subckt slice inp inn ck sel d db d2 d2b d3 d3b

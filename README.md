@@ -20,9 +20,14 @@ subcircuit (`spice/`), simulated pre-layout with ngspice 45.
            -> mux-latch (sel = d[n-1] from slice k-1, or forced in calibration) -> d[n]
 ```
 
-Leaf blocks, one file each: `spice/channel.sp`, `term.sp`, `ctle.sp`, `clkbuf.sp`, `summer.sp`,
-`strongarm.sp`, `thrdac.sp`, `trimdac.sp`, `mux.sp`, `demux.sp`; levels above: `slice.sp`,
+Leaf blocks, one file each: `spice/channel.sp`, `term.sp`, `bias.sp`, `ctle.sp`, `clkbuf.sp`,
+`summer.sp`, `strongarm.sp`, `thrdac.sp`, `trimdac.sp`, `mux.sp`, `demux.sp`; levels above: `slice.sp`,
 `errslice.sp`, `rx.sp`. Behavioural twins with the same ports are in `spice/behav/` (for designing only).
+The bias block makes the only reference current: no ideal source sits in the blocks of `spice/` (the
+twins aside); the benches supply vdd and, at the rx boundary, the static codes. The front end's block
+benches drive their inputs through a real source impedance (the bench driver's 50 ohm on the pads, the
+CTLE's output resistance ahead of the summers, real mux-latches on the summers' decisions) and load each
+block with its next stage.
 
 ## Results
 

@@ -93,6 +93,27 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     is not reliably met; the lane's cost is the lever. On 2 cores the same work would take about 90 to
     110 minutes.
 
+14. **The block benches drove their inputs from ideal sources.** The CTLE's AC bench had voltage sources
+    on the pads, the summer's benches B-sources on its inputs and ideal ramps on its decisions, and every
+    block bench pushed iref from an ideal 20 uA source. Fix: the bench driver (50 ohm a side, AC coupled)
+    on the pads of benches/ctle_ac.sp and of the rx AC (meas_rx.rx_ac), with the gain taken against the
+    pad voltage; the CTLE's output resistance (295 ohm*rscale a side) ahead of the summers in
+    benches/summer_ac.sp, summer_tap.sp and the DAC deck; the decisions of summer_tap.sp from two real
+    mux-latches with their lane loads; the bias block as built in every front-end bench. What moved: the
+    tap step (ideal 15 ps ramps against the mux's real edge, 19.8 against 24.0 ps at tt with the same
+    summer, doc/notes/summer.md, failure S2); the AC figures hardly (the pads' 25 ohm source). The clock
+    phases of the rx-level benches (rxdeck.clock_sources) are unchanged.
+15. **The whole receiver with the bias block, the servos and the reworked summer, at tt.** A short run,
+    120 bits of PRBS7 with 68 checked (`python3 benches/unaroll.py lane --corner tt --bits 120 --dir
+    build/dev/front/lane120`, commit 14cb794, 9 min 11 s wall, 9 min 8 s CPU): the operating point was
+    found at every CTLE code (code 6's pulse deck by the second homotopy) and the lane carried data.
+    eye_inner_mv 312.8 (slices 312.8 / 335.6 / 345.3 / 325.8), bit_errors 0 of 68, latency_ui 9.36,
+    capture_slack_ps 50.5, handover_slack_ps 226, energy_pj 0.195 (3.11 mW), tap2_loop_ps 65.8 (ck to d
+    48.2 plus the summer's 17.7); codes chosen from the pulse: CTLE 7, h1 20, h2 -9, h3 -3. For scale,
+    the all-transistor 120-bit run of the twin swap (Twins to transistors, step 7, before junction
+    geometry) gave 283.5 mV, 0 of 68, 9.29 UI and 0.165 pJ/bit. The 560-bit lane and the other corners
+    were not run here.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
@@ -135,6 +156,30 @@ gmin stepping found the point in 18 s.
 transient op. On a copy of the deck, a plain `op` failed with every method (dynamic and true gmin
 stepping, source stepping, transient op), so item 10's homotopies are not expected to pass it. This mix
 (every block in transistors but the demux) is not a product configuration; cause and fix: open.
+
+### Junction geometry: the front end's figures, before and after
+
+The per-fin junction geometry (doc/interfaces.md) moved the front end's figures. The table gives each
+figure before it (commit 11dcf84), with it (commit 73bf239) and now, at each locked corner. Before and
+after are the blocks bench's parts ctle, ctle_cal and summer and the rx AC, run on clean copies of the
+two commits (run folders build/dev/front/base_nojct/C and base_jct/C); now is the whole blocks bench,
+`signoff sim signoff/unaroll.toml blocks --corner C` on commit 14cb794 (run folders build/dev/front/so/C).
+The benches changed between after and now (item 14): the tap step is now timed against a real
+mux-latch's edge, and every bias comes from the bias block.
+
+| figure (before / after / now) | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ctle_peak_db | 10.3 / 10.1 / 10.2 | 9.76 / 9.37 / 9.3 | 7.89 / 7.69 / 7.85 | 10.9 / 10.6 / 10.5 | 11.7 / 11.5 / 11.4 |
+| rx_peak_db | 9.89 / 8.93 / 9.31 | 9.29 / 8.03 / 8.35 | 7.62 / 6.87 / 7.16 | 10.4 / 9.49 / 9.78 | 11.3 / 9.96 / 10.2 |
+| summer_tap_settle_ps | 12.3 / 19.8 / 17.7 | 12.7 / 21.1 / 21.8 | 11.7 / 14.6 / 18.8 | 13 / - / 20.5 | 15.2 / 29.3 / 20.7 |
+| cal_residual_mv | 0.0462 / 0.0441 / 0.0457 | 2.03 / 1.93 / 1.9 | 0.428 / 0.412 / 0.45 | 0.0543 / 0.0514 / 0.0503 | 0.0224 / 0.0211 / 0.021 |
+| summer_pole_ghz | 26.3 / 20.3 / 32.9 | 25 / 18.9 / 27.1 | 37.5 / 25.6 / 36 | 25.4 / - / 31.5 | 19.3 / 13.2 / 20.1 |
+| summer_g8_db | -0.606 / -1.43 / -1.13 | -0.689 / -1.53 / -1.25 | -0.415 / -1.06 / -0.849 | -0.784 / - / -1 | -0.825 / -1.92 / -1.58 |
+| ctle_cm_v | 0.531 / 0.531 / 0.5 | 0.465 / 0.465 / 0.474 | 0.532 / 0.532 / 0.477 | 0.469 / 0.469 / 0.477 | 0.529 / 0.529 / 0.522 |
+
+"-": the run gave no figure. After junction geometry the summer's bench found no operating point at
+ss_cold (Summer, item 20). Where it came from and what we did: doc/notes/ctle.md and doc/notes/summer.md,
+sections "Junction geometry".
 
 ## Channel and bench driver (doc/notes/channel.md)
 
@@ -185,6 +230,17 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
 6. **An interim PRBS writer gave "non-increasing PWL time points" warnings.** Cause: not pursued; the
    writer was dropped. Fix: the CTLE benches take their sources from benches/prbs.py (`prbs31`,
    `source_lines`).
+
+7. **A real reference current would have pushed the CTLE's output common mode out of the summers'
+   window.** Cause: the tails were a 30:1 mirror of iref, so the drop was iref x 28.6 x 295 ohm x rscale
+   (0.465 to 0.532 V with an ideal 20 uA), and the bias block spreads from 15 to 27 uA over the corners.
+   Fix: a servo holds the output common mode at vcm (5/7 vdd) through the tails' gate (spice/ctle.sp):
+   0.474 to 0.522 V over the corners, within 3 mV of vcm, with the bias as built.
+8. **The servo sat 8 mV under vcm at ss_hot** with an slvt PMOS mirror in its amplifier. Cause: the
+   mirror's diode sat 0.14 V above the amplifier's output, so its two sides saw different drain
+   voltages. Fix: an rvt mirror (dev runs build/dev/front/cvar).
+9. **The AC bench's DC point was not a number with the real driver**: the coupling capacitors block DC,
+   so the pads carry nothing at 0 Hz. Fix: the low point is 10 MHz (benches/ctle_ac.sp).
 
 ## Summer (doc/notes/summer.md)
 
@@ -256,6 +312,35 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
     `-i(vdd)` alone.
 19. **An AC read gave d2 a load far above what a switching edge sees.** Cause: a small-signal read on a
     switching pair. Fix: the decision nets' load is taken from the charge over a full-swing edge.
+
+20. **The operating point failed at ss_cold once junction geometry was in** ("trouble with node iref0",
+    run build/dev/front/base_jct/ss_cold/summer). Cause: the ideal 20 uA source was the common-mode
+    servo's tail, with 0.13 V of headroom at 0.665 V. Fix: an NMOS-input servo with a transistor tail, a
+    copy of the bias block's current: 0.30 to 0.37 V of drain-source over the corners.
+21. **Junction capacitance slowed the tap step and took the output's bandwidth** (19.8 ps at tt, 29.3
+    at ff_cold; summer_g8_db -0.61 to -1.43 dB at tt). Cause: 64 fins of drain on each output, and some
+    160 fins on each tap's network, which the outputs see through the triode tap device at low codes and
+    which the cells must charge when a decision switches. Fix: the bit switches under the cells'
+    resistors (half of t2's capacitance), 4-fin tap pairs, a 14-fin slvt bleed, 1.1 kohm loads with
+    every current 1.26 times larger (doc/notes/summer.md).
+22. **With a real mux-latch on the decisions the tap step missed its budget** (24.0 ps at tt with the
+    previous summer). Cause: the slow top of d's rising edge. Fix: item 21's changes: 17.7 ps at tt, 21.8
+    ps at ss_hot.
+23. **Sign by transmission gates at the tap pairs' gates was tried and dropped**: the best AC figures,
+    but 27.5 ps at ss_hot (the gates load the decision nets and add delay).
+24. **The larger currents starved the main tails at ss_hot_rlo** (sources at 0.067 V, common mode 6 mV
+    high at code 0, DAC step down to 0.79 mV). Fix: 32-fin main pair, 14-fin sign switches. An slvt main
+    pair, tried instead, cost gain (0.82 at ss_hot_rlo): the tails' margin then flows in the bleeds.
+25. **A 12-fin bleed shrank the tap step** (79.4 against 83.7 mV at ss_hot): the bleed in triode at full
+    code. Fix: 14 fins slvt.
+
+## Bias block (doc/notes/bias.md)
+
+The receiver's reference current, 20 uA nominal into the CTLE and each summer, 11 devices; no failure
+met. Its current spreads from 14.7 to 26.9 uA over the corners, mostly with rscale (a Vt difference over
+a resistor). A power-up test deck first held vcm at 0 V: its transient from zero started the driver's
+100 nF coupling capacitors at 0 V, so the pads pulled vcm to ground for microseconds. Cause: the test, not
+the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
 
 ## Slicer: StrongARM, threshold DAC, trim DAC (doc/notes/slicer.md)
 

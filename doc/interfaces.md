@@ -1,15 +1,19 @@
 # Unaroll block interfaces
 
-The electrical contract between the leaf blocks: what each port carries, its level and its sense. The
-plan (`architecture.md` of the shared plan, section "Leaf blocks") gives the ports and budgets; this page
-pins down what the plan leaves to the designers. Figures here are targets at the typical corner, not
-results; results name their runs in the datasheet.
+The electrical contract between the leaf blocks: what each port carries, its level and its sense.
+Figures here are targets at the typical corner, not results; results name their runs in the datasheet.
 
 ## Supplies, bias and codes
 - `vdd` 0.7 V (0.665 to 0.735 over corners), `vss` 0 V. One supply for the whole lane.
-- `iref`: every block that needs bias has one `iref` port. The level above pushes 20 uA from `vdd` into
-  it (a stand-in for the bias distribution); the block sinks it and mirrors it. No other bias enters.
-  thrdac and trimdac keep the port but need no bias (resistor networks): the levels above tie it to vss.
+- `iref`: every block that needs bias has one `iref` port. The bias block (`spice/bias.sp`, one in
+  `rx.sp`) pushes 20 uA nominal from `vdd` into it (15 to 27 uA over the corners); the block sinks it
+  into an NMOS diode and mirrors it. No other bias enters. The CTLE's pin sits at about 0.4 V (rvt
+  diode), each summer's at about 0.3 V (slvt diode); the bias block's outputs need 0.2 V of
+  drain-source or more, so a block's pin must stay under vdd - 0.2 V. The CTLE and the summers use the
+  current only as the tail of their common-mode servos. thrdac and trimdac keep the port but need no
+  bias (resistor networks): the levels above tie it to vss.
+- `bias` ports: `ictle isum0 isum1 isum2 isum3 vdd vss`, one output per block (doc/notes/bias.md).
+  `slice` takes its summer's current on its port `iref`.
 - Code inputs (`c2..c0`, `cal`, `h2s`, `h2_4..h2_0`, `s`, `b7..b0`, `frc`, `fsel`, ...) are static CMOS
   levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). The DACs' code
   inputs carry DC current (up to about 20 uA on h1_5, which feeds eight thrdacs): the register block
@@ -34,7 +38,7 @@ At 0.35 V of reverse bias this gives about 0.03 fF a fin on each of drain and so
 about 9 fF), almost all of it sidewall. `benches/junction.py` checks every instance against the rule
 (`make test`) and writes it under a new one (`--write`).
 
-## Passives and wire loads (the plan's rules, exactly)
+## Passives and wire loads
 - Every on-die resistor is written `{R*rscale}`, every on-die capacitor `{C*cscale}`.
 - Every net inside a block carries `{0.15f*cscale}` to `vss`; inside `strongarm` and `mux`
   `{0.15f*cscale*wire}`, where `wire` is a subcircuit parameter (default 1) that the speculative pairs
@@ -47,9 +51,9 @@ about 9 fF), almost all of it sidewall. `benches/junction.py` checks every insta
 | net | from -> to | level |
 |---|---|---|
 | padp/padn | channel -> term, ctle | common mode = vcm; about 120 mV pulse cursor after 16 dB |
-| vcm | term (on-die divider, decoupled) -> ctle | about 0.50 V, the CTLE's input common mode |
-| ctle outp/outn | ctle -> four summers | common mode 0.45 to 0.55 V |
-| summer outp/outn | summer -> its two StrongARMs (summer 0: and the error StrongARM) | common mode 0.45 to 0.55 V; cursor 100 to 150 mV |
+| vcm | term (on-die divider, decoupled) -> ctle | 5/7 vdd, the CTLE's input common mode and its output common mode's target |
+| ctle outp/outn | ctle -> four summers | common mode held at vcm by the CTLE's servo (within 3 mV); the summers' input window is 0.45 to 0.55 V |
+| summer outp/outn | summer -> its two StrongARMs (summer 0: and the error StrongARM) | common mode held at 5/7 vdd by the summer's servo (within 1 mV); cursor 100 to 150 mV |
 | thp/thn | thrdac + trimdac -> one StrongARM | common mode near the summer output's; see below |
 | d/db, outp/outn of strongarm | CMOS | full swing |
 

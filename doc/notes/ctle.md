@@ -1,178 +1,218 @@
-# Design notes: termination and CTLE
+# Termination and CTLE
 
-Files: `spice/term.sp`, `spice/ctle.sp`, `spice/behav/term.sp`, `spice/behav/ctle.sp`,
-`benches/ctle_ac.sp`, `benches/ctle_cal.sp`, `benches/meas_ctle.py` (`measure`, `measure_cal`),
-`benches/ctle_rsweep.py`. All figures below are transistor-level (schematic) unless marked.
-Summer load: the real `spice/summer.sp` (version of 16:24, with its 100 kohm input common-mode sense
-resistors); if the summer changes, the figures move slightly (its input resistors alone cost 0.1 dB of DC gain).
+Files: `spice/term.sp`, `spice/ctle.sp`, their twins `spice/behav/term.sp` and `spice/behav/ctle.sp`,
+the benches `benches/ctle_ac.sp` and `benches/ctle_cal.sp` with `benches/meas_ctle.py` (`measure`,
+`measure_cal`), and the sweep `benches/ctle_rsweep.py`. Every figure is from the schematic unless marked.
 
 ## Design
 
-- **term**: 50 ohm ({50*rscale}) per pad to vcm; vcm = 5/7 vdd from a 4k/10k divider (ratio holds over
-  rscale; 50 uA, 35 uW); 1 pF decoupling (common-mode pole of the pads 6.4 GHz). vcm 0.475 / 0.500 / 0.525 V
-  at 0.665 / 0.70 / 0.735 V.
-- **ctle**: source-degenerated slvt pair (300 fins a side) with split rvt tails (120 fins, 28.6 x iref =
-  0.572 mA a side, from a 4-fin diode at iref), loads 295 ohm, Rs = 650 ohm between the sources, and
-  per side three switched capacitors 220/110/55 fF from the source to vss through lvt NMOS switches
-  (200/100/50 fins) on c2/c1/c0. Rs is fixed and only Cs is switched, so the DC gain is the same at every
-  code and the code moves the zero alone (code 7 zero about 1.3 GHz; code 0 flat, 40 GHz bandwidth).
-  Calibration: series CMOS pass gates pad to gate (48 fins pmos_slvt + 8 nmos_slvt, 180 ohm), gate ties to
-  vcm and a gate-to-gate short (8 + 4 fins each) on cal; calb from a static inverter inside.
-- Why these sizes: the output common mode must stay in 0.45 to 0.55 V at every corner with a fixed
-  bias, so the load drop is pinned near 0.17 V at tt (0.465 to 0.532 V over the corners; hence 0.53 V,
-  not 0.50 V, at tt). With the drop fixed, gm*RL = (gm/Id) x drop, so the pair runs near weak inversion
-  (1.9 uA/fin, gm/Id 22/V, gm*RL = 3.7 at tt) and the peaking comes from 1 + gm*Rs/2 = 5, paid for by a
-  DC gain of -2.6 dB at tt (-3.65 dB at ss_hot_rlo). The current (1.16 mA) is set by bandwidth, which is
-  ample: power is 0.81 mW of the 1.8 mW budget.
+**term** puts 50 ohm from each pad to a centre tap vcm, so the pads see 100 ohm differential against the
+channel's 2 x 50 ohm. A 4k/10k divider holds vcm at 5/7 vdd (0.475 / 0.500 / 0.525 V at 0.665 / 0.70 /
+0.735 V). The ratio of two like resistors holds over rscale, and the divider draws 50 uA (35 uW). Its
+2.9 kohm Thevenin resistance is the highest the power allows us. 1 pF decouples vcm: against the two
+terminations' 25 ohm, the pads' common-mode pole sits at 6.4 GHz. The channel is AC coupled (100 nF at
+the driver), so the pads sit at vcm, and no DC current leaves vcm: the CTLE loads it with gates only.
+
+**ctle** is a source-degenerated NMOS pair with resistor loads. Each side has its own tail, so the
+degeneration Rs between the sources carries only signal current, and the switched capacitors Cs from
+each source to vss bypass it above the zero. In the half circuit, with gm the pair's transconductance
+and CL the output load:
+
+    H(s) = gm*RL / (1 + gm*Zs) * 1/(1 + s*RL*CL),     Zs = (Rs/2) || 1/(s*Cs)
+    DC gain   A0 = gm*RL / (1 + gm*Rs/2)
+    zero      fz = 1/(2*pi*(Rs/2)*Cs),   pole  fp = fz*(1 + gm*Rs/2),   peaking -> 1 + gm*Rs/2
+
+The code c2 c1 c0 (binary, 7 = most peaking) switches Cs = 4, 2 and 1 units of 55 fF a side. Rs is fixed,
+so the DC gain is the same at every code and only the zero moves: code 0 is flat, code 7 puts the zero at
+about 1.3 GHz. The pair (300 fins slvt a side) runs near weak inversion, 2.3 uA/fin at tt, with gm/Id
+about 20/V: gm = 14 mS, gm*RL = 4.1 and gm*Rs/2 = 4.5 at tt, so the peaking ceiling 1 + gm*Rs/2 is 5.5
+(14.8 dB).
+
+The output common mode is held at vcm by a servo. Two 50 kohm resistors sense the outputs' common mode
+(cms); an amplifier with an rvt input pair and an rvt PMOS mirror compares it with vcm and drives the
+tails' gate (tg), which a 200 fF capacitor makes the loop's dominant pole. The amplifier's tail is the
+bias block's 20 uA (iref, into a 4-fin rvt diode). The tails therefore carry whatever puts 2/7 vdd across
+the 295 ohm loads: 0.68 mA a side at tt, 0.54 to 0.83 mA over the corners. Two things follow. The
+output common mode no longer depends on the reference current or on the loads' spread. And because the
+drop is fixed at 2/7 vdd, gm*RL = (gm/Id) x 2/7 vdd and gm*Rs/2 = (gm/Id) x 2/7 vdd x Rs/(2 RL) go with
+the pair's gm/Id alone, not with rscale. The zero Rs/2 x Cs still moves with R and C, which is why the
+peaking at 8 GHz is least at ss_hot_rlo.
+
+We chose 5/7 vdd for the target because it sits in the middle of the summers' input window (0.45 to
+0.55 V) over the whole supply range: at 0.665 V it is 25 mV above the floor, at 0.735 V 25 mV below the
+ceiling. The term's vcm is that voltage already, and the amplifier draws no current from it.
+
+Calibration: `cal` = vdd opens the series pass gates from the pads (inp/inn) to the gates (gp/gn),
+ties both gates to vcm and shorts them together, so the slicers see no data during offset calibration
+(design review R3). `cal` = 0 passes the pads through; the pass gates move the gain by less than 0.3 dB up
+to 8 GHz. calb comes from a static inverter inside the block.
+
+Cost: 28 transistors, 23 before the servo, whose amplifier adds five (the iref diode was there before);
+1.37 mA from vdd at tt (0.96 mW of the 1.8 mW budget).
+
+## Ports and levels
+
+| port | direction | level (tt) |
+|---|---|---|
+| `inp`, `inn` | in | the pads, common mode vcm |
+| `outp`, `outn` | out | to the four summers; common mode vcm within 3 mV |
+| `c2 c1 c0` | in, static CMOS | zero code, 7 = most peaking |
+| `cal` | in, static CMOS | 1: gates off the pads, tied to vcm |
+| `vcm` | in | from term, 5/7 vdd; the servo's target and the calibration level |
+| `iref` | in | 20 uA from the bias block into an rvt diode, about 0.4 V |
+| `vdd`, `vss` | supply | |
+
+term's ports: `padp padn` (the pads), `vcm` (to the CTLE), `vdd vss`.
 
 ## Results
 
-AC bench (`benches/ctle_ac.sp`, pads driven about vcm, outputs into four real summers, each behind 1 fF*cscale
-of wire per side, 2 fF*cscale on each summer output). Command per corner:
-`python3 benches/meas_ctle.py --corner CORNER --dir build/dev/ctle/final_CORNER`
-(the same deck also runs as `python3 benches/unaroll.py deck benches/ctle_ac.sp --corner tt --dir build/dev/ctle/deck_tt`).
+All from the blocks bench at each locked corner: `signoff sim signoff/unaroll.toml blocks --corner C` on
+commit 14cb794, run folders build/dev/front/so/C (copies of build/signoff/unaroll.sim.blocks). The AC bench
+(`benches/ctle_ac.sp`) drives the pads from the bench driver (50 ohm a side, AC coupled) and takes the
+gain against the pad voltage, at 10 MHz (written DC), 4 and 8 GHz. The CTLE's outputs drive the four
+transistor summers, each behind 1 fF*cscale of wire a side, and the bias block feeds the CTLE and the
+summers as built.
 
-| corner | ctle_peak_db (code 7) | margin to 6 dB | DC gain dB | gain 4 GHz dB (code 7) | out CM V | vcm V | mA (iref incl.) | mW |
-|---|---|---|---|---|---|---|---|---|
-| tt | 10.28 | 4.28 | -2.62 | 5.45 | 0.531 | 0.500 | 1.163 | 0.814 |
-| ss_hot | 9.79 | 3.79 | -2.69 | 5.93 | 0.465 | 0.475 | 1.147 | 0.763 |
-| ss_hot_rlo | 7.90 | **1.90** | -3.65 | 2.79 | 0.532 | 0.475 | 1.149 | 0.764 |
-| ss_cold | 10.95 | 4.95 | -2.12 | 7.18 | 0.469 | 0.475 | 1.130 | 0.751 |
-| ff_cold | 11.74 | 5.74 | -2.06 | 6.91 | 0.529 | 0.525 | 1.182 | 0.868 |
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ctle_peak_db | 10.21 | 9.297 | 7.849 | 10.47 | 11.44 |
+| ctle_dc_c7_db | -2.311 | -2.712 | -2.802 | -2.155 | -1.973 |
+| ctle_g4_c7_db | 5.856 | 5.854 | 3.627 | 7.131 | 7.061 |
+| ctle_cm_v | 0.4999 | 0.4741 | 0.4769 | 0.4773 | 0.522 |
+| ctle_vcm_v | 0.5 | 0.475 | 0.475 | 0.475 | 0.525 |
+| ctle_servo_vds_v | 0.2141 | 0.2139 | 0.203 | 0.1737 | 0.2415 |
+| bias_ictle_ua | 19.15 | 17.14 | 24.57 | 14.66 | 16.59 |
+| ctle_ma | 1.374 | 1.095 | 1.616 | 1.074 | 1.219 |
+| ctle_mw | 0.9618 | 0.7279 | 1.075 | 0.714 | 0.8958 |
 
 Peaking (8 GHz over DC, dB) at every code; the DC gain is the same at every code:
 
 | corner | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | -0.18 | 2.60 | 5.21 | 7.03 | 8.29 | 9.17 | 9.81 | 10.28 |
-| ss_hot | -0.27 | 3.23 | 5.77 | 7.33 | 8.33 | 8.99 | 9.46 | 9.79 |
-| ss_hot_rlo | -0.16 | 2.11 | 4.08 | 5.45 | 6.39 | 7.06 | 7.54 | 7.90 |
-| ss_cold | -0.27 | 3.41 | 6.25 | 8.03 | 9.20 | 9.99 | 10.55 | 10.95 |
-| ff_cold | -0.22 | 2.80 | 5.78 | 7.89 | 9.36 | 10.40 | 11.17 | 11.74 |
+| tt | 0.13 | 3.30 | 5.63 | 7.23 | 8.36 | 9.16 | 9.76 | 10.21 |
+| ss_hot | 0.10 | 3.77 | 5.91 | 7.20 | 8.03 | 8.59 | 9.00 | 9.30 |
+| ss_hot_rlo | -0.06 | 2.38 | 4.19 | 5.45 | 6.35 | 6.99 | 7.48 | 7.85 |
+| ss_cold | 0.17 | 4.10 | 6.51 | 7.99 | 8.97 | 9.64 | 10.12 | 10.47 |
+| ff_cold | 0.23 | 3.73 | 6.31 | 8.08 | 9.34 | 10.25 | 10.92 | 11.44 |
 
-The curve at tt, code 7 (gain dB; the same deck with `ac dec 5 1e8 4e10`, a dev run): -2.6 at 100 MHz,
--0.8 at 1 GHz, 3.2 at 2.5 GHz, 5.4 at 4 GHz, 7.1 at 6.3 GHz, 7.9 at 10 GHz (the maximum is near 11 GHz),
-7.6 at 16 GHz, 6.3 at 25 GHz, 3.9 at 40 GHz. Code 0: -2.6 flat, -3.3 at 16 GHz, -5.3 at 40 GHz.
+Calibration isolation, design review R3 (`benches/ctle_cal.sp` through `meas_ctle.measure_cal`: the
+driver of `benches/driver.sp` straight on the pads, no channel, 64 bits of PRBS31 from
+`prbs.SEED_PRBS31_CAL` at 0.8 Vppd with 20 ps edges, cal on, code 7, four summers and the bias block as
+load and source; residual = output differential minus its idle value, over the 4 ns of data). Same runs.
 
-Calibration isolation, design review R3 (`benches/ctle_cal.sp` through `meas_ctle.measure_cal`: driver of
-`benches/driver.sp` straight on the pads, no channel, 64 bits of PRBS31 from `prbs.SEED_PRBS31_CAL` at
-0.8 Vppd with 20 ps edges, cal on, code 7, four summers as load; residual = output differential minus
-its idle value, over the 4 ns of data). Command: `python3 benches/meas_ctle.py --corner CORNER --cal
---dir build/dev/ctle/cal_CORNER` (ff hot: `--corner ff_cold --at temp=105`).
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| cal_residual_mv | 0.0457 | 1.9 | 0.45 | 0.0503 | 0.021 |
+| cal_residual_mean_mv | 9.68e-05 | 0.00195 | 0.00221 | 2.28e-05 | 2.38e-05 |
+| cal_pad_vppd_mv | 800.4 | 873.1 | 711.5 | 873.2 | 873.2 |
+| cal_open_mv | 427.8 | 397.2 | 384.2 | 408.4 | 445.0 |
 
-| corner | cal_residual_mv (worst) | cal_residual_mean_mv | pads (mVppd) | same bits, cal off (mV peak) |
-|---|---|---|---|---|
-| tt | **0.046** | 0.0001 | 800 | 404 |
-| ss_hot | 2.01 | 0.002 | 873 | 415 |
-| ss_hot_rlo | 0.42 | 0.002 | 711 | 337 |
-| ss_cold | 0.054 | 0.0000 | 873 | 435 |
-| ff_cold | 0.022 | 0.0000 | 873 | 447 |
-| ff, 0.735 V, 105 C, R x1.2 (not a locked corner) | 1.07 | 0.002 | 873 | 425 |
+The residual grows when hot because the open pmos_slvt pass gate leaks when the pad rises above its gate
+(vdd). It stays common mode in the main (the gates are shorted in cal), and what is left is data-dependent
+with a zero mean, which a majority-of-16 trim step averages out. The deck needs `cal_src.spice`, which
+`measure_cal` writes: it does not run alone through `unaroll.py deck`.
 
-Limit 8 mV at tt: met with a factor of 170. Referred to the slicer input with the summer's gain taken as
-about 1 (its target range is 0.8 to 1.3: 0.06 mV at tt, 2.6 mV at ss_hot at worst). The residual grows when
-hot because the open pmos_slvt pass gate leaks when the pad rises above its gate (vdd); it stays
-common mode in the main (gates shorted in cal), and what is left is data-dependent with a zero mean, which
-a majority-of-16 trim step averages out. The deck needs `cal_src.spice`, which `measure_cal` writes: it
-does not run alone through `unaroll.py deck`.
-
-Design review R5 sweep (`python3 benches/ctle_rsweep.py --jobs 2`, AC only, code 7, 23 runs in 30 s
-of wall time on two processes; each process at its corners' supply and capacitor spread):
+Design review R5 sweep (`python3 benches/ctle_rsweep.py --jobs 1 --dir build/dev/front/rsweep`, AC only,
+code 7, each process at its corners' supply and capacitor spread, commit 14cb794):
 
 | process | temp C | rscale | peak dB | DC dB | 4 GHz dB |
 |---|---|---|---|---|---|
-| tt | 0 | 0.8 | 9.24 | -2.99 | 3.85 |
-| tt | 0 | 1.2 | 11.53 | -2.14 | 7.16 |
-| tt | 25 | 0.8 | 9.02 | -3.12 | 3.61 |
-| tt | 25 | 1.2 | 11.25 | -2.26 | 6.90 |
-| tt | 105 | 0.8 | 8.35 | -3.54 | 2.87 |
-| tt | 105 | 1.2 | 10.39 | -2.71 | 5.98 |
-| ss | 0 | 0.8 | 8.83 | -3.08 | 3.87 |
-| ss | 0 | 1.2 | 10.95 | -2.12 | 7.18 |
-| ss | 25 | 0.8 | 8.59 | -3.21 | 3.61 |
-| ss | 25 | 1.2 | 10.66 | -2.24 | 6.89 |
-| ss | 105 | 0.8 | 7.90 | -3.65 | 2.79 |
-| ss | 105 | 1.2 | 9.79 | -2.69 | 5.93 |
-| ff | 0 | 0.8 | 9.35 | -2.85 | 3.62 |
-| ff | 0 | 1.2 | 11.74 | -2.06 | 6.91 |
-| ff | 25 | 0.8 | 9.15 | -2.99 | 3.41 |
-| ff | 25 | 1.2 | 11.48 | -2.19 | 6.67 |
-| ff | 105 | 0.8 | 8.54 | -3.41 | 2.73 |
-| ff | 105 | 1.2 | 10.66 | -2.65 | 5.82 |
+| tt | 0 | 0.8 | 9.49 | -2.30 | 4.68 |
+| tt | 0 | 1.2 | 11.13 | -2.10 | 7.22 |
+| tt | 25 | 0.8 | 9.27 | -2.42 | 4.46 |
+| tt | 25 | 1.2 | 10.84 | -2.22 | 6.95 |
+| tt | 105 | 0.8 | 8.59 | -2.85 | 3.72 |
+| tt | 105 | 1.2 | 9.98 | -2.66 | 6.02 |
+| ss | 0 | 0.8 | 8.80 | -2.24 | 4.66 |
+| ss | 0 | 1.2 | 10.47 | -2.15 | 7.13 |
+| ss | 25 | 0.8 | 8.55 | -2.36 | 4.42 |
+| ss | 25 | 1.2 | 10.17 | -2.28 | 6.83 |
+| ss | 105 | 0.8 | 7.85 | -2.80 | 3.63 |
+| ss | 105 | 1.2 | 9.30 | -2.71 | 5.85 |
+| ff | 0 | 0.8 | 9.73 | -2.20 | 4.47 |
+| ff | 0 | 1.2 | 11.44 | -1.97 | 7.06 |
+| ff | 25 | 0.8 | 9.53 | -2.33 | 4.27 |
+| ff | 25 | 1.2 | 11.17 | -2.10 | 6.82 |
+| ff | 105 | 0.8 | 8.90 | -2.77 | 3.58 |
+| ff | 105 | 1.2 | 10.33 | -2.57 | 5.92 |
 
-Sweep extremes against the five locked corners: peaking 7.90 to 11.74 dB against 7.90 (ss_hot_rlo) to
-11.74 (ff_cold); DC gain -3.65 to -2.06 against -3.65 to -2.06: bracketed exactly. The 4 GHz gain is not
-quite bracketed: its sweep minimum is ff, 105 C, R x0.8 at 2.73 dB against ss_hot_rlo's 2.79 dB
-(0.06 dB lower; ff hot is not a locked corner). Temperature and rscale set the spread; process hardly does
-(the pair runs near weak inversion at a fixed current).
+The corners bracket the peaking exactly (7.85 to 11.44 dB, sweep and corners alike). The DC gain and the
+4 GHz gain are not quite bracketed: the sweep's least DC gain is tt, 105 C, R x0.8 at -2.85 dB against
+ss_hot_rlo's -2.80 dB, and its least 4 GHz gain is ff, 105 C, R x0.8 at 3.58 dB against 3.63 dB (0.05 dB
+each; hot tt and hot ff are not locked corners). With the servo, rscale moves the peaking through the
+zero alone; temperature moves it through the pair's gm/Id.
 
-Behavioural twin (`spice/behav/ctle.sp`, `spice/behav/term.sp`) at tt, in the same AC bench with the
-transistor summers, run by a dev script that swaps the two twins into `cells.spice`
-(`build/dev/ctle/behavrun.py`, not committed): DC gain -2.621 against -2.620 dB; peaking c0..c7
--0.26 2.52 5.13 6.94 8.19 9.07 9.71 10.18 against -0.18 2.60 5.21 7.03 8.29 9.17 9.81 10.28 (within 0.1 dB);
-gain at 4 GHz within 0.03 dB; on the full curve (with the summer version of 15:38) within 0.15 dB to 10 GHz, 0.5 dB at 25 GHz, 0.7 dB at
-40 GHz (the twin falls faster). Output common mode and current are equal. The twin is fitted at tt only:
-its device values do not follow the corner.
+Behavioural twin (`spice/behav/ctle.sp`, same ports) at tt in the same AC bench with the transistor
+summers (`UNAROLL_BEHAV=ctle python3 benches/unaroll.py deck benches/ctle_ac.sp --corner tt --dir
+build/dev/front/twin/ctle_tt2`): DC gain -2.26 against -2.31 dB; peaking c0..c7 -0.14 2.85 5.35 7.10 8.33
+9.20 9.85 10.34 against 0.13 3.30 5.63 7.23 8.36 9.16 9.76 10.21 dB. The twin's tails carry (vdd - vcm)/RL,
+which stands for the servo; its device values are fitted at tt and do not follow the corner.
 
-Other checks (dev runs in build/dev/ctle, not committed benches):
-- Linearity: PRBS7 (127 bits, `prbs.prbs7`) through `spice/channel.sp` from `benches/driver.sp` into
-  term + CTLE at code 7, loaded by 16 fF*cscale per side (no summers), at 0.8 Vppd and at 0.1 Vppd scaled
-  by 8; eye taken at the best sampling phase of the linear run, with no DFE. tt: linear eye 340 mV, at full
-  amplitude 327 mV (-4 %), worst error at the samples 41 mV, at the outer levels; ss_hot: 303 against 292 mV
-  (-3.6 %), the outputs' peaks compress from +-365 to +-275 mV (the low output nears the pair's sources);
-  ss_hot_rlo: 204 against 194 mV (-5 %). DC transfer at tt: small-signal 0.749 V/V; at +-250 mV
-  differential in, 5 % below linear.
-- Offset (delvtrand on one device, op at tt): 1.1 mV (1 sigma of a 120-fin tail) gives 2.0 mV at the
-  outputs; 0.69 mV (1 sigma of a 300-fin pair device) gives 0.52 mV. Estimated CTLE offset 3.0 mV sigma at
-  the outputs, common to all slicers and inside the trim's reach; the mismatch bench will give the real one.
-- Pad loading: the CTLE adds 13.6 / 18.5 / 20.8 fF per side at 2 / 5 / 8 GHz to the pad (pass gates and
-  gate ties included), with a slightly negative input conductance (-40 to -100 uS), beside the
-  150 fF pad + ESD of the channel.
-- Pass gates: with them shorted the gain moves by under 0.3 dB up to 8 GHz (they add a little peaking).
+## Junction geometry
+
+The per-fin junction geometry (doc/interfaces.md) moved the CTLE's figures a little. Before, after and
+now, from the blocks bench's parts ctle, ctle_cal and the rx AC, run on clean copies of commit 11dcf84 (no
+junction geometry) and 73bf239 (with it) in build/dev/front/base_nojct/C and base_jct/C, and the
+sign-off sim runs above for now:
+
+| figure (before / after / now) | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ctle_peak_db | 10.3 / 10.1 / 10.2 | 9.76 / 9.37 / 9.3 | 7.89 / 7.69 / 7.85 | 10.9 / 10.6 / 10.5 | 11.7 / 11.5 / 11.4 |
+| ctle_dc_c7_db | -2.52 / -2.52 / -2.31 | -2.59 / -2.59 / -2.71 | -3.55 / -3.55 / -2.8 | -2.02 / -2.02 / -2.15 | -1.96 / -1.96 / -1.97 |
+| ctle_peak_c0_db | -0.185 / 0.197 / 0.129 | -0.286 / 0.147 / 0.104 | -0.168 / 0.0473 / -0.0553 | -0.273 / 0.208 / 0.175 | -0.229 / 0.293 / 0.228 |
+| cal_residual_mv | 0.0462 / 0.0441 / 0.0457 | 2.03 / 1.93 / 1.9 | 0.428 / 0.412 / 0.45 | 0.0543 / 0.0514 / 0.0503 | 0.0224 / 0.0211 / 0.021 |
+| ctle_cm_v | 0.531 / 0.531 / 0.5 | 0.465 / 0.465 / 0.474 | 0.532 / 0.532 / 0.477 | 0.469 / 0.469 / 0.477 | 0.529 / 0.529 / 0.522 |
+
+The CTLE lost 0.2 to 0.4 dB of peaking at code 7. Most of it is the 350 fins of code switches a side: off,
+their junctions (8, 4 and 2 fF) hang on the zero capacitors, so code 0 is no longer flat (+0.13 dB at 8 GHz
+at tt) and every code's zero moves a little. The servo took it back by another route: the tails now
+carry 0.68 mA at tt (0.57 mA before), which raises gm and the ceiling.
+
+## Other checks
+
+Dev runs with the earlier netlist (fixed bias from a 4-fin diode, no junction geometry, round-1
+summers), in build/dev/ctle, not repeated since:
+- Linearity: PRBS7 through `spice/channel.sp` into term + CTLE at code 7: at full amplitude the inner eye
+  was 4 % under the linear one (tt), 3.6 % (ss_hot), 5 % (ss_hot_rlo). The outputs' peaks compress where
+  the low output nears the pair's sources. With the servo the common mode sits at 5/7 vdd at every
+  corner; at ss_hot_rlo that is 57 mV lower than before, so that corner may compress sooner (not rerun).
+- Offset: one sigma of the pair's threshold (0.69 mV) gave 0.52 mV at the outputs; one sigma on one tail
+  2.0 mV. The servo holds the tails' sum, so a tail's mismatch now only splits the current between the
+  sides.
+- Pad loading: 13.6 / 18.5 / 20.8 fF a side at 2 / 5 / 8 GHz, beside the channel's 150 fF.
 
 ## Failures, causes, fixes
 
-1. **Device figures of the brief do not match this kit.** The brief's nmos_rvt, 1 fin, Vds 0.35 V: 30 / 110 uA
-   at Vgs 0.4 / 0.7 V. Measured here (tt, 25 C, `7nm_TT.pm` with `bsimcmg.osdi`): 4.4 / 31 uA; slvt 1 fin at
-   Vds 0.3 V: 15.6 uA at Vgs 0.4 V. Cause: unknown (the brief's source). Fix: every size here comes from DC
-   sweeps of this kit (gm/Id against density for slvt, lvt, rvt at tt, ss 105 C, ff 0 C). Other blocks may
-   have been sized from the brief's numbers.
-2. **`ctle_ac` failed once at ff_cold: no operating point** (gmin and source stepping failed, "Transient
-   op failed, timestep too small"); ss_hot_rlo gave gmin-stepping warnings in the same minutes. The same
-   deck and CTLE passed at both corners a few minutes later and on every run since. Cause: not found for
-   certain; `cells.spice` concatenates every leaf file, and other blocks' leaf files were being edited then
-   (a leaf file with top-level lines would enter every deck). Fix: none in the CTLE's files; the runner
-   caught it as a failure, as it should.
-3. **Twin showed no peaking at any code** at first: ngspice's S switch stayed open in the AC analysis after
-   `alter` of its control. Fix: the twin's code switches are B-source conductances (on and off gds of the
-   transistors) controlled by the code level.
-4. **Twin DC gain 0.55 dB low** at first. Cause: the tails' gds (0.26 mS), which lies across Rs/2 in the half
-   circuit, was left out. Fix: included in the twin's tail sources; then the pass gates' 180 ohm, which brought
-   the high-frequency gain to within 0.1 dB.
-5. **AC bench took 25 to 52 s a corner.** Cause: each `ac` re-solves the operating point, and the four real
-   summers (87 devices each) make that slow; a single-point `ac` also broke `meas` ("out of interval").
-   Fix: one `ac lin 3 0 8e9` per code (0 Hz, 4, 8 GHz) read by index; 24 s a corner remain, spent in the
-   summers' operating point.
-6. **Calibration bench took 121 s** for 9 ns. Cause: about 12 CPU-s per simulated ns with four summers at a
-   1 ps step. Fix: 64 bits (4 ns) with cal on and 1 ns of the same bits with cal off: 75 s.
-7. **An interim PRBS writer gave "non-increasing PWL time points"** warnings. Fix: replaced by
-   `benches/prbs.py` (`prbs31`, `source_lines`), the channel block's writer, once it existed.
+1. **Device figures of the first sizing table did not match this kit** (nmos_rvt, 1 fin, Vds 0.35 V: 30 /
+   110 uA at Vgs 0.4 / 0.7 V against 4.4 / 31 uA measured). Fix: every size here comes from DC sweeps of
+   this kit.
+2. **`ctle_ac` failed once at ff_cold: no operating point**, and passed at that corner a few minutes
+   later and on every run since. Cause: not found for certain; `cells.spice` concatenates every leaf file,
+   and other leaf files were being edited then. Fix: none in the CTLE; the runner caught it.
+3. **Twin showed no peaking**: ngspice's S switch stayed open in the AC analysis after `alter`. Fix:
+   B-source conductances for the twin's code switches.
+4. **Twin DC gain 0.55 dB low**: the tails' gds across Rs/2 was left out. Fix: in the twin's tails.
+5. **The AC bench took 25 to 52 s a corner**: each `ac` re-solves the four summers' operating point.
+   Fix: one short `ac` per code, read by index (now 800 points, 10 MHz apart, so that 4 and 8 GHz fall
+   on the grid).
+6. **The calibration bench took 121 s.** Fix: 64 bits with cal on and 1 ns of the same bits with cal off.
+7. **An interim PRBS writer gave "non-increasing PWL time points".** Fix: `benches/prbs.py`.
+8. **A real reference current would have pushed the output common mode out of the summers' window.**
+   With the tails mirrored from iref, the drop was iref x 28.6 x 295 ohm x rscale: the common mode was
+   0.465 to 0.532 V with an ideal 20 uA, and the bias block spreads from 15 to 27 uA over the corners.
+   Fix: the common-mode servo on the tails' gate.
+9. **The servo left the common mode 8 mV under vcm at ss_hot** with an slvt PMOS mirror. Cause: the
+   mirror's diode (na) sat 0.14 V above the output (tg), so the two sides of the amplifier saw different
+   drain voltages. Fix: an rvt mirror puts na near tg: within 3 mV of vcm at every corner (dev runs
+   build/dev/front/cvar).
+10. **The AC bench's DC point failed with the real driver.** The 100 nF coupling capacitors block DC, so
+    the pad voltage is 0 at 0 Hz and the ratio is not a number. Fix: the low point is 10 MHz (the
+    coupling's corner is 16 kHz).
 
-## Not done, and open points
+## Open points
 
-- `ctle_peak_db` >= 6 dB at all five corners: met, least margin 1.90 dB at ss_hot_rlo. `cal_residual_mv`
-  <= 8 mV at tt: met (0.046 mV).
-- DC gain is -2.1 to -3.65 dB over the corners, not 0 dB: with the drop fixed by the common-mode window, more
-  DC gain costs peaking one for one.
-- Output common mode is 0.465 to 0.532 V, 0.53 V at tt (not 0.50 V), so that it stays inside 0.45 to 0.55 V
-  at every corner with a fixed bias. The summer's input sees this.
-- With 0.8 Vppd through the channel at code 7 the CTLE outputs peak at up to +-0.28 V differential (ss_hot),
-  beyond the summer's +-0.25 V linear range; at lower codes less.
-- `spice/rx.sp` puts one 1 fF*cscale on each CTLE output net (xp/xn); the CTLE benches put 1 fF*cscale per
-  summer per side (4 fF), as the CTLE brief says. The lane therefore sees 3 fF less than the CTLE benches: the
-  benches are the pessimistic side.
-- `blocks.py` calls `meas_ctle.measure` (the AC figures). `measure_cal` is not in `blocks.py`; it costs about
-  75 CPU-s a corner, if signoff is to include it.
+- DC gain is -2.0 to -2.8 dB over the corners, not 0 dB: with the drop fixed at 2/7 vdd, more DC gain
+  costs peaking one for one. The next step (room above the chosen code) is to be paid in DC gain; none of
+  it was spent here.
+- The linearity, offset and pad-loading checks above are from the earlier netlist.
 - The twin term draws no current from vdd (the divider's 50 uA is missing from a twin lane's energy).
-- The linearity, offset, pad-loading and pass-gate checks above are dev runs only; no committed bench
-  repeats them.
