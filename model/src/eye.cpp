@@ -1,0 +1,284 @@
+// Sampling instant, inner eye and bathtub (see eye.hpp and doc/model.md).
+#include "eye.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+
+#include "prbs.hpp"
+
+namespace unaroll {
+
+namespace {
+
+class PatternSource : public BitSource {
+public:
+    explicit PatternSource(const std::string& name) : prbs_(Prbs::named(name)) {}
+    int next() override { return prbs_.next(); }
+
+private:
+    Prbs prbs_;
+};
+
+double mean_h1_mv(const Fits& f, int code)
+{
+    double s = 0;
+    for (const auto& t : f.h1_mv) s += t[static_cast<std::size_t>(code)];
+    return s / 8;
+}
+
+int nearest_h1(const Fits& f, double h1)
+{
+    int best = 0;
+    for (int c = 1; c < kH1Codes; ++c)
+        if (std::abs(mean_h1_mv(f, c) - h1) < std::abs(mean_h1_mv(f, best) - h1)) best = c;
+    return best;
+}
+
+int nearest_tap(const Fits& f, int tap, double h)
+{
+    int best = 0;
+    for (int c = -31; c <= 31; ++c)
+        if (std::abs(f.tap_mv(tap, c) - h) < std::abs(f.tap_mv(tap, best) - h)) best = c;
+    return best;
+}
+
+// the time where a straight line through (t0, e0), (t1, e1) crosses zero
+double crossing(double t0, double e0, double t1, double e1) { return t0 + (t1 - t0) * e0 / (e0 - e1); }
+
+}  // namespace
+
+double isi_eye_mv(Lane& lane, int code, double t, int h1, int h2, int h3)
+{
+    const Fits& f = lane.fits();
+    const double ui = f.ui_ps;
+    double worst = std::numeric_limits<double>::infinity();
+    for (int k = 0; k < kSlices; ++k) {
+        const Pulse& p = lane.pulse(code, k);
+        const double c0 = p.at(t);
+        // after a 1 the P slicer at +h1P, after a 0 the N slicer at -h1N
+        const double h1p = f.h1_mv[static_cast<std::size_t>(2 * k)][static_cast<std::size_t>(h1)];
+        const double h1n = f.h1_mv[static_cast<std::size_t>(2 * k + 1)][static_cast<std::size_t>(h1)];
+        const double pc1 = p.at(t + ui);
+        const double r_one = pc1 - h1p, r_zero = -pc1 + h1n;
+        double rest = std::abs(p.at(t + 2 * ui) - f.tap_mv(2, h2)) + std::abs(p.at(t + 3 * ui) - f.tap_mv(3, h3));
+        const double t_first = p.t0_ps, t_last = p.t0_ps + p.dt_ps * static_cast<double>(p.mv.size() - 1);
+        for (int m = -1; t + m * ui >= t_first; --m) rest += std::abs(p.at(t + m * ui));
+        for (int m = 4; t + m * ui <= t_last; ++m) rest += std::abs(p.at(t + m * ui));
+        const double eye = 2 * c0 - 2 * rest - std::abs(r_one - r_zero);
+        worst = std::min(worst, eye);
+    }
+    return worst;
+}
+
+Centre find_centre(Lane& lane, int code)
+{
+    const Fits& f = lane.fits();
+    const double ui = f.ui_ps, step = f.pad_dt_ps / 2;
+    auto mean_pulse = [&](double t) {
+        double s = 0;
+        for (int k = 0; k < kSlices; ++k) s += lane.pulse(code, k).at(t);
+        return s / kSlices;
+    };
+
+    // start at the peak of the mean pulse
+    const Pulse& p0 = lane.pulse(code, 0);
+    double t = p0.t0_ps, best = -std::numeric_limits<double>::infinity();
+    for (std::size_t i = 0; i < p0.mv.size(); ++i) {
+        const double ti = p0.t0_ps + p0.dt_ps * static_cast<double>(i);
+        const double v = mean_pulse(ti);
+        if (v > best) {
+            best = v;
+            t = ti;
+        }
+    }
+
+    Centre c;
+    for (c.iterations = 1; c.iterations <= 20; ++c.iterations) {
+        const int h1 = nearest_h1(f, std::max(0.0, mean_pulse(t + ui)));
+        const int h2 = nearest_tap(f, 2, mean_pulse(t + 2 * ui));
+        const int h3 = nearest_tap(f, 3, mean_pulse(t + 3 * ui));
+        const double e_mid = isi_eye_mv(lane, code, t, h1, h2, h3);
+        if (!(e_mid > 0))
+            fail("CTLE code " + std::to_string(code) + ": the ISI-only eye is closed at " + std::to_string(t) + " ps");
+        double left = t, right = t, e_prev = e_mid;
+        for (;;) {
+            const double e = isi_eye_mv(lane, code, left - step, h1, h2, h3);
+            if (!(e > 0)) {
+                left = crossing(left, e_prev, left - step, e);
+                break;
+            }
+            left -= step;
+            e_prev = e;
+            if (t - left > ui) fail("CTLE code " + std::to_string(code) + ": the ISI-only eye is open over a UI");
+        }
+        e_prev = e_mid;
+        for (;;) {
+            const double e = isi_eye_mv(lane, code, right + step, h1, h2, h3);
+            if (!(e > 0)) {
+                right = crossing(right, e_prev, right + step, e);
+                break;
+            }
+            right += step;
+            e_prev = e;
+            if (right - t > ui) fail("CTLE code " + std::to_string(code) + ": the ISI-only eye is open over a UI");
+        }
+        const double mid = (left + right) / 2;
+        const bool same = c.iterations > 1 && h1 == c.h1 && h2 == c.h2 && h3 == c.h3;
+        c.left_ps = left;
+        c.right_ps = right;
+        c.h1 = h1;
+        c.h2 = h2;
+        c.h3 = h3;
+        if (same && std::abs(mid - t) < step / 4) {
+            c.instant_ps = mid;
+            c.eye_mv = isi_eye_mv(lane, code, mid, h1, h2, h3);
+            return c;
+        }
+        t = mid;
+    }
+    fail("CTLE code " + std::to_string(code) + ": the eye centre did not settle in 20 iterations");
+}
+
+EyeCollector::EyeCollector(const Lane& lane) : lane_(lane)
+{
+    low1_.fill(std::numeric_limits<double>::infinity());
+    high0_.fill(-std::numeric_limits<double>::infinity());
+}
+
+void EyeCollector::add(long n, int sent, int previous, double v, int decided)
+{
+    const auto k = static_cast<std::size_t>(n & 3);
+    const int h1 = lane_.codes().h1;
+    const double thr = previous ? lane_.h1_mv(static_cast<int>(2 * k), h1) : -lane_.h1_mv(static_cast<int>(2 * k + 1), h1);
+    const double y = v - thr;
+    if (sent) {
+        low1_[k] = std::min(low1_[k], y);
+        ++ones_[k];
+    } else {
+        high0_[k] = std::max(high0_[k], y);
+        ++zeros_[k];
+    }
+    ++bits_;
+    if (decided != sent) ++errors_;
+}
+
+InnerEye EyeCollector::result() const
+{
+    InnerEye e;
+    e.inner_mv = std::numeric_limits<double>::infinity();
+    for (std::size_t k = 0; k < kSlices; ++k) {
+        if (ones_[k] == 0 || zeros_[k] == 0)
+            fail("no bits to judge: slice " + std::to_string(k) + " saw " + std::to_string(ones_[k]) + " ones and " +
+                 std::to_string(zeros_[k]) + " zeros");
+        e.slice_mv[k] = low1_[k] - high0_[k];
+        e.inner_mv = std::min(e.inner_mv, e.slice_mv[k]);
+    }
+    e.bits = bits_;
+    e.errors = errors_;
+    return e;
+}
+
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits)
+{
+    if (warmup < 1) fail("warmup must be at least 1: bit 0 has no previous bit to select its threshold");
+    if (nbits > static_cast<long>(bits.size())) fail("nbits exceeds the bits given");
+    if (warmup >= nbits) fail("no bits to judge: warmup >= nbits");
+    const Fits& f = lane.fits();
+    const double ui = f.ui_ps, t_s = lane.instant_ps();
+    const auto level = [&](long j) -> double {
+        if (j < 0) return 0.0;  // idle before the first bit
+        const auto i = static_cast<std::size_t>(std::min<long>(j, static_cast<long>(bits.size()) - 1));
+        return bits[i] ? 1.0 : -1.0;
+    };
+    const Pulse* p[kSlices];
+    for (int k = 0; k < kSlices; ++k) p[k] = &lane.pulse(lane.codes().ctle, k);
+    const double t_last = p[0]->t0_ps + p[0]->dt_ps * static_cast<double>(p[0]->mv.size() - 1);
+
+    EyeCollector eye(lane);
+    int d1 = 0, d2 = 0, d3 = 0;
+    for (long n = 0; n < nbits; ++n) {
+        const int k = static_cast<int>(n & 3);
+        double v_lin = 0;
+        for (long j = n + lane.precursors(); j >= 0; --j) {
+            const double t = t_s + static_cast<double>(n - j) * ui;
+            if (t > t_last) break;
+            v_lin += level(j) * p[k]->at(t);
+        }
+        const double v = lane.summer(k, v_lin, d2, d3);
+        const bool take_p = lane.codes().frc ? lane.codes().fsel : d1 != 0;
+        const int d = v - lane.threshold(2 * k + (take_p ? 0 : 1)) > 0 ? 1 : 0;
+        if (n >= warmup) eye.add(n, bits[static_cast<std::size_t>(n)], bits[static_cast<std::size_t>(n - 1)], v, d);
+        d3 = d2;
+        d2 = d1;
+        d1 = d;
+    }
+    return eye.result();
+}
+
+InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits)
+{
+    PatternSource src(pattern);
+    lane.start(src);
+    EyeCollector eye(lane);
+    int previous = -1;
+    for (long n = 0; n < nbits; ++n) {
+        const Bit b = lane.next(src);
+        if (previous >= 0) eye.add(n, b.sent, previous, b.v, b.d);
+        previous = b.sent;
+    }
+    return eye.result();
+}
+
+Bathtub bathtub(Lane& lane, const std::string& pattern, long nbits, double target_ber, double step_ps)
+{
+    const Fits& f = lane.fits();
+    const double centre = lane.instant_ps(), half = f.ui_ps / 2;
+    const double sn = f.noise_mv, sj = f.jitter_ps;
+    Bathtub b;
+    const int steps = static_cast<int>(std::floor(half / step_ps));
+    for (int i = -steps; i <= steps; ++i) {
+        const double off = i * step_ps;
+        lane.set_instant(centre + off);
+        PatternSource src(pattern);
+        lane.start(src);
+        std::array<double, kSlices> sum{};
+        std::array<long, kSlices> count{};
+        for (long n = 0; n < nbits; ++n) {
+            const Probe p = lane.probe(src);
+            const double thr = lane.threshold(2 * p.slice + (p.previous ? 0 : 1));
+            const double margin = p.sent ? p.v - thr : thr - p.v;
+            const double sigma = std::sqrt(sn * sn + p.slope * p.slope * sj * sj);
+            const double q = sigma > 0 ? 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0))) : (margin > 0 ? 0.0 : 1.0);
+            sum[static_cast<std::size_t>(p.slice)] += q;
+            ++count[static_cast<std::size_t>(p.slice)];
+        }
+        double worst = 0;
+        for (int k = 0; k < kSlices; ++k) worst = std::max(worst, sum[static_cast<std::size_t>(k)] / static_cast<double>(count[static_cast<std::size_t>(k)]));
+        b.offset_ps.push_back(off);
+        b.log10_ber.push_back(std::log10(std::max(worst, 1e-300)));
+    }
+    lane.set_instant(centre);
+
+    // the opening around offset 0, its edges where log10 BER crosses the target (linear between points)
+    const double lt = std::log10(target_ber);
+    const auto mid = static_cast<std::size_t>(steps);
+    if (b.log10_ber[mid] > lt) {
+        b.left_ps = b.right_ps = 0;
+        b.width_ui = 0;
+        return b;
+    }
+    std::size_t i = mid;
+    while (i > 0 && b.log10_ber[i - 1] <= lt) --i;
+    b.left_ps = i > 0 ? crossing(b.offset_ps[i], b.log10_ber[i] - lt, b.offset_ps[i - 1], b.log10_ber[i - 1] - lt)
+                      : b.offset_ps[0];
+    std::size_t j = mid;
+    while (j + 1 < b.offset_ps.size() && b.log10_ber[j + 1] <= lt) ++j;
+    b.right_ps = j + 1 < b.offset_ps.size()
+                     ? crossing(b.offset_ps[j], b.log10_ber[j] - lt, b.offset_ps[j + 1], b.log10_ber[j + 1] - lt)
+                     : b.offset_ps.back();
+    b.width_ui = (b.right_ps - b.left_ps) / f.ui_ps;
+    return b;
+}
+
+}  // namespace unaroll

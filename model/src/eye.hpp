@@ -1,0 +1,82 @@
+// The model's eye figures: the sampling instant, the inner eye at the selected slicer, the bathtub.
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "lane.hpp"
+
+namespace unaroll {
+
+// Bits from a list (then the last bit held, as the bench driver holds its last level).
+class ListSource : public BitSource {
+public:
+    explicit ListSource(std::vector<int> bits) : bits_(std::move(bits)) {}
+    int next() override
+    {
+        if (bits_.empty()) fail("no bits to send");
+        const int b = bits_[i_ < bits_.size() ? i_ : bits_.size() - 1];
+        ++i_;
+        return b;
+    }
+
+private:
+    std::vector<int> bits_;
+    std::size_t i_ = 0;
+};
+
+// The sampling instant: the middle of the horizontal opening of the ISI-only eye of the linear pulse at
+// the slicer inputs, with h1 speculated and h2, h3 cancelled to the codes nearest the pulse there.
+struct Centre {
+    double instant_ps = 0;
+    double left_ps = 0, right_ps = 0;  // where the ISI-only eye closes, at the centre's codes
+    double eye_mv = 0;                 // ISI-only eye at the instant, worst slice
+    int h1 = 0, h2 = 0, h3 = 0;
+    int iterations = 0;
+};
+Centre find_centre(Lane& lane, int ctle_code);
+
+// ISI-only eye (worst-case pattern) of the linear pulses at an instant with given codes, worst slice.
+double isi_eye_mv(Lane& lane, int ctle_code, double instant_ps, int h1, int h2, int h3);
+
+// The inner eye of meas/src/eye.cpp: per slice, min over 1s minus max over 0s of v - thr, where
+// thr = +h1 of the P slicer after a sent 1, -h1 of the N slicer after a sent 0; worst slice.
+struct InnerEye {
+    std::array<double, kSlices> slice_mv{};
+    double inner_mv = 0;
+    long bits = 0;
+    long errors = 0;  // decisions that differ from the sent bits
+};
+class EyeCollector {
+public:
+    explicit EyeCollector(const Lane& lane);
+    void add(long n, int sent, int previous, double v, int decided);
+    InnerEye result() const;
+
+private:
+    const Lane& lane_;
+    std::array<double, kSlices> low1_, high0_;
+    std::array<long, kSlices> ones_{}, zeros_{};
+    long bits_ = 0, errors_ = 0;
+};
+
+// Replay for the comparison with the transistor lane: the given bits (idle before the first), the lane's
+// codes, no noise, jitter or offset; bits [warmup, nbits) judged.
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits);
+
+// Inner eye of a pattern through a quiet lane at its codes (nbits judged after the window is filled).
+InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits);
+
+// Bathtub: error rate against the sampling offset, from each bit's margin at its selected slicer (every
+// earlier decision right) and Gaussian noise and jitter: BER = mean of Q(margin / sigma),
+// sigma^2 = noise^2 + (slope * jitter)^2; worst slice.
+struct Bathtub {
+    std::vector<double> offset_ps;
+    std::vector<double> log10_ber;
+    double left_ps = 0, right_ps = 0;  // where the curve crosses the target, around offset 0
+    double width_ui = 0;
+};
+Bathtub bathtub(Lane& lane, const std::string& pattern, long nbits, double target_ber, double step_ps);
+
+}  // namespace unaroll
