@@ -1,14 +1,16 @@
 # Unaroll: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make lane    the typical lane: PRBS7 through the 16 dB channel, its eye, latency and energy
-#   make test    the tests: meas/ unit tests (ctest) and the project's own checks
-# Both do their own set-up on a fresh machine (Python packages, the meas/ build).
+#   make test    the tests: meas/ and model/ unit tests (ctest) and the project's own checks
+#   make model   the C++ model around the Verilated logic (model/build/unaroll_model)
+# Each does its own set-up on a fresh machine (Python packages, the meas/ and model/ builds).
 
 PYTHON  ?= python3
 CORNER  ?= tt
 STAMP   := build/.setup
 MEAS    := meas/build/unaroll_meas
+MODEL   := model/build/unaroll_model
 
-.PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
+.PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff model model-test bench-model
 
 all: test
 
@@ -36,6 +38,24 @@ blocks: setup
 ctest: meas
 	ctest --test-dir meas/build --output-on-failure
 
+# the model, with the logic Verilated from rtl/ and its register header from rtl/regs.rdl
+model: setup $(MODEL)
+$(MODEL): $(wildcard model/src/*) $(wildcard model/tests/*) model/CMakeLists.txt $(wildcard rtl/*.sv) rtl/regs.rdl
+	$(PYTHON) -c "import peakrdl_cheader" 2>/dev/null || $(PYTHON) -m pip install --quiet peakrdl-cheader
+	cmake -S model -B model/build -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build model/build -j2
+	@touch $@
+
+model-test: model
+	ctest --test-dir model/build --output-on-failure
+
+# model bits per CPU-second with the logic, against the transistor lane's CPU-seconds per bit. LANE_RUN is a
+# lane run folder at tt holding time.txt (GNU time -v of the run) and the corner's fit file FITS.
+LANE_RUN ?= build/lane-tt
+FITS     ?= $(LANE_RUN)/fits.txt
+bench-model: model
+	$(MODEL) bench $(FITS) --lane-run $(LANE_RUN)
+
 # the project's own checks: junction geometry on every transistor, decision-net wire loads (design review
 # R7), the channel's ladder against its generator, the PRBS generators' properties
 checks: setup
@@ -44,7 +64,7 @@ checks: setup
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
 
-test: ctest checks
+test: ctest model-test checks
 
 # plots for the docs (needs matplotlib); the eye plot reads the lane run of `make lane`
 plots: setup
@@ -64,4 +84,4 @@ signoff: setup
 	signoff run signoff/unaroll.toml
 
 clean:
-	rm -rf build meas/build
+	rm -rf build meas/build model/build

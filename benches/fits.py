@@ -25,11 +25,10 @@ CODES = range(8)
 SLICES = range(4)
 SLICERS = ["s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n"]
 
-# The chain from the pad to a summer output: the CTLE's zero and two poles and the summer's output pole,
-# plus a pole-zero doublet below 1 GHz that the transistor AC shows at every code. Four poles, three zeros
-# (strictly proper: the chain rolls off). At tt with three poles the worst pulse error was 0.06 to 0.23 %
-# of the peak over the codes, with four 0.02 to 0.03 %, with five 0.01 %.
-POLES = 4
+# The chain from the pad to a summer output, strictly proper (it rolls off): five poles, four zeros, the
+# poles shared by the four slices. The smallest order whose pulse error stays under 0.2 % of the peak at every
+# CTLE code: at tt (the lane of commit 73bf239) four poles left 0.56 % at code 1, five 0.05 to 0.13 %.
+POLES = 5
 ITERATIONS = 20
 
 DT_PS = 0.5          # pad pulse step in the file

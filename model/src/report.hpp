@@ -25,6 +25,7 @@ public:
         for (const auto& f : list_) std::printf("%s = %.6g\n", f.first.c_str(), f.second);
         return std::fflush(stdout) == 0 && !std::ferror(stdout);
     }
+    const std::vector<std::pair<std::string, double>>& entries() const { return list_; }
 
 private:
     std::vector<std::pair<std::string, double>> list_;

@@ -36,7 +36,7 @@ gain = 0.77
 h = [fits.response(f / 1e9, poles, zeros, gain * (1 + 0.01 * k)) for k in range(4)]
 pad = 1 / (1 + 1j * f / 6e9) ** 3          # a smooth pad response, for the weight
 weight = np.abs(pad) / np.abs(pad).max()
-found, residues = fits.vector_fit(1j * f / 1e9, h, weight)
+found, residues = fits.vector_fit(1j * f / 1e9, h, weight, n_poles=4)
 order = np.argsort([p.imag * 1000 + p.real for p in found])
 want = np.sort_complex(poles)
 got = np.sort_complex(found)
