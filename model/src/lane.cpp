@@ -13,6 +13,9 @@ namespace {
 constexpr int kMaxWindow = 128;   // bits in the cursor window (two 64-bit words)
 constexpr int kMaxPre = 7;
 constexpr double kTailShare = 0.005;  // pulse left outside the window, share of the main cursor
+// The jitter term takes the pulse's slope over the first post-cursors only: the slope beyond 16 UI sums to
+// under 0.02 mV/ps on the lanes measured (0.01 mV at 0.5 ps).
+constexpr int kSlopePost = 16;
 
 int bit_at(std::uint64_t lo, std::uint64_t hi, int i)
 {
@@ -75,7 +78,8 @@ Lane::Lane(const Fits& fits, double instant_ps, Impairments impairments)
     pre_ = std::min(kMaxPre, static_cast<int>(std::ceil((instant_ps - t_first) / fits.ui_ps)));
     post_ = std::min(kMaxWindow - pre_ - 1, static_cast<int>(std::floor((t_last - instant_ps) / fits.ui_ps)));
     width_ = pre_ + 1 + post_;
-    chunks_ = (width_ + 7) / 8;
+    chunks_ = (width_ + 3) / 4;
+    slope_chunks_ = std::min(chunks_, (pre_ + 1 + kSlopePost + 3) / 4);
     set_codes(codes_);
 }
 
@@ -124,22 +128,23 @@ void Lane::build_tables()
             fail("the pulse outside the model's " + std::to_string(width_) + "-bit window sums to " +
                  std::to_string(left / main * 100) + " % of the cursor");
 
+        // sums of the cursors over every pattern of a nibble of the window
         auto& vt = value_table_[static_cast<std::size_t>(k)];
         auto& st = slope_table_[static_cast<std::size_t>(k)];
-        vt.assign(static_cast<std::size_t>(chunks_) * 256, 0.0);
-        st.assign(static_cast<std::size_t>(chunks_) * 256, 0.0);
+        vt.assign(static_cast<std::size_t>(chunks_) * 16, 0.0f);
+        st.assign(static_cast<std::size_t>(chunks_) * 16, 0.0f);
         for (int j = 0; j < chunks_; ++j)
-            for (int b = 0; b < 256; ++b) {
+            for (int b = 0; b < 16; ++b) {
                 double v = 0, sl = 0;
-                for (int q = 0; q < 8; ++q) {
-                    const int i = 8 * j + q;
+                for (int q = 0; q < 4; ++q) {
+                    const int i = 4 * j + q;
                     if (i >= width_) break;
                     const double a = ((b >> q) & 1) ? 1.0 : -1.0;
                     v += a * c[static_cast<std::size_t>(i)];
                     sl += a * s[static_cast<std::size_t>(i)];
                 }
-                vt[static_cast<std::size_t>(j * 256 + b)] = v;
-                st[static_cast<std::size_t>(j * 256 + b)] = sl;
+                vt[static_cast<std::size_t>(j * 16 + b)] = static_cast<float>(v);
+                st[static_cast<std::size_t>(j * 16 + b)] = static_cast<float>(sl);
             }
     }
 }
@@ -228,15 +233,22 @@ void Lane::push(BitSource& source)
     lo_ = (lo_ << 1) | static_cast<std::uint64_t>(source.next() & 1);
 }
 
-double Lane::table_sum(const std::vector<double>& table) const
+double Lane::table_sum(const std::vector<float>& table, int chunks) const
 {
-    const double* t = table.data();
-    double sum = 0;
-    for (int j = 0; j < chunks_; ++j) {
-        const std::uint64_t byte = j < 8 ? (lo_ >> (8 * j)) & 0xffu : (hi_ >> (8 * (j - 8))) & 0xffu;
-        sum += t[256 * j + static_cast<int>(byte)];
+    // two sums, so that the additions overlap; the nibbles of the low word, then of the high word
+    const float* t = table.data();
+    float even = 0, odd = 0;
+    std::uint64_t w = lo_;
+    const int low = std::min(chunks, 16);
+    int j = 0;
+    for (; j + 1 < low; j += 2, w >>= 8) {
+        even += t[16 * j + static_cast<int>(w & 15u)];
+        odd += t[16 * (j + 1) + static_cast<int>((w >> 4) & 15u)];
     }
-    return sum;
+    if (j < low) even += t[16 * j + static_cast<int>(w & 15u)];
+    w = hi_;
+    for (j = 16; j < chunks; ++j, w >>= 4) odd += t[16 * j + static_cast<int>(w & 15u)];
+    return static_cast<double>(even) + static_cast<double>(odd);
 }
 
 Bit Lane::next(BitSource& source)
@@ -248,8 +260,9 @@ Bit Lane::next(BitSource& source)
 
     double v_lin = 0;
     if (!codes_.cal) {
-        v_lin = table_sum(value_table_[static_cast<std::size_t>(k)]);
-        if (jitter_ps_ > 0) v_lin += jitter_ps_ * jitter_.gauss() * table_sum(slope_table_[static_cast<std::size_t>(k)]);
+        v_lin = table_sum(value_table_[static_cast<std::size_t>(k)], chunks_);
+        if (jitter_ps_ > 0)
+            v_lin += jitter_ps_ * jitter_.gauss() * table_sum(slope_table_[static_cast<std::size_t>(k)], slope_chunks_);
     }
     out.v = summer(k, v_lin, d2_, d3_);
 
@@ -276,9 +289,9 @@ Probe Lane::probe(BitSource& source)
     p.sent = bit_at(lo_, hi_, pre_);
     p.previous = bit_at(lo_, hi_, pre_ + 1);
     const auto k = static_cast<std::size_t>(p.slice);
-    const double v_lin = table_sum(value_table_[k]);
+    const double v_lin = table_sum(value_table_[k], chunks_);
     p.v = summer(p.slice, v_lin, bit_at(lo_, hi_, pre_ + 2), bit_at(lo_, hi_, pre_ + 3));
-    p.slope = fits_.kick_gain[k] * compress_slope(v_lin) * table_sum(slope_table_[k]);
+    p.slope = fits_.kick_gain[k] * compress_slope(v_lin) * table_sum(slope_table_[k], slope_chunks_);
     ++n_;
     return p;
 }

@@ -103,7 +103,7 @@ public:
 private:
     void build_tables();
     void push(BitSource& source);
-    double table_sum(const std::vector<double>& table) const;
+    double table_sum(const std::vector<float>& table, int chunks) const;
     double compress_fast(double x_mv) const;
     double tap_mv(int tap, int code) const { return fits_.tap_mv(tap, code); }
 
@@ -113,10 +113,10 @@ private:
     std::array<std::array<std::unique_ptr<Pulse>, kSlices>, kCodes> pulses_;
 
     // cursor window: position i holds the bit sent i bits after the newest; position pre_ is the bit decided
-    int pre_ = 0, post_ = 0, width_ = 0, chunks_ = 0;
+    int pre_ = 0, post_ = 0, width_ = 0, chunks_ = 0, slope_chunks_ = 0;
     bool dirty_ = true;     // cursor tables to be rebuilt (instant or CTLE code changed)
     bool started_ = false;  // after start(), tables are rebuilt at once
-    std::array<std::vector<double>, kSlices> value_table_, slope_table_;  // [chunk * 256 + byte]
+    std::array<std::vector<float>, kSlices> value_table_, slope_table_;  // [nibble * 16 + pattern]
     std::array<std::vector<double>, kSlices> cursor_, cursor_slope_;    // [m + pre_]
     std::uint64_t lo_ = 0, hi_ = 0;
 
