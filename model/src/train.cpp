@@ -11,6 +11,7 @@
 #include "logic.hpp"
 #include "modes.hpp"
 #include "prbs.hpp"
+#include "train.hpp"
 
 namespace unaroll {
 
@@ -23,18 +24,6 @@ public:
 
 private:
     Prbs prbs_;
-};
-
-struct TrainOptions {
-    int latency = 3;          // word clocks from the slicers to the logic's input
-    std::string pattern = "prbs31";
-    long max_words = 100000;  // word clocks after reset before a run that is neither trained nor failed stops
-    long settle_words = 4096; // word clocks run in TRAINED before the codes are read
-    long check_words = 4096;  // word clocks of the PRBS check after that
-    long reset_words = 8;
-    long prbs31_bits = 1L << 16;
-    std::string trace;        // file of the codes over time
-    std::string bathtub;      // file of the bathtub
 };
 
 TrainOptions read_options(Options& opt)
@@ -96,18 +85,6 @@ private:
     std::deque<std::array<std::uint8_t, 4>> pipe_;
 };
 
-struct TrainRun {
-    bool trained = false;
-    long train_cycles = 0;
-    Flags flags;
-    Codes codes;
-    long bit_errors = 0, bits_checked = 0;
-    bool prbs_locked = false;
-    std::uint32_t prbs_errors = 0;
-    EyeReport eye;
-    Figures eye_figures;
-};
-
 void trace_line(std::ofstream& out, long word, const Codes& c, const Flags& f)
 {
     out << word << " " << c.cal << " " << c.frc << " " << c.fsel << " " << f.trained << " " << f.failed << " " << c.h1
@@ -115,6 +92,30 @@ void trace_line(std::ofstream& out, long word, const Codes& c, const Flags& f)
     for (int t : c.trim) out << " " << t;
     out << "\n";
 }
+
+void add_run(Figures& figs, const std::string& prefix, const TrainRun& r)
+{
+    if (r.trained) figs.add(prefix + "train_cycles", static_cast<double>(r.train_cycles));
+    figs.add(prefix + "train_flags", r.flags.count());
+    figs.add(prefix + "trained", r.flags.trained && r.trained ? 1 : 0);
+    figs.add(prefix + "failed", r.flags.failed ? 1 : 0);
+    figs.add(prefix + "cal_fail", r.flags.cal_fail);
+    figs.add(prefix + "adapt_fail", r.flags.adapt_fail ? 1 : 0);
+    figs.add(prefix + "h1_code", r.codes.h1);
+    figs.add(prefix + "h2_code", r.codes.h2);
+    figs.add(prefix + "h3_code", r.codes.h3);
+    figs.add(prefix + "thr_code", r.codes.thr);
+    static const char* names[kSlicers] = {"s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"};
+    for (std::size_t i = 0; i < kSlicers; ++i) figs.add(prefix + "trim_" + names[i], r.codes.trim[i]);
+    if (r.trained && r.flags.trained) {
+        figs.add(prefix + "bits_checked", static_cast<double>(r.bits_checked));
+        figs.add(prefix + "bit_errors", static_cast<double>(r.bit_errors));
+        figs.add(prefix + "prbs_locked", r.prbs_locked ? 1 : 0);
+        figs.add(prefix + "prbs_errors", r.prbs_errors);
+    }
+}
+
+}  // namespace
 
 TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t)
 {
@@ -173,30 +174,6 @@ TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t
     }
     return r;
 }
-
-void add_run(Figures& figs, const std::string& prefix, const TrainRun& r)
-{
-    if (r.trained) figs.add(prefix + "train_cycles", static_cast<double>(r.train_cycles));
-    figs.add(prefix + "train_flags", r.flags.count());
-    figs.add(prefix + "trained", r.flags.trained && r.trained ? 1 : 0);
-    figs.add(prefix + "failed", r.flags.failed ? 1 : 0);
-    figs.add(prefix + "cal_fail", r.flags.cal_fail);
-    figs.add(prefix + "adapt_fail", r.flags.adapt_fail ? 1 : 0);
-    figs.add(prefix + "h1_code", r.codes.h1);
-    figs.add(prefix + "h2_code", r.codes.h2);
-    figs.add(prefix + "h3_code", r.codes.h3);
-    figs.add(prefix + "thr_code", r.codes.thr);
-    static const char* names[kSlicers] = {"s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"};
-    for (std::size_t i = 0; i < kSlicers; ++i) figs.add(prefix + "trim_" + names[i], r.codes.trim[i]);
-    if (r.trained && r.flags.trained) {
-        figs.add(prefix + "bits_checked", static_cast<double>(r.bits_checked));
-        figs.add(prefix + "bit_errors", static_cast<double>(r.bit_errors));
-        figs.add(prefix + "prbs_locked", r.prbs_locked ? 1 : 0);
-        figs.add(prefix + "prbs_errors", r.prbs_errors);
-    }
-}
-
-}  // namespace
 
 void run_train(const Fits& fits, Options& opt, Figures& figs)
 {

@@ -1,0 +1,237 @@
+# Unaroll model
+
+The model (`model/`, C++17) runs the lane bit by bit at 16 Gb/s around the Verilated logic (`rtl/`, top
+`unaroll_logic`). It takes everything it knows about the transistors from one text file of a corner's fits,
+written by `benches/fits.py` from the benches' measured arrays. It trains the logic, reports the training
+time and flags, the codes found, the inner eye at the selected slicer and the bathtub, and it replays a
+transistor lane run bit for bit for the comparison between the two.
+
+```
+make model                                      # model/build/unaroll_model, with the logic Verilated
+model/build/unaroll_model MODE FITS [--option value ...]
+```
+
+## The lane, bit by bit
+
+Bit n is sampled by slice k = n mod 4. Its sampling instant is t_n = t_s + n UI + j_n, where t_s is the
+model's sampling instant (below) and j_n the random jitter of that sample. Time is counted from the centre
+of the bit at the source (the bench driver), as in the lane's `sample_at_ps`.
+
+| step | equation | from the fit file |
+|---|---|---|
+| pad pulse | p_pad,c(t): one symbol from idle at the pad, for CTLE code c | `pad<c>.pulse_mv` |
+| chain | H_c,k(s) = g prod(1 - s/z_i) / prod(1 - s/p_i); p_c,k = H_c,k applied to p_pad,c | `chain<c>.*` |
+| linear sample | x_n = sum_m a_(n-m) p_c,k(t_s + m UI) + j_n sum_m a_(n-m) p'_c,k(t_s + m UI) | |
+| compression | f(x) = x / (1 + abs(x/V)^(2r))^(1/(2r)) | `compression.*` |
+| summer | v_n = f(x_n) - t2(h2) D_(n-2) - t3(h3) D_(n-3) | `tap.h2_mv`, `tap.h3_mv` |
+| kickback | w_n = G_k v_n + O_k | `kick.*` |
+| slicer i | decides 1 when w_n + e - theta_i > 0 | |
+| thresholds | theta = +h1_i(h1) (P), -h1_i(h1) (N), +-T(thr) (error), times (1 + gamma_i), + o_i + trim_i s_i | `h1.*`, `err_thr_mv`, `trim_step_mv` |
+| mux | d_n = frc ? (fsel ? P : N) : (d_(n-1) ? P : N) | |
+| error bit | e_n from the error slicer, slice 0 only (bits 0, 4, 8, 12 of a word) | |
+
+Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (the summer's
+`A x - t2 D2 - t3 D3`), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw
+of `jitter_ps` rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0),
+o_i and gamma_i the slicer's offset and DAC gain error. Positive trim and threshold codes raise the
+threshold, as in the transistors. The jitter enters through the pulse's slope (first order: at 0.5 ps rms
+the second-order term is below 0.01 mV); the slope sum takes the first 16 post-cursors, beyond which the
+slope sums to under 0.02 mV/ps on the lanes measured. With `cal` on the slicer inputs see no data:
+x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the decision it passes on,
+which has the same statistics as drawing both.
+
+The linear sample is a sum over a window of up to 7 precursors and the post-cursors to the end of the pad
+pulse (64 UI after its peak, about 69 bits in all). The model refuses a pulse whose cursors outside the
+window sum to more than 0.5 % of the main cursor. The sum is taken from tables of the cursor sums of every
+pattern of four bits (single precision), which gives 17 lookups a bit.
+
+Every 16 decisions make a word: the earlier byte `q` = d[0..7] with `eq` = e of bits 0 and 4, and the later
+byte d[8..15] with e of bits 8 and 12. The words pass through a pipe of L word clocks (`--latency`, 3 by
+default, as in the logic bench) to the logic, which takes the earlier byte on the falling edge of `clk` and
+the later one on the rising edge. After each word clock the model reads every code from the logic's ports
+and applies it from the next bit on. Before reset is released the model runs 8 word clocks with `rst_n`
+low, data flowing, and it then writes the control register once over APB4 (start, and the CTLE code of the
+run); `train_cycles` counts word clocks from the release of reset to the first word clock with `trained`
+high. `--max-words` (100,000) stops a run that neither trains nor fails.
+
+The run's random numbers come from fixed seeds (xoshiro256** and a ziggurat Gaussian of our own, so that a
+seed gives the same stream on every machine): one stream for the noise, one for the jitter, one for the
+offsets and one for the DAC gain errors.
+
+## The fit file
+
+Plain text, one entry a line: `key = value`, or an array `key[N] = v1 v2 ...` continued on lines that
+start with `+`. Blank lines and lines that start with `#` are skipped. A missing required key, an unknown
+key, a key given twice, a value that is not a finite number, an array whose count is not N and any other
+line fail the run, naming the file and line. Poles and zeros are written `-5.3` or `-31.8+22.2j`, in GHz
+(s = j f with f in GHz); every pole must lie in the left half-plane.
+
+| key | size | unit | meaning |
+|---|---|---|---|
+| `format` | text | | `unaroll-fits-1` |
+| `corner` | text | | the corner's name |
+| `ui_ps` | 1 | ps | 62.5 |
+| `pad.t0_ps`, `pad.dt_ps` | 1, 1 | ps | time of the first pad sample after the bit's centre at the source; step |
+| `pad<c>.pulse_mv` | N each, c = 0..7 | mV | pad pulse with CTLE code c (the CTLE's input loads the pad) |
+| `chain<c>.poles_ghz` | P | GHz | the chain's poles at code c, shared by the four slices |
+| `chain<c>.s<k>.zeros_ghz`, `chain<c>.s<k>.gain` | Z <= P, 1 | GHz, V/V | zeros and DC gain of slice k at code c |
+| `compression` | text | | `rapp` or `none` |
+| `compression.knee_mv`, `compression.order` | 1, 1 | mV, - | V and r of f(x), with `rapp` |
+| `kick` | text | | `line` or `none` |
+| `kick.gain`, `kick.offset_mv` | 4, 4 | -, mV | G_k and O_k per slice, with `line` |
+| `h1.s0p_mv` ... `h1.s3n_mv` | 64 each | mV | threshold magnitude of each speculative slicer at h1 codes 0..63 |
+| `err_thr_mv` | 256 | mV | error threshold magnitude at codes 0..255 (the same unit as h1) |
+| `tap.h2_mv`, `tap.h3_mv` | 63 each | mV | tap weight t at signed codes -31..31 |
+| `trim_step_mv` | 9 | mV | trim step of each slicer (s0P s0N s1P s1N s2P s2N s3P s3N error) |
+
+Entries with stated defaults, which may be left out:
+
+| key | default | meaning |
+|---|---|---|
+| `offset_mv[9]` | 0 | each slicer's offset, input-referred |
+| `offset_sigma_mv`, `offset_seed` | 0, 20261221 | when the sigma is not 0, a Gaussian draw per slicer is added to `offset_mv` |
+| `dac_gain_sigma_pct`, `dac_gain_seed` | 0, 20261222 | threshold DAC gain error per slicer (h1 and error threshold), % rms |
+| `noise_mv`, `noise_seed` | 1.0, 20261223 | input-referred noise per decision, rms |
+| `jitter_ps`, `jitter_seed` | 0.5, 20261224 | random jitter per sample, rms |
+
+The mismatch bench's printed sigmas go into `offset_sigma_mv` and `dac_gain_sigma_pct` when it exists.
+
+## What the benches hand over
+
+`benches/fits.py` writes the file. The benches call its functions (`chain_fits`, `compression_fit`,
+`kick_fit`, `err_table`, `write`); from the shell it reads the same arrays from files:
+
+```
+python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
+    --compression COMPRESSION.txt|none --kick KICK.txt|none --corner tt --out FITS
+```
+
+| input | from | how it is read |
+|---|---|---|
+| `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 100 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
+| slicer figures | `meas_slicer.py --table` | `h1_c0_mv` .. `h1_c63_mv`; `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
+| tap figures | `meas_summer.py --taps` | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
+| compression | the compression bench (to be built) | rows `linear_mv output_mv` |
+| kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
+
+The h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P slicer's). The error
+threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above, a monotone cubic in code
+through codes 48..63 and the measured codes 128, 192 and 255. The trim step of every slicer is
+(trim_pos + trim_neg) / 126.
+
+**Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
+corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at
+least the range the pulse reaches at the summer output (about +-400 mV there at tt), taps at 0, clocks
+stopped as in the lane's AC run, and the summer output read. Each row is the summer output that the
+small-signal chain predicts for that input (the chain's DC gain times the input, `linear_mv`) and the
+summer output found (`output_mv`), at least 8 rows with 3 within 10 % of the range around zero.
+`fits.py` divides the output by its own slope at zero (the AC fit carries the gain) and fits the
+two-parameter Rapp curve above by least squares; it prints the knee, the order, the slope and the worst
+error as a share of the largest output.
+
+**Kickback bench.** It must hand over, per slice, what the StrongARMs' clocking does to the summer output at
+their aperture: the summer with its two StrongARMs (summer 0 also with the error StrongARM) at the lane's
+codes, a DC differential input stepped over the data range, and per input two readings of the summer
+output, with the clocks stopped (`static_mv`) and at the aperture with the clocks running (`aperture_mv`).
+At least 3 distinct rows per slice. `fits.py` fits a line `aperture = G static + O` per slice and prints
+G and the worst residual.
+
+Until both benches exist, fit files carry `compression = none` and `kick = none`, and a figure made from
+such a file says so.
+
+## The chain fit
+
+The chain is the ratio of each summer output's response to the pad's in the lane's AC run, so the
+pad pulse through the fitted chain is the pulse at that slicer input. `fits.py` fits all four slices of a
+code at once by vector fitting with shared poles, strictly proper (the chain rolls off), weighted by the
+pad's spectrum times the driver's bit (the weight under which the least squares minimise the pulse's
+error). Five poles and four zeros: the smallest order whose worst pulse error stays under 0.2 % of the
+peak at every code. At tt on the lane of commit 73bf239 (build/lane-tt), four poles left 0.56 % at code 1
+and 0.10 to 0.16 % at the others; five give 0.05 to 0.12 %; six 0.02 to 0.11 %. `fits.py` prints, per code,
+the worst error of the model's own time-domain pulse (the pad pulse through the fitted chain, computed as
+`model/src/chain.cpp` does) against the measured pulse at each slicer input, as a share of its peak:
+
+| corner | run | chain_fit_err_pct, worst code | codes 0..7 |
+|---|---|---|---|
+| tt | build/lane-tt (commit 73bf239, `make lane`) | 0.125 (code 2) | 0.059 0.066 0.125 0.065 0.051 0.050 0.053 0.096 |
+
+The model applies the chain in the time domain: each pole's state is advanced exactly over every 0.5 ps
+step of the pad pulse, the input taken as linear between samples.
+
+## The sampling instant
+
+The model and the transistor lane sample at the same instant t_s, the eye centre of the pulse at the slicer
+inputs: the middle of the horizontal opening of the ISI-only eye of the linear pulse, with h1 speculated
+and h2 and h3 cancelled to the codes nearest the pulse at that instant. The ISI-only eye at instant t and
+codes (h1, h2, h3) is, per slice and then the worst slice,
+
+    2 c0 - 2 R - abs(r1 - r0),   R = sum over m not in {0, 1} of abs(h_m - t_m),
+    r1 = h_1 - h1_P(h1),  r0 = h1_N(h1) - h_1,
+
+with h_m the pulse at t + m UI, t_2 = t2(h2), t_3 = t3(h3) and t_m = 0 for every other m: the eye of the
+worst-case pattern. Starting at the peak of the mean pulse over the four slices, the model takes the codes
+nearest the mean pulse's h1, h2, h3 there, finds where the eye closes on either side at those codes
+(0.25 ps steps, linear between), moves to the middle, and repeats until the codes no longer change and
+the instant moves by less than 0.06 ps. `unaroll_model centre FITS --code C` prints it (`instant_ps`);
+the lane places its clocks so that each slicer's effective sampling instant (clock edge plus aperture)
+falls on it.
+
+## Modes and reports
+
+Every mode prints its figures as `name = number` on stdout and nothing else, all of them or none; a failed
+run prints its reason on stderr and exits non-zero.
+
+| mode | what it does | figures |
+|---|---|---|
+| `centre FITS --code C` | the sampling instant | `instant_ps`, `isi_eye_mv`, `isi_left_ps`, `isi_right_ps`, `h1_code`, `h2_code`, `h3_code` |
+| `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
+| `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
+| `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
+| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--against MV]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset | `eye_inner_mv`, `eye_slice<k>_mv`, `bit_errors`; with `--against` the lane's eye, `model_err_pct` = 100 abs(model - lane) / lane |
+| `bench FITS --lane-run DIR` | speed, with and without the logic | `model_bits_per_cpu_s`, `lane_cpu_s_per_bit`, `model_speedup` |
+
+`train` and `sweep` take `--pattern` (`prbs31`, or `prbs7`), `--latency`, `--max-words`, `--trace FILE` (the
+codes against word clocks) and `--bathtub FILE` (the bathtub as a table). `train_flags` counts the raised
+`cal_fail` bits plus `adapt_fail`.
+
+## Eye figures
+
+**Inner eye** (`eye_inner_mv`), the definition of `meas/src/eye.cpp`: for each slice, the slicer input at
+its sampling instant minus the selected threshold (+h1 of the P slicer after a 1 sent, -h1 of the N
+slicer after a 0, from the h1 tables at the run's code), and the least gap between the 1s and the 0s; the
+worst slice. After training it is taken at the trained codes with no noise, jitter or offset, over four
+periods of PRBS7 (508 bits, every bit of the period at every slice) and 65,536 bits of PRBS31; the lesser is
+`eye_inner_mv`.
+
+**Bathtub and horizontal eye** (`eye_width_ui`). For each sampling offset tau from the instant (0.5 ps
+steps over +-0.5 UI), each bit's margin at the slicer that its previous bit selects is taken at the
+trained codes with the run's offsets and trims and every earlier decision right (no error propagation).
+Noise and jitter are Gaussian and extrapolated analytically:
+
+    BER_k(tau) = mean over slice k's bits of Q(margin / sigma),  sigma^2 = sigma_n^2 + (slope sigma_j)^2
+
+with sigma_n = 1 mV rms input-referred noise, sigma_j = 0.5 ps rms random jitter (the fit file's values)
+and slope the slicer input's time derivative at that bit. The bathtub is the worst slice's BER against
+tau; `eye_width_ui` is the width of the opening around tau = 0 where it stays at or below 1e-12 (edges
+interpolated linearly in log10 BER), for PRBS7 (508 bits) and PRBS31 (65,536 bits), the lesser of the
+two. It is an estimate: no deterministic jitter beyond the pattern's ISI, no sinusoidal jitter, no
+crosstalk, and no error counted at 1e-12 (the model decides about 10^7 bits a CPU-second).
+The bathtub is printed as `bathtub_<pattern>_<m|p><ps>ps` (log10 BER at every 2 ps) with its edges
+`bathtub_<pattern>_left_ps` and `_right_ps`.
+
+## Tests
+
+`make model-test` (part of `make test`) runs ctest in `model/build`:
+
+| test | known answer |
+|---|---|
+| `eye_known_isi` | cursors 3 / 100 / 30 / 10 / -5 / 2 mV (precursor, main, h1, h2, h3, h4) at h1 30 mV, taps 10 and -5 mV: inner eye 190 mV by the table path and by the replay; 150 mV with h2 of the wrong sign; 130 mV with h1 at 0 |
+| `noise_sigma` | 1 and 2 mV rms measured back from the data slicers' and the error slicer's decisions with `cal` on, within 1 and 2 % |
+| `jitter_sigma` | 0.5 and 1 ps rms measured back on a 2 mV/ps ramp, within 1 % |
+| `chain_known` | one pole against its closed form (1e-12); a complex pair and a zero against a Runge-Kutta solution of the same ODE (1e-6); a repeated pole refused |
+| `prbs_properties` | the first 64 bits of `benches/prbs.py`'s PRBS7 and PRBS31; period 127 with 64 ones; the PRBS31 recurrence over 100,000 bits; a zero seed refused |
+| `bathtub_known` | a trapezoidal pulse: the 1e-12 edges at 31.25 - 7.0345 sigma / 2.5 ps, with noise alone and with noise and jitter, within 0.15 ps; its eye centre, opening and codes |
+| `summer_known` | compression at the knee, tap signs, the kick line, threshold senses of P, N, error slicer and trims |
+| `fits_refused` | 21 broken fit files (missing, garbled, short, unknown, twice, unstable pole, ...) and a missing file, each refused |
+| `command_eye_known`, `command_*_fails` | the command on the known pulse; on a missing and a garbled file it exits non-zero |
+| `fits_py_known` | `benches/fits.py`: a four-pole chain recovered to 1e-6, its zeros and gains; the time-domain chain; a Rapp curve and kick lines recovered; the error table; seven bad inputs refused |
