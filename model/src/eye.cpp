@@ -144,19 +144,22 @@ EyeCollector::EyeCollector(const Lane& lane) : lane_(lane)
 {
     low1_.fill(std::numeric_limits<double>::infinity());
     high0_.fill(-std::numeric_limits<double>::infinity());
+    point_low1_ = low1_;
+    point_high0_ = high0_;
 }
 
-void EyeCollector::add(long n, int sent, int previous, double v, int decided)
+void EyeCollector::add(long n, int sent, int previous, double v_window, double v_point, int decided)
 {
     const auto k = static_cast<std::size_t>(n & 3);
     const int h1 = lane_.codes().h1;
     const double thr = previous ? lane_.h1_mv(static_cast<int>(2 * k), h1) : -lane_.h1_mv(static_cast<int>(2 * k + 1), h1);
-    const double y = v - thr;
     if (sent) {
-        low1_[k] = std::min(low1_[k], y);
+        low1_[k] = std::min(low1_[k], v_window - thr);
+        point_low1_[k] = std::min(point_low1_[k], v_point - thr);
         ++ones_[k];
     } else {
-        high0_[k] = std::max(high0_[k], y);
+        high0_[k] = std::max(high0_[k], v_window - thr);
+        point_high0_[k] = std::max(point_high0_[k], v_point - thr);
         ++zeros_[k];
     }
     ++bits_;
@@ -166,20 +169,39 @@ void EyeCollector::add(long n, int sent, int previous, double v, int decided)
 InnerEye EyeCollector::result() const
 {
     InnerEye e;
-    e.inner_mv = std::numeric_limits<double>::infinity();
+    e.inner_mv = e.point_mv = std::numeric_limits<double>::infinity();
     for (std::size_t k = 0; k < kSlices; ++k) {
         if (ones_[k] == 0 || zeros_[k] == 0)
             fail("no bits to judge: slice " + std::to_string(k) + " saw " + std::to_string(ones_[k]) + " ones and " +
                  std::to_string(zeros_[k]) + " zeros");
         e.slice_mv[k] = low1_[k] - high0_[k];
         e.inner_mv = std::min(e.inner_mv, e.slice_mv[k]);
+        e.point_mv = std::min(e.point_mv, point_low1_[k] - point_high0_[k]);
     }
     e.bits = bits_;
     e.errors = errors_;
     return e;
 }
 
-InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits)
+std::vector<double> window_offsets(const Lane& lane, double window_ps)
+{
+    if (window_ps < 0) fail("the eye window must not be negative");
+    const Fits& f = lane.fits();
+    const double half = window_ps / 2, t = lane.instant_ps();
+    std::vector<double> out = {0.0};
+    if (half == 0) return out;
+    out.push_back(-half);
+    out.push_back(half);
+    // grid points t0 + i dt inside (t - half, t + half); every cursor lands on the grid together (UI / dt whole)
+    const double first = std::ceil((t - half - f.pad_t0_ps) / f.pad_dt_ps);
+    for (double i = first; f.pad_t0_ps + i * f.pad_dt_ps < t + half; i += 1) {
+        const double d = f.pad_t0_ps + i * f.pad_dt_ps - t;
+        if (d > -half && d != 0.0) out.push_back(d);
+    }
+    return out;
+}
+
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps)
 {
     if (warmup < 1) fail("warmup must be at least 1: bit 0 has no previous bit to select its threshold");
     if (nbits > static_cast<long>(bits.size())) fail("nbits exceeds the bits given");
@@ -194,21 +216,29 @@ InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbit
     const Pulse* p[kSlices];
     for (int k = 0; k < kSlices; ++k) p[k] = &lane.pulse(lane.codes().ctle, k);
     const double t_last = p[0]->t0_ps + p[0]->dt_ps * static_cast<double>(p[0]->mv.size() - 1);
+    const std::vector<double> offsets = window_offsets(lane, window_ps);
 
     EyeCollector eye(lane);
     int d1 = 0, d2 = 0, d3 = 0;
     for (long n = 0; n < nbits; ++n) {
         const int k = static_cast<int>(n & 3);
-        double v_lin = 0;
-        for (long j = n + lane.precursors(); j >= 0; --j) {
-            const double t = t_s + static_cast<double>(n - j) * ui;
-            if (t > t_last) break;
-            v_lin += level(j) * p[k]->at(t);
+        const bool one = n < nbits && bits[static_cast<std::size_t>(n)] != 0;
+        double v_point = 0, v_window = one ? std::numeric_limits<double>::infinity() : -std::numeric_limits<double>::infinity();
+        for (double off : offsets) {
+            double v_lin = 0;
+            for (long j = n + lane.precursors(); j >= 0; --j) {
+                const double t = t_s + off + static_cast<double>(n - j) * ui;
+                if (t > t_last) break;
+                v_lin += level(j) * p[k]->at(t);
+            }
+            const double v = lane.summer(k, v_lin, d2, d3);
+            if (off == 0.0) v_point = v;
+            v_window = one ? std::min(v_window, v) : std::max(v_window, v);
         }
-        const double v = lane.summer(k, v_lin, d2, d3);
         const bool take_p = lane.codes().frc ? lane.codes().fsel : d1 != 0;
-        const int d = v - lane.threshold(2 * k + (take_p ? 0 : 1)) > 0 ? 1 : 0;
-        if (n >= warmup) eye.add(n, bits[static_cast<std::size_t>(n)], bits[static_cast<std::size_t>(n - 1)], v, d);
+        const int d = v_point - lane.threshold(2 * k + (take_p ? 0 : 1)) > 0 ? 1 : 0;
+        if (n >= warmup)
+            eye.add(n, bits[static_cast<std::size_t>(n)], bits[static_cast<std::size_t>(n - 1)], v_window, v_point, d);
         d3 = d2;
         d2 = d1;
         d1 = d;
@@ -216,17 +246,31 @@ InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbit
     return eye.result();
 }
 
-InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits)
+InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits, double window_ps)
 {
-    PatternSource src(pattern);
-    lane.start(src);
-    EyeCollector eye(lane);
-    int previous = -1;
-    for (long n = 0; n < nbits; ++n) {
-        const Bit b = lane.next(src);
-        if (previous >= 0) eye.add(n, b.sent, previous, b.v, b.d);
-        previous = b.sent;
+    const double centre = lane.instant_ps();
+    const std::vector<double> offsets = window_offsets(lane, window_ps);
+    std::vector<double> v_window(static_cast<std::size_t>(nbits)), v_point(static_cast<std::size_t>(nbits));
+    std::vector<int> sent(static_cast<std::size_t>(nbits)), decided(static_cast<std::size_t>(nbits));
+    for (std::size_t o = 0; o < offsets.size(); ++o) {
+        lane.set_instant(centre + offsets[o]);
+        PatternSource src(pattern);
+        lane.start(src);
+        for (std::size_t n = 0; n < static_cast<std::size_t>(nbits); ++n) {
+            const Bit b = lane.next(src);
+            if (o == 0) {
+                sent[n] = b.sent;
+                decided[n] = b.d;
+                v_point[n] = v_window[n] = b.v;
+            } else {
+                v_window[n] = b.sent ? std::min(v_window[n], b.v) : std::max(v_window[n], b.v);
+            }
+        }
     }
+    lane.set_instant(centre);
+    EyeCollector eye(lane);
+    for (std::size_t n = 1; n < static_cast<std::size_t>(nbits); ++n)
+        eye.add(static_cast<long>(n), sent[n], sent[n - 1], v_window[n], v_point[n], decided[n]);
     return eye.result();
 }
 

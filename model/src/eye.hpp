@@ -40,33 +40,42 @@ Centre find_centre(Lane& lane, int ctle_code);
 // ISI-only eye (worst-case pattern) of the linear pulses at an instant with given codes, worst slice.
 double isi_eye_mv(Lane& lane, int ctle_code, double instant_ps, int h1, int h2, int h3);
 
-// The inner eye of meas/src/eye.cpp: per slice, min over 1s minus max over 0s of v - thr, where
-// thr = +h1 of the P slicer after a sent 1, -h1 of the N slicer after a sent 0; worst slice.
+// The inner eye of meas/src/eye.cpp: per slice, min over 1s minus max over 0s of z = v - thr, where
+// thr = +h1 of the P slicer after a sent 1, -h1 of the N slicer after a sent 0, and v is the slicer input's
+// lowest (for a 1) or highest (for a 0) over a window of w around the instant; worst slice. The point
+// eye takes v at the instant alone.
+constexpr double kEyeWindowPs = 4.0;  // the lane's window (benches/lane.py, EYE_WINDOW_PS)
 struct InnerEye {
     std::array<double, kSlices> slice_mv{};
     double inner_mv = 0;
+    double point_mv = 0;
     long bits = 0;
     long errors = 0;  // decisions that differ from the sent bits
 };
 class EyeCollector {
 public:
     explicit EyeCollector(const Lane& lane);
-    void add(long n, int sent, int previous, double v, int decided);
+    // v_window: the lowest v over the window for a 1 sent, the highest for a 0; v_point: v at the instant
+    void add(long n, int sent, int previous, double v_window, double v_point, int decided);
     InnerEye result() const;
 
 private:
     const Lane& lane_;
-    std::array<double, kSlices> low1_, high0_;
+    std::array<double, kSlices> low1_, high0_, point_low1_, point_high0_;
     std::array<long, kSlices> ones_{}, zeros_{};
     long bits_ = 0, errors_ = 0;
 };
 
+// Offsets from the instant at which the window is read: its ends and every point of the pulses' grid
+// between them (the slicer input is linear between those points, so its extremes lie on them).
+std::vector<double> window_offsets(const Lane& lane, double window_ps);
+
 // Replay for the comparison with the transistor lane: the given bits (idle before the first), the lane's
 // codes, no noise, jitter or offset; bits [warmup, nbits) judged.
-InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits);
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps);
 
 // Inner eye of a pattern through a quiet lane at its codes (nbits judged after the window is filled).
-InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits);
+InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits, double window_ps);
 
 // Bathtub: error rate against the sampling offset, from each bit's margin at its selected slicer (every
 // earlier decision right) and Gaussian noise and jitter: BER = mean of Q(margin / sigma),

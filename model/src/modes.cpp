@@ -43,19 +43,28 @@ void run_centre(const Fits& fits, Options& opt, Figures& figs)
     figs.add("h3_code", c.h3);
 }
 
-EyeReport report_eye(Lane& lane, Figures& figs, const std::string& prefix, long prbs31_bits,
+double eye_window(Options& opt)
+{
+    const double w = opt.number("window", kEyeWindowPs);
+    if (w < 0 || w > 20) fail("--window must be 0 to 20 ps");
+    return w;
+}
+
+EyeReport report_eye(Lane& lane, Figures& figs, const std::string& prefix, long prbs31_bits, double window_ps,
                      const std::string& bathtub_file)
 {
     // inner eye at the codes, noise, jitter and offsets left out (the meas/ definition)
     Lane quiet(lane.fits(), lane.instant_ps(), Impairments{false, false, false});
     quiet.set_codes(lane.codes());
-    const InnerEye e7 = pattern_eye(quiet, "prbs7", kPrbs7Bits);
-    const InnerEye e31 = pattern_eye(quiet, "prbs31", prbs31_bits);
+    const InnerEye e7 = pattern_eye(quiet, "prbs7", kPrbs7Bits, window_ps);
+    const InnerEye e31 = pattern_eye(quiet, "prbs31", prbs31_bits, window_ps);
     figs.add(prefix + "eye_inner_prbs7_mv", e7.inner_mv);
     figs.add(prefix + "eye_inner_prbs31_mv", e31.inner_mv);
     for (int k = 0; k < kSlices; ++k)
         figs.add(prefix + "eye_slice" + std::to_string(k) + "_prbs31_mv", e31.slice_mv[static_cast<std::size_t>(k)]);
     figs.add(prefix + "eye_inner_mv", std::min(e7.inner_mv, e31.inner_mv));
+    figs.add(prefix + "eye_point_mv", std::min(e7.point_mv, e31.point_mv));
+    figs.add(prefix + "eye_window_ps", window_ps);
 
     // bathtub with this lane's offsets and trims; noise and jitter as Gaussian tails
     const Bathtub b7 = bathtub(lane, "prbs7", kPrbs7Bits, kTargetBer, kBathtubStep);
@@ -103,6 +112,7 @@ void run_eye(const Fits& fits, Options& opt, Figures& figs)
     codes.h3 = static_cast<int>(opt.whole("h3", c.h3));
     const long bits31 = opt.whole("prbs31-bits", 1L << 16);
     const std::string tub = opt.text("bathtub", "");
+    const double window = eye_window(opt);
     opt.done();
     Lane run(fits, c.instant_ps, Impairments{});
     run.set_codes(codes);
@@ -111,7 +121,7 @@ void run_eye(const Fits& fits, Options& opt, Figures& figs)
     figs.add("h1_code", codes.h1);
     figs.add("h2_code", codes.h2);
     figs.add("h3_code", codes.h3);
-    report_eye(run, figs, "", bits31, tub);
+    report_eye(run, figs, "", bits31, window, tub);
 }
 
 void run_replay(const Fits& fits, Options& opt, Figures& figs)
@@ -126,6 +136,7 @@ void run_replay(const Fits& fits, Options& opt, Figures& figs)
     const long warmup = opt.whole("warmup"), nbits = opt.whole("nbits");
     const bool against = opt.has("against");
     const double lane_mv = against ? opt.number("against") : 0.0;
+    const double window = eye_window(opt);
     opt.done();
     std::vector<int> bits;
     for (char ch : text) {
@@ -134,9 +145,11 @@ void run_replay(const Fits& fits, Options& opt, Figures& figs)
     }
     Lane lane(fits, instant, Impairments{false, false, false});
     lane.set_codes(codes);
-    const InnerEye e = replay(lane, bits, warmup, nbits);
+    const InnerEye e = replay(lane, bits, warmup, nbits, window);
     figs.add("eye_inner_mv", e.inner_mv);
     for (int k = 0; k < kSlices; ++k) figs.add("eye_slice" + std::to_string(k) + "_mv", e.slice_mv[static_cast<std::size_t>(k)]);
+    figs.add("eye_window_ps", window);
+    figs.add("eye_point_mv", e.point_mv);
     figs.add("eye_bits", static_cast<double>(e.bits));
     figs.add("bit_errors", static_cast<double>(e.errors));
     if (against) {

@@ -19,8 +19,9 @@ struct EyeReport {
     double inner_mv = 0;
     double width_ui = 0;
 };
-EyeReport report_eye(Lane& lane, Figures& figs, const std::string& prefix, long prbs31_bits,
+EyeReport report_eye(Lane& lane, Figures& figs, const std::string& prefix, long prbs31_bits, double window_ps,
                      const std::string& bathtub_file);
+double eye_window(Options& opt);
 
 int ctle_code(Options& opt);
 

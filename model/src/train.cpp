@@ -37,6 +37,7 @@ TrainOptions read_options(Options& opt)
     t.settle_words = opt.whole("settle-words", t.settle_words);
     t.check_words = opt.whole("check-words", t.check_words);
     t.prbs31_bits = opt.whole("prbs31-bits", t.prbs31_bits);
+    t.window_ps = eye_window(opt);
     if (t.max_words < 1 || t.settle_words < 0 || t.check_words < 1 || t.prbs31_bits < 1024)
         fail("word and bit counts must be positive (prbs31-bits at least 1024)");
     return t;
@@ -170,7 +171,7 @@ TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t
         r.flags = h.logic.flags();
         r.codes = h.logic.codes();
         h.lane.set_codes(r.codes);
-        r.eye = report_eye(h.lane, r.eye_figures, "", t.prbs31_bits, t.bathtub);
+        r.eye = report_eye(h.lane, r.eye_figures, "", t.prbs31_bits, t.window_ps, t.bathtub);
     }
     return r;
 }

@@ -105,23 +105,25 @@ void eye_known_isi()
     Lane lane(f, kInstant, Impairments{false, false, false});
     lane.set_codes(c);
     // h1 speculated away, h2 and h3 cancelled: 2 (100 - 3 - 2)
-    near("prbs7 inner eye", pattern_eye(lane, "prbs7", 508).inner_mv, 190.0, 0.05);
-    near("prbs31 inner eye", pattern_eye(lane, "prbs31", 65536).inner_mv, 190.0, 0.05);
+    // inside the plateaus the window changes nothing
+    near("prbs7 inner eye", pattern_eye(lane, "prbs7", 508, 4).inner_mv, 190.0, 0.05);
+    near("prbs31 inner eye", pattern_eye(lane, "prbs31", 65536, 4).inner_mv, 190.0, 0.05);
     Prbs p(7, kSeedPrbs7Lane);
     std::vector<int> bits;
     for (int i = 0; i < 560; ++i) bits.push_back(p.next());
-    const InnerEye r = replay(lane, bits, 40, 548);
+    const InnerEye r = replay(lane, bits, 40, 548, 4);
     near("replay inner eye", r.inner_mv, 190.0, 0.05);
+    near("replay point eye", r.point_mv, 190.0, 0.05);
     near("replay errors", static_cast<double>(r.errors), 0, 0);
     // a tap of the wrong sign adds its ISI twice
     c.h2 = -10;
     lane.set_codes(c);
-    near("prbs7 inner eye, h2 of the wrong sign", pattern_eye(lane, "prbs7", 508).inner_mv, 150.0, 0.05);
+    near("prbs7 inner eye, h2 of the wrong sign", pattern_eye(lane, "prbs7", 508, 4).inner_mv, 150.0, 0.05);
     // h1 not speculated: the threshold's 30 mV come back
     c.h2 = 10;
     c.h1 = 0;
     lane.set_codes(c);
-    near("prbs7 inner eye, h1 at 0", pattern_eye(lane, "prbs7", 508).inner_mv, 130.0, 0.05);
+    near("prbs7 inner eye, h1 at 0", pattern_eye(lane, "prbs7", 508, 4).inner_mv, 130.0, 0.05);
     near("ISI-only eye of the pulse at these codes", isi_eye_mv(lane, 3, kInstant, 15, 10, -5), 190.0, 0.05);
 }
 
@@ -322,6 +324,22 @@ void bathtub_known()
         near("centre ISI eye", ce.eye_mv, 100.0, 0.05);
         near("centre codes", std::abs(ce.h1) + std::abs(ce.h2) + std::abs(ce.h3), 0, 0);
     }
+    // the window: 5 ps onto the ramp the point eye is 2 x 2.5 x (31.25 - 16.25) = 75 mV; +-2 ps takes the
+    // ones at their lowest 2 ps later and the zeros at their highest (no ISI): 10 mV less
+    test::Synthetic s;
+    s.t0 = -200;
+    s.t1 = 1500;
+    s.pad = test::segments({{kInstant - 31.25, 0}, {kInstant - 11.25, 50}, {kInstant + 11.25, 50}, {kInstant + 31.25, 0}});
+    const Fits f = load("window.fits", s);
+    Lane lane(f, kInstant + 16.25, Impairments{false, false, false});
+    lane.set_codes(Codes{});
+    Prbs p(7, kSeedPrbs7Lane);
+    std::vector<int> bits;
+    for (int i = 0; i < 560; ++i) bits.push_back(p.next());
+    const InnerEye r = replay(lane, bits, 40, 548, 4);
+    near("window: point eye", r.point_mv, 75.0, 0.01);
+    near("window: inner eye over +-2 ps", r.inner_mv, 65.0, 0.01);
+    near("window: table path", pattern_eye(lane, "prbs7", 508, 4).inner_mv, 65.0, 0.01);
 }
 
 void summer_known()
