@@ -201,7 +201,8 @@ std::vector<double> window_offsets(const Lane& lane, double window_ps)
     return out;
 }
 
-InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps)
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps,
+                std::vector<double>* samples)
 {
     if (warmup < 1) fail("warmup must be at least 1: bit 0 has no previous bit to select its threshold");
     if (nbits > static_cast<long>(bits.size())) fail("nbits exceeds the bits given");
@@ -209,7 +210,6 @@ InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbit
     const Fits& f = lane.fits();
     const double ui = f.ui_ps, t_s = lane.instant_ps();
     const auto level = [&](long j) -> double {
-        if (j < 0) return 0.0;  // idle before the first bit
         const auto i = static_cast<std::size_t>(std::min<long>(j, static_cast<long>(bits.size()) - 1));
         return bits[i] ? 1.0 : -1.0;
     };
@@ -225,6 +225,7 @@ InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbit
         const bool one = n < nbits && bits[static_cast<std::size_t>(n)] != 0;
         double v_point = 0, v_window = one ? std::numeric_limits<double>::infinity() : -std::numeric_limits<double>::infinity();
         for (double off : offsets) {
+            // the driver idles before bit 0: no earlier bit adds to the sum
             double v_lin = 0;
             for (long j = n + lane.precursors(); j >= 0; --j) {
                 const double t = t_s + off + static_cast<double>(n - j) * ui;
@@ -235,6 +236,7 @@ InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbit
             if (off == 0.0) v_point = v;
             v_window = one ? std::min(v_window, v) : std::max(v_window, v);
         }
+        if (samples) samples->push_back(v_point);
         const bool take_p = lane.codes().frc ? lane.codes().fsel : d1 != 0;
         const int d = v_point - lane.threshold(2 * k + (take_p ? 0 : 1)) > 0 ? 1 : 0;
         if (n >= warmup)

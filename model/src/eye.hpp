@@ -72,7 +72,9 @@ std::vector<double> window_offsets(const Lane& lane, double window_ps);
 
 // Replay for the comparison with the transistor lane: the given bits (idle before the first), the lane's
 // codes, no noise, jitter or offset; bits [warmup, nbits) judged.
-InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps);
+// samples, when given, receives the slicer input at the instant of every bit 0..nbits-1 (mV).
+InnerEye replay(Lane& lane, const std::vector<int>& bits, long warmup, long nbits, double window_ps,
+                std::vector<double>* samples = nullptr);
 
 // Inner eye of a pattern through a quiet lane at its codes (nbits judged after the window is filled).
 InnerEye pattern_eye(Lane& lane, const std::string& pattern, long nbits, double window_ps);

@@ -125,6 +125,57 @@ void eye_known_isi()
     lane.set_codes(c);
     near("prbs7 inner eye, h1 at 0", pattern_eye(lane, "prbs7", 508, 4).inner_mv, 130.0, 0.05);
     near("ISI-only eye of the pulse at these codes", isi_eye_mv(lane, 3, kInstant, 15, 10, -5), 190.0, 0.05);
+
+    // the replay starts from idle: a 1 then 0s (taps at 0) gives c0 - c(-1) = 97, then -c0 + c1 - c(-1) = -73,
+    // then -c0 - c1 + c2 - c(-1) = -123; bits from 4 on only give each slice its 1s and 0s to judge
+    std::vector<int> one = bits;
+    one[0] = 1;
+    one[1] = one[2] = one[3] = 0;
+    std::vector<double> v;
+    c.h1 = 15;
+    c.h2 = c.h3 = 0;
+    lane.set_codes(c);
+    replay(lane, one, 1, 64, 0, &v);
+    near("replay from idle, bit 0", v[0], 97, 0.01);
+    near("replay from idle, bit 1", v[1], -73, 0.01);
+    near("replay from idle, bit 2", v[2], -123, 0.01);
+}
+
+void speculation_known()
+{
+    // h1 = 0.6 c0: a decision is right only if the mux passes P after a 1 and N after a 0
+    const Fits f = load("spec.fits", cursors({{0, 100}, {1, 60}}));
+    Codes c;
+    c.h1 = 30;  // 60 mV
+    Lane lane(f, kInstant, Impairments{false, false, false});
+    lane.set_codes(c);
+    Prbs p(7, kSeedPrbs7Lane);
+    std::vector<int> bits;
+    for (int i = 0; i < 560; ++i) bits.push_back(p.next());
+    const InnerEye r = replay(lane, bits, 40, 548, 0);
+    near("speculation: inner eye 2 c0", r.inner_mv, 200.0, 0.05);
+    near("speculation: decision errors", static_cast<double>(r.errors), 0, 0);
+    near("speculation: table path errors", static_cast<double>(pattern_eye(lane, "prbs31", 20000, 0).errors), 0, 0);
+
+    // the error slicer: on slice 0 only, 1 above its signed threshold
+    for (int thr : {35, -35}) {
+        c.thr = thr;  // +-70 mV at 2 mV a code
+        lane.set_codes(c);
+        Pattern src("prbs31");
+        lane.start(src);
+        long ones = 0, n0 = 0;
+        for (long n = 0; n < 40000; ++n) {
+            const Bit b = lane.next(src);
+            if ((n % 4 == 0) != (b.e >= 0)) bad("an error bit on slice " + std::to_string(n % 4));
+            if (b.e < 0) continue;
+            if (b.e != (b.v > 2.0 * thr ? 1 : 0)) bad("error bit against its threshold");
+            ones += b.e;
+            ++n0;
+        }
+        // v is 100 + 60 or 100 - 60 for a 1, the negatives for a 0: +70 mV passes only 1 after 1
+        near("error slicer at " + std::to_string(2 * thr) + " mV: share of ones", static_cast<double>(ones) / n0,
+             thr > 0 ? 0.25 : 0.75, 0.02);
+    }
 }
 
 void noise_sigma()
@@ -456,7 +507,7 @@ int main(int argc, char** argv)
     if (argc > 3) command = argv[3];
     if (std::system(("mkdir -p '" + work + "'").c_str()) != 0) bad("cannot make " + work);
     const std::map<std::string, void (*)()> cases = {
-        {"eye_known_isi", eye_known_isi},   {"noise_sigma", noise_sigma},       {"jitter_sigma", jitter_sigma},
+        {"eye_known_isi", eye_known_isi},   {"speculation_known", speculation_known}, {"noise_sigma", noise_sigma},       {"jitter_sigma", jitter_sigma},
         {"chain_known", chain_known},       {"prbs_properties", prbs_properties}, {"bathtub_known", bathtub_known},
         {"summer_known", summer_known},     {"fits_refused", fits_refused},     {"command_eye_known", command_eye_known},
     };
