@@ -43,6 +43,8 @@ int nearest_tap(const Fits& f, int tap, double h)
     return best;
 }
 
+constexpr double kLog10BerFloor = -40;  // the bathtub's floor: far inside the eye Q underflows to 0
+
 // the time where a straight line through (t0, e0), (t1, e1) crosses zero
 double crossing(double t0, double e0, double t1, double e1) { return t0 + (t1 - t0) * e0 / (e0 - e1); }
 
@@ -302,7 +304,7 @@ Bathtub bathtub(Lane& lane, const std::string& pattern, long nbits, double targe
         double worst = 0;
         for (int k = 0; k < kSlices; ++k) worst = std::max(worst, sum[static_cast<std::size_t>(k)] / static_cast<double>(count[static_cast<std::size_t>(k)]));
         b.offset_ps.push_back(off);
-        b.log10_ber.push_back(std::log10(std::max(worst, 1e-300)));
+        b.log10_ber.push_back(std::max(std::log10(worst), kLog10BerFloor));
     }
     lane.set_instant(centre);
 

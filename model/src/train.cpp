@@ -30,7 +30,7 @@ TrainOptions read_options(Options& opt)
 {
     TrainOptions t;
     t.latency = static_cast<int>(opt.whole("latency", t.latency));
-    if (t.latency < 0 || t.latency > 64) fail("--latency must be 0 to 64 word clocks");
+    if (t.latency < 1 || t.latency > 64) fail("--latency must be 1 to 64 word clocks");
     t.pattern = opt.text("pattern", t.pattern);
     Prbs::named(t.pattern);
     t.max_words = opt.whole("max-words", t.max_words);
@@ -49,7 +49,8 @@ public:
     Harness(const Fits& fits, double instant, const TrainOptions& t)
         : lane(fits, instant, Impairments{}), source_(t.pattern)
     {
-        for (int i = 0; i < t.latency; ++i) pipe_.push_back({0, 0, 0, 0});
+        // a word sliced after a code change reaches the logic's word register L word clocks after the change
+        for (int i = 1; i < t.latency; ++i) pipe_.push_back({0, 0, 0, 0});
         lane.start(source_);
     }
 

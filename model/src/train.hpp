@@ -10,7 +10,7 @@
 namespace unaroll {
 
 struct TrainOptions {
-    int latency = 3;          // word clocks from the slicers to the logic's input
+    int latency = 3;          // L of doc/training.md: a code change to the first word sliced with it
     std::string pattern = "prbs31";
     long max_words = 100000;  // word clocks after reset before a run that is neither trained nor failed stops
     long settle_words = 4096; // word clocks run in TRAINED before the codes are read
