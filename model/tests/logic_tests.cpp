@@ -72,6 +72,25 @@ void train_known_codes()
     near("model's own errors", static_cast<double>(r.bit_errors), 0, 0);
 }
 
+void error_threshold_reach()
+{
+    // design review R4: at the smallest h1 LSB of the corners (1.88 mV) with c + h1 = 250 mV the error
+    // threshold must reach T+ (133 codes) and h1 end within one code of its optimum, 50 / 1.88 = 26.6
+    test::Synthetic s = isi_pulse();
+    s.h1_step = s.err_step = 1.88;
+    std::vector<std::pair<double, double>> pts;
+    for (int m = -2; m <= 3; ++m) {
+        const double v = m == 0 ? 200.0 : (m == 1 ? 50.0 : 0.0);
+        pts.emplace_back(kInstant + m * 62.5 - 20, v);
+        pts.emplace_back(kInstant + m * 62.5 + 20, v);
+    }
+    s.pad = test::segments(pts);
+    const TrainRun r = run("reach250.fits", s);
+    if (!r.trained) bad("not trained");
+    near("train_flags", r.flags.count(), 0, 0);
+    near("h1 code", r.codes.h1, 50 / 1.88, 1.0);
+}
+
 void trim_known_offsets()
 {
     // offsets of both signs within the trim's 63 mV reach: each trimmed to within about a step (1 mV)
@@ -107,6 +126,7 @@ int main(int argc, char** argv)
     work = argv[2];
     if (std::system(("mkdir -p '" + work + "'").c_str()) != 0) bad("cannot make " + work);
     const std::map<std::string, void (*)()> cases = {{"train_known_codes", train_known_codes},
+                                                     {"error_threshold_reach", error_threshold_reach},
                                                      {"trim_known_offsets", trim_known_offsets},
                                                      {"cal_fail_out_of_reach", cal_fail_out_of_reach}};
     const auto it = cases.find(argv[1]);
