@@ -13,7 +13,7 @@ MEAS    := meas/build/unaroll_meas
 MODEL   := model/build/unaroll_model
 
 .PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
-.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model
+.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model model-plots
 
 all: test
 
@@ -129,6 +129,17 @@ LANE_RUN ?= build/lane-tt
 FITS     ?= $(LANE_RUN)/fits.txt
 bench-model: model
 	$(MODEL) bench $(FITS) --lane-run $(LANE_RUN)
+
+# the model's sweep over the CTLE codes on FITS, in build/model-$(CORNER), and its bathtub and training
+# trace plots in doc/plots
+model-plots: model
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/model-$(CORNER)
+	$(MODEL) sweep $(FITS) --trace build/model-$(CORNER)/trace.txt --bathtub build/model-$(CORNER)/bathtub.txt \
+	  > build/model-$(CORNER)/figures.txt
+	$(PYTHON) benches/plot_model.py --bathtub build/model-$(CORNER)/bathtub.txt \
+	  --trace build/model-$(CORNER)/trace.txt --label "$(CORNER), $(FITS)" \
+	  --out-bathtub doc/plots/model_bathtub_$(CORNER).png --out-trace doc/plots/model_training_$(CORNER).png
 
 # the committed register block and map are what rtl/regs.rdl gives
 regs-check: regs-build

@@ -75,7 +75,9 @@ void Logic::clock(std::uint8_t q_early, std::uint8_t eq_early, std::uint8_t q_la
         top_->s_apb_penable = 0;
         top_->s_apb_pwrite = 0;
     }
-    top_->eval();
+    // pready is read before the rising edge; with no transfer nothing needs to settle there
+    if (busy || idle_settle_) top_->eval();
+    idle_settle_ = busy;
     const bool complete = busy && access_ && top_->s_apb_pready;
     const std::uint32_t prdata = top_->s_apb_prdata;
     const bool error = top_->s_apb_pslverr;

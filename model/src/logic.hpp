@@ -56,7 +56,8 @@ private:
     std::unique_ptr<VerilatedContext> context_;
     std::unique_ptr<Vunaroll_logic> top_;
     std::deque<Transfer> queue_;
-    bool access_ = false;  // the head transfer is in its access phase
+    bool access_ = false;       // the head transfer is in its access phase
+    bool idle_settle_ = false;  // the bus was driven last word clock: settle it once more
     std::vector<std::uint32_t> results_;
     std::vector<bool> done_;
     long cycles_ = 0;
