@@ -34,21 +34,26 @@ Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a
 `A x - t2 D2 - t3 D3`), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw
 of `jitter_ps` rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0),
 o_i and gamma_i the slicer's offset and DAC gain error. Positive trim and threshold codes raise the
-threshold, as in the transistors. The jitter enters through the pulse's slope (first order: at 0.5 ps rms
-the second-order term is below 0.01 mV); the slope sum takes the first 16 post-cursors, beyond which the
-slope sums to under 0.02 mV/ps on the lanes measured. With `cal` on the slicer inputs see no data:
+threshold, as in the transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps
+rms the second-order term, half the jitter's variance times the sum of the cursors' curvatures, is under
+0.06 mV at tt. The slope sum takes the first 16 post-cursors, beyond which the slope sums to under
+0.02 mV/ps on the tt lane. With `cal` on the slicer inputs see no data:
 x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the decision it passes on,
 which has the same statistics as drawing both.
 
 The linear sample is a sum over a window of up to 7 precursors and the post-cursors to the end of the pad
 pulse (64 UI after its peak, about 69 bits in all). The model refuses a pulse whose cursors outside the
-window sum to more than 0.5 % of the main cursor. The sum is taken from tables of the cursor sums of every
-pattern of four bits (single precision), which gives 17 lookups a bit.
+window sum to more than 0.5 % of the main cursor (the tail is long: at tt the cursors beyond 40 UI still
+sum to 0.6 mV). The sum is taken from tables of the cursor sums of every pattern of four bits (single
+precision), 18 lookups a bit.
 
 Every 16 decisions make a word: the earlier byte `q` = d[0..7] with `eq` = e of bits 0 and 4, and the later
-byte d[8..15] with e of bits 8 and 12. The words pass through a pipe of L word clocks (`--latency`, 3 by
-default, as in the logic bench) to the logic, which takes the earlier byte on the falling edge of `clk` and
-the later one on the rising edge. After each word clock the model reads every code from the logic's ports
+byte d[8..15] with e of bits 8 and 12. The logic takes the earlier byte on the falling edge of `clk` and the
+later one on the rising edge. Between the slicers and the logic the words pass through a pipe that makes
+the lane's latency L of `doc/training.md` (`--latency`, 3 by default, as in the logic bench): the first word
+sliced with a new code reaches the logic's word register L word clocks after the code changed. A dev check
+in manual mode (h1 stepped from 0 to 63 with the P slicers forced, `word` read each word clock) found the
+word register all zeros 3 word clocks after the code output changed at L = 3, and 1 at L = 1. After each word clock the model reads every code from the logic's ports
 and applies it from the next bit on. Before reset is released the model runs 8 word clocks with `rst_n`
 low, data flowing, and it then writes the control register once over APB4 (start, and the CTLE code of the
 run); `train_cycles` counts word clocks from the release of reset to the first word clock with `trained`
@@ -196,12 +201,17 @@ codes against word clocks) and `--bathtub FILE` (the bathtub as a table). `train
 
 ## Eye figures
 
-**Inner eye** (`eye_inner_mv`), the definition of `meas/src/eye.cpp`: for each slice, the slicer input at
-its sampling instant minus the selected threshold (+h1 of the P slicer after a 1 sent, -h1 of the N
-slicer after a 0, from the h1 tables at the run's code), and the least gap between the 1s and the 0s; the
-worst slice. After training it is taken at the trained codes with no noise, jitter or offset, over four
-periods of PRBS7 (508 bits, every bit of the period at every slice) and 65,536 bits of PRBS31; the lesser is
-`eye_inner_mv`.
+**Inner eye** (`eye_inner_mv`), the definition of `meas/src/eye.cpp`: for each slice, the slicer input
+minus the selected threshold (+h1 of the P slicer after a 1 sent, -h1 of the N slicer after a 0, from the
+h1 tables at the run's code), each bit taken at its worst over a window of +-2 ps around its sampling
+instant (the lowest for a 1, the highest for a 0; `--window`, 4 ps by default as in the lane bench), and
+the least gap between the 1s and the 0s; the worst slice. `eye_point_mv` is the same at the instant alone.
+The slicer input is linear between the points of the pulses' 0.5 ps grid (every cursor lands on the grid at
+the same offset, since the UI is 125 steps), so the model reads the window at its ends and at every grid
+point between them, which gives its extremes exactly. After training the eye is taken at the trained codes
+with no noise, jitter or offset, over four periods of PRBS7 (508 bits, every bit of the period at every
+slice) and 65,536 bits of PRBS31; the lesser is `eye_inner_mv`. The model samples every slice at t_s + n UI:
+it has no clock skew between the phases, which meas/ reads from the lane's own clock edges.
 
 **Bathtub and horizontal eye** (`eye_width_ui`). For each sampling offset tau from the instant (0.5 ps
 steps over +-0.5 UI), each bit's margin at the slicer that its previous bit selects is taken at the
@@ -215,9 +225,9 @@ and slope the slicer input's time derivative at that bit. The bathtub is the wor
 tau; `eye_width_ui` is the width of the opening around tau = 0 where it stays at or below 1e-12 (edges
 interpolated linearly in log10 BER), for PRBS7 (508 bits) and PRBS31 (65,536 bits), the lesser of the
 two. It is an estimate: no deterministic jitter beyond the pattern's ISI, no sinusoidal jitter, no
-crosstalk, and no error counted at 1e-12 (the model decides about 10^7 bits a CPU-second).
-The bathtub is printed as `bathtub_<pattern>_<m|p><ps>ps` (log10 BER at every 2 ps) with its edges
-`bathtub_<pattern>_left_ps` and `_right_ps`.
+crosstalk, and no error counted at 1e-12 (the model decides a few million bits a CPU-second). The bathtub
+is printed as `bathtub_<pattern>_<m|p><ps>ps` (log10 BER at every 2 ps, floored at -40 where Q underflows)
+with its edges `bathtub_<pattern>_left_ps` and `_right_ps`.
 
 ## Tests
 
@@ -225,13 +235,91 @@ The bathtub is printed as `bathtub_<pattern>_<m|p><ps>ps` (log10 BER at every 2 
 
 | test | known answer |
 |---|---|
-| `eye_known_isi` | cursors 3 / 100 / 30 / 10 / -5 / 2 mV (precursor, main, h1, h2, h3, h4) at h1 30 mV, taps 10 and -5 mV: inner eye 190 mV by the table path and by the replay; 150 mV with h2 of the wrong sign; 130 mV with h1 at 0 |
+| `eye_known_isi` | cursors 3 / 100 / 30 / 10 / -5 / 2 mV (precursor, main, h1, h2, h3, h4) at h1 30 mV, taps 10 and -5 mV: inner eye 190 mV by the table path and by the replay; 150 mV with h2 of the wrong sign; 130 mV with h1 at 0; the replay's first samples from idle (97, -73, -123 mV) |
+| `speculation_known` | h1 = 0.6 c0: inner eye 2 c0 and no decision error through the mux; the error bit on slice 0 alone, 1 above its signed threshold (shares 0.25 and 0.75 of ones at +70 and -70 mV) |
 | `noise_sigma` | 1 and 2 mV rms measured back from the data slicers' and the error slicer's decisions with `cal` on, within 1 and 2 % |
 | `jitter_sigma` | 0.5 and 1 ps rms measured back on a 2 mV/ps ramp, within 1 % |
 | `chain_known` | one pole against its closed form (1e-12); a complex pair and a zero against a Runge-Kutta solution of the same ODE (1e-6); a repeated pole refused |
 | `prbs_properties` | the first 64 bits of `benches/prbs.py`'s PRBS7 and PRBS31; period 127 with 64 ones; the PRBS31 recurrence over 100,000 bits; a zero seed refused |
-| `bathtub_known` | a trapezoidal pulse: the 1e-12 edges at 31.25 - 7.0345 sigma / 2.5 ps, with noise alone and with noise and jitter, within 0.15 ps; its eye centre, opening and codes |
+| `bathtub_known` | a trapezoidal pulse: the 1e-12 edges at 31.25 - 7.0345 sigma / 2.5 ps, with noise alone and with noise and jitter, within 0.15 ps; its eye centre, opening and codes; the +-2 ps window on its ramp closes the eye by exactly 10 mV, by both paths |
 | `summer_known` | compression at the knee, tap signs, the kick line, threshold senses of P, N, error slicer and trims |
 | `fits_refused` | 21 broken fit files (missing, garbled, short, unknown, twice, unstable pole, ...) and a missing file, each refused |
 | `command_eye_known`, `command_*_fails` | the command on the known pulse; on a missing and a garbled file it exits non-zero |
 | `fits_py_known` | `benches/fits.py`: a four-pole chain recovered to 1e-6, its zeros and gains; the time-domain chain; a Rapp curve and kick lines recovered; the error table; seven bad inputs refused |
+| `train_known_codes` | the logic trains on the pulse of `eye_known_isi`: h1, h2, h3 within a code of 15, 10, -5, flags 0, its PRBS checker locked with no error |
+| `error_threshold_reach` | c + h1 = 250 mV at the smallest h1 LSB of the corners (1.88 mV): trained, h1 within a code of 26.6 (design review R4) |
+| `trim_known_offsets` | offsets of -30 to +30 mV on the nine slicers, each trimmed to within 1.5 mV (1 mV steps) |
+| `cal_fail_out_of_reach` | 80 mV on s1N against a 63 mV reach: `cal_fail` = bit 3 alone |
+
+Two mutation trials (dev scripts, not committed) planted one bug at a time in a copy of `model/src` and ran
+ctest. Of 27 bugs in the lane, eye, chain, PRBS and fit reader (tap signs, mux and force selection, noise
+and jitter doubled or dropped, trim and threshold senses, cursor direction, the sent bit off by one, the
+error slicer on slice 1, kick and compression, the bathtub's sigma, the eye's threshold selection and
+window, residue and zero signs, the first-order hold, the PRBS31 tap, unknown keys and unstable poles
+taken), 26 failed a test; the 27th (idle before bit 0 read as ones) turned out to change nothing, as the
+replay's sum never reaches a bit before 0, and the branch was taken out. Of 9 bugs in the harness (either
+byte in the other's place, bytes swapped, error bit inverted, h2's sign, the trim index reversed, sign
+bits ignored, twelve times the latency, `cal_fail` not read), all 9 failed a training test.
+
+## Results
+
+Every figure here is from the model (no transistor figure but the lane's, named as such), on fit files
+with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the
+model's chain is the small-signal one. The fit files came from the lane runs named, through
+`benches/fits.py`; their slicer and tap tables were read from those runs' own `h1/` and `taps/` logs, and
+the error-threshold points (252.7, 359.4, 459.8 mV at codes 128, 192, 255) and the trim reach (59.8 mV both
+ways) from the slicer's tt figures of its round-2 notes (`doc/notes/slicer.md`), because the lane bench
+measures neither.
+
+**Training at each CTLE code**, tt, `make model-plots` (the sweep on `build/lane-tt/fits.txt`, from the
+lane run `build/lane-tt` of `make lane` on commit 73bf239; figures in `build/model-tt/figures.txt`), the
+logic of commit defa813, L = 3, PRBS31:
+
+| CTLE code | instant (ps) | train_cycles | train_flags | eye_inner_mv | eye_width_ui |
+|---|---|---|---|---|---|
+| 0 | 470.88 | 7011 | 0 | 76.5 | 0.475 |
+| 1 | 466.38 | 6883 | 0 | 124.2 | 0.581 |
+| 2 | 465.44 | 6883 | 0 | 157.5 | 0.644 |
+| 3 | 465.25 | 6883 | 0 | 203.7 | 0.689 |
+| 4 | 465.48 | 4707 | 0 | 243.2 | 0.720 |
+| 5 | 465.49 | 6883 | 0 | 280.7 | 0.747 |
+| 6 | 465.71 | 5347 | 0 | 301.4 | 0.760 |
+| 7 | 466.24 | 6627 | 0 | 332.2 | 0.767 |
+
+The widest trained eye is at code 7, the top code: the model's choice is the top code at tt, as the plan's
+review of the CTLE predicted for a chain whose top codes still add peaking. At code 7 the logic found h1 22,
+h2 -5, h3 -2 and T toggling between its two levels (132 and 90 codes); the lane's pulse asks for h2 -8 and
+h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against 332.2 mV,
+`unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED plus
+4,096 more the logic's PRBS31 checker locked and counted no error, and the model counted none of its own in
+65,536 bits. Inner eye 352.7 mV (PRBS7) and 332.2 mV (PRBS31), 345.9 mV at the instant alone; horizontal eye
+at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 UI (PRBS31, -24.6 to
++23.4 ps). The sweep took 10 CPU-s. Plots: `doc/plots/model_bathtub_tt.png`,
+`doc/plots/model_training_tt.png` (same run).
+
+**Agreement with the transistor lane**, tt: the replay of the lane run `build/lane-tt` (560 bits of
+PRBS7, 508 judged; CTLE 7, h1 22, h2 -8, h3 -3; instant 462.21 ps, the lane's own first clock edge plus its
+aperture) against that run's eye read by meas/ of commit 02865db over the +-2 ps window:
+
+| | eye_inner_mv | eye_point_mv |
+|---|---|---|
+| transistor lane (`unaroll_meas eye`, window 4 ps) | 252.4 | 267.5 |
+| model, small-signal chain | 353.9 | 371.4 |
+| model_err_pct | 40.2 | 38.8 |
+
+The row model_agreement (at most 20 %) is not met by the small-signal chain, as the plan expected. A
+regression of the lane's summer outputs at each sampling instant on the model's linear samples (a dev
+diagnostic on the same run) finds the transistors 0.83 of the model at small levels and 0.76 at 300 mV,
+with the taps 0.84 of theirs: a gain loss at the aperture and a compression, the two effects the missing
+benches are to measure. With a compression and a kick line taken from that regression (Rapp knee 330 mV,
+order 1.5; kick gain 0.839) the replay gives 267.6 mV against 252.4 mV, 6.0 %. That figure is fitted to the
+run it is compared with and is no agreement figure; it shows that the model's form can carry what the
+transistors do once the benches hand it over. The regression's residual is 4.8 mV rms on bits that repeat
+their previous bit and 13 mV on transitions, where the slope is steep: what is left is timing or memory
+that a memoryless compression does not hold.
+
+**Speed**, `make bench-model` (200,000 word clocks, 3.2 Mbit, PRBS31 at CTLE code 5, on this machine's cores
+shared with other simulations): 4.7 to 7.9 Mbit a CPU-second with the logic over four runs, 7.4 to 8.4
+without it. The transistor lane run `build/lane-tt` took 1,316 CPU-s for its 560 bits, 2.35 CPU-s a bit
+(`/usr/bin/time -v make lane`, the whole bench: block figures, eight pulse runs and the transient; in
+`build/lane-tt/time.txt`): the model runs about 10^7 times faster.
