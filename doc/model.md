@@ -288,7 +288,7 @@ logic of commit defa813, L = 3, PRBS31:
 
 The widest trained eye is at code 7, the top code: the model's choice is the top code at tt, as the plan's
 review of the CTLE predicted for a chain whose top codes still add peaking. At code 7 the logic found h1 22,
-h2 -5, h3 -2 and T toggling between its two levels (132 and 90 codes); the lane's pulse asks for h2 -8 and
+h2 -5, h3 -2 and T toggling between its two levels, T+ 132 and T- 88 codes; the lane's pulse asks for h2 -8 and
 h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against 332.2 mV,
 `unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED plus
 4,096 more the logic's PRBS31 checker locked and counted no error, and the model counted none of its own in
