@@ -58,23 +58,30 @@ Rows with no figure in this run (not built yet, or the run failed; see signoff/p
 <!-- results: end -->
 
 The SystemVerilog logic (8:16, training sequencer, PRBS7 and PRBS31 checkers, registers) is in `rtl/`,
-described in `doc/training.md`, with its lint, reset test and unit tests in `make test`. Not built yet,
-and listed in `signoff/pending`: the logic's Verilator bench and its flow, the C++ model (training time,
-horizontal eye, model agreement) and the mismatch bench (offset after trim).
+described in `doc/training.md`, with its lint, reset test and unit tests in `make test`. The C++ model
+(`model/`, `doc/model.md`) runs the lane bit by bit around the Verilated logic from a corner's fit file
+(`benches/fits.py`): it trains the logic at each CTLE code, reports training time and flags, the inner eye
+and the bathtub, and replays a lane run for the comparison. No bench runs it under the sign-off yet, and
+the benches that measure the chain's compression and the StrongARMs' kickback for it are not built, so its
+rows (training time, horizontal eye, model agreement) stay in `signoff/pending`. Not built yet either: the
+logic's Verilator bench and its flow, and the mismatch bench (offset after trim).
 
 ## Commands
 
 ```
 make lane       # the typical lane: 560 bits of PRBS7 through the channel at tt; prints eye, latency, energy
-make test       # the tests: meas/ unit tests (ctest), the decision-net wire check, the channel's ladder
-                # against its generator, the PRBS generators, and the logic's checks below
+make test       # the tests: meas/ and model/ unit tests (ctest), the decision-net wire check, the channel's
+                # ladder against its generator, the PRBS generators, and the logic's checks below
+make model      # the model with the Verilated logic: model/build/unaroll_model (doc/model.md)
+make bench-model  # the model's bits per CPU-second against the lane's CPU-seconds per bit (LANE_RUN, FITS)
+make model-plots  # the model's sweep over the CTLE codes on FITS, its bathtub and training trace plots
 make lint       # Verilator lint of rtl/, every warning on
 make rtl-reset  # Icarus reset test of the logic: no unknown output after reset, clock running and stopped
 make rtl-unit   # the logic's unit tests (tb/unit): PRBS checkers, training on a toy lane
 make regs       # the register block and doc/registers.md from rtl/regs.rdl (regs-check: they are current)
 ```
 
-Both do their own set-up on a fresh machine (Python packages, the `meas/` build). `make lane` takes
+Each does its own set-up on a fresh machine (Python packages, the `meas/` and `model/` builds). `make lane` takes
 about 25 CPU-minutes (one ngspice thread; 25 min 23 s for the dev run build/dev/lead/lane_r2 of commit
 2698153's blocks) and writes `build/lane-tt/`.
 
@@ -84,17 +91,20 @@ Sign-off: `signoff run signoff/unaroll.toml` (CI runs it in `.ci/run`). Only a l
 
 Tools the project needs: `signoff` (the project's sign-off command), ngspice 45 with OSDI, the ASAP7
 kit under `$PDK_ROOT` (`asap7/models/ngspice`, `bsimcmg.osdi`), python3 with NumPy (matplotlib for the
-plots, peakrdl-regblock and peakrdl-markdown for the registers), cmake and a C++17 compiler, and for the
+plots, peakrdl-regblock and peakrdl-markdown for the registers, peakrdl-cheader for the model's register
+header), cmake and a C++17 compiler, and for the
 logic Verilator 5, Icarus Verilog 13 and Yosys with its built-in `read_slang`.
 
 ## Where things are
 
 - `spice/` blocks; `rtl/` the logic (SystemVerilog, registers in `rtl/regs.rdl`); `tb/` its reset test and
   unit tests; `benches/` ngspice decks and the bench script (`benches/unaroll.py`: blocks, lane);
-  `meas/` the C++ eye, error, latency, slack and energy measurement with its ctest tests;
+  `meas/` the C++ eye, error, latency, slack and energy measurement with its ctest tests; `model/` the
+  C++ model around the Verilated logic, with its ctest tests;
   `signoff/` the configuration (`unaroll.toml`), the locked limits and `pending`; `tests/cases/`
   planted bugs (patches applied to a copy by the sign-off).
 - `doc/datasheet.md` the datasheet; `doc/interfaces.md` ports and codes; `doc/training.md` the logic's
-  design (ports, training sequence, registers' use); `doc/registers.md` the register map (generated); `doc/review.md` the design review table; `doc/design-notes.md` each
+  design (ports, training sequence, registers' use); `doc/model.md` the model, its fit file and results; `doc/registers.md` the register map (generated); `doc/review.md` the design review table; `doc/design-notes.md` each
   design failure, its cause and fix; `doc/notes/` the blocks' full notes; `doc/attempts/` attempts at
-  missed limits; `doc/plots/` channel loss and pulse, h1 threshold, the lane's eye.
+  missed limits; `doc/plots/` channel loss and pulse, h1 threshold, the lane's eye, the model's bathtub and
+  training trace.

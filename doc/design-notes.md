@@ -445,3 +445,41 @@ settings in `build/dev/sweep/commands.txt`), not part of `make test`.
    a few clocks between checks, which repeats bits of the stream. Fix: the pattern runs on while the test
    waits; with a self-synchronising count substituted for the locked one, the test fails (14 errors
    counted for 6 injected).
+
+## Model (model/, benches/fits.py, doc/model.md)
+
+The runs named are the tt lane `build/lane-tt` of `make lane` on commit 73bf239 and the model's runs on its
+fit file; the dev scripts and their outputs are in `build/dev` (not committed).
+
+1. **Four poles left 0.56 % of the pulse at code 1.** With junction capacitance on every transistor,
+   a four-pole, three-zero chain fitted the lane's AC to 0.10 to 0.16 % of the pulse's peak at codes 0 and
+   2 to 7 and to 0.56 % at code 1; on the lane run before junction capacitance four poles had given 0.02 to
+   0.09 %. Fix: five poles and four zeros, 0.05 to 0.12 % at every code (`benches/fits.py`, POLES).
+2. **One pad pulse for every code cost 0.2 % of the slicer pulse.** The pad pulses of the eight CTLE codes
+   differ by up to 0.20 % of their peak (the CTLE's input loads the pad differently at each code), and the
+   chain fitted to one code's ratio of summer to pad, driven by the mean pad pulse, missed the measured
+   slicer pulse by up to 0.23 %. Fix: the fit file holds the pad pulse of each code.
+3. **The lane's pulse stands on a -0.02 % floor.** The inverse FFT of the AC run's 50 MHz grid takes its
+   DC bin from the real part of the first point, 2 % below its magnitude (the channel's delay turns its
+   phase), and spreads the difference over the 20 ns period: every cursor reads 0.02 % of the peak low,
+   about 6 mV over 300 cursors of one sign. Fix: `fits.py` takes off the level that each pulse shows
+   before it arrives. The lane's own pulse (`lane.pulse_ac`) keeps the floor; over the few cursors its eye
+   estimate reads it is negligible.
+4. **The first model ran 7 Mbit a CPU-second without the logic.** Cause: the cursor sums came from tables
+   of every byte of the bit window, 80 kB of doubles a slice for the samples and as much for the slopes,
+   which missed the first-level cache at every lookup. Fix: tables of every nibble in single precision
+   (9 kB in all) with two running sums, and the slope over the first 16 post-cursors only: 8 to 16 Mbit a
+   CPU-second (noise and jitter on, and off).
+5. **The small-signal model reads 40 % above the transistors.** The replay of the tt lane (CTLE 7, h1 22,
+   h2 -8, h3 -3, the lane's bits and instant) gives an inner eye of 353.9 mV against the lane's 252.4 mV.
+   Cause: the chain's compression and the StrongARMs' kickback at the aperture are not in the fit file
+   (their benches are not built); a regression of the lane's summer outputs on the model's samples finds
+   0.83 of the small-signal level near zero and 0.76 at 300 mV. Fix: open. The fit file carries both
+   (`compression`, `kick`), `fits.py` fits them from the tables `doc/model.md` asks of the benches, and
+   with values from that regression the replay comes within 6 % (a check of the model's form, fitted to
+   the same run).
+6. **The model's latency counted one word clock short.** `--latency 3` first put three words in the pipe
+   between the slicers and the logic; `doc/training.md` counts L from the code change to the first word
+   register holding only new samples, which the pipe of three made 4. Found by a dev check in manual mode
+   (h1 stepped to 63 with the P slicers forced: the word register read zeros 4 word clocks after the
+   change). Fix: L - 1 words in the pipe; the same check reads 3 at L = 3 and 1 at L = 1.
