@@ -478,8 +478,9 @@ fit file; the dev scripts and their outputs are in `build/dev` (not committed).
    (`compression`, `kick`), `fits.py` fits them from the tables `doc/model.md` asks of the benches, and
    with values from that regression the replay comes within 6 % (a check of the model's form, fitted to
    the same run).
-6. **The model's latency counted one word clock short.** `--latency 3` first put three words in the pipe
-   between the slicers and the logic; `doc/training.md` counts L from the code change to the first word
-   register holding only new samples, which the pipe of three made 4. Found by a dev check in manual mode
-   (h1 stepped to 63 with the P slicers forced: the word register read zeros 4 word clocks after the
-   change). Fix: L - 1 words in the pipe; the same check reads 3 at L = 3 and 1 at L = 1.
+6. **The model's latency was one word clock longer than asked.** `--latency 3` first put three words in
+   the pipe between the slicers and the logic; `doc/training.md` counts L from the code change to the
+   first word register holding only new samples, which the pipe of three made 4. Found on reading that
+   definition against the harness. Fix: L - 1 words in the pipe. A dev check in manual mode (h1 stepped
+   from 0 to 63 with the P slicers forced, the word register read each word clock) then read all zeros
+   3 word clocks after the change at L = 3, and 1 at L = 1.
