@@ -45,13 +45,14 @@ test::Synthetic isi_pulse()
     return s;
 }
 
+// training at CTLE code 3 (the register's reset value is 5: the write must land)
 TrainRun run(const std::string& name, const test::Synthetic& s)
 {
     test::write(work + "/" + name, s);
     const Fits f = Fits::read(work + "/" + name);
     TrainOptions t;
     t.prbs31_bits = 4096;
-    return train(f, 5, kInstant, t);
+    return train(f, 3, kInstant, t);
 }
 
 const char* const kNames[kSlicers] = {"s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"};
@@ -66,7 +67,7 @@ void train_known_codes()
     near("h1 code", r.codes.h1, 15, 1);
     near("h2 code", r.codes.h2, 10, 1);
     near("h3 code", r.codes.h3, -5, 1);
-    near("CTLE code as written", r.codes.ctle, 5, 0);
+    near("CTLE code as written", r.codes.ctle, 3, 0);
     near("PRBS checker locked", r.prbs_locked, 1, 0);
     near("PRBS checker errors", r.prbs_errors, 0, 0);
     near("model's own errors", static_cast<double>(r.bit_errors), 0, 0);
