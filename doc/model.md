@@ -30,16 +30,15 @@ of the bit at the source (the bench driver), as in the lane's `sample_at_ps`.
 | mux | d_n = frc ? (fsel ? P : N) : (d_(n-1) ? P : N) | |
 | error bit | e_n from the error slicer, slice 0 only (bits 0, 4, 8, 12 of a word) | |
 
-Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (the summer's
-`A x - t2 D2 - t3 D3`), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw
-of `jitter_ps` rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0),
-o_i and gamma_i the slicer's offset and DAC gain error. Positive trim and threshold codes raise the
-threshold, as in the transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps
-rms the second-order term, half the jitter's variance times the sum of the cursors' curvatures, is under
-0.06 mV at tt. The slope sum takes the first 16 post-cursors, beyond which the slope sums to under
-0.02 mV/ps on the tt lane. With `cal` on the slicer inputs see no data:
-x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the decision it passes on,
-which has the same statistics as drawing both.
+Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (the summer's `A x - t2 D2
+- t3 D3`), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw of `jitter_ps`
+rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0), o_i and gamma_i
+the slicer's offset and DAC gain error. Positive trim and threshold codes raise the threshold, as in the
+transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps rms the second-order term,
+half the jitter's variance times the sum of the cursors' curvatures, is under 0.06 mV at tt. The slope sum
+takes the first 16 post-cursors, beyond which the slope sums to under 0.02 mV/ps on the tt lane. With `cal` on
+the slicer inputs see no data: x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the
+decision it passes on, which has the same statistics as drawing both.
 
 The linear sample is a sum over a window of up to 7 precursors and the post-cursors to the end of the pad
 pulse (64 UI after its peak, about 69 bits in all). The model refuses a pulse whose cursors outside the
@@ -49,15 +48,16 @@ precision), 18 lookups a bit.
 
 Every 16 decisions make a word: the earlier byte `q` = d[0..7] with `eq` = e of bits 0 and 4, and the later
 byte d[8..15] with e of bits 8 and 12. The logic takes the earlier byte on the falling edge of `clk` and the
-later one on the rising edge. Between the slicers and the logic the words pass through a pipe that makes
-the lane's latency L of `doc/training.md` (`--latency`, 3 by default, as in the logic bench): the first word
-sliced with a new code reaches the logic's word register L word clocks after the code changed. A dev check
-in manual mode (h1 stepped from 0 to 63 with the P slicers forced, `word` read each word clock) found the
-word register all zeros 3 word clocks after the code output changed at L = 3, and 1 at L = 1. After each word clock the model reads every code from the logic's ports
-and applies it from the next bit on. Before reset is released the model runs 8 word clocks with `rst_n`
-low, data flowing, and it then writes the control register once over APB4 (start, and the CTLE code of the
-run); `train_cycles` counts word clocks from the release of reset to the first word clock with `trained`
-high. `--max-words` (100,000) stops a run that neither trains nor fails.
+later one on the rising edge. Between the slicers and the logic the words pass through a pipe that makes the
+lane's latency L of `doc/training.md` (`--latency`, 3 by default, as in the logic bench): the first word
+sliced with a new code reaches the logic's word register L word clocks after the code changed. A dev check in
+manual mode (h1 stepped from 0 to 63 with the P slicers forced, `word` read each word clock) found the word
+register all zeros 3 word clocks after the code output changed at L = 3, and 1 at L = 1. After each word clock
+the model reads every code from the logic's ports and applies it from the next bit on. Before reset is
+released the model runs 8 word clocks with `rst_n` low, data flowing, and it then writes the control register
+once over APB4 (start, and the CTLE code of the run); `train_cycles` counts word clocks from the release of
+reset to the first word clock with `trained` high. `--max-words` (100,000) stops a run that neither trains nor
+fails.
 
 The run's random numbers come from fixed seeds (xoshiro256** and a ziggurat Gaussian of our own, so that a
 seed gives the same stream on every machine): one stream for the noise, one for the jitter, one for the
