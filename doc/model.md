@@ -30,8 +30,8 @@ of the bit at the source (the bench driver), as in the lane's `sample_at_ps`.
 | mux | d_n = frc ? (fsel ? P : N) : (d_(n-1) ? P : N) | |
 | error bit | e_n from the error slicer, slice 0 only (bits 0, 4, 8, 12 of a word) | |
 
-Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (the summer's `A x - t2 D2
-- t3 D3`), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw of `jitter_ps`
+Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (as the summer's equation
+has it), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw of `jitter_ps`
 rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0), o_i and gamma_i
 the slicer's offset and DAC gain error. Positive trim and threshold codes raise the threshold, as in the
 transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps rms the second-order term,
