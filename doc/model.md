@@ -297,6 +297,32 @@ at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 
 +23.4 ps). The sweep took 10 CPU-s. Plots: `doc/plots/model_bathtub_tt.png`,
 `doc/plots/model_training_tt.png` (same run).
 
+**Training at ss_hot_rlo** (least gain and peaking), the same on `build/lane-ss_hot_rlo/fits.txt` (the lane
+run `build/lane-ss_hot_rlo` of `make lane CORNER=ss_hot_rlo` on commit 73bf239; error-threshold points
+239.6, 346.1, 445.2 mV and trim reach 57.9 mV from the slicer notes at that corner), `make model-plots
+CORNER=ss_hot_rlo FITS=build/lane-ss_hot_rlo/fits.txt` (figures in `build/model-ss_hot_rlo/figures.txt`):
+
+| CTLE code | instant (ps) | train_cycles | train_flags | eye_inner_mv | eye_width_ui |
+|---|---|---|---|---|---|
+| 0 | 471.88 | 4336 | 0 | 54.3 | 0.482 |
+| 1 | 468.81 | 4592 | 0 | 73.8 | 0.570 |
+| 2 | 468.05 | 4592 | 0 | 94.3 | 0.626 |
+| 3 | 467.73 | 4592 | 0 | 112.4 | 0.665 |
+| 4 | 467.39 | 4592 | 0 | 137.6 | 0.694 |
+| 5 | 467.58 | 4592 | 0 | 158.3 | 0.723 |
+| 6 | 468.18 | 4592 | 0 | 169.1 | 0.744 |
+| 7 | 468.54 | 3824 | 0 | 188.3 | 0.761 |
+
+Code 7 again: h1 19, h2 0, h3 0, no error in the PRBS check; inner eye 205.3 mV (PRBS7) and 188.3 mV
+(PRBS31), horizontal eye 0.805 and 0.761 UI. The chain fit's worst pulse error at this corner is 0.080 %
+(code 3).
+
+**Noise seeds** (design review R6): twenty runs of `train` at code 7 with the noise and jitter seeds
+1001..1020 and 2001..2020 (appended to copies of the fit file; `build/seeds/run.sh`, results in
+`build/seeds/`; PRBS31 of the eye and bathtub shortened to 4,096 bits): at ss_hot_rlo every run trained,
+in 3,798 to 5,872 word clocks, with no flag, h1 18 to 20, h2 and h3 0 or -1, and no error in the PRBS
+check; at tt every run trained in 6,384 to 7,408 word clocks with no flag, h1 22.
+
 **Agreement with the transistor lane**, tt: the replay of the lane run `build/lane-tt` (560 bits of
 PRBS7, 508 judged; CTLE 7, h1 22, h2 -8, h3 -3; instant 462.21 ps, the lane's own first clock edge plus its
 aperture) against that run's eye read by meas/ of commit 02865db over the +-2 ps window:
