@@ -192,12 +192,17 @@ run prints its reason on stderr and exits non-zero.
 | `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
 | `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
 | `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
-| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--against MV]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset | `eye_inner_mv`, `eye_slice<k>_mv`, `bit_errors`; with `--against` the lane's eye, `model_err_pct` = 100 abs(model - lane) / lane |
+| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--against MV]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane |
 | `bench FITS --lane-run DIR` | speed, with and without the logic | `model_bits_per_cpu_s`, `lane_cpu_s_per_bit`, `model_speedup` |
 
 `train` and `sweep` take `--pattern` (`prbs31`, or `prbs7`), `--latency`, `--max-words`, `--trace FILE` (the
-codes against word clocks) and `--bathtub FILE` (the bathtub as a table). `train_flags` counts the raised
-`cal_fail` bits plus `adapt_fail`.
+codes against word clocks) and `--bathtub FILE` (the bathtub as a table); `eye`, `replay`, `train` and
+`sweep` take `--window` (the inner eye's window, 4 ps), and `eye`, `train` and `sweep` `--prbs31-bits`
+(65,536). `train_flags` counts the raised `cal_fail` bits plus `adapt_fail`.
+
+For the lane bench the replay takes its arguments from the lane run: the bits and `warmup`, `nbits` of its
+`lane/meas.spec`, the codes it printed, and as the instant its first clock edge plus the aperture less the
+bit's centre at the source (`t_first_ps + aperture_ps - 231.25` with the meas.spec's values).
 
 ## Eye figures
 
