@@ -202,7 +202,7 @@ codes against word clocks) and `--bathtub FILE` (the bathtub as a table); `eye`,
 
 For the lane bench the replay takes its arguments from the lane run: the bits and `warmup`, `nbits` of its
 `lane/meas.spec`, the codes it printed, and as the instant its first clock edge plus the aperture less the
-bit's centre at the source (`t_first_ps + aperture_ps - 231.25` with the meas.spec's values).
+bit's centre at the source (`t_first_ps + aperture_ps - t_launch_first_ps`, all from meas.spec).
 
 ## Eye figures
 
