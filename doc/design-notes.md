@@ -470,8 +470,9 @@ fit file; the dev scripts and their outputs are in `build/dev` (not committed).
    which missed the first-level cache at every lookup. Fix: tables of every nibble in single precision
    (9 kB in all) with two running sums, and the slope over the first 16 post-cursors only: 8 to 16 Mbit a
    CPU-second (noise and jitter on, and off).
-5. **The small-signal model reads 40 % above the transistors.** The replay of the tt lane (CTLE 7, h1 22,
-   h2 -8, h3 -3, the lane's bits and instant) gives an inner eye of 353.9 mV against the lane's 252.4 mV.
+5. **The small-signal model reads 35 to 40 % above the transistors.** The replay of the tt lane (CTLE 7, h1
+   22, h2 -8, h3 -3, the lane's bits and instant) gives an inner eye of 353.9 mV against the lane's
+   252.4 mV, and of the ss_hot_rlo lane 203.6 mV against 150.5 mV.
    Cause: the chain's compression and the StrongARMs' kickback at the aperture are not in the fit file
    (their benches are not built); a regression of the lane's summer outputs on the model's samples finds
    0.83 of the small-signal level near zero and 0.76 at 300 mV. Fix: open. The fit file carries both

@@ -303,7 +303,8 @@ at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 
 `doc/plots/model_training_tt.png` (same run).
 
 **Training at ss_hot_rlo** (least gain and peaking), the same on `build/lane-ss_hot_rlo/fits.txt` (the lane
-run `build/lane-ss_hot_rlo` of `make lane CORNER=ss_hot_rlo` on commit 73bf239; error-threshold points
+run `build/lane-ss_hot_rlo` of `make lane CORNER=ss_hot_rlo` on this branch after the merge of 02865db, with
+the blocks of commit 73bf239; error-threshold points
 239.6, 346.1, 445.2 mV and trim reach 57.9 mV from the slicer notes at that corner), `make model-plots
 CORNER=ss_hot_rlo FITS=build/lane-ss_hot_rlo/fits.txt` (figures in `build/model-ss_hot_rlo/figures.txt`):
 
@@ -328,17 +329,17 @@ Code 7 again: h1 19, h2 0, h3 0, no error in the PRBS check; inner eye 205.3 mV 
 in 3,798 to 5,872 word clocks, with no flag, h1 18 to 20, h2 and h3 0 or -1, and no error in the PRBS
 check; at tt every run trained in 6,384 to 7,408 word clocks with no flag, h1 22.
 
-**Agreement with the transistor lane**, tt: the replay of the lane run `build/lane-tt` (560 bits of
-PRBS7, 508 judged; CTLE 7, h1 22, h2 -8, h3 -3; instant 462.21 ps, the lane's own first clock edge plus its
-aperture) against that run's eye read by meas/ of commit 02865db over the +-2 ps window:
+**Agreement with the transistor lane**: the replay of each lane run (560 bits of PRBS7, 508 judged; the
+lane's codes; its instant, its own first clock edge plus its aperture) against that run's eye read by meas/
+over the +-2 ps window (at tt, `unaroll_meas eye` of commit 02865db on the run's waveform, with the window
+and clock keys added to its meas.spec; at ss_hot_rlo, the lane's own figure):
 
-| | eye_inner_mv | eye_point_mv |
-|---|---|---|
-| transistor lane (`unaroll_meas eye`, window 4 ps) | 252.4 | 267.5 |
-| model, small-signal chain | 353.9 | 371.4 |
-| model_err_pct | 40.2 | 38.8 |
+| corner | lane run | codes (CTLE, h1, h2, h3) | instant (ps) | lane eye_inner / point (mV) | model eye_inner / point (mV) | model_err_pct |
+|---|---|---|---|---|---|---|
+| tt | build/lane-tt | 7, 22, -8, -3 | 462.21 | 252.4 / 267.5 | 353.9 / 371.4 | 40.2 |
+| ss_hot_rlo | build/lane-ss_hot_rlo | 7, 20, 0, -1 | 463.41 | 150.5 / 164.3 | 203.6 / 213.6 | 35.3 |
 
-The row model_agreement (at most 20 %) is not met by the small-signal chain, as the plan expected. A
+The row model_agreement (at most 20 %) is not met by the small-signal chain, as the plan expected. At tt a
 regression of the lane's summer outputs at each sampling instant on the model's linear samples (a dev
 diagnostic on the same run) finds the transistors 0.83 of the model at small levels and 0.76 at 300 mV,
 with the taps 0.84 of theirs: a gain loss at the aperture and a compression, the two effects the missing
