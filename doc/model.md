@@ -291,8 +291,8 @@ logic of commit defa813, L = 3, PRBS31:
 | 6 | 465.71 | 5347 | 0 | 301.4 | 0.760 |
 | 7 | 466.24 | 6627 | 0 | 332.2 | 0.767 |
 
-The widest trained eye is at code 7, the top code: the model's choice is the top code at tt, as the plan's
-review of the CTLE predicted for a chain whose top codes still add peaking. At code 7 the logic found h1 22,
+The widest trained eye is at code 7, the top code, at tt as at ss_hot_rlo below: on this chain the top
+codes still add peaking that pays for itself, so an eye-maximising choice lands on the top code. At code 7 the logic found h1 22,
 h2 -5, h3 -2 and T toggling between its two levels, T+ 132 and T- 88 codes; the lane's pulse asks for h2 -8 and
 h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against 332.2 mV,
 `unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED plus
@@ -339,7 +339,8 @@ and clock keys added to its meas.spec; at ss_hot_rlo, the lane's own figure):
 | tt | build/lane-tt | 7, 22, -8, -3 | 462.21 | 252.4 / 267.5 | 353.9 / 371.4 | 40.2 |
 | ss_hot_rlo | build/lane-ss_hot_rlo | 7, 20, 0, -1 | 463.41 | 150.5 / 164.3 | 203.6 / 213.6 | 35.3 |
 
-The row model_agreement (at most 20 %) is not met by the small-signal chain, as the plan expected. At tt a
+The row model_agreement (at most 20 %) is not met by the small-signal chain, which leaves out the
+compression and the kickback. At tt a
 regression of the lane's summer outputs at each sampling instant on the model's linear samples (a dev
 diagnostic on the same run) finds the transistors 0.83 of the model at small levels and 0.76 at 300 mV,
 with the taps 0.84 of theirs: a gain loss at the aperture and a compression, the two effects the missing
