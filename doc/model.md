@@ -291,16 +291,16 @@ logic of commit defa813, L = 3, PRBS31:
 | 6 | 465.71 | 5347 | 0 | 301.4 | 0.760 |
 | 7 | 466.24 | 6627 | 0 | 332.2 | 0.767 |
 
-The widest trained eye is at code 7, the top code, at tt as at ss_hot_rlo below: on this chain the top
-codes still add peaking that pays for itself, so an eye-maximising choice lands on the top code. At code 7 the logic found h1 22,
-h2 -5, h3 -2 and T toggling between its two levels, T+ 132 and T- 88 codes; the lane's pulse asks for h2 -8 and
-h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against 332.2 mV,
-`unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED plus
-4,096 more the logic's PRBS31 checker locked and counted no error, and the model counted none of its own in
-65,536 bits. Inner eye 352.7 mV (PRBS7) and 332.2 mV (PRBS31), 345.9 mV at the instant alone; horizontal eye
-at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 UI (PRBS31, -24.6 to
-+23.4 ps). The sweep took 10 CPU-s. Plots: `doc/plots/model_bathtub_tt.png`,
-`doc/plots/model_training_tt.png` (same run).
+The widest trained eye is at code 7, the top code, at tt as at ss_hot_rlo below: on this chain the top codes
+still add peaking that pays for itself, so an eye-maximising choice lands on the top code. At code 7 the logic
+found h1 22, h2 -5, h3 -2 and T toggling between its two levels, T+ 132 and T- 88 codes; the lane's pulse asks
+for h2 -8 and h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against
+332.2 mV, `unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED
+plus 4,096 more the logic's PRBS31 checker locked and counted no error, and the model counted none of its own
+in 65,536 bits. Inner eye 352.7 mV (PRBS7) and 332.2 mV (PRBS31), 345.9 mV at the instant alone; horizontal
+eye at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 UI (PRBS31, -24.6 to +23.4
+ps). The sweep took 10 CPU-s. Plots: `doc/plots/model_bathtub_tt.png`, `doc/plots/model_training_tt.png` (same
+run).
 
 **Training at ss_hot_rlo** (least gain and peaking), the same on `build/lane-ss_hot_rlo/fits.txt` (the lane
 run `build/lane-ss_hot_rlo` of `make lane CORNER=ss_hot_rlo` on this branch after the merge of 02865db, with
