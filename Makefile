@@ -1,17 +1,19 @@
 # Unaroll: 16 Gb/s NRZ receiver slice on ASAP7.
 #   make lane    the typical lane: PRBS7 through the 16 dB channel, its eye, latency and energy
-#   make test    the tests: meas/ unit tests (ctest), the project's own checks, and the logic's lint,
-#                reset test and unit tests
+#   make test    the tests: meas/ and model/ unit tests (ctest), the project's own checks, and the logic's
+#                lint, reset test and unit tests
 #   make regs    the register block and its map, from rtl/regs.rdl
-# Both do their own set-up on a fresh machine (Python packages, the meas/ build).
+#   make model   the C++ model around the Verilated logic (model/build/unaroll_model)
+# Each does its own set-up on a fresh machine (Python packages, the meas/ and model/ builds).
 
 PYTHON  ?= python3
 CORNER  ?= tt
 STAMP   := build/.setup
 MEAS    := meas/build/unaroll_meas
+MODEL   := model/build/unaroll_model
 
 .PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
-.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit
+.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model model-plots
 
 all: test
 
@@ -47,7 +49,7 @@ checks: setup
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
 
-test: ctest checks regs-check lint rtl-reset rtl-unit
+test: ctest model-test checks regs-check lint rtl-reset rtl-unit
 
 # --- logic (rtl/) ---
 RDL_TOOLS := build/.rdl-tools
@@ -111,6 +113,34 @@ rtl-unit: build/rtl/registers.v
 	$(call icarus,build/rtl-unit/prbs.vvp,prbs_tb,rtl/prbs_checker.sv tb/unit/prbs_tb.sv)
 	$(call icarus,build/rtl-unit/training.vvp,training_tb,build/rtl/registers.v $(RTL_OWN) tb/unit/training_tb.sv)
 
+# the model, with the logic Verilated from rtl/ and its register header from rtl/regs.rdl
+model: setup $(RDL_TOOLS) $(MODEL)
+$(MODEL): $(wildcard model/src/*) $(wildcard model/tests/*) model/CMakeLists.txt $(wildcard rtl/*.sv) rtl/regs.rdl
+	cmake -S model -B model/build -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build model/build -j2
+	@touch $@
+
+model-test: model
+	ctest --test-dir model/build --output-on-failure
+
+# model bits per CPU-second with the logic, against the transistor lane's CPU-seconds per bit. LANE_RUN is a
+# lane run folder at tt holding time.txt (GNU time -v of the run) and the corner's fit file FITS.
+LANE_RUN ?= build/lane-tt
+FITS     ?= $(LANE_RUN)/fits.txt
+bench-model: model
+	$(MODEL) bench $(FITS) --lane-run $(LANE_RUN)
+
+# the model's sweep over the CTLE codes on FITS, in build/model-$(CORNER), and its bathtub and training
+# trace plots in doc/plots
+model-plots: model
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	@mkdir -p build/model-$(CORNER)
+	$(MODEL) sweep $(FITS) --trace build/model-$(CORNER)/trace.txt --bathtub build/model-$(CORNER)/bathtub.txt \
+	  > build/model-$(CORNER)/figures.txt
+	$(PYTHON) benches/plot_model.py --bathtub build/model-$(CORNER)/bathtub.txt \
+	  --trace build/model-$(CORNER)/trace.txt --label "$(CORNER), $(FITS)" \
+	  --out-bathtub doc/plots/model_bathtub_$(CORNER).png --out-trace doc/plots/model_training_$(CORNER).png
+
 # the committed register block and map are what rtl/regs.rdl gives
 regs-check: regs-build
 	diff -u rtl/unaroll_regs.sv build/regs/unaroll_regs.sv
@@ -135,4 +165,4 @@ signoff: setup
 	signoff run signoff/unaroll.toml
 
 clean:
-	rm -rf build meas/build
+	rm -rf build meas/build model/build

@@ -1,0 +1,358 @@
+# Unaroll model
+
+The model (`model/`, C++17) runs the lane bit by bit at 16 Gb/s around the Verilated logic (`rtl/`, top
+`unaroll_logic`). It takes everything it knows about the transistors from one text file of a corner's fits,
+written by `benches/fits.py` from the benches' measured arrays. It trains the logic, reports the training
+time and flags, the codes found, the inner eye at the selected slicer and the bathtub, and it replays a
+transistor lane run bit for bit for the comparison between the two.
+
+```
+make model                                      # model/build/unaroll_model, with the logic Verilated
+model/build/unaroll_model MODE FITS [--option value ...]
+```
+
+## The lane, bit by bit
+
+Bit n is sampled by slice k = n mod 4. Its sampling instant is t_n = t_s + n UI + j_n, where t_s is the
+model's sampling instant (below) and j_n the random jitter of that sample. Time is counted from the centre
+of the bit at the source (the bench driver), as in the lane's `sample_at_ps`.
+
+| step | equation | from the fit file |
+|---|---|---|
+| pad pulse | p_pad,c(t): one symbol from idle at the pad, for CTLE code c | `pad<c>.pulse_mv` |
+| chain | H_c,k(s) = g prod(1 - s/z_i) / prod(1 - s/p_i); p_c,k = H_c,k applied to p_pad,c | `chain<c>.*` |
+| linear sample | x_n = sum_m a_(n-m) p_c,k(t_s + m UI) + j_n sum_m a_(n-m) p'_c,k(t_s + m UI) | |
+| compression | f(x) = x / (1 + abs(x/V)^(2r))^(1/(2r)) | `compression.*` |
+| summer | v_n = f(x_n) - t2(h2) D_(n-2) - t3(h3) D_(n-3) | `tap.h2_mv`, `tap.h3_mv` |
+| kickback | w_n = G_k v_n + O_k | `kick.*` |
+| slicer i | decides 1 when w_n + e - theta_i > 0 | |
+| thresholds | theta = +h1_i(h1) (P), -h1_i(h1) (N), +-T(thr) (error), times (1 + gamma_i), + o_i + trim_i s_i | `h1.*`, `err_thr_mv`, `trim_step_mv` |
+| mux | d_n = frc ? (fsel ? P : N) : (d_(n-1) ? P : N) | |
+| error bit | e_n from the error slicer, slice 0 only (bits 0, 4, 8, 12 of a word) | |
+
+Here a = +1 for a 1 sent and -1 for a 0, D = +1 for a decision of 1 and -1 for a 0 (as the summer's equation
+has it), e is a fresh Gaussian draw of `noise_mv` rms for each decision, j_n a Gaussian draw of `jitter_ps`
+rms for each sample, shared by the slice's two slicers (and by the error slicer on slice 0), o_i and gamma_i
+the slicer's offset and DAC gain error. Positive trim and threshold codes raise the threshold, as in the
+transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps rms the second-order term,
+half the jitter's variance times the sum of the cursors' curvatures, is under 0.06 mV at tt. The slope sum
+takes the first 16 post-cursors, beyond which the slope sums to under 0.02 mV/ps on the tt lane. With `cal` on
+the slicer inputs see no data: x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the
+decision it passes on, which has the same statistics as drawing both.
+
+The linear sample is a sum over a window of up to 7 precursors and the post-cursors to the end of the pad
+pulse (64 UI after its peak, about 69 bits in all). The model refuses a pulse whose cursors outside the
+window sum to more than 0.5 % of the main cursor (the tail is long: at tt the cursors beyond 40 UI still
+sum to 0.6 mV). The sum is taken from tables of the cursor sums of every pattern of four bits (single
+precision), 18 lookups a bit.
+
+Every 16 decisions make a word: the earlier byte `q` = d[0..7] with `eq` = e of bits 0 and 4, and the later
+byte d[8..15] with e of bits 8 and 12. The logic takes the earlier byte on the falling edge of `clk` and the
+later one on the rising edge. Between the slicers and the logic the words pass through a pipe that makes the
+lane's latency L of `doc/training.md` (`--latency`, 3 by default, as in the logic bench): the first word
+sliced with a new code reaches the logic's word register L word clocks after the code changed. A dev check in
+manual mode (h1 stepped from 0 to 63 with the P slicers forced, `word` read each word clock) found the word
+register all zeros 3 word clocks after the code output changed at L = 3, and 1 at L = 1. After each word clock
+the model reads every code from the logic's ports and applies it from the next bit on. Before reset is
+released the model runs 8 word clocks with `rst_n` low, data flowing, and it then writes the control register
+once over APB4 (start, and the CTLE code of the run); `train_cycles` counts word clocks from the release of
+reset to the first word clock with `trained` high. `--max-words` (100,000) stops a run that neither trains nor
+fails.
+
+The run's random numbers come from fixed seeds (xoshiro256** and a ziggurat Gaussian of our own, so that a
+seed gives the same stream on every machine): one stream for the noise, one for the jitter, one for the
+offsets and one for the DAC gain errors.
+
+## The fit file
+
+Plain text, one entry a line: `key = value`, or an array `key[N] = v1 v2 ...` continued on lines that
+start with `+`. Blank lines and lines that start with `#` are skipped. A missing required key, an unknown
+key, a key given twice, a value that is not a finite number, an array whose count is not N and any other
+line fail the run, naming the file and line. Poles and zeros are written `-5.3` or `-31.8+22.2j`, in GHz
+(s = j f with f in GHz); every pole must lie in the left half-plane.
+
+| key | size | unit | meaning |
+|---|---|---|---|
+| `format` | text | | `unaroll-fits-1` |
+| `corner` | text | | the corner's name |
+| `ui_ps` | 1 | ps | 62.5 |
+| `pad.t0_ps`, `pad.dt_ps` | 1, 1 | ps | time of the first pad sample after the bit's centre at the source; step |
+| `pad<c>.pulse_mv` | N each, c = 0..7 | mV | pad pulse with CTLE code c (the CTLE's input loads the pad) |
+| `chain<c>.poles_ghz` | P | GHz | the chain's poles at code c, shared by the four slices |
+| `chain<c>.s<k>.zeros_ghz`, `chain<c>.s<k>.gain` | Z <= P, 1 | GHz, V/V | zeros and DC gain of slice k at code c |
+| `compression` | text | | `rapp` or `none` |
+| `compression.knee_mv`, `compression.order` | 1, 1 | mV, - | V and r of f(x), with `rapp` |
+| `kick` | text | | `line` or `none` |
+| `kick.gain`, `kick.offset_mv` | 4, 4 | -, mV | G_k and O_k per slice, with `line` |
+| `h1.s0p_mv` ... `h1.s3n_mv` | 64 each | mV | threshold magnitude of each speculative slicer at h1 codes 0..63 |
+| `err_thr_mv` | 256 | mV | error threshold magnitude at codes 0..255 (the same unit as h1) |
+| `tap.h2_mv`, `tap.h3_mv` | 63 each | mV | tap weight t at signed codes -31..31 |
+| `trim_step_mv` | 9 | mV | trim step of each slicer (s0P s0N s1P s1N s2P s2N s3P s3N error) |
+
+Entries with stated defaults, which may be left out:
+
+| key | default | meaning |
+|---|---|---|
+| `offset_mv[9]` | 0 | each slicer's offset, input-referred |
+| `offset_sigma_mv`, `offset_seed` | 0, 20261221 | when the sigma is not 0, a Gaussian draw per slicer is added to `offset_mv` |
+| `dac_gain_sigma_pct`, `dac_gain_seed` | 0, 20261222 | threshold DAC gain error per slicer (h1 and error threshold), % rms |
+| `noise_mv`, `noise_seed` | 1.0, 20261223 | input-referred noise per decision, rms |
+| `jitter_ps`, `jitter_seed` | 0.5, 20261224 | random jitter per sample, rms |
+
+The mismatch bench's printed sigmas go into `offset_sigma_mv` and `dac_gain_sigma_pct` when it exists.
+
+## What the benches hand over
+
+`benches/fits.py` writes the file. The benches call its functions (`chain_fits`, `compression_fit`,
+`kick_fit`, `err_table`, `write`); from the shell it reads the same arrays from files:
+
+```
+python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
+    --compression COMPRESSION.txt|none --kick KICK.txt|none --corner tt --out FITS
+```
+
+| input | from | how it is read |
+|---|---|---|
+| `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 100 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
+| slicer figures | `meas_slicer.py --table` | `h1_c0_mv` .. `h1_c63_mv`; `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
+| tap figures | `meas_summer.py --taps` | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
+| compression | the compression bench (to be built) | rows `linear_mv output_mv` |
+| kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
+
+The h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P slicer's). The error
+threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above, a monotone cubic in code
+through codes 48..63 and the measured codes 128, 192 and 255. The trim step of every slicer is
+(trim_pos + trim_neg) / 126.
+
+**Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
+corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at
+least the range the pulse reaches at the summer output (about +-400 mV there at tt), taps at 0, clocks
+stopped as in the lane's AC run, and the summer output read. Each row is the summer output that the
+small-signal chain predicts for that input (the chain's DC gain times the input, `linear_mv`) and the
+summer output found (`output_mv`), at least 8 rows with 3 within 10 % of the range around zero.
+`fits.py` divides the output by its own slope at zero (the AC fit carries the gain) and fits the
+two-parameter Rapp curve above by least squares; it prints the knee, the order, the slope and the worst
+error as a share of the largest output.
+
+**Kickback bench.** It must hand over, per slice, what the StrongARMs' clocking does to the summer output at
+their aperture: the summer with its two StrongARMs (summer 0 also with the error StrongARM) at the lane's
+codes, a DC differential input stepped over the data range, and per input two readings of the summer
+output, with the clocks stopped (`static_mv`) and at the aperture with the clocks running (`aperture_mv`).
+At least 3 distinct rows per slice. `fits.py` fits a line `aperture = G static + O` per slice and prints
+G and the worst residual.
+
+Until both benches exist, fit files carry `compression = none` and `kick = none`, and a figure made from
+such a file says so.
+
+## The chain fit
+
+The chain is the ratio of each summer output's response to the pad's in the lane's AC run, so the
+pad pulse through the fitted chain is the pulse at that slicer input. `fits.py` fits all four slices of a
+code at once by vector fitting with shared poles, strictly proper (the chain rolls off), weighted by the
+pad's spectrum times the driver's bit (the weight under which the least squares minimise the pulse's
+error). Five poles and four zeros: the smallest order whose worst pulse error stays under 0.2 % of the
+peak at every code. At tt on the lane of commit 73bf239 (build/lane-tt), four poles left 0.56 % at code 1
+and 0.10 to 0.16 % at the others; five give 0.05 to 0.12 %; six 0.02 to 0.11 %. `fits.py` prints, per code,
+the worst error of the model's own time-domain pulse (the pad pulse through the fitted chain, computed as
+`model/src/chain.cpp` does) against the measured pulse at each slicer input, as a share of its peak:
+
+| corner | run | chain_fit_err_pct, worst code | codes 0..7 |
+|---|---|---|---|
+| tt | build/lane-tt (commit 73bf239, `make lane`) | 0.125 (code 2) | 0.059 0.066 0.125 0.065 0.051 0.050 0.053 0.096 |
+
+The model applies the chain in the time domain: each pole's state is advanced exactly over every 0.5 ps
+step of the pad pulse, the input taken as linear between samples.
+
+## The sampling instant
+
+The model and the transistor lane sample at the same instant t_s, the eye centre of the pulse at the slicer
+inputs: the middle of the horizontal opening of the ISI-only eye of the linear pulse, with h1 speculated
+and h2 and h3 cancelled to the codes nearest the pulse at that instant. The ISI-only eye at instant t and
+codes (h1, h2, h3) is, per slice and then the worst slice,
+
+    2 c0 - 2 R - abs(r1 - r0),   R = sum over m not in {0, 1} of abs(h_m - t_m),
+    r1 = h_1 - h1_P(h1),  r0 = h1_N(h1) - h_1,
+
+with h_m the pulse at t + m UI, t_2 = t2(h2), t_3 = t3(h3) and t_m = 0 for every other m: the eye of the
+worst-case pattern. Starting at the peak of the mean pulse over the four slices, the model takes the codes
+nearest the mean pulse's h1, h2, h3 there, finds where the eye closes on either side at those codes
+(0.25 ps steps, linear between), moves to the middle, and repeats until the codes no longer change and
+the instant moves by less than 0.06 ps. `unaroll_model centre FITS --code C` prints it (`instant_ps`);
+the lane places its clocks so that each slicer's effective sampling instant (clock edge plus aperture)
+falls on it.
+
+## Modes and reports
+
+Every mode prints its figures as `name = number` on stdout and nothing else, all of them or none; a failed
+run prints its reason on stderr and exits non-zero.
+
+| mode | what it does | figures |
+|---|---|---|
+| `centre FITS --code C` | the sampling instant | `instant_ps`, `isi_eye_mv`, `isi_left_ps`, `isi_right_ps`, `h1_code`, `h2_code`, `h3_code` |
+| `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
+| `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
+| `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
+| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--against MV]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane |
+| `bench FITS --lane-run DIR` | speed, with and without the logic | `model_bits_per_cpu_s`, `lane_cpu_s_per_bit`, `model_speedup` |
+
+`train` and `sweep` take `--pattern` (`prbs31`, or `prbs7`), `--latency`, `--max-words`, `--trace FILE` (the
+codes against word clocks) and `--bathtub FILE` (the bathtub as a table); `eye`, `replay`, `train` and
+`sweep` take `--window` (the inner eye's window, 4 ps), and `eye`, `train` and `sweep` `--prbs31-bits`
+(65,536). `train_flags` counts the raised `cal_fail` bits plus `adapt_fail`.
+
+For the lane bench the replay takes its arguments from the lane run: the bits and `warmup`, `nbits` of its
+`lane/meas.spec`, the codes it printed, and as the instant its first clock edge plus the aperture less the
+bit's centre at the source (`t_first_ps + aperture_ps - t_launch_first_ps`, all from meas.spec).
+
+## Eye figures
+
+**Inner eye** (`eye_inner_mv`), the definition of `meas/src/eye.cpp`: for each slice, the slicer input
+minus the selected threshold (+h1 of the P slicer after a 1 sent, -h1 of the N slicer after a 0, from the
+h1 tables at the run's code), each bit taken at its worst over a window of +-2 ps around its sampling
+instant (the lowest for a 1, the highest for a 0; `--window`, 4 ps by default as in the lane bench), and
+the least gap between the 1s and the 0s; the worst slice. `eye_point_mv` is the same at the instant alone.
+The slicer input is linear between the points of the pulses' 0.5 ps grid (every cursor lands on the grid at
+the same offset, since the UI is 125 steps), so the model reads the window at its ends and at every grid
+point between them, which gives its extremes exactly. After training the eye is taken at the trained codes
+with no noise, jitter or offset, over four periods of PRBS7 (508 bits, every bit of the period at every
+slice) and 65,536 bits of PRBS31; the lesser is `eye_inner_mv`. The model samples every slice at t_s + n UI:
+it has no clock skew between the phases, which meas/ reads from the lane's own clock edges.
+
+**Bathtub and horizontal eye** (`eye_width_ui`). For each sampling offset tau from the instant (0.5 ps
+steps over +-0.5 UI), each bit's margin at the slicer that its previous bit selects is taken at the
+trained codes with the run's offsets and trims and every earlier decision right (no error propagation).
+Noise and jitter are Gaussian and extrapolated analytically:
+
+    BER_k(tau) = mean over slice k's bits of Q(margin / sigma),  sigma^2 = sigma_n^2 + (slope sigma_j)^2
+
+with sigma_n = 1 mV rms input-referred noise, sigma_j = 0.5 ps rms random jitter (the fit file's values)
+and slope the slicer input's time derivative at that bit. The bathtub is the worst slice's BER against
+tau; `eye_width_ui` is the width of the opening around tau = 0 where it stays at or below 1e-12 (edges
+interpolated linearly in log10 BER), for PRBS7 (508 bits) and PRBS31 (65,536 bits), the lesser of the
+two. It is an estimate: no deterministic jitter beyond the pattern's ISI, no sinusoidal jitter, no
+crosstalk, and no error counted at 1e-12 (the model decides a few million bits a CPU-second). The bathtub
+is printed as `bathtub_<pattern>_<m|p><ps>ps` (log10 BER at every 2 ps, floored at -40 where Q underflows)
+with its edges `bathtub_<pattern>_left_ps` and `_right_ps`.
+
+## Tests
+
+`make model-test` (part of `make test`) runs ctest in `model/build`:
+
+| test | known answer |
+|---|---|
+| `eye_known_isi` | cursors 3 / 100 / 30 / 10 / -5 / 2 mV (precursor, main, h1, h2, h3, h4) at h1 30 mV, taps 10 and -5 mV: inner eye 190 mV by the table path and by the replay; 150 mV with h2 of the wrong sign; 130 mV with h1 at 0; the replay's first samples from idle (97, -73, -123 mV) |
+| `speculation_known` | h1 = 0.6 c0: inner eye 2 c0 and no decision error through the mux; the error bit on slice 0 alone, 1 above its signed threshold (shares 0.25 and 0.75 of ones at +70 and -70 mV) |
+| `noise_sigma` | 1 and 2 mV rms measured back from the data slicers' and the error slicer's decisions with `cal` on, within 1 and 2 % |
+| `jitter_sigma` | 0.5 and 1 ps rms measured back on a 2 mV/ps ramp, within 1 % |
+| `chain_known` | one pole against its closed form (1e-12); a complex pair and a zero against a Runge-Kutta solution of the same ODE (1e-6); a repeated pole refused |
+| `prbs_properties` | the first 64 bits of `benches/prbs.py`'s PRBS7 and PRBS31; period 127 with 64 ones; the PRBS31 recurrence over 100,000 bits; a zero seed refused |
+| `bathtub_known` | a trapezoidal pulse: the 1e-12 edges at 31.25 - 7.0345 sigma / 2.5 ps, with noise alone and with noise and jitter, within 0.15 ps; its eye centre, opening and codes; the +-2 ps window on its ramp closes the eye by exactly 10 mV, by both paths |
+| `summer_known` | compression at the knee, tap signs, the kick line, threshold senses of P, N, error slicer and trims |
+| `fits_refused` | 21 broken fit files (missing, garbled, short, unknown, twice, unstable pole, ...) and a missing file, each refused |
+| `command_eye_known`, `command_*_fails` | the command on the known pulse; on a missing and a garbled file it exits non-zero |
+| `fits_py_known` | `benches/fits.py`: a four-pole chain recovered to 1e-6, its zeros and gains; the time-domain chain; a Rapp curve and kick lines recovered; the error table; seven bad inputs refused |
+| `train_known_codes` | the logic trains on the pulse of `eye_known_isi`: h1, h2, h3 within a code of 15, 10, -5, flags 0, its PRBS checker locked with no error |
+| `error_threshold_reach` | c + h1 = 250 mV at the smallest h1 LSB of the corners (1.88 mV): trained, h1 within a code of 26.6 (design review R4) |
+| `trim_known_offsets` | offsets of -30 to +30 mV on the nine slicers, each trimmed to within 1.5 mV (1 mV steps) |
+| `cal_fail_out_of_reach` | 80 mV on s1N against a 63 mV reach: `cal_fail` = bit 3 alone |
+
+Two mutation trials (dev scripts, not committed) planted one bug at a time in a copy of `model/src` and ran
+ctest. Of 27 bugs in the lane, eye, chain, PRBS and fit reader (tap signs, mux and force selection, noise
+and jitter doubled or dropped, trim and threshold senses, cursor direction, the sent bit off by one, the
+error slicer on slice 1, kick and compression, the bathtub's sigma, the eye's threshold selection and
+window, residue and zero signs, the first-order hold, the PRBS31 tap, unknown keys and unstable poles
+taken), 26 failed a test; the 27th (idle before bit 0 read as ones) turned out to change nothing, as the
+replay's sum never reaches a bit before 0, and the branch was taken out. Of 9 bugs in the harness (either
+byte in the other's place, bytes swapped, error bit inverted, h2's sign, the trim index reversed, sign
+bits ignored, twelve times the latency, `cal_fail` not read), all 9 failed a training test.
+
+## Results
+
+Every figure here is from the model (no transistor figure but the lane's, named as such), on fit files
+with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the
+model's chain is the small-signal one. The fit files came from the lane runs named, through
+`benches/fits.py`; their slicer and tap tables were read from those runs' own `h1/` and `taps/` logs, and
+the error-threshold points (252.7, 359.4, 459.8 mV at codes 128, 192, 255) and the trim reach (59.8 mV both
+ways) from the slicer's tt figures of its round-2 notes (`doc/notes/slicer.md`), because the lane bench
+measures neither.
+
+**Training at each CTLE code**, tt, `make model-plots` (the sweep on `build/lane-tt/fits.txt`, from the
+lane run `build/lane-tt` of `make lane` on commit 73bf239; figures in `build/model-tt/figures.txt`), the
+logic of commit defa813, L = 3, PRBS31:
+
+| CTLE code | instant (ps) | train_cycles | train_flags | eye_inner_mv | eye_width_ui |
+|---|---|---|---|---|---|
+| 0 | 470.88 | 7011 | 0 | 76.5 | 0.475 |
+| 1 | 466.38 | 6883 | 0 | 124.2 | 0.581 |
+| 2 | 465.44 | 6883 | 0 | 157.5 | 0.644 |
+| 3 | 465.25 | 6883 | 0 | 203.7 | 0.689 |
+| 4 | 465.48 | 4707 | 0 | 243.2 | 0.720 |
+| 5 | 465.49 | 6883 | 0 | 280.7 | 0.747 |
+| 6 | 465.71 | 5347 | 0 | 301.4 | 0.760 |
+| 7 | 466.24 | 6627 | 0 | 332.2 | 0.767 |
+
+The widest trained eye is at code 7, the top code, at tt as at ss_hot_rlo below: on this chain the top codes
+still add peaking that pays for itself, so an eye-maximising choice lands on the top code. At code 7 the logic
+found h1 22, h2 -5, h3 -2 and T toggling between its two levels, T+ 132 and T- 88 codes; the lane's pulse asks
+for h2 -8 and h3 -3, and the three codes short of it cost 9 mV of inner eye (341.5 mV at -8 and -3 against
+332.2 mV, `unaroll_model eye`), a loop that stops inside its dead zone. In the 4,096 word clocks after TRAINED
+plus 4,096 more the logic's PRBS31 checker locked and counted no error, and the model counted none of its own
+in 65,536 bits. Inner eye 352.7 mV (PRBS7) and 332.2 mV (PRBS31), 345.9 mV at the instant alone; horizontal
+eye at 1e-12, with 1 mV rms noise and 0.5 ps rms jitter, 0.804 UI (PRBS7) and 0.767 UI (PRBS31, -24.6 to +23.4
+ps). The sweep took 10 CPU-s. Plots: `doc/plots/model_bathtub_tt.png`, `doc/plots/model_training_tt.png` (same
+run).
+
+**Training at ss_hot_rlo** (least gain and peaking), the same on `build/lane-ss_hot_rlo/fits.txt` (the lane
+run `build/lane-ss_hot_rlo` of `make lane CORNER=ss_hot_rlo` on this branch after the merge of 02865db, with
+the blocks of commit 73bf239; error-threshold points
+239.6, 346.1, 445.2 mV and trim reach 57.9 mV from the slicer notes at that corner), `make model-plots
+CORNER=ss_hot_rlo FITS=build/lane-ss_hot_rlo/fits.txt` (figures in `build/model-ss_hot_rlo/figures.txt`):
+
+| CTLE code | instant (ps) | train_cycles | train_flags | eye_inner_mv | eye_width_ui |
+|---|---|---|---|---|---|
+| 0 | 471.88 | 4336 | 0 | 54.3 | 0.482 |
+| 1 | 468.81 | 4592 | 0 | 73.8 | 0.570 |
+| 2 | 468.05 | 4592 | 0 | 94.3 | 0.626 |
+| 3 | 467.73 | 4592 | 0 | 112.4 | 0.665 |
+| 4 | 467.39 | 4592 | 0 | 137.6 | 0.694 |
+| 5 | 467.58 | 4592 | 0 | 158.3 | 0.723 |
+| 6 | 468.18 | 4592 | 0 | 169.1 | 0.744 |
+| 7 | 468.54 | 3824 | 0 | 188.3 | 0.761 |
+
+Code 7 again: h1 19, h2 0, h3 0, no error in the PRBS check; inner eye 205.3 mV (PRBS7) and 188.3 mV
+(PRBS31), horizontal eye 0.805 and 0.761 UI. The chain fit's worst pulse error at this corner is 0.080 %
+(code 3).
+
+**Noise seeds** (design review R6): twenty runs of `train` at code 7 with the noise and jitter seeds
+1001..1020 and 2001..2020 (appended to copies of the fit file; `build/seeds/run.sh`, results in
+`build/seeds/`; PRBS31 of the eye and bathtub shortened to 4,096 bits): at ss_hot_rlo every run trained,
+in 3,798 to 5,872 word clocks, with no flag, h1 18 to 20, h2 and h3 0 or -1, and no error in the PRBS
+check; at tt every run trained in 6,384 to 7,408 word clocks with no flag, h1 22.
+
+**Agreement with the transistor lane**: the replay of each lane run (560 bits of PRBS7, 508 judged; the
+lane's codes; its instant, its own first clock edge plus its aperture) against that run's eye read by meas/
+over the +-2 ps window (at tt, `unaroll_meas eye` of commit 02865db on the run's waveform, with the window
+and clock keys added to its meas.spec; at ss_hot_rlo, the lane's own figure):
+
+| corner | lane run | codes (CTLE, h1, h2, h3) | instant (ps) | lane eye_inner / point (mV) | model eye_inner / point (mV) | model_err_pct |
+|---|---|---|---|---|---|---|
+| tt | build/lane-tt | 7, 22, -8, -3 | 462.21 | 252.4 / 267.5 | 353.9 / 371.4 | 40.2 |
+| ss_hot_rlo | build/lane-ss_hot_rlo | 7, 20, 0, -1 | 463.41 | 150.5 / 164.3 | 203.6 / 213.6 | 35.3 |
+
+The row model_agreement (at most 20 %) is not met by the small-signal chain, which leaves out the
+compression and the kickback. At tt a
+regression of the lane's summer outputs at each sampling instant on the model's linear samples (a dev
+diagnostic on the same run) finds the transistors 0.83 of the model at small levels and 0.76 at 300 mV,
+with the taps 0.84 of theirs: a gain loss at the aperture and a compression, the two effects the missing
+benches are to measure. With a compression and a kick line taken from that regression (Rapp knee 330 mV,
+order 1.5; kick gain 0.839) the replay gives 267.6 mV against 252.4 mV, 6.0 %. That figure is fitted to the
+run it is compared with and is no agreement figure; it shows that the model's form can carry what the
+transistors do once the benches hand it over. The regression's residual is 4.8 mV rms on bits that repeat
+their previous bit and 13 mV on transitions, where the slope is steep: what is left is timing or memory
+that a memoryless compression does not hold.
+
+**Speed**, `make bench-model` (200,000 word clocks, 3.2 Mbit, PRBS31 at CTLE code 5, on this machine's cores
+shared with other simulations): 4.7 to 7.9 Mbit a CPU-second with the logic over four runs, 7.4 to 8.4
+without it. The transistor lane run `build/lane-tt` took 1,316 CPU-s for its 560 bits, 2.35 CPU-s a bit
+(`/usr/bin/time -v make lane`, the whole bench: block figures, eight pulse runs and the transient; in
+`build/lane-tt/time.txt`): the model runs about 10^7 times faster.
