@@ -4,6 +4,7 @@
 #                lint, reset test and unit tests
 #   make regs    the register block and its map, from rtl/regs.rdl
 #   make model   the C++ model around the Verilated logic (model/build/unaroll_model)
+#   make logic-bench  the logic's bench: the Verilated logic in closed loop with the model's lane
 # Each does its own set-up on a fresh machine (Python packages, the meas/ and model/ builds).
 
 PYTHON  ?= python3
@@ -13,7 +14,7 @@ MEAS    := meas/build/unaroll_meas
 MODEL   := model/build/unaroll_model
 
 .PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
-.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model model-plots
+.PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model model-plots logic-bench
 
 all: test
 
@@ -140,6 +141,19 @@ model-plots: model
 	$(PYTHON) benches/plot_model.py --bathtub build/model-$(CORNER)/bathtub.txt \
 	  --trace build/model-$(CORNER)/trace.txt --label "$(CORNER), $(FITS)" \
 	  --out-bathtub doc/plots/model_bathtub_$(CORNER).png --out-trace doc/plots/model_training_$(CORNER).png
+
+# the logic bench (tb/logic): built from source with the model's libraries and the logic Verilated from
+# rtl/, then run on the fit files in tests/cases; it prints one line a scenario, then failures, scenarios and
+# register_cycles. A build folder configured from another copy of the project is made again.
+LOGIC_BENCH := build/logic-bench
+logic-bench: $(RDL_TOOLS)
+	@if [ -f $(LOGIC_BENCH)/CMakeCache.txt ] && \
+	  ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)/tb/logic" $(LOGIC_BENCH)/CMakeCache.txt; then \
+	  rm -rf $(LOGIC_BENCH); fi
+	@cmake -S tb/logic -B $(LOGIC_BENCH) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	@cmake --build $(LOGIC_BENCH) -j2 --target logic_bench > $(LOGIC_BENCH)/build.log 2>&1 || \
+	  { cat $(LOGIC_BENCH)/build.log >&2; exit 1; }
+	$(LOGIC_BENCH)/logic_bench
 
 # the committed register block and map are what rtl/regs.rdl gives
 regs-check: regs-build

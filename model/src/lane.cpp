@@ -263,6 +263,7 @@ Bit Lane::next(BitSource& source)
         v_lin = table_sum(value_table_[static_cast<std::size_t>(k)], chunks_);
         if (jitter_ps_ > 0)
             v_lin += jitter_ps_ * jitter_.gauss() * table_sum(slope_table_[static_cast<std::size_t>(k)], slope_chunks_);
+        v_lin *= input_scale_;
     }
     out.v = summer(k, v_lin, d2_, d3_);
 

@@ -80,6 +80,9 @@ public:
     void set_instant(double instant_ps);
     void set_codes(const Codes& codes);
     const Codes& codes() const { return codes_; }
+    // The far end's signal at the slicer inputs times this: 1 while it sends, falling to 0 as the AC coupling
+    // of an idle far end decays (the logic bench's idle far end).
+    void set_input_scale(double scale) { input_scale_ = scale; }
 
     // Fills the bit window from the source; the next bit decided is slice 0's.
     void start(BitSource& source);
@@ -131,6 +134,7 @@ private:
 
     Random noise_, jitter_;
     double noise_mv_ = 0, jitter_ps_ = 0;
+    double input_scale_ = 1.0;
     long n_ = 0;
     int d1_ = 0, d2_ = 0, d3_ = 0;  // decisions of the last three bits
 };
