@@ -648,7 +648,7 @@ module unaroll_regs (
     end
     always_ff @(posedge clk or negedge arst_n) begin
         if(~arst_n) begin
-            field_storage.dead_zones.tap.value <= 10'h20;
+            field_storage.dead_zones.tap.value <= 10'h10;
         end else begin
             if(field_combo.dead_zones.tap.load_next) begin
                 field_storage.dead_zones.tap.value <= field_combo.dead_zones.tap.next;

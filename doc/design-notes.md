@@ -530,6 +530,32 @@ settings in `build/dev/sweep/commands.txt`), not part of `make test`.
    waits; with a self-synchronising count substituted for the locked one, the test fails (14 errors
    counted for 6 injected).
 
+7. **The taps stopped short at tt.** On the tt fit file (`build/lane-tt` of `make lane` on commit 73bf239;
+   CTLE code 7, 1 mV rms noise) the logic stopped h2 and h3 at -5 to -7 and -2 to -3 where the pulse asks
+   for -8 and -3; at -5 and -2 the inner eye is 332.2 mV against 341.5 mV at -8 and -3 (same h1). Cause:
+   the uncancelled precursor (9.9 mV at slice 0) and the residual taps decide the sign of almost every
+   error sample, so a residual h2 of a few millivolts moves only the few samples near the level, and a tap
+   accumulator of about 100 samples no longer left the dead zone of 32. Fix: `dead_zones.tap` 16 (reset
+   value in `rtl/regs.rdl`). Eight noise seeds each at tt and ss_hot_rlo, 1 mV rms, the logic bench's loop
+   with the dead zone and block length written before start (dev program `build/dev/sweep.cpp` on commit
+   54e7ece, results `build/dev/dz_*.txt`): at tt with 32, h2 -5 to -7 and h3 -2 or -3 at TRAINED, inner eye
+   332.2 to 338.4 mV (mean 336.1), TRAINED at 6,380 to 6,764 word clocks; with 16, h2 -7 or -8 and h3 -2 to
+   -4, 338.4 to 341.5 mV (mean 338.8), TRAINED at 5,586 to 7,404; at ss_hot_rlo (the pulse asks for -1 and
+   0) both give 0 or -1. At 2 and 5 mV rms, four seeds each, every run with 16 trained with no flag. A dead
+   zone of 12 or 8 dithered more in TRAINED, 0 never met the done test; blocks of 128 word clocks with 32
+   reached -7 or -8 too but doubled the training time (10,578 to 11,116 word clocks).
+8. **h1 two codes above the pulse at tt (open).** The logic bench's `training_tt` fails its h1 check: h1 22
+   where the pulse asks for 20 (the code nearest the four slices' mean h1, 40.1 mV), which costs 6.5 mV of
+   inner eye at the pulse's taps (348.0 mV at h1 20, 341.5 mV at 22, `unaroll_model eye`). T+ and T- sit
+   where their samples put them (132 and 88, within 0.9 mV of their samples' medians), so the loops are
+   right; the arithmetic is not. Causes: h1 = (T+ - T-)/2 is taken in codes, which assumes that the error
+   threshold's step is the same at T+ and T-, and it is not: 1.78 mV a code at 132 against 2.00 at 88 (the
+   error DAC reads 459.8 mV at code 255 against 510 for its low-code step), so 44 codes hold 84.2 mV and the
+   h1 DAC gives 42.1 mV at code 21, not 22. And the error slicer sees slice 0 only, whose h1 is 42.2 mV
+   while the four slices' mean is 40.1 (slice 1: 37.7). Fix: open. It needs either an error DAC linear to
+   the code of T+ at the largest cursor, or an h1 that the logic measures in the h1 DAC's own unit (for
+   example a loop that sets h1 from the P slicers' decisions); neither is a small change.
+
 ## Model (model/, benches/fits.py, doc/model.md)
 
 The runs named are the tt lane `build/lane-tt` of `make lane` on commit 73bf239 and the model's runs on its

@@ -144,7 +144,7 @@ Don't override. Generated from: unaroll_regs
 | Bits|Identifier|Access|Reset|Name|
 |-----|----------|------|-----|----|
 | 9:0 | threshold|  rw  | 0x18|  — |
-|25:16|    tap   |  rw  | 0x20|  — |
+|25:16|    tap   |  rw  | 0x10|  — |
 
 #### threshold field
 

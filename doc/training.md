@@ -191,11 +191,17 @@ clocks of error-bit latency).
   of the four phase-0 samples of a word qualify for each level: about 51 samples per level per window, and
   about 100 for each tap. Longer blocks would average more noise per step but lengthen acquisition and the
   done test, which at this length take the time estimated above.
-- **Dead zones, 24 samples for the levels and 32 for the taps.** At balance an accumulator of 51 samples
-  has an rms of about 7, one of 100 samples about 10, so a dead zone of 24 or 32 makes a false step about
-  a three-sigma event and the done test is met in its eight windows. In return a level does not move until
-  about three quarters of its samples lie on one side, which leaves it within about 0.6 sigma of the
-  sample spread.
+- **Dead zones, 24 samples for the levels and 16 for the taps.** At balance an accumulator of 51 samples
+  has an rms of about 7, so a level's dead zone of 24 makes a false step about a three-sigma event and the
+  done test is met in its eight windows. In return a level does not move until about three quarters of its
+  samples lie on one side, which leaves it within about 0.6 sigma of the sample spread. A tap's
+  accumulator of about 100 samples has an rms of about 10 at balance, and its dead zone of 16 makes a false
+  step about a 1.6-sigma event; a false step is undone in a later window, and the done test counts a step
+  back as steady. The taps need the smaller zone because their signal is weak: on the lane's pulse the
+  uncancelled precursor (10 mV at slice 0 at tt) decides the sign of most error samples, so a residual
+  h2 or h3 of a few millivolts moves only the samples near the level. With 32 the logic stopped h2 and h3
+  at -5 to -7 and -2 to -3 where the tt pulse asks for -8 and -3; with 16 they reach -7 or -8 and -3
+  (doc/design-notes.md, Logic, item 7).
 - **Blanking, 8 word clocks.** It covers L up to 7, twice the lane's latency, for 8 of 64 words.
 - **N_MIN, 16 samples.** It is a third of what PRBS data gives a level in a window, and many times what an
   idle or 1010 far end gives T+, which is none.
@@ -220,7 +226,7 @@ state. `pslverr` flags an address with no register and a write to a read-only on
 | `timing` | `blank` (8), `block` (64) | blanking, and the block length of an adaptation window |
 | `timeouts` | `calibrate` (4,096), `adapt` (40,000) | the two time-outs |
 | `window_tests` | `n_min` (16), `min_level` (20) | N_MIN, and the least data level in threshold codes |
-| `dead_zones` | `threshold` (24), `tap` (32) | dead zones in samples |
+| `dead_zones` | `threshold` (24), `tap` (16) | dead zones in samples |
 | `rates` | `trained_interval` (16), `acquire_step` (4) | windows between updates in TRAINED; the acquisition step |
 | `status` | `state`, `trained`, `failed`, `los`, `adapt_fail`, `cal_fail` | the state code (table above) and the flags |
 | `train_cycles` | `cycles` | word clocks from the start of training to TRAINED; it stops in TRAINED or FAILED |
