@@ -33,6 +33,11 @@ constexpr long kPrbs31EyeBits = 65536;
 constexpr int kSlicers = unaroll::kSlicers;
 const char* const kSlicerNames[kSlicers] = {"s0P", "s0N", "s1P", "s1N", "s2P", "s2N", "s3P", "s3N", "err"};
 
+std::string state_name(const Flags& f)
+{
+    return f.trained ? "TRAINED" : f.failed ? "FAILED" : "neither TRAINED nor FAILED";
+}
+
 std::string fixed(double v, int digits = 1)
 {
     char buf[64];
@@ -196,7 +201,8 @@ void training_tt(Case& c, const Corner& tt)
            std::to_string(lv.second) + " (" + fixed(level_mv(*loop.lane, lv.second)) + " mV, median " +
            fixed(median(loop.minus_samples)) + " mV of " + std::to_string(loop.minus_samples.size()) + ")");
     const Flags f = loop.logic.flags();
-    c.check(f.count() == 0 && !loop.ever_failed && f.trained, "flags " + std::to_string(f.count()) + " (0), state trained");
+    c.check(f.count() == 0 && !loop.ever_failed && f.trained,
+            "flags " + std::to_string(f.count()) + " (0), state " + state_name(f) + " (TRAINED)");
     const Codes k = loop.logic.codes();
     c.check(std::abs(k.h1 - tt.centre.h1) <= 1,
             "h1 " + std::to_string(k.h1) + " (pulse " + std::to_string(tt.centre.h1) + ", within 1)");
@@ -376,16 +382,13 @@ void prbs_zeros(Case& c, const Corner& tt)
         ++words;
         nonzero += l.logic.word() != 0;
     };
+    // the lock read back to back, one read each two word clocks, 512 reads of each checker
     int locks = 0, reads = 0;
     std::uint32_t counted = 0;
-    for (int i = 0; i < 32; ++i) {
-        loop.run(128);
-        for (int which = 0; which < 2; ++which) {
-            loop.write(pc.address, put(pc, "select", static_cast<std::uint32_t>(which)));
-            locks += get(status, "lock", loop.read(status.address)) != 0;
-            counted += loop.read(reg("prbs_errors").address);
-            ++reads;
-        }
+    for (int which = 0; which < 2; ++which) {
+        loop.write(pc.address, put(pc, "select", static_cast<std::uint32_t>(which)));
+        for (int i = 0; i < 512; ++i, ++reads) locks += get(status, "lock", loop.read(status.address)) != 0;
+        counted += loop.read(reg("prbs_errors").address);
     }
     loop.observe = nullptr;
     c.check(nonzero == 0, "words with a 1 " + std::to_string(nonzero) + " of " + std::to_string(words) + " (0)");
@@ -430,6 +433,7 @@ void idle_after_trained(Case& c, const Corner& tt)
     const auto levels_idle = levels(loop);
     const Codes idle = loop.logic.codes();
     const Flags f_idle = loop.logic.flags();
+    const double eye_idle = inner_eye(*loop.lane);
     c.check(los_at >= 0 && los_dropped == 0 && f_idle.los,
             "los raised " + (los_at >= 0 ? std::to_string(los_at - idle_from) + " word clocks into the idle"
                                          : std::string("never")) +
@@ -460,8 +464,9 @@ void idle_after_trained(Case& c, const Corner& tt)
     c.check(f.trained && f.count() == 0, std::string("state ") + (f.trained ? "TRAINED" : "not TRAINED") + ", flags " +
                                              std::to_string(f.count()) + " (0)");
     const double eye_after = inner_eye(*loop.lane);
-    c.check(eye_after >= 0.95 * eye_before, "inner eye " + fixed(eye_before) + " mV before the idle, " +
-                                                fixed(eye_after) + " mV after (at least 95 %)");
+    c.check(eye_idle >= 0.95 * eye_before && eye_after >= 0.95 * eye_before,
+            "inner eye " + fixed(eye_before) + " mV before the idle, " + fixed(eye_idle) + " mV on the codes that data returns to, " +
+                fixed(eye_after) + " mV " + std::to_string(back_words) + " word clocks later (each at least 95 %)");
 }
 
 // The second review's S3: trained on the 0 C fits, then run on the 105 C fits with the loops running: the
