@@ -1,13 +1,15 @@
-Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code and at the measured codes
+Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code of both signs and at the other codes
 * thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with its unused
-* iref port tied to ground as the levels above tie it to vss. The codes are static in the lane, so the DACs are solved at
-* DC, one operating point per code (plain sources on the code inputs, altered between points):
-*   - h1 codes 0..64 (s = 0, trim 0); code 64 sets b6, the first error-DAC code above the h1 range;
-*   - error-DAC codes 128, 192, 255 (s = 0), h1 code 63 at s = 1 (the N slicer), and the trim at +63
-*     and -63 with h1 code 0.
-* Printed: thp_K, thn_K for K = 0..64, then thp_e128 ... and thp_n63, thp_tp63, thp_tn63 (and thn_), and
-* dac_idd_ua: the power that vdd and the code inputs deliver to both DACs at the last point (trim -63,
-* h1 code 0), over vdd (the code inputs drive thrdac's and trimdac's resistors).
+* iref port tied to ground as the levels above tie it to vss. Every code pin is driven through 1 kohm, a
+* register's output resistance (the DACs buffer their codes, so the pins draw no current). The codes are
+* static in the lane, so the DACs are solved at DC, one operating point per code (plain sources on the
+* code inputs, altered between points):
+*   - h1 codes 0..64 at s = 0 (the P slicer, trim 0); code 64 sets b6, the first error-DAC code above
+*     the h1 range; h1 codes 0..63 at s = 1 (the N slicer);
+*   - error-DAC codes 128, 192, 255 (s = 0), and the trim at +63 and -63 with h1 code 0.
+* Printed: thp_K, thn_K for K = 0..64, thp_nK, thn_nK for K = 0..63, thp_e128 ... thp_tp63, thp_tn63 (and
+* thn_), and dac_idd_ua: the power that vdd and the code sources deliver to both DACs at the last point
+* (trim -63, h1 code 0), over vdd.
 *
 * Convergence: the ASAP7 devices have internal drain and source nodes behind 1 mohm, and with the default
 * tolerances an operating point can stop at a false solution that violates KCL by tens of uA (seen here:
@@ -20,23 +22,39 @@ Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code and at t
 
 Vdd vdd 0 {vdd}
 
-* codes: thrdac s b7..b0; trimdac ts t5..t0
-Vs s 0 0
-V7 b7 0 0
-V6 b6 0 0
-V5 b5 0 0
-V4 b4 0 0
-V3 b3 0 0
-V2 b2 0 0
-V1 b1 0 0
-V0 b0 0 0
-Vts ts 0 0
-Vt5 t5 0 0
-Vt4 t4 0 0
-Vt3 t3 0 0
-Vt2 t2 0 0
-Vt1 t1 0 0
-Vt0 t0 0 0
+* codes: thrdac s b7..b0; trimdac ts t5..t0; each source behind the register's 1 kohm
+Vs rs 0 0
+Rs_reg rs s 1k
+V7 rb7 0 0
+R7_reg rb7 b7 1k
+V6 rb6 0 0
+R6_reg rb6 b6 1k
+V5 rb5 0 0
+R5_reg rb5 b5 1k
+V4 rb4 0 0
+R4_reg rb4 b4 1k
+V3 rb3 0 0
+R3_reg rb3 b3 1k
+V2 rb2 0 0
+R2_reg rb2 b2 1k
+V1 rb1 0 0
+R1_reg rb1 b1 1k
+V0 rb0 0 0
+R0_reg rb0 b0 1k
+Vts rts 0 0
+Rts_reg rts ts 1k
+Vt5 rt5 0 0
+Rt5_reg rt5 t5 1k
+Vt4 rt4 0 0
+Rt4_reg rt4 t4 1k
+Vt3 rt3 0 0
+Rt3_reg rt3 t3 1k
+Vt2 rt2 0 0
+Rt2_reg rt2 t2 1k
+Vt1 rt1 0 0
+Rt1_reg rt1 t1 1k
+Vt0 rt0 0 0
+Rt0_reg rt0 t0 1k
 
 xth s b7 b6 b5 b4 b3 b2 b1 b0 0 thp thn vdd 0 thrdac
 xtr ts t5 t4 t3 t2 t1 t0 0 thp thn vdd 0 trimdac
@@ -66,6 +84,25 @@ while c < 65
   set ln = ( $ln $&v(thn) )
   let c = c + 1
 end
+* the N slicer's sign: h1 codes 0..63 at s = 1
+alter v6 dc = 0
+alter vs dc = $vhs
+set lpn = ( )
+set lnn = ( )
+let c = 0
+while c < 64
+  let r = c
+  foreach src v0 v1 v2 v3 v4 v5
+    let x = $vhs*(r - 2*floor(r/2))
+    let r = floor(r/2)
+    alter $src dc = $&x
+  end
+  op
+  set lpn = ( $lpn $&v(thp) )
+  set lnn = ( $lnn $&v(thn) )
+  let c = c + 1
+end
+alter vs dc = 0
 * error code 128 = b7
 foreach src v6 v5 v4 v3 v2 v1 v0
   alter $src dc = 0
@@ -86,15 +123,9 @@ end
 op
 set p255 = "$&v(thp)"
 set n255 = "$&v(thn)"
-* the N slicer's sign at h1 code 63 = b5..b0
+* trim +63 and -63 at h1 code 0
 alter v7 dc = 0
 alter v6 dc = 0
-alter vs dc = $vhs
-op
-set pn63 = "$&v(thp)"
-set nn63 = "$&v(thn)"
-* trim +63 and -63 at h1 code 0
-alter vs dc = 0
 foreach src v5 v4 v3 v2 v1 v0
   alter $src dc = 0
 end
@@ -108,24 +139,24 @@ alter vts dc = $vhs
 op
 set ptn = "$&v(thp)"
 set ntn = "$&v(thn)"
-* power from vdd and from the code inputs at the last point (trim -63, h1 code 0), over vdd
+* power from vdd and from the code sources at the last point (trim -63, h1 code 0), over vdd
 let p = -$vhs*i(vdd)
-let p = p - v(s)*i(vs)
-let p = p - v(b7)*i(v7)
-let p = p - v(b6)*i(v6)
-let p = p - v(b5)*i(v5)
-let p = p - v(b4)*i(v4)
-let p = p - v(b3)*i(v3)
-let p = p - v(b2)*i(v2)
-let p = p - v(b1)*i(v1)
-let p = p - v(b0)*i(v0)
-let p = p - v(ts)*i(vts)
-let p = p - v(t5)*i(vt5)
-let p = p - v(t4)*i(vt4)
-let p = p - v(t3)*i(vt3)
-let p = p - v(t2)*i(vt2)
-let p = p - v(t1)*i(vt1)
-let p = p - v(t0)*i(vt0)
+let p = p - v(rs)*i(vs)
+let p = p - v(rb7)*i(v7)
+let p = p - v(rb6)*i(v6)
+let p = p - v(rb5)*i(v5)
+let p = p - v(rb4)*i(v4)
+let p = p - v(rb3)*i(v3)
+let p = p - v(rb2)*i(v2)
+let p = p - v(rb1)*i(v1)
+let p = p - v(rb0)*i(v0)
+let p = p - v(rts)*i(vts)
+let p = p - v(rt5)*i(vt5)
+let p = p - v(rt4)*i(vt4)
+let p = p - v(rt3)*i(vt3)
+let p = p - v(rt2)*i(vt2)
+let p = p - v(rt1)*i(vt1)
+let p = p - v(rt0)*i(vt0)
 let idd = 1e6*p/$vhs
 * the figures
 let k = 0
@@ -144,8 +175,16 @@ echo "thp_e192 = $p192"
 echo "thn_e192 = $n192"
 echo "thp_e255 = $p255"
 echo "thn_e255 = $n255"
-echo "thp_n63 = $pn63"
-echo "thn_n63 = $nn63"
+let k = 0
+foreach val $lpn
+  echo "thp_n$&k = $val"
+  let k = k + 1
+end
+let k = 0
+foreach val $lnn
+  echo "thn_n$&k = $val"
+  let k = k + 1
+end
 echo "thp_tp63 = $ptp"
 echo "thn_tp63 = $ntp"
 echo "thp_tn63 = $ptn"
