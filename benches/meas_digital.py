@@ -3,14 +3,14 @@
     measure(corner, run_dir) -> dict        the blocks bench's figures at this corner
     mux(corner, run_dir)                    benches/mux.sp: sel -> d, clk -> d, data -> d, hold, force
     clkbuf(corner, run_dir)                 benches/clkbuf.sp: edge and delay of phase 0 at its loads
-    clkbuf_delay(corner, run_dir) -> ps     the buffer's rising-edge delay (the lane places its phases)
+    clkbuf_delay(corner, run_dir) -> ps     bench phase to buffered clock, rising (the lane places its phases)
     flop_times(corner, run_dir) -> dict     benches/flop.sp: setup and hold of the demux's four capture
                                             ways, by bisection; 'setup' and 'hold' are the worst
     captures(netlist_text) -> list          the clock edge each demux input is captured on, read from the
                                             demux netlist (so a wrong edge in the netlist shows)
     capture(corner, run_dir, flop=None)     benches/capture.sp (design review R2): capture slack of every
                                             d_k and e, the byte check and the demux's supply current
-    demux_check(corner, run_dir)            benches/demux.sp: the demux alone from ideal sources
+    demux_check(corner, run_dir)            benches/demux.sp: the demux alone, a functional run
 
 Every figure comes from a simulation run here; a run that fails, a waveform that is missing or short, a
 bisection whose bracket does not straddle, or a byte check that cannot align raises spicerun.RunError:
@@ -97,7 +97,7 @@ def mux(corner, run_dir):
 
 # ------------------------------------------------------------------------------------------ clock buffer
 CLKBUF_FIGS = ["clkbuf_edge_ps", "clkbuf_rise_ps", "clkbuf_fall_ps", "clkbuf_delay_ps",
-               "clkbuf_fall_delay_ps", "clkbuf_ma"]
+               "clkbuf_fall_delay_ps", "clkbuf_src_delay_ps", "clkbuf_ma"]
 
 
 def clkbuf(corner, run_dir):
@@ -106,8 +106,10 @@ def clkbuf(corner, run_dir):
 
 
 def clkbuf_delay(corner, run_dir):
-    """Rising-edge delay of the clock buffer at phase 0's loads (ps)."""
-    return clkbuf(corner, run_dir)["clkbuf_delay_ps"]
+    """Rising-edge delay (ps) from a bench phase's timing reference (its ideal waveform's 50 %,
+    benches/rxdeck.py) to the buffered clock at phase 0's loads: the clock driver and the buffer. The
+    lane places its phases by it."""
+    return clkbuf(corner, run_dir)["clkbuf_src_delay_ps"]
 
 
 # ------------------------------------------------------------------------------------------ flops
@@ -142,16 +144,20 @@ def _flop_edges(t, c, vdd):
 
 
 def flop_times(corner, run_dir):
-    """Setup and hold (ps) of each capture way by bisection; 'setup'/'hold' are the worst of the ways."""
+    """Setup and hold (ps) of each capture way by bisection; 'setup'/'hold' are the worst of the ways.
+    The bisection moves the data's ideal waveforms against te, the ideal clocks' edge; each time is then
+    referred to the data's and the clock's 50 % points at the flop (their drivers' delays measured in
+    the first run)."""
     vdd = corner.vdd
+    te = _deck_param("flop.sp", "te")
     hi = {n: FLOP_BRACKET[n[0]][0] for n in FLOP_TESTS}
     lo = {n: FLOP_BRACKET[n[0]][1] for n in FLOP_TESTS}
     want = {n: (1 if n[2] == "r" else 0) for n in FLOP_TESTS}
 
-    # nominal run at the wide ends: each flop's clock-to-q
+    # nominal run at the wide ends: each flop's clock-to-q and the data drivers' delays
     t, c = _flop_run(corner, run_dir, hi)
     ref = _flop_edges(t, c, vdd)
-    cq = {}
+    cq, dd = {}, {}
     for n in FLOP_TESTS:
         x = crossings(t, c["q" + n], vdd / 2, "rise" if want[n] else "fall")
         x = x[(x > ref[n]) & (x < ref[n] + 100.0)]
@@ -159,6 +165,12 @@ def flop_times(corner, run_dir):
             raise sr.RunError(f"benches/flop.sp: flop {n} did not switch once after its edge at the "
                               f"bracket's wide end")
         cq[n] = x[0] - ref[n]
+        # the data's move under test: at te - t (setup) or its move back at te + t (hold)
+        at = te - hi[n] if n[0] == "s" else te + hi[n]
+        x = crossings(t, c["d" + n], vdd / 2)
+        if len(x) == 0 or np.min(abs(x - at)) > 40.0:
+            raise sr.RunError(f"benches/flop.sp: data {n} does not move near {at:.1f} ps")
+        dd[n] = x[np.argmin(abs(x - at))] - at
 
     def passes(t, c, ref):
         out = {}
@@ -182,13 +194,24 @@ def flop_times(corner, run_dir):
                 hi[n] = mid[n]
             else:
                 lo[n] = mid[n]
-    out = {"setup": max(hi[n] for n in FLOP_TESTS if n[0] == "s"),
-           "hold": max(hi[n] for n in FLOP_TESTS if n[0] == "h")}
+    # data's 50 % to the clock's (setup), the clock's to the data's move back (hold)
+    tm = {n: (hi[n] + (ref[n] - te) - dd[n]) if n[0] == "s" else (hi[n] - (ref[n] - te) + dd[n])
+          for n in FLOP_TESTS}
+    out = {"setup": max(tm[n] for n in FLOP_TESTS if n[0] == "s"),
+           "hold": max(tm[n] for n in FLOP_TESTS if n[0] == "h")}
     for way in FLOP_WAYS:
-        out[f"setup_{way}"] = max(hi["s" + way + "r"], hi["s" + way + "f"])
-        out[f"hold_{way}"] = max(hi["h" + way + "r"], hi["h" + way + "f"])
+        out[f"setup_{way}"] = max(tm["s" + way + "r"], tm["s" + way + "f"])
+        out[f"hold_{way}"] = max(tm["h" + way + "r"], tm["h" + way + "f"])
         out[f"cq_{way}"] = max(cq["s" + way + "r"], cq["s" + way + "f"])
     return out
+
+
+def _deck_param(deck, name):
+    """A time parameter (ps) of a bench's .param line, e.g. te=180p."""
+    m = re.search(rf"(?m)^\.param .*\b{name}=([\d.]+)p\b", sr.read_deck(os.path.join("benches", deck)))
+    if not m:
+        raise sr.RunError(f"benches/{deck}: no .param {name}=...p")
+    return float(m.group(1))
 
 
 # ------------------------------------------------------------------------------------------ captures
@@ -325,11 +348,16 @@ def clkw_toggles(t, cols, falls, vdd):
 
 
 # ------------------------------------------------------------------------------------------ benches
-def capture(corner, run_dir, flop=None):
-    """benches/capture.sp: capture slack (ps) of every d_k and e, the byte check and demux_ma."""
+def capture(corner, run_dir, flop=None, src_delay=None):
+    """benches/capture.sp: capture slack (ps) of every d_k and e, the byte check and demux_ma. The
+    bench's phases lead by src_delay (ps, clkbuf_delay at this corner), so that the buffered edges land
+    where its decisions are timed."""
     if flop is None:
         flop = flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
-    figs = run_deck("capture.sp", corner, run_dir, ["demux_ma", "mux4_ma", "capture_run_done"])
+    if src_delay is None:
+        src_delay = clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
+    figs = run_deck("capture.sp", corner, run_dir, ["demux_ma", "mux4_ma", "capture_run_done"],
+                    {"tdl": f"{src_delay:.3f}p"})
     t, cols = read_wrdata(os.path.join(run_dir, "capture.txt"))
     vdd = corner.vdd
     with open(os.path.join(run_dir, "cells.spice")) as f:
@@ -358,9 +386,11 @@ def lane_captures(netlist_text, column):
     return [(column(c["data"]), column(c["clock"]), c["edge"]) for c in captures(netlist_text)]
 
 
-def demux_check(corner, run_dir):
-    """benches/demux.sp: the demux alone from ideal sources: demux_ok, demux_ma."""
-    figs = run_deck("demux.sp", corner, run_dir, ["demux_ma", "demux_run_done"])
+def demux_check(corner, run_dir, src_delay=None):
+    """benches/demux.sp: the demux alone, from drivers of its sources' strength: demux_ok, demux_ma."""
+    if src_delay is None:
+        src_delay = clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
+    figs = run_deck("demux.sp", corner, run_dir, ["demux_ma", "demux_run_done"], {"tdl": f"{src_delay:.3f}p"})
     t, cols = read_wrdata(os.path.join(run_dir, "demux.txt"))
     ok, n, off = byte_check(t, cols, deck_bits("demux.sp", "bits"), deck_bits("demux.sp", "ebits"),
                             corner.vdd)
@@ -374,7 +404,8 @@ def measure(corner, run_dir):
     flop = flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
     out["flop_setup_ps"] = flop["setup"]
     out["flop_hold_ps"] = flop["hold"]
-    cap = capture(corner, sr.prepare(os.path.join(run_dir, "capture"), corner), flop)
+    cap = capture(corner, sr.prepare(os.path.join(run_dir, "capture"), corner), flop,
+                  out["clkbuf_src_delay_ps"])
     out["demux_ok"] = cap["demux_ok"]
     out["demux_ma"] = cap["demux_ma"]
     out["demux_capture_slack_ps"] = cap["capture_slack_ps"]

@@ -1,40 +1,44 @@
 #!/usr/bin/env python3
 """The slicer's figures: StrongARM (spice/strongarm.sp) with its threshold and trim DACs.
 
-    measure(corner, run_dir)   -> {figure: value}
-    h1_table(corner, run_dir)  -> [h1 in mV at h1 code 0..63] (s = 0, the P slicer; the N slicer's DAC
-                                  is its mirror: h1_sign_mismatch_mv checks that at code 63)
+    measure(corner, run_dir, table=None, n_table=None)   -> {figure: value}
+    h1_table(corner, run_dir, n_table=None)  -> [h1 in mV at h1 code 0..63] of the P slicer (s = 0); a
+                                  list given as n_table is filled with the N slicer's table (s = 1), the
+                                  magnitude of its threshold -h1 at each code, from the same run
     aperture(corner, run_dir)  -> the StrongARM's effective sampling instant after clk's 50 % rise, ps
+    clk_q(corner, run_dir)     -> the StrongARM's clock to SR output and its kickback
     python3 benches/meas_slicer.py [--corner tt] [--at k=v,...] [--dir DIR] [--aperture] [--table]
 
 How a trip point is measured (the input differential at which outp decides 1 half of the time):
-  1. benches/slicer_dac.sp solves thrdac and trimdac at DC (their codes are static in the lane) and
-     prints thp/thn at every h1 code 0..64, at the error codes 128, 192, 255, at h1 code 63 with s = 1,
-     and at trim +63 and -63 (h1 code 0).
+  1. benches/slicer_dac.sp solves thrdac and trimdac at DC (their codes are static in the lane), each
+     code pin behind 1 kohm, and prints thp/thn at every h1 code 0..64 of the P slicer (s = 0) and
+     0..63 of the N slicer (s = 1), at the error codes 128, 192, 255, and at trim +63 and -63 (h1
+     code 0).
   2. benches/slicer_trip.sp clocks the StrongARM at 4 GHz with its threshold nodes held at those levels
      behind the DACs' output impedance, and bisects a DC differential input, one clock cycle a trial,
      to 0.1 mV: 8 trials over +-25.6 mV around 1.52 x (thp - thn) for the h1 and trim points, 10 over
      +-102.4 mV around 1.45 x (thp - thn) for the error codes. A bisection that ends at the edge of its
      range raises: the point lies outside it and is not a number.
-  3. Trip points are measured at h1 codes 0, 16, 32, 48, 63 and at 128, 192, 255 (s = 0), and at
-     trim +-63 (h1 code 0). The threshold at every other h1 code is the measured trip-point curve
-     (monotone cubic through the measured s = 0 points, in thp - thn) at that code's DC thp - thn: the
-     DAC's steps come exactly from the DC solve, the StrongARM's gain from its measured curve. (With
-     the real DACs in the transient instead, code 63 came out within 0.15 mV at tt, ss_hot, ff_cold.)
-Figures:
+  3. Trip points are measured at h1 codes 0, 16, 32, 48, 63 and at 128, 192, 255 (s = 0), at h1 codes
+     16, 32, 48, 63 of the N slicer (s = 1), and at trim +-63 (h1 code 0). The threshold at every other
+     h1 code of either sign is the measured trip-point curve (monotone cubic in thp - thn through the
+     measured points of both signs) at that code's DC thp - thn: the DAC's steps come exactly from the
+     DC solve, the StrongARM's gain from its measured curve. (With the real DACs in the transient
+     instead, code 63 came out within 0.15 mV at tt, ss_hot, ff_cold.)
+Figures (the h1 rows take the worse of the P and N slicers):
   h1_zero_mv       |threshold| at code 0                         h1_max_mv       threshold at code 63
   h1_step_max_mv   largest step between adjacent codes 0..63     h1_step_min_mv  smallest such step
   err_thr_max_mv   threshold at code 255                         err_thr_inl_pct worst |deviation| at
                    128, 192, 255 from the line through 0 with code 64's slope, % of the value
   trim_range_mv    the lesser reach of trim +63 and -63 from trim 0 (h1 code 0)
-  sa_clk_q_ps      clk 50 % to SR output 50 %, 10 mV input, worst output and edge, at the slicer's wire
-                   load (pair_wire; benches/slicer_clkq.sp)
-and as extra figures h1_lsb_mv (h1 at 63 / 63), h1_sign_mismatch_mv (thp - thn at s = 1, code 63, plus
-that at s = 0), err_thr_c128_mv, err_thr_c192_mv, err_thr_inlK_pct (signed), trim_pos_mv, trim_neg_mv,
-trim_lsb_mv, thr_cm_v (thp/thn common mode at code 0), dac_uw (thrdac + trimdac, from vdd and from the
-code inputs that drive their resistors), sa_clk_q_1mv_ps,
+  sa_clk_q_ps      clk 50 % to SR output 50 %, 10 mV input, worst output and edge, at the slicer's load
+                   (its mux-latch, pair_wire; benches/slicer_clkq.sp)
+and as extra figures the same four h1 figures of each slicer (h1p_..., h1n_...), h1_lsb_mv (P: h1 at
+63 / 63), h1_sign_mismatch_mv (thp - thn at s = 1, code 63, plus that at s = 0), err_thr_c128_mv,
+err_thr_c192_mv, err_thr_inlK_pct (signed), trim_pos_mv, trim_neg_mv, trim_lsb_mv, thr_cm_v (thp/thn
+common mode at code 0), dac_uw (thrdac + trimdac, from vdd and from the code sources), sa_clk_q_1mv_ps,
 sa_uw (StrongARM supply, 4 GHz, alternating data), sa_kick_mv and sa_kick_cm_mv (peak kickback at the
-inputs behind the summer's 1.2 kohm, differential and common mode).
+inputs behind the summer's output, differential and common mode).
 Any failed run, failed measure, missing figure or bisection out of range raises spicerun.RunError.
 """
 import os
@@ -58,6 +62,7 @@ WIN = (140e-12, 220e-12)  # update window after each edge: reset phase, SR latch
 SMALL = (1.52, 25.6e-3, 8)    # h1 and trim points, |thr| < 150 mV
 LARGE = (1.45, 102.4e-3, 10)  # error codes 128, 192, 255
 H1_POINTS = [0, 16, 32, 48, 63]
+N1_POINTS = ["n16", "n32", "n48", "n63"]     # the N slicer's measured codes; its code 0 is near P's
 
 
 def _need(figs, names, what):
@@ -67,9 +72,10 @@ def _need(figs, names, what):
 
 
 def run_dac(run_dir):
-    """thp/thn (V) from the DAC's DC solve: keys 0..64, 'e128', 'e192', 'e255', 'n63', 'tp63', 'tn63'."""
+    """thp/thn (V) from the DAC's DC solve: keys 0..64, 'n0'..'n63', 'e128', 'e192', 'e255', 'tp63',
+    'tn63'."""
     figs = sr.run(sr.read_deck(DAC_DECK), run_dir, name="slicer_dac")
-    keys = list(range(65)) + ["e128", "e192", "e255", "n63", "tp63", "tn63"]
+    keys = list(range(65)) + [f"n{c}" for c in range(64)] + ["e128", "e192", "e255", "tp63", "tn63"]
     _need(figs, [f"thp_{k}" for k in keys] + [f"thn_{k}" for k in keys] + ["dac_idd_ua"], DAC_DECK)
     out = {k: (figs[f"thp_{k}"], figs[f"thn_{k}"]) for k in keys}
     out["idd_ua"] = figs["dac_idd_ua"]
@@ -163,59 +169,74 @@ def _point(dac, key, rng):
     return (p, n, k * (p - n), s, ntr)
 
 
-def _h1_curve(dac, trips):
-    """Threshold (V) at h1 codes 0..64 from the measured curve at H1_POINTS and 128."""
-    keys = H1_POINTS + ["e128"]
+def _h1_curves(dac, trips):
+    """Thresholds (V) at h1 codes 0..64 of the P slicer and 0..63 of the N slicer (the N slicer's as
+    the magnitude of its negative threshold), from one curve in thp - thn through the measured points
+    of both signs and code 128."""
+    keys = list(reversed(N1_POINTS)) + H1_POINTS + ["e128"]
     x = [dac[k][0] - dac[k][1] for k in keys]
     y = [trips[k] for k in keys]
-    dv = [dac[c][0] - dac[c][1] for c in range(65)]
     if np.any(np.diff(x) <= 0):
         raise sr.RunError(f"{DAC_DECK}: thp - thn not increasing over codes {keys}: {x}")
-    t = _pchip(x, y, dv)
+    p = _pchip(x, y, [dac[c][0] - dac[c][1] for c in range(65)])
+    n = -_pchip(x, y, [dac[f"n{c}"][0] - dac[f"n{c}"][1] for c in range(64)])
     for k in H1_POINTS:                    # measured codes keep their measured value
-        t[k] = trips[k]
-    return t
+        p[k] = trips[k]
+    for k in N1_POINTS:
+        n[int(k[1:])] = -trips[k]
+    return p, n
 
 
 def _measure_trips(corner, run_dir, with_err=True):
     dac = run_dac(run_dir)
-    keys = list(H1_POINTS)
-    pts = [_point(dac, k, SMALL) for k in keys]
-    keys += ["e128"]
-    pts += [_point(dac, "e128", LARGE)]
+    keys = H1_POINTS + N1_POINTS + ["e128"]
     if with_err:
-        for k in ["tp63", "tn63"]:
-            keys.append(k)
-            pts.append(_point(dac, k, SMALL))
-        for k in ["e192", "e255"]:
-            keys.append(k)
-            pts.append(_point(dac, k, LARGE))
+        keys += ["tp63", "tn63", "e192", "e255"]
+    pts = [_point(dac, k, LARGE if str(k).startswith("e") else SMALL) for k in keys]
     res = run_trip(run_dir, pts, corner.vdd)
     return dac, dict(zip(keys, res))
 
 
-def h1_table(corner, run_dir):
-    """h1 in mV at every h1 code 0..63 (s = 0) at this corner."""
+def h1_table(corner, run_dir, n_table=None):
+    """h1 in mV at every h1 code 0..63 of the P slicer (s = 0) at this corner; a list given as n_table
+    receives the N slicer's (s = 1) from the same run."""
     dac, trips = _measure_trips(corner, run_dir, with_err=False)
-    return [float(v) * 1e3 for v in _h1_curve(dac, trips)[:64]]
+    p, n = _h1_curves(dac, trips)
+    if n_table is not None:
+        n_table[:] = [float(v) * 1e3 for v in n]
+    return [float(v) * 1e3 for v in p[:64]]
 
 
-def measure(corner, run_dir, table=None):
-    """The blocks bench's slicer figures; if table is a list, the h1 table (mV, codes 0..63) goes in it."""
-    dac, trips = _measure_trips(corner, run_dir)
-    t = _h1_curve(dac, trips) * 1e3          # mV, codes 0..64
-    if table is not None:
-        table[:] = [float(v) for v in t[:64]]
+def _h1_figures(t):
+    """The four h1 figures of one slicer's table (mV, codes 0..63)."""
     steps = np.diff(t[:64])
+    return {"zero_mv": abs(t[0]), "max_mv": t[63], "step_max_mv": float(steps.max()),
+            "step_min_mv": float(steps.min())}
+
+
+def measure(corner, run_dir, table=None, n_table=None):
+    """The blocks bench's slicer figures; lists given as table and n_table receive the h1 tables (mV,
+    codes 0..63) of the P and N slicers."""
+    dac, trips = _measure_trips(corner, run_dir)
+    tp, tn = _h1_curves(dac, trips)
+    tp, tn = tp * 1e3, tn * 1e3              # mV; P codes 0..64, N codes 0..63
+    if table is not None:
+        table[:] = [float(v) for v in tp[:64]]
+    if n_table is not None:
+        n_table[:] = [float(v) for v in tn]
     f = {}
-    f["h1_zero_mv"] = abs(t[0])
-    f["h1_max_mv"] = t[63]
-    f["h1_step_max_mv"] = float(steps.max())
-    f["h1_step_min_mv"] = float(steps.min())
-    f["h1_lsb_mv"] = (t[63] - t[0]) / 63
+    fp, fn = _h1_figures(tp), _h1_figures(tn)
+    f["h1_zero_mv"] = max(fp["zero_mv"], fn["zero_mv"])
+    f["h1_max_mv"] = min(fp["max_mv"], fn["max_mv"])
+    f["h1_step_max_mv"] = max(fp["step_max_mv"], fn["step_max_mv"])
+    f["h1_step_min_mv"] = min(fp["step_min_mv"], fn["step_min_mv"])
+    for side, fs in (("h1p", fp), ("h1n", fn)):
+        for k, v in fs.items():
+            f[f"{side}_{k}"] = v
+    f["h1_lsb_mv"] = (tp[63] - tp[0]) / 63
     # the N slicer's DAC (s = 1) at code 63 against the P slicer's: the DC mirror error, mV of thp - thn
     f["h1_sign_mismatch_mv"] = ((dac["n63"][0] - dac["n63"][1]) + (dac[63][0] - dac[63][1])) * 1e3
-    slope = t[64] / 64
+    slope = tp[64] / 64
     inl = {}
     for c in (128, 192, 255):
         v = trips[f"e{c}"] * 1e3
@@ -230,7 +251,7 @@ def measure(corner, run_dir, table=None):
     f["trim_lsb_mv"] = max(f["trim_pos_mv"], f["trim_neg_mv"]) / 63
     f["thr_cm_v"] = (dac[0][0] + dac[0][1]) / 2
     vdd = corner.vdd
-    f["dac_uw"] = dac["idd_ua"] * vdd    # both DACs, from vdd and the code inputs
+    f["dac_uw"] = dac["idd_ua"] * vdd    # both DACs, from vdd and the code sources
     f.update(clk_q(corner, run_dir))
     return f
 
@@ -274,17 +295,22 @@ def _aper_stim(guess_ps=10.0, span_ps=32.0, ntr=9):
              "Vstp stp 0 pwl(0 0 " + " ".join(f"{t:.9g} {v:.9g}" for t, v in stp) + ")",
              f".param tstop={e_last + 140e-12:.6g}", f".ic v(acc)={guess_ps * 1e-3:.9g}",
              f".meas tran acc find v(acc) at={e_last + 100e-12:.6g}",
-             f".meas tran out find v(outp) at={e_last + 130e-12:.6g}"]
+             f".meas tran out find v(outp) at={e_last + 130e-12:.6g}",
+             # the last trial at the StrongARM's pins: its clock's edge and the step's zero crossing,
+             # each the first after the ideal edge (the buffered edge and the step come later)
+             f".meas tran tck when v(clk)={{vdd/2}} rise=1 td={e_last + 9e-12:.6g}",
+             f".meas tran tpin when v(pin)=0 rise=1 td={e_last + 9e-12:.6g}"]
     return "\n".join(lines) + "\n", s, ntr, guess_ps * 1e-3
 
 
 def aperture(corner, run_dir):
-    """Effective sampling instant after clk's 50 % rise, ps (bisection to 0.06 ps over 10 +- 32 ps)."""
-    text, s, ntr, g = _aper_stim()
+    """Effective sampling instant after clk's 50 % rise at the StrongARM, ps, referred to its input pins
+    (bisection on the source's step time to 0.06 ps over 45 +- 32 ps, then read at the pins)."""
+    text, s, ntr, g = _aper_stim(guess_ps=45.0)
     with open(os.path.join(run_dir, "aperture_stim.spice"), "w") as f:
         f.write(text)
     figs = sr.run(sr.read_deck(APER_DECK), run_dir, name="slicer_aperture")
-    _need(figs, ["acc", "out"], APER_DECK)
+    _need(figs, ["acc", "out", "tck", "tpin"], APER_DECK)
     vdd = corner.vdd
     d = figs["out"]
     if not (d < 0.2 * vdd or d > 0.8 * vdd):
@@ -292,7 +318,10 @@ def aperture(corner, run_dir):
     x = figs["acc"] + (1 if d > vdd / 2 else -1) * s / 2 ** ntr
     if abs(x - g) > s - 2 * s / 2 ** ntr:
         raise sr.RunError(f"{APER_DECK}: bisection ended at its range's edge ({x * 1e3:.2f} ps)")
-    return x * 1e3
+    ap = (figs["tpin"] - figs["tck"]) * 1e12
+    if not -20.0 < ap < 20.0:
+        raise sr.RunError(f"{APER_DECK}: the step crosses at the pins {ap:.1f} ps from the clock's edge")
+    return ap
 
 
 if __name__ == "__main__":
@@ -300,9 +329,9 @@ if __name__ == "__main__":
         (["--aperture"], {"action": "store_true", "help": "also the aperture"}),
         (["--table"], {"action": "store_true", "help": "also print the h1 table"})])
     sr.prepare(run_dir, corner)
-    table = []
+    table, n_table = [], []
     try:
-        figs = measure(corner, run_dir, table if a.table else None)
+        figs = measure(corner, run_dir, table if a.table else None, n_table if a.table else None)
         if a.aperture:
             figs["sa_aperture_ps"] = aperture(corner, run_dir)
     except sr.RunError as e:
@@ -312,3 +341,5 @@ if __name__ == "__main__":
         print(f"{k} = {v:.6g}")
     for c, v in enumerate(table):
         print(f"h1_c{c}_mv = {v:.6g}")
+    for c, v in enumerate(n_table):
+        print(f"h1n_c{c}_mv = {v:.6g}")

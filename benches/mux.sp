@@ -3,10 +3,15 @@ mux-latch bench: sel to d, clk to d, data to d, hold and force, at its slice's l
 * so that sel has the edge a real decision has; its d drives the next mux's sel (xc) and, like db, the
 * wire of slice.sp (1 fF*cscale*pair_wire), the tap gates of two summers (four 5-fin nmos_slvt gates, as
 * in spice/summer.sp) and the demux's capture inputs (two flop inputs, as d2 and d3 have).
-* Clock: 18 ps ramps (0-100 %: 11 ps from 20 to 80 %, within the clock buffer's 8 to 12 ps). dp, dn, sel
-* sources: 10 ps.
+* Sources as in the lane: clk is the clock buffer's output, its input from the bench's clock driver
+* (benches/driver.sp), loaded as a phase of slices 1 to 3 is: this mux, 1 fF*cscale of wire and the
+* clock pins of two StrongARMs and two demux flops, here as the 3.7 fF of charge they draw on an edge
+* at tt (3.2 at ss_hot, 4.4 at ff_cold; a StrongARM's clock pin 1.65 fF at tt, two flop pins 0.4 fF).
+* dp and dn come from drivers of the SR latch's strength (benches/driver.sp), frc and fsel from the
+* register through 1 kohm.
 *
-* Timeline (ps); clk is high except 1100-1400 and 1600-1900
+* Timeline (ps, ideal waveforms; the buffered clk follows about 30 to 45 ps later); clk is high except
+* 1100-1400 and 1600-1900
 *   sel rises 200, falls 400, with dp=1 dn=0: d = sel            (sel -> d, buffer mode)
 *   dp=0 dn=1 from 600: d = !sel; sel rises 700, falls 900       (sel -> d, inverting mode)
 *   dp=1 dn=0 from 1000; clk falls 1100
@@ -16,25 +21,40 @@ mux-latch bench: sel to d, clk to d, data to d, hold and force, at its slice's l
 *   sel rises 2400 (d = dp = 1); dp falls 2600, rises 2800       (data -> d through dp)
 *   frc=1 fsel=0 at 3000 (d = dn = 0 although sel = 1); fsel=1 at 3200 (d = dp = 1);
 *   sel falls 3400 (ignored: d stays 1); frc=0 at 3600 (d = sel ? dp : dn = dn = 0)
+* Each delay is from the 50 % point of the input at the mux's pin to that of d or db.
 .include header.spice
 .include cells.spice
+.include levels.spice
 
-.param tck=18p tdt=10p
+.param tdt=10p
 Vdd vdd 0 {vdd}
 * driver mux xa: d_a (= sel of the device under test) follows sel_a
 Vsela sela 0 pwl(0 0 200p 0 {200p+tdt} {vdd} 400p {vdd} {400p+tdt} 0 700p 0 {700p+tdt} {vdd}
 + 900p {vdd} {900p+tdt} 0 1200p 0 {1200p+tdt} {vdd} 1700p {vdd} {1700p+tdt} 0 2400p 0 {2400p+tdt} {vdd}
 + 3400p {vdd} {3400p+tdt} 0)
 xa vdd 0 sela 0 0 vdd sel sela_b vdd 0 mux wire={pair_wire}
-* the device under test
-Vclk clk 0 pwl(0 {vdd} 1100p {vdd} {1100p+tck} 0 1400p 0 {1400p+tck} {vdd} 1600p {vdd} {1600p+tck} 0
-+ 1900p 0 {1900p+tck} {vdd})
-Vdp dp 0 pwl(0 {vdd} 600p {vdd} {600p+tdt} 0 1000p 0 {1000p+tdt} {vdd} 2600p {vdd} {2600p+tdt} 0
+* the device under test: its clock through the clock driver and the clock buffer
+Vckg ckg 0 pwl(0 {vdd} 1100p {vdd} {1100p+tdt} 0 1400p 0 {1400p+tdt} {vdd} 1600p {vdd} {1600p+tdt} 0
++ 1900p 0 {1900p+tdt} {vdd})
+Vck vck 0 {vdd}
+xcd ckg ckin vck 0 clkdrv
+xcb ckin clk vdd 0 clkbuf
+Cw_clk clk 0 {1f*cscale}
+Cck_loads clk 0 3.7f
+* dp, dn: SR-latch drivers from ideal waveforms
+Vdpg dpg 0 pwl(0 {vdd} 600p {vdd} {600p+tdt} 0 1000p 0 {1000p+tdt} {vdd} 2600p {vdd} {2600p+tdt} 0
 + 2800p 0 {2800p+tdt} {vdd})
-Vdn dn 0 pwl(0 0 600p 0 {600p+tdt} {vdd} 1000p {vdd} {1000p+tdt} 0 2100p 0 {2100p+tdt} {vdd}
+Vdng dng 0 pwl(0 0 600p 0 {600p+tdt} {vdd} 1000p {vdd} {1000p+tdt} 0 2100p 0 {2100p+tdt} {vdd}
 + 2300p {vdd} {2300p+tdt} 0)
-Vfrc frc 0 pwl(0 0 3000p 0 {3000p+tdt} {vdd} 3600p {vdd} {3600p+tdt} 0)
-Vfsel fsel 0 pwl(0 0 3200p 0 {3200p+tdt} {vdd})
+xdp dpg dp vdd 0 srdrv
+xdn dng dn vdd 0 srdrv
+Cw_dp dp 0 {0.15f*cscale*pair_wire}
+Cw_dn dn 0 {0.15f*cscale*pair_wire}
+* force codes from the register, through 1 kohm
+Vfrc frcg 0 pwl(0 0 3000p 0 {3000p+tdt} {vdd} 3600p {vdd} {3600p+tdt} 0)
+Vfsel fselg 0 pwl(0 0 3200p 0 {3200p+tdt} {vdd})
+Rfrc frcg frc 1k
+Rfsel fselg fsel 1k
 xb dp dn sel frc fsel clk d db vdd 0 mux wire={pair_wire}
 * loads of d and db: the next mux's sel, the wires, two tap gates each, a demux input
 xc vdd 0 d 0 0 vdd dc dcb vdd 0 mux wire={pair_wire}
@@ -53,10 +73,10 @@ Nt5 tapd db taps 0 nmos_slvt l=21n nfin=5
 Nt6 tapd db taps 0 nmos_slvt l=21n nfin=5
 Nt7 tapd db taps 0 nmos_slvt l=21n nfin=5
 Nt8 tapd db taps 0 nmos_slvt l=21n nfin=5
-* the demux: d2 and d3 each feed two flops (spice/demux.sp, 1+1-fin pass gates), one master open (on
+* the demux: d2 and d3 each feed two flops (spice/demux.sp, 2+2-fin pass gates), one master open (on
 * clkb) while the other is closed (on clkbb); their latches stand here
-xdm1 d vdd 0 dmx1 dmx1b vdd 0 dmx_lat wg=1
-xdm2 d 0 vdd dmx2 dmx2b vdd 0 dmx_lat wg=1
+xdm1 d vdd 0 dmx1 dmx1b vdd 0 dmx_lat wg=2 wyn=2 wyp=3
+xdm2 d 0 vdd dmx2 dmx2b vdd 0 dmx_lat wg=2 wyn=2 wyp=3
 
 * the operating point goes straight to gmin stepping: a static latch's loop has three solutions at DC,
 * and a plain Newton start from 0 V can pass its metastable one (a singular matrix) before gmin stepping

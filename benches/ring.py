@@ -6,11 +6,16 @@ ripple round and flip d[n-3] shortly before bit n is sampled, so tap 3 would tak
 
 This bench builds the four slices' decision paths exactly as slice.sp has them (P and N StrongARMs with
 their thrdac and trimdac, the mux-latch, the 1 fF*pair_wire decision nets), clocks them with the four
-phases through clkbuf, and feeds each slice's StrongARM pair an ideal summer output: for bit n,
-y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1), with h1 = 0.6 c (c = 100 mV) and the thresholds at the h1 code
-nearest 60 mV, for the repeating pattern 0 1 0 1 1 (five bits against four slices, so every slice meets
-every case). It checks that d[n-3] (slice k+1's decision, which tap 3 of slice k reads) stays steady from
-t_n - 50 ps to t_n + 20 ps, where t_n is slice k's buffered clock edge plus the StrongARM's aperture.
+bench phases (rxdeck.clock_sources: the bench's clock drivers) through clkbuf, and feeds each slice's
+StrongARM pair a summer output: for bit n, y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1), with h1 = 0.6 c (c =
+100 mV) and the thresholds at the h1 code nearest 60 mV, behind the summer's output resistance (1.2
+kohm*rscale and 2 fF a side), for the repeating pattern 0 1 0 1 1 (five bits against four slices, so
+every slice meets every case). Each decision net carries its loads in the lane: the next mux's sel, the
+gates of four 5-fin tap devices on d and four on db (two summers), and the demux's capture flop inputs
+(one on d0 and d1, two on d2 and d3; their master latches stand here). Each phase carries, as their
+charge, its two flop pins (0.4 fF at tt) and, on phase 0, the error StrongARM's clock (1.65 fF). It
+checks that d[n-3] (slice k+1's decision, which tap 3 of slice k reads) stays steady from t_n - 50 ps to
+t_n + 20 ps, where t_n is slice k's buffered clock edge plus the StrongARM's aperture.
 
 Figures: ring_margin_ps (the least distance of any d[n-3] transition outside that window; negative when
 one falls inside), ring_errors (wrong decisions; the pattern is known), ring_checks (bits checked).
@@ -36,24 +41,25 @@ def _sm(v, n):
     return (1 if v < 0 else 0), [(abs(v) >> i) & 1 for i in range(n - 1, -1, -1)]
 
 
-def deck(h1_code, bits, ap):
-    lv = lambda b: "{vdd}" if b else "0"
+def deck(h1_code, bits, ap, dbuf):
     s, mag = _sm(h1_code, 6)
-    h1 = " ".join(lv(b) for b in mag)
     lines = ["Unaroll ring bench (design review R1): four slices' StrongARM pairs and mux-latches",
-             ".include header.spice", ".include cells.spice", "Vdd vdd 0 {vdd}",
-             "* code rails", "Vhi hi 0 {vdd}", "Vlo lo 0 0"]
+             ".include header.spice", ".include cells.spice", ".include levels.spice", "Vdd vdd 0 {vdd}",
+             "* code rails", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
+             "* the summer taps' bias (drains at the summer output, sources on the tap tail)",
+             "Vtapd tapd 0 0.5", "Vtaps taps 0 0.15"]
     h1n = " ".join("hi" if b else "lo" for b in mag)
     for k in range(4):
-        # bench phase k: 4 GHz, 10 ps edges; slice k samples bit n = 4m + k
+        # bench phase k: slice k samples bit n = 4m + k
         lines.append(f"xcb{k} cin{k} ck{k} vdd 0 clkbuf")
         lines.append(f"Cw_ck{k} ck{k} 0 {{1f*cscale}}")
-        # the ideal summer output for slice k: y for its bits, held 4 UI around each sample
+        lines.append(f"Cl_ck{k} ck{k} 0 {'2.05f' if k == 0 else '0.4f'}")
+        # the summer output for slice k: y for its bits, held 4 UI around each sample
         pts = []
         for n in range(k, len(bits), 4):
             prev = bits[n - 1] if n > 0 else 0
             y = (C_MV * (2 * bits[n] - 1) + H1_MV * (2 * prev - 1)) / 1000
-            t_n = T0 + n * UI + 5 + ap        # about the sampling instant (bench edge + buffer + aperture)
+            t_n = T0 + n * UI + dbuf + ap      # the sampling instant: source edge, clock path, aperture
             t_a = t_n - 2 * UI
             if not pts:
                 pts.append((0.0, y))
@@ -62,30 +68,43 @@ def deck(h1_code, bits, ap):
             pts.append((t_a + 5, y))
         pw = " ".join(f"{t:.2f}p {v:.5f}" for t, v in pts)
         lines.append(f"Vy{k}d y{k}d 0 PWL({pw})")
-        lines.append(f"By{k}p y{k}p 0 V = {{vdd*5/7}} + 0.5*v(y{k}d)")
-        lines.append(f"By{k}n y{k}n 0 V = {{vdd*5/7}} - 0.5*v(y{k}d)")
+        lines.append(f"By{k}p s{k}p 0 V = {{vdd*5/7}} + 0.5*v(y{k}d)")
+        lines.append(f"By{k}n s{k}n 0 V = {{vdd*5/7}} - 0.5*v(y{k}d)")
+        lines.append(f"Rs{k}p s{k}p y{k}p {{1.2k*rscale}}")
+        lines.append(f"Rs{k}n s{k}n y{k}n {{1.2k*rscale}}")
+        lines.append(f"Cs{k}p y{k}p 0 2f")
+        lines.append(f"Cs{k}n y{k}n 0 2f")
+        lines.append(f"Cw_y{k}p y{k}p 0 {{0.15f*cscale}}")
+        lines.append(f"Cw_y{k}n y{k}n 0 {{0.15f*cscale}}")
         # the slice's decision path, as in slice.sp
         prev = (k - 1) % 4
         lines.append(f"xsap{k} y{k}p y{k}n ck{k} pp{k} pn{k} thpp{k} thpn{k} vdd 0 strongarm wire={{pair_wire}}")
         lines.append(f"xsan{k} y{k}p y{k}n ck{k} np{k} nn{k} thnp{k} thnn{k} vdd 0 strongarm wire={{pair_wire}}")
-        lines.append(f"xthp{k} lo lo lo {h1n} ithp{k} thpp{k} thpn{k} vdd 0 thrdac")
-        lines.append(f"xthn{k} hi lo lo {h1n} ithn{k} thnp{k} thnn{k} vdd 0 thrdac")
-        lines.append(f"xtrp{k} lo lo lo lo lo lo lo itrp{k} thpp{k} thpn{k} vdd 0 trimdac")
-        lines.append(f"xtrn{k} lo lo lo lo lo lo lo itrn{k} thnp{k} thnn{k} vdd 0 trimdac")
-        for i in ("ithp", "ithn", "itrp", "itrn"):
-            lines.append(f"I{i}{k} vdd {i}{k} 20u")
+        lines.append(f"xthp{k} lo lo lo {h1n} lo thpp{k} thpn{k} vdd 0 thrdac")
+        lines.append(f"xthn{k} hi lo lo {h1n} lo thnp{k} thnn{k} vdd 0 thrdac")
+        lines.append(f"xtrp{k} lo lo lo lo lo lo lo lo thpp{k} thpn{k} vdd 0 trimdac")
+        lines.append(f"xtrn{k} lo lo lo lo lo lo lo lo thnp{k} thnn{k} vdd 0 trimdac")
         lines.append(f"xmux{k} pp{k} np{k} d{prev} lo lo ck{k} d{k} db{k} vdd 0 mux wire={{pair_wire}}")
-        for n_ in ("pp", "pn", "np", "nn"):
-            lines.append(f"Cw_{n_}{k} {n_}{k} 0 {{0.15f*cscale*pair_wire}}")
+        for n_ in ("pp", "pn", "np", "nn", "thpp", "thpn", "thnp", "thnn"):
+            w = "{0.15f*cscale*pair_wire}" if len(n_) == 2 else "{0.15f*cscale}"
+            lines.append(f"Cw_{n_}{k} {n_}{k} 0 {w}")
         lines.append(f"Cw_d{k} d{k} 0 {{1f*cscale*pair_wire}}")
         lines.append(f"Cw_db{k} db{k} 0 {{1f*cscale*pair_wire}}")
-        # the two summer taps that d and db drive in the lane: 0.2 fF of gate each (summer.sp's tap pairs)
-        lines.append(f"Ctl{k} d{k} 0 0.4f")
-        lines.append(f"Ctlb{k} db{k} 0 0.4f")
+        # the taps of two summers: four 5-fin gates on d and four on db
+        for j in range(4):
+            lines.append(f"Nt{k}d{j} tapd d{k} taps 0 nmos_slvt l=21n nfin=5")
+            lines.append(f"Nt{k}b{j} tapd db{k} taps 0 nmos_slvt l=21n nfin=5")
+        # the demux's capture flops on d, their masters as in spice/demux.sp: d0 and d1 on their own
+        # phases; d2 and d3 on clkb, one master open and one closed
+        gates = [f"ck{k} ck{(k + 2) % 4}"] if k < 2 else ["hi lo", "lo hi"]
+        for j, g in enumerate(gates):
+            lines.append(f"xdm{k}{j} d{k} {g} dm{k}{j} dm{k}{j}b vdd 0 dmx_lat wg=2 wyn=2 wyp=3")
     t_stop = T0 + len(bits) * UI + 200
-    lines.insert(7, rxdeck.clock_sources(T0, t_stop, nodes=("cin0", "cin1", "cin2", "cin3")))
+    lines.insert(11, rxdeck.clock_sources(T0, t_stop, nodes=("cin0", "cin1", "cin2", "cin3")))
     vecs = " ".join(f"v(d{k}) v(ck{k})" for k in range(4))
     lines.append(f"""
+* the latches' operating point: straight to gmin stepping (doc/notes/digital.md)
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -99,15 +118,18 @@ echo "ring_done = 1"
     return "\n".join(lines) + "\n"
 
 
-def measure(corner, run_dir, h1_code=None, ap=None):
+def measure(corner, run_dir, h1_code=None, ap=None, dbuf=None):
+    import meas_digital
     import meas_slicer
     if ap is None:
         ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
+    if dbuf is None:
+        dbuf = meas_digital.clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
     if h1_code is None:
         tab = meas_slicer.h1_table(corner, sr.prepare(os.path.join(run_dir, "h1"), corner))
         h1_code = int(np.argmin([abs(v - H1_MV) for v in tab]))
     bits = [PATTERN[i % len(PATTERN)] for i in range(NBITS)]
-    sr.run(deck(h1_code, bits, ap), run_dir, name="ring", expect=["ring_done"])
+    sr.run(deck(h1_code, bits, ap, dbuf), run_dir, name="ring", expect=["ring_done"])
     with open(os.path.join(run_dir, "ring.txt")) as f:
         names = f.readline().split()
         data = np.loadtxt(f, ndmin=2)

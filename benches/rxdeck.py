@@ -88,29 +88,39 @@ def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck1
 
 PHASES = ("ck0in", "ck90in", "ck180in", "ck270in")
 UI_PS = 62.5
-CLK_EDGE_PS = 10.0      # bench phase edges, 0-100 %
+CLK_EDGE_PS = 10.0      # edges of the ideal waveforms behind the clock drivers, 0-100 %
 
 
 def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
-    """The four bench phases as PWL sources: 4 GHz, 50 % duty, 10 ps edges.
+    """The four bench phases, each as a clock distribution delivers it: an ideal PWL waveform (4 GHz,
+    50 % duty, 10 ps edges) behind the clock driver of benches/driver.sp (two CMOS inverters on their
+    own supply and 2 fF of route: 12 to 14 ps edges at the slow corners). The phases are in quadrature
+    at their ideal waveforms, and the four drivers are equal.
 
-    ck0's rising edges cross 50 % at t_rise0_ps + m * 250 ps, and phase k lags by k UI.
+    ck0's ideal waveform crosses 50 % rising at t_rise0_ps + m * 250 ps, and phase k lags by k UI; the
+    driver's own delay comes on top (meas_digital.clkbuf_delay counts it, so a lane that places its
+    phases by that delay places the buffered edges).
     Every run starts from the stopped state: ck0 and ck90 low, ck180 and ck270 high. The operating point
     is found there (the demux's flops take their complement clock from the opposite phase, so with all
     four phases low its toggle loops have no DC solution; in this state source stepping finds one).
     Each phase holds its stopped level until its periodic waveform first reaches that level, and
     follows the waveform from then on, so ck180 stays the complement of ck0, and ck270 of ck90.
     With t_rise0_ps None the phases stand still in that state (AC and pulse runs).
-    The bench phases are clock generation, which the lane's energy excludes: they are sources of their
-    own, not the lane's vdd.
+    The clock drivers are clock generation, which the lane's energy excludes: they have a supply of
+    their own (source <name>vdd), not the lane's vdd.
     """
-    out = ["* bench phases (clock generation: not counted in the lane's energy)"]
+    prefix = name[1:] if name[:1] in "Vv" else name
+    vck = f"{prefix.lower()}_vdd"
+    out = ["* bench phases (clock generation: not counted in the lane's energy)",
+           f"{name}vdd {vck} 0 {{vdd}}"]
     period = 4 * UI_PS
     h = CLK_EDGE_PS / 2
     for k, node in enumerate(nodes):
+        gen = f"{node}_gen"
+        out.append(f"X{prefix}drv{k} {gen} {node} {vck} 0 clkdrv")
         stopped = 0.0 if k < 2 else 1.0
         if t_rise0_ps is None:
-            out.append(f"{name}{k} {node} 0 {'0' if stopped == 0 else '{vdd}'}")
+            out.append(f"{name}{k} {gen} 0 {'0' if stopped == 0 else '{vdd}'}")
             continue
         r = (t_rise0_ps + k * UI_PS) % period          # a rising 50 % crossing in [0, period)
 
@@ -144,7 +154,7 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
         pts = " ".join(f"{c:.3f}p {lv(stopped if i == 0 else v(c))}" for i, c in enumerate(corners))
         words = pts.split(" ")
         rows = [" ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
-        out.append(f"{name}{k} {node} 0 PWL(" + "\n+ ".join(rows) + ")")
+        out.append(f"{name}{k} {gen} 0 PWL(" + "\n+ ".join(rows) + ")")
     return "\n".join(out) + "\n"
 
 
