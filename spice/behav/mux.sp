@@ -12,18 +12,19 @@
 *   db = vdd (1 - u(d)), through a pole (tau_b)                        db's inverter, one behind d
 * Each stage switches at one half, so the delays add: clk -> d = 0.69 (tau_l + tau_o), data -> d adds
 * 0.69 tau_x, sel -> d 0.69 (tau_s + tau_x), and db 0.69 tau_b after d.
-* Constants (tt, pair_wire = 1, benches/mux.sp; the cell's figures in doc/notes/digital.md):
-*   tau_l = 2 ps, tau_o = 7.9 ps   clk -> d 7.1 ps (the cell: 7.1)
-*   tau_x = 15.5 ps                data -> d 18.0 ps (the cell: 18.0)
-*   tau_s = 3.5 ps                 sel -> d 20.4 ps (the cell: 20.4)
-*   tau_b = 7.8 ps                 db 5.4 ps behind d: clk -> db 12.5, data -> db 23.3, sel -> db 25.8 ps
-*                                  (the cell: 12.7, 22.5 and 25.9)
+* Constants (tt, pair_wire = 1, benches/mux.sp with its real sources; the cell's figures in
+* doc/notes/digital.md, round 3):
+*   tau_l = 2 ps, tau_o = 6.6 ps   clk -> d 6.4 ps (the cell: 6.35)
+*   tau_x = 30.7 ps                data -> d 27.6 ps (the cell: 27.6)
+*   tau_s = 3.0 ps                 sel -> d 29.7 ps (the cell: 29.7)
+*   tau_b = 12 ps                  db 8.3 ps behind d (the cell: clk -> db 14.6, data -> db 35.1,
+*                                  sel -> db 37.3 ps)
 * (the bench's figures are 0.3 to 0.5 ps over 0.69 times the sums: u's finite slope, and the 100 ohm
 * outputs into their loads).
 * The poles' resistors and capacitors are model constants, not on-die parts (no rscale/cscale); the
 * outputs drive their loads through 100 ohm. No corners, no load dependence; wire is accepted, unused.
 .subckt mux dp dn sel frc fsel clk d db vdd vss wire=1
-.param taus=3.5p taux=15.5p taul=2p tauo=7.9p taub=7.8p cm=1f
+.param taus=3.0p taux=30.7p taul=2p tauo=6.6p taub=12p cm=1f
 .func u(z) {0.5*(1 + tanh(40*(z - 0.5)))}
 Bs ss vss V = u(v(frc,vss)/v(vdd,vss))*u(v(fsel,vss)/v(vdd,vss))
 + + (1 - u(v(frc,vss)/v(vdd,vss)))*u(v(sel,vss)/v(vdd,vss))    $ s = frc ? fsel : sel

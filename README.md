@@ -61,6 +61,18 @@ Not built yet, and listed in `signoff/pending`: the SystemVerilog logic (8:16, t
 checkers, registers), the C++ model (training time, horizontal eye, model agreement), the mismatch
 bench (offset after trim) and the logic's flow.
 
+## Benches
+
+Every bench feeds its block through a real source impedance with a real edge and loads it with its next
+stage. The channel's far end is a 0.8 Vppd driver of 50 ohm a side with 20 ps edges. Each bench phase
+is an ideal 4 GHz waveform (10 ps edges, in quadrature) behind the last stage of a clock distribution:
+two CMOS inverters on their own supply, outside the lane's energy, and 2 fF of route, which reach the
+clock buffers with 20-80 % edges of 11 ps at tt and 14 to 16 ps at the slow corners; the clock buffers
+then drive their phases' real loads. In the block benches the StrongARM's inputs sit behind the summer's
+output (1.2 kohm and 2 fF a side), the mux-latch's and the demux's inputs come from drivers of the SR
+latch's or the mux-latch's output strength, and code pins are driven through 1 kohm.
+`doc/interfaces.md` ("Bench sources and loads") gives each source's edge and impedance.
+
 ## Commands
 
 ```

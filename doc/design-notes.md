@@ -93,6 +93,31 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     is not reliably met; the lane's cost is the lever. On 2 cores the same work would take about 90 to
     110 minutes.
 
+14. **Ideal bench sources and stand-in loads flattered the blocks.** The four bench phases were voltage
+    sources with linear 10 ps edges and no impedance, the block benches drove their inputs from ideal
+    or B sources, and the StrongARM's clock-to-output bench loaded it with an old AOI22 input. With
+    real ones (and a first upsizing of the mux-latch's driver) the capture slack at ss_hot fell from
+    17.2 to 2.6 ps, and the StrongARM reached 39.2 ps against 40 (Digital blocks 13, Slicer 18). Fix: every phase through the last stage of a clock
+    distribution (`clkdrv` in benches/driver.sp: two inverters on their own supply, outside the lane's
+    energy, and 2 fF of route; 14 to 16 ps edges into a clock buffer at the slow corners), the block
+    benches' clocks through the clock buffer at their phase's loads, decisions from drivers of the SR
+    latch's and the mux-latch's strength, the StrongARM's inputs behind the summer's output, each block
+    loaded by its next stage (`doc/interfaces.md`, "Bench sources and loads"). Loads of a clock net that
+    a bench does not build stand in as the charge they draw on an edge (measured at tt, scratch decks
+    build/dev/slicer/scratch/ckq). The lane places its phases by the delay from the ideal waveform to the
+    buffered clock (`meas_digital.clkbuf_delay`: driver and buffer, 28.5 ps at tt), and the StrongARM's
+    aperture is read at its pins (2.1 to 4.3 ps after its clock's 50 %).
+
+15. **The lane on the round-3 blocks and the real bench phases** (a design run, not the signed-off
+    560-bit lane): `python3 benches/unaroll.py lane --corner tt --bits 120 --dir
+    build/dev/slicer/lane120`, 598 CPU-s for the whole bench (`/usr/bin/time -v`), the transient of
+    120 bits 4.8 minutes of it. CTLE code 7, h1 code 21 (44.2 mV), h2 -8, h3 -3; eye_inner_mv 282.5
+    (slices 282.5 to 307.3), bit_errors 0 of 68 checked, latency_ui 9.43, capture_slack_ps 60.2,
+    energy_pj 0.179, handover_slack_ps 225.7, tap2_loop_ps 65.9 (ck_to_d_ps 46.1), sample_offset_ps
+    1.5. The receiver carries data with the new phases. The energy is 0.015 pJ/bit over the 560-bit
+    sign-off lane of commit 9fe98fb (larger clock buffers and mux drivers, the DACs' code buffers); the
+    bench's clock drivers are not in it.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
@@ -135,6 +160,33 @@ gmin stepping found the point in 18 s.
 transient op. On a copy of the deck, a plain `op` failed with every method (dynamic and true gmin
 stepping, source stepping, transient op), so item 10's homotopies are not expected to pass it. This mix
 (every block in transistors but the demux) is not a product configuration; cause and fix: open.
+
+### Junction areas: the slicer's and the digital blocks' figures before and after
+
+Every transistor took its junction geometry in commit 73bf239 (`doc/interfaces.md`). Before: the
+sign-off run of `.ci/run` on commit 9fe98fb, or where it printed no such figure the blocks' round-2
+tables in `doc/notes/slicer.md` and `doc/notes/digital.md`. After: commit 73bf239 with nothing else
+changed, its blocks bench at tt (build/dev/slicer/base_blocks_tt) and its slicer, digital and ring
+parts at the other corners (build/dev/slicer/base_C). Round 3: the blocks and benches as they stand
+(build/dev/slicer/r1-C; capture slack at pair_wire 2 in build/dev/slicer/cap2w-C). Worst of the slow
+corners (ss_hot, ss_hot_rlo, ss_cold) unless the row holds at every corner:
+
+| figure | row | before | after junctions | round 3 |
+|---|---|---|---|---|
+| sa_clk_q_ps (ss) | <= 40 | 26.1 | 37.5 | 33.7 (with the mux as load) |
+| mux_clk_d_ps (ss) | <= 10 | 9.5 | 14.4 | 8.6 |
+| mux_sel_d_ps (ss) | <= 20 | 26.6 | 37.2 | 39.3 (missed, pending) |
+| clkbuf_edge_ps (all) | <= 15 | 10.9 | 11.6 | 11.1 |
+| capture slack, pair_wire 1 (all) | >= 10 | 33.7 | 17.2 | 22.6 |
+| capture slack, pair_wire 2 (all) | >= 10 | 34.6 | - | 19.7 |
+| ring_margin_ps (all) | >= 0 | 46.3 | 47.4 | 43.8 |
+| h1_zero_mv (all) | <= 2 | 0.23 | 0.23 | 0.50 (worse of P and N, 1 kohm codes) |
+| h1_max_mv (all) | >= 100 | 119.0 | 118.6 | 123.9 |
+| h1_step_max_mv (all) | <= 4 | 2.17 | 2.15 | 2.59 |
+| err_thr_max_mv (all) | >= 300 | 437.9 | 458.4 | 482.8 |
+| trim_range_mv (all) | >= 40 | 56.9 | 56.9 | 59.3 |
+
+Each block's figures at every corner are in its notes. The h1 steps stay monotonic (least step 1.88 mV).
 
 ## Channel and bench driver (doc/notes/channel.md)
 
@@ -321,6 +373,28 @@ stepping, source stepping, transient op), so item 10's homotopies are not expect
     included about 28 uW of it. Fix: the bench ties iref to ground, as slice.sp and errslice.sp tie it
     to vss (dac_idd_ua 36.0 uA at tt, build/dev/lead/dac_tt).
 
+18. **The junction areas slowed the StrongARM by 42 %** (clock to SR output 19.5 -> 27.7 ps at tt,
+    26.1 -> 37.5 ps at ss_hot; `benches/unaroll.py blocks` on commit 73bf239, build/dev/slicer/
+    base_blocks_tt, and its slicer part at ss_hot, build/dev/slicer/base_ss_hot), and with its real load
+    (the mux-latch's 5/5-fin slvt input inverter instead of an old AOI22 stand-in of 2/2 lvt fins) and
+    its real clock it reached 39.2 ps at ss_hot against 40. Cause: the SR latch's second output rises
+    through its 3-fin lvt pmos only after the other has fallen (11.5 ps of the 39.2), and every stage
+    now carries its own drains. Fix: the SR latch and its buffers in slvt, 4/8 and 3/5 fins: 33.7 ps at
+    ss_hot, 31.1 at ss_cold (build/dev/slicer/r1-C, doc/notes/slicer.md).
+19. **h1 depended on the register's drive.** The DACs' node-a resistors hung on the code pins, so a pin
+    carried reference current (about 20 uA on h1_5, which feeds eight thrdacs) and the register's
+    output resistance entered the bit weights. Fix: each code bit buffered inside thrdac and trimdac
+    on their own supply (stage 1 to node b, stage 2 to node a; an nmos with an R/10 pull-up where that
+    draws at most 3.3 uA). The h1 rows are measured with 1 kohm in series with every code pin
+    (`benches/slicer_dac.sp`). Devices: thrdac 20 -> 33, trimdac 13 -> 21, the lane's rx 1,061 ->
+    1,250.
+20. **The buffered DAC's code-0 threshold moved with the corner**: 0.18 mV at tt, 0.94 mV at ss_hot_rlo
+    at the nodes (1.4 mV at the slicer input against the 2 mV row; `benches/slicer_dac.sp`,
+    build/dev/slicer/dac1-C). Cause: node a now also sits behind on-resistances, which do not follow
+    rscale; at code 0 all of a's bits are low and all of b's high, so the two errors add (5/7 and 2/7 of
+    them) instead of one. Fix: four times the fins in the CMOS stages (b7: 64/96): 0.06 and 0.27 mV
+    (build/dev/slicer/dac2-C); the worst h1_zero over the corners is now 0.50 mV (ss_hot_rlo).
+
 ## Digital blocks (mux-latch, demux, clock buffers)
 
 Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/digital/r3`).
@@ -361,6 +435,21 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
     a transistor inverter on clkb, and the twin makes clkbb with a B source. Fix:
     `meas_digital.captures` also takes a flop whose complement clock pin is clkb as a capture on clkb's
     falling edge (build/dev/lead/cap_twins: demux_ok = 1 with both twins).
+
+12. **The junction areas put the mux-latch over its latch budget**: clk -> d 7.3 -> 10.4 ps at tt and
+    9.5 -> 14.4 ps at ss_hot against 10 (build/dev/slicer/base_blocks_tt, base_ss_hot). Cause: a drain
+    now draws about as much charge as a gate (0.042 against 0.044 fF a fin, slvt, ss_hot; 0.012 fF
+    without the geometry), which added the driver's own 31 fins of drain (1.3 fF) and its loads'
+    pass-gate junctions to d's 5 fF, and slowed the local clkb inverter with them. Fix: driver 42/30 fins, clkb inverter 28/4, db's inverter 4/5: 8.6 ps at
+    ss_hot, 8.2 at ss_cold (build/dev/slicer/r1-C). sel -> d (39.3 ps at ss_hot) stays over its
+    budget, listed in signoff/pending.
+13. **With the decisions from their real drivers the capture slack fell to 2.6 ps at ss_hot**
+    (capture_check, build/dev/slicer/cap1-ss_hot). Cause: the input flops' masters (1+1-fin pass gate,
+    1/2-fin inverter) needed 47 ps of setup with the junctions and the decision nets' slower edges.
+    Fix: 2+2-fin pass gates and 2/3-fin inverters on the input flops' masters: setup 25 ps, slack
+    22.6 ps (19.7 ps at pair_wire = 2).
+14. **The larger mux clock pin slowed the phases' edges** to 12.9 ps at ss_hot against 15. Fix: clock
+    buffer 4/6 + 16/24 fins (from 3/5 + 12/18): 11.1 ps.
 
 ## Measurement code (doc/notes/meas.md)
 

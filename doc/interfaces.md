@@ -1,9 +1,8 @@
 # Unaroll block interfaces
 
-The electrical contract between the leaf blocks: what each port carries, its level and its sense. The
-plan (`architecture.md` of the shared plan, section "Leaf blocks") gives the ports and budgets; this page
-pins down what the plan leaves to the designers. Figures here are targets at the typical corner, not
-results; results name their runs in the datasheet.
+The electrical contract between the leaf blocks: what each port carries, its level and its sense, and
+the sources and loads the benches give them. Figures here are targets at the typical corner, not
+results; results name their runs in the datasheet and the blocks' notes.
 
 ## Supplies, bias and codes
 - `vdd` 0.7 V (0.665 to 0.735 over corners), `vss` 0 V. One supply for the whole lane.
@@ -11,12 +10,28 @@ results; results name their runs in the datasheet.
   it (a stand-in for the bias distribution); the block sinks it and mirrors it. No other bias enters.
   thrdac and trimdac keep the port but need no bias (resistor networks): the levels above tie it to vss.
 - Code inputs (`c2..c0`, `cal`, `h2s`, `h2_4..h2_0`, `s`, `b7..b0`, `frc`, `fsel`, ...) are static CMOS
-  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). The DACs' code
-  inputs carry DC current (up to about 20 uA on h1_5, which feeds eight thrdacs): the register block
-  drives them through about 1 kohm or less. In benches a code at 1 is tied to the lane's vdd, so that
-  current counts in the lane's energy. At the rx level the codes are the global nets `cd_<code>`.
+  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). thrdac and
+  trimdac buffer every code bit on their own supply, so their code inputs see gates only and the
+  register's output resistance does not enter the threshold (the h1 rows are measured with 1 kohm in
+  series with every code pin). In benches a code at 1 is tied to the lane's vdd. At the rx level the
+  codes are the global nets `cd_<code>`.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
   of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
+
+## Ports of the leaf blocks in this part
+
+| block | ports (in order) | notes |
+|---|---|---|
+| strongarm | `inp inn clk outp outn thp thn vdd vss` (param `wire`) | `outp`, `outn`: SR latch outputs, full swing, held while `clk` is low |
+| thrdac | `s b7 b6 b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | `s`: sign; `b7..b0`: magnitude; `iref` unused, 10 kohm to vss inside |
+| trimdac | `s b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | on the same `thp`/`thn` as thrdac; `iref` unused |
+| mux | `dp dn sel frc fsel clk d db vdd vss` (param `wire`) | `dp`/`dn` from the P and N SR latches, `sel` = previous slice's `d` |
+| demux | `d0 d1 d2 d3 e ck0 ck90 ck180 ck270 q7..q0 eq1 eq0 clkb clkw vdd vss` | `q0` carries the byte's first bit (sampled on ck0), `eq0` its error bit |
+| clkbuf | `ckin ckout vdd vss` | one per phase, non-inverting |
+
+The slicer's threshold and trim DACs drive `thp`/`thn` as 5/7 vdd +- code x U/2 behind 9 kohm x rscale
+(thrdac, U = 1.879e-3 vdd a code on the joined nodes) and 76 kohm x rscale (trimdac, Ut = 0.893e-3 vdd),
+in parallel. The mux is transparent while `clk` is high (the 2 UI after its slice's phase edge).
 
 ## Junction geometry
 The ASAP7 cards give a transistor's drain and source junction capacitance only through its instance
@@ -34,7 +49,7 @@ At 0.35 V of reverse bias this gives about 0.03 fF a fin on each of drain and so
 about 9 fF), almost all of it sidewall. `benches/junction.py` checks every instance against the rule
 (`make test`) and writes it under a new one (`--write`).
 
-## Passives and wire loads (the plan's rules, exactly)
+## Passives and wire loads
 - Every on-die resistor is written `{R*rscale}`, every on-die capacitor `{C*cscale}`.
 - Every net inside a block carries `{0.15f*cscale}` to `vss`; inside `strongarm` and `mux`
   `{0.15f*cscale*wire}`, where `wire` is a subcircuit parameter (default 1) that the speculative pairs
@@ -66,5 +81,27 @@ about 9 fF), almost all of it sidewall. `benches/junction.py` checks every insta
 - mux: `d = frc ? (fsel ? dp : dn) : (sel ? dp : dn)`, transparent while `clk` is high (the 2 UI after
   its slice's phase edge), holding while `clk` is low. `db` is the complement.
 - Speculation: P StrongARM of slice k at `+h1`, N at `-h1`; `sel` of slice k's mux is `d` of slice k-1.
-- demux: `q7..q0` and `eq1 eq0`, with `clkb` (2 GHz) and `clkw` (1 GHz); see the demux's header for the
-  edge plan. `q0` carries the first bit of the byte (sampled on ck0), `eq0` the error bit of that sample.
+- demux: `q7..q0` and `eq1 eq0`, with `clkb` (2 GHz) and `clkw` (1 GHz); the edge plan is in
+  doc/notes/digital.md. `q0` carries the first bit of the byte (sampled on ck0), `eq0` the error bit of
+  that sample. q and eq change just after clkb's rising edge; the logic samples them on clkb's falling
+  edge, where clkw toggles.
+
+## Bench sources and loads
+The benches feed each block as the lane does, through a real source impedance with a real edge, and load
+each output with its next stage (`benches/driver.sp` holds the bench sources).
+
+| input | source in the benches | edge and impedance |
+|---|---|---|
+| pads | bench driver: PRBS7 PWL, 50 ohm a side, 100 nF coupling | 20 ps edges, 0.8 Vppd |
+| bench phases ck0in..ck270in | `clkdrv`: an ideal 4 GHz waveform (10 ps edges, in quadrature) through two slvt inverters (2/3 and 3/4 fins) on their own supply, and 2 fF*cscale of route | 20-80 % into a clock buffer: 11 ps at tt, 14 to 16 ps at the slow corners, 8 to 9 ps at ff_cold; the inverter's output resistance, 1.5 to 3 kohm |
+| StrongARM, mux and demux clocks | the clock buffer at its phase's loads, from `clkdrv` | 7 to 11 ps (20-80 %) |
+| StrongARM inputs | the summer's output: 1.2 kohm*rscale and 2 fF a side | the summer's pole with its loads |
+| StrongARM thresholds | the DACs' level behind their 8.4 kohm (x rscale) and 40 fF*cscale | static |
+| mux dp, dn; demux e | `srdrv`: the SR latch's output strength (6-fin lvt nmos, 3-fin lvt pmos) | into a mux input: rise 6 to 10 ps, fall 3 to 4 ps |
+| demux d0..d3 (flop and demux benches) | `muxdrv`: the mux-latch's output stacks (42/30 fins), with a decision net's 1 fF*cscale of wire and 3 fF of gates | 10 to 19 ps |
+| mux sel | a second mux-latch | its own |
+| codes | register through 1 kohm (DAC and mux benches), else tied to 0 or vdd | static |
+
+A clock net that a bench does not build in full carries the rest of its phase's loads as the charge they
+draw on an edge (two StrongARM clock pins 3.3 fF, a mux-latch's 3.9 fF, two flop pins 0.4 fF at tt).
+Quadrature is ideal at the bench phases: the phase generator is not part of this design.

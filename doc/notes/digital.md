@@ -1,10 +1,10 @@
 # Design notes: digital blocks (mux-latch, 4:8 demux, clock buffers)
 
-Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/` (brought up to the rework:
-same instances and edges, twin against cell at tt within a few ps, `build/dev/twins`). Benches: `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`;
-`benches/meas_digital.py` (`measure(corner, run_dir)` for the blocks bench); `benches/capture_check.py`
-(design review R2). Planted faults: `tests/cases/r1_latch_transparent.patch` (mux),
-`tests/cases/r2_wrong_edge.patch` (demux).
+Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/`. Benches:
+`benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`; `benches/meas_digital.py`
+(`measure(corner, run_dir)` for the blocks bench); `benches/capture_check.py` (design review R2). Planted
+faults: `tests/cases/r1_latch_transparent.patch` (mux), `tests/cases/r2_wrong_edge.patch` (demux). Ports
+are in `doc/interfaces.md`.
 
 Each netlist gives the reason for every size in a comment beside the device; the points below are a
 summary, the netlists are the reference.
@@ -23,10 +23,10 @@ summary, the netlists are the reference.
   the load that an SR output can carry.
 - `xb = s ? dpb : dnb`: a pass-gate 2:1 mux of 6+6 fins. Half of each gate is switched by `s` itself, so
   both senses of a sel change (d = sel, d = !sel) start without waiting for `sb`.
-- `d = !xb` while clk is high: a clocked (C2MOS) driver, 18-fin pmos stack and 13-fin nmos stack, with
-  the clocked devices on the output side. clk -> d is one stage. The local `clkb` inverter is 10/4 fins,
-  because its fall is in d's rising clk -> d.
-- `db = !d`: a static 7/10-fin inverter on d, so db lags d by one inverter.
+- `d = !xb` while clk is high: a clocked (C2MOS) driver, 42-fin pmos stack and 30-fin nmos stack (round
+  3; 18/13 before), with the clocked devices on the output side. clk -> d is one stage. The local `clkb`
+  inverter is 28/4 fins (10/4 before), because its fall is in d's rising clk -> d.
+- `db = !d`: a static 4/5-fin inverter on d (7/10 before), so db lags d by one inverter.
 - Keeper: a 1-fin lvt inverter `d = !db`, not clocked. The netlist's comment gives its cost against no
   keeper at ss_hot as 0.5 ps on sel -> d, 0.9 ps on clk -> d and 1.1 ps on sel -> db (not re-run here).
 
@@ -34,23 +34,51 @@ Compared with the first design (36 devices), the rework removed db's own clocked
 copy `x = !xb`) and the clocked keepers on both outputs. It also widened d's driver from 12/8 to 18/13
 fins, the mux gates from 5+5 to 6+6, sb from 3/3 to 4/4, and clkb's inverter from 6/6 to 10/4 fins.
 
-d is the timed output: it is the next mux's sel and what the demux captures. db now comes 7 to 8 ps after
-d at the slow corners, on clk -> d as well, where the first design's db was as early as d. On the tap-2
-loop's path (dp -> d, sel -> d) db is as late as before (sel -> db 34.0 ps at ss_hot, against 33.5 ps).
+d is the timed output: it is the next mux's sel and what the demux captures. db comes about 11 ps after
+d at the slow corners (round 3), on clk -> d as well, where the first design's db was as early as d.
+Paths: sel -> d is the pass gate, the mux gate and the driver (sb in parallel); dp -> d the inverter, the
+mux gate and the driver; clk -> d the driver alone; db adds its inverter to each. The latch breaks the
+ring that the four muxes would otherwise form through their sel inputs (design review R1): while clk is
+low, no change of sel, dp or dn reaches d. Loads (slice.sp, rx.sp): d and db each drive 1 fF*cscale*
+pair_wire of wire and four 5-fin tap gates (pairs a and b in the summers of slices k+2 and k+3); d also
+drives the next mux's sel pass gate and the demux's capture flops (d0, d1: one input each; d2, d3: two).
 Flavours: slvt on the timed path, because the slow corners run at 0.665 V; lvt for the force logic and
-the keeper. Every inner net carries `0.15f*cscale*wire`.
+the keeper. Every inner net carries `0.15f*cscale*wire`; the ports' wires are in the level above.
 
 ### clkbuf (4 devices)
 
-Two slvt inverters, 3/5 fins into 12/18 fins. The pmos are 1.5 times the nmos, so that rise and fall stay
-within about 2 ps of each other (the StrongARMs evaluate for the high half, and the demux takes the
-opposite phase as its complement clock). It drives, per phase: two StrongARM clocks (phase 0 also the
-error StrongARM's); one mux clk, that is, the 10/4-fin clkb inverter and the 13-fin clocked nmos; two
-demux flops' clock or complement pins; and 1 fF*cscale of wire. The rework changed only its comments.
+A non-inverting chain of two slvt inverters, 4/6 fins into 16/24 fins (round 3; 3/5 into 12/18 before),
+from the bench's phase (the clock distribution's last stage, 14 to 16 ps edges at the slow corners) to
+the phase's clock net. The pmos are 1.5 times the nmos, so that rise and fall stay within 1.5 ps of each
+other (the StrongARMs evaluate for the high half, and the demux takes the opposite phase as its
+complement clock). It drives, per phase: two StrongARM clocks (each a 20-fin nmos_slvt tail and four
+2-fin precharge gates; phase 0 also the error StrongARM's); one mux clk, that is, the 28/4-fin clkb
+inverter and the 30-fin clocked nmos; two demux flops' clock or complement pins; and 1 fF*cscale of wire
+(rx.sp). As charge on an edge at tt: 1.65 fF a StrongARM, 3.9 fF the mux, 0.4 fF two flop pins, about
+12 fF on phase 0 with the buffer's own junctions. Target: 20-80 % edge at most 15 ps at every corner
+(benches/clkbuf.sp, phase 0, the heaviest).
 
-### demux (214 devices: 15 flops and 5 latches from one latch cell; the first design had 21 flops, 360 devices)
+### demux (214 devices: 15 flops and 5 latches from one latch cell; the first design had 21 flops, 360)
 
-The edge plan is in the header of `spice/demux.sp`:
+Edge plan (t0 = the ck0 edge that samples b0; UI = 62.5 ps; clkb = ck90 / 2 rises at t0 + 62.5 and
+t0 + 562.5 ps and falls at t0 + 312.5 ps, each a ck90 edge, plus clkb's own delay tb):
+
+| capture | clock | takes |
+|---|---|---|
+| C0 | every ck180 edge | d0: b0 from t0 + 125, b4 from t0 + 375 (2 UI after each sample) |
+| C1 | every ck270 edge | d1: b1 from t0 + 187.5, b5 from t0 + 437.5 |
+| E1 | every ck180 edge | e: e(b0), then e(b4) |
+| H0, H1, E0, H2, H3 | clkb's falling edge (t0 + 312.5 + tb), held for the byte | C0 (b0), C1 (b1), E1 (e(b0)), d2 (b2, 3 UI + tb after its sample, 1 UI before d2 moves), d3 (b3, 2 UI + tb after its sample) |
+| q4, q5, eq1, q6, q7 | clkb's rising edge at t0 + 562.5 + tb (b7 + 2 UI) | C0 (b4), C1 (b5), E1 (e(b4)), d2 (b6) and d3 (b7) straight from the mux-latches |
+| q0..q3, eq0 | output latches, open while clkb is high | H0..H3, E0 |
+
+The H flops hold from one falling edge of clkb to the next, so each output latch passes one value
+through the whole of clkb's high half: q0..q3 and eq0 change just after clkb's rising edge, as a flop's
+q does (an H flop's slave and a byte-register flop's master would both be open while clkb is low: one
+latch serves). clkw = clkb / 2 toggles on clkb's falling edges, where the logic samples q and eq, in
+the middle of their stable window. `benches/meas_digital.py` reads the capture edges of the inputs from
+the netlist.
+
 
 - **Inputs.** C0 and E1 capture d0 and e on every ck180 edge; C1 captures d1 on every ck270 edge.
 - **First nibble and e(b0).** On clkb's falling edge, H0..H3 and E0 take C0, C1, d2, d3 and E1, and
@@ -62,8 +90,9 @@ The edge plan is in the header of `spice/demux.sp`:
 - **No enables.** The first design took H0, H1, H2 and E0 straight from the inputs, with enables on
   their phases (en180); the rework needs no enable gate and no retimed enable.
 - **dmx_lat** is the only storage cell, 6 devices:
-  - a 2+2-fin slvt pass gate writes x while g is high (`wg`, 1+1 on the input flops' masters);
-  - an lvt inverter gives `y = !x` (1/2 fins, sized by instance);
+  - a 2+2-fin slvt pass gate writes x while g is high (`wg`; the input flops' masters had 1+1 before
+    round 3);
+  - an lvt inverter gives `y = !x` (1/2 fins, sized by instance; 2/3 on the input flops' masters);
   - a 1-fin rvt inverter from y holds x, not clocked: the weakest device in the kit against the
     write path.
   - Every node is driven at DC in either clock state, so the operating point has a solution with the
@@ -78,12 +107,120 @@ The edge plan is in the header of `spice/demux.sp`:
   from a 1-fin nmos / 2-fin pmos lvt inverter (with a 1-fin pmos it did not toggle at four of the five
   corners: failure 12 below).
 - **Dividers** have no reset and no `.ic`. The state at power-up fixes the byte and word boundaries, and
-  the logic aligns them later.
+  the logic aligns them later. With the clocks stopped (ck90 low, ck270 high) the divider's slave holds
+  and its master follows clkbb, so the operating point has a solution. The lane's source stepping may
+  leave a divider at its balance point (clkb about vdd/2); the transient leaves it within about 100 ps,
+  before the first clock edge, and the benches align to clkb's actual edges.
+- **Tried and dropped** in the latch: a 1-fin lvt keeper against 1+1 fins of lvt pass gate (the write
+  stalled half way); 1+1 fins of slvt pass gate against the rvt keeper (clock to q 51 to 63 ps at the
+  slow corners); an nmos write pass with a pmos hold pass (a node written or held through a single
+  device ends where that device stops conducting: the operating point was singular).
 - **Flavours and sizes:** slvt pass gates, lvt inverters, rvt keepers. Sizes are minimum except the
   clock and output drivers. Output flops are 2/3 fins, because they drive the logic's inputs or an
   output latch.
 
-## Results
+## Round 3: junction geometry, real sources and loads
+
+Every transistor now carries its junction geometry (`doc/interfaces.md`), and the benches feed each block
+through a real source and load it with its next stage: the phases through the bench's clock driver and
+the clock buffer at its phase's loads, dp/dn and e from drivers of the SR latch's strength, d0..d3 (flop
+and demux benches) from drivers of the mux-latch's output stage, codes through 1 kohm
+(`doc/interfaces.md`, "Bench sources and loads").
+
+### What the junction areas took (old benches and netlists)
+
+Before: the sign-off run of `.ci/run` on commit 9fe98fb where it printed the figure (capture slack, ring
+margin; sel -> d at ss_hot and ss_cold from attempt 3), at tt the blocks bench figures of that code, and
+elsewhere the round-2 tables below (4-fin tap loads, marked r2). After: the code of commit 73bf239 with
+the junction lines and nothing else, its blocks bench at tt (`build/dev/slicer/base_blocks_tt`) and its
+`meas_digital.measure` and `ring.measure` at the other corners (scratch caller
+`build/dev/slicer/scratch/base_sd.py`, folders `build/dev/slicer/base_C`; ss_hot_rlo's digital figures
+are ss_hot's). Each cell is before -> after.
+
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|---|
+| mux_sel_d_ps | 20.6 -> 28.1 | 26.6 -> 37.2 | 26.6 -> 37.2 | 24.0 -> 33.7 | 17.3 r2 -> 23.1 | <= 20 at ss |
+| mux_clk_d_ps | 7.3 -> 10.4 | 9.5 r2 -> 14.4 | 9.5 r2 -> 14.4 | 8.8 r2 -> 13.1 | 6.2 r2 -> 8.9 | <= 10 at ss |
+| mux_data_d_ps | 18.0 r2 -> 25.6 | 22.8 r2 -> 33.6 | 22.8 r2 -> 33.6 | 20.5 r2 -> 30.3 | 15.5 r2 -> 21.2 | |
+| clkbuf_edge_ps | 8.3 -> 8.7 | 10.9 r2 -> 11.6 | 10.9 r2 -> 11.6 | 9.7 r2 -> 9.8 | 7.2 r2 -> 7.8 | <= 15 |
+| flop_setup_ps | 18.5 r2 -> 24.8 | 24.1 r2 -> 34.7 | 24.1 r2 -> 34.7 | 22.7 r2 -> 31.9 | 15.7 r2 -> 19.2 | |
+| capture slack, pair_wire 1 | 42.9 -> 34.9 | 33.7 -> 17.2 | 33.7 -> 17.2 | 36.0 -> 23.2 | 48.0 -> 44.9 | >= 10 |
+| ring_margin_ps | 47.4 -> 48.0 | 48.5 -> 49.3 | 48.5 -> 49.3 | 47.2 -> 48.6 | 46.3 -> 47.4 | >= 0 |
+
+The mux's d node carries its own stacks' drains and its loads' junctions: a drain now draws about as much
+charge as a gate (0.042 against 0.044 fF a fin, slvt, ss_hot; 0.012 fF without the geometry; scratch deck
+build/dev/slicer/scratch/cap), so the driver's 31 fins of drain (1.3 fF) joined d's 5 fF of loads. With
+the 42/30-fin driver they are 3 fF: an upsized driver buys less than it did.
+
+### What round 3 changed
+
+- **mux-latch driver** 18/13 -> 42/30 fins, local clkb inverter 10/4 -> 28/4, db's inverter 7/10 -> 4/5
+  (sweeps at ss_hot and ss_cold, build/dev/slicer/scratch/mv and sw). clk -> d 14.4 -> 8.6 ps at
+  ss_hot. The clock pin grew from 27 to 62 fins (3.9 fF of charge at tt), and xb's load with the
+  driver's gates: dp -> d is 1.5 ps slower than with 36/26 fins, which gave 9.3 ps at ss_hot, too close
+  to 10.
+- **clock buffer** 3/5 + 12/18 -> 4/6 + 16/24 fins: phase 0 with the larger mux clock pin had a 12.9 ps
+  edge at ss_hot (limit 15); now 11.1 ps.
+- **demux input flops** (xc0, xc1, xe1, xh2, xh3, xq6, xq7): master pass gate 1+1 -> 2+2 fins, master
+  inverter 1/2 -> 2/3 fins. With junctions and the decisions from their real drivers their setup at
+  ss_hot was 46.9 ps and the capture slack 2.6 ps (capture_check at ss_hot, build/dev/slicer/cap1-ss_hot);
+  now 25.1 ps and 22.6 ps. An slvt master inverter would give 2.8 ps more setup margin; not taken.
+- **sel -> d** is not met and was not attempted this round: 39.3 ps at ss_hot and ss_hot_rlo, 35.2 ps at
+  ss_cold (below). With the bench's real sources sel's own edge is slower than before, and the d node is
+  heavier; the tap-2 loop it serves has room (lane, tt: `tap2_loop_ps`).
+
+### Results (pair_wire = 1; the five locked corners)
+
+Commands, per corner C: `python3 build/dev/slicer/scratch/mine.py C build/dev/slicer/r1-C` (scratch caller,
+not committed, of `meas_digital.measure` and `ring.measure` as `benches/blocks.py` calls them, after the
+slicer's figures; output `build/dev/slicer/r1-C.out`), and `python3 benches/capture_check.py --corner C
+--at pair_wire=2 --dir build/dev/slicer/cap2w-C`.
+
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|---|
+| mux_sel_d_ps | 29.7 | 39.3 | 39.3 | 35.2 | 24.6 | <= 20 at ss (missed) |
+| mux_sel_db_ps | 37.3 | 50.2 | 50.2 | 44.9 | 30.3 | |
+| mux_clk_d_ps | 6.35 | 8.64 | 8.64 | 8.19 | 4.86 | <= 10 at ss |
+| mux_clk_db_ps | 14.6 | 19.9 | 19.9 | 18.4 | 11.5 | |
+| mux_data_d_ps | 27.6 | 36.7 | 36.7 | 32.6 | 22.8 | |
+| mux_func_ok | 1 | 1 | 1 | 1 | 1 | |
+| clkbuf_edge_ps | 8.22 | 11.13 | 11.13 | 9.25 | 6.90 | <= 15 |
+| clkbuf_delay_ps (buffer) / src (driver + buffer) | 15.1 / 28.5 | 20.1 / 38.4 | 20.1 / 38.4 | 18.1 / 34.8 | 12.3 / 22.8 | |
+| clkbuf_ma | 0.042 | 0.038 | 0.038 | 0.035 | 0.050 | |
+| flop_setup_ps / flop_hold_ps | 17.7 / 1.1 | 25.1 / 3.2 | 25.1 / 3.2 | 21.9 / 2.1 | 13.2 / 0.2 | |
+| demux_capture_slack_ps (pair_wire 1) | 41.4 | 22.6 | 22.6 | 30.5 | 47.0 | >= 10 |
+| capture_slack_ps at pair_wire 2 | 39.5 | 19.7 | 19.7 | 27.8 | 47.5 | >= 10 |
+| demux_ok | 1 | 1 | 1 | 1 | 1 | 1 |
+| demux_ma | 0.078 | 0.068 | 0.068 | 0.068 | 0.088 | 0.4 mW |
+| ring_margin_ps | 43.8 | 44.8 | 45.0 | 44.9 | 44.3 | >= 0 |
+| ring_errors (of 47) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+ss_hot and ss_hot_rlo differ only in rscale; the mux, clock buffer and demux have no resistor, so their
+figures are equal (the ring and the StrongARM see the summer's and the DACs' resistances).
+
+Twins (`spice/behav/`, same ports): the mux's and the clock buffer's constants were refitted to the tt
+column. With both twins in the same benches at tt (`UNAROLL_BEHAV=mux,clkbuf`, build/dev/slicer/
+twin-tt): sel -> d 29.9 ps (cell 29.7), clk -> d 6.28 (6.35), dp -> d 27.8 (27.6), clk -> db 14.5
+(14.6); clock edge 8.26 (8.22), buffer delay 15.3 (15.1). The demux twin was not re-run.
+
+### Planted faults on the round-3 netlists
+
+The junction lines and the round-3 sizes moved the lines that the two patches touch, so both were made
+again with the same slip: `tests/cases/r1_latch_transparent.patch` ties the gates of the mux-latch
+driver's clocked pair (Nd2p, Nd2n) to vss and vdd; `tests/cases/r2_wrong_edge.patch` captures d0 on ck90
+instead of ck180 (xc0). Each ran with its command from `signoff/unaroll.toml` at tt in a patched copy
+and in a clean one (`rsync -a --exclude build --exclude .git --exclude meas/build ./ COPY/`, then
+`patch -p1 < tests/cases/NAME.patch` in the patched copy; folders build/dev/slicer/faults/{r1,r2,clean},
+outputs beside them):
+
+| fault | command | patched copy | clean copy |
+|---|---|---|---|
+| r1_latch_transparent | `python3 benches/ring_check.py` | ring_margin_ps -16.3, 'ring: d[n-3] moved inside its window', exit 1 | 43.8 ps, 0 errors, exit 0 |
+| r2_wrong_edge | `python3 benches/capture_check.py --corner tt` | capture_slack_ps 3.75 (xc0), demux_ok 0, 'capture slack below 10 ps', exit 1 | 41.4 ps, demux_ok 1, exit 0 |
+
+## Round 2 (before the junction geometry)
+
+### Results
 
 All runs use the netlists as they stand (`spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`), at the
 five locked corners. Each corner ran in its own process, at most three processes at once, each ngspice
@@ -224,32 +361,31 @@ from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot
 | sel -> db | 33.5 | 34.0 |
 | clk -> db | 9.7 | 17.4 |
 
-## Plan budgets (shared architecture.md): met and not met
+## Budgets in round 2: met and not met
 
 - **mux sel -> d <= 20 ps at the slow corners: not met.** The figures are 26.3 ps at ss_hot and at
   ss_hot_rlo (6.3 ps over) and 23.8 ps at ss_cold (3.8 ps over). At tt it is 20.4 ps. At
   pair_wire = 2 it is 30.9 and 27.9 ps.
 - **mux latch clk -> d <= 10 ps at the slow corners: met.** The figures are 9.5 ps at ss_hot and
   ss_hot_rlo (0.5 ps under) and 8.8 ps at ss_cold (1.2 ps under).
-  - At pair_wire = 2 it is 12.2 ps at ss_hot and ss_hot_rlo and 11.1 ps at ss_cold, over 10 ps. The plan
-    states the budget at the corners, which have pair_wire = 1; it names pair_wire = 2 for the capture
-    slack.
-  - sel -> d plus clk -> d is 35.8 ps at ss_hot against the plan's 20 + 10 = 30 ps.
+  - At pair_wire = 2 it is 12.2 ps at ss_hot and ss_hot_rlo and 11.1 ps at ss_cold, over 10 ps. The
+    budget holds at the corners, which have pair_wire = 1; pair_wire = 2 is named for the capture slack.
+  - sel -> d plus clk -> d is 35.8 ps at ss_hot against the budgets' 20 + 10 = 30 ps.
 - **Tap-2 loop share.** The mux's part of the tap-2 loop is dp -> d, with sel already settled: 22.8 ps at
-  ss_hot and 20.5 ps at ss_cold, within the plan's t_mux + t_l = 30 ps. The loop itself was not run here.
+  ss_hot and 20.5 ps at ss_cold, within the budgets' t_mux + t_l = 30 ps. The loop itself was not run here.
 - **clkbuf 20-80 % edge <= 15 ps: met** at every corner (7.2 to 10.9 ps), at phase 0's loads. The bench
   stands two default dmx_ff (2+2-fin masters) for the demux's two flops on ck0, whose masters are 1+1
   fins: 8 fins against 6, on the heavy side.
 - **Capture slack >= 10 ps at every corner and at pair_wire = 2: met.** The least is 33.3 ps (ss_hot,
   pair_wire = 1).
 - **Demux 0.4 mW: met.** The most is 0.054 mW (ff_cold).
-- **Byte output valid <= 9.9 UI (the latency edge plan): not met by the demux share.** The plan puts
+- **Byte output valid <= 9.9 UI (the latency edge plan): not met by the demux share.** The edge plan puts
   the byte register's load at 9.5 UI (the ck90 edge 2 UI after b7) and allows 0.4 UI = 25 ps to output.
   - Measured from that ck90 edge to the last q/eq change: 51.6 ps at tt (0.8 UI) and 69.4 ps at ss_hot
     (1.1 UI).
   - This is clkb's own delay (up to 31 ps) plus the byte register's clock to q (up to 45 ps).
-  - The plan leaves 2.1 UI of margin under the 12 UI limit. latency_ui is a lane figure and was not run
-    here.
+  - The edge plan leaves 2.1 UI of margin under the 12 UI limit; the lane's latency_ui covers it (9.43 UI
+    at tt in round 3, build/dev/slicer/lane120).
 
 ### Why sel -> d is over (from the previous round's analysis, still the structure)
 

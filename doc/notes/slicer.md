@@ -2,10 +2,165 @@
 
 Blocks: `spice/strongarm.sp`, `spice/thrdac.sp`, `spice/trimdac.sp`; twins in `spice/behav/`; benches
 `benches/slicer_dac.sp`, `slicer_trip.sp`, `slicer_clkq.sp`, `slicer_aperture.sp`, the script
-`benches/meas_slicer.py` (`measure`, `h1_table`, `aperture`) and `benches/plot_slicer.py`
-(`doc/plots/slicer_h1.png`).
+`benches/meas_slicer.py` (`measure`, `h1_table`, `aperture`, `clk_q`) and `benches/plot_slicer.py`
+(`doc/plots/slicer_h1.png`). Ports are in `doc/interfaces.md`; the reason for each size stands beside
+the device in the netlists.
 
-## Round 2: simulation cost (device counts)
+## Design
+
+### StrongARM (23 devices)
+
+outp = 1 when (inp - inn) > thr, with thr = k (thp - thn) + offset and k = 1.52 at tt (the fin ratio
+12/8 = 1.5). A rising clk evaluates for 125 ps, a low clk resets for 125 ps, and the SR latch holds the
+decision meanwhile.
+
+The tail (clk) feeds node cs, which feeds the main pair (inp, inn) and the threshold pair (thn, thp) in
+parallel. Their drains xa and xb feed the cross-coupled NMOS, whose drains ra and rb meet the
+cross-coupled PMOS. Precharge PMOS hold ra, rb, xa and xb at vdd while clk is low, so every decision
+starts from the same state; when inp wins, xa and then ra fall. ra and rb drive two equal inverters (ia,
+ib): ia high sets outp = 1 through a cross-coupled inverter pair (an nmos pulls outn down), ib high
+resets it. Through the reset both inverters sit at one state whatever the latch holds, so a decision
+carries no memory of the last one (under 0.1 mV in round 1).
+
+The threshold pair (Ntha on side a with gate thn, Nthb on side b with gate thp) shares the main pair's
+drains and tail, so side a carries I(inp) + I(thn) and side b I(inn) + I(thp). The decision flips where
+I(inp) - I(inn) = I(thp) - I(thn): thr = 1.5 (thp - thn) while both pairs sit at one common mode. The
+common modes must match. Each decision starts with cs still high (it charges to about 0.38 V through the
+pairs during the reset), with the pairs in subthreshold, where their current ratio goes exponentially
+with the gate difference: a 25 mV lower thp/thn common mode gave k = 1.27 instead of 1.52. The DACs
+therefore hold thp/thn at the summer's 5/7 vdd by a resistor ratio. Both pairs are nmos_slvt (Id nearly
+linear in Vgs above 0.33 V once cs is down). The ratio is 1.5 because thp - thn can swing at most
+2 x (vdd - 5/7 vdd) = 0.38 V at 0.665 V while the error threshold's top code must reach 300 mV with h1's
+LSB at 1.6 mV or more; a larger ratio would cost offset (the threshold pair's mismatch counts k times)
+and more of the pairs' common-mode current, which slows the decision.
+
+Sizes are for the slow corners (ss, 0.665 V, 0 and 105 C): clk 50 % to SR output 50 % at most 40 ps
+for a 10 mV input, with the slice's loads (the mux-latch's 5/5-fin input inverter on outp and the
+slice's wires). Every net inside carries 0.15 fF*cscale*wire: wire = pair_wire for the speculative
+pairs, 1 for the error slicer. The input, threshold and clock wires are in the levels above.
+
+### thrdac (33 devices)
+
+thp - thn = +-(code x U), positive for s = 0, code = b7..b0, U = 1.879e-3 vdd on the nodes it shares
+with trimdac (1.25 to 1.38 mV over the corners): a ratio of resistors times vdd, so U follows neither
+rscale nor process nor temperature. h1's LSB at the slicer input is k U, 2.0 to 2.3 mV.
+
+Two resistor networks of 9 kohm x rscale Thevenin resistance each. Node a takes, for every bit j, a
+resistor R/2^j (R = 8.545 Mohm) from the bit's buffered true level p_j; node b takes the same resistors
+from its complement o_j; fixed resistors put both at 5/7 vdd at code 0. Each bit raises a exactly as
+far as it lowers b: a - b = 2 vdd (g/G) code = 2.1065e-3 vdd x code open-circuit, and a + b stays fixed
+(k moves 0.66 %/mV with a common-mode difference). The network is linear and monotonic by construction,
+and the transistors only connect resistors to vdd or vss, so their threshold mismatch reaches the
+levels only through on-resistances of 0.1 to 0.6 % of the resistors. Four lvt PMOS switches (24 fins)
+send a to thp and b to thn for s = 0, the other way for s = 1; they add 0.45 kohm (0.65 kohm at ss
+105 C). 40 fF on each of thp and thn hold them against the kickback and set their kT/C noise (0.7 mV
+rms at the slicer input). iref is not used; a 10 kohm resistor keeps the port defined.
+
+Code buffers. Each code input drives only gates: stage 1 (o_j = !b_j) drives node b's resistor and
+stage 2 (p_j = b_j) node a's. b7..b3 have CMOS stages in both places, b2..b0 an nmos with a pull-up of
+R_j/10 as stage 2 (b0 as stage 1 too), which saves a device a bit at 0.8 to 3.3 uA while its nmos is on
+and makes each of these steps about 1.3 % short of its weight; the larger bits would draw 6 to 105 uA,
+so they keep CMOS. The CMOS stages have 4 times the round-2 fins (b7: 64/96), because node a now sits
+behind a transistor too: a's bits are all low at code 0 and b's all high, so their on-resistances, which
+do not follow rscale, shift a and b apart as 5/7 and 2/7 of their error, and with the round-2 sizes the
+code-0 threshold moved from 0.18 mV at tt to 0.94 mV at ss_hot_rlo (at the nodes; `dac1-*` below).
+
+### trimdac (21 devices)
+
+The same mechanism at a tenth of the conductance: 76 kohm x rscale networks (R = 18.38 Mohm), bits b5..b2
+complementary as in thrdac, b1 and b0 on node b alone at twice the conductance (their common mode ripples
+by +-0.5 mV at the nodes; the fixed resistors centre it on 5/7 vdd), the same sign switches (6 fins). On
+thp/thn it sits in parallel with thrdac: it moves them by 10.8 % of its open-circuit step (Ut = 0.893e-3
+vdd a code) and takes 10.8 % of thrdac's. Its code buffers follow thrdac's rule: b5 and b4 CMOS in both
+stages, b3 and b2 an nmos with an R_j/10 pull-up as stage 2, b1 and b0 one such stage each.
+
+Why voltage mode, PMOS switches and these limits: see round 2 below (current steering needs three
+devices a bit before reference and sign; an nmos switch is off at the top error codes; node a reaches
+0.983 vdd at code 255 and the trim needs 9.5 % of the nodes' conductance).
+
+## Round 3: junction geometry, buffered codes, real sources and loads
+
+Three changes reached the slicer together: every transistor carries its junction geometry
+(`doc/interfaces.md`), the DACs buffer their code bits, and the benches drive and load the StrongARM as
+the lane does (its clock from the clock buffer at phase 0's loads, fed by the bench's clock driver; its
+inputs behind the summer's output resistance; its outputs into the mux-latch).
+
+### What the junction areas took (old benches and netlists)
+
+Before: the sign-off run of `.ci/run` on commit 9fe98fb (its datasheet), and for the StrongARM's clock to
+output the round-2 table below (the StrongARM did not change between them). After: the code of commit
+73bf239 with the junction lines and nothing else, its blocks bench at tt (`python3 benches/unaroll.py
+blocks --corner tt --dir build/dev/slicer/base_blocks_tt`) and its `meas_slicer.measure` at the other
+corners (scratch caller `build/dev/slicer/scratch/base_sd.py`, folders `build/dev/slicer/base_C`).
+Each cell is before -> after.
+
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| sa_clk_q_ps | 19.5 -> 27.7 | 26.1 -> 37.5 | 26.1 -> 37.5 | 24.6 -> 35.0 | 15.2 -> 21.5 |
+| h1_zero_mv | 0.08 -> 0.12 | 0.21 -> 0.01 | 0.23 -> 0.23 | 0.13 -> 0.13 | 0.23 -> 0.23 |
+| h1_max_mv | 125.8 -> 125.8 | 119.2 -> 118.8 | 119.0 -> 118.6 | 119.5 -> 119.1 | 132.2 -> 132.2 |
+| h1_step_max_mv | 2.04 -> 2.06 | 1.94 -> 1.94 | 1.94 -> 1.92 | 1.95 -> 1.94 | 2.17 -> 2.15 |
+| err_thr_max_mv | 459.8 -> 482.2 | 445.8 -> 459.2 | 445.2 -> 458.4 | 437.9 -> 460.3 | 483.3 -> 502.5 |
+| trim_range_mv | 59.8 -> 59.8 | 57.1 -> 57.2 | 57.9 -> 57.8 | 56.9 -> 56.9 | 62.3 -> 62.3 |
+
+The StrongARM's clock to output grew by 40 to 44 % (the SR latch's second output and the buffers, each
+loaded by its own drains); the DAC figures, which are DC, hardly moved, except the error threshold's top
+code, 3 to 5 % higher (cause not pursued).
+
+### What round 3 changed
+
+- **SR latch and buffers in slvt, 4/8 fins** (from lvt 3/6; buffers 3/5 from lvt 2/4). With the
+  mux-latch's 5/5-fin slvt input inverter on outp in place of the old AOI22 stand-in (2/2 fins of lvt),
+  the junctions and the real clock gave 39.2 ps at ss_hot; the outp rise through the latch's pmos was
+  11.5 ps of it. Now 33.7 ps (`slicer_clkq.sp`, sweep in build/dev/slicer/scratch/sw). An nmos pull-up
+  on each output driven by ia/ib would save 2.6 ps more at two devices a StrongARM; not taken.
+- **Code buffers** in both DACs (above). Devices: thrdac 20 -> 33, trimdac 13 -> 21; in the lane's nine
+  pairs 297 -> 486, and the lane's rx from 1,061 to 1,250 BSIM-CMG devices (count of the netlists'
+  instances).
+- **The N slicer's table.** `slicer_dac.sp` solves every h1 code at s = 1 too, and `slicer_trip.sp`
+  bisects four N codes (16, 32, 48, 63) in the same run; one trip-point curve in thp - thn through the
+  points of both signs gives both tables. `h1_table(corner, dir, n_table=list)` fills the N table beside
+  the P table it returns; `measure` gives the h1 rows as the worse of the two slicers. Cost: 37 % more
+  bisection cycles, about 10 CPU-s a corner.
+- **Real sources and loads** in the three slicer benches (`doc/interfaces.md`, "Bench sources and
+  loads"). With them the threshold gain k at the slow corners rose from 1.51 to 1.59 (h1's LSB at
+  ss_hot 1.98 mV, not 1.89; U did not move); the input behind the summer's output and the buffered clock
+  were not separated. The aperture is read at the StrongARM's pins: 2.1 to 4.3 ps after the clock's
+  50 % (-0.3 to 1.6 ps with ideal inputs at the pins).
+
+### Results (pair_wire = 1; the five locked corners)
+
+Commands, per corner C: `python3 build/dev/slicer/scratch/mine.py C build/dev/slicer/r1-C` (a scratch
+caller, not committed, of `meas_slicer.measure` with both tables, `meas_slicer.aperture`,
+`meas_digital.measure` and `ring.measure`, exactly as `benches/blocks.py` calls them; output
+`build/dev/slicer/r1-C.out`). Each corner 6 to 7 CPU-minutes, two at a time.
+
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|---|
+| h1_zero_mv (worse of P, N) | 0.15 | 0.29 | 0.50 | 0.19 | 0.16 | <= 2 |
+| h1_max_mv (code 63) | 134.0 | 125.2 | 123.9 | 125.7 | 144.6 | >= 100 |
+| h1_step_max_mv | 2.40 | 2.25 | 2.24 | 2.24 | 2.59 | <= 4 |
+| h1_step_min_mv | 2.03 | 1.90 | 1.88 | 1.92 | 2.20 | >= 0 |
+| h1_lsb_mv (P) | 2.13 | 1.98 | 1.96 | 1.99 | 2.29 | 1.6 to 4.0 |
+| h1p_zero_mv / h1n_zero_mv | 0.003 / 0.15 | 0.29 / 0.005 | 0.50 / 0.17 | 0.19 / 0.05 | 0.06 / 0.16 | |
+| err_thr_max_mv (255) | 531.1 | 487.1 | 482.8 | 492.6 | 579.9 | >= 300 |
+| trim_range_mv | 62.8 | 59.3 | 59.4 | 59.3 | 66.8 | >= 40 |
+| thr_cm_v | 0.5005 | 0.4755 | 0.4755 | 0.4755 | 0.5255 | |
+| dac_uw (both DACs, trim -63, h1 0) | 30.9 | 23.7 | 35.3 | 23.2 | 28.4 | |
+| sa_clk_q_ps (10 mV) | 25.2 | 33.7 | 33.6 | 31.1 | 20.0 | <= 40 at ss |
+| sa_clk_q_1mv_ps | 28.8 | 39.8 | 39.6 | 36.0 | 22.9 | |
+| sa_aperture_ps (at the pins) | 2.95 | 4.03 | 3.91 | 4.29 | 2.10 | |
+| sa_kick_mv / cm (three StrongARMs on one summer) | 8.3 / 39 | 9.7 / 31 | 7.1 / 22 | 9.0 / 32 | 9.2 / 60 | |
+| sa_uw | 26.7 | 24.4 | 24.4 | 21.6 | 32.1 | |
+
+The DAC alone at DC, with the round-2 code-buffer sizes and then these (`python3 benches/unaroll.py deck
+benches/slicer_dac.sp --corner C --dir build/dev/slicer/dacK-C`, K = 1, 2): code-0 offset at the nodes
+0.18 / 0.94 mV (tt / ss_hot_rlo) with the round-2 sizes, 0.06 / 0.27 mV now; adjacent steps 0.97 to 1.14
+of an LSB; the N slicer's code 63 within 0.04 to 0.12 mV of the P slicer's mirror.
+
+## Round 2 (before the junction geometry)
+
+### Simulation cost (device counts)
 
 | block | round 1 | round 2 | target | in the lane (x9) |
 |---|---|---|---|---|
@@ -20,41 +175,8 @@ dev deck `build/dev/slicer/r2/comp`) took 6.3 CPU-s with the round-1 DACs and 3.
 No clear saving was found in the StrongARM (every device has a job: the xa/xb precharge and the buffer
 inverters keep it free of memory, the latch's NMOS make the hold static); it is unchanged.
 
-## Design in one page
 
-- **StrongARM** (23 devices, unchanged): NMOS slvt main pair 8 fins, threshold pair 12 fins (k = 12/8)
-  on the same drains and tail (20 fins), cross-coupled NMOS 12 / PMOS 4 fins, precharge of ra, rb, xa,
-  xb. ra/rb drive two equal inverters, which set and reset a cross-coupled inverter latch (outp, outn)
-  through 6-fin NMOS. outp = 1 when inp - inn > k (thp - thn).
-- **thrdac** (20 devices): two resistor networks of 9 kohm x rscale Thevenin resistance each. Node a
-  takes, for every bit j, a resistor R/2^j (R = 8.545 Mohm) from the code input b_j itself; node b the
-  same resistors from b_j's inverter (lvt, sized so that its on-resistance is about 0.5 % of its
-  resistor; the resistor is shortened by that on-resistance at tt). Fixed resistors put a and b at
-  5/7 vdd at code 0. Each bit then raises a exactly as far as it lowers b: a - b = 2.1065e-3 vdd x code
-  open-circuit, a + b fixed. Four lvt PMOS switches (24 fins) send a/b to thp/thn or thn/thp (the sign);
-  s is inverted by one nmos with a 1 Mohm pull-up; b0's inverter is an nmos with an R/10 pull-up.
-  40 fF on thp and thn. iref is not used (a 10 kohm resistor sinks what is pushed into it).
-- **trimdac** (13 devices): the same at a tenth of the conductance (76 kohm x rscale networks, R =
-  18.38 Mohm), bits b5..b2 complementary as in thrdac, b1 and b0 on node a only (twice the
-  conductance: no inverter, common mode ripples by +-0.5 mV at the nodes), the same sign switches
-  (6 fins). On thp/thn it sits in parallel with thrdac: it moves them by 10.8 % of its own step
-  (Ut = 0.893e-3 vdd a code) and takes 10.8 % of thrdac's (U = 1.879e-3 vdd a code, the round-1 U).
-- Everything is a resistor ratio times vdd: U, Ut and the common mode do not follow rscale, process or
-  temperature (round 1: a servo made U independent of R; the common mode was the servo's).
-  k = 1.52 at every corner as before; h1 LSB = k U = 1.88 to 2.10 mV.
-- Why not current steering: an offset-binary steering cell is 3 devices a bit (mirror + two
-  steering devices, so that the common mode does not move with the code): 24 for 8 bits before
-  reference, cancel and sign. Voltage mode needs only the complement of each bit (one inverter) and
-  takes the other half from the code input.
-- Why PMOS sign switches: a node at the top error code sits within 20 mV of vdd at ss, where an nmos
-  switch with its gate at vdd is off; a PMOS with its gate at 0 passes every level from 0.3 V to vdd
-  (20 to 50 kohm a fin at 0.3 V, lvt). lvt, not slvt: an off switch (0.35 V across at the top code)
-  leaks 1.5 nA a fin at ss 105 C, slvt six times that.
-- Limits of the scheme: node a reaches 0.983 vdd at code 255 (U could grow by 1.7 % at most); the trim
-  needs at least 9.5 % of the nodes' conductance to reach its top code within the rails, which is what
-  costs thrdac its 10.8 %.
-
-## Results (pair_wire = 1; the five locked corners)
+### Results (pair_wire = 1; the five locked corners)
 
 Command, per corner: `cd /work/main && python3 benches/meas_slicer.py --corner C --aperture --table`
 (output in `build/dev/slicer/res_C.txt`; run folder `build/dev/slicer/meas-C`; 22 to 32 CPU-s a corner,
@@ -217,13 +339,10 @@ Round 2 (the resistive DACs):
   nodes" becomes: thrdac presents 5/7 vdd +- code U/2 (open circuit 2.1065e-3 vdd a code) behind
   9 kohm x rscale, trimdac 5/7 vdd +- code Ut/2 (open circuit 8.27e-3 vdd a code) behind 76 kohm x
   rscale; on the joined nodes U = 1.879e-3 vdd, Ut = 0.893e-3 vdd.
-- **Code inputs carry DC current** (b7..b0 of thrdac, b5..b0 of trimdac): they drive node a's resistors.
-  At most 9 uA on an error DAC's b7 at tt (12 uA at R x0.8 and 0.735 V), 2.6 uA on b5 per h1 thrdac;
-  h1_5 feeds eight thrdacs, so up to 21 uA.
-  The lane drives codes from sources, so nothing changes in simulation, but the lane's energy (vdd's
-  current only) leaves out what the code sources deliver: 8 uW at tt with h1 43, T 151 and mixed trims,
-  against 2.76 mW of static rx current. s and ts drive gates only. A register driving these inputs
-  needs about 1 kohm or less of on-resistance (b7: 0.8 of an LSB at code 128 then).
+- **Code inputs drive gates only** (round 3). In round 2 they drove node a's resistors and carried DC
+  current (up to 21 uA on h1_5, which feeds eight thrdacs), so the register's output resistance
+  entered the bit weights and the code sources' power was missing from the lane's energy. Now each bit
+  is buffered inside the DAC on its supply, and the DACs' whole current is in vdd's.
 - **iref of thrdac and trimdac is no longer used.** The port stays, sunk by 10 kohm inside. slice.sp's
   Iithp, Iithn, Iitrp, Iitrn and errslice's two 20 uA sources can go: 18 x 20 uA x 0.7 V = 252 uW of the
   lane's energy (about 0.016 pJ/bit at 16 Gb/s). If they stay, nothing breaks.
@@ -245,17 +364,25 @@ Round 2 (the resistive DACs):
 - The error threshold's INL (against code 64's slope) is the StrongARM's: the DAC is linear within
   0.6 %; the StrongARM's main pair compresses at +-230 mV around 0.5 V. In the range the error slicer
   uses (T <= 300 mV, code <= about 150) it is within 1 to 5 %.
-- Blocks bench cost: `measure` is 22 to 32 CPU-s a corner (DAC DC 2.5 s, trip 20 s, clk-q 3 s).
+- Blocks bench cost: `measure` and `aperture` are 44 to 65 CPU-s a corner in round 3 (DAC DC 5 s, trip
+  30 s, clk-q 11 s, aperture 4 s; round 2: 22 to 32 CPU-s).
 
 ## Not done
 
 - The project's mismatch bench and its trim search (the 16-seed runs above size the trim and the DACs).
 - Noise: not simulated (kT/C of thp/thn with 40 fF: about 0.7 mV rms at the slicer input, estimated).
-- Kickback into a real summer (the bench drives through a bare 1.2 kohm, no summer capacitance).
-- The aperture with the real DACs in the transient (ideal thp = thn at 5/7 vdd there).
-- The lane itself (not run here; the DACs' operating point in it was checked, above).
+- Kickback into a real summer: the benches drive through the summer's output resistance and 2 fF (round
+  3), not the summer itself.
+- The aperture with the real DACs in the transient (thp = thn at 5/7 vdd behind the DACs' resistance).
+- The memory check (a decision after a forced 1 against one after a forced 0) with the slvt SR latch
+  and buffers: not re-run (round 1: under 0.1 mV).
+- The N slicer's table is in `h1_table`'s n_table; the lane (benches/lane.py) still writes the P table
+  for both slicers.
 
 ## Behavioural twins
+
+The twins keep their ports. Round 3 refitted the StrongARM twin's k (1.62) and output RC (35 ps) to
+the tt figures above, not re-run against the transistors; the table below is round 2's.
 
 `spice/behav/strongarm.sp` (master-slave sampler at clk's 50 %, k = 1.52, 25 ps output RC, input
 capacitances estimated), `thrdac.sp` (5/7 vdd +- code x 2.1065e-3 vdd / 2 behind 9 kohm x rscale +
