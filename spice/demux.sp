@@ -54,7 +54,7 @@ Nwp clkwb clkw vdd vdd pmos_lvt l=21n nfin=2
 * b0, b4 and their error bits on every ck180 edge, b1 and b5 on every ck270 edge. The flops that take
 * the decisions and e have 2+2-fin master pass gates and 2/3-fin master inverters: with 1+1 and 1/2
 * fins their setup grew to 47 ps at ss_hot once every junction counted and the decisions came from
-* their real drivers, which left 2.6 ps of capture slack (25 ps now)
+* their real drivers, which left 2.6 ps of capture slack at ss_hot (22.6 ps now)
 xc0 d0 ck180 ck0 c0 vdd vss dmx_ff wgm=2 wmn=2 wmp=3
 xc1 d1 ck270 ck90 c1 vdd vss dmx_ff wgm=2 wmn=2 wmp=3
 xe1 e ck180 ck0 e1 vdd vss dmx_ff wgm=2 wmn=2 wmp=3

@@ -3,9 +3,11 @@
 
 * ---- code buffers ----
 * Each code input drives only gates: stage 1 (o = !b) drives node b's resistor and stage 2, stage 2
-* (p = b) drives node a's. Both stages are lvt with an on-resistance about 0.5 % of their resistor, and
-* each resistor is R/2^j less that on-resistance at tt, so a's and b's levels match at code 0.
-* b7: 16 n / 24 p fins, 0.32 kohm at tt, 0.46 kohm at ss 105 C
+* (p = b) drives node a's. Both are lvt, each resistor is R/2^j less its stage's on-resistance at tt,
+* and the on-resistance is 0.1 to 0.15 % of the resistor on b7..b4: at code 0 a's bits are all low and
+* b's all high, so on-resistances, which do not follow rscale, shift a and b apart; at 0.5 % (a quarter
+* of these fins) the code-0 threshold moved by 0.76 mV from tt to ss_hot_rlo at the nodes, now 0.21.
+* b7: 64 n / 96 p fins, 0.08 kohm at tt
 Ni7n o7 b7 vss vss nmos_lvt l=21n nfin=64
 + asej=5.702e-14 adej=5.702e-14 psej=4.224e-06 pdej=4.224e-06
 Ni7p o7 b7 vdd vdd pmos_lvt l=21n nfin=96
@@ -39,7 +41,7 @@ Nq4n p4 o4 vss vss nmos_lvt l=21n nfin=8
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Nq4p p4 o4 vdd vdd pmos_lvt l=21n nfin=12
 + asej=1.069e-14 adej=1.069e-14 psej=7.92e-07 pdej=7.92e-07
-* b3: one fin is 0.6 % of its resistor; the pmos 2 fins for 0.4 %
+* b3: 3/6 fins, 0.2 % of its resistor
 Ni3n o3 b3 vss vss nmos_lvt l=21n nfin=3
 + asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
 Ni3p o3 b3 vdd vdd pmos_lvt l=21n nfin=6
@@ -48,7 +50,7 @@ Nq3n p3 o3 vss vss nmos_lvt l=21n nfin=3
 + asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
 Nq3p p3 o3 vdd vdd pmos_lvt l=21n nfin=6
 + asej=5.346e-15 adej=5.346e-15 psej=3.96e-07 pdej=3.96e-07
-* b2, b1: stage 1 one fin each (0.15 to 0.3 %)
+* b2, b1: stage 1 3/3 fins (0.05 to 0.1 %)
 Ni2n o2 b2 vss vss nmos_lvt l=21n nfin=3
 + asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
 Ni2p o2 b2 vdd vdd pmos_lvt l=21n nfin=3
@@ -60,7 +62,8 @@ Ni1p o1 b1 vdd vdd pmos_lvt l=21n nfin=3
 * b2..b0 stage 2, and b0's stage 1: an nmos with a pull-up of a tenth of its resistor, one device
 * instead of two. With the nmos off the branch is R + R/10 to vdd, so each of these steps comes out
 * about 1.3 % short of its weight (0.03 mV on b0). Each pull-up draws 0.8 to 3.3 uA while its nmos is
-* on; the larger bits would draw 6 to 105 uA, so they keep CMOS stages.
+* on; the larger bits would draw 6 to 105 uA, so they keep CMOS stages. 4 fins keep the low level at
+* 0.3 % of vdd (b0's stage 1, 1 fin, drives node b only through 8.5 Mohm).
 Nq2n p2 o2 vss vss nmos_lvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Rpq2 vdd p2 {213.62k*rscale}

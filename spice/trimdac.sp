@@ -5,7 +5,7 @@
 * Each code input drives only gates. b5..b2: stage 1 (o = !b) drives node b's resistor, stage 2
 * (p = b) node a's; b1 and b0: stage 1 alone drives node b at twice the conductance. Each resistor
 * is R/2^j less its stage's on-resistance at tt.
-* b5: 2 fins (0.55 % of 574 kohm); stage 2 CMOS, since a pull-up would draw 12 uA
+* b5: 8/8 fins (0.14 % of 574 kohm, as thrdac's MSBs); stage 2 CMOS, since a pull-up would draw 12 uA
 Ni5n o5 b5 vss vss nmos_lvt l=21n nfin=8
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Ni5p o5 b5 vdd vdd pmos_lvt l=21n nfin=8
@@ -14,7 +14,7 @@ Nq5n p5 o5 vss vss nmos_lvt l=21n nfin=8
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
 Nq5p p5 o5 vdd vdd pmos_lvt l=21n nfin=8
 + asej=7.128e-15 adej=7.128e-15 psej=5.28e-07 pdej=5.28e-07
-* b4: one fin; stage 2 CMOS (a pull-up would draw 6 uA)
+* b4: 4/4 fins; stage 2 CMOS (a pull-up would draw 6 uA)
 Ni4n o4 b4 vss vss nmos_lvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Ni4p o4 b4 vdd vdd pmos_lvt l=21n nfin=4
@@ -23,7 +23,7 @@ Nq4n p4 o4 vss vss nmos_lvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nq4p p4 o4 vdd vdd pmos_lvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
-* b3, b2: stage 1 one fin each
+* b3, b2: stage 1 2/2 fins
 Ni3n o3 b3 vss vss nmos_lvt l=21n nfin=2
 + asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni3p o3 b3 vdd vdd pmos_lvt l=21n nfin=2
@@ -32,8 +32,8 @@ Ni2n o2 b2 vss vss nmos_lvt l=21n nfin=2
 + asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 Ni2p o2 b2 vdd vdd pmos_lvt l=21n nfin=2
 + asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
-* b3, b2 stage 2 and b1, b0: an nmos with a pull-up of a tenth of its resistor (one device, as in
-* thrdac): 0.7 to 3 uA while the nmos is on, each step about 1.3 % short of its weight
+* b3, b2 stage 2 and b1, b0: an nmos of 4 fins with a pull-up of a tenth of its resistor (one device,
+* as in thrdac): 0.7 to 3 uA while the nmos is on, each step about 1.3 % short of its weight
 Nq3n p3 o3 vss vss nmos_lvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Rpq3 vdd p3 {229.79k*rscale}

@@ -158,6 +158,10 @@ benches/slicer_dac.sp --corner C --dir build/dev/slicer/dacK-C`, K = 1, 2): code
 0.18 / 0.94 mV (tt / ss_hot_rlo) with the round-2 sizes, 0.06 / 0.27 mV now; adjacent steps 0.97 to 1.14
 of an LSB; the N slicer's code 63 within 0.04 to 0.12 mV of the P slicer's mirror.
 
+Plot (`doc/plots/slicer_h1.png`, the P slicer's table at the five corners): the outputs above copied to
+`build/dev/slicer/plot/res_C.txt`, then `python3 benches/plot_slicer.py --results
+build/dev/slicer/plot/res_tt.txt ... res_ff_cold.txt --out build/dev/slicer/plot`.
+
 ## Round 2 (before the junction geometry)
 
 ### Simulation cost (device counts)
@@ -210,9 +214,8 @@ StrongARM rows are the same run for run (its netlist did not change). thr_cm_v s
 by design: the trim's common mode is centred over its b1 b0 codes. dac_uw now also counts the power
 that the code inputs deliver (they drive the node-a resistors); 28 uW of it is the two irefs' 20 uA,
 which the DACs no longer need. ss_hot and ss_hot_rlo share the StrongARM figures (no resistor in it).
-Plot (`doc/plots/slicer_h1.png`): `python3 benches/plot_slicer.py --results
-build/dev/slicer/res_tt.txt build/dev/slicer/res_ss_hot.txt build/dev/slicer/res_ss_hot_rlo.txt
-build/dev/slicer/res_ss_cold.txt build/dev/slicer/res_ff_cold.txt`.
+The round-2 plot came from these outputs (`python3 benches/plot_slicer.py --results
+build/dev/slicer/res_tt.txt ... res_ff_cold.txt`); round 3 replaced it.
 
 DAC alone at DC (`python3 benches/unaroll.py deck benches/slicer_dac.sp --corner C`, 2.5 CPU-s):
 thp - thn at code 0 is 0.010 / 0.073 / 0.217 / 0.017 / -0.085 mV; U = 1.3145 / 1.2471 / 1.2440 /
