@@ -106,7 +106,7 @@ Cdhcf dhcf 0 {1f*cscale+3f}
 Cdhdr dhdr 0 {1f*cscale+3f}
 Cdhdf dhdf 0 {1f*cscale+3f}
 
-* the flops as the demux has them on its inputs (1+1-fin master pass gate)
+* the flops as the demux has them on its inputs (2+2-fin master pass gate, 2/3-fin master inverter)
 xsbr dsbr ck ckb qsbr vdd 0 dmx_ff wgm=2 wmn=2 wmp=3
 xsbf dsbf ck ckb qsbf vdd 0 dmx_ff wgm=2 wmn=2 wmp=3
 xscr dscr clkb clkbb qscr vdd 0 dmx_ff wgm=2 wmn=2 wmp=3

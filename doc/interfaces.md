@@ -18,7 +18,7 @@ results; results name their runs in the datasheet and the blocks' notes.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
   of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
 
-## Ports of the leaf blocks in this part
+## Ports of the slicer and the digital blocks
 
 | block | ports (in order) | notes |
 |---|---|---|
