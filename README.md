@@ -68,8 +68,10 @@ described in `doc/training.md`, with its lint, reset test and unit tests in `mak
 (`benches/fits.py`): it trains the logic at each CTLE code, reports training time and flags, the inner eye
 and the bathtub, and replays a lane run for the comparison. No bench runs it under the sign-off yet, and
 the benches that measure the chain's compression and the StrongARMs' kickback for it are not built, so its
-rows (training time, horizontal eye, model agreement) stay in `signoff/pending`. Not built yet either: the
-logic's Verilator bench and its flow, and the mismatch bench (offset after trim).
+rows (training time, horizontal eye, model agreement) stay in `signoff/pending`. The logic's bench
+(`tb/logic/`, `make logic-bench`, bench `logic` of the sign-off) closes the logic's loops around the model's
+lane in fourteen scenarios (doc/training.md, the logic bench). Not built yet: the logic's flow, and the
+mismatch bench (offset after trim).
 
 ## Benches
 
@@ -95,6 +97,7 @@ make model-plots  # the model's sweep over the CTLE codes on FITS, its bathtub a
 make lint       # Verilator lint of rtl/, every warning on
 make rtl-reset  # Icarus reset test of the logic: no unknown output after reset, clock running and stopped
 make rtl-unit   # the logic's unit tests (tb/unit): PRBS checkers, training on a toy lane
+make logic-bench  # the logic's bench (tb/logic): the Verilated logic in closed loop with the model's lane
 make regs       # the register block and doc/registers.md from rtl/regs.rdl (regs-check: they are current)
 ```
 
@@ -114,12 +117,12 @@ logic Verilator 5, Icarus Verilog 13 and Yosys with its built-in `read_slang`.
 
 ## Where things are
 
-- `spice/` blocks; `rtl/` the logic (SystemVerilog, registers in `rtl/regs.rdl`); `tb/` its reset test and
-  unit tests; `benches/` ngspice decks and the bench script (`benches/unaroll.py`: blocks, lane);
+- `spice/` blocks; `rtl/` the logic (SystemVerilog, registers in `rtl/regs.rdl`); `tb/` its reset test, unit
+  tests and bench (`tb/logic`); `benches/` ngspice decks and the bench script (`benches/unaroll.py`: blocks, lane);
   `meas/` the C++ eye, error, latency, slack and energy measurement with its ctest tests; `model/` the
   C++ model around the Verilated logic, with its ctest tests;
   `signoff/` the configuration (`unaroll.toml`), the locked limits and `pending`; `tests/cases/`
-  planted bugs (patches applied to a copy by the sign-off).
+  planted bugs (patches applied to a copy by the sign-off) and the logic bench's fit files.
 - `doc/datasheet.md` the datasheet; `doc/interfaces.md` ports and codes; `doc/training.md` the logic's
   design (ports, training sequence, registers' use); `doc/model.md` the model, its fit file and results; `doc/registers.md` the register map (generated); `doc/review.md` the design review table; `doc/design-notes.md` each
   design failure, its cause and fix; `doc/notes/` the blocks' full notes; `doc/attempts/` attempts at

@@ -37,8 +37,10 @@ the slicer's offset and DAC gain error. Positive trim and threshold codes raise 
 transistors. The jitter enters through the pulse's slope, to first order: at 0.5 ps rms the second-order term,
 half the jitter's variance times the sum of the cursors' curvatures, is under 0.06 mV at tt. The slope sum
 takes the first 16 post-cursors, beyond which the slope sums to under 0.02 mV/ps on the tt lane. With `cal` on
-the slicer inputs see no data: x_n = 0, so each slicer sees its noise and offset alone. The mux draws only the
-decision it passes on, which has the same statistics as drawing both.
+the slicer inputs see no data: x_n = 0, so each slicer sees its noise and offset alone. The logic bench
+scales x_n by a factor that it sets (`Lane::set_input_scale`, 1 otherwise) for a far end gone idle behind
+the AC coupling. The mux draws only the decision it passes on, which has the same statistics as drawing
+both.
 
 The linear sample is a sum over a window of up to 7 precursors and the post-cursors to the end of the pad
 pulse (64 UI after its peak, about 69 bits in all). The model refuses a pulse whose cursors outside the

@@ -289,27 +289,71 @@ Yosys reads and synthesises `rtl/` with `read_slang` (`synth -top unaroll_logic`
 slang front end reports no warning: 6,490 generic cells, 947 of them flops. After `synth -flatten` and `abc` on two-input gates, the
 longest register-to-register path is 28 gates, from the adaptation timer through the next-state logic.
 These commands are not committed; the logic's flow will time it at 1 GHz. Verilator also builds the top
-as C++ (`verilator --cc --build -Wall rtl/lint.vlt`, the sources of `make lint`), as the logic bench will.
+as C++ (`verilator --cc --build -Wall rtl/lint.vlt`, the sources of `make lint`), as the logic bench does.
 
-## Hooks for the logic bench
+## The logic bench
 
-The logic bench (Verilator, around the C++ model of the lane) is not built. The logic gives it:
+The logic bench (`tb/logic/`, C++17) closes the logic's loops around the model of the lane. The
+Verilated `rtl/` drives the lane's codes, the model's lane (`model/`, doc/model.md) slices the far end's
+bits at those codes, and the decisions go back to the logic a word at a time, so that calibration,
+adaptation, the loss-of-signal gate and the PRBS checkers run as they will on the transistors. It links
+the model's own libraries, built from `model/` as they stand: `unaroll_lane` and `unaroll_logic` (the
+Verilated logic with its driver of ports and APB4).
 
-- the ports above, with every code and flag registered on the rising edge of `clk`, so the model reads
-  them once a word clock and drives the next word's bytes on the two edges;
-- the `status`, `train_cycles`, `levels`, `taps`, `threshold` and `trim` registers for the state, the
-  time to TRAINED (row `train_time`) and the flags (row `train_flags`);
-- the timing, time-out, dead-zone and rate registers, which a scenario may shorten, as the unit test
-  shortens the adaptation time-out;
-- manual mode, which holds any set of codes, cal and forces on the lane;
-- the PRBS select, clear, lock and count.
+```
+make logic-bench                            # builds build/logic-bench from source and runs every case
+build/logic-bench/logic_bench --case NAME   # one case; --tt, --cold, --hot FITS name other fit files
+signoff sim signoff/unaroll.toml logic      # the same, as the sign-off runs it (bench logic)
+```
 
-The bench owes these scenarios: a pair at +20 and -20 mV of offset, both trimmed to within 8 mV; a slicer
-beyond the trim's reach, ending in FAILED with its `cal_fail`; adaptation with L = 3 and noise converging;
-an idle far end (zeros) and a 1010 far end, both raising `adapt_fail` and never TRAINED; a far end idle
-after TRAINED and then sending again, with the codes held, `los` raised and the eye kept; PRBS7 and PRBS31
-lock and error counts, and no lock on zeros; and the registers. The model owes a run trained with the 0 C
-fits, moved to the 105 C fits with the loops running, with its eye checked.
+**The loop** (`tb/logic/loop.cpp`). Each word clock the lane decides 16 bits at the codes that the
+logic's ports showed after the last one; the word waits in a pipe of L - 1 words, so that the first word
+sliced with a new code reaches the logic's word register L = 3 word clocks after the code changed (the
+latency above); the logic takes the earlier byte on the falling edge of `clk` and the later one on the
+rising edge, with one APB4 phase a word clock. Reset is held for 8 word clocks with data flowing, then a
+write of `control.start` with the CTLE code restarts training. Every case runs at CTLE code 7 (the code
+that the model's sweep chooses at tt and ss_hot_rlo), samples at the instant of the fit file's pulse
+(doc/model.md, the sampling instant), and takes the fit file's noise (1 mV rms), jitter (0.5 ps rms) and
+seeds unless it says otherwise. The far end sends PRBS7, PRBS31, zeros or 1010. An idle far end sends
+zeros through the AC coupling: its signal at the slicers falls as exp(-t/tau) to 0, after which the
+unrolled pairs make their own decisions. For that the lane has one hook that the bench added to the
+model, an input scale (`Lane::set_input_scale`, 1 unless the bench lowers it). The bench may insert
+errors into a word between the lane and the logic, put another corner's lane in place of the running one
+(on the same bit stream: the new lane's window is filled with the bits the old one held), and read every
+qualifying sample's slicer input. The eye figures are the model's inner eye (PRBS7 and PRBS31, noise,
+jitter and offsets left out, the +-2 ps window) at the codes on the ports.
+
+**Cases.** Each prints one line, `case NAME: pass` or `case NAME: FAIL`, with each check, the figure
+that decided it and its limit; a check that cannot be made (a missing fit file, an APB error) is a failed
+check. Every limit is a count of word clocks or bits.
+
+| case | what runs | checks |
+|---|---|---|
+| `word_pipeline` | the logic alone: one marked word (bytes 0xa5 then 0x3c, error bits 1 then 2) among zero words | the word holds the earlier byte low and its error bits, the next word is clean; gives `register_cycles` |
+| `training_tt` | tt fits, PRBS31, training from reset, then 4,096 word clocks in TRAINED | TRAINED within 50,000 word clocks; no flag, never FAILED; h1 within one code of what the pulse asks for (the code nearest the four slices' mean h1 at the instant, as the model's sampling instant takes it); the inner eye open. It also prints h2 and h3 against the pulse's, and T+ and T- against the medians of their qualifying samples |
+| `latency3_noise` | design review R6: L = 3, noise 2 mV rms, four noise and jitter seeds | at each seed TRAINED with no flag, and T+, T- and h1 within a code of their values at TRAINED over the next 8,192 word clocks |
+| `calibration_pair_20mv` | design review R3: offsets of +20 and -20 mV on every pair (the sign alternating from pair to pair), to the end of calibration | calibration ends with no `cal_fail`; every data slicer's residual (offset plus trim code times its step) within 8 mV |
+| `calibration_out_of_reach` | s2P at -90 mV, beyond the trim's 63 steps (59.8 mV at tt) | `cal_fail` is s2P's bit alone; FAILED; TRAINED never seen |
+| `idle_zeros` | the second review's S1: a far end of zeros from the start, the slicer inputs at 0 | `adapt_fail`; FAILED with no `cal_fail`; TRAINED never seen |
+| `idle_1010` | S1: a far end sending 1010 at full swing | the same |
+| `prbs_zeros` | manual mode with cal on and the P slicers forced at h1 code 63: every decision 0 | every word 0; neither checker locked in 512 back-to-back reads each; no error counted |
+| `prbs7_errors`, `prbs31_errors` | training on that pattern, the checker selected and cleared, then 176 bits inverted in 64 words (1, 2, 3 or 5 bits in one word of every 16) | the checker locked; no decision error of the lane's own in the span; the count equals the bits inverted; still locked |
+| `idle_after_trained` | design review C3: TRAINED, then the far end idle for 40,000 word clocks (tau 1,000 word clocks, shortened from the coupling's 50 us so that the bench stays short), then PRBS31 again for 40,000 | `los` raised and held through the idle; no code moves while `los` is high, and h1, T+ and T- within a code of their values before the idle; `los` cleared within 512 word clocks of the data's return, still TRAINED with no flag; the inner eye on the codes that data returns to, and 40,000 word clocks later, at least 95 % of the eye before the idle |
+| `cold_to_hot` | S3: trained on the 0 C fits (ss_cold), then the 105 C lane (ss_hot, at its own instant) put in its place with the loops running for 100,000 word clocks; a second run trained on the 105 C fits from reset | still TRAINED with no flag; h1 within one code of the 105 C pulse's; the inner eye at least 95 % of the eye trained at 105 C from reset (the eye on the frozen 0 C codes is printed too) |
+| `registers_reset` | after reset, every register of `rtl/regs.rdl` read (its table generated from the file by `tb/logic/regs_table.py` at build time) | each field with a reset value reads it; bits outside the fields read 0; status, taps, threshold and trim read the logic's ports; state 1 (calibration with P forced); levels, PRBS lock and count 0; train_cycles counting |
+| `registers_access` | manual mode; every writable register written with three patterns; the manual codes; manual cleared, then start; an empty address and a read-only register | every write reads back (a singlepulse field reads 0); the manual codes on the ports and in taps, threshold and trim, state 0; state 0 after manual is cleared and 1 after start; `pslverr` on both |
+
+**Figures.** `failures` is the number of failed checks, `scenarios` the number of cases run (rows
+`logic_failures` and `logic_scenarios`). `register_cycles` (stretch row of the same name) counts word
+clocks from the demux's edge that delivers a word's first byte to the 16-bit word at the logic's output,
+as the logic's pipeline has it. The demux loads its byte on clkb's rising edge, and clk falls on clkb's
+falling edge, a quarter of a word clock later: 0.25. From that falling edge, which takes the earlier byte,
+the bench counts half word clocks in the Verilated logic until `word` and `eword` hold the marked word:
+one, the rising edge that loads the word register. register_cycles = 0.25 + 1/2 = 0.75 word clocks, 12 UI,
+the term that the goal `pad_to_word_ui` adds to the lane's latency.
+
+**Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C) and `fits_ss_hot.txt`
+(105 C); a case whose file is missing fails.
 
 ## Trim search in the mismatch bench
 
