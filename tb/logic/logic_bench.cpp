@@ -73,26 +73,25 @@ private:
 
 // A corner's fit file and what the pulse asks for at the bench's CTLE code.
 struct Corner {
-    std::string path;
     std::unique_ptr<Fits> fits;
     unaroll::Centre centre;
+    std::string error;  // why there are no fits
 
     const Fits& need() const
     {
-        if (!fits) unaroll::fail(path + ": no fit file");
+        if (!fits) unaroll::fail(error);
         return *fits;
     }
 };
 
 void load(Corner& c, const std::string& path)
 {
-    c.path = path;
     try {
         c.fits = std::make_unique<Fits>(Fits::read(path));
         Lane probe(*c.fits, (c.fits->pad_t0_ps + c.fits->pad_end_ps()) / 2, unaroll::Impairments{});
         c.centre = unaroll::find_centre(probe, kCtle);
     } catch (const ModelError& e) {
-        std::fprintf(stderr, "logic_bench: %s\n", e.what());
+        c.error = e.what();
         c.fits.reset();
     }
 }
