@@ -301,8 +301,7 @@ void calibration_out_of_reach(Case& c, const Corner& tt)
           << fixed(reach) << " mV)";
         return s.str();
     }());
-    c.check(fl.failed, std::string("state ") + (fl.failed ? "FAILED" : "not FAILED") + " after " +
-                           std::to_string(loop.words) + " word clocks");
+    c.check(fl.failed, "state " + state_name(fl) + " (FAILED), reached at word clock " + std::to_string(loop.failed_at));
     c.check(!loop.ever_trained, std::string("TRAINED ") + (loop.ever_trained ? "seen" : "never seen"));
 }
 
@@ -317,9 +316,9 @@ void idle_far_end(Case& c, const Corner& tt, FarEnd::Pattern pattern)
     loop.run(kSettleWords);
     const Flags fl = loop.logic.flags();
     c.check(fl.adapt_fail, std::string("adapt_fail ") + (fl.adapt_fail ? "1" : "0") + " (1)");
-    c.check(fl.failed && fl.cal_fail == 0, std::string("state ") + (fl.failed ? "FAILED" : "not FAILED") + ", cal_fail " +
-                                               std::to_string(fl.cal_fail) + " (0), after " +
-                                               std::to_string(loop.words) + " word clocks");
+    c.check(fl.failed && fl.cal_fail == 0, "state " + state_name(fl) + " (FAILED), reached at word clock " +
+                                               std::to_string(loop.failed_at) + "; cal_fail " +
+                                               std::to_string(fl.cal_fail) + " (0)");
     c.check(!loop.ever_trained, std::string("TRAINED ") + (loop.ever_trained ? "seen" : "never seen"));
 }
 

@@ -102,6 +102,7 @@ void Loop::word()
     ++words;
     const Flags f = logic.flags();
     if (f.trained && !ever_trained) trained_at = words;
+    if (f.failed && !ever_failed) failed_at = words;
     ever_trained = ever_trained || f.trained;
     ever_failed = ever_failed || f.failed;
     if (observe) observe(*this);

@@ -80,6 +80,7 @@ public:
     std::uint16_t flip = 0;   // bits of the next word inverted on their way to the logic (injected errors)
     long words = 0;           // word clocks since the release of reset
     long trained_at = -1;     // first word clock with trained high
+    long failed_at = -1;      // first word clock with failed high
     bool ever_trained = false;
     bool ever_failed = false;
     long wrong = 0;           // decisions that differ from the bits sent, counted while `counting`
