@@ -355,6 +355,48 @@ the term that the goal `pad_to_word_ui` adds to the lane's latency.
 **Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C) and `fits_ss_hot.txt`
 (105 C); a case whose file is missing fails.
 
+**Results.** The fit files that the bench reads are not in `tests/cases` yet: the blocks bench, which
+writes each corner's file from its own measurements, is not merged. On a fresh clone of this branch at
+commit 9b40eb4, `signoff sim signoff/unaroll.toml logic` (build included: 88 s wall, 132 CPU-s, of which
+the build about 125) therefore printed failures = 13, scenarios = 14, register_cycles = 0.75: the eleven
+cases on fit files failed as "could not run", and word_pipeline and the two register cases passed. The figures below are from the same
+bench on stand-in fit files: the tt file of the model's results (`build/lane-tt` of `make lane` on commit
+73bf239, compression and kickback none), with that file also in place of the 0 C one and the ss_hot_rlo
+file (`build/lane-ss_hot_rlo`, the same blocks) in place of the 105 C one, so `cold_to_hot` ran tt to
+ss_hot_rlo, not 0 C to 105 C (`build/logic-bench/logic_bench --tt build/fits_tt.txt --cold
+build/fits_tt.txt --hot build/fits_ss_hot_rlo.txt` on commit cb56d5b, 1.7 CPU-s; output in
+`build/dev/run-standin.txt`):
+
+| case | result | figures |
+|---|---|---|
+| `word_pipeline` | pass | the word one half word clock after the falling edge that took its earlier byte; register_cycles 0.75 |
+| `training_tt` | FAIL | TRAINED at 6,499 word clocks, no flag; h1 22 where the pulse asks for 20 (failed); h2 -7 and h3 -3 (the pulse: -8, -3); T+ 132 and T- 88, within 0.9 mV of their samples' medians; inner eye 338.4 mV |
+| `latency3_noise` | pass | four seeds TRAINED at 6,371 to 7,293 word clocks, no flag, no code moved in the next 8,192 |
+| `calibration_pair_20mv` | pass | worst residual -1.02 mV (s2N); calibration over at word clock 658 |
+| `calibration_out_of_reach` | pass | `cal_fail` 0x10 (s2P alone); FAILED at word clock 891 |
+| `idle_zeros`, `idle_1010` | pass | `adapt_fail`; FAILED at word clock 40,099 (the adaptation time-out); never TRAINED |
+| `prbs_zeros` | pass | 2,056 words, all 0; no lock in 1,024 reads; no error counted |
+| `prbs7_errors`, `prbs31_errors` | pass | 176 errors counted for 176 inserted; no decision error of the lane's own in 17,280 bits; lock held |
+| `idle_after_trained` | pass | `los` 125 word clocks into the idle, held; no code moved; `los` cleared 187 word clocks after the data's return; inner eye 338.4 mV before, 338.4 mV on return, 337.6 mV 40,000 word clocks later |
+| `cold_to_hot` (tt to ss_hot_rlo) | pass | h1 22, then 19 (that pulse: 18); inner eye 191.8 mV with the loops running against 192.0 mV trained there from reset; 155.7 mV on the frozen codes |
+| `registers_reset` | pass | 34 registers, 89 fields and spare ranges |
+| `registers_access` | pass | 54 writes read back; manual codes on the ports and in the registers; states 0, 0, 1; `pslverr` both |
+
+failures = 1, scenarios = 14, register_cycles = 0.75. The failure is a fault of the logic that the bench
+found: h1 = (T+ - T-)/2 is taken in codes of an error DAC whose step at T+ is 11 % smaller than at T-, and
+from slice 0 alone (doc/design-notes.md, Logic, item 8). It is open, and stays in as a failed check.
+
+The bench's reach was tried on copies of the logic with one slip each (dev copies in `build/dev`, not
+committed). The planted fault `tests/cases/logic_h2_sign.patch` (the h2 product's sign inverted) failed 8
+checks on a copy of commit cb56d5b with the stand-in files (training, the latency case, both PRBS error cases, the
+idle after TRAINED and cold_to_hot: h2 ran to its rail and adaptation ended in FAILED), against 1 without
+it. On copies of commit 1fb378b's logic run with the bench of commit 8af1e1a, codes allowed to move in
+TRAINED without the window tests failed `idle_after_trained` (h1 walked from
+22 to 31 in the idle, and the eye on return fell to 206.2 mV); the PRBS lock allowed on an all-zero history
+failed `prbs_zeros` (204 locks in 1,024 reads). A copy that samples from a block's first word, without
+blanking, passed every case with the same codes and training time as without it: at L = 3 the stale error
+bits are about 3 of the 51 samples of a level in a window, and with the dead zones they moved no code.
+
 ## Trim search in the mismatch bench
 
 The mismatch bench (not built) trims every slicer by the rule of `trim_search` above. Its other rules:
