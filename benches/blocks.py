@@ -1,16 +1,22 @@
-"""Bench 'blocks': every block of the lane measured at one corner.
+"""Bench 'blocks': every block of the lane at one corner, and the model trained on those blocks' figures.
 
 Each block's measurement lives in its own module (meas_<block>.py) and runs in a sub-folder of the run
-folder. This module runs them in turn, prints every figure as 'name = number', and fails when any of
-them fails: a block that could not be measured is never left out silently.
+folder. The summer, slicer and rx parts also hand over the arrays of the corner's fit file (doc/model.md):
+the tap tables, the P and N slicers' h1 tables, the error threshold's table and the trim step, and the pad
+pulse with each slicer input's response at every CTLE code. The last part writes the fit file
+(benches/fits.py) and runs the model on it: the logic trained at each of the eight codes, the widest
+trained eye chosen (unaroll_model sweep). Every figure is printed as 'name = number', and a part that
+fails fails the bench: a block that could not be measured is never left out silently.
 
-Figures that the model would print (train_cycles, train_flags, eye_width_ui) are not printed here: the
-model is not built yet, and those rows stand in signoff/pending.
+The compression and kickback hand-overs are not built yet: the fit file carries compression = none and
+kick = none, and the bench prints compression_fitted = 0 and kick_fitted = 0 to say so.
 """
 import os
+import subprocess
 
 import spicerun as sr
 
+import fits
 import meas_channel
 import meas_ctle
 import meas_summer
@@ -18,15 +24,106 @@ import meas_slicer
 import meas_digital
 import meas_rx
 
-# (sub-folder, function): the order is cheapest first, so a broken kit shows early.
+MODEL = os.path.join(sr.ROOT, "model/build/unaroll_model")
+CODES = range(8)
+
+# the model's figures that the bench prints: the chosen code's, then each code's summary
+MODEL_FIGS = ["ctle_code", "instant_ps", "train_cycles", "train_flags", "cal_fail", "adapt_fail", "h1_code",
+              "h2_code", "h3_code", "thr_code", "eye_inner_mv", "eye_width_ui", "bits_checked", "bit_errors",
+              "prbs_locked", "prbs_errors"]
+CODE_FIGS = ["trained", "train_cycles", "train_flags", "eye_width_ui", "eye_inner_mv"]
+
+
+def summer(corner, run_dir, hand):
+    hand["taps"] = {}
+    return meas_summer.measure(corner, run_dir, hand["taps"])
+
+
+def slicer(corner, run_dir, hand):
+    hand["h1p"], hand["h1n"], hand["err"] = [], [], []
+    figs = meas_slicer.measure(corner, run_dir, hand["h1p"], hand["h1n"], hand["err"])
+    hand["trim_step"] = (figs["trim_pos_mv"] + figs["trim_neg_mv"]) / 126
+    return figs
+
+
+def rx(corner, run_dir, hand):
+    figs = meas_rx.measure(corner, run_dir)
+    hand["pulses"] = run_dir
+    return figs
+
+
+def run_model(args, run_dir, name):
+    """unaroll_model with args; its figures, its log in run_dir/name.log."""
+    if not os.path.exists(MODEL):
+        raise sr.RunError(f"{MODEL} is not built (make model)")
+    p = subprocess.run([MODEL] + args, cwd=run_dir, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with open(os.path.join(run_dir, name + ".log"), "w") as f:
+        f.write(" ".join(["unaroll_model"] + args) + "\n" + p.stdout + "\n* ---- stderr ----\n" + p.stderr)
+    if p.returncode != 0:
+        raise sr.RunError(f"unaroll_model {args[0]}: exit {p.returncode}: {p.stderr.strip()}")
+    return sr.figures(p.stdout)
+
+
+def train(fits_path, run_dir):
+    """The model's sweep; when no code trains, each code's own training run, so that the flags that stopped
+    every code are printed (train_flags the fewest of them) and train_cycles and eye_width_ui are not."""
+    try:
+        figs = run_model(["sweep", fits_path], run_dir, "sweep")
+    except sr.RunError as e:
+        sr.eprint(f"model: {e}; each code trained alone")
+        figs = {}
+        for c in CODES:
+            one = run_model(["train", fits_path, "--code", str(c)], run_dir, f"train{c}")
+            if "train_cycles" in one:
+                raise sr.RunError(f"model: code {c} trains alone, but the sweep trained none")
+            for k in ("train_flags", "cal_fail", "adapt_fail"):
+                figs[f"code{c}_{k}"] = one[k]
+            figs[f"code{c}_trained"] = 0
+        least = min(CODES, key=lambda c_: figs[f"code{c_}_train_flags"])
+        figs["train_flags"] = figs[f"code{least}_train_flags"]
+        return figs
+    miss = [k for k in MODEL_FIGS if k not in figs]
+    if miss:
+        raise sr.RunError(f"model: the sweep printed no {', '.join(miss)}")
+    return figs
+
+
+def model(corner, run_dir, hand):
+    need = {"taps": "summer", "h1p": "slicer", "pulses": "rx"}
+    miss = [part for key, part in need.items() if key not in hand]
+    if miss:
+        raise sr.RunError("the model needs the parts " + ", ".join(miss))
+    chains = fits.chain_fits(hand["pulses"])
+    out = {f"chain{c}_fit_err_pct": chains["err_pct"][c] for c in CODES}
+    out["chain_fit_err_pct"] = max(chains["err_pct"].values())
+    path = os.path.join(run_dir, "fits.txt")
+    fits.write(path, corner.name, chains, hand["h1p"], hand["err"], hand["taps"], hand["trim_step"],
+               source=f" in the blocks bench ({run_dir})", h1n_mv=hand["h1n"])
+    out.update({"compression_fitted": 0, "kick_fitted": 0})
+    figs = train(path, run_dir)
+    for k in MODEL_FIGS:
+        if k in figs:
+            out[k] = figs[k]
+    for c in CODES:
+        for k in CODE_FIGS:
+            if f"code{c}_{k}" in figs:
+                out[f"code{c}_{k}"] = figs[f"code{c}_{k}"]
+    return out
+
+
+def with_hand(fn):
+    return lambda corner, run_dir, hand: fn(corner, run_dir)
+
+
+# (sub-folder, function): the order is cheapest first, so a broken kit shows early; the model last
 PARTS = [
-    ("channel", meas_channel.measure),
-    ("ctle", meas_ctle.measure),
-    ("ctle_cal", meas_ctle.measure_cal),
-    ("summer", meas_summer.measure),
-    ("slicer", meas_slicer.measure),
-    ("digital", meas_digital.measure),
-    ("rx", meas_rx.measure),
+    ("channel", with_hand(meas_channel.measure)),
+    ("ctle", with_hand(meas_ctle.measure)),
+    ("summer", summer),
+    ("slicer", slicer),
+    ("clkbuf", with_hand(meas_digital.measure)),
+    ("rx", rx),
+    ("model", model),
 ]
 
 
@@ -36,13 +133,14 @@ def main(corner, run_dir, parts=None):
     if unknown:
         raise sr.RunError("blocks: no part named " + ", ".join(sorted(unknown)))
     failed = []
+    hand = {}
     for sub, fn in PARTS:
         if parts and sub not in parts:
             continue
         d = sr.prepare(os.path.join(run_dir, sub), corner)
         try:
-            figs = fn(corner, d)
-        except sr.RunError as e:
+            figs = fn(corner, d, hand)
+        except (sr.RunError, fits.FitError) as e:
             sr.eprint(f"FAILED: blocks/{sub}: {e}")
             failed.append(sub)
             continue

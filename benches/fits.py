@@ -222,12 +222,18 @@ def chain_filter(u, dt_ps, poles, zeros, gain):
     e = np.exp(pd)
     a = (e - 1) / p
     b = (e - 1 - pd) / (p * pd)
-    x = np.zeros(len(p), complex)
+    u = np.asarray(u, float)
     y = np.zeros(len(u))
-    y[0] = 0.0
-    for n in range(1, len(u)):
-        x = e * x + a * u[n - 1] + b * (u[n] - u[n - 1])
-        y[n] = float(np.real(np.sum(r * x)))
+    # each pole's state, one step at a time: plain complex arithmetic beats NumPy on five-element vectors
+    for i in range(len(p)):
+        g = (a[i] * u[:-1] + b[i] * np.diff(u)).tolist()
+        ei = complex(e[i])
+        xs = [0j] * len(u)
+        x = 0j
+        for n, gn in enumerate(g, start=1):
+            x = ei * x + gn
+            xs[n] = x
+        y += np.real(r[i] * np.array(xs))
     if len(zeros) == len(poles):
         d = gain * np.prod(np.asarray(poles)) / np.prod(np.asarray(zeros))
         y += d.real * np.asarray(u)
@@ -364,8 +370,10 @@ def _complex(z):
     return f"{z.real:.9g}" if z.imag == 0 else f"{z.real:.9g}{z.imag:+.9g}j"
 
 
-def write(path, corner, chains, h1_mv, err_mv, taps, trim_step_mv, compression=None, kick=None, source=""):
-    """Writes the fit file. compression: (knee_mv, order) or None; kick: (gains, offsets) or None."""
+def write(path, corner, chains, h1_mv, err_mv, taps, trim_step_mv, compression=None, kick=None, source="",
+          h1n_mv=None):
+    """Writes the fit file. compression: (knee_mv, order) or None; kick: (gains, offsets) or None;
+    h1n_mv: the N slicers' own h1 table (the P slicers' h1_mv serves all eight when it is None)."""
     t0, dt, pad_mv = chains["pad"]
     out = [f"# Unaroll model fits, corner {corner}: written by benches/fits.py{source}",
            f"format = {FORMAT}", f"corner = {corner}", f"ui_ps = {prbs.UI_PS:g}", "",
@@ -393,7 +401,7 @@ def write(path, corner, chains, h1_mv, err_mv, taps, trim_step_mv, compression=N
         out += ["kick = line", _array("kick.gain", kick[0]), _array("kick.offset_mv", kick[1])]
     out.append("")
     for name in SLICERS:
-        out.append(_array(f"h1.{name}_mv", h1_mv))
+        out.append(_array(f"h1.{name}_mv", h1n_mv if h1n_mv is not None and name.endswith("n") else h1_mv))
     out.append(_array("err_thr_mv", err_mv))
     out.append(_array("tap.h2_mv", tap_table(taps, "h2")))
     out.append(_array("tap.h3_mv", tap_table(taps, "h3")))

@@ -1,6 +1,6 @@
 """Measurements of the digital blocks of Unaroll: mux-latch, clock buffer, demux and its capture timing.
 
-    measure(corner, run_dir) -> dict        the blocks bench's figures at this corner
+    measure(corner, run_dir) -> dict        the blocks bench's figures at this corner (the clock buffer)
     mux(corner, run_dir)                    benches/mux.sp: sel -> d, clk -> d, data -> d, hold, force
     clkbuf(corner, run_dir)                 benches/clkbuf.sp: edge and delay of phase 0 at its loads
     clkbuf_delay(corner, run_dir) -> ps     bench phase to buffered clock, rising (the lane places its phases)
@@ -398,15 +398,6 @@ def demux_check(corner, run_dir, src_delay=None):
 
 
 def measure(corner, run_dir):
-    out = {}
-    out.update(mux(corner, sr.prepare(os.path.join(run_dir, "mux"), corner)))
-    out.update(clkbuf(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner)))
-    flop = flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
-    out["flop_setup_ps"] = flop["setup"]
-    out["flop_hold_ps"] = flop["hold"]
-    cap = capture(corner, sr.prepare(os.path.join(run_dir, "capture"), corner), flop,
-                  out["clkbuf_src_delay_ps"])
-    out["demux_ok"] = cap["demux_ok"]
-    out["demux_ma"] = cap["demux_ma"]
-    out["demux_capture_slack_ps"] = cap["capture_slack_ps"]
-    return out
+    """The blocks bench's part: the clock buffer. The mux-latch has its own bench (its budget rows hold at
+    the slow corners only), and the flops and the capture run in the capture bench."""
+    return clkbuf(corner, run_dir)

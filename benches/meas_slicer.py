@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """The slicer's figures: StrongARM (spice/strongarm.sp) with its threshold and trim DACs.
 
-    measure(corner, run_dir, table=None, n_table=None)   -> {figure: value}
+    measure(corner, run_dir, table=None, n_table=None, err_mv=None)   -> {figure: value}
     h1_table(corner, run_dir, n_table=None)  -> [h1 in mV at h1 code 0..63] of the P slicer (s = 0); a
                                   list given as n_table is filled with the N slicer's table (s = 1), the
                                   magnitude of its threshold -h1 at each code, from the same run
+    err_table(dac, trips, run_dir) -> the error threshold in mV at codes 0..255, from the error slicer as
+                                  rx has it (benches/errslice_dac.sp) and the StrongARM's trip curve
     aperture(corner, run_dir)  -> the StrongARM's effective sampling instant after clk's 50 % rise, ps
     clk_q(corner, run_dir)     -> the StrongARM's clock to SR output and its kickback
     python3 benches/meas_slicer.py [--corner tt] [--at k=v,...] [--dir DIR] [--aperture] [--table]
@@ -53,6 +55,8 @@ DAC_DECK = "benches/slicer_dac.sp"
 TRIP_DECK = "benches/slicer_trip.sp"
 CLKQ_DECK = "benches/slicer_clkq.sp"
 APER_DECK = "benches/slicer_aperture.sp"
+ERR_DECK = "benches/errslice_dac.sp"
+ERR_BITS = [1 << j for j in range(8)]
 
 PER = 250e-12            # 4 GHz
 T0 = 100e-12             # first clock edge (0 %); edges of 18 ps, 50 % at +9 ps
@@ -214,9 +218,32 @@ def _h1_figures(t):
             "step_min_mv": float(steps.min())}
 
 
-def measure(corner, run_dir, table=None, n_table=None):
+def err_table(dac, trips, run_dir):
+    """The error threshold (mV at the slicer input) at magnitude codes 0..255, sign 0, from the error
+    slicer's own threshold nodes (benches/errslice_dac.sp): thp - thn at code 0 plus the step of each bit
+    set, each bit's step measured alone, through the StrongARM's trip curve (the measured points of both
+    signs up to code 255). Returns the table and its figures: err_thr_zero_mv (code 0) and
+    err_sum_miss_mv, the sum of the steps at 255 against code 255 solved whole, at the slicer input."""
+    figs = sr.run(sr.read_deck(ERR_DECK), run_dir, name="errslice_dac")
+    names = [f"dv_e{k}_mv" for k in [0] + ERR_BITS + [255]]
+    _need(figs, names, ERR_DECK)
+    d0 = figs["dv_e0_mv"] * 1e-3
+    steps = [figs[f"dv_e{b}_mv"] * 1e-3 - d0 for b in ERR_BITS]
+    dv = [d0 + sum(st for j, st in enumerate(steps) if (m >> j) & 1) for m in range(256)]
+    keys = list(reversed(N1_POINTS)) + H1_POINTS + ["e128", "e192", "e255"]
+    x = [dac[k][0] - dac[k][1] for k in keys]
+    y = [trips[k] for k in keys]
+    if np.any(np.diff(x) <= 0):
+        raise sr.RunError(f"{DAC_DECK}: thp - thn not increasing over codes {keys}: {x}")
+    table = _pchip(x, y, dv) * 1e3
+    whole = float(_pchip(x, y, [figs["dv_e255_mv"] * 1e-3])[0]) * 1e3
+    return [float(v) for v in table], {"err_thr_zero_mv": float(table[0]), "err_sum_miss_mv": table[255] - whole}
+
+
+def measure(corner, run_dir, table=None, n_table=None, err_mv=None):
     """The blocks bench's slicer figures; lists given as table and n_table receive the h1 tables (mV,
-    codes 0..63) of the P and N slicers."""
+    codes 0..63) of the P and N slicers, and one given as err_mv the error threshold's table (err_table,
+    mV, codes 0..255)."""
     dac, trips = _measure_trips(corner, run_dir)
     tp, tn = _h1_curves(dac, trips)
     tp, tn = tp * 1e3, tn * 1e3              # mV; P codes 0..64, N codes 0..63
@@ -225,6 +252,9 @@ def measure(corner, run_dir, table=None, n_table=None):
     if n_table is not None:
         n_table[:] = [float(v) for v in tn]
     f = {}
+    if err_mv is not None:
+        err_mv[:], ef = err_table(dac, trips, run_dir)
+        f.update(ef)
     fp, fn = _h1_figures(tp), _h1_figures(tn)
     f["h1_zero_mv"] = max(fp["zero_mv"], fn["zero_mv"])
     f["h1_max_mv"] = min(fp["max_mv"], fn["max_mv"])

@@ -1,6 +1,7 @@
 """The summer's figures at one corner (bench 'blocks', part 'summer').
 
-    measure(corner, run_dir) -> dict     every figure below, from three ngspice runs in run_dir
+    measure(corner, run_dir, taps=None) -> dict   every figure below, from three ngspice runs in run_dir (and
+                                         with taps, the table of tap_mv from the same runs)
     tap_mv(corner, run_dir) -> dict      {'h2': {code: mV}, 'h3': {code: mV}} for code = -31..31
 
 Runs
@@ -161,14 +162,22 @@ def dac_figures(t):
     return figs
 
 
-def measure(corner, run_dir):
+def measure(corner, run_dir, taps=None):
+    """The figures; a dict given as taps receives tap_mv's table (every signed code, the same run)."""
     figs = {}
     ac = run_checked(sr.read_deck("benches/summer_ac.sp"), run_dir, "summer_ac", AC_FIGS)
     figs.update({k: ac[k] for k in AC_FIGS})
     tap = run_checked(sr.read_deck("benches/summer_tap.sp"), run_dir, "summer_tap", TAP_FIGS)
     figs.update({k: tap[k] for k in TAP_FIGS})
-    codes = [(t, c) for t in TAPS for c in list(range(32)) + [-31]]
-    figs.update(dac_figures(_run_dac(corner, run_dir, codes)))
+    if taps is None:
+        codes = [(t, c) for t in TAPS for c in list(range(32)) + [-31]]
+    else:
+        codes = [(t, c) for t in TAPS for c in CODES]
+    t = _run_dac(corner, run_dir, codes)
+    figs.update(dac_figures(t))
+    if taps is not None:
+        taps.clear()
+        taps.update(t)
     return figs
 
 

@@ -31,7 +31,9 @@ UI = 62.5
 C_MV = 100.0
 H1_MV = 60.0
 PATTERN = [0, 1, 0, 1, 1]
-NBITS = 60          # bits; the first 12 are warm-up
+# 12 warm-up bits, then 20 checked (the last bit is not): every slice meets each of the pattern's five
+# positions once. The ring is deterministic, so more periods repeat the same check.
+NBITS = 33
 WARMUP = 12
 CM = 0.5            # the summer's output common mode (5/7 vdd at 0.7 V): used as (5/7)*vdd
 T0 = 300.0          # ps: a rising 50 % crossing of ck0 at the bench source

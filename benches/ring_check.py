@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Design review R1 as a pass/fail check: the four-slice ring bench (benches/ring.py) at one corner.
+"""Bench 'ring' (design review R1): the four-slice ring bench (benches/ring.py) at one corner.
 
     python3 benches/ring_check.py [--corner tt] [--dir DIR]
 
-Exits 0 when d[n-3] stays steady from t_n - 50 ps to t_n + 20 ps and every decision is right; exits 1
-with 'ring: d[n-3] moved inside its window' (or 'ring: wrong decisions') otherwise, and with
-'ring check could not run' when a simulation fails.
+Prints ring_margin_ps (the least distance of a d[n-3] transition outside its window from t_n - 50 ps to
+t_n + 20 ps; negative when one falls inside), ring_errors, ring_checks and ring_h1_code; the rows
+ring_hold and ring_decisions judge them. Exits non-zero only when a simulation fails.
 """
 import os
 import sys
@@ -21,16 +21,9 @@ def main():
         figs = ring.measure(corner, sr.prepare(run_dir, corner))
     except sr.RunError as e:
         sr.eprint("FAILED:", e)
-        print("ring check could not run")
         return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
-    if figs["ring_margin_ps"] < 0:
-        print("ring: d[n-3] moved inside its window")
-        return 1
-    if figs["ring_errors"] > 0:
-        print("ring: wrong decisions")
-        return 1
     return 0
 
 

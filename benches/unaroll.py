@@ -4,6 +4,8 @@
     python3 benches/unaroll.py blocks        # under signoff: every block at this corner
                                              # (--parts ctle,summer,... while designing: some of them)
     python3 benches/unaroll.py lane          # under signoff: the whole transistor lane at this corner
+    python3 benches/unaroll.py mux           # under signoff: the mux-latch's delays (benches/mux.sp)
+    python3 benches/unaroll.py cal           # under signoff: the CTLE's calibration isolation (benches/ctle_cal.sp)
     python3 benches/unaroll.py deck DECK [--corner tt] [--at name=value,...] [--dir DIR]
                                              # while designing: one deck at one corner, figures printed
 
@@ -14,6 +16,9 @@ import argparse
 import os
 import sys
 
+# one core a run: the machine is shared (NumPy's linear algebra, in the model's fits)
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 
@@ -23,7 +28,7 @@ parse_at = sr.parse_at
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["blocks", "lane", "deck"])
+    ap.add_argument("mode", choices=["blocks", "lane", "mux", "cal", "deck"])
     ap.add_argument("deck", nargs="?")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--at", default="")
@@ -46,6 +51,12 @@ def main():
             if a.parts and corner.under_signoff:
                 raise SystemExit("--parts is for designing only; the signed-off bench runs every part")
             blocks.main(corner, run_dir, [p for p in a.parts.split(",") if p] or None)
+        elif a.mode in ("mux", "cal"):
+            import meas_ctle
+            import meas_digital
+            fn = meas_digital.mux if a.mode == "mux" else meas_ctle.measure_cal
+            for k, v in fn(corner, run_dir).items():
+                print(f"{k} = {v:.6g}")
         elif a.mode == "lane":
             import lane
             if a.bits and corner.under_signoff:
