@@ -31,7 +31,7 @@ CODES = range(8)
 MODEL_FIGS = ["ctle_code", "instant_ps", "train_cycles", "train_flags", "cal_fail", "adapt_fail", "h1_code",
               "h2_code", "h3_code", "thr_code", "eye_inner_mv", "eye_width_ui", "bits_checked", "bit_errors",
               "prbs_locked", "prbs_errors"]
-CODE_FIGS = ["trained", "train_cycles", "train_flags", "eye_width_ui", "eye_inner_mv"]
+CODE_FIGS = ["trained", "train_cycles", "train_flags", "cal_fail", "adapt_fail", "eye_width_ui", "eye_inner_mv"]
 
 
 def summer(corner, run_dir, hand):
@@ -80,7 +80,8 @@ def train(fits_path, run_dir):
                 figs[f"code{c}_{k}"] = one[k]
             figs[f"code{c}_trained"] = 0
         least = min(CODES, key=lambda c_: figs[f"code{c_}_train_flags"])
-        figs["train_flags"] = figs[f"code{least}_train_flags"]
+        for k in ("train_flags", "cal_fail", "adapt_fail"):
+            figs[k] = figs[f"code{least}_{k}"]
         return figs
     miss = [k for k in MODEL_FIGS if k not in figs]
     if miss:
@@ -98,7 +99,7 @@ def model(corner, run_dir, hand):
     out["chain_fit_err_pct"] = max(chains["err_pct"].values())
     path = os.path.join(run_dir, "fits.txt")
     fits.write(path, corner.name, chains, hand["h1p"], hand["err"], hand["taps"], hand["trim_step"],
-               source=f" in the blocks bench ({run_dir})", h1n_mv=hand["h1n"])
+               source=" in the blocks bench", h1n_mv=hand["h1n"])
     out.update({"compression_fitted": 0, "kick_fitted": 0})
     figs = train(path, run_dir)
     for k in MODEL_FIGS:
