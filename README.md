@@ -66,12 +66,33 @@ The SystemVerilog logic (8:16, training sequencer, PRBS7 and PRBS31 checkers, re
 described in `doc/training.md`, with its lint, reset test and unit tests in `make test`. The C++ model
 (`model/`, `doc/model.md`) runs the lane bit by bit around the Verilated logic from a corner's fit file
 (`benches/fits.py`): it trains the logic at each CTLE code, reports training time and flags, the inner eye
-and the bathtub, and replays a lane run for the comparison. No bench runs it under the sign-off yet, and
-the benches that measure the chain's compression and the StrongARMs' kickback for it are not built, so its
-rows (training time, horizontal eye, model agreement) stay in `signoff/pending`. Not built yet either: the
-logic's Verilator bench and its flow, and the mismatch bench (offset after trim).
+and the bathtub, and replays a lane run for the comparison. The blocks bench runs it at every corner on
+the fit file it writes from its own block figures (rows training time, training flags and horizontal
+eye). The measurements of the chain's compression and the StrongARMs' kickback are not built yet, so the
+model's chain is the small-signal one and the row model agreement stays in `signoff/pending`. Not built
+yet either: the logic's Verilator bench and its flow, and the mismatch bench (offset after trim).
 
 ## Benches
+
+The sign-off (`signoff/unaroll.toml`) runs six benches, each at every corner unless its rows name fewer.
+CPU times are for one corner at tt, from `/usr/bin/time -v signoff sim signoff/unaroll.toml BENCH --corner
+tt` on commit 34b97b4, on cores shared with other simulations (run folders in `build/dev/so` and
+`build/dev/sim`).
+
+| bench | command | what it runs | CPU at tt |
+|---|---|---|---|
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code, loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, trim reach, clock to output); clock buffer; the rx's AC at every code (design review R9); then the corner's fit file and the model, trained by the logic at each CTLE code | 2.6 min |
+| lane | `benches/unaroll.py lane` | the whole transistor lane, 560 bits of PRBS7, with its own block figures and pulses | about 25 min |
+| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux (R2), at pair_wire 1 and 2 | 1.6 min a run |
+| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches (R1) | 2.6 min |
+| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on against PRBS31 at 0.8 Vppd (R3) | 0.8 min |
+| mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot) |
+
+The planted faults of `tests/cases/` rerun the row they must fail at every corner: R1 (a transparent
+mux-latch) the ring bench's `ring_hold`, R2 (a capture on the wrong edge) the capture bench's
+`capture_slack_short`, R6 (a stuck bit of the error threshold's DAC) the blocks bench's `train_flags`. R7
+(a decision net's wire left out of the wire-load study) is an own check of `make test`
+(`benches/wirecheck.py`).
 
 Every bench feeds its block through a real source impedance with a real edge and loads it with its next
 stage. The channel's far end is a 0.8 Vppd driver of 50 ohm a side with 20 ps edges. Each bench phase
@@ -115,7 +136,8 @@ logic Verilator 5, Icarus Verilog 13 and Yosys with its built-in `read_slang`.
 ## Where things are
 
 - `spice/` blocks; `rtl/` the logic (SystemVerilog, registers in `rtl/regs.rdl`); `tb/` its reset test and
-  unit tests; `benches/` ngspice decks and the bench script (`benches/unaroll.py`: blocks, lane);
+  unit tests; `benches/` ngspice decks and the bench scripts (`benches/unaroll.py`: blocks, lane, cal,
+  mux; `benches/capture_check.py` and `ring_check.py`);
   `meas/` the C++ eye, error, latency, slack and energy measurement with its ctest tests; `model/` the
   C++ model around the Verilated logic, with its ctest tests;
   `signoff/` the configuration (`unaroll.toml`), the locked limits and `pending`; `tests/cases/`

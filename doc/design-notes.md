@@ -153,6 +153,38 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     1.5. The receiver carries data with the new phases. The energy is 0.015 pJ/bit over the 560-bit
     sign-off lane of commit 9fe98fb (larger clock buffers and mux drivers, the DACs' code buffers); the
     bench's clock drivers are not in it.
+19. **The blocks bench cost 5.7 CPU-minutes a corner**, and a planted fault reruns its bench at every
+    corner. At tt the four-slice ring took 109 s, the flops' bisection and the capture run about 100 s
+    (which the capture bench ran again), the CTLE's calibration run 30 s and the mux and clock buffer
+    45 s. Cause: the design review's benches and the digital blocks' timing benches had grown inside
+    blocks. Fix: the ring (R1), the calibration isolation (R3) and the mux-latch's delays are benches of
+    their own (`ring`, `cal`, `mux`; the mux bench runs at the slow corners of its budget rows only), the
+    flops and the capture run in the capture bench alone (the row demux_bytes reads capture.demux_ok, at
+    pair_wire 1 and 2 as the capture slack), and the ring checks 20 bits after 12 of warm-up instead of
+    47 (every slice meets each of the pattern's five positions once; ring_margin_ps 43.84 ps at tt
+    either way). With the rx AC of every code and the model added, blocks took 155 CPU-s at tt and the
+    ring bench 158 (226 before), from `/usr/bin/time -v signoff sim signoff/unaroll.toml BENCH --corner
+    tt` on commit 34b97b4 (build/dev/so/blocks-tt, build/dev/sim).
+20. **An AC run after `alter` gave wrong summer outputs in the same ngspice session, with no T line in
+    the deck.** The rx's AC at each CTLE code, the code altered between runs in one session: slices 0
+    and 2 came out up to 1 % off, slices 1 and 3 within 0.2 %; code 7 run alone matched the lane's own
+    pulse run to 5e-6, and a second AC run at the same code in one session was exact. The operating
+    point after the loop equals a fresh one to 30 uV. Cause: not found in ngspice; failure (a) of the
+    twin swap below laid it on the channel's T line, but the rx alone shows it. Fix: one session a code
+    (`meas_rx`), as `lane.pulse_ac` has it (dev decks in build/dev/front/rxm-tt).
+21. **With an `optran` line every analysis of a session searched its operating point again.** The rx's
+    code-7 session (operating point, then two AC runs) took 26 s in three source steppings. Fix: the
+    operating point from the latch guesses in a session of its own (`rx_op`), written, and each code's
+    session from it by plain Newton; the runner's homotopies only when that fails.
+22. **The rx pulses from a source and a load against the lane's pulse run.** The blocks bench takes the
+    driver and channel as a Thevenin source at the pads and the rx as their load (`meas_rx`). At tt its
+    pulses at the slicer inputs agree with the lane's (`lane.pulse_ac`) within 0.03 % of the peak at
+    codes 1, 2, 4, 6 and 7, and differ by 0.13, 0.32 and 0.06 % at codes 0, 3 and 5. Cause, in the
+    lane's runs: at codes 0 and 5 its pad response has single points off at multiples of 1.25 GHz (up
+    to 22 % at 36.25 GHz), and at code 3 its slicer responses sit 0.37 % low at low frequencies, where a
+    fresh run of code 3 from the latch guesses agrees with the blocks bench within 0.03 %. Fix: none in
+    the blocks bench. Open for the lane's pulse deck, which runs an operating point, a write and the AC
+    in one session.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 

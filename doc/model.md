@@ -119,10 +119,26 @@ python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
 | compression | the compression bench (to be built) | rows `linear_mv output_mv` |
 | kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
 
-The h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P slicer's). The error
-threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above, a monotone cubic in code
-through codes 48..63 and the measured codes 128, 192 and 255. The trim step of every slicer is
-(trim_pos + trim_neg) / 126.
+From the shell, the h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P
+slicer's), and the error threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above,
+a monotone cubic in code through codes 48..63 and the measured codes 128, 192 and 255. The trim step of
+every slicer is (trim_pos + trim_neg) / 126.
+
+**The blocks bench** (`benches/blocks.py`) measures everything itself at its corner and calls the same
+functions:
+
+| entry | from |
+|---|---|
+| `pad<c>.pulse_mv`, `chain<c>.*` | `meas_rx.measure`: the driver and channel as a Thevenin source at the pads (no transistors, on the lane's 50 MHz grid), and the whole rx behind the bench driver at each code, clocks stopped and taps at 0 as in the lane's pulse run (30 points a decade, one ngspice session a code): its input impedance and each summer output over the pads. The pads see the source's open-circuit voltage divided between the two impedances. The files `pulse_ac<c>.txt` hold the lane's format, so `chain_fits` reads them unchanged. |
+| `h1.s<k>p_mv`, `h1.s<k>n_mv` | `meas_slicer.measure`: the P slicers' table and the N slicers' own |
+| `err_thr_mv` | `meas_slicer.err_table`: the error slicer as rx has it (`benches/errslice_dac.sp`), its threshold nodes at code 0 and at each bit alone, the table the code-0 level plus the steps of the bits set, through the StrongARM's trip curve. A stuck or crossed bit of the error DAC moves it. |
+| `tap.h2_mv`, `tap.h3_mv` | `meas_summer.measure`, every signed code |
+| `trim_step_mv` | (trim_pos + trim_neg) / 126 of the slicer part |
+
+At tt (commit 34b97b4) the rx pulses at the slicer inputs agree with the lane's own pulse run
+(`lane.pulse_ac`) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
+and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
+all eight codes costs 21 CPU-s against the lane's 196.
 
 **Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
 corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at

@@ -2,9 +2,11 @@
 
 Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/behav/`. Benches:
 `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`; `benches/meas_digital.py`
-(`measure(corner, run_dir)` for the blocks bench); `benches/capture_check.py` (design review R2). Planted
-faults: `tests/cases/r1_latch_transparent.patch` (mux), `tests/cases/r2_wrong_edge.patch` (demux). Ports
-are in `doc/interfaces.md`.
+(`measure(corner, run_dir)`, the clock buffer, for the blocks bench; `mux` for the mux bench,
+`benches/unaroll.py mux`); `benches/capture_check.py` (the capture bench, design review R2: clock buffer,
+flops and capture). Planted faults: `tests/cases/r1_latch_transparent.patch` (mux; it must fail the ring
+bench's row ring_hold), `tests/cases/r2_wrong_edge.patch` (demux; the capture bench's row
+capture_slack_short). Ports are in `doc/interfaces.md`.
 
 Each netlist gives the reason for every size in a comment beside the device; the points below are a
 summary, the netlists are the reference.
