@@ -364,8 +364,10 @@ def _complex(z):
     return f"{z.real:.9g}" if z.imag == 0 else f"{z.real:.9g}{z.imag:+.9g}j"
 
 
-def write(path, corner, chains, h1_mv, err_mv, taps, trim_step_mv, compression=None, kick=None, source=""):
-    """Writes the fit file. compression: (knee_mv, order) or None; kick: (gains, offsets) or None."""
+def write(path, corner, chains, h1p_mv, h1n_mv, err_mv, taps, trim_step_mv, compression=None, kick=None,
+          source=""):
+    """Writes the fit file. h1p_mv, h1n_mv: the P and N slicers' h1 tables (codes 0..63, magnitudes);
+    compression: (knee_mv, order) or None; kick: (gains, offsets) or None."""
     t0, dt, pad_mv = chains["pad"]
     out = [f"# Unaroll model fits, corner {corner}: written by benches/fits.py{source}",
            f"format = {FORMAT}", f"corner = {corner}", f"ui_ps = {prbs.UI_PS:g}", "",
@@ -393,7 +395,7 @@ def write(path, corner, chains, h1_mv, err_mv, taps, trim_step_mv, compression=N
         out += ["kick = line", _array("kick.gain", kick[0]), _array("kick.offset_mv", kick[1])]
     out.append("")
     for name in SLICERS:
-        out.append(_array(f"h1.{name}_mv", h1_mv))
+        out.append(_array(f"h1.{name}_mv", h1p_mv if name.endswith("p") else h1n_mv))
     out.append(_array("err_thr_mv", err_mv))
     out.append(_array("tap.h2_mv", tap_table(taps, "h2")))
     out.append(_array("tap.h3_mv", tap_table(taps, "h3")))
@@ -459,6 +461,7 @@ def main():
         figs = {}
         sl = read_figures(a.slicer)
         h1 = need(sl, [f"h1_c{c}_mv" for c in range(64)], a.slicer)
+        h1n = need(sl, [f"h1n_c{c}_mv" for c in range(64)], a.slicer)
         e128, e192, e255, tp, tn = need(sl, ["err_thr_c128_mv", "err_thr_c192_mv", "err_thr_max_mv",
                                              "trim_pos_mv", "trim_neg_mv"], a.slicer)
         tf = read_figures(a.taps)
@@ -482,7 +485,7 @@ def main():
                 figs[f"kick_gain_s{k}"] = gains[k]
             figs["kick_fit_err_mv"] = worst
         err = err_table(h1, {128: e128, 192: e192, 255: e255})
-        write(a.out, a.corner, chains, h1, err, taps, (tp + tn) / 126, comp, kick,
+        write(a.out, a.corner, chains, h1, h1n, err, taps, (tp + tn) / 126, comp, kick,
               source=f" from {os.path.abspath(a.pulse)}")
     except (FitError, OSError) as e:
         print(f"fits: FAILED: {e}", file=sys.stderr)

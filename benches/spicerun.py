@@ -204,9 +204,11 @@ def figures(text):
 # after a short transient from zero, which with the 100 nF coupling capacitors and the decoupled vcm is
 # not a DC solution (seen: rx_peak_db 14.9 dB where the DC solution gives 11.3 dB at ff_cold), so a log
 # that shows one is a failed operating point too. Every line that passes ends in a converged DC solution.
-OPTRAN = ["optran 0 0 1 0 0 0",      # Newton from the nodesets (rxdeck.nodesets), then source stepping
-          "optran 0 1 1 0 0 0",      # Newton, gmin stepping, then source stepping
-          "optran 1 0 1 0 0 0"]      # straight to source stepping
+# optran's first three fields switch the Newton iteration from the starting values, gmin stepping and
+# source stepping on (1) or off (0), in that order.
+OPTRAN = ["optran 1 0 1 0 0 0",      # Newton from the nodesets (rxdeck.nodesets), then source stepping
+          "optran 0 1 1 0 0 0",      # gmin stepping, then source stepping
+          "optran 0 0 1 0 0 0"]      # straight to source stepping
 OP_FAILED = re.compile(r"operating point could not be simulated|Transient op|"
                        r"AC operating point failed|DC solution failed", re.I)
 
