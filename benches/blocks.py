@@ -98,8 +98,8 @@ def model(corner, run_dir, hand):
     out = {f"chain{c}_fit_err_pct": chains["err_pct"][c] for c in CODES}
     out["chain_fit_err_pct"] = max(chains["err_pct"].values())
     path = os.path.join(run_dir, "fits.txt")
-    fits.write(path, corner.name, chains, hand["h1p"], hand["err"], hand["taps"], hand["trim_step"],
-               source=" in the blocks bench", h1n_mv=hand["h1n"])
+    fits.write(path, corner.name, chains, hand["h1p"], hand["h1n"], hand["err"], hand["taps"], hand["trim_step"],
+               source=" in the blocks bench")
     out.update({"compression_fitted": 0, "kick_fitted": 0})
     figs = train(path, run_dir)
     for k in MODEL_FIGS:
