@@ -3,13 +3,11 @@
 Each block's measurement lives in its own module (meas_<block>.py) and runs in a sub-folder of the run
 folder. The summer, slicer and rx parts also hand over the arrays of the corner's fit file (doc/model.md):
 the tap tables, the P and N slicers' h1 tables, the error threshold's table and the trim step, and the pad
-pulse with each slicer input's response at every CTLE code. The last part writes the fit file
-(benches/fits.py) and runs the model on it: the logic trained at each of the eight codes, the widest
-trained eye chosen (unaroll_model sweep). Every figure is printed as 'name = number', and a part that
-fails fails the bench: a block that could not be measured is never left out silently.
-
-The compression and kickback hand-overs are not built yet: the fit file carries compression = none and
-kick = none, and the bench prints compression_fitted = 0 and kick_fitted = 0 to say so.
+pulse with each slicer input's response at every CTLE code. The last part measures the chain's
+compression and the StrongARMs' kickback (meas_model), writes the fit file (benches/fits.py) and runs
+the model on it: the logic trained at each of the eight codes, the widest trained eye chosen
+(unaroll_model sweep). Every figure is printed as 'name = number', and a part that fails fails the bench:
+a block that could not be measured is never left out silently.
 """
 import os
 import subprocess
@@ -22,7 +20,9 @@ import meas_ctle
 import meas_summer
 import meas_slicer
 import meas_digital
+import meas_model
 import meas_rx
+import rxdeck
 
 MODEL = os.path.join(sr.ROOT, "model/build/unaroll_model")
 CODES = range(8)
@@ -89,6 +89,12 @@ def train(fits_path, run_dir):
     return figs
 
 
+# The kickback is measured at the codes the logic trains to: a short training at this code on the fit file
+# without compression and kickback (no PRBS check, a short eye) gives them.
+KICK_CODE = 7
+QUICK = ["--settle-words", "0", "--check-words", "16", "--prbs31-bits", "1024"]
+
+
 def model(corner, run_dir, hand):
     need = {"taps": "summer", "h1p": "slicer", "pulses": "rx"}
     miss = [part for key, part in need.items() if key not in hand]
@@ -97,10 +103,33 @@ def model(corner, run_dir, hand):
     chains = fits.chain_fits(hand["pulses"])
     out = {f"chain{c}_fit_err_pct": chains["err_pct"][c] for c in CODES}
     out["chain_fit_err_pct"] = max(chains["err_pct"].values())
+    tables = (hand["h1p"], hand["h1n"], hand["err"], hand["taps"], hand["trim_step"])
+
+    # the codes for the kickback bench
+    linear = os.path.join(run_dir, "fits_linear.txt")
+    fits.write(linear, corner.name, chains, *tables, source=" in the blocks bench, no compression or kickback")
+    quick = run_model(["train", linear, "--code", str(KICK_CODE)] + QUICK, run_dir, "train_linear")
+    codes = rxdeck.Codes(ctle=KICK_CODE, h1=int(quick["h1_code"]), h2=int(quick["h2_code"]),
+                         h3=int(quick["h3_code"]), t=int(quick["thr_code"]))
+
+    # compression at the top code; kickback at the StrongARMs' aperture. The compression's sweep starts
+    # from the latch guesses: with the rx's whole operating point as guesses it took three times as long.
+    rows = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner), KICK_CODE)
+    knee, order, slope, err = fits.compression_fit(rows)
+    out.update({"compression_knee_mv": knee, "compression_order": order, "compression_slope": slope,
+                "compression_fit_err_pct": err})
+    ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
+    rows = meas_model.kickback(corner, sr.prepare(os.path.join(run_dir, "kick"), corner), codes, ap)
+    gains, offsets, worst = fits.kick_fit(rows)
+    out["aperture_ps"] = ap
+    for k in range(4):
+        out[f"kick_gain_s{k}"] = gains[k]
+        out[f"kick_offset_s{k}_mv"] = offsets[k]
+    out["kick_fit_err_mv"] = worst
+
     path = os.path.join(run_dir, "fits.txt")
-    fits.write(path, corner.name, chains, hand["h1p"], hand["h1n"], hand["err"], hand["taps"], hand["trim_step"],
+    fits.write(path, corner.name, chains, *tables, compression=(knee, order), kick=(gains, offsets),
                source=" in the blocks bench")
-    out.update({"compression_fitted": 0, "kick_fitted": 0})
     figs = train(path, run_dir)
     for k in MODEL_FIGS:
         if k in figs:

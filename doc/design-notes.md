@@ -172,10 +172,12 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     point after the loop equals a fresh one to 30 uV. Cause: not found in ngspice; failure (a) of the
     twin swap below laid it on the channel's T line, but the rx alone shows it. Fix: one session a code
     (`meas_rx`), as `lane.pulse_ac` has it (dev decks in build/dev/front/rxm-tt).
-21. **With an `optran` line every analysis of a session searched its operating point again.** The rx's
-    code-7 session (operating point, then two AC runs) took 26 s in three source steppings. Fix: the
-    operating point from the latch guesses in a session of its own (`rx_op`), written, and each code's
-    session from it by plain Newton; the runner's homotopies only when that fails.
+21. **The rx's code-7 session took 26 s in three source steppings.** Each analysis of the session (the
+    operating point, then two AC runs) found its operating point again by source stepping from zero,
+    because the runner's first method, labelled Newton from the guesses, had Newton switched off
+    (optran's first field; the runner now switches it on). Fix here: the operating point from the latch
+    guesses in a session of its own (`rx_op`), written, and each code's session from it by ngspice's own
+    Newton; the runner's homotopies only when that fails.
 22. **The rx pulses from a source and a load against the lane's pulse run.** The blocks bench takes the
     driver and channel as a Thevenin source at the pads and the rx as their load (`meas_rx`). At tt its
     pulses at the slicer inputs agree with the lane's (`lane.pulse_ac`) within 0.03 % of the peak at

@@ -134,6 +134,8 @@ functions:
 | `err_thr_mv` | `meas_slicer.err_table`: the error slicer as rx has it (`benches/errslice_dac.sp`), its threshold nodes at code 0 and at each bit alone, the table the code-0 level plus the steps of the bits set, through the StrongARM's trip curve. A stuck or crossed bit of the error DAC moves it. |
 | `tap.h2_mv`, `tap.h3_mv` | `meas_summer.measure`, every signed code |
 | `trim_step_mv` | (trim_pos + trim_neg) / 126 of the slicer part |
+| `compression.*` | `meas_model.compression` at CTLE code 7 (the chain's DC transfer does not move with the code, which switches only the zero's capacitors), through `fits.compression_fit` |
+| `kick.*` | `meas_model.kickback` at the StrongARMs' aperture (`meas_slicer.aperture`) and at the codes the logic trains to at code 7 on the fit file without compression and kickback (a short `train` run, `fits_linear.txt`), through `fits.kick_fit` |
 
 At tt (commit 34b97b4) the rx pulses at the slicer inputs agree with the lane's own pulse run
 (`lane.pulse_ac`) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
