@@ -4,8 +4,10 @@ The four speculative muxes form a ring through their sel inputs. With h1 > c/2, 
 inside +-h1 makes its mux an inverter of sel, and without the mux-latch a new decision of slice k-2 would
 ripple round and flip d[n-3] shortly before bit n is sampled, so tap 3 would take the wrong sign.
 
-This bench builds the four slices' decision paths exactly as slice.sp has them (P and N StrongARMs with
-their thrdac and trimdac, the mux-latch, the 1 fF*pair_wire decision nets), clocks them with the four
+This bench builds the four slices' decision paths as slice.sp has them (P and N StrongARMs, the mux-latch,
+the 1 fF*pair_wire decision nets; each StrongARM's threshold nodes at its DACs' DC level at the h1 code,
+solved by benches/slicer_dac.sp, behind the DACs' output impedance as in benches/slicer_trip.sp: the
+static DACs were two thirds of the deck's devices and most of its cost), clocks them with the four
 bench phases (rxdeck.clock_sources: the bench's clock drivers) through clkbuf, and feeds each slice's
 StrongARM pair a summer output: for bit n, y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1), with h1 = 0.6 c (c =
 100 mV) and the thresholds at the h1 code nearest 60 mV, behind the summer's output resistance (1.2
@@ -39,18 +41,17 @@ CM = 0.5            # the summer's output common mode (5/7 vdd at 0.7 V): used a
 T0 = 300.0          # ps: a rising 50 % crossing of ck0 at the bench source
 
 
-def _sm(v, n):
-    return (1 if v < 0 else 0), [(abs(v) >> i) & 1 for i in range(n - 1, -1, -1)]
-
-
-def deck(h1_code, bits, ap, dbuf):
-    s, mag = _sm(h1_code, 6)
+def deck(levels, bits, ap, dbuf):
+    """levels: {'p': (thp, thn), 'n': (thp, thn)}, the P and N slicers' threshold nodes (V) at the h1 code."""
     lines = ["Unaroll ring bench (design review R1): four slices' StrongARM pairs and mux-latches",
              ".include header.spice", ".include cells.spice", ".include levels.spice", "Vdd vdd 0 {vdd}",
              "* code rails", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
              "* the summer taps' bias (drains at the summer output, sources on the tap tail)",
-             "Vtapd tapd 0 0.5", "Vtaps taps 0 0.15"]
-    h1n = " ".join("hi" if b else "lo" for b in mag)
+             "Vtapd tapd 0 0.5", "Vtaps taps 0 0.15",
+             "* the DACs' output impedance (thrdac and trimdac in parallel, benches/slicer_trip.sp)",
+             ".param rth={(9k*rscale+0.45k)*(76k*rscale+1.8k)/(85k*rscale+2.25k)} cth={40f*cscale}"]
+    for side, (vp, vn) in levels.items():
+        lines += [f"Vl{side}p l{side}p 0 {vp:.9g}", f"Vl{side}n l{side}n 0 {vn:.9g}"]
     for k in range(4):
         # bench phase k: slice k samples bit n = 4m + k
         lines.append(f"xcb{k} cin{k} ck{k} vdd 0 clkbuf")
@@ -82,10 +83,11 @@ def deck(h1_code, bits, ap, dbuf):
         prev = (k - 1) % 4
         lines.append(f"xsap{k} y{k}p y{k}n ck{k} pp{k} pn{k} thpp{k} thpn{k} vdd 0 strongarm wire={{pair_wire}}")
         lines.append(f"xsan{k} y{k}p y{k}n ck{k} np{k} nn{k} thnp{k} thnn{k} vdd 0 strongarm wire={{pair_wire}}")
-        lines.append(f"xthp{k} lo lo lo {h1n} lo thpp{k} thpn{k} vdd 0 thrdac")
-        lines.append(f"xthn{k} hi lo lo {h1n} lo thnp{k} thnn{k} vdd 0 thrdac")
-        lines.append(f"xtrp{k} lo lo lo lo lo lo lo lo thpp{k} thpn{k} vdd 0 trimdac")
-        lines.append(f"xtrn{k} lo lo lo lo lo lo lo lo thnp{k} thnn{k} vdd 0 trimdac")
+        for side in "pn":
+            for pol in "pn":
+                node = f"th{side}{pol}{k}"
+                lines.append(f"Rd_{node} l{side}{pol} {node} {{rth}}")
+                lines.append(f"Cd_{node} {node} 0 {{cth}}")
         lines.append(f"xmux{k} pp{k} np{k} d{prev} lo lo ck{k} d{k} db{k} vdd 0 mux wire={{pair_wire}}")
         for n_ in ("pp", "pn", "np", "nn", "thpp", "thpn", "thnp", "thnn"):
             w = "{0.15f*cscale*pair_wire}" if len(n_) == 2 else "{0.15f*cscale}"
@@ -127,11 +129,14 @@ def measure(corner, run_dir, h1_code=None, ap=None, dbuf=None):
         ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
     if dbuf is None:
         dbuf = meas_digital.clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
+    dac, trips = meas_slicer._measure_trips(corner, sr.prepare(os.path.join(run_dir, "h1"), corner),
+                                            with_err=False)
     if h1_code is None:
-        tab = meas_slicer.h1_table(corner, sr.prepare(os.path.join(run_dir, "h1"), corner))
-        h1_code = int(np.argmin([abs(v - H1_MV) for v in tab]))
+        tab, _ = meas_slicer._h1_curves(dac, trips)
+        h1_code = int(np.argmin([abs(v * 1e3 - H1_MV) for v in tab[:64]]))
+    levels = {"p": dac[h1_code], "n": dac[f"n{h1_code}"]}
     bits = [PATTERN[i % len(PATTERN)] for i in range(NBITS)]
-    sr.run(deck(h1_code, bits, ap, dbuf), run_dir, name="ring", expect=["ring_done"])
+    sr.run(deck(levels, bits, ap, dbuf), run_dir, name="ring", expect=["ring_done"])
     with open(os.path.join(run_dir, "ring.txt")) as f:
         names = f.readline().split()
         data = np.loadtxt(f, ndmin=2)
