@@ -67,25 +67,26 @@ described in `doc/training.md`, with its lint, reset test and unit tests in `mak
 (`model/`, `doc/model.md`) runs the lane bit by bit around the Verilated logic from a corner's fit file
 (`benches/fits.py`): it trains the logic at each CTLE code, reports training time and flags, the inner eye
 and the bathtub, and replays a lane run for the comparison. The blocks bench runs it at every corner on
-the fit file it writes from its own block figures (rows training time, training flags and horizontal
-eye). The measurements of the chain's compression and the StrongARMs' kickback are not built yet, so the
-model's chain is the small-signal one and the row model agreement stays in `signoff/pending`. Not built
-yet either: the logic's Verilator bench and its flow, and the mismatch bench (offset after trim).
+the fit file it writes from its own block figures, the chain's compression and the StrongARMs' kickback
+included (rows training time, training flags and horizontal eye). The lane's comparison with the model
+(row model agreement) stays in `signoff/pending`. Not built yet: the logic's Verilator bench and its
+flow, and the mismatch bench (offset after trim).
 
 ## Benches
 
 The sign-off (`signoff/unaroll.toml`) runs six benches, each at every corner unless its rows name fewer.
-CPU times are for one corner at tt, from `/usr/bin/time -v signoff sim signoff/unaroll.toml BENCH --corner
-tt` on commit 34b97b4, on cores shared with other simulations (run folders in `build/dev/so` and
-`build/dev/sim`).
+CPU times are user plus system for one run, from `/usr/bin/time -v` of `signoff sim signoff/unaroll.toml
+BENCH --corner C` (of the bench's own command for the ring) on cores shared with other simulations:
+blocks on commit a5caef2 (run folders `build/dev/so/blocks-C`), the ring bench on commit 65d24e6
+(`build/dev/ring3-C`), the others on commit 34b97b4.
 
-| bench | command | what it runs | CPU at tt |
+| bench | command | what it runs | CPU |
 |---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code, loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, trim reach, clock to output); clock buffer; the rx's AC at every code (design review R9); then the corner's fit file and the model, trained by the logic at each CTLE code | 2.6 min |
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code, loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, trim reach, clock to output); clock buffer; the rx's AC at every code (design review R9); the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model, trained by the logic at each CTLE code | 1.7 to 2.1 min |
 | lane | `benches/unaroll.py lane` | the whole transistor lane, 560 bits of PRBS7, with its own block figures and pulses | about 25 min |
-| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux (R2), at pair_wire 1 and 2 | 1.6 min a run |
-| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches (R1) | 2.6 min |
-| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on against PRBS31 at 0.8 Vppd (R3) | 0.8 min |
+| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux (R2), at pair_wire 1 and 2 | 1.6 min a run (tt) |
+| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches (R1) | 1.0 min (tt) |
+| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on against PRBS31 at 0.8 Vppd (R3) | 0.8 min (tt) |
 | mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot) |
 
 The planted faults of `tests/cases/` rerun the row they must fail at every corner: R1 (a transparent

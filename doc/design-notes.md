@@ -162,9 +162,12 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     flops and the capture run in the capture bench alone (the row demux_bytes reads capture.demux_ok, at
     pair_wire 1 and 2 as the capture slack), and the ring checks 20 bits after 12 of warm-up instead of
     47 (every slice meets each of the pattern's five positions once; ring_margin_ps 43.84 ps at tt
-    either way). With the rx AC of every code and the model added, blocks took 155 CPU-s at tt and the
-    ring bench 158 (226 before), from `/usr/bin/time -v signoff sim signoff/unaroll.toml BENCH --corner
-    tt` on commit 34b97b4 (build/dev/so/blocks-tt, build/dev/sim).
+    either way). With the rx AC of every code, the compression and kickback benches and the model added,
+    blocks took 103 to 123 CPU-s a corner (`/usr/bin/time -v signoff sim signoff/unaroll.toml blocks
+    --corner C` on commit a5caef2, build/dev/so/blocks-C; 123 s at tt, 110 ss_hot, 103 ss_hot_rlo, 108
+    ss_cold, 123 ff_cold). The compression's DC sweep took three times as long (24 against 8 s at tt)
+    with the rx's whole operating point as its starting guesses as with the latch guesses, for the same
+    rows; it starts from the latch guesses.
 20. **An AC run after `alter` gave wrong summer outputs in the same ngspice session, with no T line in
     the deck.** The rx's AC at each CTLE code, the code altered between runs in one session: slices 0
     and 2 came out up to 1 % off, slices 1 and 3 within 0.2 %; code 7 run alone matched the lane's own
@@ -187,6 +190,15 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     fresh run of code 3 from the latch guesses agrees with the blocks bench within 0.03 %. Fix: none in
     the blocks bench. Open for the lane's pulse deck, which runs an operating point, a write and the AC
     in one session.
+23. **The ring bench spent most of its time on static DACs.** Its deck held the eight slicers' thrdac
+    and trimdac, 432 of its devices, which cost as much per Newton iteration as the switching ones: 158
+    CPU-s at tt, and the planted R1 fault reruns it at every corner. Fix: each StrongARM's threshold
+    nodes at the DACs' DC level at the h1 code (solved by benches/slicer_dac.sp, as before for the h1
+    table) behind the DACs' output impedance, as the trip bench has them (`ring.deck`). At tt 58 CPU-s,
+    ring_margin_ps 43.8368 against 43.8367 ps with the DACs in the deck; at the other corners 44.28 to
+    45.01 ps, no wrong decision (`python3 benches/ring_check.py --corner C --dir build/dev/ring3-C`,
+    commit 65d24e6). The planted fault (tests/cases/r1_latch_transparent.patch) still fails it: -16.26 ps
+    at tt.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -691,3 +703,16 @@ fit file; the dev scripts and their outputs are in `build/dev` (not committed).
    definition against the harness. Fix: L - 1 words in the pipe. A dev check in manual mode (h1 stepped
    from 0 to 63 with the P slicers forced, the word register read each word clock) then read all zeros
    3 word clocks after the change at L = 3, and 1 at L = 1.
+7. **The error threshold's table came from the h1 table**, so a wrong wire of the error slicer's DAC
+   could not show in the model (design review R6). Fix: the blocks bench solves the error slicer as rx
+   has it (benches/errslice_dac.sp), thp - thn at code 0 and at each bit alone, and the table is the
+   code-0 level plus the steps of the bits set, through the StrongARM's trip curve
+   (`meas_slicer.err_table`). The sum misses code 255 solved whole by 0.3 to 1.8 mV at the slicer input
+   over the corners (err_sum_miss_mv, build/dev/so/blocks-C). With the top bit tied to vdd
+   (tests/cases/r6_stuck_threshold_bit.patch, on a patched copy of commit a5caef2, `signoff sim
+   signoff/unaroll.toml blocks --corner tt`, build/dev/fault-r6) the error threshold at code 0 reads
+   280.4 mV, the error slicer's calibration fails at every CTLE code (cal_fail = 256), and the bench
+   prints train_flags = 1 and no train_cycles or eye_width_ui: the rows train_flags, train_time and
+   eye_width fail. On the clean commit the same command gives train_flags 0 (build/dev/so/blocks-tt).
+8. **The N slicers took the P slicers' h1 table.** Fix: the fit file carries each side's own table
+   (`fits.write`), from the same DAC solve and trip curve (meas_slicer).

@@ -286,7 +286,26 @@ bits ignored, twelve times the latency, `cal_fail` not read), all 9 failed a tra
 
 ## Results
 
-Every figure here is from the model (no transistor figure but the lane's, named as such), on fit files
+**The blocks bench at the five corners.** `signoff sim signoff/unaroll.toml blocks --corner C` on commit
+a5caef2 (run folders build/dev/so/blocks-C): the fit file of the bench's own block figures, with the
+chain's compression and the StrongARMs' kickback, and the logic trained at each CTLE code (PRBS31, L = 3),
+the widest trained eye chosen. In every run the logic's PRBS checker locked with no error and the model
+counted none of its own in 65,536 bits.
+
+| corner | CTLE code | train_cycles | train_flags | h1, h2, h3, T codes | eye_inner_mv | eye_width_ui | compression knee (mV), order | kick gain s0, s1..s3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 4720 | 0 | 10, -4, -2, 96 | 292.5 | 0.760 | 378, 1.09 | 0.908, 0.924 |
+| ss_hot | 6 | 6640 | 0 | 15, -3, -3, 102 | 268.2 | 0.771 | 415, 0.86 | 0.926, 0.933 |
+| ss_hot_rlo | 7 | 3837 | 0 | 16, 0, 0, 84 | 209.1 | 0.756 | 363, 1.07 | 0.927, 0.935 |
+| ss_cold | 5 | 6551 | 0 | 14, -5, -1, 116 | 328.3 | 0.750 | 403, 1.25 | 0.916, 0.925 |
+| ff_cold | 6 | 5271 | 0 | 8, -4, 0, 96 | 336.0 | 0.744 | 359, 1.11 | 0.898, 0.912 |
+
+With the compression and kickback the trained h1 code at tt falls from 20 to 10 and the inner eye from
+362.2 to 292.5 mV (the same bench without them on commit 34b97b4, build/dev/so1/blocks-tt): the logic
+sets h1 from the levels T+ and T-, which the compression brings together. The chosen code is two below the
+top only at ss_cold (row ctle_code, stretch).
+
+The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
 with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the
 model's chain is the small-signal one. The fit files came from the lane runs named, through
 `benches/fits.py`; their slicer and tap tables were read from those runs' own `h1/` and `taps/` logs, and
