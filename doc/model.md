@@ -137,7 +137,11 @@ functions:
 | `compression.*` | `meas_model.compression` at CTLE code 7 (the chain's DC transfer does not move with the code, which switches only the zero's capacitors), through `fits.compression_fit` |
 | `kick.*` | `meas_model.kickback` at the StrongARMs' aperture (`meas_slicer.aperture`) and at the codes the logic trains to at code 7 on the fit file without compression and kickback (a short `train` run, `fits_linear.txt`), through `fits.kick_fit` |
 
-At tt (commit 34b97b4) the rx pulses at the slicer inputs agree with the lane's own pulse run
+We measure the chain at the rx level rather than as a product of the block benches (channel, CTLE loaded
+by its summers, summer) because the rx carries every load as the lane has it (the StrongARMs in their
+stopped states, the DACs, the wires), its AC at three points is design review R9's figure anyway, and
+with one operating point for all eight codes it costs little. At tt (commit 34b97b4) the rx pulses at
+the slicer inputs agree with the lane's own pulse run
 (`lane.pulse_ac`) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
 and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
 all eight codes costs 21 CPU-s against the lane's 196.
