@@ -121,10 +121,32 @@ python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
 | compression | the compression bench (to be built) | rows `linear_mv output_mv` |
 | kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
 
-The h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P slicer's). The error
-threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above, a monotone cubic in code
-through codes 48..63 and the measured codes 128, 192 and 255. The trim step of every slicer is
-(trim_pos + trim_neg) / 126.
+From the shell, the h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P
+slicer's), and the error threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above,
+a monotone cubic in code through codes 48..63 and the measured codes 128, 192 and 255. The trim step of
+every slicer is (trim_pos + trim_neg) / 126.
+
+**The blocks bench** (`benches/blocks.py`) measures everything itself at its corner and calls the same
+functions:
+
+| entry | from |
+|---|---|
+| `pad<c>.pulse_mv`, `chain<c>.*` | `meas_rx.measure`: the driver and channel as a Thevenin source at the pads (no transistors, on the lane's 50 MHz grid), and the whole rx behind the bench driver at each code, clocks stopped and taps at 0 as in the lane's pulse run (30 points a decade, one ngspice session a code): its input impedance and each summer output over the pads. The pads see the source's open-circuit voltage divided between the two impedances. The files `pulse_ac<c>.txt` hold the lane's format, so `chain_fits` reads them unchanged. |
+| `h1.s<k>p_mv`, `h1.s<k>n_mv` | `meas_slicer.measure`: the P slicers' table and the N slicers' own |
+| `err_thr_mv` | `meas_slicer.err_table`: the error slicer as rx has it (`benches/errslice_dac.sp`), its threshold nodes at code 0 and at each bit alone, the table the code-0 level plus the steps of the bits set, through the StrongARM's trip curve. A stuck or crossed bit of the error DAC moves it. |
+| `tap.h2_mv`, `tap.h3_mv` | `meas_summer.measure`, every signed code |
+| `trim_step_mv` | (trim_pos + trim_neg) / 126 of the slicer part |
+| `compression.*` | `meas_model.compression` at CTLE code 7 (the chain's DC transfer does not move with the code, which switches only the zero's capacitors), through `fits.compression_fit` |
+| `kick.*` | `meas_model.kickback` at the StrongARMs' aperture (`meas_slicer.aperture`) and at the codes the logic trains to at code 7 on the fit file without compression and kickback (a short `train` run, `fits_linear.txt`), through `fits.kick_fit` |
+
+We measure the chain at the rx level rather than as a product of the block benches (channel, CTLE loaded
+by its summers, summer) because the rx carries every load as the lane has it (the StrongARMs in their
+stopped states, the DACs, the wires), its AC at three points is design review R9's figure anyway, and
+with one operating point for all eight codes it costs little. At tt (commit 34b97b4) the rx pulses at
+the slicer inputs agree with the lane's own pulse run
+(`lane.pulse_ac`) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
+and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
+all eight codes costs 21 CPU-s against the lane's 196.
 
 **Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
 corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at
@@ -270,7 +292,26 @@ bits ignored, twelve times the latency, `cal_fail` not read), all 9 failed a tra
 
 ## Results
 
-Every figure here is from the model (no transistor figure but the lane's, named as such), on fit files
+**The blocks bench at the five corners.** `signoff sim signoff/unaroll.toml blocks --corner C` on commit
+a5caef2 (run folders build/dev/so/blocks-C): the fit file of the bench's own block figures, with the
+chain's compression and the StrongARMs' kickback, and the logic trained at each CTLE code (PRBS31, L = 3),
+the widest trained eye chosen. In every run the logic's PRBS checker locked with no error and the model
+counted none of its own in 65,536 bits.
+
+| corner | CTLE code | train_cycles | train_flags | h1, h2, h3, T codes | eye_inner_mv | eye_width_ui | compression knee (mV), order | kick gain s0, s1..s3 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 4720 | 0 | 10, -4, -2, 96 | 292.5 | 0.760 | 378, 1.09 | 0.908, 0.924 |
+| ss_hot | 6 | 6640 | 0 | 15, -3, -3, 102 | 268.2 | 0.771 | 415, 0.86 | 0.926, 0.933 |
+| ss_hot_rlo | 7 | 3837 | 0 | 16, 0, 0, 84 | 209.1 | 0.756 | 363, 1.07 | 0.927, 0.935 |
+| ss_cold | 5 | 6551 | 0 | 14, -5, -1, 116 | 328.3 | 0.750 | 403, 1.25 | 0.916, 0.925 |
+| ff_cold | 6 | 5271 | 0 | 8, -4, 0, 96 | 336.0 | 0.744 | 359, 1.11 | 0.898, 0.912 |
+
+With the compression and kickback the trained h1 code at tt falls from 20 to 10 and the inner eye from
+362.2 to 292.5 mV (the same bench without them on commit 34b97b4, build/dev/so1/blocks-tt): the logic
+sets h1 from the levels T+ and T-, which the compression brings together. The chosen code is two below the
+top only at ss_cold (row ctle_code, stretch).
+
+The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
 with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the
 model's chain is the small-signal one. The fit files came from the lane runs named, through
 `benches/fits.py`; their slicer and tap tables were read from those runs' own `h1/` and `taps/` logs, and
