@@ -50,31 +50,37 @@ def compression(corner, run_dir, code=7, guesses=None):
     deck += guesses if guesses is not None else rxdeck.nodesets(corner.vdd, _cells(run_dir))
     cols = ["1e3*(v(padp)-v(padn))"] + [f"1e3*(v(xrx.sum{k}p)-v(xrx.sum{k}n))" for k in range(4)]
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
-           sr.OPTRAN[0], "set wr_singlescale",
-           f"dc vd {-COMPRESSION_V:g} {COMPRESSION_V:g} {COMPRESSION_STEP_V:g}"]
-    ctl += [f"let c{i} = {c}" for i, c in enumerate(cols)]
-    ctl += ["wrdata compression_dc.txt " + " ".join(f"c{i}" for i in range(len(cols))), 'echo "compression_done = 1"']
+           sr.OPTRAN[0], "set wr_singlescale"]
+    # two sweeps out from zero, each starting from the operating point the guesses are closest to
+    for part, stop, step in (("up", COMPRESSION_V, COMPRESSION_STEP_V), ("down", -COMPRESSION_V, -COMPRESSION_STEP_V)):
+        ctl += [f"dc vd 0 {stop:g} {step:g}"] + [f"let c{i} = {c}" for i, c in enumerate(cols)]
+        ctl += [f"wrdata compression_{part}.txt " + " ".join(f"c{i}" for i in range(len(cols)))]
+    ctl += ['echo "compression_done = 1"']
     deck += "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
     sr.run(deck, run_dir, name="compression", expect=["compression_done"])
-    d = np.loadtxt(os.path.join(run_dir, "compression_dc.txt"), ndmin=2)
-    n = int(round(2 * COMPRESSION_V / COMPRESSION_STEP_V)) + 1
-    if d.shape != (n, 1 + len(cols)) or not np.all(np.isfinite(d)):
-        raise sr.RunError(f"{run_dir}/compression_dc.txt: {d.shape}, not the {n} points of the sweep")
+    n = int(round(COMPRESSION_V / COMPRESSION_STEP_V)) + 1
+    parts = []
+    for part in ("down", "up"):
+        d = np.loadtxt(os.path.join(run_dir, f"compression_{part}.txt"), ndmin=2)
+        if d.shape != (n, 1 + len(cols)) or not np.all(np.isfinite(d)):
+            raise sr.RunError(f"{run_dir}/compression_{part}.txt: {d.shape}, not the {n} points of the sweep")
+        parts.append(d[::-1] if part == "down" else d[1:])
+    d = np.vstack(parts)
     pad, out = d[:, 1], d[:, 2:]
     small = np.abs(pad) <= COMPRESSION_SMALL * np.abs(pad).max()
     if small.sum() < 3:
-        raise sr.RunError(f"{run_dir}/compression_dc.txt: fewer than 3 points near zero")
+        raise sr.RunError(f"{run_dir}: the compression sweep has fewer than 3 points near zero")
     rows = []
     for k in range(4):
         gain = float(np.polyfit(pad[small], out[small, k], 1)[0])
         if not gain > 0:
-            raise sr.RunError(f"{run_dir}/compression_dc.txt: summer {k}'s DC gain {gain:.3g} is not positive")
+            raise sr.RunError(f"{run_dir}: summer {k}'s DC gain {gain:.3g} is not positive")
         rows += [[gain * p, float(o)] for p, o in zip(pad, out[:, k])]
     return rows
 
 
 # ---------------------------------------------------------------- kickback
-KICK_LEVELS_MV = [-275, -165, -55, 55, 165, 275]              # summer input, differential (uniform steps)
+KICK_LEVELS_MV = [-270, -90, 90, 270]                          # summer input, differential (uniform steps)
 KICK_PERIOD_PS = 250.0                                          # one level a clock cycle
 KICK_MOVE_PS = 80.0       # the input moves this long after each ideal clock edge, past the aperture
 

@@ -197,9 +197,11 @@ def nodesets(vdd, cells_text, name="xrx"):
     return "\n".join(out) + "\n"
 
 
-def nodesets_from_op(raw_path):
+def nodesets_from_op(raw_path, keep=None):
     """.nodeset lines from an operating point that ngspice wrote (write FILE all, filetype=ascii): every
-    node voltage of it, internal device nodes ('#') left out. Starting guesses only (see nodesets)."""
+    node voltage of it, internal device nodes ('#') left out; with keep, only the nodes whose name
+    starts with one of its strings (the rx's own, for a deck with other sources around it). Starting
+    guesses only (see nodesets)."""
     if not os.path.exists(raw_path):
         raise FileNotFoundError(f"{raw_path}: no operating point written")
     with open(raw_path) as f:
@@ -220,6 +222,6 @@ def nodesets_from_op(raw_path):
         raise ValueError(f"{raw_path}: {len(vals)} values for {nvar} variables")
     out = [f"* starting guesses for the operating point: {os.path.basename(raw_path)}"]
     for n, v in zip(names, vals):
-        if n.startswith("v(") and "#" not in n:
+        if n.startswith("v(") and "#" not in n and (keep is None or n[2:].startswith(tuple(keep))):
             out.append(f".nodeset {n}={v:.6g}")
     return "\n".join(out) + "\n"
