@@ -2,6 +2,7 @@
 #   make lane    the typical lane: PRBS7 through the 16 dB channel, its eye, latency and energy
 #   make test    the tests: meas/ and model/ unit tests (ctest), the project's own checks, and the logic's
 #                lint, reset test and unit tests
+#   make datasheet  doc/datasheet.md and README.md's results, from the last sign-off run's report
 #   make regs    the register block and its map, from rtl/regs.rdl
 #   make model   the C++ model around the Verilated logic (model/build/unaroll_model)
 #   make logic-bench  the logic's bench: the Verilated logic in closed loop with the model's lane
@@ -43,12 +44,14 @@ ctest: meas
 	ctest --test-dir meas/build --output-on-failure
 
 # the project's own checks: junction geometry on every transistor, decision-net wire loads (design review
-# R7), the channel's ladder against its generator, the PRBS generators' properties
+# R7), the channel's ladder against its generator, the PRBS generators' properties, the datasheet generator
+# on a hand-written sample run
 checks: setup
 	$(PYTHON) benches/junction.py
 	$(PYTHON) benches/wirecheck.py
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
+	$(PYTHON) tests/test_datasheet.py
 
 test: ctest model-test checks regs-check lint rtl-reset rtl-unit
 
@@ -170,7 +173,7 @@ eye: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/eye_$(CORNER).png
 
-# the results tables of README.md and doc/datasheet.md, from the last `signoff run`
+# doc/datasheet.md and the results table of README.md, from the report of the last `signoff run`
 datasheet:
 	$(PYTHON) benches/datasheet.py build/signoff/unaroll
 

@@ -1,144 +1,354 @@
 #!/usr/bin/env python3
-"""Writes the results tables of README.md and doc/datasheet.md from a sign-off run's figures.
+"""Writes doc/datasheet.md and the results table of README.md from a sign-off run.
 
-    python3 benches/datasheet.py [RUN] [--label "signoff run of 2026-12-20"]
+    python3 benches/datasheet.py [RUN] [--label "of .ci/run on commit abc1234"]
 
-RUN is a sign-off run folder (default build/signoff/unaroll, left by `signoff run signoff/unaroll.toml`);
-its spec/values.csv holds every row's value at every corner. The tables replace the text between the
-markers '<!-- results: begin -->' and '<!-- results: end -->' in README.md (the specification's rows,
-typical and worst corner) and in doc/datasheet.md (every row at every corner). Each table says that it
-was generated, by this script, from which run. Judges nothing: the verdict is signoff's.
+RUN is the folder that `signoff run signoff/unaroll.toml` leaves (default build/signoff/unaroll). The
+verdicts are signoff's own, read from RUN/report.json: the run's verdict, and the status of each item of
+its checks (each [[spec]] row, each [[fault]], each goal). The figures at each corner come from
+RUN/spec/values.csv, which signoff writes for datasheets. Nothing here holds a figure against a limit.
+
+A missing report or values file, a report without its verdict, its checks, the spec or faults check, an
+item without a status, or a row of the configuration that the report does not judge stops the script
+with the reason, and neither file is written.
 """
 import argparse
 import csv
+import datetime
+import json
 import os
 import re
+import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CORNERS = ["tt", "ss_hot", "ss_hot_rlo", "ss_cold", "ff_cold"]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
+# figures that the model makes (the rest are the transistor schematic's, the logic bench's or the flow's)
+MODEL_FIGURES = {"blocks.train_cycles", "blocks.train_flags", "blocks.eye_width_ui", "blocks.ctle_code"}
+SOURCES = {"lane.model_err_pct": "model and schematic", "logic": "logic bench (RTL)", "flow": "logic's layout"}
 
-def rows_of_config():
-    """Every [[spec]] row of the configuration and its locked limits: name -> (about, min, max, unit,
-    stretch, locked)."""
-    rows = {}
-    for path, locked in (("signoff/unaroll.limits.toml", True), ("signoff/unaroll.toml", False)):
-        with open(os.path.join(ROOT, path), "rb") as f:
-            cfg = tomllib.load(f)
-        for r in cfg.get("spec", []):
-            rows[r["name"]] = (r.get("about", r["name"]), r.get("min"), r.get("max"), r.get("unit", ""),
-                               bool(r.get("stretch")), locked)
-    return rows
+STATUS_KEYS = ("status", "result", "verdict", "state", "outcome")
+NAME_KEYS = ("name", "item", "check", "id", "key")
+STATUS_WORDS = {"pass": "pass", "passed": "pass", "ok": "pass", "met": "pass",
+                "fail": "fail", "failed": "fail", "missed": "fail", "error": "fail",
+                "pending": "pending", "open": "pending",
+                "n/a": "n/a", "na": "n/a", "skipped": "n/a",
+                "stretch": "printed", "printed": "printed", "recorded": "printed", "info": "printed"}
+CAUGHT = {"pass": "yes", "fail": "**no**", "pending": "open (signoff/pending)", "printed": "printed", "n/a": "n/a"}
 
 
-def read_values(run):
-    """(row, where) -> (value, netlist) from spec/values.csv."""
-    path = os.path.join(run, "spec", "values.csv")
-    if not os.path.exists(path):
-        raise SystemExit(f"{path}: missing; run signoff first")
-    out = {}
-    with open(path) as f:
-        for r in csv.DictReader(f):
-            out[(r["row"], r["where"])] = (float(r["value"]), r["netlist"])
+class Refused(Exception):
+    """The run's files cannot be read as the datasheet needs them."""
+
+
+# --- signoff's report ---
+
+def status_of(entry, where):
+    """The normalised status of a check or item: pass, fail, pending, n/a or printed."""
+    for k in STATUS_KEYS:
+        if k in entry:
+            v = entry[k]
+            if isinstance(v, bool):
+                return "pass" if v else "fail"
+            word = re.match(r"[a-z/]*", str(v).strip().lower()).group(0)
+            if word in STATUS_WORDS:
+                return STATUS_WORDS[word]
+            raise Refused(f"{where}: status '{v}' is none of pass, fail, pending, n/a")
+    for k in ("passed", "pass", "ok"):
+        if isinstance(entry.get(k), bool):
+            return "pass" if entry[k] else "fail"
+    raise Refused(f"{where}: no status (keys: {', '.join(sorted(entry)) or 'none'})")
+
+
+def named(entries, where):
+    """(name, entry) pairs of a list of named objects or of a mapping."""
+    if isinstance(entries, dict):
+        return [(k, v if isinstance(v, dict) else {"status": v}) for k, v in entries.items()]
+    if not isinstance(entries, list):
+        raise Refused(f"{where}: neither a list nor a mapping")
+    out = []
+    for i, e in enumerate(entries):
+        if not isinstance(e, dict):
+            raise Refused(f"{where}[{i}]: not an object")
+        name = next((e[k] for k in NAME_KEYS if isinstance(e.get(k), str)), None)
+        if name is None:
+            raise Refused(f"{where}[{i}]: no name (keys: {', '.join(sorted(e))})")
+        out.append((name, e))
     return out
 
 
-def plain(where):
-    """The corner's name when a point is a locked corner as it stands (pair_wire = 1), else None."""
+def read_report(run):
+    """(verdict, checks): checks maps a check's name to (status, {item: status})."""
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        raise Refused(f"{path}: missing; run `signoff run signoff/unaroll.toml` first")
+    try:
+        with open(path) as f:
+            rep = json.load(f)
+    except (OSError, ValueError) as e:
+        raise Refused(f"{path}: not readable as JSON ({e})")
+    if not isinstance(rep, dict):
+        raise Refused(f"{path}: not an object")
+    verdict = rep.get("verdict")
+    if not isinstance(verdict, str) or not verdict.strip():
+        raise Refused(f"{path}: no verdict")
+    verdict = verdict.strip()
+    if not verdict.upper().startswith("SIGNOFF"):
+        verdict = "SIGNOFF " + verdict.upper()
+    if "checks" not in rep:
+        raise Refused(f"{path}: no checks")
+    checks = {}
+    for name, c in named(rep["checks"], f"{path}: checks"):
+        items = {}
+        for item, e in named(c.get("items", []), f"{path}: check {name}: items"):
+            items[item] = status_of(e, f"{path}: check {name}, item {item}")
+        checks[name] = (status_of(c, f"{path}: check {name}"), items)
+    for need in ("spec", "faults"):
+        if need not in checks:
+            raise Refused(f"{path}: no '{need}' check (checks: {', '.join(sorted(checks)) or 'none'})")
+    return verdict, checks
+
+
+def by_first_part(items):
+    """Item statuses grouped by the item's row or fault (an item may be ROW or ROW/CORNER/...): the
+    worst of the group, fail before pending before pass."""
+    order = {"fail": 0, "pending": 1, "pass": 2, "printed": 3, "n/a": 4}
+    out = {}
+    for item, st in items.items():
+        key = item.split(":")[-1].split("/")[0]
+        if key not in out or order[st] < order[out[key]]:
+            out[key] = st
+    return out
+
+
+# --- the configuration, the figures, the pending list ---
+
+def read_config(path):
+    """(corners, rows, goals) of a sign-off configuration and the files it includes. corners: name ->
+    params; rows: name -> dict of the [[spec]] keys plus 'locked' (the row is in an included file)."""
+    corners, rows, goals, seen = {}, {}, [], set()
+
+    def load(p, locked):
+        full = os.path.join(ROOT, p)
+        if full in seen:
+            return
+        seen.add(full)
+        if not os.path.isfile(full):
+            raise Refused(f"{p}: missing")
+        with open(full, "rb") as f:
+            cfg = tomllib.load(f)
+        inc = cfg.get("include", [])
+        for q in [inc] if isinstance(inc, str) else inc:
+            load(q, True)
+        for c in cfg.get("corner", []):
+            corners[c["name"]] = c.get("params", {})
+        for r in cfg.get("spec", []):
+            rows[r["name"]] = dict(r, locked=locked)
+        goals.extend(cfg.get("goal", []))
+
+    load(path, False)
+    if not rows:
+        raise Refused(f"{path}: no [[spec]] row")
+    return corners, rows, goals
+
+
+def read_values(run):
+    """(row, where) -> value or None, from spec/values.csv."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise Refused(f"{path}: missing; signoff writes it with report.json")
+    out = {}
+    with open(path, newline="") as f:
+        rd = csv.DictReader(f)
+        if not rd.fieldnames or not {"row", "where", "value"} <= set(rd.fieldnames):
+            raise Refused(f"{path}: needs the columns row, where, value (has {rd.fieldnames})")
+        for r in rd:
+            try:
+                out[(r["row"], r["where"])] = float(r["value"])
+            except (TypeError, ValueError):
+                out[(r["row"], r["where"])] = None
+    return out
+
+
+def read_pending(path):
+    """The keys of the project's pending list."""
+    keys = set()
+    if os.path.isfile(path):
+        with open(path) as f:
+            for line in f:
+                if line.strip() and not line.lstrip().startswith("#"):
+                    keys.add(line.split()[0])
+    return keys
+
+
+# --- the tables ---
+
+def corner_of(where, corners):
+    """The corner's name when a point is a corner as it stands (its own params), else None."""
     parts = where.split()
-    if parts and parts[0] in CORNERS and all(p_ == "pair_wire=1" for p_ in parts[1:]):
-        return parts[0]
-    return None
+    if not parts or parts[0] not in corners:
+        return None
+    for p in parts[1:]:
+        k, _, v = p.partition("=")
+        if str(corners[parts[0]].get(k)) != v:
+            return None
+    return parts[0]
 
 
-def limit_text(lo, hi):
+def limit_text(r):
+    lo, hi = r.get("min"), r.get("max")
     if lo is not None and hi is not None:
         return f"{lo:g} to {hi:g}"
     if lo is not None:
         return f">= {lo:g}"
     if hi is not None:
         return f"<= {hi:g}"
-    return "-"
+    return "printed"
 
 
-def meets(v, lo, hi):
-    return (lo is None or v >= lo) and (hi is None or v <= hi)
+def source_of(r):
+    fig = r["figure"]
+    if fig in MODEL_FIGURES:
+        return "model"
+    if fig in SOURCES:
+        return SOURCES[fig]
+    return SOURCES.get(fig.split(".")[0], "schematic")
 
 
 def fmt(v):
-    return f"{v:.4g}"
+    return "no value" if v is None else f"{v:.4g}"
 
 
-def worst(vals, lo, hi):
-    """The worst of (where, value) pairs against the limit: least for a min, greatest for a max."""
-    if lo is not None:
-        return min(vals, key=lambda x: x[1])
-    return max(vals, key=lambda x: x[1])
+def verdict_text(name, st, pending, config_name):
+    if st == "fail" and (f"{config_name}:spec:{name}" in pending or f"{config_name}:*" in pending):
+        return "open (signoff/pending)"
+    return {"pass": "met", "fail": "**missed**", "pending": "open (signoff/pending)", "printed": "printed",
+            "n/a": "n/a"}[st]
 
 
-def tables(run, label):
-    rows = rows_of_config()
-    vals = read_values(run)
-    by_row = {}
-    for (row, where), (v, net) in vals.items():
-        by_row.setdefault(row, []).append((where, v, net))
-    note = (f"Generated by `benches/datasheet.py` from `spec/values.csv` of the sign-off run {label}. "
-            "Figures from the transistor schematic (no layout); no model figure yet.")
-    # README: locked rows, typical and worst
-    rd = [note, "", "| row | limit | tt | worst | where | met |", "|---|---|---|---|---|---|"]
-    # datasheet: every row, every corner
-    cols = CORNERS
-    ds = [note, "", "| row | limit | unit | " + " | ".join(cols) + " | other points |",
-          "|---|---|---|" + "---|" * len(cols) + "---|"]
-    missing = []
-    for name, (about, lo, hi, unit, stretch, locked) in rows.items():
-        got = by_row.get(name)
-        if not got:
-            missing.append(name)
-            continue
-        label_row = f"{name}{' (stretch)' if stretch else ''}"
-        at_corner = {plain(w): v for w, v, _ in got if plain(w)}
-        other = [(w, v) for w, v, _ in got if not plain(w)]
-        if locked:
-            w, v = worst([(w, v) for w, v, _ in got], lo, hi)
-            tt = at_corner.get("tt")
-            ok = all(meets(v2, lo, hi) for _, v2, _ in got)
-            rd.append(f"| {label_row} | {limit_text(lo, hi)} {unit} | {fmt(tt) if tt is not None else '-'} "
-                      f"| {fmt(v)} | {w} | {'yes' if ok else '**no**'} |")
-        cells = []
-        for c in cols:
-            v = at_corner.get(c)
-            cells.append("-" if v is None else (fmt(v) if meets(v, lo, hi) else f"**{fmt(v)}**"))
-        oth = ", ".join(f"{w}: {fmt(v)}" for w, v in other) or "-"
-        ds.append(f"| {label_row} | {limit_text(lo, hi)} | {unit} | " + " | ".join(cells) + f" | {oth} |")
-    tail = ("", "Rows with no figure in this run (not built yet, or the run failed; see signoff/pending): "
-            + (", ".join(missing) if missing else "none") + ".")
-    return "\n".join(rd + list(tail)), "\n".join(ds + ["", "Bold: outside the row's limit."] + list(tail))
+def build(run, config, pending_path, label):
+    verdict, checks = read_report(run)
+    corners, rows, goals = read_config(config)
+    values = read_values(run)
+    pending = read_pending(pending_path)
+    config_name = os.path.splitext(os.path.basename(config))[0]
+    spec_items = by_first_part(checks["spec"][1])
+    fault_items = by_first_part(checks["faults"][1])
+
+    judged = {}
+    for name, r in rows.items():
+        if name in spec_items:
+            judged[name] = spec_items[name]
+        elif r.get("stretch"):
+            judged[name] = "printed"
+        else:
+            raise Refused(f"{run}/report.json: the spec check has no item for row {name}")
+
+    cols = list(corners)
+    head = "| row | limit | unit | " + " | ".join(cols) + " | other points | from | signoff |"
+    rule = "|---|---|---|" + "---|" * len(cols) + "---|---|---|"
+    readme, sheet = [head.replace(" other points |", ""), rule[:-4]], [head, rule]
+    for name, r in rows.items():
+        pts = [(w, v) for (row, w), v in values.items() if row == name]
+        at = {corner_of(w, corners): v for w, v in pts if corner_of(w, corners)}
+        other = ", ".join(f"{w}: {fmt(v)}" for w, v in pts if not corner_of(w, corners)) or "-"
+        cells = " | ".join(fmt(at[c]) if c in at else "-" for c in cols)
+        tag = f"{name} (stretch)" if r.get("stretch") else name
+        v = verdict_text(name, judged[name], pending, config_name)
+        line = f"| {tag} | {limit_text(r)} | {r.get('unit', '')} | {cells} |"
+        sheet.append(f"{line} {other} | {source_of(r)} | {v} |")
+        if r["locked"]:
+            readme.append(f"{line} {source_of(r)} | {v} |")
+
+    faults = ["| fault | caught |", "|---|---|"]
+    for name, st in fault_items.items():
+        faults.append(f"| {name} | {CAUGHT[st]} |")
+    others = ["| check | status |", "|---|---|"]
+    for name, (st, _) in checks.items():
+        others.append(f"| {name} | {st} |")
+
+    lane_bits = [v for (row, w), v in values.items() if row == "bits_checked" and v is not None]
+    stamp = datetime.datetime.fromtimestamp(os.path.getmtime(os.path.join(run, "report.json")),
+                                            datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    label = label or f"in {os.path.relpath(run, ROOT)} (report of {stamp})"
+    note = (f"Generated by `benches/datasheet.py` from the sign-off run {label}: the verdicts from its "
+            f"`report.json`, the figures from its `spec/values.csv`. Its verdict: **{verdict}**.")
+
+    readme_text = "\n".join([note, ""] + readme)
+    sheet_text = "\n".join([
+        "<!-- Generated by benches/datasheet.py (make datasheet) from a sign-off run; do not edit. -->",
+        "",
+        "# Unaroll datasheet",
+        "",
+        "Unaroll is a 16 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit at 0.7 V, from the pad "
+        "to a 16-bit word at 1 GHz, with the first DFE tap unrolled. Every figure is pre-layout. Each row "
+        "says where its figure comes from: the transistor schematic (hand-written SPICE in ngspice), the "
+        "model (C++ around the Verilated logic, on fit files that the blocks bench measures at that "
+        "corner), or the logic bench. The design is described in `doc/architecture.md`.",
+        "",
+        note,
+        "",
+        "## Corners",
+        "",
+        "| corner | params |",
+        "|---|---|",
+    ] + [f"| {c} | {', '.join(f'{k} = {v}' for k, v in p.items())} |" for c, p in corners.items()] + [
+        "",
+        "## Figures",
+        "",
+        "\"signoff\" is the sign-off's verdict on the row at all its points; a stretch row is printed and "
+        "gates nothing.",
+        "",
+    ] + sheet + [
+        "",
+        "## Bits simulated",
+        "",
+        f"The transistor lane checked {sum(lane_bits):.0f} bits of PRBS7 over {len(lane_bits)} runs "
+        "(the row bits_checked at each of its points). A run this short proves no low error rate. The "
+        "model's eye and bathtub at each trained CTLE code take 508 bits of PRBS7 and 65,536 bits of "
+        "PRBS31, and its horizontal eye at 1e-12 is an estimate from Gaussian noise of 1 mV rms and "
+        "random jitter of 0.5 ps rms (`doc/model.md`).",
+        "",
+        "## Planted faults",
+        "",
+    ] + faults + [
+        "",
+        "## Checks",
+        "",
+    ] + others + [""])
+    return readme_text, sheet_text
 
 
-def replace_between(path, text):
-    with open(path) as f:
-        s = f.read()
+def replace_between(text, block, path):
     pat = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-    if not pat.search(s):
-        raise SystemExit(f"{path}: no '{BEGIN}' ... '{END}' markers")
-    s = pat.sub(lambda _m: f"{BEGIN}\n{text}\n{END}", s)
-    with open(path, "w") as f:
-        f.write(s)
+    if not pat.search(text):
+        raise Refused(f"{path}: no '{BEGIN}' ... '{END}' markers")
+    return pat.sub(lambda _m: f"{BEGIN}\n{block}\n{END}", text)
 
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run", nargs="?", default=os.path.join(ROOT, "build/signoff/unaroll"))
-    ap.add_argument("--label", default="in build/signoff/unaroll",
-                    help="which run it was (commit, command), for the tables' note")
+    ap.add_argument("--label", default="", help="which run it was (command, commit), for the tables' note")
+    ap.add_argument("--config", default="signoff/unaroll.toml", help="relative to the project's root")
+    ap.add_argument("--pending", default=os.path.join(ROOT, "signoff/pending"))
+    ap.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
+    ap.add_argument("--datasheet", default=os.path.join(ROOT, "doc/datasheet.md"))
     a = ap.parse_args()
-    readme, sheet = tables(os.path.abspath(a.run), a.label)
-    replace_between(os.path.join(ROOT, "README.md"), readme)
-    replace_between(os.path.join(ROOT, "doc/datasheet.md"), sheet)
+    try:
+        readme_block, sheet = build(os.path.abspath(a.run), a.config, a.pending, a.label)
+        with open(a.readme) as f:
+            readme = replace_between(f.read(), readme_block, a.readme)
+    except Refused as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    with open(a.readme, "w") as f:
+        f.write(readme)
+    with open(a.datasheet, "w") as f:
+        f.write(sheet)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
