@@ -1,33 +1,4 @@
-* Unaroll board channel: a stripline with two vias, from the bench driver's pads (txp/txn) to the
-* receiver's pads (rxp/rxn). Insertion loss 16.0 dB at 8 GHz, pad to pad between 50 ohm ports, with the
-* 150 fF of pad and ESD at each end. Fixed over corners: the board carries no rscale/cscale spread.
-*
-* Each side is a single-ended 50 ohm line; the two sides are identical and uncoupled, so the differential
-* loss equals the single-ended one. Per side, from tx to rx:
-*   pad+ESD 150 fF | via | loss ladder (cells 1-16) | T line 0.4 ns | via | pad+ESD 150 fF
-*
-* The line. Loss alpha(f) = R(f)/(2 Z0) + G(f) Z0/2, Z0 = 50 ohm, with
-*   conductor (skin effect)  R(f) = sqrt(Rdc^2 + Rs^2 f), skin onset 30 MHz,   7.3 dB at 8 GHz (~ sqrt f)
-*   dielectric (tan d const) G(f) = G8 f / 8 GHz,                             8.4 dB at 8 GHz (~ f)
-*   pads, vias and their reflections                                          0.3 dB at 8 GHz
-* The delay taken out. For a low-loss line gamma = j w sqrt(L C) + Zi(w)/(2 Z0) + Yd(w) Z0/2: the first
-* term is a pure delay, carried by the lossless T line behind the fit; the ladder carries the rest, the
-* loss and the dispersion that goes with it (skin internal inductance, dielectric permittivity falling
-* with f), so the channel stays causal. Total pad-to-pad delay about 0.47 ns (pulse peak after the bit
-* centre); kept short on purpose, since every ns costs lane simulation time.
-* The ladder. Every cell is matched: its shunt admittance is its series impedance over Z0^2 (the dual of
-* an R||L in series is an R-C in shunt with R' = Z0^2/R, C' = L/Z0^2), so each cell has image impedance
-* Z0 and passes exp(-z/Z0). Skin cells: the series R||L branches sum to R(f)/2; with their shunt duals
-* they carry R/(2 Z0). Dielectric cells: the shunt R-C (Debye) branches sum to G(f)/2; with their series
-* duals they carry G Z0/2. Branch values are a least-squares fit of R/2 and G/2 from 10 MHz to 25 GHz
-* with corners fixed at 0.3, 3, 30 GHz (skin; loss within 0.4 dB of the formula) and 0.8, 6, 25 GHz
-* (dielectric; within 0.8 dB, flat above 25 GHz), scaled so the whole channel, pads and vias included,
-* loses 16.0 dB at 8 GHz. The large branches are cut into equal cells (30 GHz skin in 4, 3 GHz in 2,
-* 25 GHz Debye in 5, 6 GHz in 2), interleaved, so no cell's |z|/Z0 passes about 0.5 below 20 GHz: the
-* ladder alone reflects below -20 dB up to 16 GHz, and the loss rises smoothly with no cutoff.
-* A pulse of one 62.5 ps bit at 0.8 Vppd into 50 ohm (20 ps edges) gives at the pad a cursor of about
-* 145 mV with h1 about half of it (see doc/notes/channel.md for the measured figures and their command).
-
+* channel: the board channel, a stripline with two vias, 16 dB at 8 GHz pad to pad (doc/notes/channel.md)
 .subckt channel txp txn rxp rxn
 Xp txp rxp channel_line    $ true side
 Xn txn rxn channel_line    $ complement side, identical and uncoupled

@@ -1,36 +1,6 @@
-* rx: the Unaroll receiver slice, pad to 4:8 demux output.
-*
-*  pad -- term -- ctle ==+== slice0 (ck0)   --d0--+
-*                        +== slice1 (ck90)  --d1--+
-*                        +== slice2 (ck180) --d2--+-- demux 4:8 --> q7..q0, eq1 eq0, clkb, clkw
-*                        +== slice3 (ck270) --d3--+
-*                        +== (summer 0) errslice (ck0) --e--+
-*  ck0in..ck270in -- clkbuf x4 --> slices, errslice, demux
-*
-* Slice k samples bit n on its phase; its mux selects with d[n-1] from slice k-1; its summer takes tap 2
-* from slice k-2 and tap 3 from slice k-3 (= k+1).
-*
-* Ports
-*   padp padn                 the pads (the channel's far end with its 150 fF)
-*   ck0in ck90in ck180in ck270in   the four 4 GHz phases from the bench
-*   q7..q0 eq1 eq0 clkb clkw  demux outputs
-*   vdd vss
-*
-* Codes. The static codes from the logic's register block are the global nets cd_<code>, not ports:
-*   cd_c2..cd_c0 cd_cal         CTLE code and calibration switch
-*   cd_h1_5..cd_h1_0            h1 magnitude (all four slices)
-*   cd_h2s cd_h2_4..cd_h2_0, cd_h3s cd_h3_4..cd_h3_0   taps 2 and 3
-*   cd_frc cd_fsel              mux force (calibration)
-*   cd_ts cd_t7..cd_t0, cd_trs cd_tr5..cd_tr0   error threshold and the error slicer's trim
-*   cd_sKps cd_sKp5..cd_sKp0    trim of slice K's P slicer (sign + 6 bits); cd_sKns... its N slicer
-* They are global because ngspice 45 connects a subcircuit's ports wrongly past its 100th, without a
-* word (doc/design-notes.md); rx with every code as a port had 116. A bench drives each with a source
-* at 0 or vdd (benches/rxdeck.py).
-*
-* Bias: the bias block pushes 20 uA into the CTLE and into each slice's summer; no ideal source sits in rx.
-* Wire loads: nets that cross between slices (the CTLE output, the buffered phases, summer 0's branch to
-* the error slicer, the bias lines) carry 1 fF*cscale; the decision nets carry theirs in slice.sp; nets
-* local to this level (pads, vcm) 0.15 fF*cscale. Code nets are static levels and carry no wire model.
+* rx: the Unaroll receiver slice, pad to 4:8 demux output (ports and codes: doc/interfaces.md)
+* The static codes are global nets, not ports: ngspice 45 connects a subcircuit's ports wrongly past its
+* 100th, without a word, and rx with every code as a port had 116.
 .global cd_c2 cd_c1 cd_c0 cd_cal cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0 cd_h2s cd_h2_4 cd_h2_3 cd_h2_2
 + cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel cd_ts cd_t7 cd_t6 cd_t5
 + cd_t4 cd_t3 cd_t2 cd_t1 cd_t0 cd_trs cd_tr5 cd_tr4 cd_tr3 cd_tr2 cd_tr1 cd_tr0 cd_s0ps cd_s0p5

@@ -1,26 +1,4 @@
-* slice: one quarter-rate speculative DFE slice of the Unaroll receiver.
-*
-* summer(x - t2*d[n-2] - t3*d[n-3]) -> P StrongARM at +h1, N StrongARM at -h1 -> mux-latch (sel = d[n-1]
-* from the previous slice, or forced in calibration) -> d[n].
-*
-* Ports
-*   inp inn        CTLE output (crosses to all four slices: its wire is in rx.sp)
-*   ck             this slice's buffered phase clock (wire in rx.sp)
-*   sel            d of the previous slice (wire in the previous slice)
-*   d db           this slice's decision, driven by the mux-latch; its wire is here: 1 fF*pair_wire
-*   d2 d2b d3 d3b  decisions of slices k-2 and k-3 for taps 2 and 3 (wires in their own slices)
-*   h1_5..h1_0     h1 magnitude; P's thrdac takes sign 0 (+h1), N's sign 1 (-h1)
-*   tps tp5..tp0   offset trim of P (sign + 6 bits); tns tn5..tn0 the same for N
-*   h2s h2_4..h2_0, h3s h3_4..h3_0   tap codes (shared by the four slices)
-*   frc fsel       calibration force of the mux: frc=1 gives d = fsel ? P : N
-*   sump sumn      the summer's output (slice 0 feeds the error slicer with it; wire in rx.sp)
-*   iref           20 uA from the bias block in rx.sp, into the summer (wire in rx.sp)
-*
-* The DACs (thrdac, trimdac) are resistor networks that need no bias: their iref ports are tied to vss.
-*
-* Wire loads: nets between this slice's blocks carry 0.15 fF*cscale; the
-* speculative pair's outputs into the mux carry it times pair_wire; the decision nets d/db that the mux
-* drives carry 1 fF*cscale*pair_wire (they run to the next mux, the taps of two slices and the demux).
+* slice: one quarter-rate speculative DFE slice (ports: doc/interfaces.md)
 .subckt slice inp inn ck sel d db d2 d2b d3 d3b
 + h1_5 h1_4 h1_3 h1_2 h1_1 h1_0
 + tps tp5 tp4 tp3 tp2 tp1 tp0 tns tn5 tn4 tn3 tn2 tn1 tn0

@@ -39,6 +39,74 @@ The slicer's threshold and trim DACs drive `thp`/`thn` as 5/7 vdd +- code x U/2 
 (thrdac, U = 1.879e-3 vdd a code on the joined nodes) and 76 kohm x rscale (trimdac, Ut = 0.893e-3 vdd),
 in parallel. The mux is transparent while `clk` is high (the 2 UI after its slice's phase edge).
 
+## The levels above: slice, errslice and rx
+
+**slice** (`spice/slice.sp`) is one quarter-rate speculative DFE slice: the summer takes taps 2 and 3 off
+the CTLE's output, the P StrongARM decides against +h1 and the N StrongARM against -h1, and the
+mux-latch passes one of them on, chosen by d[n-1] from the previous slice or forced in calibration.
+
+| port | meaning | wire |
+|---|---|---|
+| `inp inn` | the CTLE's output, shared by the four slices | in rx.sp |
+| `ck` | this slice's buffered phase | in rx.sp |
+| `sel` | d of the previous slice | in the previous slice |
+| `d db` | this slice's decision and its complement, from the mux-latch | here: 1 fF*cscale*pair_wire |
+| `d2 d2b d3 d3b` | the decisions of slices k-2 and k-3, for taps 2 and 3 | in their own slices |
+| `h1_5..h1_0` | h1 magnitude; P's thrdac takes sign 0 (+h1), N's sign 1 (-h1) | none (static) |
+| `tps tp5..tp0`, `tns tn5..tn0` | offset trims of P and of N, sign and 6 bits | none |
+| `h2s h2_4..h2_0`, `h3s h3_4..h3_0` | tap codes, shared by the four slices | none |
+| `frc fsel` | mux force: frc = 1 gives d = fsel ? P : N | none |
+| `sump sumn` | the summer's output; slice 0 feeds the error slicer with it | in rx.sp |
+| `iref` | 20 uA from the bias block into the summer | in rx.sp |
+| `vdd vss` | supply | |
+
+Inside the slice, nets between its blocks carry 0.15 fF*cscale, and the speculative pair's outputs into
+the mux carry that times pair_wire. The DACs' iref ports are tied to vss.
+
+**errslice** (`spice/errslice.sp`) is the error slicer: a StrongARM on its own branch of summer 0's output,
+sampling on phase 0 with slice 0, at the error threshold T of an 8-bit thrdac (the same unit and
+mechanism as h1, so one code is one voltage in both) plus its own trimdac. Its SR latch holds e until the
+next phase-0 decision, and the demux captures e 2 UI after its sample. It is not a speculative pair, so
+its StrongARM keeps wire = 1.
+
+| port | meaning | wire |
+|---|---|---|
+| `inp inn` | summer 0's output | in rx.sp |
+| `ck` | the buffered phase 0 | in rx.sp |
+| `e eb` | the error bit (1: the sample lies above T) and its complement | here: 1 fF*cscale, across the slices |
+| `ts t7..t0` | error threshold, sign and 8 bits | none |
+| `trs tr5..tr0` | the error slicer's trim, sign and 6 bits | none |
+| `vdd vss` | supply | |
+
+**rx** (`spice/rx.sp`) is the receiver from the pads to the demux's outputs: term, CTLE, bias, four clock
+buffers, four slices, the error slicer and the demux. Slice k samples on its phase; its mux selects with
+d[n-1] from slice k-1, and its summer takes tap 2 from slice k-2 and tap 3 from slice k-3 (that is, k+1).
+
+| port | meaning |
+|---|---|
+| `padp padn` | the pads, the channel's far end with its 150 fF |
+| `ck0in ck90in ck180in ck270in` | the four 4 GHz phases from the bench |
+| `q7..q0 eq1 eq0 clkb clkw` | the demux's outputs |
+| `vdd vss` | supply |
+
+The static codes from the logic's registers are the global nets `cd_<code>`, not ports, because ngspice
+45 connects a subcircuit's ports wrongly past the 100th without a warning, and rx with every code as a
+port had 116 (`doc/design-notes.md`, Lane and benches, item 2). A bench drives each with a source at 0 or
+vdd (`benches/rxdeck.py`).
+
+| nets | code |
+|---|---|
+| `cd_c2..cd_c0`, `cd_cal` | CTLE code and calibration switch |
+| `cd_h1_5..cd_h1_0` | h1 magnitude, all four slices |
+| `cd_h2s cd_h2_4..cd_h2_0`, `cd_h3s cd_h3_4..cd_h3_0` | taps 2 and 3 |
+| `cd_frc cd_fsel` | mux force (calibration) |
+| `cd_ts cd_t7..cd_t0`, `cd_trs cd_tr5..cd_tr0` | error threshold and the error slicer's trim |
+| `cd_sKps cd_sKp5..cd_sKp0`, `cd_sKns cd_sKn5..cd_sKn0` | trims of slice K's P and N slicers |
+
+In rx.sp the nets that cross between slices (the CTLE's output, the buffered phases, summer 0's branch to
+the error slicer, the bias lines) carry 1 fF*cscale, the decision nets carry theirs in slice.sp, and the
+nets local to this level (pads, vcm) 0.15 fF*cscale. The code nets are static levels and carry no wire.
+
 ## Junction geometry
 The ASAP7 cards give a transistor's drain and source junction capacitance only through its instance
 geometry, which defaults to zero. Every transistor in `spice/` carries one per-fin rule, on a
@@ -104,7 +172,7 @@ each output with its next stage (`benches/driver.sp` holds the bench sources).
 | StrongARM inputs | the summer's output: 1.2 kohm*rscale and 2 fF a side | the summer's pole with its loads |
 | StrongARM thresholds | the DACs' level behind their 8.4 kohm (x rscale) and 40 fF*cscale | static |
 | mux dp, dn; demux e | `srdrv`: the SR latch's output strength (6-fin lvt nmos, 3-fin lvt pmos) | into a mux input: rise 6 to 10 ps, fall 3 to 4 ps |
-| demux d0..d3 (flop and demux benches) | `muxdrv`: the mux-latch's output stacks (42/30 fins), with a decision net's 1 fF*cscale of wire and 3 fF of gates | 10 to 19 ps |
+| demux d0..d3 (flop and demux benches) | `muxdrv`: an inverter and slvt output stacks of 18 pmos and 13 nmos fins (the mux-latch's own are 42/30 since round 3), with a decision net's 1 fF*cscale of wire and 3 fF of gates | 10 to 19 ps |
 | mux sel | a second mux-latch | its own |
 | codes | register through 1 kohm (DAC and mux benches), else tied to 0 or vdd | static |
 

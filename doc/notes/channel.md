@@ -29,9 +29,11 @@ loss): pad+ESD 150 fF | via | loss ladder | T line 0.4 ns | via | pad+ESD 150 fF
   ladder alone reflects less than -21 dB up to 16 GHz.
 - Via: 0.3 nH barrel (split around) and 0.15 pF, a 45 ohm capacitive dip. It is back-drilled, so there
   is no stub resonance.
+- Delay: about 0.47 ns pad to pad (the pulse's peak after the bit's centre at the source), kept short
+  on purpose, because every nanosecond of channel costs lane simulation time.
 - Size: 37 nodes and 70 elements per side, 74 nodes in all, plus the two T lines.
 - Driver: 50 ohm per side, then 100 nF (corner 16 kHz; 0.4 % droop over 40 ns). Fixed values.
-- Sources (`prbs.py`): the brief's "+-0.4 V open circuit differential" is not right. Into 50 ohm per side
+- Sources (`prbs.py`): a source of "+-0.4 V open circuit differential" would not be right. Into 50 ohm per side
   the load gets half of the open-circuit voltage. For 0.8 Vppd at the load (+-0.4 V differential, +-0.2 V
   per side), each side must swing +-0.4 V open circuit, which is +-0.8 V differential open circuit
   (`AMP_OC_SIDE = 0.4`). A check confirms it: 0.79999 Vppd into 50 ohm per side and 16.0 ps from 10 to
