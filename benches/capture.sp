@@ -12,7 +12,7 @@ capture bench (design review R2): four mux-latches in their ring into the demux,
 * !b[n]: the pair always disagrees (a sample inside +-h1), so every sel matters, and a sel that changed
 * while the latch was closed moves d as soon as the latch opens (clk -> d after the slice's edge): the
 * earliest change after a capture. The seed gives each slice at least three such early moves in the
-* checked bits (8 to 29). t_sa alternates per slice between 40 ps (late: the plan's slicer budget, the
+* checked bits (8 to 29). t_sa alternates per slice between 40 ps (late: the slicer's budget, the
 * worst for setup) and 15 ps (early: a large input at the fast corner, the worst for the hold of the
 * bit before it). e (error bits, a second PRBS7, seed 0011011) changes t_sa after each ck0 edge, from a
 * driver of the same strength.

@@ -6,7 +6,7 @@ which keep the full figures, commands and sizing reasons. A figure here names th
 
 ## Lane and benches
 
-1. **The brief's device table was wrong.** The sizing brief gave nmos_rvt, 1 fin, Vds 0.35 V as 30, 58,
+1. **The device table we started from was wrong.** It gave nmos_rvt, 1 fin, Vds 0.35 V as 30, 58,
    86, 110 uA at Vgs 0.4 to 0.7 V. Cause: the deck that produced it printed `-i(vd) -i(vd2) -i(vd3)`,
    which ngspice reads as one expression, the sum of the rvt, lvt and slvt devices' currents. Measured alone (tt, 25 C): rvt 4.4 / 12.7 / 22.4 /
    31.4 uA, lvt 10.0 / 19.7 / 29.3 / 37.3, slvt 16.0 / 25.8 / 34.6 / 41.5. Fix: every block was sized
@@ -47,7 +47,7 @@ which keep the full figures, commands and sizing reasons. A figure here names th
 9. **StrongARM kickback on the summer output.** The lane's eye plot (doc/plots/eye_tt.png, tt lane of
    the sign-off run of commit 9fe98fb) shows a 30 to 50 mV dip on each summer output within 3 ps of the
    clock edge, settled 15 ps later. The inner eye is taken at the
-   StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
+   StrongARM's measured aperture (0.4 ps after the clock at tt), as doc/architecture.md defines it, so the figure
    includes the dip, and since item 14 it is the worst over +-2 ps around that instant. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
    it; not done.
 
@@ -69,8 +69,8 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     code that fails (a) and (b) is run again from the whole operating point of the nearest code that
     passed (only the CTLE's switches differ), and the lane starts from the operating point of its own
     code's pulse deck. Without (a), the ff_cold pulse of code 0 failed all three methods
-    (build/dev/lead/ld_pulse_ff_cold); with (a) and (b), code 2 at ss_cold still failed all three
-    (build/dev/lead/ns_pulse_ss_cold), which (c) is for. Cost, knowingly paid: each pulse deck solves
+    (a dev run of the pulse deck at ff_cold); with (a) and (b), code 2 at ss_cold still failed all three
+    (a dev run at ss_cold), which (c) is for. Cost, knowingly paid: each pulse deck solves
     its operating point twice (`op`, to write it, then again inside `ac`, which keeps no solution from
     before), some 10 to 40 CPU-s a code.
 11. **The sign-off run of commit 83bdb3c gave every lane "no value" although each lane had printed its
@@ -84,9 +84,9 @@ which keep the full figures, commands and sizing reasons. A figure here names th
 13. **CI time (design review R11).** The whole `.ci/run` (install, make test, `signoff run` with its
     three planted faults, the pending list) on a clean clone of commit 9fe98fb, with an empty HOME, on
     this machine's 8 cores: 30.8 min wall, 176 CPU-minutes (the shell's own count, printed at the end of
-    the run), against the plan's budget of 200 CPU-minutes. signoff ran the benches side by side; the
+    the run), against the budget of 200 CPU-minutes (doc/architecture.md, Compute). signoff ran the benches side by side; the
     seven lane runs (five corners, two in the wire-load study) took most of it, about 20 to 30 CPU-min
-    each against the plan's 12. The two runs before it used 197 CPU-min (commit 2698153, three lanes
+    each against a budget of 12. The two runs before it used 197 CPU-min (commit 2698153, three lanes
     stopped early at the operating point) and 211 CPU-min (commit 83bdb3c, figures complete, rejected
     for the runner's wording, item 11). Two later runs of the same code: 173 CPU-min (commit 95d977f)
     and 217 CPU-min (commit 1ff1b98, 30 to 40 min wall on cores shared with other work), so the budget
@@ -232,7 +232,7 @@ channel's 0.4 ns T line. That cut code 7's eye estimate from 358 to 309 mV. Run 
 matches step 2 to 2e-8 and has the same operating point. Step 5's code 7 and step 7's code 4 show the
 same pattern. Cause: not found in ngspice; the AC at those points depends on the analyses run before it
 in the same session (the T line's state, by its period). Fix: `lane.pulse_ac` runs each code in its own
-ngspice session (after commit 2698153). The lane at tt of build/dev/lead/lane_r2 had chosen h1 code 16
+ngspice session (after commit 2698153). A dev lane at tt on those sources had chosen h1 code 16
 and h2 code -10 from such a pulse (the later `signoff sim ... lane --corner tt` run, also before the fix,
 chose 17 and -9).
 (b) Step 5: the lane transient found no operating point. Source stepping failed, then the transient op
@@ -313,8 +313,8 @@ Each block's figures at every corner are in its notes. The h1 steps stay monoton
 4. **The first via (0.2 pF, 0.25 nH) reflected too much beside the 150 fF pad.** Cause: a 35 ohm
    discontinuity right at the pad. Fix: 0.15 pF and 0.3 nH, 45 ohm, back-drilled so that it has no stub
    (spice/channel.sp).
-5. **The brief's source amplitude would have put half the wanted swing on the load.** Cause: the brief
-   gave +-0.4 V open circuit differential, and into 50 ohm per side the load gets half the open-circuit
+5. **The first source amplitude would have put half the wanted swing on the load.** Cause: it was
+   written as +-0.4 V open circuit differential, and into 50 ohm per side the load gets half the open-circuit
    voltage. Fix: each side swings +-0.4 V open circuit (`AMP_OC_SIDE`, benches/prbs.py): 0.79999 Vppd
    into 50 ohm per side (scratch deck build/dev/channel/drvcheck).
 
@@ -517,7 +517,7 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
 17. **The DAC bench counted power the lane does not draw.** `benches/slicer_dac.sp` still pushed 20 uA
     into each DAC's iref port after the DACs became resistor networks that use no bias, so `dac_uw`
     included about 28 uW of it. Fix: the bench ties iref to ground, as slice.sp and errslice.sp tie it
-    to vss (dac_idd_ua 36.0 uA at tt, build/dev/lead/dac_tt).
+    to vss (dac_idd_ua 36.0 uA at tt, a dev run of benches/slicer_dac.sp).
 
 18. **The junction areas slowed the StrongARM by 42 %** (clock to SR output 19.5 -> 27.7 ps at tt,
     26.1 -> 37.5 ps at ss_hot; `benches/unaroll.py blocks` on commit 73bf239, build/dev/slicer/
@@ -548,7 +548,7 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
 1. **The first mux was too slow.** An AOI22 mux, pass-gate latch and inverter driver (five stages on
    sel -> d) gave sel -> d 43 ps and clk -> d 33 ps at ss_cold. Fix: the clocked output driver is the
    latch (clk -> d one stage) and a pass-gate mux on inverted data; the timed path is slvt. The rework
-   (26 devices) gives sel -> d 26.3 ps at ss_hot: still over the plan's 20 ps (signoff/pending).
+   (26 devices) gives sel -> d 26.3 ps at ss_hot: still over its 20 ps budget (signoff/pending).
 2. **Keeper fights stalled latch writes.** A 1-fin lvt keeper against a 1+1-fin lvt pass gate stalled
    the write half way; 1+1 fins of slvt against an rvt keeper gave clock to q 51 to 63 ps at the slow
    corners. Cause: the write path barely stronger than the keeper. Fix: a 1-fin rvt keeper against
@@ -573,14 +573,14 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
    2.75 ns), and no bench saw it: the byte check read only q and eq. Cause: clkwb's 1-fin pmos lost to
    the divider master's keeper through the pass gate. Fix: `Nwp` has 2 fins, and the byte check (so
    demux_ok, the capture check and the lane) now requires clkw to toggle on every falling edge of clkb
-   (capture check at tt, ss_hot, ss_cold, ff_cold: demux_ok = 1, build/dev/lead/cap_clkw_*).
+   (capture check at tt, ss_hot, ss_cold, ff_cold: demux_ok = 1, dev runs of benches/capture_check.py).
 10. **The mux and capture benches loaded d and db with 4-fin tap gates** after the summer's tap pairs
     had become 5-fin in its rework, so sel -> d read light. Fix: 5-fin gates (capture.sp: one 20-fin
-    device); sel -> d at ss_hot went from 26.3 to 26.6 ps (doc/notes/digital.md, build/dev/lead/mux_ssh).
+    device); sel -> d at ss_hot went from 26.3 to 26.6 ps (doc/notes/digital.md, a dev run of the mux bench at ss_hot).
 11. **The capture parser could not place the demux twin's falling-edge captures.** It knew clkbb only as
     a transistor inverter on clkb, and the twin makes clkbb with a B source. Fix:
     `meas_digital.captures` also takes a flop whose complement clock pin is clkb as a capture on clkb's
-    falling edge (build/dev/lead/cap_twins: demux_ok = 1 with both twins).
+    falling edge (a dev run of the capture check: demux_ok = 1 with both twins).
 
 12. **The junction areas put the mux-latch over its latch budget**: clk -> d 7.3 -> 10.4 ps at tt and
     9.5 -> 14.4 ps at ss_hot against 10 (build/dev/slicer/base_blocks_tt, base_ss_hot). Cause: a drain

@@ -1,6 +1,6 @@
 # budget_mux_sel, attempt 1
 
-Row: `budget_mux_sel` (signoff/unaroll.toml), the plan's mux budget: sel to d at most 20 ps at the slow
+Row: `budget_mux_sel` (signoff/unaroll.toml), the mux's budget: sel to d at most 20 ps at the slow
 corners (ss_hot, ss_hot_rlo, ss_cold).
 
 - What it was: the first mux structure: an AOI22 mux, a pass-gate latch, an inverter driver, and db two

@@ -492,11 +492,11 @@ from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot
       ss_cold and ff_cold, 29 to 31, 38 to 43, 38 to 39 and 22 to 26 ps after it. `byte_check`
       (benches/meas_digital.py) now also requires clkw to toggle on every falling edge of clkb it reads,
       so demux_ok and the capture check fail without it (the capture check at tt on the 1-fin netlist:
-      "demux bytes wrong", build/dev/lead/cap_clkw_old); the lane fails with "clkw does not toggle".
+      "demux bytes wrong", a dev run); the lane fails with "clkw does not toggle".
       With the fix, `capture_check.py` gave demux_ok = 1 at tt, ss_hot, ss_cold and ff_cold
-      (build/dev/lead/cap_clkw_{new,ssh,ssc,ff}); the currents in the tables above were measured
-      before the fix, with the stalled divider (demux_ma 0.061 mA at tt after it, build/dev/lead/cap_clkw_new and
-      build/dev/twins/cap-cell).
+      (dev runs); the currents in the tables above were measured
+      before the fix, with the stalled divider (demux_ma 0.061 mA at tt after it, dev runs of the capture check with the cell and with
+      its twin).
 
 ## Interfaces with the other blocks
 

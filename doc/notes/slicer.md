@@ -173,7 +173,7 @@ build/dev/slicer/plot/res_tt.txt ... res_ff_cold.txt --out build/dev/slicer/plot
 | strongarm | 23 | 23 (unchanged) | only for a clear saving | 207 |
 
 The two DACs lose 288 of the lane's about 1800 devices (16 %). Both are now resistive, voltage-mode
-DACs: no bias, no servo, no current mirror. Every first-brief target still holds at all five corners
+DACs: no bias, no servo, no current mirror. Every first-round target still holds at all five corners
 (table below). A transient of one StrongARM with its load and the real thrdac and trimdac (2.1 ns, tt,
 dev deck `build/dev/slicer/r2/comp`) took 6.3 CPU-s with the round-1 DACs and 3.2 CPU-s with these.
 No clear saving was found in the StrongARM (every device has a job: the xa/xb precharge and the buffer
@@ -349,14 +349,14 @@ Round 2 (the resistive DACs):
 - **iref of thrdac and trimdac is no longer used.** The port stays, sunk by 10 kohm inside. slice.sp's
   Iithp, Iithn, Iitrp, Iitrn and errslice's two 20 uA sources can go: 18 x 20 uA x 0.7 V = 252 uW of the
   lane's energy (about 0.016 pJ/bit at 16 Gb/s). If they stay, nothing breaks.
-- **Operating points** (for tool-notes): with the default reltol 1e-3 a Newton solve on ASAP7 can stop
+- **Operating points**: with the default reltol 1e-3 a Newton solve on ASAP7 can stop
   at a false point (failure 15). A check deck that loops operating points or sweeps codes should use
   `.options noopiter reltol=1e-5`; the summer's notes saw the same (0.26 mV off at reltol 1e-3).
   Untested idea: a model copy with rdsmod = 2 collapses the two 1 mohm internal nodes of every device
   (the bias-independent resistance joins the intrinsic one), which should also shrink the lane's matrix.
 - **spicerun merges stderr into stdout**: a note on stderr can split a figure line (failure 17). Reading
   the two streams apart would remove the hazard for every deck.
-- The brief's device table is the sum of three flavours: measured here (tt, 25 C, Vds 0.35 V, 1 fin)
+- The device table we started from is the sum of three flavours: measured here (tt, 25 C, Vds 0.35 V, 1 fin)
   nmos_rvt 4.4 / 12.7 / 22.4 / 31.4 uA at Vgs 0.4 / 0.5 / 0.6 / 0.7 V; nmos_lvt 10.0 / 19.7 / 29.3 /
   37.3; nmos_slvt 16.0 / 25.8 / 34.6 / 41.5. pmos_rvt 3.5 / 9.6 / 17.3 / 24.7 uA. On-resistance per fin
   at full gate drive (tt / ss 105 C): nmos_lvt 5.3 / 7.3 kohm, pmos_lvt 7.2 / 11.0 kohm; a PMOS pass
