@@ -15,6 +15,7 @@ with the reason, and neither file is written.
 import argparse
 import csv
 import datetime
+import fnmatch
 import json
 import os
 import re
@@ -220,8 +221,13 @@ def fmt(v):
     return "no value" if v is None else f"{v:.4g}"
 
 
+def on_pending(key, pending):
+    """Whether a key (NAME:CHECK:ITEM) stands on the pending list, whose keys may hold *."""
+    return any(fnmatch.fnmatchcase(key, k) or fnmatch.fnmatchcase(key, k + ":*") for k in pending)
+
+
 def verdict_text(name, st, pending, config_name):
-    if st == "fail" and (f"{config_name}:spec:{name}" in pending or f"{config_name}:*" in pending):
+    if st == "fail" and on_pending(f"{config_name}:spec:{name}", pending):
         return "open (signoff/pending)"
     return {"pass": "met", "fail": "**missed**", "pending": "open (signoff/pending)", "printed": "printed",
             "n/a": "n/a"}[st]
@@ -243,7 +249,8 @@ def build(run, config, pending_path, label):
         elif r.get("stretch"):
             judged[name] = "printed"
         else:
-            raise Refused(f"{run}/report.json: the spec check has no item for row {name}")
+            have = ", ".join(sorted(spec_items)[:8]) or "none"
+            raise Refused(f"{run}/report.json: the spec check has no item for row {name} (items: {have} ...)")
 
     cols = list(corners)
     head = "| row | limit | unit | " + " | ".join(cols) + " | other points | from | signoff |"
@@ -263,6 +270,8 @@ def build(run, config, pending_path, label):
 
     faults = ["| fault | caught |", "|---|---|"]
     for name, st in fault_items.items():
+        if st == "fail" and on_pending(f"{config_name}:faults:{name}", pending):
+            st = "pending"
         faults.append(f"| {name} | {CAUGHT[st]} |")
     others = ["| check | status |", "|---|---|"]
     for name, (st, _) in checks.items():
