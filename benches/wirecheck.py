@@ -5,7 +5,7 @@ The wire-load study doubles the stated wire loads of the speculative pairs, thei
 nets that the muxes drive. This check flattens rx (spice/rx.sp and the leaves it instantiates) at
 pair_wire = 1 and 2, sums the capacitors on each decision net (d0..d3 and their complements, at every
 level of the hierarchy), and on the nets between each speculative pair and its mux, and fails unless
-each sum exactly doubles. It reads capacitor elements only: the wire models of the plan.
+each sum exactly doubles. It reads capacitor elements only: the wire models of the blocks.
 
 Exit 0 and 'wirecheck: N nets double' when all hold; exit 1 naming each net that does not.
 """

@@ -1,4 +1,4 @@
-// energy: energy per bit drawn from the lane's supply (architecture.md, "Energy budget").
+// energy: energy per bit drawn from the lane's supply (doc/architecture.md, Energy).
 //
 //   bits      = (t_b - t_a) / ui, a whole number
 //   energy_pj = vdd * integral of ivdd dt over [t_a, t_b) / bits   (trapezoids on the simulator's own grid)

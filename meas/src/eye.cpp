@@ -1,4 +1,4 @@
-// eye: the inner eye at the selected speculative slicer (architecture.md, "Model"; design review R8, L8).
+// eye: the inner eye at the selected speculative slicer (doc/architecture.md, The eye; design review R8, L8).
 //
 //   bit n is sampled by slice k = n mod 4 on its own clock ck_k (ck0, ck90, ck180, ck270):
 //   e(n)   = the rising vdd/2 crossing of ck_k nearest t_first + n*ui (linear between time points);

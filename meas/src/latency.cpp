@@ -1,5 +1,5 @@
-// latency: from a bit's centre at the pad to the demux output edge that carries it (architecture.md,
-// "Latency edge plan").
+// latency: from a bit's centre at the pad to the demux output edge that carries it (doc/architecture.md,
+// Clocking and the hand-over to the logic).
 //
 //   centre(i)  = t_launch_first + i*ui + pad_delay        (pad_delay: the pulse's peak at the pad after launch)
 //   bit i is received as r[m], m = i + align_bits (the alignment of 'errors', recomputed), byte b = m/8,
