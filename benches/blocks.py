@@ -112,9 +112,12 @@ def model(corner, run_dir, hand):
     codes = rxdeck.Codes(ctle=KICK_CODE, h1=int(quick["h1_code"]), h2=int(quick["h2_code"]),
                          h3=int(quick["h3_code"]), t=int(quick["thr_code"]))
 
-    # compression at the top code; kickback at the StrongARMs' aperture. The compression's sweep starts
-    # from the latch guesses: with the rx's whole operating point as guesses it took three times as long.
-    rows = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner), KICK_CODE)
+    # compression at the top code, from the rx part's operating point at that code (Newton converges
+    # from it; from the latch guesses each analysis took source stepping); kickback at the aperture
+    guesses = rxdeck.nodesets_from_op(os.path.join(hand["pulses"], "rx_op.raw"),
+                                      keep=("xrx.", "padp", "padn", "cd_", "ck", "xckdrv"))
+    rows = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner), KICK_CODE,
+                                  guesses)
     knee, order, slope, err = fits.compression_fit(rows)
     out.update({"compression_knee_mv": knee, "compression_order": order, "compression_slope": slope,
                 "compression_fit_err_pct": err})

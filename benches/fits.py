@@ -285,16 +285,27 @@ def rapp(x, knee, order):
 def compression_fit(table):
     """Rapp compression from rows (linear input mV, output mV) of the chain's large-signal transfer.
     The output is first divided by its own slope at zero (the chain's gain is the AC fit's); returns
-    (knee_mv, order, slope, worst error as % of the largest output)."""
+    (knee_mv, order, slope, worst error as % of the largest output).
+
+    The slope: from the rows within 10 % of the range around zero, when a table sweeps through zero. A
+    table with no row there is read at a lane's sampling instants, where an open eye puts no level near
+    zero, and its linear column is the chain's own small-signal response (meas_model.compression), so its
+    slope is 1. One or two rows near zero decide neither and are refused."""
     t = np.asarray(table, float)
     if t.ndim != 2 or t.shape[1] != 2 or len(t) < 8 or not np.all(np.isfinite(t)):
         raise FitError("compression: need at least 8 finite rows of (linear mV, output mV)")
     x, y = t[:, 0], t[:, 1]
     span = np.abs(x).max()
     small = np.abs(x) <= 0.1 * span
-    if small.sum() < 3 or np.ptp(x[small]) == 0:
-        raise FitError("compression: fewer than 3 rows within 10 % of the range around zero")
-    slope = float(np.polyfit(x[small], y[small], 1)[0])
+    if small.sum() == 0:
+        slope = 1.0
+        if np.any(np.sign(x) != np.sign(y)):
+            raise FitError("compression: an output of the other sign than its linear sample")
+    elif small.sum() < 3 or np.ptp(x[small]) == 0:
+        raise FitError("compression: 1 or 2 rows within 10 % of the range around zero, neither a sweep "
+                       "through zero nor a table of sampled levels")
+    else:
+        slope = float(np.polyfit(x[small], y[small], 1)[0])
     if slope <= 0:
         raise FitError("compression: the transfer does not rise through zero")
     yn = y / slope

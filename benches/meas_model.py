@@ -16,14 +16,22 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import meas_slicer  # noqa: E402
+import prbs  # noqa: E402
 import rxdeck  # noqa: E402
 import spicerun as sr  # noqa: E402
 
-# DC source of the compression bench, V differential open circuit: the pads see half of it. The lane's
-# pads reach +-0.3 V after a long run (0.8 Vppd into the termination: +-0.4 V at DC); the sweep goes past.
-COMPRESSION_V = 1.0
-COMPRESSION_STEP_V = 0.04
-COMPRESSION_SMALL = 0.1   # rows within this share of the range around zero give the chain's DC gain
+# The compression bench: the lane's first PRBS7 bits through driver, channel and rx. The first 36 hold
+# PRBS7's longest runs (seven ones from bit 21, six zeros from bit 28), so the samples reach the lane's
+# largest levels; the source returns to idle after the last bit, so the input has a finite span.
+COMPRESSION_BITS = 36
+COMPRESSION_T_FIRST = 20.0     # ps: bit 0's leading boundary at the source
+COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
+COMPRESSION_TMAX_PS = 2.0      # the lane's largest step; 4 ps moved rows on steep edges by up to 0.5 %
+COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: the eye's window and its spread
+COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
+COMPRESSION_AC_N = 1000
+COMPRESSION_DT_PS = 0.25       # time step of the linear reference
+COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move before the first bit's precursors arrive
 
 
 def _header(title):
@@ -36,46 +44,122 @@ def _cells(run_dir):
 
 
 # ---------------------------------------------------------------- compression
-def compression(corner, run_dir, code=7, guesses=None):
-    """The large-signal transfer of the CTLE and summer chain: a DC differential source of 50 ohm a side
-    on the pads, floating, so the termination sets their common mode as the AC-coupled driver leaves it;
-    the whole rx behind them at the CTLE code, clocks stopped as in the lane's AC run, taps at 0. Rows
-    (linear_mv, output_mv), four a step (one a slice): the summer output that the chain's small-signal DC
-    gain predicts for the pad voltage (the gain from the rows within COMPRESSION_SMALL of the range around
-    zero), and the summer output found. guesses: .nodeset lines (default: rxdeck.nodesets)."""
-    deck = _header("Unaroll model bench: DC transfer of the CTLE and summers")
-    deck += "* the pads' source: 50 ohm a side, floating\n"
-    deck += "Vd srcp srcn dc 0\nRsp srcp padp 50\nRsn srcn padn 50\n"
-    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code))
-    deck += guesses if guesses is not None else rxdeck.nodesets(corner.vdd, _cells(run_dir))
-    cols = ["1e3*(v(padp)-v(padn))"] + [f"1e3*(v(xrx.sum{k}p)-v(xrx.sum{k}n))" for k in range(4)]
+def _compression_levels(bits):
+    """The source's level per bit (V a side, open circuit), then idle."""
+    return [prbs.AMP_OC_SIDE if b else -prbs.AMP_OC_SIDE for b in bits] + [0.0]
+
+
+def compression_deck(code, guesses, t_stop, control):
+    """Driver, channel and the whole rx at the CTLE code (clocks stopped as in the lane's AC run, taps at
+    0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
+    reference; control after the operating point line."""
+    pts = prbs.pwl_points(_compression_levels(prbs.prbs7(COMPRESSION_BITS)), COMPRESSION_T_FIRST)
+    deck = _header(f"Unaroll model bench: the chain's compression on the lane's signal, CTLE code {code}")
+    deck += (f"* the lane's first {COMPRESSION_BITS} PRBS7 bits at the lane's amplitude, then idle; "
+             "the AC sources in series for the linear reference\n")
+    deck += f"vsrcp bitp 0 {prbs._pwl_text(pts)}\n"
+    deck += f"vsrcn bitn 0 {prbs._pwl_text([(t, -v) for t, v in pts])}\n"
+    deck += "Vacp srcp bitp dc 0 ac 0.5\nVacn srcn bitn dc 0 ac -0.5\n"
+    deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
+    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
-           sr.OPTRAN[0], "set wr_singlescale"]
-    # two sweeps out from zero, each starting from the operating point the guesses are closest to
-    for part, stop, step in (("up", COMPRESSION_V, COMPRESSION_STEP_V), ("down", -COMPRESSION_V, -COMPRESSION_STEP_V)):
-        ctl += [f"dc vd 0 {stop:g} {step:g}"] + [f"let c{i} = {c}" for i, c in enumerate(cols)]
-        ctl += [f"wrdata compression_{part}.txt " + " ".join(f"c{i}" for i in range(len(cols)))]
+           sr.OPTRAN[0], "set wr_singlescale"] + control
+    return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def _linear(h, levels_pts, n):
+    """The linear response (mV) on a grid of COMPRESSION_DT_PS to the source (V) through h (per 1 V
+    differential, on the AC grid), over one period of the AC grid. The DC bin takes the first point's real
+    part (the coupling capacitors' 16 kHz corner: flat over the period)."""
+    t = np.arange(n) * COMPRESSION_DT_PS
+    v = 2 * np.interp(t, [q[0] for q in levels_pts], [q[1] for q in levels_pts])
+    spectrum = np.fft.rfft(v)
+    full = np.zeros(len(spectrum), complex)
+    full[1:COMPRESSION_AC_N + 1] = h
+    full[0] = h[0].real
+    return np.fft.irfft(full * spectrum, n) * 1e3
+
+
+def compression(corner, run_dir, code=7, guesses=None):
+    """The chain's compression as the lane's signal sees it at the slicer inputs. One ngspice session of
+    driver, channel and the whole rx at the CTLE code (clocks stopped, taps at 0): its AC from the bench
+    driver's sources to each summer output at the operating point, and a transient of the lane's first
+    COMPRESSION_BITS PRBS7 bits at the lane's amplitude. Rows (linear_mv, output_mv), one per slice, bit and
+    offset: at each bit's sampling instant (its centre at the source plus the peak of the mean pulse over
+    the four slices) and COMPRESSION_OFFSETS_PS around it, the same bits through the AC response (the
+    model's linear sample, the chain's own gain) and the summer output of the transient, each less its
+    level at rest. guesses: .nodeset lines (default: an operating point from rxdeck.nodesets, found first
+    in a session of its own). A bad read raises spicerun.RunError."""
+    for name in ("compression_ac.txt", "compression_tran.txt", "compression_op.raw"):
+        if os.path.exists(os.path.join(run_dir, name)):
+            os.remove(os.path.join(run_dir, name))
+    bits = prbs.prbs7(COMPRESSION_BITS)
+    t_stop = COMPRESSION_T_FIRST + COMPRESSION_BITS * prbs.UI_PS + COMPRESSION_TAIL_PS
+    if guesses is None:
+        # with the latch guesses every analysis of a session would search by source stepping again
+        op = ["op", "set filetype=ascii", "write compression_op.raw all", 'echo "compression_op_done = 1"']
+        sr.run(compression_deck(code, rxdeck.nodesets(corner.vdd, _cells(run_dir)), t_stop, op), run_dir,
+               name="compression_op", expect=["compression_op_done"])
+        guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "compression_op.raw"))
+    sums = [f"v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
+    ctl = [f"ac lin {COMPRESSION_AC_N} {COMPRESSION_AC_DF:g} {COMPRESSION_AC_DF * COMPRESSION_AC_N:g}"]
+    ctl += [f"let s{k} = {e}" for k, e in enumerate(sums)] + ["wrdata compression_ac.txt s0 s1 s2 s3"]
+    ctl += [f"tran 1p {t_stop:.1f}p 0 {COMPRESSION_TMAX_PS:g}p"]
+    ctl += [f"let y{k} = 1e3*({e})" for k, e in enumerate(sums)] + ["wrdata compression_tran.txt y0 y1 y2 y3"]
     ctl += ['echo "compression_done = 1"']
-    deck += "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-    sr.run(deck, run_dir, name="compression", expect=["compression_done"])
-    n = int(round(COMPRESSION_V / COMPRESSION_STEP_V)) + 1
-    parts = []
-    for part in ("down", "up"):
-        d = np.loadtxt(os.path.join(run_dir, f"compression_{part}.txt"), ndmin=2)
-        if d.shape != (n, 1 + len(cols)) or not np.all(np.isfinite(d)):
-            raise sr.RunError(f"{run_dir}/compression_{part}.txt: {d.shape}, not the {n} points of the sweep")
-        parts.append(d[::-1] if part == "down" else d[1:])
-    d = np.vstack(parts)
-    pad, out = d[:, 1], d[:, 2:]
-    small = np.abs(pad) <= COMPRESSION_SMALL * np.abs(pad).max()
-    if small.sum() < 3:
-        raise sr.RunError(f"{run_dir}: the compression sweep has fewer than 3 points near zero")
+    sr.run(compression_deck(code, guesses, t_stop, ctl), run_dir, name="compression", expect=["compression_done"])
+
+    # the AC: each summer output per 1 V differential at the bench driver's sources
+    path = os.path.join(run_dir, "compression_ac.txt")
+    d = np.loadtxt(path, ndmin=2)
+    if d.shape != (COMPRESSION_AC_N, 9) or not np.all(np.isfinite(d)):
+        raise sr.RunError(f"{path}: {d.shape}, not the {COMPRESSION_AC_N} finite rows of the AC grid")
+    if abs(d[0, 0] - COMPRESSION_AC_DF) > 1 or abs(d[-1, 0] - COMPRESSION_AC_DF * COMPRESSION_AC_N) > 1e3:
+        raise sr.RunError(f"{path}: unexpected frequency grid")
+    h = [d[:, 1 + 2 * k] + 1j * d[:, 2 + 2 * k] for k in range(4)]
+    n = int(round(1e12 / COMPRESSION_AC_DF / COMPRESSION_DT_PS))
+    t = np.arange(n) * COMPRESSION_DT_PS
+    # the sampling instant: the peak of the mean pulse over the slices, after the bit's centre at the source
+    one = prbs.pwl_points([prbs.AMP_OC_SIDE, 0.0], COMPRESSION_T_FIRST)
+    pulse = np.mean([_linear(hk, one, n) for hk in h], axis=0)
+    if not pulse.max() > 0:
+        raise sr.RunError(f"{path}: the mean pulse has no positive peak")
+    t_peak = float(t[int(np.argmax(pulse))]) - prbs.bit_centre_ps(0, COMPRESSION_T_FIRST)
+    pts = prbs.pwl_points(_compression_levels(bits), COMPRESSION_T_FIRST)
+    linear = [_linear(hk, pts, n) for hk in h]
+
+    # the transient
+    path = os.path.join(run_dir, "compression_tran.txt")
+    w = np.loadtxt(path, ndmin=2)
+    if w.ndim != 2 or w.shape[1] != 5 or len(w) < 100 or not np.all(np.isfinite(w)):
+        raise sr.RunError(f"{path}: {w.shape}, not a finite waveform of time and four summer outputs")
+    tw = w[:, 0] * 1e12
+    if tw[0] != 0 or tw[-1] < t_stop - 1 or np.any(np.diff(tw) <= 0):
+        raise sr.RunError(f"{path}: the waveform covers {tw[0]:.1f} to {tw[-1]:.1f} ps, not 0 to {t_stop:.1f}")
+    instants = np.array([prbs.bit_centre_ps(i, COMPRESSION_T_FIRST) + t_peak for i in range(len(bits))])
+    last = instants[-1] + max(COMPRESSION_OFFSETS_PS)
+    if last > tw[-1]:
+        raise sr.RunError(f"{path}: the last bit's instant {last:.1f} ps lies past the transient's end")
+    # quiet until the first bit's precursors arrive (the lane's pulse starts about 3 UI before its peak)
+    quiet = tw < instants[0] - 6 * prbs.UI_PS
+    if quiet.sum() < 10:
+        raise sr.RunError(f"{path}: no time before the signal arrives to read the outputs at rest")
     rows = []
     for k in range(4):
-        gain = float(np.polyfit(pad[small], out[small, k], 1)[0])
-        if not gain > 0:
-            raise sr.RunError(f"{run_dir}: summer {k}'s DC gain {gain:.3g} is not positive")
-        rows += [[gain * p, float(o)] for p, o in zip(pad, out[:, k])]
+        rest = w[0, 1 + k]
+        moved = float(np.abs(w[quiet, 1 + k] - rest).max())
+        if moved > COMPRESSION_QUIET_MV:
+            raise sr.RunError(f"{path}: summer {k} moved {moved:.2f} mV before the signal arrived")
+        for off in COMPRESSION_OFFSETS_PS:
+            at = instants + off
+            rows += [[float(a), float(b)] for a, b in zip(np.interp(at, t, linear[k]),
+                                                          np.interp(at, tw, w[:, 1 + k]) - rest)]
+    r = np.array(rows)
+    bad = (np.sign(r[:, 0]) != np.sign(r[:, 1])) | (np.abs(r[:, 1]) < 0.3 * np.abs(r[:, 0])) | \
+          (np.abs(r[:, 1]) > 1.3 * np.abs(r[:, 0]))
+    if bad.any():
+        raise sr.RunError(f"{run_dir}: {int(bad.sum())} of {len(r)} rows with an output of another sign or "
+                          "outside 0.3 to 1.3 times the linear sample: not a compression")
     return rows
 
 

@@ -53,24 +53,59 @@ double crossing(double t0, double e0, double t1, double e1) { return t0 + (t1 - 
 double isi_eye_mv(Lane& lane, int code, double t, int h1, int h2, int h3)
 {
     const Fits& f = lane.fits();
-    const double ui = f.ui_ps;
+    const double ui = f.ui_ps, t2 = f.tap_mv(2, h2), t3 = f.tap_mv(3, h3);
     double worst = std::numeric_limits<double>::infinity();
     for (int k = 0; k < kSlices; ++k) {
         const Pulse& p = lane.pulse(code, k);
-        const double c0 = p.at(t);
+        const auto ks = static_cast<std::size_t>(k);
+        const double c0 = p.at(t), c1 = p.at(t + ui), c2 = p.at(t + 2 * ui), c3 = p.at(t + 3 * ui);
         // after a 1 the P slicer at +h1P, after a 0 the N slicer at -h1N
-        const double h1p = f.h1_mv[static_cast<std::size_t>(2 * k)][static_cast<std::size_t>(h1)];
-        const double h1n = f.h1_mv[static_cast<std::size_t>(2 * k + 1)][static_cast<std::size_t>(h1)];
-        const double pc1 = p.at(t + ui);
-        const double r_one = pc1 - h1p, r_zero = -pc1 + h1n;
-        double rest = std::abs(p.at(t + 2 * ui) - f.tap_mv(2, h2)) + std::abs(p.at(t + 3 * ui) - f.tap_mv(3, h3));
+        const double thr[2] = {-f.h1_mv[2 * ks + 1][static_cast<std::size_t>(h1)], f.h1_mv[2 * ks][static_cast<std::size_t>(h1)]};
+        double rest = 0;
         const double t_first = p.t0_ps, t_last = p.t0_ps + p.dt_ps * static_cast<double>(p.mv.size() - 1);
         for (int m = -1; t + m * ui >= t_first; --m) rest += std::abs(p.at(t + m * ui));
         for (int m = 4; t + m * ui <= t_last; ++m) rest += std::abs(p.at(t + m * ui));
-        const double eye = 2 * c0 - 2 * rest - std::abs(r_one - r_zero);
-        worst = std::min(worst, eye);
+        // every sign of the bits before (a1, a2, a3), the others at their worst: the summer's equation
+        double low_one = std::numeric_limits<double>::infinity(), high_zero = -low_one;
+        for (int a1 = -1; a1 <= 1; a1 += 2)
+            for (int a2 = -1; a2 <= 1; a2 += 2)
+                for (int a3 = -1; a3 <= 1; a3 += 2) {
+                    const double x = a1 * c1 + a2 * c2 + a3 * c3, taps = a2 * t2 + a3 * t3;
+                    const double one = f.kick_gain[ks] * (lane.compress(c0 + x - rest) - taps) + f.kick_offset_mv[ks];
+                    const double zero = f.kick_gain[ks] * (lane.compress(-c0 + x + rest) - taps) + f.kick_offset_mv[ks];
+                    low_one = std::min(low_one, one - thr[(a1 + 1) / 2]);
+                    high_zero = std::max(high_zero, zero - thr[(a1 + 1) / 2]);
+                }
+        worst = std::min(worst, low_one - high_zero);
     }
     return worst;
+}
+
+Asked asked_codes(Lane& lane, int code, double t)
+{
+    const Fits& f = lane.fits();
+    const double ui = f.ui_ps;
+    double h1 = 0, t2 = 0, t3 = 0;
+    for (int k = 0; k < kSlices; ++k) {
+        const Pulse& p = lane.pulse(code, k);
+        const double c0 = p.at(t), c1 = std::max(0.0, p.at(t + ui)), c2 = p.at(t + 2 * ui), c3 = p.at(t + 3 * ui);
+        // the levels T+ and T- of the error slicer's loop, and each tap where its loop balances on both
+        const double up = c0 + c1, down = c0 - c1;
+        const auto balance = [&](double c) {
+            return (lane.compress(up + c) - lane.compress(up - c) + lane.compress(down + c) - lane.compress(down - c)) / 4;
+        };
+        h1 += f.kick_gain[static_cast<std::size_t>(k)] * (lane.compress(up) - lane.compress(down)) / 2;
+        t2 += balance(c2);
+        t3 += balance(c3);
+    }
+    Asked a;
+    a.h1_mv = h1 / kSlices;
+    a.h2_mv = t2 / kSlices;
+    a.h3_mv = t3 / kSlices;
+    a.h1 = nearest_h1(f, a.h1_mv);
+    a.h2 = nearest_tap(f, 2, a.h2_mv);
+    a.h3 = nearest_tap(f, 3, a.h3_mv);
+    return a;
 }
 
 Centre find_centre(Lane& lane, int code)
@@ -97,9 +132,8 @@ Centre find_centre(Lane& lane, int code)
 
     Centre c;
     for (c.iterations = 1; c.iterations <= 20; ++c.iterations) {
-        const int h1 = nearest_h1(f, std::max(0.0, mean_pulse(t + ui)));
-        const int h2 = nearest_tap(f, 2, mean_pulse(t + 2 * ui));
-        const int h3 = nearest_tap(f, 3, mean_pulse(t + 3 * ui));
+        const Asked asked = asked_codes(lane, code, t);
+        const int h1 = asked.h1, h2 = asked.h2, h3 = asked.h3;
         const double e_mid = isi_eye_mv(lane, code, t, h1, h2, h3);
         if (!(e_mid > 0))
             fail("CTLE code " + std::to_string(code) + ": the ISI-only eye is closed at " + std::to_string(t) + " ps");
@@ -135,6 +169,10 @@ Centre find_centre(Lane& lane, int code)
         if (same && std::abs(mid - t) < step / 4) {
             c.instant_ps = mid;
             c.eye_mv = isi_eye_mv(lane, code, mid, h1, h2, h3);
+            const Asked at = asked_codes(lane, code, mid);
+            c.h1_mv = at.h1_mv;
+            c.h2_mv = at.h2_mv;
+            c.h3_mv = at.h3_mv;
             return c;
         }
         t = mid;

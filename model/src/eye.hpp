@@ -26,18 +26,34 @@ private:
     std::size_t i_ = 0;
 };
 
-// The sampling instant: the middle of the horizontal opening of the ISI-only eye of the linear pulse at
-// the slicer inputs, with h1 speculated and h2, h3 cancelled to the codes nearest the pulse there.
+// What the pulse asks for at an instant: the codes that trained loops reach on the lane's equations.
+// Per slice, with c0, c1 the pulse's cursor and first post-cursor, f the compression and G the kick gain,
+// the levels of the error slicer's loop lie at G f(c0 + c1) and G f(c0 - c1) (plus the kick offset), so
+// the speculative threshold is their half difference, h1 = G (f(c0 + c1) - f(c0 - c1)) / 2; a tap's loop
+// balances where t = (f(L+ + c) - f(L+ - c) + f(L- + c) - f(L- - c)) / 4, with L+- = c0 +- c1 and c the
+// pulse's h2 or h3. The codes are the nearest to the mean over the four slices (with no compression
+// and no kick: the mean pulse's h1, h2 and h3).
+struct Asked {
+    double h1_mv = 0, h2_mv = 0, h3_mv = 0;
+    int h1 = 0, h2 = 0, h3 = 0;
+};
+Asked asked_codes(Lane& lane, int ctle_code, double instant_ps);
+
+// The sampling instant: the middle of the horizontal opening of the ISI-only eye at the slicer inputs,
+// with h1 speculated and h2, h3 cancelled at the codes that the pulse asks for there.
 struct Centre {
     double instant_ps = 0;
     double left_ps = 0, right_ps = 0;  // where the ISI-only eye closes, at the centre's codes
     double eye_mv = 0;                 // ISI-only eye at the instant, worst slice
     int h1 = 0, h2 = 0, h3 = 0;
+    double h1_mv = 0, h2_mv = 0, h3_mv = 0;  // what the pulse asks for at the instant, before rounding
     int iterations = 0;
 };
 Centre find_centre(Lane& lane, int ctle_code);
 
-// ISI-only eye (worst-case pattern) of the linear pulses at an instant with given codes, worst slice.
+// ISI-only eye (worst-case pattern) at an instant with given codes, worst slice: the summer's equation
+// (compression, taps, kick) on the pulses' cursors, every sign of the three bits before the sampled one
+// and every other cursor at its worst.
 double isi_eye_mv(Lane& lane, int ctle_code, double instant_ps, int h1, int h2, int h3);
 
 // The inner eye of meas/src/eye.cpp: per slice, min over 1s minus max over 0s of z = v - thr, where

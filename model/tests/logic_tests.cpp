@@ -5,6 +5,7 @@
 #include <map>
 #include <string>
 
+#include "eye.hpp"
 #include "synthetic.hpp"
 #include "train.hpp"
 
@@ -73,6 +74,24 @@ void train_known_codes()
     near("model's own errors", static_cast<double>(r.bit_errors), 0, 0);
 }
 
+void train_compressed()
+{
+    // the levels T+ and T- lie at G f(130) and G f(70): h1 is their half difference, 15.6 mV (code 8)
+    test::Synthetic s = isi_pulse();
+    s.compression = "compression = rapp\ncompression.knee_mv = 150\ncompression.order = 1";
+    s.kick = "kick = line\nkick.gain[4] = 0.9 0.9 0.9 0.9\nkick.offset_mv[4] = 0 0 0 0";
+    const TrainRun r = run("compressed.fits", s);
+    const Fits f = Fits::read(work + "/compressed.fits");
+    Lane lane(f, kInstant, Impairments{false, false, false});
+    const Asked a = asked_codes(lane, 3, kInstant);
+    if (!r.trained) bad("not trained");
+    near("train_flags", r.flags.count(), 0, 0);
+    near("h1 code", r.codes.h1, a.h1, 1);
+    near("h2 code", r.codes.h2, a.h2, 1);
+    near("h3 code", r.codes.h3, a.h3, 1);
+    near("PRBS checker errors", r.prbs_errors, 0, 0);
+}
+
 void error_threshold_reach()
 {
     // design review R4: at the smallest h1 LSB of the corners (1.88 mV) with c + h1 = 250 mV the error
@@ -127,6 +146,7 @@ int main(int argc, char** argv)
     work = argv[2];
     if (std::system(("mkdir -p '" + work + "'").c_str()) != 0) bad("cannot make " + work);
     const std::map<std::string, void (*)()> cases = {{"train_known_codes", train_known_codes},
+                                                     {"train_compressed", train_compressed},
                                                      {"error_threshold_reach", error_threshold_reach},
                                                      {"trim_known_offsets", trim_known_offsets},
                                                      {"cal_fail_out_of_reach", cal_fail_out_of_reach}};

@@ -421,6 +421,43 @@ void summer_known()
     near("error threshold", lane.threshold(8), -40 + 5, 1e-9);
 }
 
+// What the pulse asks for under compression and kick: h1 the half difference of the compressed levels
+// times the kick gain, each tap where its loop balances on both levels; the ISI-only eye equals the
+// PRBS7 inner eye at the instant (PRBS7 holds every pattern of the six cursors), both through the summer
+void asked_compressed()
+{
+    test::Synthetic s = cursors(kIsi);
+    s.compression = "compression = rapp\ncompression.knee_mv = 150\ncompression.order = 1";
+    s.kick = "kick = line\nkick.gain[4] = 0.9 0.8 0.7 0.6\nkick.offset_mv[4] = 1 2 3 4";
+    const Fits f = load("asked.fits", s);
+    Lane lane(f, kInstant, Impairments{false, false, false});
+    const auto g = [&](double x) { return x / std::sqrt(1 + x * x / (150.0 * 150.0)); };
+    const Asked a = asked_codes(lane, 3, kInstant);
+    near("asked h1, mV", a.h1_mv, 0.75 * (g(130) - g(70)) / 2, 1e-6);
+    near("asked h2, mV", a.h2_mv, (g(140) - g(120) + g(80) - g(60)) / 4, 1e-6);
+    near("asked h3, mV", a.h3_mv, (g(125) - g(135) + g(65) - g(75)) / 4, 1e-6);
+    near("asked h1 code (2 mV a code)", a.h1, std::round(a.h1_mv / 2), 0);
+    near("asked h2 code (1 mV a code)", a.h2, std::round(a.h2_mv), 0);
+    near("asked h3 code", a.h3, std::round(a.h3_mv), 0);
+    for (const int h1 : {a.h1, 15, 0}) {
+        Codes c;
+        c.ctle = 3;
+        c.h1 = h1;
+        c.h2 = a.h2;
+        c.h3 = a.h3;
+        lane.set_codes(c);
+        near("ISI-only eye against the PRBS7 eye at h1 " + std::to_string(h1), isi_eye_mv(lane, 3, kInstant, h1, a.h2, a.h3),
+             pattern_eye(lane, "prbs7", 508, 0).inner_mv, 0.05);
+    }
+    // with neither, the mean pulse's cursors as before
+    const Fits lin = load("asked_linear.fits", cursors(kIsi));
+    Lane plain(lin, kInstant, Impairments{false, false, false});
+    const Asked b = asked_codes(plain, 3, kInstant);
+    near("linear: h1", b.h1_mv, 30, 1e-9);
+    near("linear: h2", b.h2_mv, 10, 1e-9);
+    near("linear: h3", b.h3_mv, -5, 1e-9);
+}
+
 void fits_refused()
 {
     test::Synthetic good = cursors(kIsi);
@@ -510,6 +547,7 @@ int main(int argc, char** argv)
         {"eye_known_isi", eye_known_isi},   {"speculation_known", speculation_known}, {"noise_sigma", noise_sigma},       {"jitter_sigma", jitter_sigma},
         {"chain_known", chain_known},       {"prbs_properties", prbs_properties}, {"bathtub_known", bathtub_known},
         {"summer_known", summer_known},     {"fits_refused", fits_refused},     {"command_eye_known", command_eye_known},
+        {"asked_compressed", asked_compressed},
     };
     const auto it = cases.find(name);
     if (it == cases.end()) bad("no case " + name);
