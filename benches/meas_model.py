@@ -31,7 +31,8 @@ COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: th
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000
 COMPRESSION_DT_PS = 0.25       # time step of the linear reference
-COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move before the first bit's precursors arrive
+COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move from their operating point ...
+COMPRESSION_QUIET_PS = 100.0   # ... over this time before the first bit's precursors arrive
 
 
 def _header(title):
@@ -140,8 +141,10 @@ def compression(corner, run_dir, code=7, guesses=None):
     last = instants[-1] + max(COMPRESSION_OFFSETS_PS)
     if last > tw[-1]:
         raise sr.RunError(f"{path}: the last bit's instant {last:.1f} ps lies past the transient's end")
-    # quiet until the first bit's precursors arrive (the lane's pulse starts about 3 UI before its peak)
-    quiet = tw < instants[0] - 6 * prbs.UI_PS
+    # at rest just before the first bit's precursors arrive (the lane's pulse starts about 3 UI before its
+    # peak). At ss_cold the two slices whose StrongARMs stand in evaluation rang by up to 1.7 mV at the
+    # source's first edge, a time step's ringing gone within 100 ps; the read is well after it.
+    quiet = (tw > instants[0] - 4 * prbs.UI_PS - COMPRESSION_QUIET_PS) & (tw < instants[0] - 4 * prbs.UI_PS)
     if quiet.sum() < 10:
         raise sr.RunError(f"{path}: no time before the signal arrives to read the outputs at rest")
     rows = []
@@ -149,7 +152,8 @@ def compression(corner, run_dir, code=7, guesses=None):
         rest = w[0, 1 + k]
         moved = float(np.abs(w[quiet, 1 + k] - rest).max())
         if moved > COMPRESSION_QUIET_MV:
-            raise sr.RunError(f"{path}: summer {k} moved {moved:.2f} mV before the signal arrived")
+            raise sr.RunError(f"{path}: summer {k} stood {moved:.2f} mV off its operating point before the "
+                              "signal arrived")
         for off in COMPRESSION_OFFSETS_PS:
             at = instants + off
             rows += [[float(a), float(b)] for a, b in zip(np.interp(at, t, linear[k]),
