@@ -89,19 +89,23 @@ def compression(corner, run_dir, code=7, guesses=None):
     offset: at each bit's sampling instant (its centre at the source plus the peak of the mean pulse over
     the four slices) and COMPRESSION_OFFSETS_PS around it, the same bits through the AC response (the
     model's linear sample, the chain's own gain) and the summer output of the transient, each less its
-    level at rest. guesses: .nodeset lines (default: an operating point from rxdeck.nodesets, found first
-    in a session of its own). A bad read raises spicerun.RunError."""
+    level at rest. guesses: .nodeset lines for the operating point, which a session of its own finds first
+    (default: rxdeck.nodesets). A bad read raises spicerun.RunError."""
     for name in ("compression_ac.txt", "compression_tran.txt", "compression_op.raw"):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
     bits = prbs.prbs7(COMPRESSION_BITS)
     t_stop = COMPRESSION_T_FIRST + COMPRESSION_BITS * prbs.UI_PS + COMPRESSION_TAIL_PS
+    # The operating point in a session of its own, and the AC and transient from all of it: with the latch
+    # guesses each analysis of a session searched by source stepping again, and from an operating point of
+    # the rx alone (no channel nodes) the transient took 400 extra steps in its first 250 ps (233 CPU-s
+    # against 71 at tt).
+    op = ["op", "set filetype=ascii", "write compression_op.raw all", 'echo "compression_op_done = 1"']
     if guesses is None:
-        # with the latch guesses every analysis of a session would search by source stepping again
-        op = ["op", "set filetype=ascii", "write compression_op.raw all", 'echo "compression_op_done = 1"']
-        sr.run(compression_deck(code, rxdeck.nodesets(corner.vdd, _cells(run_dir)), t_stop, op), run_dir,
-               name="compression_op", expect=["compression_op_done"])
-        guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "compression_op.raw"))
+        guesses = rxdeck.nodesets(corner.vdd, _cells(run_dir))
+    sr.run(compression_deck(code, guesses, t_stop, op), run_dir, name="compression_op",
+           expect=["compression_op_done"])
+    guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "compression_op.raw"))
     sums = [f"v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
     ctl = [f"ac lin {COMPRESSION_AC_N} {COMPRESSION_AC_DF:g} {COMPRESSION_AC_DF * COMPRESSION_AC_N:g}"]
     ctl += [f"let s{k} = {e}" for k, e in enumerate(sums)] + ["wrdata compression_ac.txt s0 s1 s2 s3"]
