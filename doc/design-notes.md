@@ -742,3 +742,28 @@ fit file; the dev scripts and their outputs are in `build/dev` (not committed).
    eye_width fail. On the clean commit the same command gives train_flags 0 (build/dev/so/blocks-tt).
 8. **The N slicers took the P slicers' h1 table.** Fix: the fit file carries each side's own table
    (`fits.write`), from the same DAC solve and trip curve (meas_slicer).
+9. **The logic bench held the logic to the linear pulse, and the compression bench swept the chain at DC.**
+   On the fit files of commit 5bfc4ab the logic bench failed `training_tt` (h1 10 where its reference
+   asked for 18) and `cold_to_hot` (h1 15 against 30). Causes: the reference (`find_centre`) took the
+   code nearest the pulse's linear h1, but the logic's T+ and T- sit on the compressed and kicked levels,
+   so a correct loop reaches h1 = G (f(c0 + h_1) - f(c0 - h_1))/2, 9 codes at tt on those files; and the
+   compression came from a DC sweep at the pads, not from the lane's signal. The CTLE's gain at 8 GHz is
+   three times its DC gain, so 300 mV at a summer takes 520 mV at the pads at DC against at most 330 mV in
+   the lane; at 8 GHz the zero's capacitors take away the input pair's degeneration instead. A short
+   measurement at tt (dev runs in build/dev/where: a DC sweep, and 48 bits of PRBS7 through driver,
+   channel and rx at full and one-eighth amplitude, read at the sampling instants) placed the
+   compression: the pads and the pair's gates stay linear (1.00), the voltage across the pair's
+   degeneration is 0.85 of linear at the largest levels, the CTLE's output 0.86 and the summer's 0.82, so the CTLE's
+   input pair compresses and the summer adds 5 %. At DC, for 250 mV at the summer: the degeneration 0.74,
+   the CTLE's output 0.81, the summer 0.77. Fix: the references follow the lane's equations
+   (`asked_codes` and `isi_eye_mv` in `model/src/eye.cpp`, doc/model.md, the sampling instant), tested by
+   `asked_compressed` and `train_compressed`; and `meas_model.compression` reads the lane's first 36
+   PRBS7 bits through driver, channel and rx at each sampling instant against the deck's own AC. With the
+   new references alone the old files pass both cases (h1 10 against 9, 14 against 14). The DC curve was
+   not the large overstatement it looked: at 300 mV of linear sample the lane's signal sees 0.805 at tt
+   (DC fit 0.805), 0.737 at ss_hot (0.767), 0.763 at ss_hot_rlo (0.788), 0.831 at ss_cold (0.855) and
+   0.817 at ff_cold (0.793); at 150 mV 0.963 against 0.944 at tt. The lane's own regression at tt (0.76
+   at 300 mV over 0.83 at its smallest levels, Model item 5) implies less compression between those
+   levels than this bench finds (0.81 over 0.96); the regression was on the lane run, with the clocks
+   and the taps working, this bench has them stopped, and the difference is not explained yet. On the remade files
+   (build/so/blocks-C) the logic bench passes all 14 cases.

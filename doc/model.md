@@ -118,8 +118,8 @@ python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
 | `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 100 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
 | slicer figures | `meas_slicer.py --table` | `h1_c0_mv` .. `h1_c63_mv`; `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
 | tap figures | `meas_summer.py --taps` | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
-| compression | the compression bench (to be built) | rows `linear_mv output_mv` |
-| kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
+| compression | `meas_model.compression` (below) | rows `linear_mv output_mv` |
+| kickback | `meas_model.kickback` (below) | rows `slice static_mv aperture_mv` |
 
 From the shell, the h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P
 slicer's), and the error threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above,
@@ -136,7 +136,7 @@ functions:
 | `err_thr_mv` | `meas_slicer.err_table`: the error slicer as rx has it (`benches/errslice_dac.sp`), its threshold nodes at code 0 and at each bit alone, the table the code-0 level plus the steps of the bits set, through the StrongARM's trip curve. A stuck or crossed bit of the error DAC moves it. |
 | `tap.h2_mv`, `tap.h3_mv` | `meas_summer.measure`, every signed code |
 | `trim_step_mv` | (trim_pos + trim_neg) / 126 of the slicer part |
-| `compression.*` | `meas_model.compression` at CTLE code 7 (the chain's DC transfer does not move with the code, which switches only the zero's capacitors), through `fits.compression_fit` |
+| `compression.*` | `meas_model.compression` at CTLE code 7 (the logic bench's code, and the rx part's operating point), through `fits.compression_fit` |
 | `kick.*` | `meas_model.kickback` at the StrongARMs' aperture (`meas_slicer.aperture`) and at the codes the logic trains to at code 7 on the fit file without compression and kickback (a short `train` run, `fits_linear.txt`), through `fits.kick_fit` |
 
 We measure the chain at the rx level rather than as a product of the block benches (channel, CTLE loaded
@@ -148,15 +148,41 @@ the slicer inputs agree with the lane's own pulse run
 and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
 all eight codes costs 21 CPU-s against the lane's 196.
 
-**Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
-corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at
-least the range the pulse reaches at the summer output (about +-400 mV there at tt), taps at 0, clocks
-stopped as in the lane's AC run, and the summer output read. Each row is the summer output that the
-small-signal chain predicts for that input (the chain's DC gain times the input, `linear_mv`) and the
-summer output found (`output_mv`), at least 8 rows with 3 within 10 % of the range around zero.
-`fits.py` divides the output by its own slope at zero (the AC fit carries the gain) and fits the
-two-parameter Rapp curve above by least squares; it prints the knee, the order, the slope and the worst
-error as a share of the largest output.
+**Compression bench.** It hands over the large-signal transfer of the CTLE and summer chain as the
+lane's signal sees it at the slicer inputs. One ngspice session holds the bench driver, the channel and
+the whole rx at the CTLE code, clocks stopped as in the lane's AC run and taps at 0. Its AC from the
+driver's sources to each summer output (100 MHz to 100 GHz, at the operating point) gives the linear
+reference; a transient of the lane's first 36 PRBS7 bits (seed `SEED_PRBS7_LANE`, the lane's 0.8 Vppd,
+then idle) gives the summer outputs. The first 36 bits hold PRBS7's longest runs, seven ones and six
+zeros, so the samples reach the lane's largest levels. At each bit's sampling instant (its centre at the
+source plus the peak of the mean pulse over the four slices) and 2 and 4 ps either side, each slice gives
+a row: the same bits through the AC response (the model's linear sample, in the chain's own gain) and the
+transient's summer output, each less its level at rest. That is 720 rows between about half the largest
+level and the largest (0.54 at tt); an open eye puts none near zero.
+
+The bench fails on a bad read: a wrong AC grid, a waveform that is short or not finite, a summer output
+more than 1 mV off its operating point over the 100 ps before the first bit's precursors arrive (a time
+step's ringing at the source's first edge, up to 1.7 mV at ss_cold, has died out by then), or any row
+whose output has the other sign than its linear sample or lies outside 0.3 to 1.3 times it. The transient takes the lane's 2 ps largest step
+(4 ps moved rows on the steepest edges by up to 0.5 %). The AC reference agrees with a transient of the
+same bits at an eighth of the amplitude, times eight, within 2 % at every sampling instant (tt, a dev
+run), which is that transient's own numerical error times eight; the AC costs a twentieth as much. The
+operating point comes first, in a session of its own, from the guesses given (default: the latch
+guesses); the AC and the transient start from all of it.
+
+`fits.py` fits the two-parameter Rapp curve above by least squares and prints the knee, the order, the
+slope and the worst error as a share of the largest output. A table with rows within 10 % of the range
+around zero (a sweep through zero) is first divided by its own slope there; a table with none, as this
+bench's, is in the chain's small-signal gain already, and its slope is 1.
+
+We read the compression on the lane's own signal because the chain's DC transfer, which the first
+bench swept, is not what its signal sees. The CTLE's gain at 8 GHz is three times its DC gain (rx_peak_db
+9.3 dB at tt), so a DC input reaches the lane's summer levels only with the CTLE's input pair driven far
+harder (520 mV at the pads for 300 mV at a summer, against at most 330 mV in the lane), while at 8 GHz
+the zero's capacitors take away the pair's degeneration and the pair compresses at a smaller input. The
+two nearly cancel at the top of the lane's levels at tt, and not elsewhere (Results, and
+doc/design-notes.md, Model, item 9). The bench costs 60 CPU-s at tt from the rx part's operating point
+(the blocks bench) and 71 CPU-s from the latch guesses.
 
 **Kickback bench.** It must hand over, per slice, what the StrongARMs' clocking does to the summer output at
 their aperture: the summer with its two StrongARMs (summer 0 also with the error StrongARM) at the lane's
@@ -165,8 +191,8 @@ output, with the clocks stopped (`static_mv`) and at the aperture with the clock
 At least 3 distinct rows per slice. `fits.py` fits a line `aperture = G static + O` per slice and prints
 G and the worst residual.
 
-Until both benches exist, fit files carry `compression = none` and `kick = none`, and a figure made from
-such a file says so.
+A fit file may carry `compression = none` and `kick = none` (the stand-in files of the lane runs below);
+a figure made from such a file says so.
 
 ## The chain fit
 
@@ -190,20 +216,43 @@ step of the pad pulse, the input taken as linear between samples.
 ## The sampling instant
 
 The model and the transistor lane sample at the same instant t_s, the eye centre of the pulse at the slicer
-inputs: the middle of the horizontal opening of the ISI-only eye of the linear pulse, with h1 speculated
-and h2 and h3 cancelled to the codes nearest the pulse at that instant. The ISI-only eye at instant t and
-codes (h1, h2, h3) is, per slice and then the worst slice,
+inputs: the middle of the horizontal opening of the ISI-only eye, with h1 speculated and h2 and h3
+cancelled at the codes that the pulse asks for there. Both follow the lane's own equations (above), with
+the compression f and the kick line G_k, O_k.
 
-    2 c0 - 2 R - abs(r1 - r0),   R = sum over m not in {0, 1} of abs(h_m - t_m),
-    r1 = h_1 - h1_P(h1),  r0 = h1_N(h1) - h_1,
+**What the pulse asks for.** A trained loop does not reach the pulse's linear h1. The error slicer's
+loops put T+ and T- on the levels of the samples that follow a 1 and a 0, which lie at G f(c0 + h_1) + O
+and G f(c0 - h_1) + O, and h1 is their half difference. The tap loops balance where a tap's sign moves
+the samples at both levels by as much as the cursor does. Per slice, with h_m the pulse at t + m UI,
 
-with h_m the pulse at t + m UI, t_2 = t2(h2), t_3 = t3(h3) and t_m = 0 for every other m: the eye of the
-worst-case pattern. Starting at the peak of the mean pulse over the four slices, the model takes the codes
-nearest the mean pulse's h1, h2, h3 there, finds where the eye closes on either side at those codes
-(0.25 ps steps, linear between), moves to the middle, and repeats until the codes no longer change and
-the instant moves by less than 0.06 ps. `unaroll_model centre FITS --code C` prints it (`instant_ps`);
-the lane places its clocks so that each slicer's effective sampling instant (clock edge plus aperture)
-falls on it.
+    h1 = G (f(c0 + h_1) - f(c0 - h_1)) / 2,
+    t_m = (f(c0 + h_1 + h_m) - f(c0 + h_1 - h_m) + f(c0 - h_1 + h_m) - f(c0 - h_1 - h_m)) / 4,  m = 2, 3,
+
+and the codes asked for are those nearest the mean of each over the four slices, in the mean of the
+slicers' h1 tables and in the tap tables (`asked_codes` in `model/src/eye.cpp`). With no compression and
+no kick these are the mean pulse's h_1, h_2 and h_3. The offsets O cancel in both.
+
+**ISI-only eye** at instant t and codes (h1, h2, h3), per slice and then the worst slice: for every sign
+of the three bits before the sampled one (a1, a2, a3 = +-1) and every other cursor at its worst,
+
+    x1 = c0 + a1 h_1 + a2 h_2 + a3 h_3 - R,   x0 = -c0 + a1 h_1 + a2 h_2 + a3 h_3 + R,
+    w = G (f(x) - a2 t2(h2) - a3 t3(h3)) + O,   R = sum over m not in {0, 1, 2, 3} of abs(h_m),
+
+and the eye is the least w1 - thr(a1) less the largest w0 - thr(a1), thr = +h1_P(h1) after a 1 and
+-h1_N(h1) after a 0: the eye of the worst-case pattern through the summer. With f(x) = x, G = 1 and O = 0
+it is 2 c0 - 2 R' - abs(r1 - r0), R' = R + abs(h_2 - t_2) + abs(h_3 - t_3), r1 = h_1 - h1_P(h1),
+r0 = h1_N(h1) - h_1, as before the compression was measured. Starting at the peak of the mean pulse over
+the four slices, the model takes the codes asked for there, finds where the eye closes on either side at
+those codes (0.25 ps steps, linear between), moves to the middle, and repeats until the codes no longer
+change and the instant moves by less than 0.06 ps. `unaroll_model centre FITS --code C` prints it
+(`instant_ps`, and `h1_code`, `h2_code`, `h3_code` asked for there); the lane places its clocks so that
+each slicer's effective sampling instant (clock edge plus aperture) falls on it.
+
+The test `asked_compressed` checks both on a pulse of known cursors through a known compression and
+kick line: the asked values against the closed forms above, and the ISI-only eye against the model's
+PRBS7 inner eye at the instant (PRBS7 holds every pattern of the pulse's six cursors) within 0.05 mV at
+three h1 codes. The logic test `train_compressed` trains the logic on that pulse: it reaches h1 8, h2 6
+and h3 -3, the codes asked for, where the linear pulse asks for 15, 10 and -5.
 
 ## Modes and reports
 
@@ -272,10 +321,12 @@ with its edges `bathtub_<pattern>_left_ps` and `_right_ps`.
 | `prbs_properties` | the first 64 bits of `benches/prbs.py`'s PRBS7 and PRBS31; period 127 with 64 ones; the PRBS31 recurrence over 100,000 bits; a zero seed refused |
 | `bathtub_known` | a trapezoidal pulse: the 1e-12 edges at 31.25 - 7.0345 sigma / 2.5 ps, with noise alone and with noise and jitter, within 0.15 ps; its eye centre, opening and codes; the +-2 ps window on its ramp closes the eye by exactly 10 mV, by both paths |
 | `summer_known` | compression at the knee, tap signs, the kick line, threshold senses of P, N, error slicer and trims |
+| `asked_compressed` | a Rapp knee of 150 mV (order 1) and kick gains 0.9 to 0.6 on the pulse of `eye_known_isi`: h1, h2, h3 asked for against their closed forms (1e-6 mV) and codes; the ISI-only eye equal to the PRBS7 inner eye at h1 7, 15 and 0 (0.05 mV); with neither, the pulse's 30, 10, -5 mV |
 | `fits_refused` | 21 broken fit files (missing, garbled, short, unknown, twice, unstable pole, ...) and a missing file, each refused |
 | `command_eye_known`, `command_*_fails` | the command on the known pulse; on a missing and a garbled file it exits non-zero |
 | `fits_py_known` | `benches/fits.py`: a four-pole chain recovered to 1e-6, its zeros and gains; the time-domain chain; a Rapp curve and kick lines recovered; the error table; seven bad inputs refused |
 | `train_known_codes` | the logic trains on the pulse of `eye_known_isi`: h1, h2, h3 within a code of 15, 10, -5, flags 0, its PRBS checker locked with no error |
+| `train_compressed` | the same pulse through a Rapp knee of 150 mV (order 1) and a kick gain of 0.9: h1, h2, h3 within a code of the codes asked for, 8, 6, -3 |
 | `error_threshold_reach` | c + h1 = 250 mV at the smallest h1 LSB of the corners (1.88 mV): trained, h1 within a code of 26.6 (design review R4) |
 | `trim_known_offsets` | offsets of -30 to +30 mV on the nine slicers, each trimmed to within 1.5 mV (1 mV steps) |
 | `cal_fail_out_of_reach` | 80 mV on s1N against a 63 mV reach: `cal_fail` = bit 3 alone |
@@ -292,24 +343,37 @@ bits ignored, twelve times the latency, `cal_fail` not read), all 9 failed a tra
 
 ## Results
 
-**The blocks bench at the five corners.** `signoff sim signoff/unaroll.toml blocks --corner C` on commit
-a5caef2 (run folders build/dev/so/blocks-C): the fit file of the bench's own block figures, with the
-chain's compression and the StrongARMs' kickback, and the logic trained at each CTLE code (PRBS31, L = 3),
-the widest trained eye chosen. In every run the logic's PRBS checker locked with no error and the model
-counted none of its own in 65,536 bits.
+**The blocks bench at the five corners.** `signoff sim signoff/unaroll.toml blocks --corner C` (run
+folders build/so/blocks-C; tt on commit 02515ad, the other corners on ceb56e3, whose compression bench
+reads the same rows): the fit file of the bench's own block figures, with the compression read on the
+lane's signal and the StrongARMs' kickback, and the logic trained at each CTLE code (PRBS31, L = 3), the
+widest trained eye chosen. In every run the logic's PRBS checker locked with no error and the model
+counted none of its own in 65,536 bits. f(300)/300 is the compression at 300 mV of linear sample, with
+the DC fit of commit a5caef2 (below) beside it.
 
-| corner | CTLE code | train_cycles | train_flags | h1, h2, h3, T codes | eye_inner_mv | eye_width_ui | compression knee (mV), order | kick gain s0, s1..s3 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 4720 | 0 | 10, -4, -2, 96 | 292.5 | 0.760 | 378, 1.09 | 0.908, 0.924 |
-| ss_hot | 6 | 6640 | 0 | 15, -3, -3, 102 | 268.2 | 0.771 | 415, 0.86 | 0.926, 0.933 |
-| ss_hot_rlo | 7 | 3837 | 0 | 16, 0, 0, 84 | 209.1 | 0.756 | 363, 1.07 | 0.927, 0.935 |
-| ss_cold | 5 | 6551 | 0 | 14, -5, -1, 116 | 328.3 | 0.750 | 403, 1.25 | 0.916, 0.925 |
-| ff_cold | 6 | 5271 | 0 | 8, -4, 0, 96 | 336.0 | 0.744 | 359, 1.11 | 0.898, 0.912 |
+| corner | CTLE code | train_cycles | train_flags | h1, h2, h3, T codes | eye_inner_mv | eye_width_ui | compression knee (mV), order, fit error | f(300)/300 (DC) | kick gain s0, s1..s3 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 4208 | 0 | 8, -4, -1, 96 | 296.1 | 0.759 | 313, 1.46, 8.5 % | 0.805 (0.805) | 0.908, 0.924 |
+| ss_hot | 6 | 4336 | 0 | 12, -2, -3, 100 | 273.8 | 0.771 | 291, 1.20, 8.4 % | 0.737 (0.767) | 0.926, 0.933 |
+| ss_hot_rlo | 7 | 3709 | 0 | 14, -1, 1, 80 | 207.4 | 0.755 | 343, 1.04, 5.8 % | 0.763 (0.788) | 0.926, 0.933 |
+| ss_cold | 6 | 6679 | 0 | 10, -8, -3, 116 | 350.6 | 0.749 | 345, 1.40, 7.8 % | 0.831 (0.855) | 0.916, 0.925 |
+| ff_cold | 5 | 4490 | 0 | 7, -1, 2, 94 | 318.3 | 0.747 | 331, 1.40, 10.3 % | 0.817 (0.793) | 0.900, 0.916 |
 
-With the compression and kickback the trained h1 code at tt falls from 20 to 10 and the inner eye from
-362.2 to 292.5 mV (the same bench without them on commit 34b97b4, build/dev/so1/blocks-tt): the logic
-sets h1 from the levels T+ and T-, which the compression brings together. The chosen code is two below the
-top only at ss_cold (row ctle_code, stretch).
+Against the DC sweep the lane's signal sees less compression at tt and ff_cold below the top (0.963
+against 0.944 of linear at 150 mV at tt) and more at the top at the slow corners (0.737 against 0.767 at
+300 mV at ss_hot). Each bench run costs 185 to 240 CPU-s. At tt commit a1b0f07 gave the same figures
+and fit file in 185 CPU-s, 57 of them for the compression (build/so/blocks-tt-2); on commit 02515ad the
+compression's transient had taken 310 s from the rx part's nodes alone (470 for the bench). The fit's worst
+error, 6 to 10 % of the largest output, is what a memoryless f cannot hold. At tt, near 275 mV of linear
+sample, the ones inside PRBS7's run of seven come out at 0.81 to 0.83 of linear and the second one after
+two zeros at 0.86; and slices 1 and 3, whose summers stand 5.8 mV off zero at rest with the clocks
+stopped, compress their two polarities unequally, up to 4 % off slices 0 and 2. The rms error is 5.5 mV
+at tt. Row ctle_code (stretch, at most 5) is met at ff_cold alone.
+
+The model's trained h1 is no longer the pulse's linear h1: the logic puts T+ and T- on the compressed,
+kicked levels, and h1 = (T+ - T-)/2 = G (f(c0 + h_1) - f(c0 - h_1))/2 (the sampling instant, above), 9
+codes at tt where the linear pulse asks for 18 (`unaroll_model centre` on `tests/cases/fits_tt.txt` at
+code 7, with and without its compression and kick lines).
 
 The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
 with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the

@@ -147,6 +147,19 @@ While T+ or T- first approaches its level, it steps by `rates.acquire_step` code
 until its first reversal. Both start from zero, so they climb together and h1 grows only once T- has
 turned; a level that has turned moves by one code from then on.
 
+**Where the loops settle.** The levels are those of the slicer input, which the chain has compressed and
+the StrongARMs' kickback has scaled (doc/model.md, the lane bit by bit: w = G (f(x) - taps) + O). With
+c0 and h_1 the pulse's cursor and first post-cursor at the instant, T+ settles on G f(c0 + h_1) + O and
+T- on G f(c0 - h_1) + O, and the speculative threshold that a correct loop reaches is their midpoint
+
+    h1 = (T+ - T-) / 2 = G (f(c0 + h_1) - f(c0 - h_1)) / 2,
+
+not the pulse's linear h_1: on the fit files of the blocks bench the compression brings it from 18 codes to 9 at tt and from 30 to 11 at ss_hot (CTLE code 7). A tap settles where its
+sign moves the samples at both levels by as much as its cursor does,
+t = (f(c0 + h_1 + h_m) - f(c0 + h_1 - h_m) + f(c0 - h_1 + h_m) - f(c0 - h_1 - h_m)) / 4. These are the
+codes "that the pulse asks for" in the logic bench's checks (the model's `asked_codes`, doc/model.md,
+the sampling instant).
+
 Adaptation is done after eight windows in a row that each pass the N_MIN test and the least data level
 (T+ + T- at least twice `min_level`) and in which every loop is steady. A loop is steady when its
 accumulator lies inside its dead zone, or when it steps back over its last step. The second case is a
@@ -330,7 +343,7 @@ check. Every limit is a count of word clocks or bits.
 | case | what runs | checks |
 |---|---|---|
 | `word_pipeline` | the logic alone: one marked word (bytes 0xa5 then 0x3c, error bits 1 then 2) among zero words | the word holds the earlier byte low and its error bits, the next word is clean; gives `register_cycles` |
-| `training_tt` | tt fits, PRBS31, training from reset, then 4,096 word clocks in TRAINED | TRAINED within 50,000 word clocks; no flag, never FAILED; h1 within one code of what the pulse asks for (the code nearest the four slices' mean h1 at the instant, as the model's sampling instant takes it); the inner eye open. It also prints h2 and h3 against the pulse's, and T+ and T- against the medians of their qualifying samples |
+| `training_tt` | tt fits, PRBS31, training from reset, then 4,096 word clocks in TRAINED | TRAINED within 50,000 word clocks; no flag, never FAILED; h1 within one code of what the pulse asks for on the lane's equations (the code nearest the mean over the four slices of G (f(c0 + h_1) - f(c0 - h_1))/2 at the instant, above; as the model's sampling instant takes it); the inner eye open. It also prints h2 and h3 against the codes asked for, and T+ and T- against the medians of their qualifying samples |
 | `latency3_noise` | design review R6: L = 3, noise 2 mV rms, four noise and jitter seeds | at each seed TRAINED with no flag, and T+, T- and h1 within a code of their values at TRAINED over the next 8,192 word clocks |
 | `calibration_pair_20mv` | design review R3: offsets of +20 and -20 mV on every pair (the sign alternating from pair to pair), to the end of calibration | calibration ends with no `cal_fail`; every data slicer's residual (offset plus trim code times its step) within 8 mV |
 | `calibration_out_of_reach` | s2P at -90 mV, beyond the trim's 63 steps (59.8 mV at tt) | `cal_fail` is s2P's bit alone; FAILED; TRAINED never seen |
@@ -339,7 +352,7 @@ check. Every limit is a count of word clocks or bits.
 | `prbs_zeros` | manual mode with cal on and the P slicers forced at h1 code 63: every decision 0 | every word 0; neither checker locked in 512 back-to-back reads each; no error counted |
 | `prbs7_errors`, `prbs31_errors` | training on that pattern, the checker selected and cleared, then 176 bits inverted in 64 words (1, 2, 3 or 5 bits in one word of every 16) | the checker locked; no decision error of the lane's own in the span; the count equals the bits inverted; still locked |
 | `idle_after_trained` | design review C3: TRAINED, then the far end idle for 40,000 word clocks (tau 1,000 word clocks, shortened from the coupling's 50 us so that the bench stays short), then PRBS31 again for 40,000 | `los` raised and held through the idle; no code moves while `los` is high, and h1, T+ and T- within a code of their values before the idle; `los` cleared within 512 word clocks of the data's return, still TRAINED with no flag; the inner eye on the codes that data returns to, and 40,000 word clocks later, at least 95 % of the eye before the idle |
-| `cold_to_hot` | S3: trained on the 0 C fits (ss_cold), then the 105 C lane (ss_hot, at its own instant) put in its place with the loops running for 100,000 word clocks; a second run trained on the 105 C fits from reset | still TRAINED with no flag; h1 within one code of the 105 C pulse's; the inner eye at least 95 % of the eye trained at 105 C from reset (the eye on the frozen 0 C codes is printed too) |
+| `cold_to_hot` | S3: trained on the 0 C fits (ss_cold), then the 105 C lane (ss_hot, at its own instant) put in its place with the loops running for 100,000 word clocks; a second run trained on the 105 C fits from reset | still TRAINED with no flag; h1 within one code of what the 105 C pulse asks for; the inner eye at least 95 % of the eye trained at 105 C from reset (the eye on the frozen 0 C codes is printed too) |
 | `registers_reset` | after reset, every register of `rtl/regs.rdl` read (its table generated from the file by `tb/logic/regs_table.py` at build time) | each field with a reset value reads it; bits outside the fields read 0; status, taps, threshold and trim read the logic's ports; state 1 (calibration with P forced); levels, PRBS lock and count 0; train_cycles counting |
 | `registers_access` | manual mode; every writable register written with three patterns; the manual codes; manual cleared, then start; an empty address and a read-only register | every write reads back (a singlepulse field reads 0); the manual codes on the ports and in taps, threshold and trim, state 0; state 0 after manual is cleared and 1 after start; `pslverr` on both |
 
@@ -355,36 +368,37 @@ the term that the goal `pad_to_word_ui` adds to the lane's latency.
 **Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C) and `fits_ss_hot.txt`
 (105 C); a case whose file is missing fails.
 
-**Results.** The fit files that the bench reads are not in `tests/cases` yet: the blocks bench, which
-writes each corner's file from its own measurements, is not merged. On a fresh clone of this branch at
-commit 9b40eb4, `signoff sim signoff/unaroll.toml logic` (build included: 88 s wall, 132 CPU-s, of which
-the build about 125) therefore printed failures = 13, scenarios = 14, register_cycles = 0.75: the eleven
-cases on fit files failed as "could not run", and word_pipeline and the two register cases passed. The figures below are from the same
-bench on stand-in fit files: the tt file of the model's results (`build/lane-tt` of `make lane` on commit
-73bf239, compression and kickback none), with that file also in place of the 0 C one and the ss_hot_rlo
-file (`build/lane-ss_hot_rlo`, the same blocks) in place of the 105 C one, so `cold_to_hot` ran tt to
-ss_hot_rlo, not 0 C to 105 C (`build/logic-bench/logic_bench --tt build/fits_tt.txt --cold
-build/fits_tt.txt --hot build/fits_ss_hot_rlo.txt` on commit cb56d5b, 1.7 CPU-s; output in
-`build/dev/run-standin.txt`):
+**Results.** On the fit files of the blocks bench (`tests/cases/fits_*.txt`, the runs named in their
+first lines: commit 02515ad at tt, ceb56e3 at ss_cold and ss_hot, with the compression read on the
+lane's signal), `make logic-bench` on commit a1b0f07 printed failures = 0, scenarios = 14,
+register_cycles = 0.75 (the run itself 1.5 CPU-s, the build about 70):
 
 | case | result | figures |
 |---|---|---|
 | `word_pipeline` | pass | the word one half word clock after the falling edge that took its earlier byte; register_cycles 0.75 |
-| `training_tt` | FAIL | TRAINED at 6,499 word clocks, no flag; h1 22 where the pulse asks for 20 (failed); h2 -7 and h3 -3 (the pulse: -8, -3); T+ 132 and T- 88, within 0.9 mV of their samples' medians; inner eye 338.4 mV |
-| `latency3_noise` | pass | four seeds TRAINED at 6,371 to 7,293 word clocks, no flag, no code moved in the next 8,192 |
-| `calibration_pair_20mv` | pass | worst residual -1.02 mV (s2N); calibration over at word clock 658 |
-| `calibration_out_of_reach` | pass | `cal_fail` 0x10 (s2P alone); FAILED at word clock 891 |
-| `idle_zeros`, `idle_1010` | pass | `adapt_fail`; FAILED at word clock 40,099 (the adaptation time-out); never TRAINED |
+| `training_tt` | pass | TRAINED at 4,208 word clocks, no flag; h1 8 where the pulse asks for 9; h2 -4 and h3 -1 (asked: -5, -2); T+ 96 and T- 80, within 2.8 mV of their samples' medians; inner eye 296.1 mV |
+| `latency3_noise` | pass | four seeds TRAINED at 4,208 to 7,037 word clocks, no flag, h1 8 or 10, no code moved by more than one in the next 8,192 |
+| `calibration_pair_20mv` | pass | worst residual 2.03 mV (s0P); calibration over at word clock 632 |
+| `calibration_out_of_reach` | pass | `cal_fail` 0x10 (s2P alone, against a reach of 62.9 mV); FAILED at word clock 917 |
+| `idle_zeros`, `idle_1010` | pass | `adapt_fail`; FAILED at word clock 240 and 40,112 (the adaptation time-out); never TRAINED |
 | `prbs_zeros` | pass | 2,056 words, all 0; no lock in 1,024 reads; no error counted |
 | `prbs7_errors`, `prbs31_errors` | pass | 176 errors counted for 176 inserted; no decision error of the lane's own in 17,280 bits; lock held |
-| `idle_after_trained` | pass | `los` 125 word clocks into the idle, held; no code moved; `los` cleared 187 word clocks after the data's return; inner eye 338.4 mV before, 338.4 mV on return, 337.6 mV 40,000 word clocks later |
-| `cold_to_hot` (tt to ss_hot_rlo) | pass | h1 22, then 19 (that pulse: 18); inner eye 191.8 mV with the loops running against 192.0 mV trained there from reset; 155.7 mV on the frozen codes |
+| `idle_after_trained` | pass | `los` 125 word clocks into the idle, held; no code moved; `los` cleared 187 word clocks after the data's return; inner eye 296.1 mV before, 296.1 mV on return, 305.4 mV 40,000 word clocks later |
+| `cold_to_hot` | pass | h1 10 at ss_cold, then 11 at ss_hot (asked: 11); inner eye 276.7 mV with the loops running against 283.4 mV trained there from reset; 284.0 mV on the frozen codes |
 | `registers_reset` | pass | 34 registers, 89 fields and spare ranges |
 | `registers_access` | pass | 54 writes read back; manual codes on the ports and in the registers; states 0, 0, 1; `pslverr` both |
 
-failures = 1, scenarios = 14, register_cycles = 0.75. The failure is a fault of the logic that the bench
-found: h1 = (T+ - T-)/2 is taken in codes of an error DAC whose step at T+ is 11 % smaller than at T-, and
-from slice 0 alone (doc/design-notes.md, Logic, item 8). It is open, and stays in as a failed check.
+The same logic and bench on the fit files of commit 5bfc4ab (compression from a DC sweep) failed
+training_tt (h1 10 against 18) and cold_to_hot (h1 15 against 30): the checks took the pulse's linear h1
+for what the logic must reach. With the references on the lane's equations, those files pass too (h1 10
+against 9, 14 against 14; doc/design-notes.md, Model, item 9). The open fault of h1's arithmetic (Logic,
+item 8: h1 in the error DAC's codes, from slice 0) stays; on these files it costs at most a code, within
+the check's tolerance.
+
+The planted fault `tests/cases/logic_h2_sign.patch`, applied to a copy of commit d87e116 (`git worktree`
+in build/, `patch -p1`, `make logic-bench`), printed failures = 7, scenarios = 14 against 0 on the clean
+copy: h2 ran to its rail (31) and adaptation ended in FAILED, so training_tt, latency3_noise, both PRBS
+error cases, idle_after_trained and cold_to_hot failed; row logic_failures turns from pass to fail.
 
 The bench's reach was tried on copies of the logic with one slip each (dev copies in `build/dev`, not
 committed). The planted fault `tests/cases/logic_h2_sign.patch` (the h2 product's sign inverted) failed 8
