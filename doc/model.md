@@ -376,8 +376,8 @@ codes at tt where the linear pulse asks for 18 (`unaroll_model centre` on `tests
 code 7, with and without its compression and kick lines).
 
 The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
-with `compression = none` and `kick = none`: the compression and kickback benches are not built, so the
-model's chain is the small-signal one. The fit files came from the lane runs named, through
+with `compression = none` and `kick = none`, made before the compression and kickback benches were built,
+so the model's chain there is the small-signal one. The fit files came from the lane runs named, through
 `benches/fits.py`; their slicer and tap tables were read from those runs' own `h1/` and `taps/` logs, and
 the error-threshold points (252.7, 359.4, 459.8 mV at codes 128, 192, 255) and the trim reach (59.8 mV both
 ways) from the slicer's tt figures of its round-2 notes (`doc/notes/slicer.md`), because the lane bench
