@@ -31,8 +31,8 @@ $(MEAS): $(wildcard meas/src/*) $(wildcard meas/tests/*) meas/CMakeLists.txt
 	cmake --build meas/build -j2
 	@touch $@
 
-# the typical lane (one bench, one corner), in build/lane-$(CORNER)
-lane: setup
+# the typical lane (one bench, one corner), in build/lane-$(CORNER); it trains the logic on its model first
+lane: setup model
 	$(PYTHON) benches/unaroll.py lane --corner $(CORNER) --dir build/lane-$(CORNER)
 
 # every block at one corner, in build/blocks-$(CORNER)

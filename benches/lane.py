@@ -1,34 +1,43 @@
-"""Bench 'lane': the whole transistor lane at one corner.
+"""Bench 'lane': the whole transistor lane at one corner, on the codes that the logic trains on its model.
 
-1. Pulse: one bit through driver, channel and the whole rx (clocks stopped, taps at 0), for every CTLE
-   code; the pulse at each summer's output (the slicer inputs) and at the pad.
-2. Codes and phase from the pulse (written down in the run's figures): the CTLE code and sampling instant
-   that give the largest ISI-only inner eye estimate once h1 (speculation), h2 and h3 (taps) are taken
-   out; h1, h2, h3 and the error threshold converted to codes with this corner's measured DAC tables.
-3. Lane: 560 bits of PRBS7 (fixed seed SEED_PRBS7_LANE) at 16 Gb/s through the channel into rx with
-   those codes; the bench phases placed so that each slicer's effective sampling instant (buffered clock
-   edge plus the StrongARM's measured aperture) falls on the chosen instant.
-4. Measurement with meas/ (C++): inner eye at the selected slicer (each slice at its own buffered clock
+1. Blocks: the StrongARM's aperture, the slicers' h1 tables (P and N), error-threshold points and trim
+   reach, the tap table, the flops' setup and hold, the clock path's delay, the tap step's settling, the
+   chain's compression and the StrongARMs' kickback (benches/meas_model.py).
+2. Pulse: one bit through driver, channel and the whole rx (clocks stopped, taps at 0), for every CTLE
+   code, by AC; the pulse at the pad and at each summer's output.
+3. The fit file of this corner (benches/fits.py), from 1 and 2 alone.
+4. The model trains the Verilated logic at each CTLE code (unaroll_model sweep). The widest trained eye
+   chooses the code (a register value, not adapted); the codes the logic found there (h1, h2, h3, the
+   error threshold T, the nine trims) are the lane's, and its instant is the model's eye centre of this
+   lane's own pulse at that code.
+5. Lane: 560 bits of PRBS7 (fixed seed SEED_PRBS7_LANE) at 16 Gb/s through the channel into rx on those
+   codes, the bench phases placed so that each slicer's effective instant (buffered clock edge plus the
+   aperture) falls on the model's instant.
+6. Measurement with meas/ (C++): inner eye at the selected slicer (each slice at its own buffered clock
    edge plus the aperture, the worst over EYE_WINDOW_PS around it), bit errors and bits checked, capture
-   slack, latency, energy; and, from the same waveforms, the handover window of q/eq around clkb's
-   falling edge and the tap-2 loop time. From the chosen code's pulse, on the same codes and instant:
-   the worst-case-pattern eye (eye_worst_mv) and the eye of the run's own bits by superposition.
+   slack, latency, energy; from the same waveforms the handover window of q/eq around clkb's falling edge,
+   the tap-2 loop time, and that e toggles (the capture slack of e needs its edges); from the chosen
+   code's pulse the worst-case-pattern eye.
+7. The model replays the same bits on the same codes at the lane's own instant, with no noise, jitter or
+   offset, and reads the same eye: model_err_pct against the lane's eye_inner_mv.
 
-Figures: eye_inner_mv, eye_worst_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, and
-the codes, phase and intermediate figures under their own names. model_err_pct is not printed: the model is not
-built yet (signoff/pending).
+Figures: eye_inner_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, handover_slack_ps,
+model_err_pct, and the codes, the instant, the model's figures (model_...) and the intermediate figures
+under their own names.
 """
 import os
 import subprocess
 
 import numpy as np
 
+import fits
+import meas_digital
+import meas_model
+import meas_slicer
+import meas_summer
 import prbs
 import rxdeck
 import spicerun as sr
-import meas_slicer
-import meas_summer
-import meas_digital
 
 UI = prbs.UI_PS
 NBITS = 560          # PRBS7 bits sent
@@ -37,6 +46,10 @@ CHECKED_END = 548    # bits [WARMUP, CHECKED_END) are checked: 508 bits, four PR
 T_FIRST = 200.0      # ps: bit 0's leading boundary at the source
 EYE_WINDOW_PS = 4.0  # the eye is the worst over +-2 ps around each sampling instant
 MEAS = os.path.join(sr.ROOT, "meas/build/unaroll_meas")
+MODEL = os.path.join(sr.ROOT, "model/build/unaroll_model")
+E_EDGES = 4          # e must cross vdd/2 at least this often in the checked bits, and be read both ways
+TRAN_MAX_PS = 4.0    # the transient's largest time step: against 2 ps, 44 % less CPU, and the eye 1.2 % and
+                     # the capture slack 0.6 ps apart (doc/design-notes.md); 5 ps stopped silently
 
 
 def header(title):
@@ -55,7 +68,8 @@ def read_wrdata(path):
 
 # ---------------------------------------------------------------- 1. pulse
 AC_DF = 50e6         # Hz: frequency step of the pulse's AC run (a 20 ns period for the inverse FFT)
-AC_N = 2000          # points: 50 MHz to 100 GHz (the 20 ps edges leave nothing above)
+AC_N = 800           # points: 50 MHz to 40 GHz. The driver's 20 ps edges leave little above: the pulse at
+                     # the pad and the summers changes by under 0.01 % of its peak against 100 GHz (tt, code 7)
 
 
 def pulse_ac(corner, run_dir, codes=range(8)):
@@ -77,7 +91,7 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     # the lane starts from the operating point of its own code's deck.
     vecs = "vpad " + " ".join(f"s{k}" for k in range(4))
 
-    def code_deck(code, guesses):
+    def code_deck(code, guesses, ac=True):
         deck = header(f"Unaroll lane pulse: AC of driver, channel and rx, CTLE code {code}")
         deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
         deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
@@ -85,11 +99,13 @@ def pulse_ac(corner, run_dir, codes=range(8)):
         deck += guesses
         ctl = ["set num_threads=1", "set wr_singlescale",
                "* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)",
-               sr.OPTRAN[0], "op", "set filetype=ascii", f"write pulse_op{code}.raw all",
-               f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}",
-               "let vpad = v(padp)-v(padn)"]
-        ctl += [f"let s{k} = v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
-        ctl += [f"wrdata pulse_ac{code}.txt {vecs}", 'echo "pulse_done = 1"']
+               sr.OPTRAN[0], "op", "set filetype=ascii", f"write pulse_op{code}.raw all"]
+        if ac:
+            ctl += [f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}", "let vpad = v(padp)-v(padn)"]
+            ctl += [f"let s{k} = v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
+            ctl += [f"wrdata pulse_ac{code}.txt {vecs}", 'echo "pulse_done = 1"']
+        else:
+            ctl += ['echo "op_done = 1"']
         return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
     latches = rxdeck.nodesets(corner.vdd, cells_text(run_dir))
@@ -101,6 +117,11 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     def attempt(code, tries):
         for k, (what, guesses) in enumerate(tries):
             try:
+                if what == "the latch guesses":
+                    # the operating point from the latch guesses alone in a session of its own, so that the
+                    # AC run's own operating point (ac solves it again) starts from it
+                    sr.run(code_deck(code, guesses, ac=False), run_dir, name=f"pulse_op{code}", expect=["op_done"])
+                    what, guesses = from_op(code)
                 sr.run(code_deck(code, guesses), run_dir, name=f"pulse_ac{code}", expect=["pulse_done"])
                 return None
             except sr.RunError as e:
@@ -125,6 +146,14 @@ def pulse_ac(corner, run_dir, codes=range(8)):
         path = os.path.join(run_dir, f"pulse_ac{code}.txt")
         if not os.path.exists(path):
             raise sr.RunError(f"{path}: the AC run of code {code} wrote no response")
+    return read_pulses(run_dir, codes)
+
+
+def read_pulses(run_dir, codes=range(8), n_ac=None):
+    """The pulses of pulse_ac's files: t (ps), pad (V), sums (V, one column per slice) per code. n_ac:
+    the AC points taken (all AC_N of them unless fewer are asked for), the response above them 0."""
+    rows = AC_N if n_ac is None else None
+    n_ac = n_ac or AC_N
     # the driver's bit: differential open-circuit trapezoid, on a grid of one AC period
     dt = 0.25e-12
     n = int(round(1 / AC_DF / dt))
@@ -137,13 +166,14 @@ def pulse_ac(corner, run_dir, codes=range(8)):
     for code in codes:
         d = np.loadtxt(os.path.join(run_dir, f"pulse_ac{code}.txt"), ndmin=2)
         fa = d[:, 0]
-        if d.shape[0] != AC_N or abs(fa[0] - AC_DF) > 1 or abs(fa[-1] - AC_DF * AC_N) > 1e3:
+        if d.shape[0] < n_ac or (rows and d.shape[0] != rows) or abs(fa[0] - AC_DF) > 1 or np.any(abs(np.diff(fa) - AC_DF) > 1e3):
             raise sr.RunError(f"pulse_ac{code}.txt: unexpected frequency grid")
+        d = d[:n_ac]
         resp = []
         for j in range(5):
             h = d[:, 1 + 2 * j] + 1j * d[:, 2 + 2 * j]
             H = np.zeros(len(f), complex)
-            m = min(len(f) - 1, AC_N)
+            m = min(len(f) - 1, n_ac)
             H[1:m + 1] = h[:m]
             H[0] = h[0].real            # the coupling capacitors' 16 kHz corner: flat over the 20 ns
             resp.append(np.fft.irfft(H * P, n))
@@ -173,23 +203,19 @@ def eye_estimate(t, p, t_s, h1_lsb, tap_lsb):
     return 2 * (c - res), c
 
 
-def choose(corner, run_dir, h1_lsb, tap_lsb):
-    """The CTLE code and sampling instant with the largest ISI-only eye estimate (eye_estimate)."""
+def choose(pulses, h1_lsb, tap_lsb):
+    """The CTLE code and sampling instant with the largest ISI-only eye estimate (eye_estimate) of the mean
+    pulse over the four slices; with the cursor and the pulse at that instant."""
     best = None
-    table = {}
-    pulses = pulse_ac(corner, run_dir)
     for code, (t, pad, sums) in pulses.items():
         p = sums.mean(axis=1)
         i_pk = int(np.argmax(p))
         for ts in np.arange(t[i_pk] - 20, t[i_pk] + 20.01, 1.0):
             eye, c = eye_estimate(t, p, ts, h1_lsb, tap_lsb)
             if best is None or eye > best[0]:
-                best = (eye, code, ts, t, p, pad, c)
-        table[code] = eye_estimate(t, p, t[i_pk], h1_lsb, tap_lsb)[0]
-    eye, code, ts, t, p, pad, c = best
-    pad_pk = t[int(np.argmax(pad))]
-    return {"code": code, "t_s": ts, "t": t, "p": p, "sums": pulses[code][2], "pad_peak": pad_pk,
-            "eye_est": eye, "cursor": c, "per_code": table}
+                best = (eye, code, ts, t, p, c)
+    eye, code, ts, t, p, c = best
+    return {"code": code, "t_s": ts, "t": t, "p": p, "eye_est": eye, "cursor": c}
 
 
 # ---------------------------------------------------------------- 3. lane
@@ -223,7 +249,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {sums} {digs} {ints} {cks} i(vdd)
-tran 1p {t_stop:.1f}p 0 2p
+tran 1p {t_stop:.1f}p 0 {TRAN_MAX_PS:g}p
+rusage totiter traniter tranpoints accept rejected loadtime time
 let ivdd = -i(vdd)
 wrdata lane.txt {sums} {digs} {ints} {cks} ivdd
 echo "lane_done = 1"
@@ -246,69 +273,133 @@ def meas(cmd, wave, spec_path, expect):
     return figs
 
 
-def pattern_eye(ch, h1_thr, tap2, tap3, bits, checked_end, pulse_dir):
+def pattern_eye(t, sums, t_s, h1p_thr, h1n_thr, tap2, tap3, bits, checked_end, pulse_dir):
     """The worst-case-pattern eye from the chosen code's pulse at each summer output (unaroll_meas pattern),
-    with the h1 threshold (P and N) and the tap weights (mV) of the chosen codes, at the chosen instant."""
+    with the P and N h1 thresholds and the tap weights (mV) of the lane's codes, at its instant t_s."""
     wave = os.path.join(pulse_dir, "pulse.txt")
-    np.savetxt(wave, np.column_stack([ch["t"] * 1e-12, ch["sums"]]), fmt="% .8e",
+    np.savetxt(wave, np.column_stack([t * 1e-12, sums]), fmt="% .8e",
                header=" time pulse0 pulse1 pulse2 pulse3", comments="")
     spec = os.path.join(pulse_dir, "pattern.spec")
     with open(spec, "w") as f:
-        f.write(f"ui_ps = {UI}\nt_sample_ps = {ch['t_s']:.3f}\ntap2_mv = {tap2:.4f}\ntap3_mv = {tap3:.4f}\n")
+        f.write(f"ui_ps = {UI}\nt_sample_ps = {t_s:.3f}\ntap2_mv = {tap2:.4f}\ntap3_mv = {tap3:.4f}\n")
         f.write(f"warmup = {WARMUP}\nnbits = {checked_end}\nbits = {''.join(map(str, bits))}\n")
         for k in range(4):
-            f.write(f"h1p_{k} = {h1_thr:.4f}\nh1n_{k} = {h1_thr:.4f}\n")
+            f.write(f"h1p_{k} = {h1p_thr:.4f}\nh1n_{k} = {h1n_thr:.4f}\n")
     return meas("pattern", wave, spec, ["eye_worst_mv", "eye_linear_mv"])
+
+
+def model(mode, fits_path, args, log_dir, expect):
+    """Runs unaroll_model MODE FITS ARGS; its figures, all of them or a RunError."""
+    if not os.path.exists(MODEL):
+        raise sr.RunError(f"{MODEL} is not built (make model)")
+    cmd = [MODEL, mode, fits_path] + [str(a_) for a_ in args]
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with open(os.path.join(log_dir, f"model_{mode}.log"), "w") as f:
+        f.write(" ".join(cmd) + "\n" + p.stdout + "\n* ---- stderr ----\n" + p.stderr)
+    if p.returncode != 0:
+        raise sr.RunError(f"unaroll_model {mode}: exit {p.returncode}: {p.stderr.strip()}")
+    figs = sr.figures(p.stdout)
+    missing = [e for e in expect if e not in figs]
+    if missing:
+        raise sr.RunError(f"unaroll_model {mode}: no {missing}")
+    return figs
+
+
+TRIMS = ["s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"]
 
 
 def main(corner, run_dir, nbits=NBITS):
     """The lane at this corner. nbits other than NBITS only while designing (short runs)."""
     checked_end = CHECKED_END if nbits == NBITS else nbits - 12
     out = {}
-    # block figures this corner's lane needs
+
+    # 1. blocks
     ap = meas_slicer.aperture(corner, sr.prepare(os.path.join(run_dir, "aperture"), corner))
-    h1tab = meas_slicer.h1_table(corner, sr.prepare(os.path.join(run_dir, "h1"), corner))
+    sl = meas_model.slicer_tables(corner, sr.prepare(os.path.join(run_dir, "slicer"), corner))
     taps = meas_summer.tap_mv(corner, sr.prepare(os.path.join(run_dir, "taps"), corner))
     flop = meas_digital.flop_times(corner, sr.prepare(os.path.join(run_dir, "flop"), corner))
     dbuf = meas_digital.clkbuf_delay(corner, sr.prepare(os.path.join(run_dir, "clkbuf"), corner))
-    h1_lsb = (h1tab[63] - h1tab[0]) / 63
+    settle = meas_summer.run_checked(sr.read_deck("benches/summer_tap.sp"),
+                                     sr.prepare(os.path.join(run_dir, "settle"), corner), "summer_tap",
+                                     ["summer_tap_settle_ps"])["summer_tap_settle_ps"]
+    h1p, h1n = sl["h1p"], sl["h1n"]
+    h1_lsb = (h1p[63] - h1p[0]) / 63
     tap_lsb = (taps["h2"][31] - taps["h2"][0]) / 31
-    out["aperture_ps"] = ap
-    out["clkbuf_delay_ps"] = dbuf
+    out.update({"aperture_ps": ap, "clkbuf_delay_ps": dbuf, "err_thr_c255_mv": sl["err"][255],
+                "trim_pos_mv": sl["trim_pos_mv"], "trim_neg_mv": sl["trim_neg_mv"]})
 
-    # pulse, codes and phase (written down as figures of this run)
-    ch = choose(corner, sr.prepare(os.path.join(run_dir, "pulse"), corner), h1_lsb, tap_lsb)
-    t, p, ts = ch["t"], ch["p"], ch["t_s"]
-    h = {k: float(np.interp(ts + k * UI, t, p)) * 1e3 for k in (1, 2, 3)}
-    h1_code = int(np.argmin([abs(v - h[1]) for v in h1tab]))
-    tap_code = {k: min(taps[f"h{k}"], key=lambda c_: abs(taps[f"h{k}"][c_] - h[k])) for k in (2, 3)}
-    # The error threshold: training (not built yet) sets it at the data level. The untrained lane puts it
-    # at half the cursor, so that e switches with the data and its capture into the demux is timed; at the
-    # cursor itself e stayed at 0 for all but 4 of 144 samples (the summer compresses the largest levels).
-    t_code = int(min(255, round(0.5 * ch["cursor"] / h1_lsb)))
-    codes = rxdeck.Codes(ctle=ch["code"], h1=h1_code, h2=tap_code[2], h3=tap_code[3], t=t_code)
-    t_s0 = ts                      # bit 0's sampling instant at the slicers (both decks put bit 0 at T_FIRST)
-    out.update({"ctle_code": ch["code"], "h1_code": h1_code, "h2_code": tap_code[2], "h3_code": tap_code[3],
-                "err_thr_code": t_code, "sample_at_ps": t_s0 - prbs.bit_centre_ps(0, T_FIRST),
-                "cursor_mv": ch["cursor"], "h1_pulse_mv": h[1], "h2_pulse_mv": h[2], "h3_pulse_mv": h[3],
-                "h1_thr_mv": h1tab[h1_code], "eye_est_mv": ch["eye_est"],
-                "pad_delay_ps": ch["pad_peak"] - prbs.bit_centre_ps(0, T_FIRST)})
+    # 2. pulse at every CTLE code; the codes its ISI-only eye gives, for the kickback bench
+    pulse_dir = sr.prepare(os.path.join(run_dir, "pulse"), corner)
+    pulses = pulse_ac(corner, pulse_dir)
+    ch = choose(pulses, h1_lsb, tap_lsb)
+    hp = {k: float(np.interp(ch["t_s"] + k * UI, ch["t"], ch["p"])) * 1e3 for k in (1, 2, 3)}
+    pre = rxdeck.Codes(ctle=ch["code"], h1=int(np.argmin([abs(v - hp[1]) for v in h1p])),
+                       h2=min(taps["h2"], key=lambda c_: abs(taps["h2"][c_] - hp[2])),
+                       h3=min(taps["h3"], key=lambda c_: abs(taps["h3"][c_] - hp[3])),
+                       t=int(min(255, round((ch["cursor"] + hp[1]) / h1_lsb))))
+    guesses = rxdeck.nodesets_from_op(os.path.join(pulse_dir, f"pulse_op{ch['code']}.raw"),
+                                      keep=("xrx.", "padp", "padn", "cd_", "ck", "xckdrv"))
+    comp = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner),
+                                  ch["code"], guesses)
+    kick = meas_model.kickback(corner, sr.prepare(os.path.join(run_dir, "kick"), corner), pre, ap)
+    out.update({"kick_bench_h1_code": pre.h1, "kick_bench_h2_code": pre.h2, "kick_bench_h3_code": pre.h3,
+                "kick_bench_thr_code": pre.t})
+
+    # 3. the fit file, from this run's blocks and pulse
+    try:
+        chains = fits.chain_fits(pulse_dir)
+        knee, order, slope, comp_err = fits.compression_fit(comp)
+        gains, offsets, kick_err = fits.kick_fit(kick)
+        err_mv = fits.err_table(h1p, sl["err"])
+        fits_path = os.path.join(run_dir, "fits.txt")
+        fits.write(fits_path, corner.name, chains, h1p, h1n, err_mv,
+                   {t_: {c_: taps[t_][c_] for c_ in range(-31, 32)} for t_ in ("h2", "h3")},
+                   (sl["trim_pos_mv"] + sl["trim_neg_mv"]) / 126, (knee, order), (gains, offsets),
+                   source=f" from the lane run {run_dir}")
+    except fits.FitError as e:
+        raise sr.RunError(f"fit file: {e}")
+    out.update({"chain_fit_err_pct": max(chains["err_pct"].values()), "compression_knee_mv": knee,
+                "compression_order": order, "compression_fit_err_pct": comp_err, "kick_fit_err_mv": kick_err})
+    out.update({f"kick_gain_s{k}": g for k, g in enumerate(gains)})
+
+    # 4. the logic trained on the model at every CTLE code; the widest trained eye chooses
+    sweep = model("sweep", fits_path, [], run_dir, ["ctle_code", "instant_ps", "h1_code", "h2_code", "h3_code",
+                                                   "thr_code", "train_flags"] + [f"trim_{n}" for n in TRIMS])
+    if sweep.get("trained") != 1:
+        raise sr.RunError("unaroll_model sweep: the chosen code did not train")
+    code = int(sweep["ctle_code"])
+    codes = rxdeck.Codes(ctle=code, h1=int(sweep["h1_code"]), h2=int(sweep["h2_code"]), h3=int(sweep["h3_code"]),
+                         t=int(sweep["thr_code"]),
+                         trim={("tr" if n == "err" else n): int(sweep[f"trim_{n}"]) for n in TRIMS})
+    for k, v in sweep.items():
+        if k.startswith("code") or k in ("train_cycles", "train_flags", "eye_width_ui", "eye_inner_mv",
+                                         "eye_point_mv", "bit_errors", "bits_checked", "prbs_locked",
+                                         "prbs_errors") or k.startswith("eye_width_prbs"):
+            out[f"model_{k}"] = v
+    instant = sweep["instant_ps"]
+    t_s0 = prbs.bit_centre_ps(0, T_FIRST) + instant   # bit 0's instant at the slicers (both decks: bit 0 at T_FIRST)
+    t_p, pad_p, sums_p = pulses[code]
+    out.update({"ctle_code": code, "h1_code": codes.h1, "h2_code": codes.h2, "h3_code": codes.h3,
+                "err_thr_code": codes.t, "sample_at_ps": instant,
+                "h1_thr_mv": h1p[codes.h1], "h1n_thr_mv": h1n[codes.h1],
+                "pad_delay_ps": t_p[int(np.argmax(pad_p))] - prbs.bit_centre_ps(0, T_FIRST)})
+    out.update({f"trim_{n}_code": int(sweep[f"trim_{n}"]) for n in TRIMS})
     for k, v in out.items():
         sr.eprint(f"lane: {k} = {v}")
 
-    # clock placement: the buffered edge plus the aperture lands on t_s0
+    # 5. the transistor lane on those codes; the buffered edge plus the aperture lands on t_s0
     t_edge0 = t_s0 - ap - dbuf
     lane_dir = sr.prepare(os.path.join(run_dir, "lane"), corner)
     bits = prbs.prbs7(nbits)
-    # starting guesses: the whole operating point of the pulse deck at this CTLE code (same corner)
-    guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "pulse", f"pulse_op{codes.ctle}.raw"))
-    sr.run(lane_deck(codes, bits, t_edge0, nbits, guesses),
-           lane_dir, name="lane", expect=["lane_done"],
+    guesses = rxdeck.nodesets_from_op(os.path.join(pulse_dir, f"pulse_op{code}.raw"))
+    sr.run(lane_deck(codes, bits, t_edge0, nbits, guesses), lane_dir, name="lane", expect=["lane_done"],
            timeout=4 * 3600)
     wave = os.path.join(lane_dir, "lane.txt")
     names, data = read_wrdata(wave)
     col = {n: i for i, n in enumerate(names)}
     tt = data[:, 0] * 1e12
+    if tt[-1] < t_stop_ps(nbits) - 1:
+        raise sr.RunError(f"{wave}: the transient stopped at {tt[-1]:.1f} ps, short of {t_stop_ps(nbits):.1f} ps")
     vdd = corner.vdd
     # the buffered ck0 edge that samples bit 0
     rises = meas_digital.crossings(tt, data[:, col["v(xrx.ck0)"]], vdd / 2, "rise")
@@ -326,7 +417,7 @@ def main(corner, run_dir, nbits=NBITS):
         f.write(f"warmup = {WARMUP}\nnbits = {checked_end}\n")
         f.write("bits = " + "".join(map(str, bits)) + "\n")
         for k in range(4):
-            f.write(f"h1p_{k} = {h1tab[h1_code]:.4f}\nh1n_{k} = {h1tab[h1_code]:.4f}\n")
+            f.write(f"h1p_{k} = {h1p[codes.h1]:.4f}\nh1n_{k} = {h1n[codes.h1]:.4f}\n")
             f.write(f"sum{k}p = v(xrx.sum{k}p)\nsum{k}n = v(xrx.sum{k}n)\n")
         f.write(f"vdd = {vdd}\n")
         for j in range(8):
@@ -342,11 +433,10 @@ def main(corner, run_dir, nbits=NBITS):
             f.write(f"capture_{i} = {dd} {cc} {e}\n")
     figs = {}
     figs.update(meas("eye", wave, spec, ["eye_inner_mv", "eye_window_ps"]))
-    figs.update(pattern_eye(ch, h1tab[h1_code], taps["h2"][tap_code[2]], taps["h3"][tap_code[3]], bits,
-                            checked_end, os.path.join(run_dir, "pulse")))
-    figs.update(meas("errors", wave, spec, ["bit_errors", "bits_checked"]))
+    figs.update(pattern_eye(t_p, sums_p, t_s0, h1p[codes.h1], h1n[codes.h1], taps["h2"][codes.h2],
+                            taps["h3"][codes.h3], bits, checked_end, pulse_dir))
+    figs.update(meas("errors", wave, spec, ["bit_errors", "bits_checked", "ebits_seen", "ebits_ones"]))
     figs.update(meas("latency", wave, spec, ["latency_ui"]))
-    figs.update(meas("slack", wave, spec, ["capture_slack_ps"]))
     figs.update(meas("energy", wave, spec, ["energy_pj"]))
     out.update(figs)
 
@@ -387,9 +477,33 @@ def main(corner, run_dir, nbits=NBITS):
                               f"({len(edges)} edges in the checked bits)")
         loop = max(loop, max(delays))
     out["ck_to_d_ps"] = loop
-    settle = meas_summer.run_checked(sr.read_deck("benches/summer_tap.sp"),
-                                     sr.prepare(os.path.join(run_dir, "settle"), corner), "summer_tap",
-                                     ["summer_tap_settle_ps"])["summer_tap_settle_ps"]
     out["tap2_loop_ps"] = loop + settle
+
+    # 7. the model on the same bits and codes, at the lane's own instant, read as meas/ reads the lane
+    instant_lane = t_first - prbs.bit_centre_ps(0, T_FIRST)
+    rp = model("replay", fits_path, ["--code", code, "--h1", codes.h1, "--h2", codes.h2, "--h3", codes.h3,
+                                     "--thr", codes.t, "--trims", ",".join(str(int(sweep[f"trim_{n}"])) for n in TRIMS),
+                                     "--samples", os.path.join(run_dir, "model_samples.txt"),
+                                     "--instant", f"{instant_lane:.4f}", "--bits", "".join(map(str, bits)),
+                                     "--warmup", WARMUP, "--nbits", checked_end, "--window", f"{EYE_WINDOW_PS:g}",
+                                     "--against", f"{out['eye_inner_mv']:.6g}"],
+               run_dir, ["eye_inner_mv", "eye_point_mv", "model_err_pct"])
+    out["model_replay_instant_ps"] = instant_lane
+    out["model_replay_eye_inner_mv"] = rp["eye_inner_mv"]
+    out["model_replay_eye_point_mv"] = rp["eye_point_mv"]
+    out["model_err_pct"] = rp["model_err_pct"]
+    for k, v in out.items():
+        sr.eprint(f"lane: {k} = {v:.6g}")
+
+    # the error slicer at the trained T: the capture slack of e needs e's edges
+    e_edges = meas_digital.crossings(tt, data[:, col["v(xrx.e)"]], vdd / 2)
+    e_edges = e_edges[(e_edges > t_first + WARMUP * UI) & (e_edges < t_first + checked_end * UI)]
+    out["e_edges"] = len(e_edges)
+    out["e_ones_share"] = out["ebits_ones"] / out["ebits_seen"] if out["ebits_seen"] > 0 else 0.0
+    if len(e_edges) < E_EDGES or not 0 < out["ebits_ones"] < out["ebits_seen"]:
+        raise sr.RunError(f"lane: at the trained T (code {codes.t}) e crosses {len(e_edges)} times in the checked "
+                          f"bits and is read 1 in {out['ebits_ones']:g} of {out['ebits_seen']:g} error bits: "
+                          f"it does not toggle, and its capture cannot be timed")
+    out.update(meas("slack", wave, spec, ["capture_slack_ps"]))
     for k, v in out.items():
         print(f"{k} = {v:.6g}", flush=True)

@@ -17,7 +17,7 @@ int usage()
                  "  centre  FITS --code C\n"
                  "  eye     FITS --code C [--instant PS] [--h1 N --h2 N --h3 N]\n"
                  "  replay  FITS --code C --h1 N --h2 N --h3 N --instant PS --bits 0110... --warmup N --nbits N\n"
-                 "          [--against MV]\n"
+                 "          [--thr N] [--trims N,...(9)] [--window PS] [--against MV] [--samples FILE]\n"
                  "  train   FITS --code C [--instant PS] [--latency 3] [--pattern prbs31] [--max-words N]\n"
                  "          [--settle-words N] [--trace FILE] [--bathtub FILE]\n"
                  "  sweep   FITS [--latency 3] [--pattern prbs31] [--max-words N] [--settle-words N]\n"

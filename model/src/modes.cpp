@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <sstream>
 
 namespace unaroll {
 
@@ -134,9 +135,23 @@ void run_replay(const Fits& fits, Options& opt, Figures& figs)
     const double instant = opt.number("instant");
     const std::string text = opt.text("bits");
     const long warmup = opt.whole("warmup"), nbits = opt.whole("nbits");
+    codes.thr = static_cast<int>(opt.whole("thr", 0));
+    if (opt.has("trims")) {
+        // the nine trims in the logic's order: s0p s0n s1p s1n s2p s2n s3p s3n err
+        std::istringstream in(opt.text("trims"));
+        std::string item;
+        std::size_t i = 0;
+        while (std::getline(in, item, ',')) {
+            double v;
+            if (i >= kSlicers || !parse_number(item, v) || v != std::floor(v)) fail("--trims must be nine whole numbers, comma-separated");
+            codes.trim[i++] = static_cast<int>(v);
+        }
+        if (i != kSlicers) fail("--trims must be nine whole numbers, comma-separated");
+    }
     const bool against = opt.has("against");
     const double lane_mv = against ? opt.number("against") : 0.0;
     const double window = eye_window(opt);
+    const std::string samples_file = opt.text("samples", "");
     opt.done();
     std::vector<int> bits;
     for (char ch : text) {
@@ -145,7 +160,17 @@ void run_replay(const Fits& fits, Options& opt, Figures& figs)
     }
     Lane lane(fits, instant, Impairments{false, false, false});
     lane.set_codes(codes);
-    const InnerEye e = replay(lane, bits, warmup, nbits, window);
+    std::vector<double> samples;
+    const InnerEye e = replay(lane, bits, warmup, nbits, window, &samples);
+    if (!samples_file.empty()) {
+        // each bit's slicer input at the instant, for a comparison with the lane's own summer outputs
+        std::ofstream out(samples_file);
+        if (!out) fail(samples_file + ": cannot write the samples");
+        out << "# bit slice sent previous v_mv (instant " << instant << " ps)\n";
+        for (std::size_t n = 0; n < samples.size(); ++n)
+            out << n << " " << (n & 3) << " " << bits[n] << " " << (n ? bits[n - 1] : 0) << " " << samples[n] << "\n";
+        if (!out) fail(samples_file + ": write error");
+    }
     figs.add("eye_inner_mv", e.inner_mv);
     for (int k = 0; k < kSlices; ++k) figs.add("eye_slice" + std::to_string(k) + "_mv", e.slice_mv[static_cast<std::size_t>(k)]);
     figs.add("eye_window_ps", window);

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Known answers of benches/fits.py: a rational chain of known poles and zeros is found again from its
-response on the lane's AC grid; known compression and kick lines are recovered; bad inputs are refused."""
+response on the lane's AC grid; known compression and kick lines are recovered; the P and N slicers take
+their own h1 tables in the file; bad inputs are refused."""
 import os
 import sys
 
@@ -77,6 +78,28 @@ e = fits.err_table(h1, {128: 250.0, 192: 355.0, 255: 455.0})
 check("error table: h1 below 64", np.array_equal(e[:64], h1))
 check("error table: measured points", e[128] == 250.0 and e[192] == 355.0 and e[255] == 455.0)
 check("error table: monotonic", np.all(np.diff(e) > 0))
+
+# the fit file: the P slicers take the P table, the N slicers their own
+import tempfile  # noqa: E402
+chains = {"pad": (-50.0, 0.5, {c: np.linspace(0, 1, 32) for c in fits.CODES}),
+          "chains": {c: (poles, [(zeros, gain)] * 4) for c in fits.CODES}, "err_pct": {c: 0.0 for c in fits.CODES}}
+h1n = 2.1 * np.arange(64) + 0.5
+taps = {t_: {c: 1.5 * c for c in range(-31, 32)} for t_ in ("h2", "h3")}
+with tempfile.TemporaryDirectory() as d:
+    path = os.path.join(d, "fits.txt")
+    fits.write(path, "tt", chains, h1, h1n, e, taps, 1.0, (300.0, 1.5), ([0.9] * 4, [0.0] * 4))
+    text = open(path).read()
+arrays, name = {}, ""
+for line in text.split("\n"):
+    if line.startswith("h1.") and "[" in line:
+        name = line.split("[")[0]
+        arrays[name] = [float(v) for v in line.split("=", 1)[1].split()]
+    elif line.startswith("+ ") and name:
+        arrays[name] += [float(v) for v in line[2:].split()]
+    else:
+        name = ""
+check("fit file: P slicers take the P table", all(np.allclose(arrays[f"h1.s{k}p_mv"], h1) for k in range(4)))
+check("fit file: N slicers take the N table", all(np.allclose(arrays[f"h1.s{k}n_mv"], h1n) for k in range(4)))
 
 # refusals
 refused("compression with too few rows", lambda: fits.compression_fit([[0, 0], [1, 1]]))

@@ -106,25 +106,28 @@ The mismatch bench's printed sigmas go into `offset_sigma_mv` and `dac_gain_sigm
 ## What the benches hand over
 
 `benches/fits.py` writes the file. The benches call its functions (`chain_fits`, `compression_fit`,
-`kick_fit`, `err_table`, `write`); from the shell it reads the same arrays from files:
+`kick_fit`, `err_table`, `write`) with the arrays that `benches/meas_model.py` and the lane's pulse
+return; from the shell it reads the same arrays from files:
 
 ```
 python3 benches/fits.py --pulse RUN/pulse --slicer SLICER.txt --taps TAPS.txt \
     --compression COMPRESSION.txt|none --kick KICK.txt|none --corner tt --out FITS
+python3 benches/meas_model.py compression|kickback|slicer --corner tt --dir DIR   # DIR/compression.txt, ...
 ```
 
 | input | from | how it is read |
 |---|---|---|
-| `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 100 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
-| slicer figures | `meas_slicer.py --table` | `h1_c0_mv` .. `h1_c63_mv`; `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
-| tap figures | `meas_summer.py --taps` | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
-| compression | the compression bench (to be built) | rows `linear_mv output_mv` |
-| kickback | the kickback bench (to be built) | rows `slice static_mv aperture_mv` |
+| `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 40 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
+| slicer tables | `meas_model.slicer_tables` (`meas_model.py slicer`: `slicer.txt`) | `h1_c0_mv` .. `h1_c63_mv` (P slicer), `h1n_c0_mv` .. `h1n_c63_mv` (N slicer, magnitude); `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
+| tap figures | `meas_summer.tap_mv` (`meas_summer.py --taps`) | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
+| compression | `meas_model.compression` (`compression.txt`) | rows `linear_mv output_mv` |
+| kickback | `meas_model.kickback` (`kick.txt`) | rows `slice static_mv aperture_mv` |
 
-From the shell, the h1 table goes to all eight speculative slicers (the N slicer's DAC mirrors the P
-slicer's), and the error threshold takes the h1 table for codes 0..63 (the same DAC and unit) and, above,
-a monotone cubic in code through codes 48..63 and the measured codes 128, 192 and 255. The trim step of
-every slicer is (trim_pos + trim_neg) / 126.
+Each speculative slicer takes its own side's h1 table: the P slicers the P table, the N slicers the N
+table, both from one DC solve of the DACs and one bisection run of the StrongARM (`meas_slicer`). The
+error threshold takes the P table for codes 0..63 (the same DAC and unit) and, above, a monotone cubic in
+code through codes 48..63 and the measured codes 128, 192 and 255. The trim step of every slicer is
+(trim_pos + trim_neg) / 126.
 
 **The blocks bench** (`benches/blocks.py`) measures everything itself at its corner and calls the same
 functions:
@@ -148,25 +151,34 @@ the slicer inputs agree with the lane's own pulse run
 and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
 all eight codes costs 21 CPU-s against the lane's 196.
 
-**Compression bench.** It must hand over the large-signal transfer of the CTLE and summer chain at the
-corner, at the code the lane uses: a DC differential input at the pads (or the CTLE's inputs) swept over at
-least the range the pulse reaches at the summer output (about +-400 mV there at tt), taps at 0, clocks
-stopped as in the lane's AC run, and the summer output read. Each row is the summer output that the
-small-signal chain predicts for that input (the chain's DC gain times the input, `linear_mv`) and the
-summer output found (`output_mv`), at least 8 rows with 3 within 10 % of the range around zero.
-`fits.py` divides the output by its own slope at zero (the AC fit carries the gain) and fits the
-two-parameter Rapp curve above by least squares; it prints the knee, the order, the slope and the worst
-error as a share of the largest output.
+**Compression bench** (`meas_model.compression`). It hands over the large-signal transfer of the CTLE and
+summer chain at the corner: the whole rx with its clocks stopped as in the lane's AC run and its taps at 0,
+a DC differential source of 50 ohm a side on the pads (floating, so that the termination sets the pads'
+common mode as the AC-coupled driver leaves it), swept from 0 to +1 V and from 0 to -1 V open circuit in
+40 mV steps: up to +-0.5 V at the pads and +-410 mV of `linear_mv` at tt, past the +-0.3 V that the pads
+reach after a long run of one bit. Each row is the summer output that the small-signal chain predicts for
+the pad voltage (the chain's DC gain, from the points within 10 % of the range around zero, times the pad
+voltage, `linear_mv`) and the summer output found (`output_mv`), one row a slice at every step. The CTLE's
+zero capacitors are open at DC, so the transfer is the same at every code; the bench runs at the code the
+pulse's ISI-only eye prefers. `fits.py` divides the output by its own slope at zero (the AC fit carries the
+gain) and fits the two-parameter Rapp curve above by least squares; it prints the knee, the order, the
+slope and the worst error as a share of the largest output. A lane runs it from its own pulse deck's
+operating point (Newton, then 51 points of continuation each way): 4 CPU-s at tt.
 
-**Kickback bench.** It must hand over, per slice, what the StrongARMs' clocking does to the summer output at
-their aperture: the summer with its two StrongARMs (summer 0 also with the error StrongARM) at the lane's
-codes, a DC differential input stepped over the data range, and per input two readings of the summer
-output, with the clocks stopped (`static_mv`) and at the aperture with the clocks running (`aperture_mv`).
-At least 3 distinct rows per slice. `fits.py` fits a line `aperture = G static + O` per slice and prints
-G and the worst residual.
-
-Until both benches exist, fit files carry `compression = none` and `kick = none`, and a figure made from
-such a file says so.
+**Kickback bench** (`meas_model.kickback`). It hands over, per slice, what the StrongARMs' clocking does to
+the summer output at their aperture: one slice as `slice.sp` builds it (summer, P and N StrongARMs with
+their threshold and trim DACs at the lane's codes, the mux-latch), slice 0 also with the error slicer and
+rx's 1 fF of wire on its summer's outputs; the bias block as built; the summer's input a differential
+source behind the CTLE's output resistance (295 ohm x rscale a side) about 5/7 vdd; the slice's phase from
+the bench clock driver through its clock buffer, with rx's wire and the demux's capture pins on it; the
+decisions d[n-1], d[n-2], d[n-3] held at 1. Four input levels (-270, -90, +90, +270 mV at the summer's
+input): per level the summer's output with the clock stopped (a DC sweep, `static_mv`) and, with the clock
+running and the level applied one cycle at a time, at the buffered clock's rising crossing plus the
+measured aperture (`aperture_mv`). Slices 1, 2 and 3 are one subcircuit with one load, so slice 1's run
+stands for the three. `fits.py` fits a line `aperture = G static + O` per slice and prints G and the worst
+residual. 9 CPU-s at tt for the two runs. The lane runs it at the codes its pulse gives (h1, h2 and h3
+nearest the pulse at the ISI-only eye's instant, T at the cursor plus h1), since the trained codes come
+only from the fit file it feeds.
 
 ## The chain fit
 
