@@ -4,7 +4,7 @@
    reach, the tap table, the flops' setup and hold, the clock path's delay, the tap step's settling, the
    chain's compression and the StrongARMs' kickback (benches/meas_model.py).
 2. Pulse: one bit through driver, channel and the whole rx (clocks stopped, taps at 0), for every CTLE
-   code, by AC; the pulse at the pad and at each summer's output.
+   code, by AC (meas_rx, as the blocks bench has it); the pulse at the pad and at each summer's output.
 3. The fit file of this corner (benches/fits.py), from 1 and 2 alone.
 4. The model trains the Verilated logic at each CTLE code (unaroll_model sweep). The widest trained eye
    chooses the code (a register value, not adapted); the codes the logic found there (h1, h2, h3, the
@@ -33,6 +33,7 @@ import numpy as np
 import fits
 import meas_digital
 import meas_model
+import meas_rx
 import meas_slicer
 import meas_summer
 import prbs
@@ -67,91 +68,31 @@ def read_wrdata(path):
 
 
 # ---------------------------------------------------------------- 1. pulse
-AC_DF = 50e6         # Hz: frequency step of the pulse's AC run (a 20 ns period for the inverse FFT)
-AC_N = 800           # points: 50 MHz to 40 GHz. The driver's 20 ps edges leave little above: the pulse at
-                     # the pad and the summers changes by under 0.01 % of its peak against 100 GHz (tt, code 7)
+# The pulses come from the blocks bench's rx-level AC (meas_rx): the driver and channel as a source at the
+# pads, the whole rx (clocks stopped in the state ck0, ck90 low and ck180, ck270 high; taps at 0) at each
+# CTLE code in its own ngspice session from one operating point, written as pulse_ac<code>.txt on this grid.
+AC_DF = 50e6         # Hz: frequency step of the pulse files (a 20 ns period for the inverse FFT)
+AC_N = 2000          # points: 50 MHz to 100 GHz
+RX_NODES = ("xrx.", "padp", "padn", "cd_", "ck", "xckdrv")   # the rx's own nodes of meas_rx's rx_op.raw
 
 
-def pulse_ac(corner, run_dir, codes=range(8)):
-    """Pulse responses at the pad and at each summer output, for each CTLE code, from its AC run.
-
-    The whole rx (clocks stopped in the state ck0, ck90 low and ck180, ck270 high; taps at 0) behind the
-    driver and the channel, driven by a 1 V differential AC source at the driver's source nodes. The
-    response to one bit is the inverse FFT of H(f) P(f), P being the spectrum of the driver's own bit
-    (prbs.pulse_lines: 0.8 V differential open circuit, 20 ps edges, leading boundary at T_FIRST).
-    A linear (small-signal) pulse at this corner's operating point, from the transistor netlist.
-    Returns t (ps), pad (V), sums (V, one column per slice) per code.
-    """
-    # One ngspice session per code: with alter and ac repeated in one session, a later code's response
-    # came out wrong at every multiple of 1.25 GHz (1/(2 td) of the channel's T line), by up to
-    # 0.02 V/V, while the same code run alone was right (doc/design-notes.md).
-    # Each code's deck writes its operating point (pulse_op<code>.raw), and the next code starts from it
-    # (only the CTLE's switches differ), so that only the first code's operating point is found from the
-    # latch guesses alone. A code that fails from one set of guesses is run again from the other, and
-    # the lane starts from the operating point of its own code's deck.
-    vecs = "vpad " + " ".join(f"s{k}" for k in range(4))
-
-    def code_deck(code, guesses, ac=True):
-        deck = header(f"Unaroll lane pulse: AC of driver, channel and rx, CTLE code {code}")
-        deck += "vsrcp srcp 0 DC 0 AC 0.5\nvsrcn srcn 0 DC 0 AC -0.5\n"
-        deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
-        deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code))
-        deck += guesses
-        ctl = ["set num_threads=1", "set wr_singlescale",
-               "* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)",
-               sr.OPTRAN[0], "op", "set filetype=ascii", f"write pulse_op{code}.raw all"]
-        if ac:
-            ctl += [f"ac lin {AC_N} {AC_DF:g} {AC_DF * AC_N:g}", "let vpad = v(padp)-v(padn)"]
-            ctl += [f"let s{k} = v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
-            ctl += [f"wrdata pulse_ac{code}.txt {vecs}", 'echo "pulse_done = 1"']
-        else:
-            ctl += ['echo "op_done = 1"']
-        return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
-
-    latches = rxdeck.nodesets(corner.vdd, cells_text(run_dir))
-
-    def from_op(c_):
-        return (f"the operating point of code {c_}",
-                rxdeck.nodesets_from_op(os.path.join(run_dir, f"pulse_op{c_}.raw")))
-
-    def attempt(code, tries):
-        for k, (what, guesses) in enumerate(tries):
-            try:
-                if what == "the latch guesses":
-                    # the operating point from the latch guesses alone in a session of its own, so that the
-                    # AC run's own operating point (ac solves it again) starts from it
-                    sr.run(code_deck(code, guesses, ac=False), run_dir, name=f"pulse_op{code}", expect=["op_done"])
-                    what, guesses = from_op(code)
-                sr.run(code_deck(code, guesses), run_dir, name=f"pulse_ac{code}", expect=["pulse_done"])
-                return None
-            except sr.RunError as e:
-                sr.eprint(f"pulse: code {code}: no operating point from {what}")
-                err = e
-        return err
-
-    passed, failed = [], {}
-    for code in codes:
-        for f_ in (f"pulse_ac{code}.txt", f"pulse_op{code}.raw"):
-            if os.path.exists(os.path.join(run_dir, f_)):
-                os.remove(os.path.join(run_dir, f_))
-        err = attempt(code, ([from_op(passed[-1])] if passed else []) + [("the latch guesses", latches)])
-        if err is None:
-            passed.append(code)
-        else:
-            failed[code] = err
-    for code, err in failed.items():
-        if not passed or attempt(code, [from_op(min(passed, key=lambda c_: abs(c_ - code)))]) is not None:
-            raise err
-    for code in codes:
-        path = os.path.join(run_dir, f"pulse_ac{code}.txt")
-        if not os.path.exists(path):
-            raise sr.RunError(f"{path}: the AC run of code {code} wrote no response")
-    return read_pulses(run_dir, codes)
+def op_deck(code, guesses):
+    """The lane's driver, channel and rx at the CTLE code with its clocks stopped and its sources at 0: the
+    operating point that the compression bench and the lane start from, written as lane_op.raw."""
+    deck = header(f"Unaroll lane operating point: driver, channel and rx, CTLE code {code}")
+    deck += "vsrcp srcp 0 DC 0\nvsrcn srcn 0 DC 0\nXd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
+    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
+    ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)",
+           sr.OPTRAN[0], "op", "set filetype=ascii", "write lane_op.raw all", 'echo "lane_op_done = 1"']
+    return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
 def read_pulses(run_dir, codes=range(8), n_ac=None):
-    """The pulses of pulse_ac's files: t (ps), pad (V), sums (V, one column per slice) per code. n_ac:
-    the AC points taken (all AC_N of them unless fewer are asked for), the response above them 0."""
+    """The pulses of the files pulse_ac<code>.txt: t (ps), pad (V), sums (V, one column per slice) per code.
+    Each response times the spectrum of the driver's own bit (prbs.pulse_lines: 0.8 V differential open
+    circuit, 20 ps edges, leading boundary at T_FIRST), inverse-FFT'd: a linear (small-signal) pulse at
+    this corner's operating point. n_ac: the AC points taken (all AC_N of them unless fewer are asked
+    for), the response above them 0."""
     rows = AC_N if n_ac is None else None
     n_ac = n_ac or AC_N
     # the driver's bit: differential open-circuit trapezoid, on a grid of one AC period
@@ -222,11 +163,6 @@ def choose(pulses, h1_lsb, tap_lsb):
 def t_stop_ps(nbits=NBITS):
     """The lane's transient: every bit sent, plus the channel and the pipeline behind the last one."""
     return T_FIRST + (nbits + 2) * UI + 700
-
-
-def cells_text(run_dir):
-    with open(os.path.join(run_dir, "cells.spice")) as f:
-        return f.read()
 
 
 def lane_deck(codes, bits, t_edge0, nbits=NBITS, nodesets=""):
@@ -330,15 +266,22 @@ def main(corner, run_dir, nbits=NBITS):
 
     # 2. pulse at every CTLE code; the codes its ISI-only eye gives, for the kickback bench
     pulse_dir = sr.prepare(os.path.join(run_dir, "pulse"), corner)
-    pulses = pulse_ac(corner, pulse_dir)
+    out.update(meas_rx.measure(corner, pulse_dir))
+    pulses = read_pulses(pulse_dir)
     ch = choose(pulses, h1_lsb, tap_lsb)
     hp = {k: float(np.interp(ch["t_s"] + k * UI, ch["t"], ch["p"])) * 1e3 for k in (1, 2, 3)}
     pre = rxdeck.Codes(ctle=ch["code"], h1=int(np.argmin([abs(v - hp[1]) for v in h1p])),
                        h2=min(taps["h2"], key=lambda c_: abs(taps["h2"][c_] - hp[2])),
                        h3=min(taps["h3"], key=lambda c_: abs(taps["h3"][c_] - hp[3])),
                        t=int(min(255, round((ch["cursor"] + hp[1]) / h1_lsb))))
-    guesses = rxdeck.nodesets_from_op(os.path.join(pulse_dir, f"pulse_op{ch['code']}.raw"),
-                                      keep=("xrx.", "padp", "padn", "cd_", "ck", "xckdrv"))
+    # the whole operating point of driver, channel and rx, from the rx's own: from the rx's alone the
+    # compression's transient took 224 CPU-s at tt against 65 (doc/design-notes.md)
+    op_path = os.path.join(pulse_dir, "lane_op.raw")
+    if os.path.exists(op_path):
+        os.remove(op_path)
+    sr.run(op_deck(ch["code"], rxdeck.nodesets_from_op(os.path.join(pulse_dir, "rx_op.raw"), keep=RX_NODES)),
+           pulse_dir, name="lane_op", expect=["lane_op_done"])
+    guesses = rxdeck.nodesets_from_op(op_path)
     comp = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner),
                                   ch["code"], guesses)
     kick = meas_model.kickback(corner, sr.prepare(os.path.join(run_dir, "kick"), corner), pre, ap)
@@ -391,7 +334,6 @@ def main(corner, run_dir, nbits=NBITS):
     t_edge0 = t_s0 - ap - dbuf
     lane_dir = sr.prepare(os.path.join(run_dir, "lane"), corner)
     bits = prbs.prbs7(nbits)
-    guesses = rxdeck.nodesets_from_op(os.path.join(pulse_dir, f"pulse_op{code}.raw"))
     sr.run(lane_deck(codes, bits, t_edge0, nbits, guesses), lane_dir, name="lane", expect=["lane_done"],
            timeout=4 * 3600)
     wave = os.path.join(lane_dir, "lane.txt")
