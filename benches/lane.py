@@ -274,8 +274,8 @@ def main(corner, run_dir, nbits=NBITS):
                        h2=min(taps["h2"], key=lambda c_: abs(taps["h2"][c_] - hp[2])),
                        h3=min(taps["h3"], key=lambda c_: abs(taps["h3"][c_] - hp[3])),
                        t=int(min(255, round((ch["cursor"] + hp[1]) / h1_lsb))))
-    # the whole operating point of driver, channel and rx, from the rx's own: from the rx's alone the
-    # compression's transient took 224 CPU-s at tt against 65 (doc/design-notes.md)
+    # the whole operating point of driver, channel and rx, from the rx's own, for the compression bench
+    # and the transient to start from
     op_path = os.path.join(pulse_dir, "lane_op.raw")
     if os.path.exists(op_path):
         os.remove(op_path)
