@@ -168,7 +168,7 @@ plots: setup
 
 eye: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/lane_eye_$(CORNER).png
 
 # the results tables of README.md and doc/datasheet.md, from the last `signoff run`
 datasheet:

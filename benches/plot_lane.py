@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Plot of a lane run: the eye at the selected speculative slicer (doc/plots/eye_<corner>.png).
+"""Plot of a lane run: the eye at the selected speculative slicer (doc/plots/lane_eye_<corner>.png).
 
-    python3 benches/plot_lane.py RUN_DIR [--out doc/plots/eye_tt.png] [--title "..."]
+    python3 benches/plot_lane.py RUN_DIR [--out doc/plots/lane_eye_tt.png] [--title "..."]
 
 RUN_DIR is a lane run's folder (the 'lane' folder holding lane.txt and meas.spec). Every checked bit is
 read as `unaroll_meas eye` reads it: at its slice's own clock (the rising vdd/2 crossing nearest
@@ -47,7 +47,7 @@ def worst(t, y, ta, tb, lowest):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("run_dir")
-    ap.add_argument("--out", default="doc/plots/eye_tt.png")
+    ap.add_argument("--out", default="doc/plots/lane_eye_tt.png")
     ap.add_argument("--title", default="")
     a = ap.parse_args()
     spec = read_spec(os.path.join(a.run_dir, "meas.spec"))
