@@ -1,7 +1,8 @@
-"""Blocks bench, receiver level: the rx's AC at every CTLE code, for design review R9 and the model's pulses.
+"""Blocks bench, receiver level: the rx's AC at every CTLE code, for design review R9 and the model's pulses
+(the blocks bench's and the lane bench's).
 
-The lane's pulse (lane.pulse_ac) is one AC run of driver, channel and the whole rx per code. Since the rx is
-a linear load on the pads at its operating point, the same responses come here from smaller runs:
+The pulse is the response of driver, channel and the whole rx at each code. Since the rx is a linear load on
+the pads at its operating point, it comes from smaller runs than one AC of the whole deck:
 
   channel_source  driver and channel, no transistors: the differential Thevenin source at the far-end pads
                   (open-circuit voltage Voc and output impedance Zout) on the lane's grid

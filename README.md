@@ -68,8 +68,9 @@ described in `doc/training.md`, with its lint, reset test and unit tests in `mak
 (`benches/fits.py`): it trains the logic at each CTLE code, reports training time and flags, the inner eye
 and the bathtub, and replays a lane run for the comparison. The blocks bench runs it at every corner on
 the fit file it writes from its own block figures, the chain's compression and the StrongARMs' kickback
-included (rows training time, training flags and horizontal eye). The lane's comparison with the model
-(row model agreement) stays in `signoff/pending`. The logic's bench (`tb/logic/`, `make logic-bench`,
+included (rows training time, training flags and horizontal eye). The lane bench does the same on its
+own fit file, runs the transistor lane on the codes the logic found and replays the same bits in the
+model (row model agreement; doc/model.md, Results). The logic's bench (`tb/logic/`, `make logic-bench`,
 bench `logic` of the sign-off) closes the logic's loops around the model's lane in fourteen scenarios
 (doc/training.md, the logic bench). Not built yet: the logic's flow, and the mismatch bench (offset
 after trim).
@@ -85,7 +86,7 @@ blocks on commit a5caef2 (run folders `build/dev/so/blocks-C`), the ring bench o
 | bench | command | what it runs | CPU |
 |---|---|---|---|
 | blocks | `benches/unaroll.py blocks` | channel; CTLE at every code, loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, trim reach, clock to output); clock buffer; the rx's AC at every code (design review R9); the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model, trained by the logic at each CTLE code | 1.7 to 2.1 min |
-| lane | `benches/unaroll.py lane` | the whole transistor lane, 560 bits of PRBS7, with its own block figures and pulses | about 25 min |
+| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7, on the trained codes, and the model's replay of the same bits | 16.1 to 17.2 min, 20.3 at ff_cold (the bench's own command under `/usr/bin/time -v`, commit 70329b4, build/so/lane*-C) |
 | capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux (R2), at pair_wire 1 and 2 | 1.6 min a run (tt) |
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches (R1) | 1.0 min (tt) |
 | cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on against PRBS31 at 0.8 Vppd (R3) | 0.8 min (tt) |
@@ -124,8 +125,8 @@ make regs       # the register block and doc/registers.md from rtl/regs.rdl (reg
 ```
 
 Each does its own set-up on a fresh machine (Python packages, the `meas/` and `model/` builds). `make lane` takes
-about 25 CPU-minutes (one ngspice thread; 25 min 23 s for the dev run build/dev/lead/lane_r2 of commit
-2698153's blocks) and writes `build/lane-tt/`.
+about 17 CPU-minutes (one ngspice thread; 17.1 for `python3 benches/unaroll.py lane --corner tt` on commit
+70329b4, build/so/lane3-tt) and writes `build/lane-tt/`.
 
 Sign-off: `signoff run signoff/unaroll.toml` (CI runs it in `.ci/run`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in

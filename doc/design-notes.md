@@ -44,12 +44,12 @@ which keep the full figures, commands and sizing reasons. A figure here names th
    switches with the data; the trained threshold comes from training, not built yet.
 8. **The ring bench found a singular matrix.** Its tap loads were nmos gates with drain, source and bulk
    grounded. Fix: 0.4 fF capacitors on d and db, the two tap gates' load.
-9. **StrongARM kickback on the summer output.** The lane's eye plot (doc/plots/eye_tt.png, tt lane of
-   the sign-off run of commit 9fe98fb) shows a 30 to 50 mV dip on each summer output within 3 ps of the
-   clock edge, settled 15 ps later. The inner eye is taken at the
-   StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
-   includes the dip, and since item 14 it is the worst over +-2 ps around that instant. Open: a larger summer output capacitance or a kickback-cancelling pair would shrink
-   it; not done.
+9. **StrongARM kickback on the summer output.** The lane's eye plot (doc/plots/eye_tt.png, tt lane of the
+   sign-off run of commit 9fe98fb; since replaced by lane_eye_tt.png, which shows the same dip) shows a 30 to
+   50 mV dip on each summer output within 3 ps of the clock edge, settled 15 ps later. The inner eye is taken
+   at the StrongARM's measured aperture (0.4 ps after the clock at tt), as the plan defines it, so the figure
+   includes the dip, and since item 14 it is the worst over +-2 ps around that instant. Open: a larger summer
+   output capacitance or a kickback-cancelling pair would shrink it; not done.
 
 10. **The rx-level operating point failed at three corners in the first whole sign-off run.** The pulse
     deck (AC per CTLE code) at ss_cold (code 7 only), ss_hot_rlo and ff_cold, and the rx AC of the
@@ -188,8 +188,8 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     lane's runs: at codes 0 and 5 its pad response has single points off at multiples of 1.25 GHz (up
     to 22 % at 36.25 GHz), and at code 3 its slicer responses sit 0.37 % low at low frequencies, where a
     fresh run of code 3 from the latch guesses agrees with the blocks bench within 0.03 %. Fix: none in
-    the blocks bench. Open for the lane's pulse deck, which runs an operating point, a write and the AC
-    in one session.
+    the blocks bench. The lane's pulse deck, which ran an operating point, a write and the AC in one
+    session, is gone: the lane takes meas_rx's pulses (item 24).
 23. **The ring bench spent most of its time on static DACs.** Its deck held the eight slicers' thrdac
     and trimdac, 432 of its devices, which cost as much per Newton iteration as the switching ones: 158
     CPU-s at tt, and the planted R1 fault reruns it at every corner. Fix: each StrongARM's threshold
@@ -199,6 +199,40 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     45.01 ps, no wrong decision (`python3 benches/ring_check.py --corner C --dir build/dev/ring3-C`,
     commit 65d24e6). The planted fault (tests/cases/r1_latch_transparent.patch) still fails it: -16.26 ps
     at tt.
+24. **The lane took 25 CPU-min at tt against its 18.** The transient of 560 bits was about 22 of them (at the
+    120-bit run's rate below): 0.04 CPU-s a simulated picosecond, almost all of it matrix loading, at a
+    largest step of 2 ps (5,408 time points for the 8.5 ns of a 120-bit run). Fix: a largest step of 4 ps
+    (`lane.TRAN_MAX_PS`), and the pulses from the blocks bench's rx-level AC (`meas_rx`: the channel as a
+    source, the rx's AC at 30 points a decade from one operating point, 21 CPU-s) in place of the lane's eight
+    AC runs of the whole deck at 2,000 points each (item 22's open fault goes with them). The same 120-bit
+    lane at tt (the sources of commit 6458992 but for the step, the same blocks and codes; `lane.main` with
+    120 bits and `TRAN_MAX_PS` 2, 3 and 4, run folders `build/dev/lane120-tt`, `lane120s3-tt`, `lane120s4-tt`;
+    the figures by `unaroll_meas` on each run's waveform, the slack of the d captures and of q alone, since e
+    did not toggle in so short a run, item 25):
+
+    | largest step | time points | transient CPU-s | eye_inner_mv | eye_point_mv | capture slack of d (ps) | latency_ui | energy_pj | handover of q (ps) |
+    |---|---|---|---|---|---|---|---|---|
+    | 2 ps | 5,408 | 317 | 339.7 | 345.6 | 60.41 | 9.439 | 0.2007 | 226.33 |
+    | 3 ps | 3,990 | 237 | 340.9 | 349.3 | 60.18 | 9.442 | 0.2010 | 226.22 |
+    | 4 ps | 3,231 | 177 | 343.7 | 351.3 | 59.77 | 9.449 | 0.2011 | 226.38 |
+
+    At 4 ps the inner eye reads 1.2 % high and the capture slack 0.6 ps low; the buffered clock's edge
+    moves by 0.5 ps, and the lane and the model's replay both take the edge the run itself gives. The
+    lane now refuses a transient that stops short of its end (5 ps stopped silently, tool notes). The
+    compression bench read on the lane's signal (meas_model) came in meanwhile: 71 CPU-s at tt from the
+    operating point of the lane's whole deck, and 224 CPU-s from the rx's nodes alone
+    (build/dev/comp-rxop-tt), so the lane finds that operating point first (`lane.op_deck`). The lane
+    now takes 17.1 CPU-min at tt (`/usr/bin/time -v python3 benches/unaroll.py lane --corner tt`, commit
+    70329b4, build/so/lane3-tt): the transient 799 s, the compression 73, the block benches 85, the
+    rx-level AC 30, the kickback 15, the fit file 7 and the model's sweep 13 (wall times of the steps,
+    the machine shared); 16.1 to 17.2 CPU-min at ss_hot, ss_hot_rlo and ss_cold, and 20.3 at ff_cold, over the 18 (doc/model.md,
+    Results): open.
+25. **A short lane could not show e toggling at the trained error threshold.** The logic trains T to the
+    level of a 1 after a 1 (208 mV at code 96, tt), so e is 1 for about half of those bits at slice 0, an
+    eighth of the error bits. In a 120-bit run e crossed vdd/2 no time in the 68 checked bits, and the
+    earlier check (e at 1 in at least 10 % of the error bits) sat at that share by design. Fix: the lane
+    fails when e crosses fewer than 4 times in the checked bits or is read one way only, and checks this
+    after every other figure is logged, before the capture slack that needs e's edges.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -722,7 +756,9 @@ fit file; the dev scripts and their outputs are in `build/dev` (not committed).
    0.83 of the small-signal level near zero and 0.76 at 300 mV. Fix: open. The fit file carries both
    (`compression`, `kick`), `fits.py` fits them from the tables `doc/model.md` asks of the benches, and
    with values from that regression the replay comes within 6 % (a check of the model's form, fitted to
-   the same run).
+   the same run). Now: the compression and kickback benches (meas_model) feed the lane's own fit file,
+   and the lane on the codes the logic trains on it agrees within 5.1 % at tt and 5.6 % at ss_hot_rlo
+   (doc/model.md, Results, the agreement with the transistor lane).
 6. **The model's latency was one word clock longer than asked.** `--latency 3` first put three words in
    the pipe between the slicers and the logic; `doc/training.md` counts L from the code change to the
    first word register holding only new samples, which the pipe of three made 4. Found on reading that

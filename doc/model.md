@@ -117,7 +117,7 @@ python3 benches/meas_model.py compression|kickback|slicer --corner tt --dir DIR 
 
 | input | from | how it is read |
 |---|---|---|
-| `pulse_ac<c>.txt`, c = 0..7 | `lane.pulse_ac` (the lane's AC run per CTLE code) | the pad and the four summer outputs over 50 MHz to 40 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
+| `pulse_ac<c>.txt`, c = 0..7 | `meas_rx.measure` (the rx-level AC at each CTLE code, which the lane bench runs too) | the pad and the four summer outputs over 50 MHz to 100 GHz; each times the driver's bit and inverse-FFT'd as the lane does; the level before the pulse arrives taken off |
 | slicer tables | `meas_model.slicer_tables` (`meas_model.py slicer`: `slicer.txt`) | `h1_c0_mv` .. `h1_c63_mv` (P slicer), `h1n_c0_mv` .. `h1n_c63_mv` (N slicer, magnitude); `err_thr_c128_mv`, `err_thr_c192_mv`, `err_thr_max_mv` (code 255); `trim_pos_mv`, `trim_neg_mv` |
 | tap figures | `meas_summer.tap_mv` (`meas_summer.py --taps`) | `h2_m31_mv` .. `h2_p31_mv`, `h3_...` |
 | compression | `meas_model.compression` (`compression.txt`) | rows `linear_mv output_mv` |
@@ -147,7 +147,7 @@ by its summers, summer) because the rx carries every load as the lane has it (th
 stopped states, the DACs, the wires), its AC at three points is design review R9's figure anyway, and
 with one operating point for all eight codes it costs little. At tt (commit 34b97b4) the rx pulses at
 the slicer inputs agree with the lane's own pulse run
-(`lane.pulse_ac`) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
+(`lane.pulse_ac`, since replaced by `meas_rx` in the lane too) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
 and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
 all eight codes costs 21 CPU-s against the lane's 196.
 
@@ -277,7 +277,7 @@ run prints its reason on stderr and exits non-zero.
 | `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
 | `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
 | `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
-| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--against MV]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane |
+| `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--thr N --trims N,...] [--against MV] [--samples FILE]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset; the error threshold and the nine trims (s0p, s0n, ..., s3n, err) move only the decisions | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane; `--samples` writes each bit's slicer input at the instant |
 | `bench FITS --lane-run DIR` | speed, with and without the logic | `model_bits_per_cpu_s`, `lane_cpu_s_per_bit`, `model_speedup` |
 
 `train` and `sweep` take `--pattern` (`prbs31`, or `prbs7`), `--latency`, `--max-words`, `--trace FILE` (the
@@ -285,9 +285,11 @@ codes against word clocks) and `--bathtub FILE` (the bathtub as a table); `eye`,
 `sweep` take `--window` (the inner eye's window, 4 ps), and `eye`, `train` and `sweep` `--prbs31-bits`
 (65,536). `train_flags` counts the raised `cal_fail` bits plus `adapt_fail`.
 
-For the lane bench the replay takes its arguments from the lane run: the bits and `warmup`, `nbits` of its
-`lane/meas.spec`, the codes it printed, and as the instant its first clock edge plus the aperture less the
-bit's centre at the source (`t_first_ps + aperture_ps - t_launch_first_ps`, all from meas.spec).
+The lane bench runs the replay itself on its fit file (`RUN/model_replay.log`, the samples in
+`RUN/model_samples.txt`): its bits, `warmup` and `nbits`, the codes the sweep trained, and as the instant its
+own first clock edge plus the aperture less the bit's centre at the source (`t_first_ps + aperture_ps -
+t_launch_first_ps`, all in `lane/meas.spec`), which differs from the model's instant by the lane's
+`sample_offset_ps`.
 
 ## Eye figures
 
@@ -387,6 +389,49 @@ kicked levels, and h1 = (T+ - T-)/2 = G (f(c0 + h_1) - f(c0 - h_1))/2 (the sampl
 codes at tt where the linear pulse asks for 18 (`unaroll_model centre` on `tests/cases/fits_tt.txt` at
 code 7, with and without its compression and kick lines).
 
+**Agreement with the transistor lane** (row model_agreement, at most 20 % at every corner). The lane bench
+makes the comparison itself (`benches/lane.py`, steps 3 to 7): it writes the corner's fit file from its own
+block figures, pulses, compression and kickback, trains the logic on it at each CTLE code (`sweep`), runs
+the 560-bit transistor lane on the codes the logic found at the chosen code with its phases placed on the
+model's instant, and replays the same bits on the same codes at the lane's own instant (its first buffered
+clock edge plus the aperture), with no noise, jitter or offset. Both eyes are the inner eye of meas/ over
+the +-2 ps window, 508 bits judged. `python3 benches/unaroll.py lane --corner C --dir RUN` under
+`/usr/bin/time -v` (the bench's own command, which `signoff sim ... lane` runs; CPU is the whole bench,
+user plus system, on cores shared with other simulations); the nine trims are in each run's figures
+(`trim_<slicer>_code`, 0 to 3):
+
+| corner | run (commit) | CTLE; h1, h2, h3; T | instant, model / lane (ps) | lane eye_inner / point (mV) | model eye_inner / point (mV) | model_err_pct | bit_errors | CPU-min |
+|---|---|---|---|---|---|---|---|---|
+| tt | build/so/lane3-tt (70329b4) | 7; 8, -4, -1; 96 | 467.10 / 467.79 | 313.7 / 317.7 | 329.8 / 335.3 | 5.1 | 0 / 508 | 17.1 |
+| ss_hot | build/so/lane2-ss_hot (70329b4) | 6; 12, -3, -3; 100 | 473.52 / 474.28 | 275.5 / 276.4 | 303.3 / 306.6 | 10.1 | 0 / 508 | 16.1 |
+| ss_hot_rlo | build/so/lane2-ss_hot_rlo (70329b4) | 7; 13, 0, 0; 80 | 469.14 / 469.90 | 213.0 / 218.0 | 224.9 / 230.7 | 5.6 | 0 / 508 | 16.8 |
+| ss_cold | build/so/lane2-ss_cold (70329b4) | 5; 10, -5, -1; 112 | 469.59 / 470.11 | 326.0 / 335.9 | 365.4 / 371.2 | 12.1 | 0 / 508 | 17.2 |
+| ff_cold | build/so/lane2-ff_cold (70329b4) | 5; 8, -1, 2; 95 | 465.88 / 467.02 | 324.0 / 335.8 | 363.2 / 369.2 | 12.1 | 0 / 508 | 20.3 |
+
+The same runs' other figures: the worst-case-pattern eye of the chosen code's pulse at the lane's codes
+(`eye_worst_mv`), the capture slack, latency, energy, handover window and tap-2 loop, the error slicer's
+crossings in the checked bits and its bits read 1 by the demux, and the model's own inner eye after
+training (PRBS7 and PRBS31, the lesser):
+
+| corner | eye_worst_mv | capture_slack_ps | latency_ui | energy_pj | handover_slack_ps | tap2_loop_ps | e: crossings, bits at 1 | model eye_inner_mv (trained) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 313.3 | 59.4 | 9.48 | 0.200 | 226.1 | 65.3 | 20, 13 of 142 | 296.4 |
+| ss_hot | 274.8 | 37.4 | 9.71 | 0.159 | 218.9 | 83.3 | 10, 8 of 144 | 276.8 |
+| ss_hot_rlo | 202.0 | 37.1 | 9.65 | 0.211 | 218.9 | 80.4 | 24, 17 of 144 | 201.9 |
+| ss_cold | 335.4 | 45.6 | 9.61 | 0.146 | 219.5 | 77.3 | 24, 18 of 144 | 326.7 |
+| ff_cold | 341.9 | 72.4 | 9.38 | 0.199 | 230.3 | 61.1 | 32, 24 of 142 | 323.0 |
+
+Every corner meets the row, with 5.1 to 12.1 %, and the model reads high at every corner. The lane at
+ff_cold took 20.3 CPU-min against the 18 a lane may take, on a machine busy with other simulations: its
+transient needed 5 % more Newton iterations than tt's (57,339 against 54,501), and 19 % more CPU-s per
+iteration. At tt (build/so/lane3-tt) a regression of the lane's slicer inputs at each bit's instant on the
+model's samples (`RUN/model_samples.txt`) has slope 1.01 and 11 mV rms residual: the gain is right, and the
+lane's levels spread wider than the model's, so its eye is smaller. A line in the bits around each bit takes
+2 mV of the residual: the lane's taps 2 and 3 take 3.3 and 4.1 mV more than the model's tap tables at their
+codes (-4 and -1). What is left, 9 mV rms, is largest at slice 2 (12 mV) and is no linear ISI: timing or
+memory of the chain that a memoryless compression does not hold. Before the compression and kickback benches
+the small-signal model read 40 % high at tt and 35 % at ss_hot_rlo (doc/design-notes.md, Model, item 5).
+
 The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
 with `compression = none` and `kick = none`, made before the compression and kickback benches were built,
 so the model's chain there is the small-signal one. The fit files came from the lane runs named, through
@@ -447,28 +492,6 @@ Code 7 again: h1 19, h2 0, h3 0, no error in the PRBS check; inner eye 205.3 mV 
 `build/seeds/`; PRBS31 of the eye and bathtub shortened to 4,096 bits): at ss_hot_rlo every run trained,
 in 3,798 to 5,872 word clocks, with no flag, h1 18 to 20, h2 and h3 0 or -1, and no error in the PRBS
 check; at tt every run trained in 6,384 to 7,408 word clocks with no flag, h1 22.
-
-**Agreement with the transistor lane**: the replay of each lane run (560 bits of PRBS7, 508 judged; the
-lane's codes; its instant, its own first clock edge plus its aperture) against that run's eye read by meas/
-over the +-2 ps window (at tt, `unaroll_meas eye` of commit 02865db on the run's waveform, with the window
-and clock keys added to its meas.spec; at ss_hot_rlo, the lane's own figure):
-
-| corner | lane run | codes (CTLE, h1, h2, h3) | instant (ps) | lane eye_inner / point (mV) | model eye_inner / point (mV) | model_err_pct |
-|---|---|---|---|---|---|---|
-| tt | build/lane-tt | 7, 22, -8, -3 | 462.21 | 252.4 / 267.5 | 353.9 / 371.4 | 40.2 |
-| ss_hot_rlo | build/lane-ss_hot_rlo | 7, 20, 0, -1 | 463.41 | 150.5 / 164.3 | 203.6 / 213.6 | 35.3 |
-
-The row model_agreement (at most 20 %) is not met by the small-signal chain, which leaves out the
-compression and the kickback. At tt a
-regression of the lane's summer outputs at each sampling instant on the model's linear samples (a dev
-diagnostic on the same run) finds the transistors 0.83 of the model at small levels and 0.76 at 300 mV,
-with the taps 0.84 of theirs: a gain loss at the aperture and a compression, the two effects the missing
-benches are to measure. With a compression and a kick line taken from that regression (Rapp knee 330 mV,
-order 1.5; kick gain 0.839) the replay gives 267.6 mV against 252.4 mV, 6.0 %. That figure is fitted to the
-run it is compared with and is no agreement figure; it shows that the model's form can carry what the
-transistors do once the benches hand it over. The regression's residual is 4.8 mV rms on bits that repeat
-their previous bit and 13 mV on transitions, where the slope is steep: what is left is timing or memory
-that a memoryless compression does not hold.
 
 **Speed**, `make bench-model` (200,000 word clocks, 3.2 Mbit, PRBS31 at CTLE code 5, on this machine's cores
 shared with other simulations): 4.7 to 7.9 Mbit a CPU-second with the logic over four runs, 7.4 to 8.4
