@@ -32,8 +32,8 @@ $(MEAS): $(wildcard meas/src/*) $(wildcard meas/tests/*) meas/CMakeLists.txt
 	cmake --build meas/build -j2
 	@touch $@
 
-# the typical lane (one bench, one corner), in build/lane-$(CORNER)
-lane: setup
+# the typical lane (one bench, one corner), in build/lane-$(CORNER); it trains the logic on its model first
+lane: setup model
 	$(PYTHON) benches/unaroll.py lane --corner $(CORNER) --dir build/lane-$(CORNER)
 
 # every block at one corner, in build/blocks-$(CORNER)
@@ -171,7 +171,7 @@ plots: setup
 
 eye: setup
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/eye_$(CORNER).png
+	$(PYTHON) benches/plot_lane.py build/lane-$(CORNER)/lane --out doc/plots/lane_eye_$(CORNER).png
 
 # doc/datasheet.md and the results table of README.md, from the report of the last `signoff run`
 datasheet:
