@@ -86,7 +86,7 @@ blocks on commit a5caef2 (run folders `build/dev/so/blocks-C`), the ring bench o
 | bench | command | what it runs | CPU |
 |---|---|---|---|
 | blocks | `benches/unaroll.py blocks` | channel; CTLE at every code, loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, trim reach, clock to output); clock buffer; the rx's AC at every code (design review R9); the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model, trained by the logic at each CTLE code | 1.7 to 2.1 min |
-| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7, on the trained codes, and the model's replay of the same bits | 16.1 to 17.2 min, 20.3 at ff_cold (the bench's own command under `/usr/bin/time -v`, commit 70329b4, build/so/lane*-C) |
+| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7, on the trained codes, and the model's replay of the same bits | 16.1 to 17.2 min, 18.8 to 20.3 at ff_cold (the bench's own command under `/usr/bin/time -v`, commit 70329b4, build/so/lane*-C) |
 | capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux (R2), at pair_wire 1 and 2 | 1.6 min a run (tt) |
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches (R1) | 1.0 min (tt) |
 | cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on against PRBS31 at 0.8 Vppd (R3) | 0.8 min (tt) |

@@ -422,15 +422,16 @@ training (PRBS7 and PRBS31, the lesser):
 | ff_cold | 341.9 | 72.4 | 9.38 | 0.199 | 230.3 | 61.1 | 32, 24 of 142 | 323.0 |
 
 Every corner meets the row, with 5.1 to 12.1 %, and the model reads high at every corner. The lane at
-ff_cold took 20.3 CPU-min against the 18 a lane may take, on a machine busy with other simulations: its
-transient needed 5 % more Newton iterations than tt's (57,339 against 54,501), and 19 % more CPU-s per
-iteration. At tt (build/so/lane3-tt) a regression of the lane's slicer inputs at each bit's instant on the
-model's samples (`RUN/model_samples.txt`) has slope 1.01 and 11 mV rms residual: the gain is right, and the
-lane's levels spread wider than the model's, so its eye is smaller. A line in the bits around each bit takes
-2 mV of the residual: the lane's taps 2 and 3 take 3.3 and 4.1 mV more than the model's tap tables at their
-codes (-4 and -1). What is left, 9 mV rms, is largest at slice 2 (12 mV) and is no linear ISI: timing or
-memory of the chain that a memoryless compression does not hold. Before the compression and kickback benches
-the small-signal model read 40 % high at tt and 35 % at ss_hot_rlo (doc/design-notes.md, Model, item 5).
+ff_cold took 20.3 CPU-min against the 18 a lane may take, on a machine busy with other simulations, and 18.8
+in a second run of commit 345b95f on a quieter one (build/so/lane3-ff_cold, the same figures): its transient
+needs 5 % more Newton iterations than tt's (57,339 against 54,501). At tt (build/so/lane3-tt) a regression
+of the lane's slicer inputs at each bit's instant on the model's samples (`RUN/model_samples.txt`) has slope
+1.01 and 11 mV rms residual: the gain is right, and the lane's levels spread wider than the model's, so its
+eye is smaller. A line in the bits around each bit takes 2 mV of the residual: the lane's taps 2 and 3 take
+3.3 and 4.1 mV more than the model's tap tables at their codes (-4 and -1). What is left, 9 mV rms, is
+largest at slice 2 (12 mV) and is no linear ISI: timing or memory of the chain that a memoryless compression
+does not hold. Before the compression and kickback benches the small-signal model read 40 % high at tt and
+35 % at ss_hot_rlo (doc/design-notes.md, Model, item 5).
 
 The rest of this section is from the model (no transistor figure but the lane's, named as such), on fit files
 with `compression = none` and `kick = none`, made before the compression and kickback benches were built,
