@@ -108,8 +108,9 @@ make test    # the tests: meas/ and model/ (ctest), the project's own checks, th
 ```
 
 Each does its own set-up on a fresh machine: the Python packages of `requirements.txt` and the `meas/`
-and `model/` builds. `make lane` runs one ngspice thread for about 20 to 30 CPU-minutes (1,316 CPU-s for
-`build/lane-tt` on commit 73bf239, `doc/model.md`) and writes `build/lane-tt/`; `make lane CORNER=ss_hot`
+and `model/` builds. `make lane` runs one ngspice thread for about 17 CPU-minutes (17.1 for
+`python3 benches/unaroll.py lane --corner tt` on commit 70329b4, `doc/model.md`, Results) and writes
+`build/lane-tt/`; `make lane CORNER=ss_hot`
 runs it at another corner. `make test` takes about a CPU-minute once `meas/` and `model/` are built (61
 CPU-s on this commit).
 
@@ -146,8 +147,8 @@ fewer. CPU times are user plus system for one run on cores shared with other sim
 
 | bench | command | what it runs | CPU a run |
 |---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code | 103 to 123 s (commit a5caef2) |
-| lane | `benches/unaroll.py lane` | the whole transistor lane, 560 bits of PRBS7 (508 checked), with its own pulses at every code | 20 to 30 min |
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code | 185 to 240 s (commit a1b0f07, `doc/model.md`, Results) |
+| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 16.1 to 17.2 min, 18.8 to 20.3 at ff_cold (commit 70329b4, `doc/model.md`, Results) |
 | capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 1.6 min (tt) |
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 58 s (tt, commit 65d24e6) |
 | cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 0.8 min (tt) |
