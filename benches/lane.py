@@ -196,17 +196,28 @@ echo "lane_done = 1"
     return deck
 
 
-def meas(cmd, wave, spec_path, expect):
-    if not os.path.exists(MEAS):
-        raise sr.RunError(f"{MEAS} is not built (make meas)")
-    p = subprocess.run([MEAS, cmd, wave, spec_path], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+def run_tool(path, make_target, args, expect, log=None):
+    """Runs a built tool of the project with ARGS; its figures, all of EXPECT or a RunError. log: a file
+    that keeps the command line, stdout and stderr."""
+    name = os.path.basename(path)
+    if not os.path.exists(path):
+        raise sr.RunError(f"{path} is not built (make {make_target})")
+    cmd = [path] + [str(a_) for a_ in args]
+    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if log is not None:
+        with open(log, "w") as f:
+            f.write(" ".join(cmd) + "\n" + p.stdout + "\n* ---- stderr ----\n" + p.stderr)
     if p.returncode != 0:
-        raise sr.RunError(f"unaroll_meas {cmd}: exit {p.returncode}: {p.stderr.strip()}")
+        raise sr.RunError(f"{name} {args[0]}: exit {p.returncode}: {p.stderr.strip()}")
     figs = sr.figures(p.stdout)
     missing = [e for e in expect if e not in figs]
     if missing:
-        raise sr.RunError(f"unaroll_meas {cmd}: no {missing}")
+        raise sr.RunError(f"{name} {args[0]}: no {missing}")
     return figs
+
+
+def meas(cmd, wave, spec_path, expect):
+    return run_tool(MEAS, "meas", [cmd, wave, spec_path], expect)
 
 
 def pattern_eye(t, sums, t_s, h1p_thr, h1n_thr, tap2, tap3, bits, checked_end, pulse_dir):
@@ -226,19 +237,8 @@ def pattern_eye(t, sums, t_s, h1p_thr, h1n_thr, tap2, tap3, bits, checked_end, p
 
 def model(mode, fits_path, args, log_dir, expect):
     """Runs unaroll_model MODE FITS ARGS; its figures, all of them or a RunError."""
-    if not os.path.exists(MODEL):
-        raise sr.RunError(f"{MODEL} is not built (make model)")
-    cmd = [MODEL, mode, fits_path] + [str(a_) for a_ in args]
-    p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    with open(os.path.join(log_dir, f"model_{mode}.log"), "w") as f:
-        f.write(" ".join(cmd) + "\n" + p.stdout + "\n* ---- stderr ----\n" + p.stderr)
-    if p.returncode != 0:
-        raise sr.RunError(f"unaroll_model {mode}: exit {p.returncode}: {p.stderr.strip()}")
-    figs = sr.figures(p.stdout)
-    missing = [e for e in expect if e not in figs]
-    if missing:
-        raise sr.RunError(f"unaroll_model {mode}: no {missing}")
-    return figs
+    return run_tool(MODEL, "model", [mode, fits_path] + list(args), expect,
+                    log=os.path.join(log_dir, f"model_{mode}.log"))
 
 
 TRIMS = ["s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"]
