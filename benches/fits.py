@@ -43,7 +43,7 @@ class FitError(RuntimeError):
 
 # ---------------------------------------------------------------- pulses from the lane's AC run
 def read_ac(path):
-    """Frequency (Hz) and complex responses (pad, summer 0..3) of one pulse_ac<code>.txt of lane.pulse_ac."""
+    """Frequency (Hz) and complex responses (pad, summer 0..3) of one pulse_ac<code>.txt of meas_rx.measure."""
     try:
         d = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as e:
@@ -60,7 +60,8 @@ def read_ac(path):
 
 
 def bit_spectrum():
-    """The driver's bit on lane.pulse_ac's grid: time (ps, after the bit's centre at the source), spectrum."""
+    """The driver's bit on the rx AC grid of meas_rx.measure: time (ps, after the bit's centre at the
+    source), spectrum."""
     dt = 0.25e-12
     n = int(round(1 / lane.AC_DF / dt))
     tt = np.arange(n) * dt
@@ -70,8 +71,8 @@ def bit_spectrum():
 
 
 def pulse(h, spectrum, n):
-    """One bit through a response h on lane.pulse_ac's grid (V). The inverse FFT of a 50 MHz grid leaves
-    a constant from its DC bin (about -0.02 % of the peak); the level before the pulse arrives is taken off."""
+    """One bit through a response h on the rx AC grid of meas_rx.measure (V). The inverse FFT of a 50 MHz grid
+    leaves a constant from its DC bin (about -0.02 % of the peak); the level before the pulse arrives is taken off."""
     H = np.zeros(len(spectrum), complex)
     H[1:lane.AC_N + 1] = h
     H[0] = h[0].real

@@ -26,7 +26,7 @@ import spicerun as sr  # noqa: E402
 COMPRESSION_BITS = 36
 COMPRESSION_T_FIRST = 20.0     # ps: bit 0's leading boundary at the source
 COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
-COMPRESSION_TMAX_PS = 2.0      # the lane's largest step; 4 ps moved rows on steep edges by up to 0.5 %
+COMPRESSION_TMAX_PS = 2.0      # 2 ps, half the lane's largest step: 4 ps moved rows on steep edges by up to 0.5 %
 COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: the eye's window and its spread
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000

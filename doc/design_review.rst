@@ -93,10 +93,13 @@ First review (R1 to R11)
    * - R8
      - The inner eye was undefined, and the lane's codes and sampling phase had no source.
      - The eye is the summer output at the StrongARM's measured aperture minus the selected threshold
-       in millivolts; the instant and codes come from the pulse, the same in model and lane.
+       in millivolts, each slice at its own interpolated clock edge, the worst over +-2 ps; the codes are
+       those the logic trains on the model, the instant the model's eye centre, the same in model and
+       lane.
      - meas test ``eye_injected_threshold``; row ``model_agreement`` at every corner.
      - high
-     - built for the meas test; ``model_agreement`` open until the lane prints it within 20 %
+     - built: ``model_agreement`` 5.1 to 12.1 % at the five corners (lane bench, commit 70329b4,
+       ``doc/model.md``, Results)
    * - R9
      - The summer's pole took back half of the CTLE's peaking, unseen by a peaking row on the bare CTLE.
      - Summer pole at 16 GHz or more; peaking measured with the CTLE loaded by its summers; the model
@@ -221,7 +224,8 @@ Review of the first lane (L1 to L11)
      - A trained code at least two below the top at every corner.
      - Row ``ctle_code`` (stretch, printed).
      - medium
-     - open: the model chooses codes 7, 6, 7, 5 and 6 at the five corners (``doc/model.md``)
+     - open: the blocks bench's model chooses codes 7, 6, 7, 6 and 5 at tt, ss_hot, ss_hot_rlo,
+       ss_cold and ff_cold (commit a1b0f07, ``doc/model.md``, Results)
    * - L8
      - The eye was read at the wrong instant: on ck0's grid point, with an aperture measured without
        kickback, on the eye's steep side.
@@ -283,11 +287,12 @@ Review of the changes after the first lane (C1 to C5)
      - built
    * - C4
      - A small-signal model would miss the 20 % agreement row.
-     - The fit file carries the chain's compression and the StrongARMs' kickback, measured by the
-       blocks bench at each corner.
+     - The fit file carries the chain's compression, read on the lane's own signal at its sampling
+       instants, and the StrongARMs' kickback at their aperture, measured by the blocks and lane benches
+       at each corner; the model's references follow both.
      - Row ``model_agreement`` at every corner; model tests ``summer_known`` and ``fits_py_known``.
      - high
-     - built in the model and the blocks bench; the row is R8's
+     - built: ``model_agreement`` 5.1 to 12.1 % (R8)
    * - C5
      - The compute no longer fitted.
      - The ring, calibration and mux benches split out of ``blocks``; faults aimed at short benches or
