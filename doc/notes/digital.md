@@ -213,7 +213,9 @@ driver's clocked pair (Nd2p, Nd2n) to vss and vdd; `tests/cases/r2_wrong_edge.pa
 instead of ck180 (xc0). Each ran with its command from `signoff/unaroll.toml` at tt in a patched copy
 and in a clean one (`rsync -a --exclude build --exclude .git --exclude meas/build ./ COPY/`, then
 `patch -p1 < tests/cases/NAME.patch` in the patched copy; folders build/dev/slicer/faults/{r1,r2,clean},
-outputs beside them):
+outputs beside them). The two scripts then also judged their figures (the messages and exit codes
+below); they now print figures only, and the sign-off judges the rows `ring_hold` and
+`capture_slack_short`.
 
 | fault | command | patched copy | clean copy |
 |---|---|---|---|
