@@ -120,8 +120,8 @@ First review (R1 to R11)
        with a channel delay under 1 ns.
      - Row ``bits_checked`` at every corner; the CPU and wall time recorded for each whole run.
      - medium
-     - built; the whole run's CPU time is recorded per run (the last recorded runs, 173 to 217
-       CPU-minutes, did not fit 200 reliably)
+     - open: the whole ``.ci/run`` on a clean clone of commit 0009998 took 247 CPU-minutes and 54
+       minutes of wall on 8 cores, against 200 and 40 (``doc/design-notes.md``, Lane and benches)
 
 Second review (S1 to S4)
 ========================
@@ -299,4 +299,4 @@ Review of the changes after the first lane (C1 to C5)
        run as their own commands; the lane budgeted at 20 CPU-minutes.
      - The CPU and wall time recorded for each whole run.
      - medium
-     - built; each bench's CPU time is in ``README.md``
+     - open: the lane takes 16.1 to 20.3 CPU-minutes alone, but the whole run is over its budget (R11)

@@ -363,25 +363,26 @@ the trim at its end code, a worst case.
 
 ## Compute
 
-The sign-off runs seven benches and five planted faults. A fault reruns the row it names at every corner,
-so faults aim at short benches. CPU times are for one run, from `/usr/bin/time -v` on cores shared with
-other simulations:
+The sign-off runs seven benches and five planted faults. A fault reruns the row it names, so faults aim
+at short benches. The wall time of each bench is from the run folders of the whole `.ci/run` on a clean
+clone of commit 0009998 (eight benches side by side on 8 cores, so each ran slower than alone); the CPU
+alone is from `/usr/bin/time -v` of the bench's own command:
 
-| bench | runs in a sign-off | CPU a run | from |
-|---|---|---|---|
-| blocks | 5 corners, and 5 for fault `r6_stuck_threshold_bit` | 103 to 123 s | `doc/design-notes.md`, Lane and benches, item 19 (commit a5caef2) |
-| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 20 to 30 min; 22 min at tt | `doc/design-notes.md`, item 13; `doc/model.md` (commit 73bf239) |
-| capture | 5 corners at pair_wire 1 and 2, and as many for fault `r2_wrong_edge` | 1.6 min at tt | `README.md` bench table (commit 34b97b4) |
-| ring | 5 corners, and 5 for fault `r1_latch_transparent` | 58 s at tt | `doc/design-notes.md`, item 23 (commit 65d24e6) |
-| cal | 5 corners | 0.8 min at tt | `README.md` bench table |
-| mux | 3 slow corners | 0.9 min at ss_hot | `README.md` bench table |
-| logic | once, and once for fault `logic_h2_sign` | 132 s with its build | `doc/training.md` (commit 9b40eb4) |
+| bench | runs in a sign-off | wall a run in that CI run | CPU alone | from |
+|---|---|---|---|---|
+| blocks | 5 corners, and again for fault `r6_stuck_threshold_bit` | 4.0 to 4.8 min | 185 to 240 s | `doc/model.md`, Results (commit a1b0f07) |
+| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 22 to 24 min | 16.1 to 17.2 min, 18.8 to 20.3 at ff_cold | `doc/model.md`, Results (commit 70329b4) |
+| capture | 5 corners at pair_wire 1 and 2, and again for fault `r2_wrong_edge` | 1.8 to 2.2 min | 1.6 min at tt | `README.md` bench table |
+| ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 2.0 min | 58 s at tt | `doc/design-notes.md`, Lane and benches, item 23 |
+| cal | 5 corners | 0.8 to 0.9 min | 0.8 min at tt | `README.md` bench table |
+| mux | 3 slow corners | 1.0 min | 0.9 min at ss_hot | `README.md` bench table |
+| logic | once, and once for fault `logic_h2_sign` | 1.3 min with its build | 132 s with its build | `doc/training.md` |
 
-From these figures a whole run costs about 205 CPU-minutes, two thirds of it in the six lanes,
-against the 200 CPU-minutes that keep CI within 120 minutes on two cores. This is an estimate from the
-runs named, not a measurement. Each whole run's recorded CPU time is the figure that counts (design review
-R11 and C5). The lane's cost is the lever: about one CPU-second a simulated bit, most of it in loading
-the matrix for about 1,280 devices.
+That whole run took 247 CPU-minutes and 54 minutes of wall on 8 cores (the spec check 28 minutes with the
+benches side by side, the faults 24 minutes one after another), against the 200 CPU-minutes that keep CI
+within 120 minutes on two cores and the 40 minutes of wall on 8 (design review R11 and C5; open, in
+`signoff/pending`). The six lanes are most of it, and the lane's transient is the lever: about 14 of its
+17 CPU-minutes, most of it in loading the matrix for about 1,280 devices.
 
 ## Layout of the project
 

@@ -233,6 +233,16 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     earlier check (e at 1 in at least 10 % of the error bits) sat at that share by design. Fix: the lane
     fails when e crosses fewer than 4 times in the checked bits or is read one way only, and checks this
     after every other figure is logged, before the capture slack that needs e's edges.
+26. **The whole CI run is over its compute budget.** `.ci/run` on a clean clone of commit 0009998, with
+    an empty HOME, ended SIGNOFF OPEN in 54 min of wall on 8 cores and 247 CPU-min (the script's own
+    count; `/usr/bin/time` gave 14,663 s user and 171 s system), against 40 min and 200 CPU-min. The
+    spec check took 1,696 s of wall with the benches side by side, the faults 1,450 s one after another.
+    Each lane took 22 to 24 min of wall beside seven other benches (16.1 to 17.2 CPU-min alone, item 24),
+    the blocks bench 4 to 4.8 min, each capture run about 2 min. Cause: the lane now measures its own
+    compression and kickback and trains the model at eight codes, the blocks bench reads its compression
+    on a transient (60 CPU-s), and the benches slow each other down when eight share the machine. Fix:
+    open (signoff/pending, r11_ci_budget); the lane's transient (about 14 of its 17 CPU-min) is the
+    lever.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
