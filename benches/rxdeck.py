@@ -94,7 +94,7 @@ CLK_EDGE_PS = 10.0      # edges of the ideal waveforms behind the clock drivers,
 def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
     """The four bench phases, each as a clock distribution delivers it: an ideal PWL waveform (4 GHz,
     50 % duty, 10 ps edges) behind the clock driver of benches/driver.sp (two CMOS inverters on their
-    own supply and 2 fF of route: 12 to 14 ps edges at the slow corners). The phases are in quadrature
+    own supply and 2 fF of route: 14 to 16 ps edges at the slow corners). The phases are in quadrature
     at their ideal waveforms, and the four drivers are equal.
 
     ck0's ideal waveform crosses 50 % rising at t_rise0_ps + m * 250 ps, and phase k lags by k UI; the
