@@ -126,17 +126,19 @@ runs one bench at one corner.
 ## Benches
 
 The sign-off (`signoff/unaroll.toml`) runs seven benches, each at every corner unless its rows name
-fewer. CPU times are user plus system for one run on cores shared with other simulations.
+fewer. "CPU a run" is user plus system for one run of the bench's own command, on cores shared with
+other simulations, from the run named; "wall in CI" is one run's wall time in the whole `.ci/run` on a
+clean clone of commit 0009998, eight benches side by side on 8 cores (from its run folders).
 
-| bench | command | what it runs | CPU a run |
-|---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code | 185 to 240 s (commit a1b0f07, `doc/model.md`, Results) |
+| bench | command | what it runs | CPU a run | wall in CI |
+|---|---|---|---|---|
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code | 185 to 240 s (commit a1b0f07, `doc/model.md`, Results) | 4.0 to 4.8 min |
 | lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 16.1 to 17.2 min, 18.8 to 20.3 at ff_cold (commit 70329b4, `doc/model.md`, Results) |
-| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 1.6 min (tt) |
-| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 58 s (tt, commit 65d24e6) |
-| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 0.8 min (tt) |
-| mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot) |
-| logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | 132 s with its build |
+| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 1.6 min (tt, commit 34b97b4) | 1.8 to 2.2 min |
+| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 58 s (tt, commit 65d24e6) | 1.6 to 2.0 min |
+| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 0.8 min (tt, commit 34b97b4) | 0.8 to 0.9 min |
+| mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot, commit 34b97b4) | 1.0 min |
+| logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 1.3 min with its build |
 
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.
 `r1_latch_transparent` (a mux-latch that never holds) must fail `ring_hold`, `r2_wrong_edge` (d0 captured

@@ -376,7 +376,7 @@ alone is from `/usr/bin/time -v` of the bench's own command:
 | ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 2.0 min | 58 s at tt | `doc/design-notes.md`, Lane and benches, item 23 |
 | cal | 5 corners | 0.8 to 0.9 min | 0.8 min at tt | `README.md` bench table |
 | mux | 3 slow corners | 1.0 min | 0.9 min at ss_hot | `README.md` bench table |
-| logic | once, and once for fault `logic_h2_sign` | 1.3 min with its build | 132 s with its build | `doc/training.md` |
+| logic | once, and once for fault `logic_h2_sign` | 1.3 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
 
 That whole run took 247 CPU-minutes and 54 minutes of wall on 8 cores (the spec check 28 minutes with the
 benches side by side, the faults 24 minutes one after another), against the 200 CPU-minutes that keep CI

@@ -225,8 +225,8 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     now takes 17.1 CPU-min at tt (`/usr/bin/time -v python3 benches/unaroll.py lane --corner tt`, commit
     70329b4, build/so/lane3-tt): the transient 799 s, the compression 73, the block benches 85, the
     rx-level AC 30, the kickback 15, the fit file 7 and the model's sweep 13 (wall times of the steps,
-    the machine shared); 16.1 to 17.2 CPU-min at ss_hot, ss_hot_rlo and ss_cold, and 18.8 to 20.3 at ff_cold (two runs), over the 18
-    (doc/model.md, Results): open.
+    the machine shared); 16.1 to 17.2 CPU-min at ss_hot, ss_hot_rlo and ss_cold, and 18.8 to 20.3 at ff_cold (two runs), once over the
+    20 CPU-min a lane may take (design review C5; doc/model.md, Results): open.
 25. **A short lane could not show e toggling at the trained error threshold.** The logic trains T to the
     level of a 1 after a 1 (208 mV at code 96, tt), so e is 1 for about half of those bits at slice 0, an
     eighth of the error bits. In a 120-bit run e crossed vdd/2 no time in the 68 checked bits, and the

@@ -186,7 +186,11 @@ the zero's capacitors take away the pair's degeneration and the pair compresses 
 two nearly cancel at the top of the lane's levels at tt, and not elsewhere (Results, and
 doc/design-notes.md, Model, item 9). The bench costs 60 CPU-s at tt from the rx part's operating point
 (the blocks bench) and 71 CPU-s from the latch guesses. A lane runs it at the CTLE code its pulse's
-ISI-only eye prefers, from the operating point of its whole deck (driver, channel and rx).
+ISI-only eye prefers, from the operating point of its whole deck (driver, channel and rx). The fit file
+carries that one curve for every CTLE code. On the lane's signal the curve depends on the code, since the
+zero's capacitors set how much of the input pair's degeneration the signal sees; the blocks bench reads it
+at code 7, and the model chooses codes 5 to 7. How far the curve moves between codes has not been
+measured.
 
 **Kickback bench** (`meas_model.kickback`). It hands over, per slice, what the StrongARMs' clocking does to
 the summer output at their aperture: one slice as `slice.sp` builds it (summer, P and N StrongARMs with
