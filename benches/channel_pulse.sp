@@ -8,9 +8,11 @@ Unaroll channel: transient pulse response of one 62.5 ps bit, bench driver to th
 .include levels.spice
 
 * sources written by: python3 benches/prbs.py pulse --t-first 100
-* bench driver sources: one 62.5 ps bit from idle at 100 ps, 20 ps edges (0-100 %), 0.4 V per side open circuit
-vsrcp srcp 0 PWL(0p 0 90p 0 110p 0.4 152.5p 0.4 172.5p 0)
-vsrcn srcn 0 PWL(0p 0 90p 0 110p -0.4 152.5p -0.4 172.5p 0)
+* bench driver sources: one 62.5 ps bit from idle at 100 ps, tanh edges of 16 ps (10-90 %), 0.4 V per side open circuit
+bsrcp srcp 0 V = 0 + 0.5*(
++ +0.4*tanh((time-100.0000p)/7.2819p) -0.4*tanh((time-162.5000p)/7.2819p))
+bsrcn srcn 0 V = 0 + 0.5*(
++ -0.4*tanh((time-100.0000p)/7.2819p) +0.4*tanh((time-162.5000p)/7.2819p))
 Xd srcp srcn txp txn driver
 Xc txp txn rxp rxn channel
 Rlp rxp 0 50

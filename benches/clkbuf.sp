@@ -3,7 +3,7 @@ clock buffer bench: phase 0 at its loads, edge and delay
 * slice's mux-latch and the demux's two flops that take ck0 as their complement clock (spice/demux.sp:
 * xc0 and xe1), plus 1 fF*cscale of wire (rx.sp). The other phases carry one StrongARM less.
 * The buffer's input comes from the bench's clock driver (benches/driver.sp): an ideal 4 GHz waveform
-* (10 ps edges, 50 % rising at 109 ps + K*250 ps) behind two inverters and 2 fF of route, as the lane's
+* (clockwave: 8 ps edges 10-90 %, 50 % rising at 109 ps + K*250 ps) behind two inverters and 2 fF of route, as the lane's
 * phases come (benches/rxdeck.py). ck180, the flops' other clock, comes the same way through a second
 * buffer. The StrongARMs see a 5 mV input from the summer's stand-in (1.2 kohm*rscale and 2 fF a side)
 * and their thresholds at code 0 behind the DACs' output resistance, so they decide as in service; the
@@ -23,8 +23,8 @@ clock buffer bench: phase 0 at its loads, edge and delay
 Vdd vdd 0 {vdd}
 Vcb vcb 0 {vdd}
 Vck vck 0 {vdd}
-Vg0 g0 0 pulse(0 {vdd} 104p 10p 10p 115p 250p)
-Vg2 g2 0 pulse({vdd} 0 104p 10p 10p 115p 250p)
+Bg0 g0 0 V = vdd*clockfrom(time, 109p)
+Bg2 g2 0 V = vdd*(1-clockfrom(time, 109p))
 xd0 g0 ckin vck 0 clkdrv
 xd2 g2 ckin2 vck 0 clkdrv
 xcb ckin ck0 vcb 0 clkbuf

@@ -1,10 +1,10 @@
 ctle_cal: CTLE calibration isolation (design review R3), PRBS31 at 0.8 Vppd on the pads with cal on
 * The bench driver (50 ohm per side, 100 nF coupling) drives the pads directly, with no channel between:
-* the full 0.8 Vppd with 20 ps edges is the worst case a partner still sending can put on the pads.
+* the full 0.8 Vppd with 16 ps edges is the worst case a partner still sending can put on the pads.
 * The CTLE runs at code 7 (most gain at high frequency) into its four summers, as in ctle_ac.sp, with
 * the bias block as built.
-* cal_src.spice, written by meas_ctle.measure_cal from benches/prbs.py, holds the PWL sources Vsrcp and
-* Vsrcn: idle for the first 0.5 ns, then 64 PRBS31 bits (4 ns); the cal-on run ends at 4.5 ns, the
+* cal_src.spice, written by meas_ctle.measure_cal from benches/prbs.py, holds the B sources bsrcp and
+* bsrcn: idle for the first 0.5 ns, then 64 PRBS31 bits (4 ns); the cal-on run ends at 4.5 ns, the
 * cal-off run (a check of the bench, not a figure of merit) at 1.5 ns.
 * First run cal = vdd: the residual differential at the CTLE outputs against its idle value, mean and
 * worst, is the figure. Second run cal = 0, the same bits: the open path's swing, to show that the

@@ -1,14 +1,21 @@
 * Unaroll bench sources: the far end of the channel, and the last stage of the clock distribution.
 
-* The channel's far end: a 0.8 Vppd NRZ source of 50 ohm a side, AC coupled. Its PWL sources (srcp, srcn:
-* open-circuit voltage, +-0.4 V a side) are written into each bench deck by benches/prbs.py. Fixed
-* values, no rscale/cscale spread.
+* The channel's far end: a 0.8 Vppd NRZ source of 50 ohm a side, AC coupled. Its B sources (srcp, srcn:
+* open-circuit voltage, +-0.4 V a side, tanh edges) are written into each bench deck by benches/prbs.py.
+* Fixed values, no rscale/cscale spread.
 .subckt driver srcp srcn txp txn
 Rsp srcp ap 50             $ source resistance, true side: back-terminates the 50 ohm line
 Ccp ap txp 100n            $ coupling capacitor: corner 1/(2 pi 100n 100) = 16 kHz, droop 0.4 % over 40 ns
 Rsn srcn an 50             $ source resistance, complement side
 Ccn an txn 100n            $ coupling capacitor, complement side
 .ends driver
+
+* The bench phases' ideal waveform, 0 to 1: a 4 GHz sine through tanh, rising through 0.5 at r, flat
+* between its edges, 8 ps from 10 to 90 % (10.9466 = atanh(0.8) / sin(2 pi 4 GHz 4 ps)). clockfrom rests
+* at 0 until the trough before r. Functions of time in B sources set no simulator breakpoints; PWL and
+* pulse corners do, and the steps cut after each cost the lane a sixth of its transient.
+.func clockwave(t, r) {0.5+0.5*tanh(10.9466*sin(2*pi*4e9*(t-r)))}
+.func clockfrom(t, r) {t < r-62.5p ? 0 : clockwave(t, r)}
 
 * One bench phase as a clock distribution delivers it: a rail-to-rail ideal waveform (ckgen) through
 * two CMOS inverters on the distribution's own supply (vck) and 2 fF of route. The phases' timing

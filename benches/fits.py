@@ -65,8 +65,7 @@ def bit_spectrum():
     dt = 0.25e-12
     n = int(round(1 / lane.AC_DF / dt))
     tt = np.arange(n) * dt
-    pts = prbs.pwl_points([2 * prbs.AMP_OC_SIDE, 0.0], lane.T_FIRST)
-    v = np.interp(tt * 1e12, [p[0] for p in pts], [p[1] for p in pts])
+    v = prbs.wave([2 * prbs.AMP_OC_SIDE, 0.0], lane.T_FIRST, tt * 1e12)
     return tt * 1e12 - prbs.bit_centre_ps(0, lane.T_FIRST), np.fft.rfft(v), n
 
 

@@ -90,7 +90,7 @@ def op_deck(code, guesses):
 def read_pulses(run_dir, codes=range(8), n_ac=None):
     """The pulses of the files pulse_ac<code>.txt: t (ps), pad (V), sums (V, one column per slice) per code.
     Each response times the spectrum of the driver's own bit (prbs.pulse_lines: 0.8 V differential open
-    circuit, 20 ps edges, leading boundary at T_FIRST), inverse-FFT'd: a linear (small-signal) pulse at
+    circuit, tanh edges, leading boundary at T_FIRST), inverse-FFT'd: a linear (small-signal) pulse at
     this corner's operating point. n_ac: the AC points taken (all AC_N of them unless fewer are asked
     for), the response above them 0."""
     rows = AC_N if n_ac is None else None
@@ -99,8 +99,7 @@ def read_pulses(run_dir, codes=range(8), n_ac=None):
     dt = 0.25e-12
     n = int(round(1 / AC_DF / dt))
     tt = np.arange(n) * dt
-    pts = prbs.pwl_points([2 * prbs.AMP_OC_SIDE, 0.0], T_FIRST)
-    v = np.interp(tt * 1e12, [p_[0] for p_ in pts], [p_[1] for p_ in pts])
+    v = prbs.wave([2 * prbs.AMP_OC_SIDE, 0.0], T_FIRST, tt * 1e12)
     P = np.fft.rfft(v)
     f = np.fft.rfftfreq(n, dt)
     out = {}

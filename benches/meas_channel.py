@@ -42,10 +42,9 @@ NH = 3                  # post-cursors reported
 
 
 def _check_sources(deck_text):
-    """The pulse deck's PWL lines must be the ones prbs.py writes for T_FIRST_PS."""
-    want = [ln for ln in prbs.pulse_lines(T_FIRST_PS).splitlines() if not ln.startswith("*")]
-    have = [ln for ln in deck_text.splitlines() if ln.lower().startswith(("vsrcp", "vsrcn"))]
-    if have != want:
+    """The pulse deck's source lines must be the ones prbs.py writes for T_FIRST_PS."""
+    want = "\n".join(ln for ln in prbs.pulse_lines(T_FIRST_PS).splitlines() if not ln.startswith("*"))
+    if want not in deck_text:
         raise sr.RunError(f"{PULSE_DECK}: its sources are not `python3 benches/prbs.py pulse "
                           f"--t-first {T_FIRST_PS:g}`")
 
@@ -83,11 +82,17 @@ def load_pulse(run_dir):
     return t, v
 
 
-def bit_spectrum(f, amp_diff=2 * prbs.AMP_OC_SIDE, ui=prbs.UI_PS * 1e-12, edge=prbs.EDGE_PS * 1e-12,
+def bit_spectrum(f, amp_diff=2 * prbs.AMP_OC_SIDE, ui=prbs.UI_PS * 1e-12, tau=prbs.EDGE_TAU_PS * 1e-12,
                  t_centre=prbs.bit_centre_ps(0, T_FIRST_PS) * 1e-12):
-    """Fourier transform of the driver's one-bit trapezoid: a UI-wide box, each edge a linear ramp of
-    `edge` (0-100 %) centred on the boundary, i.e. a box of width UI convolved with a box of width edge."""
-    return amp_diff * ui * np.sinc(f * ui) * np.sinc(f * edge) * np.exp(-2j * np.pi * f * t_centre)
+    """Fourier transform of the driver's one bit: a UI-wide box convolved with the derivative of the tanh
+    edge, sech^2(t/tau) / (2 tau), whose transform is x / sinh(x) with x = pi^2 f tau."""
+    x = np.pi ** 2 * np.asarray(f, float) * tau
+    edge = np.ones_like(x)
+    big = x > 700                       # sinh overflows; the edge's transform is 0 there to double precision
+    mid = (x > 1e-8) & ~big
+    edge[mid] = x[mid] / np.sinh(x[mid])
+    edge[big] = 0.0
+    return amp_diff * ui * np.sinc(f * ui) * edge * np.exp(-2j * np.pi * f * t_centre)
 
 
 def fft_pulse(f, s21, hdrv):

@@ -55,7 +55,7 @@ def measure_cal(corner, run_dir):
     bits = prbs.prbs31(CAL_BITS, prbs.SEED_PRBS31_CAL)
     with open(os.path.join(run_dir, "cal_src.spice"), "w") as f:
         f.write("* PRBS31 sources for ctle_cal.sp, written by meas_ctle.measure_cal\n")
-        f.write(prbs.source_lines(bits, t_first_ps=CAL_IDLE * 1e12, name="vsrc"))
+        f.write(prbs.source_lines(bits, t_first_ps=CAL_IDLE * 1e12))
     figs = sr.run(sr.read_deck("benches/ctle_cal.sp"), run_dir, name="ctle_cal", expect=CAL_FIGS)
     return _pick(figs, CAL_FIGS)
 

@@ -24,7 +24,7 @@ import spicerun as sr  # noqa: E402
 # PRBS7's longest runs (seven ones from bit 21, six zeros from bit 28), so the samples reach the lane's
 # largest levels; the source returns to idle after the last bit, so the input has a finite span.
 COMPRESSION_BITS = 36
-COMPRESSION_T_FIRST = 20.0     # ps: bit 0's leading boundary at the source
+COMPRESSION_T_FIRST = 60.0     # ps: bit 0's leading boundary at the source (its tanh edge at rest at 0)
 COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
 COMPRESSION_TMAX_PS = 2.0      # 2 ps, half the lane's largest step: 4 ps moved rows on steep edges by up to 0.5 %
 COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: the eye's window and its spread
@@ -54,12 +54,11 @@ def compression_deck(code, guesses, t_stop, control):
     """Driver, channel and the whole rx at the CTLE code (clocks stopped as in the lane's AC run, taps at
     0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
     reference; control after the operating point line."""
-    pts = prbs.pwl_points(_compression_levels(prbs.prbs7(COMPRESSION_BITS)), COMPRESSION_T_FIRST)
     deck = _header(f"Unaroll model bench: the chain's compression on the lane's signal, CTLE code {code}")
     deck += (f"* the lane's first {COMPRESSION_BITS} PRBS7 bits at the lane's amplitude, then idle; "
              "the AC sources in series for the linear reference\n")
-    deck += f"vsrcp bitp 0 {prbs._pwl_text(pts)}\n"
-    deck += f"vsrcn bitn 0 {prbs._pwl_text([(t, -v) for t, v in pts])}\n"
+    deck += prbs.level_lines(_compression_levels(prbs.prbs7(COMPRESSION_BITS)), COMPRESSION_T_FIRST,
+                             nodes=("bitp", "bitn"))
     deck += "Vacp srcp bitp dc 0 ac 0.5\nVacn srcn bitn dc 0 ac -0.5\n"
     deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
     deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
@@ -68,12 +67,12 @@ def compression_deck(code, guesses, t_stop, control):
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
-def _linear(h, levels_pts, n):
+def _linear(h, levels, n):
     """The linear response (mV) on a grid of COMPRESSION_DT_PS to the source (V) through h (per 1 V
     differential, on the AC grid), over one period of the AC grid. The DC bin takes the first point's real
     part (the coupling capacitors' 16 kHz corner: flat over the period)."""
     t = np.arange(n) * COMPRESSION_DT_PS
-    v = 2 * np.interp(t, [q[0] for q in levels_pts], [q[1] for q in levels_pts])
+    v = 2 * prbs.wave(levels, COMPRESSION_T_FIRST, t)
     spectrum = np.fft.rfft(v)
     full = np.zeros(len(spectrum), complex)
     full[1:COMPRESSION_AC_N + 1] = h
@@ -125,13 +124,11 @@ def compression(corner, run_dir, code=7, guesses=None):
     n = int(round(1e12 / COMPRESSION_AC_DF / COMPRESSION_DT_PS))
     t = np.arange(n) * COMPRESSION_DT_PS
     # the sampling instant: the peak of the mean pulse over the slices, after the bit's centre at the source
-    one = prbs.pwl_points([prbs.AMP_OC_SIDE, 0.0], COMPRESSION_T_FIRST)
-    pulse = np.mean([_linear(hk, one, n) for hk in h], axis=0)
+    pulse = np.mean([_linear(hk, [prbs.AMP_OC_SIDE, 0.0], n) for hk in h], axis=0)
     if not pulse.max() > 0:
         raise sr.RunError(f"{path}: the mean pulse has no positive peak")
     t_peak = float(t[int(np.argmax(pulse))]) - prbs.bit_centre_ps(0, COMPRESSION_T_FIRST)
-    pts = prbs.pwl_points(_compression_levels(bits), COMPRESSION_T_FIRST)
-    linear = [_linear(hk, pts, n) for hk in h]
+    linear = [_linear(hk, _compression_levels(bits), n) for hk in h]
 
     # the transient
     path = os.path.join(run_dir, "compression_tran.txt")

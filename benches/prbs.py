@@ -8,35 +8,42 @@ A seed is the first bits sent, MSB first: seed bit k-1 is s[0] (k = 7 or 31). An
 bit from the received ones by the same recurrence locks to either pattern from any seed.
 
 The driver (benches/driver.sp) is a source of 50 ohm per side behind 100 nF. Its open-circuit voltage per
-side is written here as PWL lines for the sources that feed srcp and srcn:
+side is written here as the behavioural sources that feed srcp and srcn:
     into 50 ohm per side the source delivers half of its open-circuit voltage, so for 0.8 Vppd at the load
     (+-0.4 V differential, +-0.2 V per side) each side swings +-0.4 V open circuit (+-0.8 V differential
     open circuit): AMP_OC_SIDE = VPPD_LOAD / 2.
     srcn is always the negative of srcp: the sources carry no common mode (the coupling capacitors take
     whatever common mode the receiver sets).
-Edges: linear ramps of EDGE_PS from 0 to 100 % (16 ps from 10 to 90 %), centred on the bit boundaries, so
-every bit is exactly one UI wide at its 50 % points; a bit's centre is half a UI after its leading boundary.
-Before the first bit the sources rest at the idle level, 0 V on both sides (no differential, no common
-mode), so the operating point leaves no charge on the coupling capacitors that the data would not have;
-the first edge goes from idle to the first bit's level in the same EDGE_PS.
+Edges: each change of level is a tanh step, 0.5 + 0.5 tanh((t - tb) / EDGE_TAU_PS), centred on the bit
+boundary tb, 16 ps from 10 to 90 % (EDGE_1090_PS), so every bit is exactly one UI wide at its 50 % points;
+a bit's centre is half a UI after its leading boundary. Before the first bit the sources rest at the idle
+level, 0 V on both sides (no differential, no common mode), so the operating point leaves no charge on the
+coupling capacitors that the data would not have; the first edge goes from idle to the first bit's level.
+The sources are B sources of time, not PWL: a PWL corner is a simulator breakpoint, and the time steps
+that ngspice cuts after each one cost the lane about a fifth of its transient (doc/design-notes.md). The
+same waveform, sampled by wave(), gives the bit's spectrum wherever a bench needs it.
 
 Use from a bench script:
     import prbs
     bits = prbs.prbs7(560)                                # fixed seed SEED_PRBS7_LANE
-    text = prbs.source_lines(bits, t_first_ps=200.0)     # two PWL V lines, srcp and srcn
+    text = prbs.source_lines(bits, t_first_ps=200.0)     # two B source lines, srcp and srcn
     t_c0 = prbs.bit_centre_ps(0, 200.0)                  # launch time of bit 0 (its centre at the source)
 or from the shell:
     python3 benches/prbs.py bits prbs7 16
-    python3 benches/prbs.py pwl prbs7 560 --t-first 200
+    python3 benches/prbs.py sources prbs7 560 --t-first 200
     python3 benches/prbs.py pulse --t-first 100
     python3 benches/prbs.py idle
     python3 benches/prbs.py check
 """
 import argparse
+import math
 import sys
 
+import numpy as np
+
 UI_PS = 62.5            # 16 Gb/s
-EDGE_PS = 20.0          # 0-100 % edge (10-90 %: 16 ps)
+EDGE_1090_PS = 16.0     # 10-90 % of each tanh edge
+EDGE_TAU_PS = EDGE_1090_PS / (2 * math.atanh(0.8))   # 7.28 ps: tanh(x) runs from -0.8 to 0.8 over 2.197
 VPPD_LOAD = 0.8         # differential peak-to-peak into 50 ohm per side
 AMP_OC_SIDE = VPPD_LOAD / 2   # 0.4 V: open-circuit amplitude per side (half of it reaches a 50 ohm load)
 NODES = ("srcp", "srcn")      # the driver's source inputs
@@ -79,56 +86,62 @@ def bit_centre_ps(i, t_first_ps, ui_ps=UI_PS):
     return t_first_ps + (i + 0.5) * ui_ps
 
 
-def pwl_points(levels, t_first_ps, ui_ps=UI_PS, edge_ps=EDGE_PS, idle=0.0):
-    """(t_ps, volts) corners of a waveform that rests at `idle`, then holds levels[i] for bit i.
-
-    Each change is a ramp of edge_ps centred on the boundary between two bits. The last level is held.
-    """
-    if t_first_ps < edge_ps / 2:
-        raise ValueError("t_first_ps must leave room for the first half edge")
-    if not 0 < edge_ps < ui_ps:
-        raise ValueError("the edge must be shorter than a UI")
-    pts = [(0.0, idle)]
+def steps(levels, t_first_ps, ui_ps=UI_PS, idle=0.0):
+    """(t_ps, change) of a waveform that rests at `idle`, then holds levels[i] for bit i: one step on each
+    boundary where the level changes. The last level is held."""
+    out = []
     prev = idle
     for i, v in enumerate(levels):
         if v != prev:
-            tb = t_first_ps + i * ui_ps
-            pts.append((tb - edge_ps / 2, prev))
-            pts.append((tb + edge_ps / 2, v))
+            out.append((t_first_ps + i * ui_ps, v - prev))
             prev = v
-    return pts
+    return out
 
 
-def _pwl_text(pts):
-    body = " ".join(f"{t:.4g}p {v:.6g}" for t, v in pts)
-    # ngspice takes long lines, but keep them readable: about 8 corners a continuation line
-    words = body.split(" ")
-    rows = [" ".join(words[k:k + 16]) for k in range(0, len(words), 16)]
-    return "PWL(" + "\n+ ".join(rows) + ")"
+def wave(levels, t_first_ps, t_ps, ui_ps=UI_PS, idle=0.0):
+    """The source's waveform (V) at the times t_ps, as the B sources of source_lines give it."""
+    t = np.asarray(t_ps, float)
+    v = np.full(t.shape, float(idle))
+    for tb, dv in steps(levels, t_first_ps, ui_ps, idle):
+        v += dv * (0.5 + 0.5 * np.tanh((t - tb) / EDGE_TAU_PS))
+    return v
 
 
-def source_lines(bits, t_first_ps, amp=AMP_OC_SIDE, ui_ps=UI_PS, edge_ps=EDGE_PS, nodes=NODES, name="vsrc"):
-    """The two PWL voltage sources of the driver for a bit pattern (1 -> srcp high)."""
-    lv = [amp if b else -amp for b in bits]
-    p = pwl_points(lv, t_first_ps, ui_ps, edge_ps)
-    n = [(t, 0.0 - v) for t, v in p]
-    return (f"* bench driver sources: {len(bits)} bits from {t_first_ps:g} ps, UI {ui_ps:g} ps, "
-            f"{edge_ps:g} ps edges (0-100 %), {amp:g} V per side open circuit\n"
-            f"{name}p {nodes[0]} 0 {_pwl_text(p)}\n"
-            f"{name}n {nodes[1]} 0 {_pwl_text(n)}\n")
+def b_source(name, node, levels, t_first_ps, ui_ps=UI_PS, idle=0.0):
+    """A B source line of time for the waveform of wave(): idle plus half of every change, plus half of each
+    change times its tanh."""
+    st = steps(levels, t_first_ps, ui_ps, idle)
+    if not st:
+        return f"{name} {node} 0 V = {idle:.6g}\n"
+    if t_first_ps < 6 * EDGE_TAU_PS:
+        raise ValueError("t_first_ps must leave room for the first edge (the source at time 0 is its idle level)")
+    base = idle + 0.5 * sum(dv for _, dv in st)
+    terms = [f"{dv:+.6g}*tanh((time-{tb:.4f}p)/{EDGE_TAU_PS:.4f}p)" for tb, dv in st]
+    rows = [" ".join(terms[k:k + 4]) for k in range(0, len(terms), 4)]
+    return f"{name} {node} 0 V = {base:.6g} + 0.5*(\n+ " + "\n+ ".join(rows) + ")\n"
 
 
-def pulse_lines(t_first_ps, amp=AMP_OC_SIDE, ui_ps=UI_PS, edge_ps=EDGE_PS, nodes=NODES, name="vsrc"):
+def level_lines(levels, t_first_ps, ui_ps=UI_PS, nodes=NODES, name="bsrc"):
+    """The two B sources of the driver for a sequence of levels (V a side, open circuit; srcn = -srcp)."""
+    return (b_source(f"{name}p", nodes[0], levels, t_first_ps, ui_ps) +
+            b_source(f"{name}n", nodes[1], [-v for v in levels], t_first_ps, ui_ps))
+
+
+def source_lines(bits, t_first_ps, amp=AMP_OC_SIDE, ui_ps=UI_PS, nodes=NODES, name="bsrc"):
+    """The two B sources of the driver for a bit pattern (1 -> srcp high)."""
+    return (f"* bench driver sources: {len(bits)} bits from {t_first_ps:g} ps, UI {ui_ps:g} ps, tanh edges of "
+            f"{EDGE_1090_PS:g} ps (10-90 %), {amp:g} V per side open circuit\n"
+            + level_lines([amp if b else -amp for b in bits], t_first_ps, ui_ps, nodes, name))
+
+
+def pulse_lines(t_first_ps, amp=AMP_OC_SIDE, ui_ps=UI_PS, nodes=NODES, name="bsrc"):
     """One bit from idle and back to idle: the pulse whose response is the channel's pulse response.
 
     Its amplitude is one symbol's (+-amp per side), so a PRBS at the pad is sum_k (2 b_k - 1) h(t - k UI).
     """
-    p = pwl_points([amp, 0.0], t_first_ps, ui_ps, edge_ps)
-    n = [(t, 0.0 - v) for t, v in p]
-    return (f"* bench driver sources: one {ui_ps:g} ps bit from idle at {t_first_ps:g} ps, {edge_ps:g} ps edges "
-            f"(0-100 %), {amp:g} V per side open circuit\n"
-            f"{name}p {nodes[0]} 0 {_pwl_text(p)}\n"
-            f"{name}n {nodes[1]} 0 {_pwl_text(n)}\n")
+    return (f"* bench driver sources: one {ui_ps:g} ps bit from idle at {t_first_ps:g} ps, tanh edges of "
+            f"{EDGE_1090_PS:g} ps (10-90 %), {amp:g} V per side open circuit\n"
+            + level_lines([amp, 0.0], t_first_ps, ui_ps, nodes, name))
 
 
 def idle_lines(nodes=NODES, name="vsrc"):
@@ -152,8 +165,10 @@ def check():
     results.append(("prbs31 recurrence", all(s31[m] == s31[m - 31] ^ s31[m - 28] for m in range(31, 4000))))
     results.append(("prbs31 starts with its seed", s31[:31] == [int(c) for c in f"{SEED_PRBS31_CAL:031b}"]))
     results.append(("prbs31 near balance", abs(sum(s31) - 2000) < 100))
-    p = pwl_points([1, 1, -1], 100.0)
-    results.append(("pwl edges centred", p == [(0.0, 0.0), (90.0, 0.0), (110.0, 1), (215.0, 1), (235.0, -1)]))
+    results.append(("steps on the boundaries", steps([1, 1, -1], 100.0) == [(100.0, 1), (225.0, -2)]))
+    w = wave([1, 1, -1], 100.0, [0.0, 100.0, 100.0 + EDGE_1090_PS / 2, 162.5, 225.0, 400.0])
+    results.append(("tanh edges centred, 16 ps from 10 to 90 %",
+                    np.allclose(w, [0.0, 0.5, 0.9, 1.0, 0.0, -1.0], atol=1e-6)))
     bad = 0
     for name, ok in results:
         print(f"{'ok  ' if ok else 'FAIL'} {name}", file=sys.stderr)
@@ -168,7 +183,7 @@ def main():
     b = sub.add_parser("bits")
     b.add_argument("kind", choices=["prbs7", "prbs31"])
     b.add_argument("n", type=int)
-    w = sub.add_parser("pwl")
+    w = sub.add_parser("sources")
     w.add_argument("kind", choices=["prbs7", "prbs31"])
     w.add_argument("n", type=int)
     w.add_argument("--t-first", type=float, default=200.0, help="bit 0's leading boundary, ps")
@@ -180,7 +195,7 @@ def main():
     gen = {"prbs7": prbs7, "prbs31": prbs31}
     if a.cmd == "bits":
         print("".join(map(str, gen[a.kind](a.n))))
-    elif a.cmd == "pwl":
+    elif a.cmd == "sources":
         sys.stdout.write(source_lines(gen[a.kind](a.n), a.t_first))
     elif a.cmd == "pulse":
         sys.stdout.write(pulse_lines(a.t_first))

@@ -88,14 +88,14 @@ def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck1
 
 PHASES = ("ck0in", "ck90in", "ck180in", "ck270in")
 UI_PS = 62.5
-CLK_EDGE_PS = 10.0      # edges of the ideal waveforms behind the clock drivers, 0-100 %
+CLK_EDGE_1090_PS = 8.0  # edges of the ideal waveforms behind the clock drivers, 10-90 % (clockwave, driver.sp)
 
 
 def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
-    """The four bench phases, each as a clock distribution delivers it: an ideal PWL waveform (4 GHz,
-    50 % duty, 10 ps edges) behind the clock driver of benches/driver.sp (two CMOS inverters on their
-    own supply and 2 fF of route: 14 to 16 ps edges at the slow corners). The phases are in quadrature
-    at their ideal waveforms, and the four drivers are equal.
+    """The four bench phases, each as a clock distribution delivers it: an ideal waveform (4 GHz, 50 %
+    duty, 8 ps edges from 10 to 90 %: clockwave in benches/driver.sp) behind the clock driver of
+    benches/driver.sp (two CMOS inverters on their own supply and 2 fF of route: 14 to 16 ps edges at the
+    slow corners). The phases are in quadrature at their ideal waveforms, and the four drivers are equal.
 
     ck0's ideal waveform crosses 50 % rising at t_rise0_ps + m * 250 ps, and phase k lags by k UI; the
     driver's own delay comes on top (meas_digital.clkbuf_delay counts it, so a lane that places its
@@ -103,58 +103,33 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
     Every run starts from the stopped state: ck0 and ck90 low, ck180 and ck270 high. The operating point
     is found there (the demux's flops take their complement clock from the opposite phase, so with all
     four phases low its toggle loops have no DC solution; in this state source stepping finds one).
-    Each phase holds its stopped level until its periodic waveform first reaches that level, and
-    follows the waveform from then on, so ck180 stays the complement of ck0, and ck270 of ck90.
+    ck0 and ck90 rest low until the trough before their first rising crossing at least 80 ps into the run
+    (clockfrom) and follow the waveform from then on; ck180 and ck270 are their complements throughout.
     With t_rise0_ps None the phases stand still in that state (AC and pulse runs).
+    The waveforms are B sources of time: PWL corners would be simulator breakpoints, and the steps that
+    ngspice cuts after each one cost the lane a sixth of its transient (doc/design-notes.md).
     The clock drivers are clock generation, which the lane's energy excludes: they have a supply of
     their own (source <name>vdd), not the lane's vdd.
+    t_stop_ps is not needed by the waveforms; it is kept so that every caller states its run's span.
     """
     prefix = name[1:] if name[:1] in "Vv" else name
     vck = f"{prefix.lower()}_vdd"
     out = ["* bench phases (clock generation: not counted in the lane's energy)",
-           f"{name}vdd {vck} 0 {{vdd}}"]
+           f"V{prefix}vdd {vck} 0 {{vdd}}"]
     period = 4 * UI_PS
-    h = CLK_EDGE_PS / 2
     for k, node in enumerate(nodes):
         gen = f"{node}_gen"
         out.append(f"X{prefix}drv{k} {gen} {node} {vck} 0 clkdrv")
-        stopped = 0.0 if k < 2 else 1.0
         if t_rise0_ps is None:
-            out.append(f"{name}{k} {gen} 0 {'0' if stopped == 0 else '{vdd}'}")
+            out.append(f"V{prefix}{k} {gen} 0 {'0' if k < 2 else '{vdd}'}")
             continue
-        r = (t_rise0_ps + k * UI_PS) % period          # a rising 50 % crossing in [0, period)
-
-        def v(t):
-            """the periodic waveform (0..1) at time t"""
-            x = (t - r) % period                         # time since a rising 50 % crossing
-            if x < h:
-                return 0.5 + x / CLK_EDGE_PS
-            if x < period / 2 - h:
-                return 1.0
-            if x < period / 2 + h:
-                return 0.5 - (x - period / 2) / CLK_EDGE_PS
-            if x < period - h:
-                return 0.0
-            return 0.5 + (x - period) / CLK_EDGE_PS
-        corners = []
-        m = -1
-        while True:
-            base = r + m * period
-            for c in (base - h, base + h, base + period / 2 - h, base + period / 2 + h):
-                if 0 < c <= t_stop_ps:
-                    corners.append(c)
-            if base > t_stop_ps:
-                break
-            m += 1
-        corners = sorted(set(corners))
-        # join the periodic waveform at the first corner where it sits at the stopped level
-        j = next(i for i, c in enumerate(corners) if v(c) == stopped and v(c + 1.0) == stopped)
-        corners = [0.0] + corners[j:]
-        lv = lambda x: "0" if x <= 0 else ("{vdd}" if x >= 1 else f"{{{x:.4f}*vdd}}")
-        pts = " ".join(f"{c:.3f}p {lv(stopped if i == 0 else v(c))}" for i, c in enumerate(corners))
-        words = pts.split(" ")
-        rows = [" ".join(words[i:i + 16]) for i in range(0, len(words), 16)]
-        out.append(f"{name}{k} {gen} 0 PWL(" + "\n+ ".join(rows) + ")")
+        # the first rising crossing of this phase (ck180, ck270: of its complement) at least 80 ps in,
+        # so that its rest until the trough before it is a whole flat stretch of the waveform
+        r = (t_rise0_ps + (k % 2) * UI_PS) % period
+        if r < period / 4 + 2 * CLK_EDGE_1090_PS + 1:
+            r += period
+        wave = f"clockfrom(time, {r:.3f}p)"
+        out.append(f"B{prefix}{k} {gen} 0 V = vdd*" + (wave if k < 2 else f"(1-{wave})"))
     return "\n".join(out) + "\n"
 
 

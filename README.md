@@ -17,7 +17,7 @@ The design is told in `doc/architecture.md`.
  driver --100n-- channel ------ pad -- term -- ctle ==+== slice0 (ck0)   --d0--+
  PRBS, 0.8 Vppd, RLGC, 2 vias,   |   50R,     c2..c0  +== slice1 (ck90)  --d1--+
  50R a side,     16 dB at 8 GHz, |   vcm      cal     +== slice2 (ck180) --d2--+-- demux 4:8 --> logic (rtl/, 1 GHz):
- 20 ps edges     150 fF each end |                    +== slice3 (ck270) --d3--+   q7..q0        8:16, trim search,
+ 16 ps edges     150 fF each end |                    +== slice3 (ck270) --d3--+   q7..q0        8:16, trim search,
                                  |  summer 0's output --- errslice (ck0) --e---+   eq1 eq0       SS-LMS, PRBS7/31,
  4 GHz phases -- clkdrv x4 ------+-- clkbuf x4 --> ck0..ck270: slices, errslice, demux   clkb, clkw    registers (APB4)
                                  |
@@ -152,8 +152,8 @@ loads it with its next stage. The sources are in `benches/driver.sp` and `benche
 
 | input | source | edge and impedance |
 |---|---|---|
-| pads | `driver`: PRBS PWL sources of +-0.4 V open circuit a side (`benches/prbs.py`) through 50 ohm a side and 100 nF of coupling, into the channel | 20 ps linear edges (0 to 100 %); 0.8 Vppd into 50 ohm a side; no corner spread |
-| bench phases ck0in..ck270in | `clkdrv`: an ideal 4 GHz PWL waveform, 50 % duty, phases in quadrature, 10 ps edges (0 to 100 %), through two slvt inverters (2/3 fins, then 3/4 fins) on a supply of their own, then 2 fF x cscale of route | 20-80 % into a clock buffer: 11 ps at tt, 14 to 16 ps at the slow corners, 8 to 9 ps at ff_cold; output resistance 1.5 to 3 kohm |
+| pads | `driver`: PRBS sources of +-0.4 V open circuit a side (`benches/prbs.py`, B sources of time) through 50 ohm a side and 100 nF of coupling, into the channel | tanh edges, 16 ps from 10 to 90 %; 0.8 Vppd into 50 ohm a side; no corner spread |
+| bench phases ck0in..ck270in | `clkdrv`: an ideal 4 GHz waveform (`clockwave`, a sine through tanh), 50 % duty, phases in quadrature, 8 ps edges (10 to 90 %), through two slvt inverters (2/3 fins, then 3/4 fins) on a supply of their own, then 2 fF x cscale of route | 20-80 % into a clock buffer: 11 ps at tt, 14 to 16 ps at the slow corners, 8 to 9 ps at ff_cold; output resistance 1.5 to 3 kohm |
 | StrongARM, mux-latch and demux clocks | the clock buffer at its phase's loads, fed by `clkdrv` | 7 to 11 ps (20-80 %) |
 | CTLE and summer bias | the bias block as built | 20 uA nominal into each iref diode |
 | summer inputs (summer benches) | the CTLE's output resistance | 295 ohm x rscale a side |

@@ -27,7 +27,7 @@ in `doc/datasheet.md`, generated from the sign-off run.
  driver --100n-- channel ------ pad -- term -- ctle ==+== slice0 (ck0)   --d0--+
  PRBS, 0.8 Vppd, RLGC, 2 vias,   |   50R,     c2..c0  +== slice1 (ck90)  --d1--+
  50R a side,     16 dB at 8 GHz, |   vcm      cal     +== slice2 (ck180) --d2--+-- demux 4:8 --> logic (rtl/, 1 GHz):
- 20 ps edges     150 fF each end |                    +== slice3 (ck270) --d3--+   q7..q0        8:16, trim search,
+ 16 ps edges     150 fF each end |                    +== slice3 (ck270) --d3--+   q7..q0        8:16, trim search,
                                  |  summer 0's output --- errslice (ck0) --e---+   eq1 eq0       SS-LMS, PRBS7/31,
  4 GHz phases -- clkdrv x4 ------+-- clkbuf x4 --> ck0..ck270: slices, errslice, demux   clkb, clkw    registers (APB4)
                                  |

@@ -244,6 +244,33 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     open (signoff/pending, r11_ci_budget); the lane's transient (about 14 of its 17 CPU-min) is the
     lever.
 
+27. **The bench sources' corners cost a fifth of the lane's transient.** The tt lane's 13,981 time points
+    (CI run of commit 0009998) sat at the 4 ps largest step in 5,911 steps and within 2 ps after a PWL
+    corner in 3,349: every corner of the clock and data PWL sources is a simulator breakpoint, after
+    which ngspice cuts the step to a tenth of the gap to the next corner and drops to first order. Fix:
+    the sources are B sources of time with no corners. The data edges are tanh steps of the same 16 ps
+    from 10 to 90 % (`prbs.wave`, `prbs.b_source`), and every bit spectrum (lane.read_pulses,
+    fits.bit_spectrum, meas_model._linear, meas_channel.bit_spectrum, now x / sinh(x) with
+    x = pi^2 f tau) takes the same waveform; the bench phases are a 4 GHz sine through tanh with 8 ps
+    from 10 to 90 % (`clockwave` and `clockfrom` in benches/driver.sp), held at their stopped level
+    until the trough before their first rise, as before. Scratch runs of the CI run's tt lane deck (one
+    thread, 36 ns): 810 CPU-s and 13,981 points with PWL sources, 644 CPU-s and 9,016 points with B
+    sources; the Newton iterations a point rose from 3.9 to 4.5. A largest step of 6 ps took fewer
+    points (1,147 against 1,510 over 6 ns) but more CPU (139 against 117 s, 6.9 iterations a point), and
+    8 ps stopped with "timestep too small" at the channel's lossless line, so the step stays 4 ps;
+    reltol, vntol, abstol and trtol moved nothing. The tt lane (`/usr/bin/time -v python3
+    benches/unaroll.py lane --corner tt --dir build/dev/lane-tt`, branch src) took 858 CPU-s against
+    1,026 (item 24), the transient 630 s against 799; eye_inner_mv 313.7 -> 320.9, model_err_pct
+    5.1 -> 2.2, capture_slack_ps 59.38 -> 59.25, latency_ui 9.480 -> 9.485, energy_pj 0.2002 -> 0.2002,
+    handover_slack_ps 226.1 -> 225.5, the trained codes unchanged. The blocks bench at tt moved
+    channel_pulse_err_pct 0.0053 -> 0.0063 %, clkbuf_src_delay_ps 28.47 -> 28.34, the kickback fit's
+    offsets by up to 0.3 mV, and the model's trained h1 at code 7 from 8 to 10 (the sign-sign loop's end
+    point moves by a code or two with its input; eye_width_ui 0.759 -> 0.763).
+    The capture bench keeps its pulse clocks: with the B-source clocks ngspice 45 ended capture.sp with
+    "Timestep too small" at its stop time (a step of 1.25e-24 s after the last stored point at the stop
+    time), at stop times of 2,748, 2,750, 2,751 and 2,752 ps, not at 2,750.5 ps; clkbuf.sp and the lane
+    deck with the same clocks ended cleanly, and the cause is not found.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit

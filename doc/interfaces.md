@@ -166,8 +166,8 @@ each output with its next stage (`benches/driver.sp` holds the bench sources).
 
 | input | source in the benches | edge and impedance |
 |---|---|---|
-| pads | bench driver: PRBS7 PWL, 50 ohm a side, 100 nF coupling | 20 ps edges, 0.8 Vppd |
-| bench phases ck0in..ck270in | `clkdrv`: an ideal 4 GHz waveform (10 ps edges, in quadrature) through two slvt inverters (2/3 and 3/4 fins) on their own supply, and 2 fF*cscale of route | 20-80 % into a clock buffer: 11 ps at tt, 14 to 16 ps at the slow corners, 8 to 9 ps at ff_cold; the inverter's output resistance, 1.5 to 3 kohm |
+| pads | bench driver: PRBS7 as B sources of time (tanh edges), 50 ohm a side, 100 nF coupling | 16 ps edges (10-90 %), 0.8 Vppd |
+| bench phases ck0in..ck270in | `clkdrv`: an ideal 4 GHz waveform (8 ps edges 10-90 %, in quadrature) through two slvt inverters (2/3 and 3/4 fins) on their own supply, and 2 fF*cscale of route | 20-80 % into a clock buffer: 11 ps at tt, 14 to 16 ps at the slow corners, 8 to 9 ps at ff_cold; the inverter's output resistance, 1.5 to 3 kohm |
 | StrongARM, mux and demux clocks | the clock buffer at its phase's loads, from `clkdrv` | 7 to 11 ps (20-80 %) |
 | StrongARM inputs | the summer's output: 1.2 kohm*rscale and 2 fF a side | the summer's pole with its loads |
 | StrongARM thresholds | the DACs' level behind their 8.4 kohm (x rscale) and 40 fF*cscale | static |
