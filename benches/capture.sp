@@ -145,7 +145,8 @@ Cl_clkw clkw 0 {1f*cscale}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 2750p 0 1p
+* largest step 2 ps: against 1 ps at ss_hot, capture slack 22.638 -> 22.634 ps and 18 % less CPU
+tran 0.5p 2750p 0 2p
 wrdata capture.txt v(d0) v(d1) v(d2) v(d3) v(e) v(ck0) v(ck90) v(ck180) v(ck270) v(clkb) v(clkw) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(eq0) v(eq1)
 meas tran idmx avg i(vdmx) from=750p to=2250p
 meas tran imux avg i(vdd) from=750p to=2250p

@@ -271,6 +271,14 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     time), at stop times of 2,748, 2,750, 2,751 and 2,752 ps, not at 2,750.5 ps; clkbuf.sp and the lane
     deck with the same clocks ended cleanly, and the cause is not found.
 
+28. **The capture and ring benches stepped at 1 ps.** Both decks hold a few hundred transistors for 2.6
+    to 2.8 ns, and their figures are edge times read by interpolation. At a 2 ps largest step
+    (`benches/capture_check.py` and `benches/ring_check.py --corner ss_hot`, build/dev/*-ss_hot-2p of
+    branch step, against build/dev/*-ss_hot-1p of branch src) capture_slack_ps moved 22.638 -> 22.634,
+    the flops' setup and hold not at all, ring_margin_ps 44.79 -> 44.38 and ring_errors stayed 0; CPU
+    104 -> 85 s and 96 -> 81 s. Both run at 2 ps now; the capture bench runs 20 times in CI (ten for its
+    rows, ten for the planted wrong edge) and the ring 10.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
