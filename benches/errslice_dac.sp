@@ -1,10 +1,12 @@
-Unaroll errslice at DC: its threshold nodes at code 0, at each bit of the threshold alone and at 255
-* The error slicer as rx.sp has it (spice/errslice.sp: StrongARM, thrdac and trimdac on its threshold nodes),
-* so a wrong wire of the level above shows here. Every code pin is driven through 1 kohm, trim at 0, the
-* StrongARM in reset (clock low) with its inputs at the summer's common mode. One operating point per code,
-* sign 0: 0, 1, 2, 4, ... 128 (each bit alone) and 255. The threshold at any other code is the sum of the
-* bits' steps (meas_slicer.err_table); code 255 checks the sum.
-* Printed: dv_eK_mv = thp - thn in mV, for K in 0 1 2 4 8 16 32 64 128 255.
+Unaroll errslice at DC: its threshold nodes at code 0, at each bit of the threshold alone, at 192 and 255
+* The error slicer as rx.sp has it (spice/errslice.sp: StrongARM, thrdac with its own code buffers, and
+* trimdac on its threshold nodes), so a wrong wire of the level above shows here. Every code pin is driven
+* through 1 kohm, trim at 0, the StrongARM in reset (clock low) with its inputs at the summer's common
+* mode. One operating point per code, sign 0: 0, 1, 2, 4, ... 128 (each bit alone), 192 and 255. The
+* threshold at any other code is the sum of the bits' steps (meas_slicer.err_table); code 255 checks the
+* sum.
+* Printed: dv_eK_mv = thp - thn in mV, for K in 0 1 2 4 8 16 32 64 128 255; thp_eK and thn_eK in V for
+* K in 64 128 192 255, the levels at which benches/slicer_trip.sp measures the StrongARM's trip points.
 * Convergence: as benches/slicer_dac.sp (straight to gmin stepping, reltol 1e-5).
 .include header.spice
 .include cells.spice
@@ -87,11 +89,21 @@ alter v6 dc = $vhs
 op
 let dv = 1e3*(v(xe.thp) - v(xe.thn))
 set d64 = "$&dv"
+set p64 = "$&v(xe.thp)"
+set n64 = "$&v(xe.thn)"
 alter v6 dc = 0
 alter v7 dc = $vhs
 op
 let dv = 1e3*(v(xe.thp) - v(xe.thn))
 set d128 = "$&dv"
+set p128 = "$&v(xe.thp)"
+set n128 = "$&v(xe.thn)"
+* 192
+alter v6 dc = $vhs
+op
+set p192 = "$&v(xe.thp)"
+set n192 = "$&v(xe.thn)"
+alter v6 dc = 0
 alter v7 dc = 0
 * 255
 foreach src v0 v1 v2 v3 v4 v5 v6 v7
@@ -100,6 +112,8 @@ end
 op
 let dv = 1e3*(v(xe.thp) - v(xe.thn))
 set d255 = "$&dv"
+set p255 = "$&v(xe.thp)"
+set n255 = "$&v(xe.thn)"
 echo "dv_e0_mv = $d0"
 echo "dv_e1_mv = $d1"
 echo "dv_e2_mv = $d2"
@@ -110,5 +124,13 @@ echo "dv_e32_mv = $d32"
 echo "dv_e64_mv = $d64"
 echo "dv_e128_mv = $d128"
 echo "dv_e255_mv = $d255"
+echo "thp_e64 = $p64"
+echo "thn_e64 = $n64"
+echo "thp_e128 = $p128"
+echo "thn_e128 = $n128"
+echo "thp_e192 = $p192"
+echo "thn_e192 = $n192"
+echo "thp_e255 = $p255"
+echo "thn_e255 = $n255"
 .endc
 .end

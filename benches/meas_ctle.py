@@ -46,7 +46,7 @@ def _pick(figs, names):
 
 def measure(corner, run_dir):
     figs = _pick(sr.run(sr.read_deck("benches/ctle_ac.sp"), run_dir, name="ctle_ac", expect=AC_FIGS), AC_FIGS)
-    # the summers' outputs against the StrongARMs' threshold common mode, 5/7 vdd (thrdac)
+    # the summers' outputs against the StrongARMs' threshold common mode, 5/7 vdd (thrdac_network)
     figs["summer_cm_err_mv"] = max(abs(figs[f"summer_cm{k}_v"] - corner.vdd * 5 / 7) for k in range(4)) * 1e3
     return figs
 

@@ -183,8 +183,9 @@ def _code_sources(levels):
 
 
 def kick_deck(codes, slice_, t_rise0, t_stop, vdd):
-    """One slice (summer, P and N StrongARMs with their DACs at the codes, mux-latch) on its own phase;
-    slice 0 also with the error slicer and rx's 1 fF of wire on the summer's outputs. Input: a
+    """One slice (summer, P and N StrongARMs with their DACs at the codes, mux-latch) on its own phase,
+    its two h1 networks on the rails of a code-buffer set of their own; slice 0 also with the error
+    slicer and rx's 1 fF of wire on the summer's outputs. Input: a
     differential source behind the CTLE's output resistance at 5/7 vdd, the sum of a DC part (swept with
     the clock stopped) and a PWL part (a level a cycle in the transient, 0 at the start)."""
     lv = rxdeck.code_levels(codes)
@@ -205,13 +206,19 @@ def kick_deck(codes, slice_, t_rise0, t_stop, vdd):
     deck += "* static decisions: sel, d[n-2] and d[n-3] at 1\n"
     deck += "Vsel sel 0 {vdd}\nVd2 d2 0 {vdd}\nVd2b d2b 0 0\nVd3 d3 0 {vdd}\nVd3b d3b 0 0\n"
     k = slice_
-    names = ["h1_5", "h1_4", "h1_3", "h1_2", "h1_1", "h1_0"]
-    names += [f"s{k}p{x}" for x in "s543210"] + [f"s{k}n{x}" for x in "s543210"]
+    h1 = ["h1_5", "h1_4", "h1_3", "h1_2", "h1_1", "h1_0"]
+    rails = [f"h1{x}{j}" for x in "op" for j in range(7, -1, -1)]
+    names = [f"s{k}p{x}" for x in "s543210"] + [f"s{k}n{x}" for x in "s543210"]
     names += ["h2s", "h2_4", "h2_3", "h2_2", "h2_1", "h2_0", "h3s", "h3_4", "h3_3", "h3_2", "h3_1", "h3_0",
               "frc", "fsel"]
-    deck += _code_sources({n: lv[n] for n in names})
-    deck += ("xs inp inn ck sel d db d2 d2b d3 d3b " + " ".join(f"cd_{n}" for n in names) +
-             " sump sumn iref vdd 0 slice\n")
+    deck += _code_sources({n: lv[n] for n in h1 + names})
+    # rx's h1 buffers drive eight networks; a set sized for this slice's two gives them the same rails
+    deck += "* the h1 code buffers, sized for the two networks on their rails here, and the rails' wire\n"
+    deck += ("xh1 0 0 " + " ".join(f"cd_{n}" for n in h1) + " " + " ".join(rails) +
+             " vdd 0 thrdac_buffers networks=2\n")
+    deck += "".join(f"Cw_{r} {r} 0 {{1f*cscale}}\n" for r in rails)
+    deck += ("xs inp inn ck sel d db d2 d2b d3 d3b " + " ".join(rails) + " " +
+             " ".join(f"cd_{n}" for n in names) + " sump sumn iref vdd 0 slice\n")
     deck += "Cw_d d 0 {1f*cscale*pair_wire}\nCw_db db 0 {1f*cscale*pair_wire}\n"
     if k == 0:
         enames = ["ts", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "trs", "tr5", "tr4", "tr3", "tr2",

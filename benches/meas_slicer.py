@@ -5,17 +5,18 @@
     h1_table(corner, run_dir, n_table=None)  -> [h1 in mV at h1 code 0..63] of the P slicer (s = 0); a
                                   list given as n_table is filled with the N slicer's table (s = 1), the
                                   magnitude of its threshold -h1 at each code, from the same run
-    err_table(dac, trips, run_dir) -> the error threshold in mV at codes 0..255, from the error slicer as
+    err_table(dac, trips)      -> the error threshold in mV at codes 0..255, from the error slicer as
                                   rx has it (benches/errslice_dac.sp) and the StrongARM's trip curve
     aperture(corner, run_dir)  -> the StrongARM's effective sampling instant after clk's 50 % rise, ps
     clk_q(corner, run_dir)     -> the StrongARM's clock to SR output and its kickback
     python3 benches/meas_slicer.py [--corner tt] [--at k=v,...] [--dir DIR] [--aperture] [--table]
 
 How a trip point is measured (the input differential at which outp decides 1 half of the time):
-  1. benches/slicer_dac.sp solves thrdac and trimdac at DC (their codes are static in the lane), each
-     code pin behind 1 kohm, and prints thp/thn at every h1 code 0..64 of the P slicer (s = 0) and
-     0..63 of the N slicer (s = 1), at the error codes 128, 192, 255, and at trim +63 and -63 (h1
-     code 0).
+  1. The DACs are solved at DC (their codes are static in the lane), each code pin behind 1 kohm:
+     benches/slicer_dac.sp, the h1 path as rx has it (its one code-buffer set loaded by the eight
+     networks), prints thp/thn of slice 0's P slicer (s = 0) and N slicer (s = 1) at every h1 code
+     0..63 and of the P slicer at trim +63 and -63 (h1 code 0); benches/errslice_dac.sp, the error
+     slicer as rx has it, prints its thp/thn at the error codes 64, 128, 192, 255 and each bit's step.
   2. benches/slicer_trip.sp clocks the StrongARM at 4 GHz with its threshold nodes held at those levels
      behind the DACs' output impedance, and bisects a DC differential input, one clock cycle a trial,
      to 0.1 mV: 8 trials over +-25.6 mV around 1.52 x (thp - thn) for the h1 and trim points, 10 over
@@ -38,7 +39,8 @@ Figures (the h1 rows take the worse of the P and N slicers):
 and as extra figures the same four h1 figures of each slicer (h1p_..., h1n_...), h1_lsb_mv (P: h1 at
 63 / 63), h1_sign_mismatch_mv (thp - thn at s = 1, code 63, plus that at s = 0), err_thr_c128_mv,
 err_thr_c192_mv, err_thr_inlK_pct (signed), trim_pos_mv, trim_neg_mv, trim_lsb_mv, thr_cm_v (thp/thn
-common mode at code 0), dac_uw (thrdac + trimdac, from vdd and from the code sources), sa_clk_q_1mv_ps,
+common mode at code 0), dac_uw (a slicer's share of the h1 path: its buffers, networks and trimdacs, from
+vdd and from the code sources, over eight), sa_clk_q_1mv_ps,
 sa_uw (StrongARM supply, 4 GHz, alternating data), sa_kick_mv and sa_kick_cm_mv (peak kickback at the
 inputs behind the summer's output, differential and common mode).
 Any failed run, failed measure, missing figure or bisection out of range raises spicerun.RunError.
@@ -76,13 +78,20 @@ def _need(figs, names, what):
 
 
 def run_dac(run_dir):
-    """thp/thn (V) from the DAC's DC solve: keys 0..64, 'n0'..'n63', 'e128', 'e192', 'e255', 'tp63',
-    'tn63'."""
+    """thp/thn (V) from the DACs' DC solves: keys 0..63 (P slicer), 'n0'..'n63' (N slicer), 'tp63',
+    'tn63' (P slicer's trim) from the h1 path (DAC_DECK); 'e64', 'e128', 'e192', 'e255' from the error
+    slicer (ERR_DECK), whose figures stand under 'err_figs' for err_table."""
     figs = sr.run(sr.read_deck(DAC_DECK), run_dir, name="slicer_dac")
-    keys = list(range(65)) + [f"n{c}" for c in range(64)] + ["e128", "e192", "e255", "tp63", "tn63"]
+    keys = list(range(64)) + [f"n{c}" for c in range(64)] + ["tp63", "tn63"]
     _need(figs, [f"thp_{k}" for k in keys] + [f"thn_{k}" for k in keys] + ["dac_idd_ua"], DAC_DECK)
     out = {k: (figs[f"thp_{k}"], figs[f"thn_{k}"]) for k in keys}
     out["idd_ua"] = figs["dac_idd_ua"]
+    err = sr.run(sr.read_deck(ERR_DECK), run_dir, name="errslice_dac")
+    ekeys = ["e64", "e128", "e192", "e255"]
+    _need(err, [f"dv_e{k}_mv" for k in [0] + ERR_BITS + [255]] + [f"th{s}_{k}" for s in "pn" for k in ekeys],
+          ERR_DECK)
+    out.update({k: (err[f"thp_{k}"], err[f"thn_{k}"]) for k in ekeys})
+    out["err_figs"] = err
     return out
 
 
@@ -174,15 +183,15 @@ def _point(dac, key, rng):
 
 
 def _h1_curves(dac, trips):
-    """Thresholds (V) at h1 codes 0..64 of the P slicer and 0..63 of the N slicer (the N slicer's as
-    the magnitude of its negative threshold), from one curve in thp - thn through the measured points
-    of both signs and code 128."""
+    """Thresholds (V) at h1 codes 0..63 of the P slicer and the N slicer (the N slicer's as the
+    magnitude of its negative threshold), and at the error DAC's code 64, from one curve in thp - thn
+    through the measured points of both signs and code 128."""
     keys = list(reversed(N1_POINTS)) + H1_POINTS + ["e128"]
     x = [dac[k][0] - dac[k][1] for k in keys]
     y = [trips[k] for k in keys]
     if np.any(np.diff(x) <= 0):
         raise sr.RunError(f"{DAC_DECK}: thp - thn not increasing over codes {keys}: {x}")
-    p = _pchip(x, y, [dac[c][0] - dac[c][1] for c in range(65)])
+    p = _pchip(x, y, [dac[c][0] - dac[c][1] for c in range(64)] + [dac["e64"][0] - dac["e64"][1]])
     n = -_pchip(x, y, [dac[f"n{c}"][0] - dac[f"n{c}"][1] for c in range(64)])
     for k in H1_POINTS:                    # measured codes keep their measured value
         p[k] = trips[k]
@@ -218,15 +227,13 @@ def _h1_figures(t):
             "step_min_mv": float(steps.min())}
 
 
-def err_table(dac, trips, run_dir):
+def err_table(dac, trips):
     """The error threshold (mV at the slicer input) at magnitude codes 0..255, sign 0, from the error
-    slicer's own threshold nodes (benches/errslice_dac.sp): thp - thn at code 0 plus the step of each bit
-    set, each bit's step measured alone, through the StrongARM's trip curve (the measured points of both
-    signs up to code 255). Returns the table and its figures: err_thr_zero_mv (code 0) and
+    slicer's own threshold nodes (benches/errslice_dac.sp, run by run_dac): thp - thn at code 0 plus the
+    step of each bit set, each bit's step measured alone, through the StrongARM's trip curve (the measured
+    points of both signs up to code 255). Returns the table and its figures: err_thr_zero_mv (code 0) and
     err_sum_miss_mv, the sum of the steps at 255 against code 255 solved whole, at the slicer input."""
-    figs = sr.run(sr.read_deck(ERR_DECK), run_dir, name="errslice_dac")
-    names = [f"dv_e{k}_mv" for k in [0] + ERR_BITS + [255]]
-    _need(figs, names, ERR_DECK)
+    figs = dac["err_figs"]
     d0 = figs["dv_e0_mv"] * 1e-3
     steps = [figs[f"dv_e{b}_mv"] * 1e-3 - d0 for b in ERR_BITS]
     dv = [d0 + sum(st for j, st in enumerate(steps) if (m >> j) & 1) for m in range(256)]
@@ -246,14 +253,14 @@ def measure(corner, run_dir, table=None, n_table=None, err_mv=None):
     mV, codes 0..255)."""
     dac, trips = _measure_trips(corner, run_dir)
     tp, tn = _h1_curves(dac, trips)
-    tp, tn = tp * 1e3, tn * 1e3              # mV; P codes 0..64, N codes 0..63
+    tp, tn = tp * 1e3, tn * 1e3              # mV; P codes 0..63 and the error DAC's 64, N codes 0..63
     if table is not None:
         table[:] = [float(v) for v in tp[:64]]
     if n_table is not None:
         n_table[:] = [float(v) for v in tn]
     f = {}
     if err_mv is not None:
-        err_mv[:], ef = err_table(dac, trips, run_dir)
+        err_mv[:], ef = err_table(dac, trips)
         f.update(ef)
     fp, fn = _h1_figures(tp), _h1_figures(tn)
     f["h1_zero_mv"] = max(fp["zero_mv"], fn["zero_mv"])
@@ -281,7 +288,7 @@ def measure(corner, run_dir, table=None, n_table=None, err_mv=None):
     f["trim_lsb_mv"] = max(f["trim_pos_mv"], f["trim_neg_mv"]) / 63
     f["thr_cm_v"] = (dac[0][0] + dac[0][1]) / 2
     vdd = corner.vdd
-    f["dac_uw"] = dac["idd_ua"] * vdd    # both DACs, from vdd and the code sources
+    f["dac_uw"] = dac["idd_ua"] * vdd    # a slicer's share of the h1 path, from vdd and the code sources
     f.update(clk_q(corner, run_dir))
     return f
 

@@ -75,7 +75,7 @@ def main():
     ax1.annotate("h1_max >= 100 mV", (2, 102), color="C3", fontsize=8)
     ax1.set_xlabel("h1 code (b5..b0, s = 0)")
     ax1.set_ylabel("threshold at the slicer input (mV)")
-    ax1.set_title("StrongARM + thrdac: h1 threshold", fontsize=10)
+    ax1.set_title("StrongARM + h1 network on the shared buffers: h1 threshold", fontsize=10)
     ax1.grid(alpha=0.4)
     ax1.legend(fontsize=7, loc="upper left")
     ax2.axhspan(1.6, 4.0, color="C2", alpha=0.08, label="LSB window 1.6 to 4.0 mV")

@@ -6,18 +6,18 @@ ripple round and flip d[n-3] shortly before bit n is sampled, so tap 3 would tak
 
 This bench builds the four slices' decision paths as slice.sp has them (P and N StrongARMs, the mux-latch,
 the 1 fF*pair_wire decision nets; each StrongARM's threshold nodes at its DACs' DC level at the h1 code,
-solved by benches/slicer_dac.sp, behind the DACs' output impedance as in benches/slicer_trip.sp: the
-static DACs were two thirds of the deck's devices and most of its cost), clocks them with the four
-bench phases (rxdeck.clock_sources: the bench's clock drivers) through clkbuf, and feeds each slice's
-StrongARM pair a summer output: for bit n, y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1), with h1 = 0.6 c (c =
-100 mV) and the thresholds at the h1 code nearest 60 mV, behind the summer's output resistance (1.2
-kohm*rscale and 2 fF a side), for the repeating pattern 0 1 0 1 1 (five bits against four slices, so
-every slice meets every case). Each decision net carries its loads in the lane: the next mux's sel, the
-gates of four 5-fin tap devices on d and four on db (two summers), and the demux's capture flop inputs
-(one on d0 and d1, two on d2 and d3; their master latches stand here). Each phase carries, as their
-charge, its two flop pins (0.4 fF at tt) and, on phase 0, the error StrongARM's clock (1.65 fF). It
-checks that d[n-3] (slice k+1's decision, which tap 3 of slice k reads) stays steady from t_n - 50 ps to
-t_n + 20 ps, where t_n is slice k's buffered clock edge plus the StrongARM's aperture.
+solved on the h1 path as rx has it by benches/slicer_dac.sp, behind the DACs' output impedance as in
+benches/slicer_trip.sp: the static DACs were two thirds of the deck's devices and most of its cost),
+clocks them with the four bench phases (rxdeck.clock_sources: the bench's clock drivers) through clkbuf,
+and feeds each slice's StrongARM pair a summer output: for bit n, y = c*(2 b[n] - 1) + h1*(2 b[n-1] - 1),
+with h1 = 0.6 c (c = 100 mV) and the thresholds at the h1 code nearest 60 mV, behind the summer's output
+resistance (1.2 kohm*rscale and 2 fF a side), for the repeating pattern 0 1 0 1 1 (five bits against
+four slices, so every slice meets every case). Each decision net carries its loads in the lane: the
+next mux's sel, the gates of four 5-fin tap devices on d and four on db (two summers), and the demux's
+capture flop inputs (one on d0 and d1, two on d2 and d3; their master latches stand here). Each phase
+carries, as their charge, its two flop pins (0.4 fF at tt) and, on phase 0, the error StrongARM's clock
+(1.65 fF). It checks that d[n-3] (slice k+1's decision, which tap 3 of slice k reads) stays steady from
+t_n - 50 ps to t_n + 20 ps, where t_n is slice k's buffered clock edge plus the StrongARM's aperture.
 
 Figures: ring_margin_ps (the least distance of any d[n-3] transition outside that window; negative when
 one falls inside), ring_errors (wrong decisions; the pattern is known), ring_checks (bits checked).
@@ -48,7 +48,7 @@ def deck(levels, bits, ap, dbuf):
              "* code rails", "Vhi hi 0 {vdd}", "Vlo lo 0 0",
              "* the summer taps' bias (drains at the summer output, sources on the tap tail)",
              "Vtapd tapd 0 0.5", "Vtaps taps 0 0.15",
-             "* the DACs' output impedance (thrdac and trimdac in parallel, benches/slicer_trip.sp)",
+             "* the DACs' output impedance (threshold network and trimdac in parallel, benches/slicer_trip.sp)",
              ".param rth={(9k*rscale+0.45k)*(76k*rscale+1.8k)/(85k*rscale+2.25k)} cth={40f*cscale}"]
     for side, (vp, vn) in levels.items():
         lines += [f"Vl{side}p l{side}p 0 {vp:.9g}", f"Vl{side}n l{side}n 0 {vn:.9g}"]

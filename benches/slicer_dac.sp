@@ -1,46 +1,73 @@
-Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code of both signs and at the other codes
-* thrdac and trimdac on one pair of threshold nodes, as in slice.sp and errslice.sp, each with its unused
-* iref port tied to ground as the levels above tie it to vss. Every code pin is driven through 1 kohm, a
-* register's output resistance (the DACs buffer their codes, so the pins draw no current). The codes are
-* static in the lane, so the DACs are solved at DC, one operating point per code (plain sources on the
-* code inputs, altered between points):
-*   - h1 codes 0..64 at s = 0 (the P slicer, trim 0); code 64 sets b6, the first error-DAC code above
-*     the h1 range; h1 codes 0..63 at s = 1 (the N slicer);
-*   - error-DAC codes 128, 192, 255 (s = 0), and the trim at +63 and -63 with h1 code 0.
-* Printed: thp_K, thn_K for K = 0..64, thp_nK, thn_nK for K = 0..63, thp_e128 ... thp_tp63, thp_tn63 (and
-* thn_), and dac_idd_ua: the power that vdd and the code sources deliver to both DACs at the last point
-* (trim -63, h1 code 0), over vdd.
+Unaroll slicer: the h1 path at DC, thp/thn of a P and an N slicer at every h1 code and at the trim's ends
+* The h1 path as rx.sp and slice.sp have it: rx's one h1 code-buffer set (thrdac_buffers, networks=8,
+* bits 7 and 6 tied off) with its rails' wire, and on the rails the eight slicers' thrdac_networks with
+* their slices' wires. Slice 0's P network (s = 0) and N network (s = 1) are measured, each with its
+* trimdac; the other six load the rails as in service, each with its trimdac's DC form at trim 0 (5/7 vdd
+* behind 76 kohm x rscale + 1.8 kohm on each node), since their thp/thn reach the rails only through
+* their networks' resistors. Every code pin is driven through 1 kohm, a register's output resistance
+* (the buffers' inputs are gates, so the pins draw no current). The codes are static in the lane, so
+* the path is solved at DC, one operating point per code (plain sources on the code inputs, altered
+* between points):
+*   - h1 codes 0..63: slice 0's P slicer (thp_K, thn_K) and N slicer (thp_nK, thn_nK), one point a code;
+*   - the P slicer's trim at +63 and -63 with h1 code 0: thp_tp63, thn_tp63, thp_tn63, thn_tn63.
+* The error DAC's levels come from benches/errslice_dac.sp. Printed as well: dac_idd_ua, one slicer's
+* share of the h1 path's power at the last point (P trim -63, h1 code 0), over vdd: what the P slicer's
+* network and trimdac draw from their supply (vdd0) and the code sources, and an eighth of what the
+* buffers draw from theirs (vddb).
 *
 * Convergence: the ASAP7 devices have internal drain and source nodes behind 1 mohm, and with the default
 * tolerances an operating point can stop at a false solution that violates KCL by tens of uA (seen here:
-* a thrdac inverter output at 0.75 V with vdd at 0.7 V, code 51, as the first solve of a fresh operating
+* a code-buffer output at 0.75 V with vdd at 0.7 V, code 51, as the first solve of a fresh operating
 * point; a .dc sweep over the codes met five such points). Going straight to gmin stepping (noopiter) and
-* a relative tolerance of 1e-5 gave the exact linear result at all 65 codes at every corner.
+* a relative tolerance of 1e-5 gave the exact linear result at every code at every corner.
 .include header.spice
 .include cells.spice
+.include levels.spice
 .options noopiter reltol=1e-5
 
 Vdd vdd 0 {vdd}
+Vdd0 vdd0 0 {vdd}
+Vddb vddb 0 {vdd}
+* the code pins at 0 that the bench does not step, each behind its own 1 kohm
+Vz z 0 0
+* the unmeasured trimdacs' level at trim 0
+Vtcm tcm 0 {vdd*5/7}
 
-* codes: thrdac s b7..b0; trimdac ts t5..t0; each source behind the register's 1 kohm
-Vs rs 0 0
-Rs_reg rs s 1k
-V7 rb7 0 0
-R7_reg rb7 b7 1k
-V6 rb6 0 0
-R6_reg rb6 b6 1k
+* h1 codes h1_5..h1_0, each behind the register's 1 kohm
 V5 rb5 0 0
-R5_reg rb5 b5 1k
+R5_reg rb5 h5 1k
 V4 rb4 0 0
-R4_reg rb4 b4 1k
+R4_reg rb4 h4 1k
 V3 rb3 0 0
-R3_reg rb3 b3 1k
+R3_reg rb3 h3 1k
 V2 rb2 0 0
-R2_reg rb2 b2 1k
+R2_reg rb2 h2 1k
 V1 rb1 0 0
-R1_reg rb1 b1 1k
+R1_reg rb1 h1 1k
 V0 rb0 0 0
-R0_reg rb0 b0 1k
+R0_reg rb0 h0 1k
+
+* the h1 code buffers, as in rx.sp, and the rails' wire across the slices
+xh1 0 0 h5 h4 h3 h2 h1 h0 o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 vddb 0 thrdac_buffers networks=8
+Cw_o7 o7 0 {1f*cscale}
+Cw_o6 o6 0 {1f*cscale}
+Cw_o5 o5 0 {1f*cscale}
+Cw_o4 o4 0 {1f*cscale}
+Cw_o3 o3 0 {1f*cscale}
+Cw_o2 o2 0 {1f*cscale}
+Cw_o1 o1 0 {1f*cscale}
+Cw_o0 o0 0 {1f*cscale}
+Cw_p7 p7 0 {1f*cscale}
+Cw_p6 p6 0 {1f*cscale}
+Cw_p5 p5 0 {1f*cscale}
+Cw_p4 p4 0 {1f*cscale}
+Cw_p3 p3 0 {1f*cscale}
+Cw_p2 p2 0 {1f*cscale}
+Cw_p1 p1 0 {1f*cscale}
+Cw_p0 p0 0 {1f*cscale}
+
+* slice 0's P trim: ts t5..t0, each behind the register's 1 kohm
 Vts rts 0 0
 Rts_reg rts ts 1k
 Vt5 rt5 0 0
@@ -56,11 +83,60 @@ Rt1_reg rt1 t1 1k
 Vt0 rt0 0 0
 Rt0_reg rt0 t0 1k
 
-xth s b7 b6 b5 b4 b3 b2 b1 b0 0 thp thn vdd 0 thrdac
-xtr ts t5 t4 t3 t2 t1 t0 0 thp thn vdd 0 trimdac
-* the slice's wires on the threshold nodes (slice.sp)
-Cw_thp thp 0 {0.15f*cscale}
-Cw_thn thn 0 {0.15f*cscale}
+* the four slices' networks as in slice.sp (P: s = 0, N: s = 1) with the slice's wires on thp/thn
+xnp0 0 o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thpp0 thpn0 vdd0 0 thrdac_network
+xtp0 ts t5 t4 t3 t2 t1 t0 0 thpp0 thpn0 vdd0 0 trimdac
+Cw_thpp0 thpp0 0 {0.15f*cscale}
+Cw_thpn0 thpn0 0 {0.15f*cscale}
+xnn0 vdd o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thnp0 thnn0 vdd 0 thrdac_network
+xtn0 zns zn5 zn4 zn3 zn2 zn1 zn0 0 thnp0 thnn0 vdd 0 trimdac
+Rzns z zns 1k
+Rzn5 z zn5 1k
+Rzn4 z zn4 1k
+Rzn3 z zn3 1k
+Rzn2 z zn2 1k
+Rzn1 z zn1 1k
+Rzn0 z zn0 1k
+Cw_thnp0 thnp0 0 {0.15f*cscale}
+Cw_thnn0 thnn0 0 {0.15f*cscale}
+xnp1 0 o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thpp1 thpn1 vdd 0 thrdac_network
+Rtpp1 tcm thpp1 {76k*rscale+1.8k}
+Rtpn1 tcm thpn1 {76k*rscale+1.8k}
+Cw_thpp1 thpp1 0 {0.15f*cscale}
+Cw_thpn1 thpn1 0 {0.15f*cscale}
+xnn1 vdd o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thnp1 thnn1 vdd 0 thrdac_network
+Rtnp1 tcm thnp1 {76k*rscale+1.8k}
+Rtnn1 tcm thnn1 {76k*rscale+1.8k}
+Cw_thnp1 thnp1 0 {0.15f*cscale}
+Cw_thnn1 thnn1 0 {0.15f*cscale}
+xnp2 0 o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thpp2 thpn2 vdd 0 thrdac_network
+Rtpp2 tcm thpp2 {76k*rscale+1.8k}
+Rtpn2 tcm thpn2 {76k*rscale+1.8k}
+Cw_thpp2 thpp2 0 {0.15f*cscale}
+Cw_thpn2 thpn2 0 {0.15f*cscale}
+xnn2 vdd o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thnp2 thnn2 vdd 0 thrdac_network
+Rtnp2 tcm thnp2 {76k*rscale+1.8k}
+Rtnn2 tcm thnn2 {76k*rscale+1.8k}
+Cw_thnp2 thnp2 0 {0.15f*cscale}
+Cw_thnn2 thnn2 0 {0.15f*cscale}
+xnp3 0 o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thpp3 thpn3 vdd 0 thrdac_network
+Rtpp3 tcm thpp3 {76k*rscale+1.8k}
+Rtpn3 tcm thpn3 {76k*rscale+1.8k}
+Cw_thpp3 thpp3 0 {0.15f*cscale}
+Cw_thpn3 thpn3 0 {0.15f*cscale}
+xnn3 vdd o7 o6 o5 o4 o3 o2 o1 o0
++ p7 p6 p5 p4 p3 p2 p1 p0 thnp3 thnn3 vdd 0 thrdac_network
+Rtnp3 tcm thnp3 {76k*rscale+1.8k}
+Rtnn3 tcm thnn3 {76k*rscale+1.8k}
+Cw_thnp3 thnp3 0 {0.15f*cscale}
+Cw_thnn3 thnn3 0 {0.15f*cscale}
 
 .control
 * Every figure is echoed at the end, after the last operating point: ngspice writes its stepping notes to
@@ -70,25 +146,9 @@ let vh = v(vdd)
 set vhs = "$&vh"
 set lp = ( )
 set ln = ( )
-* h1 codes 0..64: bits of the code onto v0..v6 (b7 stays 0)
-let c = 0
-while c < 65
-  let r = c
-  foreach src v0 v1 v2 v3 v4 v5 v6
-    let x = $vhs*(r - 2*floor(r/2))
-    let r = floor(r/2)
-    alter $src dc = $&x
-  end
-  op
-  set lp = ( $lp $&v(thp) )
-  set ln = ( $ln $&v(thn) )
-  let c = c + 1
-end
-* the N slicer's sign: h1 codes 0..63 at s = 1
-alter v6 dc = 0
-alter vs dc = $vhs
 set lpn = ( )
 set lnn = ( )
+* h1 codes 0..63: bits of the code onto v0..v5; slice 0's P and N slicers at each
 let c = 0
 while c < 64
   let r = c
@@ -98,34 +158,13 @@ while c < 64
     alter $src dc = $&x
   end
   op
-  set lpn = ( $lpn $&v(thp) )
-  set lnn = ( $lnn $&v(thn) )
+  set lp = ( $lp $&v(thpp0) )
+  set ln = ( $ln $&v(thpn0) )
+  set lpn = ( $lpn $&v(thnp0) )
+  set lnn = ( $lnn $&v(thnn0) )
   let c = c + 1
 end
-alter vs dc = 0
-* error code 128 = b7
-foreach src v6 v5 v4 v3 v2 v1 v0
-  alter $src dc = 0
-end
-alter v7 dc = $vhs
-op
-set p128 = "$&v(thp)"
-set n128 = "$&v(thn)"
-* 192 = b7 b6
-alter v6 dc = $vhs
-op
-set p192 = "$&v(thp)"
-set n192 = "$&v(thn)"
-* 255
-foreach src v5 v4 v3 v2 v1 v0
-  alter $src dc = $vhs
-end
-op
-set p255 = "$&v(thp)"
-set n255 = "$&v(thn)"
-* trim +63 and -63 at h1 code 0
-alter v7 dc = 0
-alter v6 dc = 0
+* the P slicer's trim at +63 and -63, h1 code 0
 foreach src v5 v4 v3 v2 v1 v0
   alter $src dc = 0
 end
@@ -133,17 +172,14 @@ foreach src vt5 vt4 vt3 vt2 vt1 vt0
   alter $src dc = $vhs
 end
 op
-set ptp = "$&v(thp)"
-set ntp = "$&v(thn)"
+set ptp = "$&v(thpp0)"
+set ntp = "$&v(thpn0)"
 alter vts dc = $vhs
 op
-set ptn = "$&v(thp)"
-set ntn = "$&v(thn)"
-* power from vdd and from the code sources at the last point (trim -63, h1 code 0), over vdd
-let p = -$vhs*i(vdd)
-let p = p - v(rs)*i(vs)
-let p = p - v(rb7)*i(v7)
-let p = p - v(rb6)*i(v6)
+set ptn = "$&v(thpp0)"
+set ntn = "$&v(thpn0)"
+* the P slicer's share: its network and trimdac, its code sources, an eighth of the buffers
+let p = -$vhs*(i(vdd0) + i(vddb)/8)
 let p = p - v(rb5)*i(v5)
 let p = p - v(rb4)*i(v4)
 let p = p - v(rb3)*i(v3)
@@ -169,12 +205,6 @@ foreach val $ln
   echo "thn_$&k = $val"
   let k = k + 1
 end
-echo "thp_e128 = $p128"
-echo "thn_e128 = $n128"
-echo "thp_e192 = $p192"
-echo "thn_e192 = $n192"
-echo "thp_e255 = $p255"
-echo "thn_e255 = $n255"
 let k = 0
 foreach val $lpn
   echo "thp_n$&k = $val"

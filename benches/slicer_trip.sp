@@ -4,11 +4,12 @@ Unaroll slicer: StrongARM trip points at the threshold DAC's levels, by bisectio
 * phase 0 is: 1 fF*cscale of wire, this StrongARM, and as their charge the other two StrongARMs' clock pins,
 * the mux's and two demux flop pins (7.6 fF at tt). The input reaches the StrongARM as the summer's output
 * does: behind 1.2 kohm*rscale and 2 fF a side, with summer 0's 1.15 fF*cscale of wire.
-* Its threshold nodes are driven as the DACs drive them: the DACs' DC level (benches/slicer_dac.sp)
-* behind their output impedance (thrdac's 9 kohm x rscale network and its 0.45 kohm switch in parallel
-* with trimdac's 76 kohm x rscale and 1.8 kohm: 8.4 kohm at x1; both DACs are linear resistor
-* networks, so this Thevenin form is exact up to the switches' bias dependence) and thrdac's 40 fF
-* (x cscale) plus the slice's wire, so the StrongARM's kickback moves them as it does in the lane.
+* Its threshold nodes are driven as the DACs drive them: the DACs' DC level (benches/slicer_dac.sp,
+* errslice_dac.sp) behind their output impedance (the threshold network's 9 kohm x rscale and its 0.45
+* kohm switch in parallel with trimdac's 76 kohm x rscale and 1.8 kohm: 8.4 kohm at x1; both are linear
+* resistor networks on stiff code rails, so this Thevenin form is exact up to the switches' bias
+* dependence) and the network's 40 fF (x cscale) plus the slice's wire, so the StrongARM's kickback moves
+* them as it does in the lane.
 *
 * The input is a DC differential x = v(acc) around the summer's output common mode (5/7 vdd). Each
 * segment of the run is one measured point: the include trip_stim.spice (written by benches/

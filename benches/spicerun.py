@@ -5,7 +5,7 @@ stand in its run folder:
 
     .include header.spice    models, temperature, seed, .param vdd rscale cscale pair_wire  (the corner)
     .include cells.spice     the leaf blocks (spice/<cell>.sp), as signoff hands them over
-    .include levels.spice    the levels above the leaves (slice, errslice, rx) and the bench driver
+    .include levels.spice    the levels above the leaves (thrdac, slice, errslice, rx) and the bench driver
 
 Under signoff the first two are $SIGNOFF_HEADER and $SIGNOFF_NETLIST. While designing (`deck` mode of
 benches/unaroll.py) they are written from the locked corner table and from spice/<cell>.sp.
@@ -25,7 +25,7 @@ OSDI = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/osdi/b
 MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "asap7/models/ngspice/7nm_{}.pm")
 
 # The levels above the leaves, and bench-only subcircuits. Order matters only for readability.
-LEVELS = ["spice/slice.sp", "spice/errslice.sp", "spice/rx.sp", "benches/driver.sp"]
+LEVELS = ["spice/thrdac.sp", "spice/slice.sp", "spice/errslice.sp", "spice/rx.sp", "benches/driver.sp"]
 
 FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 

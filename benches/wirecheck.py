@@ -14,8 +14,8 @@ import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-FILES = ["channel", "term", "bias", "ctle", "clkbuf", "summer", "strongarm", "thrdac", "trimdac", "mux", "demux",
-         "slice", "errslice", "rx"]
+FILES = ["channel", "term", "bias", "ctle", "clkbuf", "summer", "strongarm", "thrdac_network", "thrdac_buffers",
+         "trimdac", "mux", "demux", "thrdac", "slice", "errslice", "rx"]
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 

@@ -23,17 +23,26 @@ xcb1 ck90in ck90 vdd vss clkbuf
 xcb2 ck180in ck180 vdd vss clkbuf
 xcb3 ck270in ck270 vdd vss clkbuf
 
-* four slices: (inp inn ck sel d db d2 d2b d3 d3b h1 trimP trimN h2 h3 frc fsel sump sumn iref)
-xs0 xp xn ck0 d3 d0 d0b d2 d2b d1 d1b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
+* h1 code buffers: one set drives the rails of the eight h1 networks (two a slice); bits 7 and 6 tied
+* off. The rails' cost (IR drop, kickback through them) is in spice/thrdac_buffers.sp.
+xh1 vss vss cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0 h1o7 h1o6 h1o5 h1o4 h1o3 h1o2 h1o1 h1o0
++ h1p7 h1p6 h1p5 h1p4 h1p3 h1p2 h1p1 h1p0 vdd vss thrdac_buffers networks=8
+
+* four slices: (inp inn ck sel d db d2 d2b d3 d3b h1 rails trimP trimN h2 h3 frc fsel sump sumn iref)
+xs0 xp xn ck0 d3 d0 d0b d2 d2b d1 d1b
++ h1o7 h1o6 h1o5 h1o4 h1o3 h1o2 h1o1 h1o0 h1p7 h1p6 h1p5 h1p4 h1p3 h1p2 h1p1 h1p0
 + cd_s0ps cd_s0p5 cd_s0p4 cd_s0p3 cd_s0p2 cd_s0p1 cd_s0p0 cd_s0ns cd_s0n5 cd_s0n4 cd_s0n3 cd_s0n2 cd_s0n1 cd_s0n0
 + cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum0p sum0n isum0 vdd vss slice
-xs1 xp xn ck90 d0 d1 d1b d3 d3b d2 d2b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
+xs1 xp xn ck90 d0 d1 d1b d3 d3b d2 d2b
++ h1o7 h1o6 h1o5 h1o4 h1o3 h1o2 h1o1 h1o0 h1p7 h1p6 h1p5 h1p4 h1p3 h1p2 h1p1 h1p0
 + cd_s1ps cd_s1p5 cd_s1p4 cd_s1p3 cd_s1p2 cd_s1p1 cd_s1p0 cd_s1ns cd_s1n5 cd_s1n4 cd_s1n3 cd_s1n2 cd_s1n1 cd_s1n0
 + cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum1p sum1n isum1 vdd vss slice
-xs2 xp xn ck180 d1 d2 d2b d0 d0b d3 d3b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
+xs2 xp xn ck180 d1 d2 d2b d0 d0b d3 d3b
++ h1o7 h1o6 h1o5 h1o4 h1o3 h1o2 h1o1 h1o0 h1p7 h1p6 h1p5 h1p4 h1p3 h1p2 h1p1 h1p0
 + cd_s2ps cd_s2p5 cd_s2p4 cd_s2p3 cd_s2p2 cd_s2p1 cd_s2p0 cd_s2ns cd_s2n5 cd_s2n4 cd_s2n3 cd_s2n2 cd_s2n1 cd_s2n0
 + cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum2p sum2n isum2 vdd vss slice
-xs3 xp xn ck270 d2 d3 d3b d1 d1b d0 d0b cd_h1_5 cd_h1_4 cd_h1_3 cd_h1_2 cd_h1_1 cd_h1_0
+xs3 xp xn ck270 d2 d3 d3b d1 d1b d0 d0b
++ h1o7 h1o6 h1o5 h1o4 h1o3 h1o2 h1o1 h1o0 h1p7 h1p6 h1p5 h1p4 h1p3 h1p2 h1p1 h1p0
 + cd_s3ps cd_s3p5 cd_s3p4 cd_s3p3 cd_s3p2 cd_s3p1 cd_s3p0 cd_s3ns cd_s3n5 cd_s3n4 cd_s3n3 cd_s3n2 cd_s3n1 cd_s3n0
 + cd_h2s cd_h2_4 cd_h2_3 cd_h2_2 cd_h2_1 cd_h2_0 cd_h3s cd_h3_4 cd_h3_3 cd_h3_2 cd_h3_1 cd_h3_0 cd_frc cd_fsel sum3p sum3n isum3 vdd vss slice
 
@@ -57,6 +66,22 @@ Cw_isum0 isum0 vss {1f*cscale}
 Cw_isum1 isum1 vss {1f*cscale}
 Cw_isum2 isum2 vss {1f*cscale}
 Cw_isum3 isum3 vss {1f*cscale}
+Cw_h1o7 h1o7 vss {1f*cscale}
+Cw_h1o6 h1o6 vss {1f*cscale}
+Cw_h1o5 h1o5 vss {1f*cscale}
+Cw_h1o4 h1o4 vss {1f*cscale}
+Cw_h1o3 h1o3 vss {1f*cscale}
+Cw_h1o2 h1o2 vss {1f*cscale}
+Cw_h1o1 h1o1 vss {1f*cscale}
+Cw_h1o0 h1o0 vss {1f*cscale}
+Cw_h1p7 h1p7 vss {1f*cscale}
+Cw_h1p6 h1p6 vss {1f*cscale}
+Cw_h1p5 h1p5 vss {1f*cscale}
+Cw_h1p4 h1p4 vss {1f*cscale}
+Cw_h1p3 h1p3 vss {1f*cscale}
+Cw_h1p2 h1p2 vss {1f*cscale}
+Cw_h1p1 h1p1 vss {1f*cscale}
+Cw_h1p0 h1p0 vss {1f*cscale}
 * wires local to this level
 Cw_vcm vcm vss {0.15f*cscale}
 Cw_padp padp vss {0.15f*cscale}
