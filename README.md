@@ -22,16 +22,19 @@ The design is told in `doc/architecture.md`.
  4 GHz phases -- clkdrv x4 ------+-- clkbuf x4 --> ck0..ck270: slices, errslice, demux   clkb, clkw    registers (APB4)
                                  |
                                  |  bias --20 uA--> ctle, summers 0..3
+                                 |  h1 code buffers, one set --16 rails--> the eight h1 networks
                                  |  codes from the logic's registers --> cd_* nets, static CMOS
 
- slice k:  summer(x - t2 D[n-2] - t3 D[n-3]) --> P StrongARM at +h1 (thrdac + trimdac) --+
-                                             --> N StrongARM at -h1 (thrdac + trimdac) --+--> mux-latch --> d[n]
+ slice k:  summer(x - t2 D[n-2] - t3 D[n-3]) --> P StrongARM at +h1 (h1 network + trimdac) --+
+                                             --> N StrongARM at -h1 (h1 network + trimdac) --+--> mux-latch --> d[n]
            sel of the mux-latch = d[n-1] from slice k-1, or forced (frc, fsel) in calibration
 ```
 
 Leaf blocks, one file each in `spice/`: `channel`, `term`, `bias`, `ctle`, `clkbuf`, `summer`,
-`strongarm`, `thrdac`, `trimdac`, `mux`, `demux`; the levels above are `slice.sp`, `errslice.sp` and
-`rx.sp`. The bias block makes the only reference current, and no ideal source sits in `spice/`.
+`strongarm`, `thrdac_network`, `thrdac_buffers`, `trimdac`, `mux`, `demux`; the levels above are
+`thrdac.sp` (a threshold network on a code-buffer set of its own, the error slicer's DAC), `slice.sp`,
+`errslice.sp` and `rx.sp`, which drives the eight h1 networks of the four slices from one code-buffer
+set. The bias block makes the only reference current, and no ideal source sits in `spice/`.
 Behavioural twins with the same ports are in `spice/behav/`, for designing only.
 
 ## Results

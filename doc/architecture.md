@@ -32,10 +32,11 @@ in `doc/datasheet.md`, generated from the sign-off run.
  4 GHz phases -- clkdrv x4 ------+-- clkbuf x4 --> ck0..ck270: slices, errslice, demux   clkb, clkw    registers (APB4)
                                  |
                                  |  bias --20 uA--> ctle, summers 0..3
+                                 |  h1 code buffers, one set --16 rails--> the eight h1 networks
                                  |  codes from the logic's registers --> cd_* nets, static CMOS
 
- slice k:  summer(x - t2 D[n-2] - t3 D[n-3]) --> P StrongARM at +h1 (thrdac + trimdac) --+
-                                             --> N StrongARM at -h1 (thrdac + trimdac) --+--> mux-latch --> d[n]
+ slice k:  summer(x - t2 D[n-2] - t3 D[n-3]) --> P StrongARM at +h1 (h1 network + trimdac) --+
+                                             --> N StrongARM at -h1 (h1 network + trimdac) --+--> mux-latch --> d[n]
            sel of the mux-latch = d[n-1] from slice k-1, or forced (frc, fsel) in calibration
 ```
 
@@ -48,9 +49,9 @@ global nets `cd_<code>`, because ngspice 45 connects a subcircuit's ports wrongl
 
 ## Blocks
 
-Each leaf block has one file in `spice/`, and `slice.sp`, `errslice.sp` and `rx.sp` are the levels
-above. Each leaf block has a behavioural twin with the same ports in `spice/behav/`, used only while
-designing. Device counts are the netlists' BSIM-CMG instances.
+Each leaf block has one file in `spice/`, and `thrdac.sp`, `slice.sp`, `errslice.sp` and `rx.sp` are the
+levels above. Each leaf block has a behavioural twin with the same ports in `spice/behav/`, used only
+while designing. Device counts are the netlists' BSIM-CMG instances.
 
 | block | file | devices | what it is |
 |---|---|---|---|
@@ -61,21 +62,24 @@ designing. Device counts are the netlists' BSIM-CMG instances.
 | clkbuf | `clkbuf.sp` | 4 | two slvt inverters, one buffer a phase |
 | summer | `summer.sp` | 53 | resistor-loaded lvt pair with two sign-magnitude tap DACs, its own reference and a common-mode servo |
 | strongarm | `strongarm.sp` | 23 | StrongARM with a threshold pair (gain k = 1.5) and an SR latch that holds through reset |
-| thrdac | `thrdac.sp` | 33 | resistive sign-magnitude threshold DAC, 8 bits, code bits buffered |
+| thrdac_network | `thrdac_network.sp` | 5 | one StrongARM's threshold network: resistive sign-magnitude, 8 bits on code rails, sign switches, 40 fF holds |
+| thrdac_buffers | `thrdac_buffers.sp` | 28 | code buffers of the threshold DACs, one set sized for the networks on its rails (param `networks`) |
 | trimdac | `trimdac.sp` | 21 | the same mechanism at a tenth of the conductance, sign and 6 bits |
 | mux | `mux.sp` | 26 | speculative mux-latch with force inputs |
 | demux | `demux.sp` | 214 | 4:8 demux from one latch cell, byte clock clkb and word clock clkw |
-| slice | `slice.sp` | | a summer, the P and N StrongARMs with their DACs, and a mux-latch |
-| errslice | `errslice.sp` | | the error StrongARM with an 8-bit thrdac and a trimdac |
-| rx | `rx.sp` | about 1,280 | term, CTLE, bias, four clock buffers, four slices, the error slicer and the demux |
+| thrdac | `thrdac.sp` | 33 | a threshold network on a code-buffer set of its own (the error slicer's DAC) |
+| slice | `slice.sp` | 177 | a summer, the P and N StrongARMs with their h1 networks (on rx's h1 rails) and trimdacs, and a mux-latch |
+| errslice | `errslice.sp` | 77 | the error StrongARM with an 8-bit thrdac and a trimdac |
+| rx | `rx.sp` | 1,082 | term, CTLE, bias, four clock buffers, the h1 code buffers, four slices, the error slicer and the demux |
 
 ### Supplies, bias and passives
 
 One supply, vdd, feeds the whole receiver. The bias block pushes 20 uA nominal into the `iref` pin of
 the CTLE and of each summer. Both blocks use it only as the tail of a common-mode servo, so their own
 currents follow their loops, not the reference. The current spreads from 14.7 to 26.9 uA over the corners,
-mostly with rscale (`doc/notes/bias.md`, blocks bench on commit 14cb794). thrdac and trimdac are resistor
-networks with a ratio to vdd and need no bias, so the levels above tie their `iref` pins to vss.
+mostly with rscale (`doc/notes/bias.md`, blocks bench on commit 14cb794). The threshold networks and
+trimdac are resistor networks with a ratio to vdd and need no bias, so the levels above tie the DACs'
+`iref` pins to vss.
 
 Every on-die resistor is written `{R*rscale}` and every on-die capacitor and wire `{C*cscale}`. Every net
 inside a block carries 0.15 fF of wire, times `pair_wire` inside the speculative StrongARMs and muxes.
@@ -150,24 +154,29 @@ at ss_hot, within the 23 ps that the tap-2 loop allows it.
 | `inp`, `inn` | in | the summer's outputs, behind 1.2 kohm x rscale a side |
 | `clk` | in | its phase from the clock buffer; evaluates while high, resets while low |
 | `outp`, `outn` | out | SR latch outputs, full swing, held while clk is low; outp = 1 when `inp - inn > k (thp - thn) + offset` |
-| `thp`, `thn` | in | threshold nodes from thrdac and trimdac, common mode 5/7 vdd |
+| `thp`, `thn` | in | threshold nodes from a threshold network and trimdac, common mode 5/7 vdd |
 | `vdd`, `vss` | supply | |
 | param `wire` | | `pair_wire` for the speculative pairs, 1 for the error slicer |
 
 Clock to SR output with 10 mV at the input is 25.2 ps at tt and 33.7 ps at ss_hot, against 40 ps. The
 aperture sits 2.1 to 4.3 ps after the clock's 50 % point.
 
-**thrdac and trimdac** (`doc/notes/slicer.md`, round 3)
+**Threshold DAC (thrdac_network, thrdac_buffers) and trimdac** (`doc/notes/slicer.md`, rounds 3 and 4)
 
 | port | dir | level |
 |---|---|---|
-| `s` | in | sign: thp - thn positive for s = 0 |
-| `b7..b0` (thrdac), `b5..b0` (trimdac) | in | magnitude, each bit buffered inside on gates only |
-| `iref` | in | not used; tied to vss by the level above |
-| `thp`, `thn` | out | 5/7 vdd +- code x U/2; thrdac behind 9 kohm x rscale with U = 1.879e-3 vdd, trimdac behind 76 kohm x rscale with 0.893e-3 vdd |
+| `s` | in | sign (network, trimdac): thp - thn positive for s = 0 |
+| `b7..b0` (thrdac_buffers, thrdac), `b5..b0` (trimdac) | in | magnitude, gates only |
+| `p7..p0`, `o7..o0` | out of thrdac_buffers, in to thrdac_network | the code's rails: p_j at b_j's level, o_j its complement |
+| `iref` (thrdac, trimdac) | in | not used; tied to vss by the level above |
+| `thp`, `thn` | out | 5/7 vdd +- code x U/2; the network behind 9 kohm x rscale with U = 1.879e-3 vdd, trimdac behind 76 kohm x rscale with 0.893e-3 vdd |
 | `vdd`, `vss` | supply | |
+| param `networks` (thrdac_buffers) | | the networks on its rails: fins times networks, pull-ups over it |
 
-Both DACs drive the same nodes, which add their steps. At the slicer input the h1 step is 1.96 to
+The buffers scale with `networks`, so each network sees the on-resistance of a set of its own (0.1 to
+0.15 % of its largest resistors). rx has one set for the eight h1 networks, bits 7 and 6 tied to vss;
+the error slicer's thrdac (`thrdac.sp`) is a network on a set of its own. Both DACs of a slicer drive
+the same nodes, which add their steps. At the slicer input the h1 step is 1.96 to
 2.29 mV, and h1 reaches 123.9 to 144.6 mV at code 63. The error threshold reaches 482.8 to 579.9 mV at
 code 255, and the trim 59.3 to 66.8 mV each way.
 
@@ -209,9 +218,11 @@ speculative slicers' trims).
 
 A StrongARM decides against `k (thp - thn)` with k = 1.5, the fin ratio of its threshold pair to its
 main pair. The threshold DACs hold thp and thn at the summer's common mode, 5/7 vdd, because k moves with
-the common-mode difference between the two pairs. In slice k the P StrongARM's thrdac takes sign 0 and
-the N StrongARM's sign 1 at the same 6-bit h1 code, so the pair sits at +h1 and -h1. The error slicer's
-thrdac takes the signed 8-bit error threshold T in the same unit, so one code is one voltage in both.
+the common-mode difference between the two pairs. In slice k the P StrongARM's threshold network takes
+sign 0 and the N StrongARM's sign 1, both on the rails of rx's one set of h1 code buffers, so the pair
+sits at +h1 and -h1 of the same 6-bit h1 code. The error slicer's thrdac, the same network on a buffer set
+of its own, takes the signed 8-bit error threshold T in the same unit, so one code is one voltage in
+both.
 Every slicer has its own trimdac.
 
 The mux-latch of slice k gives `d[n] = d[n-1] ? P : N`, with d[n-1] from slice k-1. It is transparent
@@ -382,7 +393,9 @@ That whole run took 247 CPU-minutes and 54 minutes of wall on 8 cores (the spec 
 benches side by side, the faults 24 minutes one after another), against the 200 CPU-minutes that keep CI
 within 120 minutes on two cores and the 40 minutes of wall on 8 (design review R11 and C5; open, in
 `signoff/pending`). The six lanes are most of it, and the lane's transient is the lever: about 14 of its
-17 CPU-minutes, most of it in loading the matrix for about 1,280 devices.
+17 CPU-minutes, most of it in loading the matrix for its devices. Since the eight h1 networks share one
+code-buffer set the rx has 1,082 devices, not 1,278, and the transient at tt takes 7 to 13 % less CPU
+(`doc/notes/slicer.md`, round 4; the table above predates it).
 
 ## Layout of the project
 

@@ -513,7 +513,7 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
    5/7 vdd by a resistor ratio: thr_cm_v 0.4744 to 0.5246 V over the corners (`meas_slicer.py`, item 2).
 4. **With fixed currents the error DAC's top code did not fit.** Cause: the step went as R, so h1's LSB
    at R x0.8 asked for more swing at R x1.2 than the nodes have. Fix: round 1 a servo made the unit go as
-   1/R; now the step is a resistor ratio times vdd (U = 1.879e-3 vdd, spice/thrdac.sp): err_thr_max_mv
+   1/R; now the step is a resistor ratio times vdd (U = 1.879e-3 vdd, spice/thrdac_network.sp): err_thr_max_mv
    437.9 to 483.3 over the corners, target >= 300 (`meas_slicer.py`, item 2).
 5. **The first current-cell DACs gave a large offset under mismatch.** Cause: undegenerated
    subthreshold cells. Fix: round 1 source degeneration; now no current cells: the code-0 offset moves by
@@ -547,7 +547,7 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
     65 codes exact at every corner (`python3 benches/unaroll.py deck benches/slicer_dac.sp --corner C`).
 14. **b0's step came out long when its pull-up was taken out of its resistor.** Cause: b0's path to the
     rails was then R through the pull-up but 0.9 R through the nmos. Fix: the R/10 pull-up in series and
-    the resistor at full value; b0's step is 1.3 % of an LSB short by design (spice/thrdac.sp).
+    the resistor at full value; b0's step is 1.3 % of an LSB short by design (spice/thrdac_buffers.sp).
 15. **A figure line split in two** ("no figure thn_24", a twin run at ff_cold). Cause: an ngspice note on
     stderr landed inside a figure line while the runner merged the two streams. Fix: slicer_dac.sp
     echoes every figure after the last operating point, and benches/spicerun.py now reads stdout and
@@ -584,6 +584,20 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
     rscale; at code 0 all of a's bits are low and all of b's high, so the two errors add (5/7 and 2/7 of
     them) instead of one. Fix: four times the fins in the CMOS stages (b7: 64/96): 0.06 and 0.27 mV
     (build/dev/slicer/dac2-C); the worst h1_zero over the corners is now 0.50 mV (ss_hot_rlo).
+21. **The eight h1 DACs' code buffers were 15 % of the lane's devices.** Each h1 thrdac (two a slice)
+    buffered its six code bits itself: 28 of its 33 devices, static in service, the same code in all
+    eight, and each costs the lane's matrix loading at every Newton iteration (Lane and benches, item
+    6). Fix: the DAC split at its rails into `thrdac_network` (5 devices, one a StrongARM) and
+    `thrdac_buffers` (28, its fins and pull-ups scaled by `networks`, so each network sees the
+    on-resistance of a set of its own); rx.sp drives the eight h1 networks from one set, and the error
+    slicer's thrdac (`thrdac.sp`) keeps a set of its own. rx 1,278 -> 1,082 devices. The h1, error
+    threshold and trim figures moved by at most 0.03 mV at tt and ss_hot_rlo, train_cycles and
+    eye_width_ui not at all, nor the lane's eye, errors and energy; the lane's transient took 7 to 13 %
+    less CPU (812 s against 874 and 932, two pairs of `python3 benches/unaroll.py lane --corner tt` on
+    commits 654065f and 6bdea7b, build/dev/{base,new}-lane{,2}-tt). What the shared rails cost: a route
+    budget of 10 ohm on the two tied-off bits' rails, which carry up to 77 uA (0.25 mV at the nodes
+    with the others' 100 ohm), and 0.3 uV of kickback from one network to another
+    (spice/thrdac_buffers.sp; doc/notes/slicer.md, round 4).
 
 ## Digital blocks (mux-latch, demux, clock buffers)
 

@@ -12,15 +12,15 @@ results; results name their runs in the datasheet and the blocks' notes.
   diode), each summer's at about 0.3 V (slvt diode); the bias block's outputs need 0.2 V of
   drain-source or more, so a block's pin must stay under vdd - 0.2 V. The CTLE and the summers use the
   current only as the tail of their common-mode servos. thrdac and trimdac keep the port but need no
-  bias (resistor networks): the levels above tie it to vss.
+  bias (resistor networks): the levels above tie it to vss. thrdac_network and thrdac_buffers have none.
 - `bias` ports: `ictle isum0 isum1 isum2 isum3 vdd vss`, one output per block (doc/notes/bias.md).
   `slice` takes its summer's current on its port `iref`.
 - Code inputs (`c2..c0`, `cal`, `h2s`, `h2_4..h2_0`, `s`, `b7..b0`, `frc`, `fsel`, ...) are static CMOS
-  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). thrdac and
-  trimdac buffer every code bit on their own supply, so their code inputs see gates only and the
-  register's output resistance does not enter the threshold (the h1 rows are measured with 1 kohm in
-  series with every code pin). In benches a code at 1 is tied to the lane's vdd. At the rx level the
-  codes are the global nets `cd_<code>`.
+  levels: 0 V or `vdd`. Buses are written MSB first as separate ports (`b7 b6 ... b0`). Every code bit
+  of the threshold and trim DACs is buffered on the lane's supply (thrdac_buffers, trimdac), so the code
+  inputs see gates only and the register's output resistance does not enter the threshold (the h1 rows
+  are measured with 1 kohm in series with every code pin). In benches a code at 1 is tied to the lane's
+  vdd. At the rx level the codes are the global nets `cd_<code>`.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
   of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
 
@@ -29,15 +29,21 @@ results; results name their runs in the datasheet and the blocks' notes.
 | block | ports (in order) | notes |
 |---|---|---|
 | strongarm | `inp inn clk outp outn thp thn vdd vss` (param `wire`) | `outp`, `outn`: SR latch outputs, full swing, held while `clk` is low |
-| thrdac | `s b7 b6 b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | `s`: sign; `b7..b0`: magnitude; `iref` unused, 10 kohm to vss inside |
-| trimdac | `s b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | on the same `thp`/`thn` as thrdac; `iref` unused |
+| thrdac_network | `s o7..o0 p7..p0 thp thn vdd vss` | one StrongARM's threshold network: `s`: sign; `p7..p0` the magnitude's rails, `o7..o0` their complements, from thrdac_buffers; sign switches and 40 fF holds inside |
+| thrdac_buffers | `b7..b0 o7..o0 p7..p0 vdd vss` (param `networks`) | code buffers: `p_j` = `b_j`, `o_j` = not `b_j`, sized for `networks` networks on the rails |
+| thrdac (level) | `s b7 b6 b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | one network on a buffer set of its own (networks = 1), the error slicer's DAC; `s`: sign; `b7..b0`: magnitude; `iref` unused, 10 kohm to vss inside |
+| trimdac | `s b5 b4 b3 b2 b1 b0 iref thp thn vdd vss` | on the same `thp`/`thn` as thrdac_network; `iref` unused |
 | mux | `dp dn sel frc fsel clk d db vdd vss` (param `wire`) | `dp`/`dn` from the P and N SR latches, `sel` = previous slice's `d` |
 | demux | `d0 d1 d2 d3 e ck0 ck90 ck180 ck270 q7..q0 eq1 eq0 clkb clkw vdd vss` | `q0` carries the byte's first bit (sampled on ck0), `eq0` its error bit |
 | clkbuf | `ckin ckout vdd vss` | one per phase, non-inverting |
 
 The slicer's threshold and trim DACs drive `thp`/`thn` as 5/7 vdd +- code x U/2 behind 9 kohm x rscale
-(thrdac, U = 1.879e-3 vdd a code on the joined nodes) and 76 kohm x rscale (trimdac, Ut = 0.893e-3 vdd),
-in parallel. The mux is transparent while `clk` is high (the 2 UI after its slice's phase edge).
+(thrdac_network, U = 1.879e-3 vdd a code on the joined nodes) and 76 kohm x rscale (trimdac, Ut = 0.893e-3
+vdd), in parallel. A threshold network takes its code as rails, `p_j` at `b_j`'s level and `o_j` at its
+complement, from a set of code buffers that can serve several networks: the buffers' fins grow and their
+pull-ups shrink with `networks`, so each network sees the same on-resistance, 0.1 to 0.15 % of its
+largest resistors. rx has one set for the eight h1 networks; the error slicer's thrdac has its own.
+The mux is transparent while `clk` is high (the 2 UI after its slice's phase edge).
 
 ## The levels above: slice, errslice and rx
 
@@ -52,7 +58,7 @@ mux-latch passes one of them on, chosen by d[n-1] from the previous slice or for
 | `sel` | d of the previous slice | in the previous slice |
 | `d db` | this slice's decision and its complement, from the mux-latch | here: 1 fF*cscale*pair_wire |
 | `d2 d2b d3 d3b` | the decisions of slices k-2 and k-3, for taps 2 and 3 | in their own slices |
-| `h1_5..h1_0` | h1 magnitude; P's thrdac takes sign 0 (+h1), N's sign 1 (-h1) | none (static) |
+| `h1o7..h1o0`, `h1p7..h1p0` | the h1 rails from rx's h1 buffers; P's network takes sign 0 (+h1), N's sign 1 (-h1) | in rx.sp |
 | `tps tp5..tp0`, `tns tn5..tn0` | offset trims of P and of N, sign and 6 bits | none |
 | `h2s h2_4..h2_0`, `h3s h3_4..h3_0` | tap codes, shared by the four slices | none |
 | `frc fsel` | mux force: frc = 1 gives d = fsel ? P : N | none |
@@ -61,13 +67,13 @@ mux-latch passes one of them on, chosen by d[n-1] from the previous slice or for
 | `vdd vss` | supply | |
 
 Inside the slice, nets between its blocks carry 0.15 fF*cscale, and the speculative pair's outputs into
-the mux carry that times pair_wire. The DACs' iref ports are tied to vss.
+the mux carry that times pair_wire. The trimdacs' iref ports are tied to vss.
 
-**errslice** (`spice/errslice.sp`) is the error slicer: a StrongARM on its own branch of summer 0's output,
-sampling on phase 0 with slice 0, at the error threshold T of an 8-bit thrdac (the same unit and
-mechanism as h1, so one code is one voltage in both) plus its own trimdac. Its SR latch holds e until the
-next phase-0 decision, and the demux captures e 2 UI after its sample. It is not a speculative pair, so
-its StrongARM keeps wire = 1.
+**errslice** (`spice/errslice.sp`) is the error slicer: a StrongARM on its own branch of summer 0's
+output, sampling on phase 0 with slice 0, at the error threshold T of an 8-bit thrdac (the same network
+as h1's on a code-buffer set of its own, so one code is one voltage in both) plus its own trimdac. Its SR
+latch holds e until the next phase-0 decision, and the demux captures e 2 UI after its sample. It is not
+a speculative pair, so its StrongARM keeps wire = 1.
 
 | port | meaning | wire |
 |---|---|---|
@@ -79,7 +85,9 @@ its StrongARM keeps wire = 1.
 | `vdd vss` | supply | |
 
 **rx** (`spice/rx.sp`) is the receiver from the pads to the demux's outputs: term, CTLE, bias, four clock
-buffers, four slices, the error slicer and the demux. Slice k samples on its phase; its mux selects with
+buffers, the h1 code buffers, four slices, the error slicer and the demux. The h1 code buffers
+(thrdac_buffers with networks = 8, bits 7 and 6 tied to vss) take `cd_h1_5..cd_h1_0` and drive the 16
+h1 rails that all four slices take. Slice k samples on its phase; its mux selects with
 d[n-1] from slice k-1, and its summer takes tap 2 from slice k-2 and tap 3 from slice k-3 (that is, k+1).
 
 | port | meaning |
@@ -97,15 +105,16 @@ vdd (`benches/rxdeck.py`).
 | nets | code |
 |---|---|
 | `cd_c2..cd_c0`, `cd_cal` | CTLE code and calibration switch |
-| `cd_h1_5..cd_h1_0` | h1 magnitude, all four slices |
+| `cd_h1_5..cd_h1_0` | h1 magnitude, into rx's h1 code buffers |
 | `cd_h2s cd_h2_4..cd_h2_0`, `cd_h3s cd_h3_4..cd_h3_0` | taps 2 and 3 |
 | `cd_frc cd_fsel` | mux force (calibration) |
 | `cd_ts cd_t7..cd_t0`, `cd_trs cd_tr5..cd_tr0` | error threshold and the error slicer's trim |
 | `cd_sKps cd_sKp5..cd_sKp0`, `cd_sKns cd_sKn5..cd_sKn0` | trims of slice K's P and N slicers |
 
 In rx.sp the nets that cross between slices (the CTLE's output, the buffered phases, summer 0's branch to
-the error slicer, the bias lines) carry 1 fF*cscale, the decision nets carry theirs in slice.sp, and the
-nets local to this level (pads, vcm) 0.15 fF*cscale. The code nets are static levels and carry no wire.
+the error slicer, the bias lines, the h1 rails) carry 1 fF*cscale, the decision nets carry theirs in
+slice.sp, and the nets local to this level (pads, vcm) 0.15 fF*cscale. The code nets are static levels
+and carry no wire.
 
 ## Junction geometry
 The ASAP7 cards give a transistor's drain and source junction capacitance only through its instance
@@ -121,7 +130,9 @@ its two long sides as perimeter:
 
 At 0.35 V of reverse bias this gives about 0.03 fF a fin on each of drain and source (a 300-fin device
 about 9 fF), almost all of it sidewall. `benches/junction.py` checks every instance against the rule
-(`make test`) and writes it under a new one (`--write`).
+(`make test`) and writes it under a new one (`--write`). A fin count that is an expression of a
+subcircuit parameter (`nfin={64*networks}`) carries the rule as expressions of the same parameter
+(`asej={64*networks*8.91e-16}` and so on).
 
 ## Passives and wire loads
 - Every on-die resistor is written `{R*rscale}`, every on-die capacitor `{C*cscale}`.
@@ -139,17 +150,17 @@ about 9 fF), almost all of it sidewall. `benches/junction.py` checks every insta
 | vcm | term (on-die divider, decoupled) -> ctle | 5/7 vdd, the CTLE's input common mode and its output common mode's target |
 | ctle outp/outn | ctle -> four summers | common mode held at vcm by the CTLE's servo (within 3 mV); the summers' input window is 0.45 to 0.55 V |
 | summer outp/outn | summer -> its two StrongARMs (summer 0: and the error StrongARM) | common mode held at 5/7 vdd by the summer's servo (within 1 mV); cursor 100 to 150 mV |
-| thp/thn | thrdac + trimdac -> one StrongARM | common mode near the summer output's; see below |
+| thp/thn | thrdac_network + trimdac -> one StrongARM | common mode near the summer output's; see below |
 | d/db, outp/outn of strongarm | CMOS | full swing |
 
 ## Senses
 - StrongARM: `outp` goes high when `(inp - inn) > thr`, with `thr = k * (thp - thn) + offset`; `outn`
   is its complement. Rising `clk` starts a decision; the SR latch holds it while `clk` is low.
-- thrdac: `thp - thn` is positive for `s = 0` and grows with the code `b7..b0` (linear to the top code):
-  5/7 vdd +- code * U/2 behind 9 kohm*rscale, U = 1.879e-3 * vdd, from resistor networks driven by the
-  code inputs. trimdac has the same form behind 76 kohm*rscale; both drive the same thp/thn nodes, whose
-  voltage is the sum. Sign + 6 bits (trim) and the 6 low bits (h1) or all 8 bits (error threshold) of the
-  same unit.
+- thrdac_network (and thrdac): `thp - thn` is positive for `s = 0` and grows with the code on its rails,
+  `b7..b0` (linear to the top code): 5/7 vdd +- code * U/2 behind 9 kohm*rscale, U = 1.879e-3 * vdd, from
+  resistor networks driven by the buffered code. trimdac has the same form behind 76 kohm*rscale; both
+  drive the same thp/thn nodes, whose voltage is the sum. Sign + 6 bits (trim) and the 6 low bits (h1) or
+  all 8 bits (error threshold) of the same unit.
 - summer: `outp - outn = A * (inp - inn) - t2 * D2 - t3 * D3`, where `D = +1` when `d = vdd`, `db = 0`,
   and `t = (+1 for sign 0, -1 for sign 1) * code * LSB`.
 - mux: `d = frc ? (fsel ? dp : dn) : (sel ? dp : dn)`, transparent while `clk` is high (the 2 UI after

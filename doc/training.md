@@ -416,7 +416,7 @@ bits are about 3 of the 51 samples of a level in a window, and with the dead zon
 The mismatch bench (not built) trims every slicer by the rule of `trim_search` above. Its other rules:
 
 - `delvtrand` at 12 mV / sqrt(nfin) sigma on every transistor of the CTLE, summers and slicers and of
-  thrdac and trimdac, with fixed seeds.
+  the threshold DACs (networks and code buffers) and trimdac, with fixed seeds.
 - After trimming at h1 = 0, each slicer's threshold error is also measured at its trained h1 code (the
   lane's h1 code at that corner) and held to the same 8 mV as the offset row; the bench prints it as
   `thr_err_trained_mv`.

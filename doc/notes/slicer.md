@@ -1,10 +1,11 @@
 # Slicer notes: StrongARM, threshold DAC, trim DAC
 
-Blocks: `spice/strongarm.sp`, `spice/thrdac.sp`, `spice/trimdac.sp`; twins in `spice/behav/`; benches
-`benches/slicer_dac.sp`, `slicer_trip.sp`, `slicer_clkq.sp`, `slicer_aperture.sp`, the script
-`benches/meas_slicer.py` (`measure`, `h1_table`, `aperture`, `clk_q`) and `benches/plot_slicer.py`
-(`doc/plots/slicer_h1.png`). Ports are in `doc/interfaces.md`; the reason for each size stands beside
-the device in the netlists.
+Blocks: `spice/strongarm.sp`, `spice/thrdac_network.sp`, `spice/thrdac_buffers.sp`, `spice/trimdac.sp`,
+and the level `spice/thrdac.sp` (one network on a buffer set of its own); twins in `spice/behav/`;
+benches `benches/slicer_dac.sp`, `errslice_dac.sp`, `slicer_trip.sp`, `slicer_clkq.sp`,
+`slicer_aperture.sp`, the script `benches/meas_slicer.py` (`measure`, `h1_table`, `aperture`, `clk_q`)
+and `benches/plot_slicer.py` (`doc/plots/slicer_h1.png`). Ports are in `doc/interfaces.md`; the reason
+for each size stands beside the device in the netlists.
 
 ## Design
 
@@ -39,7 +40,12 @@ for a 10 mV input, with the slice's loads (the mux-latch's 5/5-fin input inverte
 slice's wires). Every net inside carries 0.15 fF*cscale*wire: wire = pair_wire for the speculative
 pairs, 1 for the error slicer. The input, threshold and clock wires are in the levels above.
 
-### thrdac (33 devices)
+### Threshold DAC: thrdac_network (5 devices) and thrdac_buffers (28)
+
+The DAC is two blocks, split at its code rails (round 4, below): the network, the part that each
+StrongARM needs its own of, and the code buffers, which one set can serve for many networks. thrdac.sp
+joins one network to a buffer set of its own (33 devices), the error slicer's DAC; rx.sp drives the
+eight h1 networks from one set. What follows holds for either.
 
 thp - thn = +-(code x U), positive for s = 0, code = b7..b0, U = 1.879e-3 vdd on the nodes it shares
 with trimdac (1.25 to 1.38 mV over the corners): a ratio of resistors times vdd, so U follows neither
@@ -54,10 +60,13 @@ and the transistors only connect resistors to vdd or vss, so their threshold mis
 levels only through on-resistances of 0.1 to 0.6 % of the resistors. Four lvt PMOS switches (24 fins)
 send a to thp and b to thn for s = 0, the other way for s = 1; they add 0.45 kohm (0.65 kohm at ss
 105 C). 40 fF on each of thp and thn hold them against the kickback and set their kT/C noise (0.7 mV
-rms at the slicer input). iref is not used; a 10 kohm resistor keeps the port defined.
+rms at the slicer input). Network and switches are thrdac_network; thrdac.sp keeps an iref port, not
+used, which a 10 kohm resistor keeps defined.
 
-Code buffers. Each code input drives only gates: stage 1 (o_j = !b_j) drives node b's resistor and
-stage 2 (p_j = b_j) node a's. b7..b3 have CMOS stages in both places, b2..b0 an nmos with a pull-up of
+Code buffers (thrdac_buffers). Each code input drives only gates: stage 1 (o_j = !b_j) drives node b's
+resistor and stage 2 (p_j = b_j) node a's, of every network on the rails; with `networks` networks every
+fin count is that many times and every pull-up that many times smaller, so each network sees what a set
+of its own would give it. b7..b3 have CMOS stages in both places, b2..b0 an nmos with a pull-up of
 R_j/10 as stage 2 (b0 as stage 1 too), which saves a device a bit at 0.8 to 3.3 uA while its nmos is on
 and makes each of these steps about 1.3 % short of its weight; the larger bits would draw 6 to 105 uA,
 so they keep CMOS. The CMOS stages have 4 times the round-2 fins (b7: 64/96), because node a now sits
@@ -77,6 +86,129 @@ stages, b3 and b2 an nmos with an R_j/10 pull-up as stage 2, b1 and b0 one such 
 Why voltage mode, PMOS switches and these limits: see round 2 below (current steering needs three
 devices a bit before reference and sign; an nmos switch is off at the top error codes; node a reaches
 0.983 vdd at code 255 and the trim needs 9.5 % of the nodes' conductance).
+
+## Round 4: one code driver for the eight h1 networks
+
+The lane's transient is almost all BSIM-CMG matrix loading, which a static device costs at every Newton
+iteration as a switching one does (`doc/design-notes.md`, Lane and benches, item 6). Each of the eight
+h1 thrdacs (two a slice) carried its own code buffers, 28 of its 33 devices, all static in service,
+though all eight take the same six code bits (bits 7 and 6 tied to vss) and differ only in their sign
+pin. So the DAC is split at its rails:
+
+| block | devices | what | where |
+|---|---|---|---|
+| `thrdac_network` | 5 | node a's and node b's resistors, the sign inverter and the four PMOS switches, the 40 fF holds: the part each StrongARM needs its own of | two a slice (slice.sp); one in thrdac.sp |
+| `thrdac_buffers` | 28 | the two stages a bit; param `networks`: fins times it, pull-ups over it, so each network sees the on-resistance of a set of its own (0.1 to 0.15 % of the b7..b4 resistors, as before) | one in rx.sp (networks = 8, bits 7 and 6 tied to vss); one in thrdac.sp |
+| `thrdac` (level) | 33 | one network on a set of its own, same ports as before: the error slicer's DAC, with its own code T | errslice.sp (unchanged) |
+
+rx.sp holds the one h1 set; its 16 rails cross the four slices (1 fF*cscale each, as every net between
+slices), and slice.sp takes them in place of `h1_5..h1_0` (49 -> 59 ports). No netlist text is written
+twice: thrdac.sp is the two blocks and the wires on its rails. Devices (BSIM-CMG instances of the
+flattened netlists): rx 1,278 -> 1,082 (-196, 15 %), a slice 233 -> 177.
+
+### What the shared rails cost
+
+Scratch runs on commit 6bdea7b (callers in `build/dev/h1/scr`, not committed): `railcur.py C` (the h1
+path of `benches/slicer_dac.sp` with a 0 V sense source in each rail), `irdrop.py C 100 top|low` (the
+same with 100 ohm in the four tied-off rails or in the twelve others, all eight networks lumped at the
+route's far end), `kickvic.py tt 21` (the kick deck of slice 1 at h1 code 21 with a third network on its
+rails, the buffers sized for three, as a victim).
+
+| | tt | ss_hot_rlo | ff_cold |
+|---|---|---|---|
+| DC current of p7 / o7 (tied-off bit 7), codes 0 to 63 | 60 to 65 / 24 to 29 uA | 71 to 77 / 28 to 34 uA | not run |
+| largest current of a live rail | 15 uA | 18 uA | not run |
+| thp - thn moved by 100 ohm in the four tied-off rails, code 0 / 63 | +1.25 / +1.40 mV | +1.47 / +1.65 mV | +1.10 / +1.23 mV |
+| the same in the twelve live rails, code 0 | +0.08 mV | +0.10 mV | +0.07 mV |
+
+A route resistance shared by the eight networks moves every h1 threshold alike, P up and N down: an h1
+offset, which the trim (set at h1 code 0) takes out with the slicers' own offsets. Almost all of it is
+the two tied-off bits, whose rails sink up to 77 and 39 uA from the nodes a and source up to 34 and
+17 uA into the nodes b at ss_hot_rlo. Route budget (stated in spice/thrdac_buffers.sp; there is no
+layout): 10 ohm on the four tied-off rails, 100 ohm on the others, so at most 0.25 mV at the nodes and
+0.4 mV at the slicer input, with the networks lumped at the far end (spread along the route, about
+half). For scale: the rails'
+1 fF of wire is about 5 um of M4, 100 ohm at its 24 nm width (the kit's RC table in the ORFS asap7
+platform: 20.3 ohm/um, 0.19 fF/um), so the tied-off rails take ten times that width.
+
+Kickback: one slice's pair firing kicks its P network's thp by 8.8 mV and thp - thn by 1.2 mV peak to
+peak; the victim network's thp - thn moved by 0.3 uV peak to peak, the rails by 2 to 9 uV where a CMOS
+stage drives them and by 0.09 and 0.3 mV on p0 and p2 (high on their pull-ups), at tt. The kick reaches
+a rail through 66.68 kohm or more, and the rail's own impedance is the buffers' 10 to 300 ohm or a
+pull-up of R/10 over the networks.
+
+### The benches
+
+- `slicer_dac.sp` solves the h1 path as rx has it: the buffers (networks = 8, every code pin behind
+  1 kohm) with their rails' wire, the eight networks, slice 0's P and N networks with their trimdacs,
+  the other six each with its trimdac's DC form at trim 0 (5/7 vdd behind 76 kohm x rscale + 1.8 kohm;
+  with none at all the P slicer's code 63 moved by 3 uV). P and N come from one operating point a code
+  (64 points, not 129). `dac_idd_ua` is now one slicer's share: its network and trimdac, and an eighth
+  of the buffers.
+- The error DAC's levels (codes 64, 128, 192, 255) come from `errslice_dac.sp`, the error slicer as rx
+  has it, in place of a lone thrdac in slicer_dac.sp; `meas_slicer.run_dac` runs both decks, and
+  `err_table` uses the same run.
+- The kick deck (`meas_model.kick_deck`) puts its slice's two networks on a buffer set sized for two
+  (networks = 2), which gives them the rails' levels of rx's set with eight.
+- The twins split as the DAC did (Behavioural twins, below); wirecheck reads the new files.
+
+DC decks alone at tt (ngspice on the decks of the blocks runs below): slicer_dac 13.3 -> 15.5 CPU-s,
+errslice_dac 1.5 -> 2.2 CPU-s.
+
+### Results
+
+Before: commit 654065f; after: commit 6bdea7b. Blocks: `/usr/bin/time -v python3 benches/unaroll.py
+blocks --corner C --dir build/dev/{base,new}-blocks-C`; lane: `/usr/bin/time -v python3
+benches/unaroll.py lane --corner tt --dir build/dev/{base,new}-lane-tt` (before: from a clean copy of
+654065f in build/base). CPU is user plus system, on cores shared with other runs.
+
+| figure | tt before / after | ss_hot_rlo before / after |
+|---|---|---|
+| h1_zero_mv | 0.155 / 0.153 | 0.504 / 0.506 |
+| h1_max_mv | 134.033 / 134.033 | 123.901 / 123.901 |
+| h1_step_max_mv | 2.398 / 2.398 | 2.239 / 2.239 |
+| h1_step_min_mv | 2.029 / 2.030 | 1.883 / 1.883 |
+| err_thr_max_mv | 531.131 / 531.131 | 482.799 / 482.799 |
+| trim_range_mv | 62.807 / 62.792 | 59.406 / 59.380 |
+| dac_uw | 30.89 / 31.22 | 35.28 / 35.65 |
+| train_cycles | 4208 / 4208 | 3709 / 3709 |
+| eye_width_ui | 0.7592 / 0.7592 | 0.7545 / 0.7545 |
+| blocks bench CPU | 242.7 / 240.0 s | 246.1 / 249.5 s |
+
+The lane at tt, before / after; two pairs of runs, one after the other (build/dev/{base,new}-lane-tt)
+and side by side (build/dev/{base,new}-lane2-tt), since the cores are shared and the base lane's CPU
+moved by 9 % between its two runs:
+
+| figure | before | after |
+|---|---|---|
+| eye_inner_mv | 313.724 | 313.724 |
+| bit_errors (508 checked) | 0 | 0 |
+| model_err_pct | 5.12139 | 5.12148 |
+| energy_pj | 0.20022 | 0.20022 |
+| lane bench CPU, first pair / side by side | 1,148 / 1,251 s | 1,097 / 1,106 s |
+| its transient (ngspice's analysis time) | 873.7 / 931.5 s | 812.9 / 811.7 s |
+| of which matrix load | 766.9 / 817.2 s | 707.3 / 704.1 s |
+| transient iterations, time points | 54,501, 13,981 | 54,398, 13,978 |
+
+The transient is 7 to 13 % shorter and the bench 4 to 12 %; the lane's codes (CTLE 7, h1 8, h2 -4, h3
+-1, T 96) and every figure but model_err_pct's last digits are the same. The 196 devices saved 5.6 to
+10.6 us of matrix load a device and iteration (first pair, side by side), against 11 to 12 us for the
+deck's average device: on this machine's shared cores the two pairs do not tell whether a static
+device costs half as much as a switching one or as much.
+
+The h1 plot (`doc/plots/slicer_h1.png`) is redrawn on the h1 path as built: `python3
+benches/plot_slicer.py --dir build/dev/h1/plot --out doc/plots` on commit 6bdea7b, the five corners'
+`meas_slicer.py --table` runs two at a time. h1_zero_mv 0.153 / 0.287 / 0.506 / 0.191 / 0.159 at tt /
+ss_hot / ss_hot_rlo / ss_cold / ff_cold, h1_max_mv 123.9 to 144.6, steps 1.88 to 2.59 mV: round 3's
+figures within 0.01 mV.
+
+Other checks on commit 6bdea7b: the planted fault `r6_stuck_threshold_bit` still applies unchanged
+(errslice.sp and thrdac's ports did not change) and still fails its row: blocks bench at tt on a
+patched copy, train_flags 1 (cal_fail 256, adapt_fail 0, as in the CI run of commit 0009998), run
+folder build/dev/r6-blocks-tt. `signoff sim signoff/unaroll.toml ring --corner tt` (the new cells
+through signoff's netlist): ring_margin_ps 43.837, no error, as in Lane and benches item 23.
+`make checks` passes (junction geometry on 209 instances, wirecheck). Not run: the blocks bench at
+ss_hot, ss_cold and ff_cold, and the lane at any corner but tt.
 
 ## Round 3: junction geometry, buffered codes, real sources and loads
 
@@ -160,7 +292,7 @@ of an LSB; the N slicer's code 63 within 0.04 to 0.12 mV of the P slicer's mirro
 
 Plot (`doc/plots/slicer_h1.png`, the P slicer's table at the five corners): the outputs above copied to
 `build/dev/slicer/plot/res_C.txt`, then `python3 benches/plot_slicer.py --results
-build/dev/slicer/plot/res_tt.txt ... res_ff_cold.txt --out build/dev/slicer/plot`.
+build/dev/slicer/plot/res_tt.txt ... res_ff_cold.txt --out build/dev/slicer/plot` (redrawn in round 4).
 
 ## Round 2 (before the junction geometry)
 
@@ -262,10 +394,11 @@ rest < 0.7. StrongARM alone, 16 seeds: 13.7 mV rms at tt (worst 32.7), 14.6 mV r
 ## How the trip point is measured, and why so
 
 A full transient per trial with the DACs in it costs every static device at every time point. So:
-1. `slicer_dac.sp` solves both DACs at DC, one operating point per code (h1 codes 0..64, the error
-   codes, the N slicer's sign, trim +-63), with `.options noopiter reltol=1e-5` (failure 15).
+1. `slicer_dac.sp` solves the h1 path as rx has it at DC, one operating point per code (h1 codes 0..63,
+   the P and N slicers at once, and trim +-63), with `.options noopiter reltol=1e-5` (failure 15);
+   `errslice_dac.sp` solves the error slicer at the error codes (64, 128, 192, 255 and each bit alone).
 2. `slicer_trip.sp` clocks the StrongARM at 4 GHz with thp/thn at those levels behind the DACs' output
-   resistance (thrdac 9 kohm x rscale + 0.45 kohm in parallel with trimdac 76 kohm x rscale + 1.8 kohm)
+   resistance (network 9 kohm x rscale + 0.45 kohm in parallel with trimdac 76 kohm x rscale + 1.8 kohm)
    and 40 fF x cscale, and bisects a DC input, one clock cycle per trial, to 0.1 mV (8 trials over
    +-25.6 mV for h1 and trim points, 10 over +-102.4 mV for error codes). 10 points in one run. Both DACs
    are linear resistor networks, so this Thevenin form is exact but for the switches' bias dependence.
@@ -388,8 +521,9 @@ The twins keep their ports. Round 3 refitted the StrongARM twin's k (1.62) and o
 the tt figures above, not re-run against the transistors; the table below is round 2's.
 
 `spice/behav/strongarm.sp` (master-slave sampler at clk's 50 %, k = 1.52, 25 ps output RC, input
-capacitances estimated), `thrdac.sp` (5/7 vdd +- code x 2.1065e-3 vdd / 2 behind 9 kohm x rscale +
-0.45 kohm, 40 fF), `trimdac.sp` (5/7 vdd +- code x 8.2685e-3 vdd / 2 behind 76 kohm x rscale + 1.8 kohm).
+capacitances estimated), `thrdac.sp` (round 2; since round 4 `thrdac_network.sp` on
+`thrdac_buffers.sp`, below: 5/7 vdd +- code x 2.1065e-3 vdd / 2 behind 9 kohm x rscale + 0.45 kohm,
+40 fF), `trimdac.sp` (5/7 vdd +- code x 8.2685e-3 vdd / 2 behind 76 kohm x rscale + 1.8 kohm).
 Command: `UNAROLL_BEHAV=thrdac,trimdac,strongarm python3 benches/meas_slicer.py --corner C --aperture
 --dir build/dev/slicer/r2/behav_C`:
 
@@ -405,3 +539,11 @@ Command: `UNAROLL_BEHAV=thrdac,trimdac,strongarm python3 benches/meas_slicer.py 
 The twins have no offset, noise, metastability, leakage or corner dependence of k and clk-q, draw no
 current from the code inputs, and are linear to the top code (the transistor threshold compresses by
 8 to 11 % at code 255).
+
+Round 4 split the thrdac twin at its rails as the transistor DAC is split: `thrdac_buffers.sp` drives
+ideal rails (p_j at b_j's level, o_j its complement; `networks` taken, not used) and
+`thrdac_network.sp` reads the code from the rails p_j and gives the old twin's levels and impedance.
+`UNAROLL_BEHAV=thrdac_network,thrdac_buffers,trimdac,strongarm python3 benches/meas_slicer.py --corner tt
+--aperture --dir build/dev/h1/behav-tt` (commit 6bdea7b), twin / transistor (the blocks bench at tt on
+the same commit, below): h1_max_mv 134.2 / 134.0, h1_lsb_mv 2.129 / 2.128, err_thr_max_mv 543.1 / 531.1,
+trim_range_mv 63.8 / 62.8.
