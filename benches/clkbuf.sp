@@ -24,7 +24,8 @@ Vdd vdd 0 {vdd}
 Vcb vcb 0 {vdd}
 Vck vck 0 {vdd}
 Bg0 g0 0 V = vdd*clockfrom(time, 109p)
-Bg2 g2 0 V = vdd*(1-clockfrom(time, 109p))
+Vg2 g2_rest 0 {vdd}
+Bg2 g2 g2_rest V = -vdd*clockfrom(time, 109p)
 xd0 g0 ckin vck 0 clkdrv
 xd2 g2 ckin2 vck 0 clkdrv
 xcb ckin ck0 vcb 0 clkbuf

@@ -105,6 +105,9 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
     four phases low its toggle loops have no DC solution; in this state source stepping finds one).
     ck0 and ck90 rest low until the trough before their first rising crossing at least 80 ps into the run
     (clockfrom) and follow the waveform from then on; ck180 and ck270 are their complements throughout.
+    Each phase is its stopped level as a DC source with the waveform's move in series: with the whole
+    level in a B source, which source stepping does not scale, the operating point at ss_hot came out
+    unsettled and the lane spent 1,000 steps of under 0.1 ps in its first 80 ps (doc/design-notes.md).
     With t_rise0_ps None the phases stand still in that state (AC and pulse runs).
     The waveforms are B sources of time: PWL corners would be simulator breakpoints, and the steps that
     ngspice cuts after each one cost the lane a sixth of its transient (doc/design-notes.md).
@@ -128,8 +131,10 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
         r = (t_rise0_ps + (k % 2) * UI_PS) % period
         if r < period / 4 + 2 * CLK_EDGE_1090_PS + 1:
             r += period
-        wave = f"clockfrom(time, {r:.3f}p)"
-        out.append(f"B{prefix}{k} {gen} 0 V = vdd*" + (wave if k < 2 else f"(1-{wave})"))
+        # the stopped level as a DC source, which source stepping scales with the supplies while the
+        # operating point is found (a B source is not scaled), and the waveform's move riding on it
+        out.append(f"V{prefix}{k} {gen}_rest 0 {'0' if k < 2 else '{vdd}'}")
+        out.append(f"B{prefix}{k} {gen} {gen}_rest V = {'' if k < 2 else '-'}vdd*clockfrom(time, {r:.3f}p)")
     return "\n".join(out) + "\n"
 
 
