@@ -270,6 +270,13 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     "Timestep too small" at its stop time (a step of 1.25e-24 s after the last stored point at the stop
     time), at stop times of 2,748, 2,750, 2,751 and 2,752 ps, not at 2,750.5 ps; clkbuf.sp and the lane
     deck with the same clocks ended cleanly, and the cause is not found.
+    At ss_hot the first lane with B-source phases took 1,554 CPU-s (build/dev/lane-ss_hot, branch src):
+    76,654 Newton iterations, 364 rejected points and about 1,000 steps of under 0.1 ps in its first
+    80 ps, while its clocks still stood. Cause: source stepping, which found the operating point, scales
+    the DC sources but not a B source, so ck180 and ck270 stood at vdd while every supply ramped, and the
+    rx settled from an unsettled state. Fix: each phase is its stopped level as a DC source with the
+    waveform's move in series (a B source at 0 until the phase starts); the first 400 ps of the same deck
+    then took 110 points and 402 iterations.
 
 28. **The capture and ring benches stepped at 1 ps.** Both decks hold a few hundred transistors for 2.6
     to 2.8 ns, and their figures are edge times read by interpolation. At a 2 ps largest step
