@@ -2,7 +2,9 @@ ctle_ac: CTLE gain against frequency at every code, loaded by its four summers, 
 * The bench driver (50 ohm per side, AC coupled) drives the pads, so the gain is taken against the pad
 * voltage, at 10 MHz (the low-frequency gain, written dc), 4 and 8 GHz. The bias block feeds the CTLE
 * and the four summers through ammeters; each summer's output carries 2 fF*cscale for its StrongARMs.
-* Most of the run's cost is the operating point of the four summers, solved again at each code.
+* Each code's AC solves the operating point again. benches/meas_ctle.py runs the lines up to the code
+* loop alone first and gives this deck that solution as .nodeset starting guesses: from them Newton
+* converges at each code, where from its own start each took gmin stepping (1.3 s a code at tt).
 * Figures: ctle_peak_cK_db (8 GHz over 10 MHz, code K), ctle_dc_cK_db, ctle_g4_cK_db, ctle_peak_db (code
 * 7), ctle_cm_v, ctle_vcm_v, ctle_ma and ctle_mw (the CTLE's own supply; its iref comes from the bias
 * block on the summers' supply); at the operating point

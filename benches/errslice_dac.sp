@@ -5,11 +5,11 @@ Unaroll errslice at DC: its threshold nodes at code 0, at each bit of the thresh
 * sign 0: 0, 1, 2, 4, ... 128 (each bit alone) and 255. The threshold at any other code is the sum of the
 * bits' steps (meas_slicer.err_table); code 255 checks the sum.
 * Printed: dv_eK_mv = thp - thn in mV, for K in 0 1 2 4 8 16 32 64 128 255.
-* Convergence: as benches/slicer_dac.sp (straight to gmin stepping, reltol 1e-5).
+* Convergence: as benches/slicer_dac.sp (source stepping at every code, reltol 1e-5).
 .include header.spice
 .include cells.spice
 .include levels.spice
-.options noopiter reltol=1e-5
+.options reltol=1e-5
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd*5/7}
@@ -47,6 +47,7 @@ xe cm cm ck e eb ts t7 t6 t5 t4 t3 t2 t1 t0 trs tr5 tr4 tr3 tr2 tr1 tr0 vdd 0 er
 
 .control
 * figures echoed at the end (see benches/slicer_dac.sp)
+optran 0 0 1 0 0 0
 op
 let vh = v(vdd)
 set vhs = "$&vh"

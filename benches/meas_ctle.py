@@ -8,7 +8,9 @@
                                   (bias_ictle_ua, bias_isumK_ua), the summers' output common modes
                                   (summer_cmK_v, and summer_cm_err_mv, the largest distance from 5/7 vdd),
                                   and the servo tails' drain-source voltages (ctle_servo_vds_v,
-                                  summer_servo_vds_v, the least of the four summers).
+                                  summer_servo_vds_v, the least of the four summers). Two runs: the
+                                  deck's operating point alone (ctle_op), then the whole deck with that
+                                  solution as starting guesses (ctle_ac).
     measure_cal(corner, run_dir)  benches/ctle_cal.sp: design review R3. cal on, PRBS31 at 0.8 Vppd on
                                   the pads; returns cal_residual_mv (worst residual differential at the
                                   CTLE outputs), cal_residual_mean_mv, cal_open_mv (same bits, cal off)
@@ -23,6 +25,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spicerun as sr  # noqa: E402
 import prbs  # noqa: E402
+import rxdeck  # noqa: E402
 
 
 CODES = range(8)
@@ -44,8 +47,30 @@ def _pick(figs, names):
     return {k: figs[k] for k in names}
 
 
+# The deck's loop over the codes: its operating point runs first alone (ctle_op), and the whole deck then
+# starts each code's operating point from that solution (ctle_ac)
+CODE_LOOP = "foreach code 0 1 2 3 4 5 6 7"
+CODE_FIGS = ["ctle_peak_db"] + [f"ctle_{kind}_c{k}_db" for kind in ("peak", "dc", "g4") for k in CODES]
+OP_FIGS = [k for k in AC_FIGS if k not in CODE_FIGS]
+
+
 def measure(corner, run_dir):
-    figs = _pick(sr.run(sr.read_deck("benches/ctle_ac.sp"), run_dir, name="ctle_ac", expect=AC_FIGS), AC_FIGS)
+    text = sr.read_deck("benches/ctle_ac.sp")
+    head, loop, _ = text.partition(CODE_LOOP)
+    if not loop or text.count("\n.control\n") != 1:
+        raise sr.RunError("benches/ctle_ac.sp: no code loop or not one .control line")
+    raw = os.path.join(run_dir, "ctle_op.raw")
+    if os.path.exists(raw):                   # no stale solution can stand in for this run's
+        os.remove(raw)
+    op = head + 'set filetype=ascii\nwrite ctle_op.raw all\necho "ctle_op_done = 1"\n.endc\n.end\n'
+    figs = _pick(sr.run(op, run_dir, name="ctle_op", expect=OP_FIGS + ["ctle_op_done"]), OP_FIGS)
+    try:
+        guesses = rxdeck.nodesets_from_op(raw)
+    except (OSError, ValueError) as e:
+        raise sr.RunError(f"ctle_op: {e}")
+    codes = text.replace("\n.control\n", "\n" + guesses + ".control\n")
+    figs.update(_pick(sr.run(codes, run_dir, name="ctle_ac", expect=CODE_FIGS), CODE_FIGS))
+    figs = _pick(figs, AC_FIGS)
     # the summers' outputs against the StrongARMs' threshold common mode, 5/7 vdd (thrdac)
     figs["summer_cm_err_mv"] = max(abs(figs[f"summer_cm{k}_v"] - corner.vdd * 5 / 7) for k in range(4)) * 1e3
     return figs

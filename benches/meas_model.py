@@ -27,6 +27,10 @@ COMPRESSION_BITS = 36
 COMPRESSION_T_FIRST = 20.0     # ps: bit 0's leading boundary at the source
 COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
 COMPRESSION_TMAX_PS = 2.0      # 2 ps, half the lane's largest step: 4 ps moved rows on steep edges by up to 0.5 %
+# The transient's print step; ngspice's first step is a hundredth of it. At 1 ps, without the demux, Newton
+# failed over and over at the first steps (0.01 ps): 1562 iterations in the first 250 ps against 390 at 2 ps
+# (tt); rows moved by under 0.0002 mV (doc/design-notes.md).
+COMPRESSION_TSTEP_PS = 2.0
 COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: the eye's window and its spread
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000
@@ -50,10 +54,13 @@ def _compression_levels(bits):
     return [prbs.AMP_OC_SIDE if b else -prbs.AMP_OC_SIDE for b in bits] + [0.0]
 
 
-def compression_deck(code, guesses, t_stop, control):
-    """Driver, channel and the whole rx at the CTLE code (clocks stopped as in the lane's AC run, taps at
-    0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
-    reference; control after the operating point line."""
+def compression_deck(code, guesses, t_stop, control, levels=None):
+    """Driver, channel and the rx less its demux at the CTLE code (clocks stopped as in the lane's AC run,
+    taps at 0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
+    reference; control after the operating point line. With levels (an operating point of this deck,
+    rxdeck.op_levels), each StrongARM's threshold DACs are sources at the levels there (rxdeck.rx_front).
+    What stands still with the clocks and moves nothing the bench reads is left out: the demux, and the
+    DACs with their static codes, two fifths of the deck's devices."""
     pts = prbs.pwl_points(_compression_levels(prbs.prbs7(COMPRESSION_BITS)), COMPRESSION_T_FIRST)
     deck = _header(f"Unaroll model bench: the chain's compression on the lane's signal, CTLE code {code}")
     deck += (f"* the lane's first {COMPRESSION_BITS} PRBS7 bits at the lane's amplitude, then idle; "
@@ -62,7 +69,12 @@ def compression_deck(code, guesses, t_stop, control):
     deck += f"vsrcn bitn 0 {prbs._pwl_text([(t, -v) for t, v in pts])}\n"
     deck += "Vacp srcp bitp dc 0 ac 0.5\nVacn srcn bitn dc 0 ac -0.5\n"
     deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
-    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
+    texts = [sr.read_deck(f"spice/{c}.sp") for c in ("rx", "slice", "errslice")]
+    try:
+        deck += rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
+    except ValueError as e:
+        raise sr.RunError(str(e))
+    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources()
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
            sr.OPTRAN[0], "set wr_singlescale"] + control
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
@@ -83,9 +95,9 @@ def _linear(h, levels_pts, n):
 
 def compression(corner, run_dir, code=7, guesses=None):
     """The chain's compression as the lane's signal sees it at the slicer inputs. One ngspice session of
-    driver, channel and the whole rx at the CTLE code (clocks stopped, taps at 0): its AC from the bench
-    driver's sources to each summer output at the operating point, and a transient of the lane's first
-    COMPRESSION_BITS PRBS7 bits at the lane's amplitude. Rows (linear_mv, output_mv), one per slice, bit and
+    driver, channel and the rx less its demux at the CTLE code (clocks stopped, taps at 0): its AC from
+    the bench driver's sources to each summer output at the operating point, and a transient of the lane's
+    first COMPRESSION_BITS PRBS7 bits at the lane's amplitude. Rows (linear_mv, output_mv), one per slice, bit and
     offset: at each bit's sampling instant (its centre at the source plus the peak of the mean pulse over
     the four slices) and COMPRESSION_OFFSETS_PS around it, the same bits through the AC response (the
     model's linear sample, the chain's own gain) and the summer output of the transient, each less its
@@ -99,20 +111,27 @@ def compression(corner, run_dir, code=7, guesses=None):
     # The operating point in a session of its own, and the AC and transient from all of it: with the latch
     # guesses each analysis of a session searched by source stepping again, and from an operating point of
     # the rx alone (no channel nodes) the transient took 400 extra steps in its first 250 ps (233 CPU-s
-    # against 71 at tt).
+    # against 71 at tt). The first session has the threshold DACs; their outputs there are the levels of
+    # the sources that stand for them in the second.
     op = ["op", "set filetype=ascii", "write compression_op.raw all", 'echo "compression_op_done = 1"']
     if guesses is None:
         guesses = rxdeck.nodesets(corner.vdd, _cells(run_dir))
     sr.run(compression_deck(code, guesses, t_stop, op), run_dir, name="compression_op",
            expect=["compression_op_done"])
-    guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "compression_op.raw"))
+    raw = os.path.join(run_dir, "compression_op.raw")
+    try:
+        levels = rxdeck.op_levels(raw)
+        guesses = rxdeck.nodesets_from_op(raw)
+    except (OSError, ValueError) as e:
+        raise sr.RunError(f"compression_op: {e}")
     sums = [f"v(xrx.sum{k}p)-v(xrx.sum{k}n)" for k in range(4)]
     ctl = [f"ac lin {COMPRESSION_AC_N} {COMPRESSION_AC_DF:g} {COMPRESSION_AC_DF * COMPRESSION_AC_N:g}"]
     ctl += [f"let s{k} = {e}" for k, e in enumerate(sums)] + ["wrdata compression_ac.txt s0 s1 s2 s3"]
-    ctl += [f"tran 1p {t_stop:.1f}p 0 {COMPRESSION_TMAX_PS:g}p"]
+    ctl += [f"tran {COMPRESSION_TSTEP_PS:g}p {t_stop:.1f}p 0 {COMPRESSION_TMAX_PS:g}p"]
     ctl += [f"let y{k} = 1e3*({e})" for k, e in enumerate(sums)] + ["wrdata compression_tran.txt y0 y1 y2 y3"]
     ctl += ['echo "compression_done = 1"']
-    sr.run(compression_deck(code, guesses, t_stop, ctl), run_dir, name="compression", expect=["compression_done"])
+    sr.run(compression_deck(code, guesses, t_stop, ctl, levels), run_dir, name="compression",
+           expect=["compression_done"])
 
     # the AC: each summer output per 1 V differential at the bench driver's sources
     path = os.path.join(run_dir, "compression_ac.txt")
@@ -182,20 +201,23 @@ def _code_sources(levels):
     return "".join(f"Vcd_{k} cd_{k} 0 {'{vdd}' if v else '0'}\n" for k, v in levels.items())
 
 
-def kick_deck(codes, slice_, t_rise0, t_stop, vdd):
+def kick_deck(codes, slice_, t_rise0, t_stop, vdd, levels=None, guesses="", op_only=False):
     """One slice (summer, P and N StrongARMs with their DACs at the codes, mux-latch) on its own phase;
     slice 0 also with the error slicer and rx's 1 fF of wire on the summer's outputs. Input: a
     differential source behind the CTLE's output resistance at 5/7 vdd, the sum of a DC part (swept with
-    the clock stopped) and a PWL part (a level a cycle in the transient, 0 at the start)."""
+    the clock stopped) and a PWL part (a level a cycle in the transient, 0 at the start). op_only: the
+    operating point alone, written as kick_op.raw. With levels (that operating point's node voltages) the
+    threshold DACs, whose codes are static, are sources at their levels there (rxdeck.still_cells), as
+    the ring bench has them; guesses: .nodeset lines."""
     lv = rxdeck.code_levels(codes)
     deck = _header(f"Unaroll model bench: StrongARM kickback on summer {slice_}")
     deck += "Vdd vdd 0 {vdd}\n"
     deck += "* bias: the block as built, one output into the summer\n"
     deck += "xbias bx0 iref bx1 bx2 bx3 vdd 0 bias\nVbx0 bx0 0 0\nVbx1 bx1 0 0\nVbx2 bx2 0 0\nVbx3 bx3 0 0\n"
     deck += "Cw_iref iref 0 {1f*cscale}\n"
-    levels = " ".join(f"{t:.3f}p {v:.6g}" for t, v in _kick_pwl(t_rise0, t_stop))
+    pwl = " ".join(f"{t:.3f}p {v:.6g}" for t, v in _kick_pwl(t_rise0, t_stop))
     deck += "* the input: DC part vdc (swept), PWL part (the transient's levels), about 5/7 vdd\n"
-    deck += f"Vdc vx 0 dc 0\nVlev vin vx pwl({levels})\n"
+    deck += f"Vdc vx 0 dc 0\nVlev vin vx pwl({pwl})\n"
     deck += "Vcm cm 0 {vdd*5/7}\nEp sp cm vin 0 0.5\nEn sn cm vin 0 -0.5\n"
     deck += "Rsp sp inp {295*rscale}\nRsn sn inn {295*rscale}\n"
     deck += "Cw_inp inp 0 {1f*cscale}\nCw_inn inn 0 {1f*cscale}\n"
@@ -210,18 +232,35 @@ def kick_deck(codes, slice_, t_rise0, t_stop, vdd):
     names += ["h2s", "h2_4", "h2_3", "h2_2", "h2_1", "h2_0", "h3s", "h3_4", "h3_3", "h3_2", "h3_1", "h3_0",
               "frc", "fsel"]
     deck += _code_sources({n: lv[n] for n in names})
-    deck += ("xs inp inn ck sel d db d2 d2b d3 d3b " + " ".join(f"cd_{n}" for n in names) +
-             " sump sumn iref vdd 0 slice\n")
+    inst = {"xs": ("xs inp inn ck sel d db d2 d2b d3 d3b " + " ".join(f"cd_{n}" for n in names) +
+                   " sump sumn iref vdd 0 slice")}
     deck += "Cw_d d 0 {1f*cscale*pair_wire}\nCw_db db 0 {1f*cscale*pair_wire}\n"
     if k == 0:
         enames = ["ts", "t7", "t6", "t5", "t4", "t3", "t2", "t1", "t0", "trs", "tr5", "tr4", "tr3", "tr2",
                   "tr1", "tr0"]
         deck += _code_sources({n: lv[n] for n in enames})
         deck += "* the error slicer on summer 0, and rx's wire on summer 0's outputs\n"
-        deck += "xes sump sumn ck e eb " + " ".join(f"cd_{n}" for n in enames) + " vdd 0 errslice\n"
+        inst["xes"] = "xes sump sumn ck e eb " + " ".join(f"cd_{n}" for n in enames) + " vdd 0 errslice"
         deck += "Cw_sump sump 0 {1f*cscale}\nCw_sumn sumn 0 {1f*cscale}\n"
     lo, hi = KICK_LEVELS_MV[0], KICK_LEVELS_MV[-1]
     step = KICK_LEVELS_MV[1] - KICK_LEVELS_MV[0]
+    if levels is None:
+        deck += "".join(line + "\n" for line in inst.values())
+    else:
+        texts = [sr.read_deck(f"spice/{c}.sp") for c in ("slice", "errslice")]
+        dacs = rxdeck.dac_prefixes(*texts)
+        try:
+            deck += rxdeck.still_cells(*texts)
+            deck += "".join(rxdeck.still_line(line, levels, name) + "\n" for name, line in inst.items())
+        except ValueError as e:
+            raise sr.RunError(str(e))
+        left_out = [f"{name}.{d}." for name, line in inst.items() for d in dacs[line.split()[-1]]]
+        guesses = rxdeck.nodesets_without(guesses, left_out)
+    deck += guesses
+    if op_only:
+        ctl = ["set num_threads=1", sr.OPTRAN[0], "op", "set filetype=ascii", "write kick_op.raw all",
+               'echo "kick_op_done = 1"']
+        return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
     ctl = ["set num_threads=1", sr.OPTRAN[0],
            f"dc vdc {lo / 1e3:g} {hi / 1e3:g} {step / 1e3:g}", "let vs = 1e3*(v(sump)-v(sumn))",
            "set wr_singlescale", "wrdata kick_static.txt vs",
@@ -255,7 +294,18 @@ def kickback(corner, run_dir, codes, aperture_ps):
     out = []
     for k, stands_for in KICK_RUNS.items():
         d = sr.prepare(os.path.join(run_dir, f"s{k}"), corner)
-        sr.run(kick_deck(codes, k, t_rise0, t_stop, corner.vdd), d, name="kick", expect=["kick_done"])
+        # the operating point with the DACs, written; then the benches with the DACs as its levels
+        raw = os.path.join(d, "kick_op.raw")
+        if os.path.exists(raw):
+            os.remove(raw)
+        sr.run(kick_deck(codes, k, t_rise0, t_stop, corner.vdd, op_only=True), d, name="kick_op",
+               expect=["kick_op_done"])
+        try:
+            levels, guesses = rxdeck.op_levels(raw), rxdeck.nodesets_from_op(raw)
+        except (OSError, ValueError) as e:
+            raise sr.RunError(f"{d}/kick_op: {e}")
+        sr.run(kick_deck(codes, k, t_rise0, t_stop, corner.vdd, levels, guesses), d, name="kick",
+               expect=["kick_done"])
         static = np.loadtxt(os.path.join(d, "kick_static.txt"), ndmin=2)
         if static.shape != (len(KICK_LEVELS_MV), 2):
             raise sr.RunError(f"{d}/kick_static.txt: {static.shape}, not one row a level")

@@ -9,7 +9,9 @@ the pads at its operating point, it comes from smaller runs than one AC of the w
   rx_op           the whole rx behind the bench driver at code 7, clocks stopped and taps at 0 as in the
                   lane's pulse run: its operating point from the latch guesses (rxdeck.nodesets), written
   rx_ac<code>     the same rx at each code, from that operating point: its input impedance Zin and each
-                  summer output over the pads, H_k, on a grid of 30 points a decade
+                  summer output over the pads, H_k, on a grid of 30 points a decade. What stands still
+                  with the clocks is left out (the demux, and the threshold DACs as sources at rx_op's
+                  levels: rxdeck.rx_still); the pulses moved by under 4e-7 of their peak (doc/design-notes.md)
 
 so that the pads see Voc Zin / (Zin + Zout) and summer k that times H_k. Zin and H_k are smooth, and cubic
 interpolation from 30 points a decade to the lane's 50 MHz grid moves the pulse at the slicer inputs by
@@ -72,16 +74,25 @@ echo "channel_source_done = 1"
 """
 
 
-def rx_deck(code, guesses, optran, control, ac=True):
+def rx_deck(code, guesses, optran, control, ac=True, levels=None):
     """The rx at one CTLE code behind the bench driver, with ammeters into its pads; control runs first,
-    then (ac) the AC on RX_GRID written to rx_ac<code>.txt."""
+    then (ac) the AC on RX_GRID written to rx_ac<code>.txt. With levels (rx_op's node voltages), the rx
+    less what stands still with the clocks: the demux, and the threshold DACs as sources at their levels
+    (rxdeck.rx_still), half the devices."""
     deck = f"Unaroll rx AC at CTLE code {code}: pads to the slicer inputs, clocks stopped, taps at 0\n"
     deck += ".include header.spice\n.include cells.spice\n.include levels.spice\n"
     deck += "Vdd vdd 0 {vdd}\n"
     deck += "* the bench driver on the pads, 1 V differential AC; ammeters into the pads\n"
     deck += "Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac 0.5 180\nxdrv srcp srcn dp dn driver\n"
     deck += "Vip dp padp 0\nVin dn padn 0\n"
-    deck += rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
+    if levels is None:
+        deck += rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
+    else:
+        texts = [sr.read_deck(f"spice/{c}.sp") for c in ("rx", "slice", "errslice")]
+        try:
+            deck += rxdeck.clock_sources() + rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
+        except ValueError as e:
+            raise sr.RunError(str(e))
     ctl = ["set num_threads=1", "set wr_singlescale"]
     if optran:
         ctl += ["* operating point: the first of spicerun.OPTRAN (the runner tries the others if it fails)",
@@ -147,14 +158,20 @@ def measure(corner, run_dir, codes=CODES):
     # session would search again from zero.
     op = ["op", "set filetype=ascii", "write rx_op.raw all", 'echo "rx_op_done = 1"']
     sr.run(rx_deck(PEAK_CODE, latches, True, op, ac=False), run_dir, name="rx_op", expect=["rx_op_done"])
-    guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "rx_op.raw"))
+    try:
+        guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "rx_op.raw"))
+        levels = rxdeck.op_levels(os.path.join(run_dir, "rx_op.raw"))
+    except (OSError, ValueError) as e:
+        raise sr.RunError(f"rx_op: {e}")
     figs = {}
     for code in codes:
         extra = peak_control() if code == PEAK_CODE else []
         want = [f"rx_ac{code}_done"] + (["rx_peak_db"] if extra else [])
-        # Newton from code 7's operating point; the runner's homotopies from the latch guesses when it fails
+        # Newton from code 7's operating point, the rx less what stands still (rx_deck); the runner's
+        # homotopies from the latch guesses on the whole rx when it fails
         try:
-            out = sr.run(rx_deck(code, guesses, False, extra), run_dir, name=f"rx_ac{code}", expect=want)
+            out = sr.run(rx_deck(code, guesses, False, extra, levels=levels), run_dir, name=f"rx_ac{code}",
+                         expect=want)
         except sr.RunError:
             sr.eprint(f"rx_ac{code}: no operating point from code {PEAK_CODE}'s; the homotopies of spicerun.OPTRAN")
             out = sr.run(rx_deck(code, latches, True, extra), run_dir, name=f"rx_ac{code}", expect=want)

@@ -1,11 +1,12 @@
 """The summer's figures at one corner (bench 'blocks', part 'summer').
 
-    measure(corner, run_dir, taps=None) -> dict   every figure below, from three ngspice runs in run_dir (and
+    measure(corner, run_dir, taps=None) -> dict   every figure below, from four ngspice runs in run_dir (and
                                          with taps, the table of tap_mv from the same runs)
     tap_mv(corner, run_dir) -> dict      {'h2': {code: mV}, 'h3': {code: mV}} for code = -31..31
 
 Runs
   benches/summer_ac.sp   DC gain, linearity, AC gain and pole, output common mode, supply, input capacitance
+                         (its operating point alone first, run_ac)
   benches/summer_tap.sp  tap steps at full code: settling to 90 % from the decision's 50 % crossing
   summer_dac (below)     signed codes of both taps by DC operating points
 
@@ -27,6 +28,7 @@ Figures (tap weights in mV at the summer's output, differential)
 import os
 import re
 
+import rxdeck
 import spicerun as sr
 
 AC_FIGS = ["summer_gain", "summer_gain_ac", "summer_lin250", "summer_pole_ghz", "summer_g8_db",
@@ -162,11 +164,40 @@ def dac_figures(t):
     return figs
 
 
+# summer_ac.sp's first loop and options line: its operating point runs first alone (summer_op), and the whole
+# deck then starts each operating point from that solution (summer_ac), by Newton to reltol 1e-5 (at the
+# deck's 1e-4 Newton stopped 6e-5 short in summer_gain, where gmin stepping at 1e-4, 1e-5 and 1e-6 agree)
+AC_LOOP = "foreach vx -0.25 -0.01 0.01 0.25"
+AC_OPTIONS = ".options rshunt=1e9 noopiter reltol=1e-4"
+AC_NEWTON = ".options rshunt=1e9 reltol=1e-5"
+OP_FIGS = ["summer_cm_v", "summer_ma", "summer_mw"]
+
+
+def run_ac(run_dir):
+    """summer_ac.sp's figures, from two runs (AC_LOOP)."""
+    text = sr.read_deck("benches/summer_ac.sp")
+    head, loop, _ = text.partition(AC_LOOP)
+    if not loop or text.count("\n.control\n") != 1 or text.count("\n" + AC_OPTIONS + "\n") != 1:
+        raise sr.RunError("benches/summer_ac.sp: no first loop, or not one .control and options line")
+    raw = os.path.join(run_dir, "summer_op.raw")
+    if os.path.exists(raw):                   # no stale solution can stand in for this run's
+        os.remove(raw)
+    op = head + 'set filetype=ascii\nwrite summer_op.raw all\necho "summer_op_done = 1"\n.endc\n.end\n'
+    figs = run_checked(op, run_dir, "summer_op", OP_FIGS + ["summer_op_done"])
+    try:
+        guesses = rxdeck.nodesets_from_op(raw)
+    except (OSError, ValueError) as e:
+        raise sr.RunError(f"summer_op: {e}")
+    rest = text.replace("\n" + AC_OPTIONS + "\n", "\n" + AC_NEWTON + "\n")
+    rest = rest.replace("\n.control\n", "\n" + guesses + ".control\n")
+    figs = {**run_checked(rest, run_dir, "summer_ac", AC_FIGS), **{k: figs[k] for k in OP_FIGS}}
+    return {k: figs[k] for k in AC_FIGS}
+
+
 def measure(corner, run_dir, taps=None):
     """The figures; a dict given as taps receives tap_mv's table (every signed code, the same run)."""
     figs = {}
-    ac = run_checked(sr.read_deck("benches/summer_ac.sp"), run_dir, "summer_ac", AC_FIGS)
-    figs.update({k: ac[k] for k in AC_FIGS})
+    figs.update(run_ac(run_dir))
     tap = run_checked(sr.read_deck("benches/summer_tap.sp"), run_dir, "summer_tap", TAP_FIGS)
     figs.update({k: tap[k] for k in TAP_FIGS})
     if taps is None:

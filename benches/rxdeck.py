@@ -70,12 +70,13 @@ OUTPUTS = ["q7", "q6", "q5", "q4", "q3", "q2", "q1", "q0", "eq1", "eq0", "clkb",
 
 
 def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck180in", "ck270in"),
-                name="xrx", vdd="vdd", switchable=()):
-    """The rx instance line and a source on each of its global code nets cd_<code> (0 or vdd)."""
+                name="xrx", vdd="vdd", switchable=(), cell="rx"):
+    """The rx instance line and a source on each of its global code nets cd_<code> (0 or vdd). cell
+    RX_FRONT or RX_STILL: the rx less its demux (rx_front), which has no output ports."""
     lv = code_levels(c)
     lines = ["* rx, and its static codes: sources at 0 or vdd on the global code nets"]
-    ports = list(pads) + list(clocks) + OUTPUTS + [vdd, "0"]
-    lines.append(f"{name} " + " ".join(ports) + " rx")
+    ports = list(pads) + list(clocks) + (OUTPUTS if cell == "rx" else []) + [vdd, "0"]
+    lines.append(f"{name} " + " ".join(ports) + f" {cell}")
     # A code at 1 is tied to the lane's vdd through a 0 V source, so the current the DACs draw from their
     # code inputs counts in vdd's current (the lane's energy); a code at 0 is tied to ground.
     # Codes named in switchable are ground-referenced sources (0 or {vdd}) that a bench may alter.
@@ -86,9 +87,178 @@ def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck1
             lines.append(f"Vcd_{k} cd_{k} {vdd} 0" if v else f"Vcd_{k} cd_{k} 0 0")
     return "\n".join(lines) + "\n"
 
+RX_FRONT = "rx_front"
+RX_STILL = "rx_still"
+DEMUX = "xdmx"
+DACS = ("thrdac", "trimdac")
+# each StrongARM's threshold nodes, which its DACs drive, in the levels that hold the StrongARMs
+THRESHOLDS = {"slice": ("thpp", "thpn", "thnp", "thnn"), "errslice": ("thp", "thn")}
+# A threshold node's DACs as one source: thrdac's 9 kohm and 0.45 kohm switch in parallel with trimdac's
+# 76 kohm and 1.8 kohm, and thrdac's 40 fF (as benches/slicer_trip.sp drives the nodes)
+DAC_R = "{(9k*rscale+0.45k)*(76k*rscale+1.8k)/(85k*rscale+2.25k)}"
+DAC_C = "{40f*cscale}"
+
+
+def _lines(text):
+    """A netlist's lines with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def _cell(tok):
+    """The cell of an instance line's tokens (instance parameters dropped)."""
+    return [w for w in tok if "=" not in w][-1].lower()
+
+
+def _still_cell(text, cell):
+    """A slice or errslice subcircuit (its level file's text) as <cell>_still: its threshold DACs, whose
+    codes are static, as one source a node at the level v<node> (an instance parameter) behind DAC_R,
+    with DAC_C. Every other line is the level's own."""
+    nodes = THRESHOLDS[cell]
+    out, inside, dropped = [f"* {cell} with its threshold DACs as sources (benches/rxdeck.py)"], False, 0
+    for line in _lines(text):
+        tok = line.split()
+        if tok[:2] == [".subckt", cell]:
+            inside = True
+            out.append(f".subckt {cell}_still " + " ".join(tok[2:]) + " " + " ".join(f"v{n}=0" for n in nodes))
+            continue
+        if inside and tok[:2] == [".ends", cell]:
+            out.append("* the DACs' outputs at the operating point")
+            for n in nodes:
+                out += [f"Vdac_{n} dac_{n} vss {{v{n}}}", f"Rdac_{n} dac_{n} {n} {DAC_R}", f"Cdac_{n} {n} vss {DAC_C}"]
+            out.append(f".ends {cell}_still")
+            inside = False
+            continue
+        if not inside:
+            continue
+        if tok and tok[0][:1].lower() == "x" and _cell(tok) in DACS:
+            dropped += 1
+            if out and out[-1].startswith("*"):       # their comment line
+                out.pop()
+            continue
+        out.append(line)
+    if not dropped or inside or len(out) < 3:
+        raise ValueError(f"rxdeck: no threshold DAC inside one {cell} subcircuit")
+    return "\n".join(out) + "\n"
+
+
+def still_cells(slice_text, errslice_text):
+    """slice_still and errslice_still (_still_cell) from the levels' texts."""
+    return _still_cell(slice_text, "slice") + _still_cell(errslice_text, "errslice")
+
+
+def still_line(line, levels, path):
+    """An instance line of slice or errslice as one of <cell>_still, its threshold sources at the levels
+    of an operating point (node voltages by name) of the instance at path."""
+    tok = line.split()
+    cell = _cell(tok)
+    try:
+        lv = [f"v{n}={levels[f'{path}.{n}']:.9g}" for n in THRESHOLDS[cell]]
+    except KeyError as e:
+        raise ValueError(f"rxdeck: no operating-point level for {e}")
+    return " ".join(tok[:-1]) + f" {cell}_still " + " ".join(lv)
+
+
+def dac_prefixes(slice_text, errslice_text):
+    """{cell: the instance names of its threshold DACs} for slice and errslice."""
+    out = {}
+    for cell, text in (("slice", slice_text), ("errslice", errslice_text)):
+        out[cell] = [t[0].lower() for t in (ln.split() for ln in _lines(text))
+                     if t and t[0][:1].lower() == "x" and _cell(t) in DACS]
+    return out
+
+
+def rx_front(rx_text, still=None, name="xrx"):
+    """spice/rx.sp's subcircuit less its demux, as subcircuit rx_front with rx's ports less OUTPUTS: for a
+    deck whose clocks stand still, where the demux holds its state and moves nothing before it (its
+    inputs are the mux-latches' held outputs, its clocks are still). Every other line is rx's own.
+    still: {"levels": {node: V}, "slice": spice/slice.sp's text, "errslice": spice/errslice.sp's text}
+    gives rx_still instead, whose slices and error slicer also have their threshold DACs as sources
+    (_still_cell) at the levels of an operating point of rx_front (node names of its instance name)."""
+    top = RX_STILL if still else RX_FRONT
+    what = "its demux and its threshold DACs" if still else "its demux"
+    out, inside, dropped = [f"* rx less {what} (benches/rxdeck.py, {top}), from spice/rx.sp"], False, 0
+    if still:
+        out[:0] = [still_cells(still["slice"], still["errslice"])]
+    for line in _lines(rx_text):
+        tok = line.split()
+        if tok[:2] == [".subckt", "rx"]:
+            inside = True
+            ports = [p for p in tok[2:] if p not in OUTPUTS]
+            if len(ports) != len(tok) - 2 - len(OUTPUTS):
+                raise ValueError("rxdeck.rx_front: rx's ports are not the ones rxdeck.OUTPUTS names")
+            out.append(f".subckt {top} " + " ".join(ports))
+            continue
+        if inside and tok[:2] == [".ends", "rx"]:
+            inside = False
+            out.append(f".ends {top}")
+            continue
+        if not inside:
+            continue
+        if tok and tok[0].lower() == DEMUX:
+            dropped += 1
+            if out and out[-1].startswith("*"):       # its comment line
+                out.pop()
+            continue
+        if tok and not tok[0].startswith("*") and set(tok[1:]) & set(OUTPUTS):
+            raise ValueError(f"rxdeck.rx_front: {tok[0]} uses an output of rx, which rx_front does not have")
+        if still and tok and tok[0][:1].lower() == "x" and _cell(tok) in THRESHOLDS:
+            line = still_line(line, still["levels"], f"{name}.{tok[0].lower()}")
+        out.append(line)
+    if dropped != 1 or inside:
+        raise ValueError(f"rxdeck.rx_front: not one demux instance {DEMUX} inside one rx subcircuit")
+    return "\n".join(out) + "\n"
+
+
+def nodesets_without(text, prefixes=(), names=()):
+    """.nodeset lines less the nodes under the instance paths prefixes (e.g. 'xrx.xdmx.') and the nets
+    names."""
+    out = []
+    for line in text.splitlines():
+        if not line.startswith(".nodeset"):
+            out.append(line)
+            continue
+        keep = []
+        for w in line.split()[1:]:
+            node = w.split(")")[0][2:].lower()
+            if not (node.startswith(tuple(prefixes)) or node in names):
+                keep.append(w)
+        if keep:
+            out.append(".nodeset " + " ".join(keep))
+    return "\n".join(out) + "\n"
+
+
+def still_prefixes(rx_text, slice_text, errslice_text, name="xrx"):
+    """The instance paths that rx_front (still or not) leaves out: the demux, and the threshold DACs of
+    every slice and of the error slicer (for nodesets_without)."""
+    inner = dac_prefixes(slice_text, errslice_text)
+    out = [f"{name}.{DEMUX}."]
+    for line in _lines(rx_text):
+        tok = line.split()
+        if tok and tok[0][:1].lower() == "x" and _cell(tok) in inner:
+            out += [f"{name}.{tok[0].lower()}.{x}." for x in inner[_cell(tok)]]
+    return out
+
+
 PHASES = ("ck0in", "ck90in", "ck180in", "ck270in")
 UI_PS = 62.5
 CLK_EDGE_PS = 10.0      # edges of the ideal waveforms behind the clock drivers, 0-100 %
+
+
+def rx_part(c: Codes, texts, guesses, levels=None, name="xrx"):
+    """rx_front, or with levels rx_still, with its instance, its code sources and the starting guesses of
+    the nodes it has. texts: the levels spice/rx.sp, slice.sp and errslice.sp; levels: node voltages of
+    an operating point of the rx (op_levels), with this instance name."""
+    rx_text, slice_text, err_text = texts
+    still = None if levels is None else {"levels": levels, "slice": slice_text, "errslice": err_text}
+    left_out = still_prefixes(*texts, name=name) if still else [f"{name}.{DEMUX}."]
+    return (rx_front(rx_text, still, name) + rx_instance(c, name=name, cell=RX_STILL if still else RX_FRONT)
+            + nodesets_without(guesses, left_out, OUTPUTS))
 
 
 def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
@@ -197,11 +367,9 @@ def nodesets(vdd, cells_text, name="xrx"):
     return "\n".join(out) + "\n"
 
 
-def nodesets_from_op(raw_path, keep=None):
-    """.nodeset lines from an operating point that ngspice wrote (write FILE all, filetype=ascii): every
-    node voltage of it, internal device nodes ('#') left out; with keep, only the nodes whose name
-    starts with one of its strings (the rx's own, for a deck with other sources around it). Starting
-    guesses only (see nodesets)."""
+def op_values(raw_path):
+    """Every vector of an operating point that ngspice wrote (write FILE all, filetype=ascii), by name:
+    node voltages as 'v(node)'."""
     if not os.path.exists(raw_path):
         raise FileNotFoundError(f"{raw_path}: no operating point written")
     with open(raw_path) as f:
@@ -220,8 +388,21 @@ def nodesets_from_op(raw_path, keep=None):
             vals.append(float(parts[-1]))
     if len(vals) != nvar:
         raise ValueError(f"{raw_path}: {len(vals)} values for {nvar} variables")
+    return dict(zip(names, vals))
+
+
+def op_levels(raw_path):
+    """The node voltages of an operating point that ngspice wrote, by node name."""
+    return {k[2:-1]: v for k, v in op_values(raw_path).items() if k.startswith("v(") and k.endswith(")")}
+
+
+def nodesets_from_op(raw_path, keep=None):
+    """.nodeset lines from an operating point that ngspice wrote (write FILE all, filetype=ascii): every
+    node voltage of it, internal device nodes ('#') left out; with keep, only the nodes whose name
+    starts with one of its strings (the rx's own, for a deck with other sources around it). Starting
+    guesses only (see nodesets)."""
     out = [f"* starting guesses for the operating point: {os.path.basename(raw_path)}"]
-    for n, v in zip(names, vals):
+    for n, v in op_values(raw_path).items():
         if n.startswith("v(") and "#" not in n and (keep is None or n[2:].startswith(tuple(keep))):
             out.append(f".nodeset {n}={v:.6g}")
     return "\n".join(out) + "\n"

@@ -14,11 +14,13 @@ Unaroll slicer: threshold and trim DACs at DC, thp/thn at every h1 code of both 
 * Convergence: the ASAP7 devices have internal drain and source nodes behind 1 mohm, and with the default
 * tolerances an operating point can stop at a false solution that violates KCL by tens of uA (seen here:
 * a thrdac inverter output at 0.75 V with vdd at 0.7 V, code 51, as the first solve of a fresh operating
-* point; a .dc sweep over the codes met five such points). Going straight to gmin stepping (noopiter) and
-* a relative tolerance of 1e-5 gave the exact linear result at all 65 codes at every corner.
+* point; a .dc sweep over the codes met five such points). A relative tolerance of 1e-5 with a homotopy from
+* zero at every code gives the exact linear result at all 65 codes at every corner: gmin stepping (noopiter)
+* did first; source stepping (optran below) gives the same thp/thn to the printed 1 uV at every code and
+* corner in 40 % of the time (doc/design-notes.md).
 .include header.spice
 .include cells.spice
-.options noopiter reltol=1e-5
+.options reltol=1e-5
 
 Vdd vdd 0 {vdd}
 
@@ -63,6 +65,8 @@ Cw_thp thp 0 {0.15f*cscale}
 Cw_thn thn 0 {0.15f*cscale}
 
 .control
+* each operating point by source stepping alone (no Newton from the last solution, no gmin stepping)
+optran 0 0 1 0 0 0
 * Every figure is echoed at the end, after the last operating point: ngspice writes its stepping notes to
 * stderr, and one of them, written while a stdout line was half flushed, once split a figure in two.
 op

@@ -14,7 +14,10 @@ summer_ac: the summer's DC gain, AC gain and output pole, common mode, supply an
 * the operating point: gmin stepping from the start (noopiter) and 1 Gohm from every node to ground
 * (under 1 nA a node): a plain first Newton step from all-zero voltages meets nodes with no conductance
 * yet (the devices' internal nodes) and ngspice warns of a singular matrix. reltol 1e-4: the DC gain is
-* read from +-10 mV, and at the default 1e-3 an operating point may stop 0.3 mV off at the outputs
+* read from +-10 mV, and at the default 1e-3 an operating point may stop 0.3 mV off at the outputs.
+* benches/meas_summer.py runs the lines up to the first loop alone first, then this deck with that
+* solution as .nodeset starting guesses, without noopiter and at reltol 1e-5: from them Newton converges
+* at each later operating point, where gmin stepping took most of the run (7.8 of 8.3 s at ff_cold).
 .options rshunt=1e9 noopiter reltol=1e-4
 
 * the StrongARMs (spice/strongarm.sp) on their own supply, clock held high with the threshold 20 mV off

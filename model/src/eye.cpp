@@ -11,6 +11,9 @@ namespace unaroll {
 
 namespace {
 
+// 0.5 erfc(x) is exactly 0 in double from x = 27.21 on (glibc)
+constexpr double kErfcZero = 28.0;
+
 class PatternSource : public BitSource {
 public:
     explicit PatternSource(const std::string& name) : prbs_(Prbs::named(name)) {}
@@ -334,7 +337,15 @@ Bathtub bathtub(Lane& lane, const std::string& pattern, long nbits, double targe
             const Probe p = lane.probe(src);
             const double thr = lane.threshold(2 * p.slice + (p.previous ? 0 : 1));
             const double margin = p.sent ? p.v - thr : thr - p.v;
-            const double sigma = std::sqrt(sn * sn + p.slope * p.slope * sj * sj);
+            // a sample so far from its threshold that q is exactly 0 even at the largest slope adds nothing:
+            // the compression's slope, most of the bathtub's time, is taken for the others only
+            const double bound = lane.slope_bound(p);
+            if (margin > 0 && margin / (std::sqrt(sn * sn + bound * bound * sj * sj) * std::sqrt(2.0)) > kErfcZero) {
+                ++count[static_cast<std::size_t>(p.slice)];
+                continue;
+            }
+            const double slope = lane.slope(p);
+            const double sigma = std::sqrt(sn * sn + slope * slope * sj * sj);
             const double q = sigma > 0 ? 0.5 * std::erfc(margin / (sigma * std::sqrt(2.0))) : (margin > 0 ? 0.0 : 1.0);
             sum[static_cast<std::size_t>(p.slice)] += q;
             ++count[static_cast<std::size_t>(p.slice)];

@@ -290,11 +290,21 @@ Probe Lane::probe(BitSource& source)
     p.sent = bit_at(lo_, hi_, pre_);
     p.previous = bit_at(lo_, hi_, pre_ + 1);
     const auto k = static_cast<std::size_t>(p.slice);
-    const double v_lin = table_sum(value_table_[k], chunks_);
-    p.v = summer(p.slice, v_lin, bit_at(lo_, hi_, pre_ + 2), bit_at(lo_, hi_, pre_ + 3));
-    p.slope = fits_.kick_gain[k] * compress_slope(v_lin) * table_sum(slope_table_[k], slope_chunks_);
+    p.v_lin = table_sum(value_table_[k], chunks_);
+    p.v = summer(p.slice, p.v_lin, bit_at(lo_, hi_, pre_ + 2), bit_at(lo_, hi_, pre_ + 3));
+    p.slope_lin = table_sum(slope_table_[k], slope_chunks_);
     ++n_;
     return p;
+}
+
+double Lane::slope(const Probe& p) const
+{
+    return fits_.kick_gain[static_cast<std::size_t>(p.slice)] * compress_slope(p.v_lin) * p.slope_lin;
+}
+
+double Lane::slope_bound(const Probe& p) const
+{
+    return std::abs(fits_.kick_gain[static_cast<std::size_t>(p.slice)] * p.slope_lin);
 }
 
 }  // namespace unaroll

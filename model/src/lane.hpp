@@ -64,8 +64,9 @@ struct Probe {
     int slice = 0;
     int sent = 0;
     int previous = 0;  // the bit before, which selects the slicer
-    double v = 0;      // slicer input at the aperture (mV)
-    double slope = 0;  // its time derivative (mV/ps)
+    double v = 0;          // slicer input at the aperture (mV)
+    double v_lin = 0;      // the chain's linear sample there, before the summer's compression (mV)
+    double slope_lin = 0;  // its time derivative (mV/ps); Lane::slope gives the slicer input's
 };
 
 class Lane {
@@ -88,6 +89,10 @@ public:
     void start(BitSource& source);
     Bit next(BitSource& source);
     Probe probe(BitSource& source);
+    // A probe's slicer input's time derivative (mV/ps), and a bound on its magnitude without the compression's
+    // slope (at most 1), which costs two pow calls
+    double slope(const Probe& p) const;
+    double slope_bound(const Probe& p) const;
     long bits_decided() const { return n_; }
 
     // Summer and slicers, for the eye and bathtub figures.
