@@ -31,6 +31,7 @@ import re
 
 import numpy as np
 
+import rxdeck
 import spicerun as sr
 
 UI = 62.5          # ps
@@ -67,13 +68,16 @@ def crossings(t, v, level, sense=None):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def run_deck(deck, corner, run_dir, expect, params=None):
-    """Run benches/<deck> in run_dir; params replaces values on its .param lines (name -> text)."""
+def run_deck(deck, corner, run_dir, expect, params=None, edit=None):
+    """Run benches/<deck> in run_dir; params replaces values on its .param lines (name -> text); edit, a
+    function of the deck's text, makes other changes."""
     text = sr.read_deck(os.path.join("benches", deck))
     for k, v in (params or {}).items():
         text, n = re.subn(rf"(?m)^(\.param .*\b{k}=)\S+", rf"\g<1>{v}", text)
         if n != 1:
             raise sr.RunError(f"benches/{deck}: parameter {k} not found once on a .param line")
+    if edit:
+        text = edit(text)
     return sr.run(text, run_dir, name=deck.replace(".sp", ""), expect=expect)
 
 
@@ -120,9 +124,32 @@ FLOP_BRACKET = {"s": (60.0, -30.0), "h": (50.0, -40.0)}   # (wide end: must pass
 FLOP_HALVINGS = 7
 
 
-def _flop_run(corner, run_dir, times):
+# Every run of flop.sp starts from one operating point (the data move later): the first run writes it,
+# and the others start from it as .nodeset guesses by Newton, where gmin stepping took 0.6 of 4 s a run
+FLOP_OP = "flop_op.raw"
+FLOP_NOOPITER = ".option noopiter"
+
+
+def _flop_edit(run_dir, first):
+    """flop.sp's text for the first run (its operating point also written) or a later one (from it)."""
+    def edit(text):
+        if text.count("\n" + FLOP_NOOPITER + "\n") != 1 or text.count("\n.control\n") != 1:
+            raise sr.RunError(f"benches/flop.sp: not one '{FLOP_NOOPITER}' and one .control line")
+        if first:
+            return text.replace("\n.control\n", f"\n.control\nop\nset filetype=ascii\nwrite {FLOP_OP} all\n")
+        try:
+            guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, FLOP_OP))
+        except (OSError, ValueError) as e:
+            raise sr.RunError(f"benches/flop.sp: {e}")
+        return text.replace("\n" + FLOP_NOOPITER + "\n", "\n").replace("\n.control\n", "\n" + guesses + ".control\n")
+    return edit
+
+
+def _flop_run(corner, run_dir, times, first=False):
     params = {"t" + name: f"{times[name]:.4f}p" for name in FLOP_TESTS}
-    run_deck("flop.sp", corner, run_dir, ["flop_run_done"], params)
+    if first and os.path.exists(os.path.join(run_dir, FLOP_OP)):
+        os.remove(os.path.join(run_dir, FLOP_OP))
+    run_deck("flop.sp", corner, run_dir, ["flop_run_done"], params, _flop_edit(run_dir, first))
     return read_wrdata(os.path.join(run_dir, "flop.txt"))
 
 
@@ -155,7 +182,7 @@ def flop_times(corner, run_dir):
     want = {n: (1 if n[2] == "r" else 0) for n in FLOP_TESTS}
 
     # nominal run at the wide ends: each flop's clock-to-q and the data drivers' delays
-    t, c = _flop_run(corner, run_dir, hi)
+    t, c = _flop_run(corner, run_dir, hi, first=True)
     ref = _flop_edges(t, c, vdd)
     cq, dd = {}, {}
     for n in FLOP_TESTS:
@@ -181,10 +208,10 @@ def flop_times(corner, run_dir):
             out[n] = (va > vdd / 2 and vb > vdd / 2) if want[n] else (va < vdd / 2 and vb < vdd / 2)
         return out
 
-    t, c = _flop_run(corner, run_dir, lo)
-    bad = [n for n, p in passes(t, c, _flop_edges(t, c, vdd)).items() if p]
-    if bad:
-        raise sr.RunError(f"benches/flop.sp: {', '.join(bad)} pass at the bracket's narrow end")
+    # The bracket must straddle: a test that failed at some point of the bisection has a failing end
+    # inside the bracket; one that passed at every point is run at the narrow end after the halvings
+    # (the result does not depend on the order of the runs, which share their operating point)
+    failed = set()
     for _ in range(FLOP_HALVINGS):
         mid = {n: 0.5 * (lo[n] + hi[n]) for n in FLOP_TESTS}
         t, c = _flop_run(corner, run_dir, mid)
@@ -194,6 +221,13 @@ def flop_times(corner, run_dir):
                 hi[n] = mid[n]
             else:
                 lo[n] = mid[n]
+                failed.add(n)
+    if len(failed) < len(FLOP_TESTS):
+        narrow = {n: FLOP_BRACKET[n[0]][1] for n in FLOP_TESTS}
+        t, c = _flop_run(corner, run_dir, narrow)
+        bad = [n for n, p in passes(t, c, _flop_edges(t, c, vdd)).items() if p and n not in failed]
+        if bad:
+            raise sr.RunError(f"benches/flop.sp: {', '.join(bad)} pass at the bracket's narrow end")
     # data's 50 % to the clock's (setup), the clock's to the data's move back (hold)
     tm = {n: (hi[n] + (ref[n] - te) - dd[n]) if n[0] == "s" else (hi[n] - (ref[n] - te) + dd[n])
           for n in FLOP_TESTS}
