@@ -71,10 +71,13 @@ def compression_deck(code, guesses, t_stop, control, levels=None):
     deck += "Xd srcp srcn txp txn driver\nXc txp txn padp padn channel\n"
     texts = [sr.read_deck(f"spice/{c}.sp") for c in ("rx", "slice", "errslice")]
     try:
-        deck += rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
+        cells, rx = rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
     except ValueError as e:
         raise sr.RunError(str(e))
-    deck += "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources()
+    # in this order: the order of a deck's lines orders its matrix, and the latches that this operating
+    # point holds at their balance resolve by the transient's rounding (doc/design-notes.md, Lane and
+    # benches, item 29)
+    deck += cells + "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rx
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
            sr.OPTRAN[0], "set wr_singlescale"] + control
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"

@@ -90,7 +90,8 @@ def rx_deck(code, guesses, optran, control, ac=True, levels=None):
     else:
         texts = [sr.read_deck(f"spice/{c}.sp") for c in ("rx", "slice", "errslice")]
         try:
-            deck += rxdeck.clock_sources() + rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
+            deck += rxdeck.clock_sources() + "".join(rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses,
+                                                                    levels))
         except ValueError as e:
             raise sr.RunError(str(e))
     ctl = ["set num_threads=1", "set wr_singlescale"]

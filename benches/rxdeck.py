@@ -251,14 +251,14 @@ CLK_EDGE_PS = 10.0      # edges of the ideal waveforms behind the clock drivers,
 
 
 def rx_part(c: Codes, texts, guesses, levels=None, name="xrx"):
-    """rx_front, or with levels rx_still, with its instance, its code sources and the starting guesses of
-    the nodes it has. texts: the levels spice/rx.sp, slice.sp and errslice.sp; levels: node voltages of
-    an operating point of the rx (op_levels), with this instance name."""
+    """rx_front, or with levels rx_still: (its subcircuits, then its instance with its code sources and the
+    starting guesses of the nodes it has). texts: the levels spice/rx.sp, slice.sp and errslice.sp;
+    levels: node voltages of an operating point of the rx (op_levels), with this instance name."""
     rx_text, slice_text, err_text = texts
     still = None if levels is None else {"levels": levels, "slice": slice_text, "errslice": err_text}
     left_out = still_prefixes(*texts, name=name) if still else [f"{name}.{DEMUX}."]
-    return (rx_front(rx_text, still, name) + rx_instance(c, name=name, cell=RX_STILL if still else RX_FRONT)
-            + nodesets_without(guesses, left_out, OUTPUTS))
+    instance = rx_instance(c, name=name, cell=RX_STILL if still else RX_FRONT)
+    return rx_front(rx_text, still, name), instance + nodesets_without(guesses, left_out, OUTPUTS)
 
 
 def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
