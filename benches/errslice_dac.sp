@@ -7,11 +7,11 @@ Unaroll errslice at DC: its threshold nodes at code 0, at each bit of the thresh
 * sum.
 * Printed: dv_eK_mv = thp - thn in mV, for K in 0 1 2 4 8 16 32 64 128 255; thp_eK and thn_eK in V for
 * K in 64 128 192 255, the levels at which benches/slicer_trip.sp measures the StrongARM's trip points.
-* Convergence: as benches/slicer_dac.sp (straight to gmin stepping, reltol 1e-5).
+* Convergence: as benches/slicer_dac.sp (source stepping at every code, reltol 1e-5).
 .include header.spice
 .include cells.spice
 .include levels.spice
-.options noopiter reltol=1e-5
+.options reltol=1e-5
 
 Vdd vdd 0 {vdd}
 Vcm cm 0 {vdd*5/7}
@@ -49,6 +49,7 @@ xe cm cm ck e eb ts t7 t6 t5 t4 t3 t2 t1 t0 trs tr5 tr4 tr3 tr2 tr1 tr0 vdd 0 er
 
 .control
 * figures echoed at the end (see benches/slicer_dac.sp)
+optran 0 0 1 0 0 0
 op
 let vh = v(vdd)
 set vhs = "$&vh"
