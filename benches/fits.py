@@ -101,8 +101,11 @@ def _real_basis(s, poles):
 
 
 def _lstsq(m, rhs):
-    a = np.vstack([m.real, m.imag])
-    b = np.concatenate([rhs.real, rhs.imag])
+    return _solve(np.vstack([m.real, m.imag]), np.concatenate([rhs.real, rhs.imag]))
+
+
+def _solve(a, b):
+    """Least squares of real a x = b, a's columns scaled to unit norm."""
     scale = np.linalg.norm(a, axis=0)
     scale[scale == 0] = 1
     x, *_ = np.linalg.lstsq(a / scale, b, rcond=None)
@@ -130,16 +133,22 @@ def vector_fit(s, responses, weight, n_poles=POLES, iterations=ITERATIONS):
     for _ in range(iterations):
         basis, kinds = _real_basis(s, poles)
         n = basis.shape[1]
-        # sigma(s) H(s) = fitted(s), sigma = 1 + sum c_i basis_i, shared by every response
-        rows = []
-        rhs = []
+        # sigma(s) H(s) = fitted(s), sigma = 1 + sum c_i basis_i, shared by every response; the real
+        # system written straight into place: the real parts of every response's rows, then the
+        # imaginary parts
+        rows = len(s)
+        a = np.zeros((2 * k_n * rows, k_n * n + n))
+        b = np.empty(2 * k_n * rows)
+        fitted = basis * weight[:, None]
         for k, h in enumerate(responses):
-            m = np.zeros((len(s), k_n * n + n), complex)
-            m[:, k * n:(k + 1) * n] = basis * weight[:, None]
-            m[:, k_n * n:] = -(h[:, None] * basis) * weight[:, None]
-            rows.append(m)
-            rhs.append(h * weight)
-        x = _lstsq(np.vstack(rows), np.concatenate(rhs))
+            sigma = -(h[:, None] * basis) * weight[:, None]
+            hw = h * weight
+            for part, first in ((np.real, k * rows), (np.imag, (k_n + k) * rows)):
+                at = slice(first, first + rows)
+                a[at, k * n:(k + 1) * n] = part(fitted)
+                a[at, k_n * n:] = part(sigma)
+                b[at] = part(hw)
+        x = _solve(a, b)
         c = x[k_n * n:]
         # sigma's zeros, the next poles: eig(A - b c^T) in the real state-space form of the basis
         a = np.zeros((n, n))
