@@ -47,7 +47,7 @@ def slicer(corner, run_dir, hand):
 
 
 def rx(corner, run_dir, hand):
-    figs = meas_rx.measure(corner, run_dir)
+    figs = meas_rx.measure(corner, run_dir, whole=False)
     hand["pulses"] = run_dir
     return figs
 

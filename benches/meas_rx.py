@@ -7,7 +7,8 @@ the pads at its operating point, it comes from smaller runs than one AC of the w
   channel_source  driver and channel, no transistors: the differential Thevenin source at the far-end pads
                   (open-circuit voltage Voc and output impedance Zout) on the lane's grid
   rx_op           the whole rx behind the bench driver at code 7, clocks stopped and taps at 0 as in the
-                  lane's pulse run: its operating point from the latch guesses (rxdeck.nodesets), written
+                  lane's pulse run: its operating point from the latch guesses (rxdeck.nodesets), written;
+                  in the blocks bench the rx less its demux (measure, whole)
   rx_ac<code>     the same rx at each code, from that operating point: its input impedance Zin and each
                   summer output over the pads, H_k, on a grid of 30 points a decade. What stands still
                   with the clocks is left out (the demux, and the threshold DACs as sources at rx_op's
@@ -74,18 +75,18 @@ echo "channel_source_done = 1"
 """
 
 
-def rx_deck(code, guesses, optran, control, ac=True, levels=None):
+def rx_deck(code, guesses, optran, control, ac=True, levels=None, front=False):
     """The rx at one CTLE code behind the bench driver, with ammeters into its pads; control runs first,
     then (ac) the AC on RX_GRID written to rx_ac<code>.txt. With levels (rx_op's node voltages), the rx
     less what stands still with the clocks: the demux, and the threshold DACs as sources at their levels
-    (rxdeck.rx_still), half the devices."""
+    (rxdeck.rx_still), half the devices; front: the rx less its demux (rxdeck.rx_front)."""
     deck = f"Unaroll rx AC at CTLE code {code}: pads to the slicer inputs, clocks stopped, taps at 0\n"
     deck += ".include header.spice\n.include cells.spice\n.include levels.spice\n"
     deck += "Vdd vdd 0 {vdd}\n"
     deck += "* the bench driver on the pads, 1 V differential AC; ammeters into the pads\n"
     deck += "Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac 0.5 180\nxdrv srcp srcn dp dn driver\n"
     deck += "Vip dp padp 0\nVin dn padn 0\n"
-    if levels is None:
+    if levels is None and not front:
         deck += rxdeck.clock_sources() + rxdeck.rx_instance(rxdeck.Codes(ctle=code)) + guesses
     else:
         texts = [sr.read_deck(f"spice/{c}.sp") for c in ("rx", "slice", "errslice")]
@@ -145,8 +146,11 @@ def interpolate(fc, yc, f):
             + (-2 * t ** 3 + 3 * t ** 2) * yc[i + 1] + (t ** 3 - t ** 2) * h * m[i + 1])
 
 
-def measure(corner, run_dir, codes=CODES):
-    """Runs the decks, writes pulse_ac<code>.txt in run_dir and returns the R9 figures."""
+def measure(corner, run_dir, codes=CODES, whole=True):
+    """Runs the decks, writes pulse_ac<code>.txt in run_dir and returns the R9 figures. whole: rx_op of the
+    whole rx, for a bench that goes on to a deck of it (the lane's operating point starts from rx_op's);
+    else of the rx less its demux (rx_front), which the AC runs and the compression bench need alone and
+    whose operating point costs less (8 against 12 to 15 s at tt)."""
     names = ["channel_source.txt", "rx_op.raw"] + [f"{p}{c}.txt" for p in ("rx_ac", "pulse_ac") for c in codes]
     for name in names:                          # no stale data can stand in for a run
         p = os.path.join(run_dir, name)
@@ -158,7 +162,8 @@ def measure(corner, run_dir, codes=CODES):
     # The operating point from the latch guesses, once: with an optran line every later analysis of the
     # session would search again from zero.
     op = ["op", "set filetype=ascii", "write rx_op.raw all", 'echo "rx_op_done = 1"']
-    sr.run(rx_deck(PEAK_CODE, latches, True, op, ac=False), run_dir, name="rx_op", expect=["rx_op_done"])
+    sr.run(rx_deck(PEAK_CODE, latches, True, op, ac=False, front=not whole), run_dir, name="rx_op",
+           expect=["rx_op_done"])
     try:
         guesses = rxdeck.nodesets_from_op(os.path.join(run_dir, "rx_op.raw"))
         levels = rxdeck.op_levels(os.path.join(run_dir, "rx_op.raw"))
