@@ -120,8 +120,10 @@ First review (R1 to R11)
        with a channel delay under 1 ns.
      - Row ``bits_checked`` at every corner; the CPU and wall time recorded for each whole run.
      - medium
-     - open: the whole ``.ci/run`` on a clean clone of commit 0009998 took 247 CPU-minutes and 54
-       minutes of wall on 8 cores, against 200 and 40 (``doc/design-notes.md``, Lane and benches)
+     - met: the whole ``.ci/run`` on a clean clone of commit d5010be took 172 CPU-minutes and 38
+       minutes of wall on 8 cores, against 200 and 40, ``bits_checked`` 508 at every corner
+       (``doc/design-notes.md``, Lane and benches, item 26); the mismatch bench and the flow are not
+       built yet
 
 Second review (S1 to S4)
 ========================
@@ -299,4 +301,5 @@ Review of the changes after the first lane (C1 to C5)
        run as their own commands; the lane budgeted at 20 CPU-minutes.
      - The CPU and wall time recorded for each whole run.
      - medium
-     - open: the lane takes 16.1 to 20.3 CPU-minutes alone, but the whole run is over its budget (R11)
+     - met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes and 38
+       minutes of wall (R11)

@@ -376,26 +376,29 @@ the trim at its end code, a worst case.
 
 The sign-off runs seven benches and five planted faults. A fault reruns the row it names, so faults aim
 at short benches. The wall time of each bench is from the run folders of the whole `.ci/run` on a clean
-clone of commit 0009998 (eight benches side by side on 8 cores, so each ran slower than alone); the CPU
-alone is from `/usr/bin/time -v` of the bench's own command:
+clone of commit d5010be (the benches side by side on 8 cores, so each ran slower than alone); the CPU
+alone is from `/usr/bin/time -v` of the bench's own command, with other runs on the machine:
 
 | bench | runs in a sign-off | wall a run in that CI run | CPU alone | from |
 |---|---|---|---|---|
-| blocks | 5 corners, and again for fault `r6_stuck_threshold_bit` | 4.0 to 4.8 min | 185 to 240 s | `doc/model.md`, Results (commit a1b0f07) |
-| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 22 to 24 min | 16.1 to 17.2 min, 18.8 to 20.3 at ff_cold | `doc/model.md`, Results (commit 70329b4) |
-| capture | 5 corners at pair_wire 1 and 2, and again for fault `r2_wrong_edge` | 1.8 to 2.2 min | 1.6 min at tt | `README.md` bench table |
-| ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 2.0 min | 58 s at tt | `doc/design-notes.md`, Lane and benches, item 23 |
-| cal | 5 corners | 0.8 to 0.9 min | 0.8 min at tt | `README.md` bench table |
-| mux | 3 slow corners | 1.0 min | 0.9 min at ss_hot | `README.md` bench table |
-| logic | once, and once for fault `logic_h2_sign` | 1.3 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
+| blocks | 5 corners, and again for fault `r6_stuck_threshold_bit` | 3.5 to 3.8 min | 188 s at tt, 199 s at ss_hot_rlo | `doc/design-notes.md`, Lane and benches, item 29 |
+| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 16.3 to 17.8 min | 770 to 1,021 s (12.8 to 17.0 min; 858 s at tt) | `doc/design-notes.md`, Lane and benches, item 27 |
+| capture | 5 corners at pair_wire 1 and 2, and again for fault `r2_wrong_edge` | 1.2 to 1.6 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 1.7 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| cal | 5 corners | 1.1 min | 45 to 53 s | `doc/design-notes.md`, Lane and benches, item 27 |
+| mux | 3 slow corners | 1.0 to 1.1 min | 0.9 min at ss_hot | `README.md` bench table |
+| logic | once, and once for fault `logic_h2_sign` | 1.5 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
 
-That whole run took 247 CPU-minutes and 54 minutes of wall on 8 cores (the spec check 28 minutes with the
-benches side by side, the faults 24 minutes one after another), against the 200 CPU-minutes that keep CI
-within 120 minutes on two cores and the 40 minutes of wall on 8 (design review R11 and C5; open, in
-`signoff/pending`). The six lanes are most of it, and the lane's transient is the lever: about 14 of its
-17 CPU-minutes, most of it in loading the matrix for its devices. Since the eight h1 networks share one
-code-buffer set the rx has 1,082 devices, not 1,278, and the transient at tt takes 7 to 13 % less CPU
-(`doc/notes/slicer.md`, round 4; the table above predates it).
+That whole run took 172 CPU-minutes (10,198 s of user and 133 s of system time) and 38 minutes of wall on
+8 cores: the spec check 21 minutes with the benches side by side, the faults 14 minutes, each fault's
+corners one after another. This is within the 200 CPU-minutes that keep CI within 120 minutes on two
+cores and the 40 minutes of wall on 8 (design review R11 and C5). The six lanes are still most of it,
+and in each the transient is most of the CPU, almost all of it in loading the matrix for its 1,082
+devices. What brought it down from 247 CPU-minutes: sources that set no simulator breakpoints (the
+lane's time points from 13,981 to 9,016), one code-buffer set for the eight h1 networks (196 devices
+fewer), blocks benches that leave out what stands still in a deck whose clocks are stopped, and the
+capture and ring benches at a 2 ps largest step (`doc/design-notes.md`, Lane and benches, items 26 to
+29). The mismatch bench and the logic's flow are not built yet and will add to it.
 
 ## Layout of the project
 

@@ -241,8 +241,14 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     the blocks bench 4 to 4.8 min, each capture run about 2 min. Cause: the lane now measures its own
     compression and kickback and trains the model at eight codes, the blocks bench reads its compression
     on a transient (60 CPU-s), and the benches slow each other down when eight share the machine. Fix:
-    open (signoff/pending, r11_ci_budget); the lane's transient (about 14 of its 17 CPU-min) is the
-    lever.
+    the sources without breakpoints (item 27), one code-buffer set for the eight h1 networks (Slicer,
+    item 21), the capture and ring benches at a 2 ps step (item 28) and the blocks bench's decks without
+    what stands still (item 29). `.ci/run` on a clean clone of commit d5010be with an empty HOME
+    (`env -i PATH=$PATH HOME=/tmp/emptyhome_ci2 PDK_ROOT=/opt/pdk /usr/bin/time -v bash .ci/run`) ended
+    SIGNOFF OPEN, 5 of 5 faults caught, in 38 min of wall on 8 cores and 172 CPU-min (the script's own
+    count; `/usr/bin/time` gave 10,198 s user and 133 s system): the spec check 1,278 s, the faults
+    817 s. Each lane took 16.3 to 17.8 min of wall in it, the blocks bench 3.5 to 3.8 min, a capture
+    run 1.2 to 1.6 min. The mismatch bench and the logic's flow are still to come inside the same 200.
 
 27. **The bench sources' corners cost a fifth of the lane's transient.** The tt lane's 13,981 time points
     (CI run of commit 0009998) sat at the 4 ps largest step in 5,911 steps and within 2 ps after a PWL
