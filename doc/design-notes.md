@@ -292,6 +292,100 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     104 -> 85 s and 96 -> 81 s. Both run at 2 ps now; the capture bench runs 20 times in CI (ten for its
     rows, ten for the planted wrong edge) and the ring 10.
 
+29. **The blocks bench took 3.6 to 4.8 CPU-minutes a corner against its 3**, and it runs again at every
+    corner for a planted fault. Where it went at tt (ngspice's time per run, `python3 benches/unaroll.py
+    blocks --corner tt --dir build/dev/base-tt` on commit 654065f, 237 CPU-s in all): the compression
+    bench 78 s, the trip bisection 27, the rx's operating point 12 and its eight AC runs 13, the CTLE's
+    AC 13, the kickback 19, the DACs' operating points 13, the summer's tap steps 12, the clock buffer
+    10; outside ngspice the model's sweep 16 and the chain fits 8. Causes and fixes:
+    - *Devices that stand still.* The compression bench, the rx AC and the kickback bench held the demux
+      and every StrongARM's thrdac and trimdac. With the clocks stopped the demux holds its state, and
+      the DACs' codes are static, yet each device costs its matrix loading at every Newton iteration:
+      two fifths of the compression deck's 1,294 devices, half the rx AC's. Fix: those decks leave the
+      demux out and take each threshold node as a source at its level in the deck's own operating point,
+      behind the DACs' output resistance and 40 fF (`rxdeck.rx_front`, `still_cells`), as the ring bench
+      does (item 23), and the rx's operating point is found without the demux, which no deck after it
+      holds (8 s against 12 to 21 at tt): the compression transient 30 s at tt instead of 60, each rx AC
+      run 0.4 s instead of 1.5, the kickback 10 s instead of 26 (runs side by side). The compression rows
+      moved by at most 0.011 mV (0.006 %; the demux's part of it, the DACs' under 0.0002 mV), the rx
+      pulses by under 4e-7 of their peak, the kickback rows by at most 0.013 mV.
+    - *The compression transient's first steps.* Without the demux, Newton failed over and over at
+      ngspice's first steps, a hundredth of the 1 ps print step: 1,562 iterations in the first 250 ps
+      against 390. Fix: a print step of 2 ps (`meas_model.COMPRESSION_TSTEP_PS`), 382 iterations; rows
+      moved by under 0.0002 mV.
+    - *Operating points found again from zero.* Each of the CTLE bench's eight AC runs took gmin stepping
+      (1.3 s a code at tt), and so did each of the summer bench's nine operating points (0.8 s a point at
+      ff_cold). Fix: each deck's operating point alone first, then the deck with it as .nodeset guesses,
+      from which Newton converges in a few iterations (`meas_ctle.measure`, `meas_summer.run_ac`). The
+      CTLE's figures came out the same to the last digit; the summer's Newton stopped 6e-5 short in
+      summer_gain at the deck's reltol 1e-4, where gmin stepping at 1e-4, 1e-5 and 1e-6 agree, so it
+      runs at 1e-5 (summer_lin250 0.944952 against 0.94495 at tt).
+    - *The DACs' 135 operating points by gmin stepping* (12 s at tt, 25 at ff_cold). Fix: source stepping
+      at the same reltol 1e-5 (`slicer_dac.sp`, `errslice_dac.sp`): the same thp and thn to the printed
+      1 uV at every code at tt and ff_cold, in 40 % of the time. The trip bisection starts from 1.52 times
+      thp - thn, so trip points moved by up to 2 uV (h1_zero_mv 0.153169 against 0.15477 at tt).
+    - *Arithmetic outside ngspice.* The model's bathtub took two pow calls a sample for the compression's
+      slope, and the chain fit stacked its least-squares system twice at each of 160 iterations. Fix: a
+      sample whose error probability is exactly 0 even at the largest slope is counted without it
+      (`model/src/eye.cpp`), and the fit writes its system in place (`fits.vector_fit`): the same sweep
+      output byte for byte and the same fits to the last bit, the sweep 9 to 13 s instead of 13 to 18,
+      the fits 6.6 s instead of 8.2.
+    - Tried and dropped: the compression at a largest step of 4 ps (rows up to 1.17 mV off, 0.7 %; knee
+      324.5 against 313.1 mV, order 1.38 against 1.46 at tt); the mux-latches as sources too (rows up to
+      0.54 mV off: the decision nets carry the summers' signal back through the taps' switches); the
+      DACs' operating points from starting guesses (Newton failed at most codes, 31 s against 25 at
+      ff_cold) and the summer DAC's by source stepping (failed at ff_cold) or from guesses (95 of 126
+      fell back to gmin stepping); the rx's operating point by gmin stepping (another state of the
+      demux), or in two steps from the rx without its demux (37 s); the compression deck's lines in
+      another order (item 31).
+    Each run alone, one after another, with other work on the machine (`/usr/bin/time -v python3
+    benches/unaroll.py blocks --corner C`; run folders build/dev/z-new-C on commit f4e9a80 and
+    build/dev/z-base-C on commit 654065f):
+
+    | corner | before (z-base-C, commit 654065f) | after (z-new-C, commit f4e9a80) |
+    |---|---|---|
+    | tt | 281 s | 155 s |
+    | ss_hot | 277 s | 172 s |
+    | ss_hot_rlo | 267 s | 176 s |
+    | ss_cold | 241 s | 167 s |
+    | ff_cold | 329 s | 197 s |
+
+    (user plus system). With the breakpoint-free sources and the shared h1 buffers merged in (commit
+    d9735d3, build/dev/blocks-C of branch merge, other runs beside it) the bench took 188 s at tt and
+    199 s at ss_hot_rlo, and 3.5 to 3.8 min of wall a corner in the whole CI run of commit d5010be.
+
+    What moved (z-new-C against z-base-C): 38 to 57 of the 206 figures a corner, all by little. Rows:
+    h1_zero_mv -0.0016 mV at tt and +0.0015 at ss_hot_rlo, h1_step_min_mv +0.0008 mV at ss_hot,
+    h1_step_max_mv and h1_max_mv by up to 0.001 mV, err_thr_max_mv and trim_range_mv by up to 0.002 mV,
+    rx_peak_db by up to 4e-5 dB, eye_width_ui by up to 7e-6 UI. Otherwise the h1, trim and error
+    threshold tables by up to 0.002 mV (the DACs' levels), summer_lin250 by 2e-6, the chain fits' errors
+    by up to 3e-5 %, compression_fit_err_pct by up to 0.004 %, the kickback's gains by up to 5e-5 and
+    offsets by up to 0.0007 mV, eye_inner_mv by up to 0.013 mV and each code's eye figures by as little.
+    train_cycles, train_flags, ctle_code and the compression's knee and order moved at no corner.
+30. **The flops' setup and hold cost 36 s a run** (`meas_digital.flop_times`), in the capture bench,
+    twice a corner, and in the lane. Cause: nine runs of benches/flop.sp, each finding the same operating
+    point by gmin stepping (0.6 s), one of them only to see that the bracket's narrow end fails. Fix:
+    the later runs start from the first run's operating point by Newton, and the narrow end is run
+    only for a test that passed at every point of the bisection (a test that failed at one has a
+    failing end inside the bracket): eight runs, 27 s at tt. Setup and hold came out the same to the
+    last digit at tt and ss_hot_rlo (17.654628 and 1.126176 ps at tt, 25.118856 and 3.169018 ps at
+    ss_hot_rlo; build/exp/flop-n-C against flop-b-C, commit e615c83).
+31. **The rx-level operating point holds latches at their balance, and the compression bench's rows
+    depend on how its transient's rounding resolves them.** rx_op (meas_rx) and the compression
+    bench's operating point find, from the latch guesses, slice 0's SR latch with both outputs at
+    0.41 V at tt, and at the other corners slices 2 and 3's StrongARMs with ra = rb (0.285 V at
+    ss_hot_rlo, 0.319 at ff_cold) and their SR latches at 0.09 to 0.11 V on both sides; the guesses set
+    them apart, but the homotopy ends on the balanced solution. The compression transient resolves them
+    in its first 100 ps (the up to 1.7 mV of ringing that doc/model.md allows for), one way or the other
+    by rounding. The order of the compression deck's lines, which orders ngspice's matrix, turned them
+    the other way at ss_hot_rlo and ss_hot: rows moved by up to 14 mV, compression_knee_mv 312.0 against
+    342.9 mV (order 1.13 against 1.04, fit error 6.62 against 5.78 %) at ss_hot_rlo and 310.8 against
+    290.5 mV at ss_hot (build/dev/f3-new-C, commit cde531b), with no change at tt and ff_cold. Fix
+    here: the deck keeps its former order (commit d420b52), and every change of item 29 was checked
+    against the compression figures at all five corners (build/dev/z-new-C against z-base-C, and
+    build/exp/ff-C for the rx's operating point without its demux alone). Open: the latches need a
+    definite state at that operating point, or the bench a state that does not depend on them.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit

@@ -134,7 +134,7 @@ functions:
 
 | entry | from |
 |---|---|
-| `pad<c>.pulse_mv`, `chain<c>.*` | `meas_rx.measure`: the driver and channel as a Thevenin source at the pads (no transistors, on the lane's 50 MHz grid), and the whole rx behind the bench driver at each code, clocks stopped and taps at 0 as in the lane's pulse run (30 points a decade, one ngspice session a code): its input impedance and each summer output over the pads. The pads see the source's open-circuit voltage divided between the two impedances. The files `pulse_ac<c>.txt` hold the lane's format, so `chain_fits` reads them unchanged. |
+| `pad<c>.pulse_mv`, `chain<c>.*` | `meas_rx.measure`: the driver and channel as a Thevenin source at the pads (no transistors, on the lane's 50 MHz grid), and the whole rx behind the bench driver at each code, clocks stopped and taps at 0 as in the lane's pulse run (30 points a decade, one ngspice session a code): its input impedance and each summer output over the pads. The AC runs leave out what stands still with the clocks, the demux, and take the threshold DACs as sources at their levels in the whole rx's operating point (doc/design-notes.md, Lane and benches, item 29). The pads see the source's open-circuit voltage divided between the two impedances. The files `pulse_ac<c>.txt` hold the lane's format, so `chain_fits` reads them unchanged. |
 | `h1.s<k>p_mv`, `h1.s<k>n_mv` | `meas_slicer.measure`: the P slicers' table and the N slicers' own |
 | `err_thr_mv` | `meas_slicer.err_table`: the error slicer as rx has it (`benches/errslice_dac.sp`), its threshold nodes at code 0 and at each bit alone, the table the code-0 level plus the steps of the bits set, through the StrongARM's trip curve. A stuck or crossed bit of the error DAC moves it. |
 | `tap.h2_mv`, `tap.h3_mv` | `meas_summer.measure`, every signed code |
@@ -149,11 +149,15 @@ with one operating point for all eight codes it costs little. At tt (commit 34b9
 the slicer inputs agree with the lane's own pulse run
 (`lane.pulse_ac`, since replaced by `meas_rx` in the lane too) within 0.03 % of the peak at five codes and within 0.13, 0.32 and 0.06 % at codes 0, 3
 and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches, item 22); the rx AC of
-all eight codes costs 21 CPU-s against the lane's 196.
+all eight codes costs 21 CPU-s against the lane's 196, and 9 s in the blocks bench with the rx less what
+stands still (build/dev/z-new-tt).
 
 **Compression bench.** It hands over the large-signal transfer of the CTLE and summer chain as the
 lane's signal sees it at the slicer inputs. One ngspice session holds the bench driver, the channel and
-the whole rx at the CTLE code, clocks stopped as in the lane's AC run and taps at 0. Its AC from the
+the rx at the CTLE code, clocks stopped as in the lane's AC run and taps at 0, less what stands still
+with the clocks: the demux, and each StrongARM's threshold DACs, which are sources at their levels in the
+bench's operating point behind the DACs' output resistance (rows within 0.011 mV of the whole rx's at tt
+and ss_hot_rlo, doc/design-notes.md, Lane and benches, item 29). Its AC from the
 driver's sources to each summer output (100 MHz to 100 GHz, at the operating point) gives the linear
 reference; a transient of the lane's first 36 PRBS7 bits (seed `SEED_PRBS7_LANE`, the lane's 0.8 Vppd,
 then idle) gives the summer outputs. The first 36 bits hold PRBS7's longest runs, seven ones and six
@@ -170,8 +174,8 @@ whose output has the other sign than its linear sample or lies outside 0.3 to 1.
 (4 ps moved rows on the steepest edges by up to 0.5 %). The AC reference agrees with a transient of the
 same bits at an eighth of the amplitude, times eight, within 2 % at every sampling instant (tt, a dev
 run), which is that transient's own numerical error times eight; the AC costs a twentieth as much. The
-operating point comes first, in a session of its own, from the guesses given (default: the latch
-guesses); the AC and the transient start from all of it.
+operating point comes first, in a session of its own with the DACs, from the guesses given (default: the
+latch guesses); the AC and the transient start from all of it.
 
 `fits.py` fits the two-parameter Rapp curve above by least squares and prints the knee, the order, the
 slope and the worst error as a share of the largest output. A table with rows within 10 % of the range
@@ -184,8 +188,9 @@ bench swept, is not what its signal sees. The CTLE's gain at 8 GHz is three time
 harder (520 mV at the pads for 300 mV at a summer, against at most 330 mV in the lane), while at 8 GHz
 the zero's capacitors take away the pair's degeneration and the pair compresses at a smaller input. The
 two nearly cancel at the top of the lane's levels at tt, and not elsewhere (Results, and
-doc/design-notes.md, Model, item 9). The bench costs 60 CPU-s at tt from the rx part's operating point
-(the blocks bench) and 71 CPU-s from the latch guesses. A lane runs it at the CTLE code its pulse's
+doc/design-notes.md, Model, item 9). Its two ngspice runs take 30 s at tt from the rx part's operating point
+(the blocks bench, build/dev/z-new-tt), against 78 s with the whole rx (build/dev/base-tt, commit
+654065f). A lane runs it at the CTLE code its pulse's
 ISI-only eye prefers, from the operating point of its whole deck (driver, channel and rx). The fit file
 carries that one curve for every CTLE code. On the lane's signal the curve depends on the code, since the
 zero's capacitors set how much of the input pair's degeneration the signal sees; the blocks bench reads it
@@ -194,7 +199,9 @@ measured.
 
 **Kickback bench** (`meas_model.kickback`). It hands over, per slice, what the StrongARMs' clocking does to
 the summer output at their aperture: one slice as `slice.sp` builds it (summer, P and N StrongARMs with
-their threshold and trim DACs at the lane's codes, the mux-latch), slice 0 also with the error slicer and
+their threshold and trim DACs at the lane's codes, the mux-latch; the DACs, whose codes are static, as
+sources at their levels in the deck's operating point, which a run of its own finds first with them),
+slice 0 also with the error slicer and
 rx's 1 fF of wire on its summer's outputs; the bias block as built; the summer's input a differential
 source behind the CTLE's output resistance (295 ohm x rscale a side) about 5/7 vdd; the slice's phase from
 the bench clock driver through its clock buffer, with rx's wire and the demux's capture pins on it; the
@@ -203,7 +210,8 @@ input): per level the summer's output with the clock stopped (a DC sweep, `stati
 running and the level applied one cycle at a time, at the buffered clock's rising crossing plus the
 measured aperture (`aperture_mv`). Slices 1, 2 and 3 are one subcircuit with one load, so slice 1's run
 stands for the three. `fits.py` fits a line `aperture = G static + O` per slice and prints G and the worst
-residual. 9 CPU-s at tt for the two runs. The lane runs it at the codes its pulse gives (h1, h2 and h3
+residual. 8 s at tt for the two slices, four ngspice runs (build/dev/z-new-tt), against 19 s with the
+DACs in the benches (build/dev/base-tt, commit 654065f). The lane runs it at the codes its pulse gives (h1, h2 and h3
 nearest the pulse at the ISI-only eye's instant, T at the cursor plus h1), since the trained codes come
 only from the fit file it feeds.
 

@@ -395,8 +395,10 @@ rest < 0.7. StrongARM alone, 16 seeds: 13.7 mV rms at tt (worst 32.7), 14.6 mV r
 
 A full transient per trial with the DACs in it costs every static device at every time point. So:
 1. `slicer_dac.sp` solves the h1 path as rx has it at DC, one operating point per code (h1 codes 0..63,
-   the P and N slicers at once, and trim +-63), with `.options noopiter reltol=1e-5` (failure 15);
-   `errslice_dac.sp` solves the error slicer at the error codes (64, 128, 192, 255 and each bit alone).
+   the P and N slicers at once, and trim +-63), at reltol 1e-5 by source stepping from zero at every code
+   (failure 15; gmin stepping, `noopiter`, gave the same levels to 1 uV in 2.5 times the time:
+   doc/design-notes.md, Lane and benches, item 29); `errslice_dac.sp` solves the error slicer at the error
+   codes (64, 128, 192, 255 and each bit alone) the same way.
 2. `slicer_trip.sp` clocks the StrongARM at 4 GHz with thp/thn at those levels behind the DACs' output
    resistance (network 9 kohm x rscale + 0.45 kohm in parallel with trimdac 76 kohm x rscale + 1.8 kohm)
    and 40 fF x cscale, and bisects a DC input, one clock cycle per trial, to 0.1 mV (8 trials over
