@@ -301,5 +301,7 @@ Review of the changes after the first lane (C1 to C5)
        run as their own commands; the lane budgeted at 20 CPU-minutes.
      - The CPU and wall time recorded for each whole run.
      - medium
-     - met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes and 38
-       minutes of wall (R11)
+     - partly met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes
+       and 38 minutes of wall (R11); open: the faults ``r1_latch_transparent`` and ``r2_wrong_edge``
+       still rerun the ring and capture rows at every corner (377 and 806 s of wall in that run), not
+       as own commands at one corner
