@@ -278,7 +278,7 @@ def clock_sources(t_rise0_ps=None, t_stop_ps=None, nodes=PHASES, name="Vck"):
     (clockfrom) and follow the waveform from then on; ck180 and ck270 are their complements throughout.
     Each phase is its stopped level as a DC source with the waveform's move in series: with the whole
     level in a B source, which source stepping does not scale, the operating point at ss_hot came out
-    unsettled and the lane spent 1,000 steps of under 0.1 ps in its first 80 ps (doc/design-notes.md).
+    unsettled and the lane spent 881 steps of under 0.1 ps in its first 80 ps (doc/design-notes.md).
     With t_rise0_ps None the phases stand still in that state (AC and pulse runs).
     The waveforms are B sources of time: PWL corners would be simulator breakpoints, and the steps that
     ngspice cuts after each one cost the lane a sixth of its transient (doc/design-notes.md).

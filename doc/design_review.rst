@@ -226,8 +226,8 @@ Review of the first lane (L1 to L11)
      - A trained code at least two below the top at every corner.
      - Row ``ctle_code`` (stretch, printed).
      - medium
-     - open: the blocks bench's model chooses codes 7, 6, 7, 6 and 5 at tt, ss_hot, ss_hot_rlo,
-       ss_cold and ff_cold (commit a1b0f07, ``doc/model.md``, Results)
+     - open: the blocks bench's model chooses codes 7, 6, 7, 5 and 5 at tt, ss_hot, ss_hot_rlo,
+       ss_cold and ff_cold (CI run of commit d5010be; 7, 6, 7, 6 and 5 at commit a1b0f07)
    * - L8
      - The eye was read at the wrong instant: on ck0's grid point, with an aperture measured without
        kickback, on the eye's steep side.

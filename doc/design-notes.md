@@ -272,12 +272,25 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     channel_pulse_err_pct 0.0053 -> 0.0063 %, clkbuf_src_delay_ps 28.47 -> 28.34, the kickback fit's
     offsets by up to 0.3 mV, and the model's trained h1 at code 7 from 8 to 10 (the sign-sign loop's end
     point moves by a code or two with its input; eye_width_ui 0.759 -> 0.763).
-    The capture bench keeps its pulse clocks: with the B-source clocks ngspice 45 ended capture.sp with
+    The capture bench keeps its pulse clocks (its phases are still placed by the clock buffer bench's
+    delay, now taken on the tanh waveform: 28.34 against 28.47 ps at tt, capture_slack_ps 41.36 -> 41.50
+    at tt, build/dev/capture-tt2 of branch src): with the B-source clocks ngspice 45 ended capture.sp with
     "Timestep too small" at its stop time (a step of 1.25e-24 s after the last stored point at the stop
     time), at stop times of 2,748, 2,750, 2,751 and 2,752 ps, not at 2,750.5 ps; clkbuf.sp and the lane
     deck with the same clocks ended cleanly, and the cause is not found.
+    The other corners with the same sources (`benches/unaroll.py lane --corner C --dir
+    build/dev/lane-C`, branch src at commit fa25d41, before the shared h1 buffers; ss_hot with the fix
+    below, build/dev/lane2-ss_hot at commit a5b43fd), against the CI run of commit 0009998:
+    ss_hot_rlo 919 CPU-s, eye_inner_mv 213.0 -> 226.3, model_err_pct 5.6 -> 3.6; ss_cold 911 CPU-s,
+    326.0 -> 343.9, 12.1 -> 6.0; ff_cold 1,021 CPU-s, 324.0 -> 334.0, 12.1 -> 7.1; ss_hot 770 CPU-s,
+    275.5 -> 288.5, 10.1 -> 2.2; no bit error at any corner. The eye moved by 2 to 6 %, more than the
+    1.2 % that the step moved it (item 24), and the model's agreement improved at every corner; which
+    part of the change (the data edge's shape, the clocks' edge, the time points) moved it is not
+    separated. The calibration bench with the PRBS31 source as B sources (`benches/unaroll.py cal`,
+    build/dev/cal-C, branch src): cal_residual_mv 0.0457 -> 0.0423 at tt and 0.0210 -> 0.0190 at
+    ff_cold, 53 and 45 CPU-s.
     At ss_hot the first lane with B-source phases took 1,554 CPU-s (build/dev/lane-ss_hot, branch src):
-    76,654 Newton iterations, 364 rejected points and about 1,000 steps of under 0.1 ps in its first
+    76,654 Newton iterations, 364 rejected points and 881 steps of under 0.1 ps in its first
     80 ps, while its clocks still stood. Cause: source stepping, which found the operating point, scales
     the DC sources but not a B source, so ck180 and ck270 stood at vdd while every supply ramped, and the
     rx settled from an unsettled state. Fix: each phase is its stopped level as a DC source with the

@@ -38,10 +38,12 @@ loss): pad+ESD 150 fF | via | loss ladder | T line 0.4 ns | via | pad+ESD 150 fF
   per side), each side must swing +-0.4 V open circuit, which is +-0.8 V differential open circuit
   (`AMP_OC_SIDE = 0.4`). A check confirms it: 0.79999 Vppd into 50 ohm per side and 16.0 ps from 10 to
   90 % (scratch deck, build/dev/channel/drvcheck).
-- Edges are linear, 20 ps from 0 to 100 % (16 ps from 10 to 90 %), centred on each bit boundary. Each bit
-  is exactly one UI wide at its 50 % points. srcn = -srcp, so the sources carry no common mode.
-- Idle is 0 V on both sides. Every PWL starts at idle, so the operating point puts no data offset on the
-  coupling capacitors (their time constant is 10 us).
+- Edges are tanh steps, 16 ps from 10 to 90 %, centred on each bit boundary (until commit fa25d41 they
+  were linear ramps of 20 ps from 0 to 100 %, the same 16 ps from 10 to 90 %). Each bit is exactly one UI
+  wide at its 50 % points. srcn = -srcp, so the sources carry no common mode. The sources are B sources
+  of time: a PWL corner is a simulator breakpoint (doc/design-notes.md, Lane and benches, item 27).
+- Idle is 0 V on both sides. Every source starts at idle, so the operating point puts no data offset on
+  the coupling capacitors (their time constant is 10 us).
 - Seeds: `SEED_PRBS7_LANE = 0b1011101`, `SEED_PRBS31_CAL`, `SEED_PRBS31_LANE`. A seed is the first bits
   sent, MSB first. Recurrences: `s[n] = s[n-7] ^ s[n-6]` and `s[n] = s[n-31] ^ s[n-28]`. PRBS31 is not
   inverted (ITU-T O.150 inverts it; the checker must use this same recurrence).
@@ -54,10 +56,10 @@ loss): pad+ESD 150 fF | via | loss ladder | T line 0.4 ns | via | pad+ESD 150 fF
 |---|---|---|
 | channel_loss_db (8 GHz, pad to pad, 50 ohm ports) | 16.045 dB | 15.5 to 16.5 |
 | loss at 4 / 16 GHz | 9.61 / 29.78 dB | (printed) |
-| channel_pulse_err_pct (worst sample, 0 to 20 ns, share of peak) | 0.0053 % (at 585 ps) | <= 5 |
+| channel_pulse_err_pct (worst sample, 0 to 20 ns, share of peak) | 0.0053 % (at 585 ps); 0.0063 % (at 586.5 ps) with tanh edges | <= 5 |
 | channel_h1_ratio | 0.503 | (printed) |
 | channel_delay_ps (pad peak after launch) | 470.1 ps | (printed) |
-| pad pulse, one symbol of 0.8 Vppd: h-1 / cursor / h1 / h2 / h3 | 20.8 / 145.4 / 73.2 / 35.5 / 20.4 mV | |
+| pad pulse, one symbol of 0.8 Vppd: h-1 / cursor / h1 / h2 / h3 | 20.8 / 145.4 / 73.2 / 35.5 / 20.4 mV; with tanh edges 21.4 / 144.9 / 73.2 / 35.5 / 20.4 mV | |
 | tail beyond h3, sum of abs(h4..h290) | 76 mV (h4 13.4, h5 9.7, h6 7.5, h7 6.1 mV) | |
 | DC loss | 0.64 dB | |
 
@@ -67,7 +69,9 @@ Commands (run from /work/main):
 - `python3 -c "import sys; sys.path.insert(0,'benches'); import spicerun as sr, meas_channel as mc;
   print(mc.measure(sr.Corner('tt'), 'build/dev/channel/meas'))"` gave the table's figures. The same
   call at ss_hot, ss_hot_rlo, ss_cold and ff_cold (folders build/dev/channel/meas_CORNER) gave the same
-  figures to all printed digits.
+  figures to all printed digits. The figures with tanh edges are from the blocks bench at tt
+  (`python3 benches/unaroll.py blocks --corner tt --dir build/dev/blocks-tt`, branch merge, commit
+  d9735d3), and the CI run of commit d5010be gave the same at every corner.
 - `python3 benches/plot_channel.py` (it reruns both decks at tt in build/dev/channel/plot) made
   doc/plots/channel_loss.png and doc/plots/channel_pulse.png (800 x 500 px).
 - `python3 benches/prbs.py check`: 8 passed, 0 failed.
@@ -116,8 +120,8 @@ What these runs cover, and what they do not:
 
 - Lane sampling phase: a bit's centre at the pad = its launch (centre at the source) + 470 ps. For
   `unaroll_meas`, use `t_launch_first_ps = t_first + 31.25` and `pad_delay_ps = 470.1`.
-- prbs.py API: `prbs7(n, seed)`, `prbs31(n, seed)`, `source_lines(bits, t_first_ps)` (two PWL V lines
-  `vsrcp`/`vsrcn` on `srcp`/`srcn`), `pulse_lines(t_first_ps)`, `idle_lines()`,
+- prbs.py API: `prbs7(n, seed)`, `prbs31(n, seed)`, `source_lines(bits, t_first_ps)` (two B sources
+  `bsrcp`/`bsrcn` on `srcp`/`srcn`), `wave(levels, t_first_ps, t_ps)` (the same waveform sampled), `pulse_lines(t_first_ps)`, `idle_lines()`,
   `bit_centre_ps(i, t_first_ps)`. Decks instantiate `Xd srcp srcn txp txn driver` (from levels.spice)
   and `Xc txp txn padp padn channel`.
 - DC: the channel is a series DC path (7.7 ohm plus the vias and the T line) with no shunt DC path. The
