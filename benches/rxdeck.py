@@ -87,6 +87,7 @@ def rx_instance(c: Codes, pads=("padp", "padn"), clocks=("ck0in", "ck90in", "ck1
             lines.append(f"Vcd_{k} cd_{k} {vdd} 0" if v else f"Vcd_{k} cd_{k} 0 0")
     return "\n".join(lines) + "\n"
 
+
 RX_FRONT = "rx_front"
 RX_STILL = "rx_still"
 DEMUX = "xdmx"

@@ -380,7 +380,9 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     point by gmin stepping (0.6 s), one of them only to see that the bracket's narrow end fails. Fix:
     the later runs start from the first run's operating point by Newton, and the narrow end is run
     only for a test that passed at every point of the bisection (a test that failed at one has a
-    failing end inside the bracket): eight runs, 27 s at tt. Setup and hold came out the same to the
+    failing end inside the bracket): eight runs, 11,290 Newton iterations at tt against 13,905 (27 s
+    against 36 in one pair of runs side by side, 30 against 32 in another; the first run solves its
+    operating point twice, once to write it). Setup and hold came out the same to the
     last digit at tt and ss_hot_rlo (17.654628 and 1.126176 ps at tt, 25.118856 and 3.169018 ps at
     ss_hot_rlo; build/exp/flop-n-C against flop-b-C, commit e615c83).
 31. **The rx-level operating point holds latches at their balance, and the compression bench's rows
