@@ -44,11 +44,13 @@ ctest: meas
 	ctest --test-dir meas/build --output-on-failure
 
 # the project's own checks: junction geometry on every transistor, decision-net wire loads (design review
-# R7), the channel's ladder against its generator, the PRBS generators' properties, the datasheet generator
-# on a hand-written sample run
+# R7), the demux's capture edges (R2), the mux-latch's hold at tt (R1), the channel's ladder against its
+# generator, the PRBS generators' properties, the datasheet generator on a hand-written sample run
 checks: setup
 	$(PYTHON) benches/junction.py
 	$(PYTHON) benches/wirecheck.py
+	$(PYTHON) benches/demux_edges.py
+	$(PYTHON) benches/mux_hold.py --corner tt --dir build/mux_hold-tt
 	$(PYTHON) benches/fit_channel.py --check
 	$(PYTHON) benches/prbs.py check
 	$(PYTHON) tests/test_datasheet.py
