@@ -37,7 +37,8 @@ First review (R1 to R11)
        sampled.
      - The mux is a latch, transparent for the 2 UI after its slice's phase edge and holding otherwise.
      - Bench ``ring`` (``benches/ring_check.py``), rows ``ring_hold`` and ``ring_decisions`` at every
-       corner; fault ``r1_latch_transparent`` must fail ``ring_hold``.
+       corner; fault ``r1_latch_transparent`` must fail the mux-latch's hold test
+       (``benches/mux_hold.py`` at tt, in ``make test`` too).
      - high
      - built
    * - R2
@@ -45,7 +46,8 @@ First review (R1 to R11)
      - All four phases reach the demux; each d_k is captured 2 UI after its sample, the first nibble is
        held, the byte register loads at b7 + 2 UI.
      - Rows ``capture_slack`` (lane), ``capture_slack_short`` and ``demux_bytes`` (bench ``capture``,
-       pair_wire 1 and 2); fault ``r2_wrong_edge`` must fail ``capture_slack_short``.
+       pair_wire 1 and 2); the capture-edge check on the demux's netlist (``benches/demux_edges.py``,
+       in ``make test``); fault ``r2_wrong_edge`` must fail that check.
      - high
      - built
    * - R3
@@ -301,7 +303,9 @@ Review of the changes after the first lane (C1 to C5)
        run as their own commands; the lane budgeted at 20 CPU-minutes.
      - The CPU and wall time recorded for each whole run.
      - medium
-     - partly met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes
-       and 38 minutes of wall (R11); open: the faults ``r1_latch_transparent`` and ``r2_wrong_edge``
-       still rerun the ring and capture rows at every corner (377 and 806 s of wall in that run), not
-       as own commands at one corner
+     - met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes and 38
+       minutes of wall (R11) while the faults ``r1_latch_transparent`` and ``r2_wrong_edge`` still
+       reran the ring and capture rows at every corner (377 and 806 s of wall in that run); they now
+       run as own commands, the mux-latch's hold test at tt (about 3 CPU-s) and the demux's
+       capture-edge check on its netlist (no simulation). ``r6_stuck_threshold_bit`` aims at the
+       blocks bench and ``logic_h2_sign`` at the logic bench.

@@ -145,11 +145,13 @@ clean clone of commit d5010be, the benches side by side on 8 cores (from its run
 | logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 1.5 min with its build |
 
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.
-`r1_latch_transparent` (a mux-latch that never holds) must fail `ring_hold`, `r2_wrong_edge` (d0 captured
-on ck90) `capture_slack_short`, `r6_stuck_threshold_bit` (the error DAC's top bit tied high)
-`train_flags`, and `logic_h2_sign` (the h2 product's sign inverted in the LMS engine) `logic_failures`.
-`r7_drop_pair_wire` (a decision net's wire left out of the wire-load study) must make
-`benches/wirecheck.py` print "does not double".
+`r6_stuck_threshold_bit` (the error DAC's top bit tied high) must fail `train_flags` and `logic_h2_sign`
+(the h2 product's sign inverted in the LMS engine) `logic_failures`. Three run as their own commands, each
+at one corner or none: `r1_latch_transparent` (a mux-latch that never holds) must make the mux-latch's
+hold test at tt (`benches/mux_hold.py`, one 1.5 ns deck) print "does not hold", `r2_wrong_edge` (d0
+captured on ck90) the demux's capture-edge check on its netlist (`benches/demux_edges.py`) print "not 2
+or 3 UI after", and `r7_drop_pair_wire` (a decision net's wire left out of the wire-load study)
+`benches/wirecheck.py` print "does not double". `make test` runs all three commands on the clean design.
 
 **Sources and loads.** Every bench drives its block through a real source impedance with a real edge and
 loads it with its next stage. The sources are in `benches/driver.sp` and `benches/rxdeck.py`:

@@ -374,8 +374,12 @@ the trim at its end code, a worst case.
 
 ## Compute
 
-The sign-off runs seven benches and five planted faults. A fault reruns the row it names, so faults aim
-at short benches. The wall time of each bench is from the run folders of the whole `.ci/run` on a clean
+The sign-off runs seven benches and five planted faults. A fault that names a row reruns that row at
+every corner, so those faults aim at short benches: `r6_stuck_threshold_bit` at the blocks bench and
+`logic_h2_sign` at the logic bench. The other three run their own commands at one corner or none: the
+mux-latch's hold test at tt (`benches/mux_hold.py`, about 3 CPU-s), the demux's capture-edge check and
+the wire-load check on the netlists (no simulation). In the run below `r1_latch_transparent` and
+`r2_wrong_edge` still reran the ring and capture rows at every corner (377 and 806 s of wall). The wall time of each bench is from the run folders of the whole `.ci/run` on a clean
 clone of commit d5010be (the benches side by side on 8 cores, so each ran slower than alone); the CPU
 alone is from `/usr/bin/time -v` of the bench's own command, with other runs on the machine:
 
@@ -383,8 +387,8 @@ alone is from `/usr/bin/time -v` of the bench's own command, with other runs on 
 |---|---|---|---|---|
 | blocks | 5 corners, and again for fault `r6_stuck_threshold_bit` | 3.5 to 3.8 min | 188 s at tt, 199 s at ss_hot_rlo | `doc/design-notes.md`, Lane and benches, item 29 |
 | lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 16.3 to 17.8 min | 770 to 1,021 s (12.8 to 17.0 min; 858 s at tt) | `doc/design-notes.md`, Lane and benches, item 27 |
-| capture | 5 corners at pair_wire 1 and 2, and again for fault `r2_wrong_edge` | 1.2 to 1.6 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
-| ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 1.7 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| capture | 5 corners at pair_wire 1 and 2 | 1.2 to 1.6 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| ring | 5 corners | 1.6 to 1.7 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
 | cal | 5 corners | 1.1 min | 45 to 53 s | `doc/design-notes.md`, Lane and benches, item 27 |
 | mux | 3 slow corners | 1.0 to 1.1 min | 0.9 min at ss_hot | `README.md` bench table |
 | logic | once, and once for fault `logic_h2_sign` | 1.5 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |

@@ -4,9 +4,9 @@ Blocks: `spice/mux.sp`, `spice/demux.sp`, `spice/clkbuf.sp`; twins in `spice/beh
 `benches/mux.sp`, `clkbuf.sp`, `flop.sp`, `capture.sp`, `demux.sp`; `benches/meas_digital.py`
 (`measure(corner, run_dir)`, the clock buffer, for the blocks bench; `mux` for the mux bench,
 `benches/unaroll.py mux`); `benches/capture_check.py` (the capture bench, design review R2: clock buffer,
-flops and capture). Planted faults: `tests/cases/r1_latch_transparent.patch` (mux; it must fail the ring
-bench's row ring_hold), `tests/cases/r2_wrong_edge.patch` (demux; the capture bench's row
-capture_slack_short). Ports are in `doc/interfaces.md`.
+flops and capture). Planted faults: `tests/cases/r1_latch_transparent.patch` (mux; it must fail the mux-latch's
+hold test `benches/mux_hold.py` at tt), `tests/cases/r2_wrong_edge.patch` (demux; it must fail the
+capture-edge check on the demux's netlist, `benches/demux_edges.py`). Both tests run in `make test`. Ports are in `doc/interfaces.md`.
 
 Each netlist gives the reason for every size in a comment beside the device; the points below are a
 summary, the netlists are the reference.
@@ -221,6 +221,19 @@ below); they now print figures only, and the sign-off judges the rows `ring_hold
 |---|---|---|---|
 | r1_latch_transparent | `python3 benches/ring_check.py` | ring_margin_ps -16.3, 'ring: d[n-3] moved inside its window', exit 1 | 43.8 ps, 0 errors, exit 0 |
 | r2_wrong_edge | `python3 benches/capture_check.py --corner tt` | capture_slack_ps 3.75 (xc0), demux_ok 0, 'capture slack below 10 ps', exit 1 | 41.4 ps, demux_ok 1, exit 0 |
+
+Those two faults reran the ring and capture rows at every corner in each sign-off (377 and 806 s of wall
+in the CI run of commit d5010be). They now run their own tests, which `make test` also runs on the clean
+design: the mux-latch's hold test (`benches/mux_hold.py`, benches/mux_hold.sp at tt: the latch holds a 1
+and then a 0 while sel, dp and dn move, and passes data again once clk rises) and the capture-edge check
+on the demux's netlist (`benches/demux_edges.py`: each decision taken 2 or 3 UI after its sample, a clkb
+edge placed at the ck90 edge of its divider). Both ran in `signoff run signoff/unaroll.toml --only faults`
+on a clone of commit 272e993, stopped once these two faults had ended:
+
+| fault | command | patched copy | clean copy |
+|---|---|---|---|
+| r1_latch_transparent | `python3 benches/mux_hold.py --corner tt` | held 1: d down to 0.000 V, held 0: d up to 0.707 V, 'does not hold', exit 1 | 0.700 V and 0.005 V, exit 0 |
+| r2_wrong_edge | `python3 benches/demux_edges.py` | xc0 takes d0 on ck90, 1 UI after its sample, 'not 2 or 3 UI after', exit 1 | 7 captures 2 or 3 UI after their sample, exit 0 |
 
 ## Round 2 (before the junction geometry)
 
