@@ -6,8 +6,9 @@ the tap tables, the P and N slicers' h1 tables, the error threshold's table and 
 pulse with each slicer input's response at every CTLE code. The last part measures the chain's
 compression and the StrongARMs' kickback (meas_model), writes the fit file (benches/fits.py) and runs
 the model on it: the logic trained at each of the eight codes, the widest trained eye chosen
-(unaroll_model sweep). Every figure is printed as 'name = number', and a part that fails fails the bench:
-a block that could not be measured is never left out silently.
+(unaroll_model sweep), then at the chosen code over 20 noise and jitter seeds (unaroll_model seeds).
+Every figure is printed as 'name = number', and a part that fails fails the bench: a block that could not
+be measured is never left out silently.
 """
 import os
 import subprocess
@@ -89,6 +90,34 @@ def train(fits_path, run_dir):
     return figs
 
 
+# Design review R6: training at the chosen code over the noise and jitter seeds 1..20 (seed n: noise seed
+# 1000 + n, jitter seed 2000 + n), each with its PRBS check and no eye. train_cycles is then the worst of
+# the sweep's run at that code and the 20, train_flags the total; a seed that does not train leaves
+# train_cycles unprinted, and train_worst_seed names it (0: the sweep's own run, on the fit file's seeds).
+SEEDS = 20
+
+
+def seeds(fits_path, run_dir, figs):
+    code = int(figs["ctle_code"])
+    runs = run_model(["seeds", fits_path, "--code", str(code), "--instant", repr(figs["instant_ps"]),
+                      "--seeds", str(SEEDS)], run_dir, "seeds")
+    miss = [k for k in ("seeds_trained", "seeds_train_flags", "seeds_worst_seed") if k not in runs]
+    if miss or int(runs["seeds"]) != SEEDS:
+        raise sr.RunError(f"model: the seeds run printed no {', '.join(miss) or 'count of ' + str(SEEDS)}")
+    out = {"train_seeds": SEEDS, "train_seeds_trained": runs["seeds_trained"],
+           "train_flags": figs["train_flags"] + runs["seeds_train_flags"],
+           "train_seeds_prbs_errors": runs["seeds_prbs_errors"], "train_seeds_bit_errors": runs["seeds_bit_errors"]}
+    if "seeds_worst_train_cycles" in runs:
+        worst = runs["seeds_worst_train_cycles"]
+        out["train_cycles"] = max(figs["train_cycles"], worst)
+        out["train_worst_seed"] = runs["seeds_worst_seed"] if worst > figs["train_cycles"] else 0
+    else:
+        out["train_worst_seed"] = runs["seeds_worst_seed"]
+        sr.eprint(f"model: seed {int(runs['seeds_worst_seed'])} did not train at CTLE code {code}; "
+                  "train_cycles is not printed")
+    return out
+
+
 # The kickback is measured at the codes the logic trains to: a short training at this code on the fit file
 # without compression and kickback (no PRBS check, a short eye) gives them.
 KICK_CODE = 7
@@ -137,6 +166,12 @@ def model(corner, run_dir, hand):
     for k in MODEL_FIGS:
         if k in figs:
             out[k] = figs[k]
+    if "ctle_code" in figs:
+        # the sweep's own run at the chosen code, then the seeds
+        out["train_cycles_sweep"] = out.pop("train_cycles")
+        out.update(seeds(path, run_dir, figs))
+    else:
+        sr.eprint("model: no CTLE code trained, so no seed runs")
     for c in CODES:
         for k in CODE_FIGS:
             if f"code{c}_{k}" in figs:

@@ -21,6 +21,7 @@ int usage()
                  "  train   FITS --code C [--instant PS] [--latency 3] [--pattern prbs31] [--max-words N]\n"
                  "          [--settle-words N] [--trace FILE] [--bathtub FILE]\n"
                  "  sweep   FITS [--latency 3] [--pattern prbs31] [--max-words N] [--settle-words N]\n"
+                 "  seeds   FITS --code C --seeds N [--instant PS] [--latency 3] [--settle-words N]\n"
                  "  bench   FITS --lane-run DIR [--code C] [--words N]\n");
     return 2;
 }
@@ -41,6 +42,7 @@ int main(int argc, char** argv)
         else if (mode == "replay") run_replay(fits, opt, figs);
         else if (mode == "train") run_train(fits, opt, figs);
         else if (mode == "sweep") run_sweep(fits, opt, figs);
+        else if (mode == "seeds") run_seeds(fits, opt, figs);
         else if (mode == "bench") run_bench(fits, opt, figs);
         else return usage();
         opt.done();

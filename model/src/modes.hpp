@@ -12,6 +12,7 @@ void run_eye(const Fits& fits, Options& opt, Figures& figs);
 void run_replay(const Fits& fits, Options& opt, Figures& figs);
 void run_train(const Fits& fits, Options& opt, Figures& figs);
 void run_sweep(const Fits& fits, Options& opt, Figures& figs);
+void run_seeds(const Fits& fits, Options& opt, Figures& figs);
 void run_bench(const Fits& fits, Options& opt, Figures& figs);
 
 // Inner eye (PRBS7, PRBS31) and bathtub of a lane at its codes, added to figs as NAME_...

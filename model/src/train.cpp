@@ -172,7 +172,7 @@ TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t
         r.flags = h.logic.flags();
         r.codes = h.logic.codes();
         h.lane.set_codes(r.codes);
-        r.eye = report_eye(h.lane, r.eye_figures, "", t.prbs31_bits, t.window_ps, t.bathtub);
+        if (t.eye) r.eye = report_eye(h.lane, r.eye_figures, "", t.prbs31_bits, t.window_ps, t.bathtub);
     }
     return r;
 }
@@ -251,6 +251,58 @@ void run_sweep(const Fits& fits, Options& opt, Figures& figs)
     figs.add("instant_ps", instants[static_cast<std::size_t>(best)]);
     add_run(figs, "", r);
     for (const auto& f : r.eye_figures.entries()) figs.add(f.first, f.second);
+}
+
+// Seed n of the noise and jitter: noise seed 1000 + n, jitter seed 2000 + n.
+void run_seeds(const Fits& fits, Options& opt, Figures& figs)
+{
+    const int code = ctle_code(opt);
+    const bool given = opt.has("instant");
+    const double instant_given = given ? opt.number("instant") : 0.0;
+    const long count = opt.whole("seeds");
+    if (count < 1 || count > 999) fail("--seeds must be 1 to 999");
+    TrainOptions t = read_options(opt);
+    t.eye = false;
+    opt.done();
+    double instant = instant_given;
+    if (!given) {
+        Lane probe(fits, (fits.pad_t0_ps + fits.pad_end_ps()) / 2, Impairments{});
+        instant = find_centre(probe, code).instant_ps;
+    }
+    figs.add("ctle_code", code);
+    figs.add("instant_ps", instant);
+    figs.add("seeds", static_cast<double>(count));
+
+    long trained = 0, flags = 0, longest = -1, longest_seed = 0, untrained_seed = 0;
+    long bit_errors = 0, prbs_errors = 0, locked = 0;
+    for (long n = 1; n <= count; ++n) {
+        Fits f = fits;
+        f.noise_seed = 1000 + static_cast<std::uint64_t>(n);
+        f.jitter_seed = 2000 + static_cast<std::uint64_t>(n);
+        const TrainRun r = train(f, code, instant, t);
+        add_run(figs, "seed" + std::to_string(n) + "_", r);
+        flags += r.flags.count();
+        if (!(r.trained && r.flags.trained)) {
+            if (!untrained_seed) untrained_seed = n;
+            continue;
+        }
+        ++trained;
+        if (r.train_cycles > longest) {
+            longest = r.train_cycles;
+            longest_seed = n;
+        }
+        bit_errors += r.bit_errors;
+        prbs_errors += r.prbs_errors;
+        locked += r.prbs_locked;
+    }
+    figs.add("seeds_trained", static_cast<double>(trained));
+    figs.add("seeds_train_flags", static_cast<double>(flags));
+    // the worst seed: the first that did not train, or else the longest training
+    if (trained == count) figs.add("seeds_worst_train_cycles", static_cast<double>(longest));
+    figs.add("seeds_worst_seed", static_cast<double>(untrained_seed ? untrained_seed : longest_seed));
+    figs.add("seeds_prbs_locked", static_cast<double>(locked));
+    figs.add("seeds_prbs_errors", static_cast<double>(prbs_errors));
+    figs.add("seeds_bit_errors", static_cast<double>(bit_errors));
 }
 
 void run_bench(const Fits& fits, Options& opt, Figures& figs)

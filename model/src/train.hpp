@@ -17,6 +17,7 @@ struct TrainOptions {
     long check_words = 4096;  // word clocks of the PRBS check after that
     long reset_words = 8;
     long prbs31_bits = 1L << 16;
+    bool eye = true;          // the eye and bathtub after the PRBS check
     double window_ps = kEyeWindowPs;  // the inner eye's window
     std::string trace;        // file of the codes over time
     std::string bathtub;      // file of the bathtub
