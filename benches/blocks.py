@@ -99,8 +99,8 @@ SEEDS = 20
 
 def seeds(fits_path, run_dir, figs):
     code = int(figs["ctle_code"])
-    runs = run_model(["seeds", fits_path, "--code", str(code), "--instant", repr(figs["instant_ps"]),
-                      "--seeds", str(SEEDS)], run_dir, "seeds")
+    # the model finds the code's instant itself, as the sweep did (the printed one is rounded)
+    runs = run_model(["seeds", fits_path, "--code", str(code), "--seeds", str(SEEDS)], run_dir, "seeds")
     miss = [k for k in ("seeds_trained", "seeds_train_flags", "seeds_worst_seed") if k not in runs]
     if miss or int(runs["seeds"]) != SEEDS:
         raise sr.RunError(f"model: the seeds run printed no {', '.join(miss) or 'count of ' + str(SEEDS)}")

@@ -531,6 +531,58 @@ void command_eye_known()
     near("command: inner eye", figs["eye_inner_mv"], 190.0, 0.05);
 }
 
+// the command's figures, name -> value
+std::map<std::string, double> command_figures(const std::string& args)
+{
+    const std::string cmd = command + " " + args;
+    FILE* p = popen(cmd.c_str(), "r");
+    if (!p) bad("cannot run " + cmd);
+    std::map<std::string, double> figs;
+    char line[256];
+    while (std::fgets(line, sizeof line, p)) {
+        char name[128];
+        double v;
+        if (std::sscanf(line, "%127s = %lf", name, &v) != 2) bad(std::string("unparsed output line: ") + line);
+        figs[name] = v;
+    }
+    if (pclose(p) != 0) bad(cmd + " failed");
+    return figs;
+}
+
+double figure(std::map<std::string, double>& figs, const std::string& name)
+{
+    if (!figs.count(name)) bad("no " + name + " in the command's output");
+    return figs[name];
+}
+
+// Seed n of the seeds mode is a training run on the fit file with noise seed 1000 + n and jitter seed
+// 2000 + n; the worst is the longest, the flags the total.
+void command_seeds_known()
+{
+    const std::string run = " --code 2 --instant 300 --settle-words 256 --check-words 64";
+    load("seeds.fits", cursors(kIsi));
+    auto seeds = command_figures("seeds " + file("seeds.fits") + run + " --seeds 3");
+    near("seeds trained", figure(seeds, "seeds_trained"), 3, 0);
+    near("seeds' flags", figure(seeds, "seeds_train_flags"), 0, 0);
+    double worst = 0;
+    int worst_seed = 0;
+    for (int n = 1; n <= 3; ++n) {
+        test::Synthetic s = cursors(kIsi);
+        s.extra["+seeds"] = "noise_seed = " + std::to_string(1000 + n) + "\njitter_seed = " + std::to_string(2000 + n);
+        load("seed" + std::to_string(n) + ".fits", s);
+        auto one = command_figures("train " + file("seed" + std::to_string(n) + ".fits") + run);
+        const std::string p = "seed" + std::to_string(n) + "_";
+        for (const char* k : {"train_cycles", "h1_code", "h2_code", "h3_code", "thr_code", "trim_err", "bit_errors"})
+            near(p + k, figure(seeds, p + k), figure(one, k), 0);
+        if (one["train_cycles"] > worst) {
+            worst = one["train_cycles"];
+            worst_seed = n;
+        }
+    }
+    near("worst train_cycles", figure(seeds, "seeds_worst_train_cycles"), worst, 0);
+    near("worst seed", figure(seeds, "seeds_worst_seed"), worst_seed, 0);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -547,7 +599,7 @@ int main(int argc, char** argv)
         {"eye_known_isi", eye_known_isi},   {"speculation_known", speculation_known}, {"noise_sigma", noise_sigma},       {"jitter_sigma", jitter_sigma},
         {"chain_known", chain_known},       {"prbs_properties", prbs_properties}, {"bathtub_known", bathtub_known},
         {"summer_known", summer_known},     {"fits_refused", fits_refused},     {"command_eye_known", command_eye_known},
-        {"asked_compressed", asked_compressed},
+        {"asked_compressed", asked_compressed}, {"command_seeds_known", command_seeds_known},
     };
     const auto it = cases.find(name);
     if (it == cases.end()) bad("no case " + name);
