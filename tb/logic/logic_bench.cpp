@@ -1,6 +1,6 @@
 // logic_bench: the Verilated logic (rtl/) in closed loop with the model's lane, scenario by scenario.
 //
-//   logic_bench [--tt FITS] [--cold FITS] [--hot FITS] [--case NAME]
+//   logic_bench [--tt FITS] [--cold FITS] [--hot FITS] [--lsb FITS] [--case NAME]
 //
 // Each scenario prints one line, "case NAME: pass" or "case NAME: FAIL", with its checks and the figures
 // that decided them; then the figures failures, scenarios and register_cycles (doc/training.md, the logic
@@ -467,6 +467,80 @@ void idle_after_trained(Case& c, const Corner& tt)
                 fixed(eye_after) + " mV " + std::to_string(back_words) + " word clocks later (each at least 95 %)");
 }
 
+// Design review R4: at the corner of the least error-threshold LSB, a lane whose level T+ (c + h1 at the
+// error slicer, slice 0) lies near 250 mV, its pad pulses scaled to put it there. The error threshold must
+// reach that level (T+ below its rail and within two codes of its qualifying samples' median) and h1 end
+// within one code of what the pulse asks for, though the logic takes h1 = (T+ - T-) / 2 in the error
+// DAC's codes and the error DAC's table is not linear near its top.
+void error_threshold_reach(Case& c, const Corner& lsb)
+{
+    const double target_mv = 250;
+    const Fits& base = lsb.need();
+    const auto scaled = [&](double scale) {
+        Fits g = base;
+        for (auto& pulse : g.pad_mv)
+            for (double& v : pulse) v *= scale;
+        return g;
+    };
+    // T+'s level on slice 0 at the instant, G f(c0 + c1) + O, and the instant
+    const auto level = [&](const Fits& g, double& instant) {
+        Lane probe(g, (g.pad_t0_ps + g.pad_end_ps()) / 2, unaroll::Impairments{});
+        instant = unaroll::find_centre(probe, kCtle).instant_ps;
+        const unaroll::Pulse& p = probe.pulse(kCtle, 0);
+        const double c0 = p.at(instant), c1 = std::max(0.0, p.at(instant + g.ui_ps));
+        return g.kick_gain[0] * probe.compress(c0 + c1) + g.kick_offset_mv[0];
+    };
+    double low = 1, high = 4, instant = 0;
+    if (level(scaled(low), instant) > target_mv || level(scaled(high), instant) < target_mv)
+        unaroll::fail("no pulse scale of 1 to 4 puts T+ at 250 mV");
+    for (int i = 0; i < 30; ++i) {
+        const double mid = (low + high) / 2;
+        (level(scaled(mid), instant) < target_mv ? low : high) = mid;
+    }
+    const Fits f = scaled((low + high) / 2);
+    const double aimed = level(f, instant);
+    Lane probe(f, instant, unaroll::Impairments{});
+    const unaroll::Asked asked = unaroll::asked_codes(probe, kCtle, instant);
+    c.note(f.corner + ", pad pulses times " + fixed((low + high) / 2, 3) + ": T+ level " + fixed(aimed) +
+           " mV, h1 asked " + fixed(asked.h1_mv, 2) + " mV (code " + std::to_string(asked.h1) + ")");
+
+    Loop loop(f, kCtle, instant, FarEnd::Pattern::prbs31);
+    loop.start();
+    loop.train(kTrainLimit);
+    c.check(loop.trained_at > 0 && loop.trained_at <= kTrainLimit,
+            "trained at word clock " + std::to_string(loop.trained_at) + " (at most 50000)");
+    loop.collecting = true;
+    loop.run(kSettleWords);
+    loop.collecting = false;
+    const Flags fl = loop.logic.flags();
+    c.check(fl.count() == 0 && !loop.ever_failed && fl.trained,
+            "flags " + std::to_string(fl.count()) + " (0), state " + state_name(fl) + " (TRAINED)");
+
+    // T+ against its samples, in codes of the error DAC's local step
+    const auto lv = levels(loop);
+    const int plus = lv.first;
+    const auto step = [&](int code) {
+        const int at = std::min(std::max(std::abs(code), 1), unaroll::kErrCodes - 2);
+        return (f.err_thr_mv[static_cast<std::size_t>(at + 1)] - f.err_thr_mv[static_cast<std::size_t>(at - 1)]) / 2;
+    };
+    const double plus_median = median(loop.plus_samples), minus_median = median(loop.minus_samples);
+    const double plus_off = (level_mv(*loop.lane, plus) - plus_median) / step(plus);
+    c.check(plus < 255 && std::abs(plus_off) <= 2,
+            "T+ " + std::to_string(plus) + " (" + fixed(level_mv(*loop.lane, plus)) + " mV, step there " +
+                fixed(step(plus), 3) + " mV) against its samples' median " + fixed(plus_median) + " mV of " +
+                std::to_string(loop.plus_samples.size()) + ": " + fixed(plus_off, 2) + " codes (within 2, below 255)");
+    c.note("T- " + std::to_string(lv.second) + " (" + fixed(level_mv(*loop.lane, lv.second)) + " mV, step " +
+           fixed(step(lv.second), 3) + " mV; median " + fixed(minus_median) + " mV)");
+
+    // h1 in the logic's arithmetic against the pulse's
+    const Codes k = loop.logic.codes();
+    double h1_mv = 0;
+    for (int i = 0; i < 8; ++i) h1_mv += probe.h1_mv(i, k.h1) / 8;
+    c.check(std::abs(k.h1 - asked.h1) <= 1, "h1 " + std::to_string(k.h1) + " (" + fixed(h1_mv, 2) + " mV; asked " +
+                                                std::to_string(asked.h1) + ", within 1)");
+    c.note("(T+ - T-)/2 of the samples' medians " + fixed((plus_median - minus_median) / 2, 2) + " mV");
+}
+
 // The second review's S3: trained on the 0 C fits, then run on the 105 C fits with the loops running: the
 // eye held, against the eye of training at 105 C from reset.
 void cold_to_hot(Case& c, const Corner& cold, const Corner& hot)
@@ -689,7 +763,7 @@ void word_pipeline(Case& c, double& register_cycles)
 int main(int argc, char** argv)
 {
     std::string tt_path = "tests/cases/fits_tt.txt", cold_path = "tests/cases/fits_ss_cold.txt",
-                hot_path = "tests/cases/fits_ss_hot.txt", only;
+                hot_path = "tests/cases/fits_ss_hot.txt", lsb_path = "tests/cases/fits_ss_hot_rlo.txt", only;
     for (int i = 1; i < argc; ++i) {
         const std::string a = argv[i];
         if (i + 1 >= argc) {
@@ -700,16 +774,18 @@ int main(int argc, char** argv)
         if (a == "--tt") tt_path = v;
         else if (a == "--cold") cold_path = v;
         else if (a == "--hot") hot_path = v;
+        else if (a == "--lsb") lsb_path = v;
         else if (a == "--case") only = v;
         else {
-            std::fprintf(stderr, "usage: logic_bench [--tt FITS] [--cold FITS] [--hot FITS] [--case NAME]\n");
+            std::fprintf(stderr, "usage: logic_bench [--tt FITS] [--cold FITS] [--hot FITS] [--lsb FITS] [--case NAME]\n");
             return 2;
         }
     }
-    Corner tt, cold, hot;
+    Corner tt, cold, hot, lsb;
     load(tt, tt_path);
     load(cold, cold_path);
     load(hot, hot_path);
+    load(lsb, lsb_path);
 
     double register_cycles = -1;
     const std::vector<std::pair<std::string, std::function<void(Case&)>>> cases = {
@@ -725,6 +801,7 @@ int main(int argc, char** argv)
         {"prbs31_errors", [&](Case& c) { prbs_errors(c, tt, true); }},
         {"idle_after_trained", [&](Case& c) { idle_after_trained(c, tt); }},
         {"cold_to_hot", [&](Case& c) { cold_to_hot(c, cold, hot); }},
+        {"error_threshold_reach", [&](Case& c) { error_threshold_reach(c, lsb); }},
         {"registers_reset", [&](Case& c) { registers_reset(c, tt); }},
         {"registers_access", [&](Case& c) { registers_access(c, tt); }},
     };
