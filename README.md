@@ -136,7 +136,7 @@ clean clone of commit d5010be, the benches side by side on 8 cores (from its run
 
 | bench | command | what it runs | CPU a run | wall in CI |
 |---|---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code | 188 s at tt, 199 s at ss_hot_rlo (`doc/design-notes.md`, Lane and benches, item 29) | 3.5 to 3.8 min |
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code, and at the chosen code over 20 noise and jitter seeds | 147 to 175 s over the five corners, the seeds under 1 % of it (commit 3a9edb7, `doc/model.md`, the noise and jitter seeds) | 3.5 to 3.8 min |
 | lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 12.8 to 17.0 min, 14.3 at tt (`doc/design-notes.md`, Lane and benches, item 27) | 16.3 to 17.8 min |
 | capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 85 s (ss_hot, item 28) | 1.2 to 1.6 min |
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 81 s (ss_hot, item 28) | 1.6 to 1.7 min |

@@ -289,6 +289,7 @@ run prints its reason on stderr and exits non-zero.
 | `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
 | `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
 | `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
+| `seeds FITS --code C --seeds N` | `train` at one code and its instant for the noise and jitter seeds 1 to N: seed n takes noise seed 1000 + n and jitter seed 2000 + n in place of the fit file's, with the settling and the PRBS check but no eye or bathtub | `seed<n>_...` per seed (as `train` prints them, less the eye); `seeds_trained`, `seeds_train_flags` (the total), `seeds_worst_train_cycles` (the longest, printed only when every seed trained), `seeds_worst_seed` (the first seed that did not train, else the longest), `seeds_prbs_locked`, `seeds_prbs_errors`, `seeds_bit_errors` |
 | `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--thr N --trims N,...] [--against MV] [--samples FILE]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset; the error threshold and the nine trims (s0p, s0n, ..., s3n, err) move only the decisions | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane; `--samples` writes each bit's slicer input at the instant |
 | `bench FITS --lane-run DIR` | speed, with and without the logic | `model_bits_per_cpu_s`, `lane_cpu_s_per_bit`, `model_speedup` |
 
@@ -350,6 +351,7 @@ with its edges `bathtub_<pattern>_left_ps` and `_right_ps`.
 | `asked_compressed` | a Rapp knee of 150 mV (order 1) and kick gains 0.9 to 0.6 on the pulse of `eye_known_isi`: h1, h2, h3 asked for against their closed forms (1e-6 mV) and codes; the ISI-only eye equal to the PRBS7 inner eye at h1 7, 15 and 0 (0.05 mV); with neither, the pulse's 30, 10, -5 mV |
 | `fits_refused` | 21 broken fit files (missing, garbled, short, unknown, twice, unstable pole, ...) and a missing file, each refused |
 | `command_eye_known`, `command_*_fails` | the command on the known pulse; on a missing and a garbled file it exits non-zero |
+| `command_seeds_known` | `seeds --seeds 3` on the known pulse: each seed's training time, codes, error-slicer trim and bit errors equal those of `train` on the fit file with noise seed 1000 + n and jitter seed 2000 + n; the worst and its seed are the longest of the three |
 | `fits_py_known` | `benches/fits.py`: a four-pole chain recovered to 1e-6, its zeros and gains; the time-domain chain; a Rapp curve and kick lines recovered; the error table; seven bad inputs refused |
 | `train_known_codes` | the logic trains on the pulse of `eye_known_isi`: h1, h2, h3 within a code of 15, 10, -5, flags 0, its PRBS checker locked with no error |
 | `train_compressed` | the same pulse through a Rapp knee of 150 mV (order 1) and a kick gain of 0.9: h1, h2, h3 within a code of the codes asked for, 8, 6, -3 |
@@ -400,6 +402,74 @@ The model's trained h1 is no longer the pulse's linear h1: the logic puts T+ and
 kicked levels, and h1 = (T+ - T-)/2 = G (f(c0 + h_1) - f(c0 - h_1))/2 (the sampling instant, above), 9
 codes at tt where the linear pulse asks for 18 (`unaroll_model centre` on `tests/cases/fits_tt.txt` at
 code 7, with and without its compression and kick lines).
+
+**Noise and jitter seeds in the blocks bench** (design review R6). After the sweep the bench trains the
+logic at the chosen CTLE code once more for each of 20 fixed seeds (`unaroll_model seeds FITS --code C
+--seeds 20`: seed n takes noise seed 1000 + n and jitter seed 2000 + n), each run with its 4,096 word
+clocks in TRAINED and its PRBS check but no eye or bathtub. It prints `train_cycles` as the worst of the
+sweep's run at that code and the 20, `train_flags` as their total and `train_worst_seed` as the seed
+that gave the worst (0: the sweep's own run, on the fit file's seeds), so that rows train_time and
+train_flags judge the worst and the total; the sweep's own figure is `train_cycles_sweep`. A seed that
+does not train leaves `train_cycles` unprinted and is named. (The table above has the sweep's own
+figure, from before the seeds.) `python3 benches/unaroll.py blocks --corner
+C --dir build/final/blocks-C` under `/usr/bin/time -v` on commit 3a9edb7 (the bench and model of commit
+1749ac6), on cores shared with other simulations:
+
+| corner | CTLE code | sweep's train_cycles | the 20 seeds' train_cycles | train_cycles (worst), seed | train_flags (total) | h1, h2, h3 over the seeds | eye_width_ui | bench CPU-s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 4,720 | 4,208 to 7,421 | 7,421, seed 3 | 0 | 8 to 10, -5 to -4, -3 to 0 | 0.763 | 162 |
+| ss_hot | 6 | 4,464 | 4,336 to 6,896 | 6,896, seed 8 | 0 | 12 to 14, -5 to -3, -3 to -1 | 0.770 | 164 |
+| ss_hot_rlo | 7 | 3,670 | 3,683 to 6,397 | 6,397, seed 3 | 0 | 12 to 15, -1 to 0, 0 to 1 | 0.758 | 175 |
+| ss_cold | 5 | 5,271 | 4,746 to 8,330 | 8,330, seed 20 | 0 | 10 to 12, -5 to -4, -2 to 1 | 0.745 | 151 |
+| ff_cold | 5 | 4,490 | 4,490 to 7,178 | 7,178, seed 16 | 0 | 7, -1 to 0, 1 to 2 | 0.744 | 147 |
+
+Every seed trained and locked the logic's PRBS checker with no error, and the model counted no wrong
+decision of its own in the 20 x 65,536 bits of the checks. The 20 trainings cost 0.8 CPU-s at ss_hot_rlo
+against 12.2 for the sweep (`/usr/bin/time -v unaroll_model seeds` and `sweep` on that run's fit file),
+about 0.5 % of the bench: a training with its settling and check is 12,000 to 17,000 word clocks, and the
+eye and bathtub, which the seeds leave out, are most of a sweep's cost. The bench took 147 to 175 CPU-s
+(2.5 to 3.0 min of wall, two runs side by side), within what it took before the seeds (155 to 199 CPU-s;
+166 at tt and at ss_hot_rlo on commit e893491, build/base), all five under the 3 CPU-min budget in these
+runs; on a busier machine the same bench took up to 199 CPU-s (signoff/pending, blocks_cpu_budget). The
+error threshold's LSB of these fit files (its table's slope over codes 0 to 63) is 2.13 mV at tt, 1.98 at
+ss_hot, 1.96 at ss_hot_rlo, 1.99 at ss_cold and 2.30 at ff_cold; ss_hot_rlo's is the least (the logic
+bench's case `error_threshold_reach`, doc/training.md).
+
+**A planted circuit slip that only the model's rows see.** `tests/cases/model_termination_5_ohm.patch`
+writes the pads' termination as 5 ohm a side where 50 was meant (`[[fault]]` model_termination_5_ohm,
+`fails = "spec:train_time"`). On a copy of commit 3a9edb7 in build/fault/term2 (`git archive`, `patch
+-p1`), the blocks bench at tt (`python3 benches/unaroll.py blocks --corner tt --dir
+build/fault/blocks-term2-tt`, 143 CPU-s) printed every block figure as the clean bench does (channel
+loss 16.05 dB, ctle_peak_db 10.21, rx_peak_db 9.31, the slicer's and summer's figures unchanged, as the
+channel bench has its own ends and the peaking is a ratio), but the pad pulses fell to about a fifth and
+the logic ended in FAILED with `adapt_fail` at all eight CTLE codes: T+ and T- stayed under the least
+data level (thr 16 and h1 3 at code 7). The bench printed train_flags = 1 and neither train_cycles nor
+eye_width_ui, so rows train_time and train_flags fail (a figure not printed by a bench that ran is a
+failed row, not a crashed run). The clean bench at tt on the same commit (build/final/blocks-tt) printed
+train_cycles = 7421 and eye_width_ui = 0.763. In CI the fault reruns the blocks bench on the patched
+copy at each of the five corners of row train_time: about 13 CPU-min (140 to 175 CPU-s a corner), and
+as signoff gives each fault's run the cores divided by the number of faults (one of eight among six),
+the five runs go one after another, about 14 min of wall beside the other faults, as
+r6_stuck_threshold_bit's do. Scaling the pad pulses of each corner's fit file of the runs above by 0.18
+(below), the slip leaves ss_hot, ss_cold and ff_cold trained; tt and ss_hot_rlo catch it.
+
+We looked for a slip that moves eye_width itself below its 0.3 UI and found none among the blocks that the
+model fits: the horizontal eye stays near 0.7 UI until the logic stops training. Dev runs of the sweep on
+`tests/cases/fits_tt.txt` with one part of the fit file changed (scripts in build/dev, not committed): the
+h1 tables times 3 gave 0.765 UI and times 6 0.697 (the logic's h1 comes from the error DAC, so only a
+ratio of the two DACs moves the eye); times 10 trained with the eye closed (0 UI, 5.8 mV), a ratio that no
+single slip gives the two DACs, which share thrdac_network and whose h1 code can reach at most two bits
+higher on its rails (times 4); times 16 trained no code. The chain's gain times 0.3 gave 0.756 UI, times
+0.2 trained no code (the least data level); the pad pulses times 0.18 (the slip above, on the five fit
+files of the seeds' runs) trained no code at tt and ss_hot_rlo and gave 0.72 UI at the other three; the
+compression's knee times 0.2 gave 0.754 UI; an added real pole at 4, 2, 1.7 and 1.5 GHz gave 0.747, 0.607,
+0.496 and 0.300 UI, and at 1.3 GHz the ISI-only eye closed at every code and the model found no instant.
+An inverted tap (h2's or h3's table negated) trained no code on any of the five fit files of the seeds' runs: the tap's loop
+runs to its rail. Two slips in the summer, tried on copies at tt, stopped the summer's own benches before
+the model: tap 2's sign switches swapped (the tap settling deck's measures found no edge) and its
+degeneration resistor at ten times its value (the AC deck's -3 dB measure found none); a crash is no
+catch, so neither is planted. Row train_time cannot catch a slow training by its figure either: the
+logic's time-outs end every run in FAILED within about 44,100 word clocks, under the row's 50,000.
 
 **Agreement with the transistor lane** (row model_agreement, at most 20 % at every corner). The lane bench
 makes the comparison itself (`benches/lane.py`, steps 3 to 7): it writes the corner's fit file from its own
@@ -500,7 +570,8 @@ Code 7 again: h1 19, h2 0, h3 0, no error in the PRBS check; inner eye 205.3 mV 
 (PRBS31), horizontal eye 0.805 and 0.761 UI. The chain fit's worst pulse error at this corner is 0.080 %
 (code 3).
 
-**Noise seeds** (design review R6): twenty runs of `train` at code 7 with the noise and jitter seeds
+**Noise seeds** (design review R6; the first dev run, before the blocks bench ran the seeds above):
+twenty runs of `train` at code 7 with the noise and jitter seeds
 1001..1020 and 2001..2020 (appended to copies of the fit file; `build/seeds/run.sh`, results in
 `build/seeds/`; PRBS31 of the eye and bathtub shortened to 4,096 bits): at ss_hot_rlo every run trained,
 in 3,798 to 5,872 word clocks, with no flag, h1 18 to 20, h2 and h3 0 or -1, and no error in the PRBS

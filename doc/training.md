@@ -315,7 +315,7 @@ Verilated logic with its driver of ports and APB4).
 
 ```
 make logic-bench                            # builds build/logic-bench from source and runs every case
-build/logic-bench/logic_bench --case NAME   # one case; --tt, --cold, --hot FITS name other fit files
+build/logic-bench/logic_bench --case NAME   # one case; --tt, --cold, --hot, --lsb FITS name other fit files
 signoff sim signoff/unaroll.toml logic      # the same, as the sign-off runs it (bench logic)
 ```
 
@@ -353,6 +353,7 @@ check. Every limit is a count of word clocks or bits.
 | `prbs7_errors`, `prbs31_errors` | training on that pattern, the checker selected and cleared, then 176 bits inverted in 64 words (1, 2, 3 or 5 bits in one word of every 16) | the checker locked; no decision error of the lane's own in the span; the count equals the bits inverted; still locked |
 | `idle_after_trained` | design review C3: TRAINED, then the far end idle for 40,000 word clocks (tau 1,000 word clocks, shortened from the coupling's 50 us so that the bench stays short), then PRBS31 again for 40,000 | `los` raised and held through the idle; no code moves while `los` is high, and h1, T+ and T- within a code of their values before the idle; `los` cleared within 512 word clocks of the data's return, still TRAINED with no flag; the inner eye on the codes that data returns to, and 40,000 word clocks later, at least 95 % of the eye before the idle |
 | `cold_to_hot` | S3: trained on the 0 C fits (ss_cold), then the 105 C lane (ss_hot, at its own instant) put in its place with the loops running for 100,000 word clocks; a second run trained on the 105 C fits from reset | still TRAINED with no flag; h1 within one code of what the 105 C pulse asks for; the inner eye at least 95 % of the eye trained at 105 C from reset (the eye on the frozen 0 C codes is printed too) |
+| `error_threshold_reach` | design review R4: the fit file of the corner whose error threshold has the least LSB (ss_hot_rlo), its pad pulses scaled so that T+'s level on slice 0, G f(c0 + h_1) + O at the instant, is 250 mV; training from reset, then 4,096 word clocks in TRAINED | TRAINED with no flag; T+ below its rail and within two codes (the error table's local step) of the median of its qualifying samples; h1 within one code of what the pulse asks for. It also prints T- against its samples and the h1 that the medians give |
 | `registers_reset` | after reset, every register of `rtl/regs.rdl` read (its table generated from the file by `tb/logic/regs_table.py` at build time) | each field with a reset value reads it; bits outside the fields read 0; status, taps, threshold and trim read the logic's ports; state 1 (calibration with P forced); levels, PRBS lock and count 0; train_cycles counting |
 | `registers_access` | manual mode; every writable register written with three patterns; the manual codes; manual cleared, then start; an empty address and a read-only register | every write reads back (a singlepulse field reads 0); the manual codes on the ports and in taps, threshold and trim, state 0; state 0 after manual is cleared and 1 after start; `pslverr` on both |
 
@@ -365,13 +366,16 @@ the bench counts half word clocks in the Verilated logic until `word` and `eword
 one, the rising edge that loads the word register. register_cycles = 0.25 + 1/2 = 0.75 word clocks, 12 UI,
 the term that the goal `pad_to_word_ui` adds to the lane's latency.
 
-**Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C) and `fits_ss_hot.txt`
-(105 C); a case whose file is missing fails.
+**Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C), `fits_ss_hot.txt`
+(105 C) and `fits_ss_hot_rlo.txt` (the least error-threshold LSB); a case whose file is missing fails.
 
 **Results.** On the fit files of the blocks bench (`tests/cases/fits_*.txt`, the runs named in their
 first lines: commit 02515ad at tt, ceb56e3 at ss_cold and ss_hot, with the compression read on the
 lane's signal), `make logic-bench` on commit a1b0f07 printed failures = 0, scenarios = 14,
-register_cycles = 0.75 (the run itself 1.5 CPU-s, the build about 70):
+register_cycles = 0.75 (the run itself 1.5 CPU-s, the build about 70). On commit 3a9edb7, with
+`error_threshold_reach` on `fits_ss_hot_rlo.txt` (the blocks bench on commit e893491), it printed
+failures = 0, scenarios = 15 and the same figures for the other fourteen cases (output in
+build/so/logic.txt; the run 2.6 CPU-s, 0.6 of them the new case):
 
 | case | result | figures |
 |---|---|---|
@@ -385,8 +389,24 @@ register_cycles = 0.75 (the run itself 1.5 CPU-s, the build about 70):
 | `prbs7_errors`, `prbs31_errors` | pass | 176 errors counted for 176 inserted; no decision error of the lane's own in 17,280 bits; lock held |
 | `idle_after_trained` | pass | `los` 125 word clocks into the idle, held; no code moved; `los` cleared 187 word clocks after the data's return; inner eye 296.1 mV before, 296.1 mV on return, 305.4 mV 40,000 word clocks later |
 | `cold_to_hot` | pass | h1 10 at ss_cold, then 11 at ss_hot (asked: 11); inner eye 276.7 mV with the loops running against 283.4 mV trained there from reset; 284.0 mV on the frozen codes |
+| `error_threshold_reach` | pass | pulses times 2.269 (commit 3a9edb7, below); T+ 124, 247.7 mV against its samples' median 250.1 mV (-1.2 codes); T- 100, 199.7 mV against 205.6 mV; h1 12 (23.71 mV) where the pulse asks for 11 (21.78 mV); TRAINED at 6,870 word clocks, no flag |
 | `registers_reset` | pass | 34 registers, 89 fields and spare ranges |
 | `registers_access` | pass | 54 writes read back; manual codes on the ports and in the registers; states 0, 0, 1; `pslverr` both |
+
+**The error threshold's reach** (design review R4, case `error_threshold_reach`). The corner comes
+from the blocks bench's fit files: the error threshold's LSB (its table's slope over codes 0 to 63) is
+2.13 mV at tt, 1.98 at ss_hot, 1.96 at ss_hot_rlo, 1.99 at ss_cold and 2.30 at ff_cold (doc/model.md,
+the noise and jitter seeds, for the runs). At ss_hot_rlo a T+ of 250 mV takes code 124 of the error DAC,
+whose local step there is 1.931 mV, and T- (200 mV) sits where the step is 1.980 mV, against the h1
+tables' 1.96 mV. The logic's h1 = (T+ - T- + 1)/2 in error-DAC codes is then 12, 23.71 mV on the h1
+tables, where the pulse asks for 21.78 mV (code 11): a code high, at the check's limit. Half the
+difference of the samples' medians is 22.22 mV; the rest is T-, which stopped 5.9 mV (3 codes) below
+its samples' median, against 2.4 mV for T+. The error DAC's table on these runs is closer to linear than
+the slicer's earlier round found (-4.8 to -7.4 % at code 192, doc/notes/slicer.md): the blocks bench's
+err_thr_inl192_pct is -0.7 to +2.5 % over the five corners and err_thr_inl255_pct -1.2 to -4.3 %
+(against code 64's slope), so near 250 mV its step differs from the h1 LSB by 1.5 % and the open fault
+of h1's arithmetic (doc/design-notes.md, Logic, item 8) costs under a code here. The model test of the
+same name keeps a synthetic pulse at the 1.88 mV LSB of that earlier round.
 
 The same logic and bench on the fit files of commit 5bfc4ab (compression from a DC sweep) failed
 training_tt (h1 10 against 18) and cold_to_hot (h1 15 against 30): the checks took the pulse's linear h1
