@@ -464,12 +464,13 @@ higher on its rails (times 4); times 16 trained no code. The chain's gain times 
 files of the seeds' runs) trained no code at tt and ss_hot_rlo and gave 0.72 UI at the other three; the
 compression's knee times 0.2 gave 0.754 UI; an added real pole at 4, 2, 1.7 and 1.5 GHz gave 0.747, 0.607,
 0.496 and 0.300 UI, and at 1.3 GHz the ISI-only eye closed at every code and the model found no instant.
-An inverted tap (h2's or h3's table negated) trained no code on any of the five fit files of the seeds' runs: the tap's loop
-runs to its rail. Two slips in the summer, tried on copies at tt, stopped the summer's own benches before
-the model: tap 2's sign switches swapped (the tap settling deck's measures found no edge) and its
-degeneration resistor at ten times its value (the AC deck's -3 dB measure found none); a crash is no
-catch, so neither is planted. Row train_time cannot catch a slow training by its figure either: the
-logic's time-outs end every run in FAILED within about 44,100 word clocks, under the row's 50,000.
+An inverted tap (h2's or h3's table negated) trained no code on any of the five fit files of the seeds'
+runs: the tap's loop runs to its rail. Two slips in the summer, tried on copies at tt, stopped the
+summer's own benches before the model: tap 2's sign switches swapped (the tap settling deck's measures
+found no edge) and its degeneration resistor at ten times its value (the AC deck's -3 dB measure found
+none); a crash is no catch, so neither is planted. Row train_time cannot catch a slow training by its
+figure either: the logic's time-outs end every run in FAILED within about 44,100 word clocks, under the
+row's 50,000.
 
 **Agreement with the transistor lane** (row model_agreement, at most 20 % at every corner). The lane bench
 makes the comparison itself (`benches/lane.py`, steps 3 to 7): it writes the corner's fit file from its own
