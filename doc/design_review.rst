@@ -64,10 +64,11 @@ First review (R1 to R11)
      - Error threshold of 8 bits of the h1 unit and mechanism, linear to its top code; trim of sign and
        6 bits.
      - Rows ``err_thr_reach`` and ``trim_range`` (bench ``blocks``, every corner); model test
-       ``error_threshold_reach`` (``make test``, a synthetic pulse at the smallest h1 step).
+       ``error_threshold_reach`` (``make test``, a synthetic pulse at the smallest h1 step); logic bench
+       case ``error_threshold_reach`` on the fit file of ss_hot_rlo, the corner of the least error step.
      - high
-     - built, but for the model run at the smallest-step corner on that corner's fit file: open, with the
-       corner work
+     - built: at ss_hot_rlo with T+ put near 250 mV, T+ settled at 247.7 mV against its samples'
+       median of 250.1 mV, h1 one code above its optimum (``doc/training.md``, Results)
    * - R5
      - Fixed bias made the corners cancel the gain spread.
      - Five locked corners with both resistor extremes at the slow devices.
@@ -80,11 +81,12 @@ First review (R1 to R11)
      - Blanking after each threshold switch, steps on accumulated sign products with a dead zone, a
        rail or time-out raises ``adapt_fail`` and ends in FAILED; the model prints no training time
        unless trained.
-     - Row ``train_flags``; logic bench case ``latency3_noise``; fault ``r6_stuck_threshold_bit`` must
-       fail ``train_flags``.
+     - Rows ``train_flags`` and ``train_time`` over 20 noise and jitter seeds at the chosen CTLE code
+       (bench ``blocks``, every corner: the worst training time, the total of the flags); logic bench
+       case ``latency3_noise``; fault ``r6_stuck_threshold_bit`` must fail ``train_flags``.
      - high
-     - built, but for 20 noise seeds of the model at ss_hot_rlo as a bench: open (a dev run only,
-       ``doc/model.md``)
+     - built: worst training time 6,397 to 8,330 word clocks over the seeds, no flag, at the five
+       corners (``doc/model.md``, the blocks bench's seeds)
    * - R7
      - The wire-load study left the heaviest speculative wire, the decision net, undoubled.
      - ``pair_wire`` also scales the decision nets that a mux drives.

@@ -145,8 +145,10 @@ clean clone of commit d5010be, the benches side by side on 8 cores (from its run
 | logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 1.5 min with its build |
 
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.
-`r6_stuck_threshold_bit` (the error DAC's top bit tied high) must fail `train_flags` and `logic_h2_sign`
-(the h2 product's sign inverted in the LMS engine) `logic_failures`. Three run as their own commands, each
+`r6_stuck_threshold_bit` (the error DAC's top bit tied high) must fail `train_flags`,
+`model_termination_5_ohm` (the pads' termination written as 5 ohm a side, which no block row sees but
+which keeps the model's lane from training) `train_time`, and `logic_h2_sign` (the h2 product's sign
+inverted in the LMS engine) `logic_failures`. Three run as their own commands, each
 at one corner or none: `r1_latch_transparent` (a mux-latch that never holds) must make the mux-latch's
 hold test at tt (`benches/mux_hold.py`, one 1.5 ns deck) print "does not hold", `r2_wrong_edge` (d0
 captured on ck90) the demux's capture-edge check on its netlist (`benches/demux_edges.py`) print "not 2
