@@ -6,6 +6,7 @@
 #   make regs    the register block and its map, from rtl/regs.rdl
 #   make model   the C++ model around the Verilated logic (model/build/unaroll_model)
 #   make logic-bench  the logic's bench: the Verilated logic in closed loop with the model's lane
+#   make crossed  each block's shortest bench at the crossed corners, outside CI (doc/crossed-corners.md)
 # Each does its own set-up on a fresh machine (Python packages, the meas/ and model/ builds).
 
 PYTHON  ?= python3
@@ -14,7 +15,7 @@ STAMP   := build/.setup
 MEAS    := meas/build/unaroll_meas
 MODEL   := model/build/unaroll_model
 
-.PHONY: all lane blocks test setup meas ctest checks plots eye datasheet clean signoff
+.PHONY: all lane blocks crossed test setup meas ctest checks plots eye datasheet clean signoff
 .PHONY: regs regs-build regs-check lint rtl-reset rtl-unit model model-test bench-model model-plots logic-bench
 
 all: test
@@ -39,6 +40,11 @@ lane: setup model
 # every block at one corner, in build/blocks-$(CORNER)
 blocks: setup
 	$(PYTHON) benches/unaroll.py blocks --corner $(CORNER) --dir build/blocks-$(CORNER)
+
+# each block's shortest bench at the corners that cross the locked ones (benches/crossed.py), in build/crossed;
+# a recorded study outside CI, two ngspice runs at a time
+crossed: $(STAMP)
+	$(PYTHON) benches/crossed.py --dir build/crossed
 
 ctest: meas
 	ctest --test-dir meas/build --output-on-failure
