@@ -38,7 +38,10 @@ if any(c["name"] in LOCKED for c in CROSSED):
 
 
 def corner(name):
-    """A crossed corner: the locked table's tt with every field overridden, under the crossing's name."""
+    """A crossed corner: the locked table's tt with every field overridden, under the crossing's name. A
+    locked corner's name gives that corner as it stands, for reference."""
+    if name in LOCKED:
+        return sr.Corner(name)
     c = next(x for x in CROSSED if x["name"] == name)
     out = sr.Corner("tt", {k: c[k] for k in ("process", "vdd", "temp", "rscale", "cscale")})
     out.name = name
@@ -214,7 +217,8 @@ def record(run_dir, start=None):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.strip())
-    ap.add_argument("--corners", default="", help="some crossed corners, e.g. ss_cold_rlo,ff_hot_rlo_clo")
+    ap.add_argument("--corners", default="", help="some crossed corners, e.g. ss_cold_rlo,ff_hot_rlo_clo, or "
+                    "locked ones for reference")
     ap.add_argument("--benches", default="", help="some benches: " + ",".join(b for b, _, _ in BENCHES))
     ap.add_argument("--jobs", type=int, default=2, help="benches at once, each one ngspice run at a time (at most 2)")
     ap.add_argument("--dir", default=os.path.join(sr.ROOT, "build/crossed"))
@@ -243,7 +247,7 @@ def main():
 
     names = [n for n in a.corners.split(",") if n] or [c["name"] for c in CROSSED]
     wanted = [b for b in a.benches.split(",") if b] or [b for b, _, _ in BENCHES]
-    unknown = (set(names) - {c["name"] for c in CROSSED}) | (set(wanted) - {b for b, _, _ in BENCHES})
+    unknown = (set(names) - {c["name"] for c in CROSSED} - set(LOCKED)) | (set(wanted) - {b for b, _, _ in BENCHES})
     if unknown:
         raise SystemExit("no crossed corner or bench named " + ", ".join(sorted(unknown)))
 
