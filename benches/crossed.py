@@ -31,6 +31,8 @@ CROSSED = [
      "reason": "fast and hot at low supply with the least bias current and the lowest common mode"},
     {"name": "ff_cold_rlo_clo", "process": "ff", "vdd": 0.735, "temp": 0, "rscale": 0.8, "cscale": 0.9,
      "reason": "fastest CMOS with low R: the highest common mode and the least gain of the fast side"},
+    {"name": "ff_cold_rhi_chi", "process": "ff", "vdd": 0.735, "temp": 0, "rscale": 1.2, "cscale": 1.1,
+     "reason": "the summer's slowest tap step: its highest gain and load resistance with the most capacitance"},
 ]
 LOCKED = sr.corner_table()
 if any(c["name"] in LOCKED for c in CROSSED):
