@@ -42,9 +42,10 @@ blocks: setup
 	$(PYTHON) benches/unaroll.py blocks --corner $(CORNER) --dir build/blocks-$(CORNER)
 
 # each block's shortest bench at the corners that cross the locked ones (benches/crossed.py), in build/crossed;
-# a recorded study outside CI, two ngspice runs at a time
+# a recorded study outside CI, CROSSED_JOBS ngspice runs at a time (at most 2 on a shared machine)
+CROSSED_JOBS ?= 2
 crossed: $(STAMP)
-	$(PYTHON) benches/crossed.py --dir build/crossed
+	$(PYTHON) benches/crossed.py --jobs $(CROSSED_JOBS) --dir build/crossed
 
 ctest: meas
 	ctest --test-dir meas/build --output-on-failure
