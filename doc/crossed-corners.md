@@ -212,9 +212,9 @@ ff_cold_rhi_chi.
 9 mV under the locked corners' least (0.174 V at ss_cold). Low R raises the bias current, and the cold
 slow devices need the most gate drive. The summers' servo keeps 0.286 V there (locked least 0.297 V).
 
-**The bias current spreads from 14.7 to 28.7 uA** (the summers' outputs), where the locked corners give
-15.7 to 26.9 uA. The most is at ff_hot_rlo_clo. No row holds the current, and the servos' headroom above
-includes its effect.
+**The bias block's outputs reach 28.7 uA** into each summer and 26.5 uA into the CTLE at ff_hot_rlo_clo,
+against at most 26.9 and 24.6 uA at the locked corners. The crossings raise only the top of the spread.
+No row holds the current, and the servos' headroom above includes its effect.
 
 **The CTLE's output common mode spans 0.4695 to 0.524 V** (ff_hot_rhi_chi, ff_cold_rlo_clo), inside the
 summers' window of 0.45 to 0.55 V, against 0.4741 to 0.522 V at the locked corners.
@@ -253,8 +253,8 @@ jitter.
 | model `eye_width_ui` | >= 0.3 UI | 0.742 | 0.751 | 0.758 | model |
 
 The model rows of the CI column come from the blocks bench's model at ss_hot_rlo, those of the crossings
-from the lanes' own fit files. The eye at ss_hot_rlo_clo is 15 mV under ss_hot_rlo's and every row holds with room. The lane at
-ff_hot_rlo_clo took 3,071 CPU-s, four times the ss_hot_rlo_clo lane and three times ff_cold's in CI. Its
+from the lanes' own fit files. The eye at ss_hot_rlo_clo is 15 mV under ss_hot_rlo's, and every row
+holds with room. The lane at ff_hot_rlo_clo took 3,071 CPU-s, four times the ss_hot_rlo_clo lane and three times ff_cold's in CI. Its
 transient needed 247,412 Newton iterations over 16,651 time points, 1,917 of them rejected, against
 38,317 over 9,024 with 2 rejected at ss_hot_rlo_clo. We have not found the cause.
 
