@@ -3,6 +3,8 @@
 
     python3 benches/unaroll.py blocks        # under signoff: every block at this corner
                                              # (--parts ctle,summer,... while designing: some of them)
+    python3 benches/unaroll.py mismatch      # under signoff: every slicer's offset before and after trim,
+                                             # 16 fixed seeds (benches/mismatch.py)
     python3 benches/unaroll.py lane          # under signoff: the whole transistor lane at this corner
     python3 benches/unaroll.py mux           # under signoff: the mux-latch's delays (benches/mux.sp)
     python3 benches/unaroll.py cal           # under signoff: the CTLE's calibration isolation (benches/ctle_cal.sp)
@@ -28,7 +30,7 @@ parse_at = sr.parse_at
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("mode", choices=["blocks", "lane", "mux", "cal", "deck"])
+    ap.add_argument("mode", choices=["blocks", "mismatch", "lane", "mux", "cal", "deck"])
     ap.add_argument("deck", nargs="?")
     ap.add_argument("--corner", default=None)
     ap.add_argument("--at", default="")
@@ -51,6 +53,9 @@ def main():
             if a.parts and corner.under_signoff:
                 raise SystemExit("--parts is for designing only; the signed-off bench runs every part")
             blocks.main(corner, run_dir, [p for p in a.parts.split(",") if p] or None)
+        elif a.mode == "mismatch":
+            import mismatch
+            mismatch.main(corner, run_dir)
         elif a.mode in ("mux", "cal"):
             import meas_ctle
             import meas_digital
