@@ -629,17 +629,19 @@ def main(corner, run_dir):
     t2 = post({tag: list(range(9)) for tag, _ in seeds}, gains, None, "post")
     sr.eprint("mismatch: trip points after trim done")
 
-    # 7. Each slicer's own trim step, from its trips at code 0 and at the code found: the trim step moves
-    # with the StrongARM's threshold gain, and that with its input common mode, which a summer's mismatch
-    # moves (a summer 58 mV above 5/7 vdd took 0.78 mV a code at tt against 0.99). The logic calibrates
-    # again on those steps, and the slicers whose codes move are measured again, for up to REFINE rounds;
-    # the figures are always those of the codes last measured.
+    # 7. A slicer whose residual is over 1.5 trim steps was not at its balance on the transistors: its
+    # trim step differs from the corner's. The step moves with the StrongARM's threshold gain, and that
+    # with its input common mode, which a summer's mismatch moves (a summer 58 mV above 5/7 vdd took 0.78
+    # mV a code at tt against 0.99). Such a slicer takes its own step, from its trips at code 0 and at the
+    # code found, the logic calibrates again, and the slicers whose codes move are measured again, for up
+    # to REFINE rounds; the figures are always those of the codes last measured.
     refined = 0
     for rnd in range(1, REFINE + 1):
         for tag, _ in seeds:
             for i, sl in enumerate(SLICERS):
                 c = cal[tag][2][i]
-                if abs(c) >= STEP_LEVER:
+                r = t2[f"{tag}/{sl}"][0] - vin(tag, sl)
+                if abs(r) > 1.5 * step and abs(c) >= STEP_LEVER:
                     dt = t2[f"{tag}/{sl}"][0] - trip[f"{tag}/{sl}"]
                     if dt / c <= 0:
                         raise sr.RunError(f"mismatch: {tag}/{sl}: trim code {c} moved the trip by {dt * 1e3:+.2f} mV")

@@ -58,7 +58,9 @@ int main(int argc, char** argv)
             std::fprintf(stderr, "mismatch_logic: unreadable line: %s\n", line.c_str());
             return 1;
         }
-        std::mt19937_64 rng(seed);
+        // one noise stream a slicer, so that a slicer's codes do not move with another slicer's inputs
+        std::array<std::mt19937_64, kSlicers> rng;
+        for (std::size_t i = 0; i < rng.size(); ++i) rng[i].seed(seed * 16 + i);
         std::normal_distribution<double> gauss(0.0, 1.0);
         Logic logic;
         logic.set_reset(true);
@@ -69,7 +71,7 @@ int main(int argc, char** argv)
         // the codes as the decisions see them, LATENCY word clocks late
         std::deque<Codes> pipe(static_cast<std::size_t>(latency) + 1, logic.codes());
         auto decide = [&](const Codes& c, int slicer) {
-            const double v = noise_mv * gauss(rng) - offset[static_cast<std::size_t>(slicer)] -
+            const double v = noise_mv * gauss(rng[static_cast<std::size_t>(slicer)]) - offset[static_cast<std::size_t>(slicer)] -
                              c.trim[static_cast<std::size_t>(slicer)] * step[static_cast<std::size_t>(slicer)];
             return v > 0 ? 1u : 0u;
         };
