@@ -14,17 +14,17 @@ order of the device lines, so a copy's draws do not depend on what else a deck h
 The offsets are static, and so is everything in front of the StrongARMs in calibration, so the bench
 splits the lane where the figures allow:
   1. front end, DC: pads to the summers' outputs with cal on (CTLE inputs tied to vcm, taps at code 0),
-     17 copies in one deck. Gives each slicer's input in calibration (summer k's differential output,
-     which both slicers of slice k and, for k = 0, the error slicer see), the summers' common mode, and
-     the CTLE's output offset and common mode (review L11).
+     17 copies in one deck, from the nominal copy's operating point as guesses. Gives each slicer's input
+     in calibration (summer k's differential output, which both slicers of slice k and, for k = 0, the
+     error slicer see), the summers' common mode, and the CTLE's output offset and common mode (L11).
   2. threshold DACs, DC: the h1 path as rx.sp has it (one code-buffer set, networks=8, eight networks and
-     eight trimdacs) and the error slicer's thrdac and trimdac, per copy, at the codes of each step.
-     Gives thp/thn of every slicer.
-  3. StrongARM trip points, transient: each StrongARM of each copy clocked at 4 GHz by its own clock
-     driver and buffer (benches/driver.sp, spice/clkbuf.sp) as benches/slicer_trip.sp clocks it, its
-     input behind the summer's output resistance at that summer's common mode, its threshold nodes at
-     step 2's DC levels behind the DACs' output impedance, and a bisection on the input, one clock cycle a
-     trial, in one transient for all of them (the bisection of slicer_trip.sp, one integrator a slicer).
+     eight trimdacs) and the error slicer's thrdac and trimdac, one deck a copy and code set. Gives
+     thp/thn of every slicer.
+  3. StrongARM trip points, transient, one deck a copy: each StrongARM as benches/slicer_trip.sp has it,
+     each slice's StrongARMs on one clock driver and buffer as in rx.sp (benches/driver.sp,
+     spice/clkbuf.sp), its input behind the summer's output resistance at that summer's common mode, its
+     threshold nodes at step 2's DC levels behind the DACs' output impedance, and a bisection on the
+     input, one clock cycle a trial (slicer_trip.sp's, one integrator a slicer).
 A slicer's offset referred to its input is its trip point less its input in calibration: it decides 1
 when v_in - thr - offset > 0 (doc/training.md), and in calibration v_in is its summer's output.
 
@@ -34,19 +34,26 @@ slicer decides 1 when noise - offset - trim x step > 0, with that seed's measure
 trim step (the nominal slicer's trip points at trim +63 and -63, over 126), 1 mV rms of noise on every
 decision and the codes reaching the decisions three word clocks late. The codes it ends calibration with
 go back onto the transistors (step 2, then 3), and the trip there, less the slicer's input, is the
-residual. At the same trims and at the corner's trained h1 code (both signs, the error slicer at the
-same code of its own DAC) the threshold error is the trip less the input less the nominal slicer's
-threshold at that code (its trip there less its trip at code 0).
+residual. A slicer left over 1.5 steps from balance there takes its own step (from its two trips), the
+logic calibrates again and the codes that move are measured again (up to REFINE rounds). At the same
+trims and at the corner's trained h1 code (both signs, the error slicer at the same code of its own DAC)
+the threshold error is the trip less the input less the nominal slicer's threshold at that code (its trip
+there less its trip at code 0).
 
-Resolution: trip points by bisection to 0.1 mV (10 trials over +-102.4 mV before trim; 7 trials over
-+-12.8 mV around the DC levels' prediction after trim, a bisection that ends at its range's edge fails
-the run); DC levels to 1 uV.
+Resolution: trip points by bisection, to 0.4 mV before trim (8 trials over +-102.4 mV) and 0.2 mV after
+(4 trials over +-3.2 mV around the DC levels' prediction; a point that ends at its range's edge again over
++-25.6 mV, and one that ends there too fails the run); a 2 ps step moved trip points by up to 0.6 mV
+against 1 ps (doc/notes/mismatch.md); DC levels to 1 uV.
 
 Figures (mV unless named otherwise): offset_pretrim_mv and offset_trimmed_mv, the worst |offset| over
-seeds and slicers; thr_err_trained_mv, the worst |threshold error| at the trained h1 code; the sigma of
-each over seeds and slicers; ctle_offset_sigma_mv, ctle_offset_max_mv, ctle_cm_min_v, ctle_cm_max_v and
+seeds and slicers; thr_err_trained_mv, the worst |threshold error| at the trained h1 code; the rms of each
+over seeds and slicers (_sigma_mv); thr_gain_err_sigma_pct (threshold error less residual, over the
+nominal threshold, rms); ctle_offset_sigma_mv, ctle_offset_max_mv, ctle_cm_min_v, ctle_cm_max_v and
 ctle_cm_margin_mv (the worst seed's CTLE output common mode inside the summers' 0.45 to 0.55 V window);
-trim_step_mv; cal_fail (slicers that the logic flagged, all seeds) and cal_words (the longest calibration).
+summer_cm_min_v, summer_cm_max_v; trim_step_mv, sa_threshold_gain, trained_h1_code, thr_nominal_mv,
+nominal_offset_mv; cal_fail (slicers that the logic flagged, all seeds), cal_words (the longest
+calibration) and codes_refined (codes moved by the slicers' own steps). run_dir/mismatch_table.txt lists
+every slicer of every seed.
 """
 import math
 import os
@@ -168,6 +175,7 @@ class Copies:
                 if not m:
                     raise sr.RunError(f"mismatch: {cell}: device without nfin: {s}")
                 n = _nfin(m.group(1), params or {})
+                # delvtrand: 12 mV / sqrt(nfin) sigma
                 dv = SIGMA_1FIN / math.sqrt(n) * rng.standard_normal()
                 draws.append((s.split()[0], n, dv))
                 # before an inline comment ('$ ...'), which the sign-off's netlist strips
