@@ -338,8 +338,9 @@ def _dac_deck(corner, run_dir, cells, points, name):
 
 # Each slice's StrongARMs share a clock buffer, as in rx.sp (phase 0's also the error slicer's). The rest
 # of a phase's load, the mux-latch's clock pin (3.9 fF of charge at tt, doc/notes/digital.md) and two flop
-# pins, as charge: benches/slicer_trip.sp's 7.6 fF less two StrongARMs' clock pins, about 1.5 fF each.
-CLOCK_REST = "4.6f"
+# pins, as charge: benches/slicer_trip.sp's 7.6 fF less two StrongARMs' clock pins, 1.65 fF each (1.16 fC
+# a rising edge at tt, build/dev/mm-clkpin)
+CLOCK_REST = "4.3f"
 
 
 def trips(corner, run_dir, cells, items, rng, nseg, name):

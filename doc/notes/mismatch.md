@@ -60,7 +60,8 @@ figures allow, in four steps.
    x rscale and 2 fF a side, at its own summer's common mode; threshold nodes at step 2's levels behind
    the DACs' output impedance and 40 fF; the mux-latch's input inverter on outp), each slice's StrongARMs
    on one clock driver and buffer as in `rx.sp` (phase 0's three), the rest of a phase's clock load as
-   4.6 fF of charge. A bisection on the input, one clock cycle a trial, all slicers of one copy in one
+   4.3 fF of charge (`slicer_trip.sp`'s 7.6 fF less two StrongARMs' clock pins, each 1.16 fC a rising
+   edge at tt, 1.65 fF at 0.7 V). A bisection on the input, one clock cycle a trial, all slicers of one copy in one
    transient. A slicer's offset is its trip point less its input in calibration: it decides 1 when
    v_in - thr - offset > 0 (`doc/training.md`).
 4. **The logic's calibration**: `rtl/` as `make model` Verilates it (`model/build`'s libraries), run from
