@@ -86,7 +86,7 @@ CM_WINDOW = (0.45, 0.55)
 # trip bisection: the StrongARM's threshold gain on thp - thn (1.45 to 1.6 over corners, doc/notes/slicer.md)
 K_GUESS = 1.52
 REFINE = 3                   # rounds of calibration on each slicer's own trim step
-STEP_LEVER = 8               # codes from 0 at which a slicer's own step is taken (0.6 mV over 8 codes)
+STEP_LEVER = 4               # codes from 0 at which a slicer's own step is taken (0.6 mV over 4 codes)
 PRE = (102.4e-3, 8)          # before trim: range +-S and trials, 0.4 mV
 POST = (3.2e-3, 4)           # after trim, around the DC levels' prediction: 0.2 mV
 TMAX_PS = 2                  # the transient's largest step

@@ -75,7 +75,7 @@ figures allow, in four steps.
 A slicer left more than 1.5 trim steps from balance on the transistors has a trim step of its own: its
 StrongARM's threshold gain moves with its input common mode (doc/notes/slicer.md: 25 mV lower threshold
 common mode gave k = 1.27 against 1.52), and a summer's mismatch moves that common mode. Such a slicer
-(at a code of 8 or more from 0) takes its own step, from its trips at code 0 and at the code found; the
+(at a code of 4 or more from 0) takes its own step, from its trips at code 0 and at the code found; the
 logic calibrates again, and the slicers whose codes move are measured again, up to three rounds. The
 figures are those of the codes last measured. Without this round, at tt the model's codes left pine's
 s0N 3.5 mV and its error slicer 3.3 mV from balance (its summer 0 sits 58 mV high, below); with it,
