@@ -14,7 +14,7 @@ order of the device lines, so a copy's draws do not depend on what else a deck h
 The offsets are static, and so is everything in front of the StrongARMs in calibration, so the bench
 splits the lane where the figures allow:
   1. front end, DC: pads to the summers' outputs with cal on (CTLE inputs tied to vcm, taps at code 0),
-     17 copies in one deck, from the nominal copy's operating point as guesses. Gives each slicer's input
+     one deck a copy, from the nominal copy's operating point as guesses. Gives each slicer's input
      in calibration (summer k's differential output, which both slicers of slice k and, for k = 0, the
      error slicer see), the summers' common mode, and the CTLE's output offset and common mode (L11).
   2. threshold DACs, DC: the h1 path as rx.sp has it (one code-buffer set, networks=8, eight networks and
@@ -253,17 +253,22 @@ def front_end(corner, run_dir, cells):
     # The nominal copy alone, by gmin stepping; its operating point starts every copy's Newton iteration.
     # At the default tolerance: at 1e-4 and 1e-5 Newton did not converge from those guesses and every
     # homotopy failed, and the offsets that a transient op then gave at 1e-4 differ by under 1 uV (tt)
-    nom, _ = deck([(NOMINAL, None)], lambda names, lets: [".control", "op", "print all > mm_front_nominal.txt",
+    nom, _ = deck([(NOMINAL, None)], lambda names, lets: [".control", "op", "print all > mm_front_guess.txt",
                                                            ".endc", ".end"], "1e-3")
-    sr.run(nom, run_dir, name="mm_front_nominal")
+    sr.run(nom, run_dir, name="mm_front_guess")
+    # One deck a copy: a seed far from the nominal (a summer whose servo has run out of range) sends Newton
+    # to gmin stepping, which in a deck of all 17 copies took 45 s instead of 11
     copies = copies_of()
-    guesses = _nodesets(os.path.join(run_dir, "mm_front_nominal.txt"), [t for t, _ in copies])
-    text, names = deck(copies, lambda names, lets: guesses + [".control", "op"] + lets
-                       + [f"print {n}" for n in names] + [".endc", ".end"], "1e-3")
-    figs = sr.run(text, run_dir, name="mm_front")
-    miss = [n for n in names if n not in figs]
-    if miss:
-        raise sr.RunError(f"mismatch front end: no figure {', '.join(miss[:5])}")
+    figs = {}
+    for tag, seed in copies:
+        guesses = _nodesets(os.path.join(run_dir, "mm_front_guess.txt"), [tag])
+        text, names = deck([(tag, seed)], lambda names, lets: guesses + [".control", "op"] + lets
+                           + [f"print {n}" for n in names] + [".endc", ".end"], "1e-3")
+        got = sr.run(text, run_dir, name=f"mm_front_{tag}")
+        miss = [n for n in names if n not in got]
+        if miss:
+            raise sr.RunError(f"mismatch front end: no figure {', '.join(miss[:5])}")
+        figs.update(got)
     out = {}
     for tag, _ in copies:
         out[tag] = {"ctle_off": figs[f"xo_{tag}"], "ctle_cm": figs[f"xc_{tag}"],

@@ -47,9 +47,8 @@ Everything in front of the StrongARMs is static in calibration, so the bench spl
 figures allow, in four steps.
 
 1. **Front end at DC**, cal on: pads on the termination, bias, CTLE (inputs tied to vcm) and the four
-   summers (taps at code 0), the 16 seeds and the nominal copy in one deck. The nominal copy is solved
-   alone first (gmin stepping), and its operating point is every copy's `.nodeset` guess; from it Newton
-   converges in one solve. Gives each slicer's input in calibration (summer k's differential output,
+   summers (taps at code 0), one deck a copy. The nominal copy is solved first (gmin stepping), and its
+   operating point is every copy's `.nodeset` guess; from it Newton converges at once in most copies. Gives each slicer's input in calibration (summer k's differential output,
    which slice k's two slicers, and for k = 0 the error slicer, see), each summer's output common mode,
    and the CTLE's output offset and common mode.
 2. **Threshold DACs at DC**, one deck a copy and code set: the h1 path as `rx.sp` has it (one code-buffer
@@ -114,8 +113,10 @@ At most 8 CPU-minutes a corner. What brought it there:
   every StrongARM's decision, and the deck had taken over six CPU-minutes when we stopped it; one
   copy's nine StrongARMs take 7 to 11 s.
 - **One DC deck a copy and code set.** 20 DAC configurations in one deck took 27 s, in 20 decks 4 s.
-- **Guesses for the front end.** 17 copies from no guess took 43 s by gmin stepping; from the nominal
-  copy's solution, 11 s.
+- **Guesses for the front end, one deck a copy.** 17 copies in one deck from no guess took 43 s by gmin
+  stepping, and from the nominal copy's solution 11 s while the summers went undrawn; drawn, one seed far
+  from the nominal (pine, below) sent that deck to gmin stepping, 45 s. One deck a copy from the same
+  guesses takes about a second each.
 - **What the figure needs.** No channel, demux, mux-latch or tap activity; the DACs are solved once at
   DC and reach the StrongARMs through their output impedance; the bisection's trials are 8 before trim
   and 4 after, each segment one transient of the copy's slicers.
