@@ -48,9 +48,10 @@ figures allow, in four steps.
 
 1. **Front end at DC**, cal on: pads on the termination, bias, CTLE (inputs tied to vcm) and the four
    summers (taps at code 0), one deck a copy. The nominal copy is solved first (gmin stepping), and its
-   operating point is every copy's `.nodeset` guess; from it Newton converges at once in most copies. Gives each slicer's input in calibration (summer k's differential output,
-   which slice k's two slicers, and for k = 0 the error slicer, see), each summer's output common mode,
-   and the CTLE's output offset and common mode.
+   operating point is every copy's `.nodeset` guess; from it Newton converges at once in most copies.
+   Gives each slicer's input in calibration (summer k's differential output, which slice k's two
+   slicers, and for k = 0 the error slicer, see), each summer's output common mode, and the CTLE's
+   output offset and common mode.
 2. **Threshold DACs at DC**, one deck a copy and code set: the h1 path as `rx.sp` has it (one code-buffer
    set on eight networks, eight trimdacs) and the error slicer's DACs as `errslice.sp` has them, at
    reltol 1e-5 by source stepping, as `benches/slicer_dac.sp` solves them. Gives thp and thn of every
@@ -60,9 +61,9 @@ figures allow, in four steps.
    the DACs' output impedance and 40 fF; the mux-latch's input inverter on outp), each slice's StrongARMs
    on one clock driver and buffer as in `rx.sp` (phase 0's three), the rest of a phase's clock load as
    4.3 fF of charge (`slicer_trip.sp`'s 7.6 fF less two StrongARMs' clock pins, each 1.16 fC a rising
-   edge at tt, 1.65 fF at 0.7 V). A bisection on the input, one clock cycle a trial, all slicers of one copy in one
-   transient. A slicer's offset is its trip point less its input in calibration: it decides 1 when
-   v_in - thr - offset > 0 (`doc/training.md`).
+   edge at tt, 1.65 fF at 0.7 V). A bisection on the input, one clock cycle a trial, all slicers of one
+   copy in one transient. A slicer's offset is its trip point less its input in calibration: it decides
+   1 when v_in - thr - offset > 0 (`doc/training.md`).
 4. **The logic's calibration**: `rtl/` as `make model` Verilates it (`model/build`'s libraries), run from
    reset by `benches/mismatch_logic.cpp` with its registers' reset values until cal falls. In calibration
    each slicer decides 1 when noise - offset - trim x step > 0, with that seed's measured offsets, 1 mV
@@ -78,7 +79,7 @@ common mode gave k = 1.27 against 1.52), and a summer's mismatch moves that comm
 logic calibrates again, and the slicers whose codes move are measured again, up to three rounds. The
 figures are those of the codes last measured. Without this round, at tt the model's codes left pine's
 s0N 3.5 mV and its error slicer 3.3 mV from balance (its summer 0 sits 58 mV high, below); with it,
-those slicers sit within a step.
+those slicers sit within a step or so.
 
 The threshold error at the trained h1 code is the trip point there (after trim) less the slicer's input,
 less the nominal slicer's threshold at that code (its trip there less its trip at code 0, measured to the
@@ -98,25 +99,26 @@ slicer is measured at the same code of its own DAC.
 
 The transient's largest step is 2 ps. Against 1 ps steps the trip points of 18 StrongARMs (the nominal
 copy's nine, alder's nine) moved by at most 0.40 mV at tt and 0.60 mV at ff_cold (development runs
-before commit 3ebfccd: `build/dev/mm-tr-tt-18`, `build/dev/mm-tr-ff_cold-18` against `build/dev/mm-tr-ff2`),
-and `doc/notes/slicer.md` puts 1 ps steps within 0.3 mV of 0.5 ps. So a trip point stands to about
-0.6 mV, which is the accuracy of every figure above. The front end's operating point is solved at the
-default tolerance: at reltol 1e-4 and 1e-5 Newton did not converge from the nominal guesses and every
-homotopy failed; the offsets that a transient operating point then gave at 1e-4 differ by under 1 uV
-(tt), but a transient operating point counts as a failed run in `benches/spicerun.py`.
+before commit 3ebfccd: `build/dev/mm-tr-tt-18`, and `build/dev/mm-tr-ff_cold-18` against
+`build/dev/mm-tr-ff2`), and `doc/notes/slicer.md` puts 1 ps steps within 0.3 mV of 0.5 ps. So a trip
+point stands to about 0.6 mV, which is the accuracy of every figure above. The front end's operating
+point is solved at the default tolerance: at reltol 1e-4 and 1e-5 Newton did not converge from the
+nominal guesses in a deck of all 17 copies, and every homotopy failed; the offsets that a transient
+operating point then gave at 1e-4 differ by under 1 uV (tt), but a transient operating point counts as a
+failed run in `benches/spicerun.py`.
 
 ## Cost
 
 At most 8 CPU-minutes a corner. What brought it there:
 
-- **One transient a copy.** With all 152 StrongARMs of the first step in one deck, the time points followed
-  every StrongARM's decision, and the deck had taken over six CPU-minutes when we stopped it; one
-  copy's nine StrongARMs take 7 to 11 s.
+- **One transient a copy.** With all 152 StrongARMs of the first step in one deck, the time points
+  followed every StrongARM's decision, and the deck had taken over six CPU-minutes when we stopped it;
+  one copy's nine StrongARMs take 7 to 11 s.
 - **One DC deck a copy and code set.** 20 DAC configurations in one deck took 27 s, in 20 decks 4 s.
 - **Guesses for the front end, one deck a copy.** 17 copies in one deck from no guess took 43 s by gmin
   stepping, and from the nominal copy's solution 11 s while the summers went undrawn; drawn, one seed far
   from the nominal (pine, below) sent that deck to gmin stepping, 45 s. One deck a copy from the same
-  guesses takes about a second each.
+  guesses takes 2 s for all 17 at tt (maple's by gmin stepping).
 - **What the figure needs.** No channel, demux, mux-latch or tap activity; the DACs are solved once at
   DC and reach the StrongARMs through their output impedance; the bisection's trials are 8 before trim
   and 4 after, each segment one transient of the copy's slicers.
@@ -124,62 +126,77 @@ At most 8 CPU-minutes a corner. What brought it there:
 
 ## Results
 
-Runs: `signoff sim signoff/unaroll.toml mismatch --corner C --out build/signoff/mm_C` at commit
-475dee4, each under `/usr/bin/time -v`, tt and ss_hot_rlo side by side, then ff_cold, with other
-simulations on the machine; run folders `build/signoff/mm_C/spec/mismatch/C` (not committed), where
-`mismatch_table.txt` lists every slicer of every seed. All figures are schematic, 16 seeds, 144 slicers a
-corner.
+Runs: `signoff sim signoff/unaroll.toml mismatch --corner C --out build/signoff/mm4_C` at commit f92b04e,
+each under `/usr/bin/time -v`, tt and ss_hot_rlo side by side, then ff_cold, with other simulations on
+the machine; run folders `build/signoff/mm4_C/spec/mismatch/C` (not committed), where
+`mismatch_table.txt` lists every slicer of every seed (offset before trim, code, cal_fail, residual,
+threshold error). All figures are schematic, 16 seeds, 144 slicers a corner.
 
 | figure | tt | ss_hot_rlo | ff_cold | row |
 |---|---|---|---|---|
 | `offset_pretrim_mv`, worst | 32.48 | 30.03 | 38.90 | printed |
-| `offset_pretrim_sigma_mv`, rms | 13.42 | 12.32 | 15.52 | |
-| `offset_trimmed_mv`, worst | 1.44 | 1.42 | 2.24 | at most 8: met |
-| `offset_trimmed_sigma_mv`, rms | 0.56 | 0.57 | 0.63 | |
-| `thr_err_trained_mv`, worst | 4.82 | 5.33 | 5.73 | at most 8: met |
-| `thr_err_trained_sigma_mv`, rms | 1.04 | 1.16 | 1.01 | |
-| `thr_gain_err_sigma_pct` (threshold error less residual, over the nominal threshold) | 5.4 | 3.8 | 5.1 | |
-| trained h1 code, nominal threshold there (mV) | 8, 16.79 | 14, 27.10 | 7, 15.67 | |
-| `trim_step_mv` (nominal) | 0.993 | 0.950 | 1.070 | |
-| `cal_fail`, `cal_words` (longest calibration) | 0, 863 | 0, 824 | 0, 941 | |
-| `codes_refined` (codes moved by the slicers' own steps) | 6 | 4 | 7 | |
-| `ctle_offset_sigma_mv`, `ctle_offset_max_mv` (CTLE output) | 2.93, 5.21 | 1.73, 3.23 | 4.15, 7.13 | |
-| `ctle_cm_min_v`, `ctle_cm_max_v` | 0.4945, 0.5066 | 0.4717, 0.4833 | 0.5164, 0.5288 | |
+| `offset_pretrim_sigma_mv`, rms | 13.43 | 12.35 | 15.53 | |
+| `offset_trimmed_mv`, worst | 1.45 | 1.42 | 1.50 | at most 8: met |
+| `offset_trimmed_sigma_mv`, rms | 0.58 | 0.58 | 0.57 | |
+| `thr_err_trained_mv`, worst | 4.82 | 4.93 | 3.91 | at most 8: met |
+| `thr_err_trained_sigma_mv`, rms | 1.05 | 1.15 | 0.91 | |
+| `thr_gain_err_sigma_pct` (threshold error less residual, over the nominal threshold, rms) | 5.4 | 3.7 | 5.1 | |
+| trained h1 code; the nominal threshold there (mV) | 8; 16.79 | 14; 27.10 | 7; 15.67 | |
+| `trim_step_mv` (nominal); `sa_threshold_gain` | 0.993; 1.59 | 0.950; 1.57 | 1.070; 1.65 | |
+| `cal_fail`; `cal_words` (longest calibration) | 0; 863 | 0; 824 | 0; 941 | |
+| `codes_refined` (codes moved by the slicers' own steps) | 6 | 4 | 8 | |
+| `ctle_offset_sigma_mv`; `ctle_offset_max_mv` (CTLE output) | 2.93; 5.21 | 1.73; 3.23 | 4.15; 7.13 | |
+| `ctle_cm_min_v`; `ctle_cm_max_v` | 0.4945; 0.5066 | 0.4717; 0.4833 | 0.5164; 0.5288 | |
 | `ctle_cm_margin_mv` (worst seed inside 0.45 to 0.55 V) | 43.4 | 21.7 | 21.2 | L11 |
-| `summer_cm_min_v`, `summer_cm_max_v` | 0.4916, 0.5583 | 0.4668, 0.5108 | 0.5164, 0.5875 | |
+| `summer_cm_min_v`; `summer_cm_max_v` | 0.4916; 0.5583 | 0.4668; 0.5108 | 0.5164; 0.5875 | |
 | `nominal_offset_mv` (the nominal s0P) | 0.30 | 0.66 | -0.24 | |
-| CPU, user + system | 417 s | 378 s | 385 s | at most 480 |
-| wall | 6:57 | 6:18 | 6:24 | |
+| CPU, user + system | 370 s | 367 s | 421 s | at most 480 |
+| wall | 6:11 | 6:07 | 7:02 | |
 
-At ss_hot_rlo the CPU went 15 s to the front end, 6 s to the DACs before trim, 155 s to the trip points
-before trim, 10 s to the logic (its build included) and the DACs after trim, 182 s to the trip points after
-trim (with the six that reached their range's edge, again over +-25.6 mV) and 7 s to the round on the
-slicers' own steps (wall times of its run folder's logs).
+The CPU of one corner moved with the machine's load: the same work took 304 to 444 s at tt and ff_cold
+in the runs of commits 475dee4 to 2915e89 (`build/dev/signoff_sim*_C.txt`). At ss_hot_rlo the wall went
+2 s to the front end, 4 s to the DACs before trim, 165 s to the trip points before trim, 11 s to the
+logic (its build included) and the DACs after trim, 177 s to the trip points after trim (with the six
+that reached their range's edge, again over +-25.6 mV) and 7 s to the round on the slicers' own steps
+(times of its run folder's logs). The trip points are almost all of it; the lever left is their trials
+(7 before trim would give 0.8 mV there and save about 20 s).
 
 No slicer failed its calibration: the worst offset before trim, 38.9 mV at ff_cold, is within the trim's
-reach (`trim_range_mv`, 59 to 67 mV). Every residual after trim lies within about two trim steps, and
-the rms residual, 0.56 to 0.63 mV, is what a dithering code within a step of balance leaves. The CTLE's
-common mode stays in the summers' window at every corner for every seed, with 21 mV to spare at
-ss_hot_rlo (low side) and ff_cold (high side).
+reach (`trim_range_mv`, 59 to 67 mV). Every residual after trim lies within 1.5 trim steps, and the rms
+residual, 0.57 to 0.58 mV, is what a dithering code within a step of balance leaves. The CTLE's common
+mode stays in the summers' window at every corner for every seed, with 21 mV to spare at ss_hot_rlo (low
+side) and ff_cold (high side).
 
 ## Findings
 
-**The summers' common-mode servo runs out of range in one seed.** In seed pine, summer 0's main tails
-fall below its loads' current: its reference mirror's output device (NPm2, 8 fins) draws -11.3 mV, 2.7
-sigma, and the tails' gate sits 30 mV under another seed's at tt (vb 0.258 V against 0.288 in maple,
-in the front end of a two-seed development run, `build/dev/mmq-tt`). The
-servo turns the bleed off (og at vdd) and still cannot pull the outputs down: summer 0's common mode is
-0.558 V at tt, 58 mV above 5/7 vdd (0.511 V, 36 mV above, at ss_hot_rlo; 0.587 V, 62 mV above, at
-ff_cold), where the row `summer_cm` holds the nominal summers to 10 mV. The StrongARMs on that summer
-then see an input common mode far above their threshold nodes' 5/7 vdd, and their threshold gain falls:
-at tt the trim step of pine's s0N was 0.78 mV a code against 0.99 (the first sign-off run of the bench,
-before the round on the slicers' own steps, in `build/signoff/unaroll.sim.mismatch`), and the thresholds
-of pine's slice 0 and error slicer at the trained h1 code fall short of the nominal slicer's by 3.2 to
-5.7 mV (16 to 27 mV thresholds). These are the worst threshold errors at every corner; every other slicer's stays within
-2.6 mV. The row holds, but the error is a share of the threshold (about a quarter here), so at h1 near
-100 mV it would be far larger if it scales so (not measured). The summer's reference, like the CTLE's
-(review L11), needs more area or the servo more range: 12 mV / sqrt(8) on the mirror moves the tails by
-more than the 15 uA by which they exceed the loads' current.
+**The summers' common-mode servo runs out of range in one seed.** In seed pine, summer 0's servo turns
+its bleed fully off (og at vdd) and still cannot bring the outputs down to 5/7 vdd: its common mode is
+0.558 V at tt, 58 mV above (0.511 V, 36 mV above, at ss_hot_rlo; 0.587 V, 62 mV above, at ff_cold), where
+the row `summer_cm` holds the nominal summers to 10 mV. So its main tails carry less than its loads need
+at that common mode. The draw that does it sits in the summer's reference: the mirror's output device
+NPm2 (8 fins) draws -11.3 mV, 2.7 sigma, and the tails' gate vb sits at 0.258 V against 0.288 V in seed
+maple (tt, the front end of a two-seed development run, `build/dev/mmq-tt`); the design keeps the tails
+only 15 uA or more above the loads' current. The StrongARMs on that summer then see an input common mode
+far above their threshold nodes' 5/7 vdd, and their threshold gain falls: at tt the trim step of pine's
+s0N was 0.78 mV a code against 0.99 (the first sign-off run of the bench, before the round on the
+slicers' own steps, `build/signoff/unaroll.sim.mismatch`), and the thresholds of pine's slice 0 and error
+slicer at the trained h1 code fall short of the nominal slicer's by 3.1 to 4.9 mV, 18 to 29 % of the 16
+to 27 mV thresholds. These are the worst threshold errors at every corner; every other slicer's stays
+within 2.6 mV. The row holds at the trained code, but if the error scales with the threshold it would
+reach about 20 to 30 mV at h1 near 100 mV (not measured). The summer's reference, like the CTLE's (review
+L11), needs a larger mirror, or its servo more range.
+
+## Failures while building the bench
+
+1. **Draws lost in comments.** The first copies appended `delvtrand` at the end of each device line,
+   after an inline comment (`$ ...`) where there was one, so in development runs most devices of the
+   CTLE and the summers went undrawn; the sign-off's netlist strips the comments, and there they were
+   drawn (worst offset before trim 32.5 against 30.0 mV at tt). Fix: the draw goes before the comment.
+2. **The model's step alone.** With every slicer at the corner's trim step, the logic's codes left
+   pine's s0N 3.5 mV and its error slicer 3.3 mV from balance at tt: their StrongARMs' trim step was
+   0.78 mV, not 0.99 (summer 0's common mode, below). Fix: the round on the slicers' own steps.
+3. **One deck for everything.** One transient for all 152 StrongARMs and one DC deck for all copies cost
+   several times their parts (Cost, above).
 
 ## What the bench leaves out
 
