@@ -142,7 +142,7 @@ clean clone of commit d5010be, the benches side by side on 8 cores (from its run
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 81 s (ss_hot, item 28) | 1.6 to 1.7 min |
 | cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 45 to 53 s (tt, ff_cold, item 27) | 1.1 min |
 | mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot, commit 34b97b4) | 1.0 to 1.1 min |
-| mismatch | `benches/unaroll.py mismatch` | 16 fixed seeds of `delvtrand` on the CTLE, bias, summers, StrongARMs, threshold DACs and trimdacs, at tt, ss_hot_rlo and ff_cold: the front end at DC with cal on, each StrongARM's trip point by bisection, the trim codes of the Verilated logic on those offsets, and the trip points at those codes at h1 code 0 and at the lane's trained h1 code | 378 to 417 s (`doc/notes/mismatch.md`, commit 475dee4, `signoff sim`) | not in a CI run yet |
+| mismatch | `benches/unaroll.py mismatch` | 16 fixed seeds of `delvtrand` on the CTLE, bias, summers, StrongARMs, threshold DACs and trimdacs, at tt, ss_hot_rlo and ff_cold: the front end at DC with cal on, each StrongARM's trip point by bisection, the trim codes of the Verilated logic on those offsets, and the trip points at those codes at h1 code 0 and at the lane's trained h1 code | 367 to 421 s (`doc/notes/mismatch.md`, commit f92b04e, `signoff sim`) | not in a CI run yet |
 | logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 1.5 min with its build |
 
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.

@@ -387,7 +387,7 @@ alone is from `/usr/bin/time -v` of the bench's own command, with other runs on 
 | ring | 5 corners, and again for fault `r1_latch_transparent` | 1.6 to 1.7 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
 | cal | 5 corners | 1.1 min | 45 to 53 s | `doc/design-notes.md`, Lane and benches, item 27 |
 | mux | 3 slow corners | 1.0 to 1.1 min | 0.9 min at ss_hot | `README.md` bench table |
-| mismatch | 3 corners (tt, ss_hot_rlo, ff_cold) | not in a CI run yet | 378 to 417 s (6.3 to 7.0 min) | `doc/notes/mismatch.md`, commit 475dee4 |
+| mismatch | 3 corners (tt, ss_hot_rlo, ff_cold) | not in a CI run yet | 367 to 421 s (6.1 to 7.0 min) | `doc/notes/mismatch.md`, commit f92b04e |
 | logic | once, and once for fault `logic_h2_sign` | 1.5 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
 
 That whole run took 172 CPU-minutes (10,198 s of user and 133 s of system time) and 38 minutes of wall on
@@ -399,8 +399,8 @@ devices. What brought it down from 247 CPU-minutes: sources that set no simulato
 lane's time points from 13,981 to 9,016), one code-buffer set for the eight h1 networks (196 devices
 fewer), blocks benches that leave out what stands still in a deck whose clocks are stopped, and the
 capture and ring benches at a 2 ps largest step (`doc/design-notes.md`, Lane and benches, items 26 to
-29). The mismatch bench adds about 20 CPU-minutes (three corners of 6.3 to 7.0 each, from its own
-runs, not yet in a CI run), which brings the estimate to about 192 of the 200; the logic's flow is not
+29). The mismatch bench adds about 20 CPU-minutes (three corners of 6.1 to 7.0 each, from its own
+runs, not yet in a CI run), which brings the estimate to about 191 of the 200; the logic's flow is not
 built yet and will add to it.
 
 ## Layout of the project
