@@ -106,7 +106,7 @@ MODEL_BUILD = os.path.join(sr.ROOT, "model/build")
 # ---- leaf blocks and their drawn copies ----
 
 def read_cells(run_dir):
-    """The leaf blocks of the run folder's cells.spice: name -> (port line(s), body lines)."""
+    """The leaf blocks of the run folder's cells.spice: name -> its lines, .subckt to .ends."""
     with open(os.path.join(run_dir, "cells.spice")) as f:
         lines = f.read().splitlines()
     cells, cur = {}, None
