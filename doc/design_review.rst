@@ -117,7 +117,9 @@ First review (R1 to R11)
        bench; DAC gain error in the model.
      - The mismatch bench's threshold error; ``eye_width`` with the DAC gain error in the fit file.
      - high
-     - open: the mismatch bench
+     - partly met: the threshold error at the lane's trained h1 code after trim is at most 4.9 mV
+       (row ``thr_err_trained``, ``doc/notes/mismatch.md``); open: the error at h1 near 100 mV, and
+       ``eye_width`` with the mismatch run's offsets and DAC gain errors
    * - R11
      - The compute did not fit the CI budget.
      - The mismatch loop as a bench of its own; faults aimed at short benches; the lane at 560 bits
@@ -169,7 +171,8 @@ Second review (S1 to S4)
      - ``delvtrand`` on thrdac and trimdac too; the threshold error at the trained h1 code held to 8 mV.
      - The mismatch bench (``thr_err_trained_mv``).
      - medium
-     - open: the mismatch bench
+     - met: at most 4.93 mV at tt, ss_hot_rlo and ff_cold (row ``thr_err_trained``,
+       ``doc/notes/mismatch.md``)
 
 Review of the first lane (L1 to L11)
 ====================================

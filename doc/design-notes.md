@@ -647,6 +647,13 @@ Each block's figures at every corner are in its notes. The h1 steps stay monoton
     pair, tried instead, cost gain (0.82 at ss_hot_rlo): the tails' margin then flows in the bleeds.
 25. **A 12-fin bleed shrank the tap step** (79.4 against 83.7 mV at ss_hot): the bleed in triode at full
     code. Fix: 14 fins slvt.
+26. **Under mismatch one summer's servo ran out of range.** In the mismatch bench's seed pine, summer 0
+    turned its bleed fully off and its output common mode still sat 58, 36 and 62 mV above 5/7 vdd at tt,
+    ss_hot_rlo and ff_cold, and the thresholds of its slicers at the trained h1 code fell 3.1 to 4.9 mV
+    short (`signoff sim` of the mismatch bench on commit f92b04e, doc/notes/mismatch.md, Findings).
+    Cause: a 2.7-sigma draw on the 8-fin output device of the summers' reference mirror lowers the
+    tails' gate by 30 mV, and the tails carry only about 15 uA more than the loads need. Fix: not made
+    yet (a larger reference mirror, or more servo range); listed in signoff/pending.
 
 ## Bias block (doc/notes/bias.md)
 

@@ -433,7 +433,8 @@ bits are about 3 of the 51 samples of a level in a window, and with the dead zon
 
 ## Trim search in the mismatch bench
 
-The mismatch bench (not built) trims every slicer by the rule of `trim_search` above. Its other rules:
+The mismatch bench (`benches/mismatch.py`, `doc/notes/mismatch.md`) trims every slicer by the rule of
+`trim_search` above, run by the Verilated logic on a model of each seed's measured offsets. Its other rules:
 
 - `delvtrand` at 12 mV / sqrt(nfin) sigma on every transistor of the CTLE, summers and slicers and of
   the threshold DACs (networks and code buffers) and trimdac, with fixed seeds.
