@@ -33,6 +33,10 @@ Nshn gp cal gn vss nmos_slvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 
 * common-mode servo: the outputs' common mode held at vcm (5/7 vdd) by the tails' gate
+* Mismatch at 12 mV/sqrt(nfin), 3 sigma: the common mode moves 11.6 to 11.9 mV (within the window by 12 mV
+* at ss_hot), all but 0.3 mV from the amplifier's pair and mirror. The reference and the tails move it
+* under 0.03 mV per mV: the servo holds the tails' sum. A larger reference at 20 uA buys nothing: it goes
+* into weak inversion (16 fins: the tail's drain, ot, spreads 14.9 against 15.3 mV at ss_cold).
 Ndio iref iref vss vss nmos_rvt l=21n nfin=4        $ 20 uA in: the pin at 0.39 to 0.44 V
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Not ot iref vss vss nmos_rvt l=21n nfin=4          $ tail, 0.17 to 0.24 V of drain-source
@@ -67,30 +71,34 @@ Nni outp gn sn vss nmos_slvt l=21n nfin=300
 + asej=2.673e-13 adej=2.673e-13 psej=1.98e-05 pdej=1.98e-05
 RLp vdd outp {295*rscale}                          $ output pole well above 8 GHz with four summers
 RLn vdd outn {295*rscale}
-Rs sp sn {650*rscale}                              $ 1 + gm*Rs/2 = 5.5 at tt: the peaking ceiling
+Rs sp sn {1900*rscale}                             $ 1 + gm*Rs/2 = 14 at tt: the ceiling, paid in DC gain
 
 * switched zero capacitors (c2 c1 c0, binary)
-* Cu = 55 fF a side: with Rs/2 the zero is at 1.3 GHz at code 7 and 9 GHz at code 1; code 0 keeps only the
-* open switches' 0.6 to 2.3 fF (flat). The lvt switches see 0.7 V of gate drive: 50 fins per Cu (106 ohm)
-* keep each branch's own pole at 27 GHz, and at code 7 the three leave gm*15 ohm = 0.2 of degeneration.
-C2p sp x2p {220f*cscale}
-N2p x2p c2 vss vss nmos_lvt l=21n nfin=200
-+ asej=1.782e-13 adej=1.782e-13 psej=1.32e-05 pdej=1.32e-05
-C2n sn x2n {220f*cscale}
-N2n x2n c2 vss vss nmos_lvt l=21n nfin=200
-+ asej=1.782e-13 adej=1.782e-13 psej=1.32e-05 pdej=1.32e-05
-C1p sp x1p {110f*cscale}
-N1p x1p c1 vss vss nmos_lvt l=21n nfin=100
-+ asej=8.91e-14 adej=8.91e-14 psej=6.6e-06 pdej=6.6e-06
-C1n sn x1n {110f*cscale}
-N1n x1n c1 vss vss nmos_lvt l=21n nfin=100
-+ asej=8.91e-14 adej=8.91e-14 psej=6.6e-06 pdej=6.6e-06
-C0p sp x0p {55f*cscale}
-N0p x0p c0 vss vss nmos_lvt l=21n nfin=50
-+ asej=4.455e-14 adej=4.455e-14 psej=3.3e-06 pdej=3.3e-06
-C0n sn x0n {55f*cscale}
-N0n x0n c0 vss vss nmos_lvt l=21n nfin=50
-+ asej=4.455e-14 adej=4.455e-14 psej=3.3e-06 pdej=3.3e-06
+* Cu = 38 fF a side: with Rs/2 the zero is at 0.63 GHz at code 7 and 4.4 GHz at code 1. The chosen code
+* sits two or more below the top at every corner only with this ceiling; a higher one (Rs 2150) made code 7
+* at ss_cold more than a compression (doc/notes/ctle.md). Each pair of capacitors shares one switch between
+* them, whose middle is the differential ground: a quarter of the fins of two switches to vss, so less
+* junction on the open codes. The lvt switches see 0.7 V of gate drive: 18 fins per Cu (74 ohm for 4 Cu,
+* 37 a side) keep each branch's pole at 28 GHz; at code 7 they leave gm*21 ohm = 0.3 of degeneration.
+* 1 Mohm holds each plate at vss: an open branch reaches through it only below 4 MHz.
+C2p sp x2p {152f*cscale}
+C2n sn x2n {152f*cscale}
+N2 x2p c2 x2n vss nmos_lvt l=21n nfin=72
++ asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06
+R2p x2p vss {1Meg*rscale}
+R2n x2n vss {1Meg*rscale}
+C1p sp x1p {76f*cscale}
+C1n sn x1n {76f*cscale}
+N1 x1p c1 x1n vss nmos_lvt l=21n nfin=36
++ asej=3.208e-14 adej=3.208e-14 psej=2.376e-06 pdej=2.376e-06
+R1p x1p vss {1Meg*rscale}
+R1n x1n vss {1Meg*rscale}
+C0p sp x0p {38f*cscale}
+C0n sn x0n {38f*cscale}
+N0 x0p c0 x0n vss nmos_lvt l=21n nfin=18
++ asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06
+R0p x0p vss {1Meg*rscale}
+R0n x0n vss {1Meg*rscale}
 
 * wire load on every net inside
 Cw_inp inp vss {0.15f*cscale}
