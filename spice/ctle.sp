@@ -33,10 +33,10 @@ Nshn gp cal gn vss nmos_slvt l=21n nfin=4
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 
 * common-mode servo: the outputs' common mode held at vcm (5/7 vdd) by the tails' gate
-* Mismatch at 12 mV/sqrt(nfin), 3 sigma: the common mode moves 11.6 to 11.9 mV (within the window by 12 mV
-* at ss_hot), all but 0.3 mV from the amplifier's pair and mirror. The reference and the tails move it
-* under 0.03 mV per mV: the servo holds the tails' sum. A larger reference at 20 uA buys nothing: it goes
-* into weak inversion (16 fins: the tail's drain, ot, spreads 14.9 against 15.3 mV at ss_cold).
+* Mismatch (12 mV/sqrt(nfin)), 3 sigma: the common mode moves 11.7 to 12.0 mV, within the window by 12 mV
+* at ss_hot, nearly all from the amplifier's pair and mirror. The reference, the bias block's output and
+* the tails move it under 0.03 mV per mV (the servo holds the tails' sum). A larger reference at 20 uA buys
+* nothing: it only goes deeper into weak inversion (16 fins: ot spreads 14.9 against 15.3 mV at ss_cold).
 Ndio iref iref vss vss nmos_rvt l=21n nfin=4        $ 20 uA in: the pin at 0.39 to 0.44 V
 + asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Not ot iref vss vss nmos_rvt l=21n nfin=4          $ tail, 0.17 to 0.24 V of drain-source

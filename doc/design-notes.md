@@ -555,6 +555,18 @@ Each block's figures at every corner are in its notes. The h1 steps stay monoton
    voltages. Fix: an rvt mirror (dev runs build/dev/front/cvar).
 9. **The AC bench's DC point was not a number with the real driver**: the coupling capacitors block DC,
    so the pads carry nothing at 0 Hz. Fix: the low point is 10 MHz (benches/ctle_ac.sp).
+10. **The trained code sat at the top** (row ctle_code): the model chose code 7 at tt and ss_hot_rlo, and
+    every code's eye width still rose at the top. Cause: the ceiling 1 + gm*Rs/2 = 5.5; the binary code
+    only moves the zero, and the top codes add little. A first step to a ceiling of 10.9 (Rs 1430 ohm)
+    still left code 7 at ss_hot_rlo (doc/attempts/ctle_code-1.md). Fix: ceiling 14.3 and the zero at
+    0.63 GHz at code 7 (Rs 1900 ohm, Cu 38 fF), paid in 6.7 dB of DC gain at tt (doc/notes/ctle.md).
+11. **Code 7 at ss_cold was no longer a compression** with a ceiling of 16 (Rs 2150 ohm): the blocks
+    bench's compression part, which runs the chain at code 7, found 3 of 720 rows at up to 1.335 times
+    their linear sample and stopped (doc/attempts/ctle_code-2.md, -3.md). Cause: ss_cold over-equalises
+    at its top codes; the linear precursor pulls the last bits of long runs down to about 100 mV, and the
+    transistors clip the transition that follows, so its precursor comes out smaller. Fix: the ceiling of
+    14.3, where the worst row is 1.296 at ss_cold; open: 0.004 from the bench's bound (doc/notes/ctle.md,
+    Open points).
 
 ## Summer (doc/notes/summer.md)
 

@@ -27,6 +27,11 @@ Every output drives an NMOS diode inside its block: 4 fins rvt in the CTLE (the 
 drain-source at 0.665 V. Neither block needs an accurate current: both use it for the tail of a
 common-mode servo, whose loop sets the block's own currents.
 
+Mismatch of the CTLE's leg: NPc (8 fins slvt) against the core's 4-fin diode has 7.3 mV of threshold
+sigma. At ss_cold one sigma of it moves the CTLE's servo tail drain by 3.0 mV and the CTLE's output common
+mode by 0.13 mV; the CTLE's servo amplifier sets that common mode's spread (doc/notes/ctle.md, Mismatch of
+the servo and its reference).
+
 ## Ports
 
 | port | direction | level | to |

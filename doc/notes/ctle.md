@@ -14,19 +14,36 @@ terminations' 25 ohm, the pads' common-mode pole sits at 6.4 GHz. The channel is
 the driver), so the pads sit at vcm, and no DC current leaves vcm: the CTLE loads it with gates only.
 
 **ctle** is a source-degenerated NMOS pair with resistor loads. Each side has its own tail, so the
-degeneration Rs between the sources carries only signal current, and the switched capacitors Cs from
-each source to vss bypass it above the zero. In the half circuit, with gm the pair's transconductance
-and CL the output load:
+degeneration Rs between the sources carries only signal current, and the switched capacitors Cs bypass
+it above the zero. In the half circuit, with gm the pair's transconductance and CL the output load:
 
     H(s) = gm*RL / (1 + gm*Zs) * 1/(1 + s*RL*CL),     Zs = (Rs/2) || 1/(s*Cs)
     DC gain   A0 = gm*RL / (1 + gm*Rs/2)
     zero      fz = 1/(2*pi*(Rs/2)*Cs),   pole  fp = fz*(1 + gm*Rs/2),   peaking -> 1 + gm*Rs/2
 
-The code c2 c1 c0 (binary, 7 = most peaking) switches Cs = 4, 2 and 1 units of 55 fF a side. Rs is fixed,
-so the DC gain is the same at every code and only the zero moves: code 0 is flat, code 7 puts the zero at
-about 1.3 GHz. The pair (300 fins slvt a side) runs near weak inversion, 2.3 uA/fin at tt, with gm/Id
-about 20/V: gm = 14 mS, gm*RL = 4.1 and gm*Rs/2 = 4.5 at tt, so the peaking ceiling 1 + gm*Rs/2 is 5.5
-(14.8 dB).
+The code c2 c1 c0 (binary, 7 = most peaking) switches Cs = 4, 2 and 1 units of 38 fF a side. Rs is fixed,
+so the DC gain is the same at every code and only the zero moves: code 7 puts the zero at about 0.63 GHz,
+code 1 at 4.4 GHz, and code 0 keeps only the open switches' junctions (0.4 to 1.3 dB at 8 GHz). The pair
+(300 fins slvt a side) runs near weak inversion, 2.3 uA/fin at tt, with gm/Id about 20/V: gm = 14 mS,
+gm*RL = 4.1 and gm*Rs/2 = 13.3 at tt (Rs = 1900 ohm), so the peaking ceiling 1 + gm*Rs/2 is 14.3 (23 dB).
+
+Each pair of zero capacitors (sp to x, sn to x') shares one lvt switch between x and x', and 1 Mohm holds
+each plate at vss. The switch's middle is the differential ground, so the half circuit is the same as with
+a switch from each plate to vss, with a quarter of the fins: 18 per unit (74 ohm across for 4 units, 37 a
+side) keep each branch's own pole at 28 GHz. The open codes hang less junction on the sources, and the
+common mode sees no boost. An open branch reaches vss through 1 Mohm only below 4 MHz.
+
+**Why this ceiling.** The logic trains at each code and the model keeps the widest trained eye
+(doc/model.md, `sweep`). The code it chooses should sit two or more below the top at every corner (row `ctle_code`), so
+that the top codes are left for a lossier channel. With the drop fixed at 2/7 vdd, A0 x (1 + gm*Rs/2) =
+gm*RL = (gm/Id) x 2/7 vdd: DC gain and peaking ceiling trade one for one, and only the zero moves freely.
+The former sizing (Rs 650 ohm, Cu 55 fF, ceiling 5.5) left the eye width still rising at code 7 at tt
+and at ss_hot_rlo. ss_hot_rlo asks for the most: low R puts its zero about 20 % above tt's, and hot
+lowers gm/Id and so the ceiling. We raised the ceiling and lowered the zero until ss_hot_rlo's widest eye
+fell to code 5, and paid 6.7 dB of DC gain at tt (-9.0 against -2.3 dB). The fast and cold corners then
+over-equalise at their top codes (h1 goes to zero and the logic does not train there), and at ss_cold
+code 7 comes within 0.004 of the bound where the blocks bench's compression part refuses it (Open
+points; doc/attempts/ctle_code-*).
 
 The output common mode is held at vcm by a servo. Two 50 kohm resistors sense the outputs' common mode
 (cms); an amplifier with an rvt input pair and an rvt PMOS mirror compares it with vcm and drives the
@@ -47,8 +64,9 @@ ties both gates to vcm and shorts them together, so the slicers see no data duri
 (design review R3). `cal` = 0 passes the pads through; the pass gates move the gain by less than 0.3 dB up
 to 8 GHz. calb comes from a static inverter inside the block.
 
-Cost: 28 transistors, 23 before the servo, whose amplifier adds five (the iref diode was there before);
-1.37 mA from vdd at tt (0.96 mW of the 1.8 mW budget).
+Cost: 25 transistors (three code switches where there were six), 20 before the servo, whose amplifier
+adds five (the iref diode was there before), and six 1 Mohm plate resistors; 1.37 mA from vdd at tt
+(0.96 mW of the 1.8 mW budget).
 
 ## Ports and levels
 
@@ -66,34 +84,76 @@ term's ports: `padp padn` (the pads), `vcm` (to the CTLE), `vdd vss`.
 
 ## Results
 
-All from the blocks bench at each locked corner: `signoff sim signoff/unaroll.toml blocks --corner C` on
-commit 14cb794, run folders build/dev/front/so/C (copies of build/signoff/unaroll.sim.blocks). The AC bench
+All from the blocks bench at each locked corner, `python3 benches/unaroll.py blocks --corner C --dir
+build/dev/final/blocks-C` on commit 30fc87c (about 2 CPU-min a corner). The AC bench
 (`benches/ctle_ac.sp`) drives the pads from the bench driver (50 ohm a side, AC coupled) and takes the
 gain against the pad voltage, at 10 MHz (written DC), 4 and 8 GHz. The CTLE's outputs drive the four
 transistor summers, each behind 1 fF*cscale of wire a side, and the bias block feeds the CTLE and the
-summers as built.
+summers as built. The lower rows are the model's, trained on the same run's block figures at each code.
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ctle_peak_db | 10.21 | 9.297 | 7.849 | 10.47 | 11.44 |
-| ctle_dc_c7_db | -2.311 | -2.712 | -2.802 | -2.155 | -1.973 |
-| ctle_g4_c7_db | 5.856 | 5.854 | 3.627 | 7.131 | 7.061 |
+| ctle_code (chosen) | 3 | 3 | 5 | 3 | 3 |
+| ctle_peak_db | 15.87 | 15.01 | 12.68 | 16.22 | 17.23 |
+| ctle_dc_c7_db | -9.002 | -9.101 | -8.522 | -8.718 | -8.934 |
+| ctle_g4_c7_db | 4.001 | 4.569 | 2.002 | 5.589 | 5.051 |
+| rx_peak_db | 14.98 | 14.06 | 11.99 | 15.54 | 15.95 |
 | ctle_cm_v | 0.4999 | 0.4741 | 0.4769 | 0.4773 | 0.522 |
 | ctle_vcm_v | 0.5 | 0.475 | 0.475 | 0.475 | 0.525 |
 | ctle_servo_vds_v | 0.2141 | 0.2139 | 0.203 | 0.1737 | 0.2415 |
 | bias_ictle_ua | 19.15 | 17.14 | 24.57 | 14.66 | 16.59 |
 | ctle_ma | 1.374 | 1.095 | 1.616 | 1.074 | 1.219 |
 | ctle_mw | 0.9618 | 0.7279 | 1.075 | 0.714 | 0.8958 |
+| eye_inner_mv (model, chosen code) | 160.6 | 181.7 | 155.9 | 215.2 | 196.6 |
+| eye_width_ui (model, chosen code) | 0.7556 | 0.7459 | 0.7585 | 0.7373 | 0.7545 |
+| compression_knee_mv | 362.7 | 311.5 | 171.7 | 310.1 | 477.3 |
+| compression_fit_err_pct | 6.153 | 9.131 | 7.296 | 11.86 | 8.185 |
+
+The servo's figures are those of the former sizing to the last digit: the resize moved no DC current.
 
 Peaking (8 GHz over DC, dB) at every code; the DC gain is the same at every code:
 
 | corner | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.13 | 3.30 | 5.63 | 7.23 | 8.36 | 9.16 | 9.76 | 10.21 |
-| ss_hot | 0.10 | 3.77 | 5.91 | 7.20 | 8.03 | 8.59 | 9.00 | 9.30 |
-| ss_hot_rlo | -0.06 | 2.38 | 4.19 | 5.45 | 6.35 | 6.99 | 7.48 | 7.85 |
-| ss_cold | 0.17 | 4.10 | 6.51 | 7.99 | 8.97 | 9.64 | 10.12 | 10.47 |
-| ff_cold | 0.23 | 3.73 | 6.31 | 8.08 | 9.34 | 10.25 | 10.92 | 11.44 |
+| tt | 0.96 | 6.45 | 9.75 | 11.89 | 13.37 | 14.45 | 15.25 | 15.87 |
+| ss_hot | 1.19 | 7.28 | 10.31 | 12.09 | 13.23 | 14.02 | 14.58 | 15.01 |
+| ss_hot_rlo | 0.43 | 4.76 | 7.52 | 9.32 | 10.58 | 11.48 | 12.16 | 12.68 |
+| ss_cold | 1.25 | 7.57 | 10.86 | 12.84 | 14.15 | 15.06 | 15.72 | 16.22 |
+| ff_cold | 1.30 | 7.12 | 10.61 | 12.88 | 14.48 | 15.65 | 16.54 | 17.23 |
+
+The model's eye at each code (eye width in UI / inner eye in mV; - : the logic did not train, with h1 at
+zero on an over-equalised pulse and its code run to the rail):
+
+| corner | chosen | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 0.4717 / 42 | 0.6602 / 78 | 0.7174 / 117 | 0.7556 / 161 | - | - | - | - |
+| ss_hot | 3 | 0.4620 / 42 | 0.6754 / 98 | 0.7320 / 143 | 0.7459 / 182 | 0.7359 / 210 | 0.7250 / 230 | 0.6951 / 239 | 0.6677 / 238 |
+| ss_hot_rlo | 5 | 0.4483 / 32 | 0.6202 / 62 | 0.7012 / 86 | 0.7384 / 112 | 0.7537 / 133 | 0.7585 / 156 | 0.7557 / 171 | 0.7450 / 178 |
+| ss_cold | 3 | 0.4810 / 47 | 0.6869 / 109 | 0.7334 / 165 | 0.7373 / 215 | - | - | - | - |
+| ff_cold | 3 | 0.4744 / 42 | 0.6684 / 95 | 0.7385 / 149 | 0.7545 / 197 | - | - | - | - |
+
+At ss_hot_rlo, the corner that asks for the most peaking, the width peaks at code 5, 0.0028 UI above
+code 6. At the other corners the codes above 3 over-equalise this channel; they are the headroom for a
+lossier one.
+
+The whole lane on this CTLE (`python3 benches/unaroll.py lane --corner C --dir build/dev/final/lane-C` on
+commit 30fc87c; ss_cold and ff_cold through `signoff sim signoff/unaroll.toml lane --corner
+ss_cold,ff_cold -j 2 --out build/so/lane`), 508 bits checked at each corner, against the CI run of commit
+d5010be (README, Results):
+
+| figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| CTLE code (the lane's own training) | 4 | 3 | 5 | 3 | 3 |
+| eye_inner_mv | 197.9 (321.9) | 192.2 (288.1) | 166.4 (226.4) | 235.9 (343.9) | 196.3 (335.0) |
+| model_err_pct | 0.98 (1.94) | 0.76 (1.69) | 1.97 (3.39) | 2.21 (6.22) | 5.88 (6.79) |
+| bit_errors | 0 | 0 | 0 | 0 | 0 |
+| eye_worst_mv | 206.5 | 196.9 | 164.9 | 232.7 | 211.0 |
+| capture_slack_ps | 58.87 | 36.69 | 36.45 | 45.02 | 71.98 |
+| latency_ui | 9.376 | 9.578 | 9.567 | 9.512 | 9.282 |
+| energy_pj | 0.2020 | 0.1603 | 0.2134 | 0.1477 | 0.1984 |
+
+The eye lost a quarter to two fifths of its height with the DC gain and stays above 160 mV; the model reads
+closer to the transistors than before at every corner.
 
 Calibration isolation, design review R3 (`benches/ctle_cal.sp` through `meas_ctle.measure_cal`: the
 driver of `benches/driver.sp` straight on the pads, no channel, 64 bits of PRBS31 from
@@ -112,8 +172,9 @@ The residual grows when hot because the open pmos_slvt pass gate leaks when the 
 with a zero mean, which a majority-of-16 trim step averages out. The deck needs `cal_src.spice`, which
 `measure_cal` writes: it does not run alone through `unaroll.py deck`.
 
-Design review R5 sweep (`python3 benches/ctle_rsweep.py --jobs 1 --dir build/dev/front/rsweep`, AC only,
-code 7, each process at its corners' supply and capacitor spread, commit 14cb794):
+Design review R5 sweep with the former sizing (Rs 650 ohm, Cu 55 fF; not rerun since): `python3
+benches/ctle_rsweep.py --jobs 1 --dir build/dev/front/rsweep`, AC only, code 7, each process at its
+corners' supply and capacitor spread, commit 14cb794:
 
 | process | temp C | rscale | peak dB | DC dB | 4 GHz dB |
 |---|---|---|---|---|---|
@@ -142,7 +203,8 @@ ss_hot_rlo's -2.80 dB, and its least 4 GHz gain is ff, 105 C, R x0.8 at 3.58 dB 
 each; hot tt and hot ff are not locked corners). With the servo, rscale moves the peaking through the
 zero alone; temperature moves it through the pair's gm/Id.
 
-Behavioural twin (`spice/behav/ctle.sp`, same ports) at tt in the same AC bench with the transistor
+Behavioural twin (`spice/behav/ctle.sp`, same ports), which still holds the former sizing's values, at tt
+in the same AC bench with the transistor
 summers (`UNAROLL_BEHAV=ctle python3 benches/unaroll.py deck benches/ctle_ac.sp --corner tt --dir
 build/dev/front/twin/ctle_tt2`): DC gain -2.26 against -2.31 dB; peaking c0..c7 -0.14 2.85 5.35 7.10 8.33
 9.20 9.85 10.34 against 0.13 3.30 5.63 7.23 8.36 9.16 9.76 10.21 dB. The twin's tails carry (vdd - vcm)/RL,
@@ -153,7 +215,7 @@ which stands for the servo; its device values are fitted at tt and do not follow
 The per-fin junction geometry (doc/interfaces.md) moved the CTLE's figures a little. Before, after and
 now, from the blocks bench's parts ctle, ctle_cal and the rx AC, run on clean copies of commit 11dcf84 (no
 junction geometry) and 73bf239 (with it) in build/dev/front/base_nojct/C and base_jct/C, and the
-sign-off sim runs above for now:
+sign-off sim runs of commit 14cb794 (build/dev/front/so/C, the former sizing) for now:
 
 | figure (before / after / now) | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -180,6 +242,37 @@ summers), in build/dev/ctle, not repeated since:
   2.0 mV. The servo holds the tails' sum, so a tail's mismatch now only splits the current between the
   sides.
 - Pad loading: 13.6 / 18.5 / 20.8 fF a side at 2 / 5 / 8 GHz, beside the channel's 150 fF.
+
+### Mismatch of the servo and its reference
+
+We estimated what threshold mismatch does to the output common mode before the mismatch bench exists.
+A dev deck (build/dev/l11/sens4.sp, written by build/dev/l11/make_deck.py, not committed; commit 30fc87c's
+CTLE and bias block with the AC bench's loads, `python3 benches/unaroll.py deck build/dev/l11/sens4.sp
+--corner C --dir build/dev/l11/final-C`) moves one device's `delvtrand` by 5 mV at a time and reads the
+operating point. Each sensitivity times that device's sigma, 12 mV/sqrt(nfin) (for the bias block's
+8-fin output against its 4-fin core diode, 7.3 mV), summed as independent:
+
+| device (fins) | common mode, mV per mV | 1 sigma, mV (ss_hot / ss_cold / ff_cold) | servo tail drain ot, 1 sigma, mV (ss_cold) |
+|---|---|---|---|
+| No1, No2: servo pair (32) | -0.98, +0.98 | 2.07 / 2.09 / 2.09 each | 0.02, 2.02 |
+| NPo1, NPo2: servo mirror (32) | +0.82 to 0.86, -0.87 to -0.91 | 1.75 to 1.93 each | 0.92, 0.87 |
+| Ndio, Not: reference and servo tail (4) | -0.02, +0.02 | 0.10 to 0.16 each | 2.32, 2.37 |
+| NPc: the bias block's CTLE output (8, slvt) | +0.02 | 0.13 to 0.21 | 3.03 |
+| Ntlp, Ntln: tails (120) | -0.02 each | 0.03 each | 0.01 each |
+| Npi, Nni: pair (300) | 0.00 | 0.00 | 0.00 |
+| **3 sigma, all** | | **11.7 / 11.8 / 12.0** | **15.3** |
+
+The common mode's worst 3-sigma places are 0.462 V at ss_hot (0.474 V less 11.7 mV) and 0.534 V at ff_cold,
+inside the summers' window (0.45 to 0.55 V) by 12 and 16 mV; ot's is 0.158 V at ss_cold against the
+0.15 V of row ctle_servo_headroom. The servo's amplifier sets the common mode's spread; the tails'
+mismatch only splits the current between the sides (1.9 to 3.2 mV of differential output per mV, which the
+slicers' trim takes). The reference feeds the servo's own tail at 1:1 and at the same density already, so
+the first lane's 30:1 mirror into the tails, where the reference's 9 to 12 % reached the common mode, is
+gone with the servo. A larger reference at the same 20 uA goes deeper into weak inversion, where its
+current spreads about as much: 16 fins for Ndio and Not gave 14.9 against 15.3 mV of 3-sigma spread on ot
+at ss_cold (build/dev/l11/final16-ss_cold). We left it at 4 fins. If the mismatch bench's worst seed
+comes closer to the window's floor, the lever is the servo's pair and mirror (64 fins each: 3 sigma about
+8.3 mV by the same sums).
 
 ## Failures, causes, fixes
 
@@ -208,11 +301,32 @@ summers), in build/dev/ctle, not repeated since:
 10. **The AC bench's DC point failed with the real driver.** The 100 nF coupling capacitors block DC, so
     the pad voltage is 0 at 0 Hz and the ratio is not a number. Fix: the low point is 10 MHz (the
     coupling's corner is 16 kHz).
+11. **The trained code sat at the top** (row ctle_code): code 7 at tt and ss_hot_rlo with the ceiling of
+    5.5, and still at ss_hot_rlo with 10.9 (Rs 1430 ohm, Cu 43 fF; doc/attempts/ctle_code-1.md). Cause:
+    the eye width still rose through code 7 there. Fix: ceiling 14.3 and the zero at 0.63 GHz at code 7
+    (Rs 1900 ohm, Cu 38 fF).
+12. **Code 7 at ss_cold was no longer a compression** with a ceiling of 16 (Rs 2150 ohm, Cu 38 fF): the
+    blocks bench runs the chain at code 7 to fit the model's compression and refuses a row above 1.3
+    times its linear sample; 3 of 720 rows reached 1.335 (doc/attempts/ctle_code-2.md). Cause: ss_cold
+    over-equalises at its top codes. The linear pulse's large precursor pulls the last bits of PRBS7's long
+    runs down to about 100 mV, while the transistors clip the transition that follows, so its precursor
+    comes out smaller and the sample larger. Floating switches, and a zero 12 % higher with or without a
+    higher ceiling, left 1.311 to 1.340 (doc/attempts/ctle_code-3.md). Fix: the ceiling of 14.3, where
+    the worst row at ss_cold is 1.296.
 
 ## Open points
 
-- DC gain is -2.0 to -2.8 dB over the corners, not 0 dB: with the drop fixed at 2/7 vdd, more DC gain
-  costs peaking one for one. The next step (room above the chosen code) is to be paid in DC gain; none of
-  it was spent here.
-- The linearity, offset and pad-loading checks above are from the earlier netlist.
+- The design sits between two bounds with little room on either side. At ss_hot_rlo the widest eye is at
+  code 5, 0.0028 UI above code 6; at ss_cold the blocks bench's compression part at code 7 finds 1.296
+  times the linear sample where it refuses 1.3. A lower ceiling moves ss_hot_rlo to code 6 or 7; a higher
+  one stops the blocks bench at ss_cold. Run at the code the logic chooses (a first `sweep` on the linear
+  fit file), the compression part passed at ss_cold with the ceiling of 16 (code 3 there, fit error
+  14.8 %; a dev copy of the blocks bench, run folder build/dev/a3k-blocks-ss_cold), which would free
+  the ceiling from code 7 at ss_cold.
+- The compression fits worse than before at ss_cold (11.9 % against 7.8 %) and its knee at ss_hot_rlo is
+  half the former one (172 against 331 mV): the model's memoryless compression carries more of the eye.
+- DC gain is -8.5 to -9.1 dB over the corners (-2.0 to -2.8 before): the chosen code's inner eye is 156
+  to 215 mV in the model (207 to 351 before, doc/model.md), far above the 30 mV row.
+- The linearity, offset and pad-loading checks above are from the earlier netlist; the behavioural twin
+  still holds the former sizing.
 - The twin term draws no current from vdd (the divider's 50 uA is missing from a twin lane's energy).
