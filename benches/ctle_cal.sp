@@ -49,6 +49,10 @@ xl1 outp outn is1 vdds 0 sumload
 xl2 outp outn is2 vdds 0 sumload
 xl3 outp outn is3 vdds 0 sumload
 
+* Gear integration: with cal on the pads see only capacitance behind the driver's 100 nF, and the
+* trapezoidal rule rang there (3 nV, 0.15 fs steps) at ss_hot_rlo after the CTLE's resize (doc/notes/ctle.md)
+.options method=gear
+
 .control
 set num_threads=1
 * cal on
