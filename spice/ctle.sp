@@ -76,27 +76,29 @@ Rs sp sn {1900*rscale}                             $ 1 + gm*Rs/2 = 14 at tt: the
 * switched zero capacitors (c2 c1 c0, binary)
 * Cu = 38 fF a side: with Rs/2 the zero is at 0.63 GHz at code 7 and 4.4 GHz at code 1. The chosen code
 * sits two or more below the top at every corner only with this ceiling; a higher one (Rs 2150) made code 7
-* at ss_cold more than a compression (doc/notes/ctle.md). The lvt switches see 0.7 V of gate drive: 36 fins
-* per Cu (147 ohm) keep each branch's own pole at 28 GHz; at code 7 they leave gm*21 ohm = 0.3 of
-* degeneration. One floating switch per pair stalled the calibration bench's transient at ss_hot_rlo.
+* at ss_cold more than a compression (doc/notes/ctle.md). Each pair of capacitors shares one switch between
+* them, whose middle is the differential ground: a quarter of the fins of two switches to vss, so less
+* junction on the open codes. The lvt switches see 0.7 V of gate drive: 18 fins per Cu (74 ohm for 4 Cu,
+* 37 a side) keep each branch's pole at 28 GHz; at code 7 they leave gm*21 ohm = 0.3 of degeneration.
+* 1 Mohm holds each plate at vss: an open branch reaches through it only below 4 MHz.
 C2p sp x2p {152f*cscale}
-N2p x2p c2 vss vss nmos_lvt l=21n nfin=144
-+ asej=1.283e-13 adej=1.283e-13 psej=9.504e-06 pdej=9.504e-06
 C2n sn x2n {152f*cscale}
-N2n x2n c2 vss vss nmos_lvt l=21n nfin=144
-+ asej=1.283e-13 adej=1.283e-13 psej=9.504e-06 pdej=9.504e-06
+N2 x2p c2 x2n vss nmos_lvt l=21n nfin=72
++ asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06
+R2p x2p vss {1Meg*rscale}
+R2n x2n vss {1Meg*rscale}
 C1p sp x1p {76f*cscale}
-N1p x1p c1 vss vss nmos_lvt l=21n nfin=72
-+ asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06
 C1n sn x1n {76f*cscale}
-N1n x1n c1 vss vss nmos_lvt l=21n nfin=72
-+ asej=6.415e-14 adej=6.415e-14 psej=4.752e-06 pdej=4.752e-06
+N1 x1p c1 x1n vss nmos_lvt l=21n nfin=36
++ asej=3.208e-14 adej=3.208e-14 psej=2.376e-06 pdej=2.376e-06
+R1p x1p vss {1Meg*rscale}
+R1n x1n vss {1Meg*rscale}
 C0p sp x0p {38f*cscale}
-N0p x0p c0 vss vss nmos_lvt l=21n nfin=36
-+ asej=3.208e-14 adej=3.208e-14 psej=2.376e-06 pdej=2.376e-06
 C0n sn x0n {38f*cscale}
-N0n x0n c0 vss vss nmos_lvt l=21n nfin=36
-+ asej=3.208e-14 adej=3.208e-14 psej=2.376e-06 pdej=2.376e-06
+N0 x0p c0 x0n vss nmos_lvt l=21n nfin=18
++ asej=1.604e-14 adej=1.604e-14 psej=1.188e-06 pdej=1.188e-06
+R0p x0p vss {1Meg*rscale}
+R0n x0n vss {1Meg*rscale}
 
 * wire load on every net inside
 Cw_inp inp vss {0.15f*cscale}
