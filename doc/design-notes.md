@@ -567,6 +567,11 @@ Each block's figures at every corner are in its notes. The h1 steps stay monoton
     transistors clip the transition that follows, so its precursor comes out smaller. Fix: the ceiling of
     14.3, where the worst row is 1.296 at ss_cold; open: 0.004 from the bench's bound (doc/notes/ctle.md,
     Open points).
+12. **The calibration bench stalled at ss_hot_rlo after the CTLE's resize** (over 800 CPU-s against 30
+    at tt). Cause: with cal on the pads carry only capacitance behind the driver's 100 nF coupling, and
+    the trapezoidal rule rang there at 3 nV in steps of 0.15 fs; grounded and floating code switches
+    both met it, in one run or the other. Fix: Gear integration in benches/ctle_cal.sp; the figures
+    where both methods ran agree to four digits.
 
 ## Summer (doc/notes/summer.md)
 

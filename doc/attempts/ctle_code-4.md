@@ -21,6 +21,13 @@
   build/so/lane` (run folders build/so/lane/spec/lane/C; the wire-load runs it added at those corners
   were stopped).
 - Every row of the blocks bench is met at every corner, ctle_code included (`signoff sim
-  signoff/unaroll.toml blocks --corner tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold -j 2 --out build/so/blocks`).
+  signoff/unaroll.toml blocks --corner tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold -j 2 --out build/so/blocks`
+  on commit 30fc87c; its verdicts in build/so-blocks.log, its folder since reused).
+- The calibration bench then stalled at ss_hot_rlo (doc/notes/ctle.md, failure 13). Before its cause was
+  found, the same sizes with a grounded switch a side (commit 2744262) chose 3, 3, 5, 3 and 2, with code 5
+  at ss_hot_rlo only 0.0003 UI above code 6 (0.7560 against 0.7557 UI; every blocks row met, `signoff
+  sim ... blocks`, folder build/so/blocks-m1g), and stalled the calibration bench as well. With Gear
+  integration in that bench, the floating switches came back (commit c7c9cee, the devices of 30fc87c):
+  calibration residual 0.017 to 1.70 mV over the corners (doc/notes/ctle.md, Results).
 - Margins: at ss_hot_rlo code 5's eye width is 0.0028 UI above code 6's; at ss_cold the compression
   part's worst row at code 7 is 1.296 times its linear sample, where the bench refuses 1.3 (attempt 2).

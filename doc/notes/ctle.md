@@ -90,6 +90,9 @@ build/dev/final/blocks-C` on commit 30fc87c (about 2 CPU-min a corner). The AC b
 gain against the pad voltage, at 10 MHz (written DC), 4 and 8 GHz. The CTLE's outputs drive the four
 transistor summers, each behind 1 fF*cscale of wire a side, and the bias block feeds the CTLE and the
 summers as built. The lower rows are the model's, trained on the same run's block figures at each code.
+`signoff sim signoff/unaroll.toml blocks --corner tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold -j 2 --out
+build/so/blocks` on the same commit found every row of the bench met at every corner (its log,
+build/so-blocks.log). Commit c7c9cee holds the same CTLE.
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -158,14 +161,16 @@ closer to the transistors than before at every corner.
 Calibration isolation, design review R3 (`benches/ctle_cal.sp` through `meas_ctle.measure_cal`: the
 driver of `benches/driver.sp` straight on the pads, no channel, 64 bits of PRBS31 from
 `prbs.SEED_PRBS31_CAL` at 0.8 Vppd with 20 ps edges, cal on, code 7, four summers and the bias block as
-load and source; residual = output differential minus its idle value, over the 4 ns of data). Same runs.
+load and source; residual = output differential minus its idle value, over the 4 ns of data).
+`python3 benches/unaroll.py cal --corner C --dir build/dev/final4/cal-C` on commit c7c9cee (the CTLE of
+30fc87c, the bench with Gear integration), 25 to 30 s a corner:
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| cal_residual_mv | 0.0457 | 1.9 | 0.45 | 0.0503 | 0.021 |
-| cal_residual_mean_mv | 9.68e-05 | 0.00195 | 0.00221 | 2.28e-05 | 2.38e-05 |
-| cal_pad_vppd_mv | 800.4 | 873.1 | 711.5 | 873.2 | 873.2 |
-| cal_open_mv | 427.8 | 397.2 | 384.2 | 408.4 | 445.0 |
+| cal_residual_mv | 0.0377 | 1.705 | 0.399 | 0.0429 | 0.0165 |
+| cal_residual_mean_mv | -7.42e-05 | -0.00609 | -0.000101 | -0.000149 | -3.99e-05 |
+| cal_pad_vppd_mv | 800.0 | 872.7 | 711.1 | 872.7 | 872.7 |
+| cal_open_mv | 385.1 | 365.2 | 363.0 | 372.9 | 403.7 |
 
 The residual grows when hot because the open pmos_slvt pass gate leaks when the pad rises above its gate
 (vdd). It stays common mode in the main (the gates are shorted in cal), and what is left is data-dependent
@@ -313,6 +318,12 @@ comes closer to the window's floor, the lever is the servo's pair and mirror (64
     comes out smaller and the sample larger. Floating switches, and a zero 12 % higher with or without a
     higher ceiling, left 1.311 to 1.340 (doc/attempts/ctle_code-3.md). Fix: the ceiling of 14.3, where
     the worst row at ss_cold is 1.296.
+13. **The calibration bench stalled at ss_hot_rlo after the resize**: over 800 CPU-s against 30 at tt.
+    With cal on the pads carry only capacitance behind the driver's 100 nF coupling, and the trapezoidal
+    rule rang there at 3 nV from step to step, in steps of 0.15 fs (dev decks in build/dev/calprobe).
+    Which of the cal-on and cal-off runs stalled changed with the switches' topology, and grounded
+    switches stalled as well; the former sizing escaped it. Fix: Gear integration in the bench
+    (`benches/ctle_cal.sp`); the figures where both ran agree to four digits.
 
 ## Open points
 
