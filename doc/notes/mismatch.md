@@ -84,8 +84,9 @@ those slicers sit within a step or so.
 The threshold error at the trained h1 code is the trip point there (after trim) less the slicer's input,
 less the nominal slicer's threshold at that code (its trip there less its trip at code 0, measured to the
 same resolution in the same deck as the seeds' post-trim points). The trained h1 code is the lane's:
-8 at tt, 14 at ss_hot_rlo, 7 at ff_cold (`h1_code` of the lane in the CI run of commit d5010be). The error
-slicer is measured at the same code of its own DAC.
+8 at tt, 14 at ss_hot_rlo, 7 at ff_cold (`h1_code` of the lane in the CI run of commit d5010be) for the
+figures below; on the resized CTLE (commit 30fc87c, `doc/notes/ctle.md`) the lanes trained h1 to 1, 4 and
+2, and the bench now takes those. The error slicer is measured at the same code of its own DAC.
 
 ### Resolution
 
