@@ -16,13 +16,15 @@
 6. Measurement with meas/ (C++): inner eye at the selected slicer (each slice at its own buffered clock
    edge plus the aperture, the worst over EYE_WINDOW_PS around it), bit errors and bits checked, capture
    slack, latency, energy; from the same waveforms the handover window of q/eq around clkb's falling edge,
-   the tap-2 loop time, and that e toggles (the capture slack of e needs its edges); from the chosen
+   the tap-2 loop time, that e toggles (the capture slack of e needs its edges), the held decision nets'
+   worst move from their rails and the error slicer's runts and resolution; from the chosen
    code's pulse the worst-case-pattern eye.
 7. The model replays the same bits on the same codes at the lane's own instant, with no noise, jitter or
    offset, and reads the same eye: model_err_pct against the lane's eye_inner_mv.
 
 Figures: eye_inner_mv, bit_errors, bits_checked, capture_slack_ps, latency_ui, energy_pj, handover_slack_ps,
-model_err_pct, and the codes, the instant, the model's figures (model_...) and the intermediate figures
+model_err_pct, held_sag_mv (the decision nets while their mux-latches hold them), err_runt_mv and err_resolve_ps
+(the error slicer's SR latch), and the codes, the instant, the model's figures (model_...) and the intermediate figures
 under their own names.
 """
 import os
@@ -174,7 +176,8 @@ def lane_deck(codes, bits, t_edge0, nbits=NBITS, nodesets=""):
     t_stop = t_stop_ps(nbits)
     sums = " ".join(f"v(xrx.sum{k}p) v(xrx.sum{k}n)" for k in range(4))
     digs = " ".join(f"v(q{j})" for j in range(8)) + " v(eq0) v(eq1) v(clkb) v(clkw)"
-    ints = " ".join(f"v(xrx.d{k})" for k in range(4)) + " v(xrx.e)"
+    ints = " ".join(f"v(xrx.d{k}) v(xrx.d{k}b)" for k in range(4)) + " v(xrx.e) v(xrx.eb)"
+    errsa = " ".join(f"v(xrx.xes.xsa.{n})" for n in ("ra", "rb", "ia", "ib"))
     cks = " ".join(f"v(xrx.{c})" for c in ("ck0", "ck90", "ck180", "ck270"))
     deck += f"""
 .control
@@ -183,11 +186,11 @@ set num_threads=1
 {sr.OPTRAN[0]}
 set wr_singlescale
 set wr_vecnames
-save {sums} {digs} {ints} {cks} i(vdd)
+save {sums} {digs} {ints} {errsa} {cks} i(vdd)
 tran 1p {t_stop:.1f}p 0 {TRAN_MAX_PS:g}p
 rusage totiter traniter tranpoints accept rejected loadtime time
 let ivdd = -i(vdd)
-wrdata lane.txt {sums} {digs} {ints} {cks} ivdd
+wrdata lane.txt {sums} {digs} {ints} {errsa} {cks} ivdd
 echo "lane_done = 1"
 .endc
 .end
@@ -400,6 +403,21 @@ def main(corner, run_dir, nbits=NBITS):
     falls = falls[(falls > t_first + WARMUP * UI) & (falls < t_first + checked_end * UI)]
     if not meas_digital.clkw_toggles(tt, {"clkw": data[:, col["v(clkw)"]]}, falls, vdd):
         raise sr.RunError("lane: clkw does not toggle on every falling edge of clkb")
+
+    # design review L5: the decision nets while their mux-latches hold them (each d and its complement,
+    # held while the slice's phase is low), the worst move from the rail; L6: the error slicer's SR latch,
+    # its worst runt (an output that ends a cycle where it began it) and its resolution from ck0's edge
+    spec3 = os.path.join(lane_dir, "held.spec")
+    with open(spec3, "w") as f:
+        f.write(f"vdd = {vdd}\nt_from_ps = {t_first + WARMUP * UI:.3f}\nt_to_ps = {t_first + checked_end * UI:.3f}\n")
+        for k, c_ in enumerate(("ck0", "ck90", "ck180", "ck270")):
+            f.write(f"held_d{k} = v(xrx.d{k}) v(xrx.{c_})\nheld_d{k}b = v(xrx.d{k}b) v(xrx.{c_})\n")
+        f.write("outp = v(xrx.e)\noutn = v(xrx.eb)\nclock = v(xrx.ck0)\n")
+    hd = meas("held", wave, spec3, ["held_sag_mv", "held_spans"])
+    out.update({k: v for k, v in hd.items() if k.startswith("held_")})
+    lt = meas("latch", wave, spec3, ["latch_runt_mv", "latch_resolve_ps", "latch_cycles", "latch_runt_cycles"])
+    out.update({"err_runt_mv": lt["latch_runt_mv"], "err_resolve_ps": lt["latch_resolve_ps"],
+                "err_cycles": lt["latch_cycles"], "err_runt_cycles": lt["latch_runt_cycles"]})
 
     # design review R7: the tap-2 loop, from a slice's buffered clock edge to its decision d (the worst
     # over the run) plus the summer's tap settling (summer_tap.sp at this corner), against 2 UI

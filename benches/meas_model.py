@@ -24,7 +24,12 @@ import spicerun as sr  # noqa: E402
 # PRBS7's longest runs (seven ones from bit 21, six zeros from bit 28), so the samples reach the lane's
 # largest levels; the source returns to idle after the last bit, so the input has a finite span.
 COMPRESSION_BITS = 36
-COMPRESSION_T_FIRST = 60.0     # ps: bit 0's leading boundary at the source (its tanh edge at rest at 0)
+# The operating point holds some latches at their balance (doc/design-notes.md, Lane and benches, item 31),
+# so before the signal arrives every latch is written once: ck0 and ck90 evaluate from COMPRESSION_CLOCK_PS
+# for half a clock period while ck180 and ck270 reset, then all four return to their stopped state, in
+# which ck180 and ck270 evaluate to the end. Each decision is made on the slicers' inputs at rest.
+COMPRESSION_CLOCK_PS = 30.0    # the ideal phases' first edge
+COMPRESSION_T_FIRST = 310.0    # ps: bit 0's leading boundary at the source, a clock period after 60 ps
 COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
 COMPRESSION_TMAX_PS = 2.0      # 2 ps, half the lane's largest step: 4 ps moved rows on steep edges by up to 0.5 %
 # The transient's print step; ngspice's first step is a hundredth of it. At 1 ps, without the demux, Newton
@@ -35,6 +40,8 @@ COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: th
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000
 COMPRESSION_DT_PS = 0.25       # time step of the linear reference
+# the SR latches that the phases' half period writes, checked decided when the quiet span starts
+COMPRESSION_LATCHES = [(f"xrx.xs{k}.{p}p", f"xrx.xs{k}.{p}n") for k in range(4) for p in "pn"] + [("xrx.e", "xrx.eb")]
 COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move from their operating point ...
 COMPRESSION_QUIET_PS = 100.0   # ... over this time before the first bit's precursors arrive
 
@@ -76,10 +83,28 @@ def compression_deck(code, guesses, t_stop, control, levels=None):
     # in this order: the order of a deck's lines orders its matrix, and the latches that this operating
     # point holds at their balance resolve by the transient's rounding (doc/design-notes.md, Lane and
     # benches, item 29)
-    deck += cells + "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rx
+    deck += cells + "Vdd vdd 0 {vdd}\n" + _compression_clocks() + rx
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
            sr.OPTRAN[0], "set wr_singlescale"] + control
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def _compression_clocks():
+    """The four bench phases as rxdeck.clock_sources has them stopped (ck0, ck90 low; ck180, ck270 high),
+    each driver's input its stopped level with one move in series: a pulse of half a clock period from
+    COMPRESSION_CLOCK_PS, with the bench's 8 ps edges (10 to 90 %), upward on ck0 and ck90 and downward
+    on ck180 and ck270. The operating point is found in the stopped state, as before."""
+    tau = 8.0 / (2 * np.arctanh(0.8))
+    t_a, t_b = COMPRESSION_CLOCK_PS, COMPRESSION_CLOCK_PS + 2 * prbs.UI_PS
+    move = f"0.5*(tanh((time-{t_a:g}p)/{tau:.4f}p)-tanh((time-{t_b:g}p)/{tau:.4f}p))"
+    out = ["* bench phases, stopped after one half period that writes every latch (clock generation)",
+           "Vckvdd ck_vdd 0 {vdd}"]
+    for k, node in enumerate(rxdeck.PHASES):
+        gen = f"{node}_gen"
+        out.append(f"Xckdrv{k} {gen} {node} ck_vdd 0 clkdrv")
+        out.append(f"Vck{k} {gen}_rest 0 {'0' if k < 2 else '{vdd}'}")
+        out.append(f"Bck{k} {gen} {gen}_rest V = {'' if k < 2 else '-'}vdd*{move}")
+    return "\n".join(out) + "\n"
 
 
 def _linear(h, levels, n):
@@ -105,7 +130,7 @@ def compression(corner, run_dir, code=7, guesses=None):
     model's linear sample, the chain's own gain) and the summer output of the transient, each less its
     level at rest. guesses: .nodeset lines for the operating point, which a session of its own finds first
     (default: rxdeck.nodesets). A bad read raises spicerun.RunError."""
-    for name in ("compression_ac.txt", "compression_tran.txt", "compression_op.raw"):
+    for name in ("compression_ac.txt", "compression_tran.txt", "compression_latches.txt", "compression_op.raw"):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
     bits = prbs.prbs7(COMPRESSION_BITS)
@@ -131,6 +156,7 @@ def compression(corner, run_dir, code=7, guesses=None):
     ctl += [f"let s{k} = {e}" for k, e in enumerate(sums)] + ["wrdata compression_ac.txt s0 s1 s2 s3"]
     ctl += [f"tran {COMPRESSION_TSTEP_PS:g}p {t_stop:.1f}p 0 {COMPRESSION_TMAX_PS:g}p"]
     ctl += [f"let y{k} = 1e3*({e})" for k, e in enumerate(sums)] + ["wrdata compression_tran.txt y0 y1 y2 y3"]
+    ctl += ["wrdata compression_latches.txt " + " ".join(f"v({a}) v({b})" for a, b in COMPRESSION_LATCHES)]
     ctl += ['echo "compression_done = 1"']
     sr.run(compression_deck(code, guesses, t_stop, ctl, levels), run_dir, name="compression",
            expect=["compression_done"])
@@ -170,9 +196,21 @@ def compression(corner, run_dir, code=7, guesses=None):
     quiet = (tw > instants[0] - 4 * prbs.UI_PS - COMPRESSION_QUIET_PS) & (tw < instants[0] - 4 * prbs.UI_PS)
     if quiet.sum() < 10:
         raise sr.RunError(f"{path}: no time before the signal arrives to read the outputs at rest")
+    # every SR latch decided before the signal arrives (the phases' half period at the start wrote them)
+    path = os.path.join(run_dir, "compression_latches.txt")
+    lat = np.loadtxt(path, ndmin=2)
+    if lat.shape[1] != 1 + 2 * len(COMPRESSION_LATCHES) or not np.all(np.isfinite(lat)):
+        raise sr.RunError(f"{path}: {lat.shape}, not the {len(COMPRESSION_LATCHES)} latches' outputs")
+    t_rest = float(tw[quiet][0])
+    for j, (a, b) in enumerate(COMPRESSION_LATCHES):
+        split = abs(np.interp(t_rest, lat[:, 0] * 1e12, lat[:, 1 + 2 * j] - lat[:, 2 + 2 * j]))
+        if split < 0.8 * corner.vdd:
+            raise sr.RunError(f"{path}: the latch {a}, {b} stands {split:.3f} V apart at {t_rest:.1f} ps, "
+                              "undecided before the signal arrives")
     rows = []
     for k in range(4):
-        rest = w[0, 1 + k]
+        # at rest: the level where the quiet span starts, after the phases' half period
+        rest = float(w[quiet, 1 + k][0])
         moved = float(np.abs(w[quiet, 1 + k] - rest).max())
         if moved > COMPRESSION_QUIET_MV:
             raise sr.RunError(f"{path}: summer {k} stood {moved:.2f} mV off its operating point before the "

@@ -1,5 +1,5 @@
 * strongarm: StrongARM slicer with a threshold pair and an SR output latch (doc/notes/slicer.md)
-.subckt strongarm inp inn clk outp outn thp thn vdd vss wire=1
+.subckt strongarm inp inn clk outp outn thp thn vdd vss wire=1 wbn=3 wbp=5
 
 * tail: slvt, fully on within the clock buffer's edge at 0.665 V; 20 fins pull cs down fast at the start
 * of the decision, so the pairs leave subthreshold sooner (faster and less common-mode sensitive)
@@ -47,17 +47,20 @@ Npxb xb clk vdd vdd pmos_slvt l=21n nfin=2
 + asej=1.782e-15 adej=1.782e-15 psej=1.32e-07 pdej=1.32e-07
 
 * buffers: ra/rb drive only these equal inverters, which every reset returns to one state, so the
-* decision carries no memory of the last (a latch gate on ra/rb gave +-0.7 mV of it). slvt 3/5 fins:
-* ia/ib's rise into the 8-fin set/reset gates is in the clock-to-output path (lvt 2/4 fins: 2 ps slower
-* at ss_hot)
-Nian ia ra vss vss nmos_slvt l=21n nfin=3
-+ asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
-Niap ia ra vdd vdd pmos_slvt l=21n nfin=5
-+ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
-Nibn ib rb vss vss nmos_slvt l=21n nfin=3
-+ asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
-Nibp ib rb vdd vdd pmos_slvt l=21n nfin=5
-+ asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
+* decision carries no memory of the last (a latch gate on ra/rb gave +-0.7 mV of it). slvt 3/5 fins
+* (wbn/wbp) for the speculative pairs: ia/ib's rise into the 8-fin set/reset gates is in the
+* clock-to-output path (lvt 2/4 fins: 2 ps slower at ss_hot). A decision near the threshold holds ra
+* and rb together at their balance, 0.29 V at ss_hot_rlo, where 3/5-fin inverters are both half high
+* and set and reset the latch together; the error slicer, which decides at the signal's own level,
+* takes 6/3 fins (errslice.sp), whose threshold lies below that balance
+Nian ia ra vss vss nmos_slvt l=21n nfin={wbn}
++ asej={wbn*8.91e-16} adej={wbn*8.91e-16} psej={wbn*6.6e-08} pdej={wbn*6.6e-08}
+Niap ia ra vdd vdd pmos_slvt l=21n nfin={wbp}
++ asej={wbp*8.91e-16} adej={wbp*8.91e-16} psej={wbp*6.6e-08} pdej={wbp*6.6e-08}
+Nibn ib rb vss vss nmos_slvt l=21n nfin={wbn}
++ asej={wbn*8.91e-16} adej={wbn*8.91e-16} psej={wbn*6.6e-08} pdej={wbn*6.6e-08}
+Nibp ib rb vdd vdd pmos_slvt l=21n nfin={wbp}
++ asej={wbp*8.91e-16} adej={wbp*8.91e-16} psej={wbp*6.6e-08} pdej={wbp*6.6e-08}
 
 * SR latch: cross-coupled inverters (outp, outn), set by an nmos on outn (gate ia) and reset by one on
 * outp (gate ib), both off through the reset, when the latch holds the decision. slvt throughout: the

@@ -1,6 +1,6 @@
 // unaroll_meas: the lane bench's measurements (see meas/README.md).
 //
-//   unaroll_meas eye|errors|latency|slack|energy WAVE SPEC
+//   unaroll_meas eye|errors|latency|slack|energy|held|latch WAVE SPEC
 //   unaroll_meas pattern PULSE SPEC
 //   unaroll_meas worst min|max V1 V2 ...
 //
@@ -20,7 +20,7 @@ namespace {
 int usage()
 {
     std::fprintf(stderr,
-                 "usage: unaroll_meas eye|errors|latency|slack|energy WAVE SPEC\n"
+                 "usage: unaroll_meas eye|errors|latency|slack|energy|held|latch WAVE SPEC\n"
                  "       unaroll_meas pattern PULSE SPEC\n"
                  "       unaroll_meas worst min|max V1 V2 ...\n");
     return 2;
@@ -45,6 +45,8 @@ int main(int argc, char** argv)
             else if (cmd == "latency") measure = latency;
             else if (cmd == "slack") measure = slack;
             else if (cmd == "energy") measure = energy;
+            else if (cmd == "held") measure = held;
+            else if (cmd == "latch") measure = latch;
             else if (cmd == "pattern") measure = pattern;
             if (!measure || argc != 4) return usage();
             const Spec spec = Spec::read(argv[3]);

@@ -49,6 +49,8 @@ Figures errors(const Wave& wave, const Spec& spec);
 Figures latency(const Wave& wave, const Spec& spec);
 Figures slack(const Wave& wave, const Spec& spec);
 Figures energy(const Wave& wave, const Spec& spec);
+Figures held(const Wave& wave, const Spec& spec);
+Figures latch(const Wave& wave, const Spec& spec);
 Figures pattern(const Wave& wave, const Spec& spec);
 Figures worst(const std::string& kind, const std::vector<std::string>& values);
 
