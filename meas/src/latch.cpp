@@ -4,8 +4,8 @@
 //   final rail of each output = its rail at t_n (vdd if >= vdd/2, else 0); outp and outn must end on
 //     opposite rails, or the cycle is undecided and the command fails
 //   runt: an output that ends the cycle on the rail it started it on; its largest |v - rail| in the cycle
-//   resolve: the last time in the cycle at which either output lies farther than vdd/10 from its final
-//     rail, less t_e (0 when neither ever does)
+//   resolve: the time at which both outputs have last entered the band within vdd/10 of their final rails
+//     (interpolated between grid points), less t_e (0 when neither ever leaves it)
 //   latch_runt_mv = the largest runt; latch_resolve_ps = the largest resolve; latch_cycles the count;
 //   latch_runt_cycles = the cycles with a runt past vdd/10
 #include <algorithm>
@@ -53,14 +53,24 @@ Figures latch(const Wave& wave, const Spec& spec)
         for (int j = 0; j < 2; ++j) {
             const auto& v = wave.values(col[j]);
             const bool holds = start_rail[j] == end_rail[j];
-            auto consider = [&](double tt, double vv) {
-                const double e = std::abs(vv - end_rail[j]);
-                if (holds) cycle_runt = std::max(cycle_runt, e);
-                if (e > vdd / 10) last_far = std::max(last_far, tt);
-            };
-            consider(te, wave.at(col[j], te));
+            // the cycle's points: its ends interpolated, every grid point between
+            std::vector<std::pair<double, double>> pts{{te, wave.at(col[j], te)}};
             const auto k0 = static_cast<std::size_t>(std::upper_bound(t.begin(), t.end(), te) - t.begin());
-            for (std::size_t k = k0; k < t.size() && t[k] < tn; ++k) consider(t[k], v[k]);
+            for (std::size_t k = k0; k < t.size() && t[k] < tn; ++k) pts.emplace_back(t[k], v[k]);
+            pts.emplace_back(tn, wave.at(col[j], tn));
+            const double band = vdd / 10;
+            for (std::size_t k = 0; k < pts.size(); ++k) {
+                const double e = std::abs(pts[k].second - end_rail[j]);
+                if (holds) cycle_runt = std::max(cycle_runt, e);
+                if (e <= band) continue;
+                // far from the final rail here: resolved where the line to the next point enters the band
+                double when = pts[k].first;
+                if (k + 1 < pts.size()) {
+                    const double e1 = std::abs(pts[k + 1].second - end_rail[j]);
+                    if (e1 <= band) when += (pts[k + 1].first - pts[k].first) * (e - band) / (e - e1);
+                }
+                last_far = std::max(last_far, when);
+            }
         }
         runt = std::max(runt, cycle_runt);
         resolve = std::max(resolve, last_far - te);

@@ -457,6 +457,101 @@ struct SlackScenario {
     }
 };
 
+// Held nets: a clock of 250 ps with 4 ps linear edges (rising at 100 + 250k, falling at 225 + 250k), so a
+// span runs from 226.6 + 250k to 348.4 + 250k. Net a is held high with a 40 mV dip at 2040 ps (cycle 7's
+// span) and a 300 mV dip at 2400 ps while the clock is high (not held: ignored); net b is held low with a
+// 25 mV rise at 3290 ps. Window 500..5000 ps: spans of cycles 2..19, 18 a net.
+struct HeldScenario {
+    double vdd = 0.7;
+    double t_end() const { return 5600; }
+    void write(const fs::path& wave, bool clock_stuck = false) const
+    {
+        Column ck{"v(ck)", {}}, a{"v(a)", {}}, b{"v(b)", {}};
+        ck.pwl.add(0, 0);
+        for (int k = 0; k < 22 && !clock_stuck; ++k) {
+            ck.pwl.edge(100 + 250.0 * k, 0, vdd, 2);
+            ck.pwl.edge(225 + 250.0 * k, vdd, 0, 2);
+        }
+        a.pwl.add(0, vdd);
+        a.pwl.add(2030, vdd);
+        a.pwl.add(2040, vdd - 0.040);
+        a.pwl.add(2050, vdd);
+        a.pwl.add(2390, vdd);
+        a.pwl.add(2400, vdd - 0.300);
+        a.pwl.add(2410, vdd);
+        b.pwl.add(0, 0);
+        b.pwl.add(3280, 0);
+        b.pwl.add(3290, 0.025);
+        b.pwl.add(3300, 0);
+        write_wave(wave, {ck, a, b}, t_end(), 2.5);
+    }
+    SpecFile spec() const
+    {
+        SpecFile f;
+        f.set("vdd", vdd);
+        f.set("t_from_ps", 500);
+        f.set("t_to_ps", 5000);
+        f.set("held_a", "v(a) v(ck)");
+        f.set("held_b", "v(b) v(ck)");
+        return f;
+    }
+};
+
+// SR latch: a clock rising through vdd/2 at 100 + 250k; outp carries bit k of BITS from cycle k (outn its
+// complement), each change a 20 ps ramp centred 40 ps after the edge (the 90 % point 48 ps after it), cycle
+// 6's centred 80 ps after it (88 ps). Cycle 4 repeats its bit with a 200 mV triangular runt on outn (held
+// high), 30 to 60 ps after its edge: farther than vdd/10 from its rail from 35.25 to 54.75 ps. Cycle 10
+// repeats its bit with a 50 mV bump on outn (held low). Window 350..4600 ps: cycles 1..18.
+struct LatchScenario {
+    double vdd = 0.7;
+    std::vector<int> bits{1, 0, 1, 0, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1, 0, 1, 0};
+    double edge(int k) const { return 100 + 250.0 * k; }
+    double t_end() const { return edge(20) + 100; }
+    void write(const fs::path& wave, bool undecided = false) const  // undecided: cycle 12 ends both high
+    {
+        Column ck{"v(ck)", {}}, p{"v(outp)", {}}, n{"v(outn)", {}};
+        ck.pwl.add(0, 0);
+        for (int k = 0; k < 20; ++k) {
+            ck.pwl.edge(edge(k), 0, vdd, 2);
+            ck.pwl.edge(edge(k) + 125, vdd, 0, 2);
+        }
+        double vp = bits[0] ? vdd : 0, vn = vdd - vp;
+        p.pwl.add(0, vp);
+        n.pwl.add(0, vn);
+        for (int k = 1; k < 20; ++k) {
+            const double tc = edge(k) + (k == 6 ? 80 : 40);
+            const double want = bits[k] ? vdd : 0;
+            if (want != vp) {
+                p.pwl.edge(tc, vp, want, 10);
+                const double wn = (undecided && k == 12) ? want : vdd - want;
+                n.pwl.edge(tc, vn, wn, 10);
+                vp = want;
+                vn = wn;
+            } else if (k == 4) {
+                n.pwl.add(edge(k) + 30, vdd);
+                n.pwl.add(edge(k) + 45, vdd - 0.200);
+                n.pwl.add(edge(k) + 60, vdd);
+            } else if (k == 10) {
+                n.pwl.add(edge(k) + 30, 0);
+                n.pwl.add(edge(k) + 45, 0.050);
+                n.pwl.add(edge(k) + 60, 0);
+            }
+        }
+        write_wave(wave, {ck, p, n}, t_end(), 2.5);
+    }
+    SpecFile spec() const
+    {
+        SpecFile f;
+        f.set("vdd", vdd);
+        f.set("t_from_ps", 350);
+        f.set("t_to_ps", edge(18));
+        f.set("outp", "v(outp)");
+        f.set("outn", "v(outn)");
+        f.set("clock", "v(ck)");
+        return f;
+    }
+};
+
 // Energy: ivdd is 1 A outside the window, 10 mA inside, plus a triangle of 4 mA peak and 20 ps base in
 // every bit (40 fC; 5 ps up, 15 ps down, on an irregular 7.3 ps grid so that only trapezoids are exact).
 // Over 100 bits: q = 10 mA * 6250 ps + 100 * 40 fC = 66.5 pC; at 0.7 V that is 0.4655 pJ a bit and 7.448 mW.
@@ -857,6 +952,38 @@ std::map<std::string, Case> cases()
         s.spec().write(cx.dir / "en.spec");
         const Run r = run(cx, {"energy", str(cx.dir / "en.wave"), str(cx.dir / "en.spec")}, "energy");
         expect(cx, r, {{"energy_pj", 0.4655}, {"power_mw", 7.448}, {"energy_bits", 100}});
+    };
+
+    // --- held decision nets and the SR latch
+    c["held_known"] = [](Ctx& cx) {
+        HeldScenario s;
+        s.write(cx.dir / "hd.wave");
+        s.spec().write(cx.dir / "hd.spec");
+        const Run r = run(cx, {"held", str(cx.dir / "hd.wave"), str(cx.dir / "hd.spec")}, "held");
+        expect(cx, r,
+               {{"held_sag_mv", 40}, {"held_worst_ps", 2040}, {"held_spans", 36}, {"held_a_sag_mv", 40},
+                {"held_b_sag_mv", 25}});
+    };
+    c["held_no_span_fails"] = [](Ctx& cx) {
+        HeldScenario s;
+        s.write(cx.dir / "hd.wave", true);  // the clock never runs: nothing is held
+        s.spec().write(cx.dir / "hd.spec");
+        expect_failure(cx, run(cx, {"held", str(cx.dir / "hd.wave"), str(cx.dir / "hd.spec")}, "held"), "no span");
+    };
+    c["latch_known"] = [](Ctx& cx) {
+        LatchScenario s;
+        s.write(cx.dir / "la.wave");
+        s.spec().write(cx.dir / "la.spec");
+        const Run r = run(cx, {"latch", str(cx.dir / "la.wave"), str(cx.dir / "la.spec")}, "latch");
+        expect(cx, r,
+               {{"latch_runt_mv", 200}, {"latch_resolve_ps", 88}, {"latch_cycles", 18}, {"latch_runt_cycles", 1}});
+    };
+    c["latch_undecided_fails"] = [](Ctx& cx) {
+        LatchScenario s;
+        s.write(cx.dir / "la.wave", true);  // cycle 12 ends with both outputs high
+        s.spec().write(cx.dir / "la.spec");
+        expect_failure(cx, run(cx, {"latch", str(cx.dir / "la.wave"), str(cx.dir / "la.spec")}, "latch"),
+                       "undecided");
     };
 
     // --- truncated runs: each command refuses a waveform that ends before the span it needs

@@ -1,8 +1,8 @@
 # meas: the lane's measurements
 
 `unaroll_meas` turns the transistor lane's waveforms into the lane's figures: inner eye, bit errors,
-latency, capture slack and energy, and the worst of a figure over corners. From the lane's pulse it gives
-the worst-case-pattern eye. It is C++17 with the standard library only.
+latency, capture slack and energy, the held decision nets' moves and the error slicer's runts, and the
+worst of a figure over corners. From the lane's pulse it gives the worst-case-pattern eye. It is C++17 with the standard library only.
 
     cmake -S meas -B meas/build && cmake --build meas/build -j2 && ctest --test-dir meas/build
 
@@ -156,6 +156,34 @@ a source `Vdd vdd 0 ...` write `let ivdd = -i(vdd)`. The window must hold a whol
 charge that is not positive fails, because it means the sign is wrong. Figures: `energy_pj`, `power_mw`,
 `energy_bits`.
 
+### `unaroll_meas held WAVE SPEC`: how far a held decision net moves from its rail
+
+A mux-latch holds its decision net d (and, through db's inverter, db) while its phase is low. A demux flop
+that opens onto a held net, or a kick through a clocked device, moves it; the taps and the next mux read it
+all the while.
+
+    held_N = NET CLOCK       NET is held while CLOCK is low
+    span   = from a falling crossing of CLOCK through vdd/10 in [t_from, t_to] to its next rising crossing
+             of vdd/10 (below a tenth of vdd the latch's clocked devices are off)
+    rail   = vdd if NET >= vdd/2 where the span starts, else 0
+    held_N_sag_mv = the largest |NET - rail| over its spans, every grid point read, the ends interpolated
+
+Figures: `held_sag_mv` (the largest over every net), `held_worst_ps` (when), `held_spans`, and
+`held_N_sag_mv` for each net. Keys: `vdd t_from_ps t_to_ps held_N ...`. The command fails when a net has
+no span in the window.
+
+### `unaroll_meas latch WAVE SPEC`: an SR latch's runts and resolution, cycle by cycle
+
+    cycle   = from a rising crossing of the clock through vdd/2 at t_e in [t_from, t_to] to the next, t_n
+    final   = each output's rail at t_n; outp and outn must end on opposite rails (else undecided: fails)
+    runt    = for an output that ends the cycle on the rail it began it on, its largest |v - rail|
+    resolve = the time at which both outputs have last entered the band within vdd/10 of their final
+              rails (interpolated), less t_e; 0 when neither leaves it
+
+Figures: `latch_runt_mv`, `latch_resolve_ps` (the worst cycle's), `latch_cycles`, and `latch_runt_cycles`
+(cycles with a runt past vdd/10). Keys: `vdd t_from_ps t_to_ps`; columns `outp outn clock`. The lane reads
+the error slicer's e and eb on ck0 and prints them as `err_runt_mv` and `err_resolve_ps`.
+
 ### `unaroll_meas worst min|max V1 V2 ...`: the worst over corners
 
 Prints `worst = X`: the least value (`min`, for floors such as the eye) or the greatest (`max`, for
@@ -183,6 +211,10 @@ a non-zero exit, an empty stdout, and a stderr message that names the reason.
 | latency_known | per-position latency 10.25 - j UI, one byte half a UI late with a glitch ahead of its edge: latency_ui 10.75 and every position exact |
 | slack_known | setup and hold per capture, both edge senses, edges before t_from and data after t_to ignored, and a crossing exactly at an edge (negative slack) |
 | energy_known | an asymmetric current pulse every bit on an irregular grid: 0.4655 pJ/bit, 7.448 mW |
+| held_known | a 40 mV dip on a held-high net and a 25 mV rise on a held-low one are read exactly, with the time of the worst; a 300 mV dip while the clock is high is not counted; 18 spans a net |
+| held_no_span_fails | a clock that never falls: no span to judge |
+| latch_known | ramps whose 90 % points fall 48 ps after the edge (one cycle 88 ps), between grid points; a 200 mV runt on the output that stays high and a 50 mV bump on the one that stays low: runt 200 mV, resolution 88 ps, one runt cycle of 18 |
+| latch_undecided_fails | a cycle that ends with both outputs high |
 | truncated_{eye,errors,latency,slack,energy}_fails | a record that ends before the span it needs fails |
 | truncated_eye_exit_nonzero | the same truncated eye run by ctest directly (WILL_FAIL) |
 | missing_file, missing_column, unparsed_line, nan, no_header, time_back, spec_unparsed (_fails) | broken inputs are refused |
