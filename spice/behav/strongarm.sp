@@ -9,7 +9,8 @@
 * through a 35 ps RC: clk 50 % to output 50 % about 25 ps, the transistor slicer's 20 to 34 ps over
 * the corners. No offset, noise or metastability: a tie decides 0. The input loads are capacitances of the transistor slicer's gates
 * (estimates: 0.5 fF on each input, 0.7 fF on each threshold node, 2 fF on clk).
-.subckt strongarm inp inn clk outp outn thp thn vdd vss wire=1
+.subckt strongarm inp inn clk outp outn thp thn vdd vss wire=1 wbn=3 wbp=5
+* wbn, wbp: the transistor slicer's SR-latch inverter sizes; the twin has no such stage
 .param kthr=1.62
 Cinp inp vss 0.5f
 Cinn inn vss 0.5f
