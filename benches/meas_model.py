@@ -24,12 +24,7 @@ import spicerun as sr  # noqa: E402
 # PRBS7's longest runs (seven ones from bit 21, six zeros from bit 28), so the samples reach the lane's
 # largest levels; the source returns to idle after the last bit, so the input has a finite span.
 COMPRESSION_BITS = 36
-# The operating point holds some latches at their balance (doc/design-notes.md, Lane and benches, item 31),
-# so before the signal arrives every latch is written once: ck0 and ck90 evaluate from COMPRESSION_CLOCK_PS
-# for half a clock period while ck180 and ck270 reset, then all four return to their stopped state, in
-# which ck180 and ck270 evaluate to the end. Each decision is made on the slicers' inputs at rest.
-COMPRESSION_CLOCK_PS = 30.0    # the ideal phases' first edge
-COMPRESSION_T_FIRST = 310.0    # ps: bit 0's leading boundary at the source, a clock period after 60 ps
+COMPRESSION_T_FIRST = 60.0     # ps: bit 0's leading boundary at the source (its tanh edge at rest at 0)
 COMPRESSION_TAIL_PS = 520.0    # after the last bit: past its sampling instant (470 ps at tt) at every corner
 COMPRESSION_TMAX_PS = 2.0      # 2 ps, half the lane's largest step: 4 ps moved rows on steep edges by up to 0.5 %
 # The transient's print step; ngspice's first step is a hundredth of it. At 1 ps, without the demux, Newton
@@ -40,7 +35,7 @@ COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: th
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000
 COMPRESSION_DT_PS = 0.25       # time step of the linear reference
-# the SR latches that the phases' half period writes, checked decided when the quiet span starts
+# the SR latches that the transient starts decided (_compression_ics), checked when the quiet span starts
 COMPRESSION_LATCHES = [(f"xrx.xs{k}.{p}p", f"xrx.xs{k}.{p}n") for k in range(4) for p in "pn"] + [("xrx.e", "xrx.eb")]
 COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move from their operating point ...
 COMPRESSION_QUIET_PS = 100.0   # ... over this time before the first bit's precursors arrive
@@ -61,7 +56,7 @@ def _compression_levels(bits):
     return [prbs.AMP_OC_SIDE if b else -prbs.AMP_OC_SIDE for b in bits] + [0.0]
 
 
-def compression_deck(code, guesses, t_stop, control, levels=None):
+def compression_deck(code, guesses, t_stop, control, levels=None, ics=""):
     """Driver, channel and the rx less its demux at the CTLE code (clocks stopped as in the lane's AC run,
     taps at 0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
     reference; control after the operating point line. With levels (an operating point of this deck,
@@ -80,30 +75,30 @@ def compression_deck(code, guesses, t_stop, control, levels=None):
         cells, rx = rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
     except ValueError as e:
         raise sr.RunError(str(e))
-    # in this order: the order of a deck's lines orders its matrix, and the latches that this operating
-    # point holds at their balance resolve by the transient's rounding (doc/design-notes.md, Lane and
-    # benches, item 29)
-    deck += cells + "Vdd vdd 0 {vdd}\n" + _compression_clocks() + rx
+    # the order of a deck's lines orders its matrix; with every latch started decided (ics) it no longer
+    # moves the rows (doc/design-notes.md, Lane and benches, items 31 and 32)
+    deck += cells + "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rx + ics
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
            sr.OPTRAN[0], "set wr_singlescale"] + control
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
 
 
-def _compression_clocks():
-    """The four bench phases as rxdeck.clock_sources has them stopped (ck0, ck90 low; ck180, ck270 high),
-    each driver's input its stopped level with one move in series: a pulse of half a clock period from
-    COMPRESSION_CLOCK_PS, with the bench's 8 ps edges (10 to 90 %), upward on ck0 and ck90 and downward
-    on ck180 and ck270. The operating point is found in the stopped state, as before."""
-    tau = 8.0 / (2 * np.arctanh(0.8))
-    t_a, t_b = COMPRESSION_CLOCK_PS, COMPRESSION_CLOCK_PS + 2 * prbs.UI_PS
-    move = f"0.5*(tanh((time-{t_a:g}p)/{tau:.4f}p)-tanh((time-{t_b:g}p)/{tau:.4f}p))"
-    out = ["* bench phases, stopped after one half period that writes every latch (clock generation)",
-           "Vckvdd ck_vdd 0 {vdd}"]
-    for k, node in enumerate(rxdeck.PHASES):
-        gen = f"{node}_gen"
-        out.append(f"Xckdrv{k} {gen} {node} ck_vdd 0 clkdrv")
-        out.append(f"Vck{k} {gen}_rest 0 {'0' if k < 2 else '{vdd}'}")
-        out.append(f"Bck{k} {gen} {gen}_rest V = {'' if k < 2 else '-'}vdd*{move}")
+def _compression_ics(vdd):
+    """.ic lines that start the transient with every latch of the rx part decided, in the state of the
+    operating point's latch guesses (rxdeck.nodesets): every SR latch outp = 0, outn = vdd; every mux output
+    d = 0, db = vdd; the StrongARMs that evaluate with the clocks stopped (slices 2 and 3) with ra = vdd,
+    rb = 0, as their SR latches hold. The operating point itself holds some of them at their balance, from
+    which the transient resolved them by its rounding (doc/design-notes.md, Lane and benches, item 31);
+    ngspice finds the transient's initial point with these nodes held, then lets them go. The AC is taken
+    at the operating point, as before."""
+    v = f"{vdd:g}"
+    out = ["* the transient's initial state: every latch decided (meas_model._compression_ics)"]
+    for k in range(4):
+        s_ = f"xrx.xs{k}"
+        out.append(f".ic v({s_}.pp)=0 v({s_}.pn)={v} v({s_}.np)=0 v({s_}.nn)={v} v(xrx.d{k})=0 v(xrx.d{k}b)={v}")
+        if k in (2, 3):
+            out.append(f".ic v({s_}.xsap.ra)={v} v({s_}.xsap.rb)=0 v({s_}.xsan.ra)={v} v({s_}.xsan.rb)=0")
+    out.append(f".ic v(xrx.e)=0 v(xrx.eb)={v}")
     return "\n".join(out) + "\n"
 
 
@@ -158,7 +153,8 @@ def compression(corner, run_dir, code=7, guesses=None):
     ctl += [f"let y{k} = 1e3*({e})" for k, e in enumerate(sums)] + ["wrdata compression_tran.txt y0 y1 y2 y3"]
     ctl += ["wrdata compression_latches.txt " + " ".join(f"v({a}) v({b})" for a, b in COMPRESSION_LATCHES)]
     ctl += ['echo "compression_done = 1"']
-    sr.run(compression_deck(code, guesses, t_stop, ctl, levels), run_dir, name="compression",
+    sr.run(compression_deck(code, guesses, t_stop, ctl, levels, _compression_ics(corner.vdd)), run_dir,
+           name="compression",
            expect=["compression_done"])
 
     # the AC: each summer output per 1 V differential at the bench driver's sources
@@ -196,7 +192,7 @@ def compression(corner, run_dir, code=7, guesses=None):
     quiet = (tw > instants[0] - 4 * prbs.UI_PS - COMPRESSION_QUIET_PS) & (tw < instants[0] - 4 * prbs.UI_PS)
     if quiet.sum() < 10:
         raise sr.RunError(f"{path}: no time before the signal arrives to read the outputs at rest")
-    # every SR latch decided before the signal arrives (the phases' half period at the start wrote them)
+    # every SR latch still decided when the signal arrives (the transient started them so)
     path = os.path.join(run_dir, "compression_latches.txt")
     lat = np.loadtxt(path, ndmin=2)
     if lat.shape[1] != 1 + 2 * len(COMPRESSION_LATCHES) or not np.all(np.isfinite(lat)):
@@ -209,8 +205,7 @@ def compression(corner, run_dir, code=7, guesses=None):
                               "undecided before the signal arrives")
     rows = []
     for k in range(4):
-        # at rest: the level where the quiet span starts, after the phases' half period
-        rest = float(w[quiet, 1 + k][0])
+        rest = w[0, 1 + k]
         moved = float(np.abs(w[quiet, 1 + k] - rest).max())
         if moved > COMPRESSION_QUIET_MV:
             raise sr.RunError(f"{path}: summer {k} stood {moved:.2f} mV off its operating point before the "

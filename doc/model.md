@@ -152,23 +152,27 @@ and 5, where the lane's run itself is off (doc/design-notes.md, Lane and benches
 all eight codes costs 21 CPU-s against the lane's 196, and 9 s in the blocks bench with the rx less what
 stands still (build/dev/z-new-tt).
 
-**Compression bench.** It hands over the large-signal transfer of the CTLE and summer chain as the
-lane's signal sees it at the slicer inputs. One ngspice session holds the bench driver, the channel and
-the rx at the CTLE code, clocks stopped as in the lane's AC run and taps at 0, less what stands still
-with the clocks: the demux, and each StrongARM's threshold DACs, which are sources at their levels in the
-bench's operating point behind the DACs' output resistance (rows within 0.011 mV of the whole rx's at tt
-and ss_hot_rlo, doc/design-notes.md, Lane and benches, item 29). Its AC from the
-driver's sources to each summer output (100 MHz to 100 GHz, at the operating point) gives the linear
-reference; a transient of the lane's first 36 PRBS7 bits (seed `SEED_PRBS7_LANE`, the lane's 0.8 Vppd,
-then idle) gives the summer outputs. The first 36 bits hold PRBS7's longest runs, seven ones and six
-zeros, so the samples reach the lane's largest levels. At each bit's sampling instant (its centre at the
-source plus the peak of the mean pulse over the four slices) and 2 and 4 ps either side, each slice gives
-a row: the same bits through the AC response (the model's linear sample, in the chain's own gain) and the
-transient's summer output, each less its level at rest. That is 720 rows between about half the largest
-level and the largest (0.54 at tt); an open eye puts none near zero.
+**Compression bench.** It hands over the large-signal transfer of the CTLE and summer chain as the lane's
+signal sees it at the slicer inputs. One ngspice session holds the bench driver, the channel and the rx
+at the CTLE code, clocks stopped as in the lane's AC run and taps at 0, less what stands still with the
+clocks: the demux, and each StrongARM's threshold DACs, which are sources at their levels in the bench's
+operating point behind the DACs' output resistance (rows within 0.011 mV of the whole rx's at tt and
+ss_hot_rlo, doc/design-notes.md, Lane and benches, item 29). Its AC from the driver's sources to each
+summer output (100 MHz to 100 GHz, at the operating point) gives the linear reference; a transient of the
+lane's first 36 PRBS7 bits (seed `SEED_PRBS7_LANE`, the lane's 0.8 Vppd, then idle) gives the summer
+outputs. Its operating point holds some latches at their balance, so before the first bit the phases run
+one half period, ck0 and ck90 evaluating while ck180 and ck270 reset, and then stop again: every
+StrongARM, SR latch and mux-latch is written by a decision on the inputs at rest, and the bench fails
+unless every SR latch stands decided when the signal arrives. The first 36 bits hold PRBS7's longest
+runs, seven ones and six zeros, so the samples reach the lane's largest levels. At each bit's sampling
+instant (its centre at the source plus the peak of the mean pulse over the four slices) and 2 and 4 ps
+either side, each slice gives a row: the same bits through the AC response (the model's linear sample, in
+the chain's own gain) and the transient's summer output, each less its level at rest (where the quiet
+span below begins). That is 720 rows between about half the largest level and the largest (0.54 at tt);
+an open eye puts none near zero.
 
 The bench fails on a bad read: a wrong AC grid, a waveform that is short or not finite, a summer output
-more than 1 mV off its operating point over the 100 ps before the first bit's precursors arrive (a time
+more than 1 mV off its level at rest over the 100 ps before the first bit's precursors arrive (a time
 step's ringing at the source's first edge, up to 1.7 mV at ss_cold, has died out by then), or any row
 whose output has the other sign than its linear sample or lies outside 0.3 to 1.3 times it. The transient takes the lane's 2 ps largest step
 (4 ps moved rows on the steepest edges by up to 0.5 %). The AC reference agrees with a transient of the

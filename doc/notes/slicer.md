@@ -21,7 +21,9 @@ cross-coupled PMOS. Precharge PMOS hold ra, rb, xa and xb at vdd while clk is lo
 starts from the same state; when inp wins, xa and then ra fall. ra and rb drive two equal inverters (ia,
 ib): ia high sets outp = 1 through a cross-coupled inverter pair (an nmos pulls outn down), ib high
 resets it. Through the reset both inverters sit at one state whatever the latch holds, so a decision
-carries no memory of the last one (under 0.1 mV in round 1).
+carries no memory of the last one (under 0.1 mV in round 1). The inverters are 3/5 fins in the
+speculative slicers and 6/3 in the error slicer (instance parameters `wbn`, `wbp`), whose inverters must
+stay low while ra and rb stand together at the StrongARM's balance (round 5).
 
 The threshold pair (Ntha on side a with gate thn, Nthb on side b with gate thp) shares the main pair's
 drains and tail, so side a carries I(inp) + I(thn) and side b I(inn) + I(thp). The decision flips where
@@ -407,6 +409,56 @@ A full transient per trial with the DACs in it costs every static device at ever
 3. Between the measured h1 codes (0, 16, 32, 48, 63) the threshold is the measured curve at each code's
    own DC thp - thn (monotone cubic): the DAC's steps come from the DC solve.
 
+## Round 5: the error slicer's SR latch (design review L6)
+
+The review of the first lane found the error slicer's SR latch set and reset partly together at
+ss_hot_rlo: runts on e and eb, and late resolution. We found the cause in how the latch is driven, not in
+its inputs. A decision near the threshold holds the StrongARM at its balance for tens of picoseconds: ra
+and rb fall together to about 0.29 V at ss_hot_rlo (the level where the cross-coupled pmos balance the
+nmos and the tail) before they part. The 3/5-fin buffer inverters switch above that level, so at the
+balance both ia and ib stand at about 0.55 V, and the 8-fin set and reset devices pull outp and outn down
+together until the StrongARM parts or the latch resolves itself. The speculative slicers rarely decide
+that close to their thresholds, which sit h1 away from the signal; the error slicer decides at the
+signal's own level by design (the logic trains T to the data level), so it meets the balance every few
+cycles.
+
+The fix is in the error slicer alone: its buffer inverters are 6/3 fins (strongarm's new instance
+parameters `wbn`, `wbp`; the speculative pairs keep 3/5). Their threshold lies below the balance level,
+so at the balance ia and ib stay low (0.15 V at most) and the latch holds; it is set or reset only once
+ra or rb has gone on down. A decision the StrongARM has not made by the end of its evaluation leaves the
+latch as it was, which for an error bit at its threshold is as right as either answer.
+
+Scratch deck (not committed): benches/slicer_clkq.sp with its input stepped from 10 mV down to 0.3 uV,
+alternating in sign, `python3 benches/unaroll.py deck build/dev/scr/errsa.sp --corner ss_hot_rlo`
+(build/dev/scr/errsa-ss_hot_rlo; the 6/3 variant build/dev/scr/v63), commit e893491. ck0's 50 % rise at
+the StrongARM to the later SR output's 50 %, the error StrongARM (xse):
+
+| input (mV) | -10 | +3 | -1 | +0.3 | -0.1 | +0.03 | -0.01 and below |
+|---|---|---|---|---|---|---|---|
+| 3/5 fins (before) | 41.0 ps | 44.7 | 46.3 | 51.9 | 55.7 | 73.7 | keeps its bit after a runt to 0.15 V |
+| 6/3 fins | 46.3 ps | 51.1 | 54.2 | 59.9 | 64.2 | keeps its bit | keeps its bit, outputs within 7 mV of their rails |
+
+The lane prints the latch's worst runt (`err_runt_mv`: an output that ends a cycle where it began it,
+its largest move from that rail) and its worst resolution (`err_resolve_ps`: ck0's edge to both outputs
+within a tenth of vdd of their final rails), by `unaroll_meas latch` (meas/README.md), as the rows
+error_slicer_runt (at most 65 mV) and error_slicer_resolve (at most 90 ps) of signoff/unaroll.toml, whose
+comments give the reasons. Lane at ss_hot_rlo (`/usr/bin/time -v python3 benches/unaroll.py lane --corner
+ss_hot_rlo --dir build/dev/C`; before: commit e893491 with the lane saving e, eb and the decision nets'
+complements, figures by unaroll_meas on its waveforms; after: commit d12a0de):
+
+| ss_hot_rlo | before (build/dev/base-ss_hot_rlo) | after (build/dev/new-ss_hot_rlo) |
+|---|---|---|
+| err_runt_mv | 123.8 | 18.1 |
+| cycles with a runt past vdd/10 | 1 of 127 | 0 of 127 |
+| err_resolve_ps | 65.6 | 74.6 |
+| capture slack of e (capture_2_slack_ps) | 51.6 ps | 46.2 ps |
+| capture_slack_ps (the least, d0's) | 36.8 ps | 35.5 ps |
+| eye_inner_mv / bit_errors | 226.38 / 0 | 226.24 / 0 |
+
+The review saw runts to 0.42 V in 20 of 130 cycles on an earlier netlist; on commit e893491 one cycle in
+127 ran past a tenth of vdd. The later resolution is the 6/3 inverters' cost, and e has the time: it is
+captured 125 ps after ck0's edge.
+
 ## Failures: what failed, its cause, its fix
 
 Round 1 (StrongARM and the first, current-steering DACs):
@@ -469,6 +521,14 @@ Round 2 (the resistive DACs):
     the same deck. The lane does not use plain `op` (benches/lane.py: optran, gmin stepping fails on the
     whole rx); with the lane's method the receiver converges at all five corners with either b0 (check
     above). Kept: the 20-device thrdac.
+
+Round 5:
+
+19. **The error slicer's SR latch was set and reset together** (runts on e and eb at ss_hot_rlo, design
+    review L6). Cause: near its threshold the StrongARM stands at its balance, ra = rb = 0.29 V at
+    ss_hot_rlo, below the switching level of the 3/5-fin buffer inverters, so ia and ib rose together to
+    0.55 V. Fix: the error slicer's inverters at 6/3 fins, switching below the balance (round 5 above):
+    err_runt_mv 123.8 -> 18.1 mV, err_resolve_ps 65.6 -> 74.6 ps at ss_hot_rlo.
 
 ## Interfaces to other blocks
 
