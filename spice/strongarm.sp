@@ -52,7 +52,8 @@ Npxb xb clk vdd vdd pmos_slvt l=21n nfin=2
 * clock-to-output path (lvt 2/4 fins: 2 ps slower at ss_hot). A decision near the threshold holds ra
 * and rb together at their balance, 0.29 V at ss_hot_rlo, where 3/5-fin inverters are both half high
 * and set and reset the latch together; the error slicer, which decides at the signal's own level,
-* takes 6/3 fins (errslice.sp), whose threshold lies below that balance
+* takes 3/2 fins (errslice.sp), whose threshold lies below that balance (6/3 fins stalled ngspice's
+* transient at a reset at tt with 2 ps steps, as did every nmos of 4 fins or more)
 Nian ia ra vss vss nmos_slvt l=21n nfin={wbn}
 + asej={wbn*8.91e-16} adej={wbn*8.91e-16} psej={wbn*6.6e-08} pdej={wbn*6.6e-08}
 Niap ia ra vdd vdd pmos_slvt l=21n nfin={wbp}
