@@ -398,8 +398,30 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     290.5 mV at ss_hot (build/dev/f3-new-C, commit cde531b), with no change at tt and ff_cold. Fix
     here: the deck keeps its former order (commit d420b52), and every change of item 29 was checked
     against the compression figures at all five corners (build/dev/z-new-C against z-base-C, and
-    build/exp/ff-C for the rx's operating point without its demux alone). Open: the latches need a
-    definite state at that operating point, or the bench a state that does not depend on them.
+    build/exp/ff-C for the rx's operating point without its demux alone). The latches now start the
+    transient decided (item 32).
+32. **The compression bench's latches had no definite state** (item 31). Cause: the operating point
+    holds them at their balance and the transient's rounding resolved them. Fix: the transient starts
+    from `.ic` lines that hold every SR latch at outp = 0, outn = vdd, every mux output at d = 0 and the
+    evaluating StrongARMs (slices 2 and 3) at ra = vdd, rb = 0 (the state of the latch guesses) while
+    ngspice finds its initial point, then let them go; the AC stays at the operating point; the bench
+    fails if an SR latch stands less than 0.8 vdd apart when the signal arrives
+    (`meas_model._compression_ics`). With the deck's lines in either order, on one operating point (a
+    scratch caller, build/dev/scr/reorder.py, not committed; ss_hot_rlo on the rx_op.raw of
+    build/dev/blocks-new-ss_hot_rlo, tt on that of build/dev/new-tt/pulse):
+
+    | compression bench | order in use | former order (before commit d420b52) |
+    |---|---|---|
+    | commit e893491's deck on commit d12a0de's netlists, ss_hot_rlo (build/dev/reorder-old{A,B}-ss_hot_rlo) | knee 330.8 mV, order 1.071, fit error 6.19 % | 318.3 mV, 1.111, 6.58 % |
+    | this deck, ss_hot_rlo (build/dev/reorder2-new{A,B}-ss_hot_rlo, commit 3b5c56d) | 291.8 mV, 1.213, 7.42 % | 291.8 mV, 1.213, 7.41 % |
+    | this deck, tt (build/dev/reorder2-new{A,B}-tt, commit 3b5c56d) | 313.0 mV, 1.471, 8.80 % | 313.0 mV, 1.471, 8.80 % |
+
+    The summer outputs of the two orders differ by at most 0.15 mV at ss_hot_rlo and 2e-6 mV at tt over
+    the whole transient. The state chosen moves the figures (knee 291.8 mV at ss_hot_rlo against 312.0
+    and 342.9 before): the slicers' input pairs load the summers by the state they hold. Tried and
+    dropped: writing every latch with one period of the phases before the signal (a decision on the
+    inputs at rest). With all four phases moving at once the transient stalled at tt at about 200 ps
+    (2 ps steps; it ran with 0.1 ps steps), and with the lane's phase order as well; not followed up.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -755,6 +777,14 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
     budget of 10 ohm on the two tied-off bits' rails, which carry up to 77 uA (0.25 mV at the nodes
     with the others' 100 ohm), and 0.3 uV of kickback from one network to another
     (spice/thrdac_buffers.sp; doc/notes/slicer.md, round 4).
+22. **The error slicer's SR latch was set and reset together** (design review L6): runts on e and eb at
+    ss_hot_rlo (worst 124 mV, lane on commit e893491). Cause: near its threshold, where the error slicer
+    decides by design, the StrongARM stands at its balance (ra = rb = 0.29 V at ss_hot_rlo), below the
+    switching level of the 3/5-fin buffer inverters, so ia and ib rose together to 0.55 V and drove set
+    and reset at once. Fix: the error slicer's inverters at 3/2 fins (instance parameters of strongarm),
+    switching below the balance; the lane prints err_runt_mv and err_resolve_ps, rows error_slicer_runt
+    and error_slicer_resolve (doc/notes/slicer.md, round 5). 6/3 fins, tried first, stalled ngspice's
+    transient at a reset of the error slicer at tt (and any nmos of 4 fins or more).
 
 ## Digital blocks (mux-latch, demux, clock buffers)
 
@@ -811,6 +841,13 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
     22.6 ps (19.7 ps at pair_wire = 2).
 14. **The larger mux clock pin slowed the phases' edges** to 12.9 ps at ss_hot against 15. Fix: clock
     buffer 4/6 + 16/24 fins (from 3/5 + 12/18): 11.1 ps.
+15. **Held decision nets sagged when a demux flop opened onto them** (design review L5): d2 and d3 up to
+    82 and 80 mV off their rails for about 30 ps at ss_hot_rlo (lane, commit e893491). Cause: the flops
+    that take d2 and d3 open their masters at clkb's edges while d2 and d3 are held, and a master holding
+    the other bit keeps it through its keeper, drawing from d against the mux's 1-fin keeper (as in
+    item 9). Fed from ideal copies, d2 and d3 moved 24 to 26 mV, as d0 and d1 do. Fix: a 3-fin keeper
+    (clk -> d 9.36 ps at ss_hot against 10; sel -> d, over its budget, 1.0 ps longer); the lane prints
+    held_sag_mv, row held_nets (doc/notes/digital.md, round 4).
 
 ## Measurement code (doc/notes/meas.md)
 

@@ -404,6 +404,56 @@ from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot
 - The previous round's scratch loop check (the slicer's StrongARM into the mux) put sel about 30 ps ahead
   of dp/dn in the lane. It was not re-run with this mux.
 
+## Round 4: held decision nets (design review L5)
+
+A mux-latch holds its decision net d while its phase is low, behind its keeper. The review of the first
+lane found d2 and d3 sagging at ss_hot_rlo when a demux flop opened onto them. The flops that take d2 and d3
+(H2, H3 on clkb's falling edge, Q6, Q7 on its rising edge) open their masters 4 UI before they capture,
+at a clkb edge, and both clkb edges fall while d2 or d3 is held (d2 mid-hold, d3 as its latch closes).
+A master that held the other bit keeps it through its own 1-fin rvt keeper until its inverter flips, and
+meanwhile draws from d through its pass gate, against the mux's keeper: the ratio fight of failure 12.
+d0 and d1 are captured by flops on phases whose masters open while d0 and d1 are driven.
+
+What we measured first, on scratch copies of benches/capture.sp at ss_hot_rlo (`python3 benches/unaroll.py
+deck benches/capture.sp --corner ss_hot_rlo`, cells edited by a scratch script, build/dev/scr/cap*, not
+committed; commit e893491): the worst move of d2 and d3 from their rails while held (phase below a tenth
+of vdd), and the mux's delays at ss_hot (`python3 benches/unaroll.py mux --corner ss_hot`, build/dev/mux-*-ss_hot):
+
+| change | d2 / d3 held (mV) | clk -> d at ss_hot | sel -> d at ss_hot |
+|---|---|---|---|
+| none: 1-fin lvt keeper (cap-base, mux-base) | 64 / 77 | 8.64 ps | 39.3 ps |
+| the four flops fed from ideal copies of d2, d3 (capD) | 24 / 26 | - | - |
+| their masters at 1/2-fin inverters (capA) | 62 / 73 | - | - |
+| their masters at 1+1-fin pass gates and 1/2-fin inverters (capB) | 64 / 79 | - | - |
+| keeper 2 fins lvt (capK2) | 57 / 63 | - | - |
+| keeper 3 fins lvt (capK3, mux-k3lvt) | 51 / 54 | 9.36 ps | 40.4 ps |
+| keeper 4 fins lvt (capK4, mux-k4) | 46 / 49 | 9.76 ps | 41.0 ps |
+| keeper 6 fins lvt (capK6) | 38 / 41 | - | - |
+| keeper 4 fins and the smaller masters (capK4s) | 33 / 45 | - | - |
+
+d0 and d1 move 16 to 24 mV in every case, at their own clock's edges (the clocked driver's coupling).
+The flops are the cause; the keeper is the lever we have. Smaller masters help only behind a strong
+keeper, and they would change the flop that benches/flop.sp measures for these captures (2+2-fin pass
+gate, 2/3-fin inverter), so they stay. The keeper fights the driver until db flips, so each fin costs
+clk -> d: 3 fins leave 0.64 ps of its 10 ps budget at ss_hot (9.36 ps; 9.36 at ss_hot_rlo, 8.76 at
+ss_cold, build/dev/mux-k3-C), and sel -> d, already over its budget (signoff/pending), grows by 1.0 ps
+(40.35 ps at ss_hot and ss_hot_rlo, 36.17 at ss_cold). We took 3 fins.
+
+The lane prints the worst move of any held decision net (d0..d3 and their complements, each while its
+phase is below a tenth of vdd) from its rail as `held_sag_mv`, and each net's as `held_dK_sag_mv`
+(`unaroll_meas held`, meas/README.md); the row held_nets holds it to 65 mV at every corner (its reason
+in signoff/unaroll.toml). A 30 ps dip of 65 mV on one held tap gate moves a summer's output by about
+6 mV at ss_hot_rlo (0.09 mV a mV, scratch deck build/dev/scr/tapsag.sp: summer_tap.sp's summer with
+ideal decisions at full tap code), and the flops' clkb edges coincide with the decisions of slices 1
+and 3.
+
+HELDTABLE
+
+Capture and ring benches at ss_hot after the change (commit 3b5c56d; `python3 benches/capture_check.py
+--corner ss_hot --dir build/dev/capture-new-ss_hot`, `python3 benches/ring_check.py --corner ss_hot --dir
+build/dev/ring-new-ss_hot`): capture_slack_ps 21.52 (22.63 before, Lane and benches item 28 of
+doc/design-notes.md), demux_ok 1; ring_margin_ps 45.24 (44.38 before), ring_errors 0.
+
 ## Design failures (what failed, its cause, its fix)
 
 1. **Mux, first structure: too slow.**
@@ -499,6 +549,13 @@ from an enable pass gate plus a flop input to two 1+1-fin flop inputs. At ss_hot
       (dev runs); the currents in the tables above were measured
       before the fix, with the stalled divider (demux_ma 0.061 mA at tt after it, dev runs of the capture check with the cell and with
       its twin).
+13. **Held decision nets sagged when a demux flop opened onto them** (design review L5).
+    - What failed: at ss_hot_rlo d2 and d3 moved up to 82 and 80 mV from their rails for about 30 ps
+      while held (the lane on commit e893491; the review saw 0.545 V on an earlier netlist).
+    - Cause: the flops that take d2 and d3 open their masters at clkb's edges, while d2 and d3 are held;
+      a master holding the other bit keeps it through its keeper and draws from d through its pass gate
+      against the mux's 1-fin keeper (the ratio fight of failure 12).
+    - Fix: the mux's keeper at 3 fins (round 4): held_sag_mv in the lane at every corner, row held_nets.
 
 ## Interfaces with the other blocks
 

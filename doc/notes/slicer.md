@@ -22,7 +22,7 @@ starts from the same state; when inp wins, xa and then ra fall. ra and rb drive 
 ib): ia high sets outp = 1 through a cross-coupled inverter pair (an nmos pulls outn down), ib high
 resets it. Through the reset both inverters sit at one state whatever the latch holds, so a decision
 carries no memory of the last one (under 0.1 mV in round 1). The inverters are 3/5 fins in the
-speculative slicers and 6/3 in the error slicer (instance parameters `wbn`, `wbp`), whose inverters must
+speculative slicers and 3/2 in the error slicer (instance parameters `wbn`, `wbp`), whose inverters must
 stay low while ra and rb stand together at the StrongARM's balance (round 5).
 
 The threshold pair (Ntha on side a with gate thn, Nthb on side b with gate thp) shares the main pair's
@@ -422,21 +422,29 @@ that close to their thresholds, which sit h1 away from the signal; the error sli
 signal's own level by design (the logic trains T to the data level), so it meets the balance every few
 cycles.
 
-The fix is in the error slicer alone: its buffer inverters are 6/3 fins (strongarm's new instance
+The fix is in the error slicer alone: its buffer inverters are 3/2 fins (strongarm's new instance
 parameters `wbn`, `wbp`; the speculative pairs keep 3/5). Their threshold lies below the balance level,
-so at the balance ia and ib stay low (0.15 V at most) and the latch holds; it is set or reset only once
-ra or rb has gone on down. A decision the StrongARM has not made by the end of its evaluation leaves the
-latch as it was, which for an error bit at its threshold is as right as either answer.
+so at the balance ia and ib stay under 0.24 V and the set and reset devices stay nearly off; the latch is
+set or reset once ra or rb has gone on down. Only a decision within a few microvolts of the threshold,
+which the StrongARM has hardly begun by the end of its evaluation, still moves the output that keeps its
+bit (by up to 45 mV in the deck below), and for an error bit at its threshold either answer is right.
+We tried 6/3 fins first (gates at most 0.15 V at the balance, as fast): with them, and with any nmos of
+4 fins or more, the compression bench's transient stalled at tt where the error slicer resets (about
+200 ps in, with its 2 ps largest step; it ran with 0.1 ps steps and with 3-fin nmos), and a lane at
+ss_hot on them ran 43 CPU-minutes without finishing its transient (not examined further). We did not
+find the cause inside ngspice.
 
 Scratch deck (not committed): benches/slicer_clkq.sp with its input stepped from 10 mV down to 0.3 uV,
 alternating in sign, `python3 benches/unaroll.py deck build/dev/scr/errsa.sp --corner ss_hot_rlo`
-(build/dev/scr/errsa-ss_hot_rlo; the 6/3 variant build/dev/scr/v63), commit e893491. ck0's 50 % rise at
-the StrongARM to the later SR output's 50 %, the error StrongARM (xse):
+(build/dev/scr/errsa-ss_hot_rlo; the variants build/dev/scr/v32 and v63, the error StrongARM's copy
+resized), commit e893491. ck0's 50 % rise at the StrongARM to the later SR output's 50 %, the error
+StrongARM (xse):
 
-| input (mV) | -10 | +3 | -1 | +0.3 | -0.1 | +0.03 | -0.01 and below |
-|---|---|---|---|---|---|---|---|
-| 3/5 fins (before) | 41.0 ps | 44.7 | 46.3 | 51.9 | 55.7 | 73.7 | keeps its bit after a runt to 0.15 V |
-| 6/3 fins | 46.3 ps | 51.1 | 54.2 | 59.9 | 64.2 | keeps its bit | keeps its bit, outputs within 7 mV of their rails |
+| input (mV) | -10 | +3 | -1 | +0.3 | -0.1 | +0.03 | -0.01 | 0.003 and below |
+|---|---|---|---|---|---|---|---|---|
+| 3/5 fins (before) | 41.0 ps | 44.7 | 46.3 | 51.9 | 55.7 | 73.7 | keeps its bit, runt to 0.16 V | runts to 0.15 V |
+| 3/2 fins | 46.1 ps | 50.3 | 52.7 | 57.3 | 60.0 | 65.3 | 69.5 | runts of 26 and 45 mV, or a switch at 83 to 94 ps |
+| 6/3 fins (dropped) | 46.3 ps | 51.1 | 54.2 | 59.9 | 64.2 | keeps its bit | keeps its bit | keeps its bit, within 7 mV of the rails |
 
 The lane prints the latch's worst runt (`err_runt_mv`: an output that ends a cycle where it began it,
 its largest move from that rail) and its worst resolution (`err_resolve_ps`: ck0's edge to both outputs
@@ -527,8 +535,8 @@ Round 5:
 19. **The error slicer's SR latch was set and reset together** (runts on e and eb at ss_hot_rlo, design
     review L6). Cause: near its threshold the StrongARM stands at its balance, ra = rb = 0.29 V at
     ss_hot_rlo, below the switching level of the 3/5-fin buffer inverters, so ia and ib rose together to
-    0.55 V. Fix: the error slicer's inverters at 6/3 fins, switching below the balance (round 5 above):
-    err_runt_mv 123.8 -> 18.1 mV, err_resolve_ps 65.6 -> 74.6 ps at ss_hot_rlo.
+    0.55 V. Fix: the error slicer's inverters at 3/2 fins, switching below the balance (round 5 above;
+    figures there). 6/3 fins, tried first, stalled ngspice's transient at tt and ss_hot.
 
 ## Interfaces to other blocks
 
