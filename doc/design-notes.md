@@ -845,9 +845,10 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
     82 and 80 mV off their rails for about 30 ps at ss_hot_rlo (lane, commit e893491). Cause: the flops
     that take d2 and d3 open their masters at clkb's edges while d2 and d3 are held, and a master holding
     the other bit keeps it through its keeper, drawing from d against the mux's 1-fin keeper (as in
-    item 9). Fed from ideal copies, d2 and d3 moved 24 to 26 mV, as d0 and d1 do. Fix: a 3-fin keeper
-    (clk -> d 9.36 ps at ss_hot against 10; sel -> d, over its budget, 1.0 ps longer); the lane prints
-    held_sag_mv, row held_nets (doc/notes/digital.md, round 4).
+    item 9). Fed from ideal copies, d2 and d3 moved 24 to 26 mV, as d0 and d1 do. Fix: the keeper at
+    pmos 5 fins, nmos 3 (clk -> d 9.42 ps at ss_hot against 10; sel -> d, over its budget, 2.3 ps
+    longer; 3+3 fins left 69 mV at tt); the lane prints held_sag_mv, row held_nets (doc/notes/digital.md,
+    round 4).
 
 ## Measurement code (doc/notes/meas.md)
 

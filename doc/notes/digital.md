@@ -29,8 +29,9 @@ summary, the netlists are the reference.
   3; 18/13 before), with the clocked devices on the output side. clk -> d is one stage. The local `clkb`
   inverter is 28/4 fins (10/4 before), because its fall is in d's rising clk -> d.
 - `db = !d`: a static 4/5-fin inverter on d (7/10 before), so db lags d by one inverter.
-- Keeper: a 1-fin lvt inverter `d = !db`, not clocked. The netlist's comment gives its cost against no
-  keeper at ss_hot as 0.5 ps on sel -> d, 0.9 ps on clk -> d and 1.1 ps on sel -> db (not re-run here).
+- Keeper: an lvt inverter `d = !db`, not clocked, pmos 5 fins and nmos 3 (round 4; 1+1 fins before, at
+  a cost against no keeper at ss_hot of 0.5 ps on sel -> d, 0.9 ps on clk -> d and 1.1 ps on sel -> db).
+  It holds d2 and d3 while a demux flop's master opens onto them.
 
 Compared with the first design (36 devices), the rework removed db's own clocked driver (it was fed from a
 copy `x = !xb`) and the clocked keepers on both outputs. It also widened d's driver from 12/8 to 18/13
@@ -430,14 +431,18 @@ of vdd), and the mux's delays at ss_hot (`python3 benches/unaroll.py mux --corne
 | keeper 4 fins lvt (capK4, mux-k4) | 46 / 49 | 9.76 ps | 41.0 ps |
 | keeper 6 fins lvt (capK6) | 38 / 41 | - | - |
 | keeper 4 fins and the smaller masters (capK4s) | 33 / 45 | - | - |
+| keeper pmos 4, nmos 3 (mux-kp4n3) | - | 9.39 ps | 41.0 ps |
+| keeper pmos 5, nmos 3 (mux-kp5n3) | - | 9.42 ps | 41.6 ps |
 
 d0 and d1 move 16 to 24 mV in every case, at their own clock's edges (the clocked driver's coupling).
 The flops are the cause; the keeper is the lever we have. Smaller masters help only behind a strong
 keeper, and they would change the flop that benches/flop.sp measures for these captures (2+2-fin pass
 gate, 2/3-fin inverter), so they stay. The keeper fights the driver until db flips, so each fin costs
-clk -> d: 3 fins leave 0.64 ps of its 10 ps budget at ss_hot (9.36 ps; 9.36 at ss_hot_rlo, 8.76 at
-ss_cold, build/dev/mux-k3-C), and sel -> d, already over its budget (signoff/pending), grows by 1.0 ps
-(40.35 ps at ss_hot and ss_hot_rlo, 36.17 at ss_cold). We took 3 fins.
+clk -> d; but the timed edge is d's rise, through the local clkb, which only the keeper's nmos fights, so
+its pmos comes nearly free (9.36 ps with 3+3 fins, 9.42 with 5+3, 9.76 with 4+4 at ss_hot). With 3+3
+fins the lane's d2, held high, still moved 69 mV at tt and 65 at ss_hot (build/dev/f-C, commit d8b03e9),
+over and at the row below; the keeper is now pmos 5 fins, nmos 3. sel -> d, already over its budget
+(signoff/pending), grows by 2.3 ps (41.6 ps at ss_hot).
 
 The lane prints the worst move of any held decision net (d0..d3 and their complements, each while its
 phase is below a tenth of vdd) from its rail as `held_sag_mv`, and each net's as `held_dK_sag_mv`
@@ -555,7 +560,8 @@ doc/design-notes.md), demux_ok 1; ring_margin_ps 45.24 (44.38 before), ring_erro
     - Cause: the flops that take d2 and d3 open their masters at clkb's edges, while d2 and d3 are held;
       a master holding the other bit keeps it through its keeper and draws from d through its pass gate
       against the mux's 1-fin keeper (the ratio fight of failure 12).
-    - Fix: the mux's keeper at 3 fins (round 4): held_sag_mv in the lane at every corner, row held_nets.
+    - Fix: the mux's keeper at pmos 5 fins, nmos 3 (round 4): held_sag_mv in the lane at every corner,
+      row held_nets.
 
 ## Interfaces with the other blocks
 
