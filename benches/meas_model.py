@@ -35,6 +35,8 @@ COMPRESSION_OFFSETS_PS = (-4.0, -2.0, 0.0, 2.0, 4.0)   # around each instant: th
 COMPRESSION_AC_DF = 100e6      # the linear reference's AC grid, 100 MHz to 100 GHz: a 10 ns period
 COMPRESSION_AC_N = 1000
 COMPRESSION_DT_PS = 0.25       # time step of the linear reference
+# the SR latches that the transient starts decided (_compression_ics), checked when the quiet span starts
+COMPRESSION_LATCHES = [(f"xrx.xs{k}.{p}p", f"xrx.xs{k}.{p}n") for k in range(4) for p in "pn"] + [("xrx.e", "xrx.eb")]
 COMPRESSION_QUIET_MV = 1.0     # the summer outputs' largest move from their operating point ...
 COMPRESSION_QUIET_PS = 100.0   # ... over this time before the first bit's precursors arrive
 
@@ -54,7 +56,7 @@ def _compression_levels(bits):
     return [prbs.AMP_OC_SIDE if b else -prbs.AMP_OC_SIDE for b in bits] + [0.0]
 
 
-def compression_deck(code, guesses, t_stop, control, levels=None):
+def compression_deck(code, guesses, t_stop, control, levels=None, ics=""):
     """Driver, channel and the rx less its demux at the CTLE code (clocks stopped as in the lane's AC run,
     taps at 0), driven by the compression bits and, in series, a 1 V differential AC source for the linear
     reference; control after the operating point line. With levels (an operating point of this deck,
@@ -73,13 +75,31 @@ def compression_deck(code, guesses, t_stop, control, levels=None):
         cells, rx = rxdeck.rx_part(rxdeck.Codes(ctle=code), texts, guesses, levels)
     except ValueError as e:
         raise sr.RunError(str(e))
-    # in this order: the order of a deck's lines orders its matrix, and the latches that this operating
-    # point holds at their balance resolve by the transient's rounding (doc/design-notes.md, Lane and
-    # benches, item 29)
-    deck += cells + "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rx
+    # the order of a deck's lines orders its matrix; with every latch started decided (ics) it no longer
+    # moves the rows (doc/design-notes.md, Lane and benches, items 31 and 32)
+    deck += cells + "Vdd vdd 0 {vdd}\n" + rxdeck.clock_sources() + rx + ics
     ctl = ["set num_threads=1", "* operating point: the first of spicerun.OPTRAN (the runner tries the others)",
            sr.OPTRAN[0], "set wr_singlescale"] + control
     return deck + "\n.control\n" + "\n".join(ctl) + "\n.endc\n.end\n"
+
+
+def _compression_ics(vdd):
+    """.ic lines that start the transient with every latch of the rx part decided, in the state of the
+    operating point's latch guesses (rxdeck.nodesets): every SR latch outp = 0, outn = vdd; every mux output
+    d = 0, db = vdd; the StrongARMs that evaluate with the clocks stopped (slices 2 and 3) with ra = vdd,
+    rb = 0, as their SR latches hold. The operating point itself holds some of them at their balance, from
+    which the transient resolved them by its rounding (doc/design-notes.md, Lane and benches, item 31);
+    ngspice finds the transient's initial point with these nodes held, then lets them go. The AC is taken
+    at the operating point, as before."""
+    v = f"{vdd:g}"
+    out = ["* the transient's initial state: every latch decided (meas_model._compression_ics)"]
+    for k in range(4):
+        s_ = f"xrx.xs{k}"
+        out.append(f".ic v({s_}.pp)=0 v({s_}.pn)={v} v({s_}.np)=0 v({s_}.nn)={v} v(xrx.d{k})=0 v(xrx.d{k}b)={v}")
+        if k in (2, 3):
+            out.append(f".ic v({s_}.xsap.ra)={v} v({s_}.xsap.rb)=0 v({s_}.xsan.ra)={v} v({s_}.xsan.rb)=0")
+    out.append(f".ic v(xrx.e)=0 v(xrx.eb)={v}")
+    return "\n".join(out) + "\n"
 
 
 def _linear(h, levels, n):
@@ -105,7 +125,7 @@ def compression(corner, run_dir, code=7, guesses=None):
     model's linear sample, the chain's own gain) and the summer output of the transient, each less its
     level at rest. guesses: .nodeset lines for the operating point, which a session of its own finds first
     (default: rxdeck.nodesets). A bad read raises spicerun.RunError."""
-    for name in ("compression_ac.txt", "compression_tran.txt", "compression_op.raw"):
+    for name in ("compression_ac.txt", "compression_tran.txt", "compression_latches.txt", "compression_op.raw"):
         if os.path.exists(os.path.join(run_dir, name)):
             os.remove(os.path.join(run_dir, name))
     bits = prbs.prbs7(COMPRESSION_BITS)
@@ -131,8 +151,10 @@ def compression(corner, run_dir, code=7, guesses=None):
     ctl += [f"let s{k} = {e}" for k, e in enumerate(sums)] + ["wrdata compression_ac.txt s0 s1 s2 s3"]
     ctl += [f"tran {COMPRESSION_TSTEP_PS:g}p {t_stop:.1f}p 0 {COMPRESSION_TMAX_PS:g}p"]
     ctl += [f"let y{k} = 1e3*({e})" for k, e in enumerate(sums)] + ["wrdata compression_tran.txt y0 y1 y2 y3"]
+    ctl += ["wrdata compression_latches.txt " + " ".join(f"v({a}) v({b})" for a, b in COMPRESSION_LATCHES)]
     ctl += ['echo "compression_done = 1"']
-    sr.run(compression_deck(code, guesses, t_stop, ctl, levels), run_dir, name="compression",
+    sr.run(compression_deck(code, guesses, t_stop, ctl, levels, _compression_ics(corner.vdd)), run_dir,
+           name="compression",
            expect=["compression_done"])
 
     # the AC: each summer output per 1 V differential at the bench driver's sources
@@ -170,6 +192,17 @@ def compression(corner, run_dir, code=7, guesses=None):
     quiet = (tw > instants[0] - 4 * prbs.UI_PS - COMPRESSION_QUIET_PS) & (tw < instants[0] - 4 * prbs.UI_PS)
     if quiet.sum() < 10:
         raise sr.RunError(f"{path}: no time before the signal arrives to read the outputs at rest")
+    # every SR latch still decided when the signal arrives (the transient started them so)
+    path = os.path.join(run_dir, "compression_latches.txt")
+    lat = np.loadtxt(path, ndmin=2)
+    if lat.shape[1] != 1 + 2 * len(COMPRESSION_LATCHES) or not np.all(np.isfinite(lat)):
+        raise sr.RunError(f"{path}: {lat.shape}, not the {len(COMPRESSION_LATCHES)} latches' outputs")
+    t_rest = float(tw[quiet][0])
+    for j, (a, b) in enumerate(COMPRESSION_LATCHES):
+        split = abs(np.interp(t_rest, lat[:, 0] * 1e12, lat[:, 1 + 2 * j] - lat[:, 2 + 2 * j]))
+        if split < 0.8 * corner.vdd:
+            raise sr.RunError(f"{path}: the latch {a}, {b} stands {split:.3f} V apart at {t_rest:.1f} ps, "
+                              "undecided before the signal arrives")
     rows = []
     for k in range(4):
         rest = w[0, 1 + k]
