@@ -65,6 +65,14 @@ def run_model(args, run_dir, name):
     return sr.figures(p.stdout)
 
 
+def linear_code(fits_path, run_dir):
+    """The CTLE code that the model's sweep chooses on a fit file without compression and kickback."""
+    figs = run_model(["sweep", fits_path], run_dir, "sweep_linear")
+    if "ctle_code" not in figs:
+        raise sr.RunError(f"model: the sweep on {fits_path} chose no CTLE code")
+    return int(figs["ctle_code"])
+
+
 def train(fits_path, run_dir):
     """The model's sweep; when no code trains, each code's own training run, so that the flags that stopped
     every code are printed (train_flags the fewest of them) and train_cycles and eye_width_ui are not."""
@@ -118,9 +126,11 @@ def seeds(fits_path, run_dir, figs):
     return out
 
 
-# The kickback is measured at the codes the logic trains to: a short training at this code on the fit file
-# without compression and kickback (no PRBS check, a short eye) gives them.
-KICK_CODE = 7
+# Compression and kickback are measured at the CTLE code that the model chooses on the fit file without
+# them (its sweep), and the kickback at the codes the logic trains to there: a short training at that code
+# on the same file (no PRBS check, a short eye) gives them. The lane does the same. Since the CTLE's
+# ceiling was raised the model no longer chooses the top code, which over-equalises at the cold corners
+# (at ss_cold the chain's transfer at code 7 left the 0.3 to 1.3 band of a compression).
 QUICK = ["--settle-words", "0", "--check-words", "16", "--prbs31-bits", "1024"]
 
 
@@ -137,15 +147,17 @@ def model(corner, run_dir, hand):
     # the codes for the kickback bench
     linear = os.path.join(run_dir, "fits_linear.txt")
     fits.write(linear, corner.name, chains, *tables, source=" in the blocks bench, no compression or kickback")
-    quick = run_model(["train", linear, "--code", str(KICK_CODE)] + QUICK, run_dir, "train_linear")
-    codes = rxdeck.Codes(ctle=KICK_CODE, h1=int(quick["h1_code"]), h2=int(quick["h2_code"]),
+    code = linear_code(linear, run_dir)
+    out["compression_code"] = code
+    quick = run_model(["train", linear, "--code", str(code)] + QUICK, run_dir, "train_linear")
+    codes = rxdeck.Codes(ctle=code, h1=int(quick["h1_code"]), h2=int(quick["h2_code"]),
                          h3=int(quick["h3_code"]), t=int(quick["thr_code"]))
 
-    # compression at the top code, from the rx part's operating point at that code (Newton converges
+    # compression at that code, from the rx part's operating point (Newton converges
     # from it; from the latch guesses each analysis took source stepping); kickback at the aperture
     guesses = rxdeck.nodesets_from_op(os.path.join(hand["pulses"], "rx_op.raw"),
                                       keep=("xrx.", "padp", "padn", "cd_", "ck", "xckdrv"))
-    rows = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner), KICK_CODE,
+    rows = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner), code,
                                   guesses)
     knee, order, slope, err = fits.compression_fit(rows)
     out.update({"compression_knee_mv": knee, "compression_order": order, "compression_slope": slope,

@@ -237,10 +237,11 @@ def pattern_eye(t, sums, t_s, h1p_thr, h1n_thr, tap2, tap3, bits, checked_end, p
     return meas("pattern", wave, spec, ["eye_worst_mv", "eye_linear_mv"])
 
 
-def model(mode, fits_path, args, log_dir, expect):
-    """Runs unaroll_model MODE FITS ARGS; its figures, all of them or a RunError."""
+def model(mode, fits_path, args, log_dir, expect, name=None):
+    """Runs unaroll_model MODE FITS ARGS; its figures, all of them or a RunError. Its log is
+    log_dir/model_NAME.log (NAME: the mode unless given)."""
     return run_tool(MODEL, "model", [mode, fits_path] + list(args), expect,
-                    log=os.path.join(log_dir, f"model_{mode}.log"))
+                    log=os.path.join(log_dir, f"model_{name or mode}.log"))
 
 
 TRIMS = ["s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"]
@@ -266,11 +267,24 @@ def main(corner, run_dir, nbits=NBITS):
     out.update({"aperture_ps": ap, "clkbuf_delay_ps": dbuf, "err_thr_c255_mv": sl["err"][255],
                 "trim_pos_mv": sl["trim_pos_mv"], "trim_neg_mv": sl["trim_neg_mv"]})
 
-    # 2. pulse at every CTLE code; the codes its ISI-only eye gives, for the kickback bench
+    # 2. pulse at every CTLE code; the code that the model chooses on them without compression and kickback
+    # (as the blocks bench does), and the codes its ISI-only eye gives there, for the kickback bench
     pulse_dir = sr.prepare(os.path.join(run_dir, "pulse"), corner)
     out.update(meas_rx.measure(corner, pulse_dir))
     pulses = read_pulses(pulse_dir)
-    ch = choose(pulses, h1_lsb, tap_lsb)
+    try:
+        chains = fits.chain_fits(pulse_dir)
+        err_mv = fits.err_table(h1p, sl["err"])
+        tap_tables = {t_: {c_: taps[t_][c_] for c_ in range(-31, 32)} for t_ in ("h2", "h3")}
+        trim_step = (sl["trim_pos_mv"] + sl["trim_neg_mv"]) / 126
+        linear_path = os.path.join(run_dir, "fits_linear.txt")
+        fits.write(linear_path, corner.name, chains, h1p, h1n, err_mv, tap_tables, trim_step,
+                   source=f" from the lane run {run_dir}, no compression or kickback")
+    except fits.FitError as e:
+        raise sr.RunError(f"fit file: {e}")
+    linear = model("sweep", linear_path, [], run_dir, ["ctle_code"], name="sweep_linear")
+    ch = choose({int(linear["ctle_code"]): pulses[int(linear["ctle_code"])]}, h1_lsb, tap_lsb)
+    out["compression_code"] = ch["code"]
     hp = {k: float(np.interp(ch["t_s"] + k * UI, ch["t"], ch["p"])) * 1e3 for k in (1, 2, 3)}
     pre = rxdeck.Codes(ctle=ch["code"], h1=int(np.argmin([abs(v - hp[1]) for v in h1p])),
                        h2=min(taps["h2"], key=lambda c_: abs(taps["h2"][c_] - hp[2])),
@@ -292,15 +306,11 @@ def main(corner, run_dir, nbits=NBITS):
 
     # 3. the fit file, from this run's blocks and pulse
     try:
-        chains = fits.chain_fits(pulse_dir)
         knee, order, slope, comp_err = fits.compression_fit(comp)
         gains, offsets, kick_err = fits.kick_fit(kick)
-        err_mv = fits.err_table(h1p, sl["err"])
         fits_path = os.path.join(run_dir, "fits.txt")
-        fits.write(fits_path, corner.name, chains, h1p, h1n, err_mv,
-                   {t_: {c_: taps[t_][c_] for c_ in range(-31, 32)} for t_ in ("h2", "h3")},
-                   (sl["trim_pos_mv"] + sl["trim_neg_mv"]) / 126, (knee, order), (gains, offsets),
-                   source=f" from the lane run {run_dir}")
+        fits.write(fits_path, corner.name, chains, h1p, h1n, err_mv, tap_tables, trim_step, (knee, order),
+                   (gains, offsets), source=f" from the lane run {run_dir}")
     except fits.FitError as e:
         raise sr.RunError(f"fit file: {e}")
     out.update({"chain_fit_err_pct": max(chains["err_pct"].values()), "compression_knee_mv": knee,
