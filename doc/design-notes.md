@@ -420,8 +420,10 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     the whole transient. The state chosen moves the figures (knee 291.8 mV at ss_hot_rlo against 312.0
     and 342.9 before): the slicers' input pairs load the summers by the state they hold. Tried and
     dropped: writing every latch with one period of the phases before the signal (a decision on the
-    inputs at rest). With all four phases moving at once the transient stalled at tt at about 200 ps
-    (2 ps steps; it ran with 0.1 ps steps), and with the lane's phase order as well; not followed up.
+    inputs at rest; knee 321.5 mV at ss_hot_rlo, build/dev/blocks-new-ss_hot_rlo, and the same in either
+    order), which costs 250 ps more of transient; its transient stalled at tt where the error slicer
+    resets, which came from that slicer's 6/3-fin inverters of the time (Slicer, item 22), not from the
+    phases.
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
@@ -784,7 +786,8 @@ the design. Fix: the power-up deck drives the pads through 50 ohm from 5/7 vdd.
     and reset at once. Fix: the error slicer's inverters at 3/2 fins (instance parameters of strongarm),
     switching below the balance; the lane prints err_runt_mv and err_resolve_ps, rows error_slicer_runt
     and error_slicer_resolve (doc/notes/slicer.md, round 5). 6/3 fins, tried first, stalled ngspice's
-    transient at a reset of the error slicer at tt (and any nmos of 4 fins or more).
+    transient at a reset of the error slicer at tt (and any nmos of 4 fins or more), in a deck whose
+    phases ran; the cause inside ngspice was not found.
 
 ## Digital blocks (mux-latch, demux, clock buffers)
 

@@ -452,12 +452,35 @@ in signoff/unaroll.toml). A 30 ps dip of 65 mV on one held tap gate moves a summ
 ideal decisions at full tap code), and the flops' clkb edges coincide with the decisions of slices 1
 and 3.
 
-HELDTABLE
+Lanes (`/usr/bin/time -v python3 benches/unaroll.py lane --corner C --dir build/dev/g-C`, commit 73f83e4;
+before: build/dev/base-ss_hot_rlo, commit e893491 with the lane saving the decision nets' complements,
+figures by `unaroll_meas held` on its waveforms):
 
-Capture and ring benches at ss_hot after the change (commit 3b5c56d; `python3 benches/capture_check.py
---corner ss_hot --dir build/dev/capture-new-ss_hot`, `python3 benches/ring_check.py --corner ss_hot --dir
-build/dev/ring-new-ss_hot`): capture_slack_ps 21.52 (22.63 before, Lane and benches item 28 of
-doc/design-notes.md), demux_ok 1; ring_margin_ps 45.24 (44.38 before), ring_errors 0.
+| figure | ss_hot_rlo before (base-ss_hot_rlo) | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| held_sag_mv | 81.8 | 59.0 | 53.8 | 53.8 | 53.1 | 62.3 |
+| d2 (held_d2_sag_mv) | 81.8 | 56.2 | 53.7 | 53.7 | 50.7 | 60.9 |
+| d3 | 79.9 | 59.0 | 53.8 | 53.8 | 53.1 | 62.3 |
+| d0 | 25.1 | 20.7 | 18.2 | 17.9 | 19.3 | 23.5 |
+| capture_slack_ps | 36.8 | 58.3 | 35.8 | 35.5 | 44.4 | 71.6 |
+| tap2_loop_ps | 80.6 | 66.7 | 85.5 | 83.7 | 79.1 | 61.9 |
+| eye_inner_mv | 226.4 | 322.4 | 289.2 | 225.7 | 363.9 | 335.0 |
+| bit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The lanes took 596 to 720 CPU-s each (user time, a shared machine), and the one before at ss_hot_rlo
+764 s: the keeper's extra fins cost nothing we can see. d0 and d1 move 18 to 24 mV, at their own
+clock's edges.
+
+Capture and ring benches at ss_hot on the final keeper (commit 73f83e4; `python3 benches/capture_check.py
+--corner ss_hot --dir build/dev/capture-g-ss_hot`, `python3 benches/ring_check.py --corner ss_hot --dir
+build/dev/ring-g-ss_hot`): capture_slack_ps 20.39 (22.63 before, Lane and benches item 28 of
+doc/design-notes.md; 21.52 with the 3+3-fin keeper, build/dev/capture-new-ss_hot), demux_ok 1;
+ring_margin_ps 46.13 (44.38 before), ring_errors 0. Not run: the capture bench at pair_wire = 2, and
+both at the other corners. The mux bench (`python3 benches/unaroll.py mux --corner C --dir
+build/dev/mux-g-C`): clk -> d 9.42 ps at ss_hot and ss_hot_rlo, 9.07 at ss_cold (budget 10; 8.64, 8.64
+and 8.19 before); sel -> d 41.6, 41.6 and 37.3 ps (39.3, 39.3 and 35.2 before, over its 20 ps budget).
+The blocks bench at ss_hot_rlo (build/dev/blocks-g-ss_hot_rlo) gives summer_tap_settle_ps 20.46 (18.63
+before, build/dev/blocks-base-ss_hot_rlo on commit e893491; budget 23): the keeper slows the tap step.
 
 ## Design failures (what failed, its cause, its fix)
 

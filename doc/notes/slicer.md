@@ -429,8 +429,9 @@ set or reset once ra or rb has gone on down. Only a decision within a few microv
 which the StrongARM has hardly begun by the end of its evaluation, still moves the output that keeps its
 bit (by up to 45 mV in the deck below), and for an error bit at its threshold either answer is right.
 We tried 6/3 fins first (gates at most 0.15 V at the balance, as fast): with them, and with any nmos of
-4 fins or more, the compression bench's transient stalled at tt where the error slicer resets (about
-200 ps in, with its 2 ps largest step; it ran with 0.1 ps steps and with 3-fin nmos), and a lane at
+4 fins or more, a compression bench that ran the phases for one period before its signal (a version we
+dropped, doc/design-notes.md, Lane and benches, item 32) stalled at tt where the error slicer resets
+(about 200 ps in, with its 2 ps largest step; it ran with 0.1 ps steps and with 3-fin nmos), and a lane at
 ss_hot on them ran 43 CPU-minutes without finishing its transient (not examined further). We did not
 find the cause inside ngspice.
 
@@ -450,22 +451,26 @@ The lane prints the latch's worst runt (`err_runt_mv`: an output that ends a cyc
 its largest move from that rail) and its worst resolution (`err_resolve_ps`: ck0's edge to both outputs
 within a tenth of vdd of their final rails), by `unaroll_meas latch` (meas/README.md), as the rows
 error_slicer_runt (at most 65 mV) and error_slicer_resolve (at most 90 ps) of signoff/unaroll.toml, whose
-comments give the reasons. Lane at ss_hot_rlo (`/usr/bin/time -v python3 benches/unaroll.py lane --corner
-ss_hot_rlo --dir build/dev/C`; before: commit e893491 with the lane saving e, eb and the decision nets'
-complements, figures by unaroll_meas on its waveforms; after: commit d12a0de):
+comments give the reasons. Lanes (`/usr/bin/time -v python3 benches/unaroll.py lane --corner C --dir
+build/dev/g-C`, commit 73f83e4, the mux's final keeper included; before: build/dev/base-ss_hot_rlo,
+commit e893491 with the lane saving e, eb and the decision nets' complements, figures by unaroll_meas on
+its waveforms):
 
-| ss_hot_rlo | before (build/dev/base-ss_hot_rlo) | after (build/dev/new-ss_hot_rlo) |
-|---|---|---|
-| err_runt_mv | 123.8 | 18.1 |
-| cycles with a runt past vdd/10 | 1 of 127 | 0 of 127 |
-| err_resolve_ps | 65.6 | 74.6 |
-| capture slack of e (capture_2_slack_ps) | 51.6 ps | 46.2 ps |
-| capture_slack_ps (the least, d0's) | 36.8 ps | 35.5 ps |
-| eye_inner_mv / bit_errors | 226.38 / 0 | 226.24 / 0 |
+| figure | ss_hot_rlo before (base-ss_hot_rlo) | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| err_runt_mv | 123.8 | 21.2 | 15.4 | 15.8 | 17.8 | 26.1 |
+| cycles with a runt past vdd/10 | 1 | 0 | 0 | 0 | 0 | 0 |
+| err_resolve_ps | 65.6 | 53.6 | 72.5 | 77.3 | 67.4 | 38.4 |
+| capture slack of e (capture_2_slack_ps) | 51.6 | 67.5 | 48.7 | 42.9 | 52.7 | 84.0 |
+| compression_knee_mv | 315.1 | 313.0 | 342.1 | 291.8 | 393.2 | 338.1 |
+| ctle_code | 7 | 7 | 6 | 7 | 6 | 5 |
+| energy_pj | 0.211 | 0.201 | 0.159 | 0.211 | 0.148 | 0.198 |
 
 The review saw runts to 0.42 V in 20 of 130 cycles on an earlier netlist; on commit e893491 one cycle in
-127 ran past a tenth of vdd. The later resolution is the 6/3 inverters' cost, and e has the time: it is
-captured 125 ps after ck0's edge.
+127 ran past a tenth of vdd (to 0.54 V). The later resolution at the slow corners is the 3/2 inverters'
+cost, and e has the time: it is captured 125 ps after ck0's edge. With 6/3 fins the lane at ss_hot_rlo
+gave err_runt_mv 18.1 and err_resolve_ps 74.6 (build/dev/new-ss_hot_rlo, commit d12a0de, with the mux's
+3+3-fin keeper).
 
 ## Failures: what failed, its cause, its fix
 
