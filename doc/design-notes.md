@@ -415,9 +415,12 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     | commit e893491's deck on commit d12a0de's netlists, ss_hot_rlo (build/dev/reorder-old{A,B}-ss_hot_rlo) | knee 330.8 mV, order 1.071, fit error 6.19 % | 318.3 mV, 1.111, 6.58 % |
     | this deck, ss_hot_rlo (build/dev/reorder2-new{A,B}-ss_hot_rlo, commit 3b5c56d) | 291.8 mV, 1.213, 7.42 % | 291.8 mV, 1.213, 7.41 % |
     | this deck, tt (build/dev/reorder2-new{A,B}-tt, commit 3b5c56d) | 313.0 mV, 1.471, 8.80 % | 313.0 mV, 1.471, 8.80 % |
+    | this deck, ss_hot_rlo, commit 73f83e4's netlists (build/dev/reorder3-new{A,B}-ss_hot_rlo) | 291.8 mV, 1.213, 7.42 % | 291.8 mV, 1.213, 7.42 % |
 
     The summer outputs of the two orders differ by at most 0.15 mV at ss_hot_rlo and 2e-6 mV at tt over
-    the whole transient. The state chosen moves the figures (knee 291.8 mV at ss_hot_rlo against 312.0
+    the whole transient. The blocks bench at ss_hot_rlo on commit 73f83e4 (`/usr/bin/time -v python3
+    benches/unaroll.py blocks --corner ss_hot_rlo --dir build/dev/blocks-g-ss_hot_rlo`, 2.8 min of wall)
+    gives the same 291.8 mV, order 1.213, fit error 7.42 %, with train_flags 0 and eye_width_ui 0.752. The state chosen moves the figures (knee 291.8 mV at ss_hot_rlo against 312.0
     and 342.9 before): the slicers' input pairs load the summers by the state they hold. Tried and
     dropped: writing every latch with one period of the phases before the signal (a decision on the
     inputs at rest; knee 321.5 mV at ss_hot_rlo, build/dev/blocks-new-ss_hot_rlo, and the same in either
