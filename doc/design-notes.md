@@ -419,7 +419,7 @@ which keep the full figures, commands and sizing reasons. A figure here names th
 
     The summer outputs of the two orders differ by at most 0.15 mV at ss_hot_rlo and 2e-6 mV at tt over
     the whole transient. The blocks bench at ss_hot_rlo on commit 73f83e4 (`/usr/bin/time -v python3
-    benches/unaroll.py blocks --corner ss_hot_rlo --dir build/dev/blocks-g-ss_hot_rlo`, 2.8 min of wall)
+    benches/unaroll.py blocks --corner ss_hot_rlo --dir build/dev/blocks-g-ss_hot_rlo`, 114 CPU-s)
     gives the same 291.8 mV, order 1.213, fit error 7.42 %, with train_flags 0 and eye_width_ui 0.752. The state chosen moves the figures (knee 291.8 mV at ss_hot_rlo against 312.0
     and 342.9 before): the slicers' input pairs load the summers by the state they hold. Tried and
     dropped: writing every latch with one period of the phases before the signal (a decision on the
