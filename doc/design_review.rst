@@ -218,16 +218,21 @@ Review of the first lane (L1 to L11)
      - built
    * - L5
      - Held decision nets sag when a demux flop opens onto them.
-     - Stiff decision nets.
-     - The worst excursion of a held decision net, every corner, as a row.
+     - Stiff decision nets: the mux-latch's keeper at 5 pmos and 3 nmos fins (1 and 1 before).
+     - Row ``held_nets`` (``lane.held_sag_mv`` at most 65 mV, every corner).
      - medium
-     - open
+     - built: 53.1 to 62.3 mV over the five corners against 81.8 mV before (``doc/notes/digital.md``,
+       round 4; lanes on commit 73f83e4)
    * - L6
      - The error slicer's SR latch runts at ss_hot_rlo.
-     - A repair at the cause.
-     - The worst runt and resolution time, every corner.
+     - A repair at the cause: at its threshold the error slicer's StrongARM rests at its balance, below
+       the switching level of its 3/5-fin buffer inverters, which both rose; they are 3/2 fins in the
+       error slicer now.
+     - Rows ``error_slicer_runt`` (at most 65 mV) and ``error_slicer_resolve`` (at most 90 ps), every
+       corner.
      - medium
-     - open
+     - built: runts 15.4 to 26.1 mV against 123.8 mV before, resolution 38.4 to 77.3 ps
+       (``doc/notes/slicer.md``, round 5; lanes on commit 73f83e4)
    * - L7
      - The CTLE sat at its top code.
      - A trained code at least two below the top at every corner.
