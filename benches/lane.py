@@ -285,6 +285,10 @@ def main(corner, run_dir, nbits=NBITS):
     linear = model("sweep", linear_path, [], run_dir, ["ctle_code"], name="sweep_linear")
     ch = choose({int(linear["ctle_code"]): pulses[int(linear["ctle_code"])]}, h1_lsb, tap_lsb)
     out["compression_code"] = ch["code"]
+    # the operating point that the compression bench and the transient start from stays at the code of the
+    # widest ISI-only eye over every code, as before: from the model's own code the transient at ff_cold
+    # stopped with "timestep too small" at 505 ps (doc/design-notes.md, Lane and benches, item 33)
+    isi_code = choose(pulses, h1_lsb, tap_lsb)["code"]
     hp = {k: float(np.interp(ch["t_s"] + k * UI, ch["t"], ch["p"])) * 1e3 for k in (1, 2, 3)}
     pre = rxdeck.Codes(ctle=ch["code"], h1=int(np.argmin([abs(v - hp[1]) for v in h1p])),
                        h2=min(taps["h2"], key=lambda c_: abs(taps["h2"][c_] - hp[2])),
@@ -295,7 +299,7 @@ def main(corner, run_dir, nbits=NBITS):
     op_path = os.path.join(pulse_dir, "lane_op.raw")
     if os.path.exists(op_path):
         os.remove(op_path)
-    sr.run(op_deck(ch["code"], rxdeck.nodesets_from_op(os.path.join(pulse_dir, "rx_op.raw"), keep=RX_NODES)),
+    sr.run(op_deck(isi_code, rxdeck.nodesets_from_op(os.path.join(pulse_dir, "rx_op.raw"), keep=RX_NODES)),
            pulse_dir, name="lane_op", expect=["lane_op_done"])
     guesses = rxdeck.nodesets_from_op(op_path)
     comp = meas_model.compression(corner, sr.prepare(os.path.join(run_dir, "compression"), corner),
