@@ -428,6 +428,24 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     resets, which came from that slicer's 6/3-fin inverters of the time (Slicer, item 22), not from the
     phases.
 
+33. **The compression bench refused the top code at ss_cold once the CTLE's ceiling was raised.** The blocks
+    bench measured the chain's compression at code 7, the code the model had always chosen; with the
+    ceiling at 14.3 the model chooses 2 to 6, and code 7 over-equalises at ss_cold, where, with the
+    compression bench's latches started decided (item 32), 1 of 720 rows came out above 1.3 times its
+    linear sample and the bench stopped (`benches/unaroll.py blocks --corner ss_cold`, build/i/ and
+    build/i2/ of branch integ). Fix: the blocks bench and the lane measure compression and kickback at
+    the code that the model chooses on the fit file without them (`blocks.linear_code`, the lane's
+    `fits_linear.txt`), printed as `compression_code`. The lane's first try also started its operating
+    point there: its transient at ff_cold then stopped with "timestep too small" at 505 ps on the
+    channel line's node (build/i3/lane-ff_cold of branch integ, commit c8697d5; 4,044 Newton iterations
+    in 136 points from the start), while tt, ss_hot, ss_hot_rlo and ss_cold ran clean. Its operating
+    point is again the one at the ISI-only eye's code over every code, as before, and ff_cold then ran
+    past that point (build/i4/lane-ff_cold of branch integ2); the cause of the stop is not found. The
+    blocks bench on commit c8697d5 (build/i3/blocks-C of branch integ): compression_code 3, 3, 6, 3, 3
+    and ctle_code 3, 3, 6, 2, 3 at tt, ss_hot, ss_hot_rlo, ss_cold and ff_cold, compression_fit_err_pct
+    7.2 to 13.9 %, train_flags 0, 133 to 165 CPU-s a corner on a loaded machine; ss_hot_rlo's code moved
+    from 5 to 6 (review L7).
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
