@@ -233,8 +233,10 @@ Review of the first lane (L1 to L11)
      - A trained code at least two below the top at every corner.
      - Row ``ctle_code`` (stretch, printed).
      - medium
-     - open: the blocks bench's model chooses codes 7, 6, 7, 5 and 5 at tt, ss_hot, ss_hot_rlo,
-       ss_cold and ff_cold (CI run of commit d5010be; 7, 6, 7, 6 and 5 at commit a1b0f07)
+     - met: the peaking ceiling raised from 5.5 to 14.3 (Rs 1900 ohm) and the zero lowered, paid in
+       6.7 dB of DC gain at tt; the blocks bench's model chooses codes 3, 3, 5, 3 and 3 at tt, ss_hot,
+       ss_hot_rlo, ss_cold and ff_cold (``doc/notes/ctle.md``; 7, 6, 7, 5 and 5 in the CI run of
+       commit d5010be). ss_hot_rlo's code 5 is 0.0028 UI wider than code 6.
    * - L8
      - The eye was read at the wrong instant: on ck0's grid point, with an aperture measured without
        kickback, on the eye's steep side.
@@ -260,7 +262,11 @@ Review of the first lane (L1 to L11)
      - A larger reference at the tails' density.
      - The mismatch bench's worst seed keeps the common mode in its window.
      - medium
-     - open
+     - met without a resize: since the servo went in, the 4-fin reference feeds only the servo's own
+       tail, 1:1 at the tails' density, and the servo holds the tails' sum (a larger reference at 20 uA
+       goes into weak inversion and buys nothing; ``doc/notes/ctle.md``). The mismatch bench's worst
+       seed keeps the CTLE's output common mode 21 to 43 mV inside its window at tt, ss_hot_rlo and
+       ff_cold (``doc/notes/mismatch.md``, before the CTLE's resize)
 
 Review of the changes after the first lane (C1 to C5)
 =====================================================

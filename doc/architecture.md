@@ -113,8 +113,10 @@ first as separate ports. The figures come from the blocks' notes as named.
 | `iref` | in | 20 uA into a 4-fin rvt diode, about 0.4 V |
 | `vdd`, `vss` | supply | 1.37 mA at tt |
 
-Peaking at 8 GHz over DC at code 7 is 10.2 dB at tt and 7.85 dB at ss_hot_rlo, the least corner. The
-peaking ceiling 1 + gm Rs/2 is 5.5 (14.8 dB) at tt.
+Peaking at 8 GHz over DC at code 7 is 15.9 dB at tt and 12.7 dB at ss_hot_rlo, the least corner; the DC
+gain is -9.0 dB at tt. The peaking ceiling 1 + gm Rs/2 is 14.3 (23 dB) at tt (Rs 1900 ohm), so that the
+code that the model chooses sits two or more below the top and leaves peaking for a lossier board
+(`doc/notes/ctle.md`, the blocks bench at every corner).
 
 **bias** (`doc/notes/bias.md`)
 
