@@ -14,17 +14,14 @@
 #include "meas.hpp"
 #include "spec.hpp"
 #include "wave.hpp"
+#include "window.hpp"
 
 namespace unaroll {
 
 Figures latch(const Wave& wave, const Spec& spec)
 {
-    const double vdd = spec.number("vdd");
-    const double t_from = spec.number("t_from_ps") * ps;
-    const double t_to = spec.number("t_to_ps") * ps;
-    if (!(vdd > 0)) fail("vdd must be positive");
-    if (!(t_to > t_from)) fail("t_to_ps must come after t_from_ps");
-    wave.require_span(t_from, t_to, "the window t_from_ps..t_to_ps");
+    const Window w = read_window(wave, spec);
+    const double vdd = w.vdd, t_from = w.t_from, t_to = w.t_to;
     const std::size_t cp = wave.column(spec, "outp"), cn = wave.column(spec, "outn");
     const std::size_t cc = wave.column(spec, "clock");
 

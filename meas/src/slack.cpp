@@ -12,19 +12,16 @@
 #include "meas.hpp"
 #include "spec.hpp"
 #include "wave.hpp"
+#include "window.hpp"
 
 namespace unaroll {
 
 Figures slack(const Wave& wave, const Spec& spec)
 {
-    const double vdd = spec.number("vdd");
+    const Window w = read_window(wave, spec, "the capture window");
+    const double vdd = w.vdd, t_from = w.t_from, t_to = w.t_to;
     const double t_setup = spec.number("t_setup_ps") * ps;
     const double t_hold = spec.number("t_hold_ps") * ps;
-    const double t_from = spec.number("t_from_ps") * ps;
-    const double t_to = spec.number("t_to_ps") * ps;
-    if (!(vdd > 0)) fail("vdd must be positive");
-    if (!(t_to > t_from)) fail("t_to_ps must come after t_from_ps");
-    wave.require_span(t_from, t_to, "the capture window t_from_ps..t_to_ps");
     const auto captures = spec.prefixed("capture_");
     if (captures.empty()) fail(spec.path() + ": no capture_N key");
 
