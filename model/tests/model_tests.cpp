@@ -510,27 +510,6 @@ void fits_refused()
     if (!threw) bad("a missing fit file was taken");
 }
 
-void command_eye_known()
-{
-    load("command.fits", cursors(kIsi));
-    const std::string cmd = command + " eye " + file("command.fits") +
-                            " --code 2 --instant 300 --h1 15 --h2 10 --h3 -5 --prbs31-bits 4096";
-    FILE* p = popen(cmd.c_str(), "r");
-    if (!p) bad("cannot run " + cmd);
-    std::map<std::string, double> figs;
-    char line[256];
-    while (std::fgets(line, sizeof line, p)) {
-        char name[128];
-        double v;
-        if (std::sscanf(line, "%127s = %lf", name, &v) != 2) bad(std::string("unparsed output line: ") + line);
-        figs[name] = v;
-    }
-    if (pclose(p) != 0) bad(cmd + " failed");
-    for (const char* k : {"instant_ps", "eye_inner_mv", "eye_width_ui", "h1_code"})
-        if (!figs.count(k)) bad(std::string("no ") + k + " in the command's output");
-    near("command: inner eye", figs["eye_inner_mv"], 190.0, 0.05);
-}
-
 // the command's figures, name -> value
 std::map<std::string, double> command_figures(const std::string& args)
 {
@@ -553,6 +532,15 @@ double figure(std::map<std::string, double>& figs, const std::string& name)
 {
     if (!figs.count(name)) bad("no " + name + " in the command's output");
     return figs[name];
+}
+
+void command_eye_known()
+{
+    load("command.fits", cursors(kIsi));
+    auto figs = command_figures("eye " + file("command.fits") +
+                                " --code 2 --instant 300 --h1 15 --h2 10 --h3 -5 --prbs31-bits 4096");
+    for (const char* k : {"instant_ps", "eye_width_ui", "h1_code"}) figure(figs, k);  // present
+    near("command: inner eye", figure(figs, "eye_inner_mv"), 190.0, 0.05);
 }
 
 // Seed n of the seeds mode is a training run on the fit file with noise seed 1000 + n and jitter seed
