@@ -180,13 +180,9 @@ bool ends_in_slave_error(Loop& loop, bool write, std::uint32_t addr)
     return false;
 }
 
-// --- scenarios ---
-
-// Training at the tt fits: TRAINED within the row's 50,000 word clocks, no flag, h1 within a code of the
-// pulse's, the inner eye open.
-void training_tt(Case& c, const Corner& tt)
+// Training within the row's 50,000 word clocks, then kSettleWords word clocks with the samples collected.
+void train_and_collect(Case& c, Loop& loop)
 {
-    Loop loop(tt.need(), kCtle, tt.centre.instant_ps, FarEnd::Pattern::prbs31);
     loop.start();
     loop.train(kTrainLimit);
     c.check(loop.trained_at > 0 && loop.trained_at <= kTrainLimit,
@@ -194,14 +190,30 @@ void training_tt(Case& c, const Corner& tt)
     loop.collecting = true;
     loop.run(kSettleWords);
     loop.collecting = false;
+}
+
+// TRAINED with no flag and no FAILED on the way.
+void check_trained(Case& c, Loop& loop)
+{
+    const Flags f = loop.logic.flags();
+    c.check(f.count() == 0 && !loop.ever_failed && f.trained,
+            "flags " + std::to_string(f.count()) + " (0), state " + state_name(f) + " (TRAINED)");
+}
+
+// --- scenarios ---
+
+// Training at the tt fits: TRAINED within the row's 50,000 word clocks, no flag, h1 within a code of the
+// pulse's, the inner eye open.
+void training_tt(Case& c, const Corner& tt)
+{
+    Loop loop(tt.need(), kCtle, tt.centre.instant_ps, FarEnd::Pattern::prbs31);
+    train_and_collect(c, loop);
     const auto lv = levels(loop);
     c.note("T+ " + std::to_string(lv.first) + " (" + fixed(level_mv(*loop.lane, lv.first)) + " mV, samples' median " +
            fixed(median(loop.plus_samples)) + " mV of " + std::to_string(loop.plus_samples.size()) + "), T- " +
            std::to_string(lv.second) + " (" + fixed(level_mv(*loop.lane, lv.second)) + " mV, median " +
            fixed(median(loop.minus_samples)) + " mV of " + std::to_string(loop.minus_samples.size()) + ")");
-    const Flags f = loop.logic.flags();
-    c.check(f.count() == 0 && !loop.ever_failed && f.trained,
-            "flags " + std::to_string(f.count()) + " (0), state " + state_name(f) + " (TRAINED)");
+    check_trained(c, loop);
     const Codes k = loop.logic.codes();
     c.check(std::abs(k.h1 - tt.centre.h1) <= 1,
             "h1 " + std::to_string(k.h1) + " (pulse " + std::to_string(tt.centre.h1) + ", within 1)");
@@ -505,16 +517,8 @@ void error_threshold_reach(Case& c, const Corner& lsb)
            " mV, h1 asked " + fixed(asked.h1_mv, 2) + " mV (code " + std::to_string(asked.h1) + ")");
 
     Loop loop(f, kCtle, instant, FarEnd::Pattern::prbs31);
-    loop.start();
-    loop.train(kTrainLimit);
-    c.check(loop.trained_at > 0 && loop.trained_at <= kTrainLimit,
-            "trained at word clock " + std::to_string(loop.trained_at) + " (at most 50000)");
-    loop.collecting = true;
-    loop.run(kSettleWords);
-    loop.collecting = false;
-    const Flags fl = loop.logic.flags();
-    c.check(fl.count() == 0 && !loop.ever_failed && fl.trained,
-            "flags " + std::to_string(fl.count()) + " (0), state " + state_name(fl) + " (TRAINED)");
+    train_and_collect(c, loop);
+    check_trained(c, loop);
 
     // T+ against its samples, in codes of the error DAC's local step
     const auto lv = levels(loop);
