@@ -95,6 +95,22 @@ def run_dac(run_dir):
     return out
 
 
+def pwl_steps(pts):
+    """A pwl source's text for levels (t, v): the first level from time 0, each next one from its t on, by
+    a 2 ps step."""
+    txt = [f"0 {pts[0][1]:.9g}"]
+    last = pts[0][1]
+    for t, v in pts[1:]:
+        txt.append(f"{t:.9g} {last:.9g} {t + 2e-12:.9g} {v:.9g}")
+        last = v
+    return "pwl(" + " ".join(txt) + ")"
+
+
+def pwl_through(pts):
+    """A pwl source's text from 0 at time 0 through the points (t, v); a plain 0 when there are none."""
+    return "pwl(0 0 " + " ".join(f"{t:.9g} {v:.9g}" for t, v in pts) + ")" if pts else "0"
+
+
 def _trip_stim(points):
     """Stimulus include for slicer_trip.sp. points: [(thp, thn, guess, S, N)]. Returns (text, reads),
     reads[i] = (acc meas name, outp meas name, guess, S, N) for point i."""
@@ -120,20 +136,9 @@ def _trip_stim(points):
         reads.append((f"acc{i}", f"out{i}", g, s, ntr))
         edge += ntr
 
-    def steps(pts):
-        txt = [f"0 {pts[0][1]:.9g}"]
-        last = pts[0][1]
-        for t, v in pts[1:]:
-            txt.append(f"{t:.9g} {last:.9g} {t + 2e-12:.9g} {v:.9g}")
-            last = v
-        return "pwl(" + " ".join(txt) + ")"
-
-    def raw(pts):
-        return "pwl(0 0 " + " ".join(f"{t:.9g} {v:.9g}" for t, v in pts) + ")" if pts else "0"
-
     lines = ["* written by benches/meas_slicer.py: levels, bisection start, reset and step windows",
-             "Vvtp vtp 0 " + steps(vtp), "Vvtn vtn 0 " + steps(vtn), "Vvg vg 0 " + steps(vg),
-             "Vrst rst 0 " + raw(rst), "Vstp stp 0 " + raw(stp),
+             "Vvtp vtp 0 " + pwl_steps(vtp), "Vvtn vtn 0 " + pwl_steps(vtn), "Vvg vg 0 " + pwl_steps(vg),
+             "Vrst rst 0 " + pwl_through(rst), "Vstp stp 0 " + pwl_through(stp),
              f".param tstop={T0 + edge * PER:.6g}", f".ic v(acc)={points[0][2]:.9g}"] + meas
     return "\n".join(lines) + "\n", reads
 

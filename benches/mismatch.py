@@ -64,6 +64,7 @@ import zlib
 import numpy as np
 
 import spicerun as sr
+from meas_slicer import pwl_steps, pwl_through
 
 SIGMA_1FIN = 12e-3           # V: a one-fin device's threshold sigma; a device of n fins has 12 mV / sqrt(n)
 
@@ -358,17 +359,6 @@ def trips(corner, run_dir, cells, items, rng, nseg, name):
     cp = Copies(cells)
     tstop = T0 + nseg * ntr * PER
 
-    def steps(pts):
-        txt = [f"0 {pts[0][1]:.9g}"]
-        last = pts[0][1]
-        for t, v in pts[1:]:
-            txt.append(f"{t:.9g} {last:.9g} {t + 2e-12:.9g} {v:.9g}")
-            last = v
-        return "pwl(" + " ".join(txt) + ")"
-
-    def raw(pts):
-        return "pwl(0 0 " + " ".join(f"{t:.9g} {v:.9g}" for t, v in pts) + ")" if pts else "0"
-
     # shared: each segment's levels and start set in the last window of the one before (rst), and the
     # bisection's steps in the windows after trials 1..N-1 (stp: S/2^j, down if outp = 1)
     rst, stp, seg_w0 = [], [], []
@@ -384,7 +374,7 @@ def trips(corner, run_dir, cells, items, rng, nseg, name):
             amp = (s_rng / 2 ** j) / (b - a - 4e-12)
             stp += [(a, 0), (a + 4e-12, amp), (b - 4e-12, amp), (b, 0)]
 
-    body = [f"Vrst rst 0 {raw(rst)}", f"Vstp stp 0 {raw(stp)}"]
+    body = [f"Vrst rst 0 {pwl_through(rst)}", f"Vstp stp 0 {pwl_through(stp)}"]
     groups = []
     for it in items:
         if it[3] not in groups:
@@ -406,9 +396,9 @@ def trips(corner, run_dir, cells, items, rng, nseg, name):
             f"Cwi{i} inp{i} 0 {{1.15f*cscale}}", f"Cwn{i} inn{i} 0 {{1.15f*cscale}}",
             f"Cacc{i} acc{i} 0 1p",
             f"Bacc{i} 0 acc{i} i = 1p*v(stp)*(v(outp{i}) > {{vdd/2}} ? -1 : 1) + 0.2*(v(vg{i})-v(acc{i}))*v(rst)",
-            f"Vvtp{i} vtp{i} 0 {steps([(t, p) for t, p, n, g in lev])}",
-            f"Vvtn{i} vtn{i} 0 {steps([(t, n) for t, p, n, g in lev])}",
-            f"Vvg{i} vg{i} 0 {steps([(t, g) for t, p, n, g in lev])}",
+            f"Vvtp{i} vtp{i} 0 {pwl_steps([(t, p) for t, p, n, g in lev])}",
+            f"Vvtn{i} vtn{i} 0 {pwl_steps([(t, n) for t, p, n, g in lev])}",
+            f"Vvg{i} vg{i} 0 {pwl_steps([(t, g) for t, p, n, g in lev])}",
             f"Bthp{i} vtp{i} thp{i} i = (v(vtp{i})-v(thp{i}))*(1/{{rth}} + 0.2*v(rst))",
             f"Bthn{i} vtn{i} thn{i} i = (v(vtn{i})-v(thn{i}))*(1/{{rth}} + 0.2*v(rst))",
             f"Cthp{i} thp{i} 0 {{cth}}", f"Cthn{i} thn{i} 0 {{cth}}",
