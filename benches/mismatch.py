@@ -136,6 +136,30 @@ def _nfin(expr, params):
     return float(eval(e))  # noqa: S307 (digits and operators only, checked above)
 
 
+def subckt_params(body):
+    """A leaf block's default parameters: the key=value words of its .subckt line and its continuations."""
+    words = []
+    for line in body:
+        s = line.split("$")[0].strip()
+        if s.lower().startswith(".subckt") or (words and s.startswith("+")):
+            words += s.lstrip("+").split()
+        elif words:
+            break
+    return dict(w.split("=", 1) for w in words if "=" in w)
+
+
+def instance_params(level, cell):
+    """The key=value words of the one instance of cell in spice/<level>.sp (as that level instances it)."""
+    found = []
+    for line in sr.read_deck(f"spice/{level}.sp").splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and cell in [w.lower() for w in words if "=" not in w][-1:]:
+            found.append(dict(w.split("=", 1) for w in words if "=" in w))
+    if len(found) != 1:
+        raise sr.RunError(f"mismatch: spice/{level}.sp has {len(found)} instances of {cell}, not one")
+    return found[0]
+
+
 class Copies:
     """Drawn copies of leaf blocks, written once each into the deck that uses them."""
 
@@ -176,7 +200,7 @@ class Copies:
                 m = NFIN.search(line)
                 if not m:
                     raise sr.RunError(f"mismatch: {cell}: device without nfin: {s}")
-                n = _nfin(m.group(1), params or {})
+                n = _nfin(m.group(1), {**subckt_params(body), **(params or {})})
                 # delvtrand: 12 mV / sqrt(nfin) sigma
                 dv = SIGMA_1FIN / math.sqrt(n) * rng.standard_normal()
                 draws.append((s.split()[0], n, dv))
@@ -383,9 +407,13 @@ def trips(corner, run_dir, cells, items, rng, nseg, name):
         body += [f"* clock of {grp}", f"xcd_{j} g ckin_{j} vck 0 clkdrv", f"xcb_{j} ckin_{j} ck_{j} vdd 0 clkbuf",
                  f"Cw_ck_{j} ck_{j} 0 {{1f*cscale}}", f"Cl_ck_{j} ck_{j} 0 {CLOCK_REST}"]
     meas, ics = [], []
+    err_sizes = instance_params("errslice", "strongarm")
     for i, (label, seed, inst, grp, cm, segs) in enumerate(items):
-        sa = cp.get("strongarm", seed, inst)
-        wire = "1" if inst == "err" else "{pair_wire}"
+        # the error slicer's StrongARM with errslice.sp's own sizes (its SR latch's buffer inverters)
+        own = {k: v for k, v in err_sizes.items() if k != "wire"} if inst == "err" else {}
+        sa = cp.get("strongarm", seed, inst, own)
+        inst_params = " ".join(["wire=1" if inst == "err" else "wire={pair_wire}"]
+                               + [f"{k}={v}" for k, v in own.items()])
         ck = f"ck_{groups.index(grp)}"
         lev = [(0.0,) + tuple(segs[0])] + [(seg_w0[g - 1],) + tuple(segs[g]) for g in range(1, nseg)]
         body += [
@@ -402,7 +430,7 @@ def trips(corner, run_dir, cells, items, rng, nseg, name):
             f"Bthp{i} vtp{i} thp{i} i = (v(vtp{i})-v(thp{i}))*(1/{{rth}} + 0.2*v(rst))",
             f"Bthn{i} vtn{i} thn{i} i = (v(vtn{i})-v(thn{i}))*(1/{{rth}} + 0.2*v(rst))",
             f"Cthp{i} thp{i} 0 {{cth}}", f"Cthn{i} thn{i} 0 {{cth}}",
-            f"xsa{i} inp{i} inn{i} {ck} outp{i} outn{i} thp{i} thn{i} vdd 0 {sa} wire={wire}",
+            f"xsa{i} inp{i} inn{i} {ck} outp{i} outn{i} thp{i} thn{i} vdd 0 {sa} {inst_params}",
             f"Nlpn{i} dpb{i} outp{i} 0 0 nmos_slvt l=21n nfin=5 asej=4.455e-15 adej=4.455e-15 psej=3.3e-07"
             " pdej=3.3e-07",
             f"Nlpp{i} dpb{i} outp{i} vdd vdd pmos_slvt l=21n nfin=5 asej=4.455e-15 adej=4.455e-15 psej=3.3e-07"

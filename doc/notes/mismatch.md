@@ -198,6 +198,13 @@ L11), needs a larger mirror, or its servo more range.
    0.78 mV, not 0.99 (summer 0's common mode, below). Fix: the round on the slicers' own steps.
 3. **One deck for everything.** One transient for all 152 StrongARMs and one DC deck for all copies cost
    several times their parts (Cost, above).
+4. **A leaf block's parameters in its sizes.** Once the StrongARM's buffer inverters took their fins from
+   the parameters `wbn` and `wbp` (error slicer at 3/2, the others at their defaults 3/5), the bench
+   stopped at "cannot read nfin '{wbn}'": a drawn copy read its fins from the instance's parameters
+   alone, and the error slicer's copy was instanced without errslice.sp's sizes. Fix: a device's fins
+   come from the block's own defaults (its .subckt line) under the instance's values, and the error
+   slicer's StrongARM takes the parameters of its instance in `spice/errslice.sp`
+   (`mismatch.subckt_params`, `mismatch.instance_params`).
 
 ## What the bench leaves out
 
