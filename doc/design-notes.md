@@ -440,7 +440,8 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     channel line's node (build/i3/lane-ff_cold of branch integ, commit c8697d5; 4,044 Newton iterations
     in 136 points from the start), while tt, ss_hot, ss_hot_rlo and ss_cold ran clean. Its operating
     point is again the one at the ISI-only eye's code over every code, as before, and ff_cold then ran
-    past that point (build/i4/lane-ff_cold of branch integ2); the cause of the stop is not found. The
+    clean (build/i4/lane-ff_cold of branch integ2, commit 7eb1d3d: eye_inner_mv 195.4, no bit error,
+    held_sag_mv 64.0 against the row's 65, 675 CPU-s); the cause of the stop is not found. The
     blocks bench on commit c8697d5 (build/i3/blocks-C of branch integ): compression_code 3, 3, 6, 3, 3
     and ctle_code 3, 3, 6, 2, 3 at tt, ss_hot, ss_hot_rlo, ss_cold and ff_cold, compression_fit_err_pct
     7.2 to 13.9 %, train_flags 0, 133 to 165 CPU-s a corner on a loaded machine; ss_hot_rlo's code moved
