@@ -66,10 +66,15 @@ def run_model(args, run_dir, name):
 
 
 def linear_code(fits_path, run_dir):
-    """The CTLE code that the model's sweep chooses on a fit file without compression and kickback."""
-    figs = run_model(["sweep", fits_path], run_dir, "sweep_linear")
+    """The CTLE code that the model's sweep chooses on a fit file without compression and kickback; None
+    when the sweep trains no code (its log says why; train() on the same file then prints the flags)."""
+    try:
+        figs = run_model(["sweep", fits_path], run_dir, "sweep_linear")
+    except sr.RunError as e:
+        sr.eprint(f"model: {e}")
+        return None
     if "ctle_code" not in figs:
-        raise sr.RunError(f"model: the sweep on {fits_path} chose no CTLE code")
+        raise sr.RunError(f"model: the sweep on {fits_path} printed no CTLE code")
     return int(figs["ctle_code"])
 
 
@@ -148,6 +153,10 @@ def model(corner, run_dir, hand):
     linear = os.path.join(run_dir, "fits_linear.txt")
     fits.write(linear, corner.name, chains, *tables, source=" in the blocks bench, no compression or kickback")
     code = linear_code(linear, run_dir)
+    if code is None:
+        # no code to measure them at: the model's figures are those of the file without them
+        sr.eprint("model: no CTLE code trains without compression and kickback, so neither is measured")
+        return model_figures(linear, run_dir, out)
     out["compression_code"] = code
     quick = run_model(["train", linear, "--code", str(code)] + QUICK, run_dir, "train_linear")
     codes = rxdeck.Codes(ctle=code, h1=int(quick["h1_code"]), h2=int(quick["h2_code"]),
@@ -174,6 +183,12 @@ def model(corner, run_dir, hand):
     path = os.path.join(run_dir, "fits.txt")
     fits.write(path, corner.name, chains, *tables, compression=(knee, order), kick=(gains, offsets),
                source=" in the blocks bench")
+    return model_figures(path, run_dir, out)
+
+
+def model_figures(path, run_dir, out):
+    """The model trained on the fit file at path: the sweep's figures, the seeds at the chosen code, and
+    each code's own, added to out."""
     figs = train(path, run_dir)
     for k in MODEL_FIGS:
         if k in figs:

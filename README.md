@@ -148,7 +148,7 @@ clean clone of commit d5010be, the benches side by side on 8 cores (from its run
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.
 `r6_stuck_threshold_bit` (the error DAC's top bit tied high) must fail `train_flags`,
 `model_termination_5_ohm` (the pads' termination written as 5 ohm a side, which no block row sees but
-which keeps the model's lane from training) `train_time`, and `logic_h2_sign` (the h2 product's sign
+which keeps the model's lane from training) `train_flags` too, and `logic_h2_sign` (the h2 product's sign
 inverted in the LMS engine) `logic_failures`. Three run as their own commands, each
 at one corner or none: `r1_latch_transparent` (a mux-latch that never holds) must make the mux-latch's
 hold test at tt (`benches/mux_hold.py`, one 1.5 ns deck) print "does not hold", `r2_wrong_edge` (d0

@@ -441,17 +441,19 @@ bench's case `error_threshold_reach`, doc/training.md).
 
 **A planted circuit slip that only the model's rows see.** `tests/cases/model_termination_5_ohm.patch`
 writes the pads' termination as 5 ohm a side where 50 was meant (`[[fault]]` model_termination_5_ohm,
-`fails = "spec:train_time"`). On a copy of commit 3a9edb7 in build/fault/term2 (`git archive`, `patch
+`fails = "spec:train_flags"`). On a copy of commit 3a9edb7 in build/fault/term2 (`git archive`, `patch
 -p1`), the blocks bench at tt (`python3 benches/unaroll.py blocks --corner tt --dir
 build/fault/blocks-term2-tt`, 143 CPU-s) printed every block figure as the clean bench does (channel
 loss 16.05 dB, ctle_peak_db 10.21, rx_peak_db 9.31, the slicer's and summer's figures unchanged, as the
 channel bench has its own ends and the peaking is a ratio), but the pad pulses fell to about a fifth and
 the logic ended in FAILED with `adapt_fail` at all eight CTLE codes: T+ and T- stayed under the least
 data level (thr 16 and h1 3 at code 7). The bench printed train_flags = 1 and neither train_cycles nor
-eye_width_ui, so rows train_time and train_flags fail (a figure not printed by a bench that ran is a
-failed row, not a crashed run). The clean bench at tt on the same commit (build/final/blocks-tt) printed
+eye_width_ui. Row train_flags fails on that value. Row train_time finds no value: `signoff run
+--only =spec --items=train_time` on a patched copy reported "5 of 5 runs gave no value", and in the CI run
+of commit c8a7a42 (where the bench stopped instead) the fault check read a row without values as an error,
+"no item of spec:train_time went from pass to fail". So the fault aims at train_flags. The clean bench at tt on the same commit (build/final/blocks-tt) printed
 train_cycles = 7421 and eye_width_ui = 0.763. In CI the fault reruns the blocks bench on the patched
-copy at each of the five corners of row train_time: about 13 CPU-min (140 to 175 CPU-s a corner), and
+copy at each of the five corners of row train_flags: about 13 CPU-min (140 to 175 CPU-s a corner), and
 as signoff gives each fault's run the cores divided by the number of faults (one of eight among six),
 the five runs go one after another, about 14 min of wall beside the other faults, as
 r6_stuck_threshold_bit's do. Scaling the pad pulses of each corner's fit file of the runs above by 0.18
