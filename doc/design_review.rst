@@ -117,19 +117,19 @@ First review (R1 to R11)
        bench; DAC gain error in the model.
      - The mismatch bench's threshold error; ``eye_width`` with the DAC gain error in the fit file.
      - high
-     - partly met: the threshold error at the lane's trained h1 code after trim is at most 4.9 mV
-       (row ``thr_err_trained``, ``doc/notes/mismatch.md``); open: the error at h1 near 100 mV, and
-       ``eye_width`` with the mismatch run's offsets and DAC gain errors
+     - partly met: the threshold error at the lane's trained h1 code after trim is at most 2.07 mV
+       in the CI run of commit ae10627 (row ``thr_err_trained``, ``doc/notes/mismatch.md``); open: the
+       error at h1 near 100 mV, and ``eye_width`` with the mismatch run's offsets and DAC gain errors
    * - R11
      - The compute did not fit the CI budget.
      - The mismatch loop as a bench of its own; faults aimed at short benches; the lane at 560 bits
        with a channel delay under 1 ns.
      - Row ``bits_checked`` at every corner; the CPU and wall time recorded for each whole run.
      - medium
-     - met: the whole ``.ci/run`` on a clean clone of commit d5010be took 172 CPU-minutes and 38
-       minutes of wall on 8 cores, against 200 and 40, ``bits_checked`` 508 at every corner
-       (``doc/design-notes.md``, Lane and benches, item 26); the mismatch bench and the flow are not
-       built yet
+     - met: the whole ``.ci/run`` on a clean clone of commit ae10627 took 124 CPU-minutes and 23.5
+       minutes of wall on 8 cores, against 200 and 40, the mismatch bench included,
+       ``bits_checked`` 508 at every corner (``doc/architecture.md``, Compute); the flow is not built
+       yet
 
 Second review (S1 to S4)
 ========================
@@ -171,8 +171,9 @@ Second review (S1 to S4)
      - ``delvtrand`` on thrdac and trimdac too; the threshold error at the trained h1 code held to 8 mV.
      - The mismatch bench (``thr_err_trained_mv``).
      - medium
-     - met: at most 4.93 mV at tt, ss_hot_rlo and ff_cold (row ``thr_err_trained``,
-       ``doc/notes/mismatch.md``)
+     - met: at most 2.07 mV at tt, ss_hot_rlo and ff_cold in the CI run of commit ae10627 (row
+       ``thr_err_trained``, at the lanes' trained h1 codes 1, 4 and 2; 4.93 mV at codes 8, 14 and 7
+       before the CTLE's resize, ``doc/notes/mismatch.md``)
 
 Review of the first lane (L1 to L11)
 ====================================
@@ -272,8 +273,9 @@ Review of the first lane (L1 to L11)
      - met without a resize: since the servo went in, the 4-fin reference feeds only the servo's own
        tail, 1:1 at the tails' density, and the servo holds the tails' sum (a larger reference at 20 uA
        goes into weak inversion and buys nothing; ``doc/notes/ctle.md``). The mismatch bench's worst
-       seed keeps the CTLE's output common mode 21 to 43 mV inside its window at tt, ss_hot_rlo and
-       ff_cold (``doc/notes/mismatch.md``, before the CTLE's resize)
+       seed keeps the CTLE's output common mode 21.2 to 43.4 mV inside its window at tt, ss_hot_rlo
+       and ff_cold, before the CTLE's resize and after it (CI run of commit ae10627,
+       ``doc/notes/mismatch.md``)
 
 Review of the changes after the first lane (C1 to C5)
 =====================================================
@@ -321,9 +323,9 @@ Review of the changes after the first lane (C1 to C5)
        run as their own commands; the lane budgeted at 20 CPU-minutes.
      - The CPU and wall time recorded for each whole run.
      - medium
-     - met: the lane takes 12.8 to 17.0 CPU-minutes alone, and the whole run 172 CPU-minutes and 38
-       minutes of wall (R11) while the faults ``r1_latch_transparent`` and ``r2_wrong_edge`` still
-       reran the ring and capture rows at every corner (377 and 806 s of wall in that run); they now
-       run as own commands, the mux-latch's hold test at tt (about 3 CPU-s) and the demux's
-       capture-edge check on its netlist (no simulation). ``r6_stuck_threshold_bit`` aims at the
-       blocks bench and ``logic_h2_sign`` at the logic bench.
+     - met: the faults ``r1_latch_transparent`` and ``r2_wrong_edge`` run as own commands, the
+       mux-latch's hold test at tt (about 3 CPU-s) and the demux's capture-edge check on its netlist
+       (no simulation); ``r6_stuck_threshold_bit`` and ``model_termination_5_ohm`` aim at the blocks
+       bench and ``logic_h2_sign`` at the logic bench. The lane takes 11 to 13 CPU-minutes alone, and
+       the whole ``.ci/run`` on a clean clone of commit ae10627, with the mismatch bench, 124
+       CPU-minutes and 23.5 minutes of wall on 8 cores (R11; ``doc/architecture.md``, Compute).

@@ -380,35 +380,33 @@ The sign-off runs eight benches and six planted faults. A fault that names a row
 every corner, so those faults aim at short benches: `r6_stuck_threshold_bit` and
 `model_termination_5_ohm` at the blocks bench and `logic_h2_sign` at the logic bench. The other three run
 their own commands at one corner or none: the mux-latch's hold test at tt (`benches/mux_hold.py`, about
-3 CPU-s), the demux's capture-edge check and the wire-load check on the netlists (no simulation). In the
-run below `r1_latch_transparent` and `r2_wrong_edge` still reran the ring and capture rows at every
-corner (377 and 806 s of wall). The wall time of each bench is from the run folders of the whole
-`.ci/run` on a clean clone of commit d5010be (the benches side by side on 8 cores, so each ran slower than alone); the CPU
-alone is from `/usr/bin/time -v` of the bench's own command, with other runs on the machine:
+3 CPU-s), the demux's capture-edge check and the wire-load check on the netlists (no simulation). The
+wall time of each bench is from the run folders of the whole `.ci/run` on a clean clone of commit
+ae10627 (the benches side by side on 8 cores, so each ran slower than alone); the CPU alone is from
+`/usr/bin/time -v` of the bench's own command, with other runs on the machine:
 
 | bench | runs in a sign-off | wall a run in that CI run | CPU alone | from |
 |---|---|---|---|---|
-| blocks | 5 corners, and again for fault `r6_stuck_threshold_bit` | 3.5 to 3.8 min | 188 s at tt, 199 s at ss_hot_rlo | `doc/design-notes.md`, Lane and benches, item 29 |
-| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 16.3 to 17.8 min | 770 to 1,021 s (12.8 to 17.0 min; 858 s at tt) | `doc/design-notes.md`, Lane and benches, item 27 |
-| capture | 5 corners at pair_wire 1 and 2 | 1.2 to 1.6 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
-| ring | 5 corners | 1.6 to 1.7 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
-| cal | 5 corners | 1.1 min | 45 to 53 s | `doc/design-notes.md`, Lane and benches, item 27 |
-| mux | 3 slow corners | 1.0 to 1.1 min | 0.9 min at ss_hot | `README.md` bench table |
-| mismatch | 3 corners (tt, ss_hot_rlo, ff_cold) | not in a CI run yet | 367 to 421 s (6.1 to 7.0 min) | `doc/notes/mismatch.md`, commit f92b04e |
-| logic | once, and once for fault `logic_h2_sign` | 1.5 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
+| blocks | 5 corners, and again for faults `r6_stuck_threshold_bit` and `model_termination_5_ohm` | 2.2 to 2.3 min | 133 to 165 s | `doc/design-notes.md`, Lane and benches, item 33 |
+| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 9.5 to 10.8 min | 675 to 760 s | branch integ's lanes, build/i3 and build/i4 (`doc/design-notes.md`, Lane and benches, item 33) |
+| mismatch | 3 corners (tt, ss_hot_rlo, ff_cold) | 5.3 to 5.4 min | 422 to 440 s | `doc/notes/mismatch.md` |
+| capture | 5 corners at pair_wire 1 and 2 | 0.7 to 1.0 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| ring | 5 corners | 0.7 to 1.0 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
+| cal | 5 corners | 0.6 to 0.7 min | 45 to 53 s | `doc/design-notes.md`, Lane and benches, item 27 |
+| mux | 3 slow corners | 0.5 min | 0.9 min at ss_hot | `README.md` bench table |
+| logic | once, and once for fault `logic_h2_sign` | 0.9 min with its build | about 72 s: the run 1.5, the build about 70 | `doc/training.md`, Results (commit a1b0f07) |
 
-That whole run took 172 CPU-minutes (10,198 s of user and 133 s of system time) and 38 minutes of wall on
-8 cores: the spec check 21 minutes with the benches side by side, the faults 14 minutes, each fault's
-corners one after another. This is within the 200 CPU-minutes that keep CI within 120 minutes on two
-cores and the 40 minutes of wall on 8 (design review R11 and C5). The six lanes are still most of it,
-and in each the transient is most of the CPU, almost all of it in loading the matrix for its 1,082
-devices. What brought it down from 247 CPU-minutes: sources that set no simulator breakpoints (the
-lane's time points from 13,981 to 9,016), one code-buffer set for the eight h1 networks (196 devices
-fewer), blocks benches that leave out what stands still in a deck whose clocks are stopped, and the
-capture and ring benches at a 2 ps largest step (`doc/design-notes.md`, Lane and benches, items 26 to
-29). The mismatch bench adds about 20 CPU-minutes (three corners of 6.1 to 7.0 each, from its own
-runs, not yet in a CI run), which brings the estimate to about 191 of the 200; the logic's flow is not
-built yet and will add to it.
+That whole run (`env -i PATH=$PATH HOME=/tmp/emptyhome_ci4 PDK_ROOT=/opt/pdk /usr/bin/time -v bash
+.ci/run`) took 124 CPU-minutes by the script's own count (7,382 s of user and 107 s of system time) and
+23.5 minutes of wall on 8 cores: the spec check 15 minutes with the benches side by side, the faults
+7 minutes. This is within the 200 CPU-minutes that keep CI within 120 minutes on two cores and the 40
+minutes of wall on 8 (design review R11 and C5). The CI run before it, of commit d5010be, took 172
+CPU-minutes and 38 minutes without the mismatch bench and with the faults r1 and r2 rerunning the ring
+and capture rows at every corner (377 and 806 s of wall). The six lanes are still most of it, and in
+each the transient is most of the CPU, almost all of it in loading the matrix for its 1,082 devices;
+each lane took 10 to 11 minutes of wall in this run against 16 to 18 in the one before, which we have
+not taken apart (the CTLE's resize moved its code from 7 to 3 at most corners, and fewer benches ran
+beside the lanes). The logic's flow is not built yet and will add to it.
 
 ## Layout of the project
 
