@@ -162,6 +162,28 @@ that reached their range's edge, again over +-25.6 mV) and 7 s to the round on t
 (times of its run folder's logs). The trip points are almost all of it; the lever left is their trials
 (7 before trim would give 0.8 mV there and save about 20 s).
 
+**On the resized CTLE, in CI.** The whole `.ci/run` on a clean clone of commit ae10627 ran the bench at
+its three corners on the resized CTLE (ceiling 14.3, `doc/notes/ctle.md`), the stiffer mux keeper and the
+error slicer's 3/2-fin SR buffers, at the trained h1 codes 1, 4 and 2 of the CTLE's own lanes (the lanes
+of that same CI run trained 2, 3 and 2; signoff/pending); run folders
+`build/signoff/unaroll/spec/mismatch/C` of that clone:
+
+| figure | tt | ss_hot_rlo | ff_cold | row |
+|---|---|---|---|---|
+| `offset_pretrim_mv`, worst; rms | 33.45; 13.64 | 30.42; 12.43 | 40.16; 15.86 | printed |
+| `offset_trimmed_mv`, worst; rms | 1.43; 0.56 | 1.34; 0.61 | 1.60; 0.59 | at most 8: met |
+| `thr_err_trained_mv`, worst; rms | 1.72; 0.59 | 1.91; 0.67 | 2.07; 0.62 | at most 8: met |
+| trained h1 code; the nominal threshold there (mV) | 1; 1.94 | 4; 7.43 | 2; 4.54 | |
+| `cal_fail`; `cal_words`; `codes_refined` | 0; 889; 7 | 0; 824; 5 | 0; 980; 6 | |
+| `ctle_offset_sigma_mv`; `ctle_offset_max_mv` | 3.34; 5.47 | 1.98; 3.40 | 4.65; 7.48 | |
+| `ctle_cm_margin_mv` | 43.4 | 21.7 | 21.2 | L11 |
+| `summer_cm_min_v`; `summer_cm_max_v` | 0.4916; 0.5583 | 0.4668; 0.5108 | 0.5164; 0.5875 | |
+| wall in that run | 5.3 min | 5.4 min | 5.4 min | |
+
+At the smaller trained codes the threshold error is smaller in mV and larger as a share of the threshold
+(`thr_gain_err_sigma_pct` 17.0, 5.2 and 8.5 %); seed pine's summer 0 still sits 58 and 62 mV above 5/7 vdd
+at tt and ff_cold (Findings).
+
 No slicer failed its calibration: the worst offset before trim, 38.9 mV at ff_cold, is within the trim's
 reach (`trim_range_mv`, 59 to 67 mV). Every residual after trim lies within 1.5 trim steps, and the rms
 residual, 0.57 to 0.58 mV, is what a dithering code within a step of balance leaves. The CTLE's common
