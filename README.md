@@ -131,19 +131,19 @@ runs one bench at one corner.
 The sign-off (`signoff/unaroll.toml`) runs eight benches, each at every corner unless its rows name
 fewer. "CPU a run" is user plus system for one run of the bench's own command, on cores shared with
 other simulations, from the run named; "wall in CI" is one run's wall time in the whole `.ci/run` on a
-clean clone of commit d5010be, the benches side by side on 8 cores (from its run folders). That run took
-172 CPU-minutes and 38 minutes of wall in all.
+clean clone of commit ae10627, the benches side by side on 8 cores (from its run folders). That run took
+124 CPU-minutes and 23.5 minutes of wall in all (`doc/architecture.md`, Compute).
 
 | bench | command | what it runs | CPU a run | wall in CI |
 |---|---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code, and at the chosen code over 20 noise and jitter seeds | 147 to 175 s over the five corners, the seeds under 1 % of it (commit 3a9edb7, `doc/model.md`, the noise and jitter seeds) | 3.5 to 3.8 min |
-| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 12.8 to 17.0 min, 14.3 at tt (`doc/design-notes.md`, Lane and benches, item 27) | 16.3 to 17.8 min |
-| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 85 s (ss_hot, item 28) | 1.2 to 1.6 min |
-| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 81 s (ss_hot, item 28) | 1.6 to 1.7 min |
-| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 45 to 53 s (tt, ff_cold, item 27) | 1.1 min |
-| mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot, commit 34b97b4) | 1.0 to 1.1 min |
-| mismatch | `benches/unaroll.py mismatch` | 16 fixed seeds of `delvtrand` on the CTLE, bias, summers, StrongARMs, threshold DACs and trimdacs, at tt, ss_hot_rlo and ff_cold: the front end at DC with cal on, each StrongARM's trip point by bisection, the trim codes of the Verilated logic on those offsets, and the trip points at those codes at h1 code 0 and at the lane's trained h1 code | 367 to 421 s (`doc/notes/mismatch.md`, commit f92b04e, `signoff sim`) | not in a CI run yet |
-| logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 1.5 min with its build |
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code, and at the chosen code over 20 noise and jitter seeds | 133 to 165 s over the five corners, the seeds under 1 % of it (branch integ, `doc/design-notes.md`, Lane and benches, item 33) | 2.2 to 2.3 min |
+| lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 11.3 to 12.7 min (branch integ, `doc/design-notes.md`, Lane and benches, item 33) | 9.5 to 10.8 min |
+| capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 85 s (ss_hot, item 28) | 0.7 to 1.0 min |
+| ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 81 s (ss_hot, item 28) | 0.7 to 1.0 min |
+| cal | `benches/unaroll.py cal` | the CTLE and its summers with cal on, PRBS31 at 0.8 Vppd on the pads | 45 to 53 s (tt, ff_cold, item 27) | 0.6 to 0.7 min |
+| mux | `benches/unaroll.py mux` | the mux-latch's delays, at the slow corners of its budget rows | 0.9 min (ss_hot, commit 34b97b4) | 0.5 min |
+| mismatch | `benches/unaroll.py mismatch` | 16 fixed seeds of `delvtrand` on the CTLE, bias, summers, StrongARMs, threshold DACs and trimdacs, at tt, ss_hot_rlo and ff_cold: the front end at DC with cal on, each StrongARM's trip point by bisection, the trim codes of the Verilated logic on those offsets, and the trip points at those codes at h1 code 0 and at the lane's trained h1 code | 422 to 440 s (`doc/notes/mismatch.md`) | 5.3 to 5.4 min |
+| logic | `make logic-bench` | the Verilated logic in closed loop with the model's lane, on the fit files in `tests/cases/` | about 72 s: the run 1.5, the build about 70 (commit a1b0f07, `doc/training.md`, Results) | 0.9 min with its build |
 
 The planted faults of `tests/cases/` are patches that the sign-off applies to a copy of the project.
 `r6_stuck_threshold_bit` (the error DAC's top bit tied high) must fail `train_flags`,
