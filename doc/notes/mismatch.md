@@ -179,6 +179,7 @@ of that same CI run trained 2, 3 and 2; signoff/pending); run folders
 | `ctle_cm_margin_mv` | 43.4 | 21.7 | 21.2 | L11 |
 | `summer_cm_min_v`; `summer_cm_max_v` | 0.4916; 0.5583 | 0.4668; 0.5108 | 0.5164; 0.5875 | |
 | wall in that run | 5.3 min | 5.4 min | 5.4 min | |
+| CPU alone, three corners side by side (build/i5/mm-C of branch integ2, the same code) | 431 s | 440 s | 422 s | at most 480 |
 
 At the smaller trained codes the threshold error is smaller in mV and larger as a share of the threshold
 (`thr_gain_err_sigma_pct` 17.0, 5.2 and 8.5 %); seed pine's summer 0 still sits 58 and 62 mV above 5/7 vdd
