@@ -447,6 +447,16 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     7.2 to 13.9 %, train_flags 0, 133 to 165 CPU-s a corner on a loaded machine; ss_hot_rlo's code moved
     from 5 to 6 (review L7).
 
+34. **The two faults aimed at the blocks bench stopped it instead of failing its rows.** In the CI run of
+    commit c8a7a42 the faults r6_stuck_threshold_bit and model_termination_5_ohm were not caught: with
+    either slip no CTLE code trains, so the new sweep on the fit file without compression (item 33) chose
+    no code, the bench stopped with "no CTLE code trained" at every corner, and the sign-off read the rows
+    as giving no value. Fix: when that sweep trains no code, compression and kickback are not measured
+    and the model's figures are those of the file without them; the bench prints train_flags (1 with
+    either slip, by hand at tt on patched copies) and no training time. A row without a value is not a
+    failing one, so model_termination_5_ohm aims at train_flags (doc/model.md). The CI run of commit
+    ae10627 caught all six faults.
+
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
 These are short design runs at tt, 120 bits of PRBS7 with 68 bits checked, not the signed-off 560-bit
