@@ -77,9 +77,9 @@ NOMINAL = "nominal"
 # slicers in the logic's trim order: s0P s0N s1P s1N s2P s2N s3P s3N, error slicer (on slice 0's summer)
 SLICERS = ["s0p", "s0n", "s1p", "s1n", "s2p", "s2n", "s3p", "s3n", "err"]
 
-# the lane's trained h1 code at each corner: the lane's h1_code on the resized CTLE (commit 30fc87c's
-# netlist; doc/notes/ctle.md, the lanes at every corner). 8, 14 and 7 before it (CI run of commit d5010be).
-TRAINED_H1 = {"tt": 1, "ss_hot_rlo": 4, "ff_cold": 2}
+# the lane's trained h1 code at each corner: the lane's h1_code in the CI run of commit ae10627 (1, 4 and 2
+# in the resized CTLE's own lanes, doc/notes/ctle.md; 8, 14 and 7 in the CI run of commit d5010be)
+TRAINED_H1 = {"tt": 2, "ss_hot_rlo": 3, "ff_cold": 2}
 TRAINED_H1_OTHER = 10        # corners where no lane code was recorded
 
 # the summers' input window (signoff/unaroll.toml, ctle_cm_window)
