@@ -472,6 +472,12 @@ cost, and e has the time: it is captured 125 ps after ck0's edge. With 6/3 fins 
 gave err_runt_mv 18.1 and err_resolve_ps 74.6 (build/dev/new-ss_hot_rlo, commit d12a0de, with the mux's
 3+3-fin keeper).
 
+### The error threshold's linearity now
+
+In the CI run of commit ae10627 the blocks bench's `err_thr_inl_pct` (the worst of codes 128, 192 and 255
+against code 64's slope) was 2.6, 4.3, 4.2, 3.6 and 3.6 % at tt, ss_hot, ss_hot_rlo, ss_cold and ff_cold.
+The -4.8 to -7.4 % at code 192 in round 2's table above are of the round-2 netlists.
+
 ## Failures: what failed, its cause, its fix
 
 Round 1 (StrongARM and the first, current-steering DACs):
