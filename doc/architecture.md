@@ -406,7 +406,8 @@ and capture rows at every corner (377 and 806 s of wall). The six lanes are stil
 each the transient is most of the CPU, almost all of it in loading the matrix for its 1,082 devices;
 each lane took 10 to 11 minutes of wall in this run against 16 to 18 in the one before, which we have
 not taken apart (the CTLE's resize moved its code from 7 to 3 at most corners, and fewer benches ran
-beside the lanes). The logic's flow is not built yet and will add to it.
+beside the lanes). The next run, of commit e2ab88e (the mismatch bench at the lanes' h1 codes), took
+133 CPU-minutes and 27 minutes of wall. The logic's flow is not built yet and will add to it.
 
 ## Layout of the project
 

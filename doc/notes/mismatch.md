@@ -181,7 +181,9 @@ of that same CI run trained 2, 3 and 2; signoff/pending); run folders
 | wall in that run | 5.3 min | 5.4 min | 5.4 min | |
 | CPU alone, three corners side by side (build/i5/mm-C of branch integ2, the same code) | 431 s | 440 s | 422 s | at most 480 |
 
-At the smaller trained codes the threshold error is smaller in mV and larger as a share of the threshold
+The bench now takes the trained h1 codes of that CI run's lanes, 2, 3 and 2; in the CI run of commit
+e2ab88e, which did so, `thr_err_trained_mv` was 2.03, 1.97 and 2.07 and every other figure above the
+same. At the smaller trained codes the threshold error is smaller in mV and larger as a share of the threshold
 (`thr_gain_err_sigma_pct` 17.0, 5.2 and 8.5 %); seed pine's summer 0 still sits 58 and 62 mV above 5/7 vdd
 at tt and ff_cold (Findings).
 
