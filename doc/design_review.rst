@@ -171,8 +171,8 @@ Second review (S1 to S4)
      - ``delvtrand`` on thrdac and trimdac too; the threshold error at the trained h1 code held to 8 mV.
      - The mismatch bench (``thr_err_trained_mv``).
      - medium
-     - met: at most 2.07 mV at tt, ss_hot_rlo and ff_cold in the CI run of commit ae10627 (row
-       ``thr_err_trained``, at the lanes' trained h1 codes 1, 4 and 2; 4.93 mV at codes 8, 14 and 7
+     - met: at most 2.07 mV at tt, ss_hot_rlo and ff_cold in the CI run of commit e2ab88e (row
+       ``thr_err_trained``, at the lanes' trained h1 codes 2, 3 and 2; 4.93 mV at codes 8, 14 and 7
        before the CTLE's resize, ``doc/notes/mismatch.md``)
 
 Review of the first lane (L1 to L11)
