@@ -75,8 +75,9 @@ Rs sp sn {1900*rscale}                             $ 1 + gm*Rs/2 = 14 at tt: the
 
 * switched zero capacitors (c2 c1 c0, binary)
 * Cu = 38 fF a side: with Rs/2 the zero is at 0.63 GHz at code 7 and 4.4 GHz at code 1. The chosen code
-* sits two or more below the top at every corner only with this ceiling; a higher one (Rs 2150) made code 7
-* at ss_cold more than a compression (doc/notes/ctle.md). Each pair of capacitors shares one switch between
+* sits two or more below the top at most corners with this ceiling (code 6 at ss_hot_rlo); a higher one
+* (Rs 2150) was not kept because the blocks bench then measured compression at code 7, which at ss_cold
+* was more than a compression; it now measures at the chosen code (doc/notes/ctle.md, design notes). Each pair of capacitors shares one switch between
 * them, whose middle is the differential ground: a quarter of the fins of two switches to vss, so less
 * junction on the open codes. The lvt switches see 0.7 V of gate drive: 18 fins per Cu (74 ohm for 4 Cu,
 * 37 a side) keep each branch's pole at 28 GHz; at code 7 they leave gm*21 ohm = 0.3 of degeneration.

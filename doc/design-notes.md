@@ -445,7 +445,12 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     blocks bench on commit c8697d5 (build/i3/blocks-C of branch integ): compression_code 3, 3, 6, 3, 3
     and ctle_code 3, 3, 6, 2, 3 at tt, ss_hot, ss_hot_rlo, ss_cold and ff_cold, compression_fit_err_pct
     7.2 to 13.9 %, train_flags 0, 133 to 165 CPU-s a corner on a loaded machine; ss_hot_rlo's code moved
-    from 5 to 6 (review L7).
+    from 5 to 6 (review L7). The lanes of that commit took 760, 738, 748 and 692 CPU-s at tt, ss_hot,
+    ss_hot_rlo and ss_cold (build/i3/lane-C) and ff_cold 675 CPU-s from the restored operating point
+    (build/i4). The ceiling of 16 (Rs 2150 ohm) that the CTLE's second attempt dropped for the ss_cold
+    stop at code 7 (doc/attempts/ctle_code-*.md) was not tried again with the compression at the chosen
+    code. The bench still trains the model twice at that code on the file without compression (the
+    sweep, then a short training for the kickback's codes); the sweep's own codes would serve.
 
 34. **The two faults aimed at the blocks bench stopped it instead of failing its rows.** In the CI run of
     commit c8a7a42 the faults r6_stuck_threshold_bit and model_termination_5_ohm were not caught: with
@@ -456,6 +461,16 @@ which keep the full figures, commands and sizing reasons. A figure here names th
     either slip, by hand at tt on patched copies) and no training time. A row without a value is not a
     failing one, so model_termination_5_ohm aims at train_flags (doc/model.md). The CI run of commit
     ae10627 caught all six faults.
+
+35. **The mismatch bench drew fewer devices than it said, and then stopped.** Its first drawn copies put
+    `delvtrand` after a device line's inline comment (`$ ...`), so in development runs most devices of
+    the CTLE and the summers went undrawn (the sign-off's netlist strips comments, and there they were
+    drawn). Fix: the draw goes before the comment. Later, once the StrongARM's buffer inverters took their
+    fins from the parameters `wbn` and `wbp`, the bench stopped at "cannot read nfin '{wbn}'" (seen by a
+    refactor's run at tt), and the error slicer's drawn copy was instanced without errslice.sp's 3/2
+    fins. Fix: a device's fins come from its block's defaults under the instance's values, and the error
+    slicer's copy takes its instance's parameters from spice/errslice.sp (doc/notes/mismatch.md,
+    Failures, items 1 and 4; met in the CI runs of commits ae10627 and e2ab88e).
 
 ### Twins to transistors, one block at a time (tt, 120 bits)
 
