@@ -545,6 +545,71 @@ void error_threshold_reach(Case& c, const Corner& lsb)
     c.note("(T+ - T-)/2 of the samples' medians " + fixed((plus_median - minus_median) / 2, 2) + " mV");
 }
 
+// A pulse over-equalised at the far end: the tt pad pulses de-emphasised, p(t) - a p(t - UI), with `a`
+// chosen so that the first post-cursor c1 at the instant lies at -10 mV. T- then settles above T+, and
+// h1 = (T+ - T- + 1)/2 must be held at 0, where the pulse asks for 0: TRAINED with no flag, the inner eye open.
+void negative_first_post_cursor(Case& c, const Corner& tt)
+{
+    // -10 mV, some 4 % of c0, sets T- about five error-DAC codes above T+ at tt after the compression: past
+    // the 2 codes from which (T+ - T- + 1)/2 is negative and must be held at 0, and the eye stays wide open
+    const double target_mv = -10;
+    const Fits& base = tt.need();
+    const double shift = base.ui_ps / base.pad_dt_ps;
+    const auto whole = static_cast<std::size_t>(shift);
+    const double part = shift - static_cast<double>(whole);
+    const auto emphasised = [&](double a) {
+        Fits g = base;
+        for (std::size_t k = 0; k < g.pad_mv.size(); ++k) {
+            const std::vector<double>& p = base.pad_mv[k];
+            // p(t - UI), linear between samples, 0 before the first
+            const auto before = [&](std::size_t i, std::size_t back) { return back <= i ? p[i - back] : 0.0; };
+            for (std::size_t i = 0; i < p.size(); ++i)
+                g.pad_mv[k][i] = p[i] - a * ((1 - part) * before(i, whole) + part * before(i, whole + 1));
+        }
+        return g;
+    };
+    // the instant on that pulse, and slice 0's cursor and first post-cursor there
+    const auto cursors = [&](const Fits& g, double& instant, double& c0) {
+        Lane probe(g, (g.pad_t0_ps + g.pad_end_ps()) / 2, unaroll::Impairments{});
+        instant = unaroll::find_centre(probe, kCtle).instant_ps;
+        const unaroll::Pulse& p = probe.pulse(kCtle, 0);
+        c0 = p.at(instant);
+        return p.at(instant + g.ui_ps);
+    };
+    double low = 0, high = 0.5, instant = 0, c0 = 0;
+    if (cursors(emphasised(low), instant, c0) < target_mv || cursors(emphasised(high), instant, c0) > target_mv)
+        unaroll::fail("no de-emphasis of 0 to 0.5 puts c1 at -10 mV");
+    for (int i = 0; i < 30; ++i) {
+        const double mid = (low + high) / 2;
+        (cursors(emphasised(mid), instant, c0) > target_mv ? low : high) = mid;
+    }
+    const double a = (low + high) / 2;
+    const Fits f = emphasised(a);
+    const double c1 = cursors(f, instant, c0);
+    Lane probe(f, instant, unaroll::Impairments{});
+    const unaroll::Asked asked = unaroll::asked_codes(probe, kCtle, instant);
+    const double apart = f.kick_gain[0] * (probe.compress(c0 - c1) - probe.compress(c0 + c1));
+    c.note(f.corner + ", de-emphasis a " + fixed(a, 4) + ": c0 " + fixed(c0, 2) + " mV, c1 " + fixed(c1, 2) +
+           " mV at " + fixed(instant, 2) + " ps (slice 0); T- above T+ by " + fixed(apart, 1) +
+           " mV on the lane's equations");
+    c.check(asked.h1 == 0, "h1 asked " + fixed(asked.h1_mv, 2) + " mV (code " + std::to_string(asked.h1) + ", 0)");
+
+    Loop loop(f, kCtle, instant, FarEnd::Pattern::prbs31);
+    train_and_collect(c, loop);
+    check_trained(c, loop);
+    const auto lv = levels(loop);
+    c.check(lv.second - lv.first >= 2, "T+ " + std::to_string(lv.first) + " (" + fixed(level_mv(*loop.lane, lv.first)) +
+                                           " mV), T- " + std::to_string(lv.second) + " (" +
+                                           fixed(level_mv(*loop.lane, lv.second)) + " mV): T- above T+ by " +
+                                           std::to_string(lv.second - lv.first) + " codes (at least 2)");
+    const Codes k = loop.logic.codes();
+    const Flags fl = loop.logic.flags();
+    c.check(k.h1 == 0,
+            "h1 " + std::to_string(k.h1) + " (0, the code asked); adapt_fail " + std::to_string(fl.adapt_fail));
+    const double eye = inner_eye(*loop.lane);
+    c.check(eye > 0, "inner eye " + fixed(eye) + " mV (open)");
+}
+
 // The second review's S3: trained on the 0 C fits, then run on the 105 C fits with the loops running: the
 // eye held, against the eye of training at 105 C from reset.
 void cold_to_hot(Case& c, const Corner& cold, const Corner& hot)
@@ -806,6 +871,7 @@ int main(int argc, char** argv)
         {"idle_after_trained", [&](Case& c) { idle_after_trained(c, tt); }},
         {"cold_to_hot", [&](Case& c) { cold_to_hot(c, cold, hot); }},
         {"error_threshold_reach", [&](Case& c) { error_threshold_reach(c, lsb); }},
+        {"negative_first_post_cursor", [&](Case& c) { negative_first_post_cursor(c, tt); }},
         {"registers_reset", [&](Case& c) { registers_reset(c, tt); }},
         {"registers_access", [&](Case& c) { registers_access(c, tt); }},
     };

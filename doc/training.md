@@ -354,6 +354,7 @@ check. Every limit is a count of word clocks or bits.
 | `idle_after_trained` | design review C3: TRAINED, then the far end idle for 40,000 word clocks (tau 1,000 word clocks, shortened from the coupling's 50 us so that the bench stays short), then PRBS31 again for 40,000 | `los` raised and held through the idle; no code moves while `los` is high, and h1, T+ and T- within a code of their values before the idle; `los` cleared within 512 word clocks of the data's return, still TRAINED with no flag; the inner eye on the codes that data returns to, and 40,000 word clocks later, at least 95 % of the eye before the idle |
 | `cold_to_hot` | S3: trained on the 0 C fits (ss_cold), then the 105 C lane (ss_hot, at its own instant) put in its place with the loops running for 100,000 word clocks; a second run trained on the 105 C fits from reset | still TRAINED with no flag; h1 within one code of what the 105 C pulse asks for; the inner eye at least 95 % of the eye trained at 105 C from reset (the eye on the frozen 0 C codes is printed too) |
 | `error_threshold_reach` | design review R4: the fit file of the corner whose error threshold has the least LSB (ss_hot_rlo), its pad pulses scaled so that T+'s level on slice 0, G f(c0 + h_1) + O at the instant, is 250 mV; training from reset, then 4,096 word clocks in TRAINED | TRAINED with no flag; T+ below its rail and within two codes (the error table's local step) of the median of its qualifying samples; h1 within one code of what the pulse asks for. It also prints T- against its samples and the h1 that the medians give |
+| `negative_first_post_cursor` | an over-equalised pulse: the tt pad pulses with far-end de-emphasis, p(t) - a p(t - UI), `a` found by bisection (30 halvings of 0 to 0.5) so that slice 0's first post-cursor c1 at the instant that the model finds on that pulse is -10 mV, which puts T- several error-DAC codes above T+; training from reset, then 4,096 word clocks in TRAINED | the pulse asks for h1 code 0; TRAINED within 50,000 word clocks with no flag, never FAILED; T- at least two codes above T+, so that (T+ - T- + 1)/2 is negative; h1 0, the rule's floor; the inner eye open. It also prints `a`, c0, c1 and T- less T+ on the lane's equations |
 | `registers_reset` | after reset, every register of `rtl/regs.rdl` read (its table generated from the file by `tb/logic/regs_table.py` at build time) | each field with a reset value reads it; bits outside the fields read 0; status, taps, threshold and trim read the logic's ports; state 1 (calibration with P forced); levels, PRBS lock and count 0; train_cycles counting |
 | `registers_access` | manual mode; every writable register written with three patterns; the manual codes; manual cleared, then start; an empty address and a read-only register | every write reads back (a singlepulse field reads 0); the manual codes on the ports and in taps, threshold and trim, state 0; state 0 after manual is cleared and 1 after start; `pslverr` on both |
 
