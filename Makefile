@@ -124,6 +124,7 @@ rtl-reset: build/rtl/registers.v
 # unit tests (tb/unit)
 rtl-unit: build/rtl/registers.v
 	$(call icarus,build/rtl-unit/prbs.vvp,prbs_tb,rtl/prbs_checker.sv tb/unit/prbs_tb.sv)
+	$(call icarus,build/rtl-unit/lms_adapt.vvp,lms_adapt_tb,rtl/lms_adapt.sv tb/unit/lms_adapt_tb.sv)
 	$(call icarus,build/rtl-unit/training.vvp,training_tb,build/rtl/registers.v $(RTL_OWN) tb/unit/training_tb.sv)
 
 # the model, with the logic Verilated from rtl/ and its register header from rtl/regs.rdl

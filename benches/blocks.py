@@ -6,7 +6,8 @@ the tap tables, the P and N slicers' h1 tables, the error threshold's table and 
 pulse with each slicer input's response at every CTLE code. The last part measures the chain's
 compression and the StrongARMs' kickback (meas_model), writes the fit file (benches/fits.py) and runs
 the model on it: the logic trained at each of the eight codes, the widest trained eye chosen
-(unaroll_model sweep), then at the chosen code over 20 noise and jitter seeds (unaroll_model seeds).
+(unaroll_model sweep), then at the chosen code over 20 noise and jitter seeds (unaroll_model seeds), and
+from reset at the control register's reset code.
 Every figure is printed as 'name = number', and a part that fails fails the bench: a block that could not
 be measured is never left out silently.
 """
@@ -186,9 +187,24 @@ def model(corner, run_dir, hand):
     return model_figures(path, run_dir, out)
 
 
+# Training from reset, with no start written, at the CTLE code of the control register's reset value: the
+# lane's first training in a user's hands. reset_train_cycles is printed only when it reaches TRAINED.
+RESET_FIGS = ["ctle_code", "train_cycles", "train_flags", "cal_fail", "adapt_fail", "h1_code", "thr_code"]
+
+
+def from_reset(path, run_dir):
+    figs = run_model(["train", path, "--code", "reset", "--prbs31-bits", "1024"], run_dir, "train_reset")
+    miss = [k for k in RESET_FIGS if k not in figs and k != "train_cycles"]
+    if miss:
+        raise sr.RunError(f"model: training from reset printed no {', '.join(miss)}")
+    if "train_cycles" not in figs:
+        sr.eprint(f"model: training from reset at CTLE code {int(figs['ctle_code'])} did not reach TRAINED")
+    return {"reset_" + k: figs[k] for k in RESET_FIGS if k in figs}
+
+
 def model_figures(path, run_dir, out):
-    """The model trained on the fit file at path: the sweep's figures, the seeds at the chosen code, and
-    each code's own, added to out."""
+    """The model trained on the fit file at path: the sweep's figures, the seeds at the chosen code, each
+    code's own with the count of codes that train, and the training from reset, added to out."""
     figs = train(path, run_dir)
     for k in MODEL_FIGS:
         if k in figs:
@@ -203,6 +219,8 @@ def model_figures(path, run_dir, out):
         for k in CODE_FIGS:
             if f"code{c}_{k}" in figs:
                 out[f"code{c}_{k}"] = figs[f"code{c}_{k}"]
+    out["codes_trained"] = sum(int(figs[f"code{c}_trained"]) for c in CODES)
+    out.update(from_reset(path, run_dir))
     return out
 
 

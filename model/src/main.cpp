@@ -18,7 +18,7 @@ int usage()
                  "  eye     FITS --code C [--instant PS] [--h1 N --h2 N --h3 N]\n"
                  "  replay  FITS --code C --h1 N --h2 N --h3 N --instant PS --bits 0110... --warmup N --nbits N\n"
                  "          [--thr N] [--trims N,...(9)] [--window PS] [--against MV] [--samples FILE]\n"
-                 "  train   FITS --code C [--instant PS] [--latency 3] [--pattern prbs31] [--max-words N]\n"
+                 "  train   FITS --code C|reset [--instant PS] [--latency 3] [--pattern prbs31] [--max-words N]\n"
                  "          [--settle-words N] [--trace FILE] [--bathtub FILE]\n"
                  "  sweep   FITS [--latency 3] [--pattern prbs31] [--max-words N] [--settle-words N]\n"
                  "  seeds   FITS --code C --seeds N [--instant PS] [--latency 3] [--settle-words N]\n"

@@ -134,7 +134,7 @@ TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t
     for (long i = 0; i < t.reset_words; ++i) h.word();
     h.logic.set_reset(false);
     h.words = 0;
-    h.logic.write(regs::control(), regs::control_start_ctle(code));
+    if (!t.from_reset) h.logic.write(regs::control(), regs::control_start_ctle(code));
 
     TrainRun r;
     long settled = -1;
@@ -177,12 +177,22 @@ TrainRun train(const Fits& fits, int code, double instant, const TrainOptions& t
     return r;
 }
 
+// The CTLE code on the logic's port while it is held in reset: the control register's reset value.
+int reset_code()
+{
+    Logic logic;
+    logic.set_reset(true);
+    logic.clock(0, 0, 0, 0);
+    return logic.codes().ctle;
+}
+
 void run_train(const Fits& fits, Options& opt, Figures& figs)
 {
-    const int code = ctle_code(opt);
+    TrainOptions t = read_options(opt);
+    t.from_reset = opt.text("code") == "reset";
+    const int code = t.from_reset ? reset_code() : ctle_code(opt);
     const bool given = opt.has("instant");
     const double instant_given = given ? opt.number("instant") : 0.0;
-    TrainOptions t = read_options(opt);
     t.trace = opt.text("trace", "");
     t.bathtub = opt.text("bathtub", "");
     opt.done();

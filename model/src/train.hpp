@@ -16,6 +16,7 @@ struct TrainOptions {
     long settle_words = 4096; // word clocks run in TRAINED before the codes are read
     long check_words = 4096;  // word clocks of the PRBS check after that
     long reset_words = 8;
+    bool from_reset = false;  // no start written: the logic trains at its control register's reset code
     long prbs31_bits = 1L << 16;
     bool eye = true;          // the eye and bathtub after the PRBS check
     double window_ps = kEyeWindowPs;  // the inner eye's window

@@ -27,11 +27,11 @@ void near(const std::string& what, double got, double want, double tol)
     if (!(std::abs(got - want) <= tol)) bad(what);
 }
 
-// cursors 3 / 100 / 30 / 10 / -5 / 2 mV on plateaus of +-20 ps around 300 ps + m UI
+// cursors 3 / 100 / h1 / 10 / -5 / 2 mV on plateaus of +-20 ps around 300 ps + m UI
 const double kInstant = 300.0;
-test::Synthetic isi_pulse()
+test::Synthetic isi_pulse(double h1 = 30)
 {
-    const std::map<int, double> c = {{-1, 3}, {0, 100}, {1, 30}, {2, 10}, {3, -5}, {4, 2}};
+    const std::map<int, double> c = {{-1, 3}, {0, 100}, {1, h1}, {2, 10}, {3, -5}, {4, 2}};
     test::Synthetic s;
     s.t0 = -200;
     s.t1 = 1500;
@@ -46,13 +46,14 @@ test::Synthetic isi_pulse()
     return s;
 }
 
-// training at CTLE code 3 (the register's reset value is 5: the write must land)
-TrainRun run(const std::string& name, const test::Synthetic& s)
+// training at CTLE code 3 (the register's reset value is 5: the write must land), or from reset
+TrainRun run(const std::string& name, const test::Synthetic& s, bool from_reset = false)
 {
     test::write(work + "/" + name, s);
     const Fits f = Fits::read(work + "/" + name);
     TrainOptions t;
     t.prbs31_bits = 4096;
+    t.from_reset = from_reset;
     return train(f, 3, kInstant, t);
 }
 
@@ -72,6 +73,28 @@ void train_known_codes()
     near("PRBS checker locked", r.prbs_locked, 1, 0);
     near("PRBS checker errors", r.prbs_errors, 0, 0);
     near("model's own errors", static_cast<double>(r.bit_errors), 0, 0);
+}
+
+void train_negative_h1()
+{
+    // a first post-cursor of -30 mV puts T- (130 mV) above T+ (70 mV): h1 held at 0, taps as before
+    const TrainRun r = run("negative.fits", isi_pulse(-30));
+    if (!r.trained) bad("not trained");
+    near("train_flags", r.flags.count(), 0, 0);
+    near("h1 code", r.codes.h1, 0, 0);
+    near("h2 code", r.codes.h2, 10, 1);
+    near("h3 code", r.codes.h3, -5, 1);
+    near("PRBS checker errors", r.prbs_errors, 0, 0);
+}
+
+void train_from_reset()
+{
+    // no start written: the logic trains at the control register's reset code, 5
+    const TrainRun r = run("reset.fits", isi_pulse(), true);
+    if (!r.trained) bad("not trained");
+    near("CTLE code from reset", r.codes.ctle, 5, 0);
+    near("train_flags", r.flags.count(), 0, 0);
+    near("h1 code", r.codes.h1, 15, 1);
 }
 
 void train_compressed()
@@ -146,6 +169,8 @@ int main(int argc, char** argv)
     work = argv[2];
     if (std::system(("mkdir -p '" + work + "'").c_str()) != 0) bad("cannot make " + work);
     const std::map<std::string, void (*)()> cases = {{"train_known_codes", train_known_codes},
+                                                     {"train_negative_h1", train_negative_h1},
+                                                     {"train_from_reset", train_from_reset},
                                                      {"train_compressed", train_compressed},
                                                      {"error_threshold_reach", error_threshold_reach},
                                                      {"trim_known_offsets", trim_known_offsets},
