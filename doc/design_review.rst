@@ -6,7 +6,7 @@ This is the project's record of the design reviews: every failing case found, ho
 changed (or why nothing), the test, bench row or run that guards the repair, and where it stands. The
 first review (R1 to R11) was held on the design before any circuit existed, the second (S1 to S4) on the
 training rules and the demux's hand-over to the logic, the third (L1 to L11) on the first transistor lane,
-and the fourth (C1 to C5) on the changes that the third brought in.
+and the fourth (C1 to C6) on the changes that the third brought in.
 
 Row, bench and fault names are those of ``signoff/unaroll.toml`` and its locked limits; test names are
 those of ``make test`` (the ctest cases of ``meas/`` and ``model/``, the project's checks in ``benches/``)
@@ -243,8 +243,8 @@ Review of the first lane (L1 to L11)
        paid in 6.7 dB of DC gain at tt. With the compression measured at the top code the blocks
        bench's model chose 3, 3, 5, 3 and 3 at tt, ss_hot, ss_hot_rlo, ss_cold and ff_cold
        (``doc/notes/ctle.md``; 7, 6, 7, 5 and 5 in the CI run of commit d5010be); measured at the code
-       the model chooses without it, 3, 3, 6, 2 and 3 (``doc/design-notes.md``, Lane and benches,
-       item 33): ss_hot_rlo is one code short of the row, where codes 5 and 6 were 0.0028 UI apart.
+       the model chooses without it, 3, 3, 6, 3 and 3 (``doc/notes/ctle.md``, blocks bench on commit
+       4f03e88): ss_hot_rlo is one code short of the row, where codes 6 and 5 are 0.0026 UI apart.
    * - L8
      - The eye was read at the wrong instant: on ck0's grid point, with an aperture measured without
        kickback, on the eye's steep side.
@@ -277,7 +277,7 @@ Review of the first lane (L1 to L11)
        and ff_cold, before the CTLE's resize and after it (CI run of commit ae10627,
        ``doc/notes/mismatch.md``)
 
-Review of the changes after the first lane (C1 to C5)
+Review of the changes after the first lane (C1 to C6)
 =====================================================
 
 .. list-table::
@@ -329,3 +329,10 @@ Review of the changes after the first lane (C1 to C5)
        bench and ``logic_h2_sign`` at the logic bench. The lane takes 11 to 13 CPU-minutes alone, and
        the whole ``.ci/run`` on a clean clone of commit ae10627, with the mismatch bench, 124
        CPU-minutes and 23.5 minutes of wall on 8 cores (R11; ``doc/architecture.md``, Compute).
+   * - C6
+     - h1 = (T+ - T- + 1)/2 was evaluated unsigned: T- above T+ gave h1 63 and FAILED.
+     - Signed arithmetic in ``lms_adapt``.
+     - Rows ``codes_trained`` and ``reset_code_train_flags``; ``lms_adapt_tb``; logic-bench case
+       ``negative_first_post_cursor``.
+     - high
+     - built

@@ -25,7 +25,7 @@ using unaroll::ModelError;
 namespace {
 
 // --- what every scenario shares ---
-constexpr int kCtle = 7;                 // the CTLE code the model's sweep chooses at tt and ss_hot_rlo
+constexpr int kCtle = 7;                 // the model sweep's code on the tt and ss_hot_rlo fit files
 constexpr long kTrainLimit = 50000;      // word clocks from reset to TRAINED (row train_time)
 constexpr long kSettleWords = 4096;      // word clocks run in TRAINED before the codes are judged
 constexpr long kPrbs7EyeBits = 4 * 127;  // every bit of the period at every slice

@@ -8,6 +8,13 @@ max = 10
 unit = "mV"
 about = "Input-referred noise"
 
+[[spec]]
+name = "lane_ctle_code"
+figure = "lane.ctle_code"
+stretch = true
+unit = "code"
+about = "CTLE code of the lane's figures"
+
 [[fault]]
 name = "wrong_edge"
 patch = "tests/cases/none.patch"

@@ -136,7 +136,7 @@ clean clone of commit ae10627, the benches side by side on 8 cores (from its run
 
 | bench | command | what it runs | CPU a run | wall in CI |
 |---|---|---|---|---|
-| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code, and at the chosen code over 20 noise and jitter seeds | 133 to 165 s over the five corners, the seeds under 1 % of it (branch integ, `doc/design-notes.md`, Lane and benches, item 33) | 2.2 to 2.3 min |
+| blocks | `benches/unaroll.py blocks` | channel; CTLE at every code loaded by its four summers; summer; StrongARM with its DACs (the P and N slicers' h1 tables, the error threshold through the error slicer, the trim's reach, clock to output); clock buffer; the rx's AC at every code; the chain's compression and the StrongARMs' kickback; then the corner's fit file and the model trained by the logic at each CTLE code, at the chosen code over 20 noise and jitter seeds, and from reset at the reset code | 133 to 165 s over the five corners, the seeds under 1 % of it (branch integ, `doc/design-notes.md`, Lane and benches, item 33) | 2.2 to 2.3 min |
 | lane | `benches/unaroll.py lane` | the corner's block figures, rx-level AC at every code, compression and kickback, its fit file and the logic trained on the model at each CTLE code; then the whole transistor lane, 560 bits of PRBS7 (508 checked), on the codes the logic found, and the model's replay of the same bits | 11.3 to 12.7 min (branch integ, `doc/design-notes.md`, Lane and benches, item 33) | 9.5 to 10.8 min |
 | capture | `benches/capture_check.py` | clock buffer, the capture flops' setup and hold, four mux-latches into the demux, at pair_wire 1 and 2 | 85 s (ss_hot, item 28) | 0.7 to 1.0 min |
 | ring | `benches/ring_check.py` | the four-slice ring of StrongARM pairs and mux-latches | 81 s (ss_hot, item 28) | 0.7 to 1.0 min |

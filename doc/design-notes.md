@@ -1017,6 +1017,19 @@ settings in `build/dev/sweep/commands.txt`), not part of `make test`.
    the code of T+ at the largest cursor, or an h1 that the logic measures in the h1 DAC's own unit (for
    example a loop that sets h1 from the P slicers' decisions); neither is a small change.
 
+9. **Training failed wherever T- lay above T+.** With a first post-cursor at or below zero at the
+   instant, the logic ended in FAILED with `adapt_fail` and h1 63. On the blocks bench's fit files of
+   commit 8527f00 (`python3 benches/unaroll.py blocks --corner C --dir build/dev/before-blocks-C`) only
+   codes 0 to 3 trained at tt and ff_cold, and 0 to 2, 6 and 7 at ss_cold, and training from reset at the
+   reset code 5 failed at tt and ff_cold. Cause: in `lms_adapt.sv` the sign-extending concatenations of
+   h1 = (T+ - T- + 1)/2 are unsigned, so the expression was evaluated unsigned and `>>>` shifted in a zero;
+   a negative difference read 2046 or 2047 and was clamped to 63, the rail. The sweep keeps the widest
+   trained eye, so those codes dropped out quietly, and we had read them as over-equalised. Fix: both
+   concatenations `$signed`. On commit 4f03e88 every code trains at every corner and training from reset
+   takes 2,784 to 6,624 word clocks with no flag (`build/dev/blocks-C`); `tb/unit/lms_adapt_tb.sv`, the
+   model test `train_negative_h1`, the logic bench's `negative_first_post_cursor` and the rows
+   `codes_trained` and `reset_code_train_flags` failed before the fix and pass after it.
+
 ## Model (model/, benches/fits.py, doc/model.md)
 
 The runs named are the tt lane `build/lane-tt` of `make lane` on commit 73bf239 and the model's runs on its

@@ -22,7 +22,9 @@ results; results name their runs in the datasheet and the blocks' notes.
   are measured with 1 kohm in series with every code pin). In benches a code at 1 is tied to the lane's
   vdd. At the rx level the codes are the global nets `cd_<code>`.
 - Clock phases `ck0 ck90 ck180 ck270`: 4 GHz, 50 % duty, rail to rail. Slice k samples on the rising edge
-  of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on.
+  of its phase; ck90 rises 62.5 ps (1 UI) after ck0, and so on. The phases may stop only in a quadrature
+  state (two adjacent phases high, the other two low) or with the logic held in reset: with all four low
+  the byte divider runs by itself and clocks the logic far above 1 GHz.
 
 ## Ports of the slicer and the digital blocks
 

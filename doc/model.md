@@ -291,7 +291,7 @@ run prints its reason on stderr and exits non-zero.
 |---|---|---|
 | `centre FITS --code C` | the sampling instant | `instant_ps`, `isi_eye_mv`, `isi_left_ps`, `isi_right_ps`, `h1_code`, `h2_code`, `h3_code` |
 | `eye FITS --code C [--instant PS] [--h1 --h2 --h3]` | eye and bathtub at given codes, no logic | `eye_inner_mv`, the bathtub, `eye_width_ui` |
-| `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code, then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
+| `train FITS --code C [--instant PS]` | reset, training by the logic at one CTLE code (`--code reset`: no start written, so the logic trains at its control register's reset code), then 4,096 word clocks in TRAINED (`--settle-words`), then a PRBS check of 4,096 word clocks (`--check-words`) | `train_cycles` (only when TRAINED), `train_flags`, the codes, `bit_errors` and `bits_checked` (the model's own count), `prbs_locked`, `prbs_errors` (the logic's checker), the eye and the bathtub |
 | `sweep FITS` | `train` at each of the eight CTLE codes, each at its own instant; the widest trained eye (`eye_width_ui`, then `eye_inner_mv`) chooses | `code<c>_...` per code, then the chosen code's figures under the plain names and `ctle_code` |
 | `seeds FITS --code C --seeds N` | `train` at one code and its instant for the noise and jitter seeds 1 to N: seed n takes noise seed 1000 + n and jitter seed 2000 + n in place of the fit file's, with the settling and the PRBS check but no eye or bathtub | `seed<n>_...` per seed (as `train` prints them, less the eye); `seeds_trained`, `seeds_train_flags` (the total), `seeds_worst_train_cycles` (the longest, printed only when every seed trained), `seeds_worst_seed` (the first seed that did not train, else the longest), `seeds_prbs_locked`, `seeds_prbs_errors`, `seeds_bit_errors` |
 | `replay FITS --code C --h1 --h2 --h3 --instant PS --bits ... --warmup N --nbits N [--thr N --trims N,...] [--against MV] [--samples FILE]` | the transistor lane's bits (idle before the first) and codes at its instant, with no noise, jitter or offset; the error threshold and the nine trims (s0p, s0n, ..., s3n, err) move only the decisions | `eye_inner_mv`, `eye_slice<k>_mv`, `eye_point_mv`, `bit_errors`; with `--against` the lane's `eye_inner_mv`, `model_err_pct` = 100 abs(model - lane) / lane; `--samples` writes each bit's slicer input at the instant |

@@ -325,8 +325,8 @@ sliced with a new code reaches the logic's word register L = 3 word clocks after
 latency above); the logic takes the earlier byte on the falling edge of `clk` and the later one on the
 rising edge, with one APB4 phase a word clock. Reset is held for 8 word clocks with data flowing, then a
 write of `control.start` with the CTLE code restarts training. Every case runs at CTLE code 7 (the code
-that the model's sweep chooses at tt and ss_hot_rlo), samples at the instant of the fit file's pulse
-(doc/model.md, the sampling instant), and takes the fit file's noise (1 mV rms), jitter (0.5 ps rms) and
+that the model's sweep chooses on the tt and ss_hot_rlo files of `tests/cases/`), samples at the instant
+of the fit file's pulse (doc/model.md, the sampling instant), and takes the fit file's noise (1 mV rms), jitter (0.5 ps rms) and
 seeds unless it says otherwise. The far end sends PRBS7, PRBS31, zeros or 1010. An idle far end sends
 zeros through the AC coupling: its signal at the slicers falls as exp(-t/tau) to 0, after which the
 unrolled pairs make their own decisions. For that the lane has one hook that the bench added to the
@@ -372,11 +372,9 @@ the term that the goal `pad_to_word_ui` adds to the lane's latency.
 
 **Results.** On the fit files of the blocks bench (`tests/cases/fits_*.txt`, the runs named in their
 first lines: commit 02515ad at tt, ceb56e3 at ss_cold and ss_hot, with the compression read on the
-lane's signal), `make logic-bench` on commit a1b0f07 printed failures = 0, scenarios = 14,
-register_cycles = 0.75 (the run itself 1.5 CPU-s, the build about 70). On commit 3a9edb7, with
-`error_threshold_reach` on `fits_ss_hot_rlo.txt` (the blocks bench on commit e893491), it printed
-failures = 0, scenarios = 15 and the same figures for the other fourteen cases (output in
-build/so/logic.txt; the run 2.6 CPU-s, 0.6 of them the new case):
+lane's signal), with `error_threshold_reach` on `fits_ss_hot_rlo.txt` (the blocks bench on commit e893491), the bench
+of commit 4f03e88 (`build/logic-bench/logic_bench`, output in build/dev/logic.txt) printed failures = 0,
+scenarios = 16, register_cycles = 0.75; the run took 1.5 CPU-s, the build about 70:
 
 | case | result | figures |
 |---|---|---|
@@ -385,12 +383,13 @@ build/so/logic.txt; the run 2.6 CPU-s, 0.6 of them the new case):
 | `latency3_noise` | pass | four seeds TRAINED at 4,208 to 7,037 word clocks, no flag, h1 8 or 10, no code moved by more than one in the next 8,192 |
 | `calibration_pair_20mv` | pass | worst residual 2.03 mV (s0P); calibration over at word clock 632 |
 | `calibration_out_of_reach` | pass | `cal_fail` 0x10 (s2P alone, against a reach of 62.9 mV); FAILED at word clock 917 |
-| `idle_zeros`, `idle_1010` | pass | `adapt_fail`; FAILED at word clock 240 and 40,112 (the adaptation time-out); never TRAINED |
+| `idle_zeros`, `idle_1010` | pass | `adapt_fail`; FAILED at word clock 40,112 (the adaptation time-out); never TRAINED |
 | `prbs_zeros` | pass | 2,056 words, all 0; no lock in 1,024 reads; no error counted |
 | `prbs7_errors`, `prbs31_errors` | pass | 176 errors counted for 176 inserted; no decision error of the lane's own in 17,280 bits; lock held |
 | `idle_after_trained` | pass | `los` 125 word clocks into the idle, held; no code moved; `los` cleared 187 word clocks after the data's return; inner eye 296.1 mV before, 296.1 mV on return, 305.4 mV 40,000 word clocks later |
 | `cold_to_hot` | pass | h1 10 at ss_cold, then 11 at ss_hot (asked: 11); inner eye 276.7 mV with the loops running against 283.4 mV trained there from reset; 284.0 mV on the frozen codes |
-| `error_threshold_reach` | pass | pulses times 2.269 (commit 3a9edb7, below); T+ 124, 247.7 mV against its samples' median 250.1 mV (-1.2 codes); T- 100, 199.7 mV against 205.6 mV; h1 12 (23.71 mV) where the pulse asks for 11 (21.78 mV); TRAINED at 6,870 word clocks, no flag |
+| `error_threshold_reach` | pass | pulses times 2.269; T+ 124, 247.7 mV against its samples' median 250.1 mV (-1.2 codes); T- 100, 199.7 mV against 205.6 mV; h1 12 (23.71 mV) where the pulse asks for 11 (21.78 mV); TRAINED at 6,870 word clocks, no flag |
+| `negative_first_post_cursor` | pass | de-emphasis a = 0.2085: c0 233.67 mV, c1 -10.00 mV; TRAINED at 6,256 word clocks, no flag; T+ 84 (182.2 mV), T- 89 (193.6 mV); h1 0 as asked; inner eye 301.4 mV |
 | `registers_reset` | pass | 34 registers, 89 fields and spare ranges |
 | `registers_access` | pass | 54 writes read back; manual codes on the ports and in the registers; states 0, 0, 1; `pslverr` both |
 

@@ -40,10 +40,10 @@ gm*RL = (gm/Id) x 2/7 vdd: DC gain and peaking ceiling trade one for one, and on
 The former sizing (Rs 650 ohm, Cu 55 fF, ceiling 5.5) left the eye width still rising at code 7 at tt
 and at ss_hot_rlo. ss_hot_rlo asks for the most: low R puts its zero about 20 % above tt's, and hot
 lowers gm/Id and so the ceiling. We raised the ceiling and lowered the zero until ss_hot_rlo's widest eye
-fell to code 5, and paid 6.7 dB of DC gain at tt (-9.0 against -2.3 dB). The fast and cold corners then
-over-equalise at their top codes (h1 goes to zero and the logic does not train there), and at ss_cold
-code 7 comes within 0.004 of the bound where the blocks bench's compression part refuses it (Open
-points; doc/attempts/ctle_code-*).
+fell to code 5, and paid 6.7 dB of DC gain at tt (-9.0 against -2.3 dB). At tt and the fast and cold
+corners the codes above 3 then over-equalise this channel: the first post-cursor falls to zero or below,
+the logic holds h1 at 0 and the eye narrows. At ss_cold code 7 comes within 0.004 of the bound where the
+blocks bench's compression part refuses it (Open points; doc/attempts/ctle_code-*).
 
 The output common mode is held at vcm by a servo. Two 50 kohm resistors sense the outputs' common mode
 (cms); an amplifier with an rvt input pair and an rvt PMOS mirror compares it with vcm and drives the
@@ -89,14 +89,13 @@ build/dev/final/blocks-C` on commit 30fc87c (about 2 CPU-min a corner). The AC b
 (`benches/ctle_ac.sp`) drives the pads from the bench driver (50 ohm a side, AC coupled) and takes the
 gain against the pad voltage, at 10 MHz (written DC), 4 and 8 GHz. The CTLE's outputs drive the four
 transistor summers, each behind 1 fF*cscale of wire a side, and the bias block feeds the CTLE and the
-summers as built. The lower rows are the model's, trained on the same run's block figures at each code.
+summers as built.
 `signoff sim signoff/unaroll.toml blocks --corner tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold -j 2 --out
 build/so/blocks` on the same commit found every row of the bench met at every corner (its log,
 build/so-blocks.log). Commit c7c9cee holds the same CTLE.
 
 | figure | tt | ss_hot | ss_hot_rlo | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| ctle_code (chosen) | 3 | 3 | 5 | 3 | 3 |
 | ctle_peak_db | 15.87 | 15.01 | 12.68 | 16.22 | 17.23 |
 | ctle_dc_c7_db | -9.002 | -9.101 | -8.522 | -8.718 | -8.934 |
 | ctle_g4_c7_db | 4.001 | 4.569 | 2.002 | 5.589 | 5.051 |
@@ -107,10 +106,6 @@ build/so-blocks.log). Commit c7c9cee holds the same CTLE.
 | bias_ictle_ua | 19.15 | 17.14 | 24.57 | 14.66 | 16.59 |
 | ctle_ma | 1.374 | 1.095 | 1.616 | 1.074 | 1.219 |
 | ctle_mw | 0.9618 | 0.7279 | 1.075 | 0.714 | 0.8958 |
-| eye_inner_mv (model, chosen code) | 160.6 | 181.7 | 155.9 | 215.2 | 196.6 |
-| eye_width_ui (model, chosen code) | 0.7556 | 0.7459 | 0.7585 | 0.7373 | 0.7545 |
-| compression_knee_mv | 362.7 | 311.5 | 171.7 | 310.1 | 477.3 |
-| compression_fit_err_pct | 6.153 | 9.131 | 7.296 | 11.86 | 8.185 |
 
 The servo's figures are those of the former sizing to the last digit: the resize moved no DC current.
 
@@ -124,20 +119,31 @@ Peaking (8 GHz over DC, dB) at every code; the DC gain is the same at every code
 | ss_cold | 1.25 | 7.57 | 10.86 | 12.84 | 14.15 | 15.06 | 15.72 | 16.22 |
 | ff_cold | 1.30 | 7.12 | 10.61 | 12.88 | 14.48 | 15.65 | 16.54 | 17.23 |
 
-The model's eye at each code (eye width in UI / inner eye in mV; - : the logic did not train, with h1 at
-zero on an over-equalised pulse and its code run to the rail):
+The model trained by the logic at each code, on the blocks bench's own fit file (`python3
+benches/unaroll.py blocks --corner C --dir build/dev/blocks-C` on commit 4f03e88, which measures the
+compression at the code that the model chooses without it): eye width in UI / inner eye in mV, and the
+trained h1 code (`unaroll_model train build/dev/blocks-C/model/fits.txt --code N`). The logic trains at
+every code of every corner.
 
 | corner | chosen | c0 | c1 | c2 | c3 | c4 | c5 | c6 | c7 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 0.4717 / 42 | 0.6602 / 78 | 0.7174 / 117 | 0.7556 / 161 | - | - | - | - |
-| ss_hot | 3 | 0.4620 / 42 | 0.6754 / 98 | 0.7320 / 143 | 0.7459 / 182 | 0.7359 / 210 | 0.7250 / 230 | 0.6951 / 239 | 0.6677 / 238 |
-| ss_hot_rlo | 5 | 0.4483 / 32 | 0.6202 / 62 | 0.7012 / 86 | 0.7384 / 112 | 0.7537 / 133 | 0.7585 / 156 | 0.7557 / 171 | 0.7450 / 178 |
-| ss_cold | 3 | 0.4810 / 47 | 0.6869 / 109 | 0.7334 / 165 | 0.7373 / 215 | - | - | - | - |
-| ff_cold | 3 | 0.4744 / 42 | 0.6684 / 95 | 0.7385 / 149 | 0.7545 / 197 | - | - | - | - |
+| tt | 3 | 0.4600 / 42 | 0.6573 / 78 | 0.7160 / 118 | 0.7558 / 161 | 0.7511 / 190 | 0.7306 / 205 | 0.6988 / 210 | 0.6557 / 211 |
+| ss_hot | 3 | 0.4671 / 44 | 0.6810 / 95 | 0.7347 / 143 | 0.7424 / 180 | 0.7240 / 202 | 0.6671 / 206 | 0.6248 / 205 | 0.5730 / 192 |
+| ss_hot_rlo | 6 | 0.4611 / 35 | 0.6199 / 60 | 0.7052 / 86 | 0.7293 / 110 | 0.7544 / 133 | 0.7557 / 152 | 0.7583 / 171 | 0.7541 / 179 |
+| ss_cold | 3 | 0.4840 / 49 | 0.6784 / 105 | 0.7227 / 164 | 0.7397 / 216 | 0.6989 / 228 | 0.6361 / 225 | 0.5821 / 223 | 0.5300 / 216 |
+| ff_cold | 3 | 0.4537 / 45 | 0.6649 / 99 | 0.7375 / 145 | 0.7504 / 196 | 0.7450 / 230 | 0.7087 / 240 | 0.6691 / 245 | 0.6296 / 249 |
 
-At ss_hot_rlo, the corner that asks for the most peaking, the width peaks at code 5, 0.0028 UI above
-code 6. At the other corners the codes above 3 over-equalise this channel; they are the headroom for a
-lossier one.
+| corner | h1 code at c0 .. c7 |
+|---|---|
+| tt | 13 10 6 2 0 0 0 0 |
+| ss_hot | 14 9 6 3 1 1 1 1 |
+| ss_hot_rlo | 13 10 8 6 5 4 3 2 |
+| ss_cold | 16 10 4 1 0 0 0 0 |
+| ff_cold | 15 10 4 2 0 0 0 0 |
+
+At ss_hot_rlo, the corner that asks for the most peaking, the width peaks at code 6, 0.0026 UI above
+code 5. At the other corners it peaks at code 3. Above it the first post-cursor falls to zero or below,
+h1 trains to 0 (1 at ss_hot) and the width falls; those codes are the headroom for a lossier channel.
 
 The whole lane on this CTLE (`python3 benches/unaroll.py lane --corner C --dir build/dev/final/lane-C` on
 commit 30fc87c; ss_cold and ff_cold through `signoff sim signoff/unaroll.toml lane --corner
@@ -328,16 +334,17 @@ comes closer to the window's floor, the lever is the servo's pair and mirror (64
 ## Open points
 
 - The design sits between two bounds with little room on either side. At ss_hot_rlo the widest eye is at
-  code 5, 0.0028 UI above code 6; at ss_cold the blocks bench's compression part at code 7 finds 1.296
+  code 6, 0.0026 UI above code 5 (code 5 while the compression was measured at code 7); at ss_cold the blocks bench's compression part at code 7 finds 1.296
   times the linear sample where it refuses 1.3. A lower ceiling moves ss_hot_rlo to code 6 or 7; a higher
   one stops the blocks bench at ss_cold. Run at the code the logic chooses (a first `sweep` on the linear
   fit file), the compression part passed at ss_cold with the ceiling of 16 (code 3 there, fit error
   14.8 %; a dev copy of the blocks bench, run folder build/dev/a3k-blocks-ss_cold), which would free
   the ceiling from code 7 at ss_cold.
-- The compression fits worse than before at ss_cold (11.9 % against 7.8 %) and its knee at ss_hot_rlo is
-  half the former one (172 against 331 mV): the model's memoryless compression carries more of the eye.
-- DC gain is -8.5 to -9.1 dB over the corners (-2.0 to -2.8 before): the chosen code's inner eye is 156
-  to 215 mV in the model (207 to 351 before, doc/model.md), far above the 30 mV row.
+- The compression fits worse than with the former sizing at ss_cold (13.9 % at the chosen code on commit
+  4f03e88 against 7.8 %): the model's memoryless compression carries more of the eye.
+- DC gain is -8.5 to -9.1 dB over the corners (-2.0 to -2.8 before): the chosen code's inner eye is 161
+  to 216 mV in the model on commit 4f03e88 (207 to 351 with the former sizing, doc/model.md), far above
+  the 30 mV row.
 - The linearity, offset and pad-loading checks above are from the earlier netlist; the behavioural twin
   still holds the former sizing.
 - The twin term draws no current from vdd (the divider's 50 uA is missing from a twin lane's energy).

@@ -2,7 +2,8 @@
 
 A hand-written sample, not the output of a run: `tests/test_datasheet.py` (in `make test`) runs
 `benches/datasheet.py` on it. `unaroll.toml` and `limits.toml` are a small configuration of the same form
-as `signoff/`, `pending` a pending list (the row `offset` on it, and the fault `h2_sign` by a key with a `*`), and `run/` what `signoff run` leaves in its run folder:
+as `signoff/` (with the printed row `lane_ctle_code`, which the note under the tables gives at tt and
+reports missing at ss_hot), `pending` a pending list (the row `offset` on it, and the fault `h2_sign` by a key with a `*`), and `run/` what `signoff run` leaves in its run folder:
 `report.json` (the verdict, and the checks with their items) and `spec/values.csv` (each row's figure at
 each point).
 
