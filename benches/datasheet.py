@@ -29,7 +29,8 @@ BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 LANE_CODE_ROW = "lane_ctle_code"
 
 # figures that the model makes (the rest are the transistor schematic's, the logic bench's or the flow's)
-MODEL_FIGURES = {"blocks.train_cycles", "blocks.train_flags", "blocks.eye_width_ui", "blocks.ctle_code"}
+MODEL_FIGURES = {"blocks.train_cycles", "blocks.train_flags", "blocks.eye_width_ui", "blocks.ctle_code",
+                 "blocks.reset_train_flags", "blocks.codes_trained", "lane.ctle_code"}
 SOURCES = {"lane.model_err_pct": "model and schematic", "logic": "logic bench (RTL)", "flow": "logic's layout"}
 
 STATUS_KEYS = ("status", "result", "verdict", "state", "outcome")

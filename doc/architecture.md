@@ -326,16 +326,20 @@ transistor figures reach it in one fit file, written by `benches/fits.py`:
 
 The blocks bench measures all of these itself at its corner, writes the fit file, and runs the model:
 the Verilated logic trains the lane at each of the eight CTLE codes, and the widest trained eye chooses
-the code. It prints `train_cycles`, `train_flags`, `eye_width_ui` and `ctle_code`. At the five corners it
-chose codes 7, 6, 7, 5 and 6 (tt, ss_hot, ss_hot_rlo, ss_cold, ff_cold), trained in 3,837 to 6,640 word
-clocks with no flag, and gave horizontal eyes of 0.744 to 0.771 UI (`doc/model.md`, blocks bench on commit
-a5caef2). The logic bench (`tb/logic/`) closes the logic's loops around the same lane model on the fit
-files in `tests/cases/`.
+the code. It prints `train_cycles`, `train_flags`, `eye_width_ui` and `ctle_code`, the number of codes
+that train (`codes_trained`) and the flags of a training from reset at the control register's reset code
+(`reset_train_flags`). In the CI run of commit 3d31c10 it chose codes 3, 3, 6, 3 and 3 (tt, ss_hot,
+ss_hot_rlo, ss_cold, ff_cold) and trained at all eight codes and from reset at every corner. At the
+chosen code the longest of 21 noise and jitter seeds took 6,128 to 7,421 word clocks over the corners,
+with no flag, and the horizontal eye was 0.740 to 0.758 UI (README, Results). The logic bench
+(`tb/logic/`) closes the logic's loops around the same lane model on the fit files in `tests/cases/`.
 
 The lane bench measures its own pulses at every code, since benches share no results, and runs the whole
-transistor lane on 560 bits of PRBS7. As of commit 66af63f the lane chooses its codes and instant from its
-own pulse by an ISI-only estimate. For the comparison of the row `model_agreement` the model replays the
-lane's bits at the lane's codes and instant, with no noise, jitter or offset (`unaroll_model replay`).
+transistor lane on 560 bits of PRBS7. The logic trains on the model of the lane's own fit file at every
+code, as in the blocks bench, and the lane runs at the code the model chooses there, with the codes and
+instant that the logic and the model found. For the comparison of the row `model_agreement` the model
+replays the lane's bits at the lane's codes and instant, with no noise, jitter or offset (`unaroll_model
+replay`).
 
 ## The eye
 
