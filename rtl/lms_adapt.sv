@@ -227,7 +227,7 @@ module lms_adapt (
     assign zone_tap   = $signed({6'd0, dead_zone_tap});
     assign size_plus  = (coarse_plus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
     assign size_minus = (coarse_minus && !trained && acquire_step > 4'd1) ? acquire_step : 4'd1;
-    assign h1_raw     = ($signed({{2{next_plus[9]}}, next_plus}) - $signed({{2{next_minus[9]}}, next_minus}) + 12'sd1) >>> 1;
+    assign h1_raw     = (12'(next_plus) - 12'(next_minus) + 12'sd1) >>> 1;
     assign level_sum  = {next_plus[9], next_plus} + {next_minus[9], next_minus};
 
     always_ff @(posedge clk or negedge rst_n) begin
