@@ -99,8 +99,8 @@ Each does its own set-up on a fresh machine: the Python packages of `requirement
 and `model/` builds. `make lane` runs one ngspice thread for about 15 CPU-minutes (858 CPU-s for
 `python3 benches/unaroll.py lane --corner tt`, `doc/design-notes.md`, Lane and benches, item 27) and writes
 `build/lane-tt/`; `make lane CORNER=ss_hot`
-runs it at another corner. `make test` takes about a CPU-minute once `meas/` and `model/` are built (61
-CPU-s on this commit).
+runs it at another corner. `make test` takes about half a CPU-minute once `meas/` and `model/` are built (30
+CPU-s on commit 3ef40e9).
 
 Other targets: `make blocks` (every block at one corner, and the model on them), `make model`,
 `make logic-bench`, `make model-plots`, `make bench-model`, `make lint`, `make rtl-reset`, `make rtl-unit`,

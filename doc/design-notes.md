@@ -1025,10 +1025,16 @@ settings in `build/dev/sweep/commands.txt`), not part of `make test`.
    h1 = (T+ - T- + 1)/2 are unsigned, so the expression was evaluated unsigned and `>>>` shifted in a zero;
    a negative difference read 2046 or 2047 and was clamped to 63, the rail. The sweep keeps the widest
    trained eye, so those codes dropped out quietly, and we had read them as over-equalised. Fix: both
-   concatenations `$signed`. On commit 4f03e88 every code trains at every corner and training from reset
+   levels size-cast to 12 bits, which keeps them signed. On commit 4f03e88 every code trains at every corner and training from reset
    takes 2,784 to 6,624 word clocks with no flag (`build/dev/blocks-C`); `tb/unit/lms_adapt_tb.sv`, the
    model test `train_negative_h1`, the logic bench's `negative_first_post_cursor` and the rows
-   `codes_trained` and `reset_code_train_flags` failed before the fix and pass after it.
+   `codes_trained` and `reset_code_train_flags` failed before the fix and pass after it. The size casts
+   that replaced the first fix's `$signed` concatenations give the same h1 at all 261,121 level pairs (a
+   one-off Icarus check, build/dev/h1check) and the same sweep on the CI run's fit files.
+10. **The first `lms_adapt_tb` did not build under `make rtl-unit`.** It forced the engine's levels with
+   `force` from a loop variable, and Icarus 13 warns ("sorry: procedural continuous assignments are not yet
+   fully supported"), which the Makefile's Icarus rule fails on. Fix: the grid writes the levels into the
+   engine with run low, where no window ends and nothing else writes them.
 
 ## Model (model/, benches/fits.py, doc/model.md)
 

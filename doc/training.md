@@ -369,6 +369,10 @@ the term that the goal `pad_to_word_ui` adds to the lane's latency.
 
 **Fit files.** The bench reads `tests/cases/fits_tt.txt`, `fits_ss_cold.txt` (0 C), `fits_ss_hot.txt`
 (105 C) and `fits_ss_hot_rlo.txt` (the least error-threshold LSB); a case whose file is missing fails.
+They come from the blocks bench on commits 02515ad, ceb56e3 and e893491, before the CTLE's resize and
+the later changes in `spice/`, so the bench trains the logic on a lane the design no longer has: at
+code 7 h1 trains to 8 to 14 codes on these files (`unaroll_model train FITS --code 7` on commit 3ef40e9),
+where the lanes of the CI run of commit 3d31c10 trained to 1 to 3 at their chosen codes (signoff/pending).
 
 **Results.** On the fit files of the blocks bench (`tests/cases/fits_*.txt`, the runs named in their
 first lines: commit 02515ad at tt, ceb56e3 at ss_cold and ss_hot, with the compression read on the
