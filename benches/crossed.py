@@ -191,11 +191,42 @@ def tables(results, failed, verdicts, names):
     return "\n".join(out)
 
 
-def lane(base, name):
+def whole(base, name, bench):
+    """The whole blocks bench (with the model's training at every code) or the whole lane at one corner;
+    its figures go to figures.txt and rows.txt in its run folder, judged against the rows of that bench."""
+    import contextlib
+    import io
+    import blocks
     import lane as lane_bench
     c = corner(name)
-    d = sr.prepare(os.path.join(base, name, "lane"), c)
-    lane_bench.main(c, d)
+    d = sr.prepare(os.path.join(base, name, bench), c)
+    out = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(out):
+            (blocks.main if bench == "blocks" else lane_bench.main)(c, d)
+    finally:
+        printed = out.getvalue()
+        sys.stdout.write(printed)
+        with open(os.path.join(d, "figures.txt"), "w") as f:
+            f.write(printed)
+    figs = {}
+    for line in printed.splitlines():
+        key, eq, value = line.partition(" = ")
+        if not eq:
+            raise sr.RunError(f"{bench} at {name}: a line that is not a figure: {line!r}")
+        figs[key.strip()] = float(value)
+    lines = []
+    for r in rows():
+        if r["bench"] != bench or r["fig"] not in figs:
+            continue
+        v = figs[r["fig"]]
+        where = f" (row held at {', '.join(r['corners'])})" if "corners" in r else ""
+        word = ("met" if holds(r, v) else "missed") + (", stretch" if r.get("stretch") else "")
+        lines.append(f"{name:<16} {r['name']:<22} {r['fig']} = {v:.4g} ({limit_text(r)} {r.get('unit', '')}): "
+                     f"{word}{where}")
+    print("\n".join(lines))
+    with open(os.path.join(d, "rows.txt"), "w") as f:
+        f.write("\n".join(lines) + "\n")
 
 
 def record(run_dir, start=None):
@@ -225,6 +256,8 @@ def main():
     ap.add_argument("--jobs", type=int, default=2, help="benches at once, each one ngspice run at a time (at most 2)")
     ap.add_argument("--dir", default=os.path.join(sr.ROOT, "build/crossed"))
     ap.add_argument("--lane", default="", help="instead: the whole lane at this crossed corner (make model first)")
+    ap.add_argument("--blocks", default="", help="instead: the whole blocks bench, with the model's training at "
+                    "every CTLE code, at this crossed corner (make model first)")
     ap.add_argument("--list", action="store_true", help="print the crossed corners and stop")
     a = ap.parse_args()
     base = os.path.abspath(a.dir)
@@ -235,16 +268,17 @@ def main():
                   f"cscale {c['cscale']:g}: {c['reason']}")
         return 0
 
-    if a.lane:
+    if a.lane or a.blocks:
+        bench, name = ("lane", a.lane) if a.lane else ("blocks", a.blocks)
         start = time.time()
-        record(os.path.join(base, a.lane, "lane"))
+        record(os.path.join(base, name, bench))
         try:
-            lane(base, a.lane)
+            whole(base, name, bench)
         except sr.RunError as e:
             sr.eprint("FAILED:", e)
             return 1
         finally:
-            record(os.path.join(base, a.lane, "lane"), start)
+            record(os.path.join(base, name, bench), start)
         return 0
 
     names = [n for n in a.corners.split(",") if n] or [c["name"] for c in CROSSED]
