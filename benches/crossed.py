@@ -81,8 +81,14 @@ def mux(c, d):
     return md.mux(c, d)
 
 
+def cal(c, d):
+    import meas_ctle
+    return meas_ctle.measure_cal(c, d)
+
+
 # (name, figure prefix of its rows, function): the CTLE deck holds the bias block and the summers' operating
-# points; rx_peaking is the rx part of the blocks bench at code 7 only (row rx_peaking)
+# points; rx_peaking is the rx part of the blocks bench at code 7 only (row rx_peaking); cal is the CTLE
+# with cal on against PRBS31 (R3)
 BENCHES = [
     ("ctle", "blocks", parts("ctle")),
     ("summer", "blocks", parts("summer")),
@@ -92,6 +98,7 @@ BENCHES = [
     ("ring", "ring", ring),
     ("capture", "capture", capture),
     ("mux", "mux", mux),
+    ("cal", "cal", cal),
 ]
 
 # the figures each block's table shows, beside those its rows judge
@@ -107,6 +114,7 @@ SHOWN = {
     "ring": ["ring_margin_ps", "ring_errors"],
     "capture": ["capture_slack_ps", "capture_setup_slack_ps", "capture_hold_slack_ps", "demux_ok"],
     "mux": ["mux_sel_d_ps", "mux_clk_d_ps", "mux_func_ok"],
+    "cal": ["cal_residual_mv", "cal_residual_mean_mv", "cal_open_mv"],
 }
 # the summers' common mode and servo come from the CTLE's deck, the bias's currents too
 SOURCE = {"bias": "ctle", "summer_cm_err_mv": "ctle", "summer_servo_vds_v": "ctle"}
