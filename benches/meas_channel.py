@@ -76,10 +76,10 @@ def load_pulse(run_dir):
     d = np.loadtxt(path)
     if d.ndim != 2 or d.shape[1] != 2 or len(d) < 1000:
         raise sr.RunError(f"{path}: expected two columns of at least 1000 rows, got {d.shape}")
-    t, v = d[:, 0], d[:, 1]
-    if np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
-        raise sr.RunError(f"{path}: time not increasing or values not finite")
-    return t, v
+    if not np.all(np.isfinite(d)):
+        raise sr.RunError(f"{path}: values not finite")
+    d = sr.drop_repeats(d, path)
+    return d[:, 0], d[:, 1]
 
 
 def bit_spectrum(f, amp_diff=2 * prbs.AMP_OC_SIDE, ui=prbs.UI_PS * 1e-12, tau=prbs.EDGE_TAU_PS * 1e-12,

@@ -179,6 +179,7 @@ def compression(corner, run_dir, code=7, guesses=None):
     w = np.loadtxt(path, ndmin=2)
     if w.ndim != 2 or w.shape[1] != 5 or len(w) < 100 or not np.all(np.isfinite(w)):
         raise sr.RunError(f"{path}: {w.shape}, not a finite waveform of time and four summer outputs")
+    w = sr.drop_repeats(w, path)
     tw = w[:, 0] * 1e12
     if tw[0] != 0 or tw[-1] < t_stop - 1 or np.any(np.diff(tw) <= 0):
         raise sr.RunError(f"{path}: the waveform covers {tw[0]:.1f} to {tw[-1]:.1f} ps, not 0 to {t_stop:.1f}")

@@ -90,7 +90,7 @@ C16d x16 0 113f           $ permittivity it adds below; 1/(2 pi R C) = 25 GHz
 R16e n15 n16 44.2         $ series dual: Z0^2 / 56.5
 L16e n15 n16 283p         $ series dual: 113f * Z0^2
 * the pure delay, behind the fit
-T1 n16 0 t1 0 z0=50 td=0.4n rel=10   $ lossless 50 ohm line; 0.4 ns keeps the lane short (0.3 to 1 ns)
+T1 n16 0 t1 0 z0=50 td=0.4n        $ lossless 50 ohm line; 0.4 ns keeps the lane short (0.3 to 1 ns)
 * via 2, as via 1
 Lv2a t1 v2 150p            $ half the barrel inductance
 Cv2 v2 0 150f              $ barrel and pad capacitance

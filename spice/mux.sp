@@ -76,11 +76,11 @@ Nbp db d vdd vdd pmos_slvt l=21n nfin=5
 
 * keeper: d = !db while the driver is off. A demux flop's master opens onto a held d (d2, d3) and holds
 * the old bit through its own keeper until its inverter flips; behind 1+1 fins d moved 82 mV for 30 ps
-* at ss_hot_rlo (a tap gate and the next mux's sel). pmos 5 fins, nmos 3: the keeper fights the driver
-* until db flips, and the nmos fights d's rise, which the local clkb already slows: with 4+4 fins clk -> d
-* took 9.8 ps at ss_hot against its 10 ps budget, with 5+3 9.4.
-Nkn d db vss vss nmos_lvt l=21n nfin=3
-+ asej=2.673e-15 adej=2.673e-15 psej=1.98e-07 pdej=1.98e-07
+* at ss_hot_rlo (a tap gate and the next mux's sel). pmos 5 fins, nmos 4: the keeper fights the driver
+* until db flips, and the nmos fights d's rise, which the local clkb already slows: clk -> d 9.8 ps at
+* ss_hot against its 10 ps budget (9.4 with nmos 3, whose held-low d3 rose 65.1 mV at ff, 0 C, high R and C).
+Nkn d db vss vss nmos_lvt l=21n nfin=4
++ asej=3.564e-15 adej=3.564e-15 psej=2.64e-07 pdej=2.64e-07
 Nkp d db vdd vdd pmos_lvt l=21n nfin=5
 + asej=4.455e-15 adej=4.455e-15 psej=3.3e-07 pdej=3.3e-07
 

@@ -589,6 +589,19 @@ Each block's figures at every corner are in its notes. The h1 steps stay monoton
    written as +-0.4 V open circuit differential, and into 50 ohm per side the load gets half the open-circuit
    voltage. Fix: each side swings +-0.4 V open circuit (`AMP_OC_SIDE`, benches/prbs.py): 0.79999 Vppd
    into 50 ohm per side (scratch deck build/dev/channel/drvcheck).
+6. **The lane's transient stopped at a crossed corner.** At ff_cold_rhi_chi (ff, 0 C, 0.735 V, high R and
+   C; doc/crossed-corners.md) ngspice ended the lane at 10.2 ns with "timestep too small" on the node
+   behind the channel's lossless line (`python3 benches/crossed.py --lane ff_cold_rhi_chi`, commit
+   5cdb52c). Cause: the line carried rel=10, which thins the breakpoints that it sets where its delayed
+   input's slope changes; the step collapsed at one such change. Our copies of the stopped deck ran
+   through with ngspice's default rel (222 CPU-s), with a 3 ps largest step (232 CPU-s) or 2 ps (321
+   CPU-s), not with gear integration (it stopped at 0.3 ns with no error message); build/dev/ffl*. Fix:
+   the default rel. The lane takes about 17 % more time points (183 -> 214 CPU-s for the tt lane's
+   transient, build/dev/tt*), and the summers' outputs move by at most 2.1 mV (0.27 mV rms, ff_hot_rlo_clo).
+   The channel's pulse bench then met ngspice's steps of 1e-21 s past a breakpoint, which print as one
+   time, and its reader stopped on them; it now drops such rows where their values agree within a
+   millionth of the largest (`spicerun.drop_repeats`, tests/test_waveform.py). The row
+   held_nets_crossed runs that lane in the sign-off.
 
 ## Termination and CTLE (doc/notes/ctle.md)
 
@@ -923,6 +936,13 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
     pmos 5 fins, nmos 3 (clk -> d 9.42 ps at ss_hot against 10; sel -> d, over its budget, 2.3 ps
     longer; 3+3 fins left 69 mV at tt); the lane prints held_sag_mv, row held_nets (doc/notes/digital.md,
     round 4).
+16. **A held-low decision net rose 65.1 mV at a crossed corner**, against the row held_nets' 65: d3 at
+    ff_cold_rhi_chi (ff, 0 C, 0.735 V, high R and C), where the flops' masters fight the keeper hardest
+    (`signoff sim signoff/unaroll.toml lane --corner ff_cold --at cscale=1.1` on commit aa04b1b with the
+    channel fix of the next section's item 6). Cause: the keeper's 3-fin nmos, sized at the slow corners.
+    Fix: nmos 4 fins: 58.3 mV there (build/dev/lane-kn4-ffc11), clk -> d 9.79 ps at ss_hot against its
+    10 ps budget (9.42 before), sel -> d 41.59 ps (41.58). Row held_nets_crossed holds the lane's
+    held_sag_mv at that crossing.
 
 ## Measurement code (doc/notes/meas.md)
 

@@ -14,8 +14,10 @@ loss): pad+ESD 150 fF | via | loss ladder | T line 0.4 ns | via | pad+ESD 150 fF
   (skin, ~sqrt f, 7.3 dB at 8 GHz), dielectric `G = G8 f/8 GHz` (constant tan d, ~f, 8.4 dB at 8 GHz);
   pads, vias and their reflections add 0.3 dB at 8 GHz.
 - With the delay taken out: for a low-loss line `gamma = j w sqrt(LC) + Zi/(2 Z0) + Yd Z0/2`. The pure
-  delay goes to a lossless `T` line (z0=50, td=0.4n, rel=10) behind the fit. The ladder carries the loss
-  and the dispersion that goes with it (skin internal inductance, Debye permittivity), so it stays causal.
+  delay goes to a lossless `T` line (z0=50, td=0.4n, ngspice's default breakpoint control) behind the
+  fit; with rel=10 the lane's transient stopped at a crossed corner (doc/design-notes.md, Channel, item
+  6). The ladder carries the loss and the dispersion that goes with it (skin internal inductance, Debye
+  permittivity), so it stays causal.
 - Every ladder cell is matched: shunt admittance = series impedance / Z0^2 (the dual of a series R||L is
   a shunt R-C with R' = Z0^2/R, C' = L/Z0^2). Such a cell has image impedance Z0 and passes exp(-z/Z0) to
   second order. Skin cells have a series R||L and its shunt dual. Dielectric cells have a shunt Debye

@@ -29,9 +29,10 @@ summary, the netlists are the reference.
   3; 18/13 before), with the clocked devices on the output side. clk -> d is one stage. The local `clkb`
   inverter is 28/4 fins (10/4 before), because its fall is in d's rising clk -> d.
 - `db = !d`: a static 4/5-fin inverter on d (7/10 before), so db lags d by one inverter.
-- Keeper: an lvt inverter `d = !db`, not clocked, pmos 5 fins and nmos 3 (round 4; 1+1 fins before, at
-  a cost against no keeper at ss_hot of 0.5 ps on sel -> d, 0.9 ps on clk -> d and 1.1 ps on sel -> db).
-  It holds d2 and d3 while a demux flop's master opens onto them.
+- Keeper: an lvt inverter `d = !db`, not clocked, pmos 5 fins and nmos 4 (round 4, and the crossed
+  corners; 1+1 fins before, at a cost against no keeper at ss_hot of 0.5 ps on sel -> d, 0.9 ps on clk -> d
+  and 1.1 ps on sel -> db, before the fourth nmos fin). It holds d2 and d3 while a demux flop's master opens
+  onto them.
 
 Compared with the first design (36 devices), the rework removed db's own clocked driver (it was fed from a
 copy `x = !xb`) and the clocked keepers on both outputs. It also widened d's driver from 12/8 to 18/13
@@ -454,8 +455,16 @@ gate, 2/3-fin inverter), so they stay. The keeper fights the driver until db fli
 clk -> d; but the timed edge is d's rise, through the local clkb, which only the keeper's nmos fights, so
 its pmos comes nearly free (9.36 ps with 3+3 fins, 9.42 with 5+3, 9.76 with 4+4 at ss_hot). With 3+3
 fins the lane's d2, held high, still moved 69 mV at tt and 65 at ss_hot (build/dev/f-C, commit d8b03e9),
-over and at the row below; the keeper is now pmos 5 fins, nmos 3. sel -> d, already over its budget
-(signoff/pending), grows by 2.3 ps (41.6 ps at ss_hot).
+over and at the row below; the keeper became pmos 5 fins, nmos 3. sel -> d, already over its budget
+(signoff/pending), grew by 2.3 ps (41.6 ps at ss_hot).
+
+At the crossed corner ff_cold_rhi_chi (ff, 0 C, 0.735 V, high R and C; doc/crossed-corners.md) d3, held
+low, then rose 65.1 mV against the row's 65 (`signoff sim signoff/unaroll.toml lane --corner ff_cold --at
+cscale=1.1`, commit aa04b1b with the channel line's breakpoint fix): the fast corners' flops fight hardest.
+The keeper's nmos went to 4 fins: 58.3 mV there (d2, held high; d3 56.2 mV), clk -> d 9.79 ps at ss_hot
+against 10 and sel -> d 41.59 ps (`python3 benches/unaroll.py mux --corner ss_hot`, build/dev/mux-kn4-C;
+`python3 benches/unaroll.py lane --corner ff_cold --at cscale=1.1`, build/dev/lane-kn4-ffc11). The row
+held_nets_crossed keeps that crossing in the sign-off.
 
 The lane prints the worst move of any held decision net (d0..d3 and their complements, each while its
 phase is below a tenth of vdd) from its rail as `held_sag_mv`, and each net's as `held_dK_sag_mv`
@@ -597,7 +606,8 @@ before, build/dev/blocks-base-ss_hot_rlo on commit e893491; budget 23): the keep
       a master holding the other bit keeps it through its keeper and draws from d through its pass gate
       against the mux's 1-fin keeper (the ratio fight of failure 12).
     - Fix: the mux's keeper at pmos 5 fins, nmos 3 (round 4): held_sag_mv in the lane at every corner,
-      row held_nets.
+      row held_nets. At the crossed corner ff_cold_rhi_chi d3 then rose 65.1 mV; the nmos went to 4 fins
+      (58.3 mV there), row held_nets_crossed.
 
 ## Interfaces with the other blocks
 
