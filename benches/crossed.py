@@ -16,7 +16,7 @@ import spicerun as sr  # noqa: E402
 
 # The crossings that the specification's ranges allow and no locked corner takes (0.7 V +-5 %, 0 to 105 C,
 # rscale 1 +- 0.2, cscale 1 +- 0.1). A low cscale moves the CTLE's zero up, and at code 7 that costs more
-# peaking than the smaller load gains (7.54 against 7.85 dB at ss_hot_rlo), so the least-peaking
+# peaking than the smaller load gains (12.25 against 12.68 dB at ss_hot_rlo), so the least-peaking
 # crossings take both passives low.
 CROSSED = [
     {"name": "ss_cold_rlo", "process": "ss", "vdd": 0.665, "temp": 0, "rscale": 0.8, "cscale": 1.1,

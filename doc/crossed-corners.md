@@ -5,8 +5,9 @@ the passives' spread in fixed ways: the slow corners take the low supply with cs
 corner takes the high supply, the cold end and high R with low C. The specification's ranges (0.7 V
 +-5 %, 0 to 105 C, ss, tt and ff devices, rscale 1 +- 0.2, cscale 1 +- 0.1) also allow crossings that no
 locked corner takes. We run each block's shortest bench at seven of them and record here what each
-figure does and whether each row's limit holds there. The study runs outside CI and gates nothing. The
-locked table is unchanged.
+figure does and whether each row's limit holds there. The study runs outside CI and gates nothing; one of
+its cases, the lane at ff_cold_rhi_chi, is held in the sign-off by the row `held_nets_crossed` (ff_cold
+with cscale 1.1). The locked table is unchanged.
 
 ## Running it
 
@@ -26,6 +27,7 @@ lines. It then calls the benches that CI calls, as they are:
 | ring (R1) | `benches/ring_check.py` | `ring.measure` |
 | capture (R2) | `benches/capture_check.py`, pair_wire 1 | `meas_digital.capture` |
 | mux | bench `mux` (`benches/mux.sp`) | `meas_digital.mux` |
+| CTLE with cal on (R3) | bench `cal` (`benches/ctle_cal.sp`) | `meas_ctle.measure_cal` |
 
 It prints every figure as `corner bench name = value`, then one line a row: the row's limit from
 `signoff/unaroll.limits.toml` or `signoff/unaroll.toml`, and whether the figure is inside it. A row that
@@ -33,8 +35,10 @@ the configuration holds at some corners only (the design budgets at the slow cor
 crossing with those corners named. The run folder keeps `figures.txt`, `rows.txt`, `tables.md` and
 `run.txt` (command, commit, wall and CPU time). A bench that cannot run fails the study with a non-zero
 exit; a row's limit missed does not. `--corners` takes crossed or locked names, `--benches` some benches,
-`--lane NAME` runs the whole lane at a crossed corner (`benches/lane.py`, after `make model`), and `--list`
-prints the table below.
+`--lane NAME` runs the whole lane at a crossed corner (`benches/lane.py`, after `make model`), `--blocks
+NAME` the whole blocks bench there, with the model's training at every CTLE code, and `--list` prints the
+table below. The whole runs keep their figures and the rows of their bench, judged as above, in
+`figures.txt` and `rows.txt` of their run folder.
 
 ## The crossings
 
@@ -52,215 +56,270 @@ Which extreme of the passives hurts a block, and why:
 
 | block | hurting extreme | reason | crossings aimed at it |
 |---|---|---|---|
-| CTLE | low R and low C | The peaking ceiling 1 + gm Rs/2 falls with Rs, and the zero 1/(pi Rs Cs) rises with both, so less of the boost lands below 8 GHz. The lighter load gives back less than the zero costs: 7.54 dB against 7.85 dB at ss_hot_rlo when only cscale moves from 1.1 to 0.9. | ss_hot_rlo_clo, ss_cold_rlo_clo, ff_hot_rlo_clo |
+| CTLE | low R and low C | The peaking ceiling 1 + gm Rs/2 falls with Rs, and the zero 1/(pi Rs Cs) rises with both, so less of the boost lands below 8 GHz. The lighter load gives back less than the zero costs: 12.25 dB against 12.68 dB at ss_hot_rlo (code 7, commit 3414c52) when only cscale moves from 1.1 to 0.9. | ss_hot_rlo_clo, ss_cold_rlo_clo, ff_hot_rlo_clo |
 | CTLE servo | low R, cold slow devices | The bias current goes as 1/R, and cold slow devices need the most gate drive, so the servo's tail keeps the least drain-source voltage. | ss_cold_rlo |
 | bias | low R (most current), high R (least) | The Vt-difference cell sets its current as a voltage over Rer. | ff_hot_rlo_clo, ff_hot_rhi_chi, ff_cold_rhi_chi |
-| summer | low R for gain and LSB, high R and C for the tap step | Its gain is gm RL; its tap step's tail settles through RL and the output's load. The fast devices' higher gain slows the step further (the locked corners' slowest step is ff_cold's). | ss_hot_rlo_clo, ff_hot_rlo_clo, ff_cold_rhi_chi |
+| summer | low R for gain and LSB, high R and C for the tap step | Its gain is gm RL; its tap step settles through RL and the output's load. At fast devices on the high supply the idle tap pair's floating common source adds a slow tail (What the crossings show). | ss_hot_rlo_clo, ff_hot_rlo_clo, ff_cold_rhi_chi |
 | StrongARM and DACs | low R and high C at slow devices | The thresholds are resistor ratios to vdd and hardly move with R or C. h1 and the error threshold reach least at slow hot devices at the low supply, and clock to output slows with load. The locked ss corners hold these extremes; the crossings check the cold and fast sides. | ss_cold_rlo, ff_hot_rhi_chi |
 | clock buffer, mux | high C at slow devices | The locked ss_hot holds this extreme. The crossings check the fast devices at the low supply. | ff_hot_rhi_chi |
+| mux-latch keeper (L5) | high C at fast devices on the high supply | A demux flop's master that opens onto a held decision net draws from it hardest at fast devices, and the high capacitors lengthen the fight. | ff_cold_rhi_chi |
 | ring (R1), capture (R2) | low C at fast devices (hold), high C at slow devices (setup) | The hold side is fastest at ff_cold's low C; the crossings add the low supply at either temperature. | ff_cold_rlo_clo, ff_hot_rlo_clo, ss_hot_rlo_clo |
 
 ## Results
 
-All seven crossings: `make crossed CROSSED_JOBS=1` on commit 48121f5, run folder `build/crossed`, 1,469 s
-of wall and 1,467 CPU-s. The first six crossings had been run with two jobs on commit 4c4a5ae (1,005 s of
-wall, 1,662 CPU-s); every one of their 912 figures came out the same to the last printed digit. The
-locked corners' range in each table comes from a reference run of the same benches on commit 43653cc
-(`python3 benches/crossed.py --jobs 1 --corners tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold --dir
-build/crossed-locked`, 1,220 CPU-s); it agrees with the datasheet's CI run of commit d5010be wherever that
-prints the figure. No bench failed to run at any crossing. Figures are from the schematic.
+All seven crossings: `make crossed` on commit 3414c52 (two jobs), run folder `build/crossed`, 381 s of
+wall and 757 CPU-s. The locked corners' range in each table comes from a reference run of the same
+benches on the same commit (`python3 benches/crossed.py --jobs 1 --corners
+tt,ss_hot,ss_hot_rlo,ss_cold,ff_cold --dir build/crossed-locked`, 546 CPU-s). No bench failed to run at
+any crossing. Figures are from the schematic. The first run of this study, on commit 48121f5 before the
+CTLE's peaking ceiling was raised, is in git's history of this file.
 
 The rows `budget_sa_clk_q`, `budget_tap_settle`, `budget_mux_sel` and `budget_mux_latch` are held at the
-slow corners only. At the ff crossings their columns compare the figure with the budget's number for
-information.
+slow corners only, as the design budgets them. At the ff crossings their columns compare the figure with
+the budget's number for information.
 
 #### CTLE
 
 | corner | `ctle_peak_db` | `ctle_dc_c7_db` | `ctle_cm_v` | `ctle_servo_vds_v` | rows met | rows missed |
 |---|---|---|---|---|---|---|
-| ss_cold_rlo | 8.798 | -2.239 | 0.4791 | 0.1646 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ss_cold_rlo_clo | 8.393 | -2.239 | 0.4791 | 0.1646 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ss_hot_rlo_clo | 7.543 | -2.802 | 0.4769 | 0.203 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ff_hot_rlo_clo | 8.601 | -2.831 | 0.4728 | 0.2267 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ff_hot_rhi_chi | 10.26 | -2.664 | 0.4695 | 0.2373 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ff_cold_rlo_clo | 9.726 | -2.202 | 0.524 | 0.2327 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| ff_cold_rhi_chi | 11.86 | -1.973 | 0.522 | 0.2415 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
-| locked corners | 7.849 to 11.44 | -2.802 to -1.973 | 0.4741 to 0.522 | 0.1737 to 0.2415 | | |
+| ss_cold_rlo | 13.68 | -8.166 | 0.4791 | 0.1646 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ss_cold_rlo_clo | 13.11 | -8.166 | 0.4791 | 0.1646 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ss_hot_rlo_clo | 12.25 | -8.522 | 0.4769 | 0.203 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ff_hot_rlo_clo | 13.89 | -9.261 | 0.4728 | 0.2267 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ff_hot_rhi_chi | 16.21 | -9.36 | 0.4695 | 0.2373 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ff_cold_rlo_clo | 15.05 | -8.996 | 0.524 | 0.2327 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| ff_cold_rhi_chi | 17.83 | -8.934 | 0.522 | 0.2415 | ctle_peak, ctle_cm_window, ctle_servo_headroom | - |
+| locked corners | 12.68 to 17.23 | -9.101 to -8.522 | 0.4741 to 0.522 | 0.1737 to 0.2415 | | |
 
 #### bias
 
-| corner | `bias_ictle_ua` | `bias_isum0_ua` | rows met | rows missed |
-|---|---|---|---|---|
-| ss_cold_rlo | 21.56 | 23.29 | - | - |
-| ss_cold_rlo_clo | 21.56 | 23.29 | - | - |
-| ss_hot_rlo_clo | 24.57 | 26.92 | - | - |
-| ff_hot_rlo_clo | 26.54 | 28.66 | - | - |
-| ff_hot_rhi_chi | 18.39 | 19.8 | - | - |
-| ff_cold_rlo_clo | 24.26 | 26.16 | - | - |
-| ff_cold_rhi_chi | 16.59 | 18 | - | - |
-| locked corners | 14.66 to 24.57 | 15.71 to 26.92 | | |
+| corner | `bias_ictle_ua` | `bias_isum0_ua` | `bias_isum3_ua` | rows met | rows missed |
+|---|---|---|---|---|---|
+| ss_cold_rlo | 21.56 | 23.29 | 23.29 | - | - |
+| ss_cold_rlo_clo | 21.56 | 23.29 | 23.29 | - | - |
+| ss_hot_rlo_clo | 24.57 | 26.92 | 26.92 | - | - |
+| ff_hot_rlo_clo | 26.54 | 28.66 | 28.66 | - | - |
+| ff_hot_rhi_chi | 18.39 | 19.8 | 19.8 | - | - |
+| ff_cold_rlo_clo | 24.26 | 26.16 | 26.16 | - | - |
+| ff_cold_rhi_chi | 16.59 | 18 | 18 | - | - |
+| locked corners | 14.66 to 24.57 | 15.71 to 26.92 | 15.71 to 26.92 | | |
 
 #### summer
 
-| corner | `summer_gain` | `summer_pole_ghz` | `summer_tap_settle_ps` | `summer_tap_lsb_mv` | `summer_cm_err_mv` | `summer_servo_vds_v` | rows met | rows missed |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold_rlo | 1.051 | 41.78 | 16.64 | 1.377 | 0.732 | 0.2863 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ss_cold_rlo_clo | 1.051 | 44.61 | 15.93 | 1.377 | 0.732 | 0.2863 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ss_hot_rlo_clo | 1.003 | 38.26 | 17.54 | 1.406 | 0.144 | 0.3252 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ff_hot_rlo_clo | 1.004 | 36.09 | 15.61 | 1.344 | 0.723 | 0.3514 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ff_hot_rhi_chi | 1.036 | 22.54 | 21.26 | 1.334 | 0.899 | 0.3645 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ff_cold_rlo_clo | 1.082 | 34.91 | 15.37 | 1.409 | 0.098 | 0.3576 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
-| ff_cold_rhi_chi | 1.166 | 18.63 | 23.06 | 1.411 | 0.118 | 0.3675 | summer_cm, summer_servo_headroom | budget_tap_settle |
-| locked corners | 1.003 to 1.166 | 20.08 to 36.04 | 18.12 to 22.24 | 1.382 to 1.411 | 0.004 to 0.483 | 0.2969 to 0.3675 | | |
+| corner | `summer_gain` | `summer_pole_ghz` | `summer_tap_settle_ps` | `summer_tap_lsb_mv` | `summer_tap_step_min_mv` | `summer_cm_err_mv` | `summer_servo_vds_v` | rows met | rows missed |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlo | 1.051 | 41.78 | 18.03 | 1.377 | 1.275 | 0.732 | 0.2863 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ss_cold_rlo_clo | 1.051 | 44.61 | 16.94 | 1.377 | 1.275 | 0.732 | 0.2863 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ss_hot_rlo_clo | 1.003 | 38.26 | 19.43 | 1.406 | 1.11 | 0.144 | 0.3252 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ff_hot_rlo_clo | 1.004 | 36.09 | 16.18 | 1.344 | 1.196 | 0.723 | 0.3514 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ff_hot_rhi_chi | 1.036 | 22.54 | 21.66 | 1.334 | 1.217 | 0.899 | 0.3645 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ff_cold_rlo_clo | 1.082 | 34.91 | 15.75 | 1.409 | 1.333 | 0.098 | 0.3576 | budget_tap_settle, summer_cm, summer_servo_headroom | - |
+| ff_cold_rhi_chi | 1.166 | 18.63 | 23.26 | 1.411 | 1.346 | 0.118 | 0.3675 | summer_cm, summer_servo_headroom | budget_tap_settle |
+| locked corners | 1.003 to 1.166 | 20.08 to 36.04 | 18.66 to 22.74 | 1.382 to 1.411 | 1.11 to 1.346 | 0.004 to 0.483 | 0.2969 to 0.3675 | | |
 
 #### StrongARM and DACs
 
 | corner | `h1_zero_mv` | `h1_max_mv` | `h1_step_max_mv` | `h1_step_min_mv` | `err_thr_max_mv` | `trim_range_mv` | `sa_clk_q_ps` | rows met | rows missed |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_rlo | 0.3812 | 125 | 2.249 | 1.891 | 487.9 | 59.29 | 31.07 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ss_cold_rlo_clo | 0.2942 | 125.2 | 2.247 | 1.903 | 489.1 | 59.56 | 30.34 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ss_hot_rlo_clo | 0.5058 | 124.3 | 2.241 | 1.883 | 484 | 59.58 | 32.84 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ff_hot_rlo_clo | 0.2165 | 127.6 | 2.309 | 1.928 | 504.5 | 60.2 | 23.86 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ff_hot_rhi_chi | 0.1699 | 128.5 | 2.371 | 1.932 | 506.9 | 60.04 | 24.43 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ff_cold_rlo_clo | 0.1535 | 143 | 2.569 | 2.167 | 573.1 | 66.62 | 19.95 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| ff_cold_rhi_chi | 0.1441 | 143.6 | 2.56 | 2.183 | 576.9 | 66.62 | 20.41 | h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, trim_range, budget_sa_clk_q | - |
-| locked corners | 0.1441 to 0.5058 | 123.9 to 144.6 | 2.239 to 2.592 | 1.883 to 2.195 | 482.8 to 579.9 | 59.26 to 66.82 | 19.99 to 33.69 | | |
+| ss_cold_rlo | 0.3812 | 125 | 2.249 | 1.891 | 487.9 | 59.29 | 31.07 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ss_cold_rlo_clo | 0.2942 | 125.2 | 2.247 | 1.903 | 489.1 | 59.56 | 30.34 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ss_hot_rlo_clo | 0.5058 | 124.3 | 2.241 | 1.883 | 484 | 59.58 | 32.83 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ff_hot_rlo_clo | 0.2165 | 127.6 | 2.309 | 1.928 | 504.5 | 60.2 | 23.86 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ff_hot_rhi_chi | 0.1699 | 128.5 | 2.371 | 1.932 | 506.9 | 60.04 | 24.42 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ff_cold_rlo_clo | 0.1942 | 143 | 2.569 | 2.167 | 573.1 | 66.58 | 19.95 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| ff_cold_rhi_chi | 0.1588 | 143.6 | 2.56 | 2.184 | 576.9 | 66.61 | 20.41 | trim_range, h1_zero, h1_range, h1_step, h1_monotonic, err_thr_reach, budget_sa_clk_q | - |
+| locked corners | 0.1441 to 0.3727 | 123.9 to 144.6 | 2.241 to 2.592 | 1.882 to 2.195 | 482.8 to 579.9 | 59.26 to 66.82 | 19.99 to 33.69 | | |
 
 #### clock buffer
 
 | corner | `clkbuf_edge_ps` | `clkbuf_delay_ps` | rows met | rows missed |
 |---|---|---|---|---|
-| ss_cold_rlo | 9.248 | 18.07 | budget_clk_edge | - |
-| ss_cold_rlo_clo | 9.054 | 17.35 | budget_clk_edge | - |
-| ss_hot_rlo_clo | 10.88 | 19.31 | budget_clk_edge | - |
-| ff_hot_rlo_clo | 8.437 | 14.5 | budget_clk_edge | - |
-| ff_hot_rhi_chi | 8.588 | 15 | budget_clk_edge | - |
-| ff_cold_rlo_clo | 6.895 | 12.29 | budget_clk_edge | - |
-| ff_cold_rhi_chi | 7.011 | 12.68 | budget_clk_edge | - |
-| locked corners | 6.899 to 11.13 | 12.29 to 20.12 | | |
+| ss_cold_rlo | 9.235 | 18.08 | budget_clk_edge | - |
+| ss_cold_rlo_clo | 9.041 | 17.36 | budget_clk_edge | - |
+| ss_hot_rlo_clo | 10.87 | 19.32 | budget_clk_edge | - |
+| ff_hot_rlo_clo | 8.43 | 14.5 | budget_clk_edge | - |
+| ff_hot_rhi_chi | 8.581 | 15 | budget_clk_edge | - |
+| ff_cold_rlo_clo | 6.888 | 12.3 | budget_clk_edge | - |
+| ff_cold_rhi_chi | 7.004 | 12.68 | budget_clk_edge | - |
+| locked corners | 6.892 to 11.12 | 12.3 to 20.12 | | |
 
 #### rx (R9)
 
 | corner | `rx_peak_db` | rows met | rows missed |
 |---|---|---|---|
-| ss_cold_rlo | 8.318 | rx_peaking | - |
-| ss_cold_rlo_clo | 7.912 | rx_peaking | - |
-| ss_hot_rlo_clo | 6.859 | rx_peaking | - |
-| ff_hot_rlo_clo | 7.781 | rx_peaking | - |
-| ff_hot_rhi_chi | 9.09 | rx_peaking | - |
-| ff_cold_rlo_clo | 8.851 | rx_peaking | - |
-| ff_cold_rhi_chi | 10.57 | rx_peaking | - |
-| locked corners | 7.16 to 10.16 | | |
+| ss_cold_rlo | 13.2 | rx_peaking | - |
+| ss_cold_rlo_clo | 12.63 | rx_peaking | - |
+| ss_hot_rlo_clo | 11.56 | rx_peaking | - |
+| ff_hot_rlo_clo | 13.07 | rx_peaking | - |
+| ff_hot_rhi_chi | 15.05 | rx_peaking | - |
+| ff_cold_rlo_clo | 14.18 | rx_peaking | - |
+| ff_cold_rhi_chi | 16.54 | rx_peaking | - |
+| locked corners | 11.99 to 15.95 | | |
 
 #### ring (R1)
 
 | corner | `ring_margin_ps` | `ring_errors` | rows met | rows missed |
 |---|---|---|---|---|
-| ss_cold_rlo | 43.67 | 0 | ring_hold, ring_decisions | - |
-| ss_cold_rlo_clo | 43.53 | 0 | ring_hold, ring_decisions | - |
-| ss_hot_rlo_clo | 44.26 | 0 | ring_hold, ring_decisions | - |
-| ff_hot_rlo_clo | 44.2 | 0 | ring_hold, ring_decisions | - |
-| ff_hot_rhi_chi | 44.32 | 0 | ring_hold, ring_decisions | - |
-| ff_cold_rlo_clo | 43.04 | 0 | ring_hold, ring_decisions | - |
-| ff_cold_rhi_chi | 43.01 | 0 | ring_hold, ring_decisions | - |
-| locked corners | 42.96 to 44.61 | 0 | | |
+| ss_cold_rlo | 45 | 0 | ring_hold, ring_decisions | - |
+| ss_cold_rlo_clo | 44.82 | 0 | ring_hold, ring_decisions | - |
+| ss_hot_rlo_clo | 46.01 | 0 | ring_hold, ring_decisions | - |
+| ff_hot_rlo_clo | 45.44 | 0 | ring_hold, ring_decisions | - |
+| ff_hot_rhi_chi | 45.57 | 0 | ring_hold, ring_decisions | - |
+| ff_cold_rlo_clo | 43.78 | 0 | ring_hold, ring_decisions | - |
+| ff_cold_rhi_chi | 43.72 | 0 | ring_hold, ring_decisions | - |
+| locked corners | 43.71 to 46.56 | 0 | | |
 
 #### capture (R2)
 
 | corner | `capture_slack_ps` | `capture_setup_slack_ps` | `capture_hold_slack_ps` | `demux_ok` | rows met | rows missed |
 |---|---|---|---|---|---|---|
-| ss_cold_rlo | 30.55 | 30.55 | 38.35 | 1 | capture_slack_short, demux_bytes | - |
-| ss_cold_rlo_clo | 31.57 | 31.57 | 39.87 | 1 | capture_slack_short, demux_bytes | - |
-| ss_hot_rlo_clo | 23.91 | 23.91 | 37.08 | 1 | capture_slack_short, demux_bytes | - |
-| ff_hot_rlo_clo | 43.47 | 43.47 | 44.19 | 1 | capture_slack_short, demux_bytes | - |
-| ff_hot_rhi_chi | 41.81 | 41.81 | 43.36 | 1 | capture_slack_short, demux_bytes | - |
-| ff_cold_rlo_clo | 47.01 | 52.08 | 47.01 | 1 | capture_slack_short, demux_bytes | - |
-| ff_cold_rhi_chi | 46.25 | 51.38 | 46.25 | 1 | capture_slack_short, demux_bytes | - |
-| locked corners | 22.63 to 47.01 | 22.63 to 52.08 | 35.49 to 47.01 | 1 | | |
+| ss_cold_rlo | 28.61 | 28.61 | 39.55 | 1 | capture_slack_short, demux_bytes | - |
+| ss_cold_rlo_clo | 29.61 | 29.61 | 40.86 | 1 | capture_slack_short, demux_bytes | - |
+| ss_hot_rlo_clo | 21.65 | 21.65 | 39.11 | 1 | capture_slack_short, demux_bytes | - |
+| ff_hot_rlo_clo | 41.59 | 41.59 | 45.47 | 1 | capture_slack_short, demux_bytes | - |
+| ff_hot_rhi_chi | 39.92 | 39.92 | 44.65 | 1 | capture_slack_short, demux_bytes | - |
+| ff_cold_rlo_clo | 48.14 | 50.55 | 48.14 | 1 | capture_slack_short, demux_bytes | - |
+| ff_cold_rhi_chi | 47.42 | 49.85 | 47.42 | 1 | capture_slack_short, demux_bytes | - |
+| locked corners | 20.36 to 48.14 | 20.36 to 50.55 | 37.64 to 48.14 | 1 | | |
 
 #### mux
 
 | corner | `mux_sel_d_ps` | `mux_clk_d_ps` | `mux_func_ok` | rows met | rows missed |
 |---|---|---|---|---|---|
-| ss_cold_rlo | 35.24 | 8.186 | 1 | budget_mux_latch | budget_mux_sel |
-| ss_cold_rlo_clo | 34.77 | 8.019 | 1 | budget_mux_latch | budget_mux_sel |
-| ss_hot_rlo_clo | 38.81 | 8.464 | 1 | budget_mux_latch | budget_mux_sel |
-| ff_hot_rlo_clo | 29.72 | 5.706 | 1 | budget_mux_latch | budget_mux_sel |
-| ff_hot_rhi_chi | 30.05 | 5.811 | 1 | budget_mux_latch | budget_mux_sel |
-| ff_cold_rlo_clo | 24.64 | 4.86 | 1 | budget_mux_latch | budget_mux_sel |
-| ff_cold_rhi_chi | 24.91 | 4.949 | 1 | budget_mux_latch | budget_mux_sel |
-| locked corners | 24.64 to 39.32 | 4.86 to 8.638 | 1 | | |
+| ss_cold_rlo | 37.29 | 9.106 | 1 | budget_mux_latch | budget_mux_sel |
+| ss_cold_rlo_clo | 36.8 | 8.926 | 1 | budget_mux_latch | budget_mux_sel |
+| ss_hot_rlo_clo | 41.07 | 9.595 | 1 | budget_mux_latch | budget_mux_sel |
+| ff_hot_rlo_clo | 31.57 | 6.454 | 1 | budget_mux_latch | budget_mux_sel |
+| ff_hot_rhi_chi | 31.9 | 6.585 | 1 | budget_mux_latch | budget_mux_sel |
+| ff_cold_rlo_clo | 26.22 | 5.845 | 1 | budget_mux_latch | budget_mux_sel |
+| ff_cold_rhi_chi | 26.49 | 5.98 | 1 | budget_mux_latch | budget_mux_sel |
+| locked corners | 26.22 to 41.59 | 5.845 to 9.786 | 1 | | |
 
+#### calibration (R3)
+
+| corner | `cal_residual_mv` | `cal_residual_mean_mv` | `cal_open_mv` | rows met | rows missed |
+|---|---|---|---|---|---|
+| ss_cold_rlo | 0.005837 | -2.808e-06 | 375 | cal_isolation | - |
+| ss_cold_rlo_clo | 0.005334 | 3.568e-06 | 374.9 | cal_isolation | - |
+| ss_hot_rlo_clo | 0.3685 | 0.0003571 | 360.3 | cal_isolation | - |
+| ff_hot_rlo_clo | 0.3904 | -8.372e-06 | 354.7 | cal_isolation | - |
+| ff_hot_rhi_chi | 1.792 | -0.006383 | 363.9 | cal_isolation | - |
+| ff_cold_rlo_clo | 0.002231 | -7.147e-07 | 396 | cal_isolation | - |
+| ff_cold_rhi_chi | 0.01823 | -6.203e-05 | 410.9 | cal_isolation | - |
+| locked corners | 0.01648 to 1.705 | -0.006094 to -3.992e-05 | 363 to 403.7 | | |
+
+### The blocks bench with the model
+
+The whole blocks bench at each crossing and, for reference, at each locked corner (`python3
+benches/crossed.py --blocks NAME --dir build/crossed`, or `--dir build/crossed-locked` for a locked one,
+commit 3414c52, 60 to 70 CPU-s each): every block again, then the model trained by the Verilated logic at
+every CTLE code on the corner's own fit file. `train_cycles` is the worst of the 20 seeds at the chosen
+code; the reset columns train from the control register's reset code.
+
+| corner | CTLE code | `train_cycles`, flags | `eye_width_ui` | `eye_inner_mv` | h1 code | `codes_trained` | reset: cycles, flags | rows missed |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_rlo | 5 | 5,987, 0 | 0.747 | 178.7 | 2 | 8 | 3,552, 0 | - |
+| ss_cold_rlo_clo | 6 | 7,408, 0 | 0.750 | 177.5 | 1 | 8 | 3,066, 0 | ctle_code (stretch) |
+| ss_hot_rlo_clo | 6 | 6,243, 0 | 0.761 | 152.7 | 3 | 8 | 3,667, 0 | ctle_code (stretch) |
+| ff_hot_rlo_clo | 5 | 12,771, 0 | 0.757 | 141.7 | 1 | 7 | 5,344, 0 | codes_trained |
+| ff_hot_rhi_chi | 3 | 7,421, 0 | 0.740 | 179.0 | 2 | 8 | 4,090, 0 | - |
+| ff_cold_rlo_clo | 5 | 6,499, 0 | 0.762 | 167.1 | 0 | 7 | 5,984, 0 | codes_trained |
+| ff_cold_rhi_chi | 2 | 8,061, 0 | 0.743 | 170.4 | 3 | 8 | 3,552, 0 | budget_tap_settle (not held at ff) |
+| tt | 3 | 6,128, 0 | 0.756 | 161.0 | 2 | 8 | 4,704, 0 | - |
+| ss_hot | 3 | 7,421, 0 | 0.742 | 180.0 | 3 | 8 | 6,624, 0 | - |
+| ss_hot_rlo | 6 | 6,781, 0 | 0.758 | 171.1 | 3 | 8 | 2,784, 0 | ctle_code (stretch) |
+| ss_cold | 3 | 7,421, 0 | 0.740 | 216.4 | 1 | 8 | 4,448, 0 | - |
+| ff_cold | 3 | 7,421, 0 | 0.750 | 195.5 | 2 | 8 | 5,344, 0 | - |
+
+### The lane at four crossings
+
+The whole transistor lane (`python3 benches/crossed.py --lane NAME --dir build/crossed`, commit 3414c52,
+run folders `build/crossed/NAME/lane`, 291 to 305 CPU-s each) at the crossing of least peaking and least
+capture slack (ss_hot_rlo_clo), the fast devices hot at the low supply (ff_hot_rlo_clo), the summer's
+slowest tap step and the fast flops' hardest fight with the held decision nets (ff_cold_rhi_chi), and the
+slowest cold CMOS with the most bias current (ss_cold_rlo). Each checked 508 bits of PRBS7, which proves
+no low error rate. The model's figures are from each run's own fit file, with 1 mV rms noise and 0.5 ps
+rms jitter. Every lane row held at every one of them. At ss_cold_rlo the lane's operating point came by
+the runner's second method (gmin stepping), as it does where Newton from the nodesets fails.
+
+| figure | limit | ss_hot_rlo_clo | ff_hot_rlo_clo | ff_cold_rhi_chi | ss_cold_rlo | from |
+|---|---|---|---|---|---|---|
+| `eye_inner_mv` | >= 30 mV | 162.9 | 147.9 | 183.9 | 193.7 | schematic |
+| `bit_errors` of `bits_checked` | 0 of >= 508 | 0 of 508 | 0 of 508 | 0 of 508 | 0 of 508 | schematic |
+| `latency_ui` | <= 12 UI | 9.556 | 9.361 | 9.293 | 9.508 | schematic |
+| `capture_slack_ps` | >= 10 ps | 36.2 | 60.5 | 69.8 | 43.3 | schematic |
+| `handover_slack_ps` | >= 100 ps | 219.9 | 227.8 | 229.8 | 218.9 | schematic |
+| `held_sag_mv` | <= 65 mV | 51.9 | 52.8 | 58.3 | 50.5 | schematic |
+| `err_runt_mv`, `err_resolve_ps` | <= 65 mV, <= 90 ps | 17.1, 69.7 | 21.2, 53.0 | 25.2, 42.0 | 18.3, 67.0 | schematic |
+| `tap2_loop_ps` | 125 ps (slow corners) | 82.6 | 63.5 | 64.2 | 76.8 | schematic |
+| `energy_pj` | (held at tt) | 0.214 | 0.241 | 0.199 | 0.202 | schematic |
+| `model_err_pct` | <= 20 % | 0.46 | 1.40 | 4.06 | 2.07 | model and schematic |
+| CTLE code; h1, h2, h3 codes | | 6; 3, -3, -1 | 5; 1, -2, 0 | 2; 3, 0, 1 | 5; 2, -5, -1 | model |
+| model `train_cycles`, flags | <= 50,000, 0 | 4,362, 0 | 4,208, 0 | 4,477, 0 | 4,618, 0 | model |
+| model `eye_width_ui` | >= 0.3 UI | 0.754 | 0.757 | 0.743 | 0.747 | model |
 
 ## What the crossings show
 
-**The CTLE's least peaking lies outside the locked corners.** At ss_hot_rlo_clo the CTLE peaks 7.54 dB at
-code 7 and the rx 6.86 dB at its worst slicer input, against 7.85 and 7.16 dB at ss_hot_rlo, the locked
-corners' least. Both rows still hold (6 dB), `rx_peaking` by 0.86 dB. The locked slow corners all take
-cscale 1.1, while the CTLE's zero capacitors hurt the peaking at 0.9. The same holds cold: 8.39 dB at
-ss_cold_rlo_clo against 8.80 dB at ss_cold_rlo.
+**The lane's transient stopped at ff_cold_rhi_chi**, at 10.2 ns with "timestep too small" on the node
+behind the channel's lossless line (commit 5cdb52c). The line carried rel=10, which thins the
+breakpoints it sets; with ngspice's default the lane runs there and costs about 17 % more time points
+everywhere (doc/design-notes.md, Channel, item 6). The channel's pulse reader now drops the rows that
+ngspice prints at one time just past a breakpoint.
 
-**The summer's tap step at ff_cold_rhi_chi takes 23.06 ps**, 0.06 ps over the 23 ps budget. The row
-`budget_tap_settle` holds at the slow corners only, where the crossings give 15.9 to 17.5 ps. At fast
-devices the summer's gain is highest (1.166) and its output pole lowest (18.6 GHz), and high R and C
-slow the step further. The tap-2 loop it serves is shorter at the fast corners. The StrongARM's clock to
-output is 20.4 ps and the mux-latch's clock to d 4.9 ps there, against 32.8 and 8.5 ps at ss_hot_rlo_clo,
-where the lane measured the whole loop at 78.4 ps of its 125 ps. We have not run the lane at
-ff_cold_rhi_chi.
+**A held decision net rose 65.1 mV at ff_cold_rhi_chi** against the row held_nets' 65 mV, with the
+channel mended (`signoff sim signoff/unaroll.toml lane --corner ff_cold --at cscale=1.1`): d3, held low,
+while a demux flop's master opened onto it. The fast flops fight the keeper hardest, and the high
+capacitors slow the fight's end. The keeper's nmos went from 3 fins to 4: 58.3 mV there, and clk -> d
+9.79 ps at ss_hot against its 10 ps budget (doc/notes/digital.md, round 4). The row `held_nets_crossed`
+holds the lane's held_sag_mv at ff_cold with cscale 1.1, which is this crossing, in every sign-off run;
+it also runs the lane whose transient once stopped.
+
+**CTLE code 0 does not train at ff_hot_rlo_clo and ff_cold_rlo_clo**, so `codes_trained` is 7 there
+against its row's 8. With the least peaking and the least DC gain (-9.2 dB at ff_hot_rlo_clo), T+ settles
+at 30 codes and T- at 8; their sum, 38, stays under twice the least data level (20 codes), no window
+counts towards done, and the adaptation time-out raises `adapt_fail`, as that test means to
+(doc/training.md). At ss_hot_rlo_clo the sum is 42 and code 0 trains with a 32.8 mV eye; at
+ff_hot_rlo_clo the ISI-only eye at code 0 is 27.3 mV, under the 30 mV of eye_inner. Every code from 1
+up trains there, and the model chooses code 5 at both crossings, whose lanes are above. A lower least
+level would let the logic train a lane with a fifth of its signal, which the fault
+`model_termination_5_ohm` relies on it to refuse; the case is on the pending list.
+
+**The summer's tap step takes 23.26 ps at ff_cold_rhi_chi**, 0.26 ps over the 23 ps that the design
+budgets at the slow corners, where the crossings give 16.9 to 19.4 ps. Only tap 2's rising step is slow
+(15.1 to 16.7 ps for the other three). Its last 4 % comes over about 100 ps: the sign switch leaves the
+idle tap pair's common source (t2b) floating, and at fast devices on the high supply that node follows
+whichever output its pair's on-device connects it to, so after each decision it charges from the output
+(42 mV, through a device in triode) and draws about 1.4 uA from it while it does (a scratch copy of the
+summer_tap deck at ff_cold_rhi_chi, build/dev/tapff). At the slow corners the node sits at vdd - Vt,
+below both outputs, and does not move. The tap-2 loop it serves is 64.2 ps of 125 in the lane there;
+every lane row holds. The budget row stays at the slow corners, as the architecture states it.
+
+**The CTLE's least peaking lies outside the locked corners.** At ss_hot_rlo_clo the CTLE peaks 12.25 dB
+at code 7 and the rx 11.56 dB at its worst slicer input, against 12.68 and 11.99 dB at the locked
+corners' least; ss_hot_rlo_clo's lane chooses code 6, as ss_hot_rlo does. The locked slow corners all take
+cscale 1.1, while the CTLE's zero capacitors cost peaking at 0.9. The model chooses code 6 at ss_cold_rlo_clo too, one over the stretch row
+ctle_code's 5, as at ss_hot_rlo (signoff/pending, l7_ctle_top_code).
 
 **The CTLE's servo keeps 0.165 V at ss_cold_rlo**, 15 mV over the 0.15 V of `ctle_servo_headroom` and
 9 mV under the locked corners' least (0.174 V at ss_cold). Low R raises the bias current, and the cold
 slow devices need the most gate drive. The summers' servo keeps 0.286 V there (locked least 0.297 V).
 
 **The bias block's outputs reach 28.7 uA** into each summer and 26.5 uA into the CTLE at ff_hot_rlo_clo,
-against at most 26.9 and 24.6 uA at the locked corners. The crossings raise only the top of the spread.
-No row holds the current, and the servos' headroom above includes its effect.
+against at most 26.9 and 24.6 uA at the locked corners. No row holds the current, and the servos' headroom
+above includes its effect.
 
-**The CTLE's output common mode spans 0.4695 to 0.524 V** (ff_hot_rhi_chi, ff_cold_rlo_clo), inside the
-summers' window of 0.45 to 0.55 V, against 0.4741 to 0.522 V at the locked corners.
+**The mux-latch's sel to d misses its 20 ps budget at every crossing**, 26.2 to 41.1 ps, as it does at
+every locked corner (41.6 ps at ss_hot). The miss is on the pending list with three recorded attempts; no
+crossing makes it worse than ss_hot.
 
-**The mux-latch's sel to d misses its 20 ps budget at every crossing**, 24.6 to 38.8 ps, as it does at
-every locked corner (39.3 ps at ss_hot). The miss is on the pending list with three recorded attempts;
-no crossing makes it worse than ss_hot.
-
-The summers' common-mode error grows to 0.9 mV at ff_hot_rhi_chi (0.48 mV at the locked corners, against
-a limit of 10 mV), and their tap LSB falls to 1.334 mV (1.382 mV), which no row holds. The StrongARM and
-DACs, clock buffer, ring and capture stay within the locked corners' range at every crossing. Only
-ff_cold_rlo_clo is faster than ff_cold, by 0.004 ps of clock edge and 0.04 ps of clock to output.
-
-## The lane at the worst crossings
-
-ss_hot_rlo_clo is the crossing of least peaking, least capture slack and slowest StrongARM of the seven,
-so we ran the whole lane there (`python3 benches/crossed.py --lane ss_hot_rlo_clo --dir build/crossed` on
-commit 4c4a5ae, run folder `build/crossed/ss_hot_rlo_clo/lane`, 734 CPU-s). We also ran it at
-ff_hot_rlo_clo, the fast devices at the low supply, which no locked lane takes (commit 43653cc, run
-folder `build/crossed/ff_hot_rlo_clo/lane`, 3,071 CPU-s). Each checked 508 bits of PRBS7, which proves no
-low error rate. The model's figures are from each run's own fit file, with 1 mV rms noise and 0.5 ps rms
-jitter.
-
-| figure | limit | ss_hot_rlo_clo | ff_hot_rlo_clo | ss_hot_rlo (CI, commit d5010be) | from |
-|---|---|---|---|---|---|
-| `eye_inner_mv` | >= 30 mV | 211.3 | 217.6 | 226.4 | schematic |
-| `bit_errors` of `bits_checked` | 0 of >= 508 | 0 of 508 | 0 of 508 | 0 of 508 | schematic |
-| `latency_ui` | <= 12 UI | 9.632 | 9.453 | 9.652 | schematic |
-| `capture_slack_ps` | >= 10 ps | 38.46 | 62.41 | 36.76 | schematic |
-| `handover_slack_ps` | >= 100 ps | 219.8 | 227.9 | 218.9 | schematic |
-| `model_err_pct` | <= 20 % | 1.40 | 2.12 | 3.39 | model and schematic |
-| `energy_pj` | (held at tt) | 0.212 | 0.239 | - | schematic |
-| `tap2_loop_ps` | 125 ps | 78.4 | 60.9 | - | schematic |
-| CTLE code, h1, h2, h3 codes | | 7, 12, 2, 2 | 7, 10, 1, 2 | 7, -, -, - | model |
-| model `train_cycles`, flags | <= 50,000, 0 | 4,477, 0 | 3,683, 0 | 3,670, 0 | model |
-| model `eye_width_ui` | >= 0.3 UI | 0.742 | 0.751 | 0.758 | model |
-
-The model rows of the CI column come from the blocks bench's model at ss_hot_rlo, those of the crossings
-from the lanes' own fit files. The eye at ss_hot_rlo_clo is 15 mV under ss_hot_rlo's, and every row
-holds with room. The lane at ff_hot_rlo_clo took 3,071 CPU-s, four times the ss_hot_rlo_clo lane and three times ff_cold's in CI. Its
-transient needed 247,412 Newton iterations over 16,651 time points, 1,917 of them rejected, against
-38,317 over 9,024 with 2 rejected at ss_hot_rlo_clo. We have not found the cause.
+The calibration residual grows to 1.79 mV at ff_hot_rhi_chi (1.71 mV at the locked corners, against a
+limit of 8 mV), the summers' common-mode error to 0.9 mV (0.48 mV), and their tap LSB falls to 1.334 mV
+(1.382 mV), which no row holds. The StrongARM and DACs, clock buffer, ring and capture stay within the
+locked corners' range at every crossing, and the capture bench's least slack, 21.7 ps at ss_hot_rlo_clo,
+is above ss_hot's 20.4 ps.
 
 ## Not run
 
-The model part of the blocks bench (`train_time`, `train_flags`, `eye_width`, `ctle_code`), with its
-compression and kickback benches, ran only inside the two lanes. The calibration bench (R3), the capture
-bench at pair_wire 2 and the wire-load study were not run at the crossings, nor the slow devices at the
-high supply or tt with its passives at the extremes. The mismatch bench is not built yet.
+The mismatch bench, the capture bench at pair_wire 2 and the wire-load study were not run at the
+crossings, nor the slow devices at the high supply or tt with its passives at the extremes. The lane ran
+at four of the seven crossings.
