@@ -328,7 +328,7 @@ The blocks bench measures all of these itself at its corner, writes the fit file
 the Verilated logic trains the lane at each of the eight CTLE codes, and the widest trained eye chooses
 the code. It prints `train_cycles`, `train_flags`, `eye_width_ui` and `ctle_code`, the number of codes
 that train (`codes_trained`) and the flags of a training from reset at the control register's reset code
-(`reset_train_flags`). In the CI run of commit 3d31c10 it chose codes 3, 3, 6, 3 and 3 (tt, ss_hot,
+(`reset_train_flags`). In the CI run of commit 3414c52 it chose codes 3, 3, 6, 3 and 3 (tt, ss_hot,
 ss_hot_rlo, ss_cold, ff_cold) and trained at all eight codes and from reset at every corner. At the
 chosen code the longest of 21 noise and jitter seeds took 6,128 to 7,421 word clocks over the corners,
 with no flag, and the horizontal eye was 0.740 to 0.758 UI (README, Results). The logic bench
@@ -392,7 +392,7 @@ ae10627 (the benches side by side on 8 cores, so each ran slower than alone); th
 | bench | runs in a sign-off | wall a run in that CI run | CPU alone | from |
 |---|---|---|---|---|
 | blocks | 5 corners, and again for faults `r6_stuck_threshold_bit` and `model_termination_5_ohm` | 2.2 to 2.3 min | 133 to 165 s | `doc/design-notes.md`, Lane and benches, item 33 |
-| lane | 5 corners and 1 at pair_wire = 2 (ss_hot) | 9.5 to 10.8 min | 675 to 760 s | branch integ's lanes, build/i3 and build/i4 (`doc/design-notes.md`, Lane and benches, item 33) |
+| lane | 5 corners, 1 at pair_wire = 2 (ss_hot) and 1 at cscale = 1.1 (ff_cold, row `held_nets_crossed`) | 9.5 to 10.8 min | 675 to 760 s | branch integ's lanes, build/i3 and build/i4 (`doc/design-notes.md`, Lane and benches, item 33) |
 | mismatch | 3 corners (tt, ss_hot_rlo, ff_cold) | 5.3 to 5.4 min | 422 to 440 s | `doc/notes/mismatch.md` |
 | capture | 5 corners at pair_wire 1 and 2 | 0.7 to 1.0 min | 85 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
 | ring | 5 corners | 0.7 to 1.0 min | 81 s at ss_hot | `doc/design-notes.md`, Lane and benches, item 28 |
@@ -411,7 +411,10 @@ each the transient is most of the CPU, almost all of it in loading the matrix fo
 each lane took 10 to 11 minutes of wall in this run against 16 to 18 in the one before, which we have
 not taken apart (the CTLE's resize moved its code from 7 to 3 at most corners, and fewer benches ran
 beside the lanes). The next run, of commit e2ab88e (the mismatch bench at the lanes' h1 codes), took
-133 CPU-minutes and 27 minutes of wall. The logic's flow is not built yet and will add to it.
+133 CPU-minutes and 27 minutes of wall. The run of commit 3414c52, with the lane at ff_cold and cscale
+1.1 added (row `held_nets_crossed`, doc/crossed-corners.md) and the lanes about 17 % longer in their
+transients (the channel's line at ngspice's default breakpoint control), took 67 CPU-minutes by the
+script's count and 17 minutes of wall on 8 cores. The logic's flow is not built yet and will add to it.
 
 ## Layout of the project
 

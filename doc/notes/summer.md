@@ -184,6 +184,12 @@ S6. **A 12-fin bleed shrank the tap step** (79.4 against 83.7 mV at ss_hot, lvt 
   CTLE's servo the input sits at 5/7 vdd within 3 mV.
 - The DAC compresses toward full code: steps from 1.49 to 1.32 mV at tt, 1.58 to 1.11 mV at ss_hot_rlo;
   monotonic. tap_mv gives each code's mV per corner.
+- The idle tap pair's common source floats behind its off sign switch. At fast devices on the high supply
+  (vdd - Vt above the outputs) it follows whichever output its pair's on-device connects it to, so after a
+  decision it charges from that output for about 100 ps: tap 2's rising step settles to 90 % in 23.26 ps
+  at the crossed corner ff_cold_rhi_chi (ff, 0 C, 0.735 V, high R and C), against the 23 ps that the design
+  budgets at the slow corners, where the node sits below both outputs and does not move
+  (doc/crossed-corners.md). The tap-2 loop there is 64.2 ps of 125 in the lane.
 - Mismatch was not rerun for this netlist (the last run, round 2: all 16 seeds monotonic, the common mode
   5.3 mV rms off 5/7 vdd with a 0.7 divider; the new servo senses the common mode undivided).
 
