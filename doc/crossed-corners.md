@@ -286,11 +286,11 @@ level would let the logic train a lane with a fifth of its signal, which the fau
 
 **The summer's tap step takes 23.26 ps at ff_cold_rhi_chi**, 0.26 ps over the 23 ps that the design
 budgets at the slow corners, where the crossings give 16.9 to 19.4 ps. Only tap 2's rising step is slow
-(15.1 to 16.7 ps for the other three). Its last 4 % comes over about 100 ps: the sign switch leaves the
+(14.6 to 16.9 ps for the other three). Its last 4 % comes over about 100 ps: the sign switch leaves the
 idle tap pair's common source (t2b) floating, and at fast devices on the high supply that node follows
 whichever output its pair's on-device connects it to, so after each decision it charges from the output
 (42 mV, through a device in triode) and draws about 1.4 uA from it while it does (a scratch copy of the
-summer_tap deck at ff_cold_rhi_chi, build/dev/tapff). At the slow corners the node sits at vdd - Vt,
+summer_tap deck at ff_cold_rhi_chi on commit 73703dc, build/dev/tapff). At the slow corners the node sits at vdd - Vt,
 below both outputs, and does not move. The tap-2 loop it serves is 64.2 ps of 125 in the lane there;
 every lane row holds. The budget row stays at the slow corners, as the architecture states it.
 
