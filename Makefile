@@ -52,7 +52,8 @@ ctest: meas
 
 # the project's own checks: junction geometry on every transistor, decision-net wire loads (design review
 # R7), the demux's capture edges (R2), the mux-latch's hold at tt (R1), the channel's ladder against its
-# generator, the PRBS generators' properties, the datasheet generator on a hand-written sample run, the waveform reader on hand-made waveforms
+# generator, the PRBS generators' properties, the datasheet generator on a hand-written sample run, the
+# waveform reader on hand-made waveforms
 checks: setup
 	$(PYTHON) benches/junction.py
 	$(PYTHON) benches/wirecheck.py

@@ -154,6 +154,15 @@ def run_job(base, name, bench, fn):
     return name, bench, figs, None, time.time() - t0
 
 
+def verdict(name, r, v):
+    """One line 'corner row figure = value (limit): met|missed', and whether the row holds."""
+    ok = holds(r, v)
+    where = f" (row held at {', '.join(r['corners'])})" if "corners" in r else ""
+    word = ("met" if ok else "missed") + (", stretch" if r.get("stretch") else "")
+    return (f"{name:<16} {r['name']:<22} {r['fig']} = {v:.4g} ({limit_text(r)} {r.get('unit', '')}): "
+            f"{word}{where}"), ok
+
+
 def judge(results, names):
     """Lines 'corner row figure = value limit met|missed', and the row lists per (corner, bench)."""
     lines, verdicts = [], {}
@@ -163,14 +172,8 @@ def judge(results, names):
                 figs = results.get((name, bench))
                 if prefix != r["bench"] or not figs or r["fig"] not in figs:
                     continue
-                v = figs[r["fig"]]
-                ok = holds(r, v)
-                where = f" (row held at {', '.join(r['corners'])})" if "corners" in r else ""
-                word = "met" if ok else "missed"
-                if r.get("stretch"):
-                    word += ", stretch"
-                lines.append(f"{name:<16} {r['name']:<22} {r['fig']} = {v:.4g} ({limit_text(r)} {r.get('unit', '')}): "
-                             f"{word}{where}")
+                line, ok = verdict(name, r, figs[r["fig"]])
+                lines.append(line)
                 verdicts.setdefault((name, bench), []).append((r["name"], ok))
     return lines, verdicts
 
@@ -223,15 +226,7 @@ def whole(base, name, bench):
         if not eq:
             raise sr.RunError(f"{bench} at {name}: a line that is not a figure: {line!r}")
         figs[key.strip()] = float(value)
-    lines = []
-    for r in rows():
-        if r["bench"] != bench or r["fig"] not in figs:
-            continue
-        v = figs[r["fig"]]
-        where = f" (row held at {', '.join(r['corners'])})" if "corners" in r else ""
-        word = ("met" if holds(r, v) else "missed") + (", stretch" if r.get("stretch") else "")
-        lines.append(f"{name:<16} {r['name']:<22} {r['fig']} = {v:.4g} ({limit_text(r)} {r.get('unit', '')}): "
-                     f"{word}{where}")
+    lines = [verdict(name, r, figs[r["fig"]])[0] for r in rows() if r["bench"] == bench and r["fig"] in figs]
     print("\n".join(lines))
     with open(os.path.join(d, "rows.txt"), "w") as f:
         f.write("\n".join(lines) + "\n")

@@ -268,10 +268,10 @@ def _run_once(deck_text, run_dir, name, timeout, may_fail, expect):
 
 def drop_repeats(d, path):
     """Rows of a transient waveform (time first) without the repeats at a breakpoint: ngspice steps past a
-    transmission line's breakpoint by steps of 1e-21 s, which print as one time. A row at the same printed
-    time as the row before is dropped when each value lies within a millionth of its column's largest
-    magnitude of the first row's. Time that goes back, or one time with two different values, is an
-    error."""
+    transmission line's breakpoint by steps of about 1e-21 s, which print as one time. Every row after the
+    first of a run at one printed time is dropped, when each of its values lies within a millionth of its
+    column's largest magnitude of the first row's. Time that goes back, or one time with two different
+    values, is an error."""
     import numpy as np
     dt = np.diff(d[:, 0])
     if np.any(dt < 0):
@@ -279,12 +279,10 @@ def drop_repeats(d, path):
     same = np.flatnonzero(dt == 0) + 1
     if not len(same):
         return d
-    first = same.copy()                 # the first row of each run of equal times
-    for k in range(len(first)):
-        if k and first[k] == same[k - 1] + 1 and d[same[k - 1], 0] == d[same[k], 0]:
+    first = same - 1                    # the first row of each run of equal times
+    for k in range(1, len(same)):
+        if same[k] == same[k - 1] + 1:
             first[k] = first[k - 1]
-        else:
-            first[k] = same[k] - 1
     scale = 1e-6 * np.maximum(np.max(np.abs(d[:, 1:]), axis=0), 1e-12)
     if np.any(np.abs(d[same, 1:] - d[first, 1:]) > scale):
         raise RunError(f"{path}: two different values at one time")

@@ -1056,6 +1056,13 @@ settings in `build/dev/sweep/commands.txt`), not part of `make test`.
    fully supported"), which the Makefile's Icarus rule fails on. Fix: the grid writes the levels into the
    engine with run low, where no window ends and nothing else writes them.
 
+11. **CTLE code 0 did not train at two crossed corners** (ff_hot_rlo_clo and ff_cold_rlo_clo,
+   doc/crossed-corners.md; the blocks bench there on commit 3414c52): adapt_fail, codes_trained 7.
+   Cause: with no peaking and the least DC gain, T+ + T- settles at 38 codes, under twice the least data
+   level (20 codes), so no window counts towards done. That is the least level's purpose; the ISI-only eye
+   at code 0 there is 27.3 mV. Not mended: a lower least level would also train the lane of the planted
+   termination slip. The model chooses code 5 at both. Listed on signoff/pending (crossed_code0_level).
+
 ## Model (model/, benches/fits.py, doc/model.md)
 
 The runs named are the tt lane `build/lane-tt` of `make lane` on commit 73bf239 and the model's runs on its
