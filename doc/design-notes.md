@@ -940,9 +940,9 @@ Condensed from doc/notes/digital.md (figures there name their runs, `build/dev/d
     ff_cold_rhi_chi (ff, 0 C, 0.735 V, high R and C), where the flops' masters fight the keeper hardest
     (`signoff sim signoff/unaroll.toml lane --corner ff_cold --at cscale=1.1` on commit aa04b1b with the
     channel fix of the next section's item 6). Cause: the keeper's 3-fin nmos, sized at the slow corners.
-    Fix: nmos 4 fins: 58.3 mV there (build/dev/lane-kn4-ffc11), clk -> d 9.79 ps at ss_hot against its
-    10 ps budget (9.42 before), sel -> d 41.59 ps (41.58). Row held_nets_crossed holds the lane's
-    held_sag_mv at that crossing.
+    Fix: nmos 4 fins: 58.3 mV there (build/dev/lane-kn4-ffc11; 58.26 in the CI run of commit 3414c52),
+    clk -> d 9.79 ps at ss_hot against its 10 ps budget (9.42 before), sel -> d 41.59 ps (41.58). Row
+    held_nets_crossed holds the lane's held_sag_mv at that crossing.
 
 ## Measurement code (doc/notes/meas.md)
 

@@ -463,7 +463,9 @@ low, then rose 65.1 mV against the row's 65 (`signoff sim signoff/unaroll.toml l
 cscale=1.1`, commit aa04b1b with the channel line's breakpoint fix): the fast corners' flops fight hardest.
 The keeper's nmos went to 4 fins: 58.3 mV there (d2, held high; d3 56.2 mV), clk -> d 9.79 ps at ss_hot
 against 10 and sel -> d 41.59 ps (`python3 benches/unaroll.py mux --corner ss_hot`, build/dev/mux-kn4-C;
-`python3 benches/unaroll.py lane --corner ff_cold --at cscale=1.1`, build/dev/lane-kn4-ffc11). The row
+`python3 benches/unaroll.py lane --corner ff_cold --at cscale=1.1`, build/dev/lane-kn4-ffc11; both on
+commit aa04b1b with the keeper and channel changes that commit 3414c52 made; the CI run of 3414c52 gave
+58.26 mV there and 9.786 ps). The row
 held_nets_crossed keeps that crossing in the sign-off.
 
 The lane prints the worst move of any held decision net (d0..d3 and their complements, each while its
